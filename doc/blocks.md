@@ -1,0 +1,53 @@
+# Block ports and signal levels
+
+Each analog block is one subcircuit in `spice/NAME.sp`. The ports below are the interface that the top level (`spice/kaytap.sp`) and the benches rely on, in this order. Every block takes `vdd` and `vss` first.
+
+## Conventions
+
+| Item | Rule |
+|---|---|
+| Supply | `vdd` 1.71 to 1.89 V, `vss` 0 V. Benches feed `vdd` from `{vdd}`. |
+| Bias | `pb` is the gate of the bias core's PMOS mirror. A `pfet_01v8` of W = 2 um, L = 1 um with its source on `vdd` and its gate on `pb` gives the unit current Iu, 10 uA at tt. Blocks make their own currents from `pb` with such devices (wider W for more current, same L). |
+| Logic levels | CMOS, 0 and `vdd`. Active high unless the name ends in `b`. |
+| Line taps | Differential pairs `tapKp`, `tapKn` (K = 0..4), common mode about 0.8 to 1.2 V, differential swing of a few hundred mV. The `p` side rises on the rising edge of tap K. |
+| vctl | Higher vctl gives more tail current and less delay. `preset` pulls vctl to the minimum-delay end. |
+| Band | `band1 band0`, 0 is the fastest band. |
+| Standby | `line_en` low turns off the line, replica OTA, converters, samplers, interpolators and buffers. |
+
+## Ports
+
+| Block | Ports |
+|---|---|
+| bias_core | vdd vss pb |
+| ref_buffer | vdd vss pb ref line_en trim outp outn refd |
+| dcc | vdd vss pb line_en tap0p tap0n trim |
+| delay_stage | vdd vss inp inn outp outn vbn |
+| load_bank | vdd vss outp outn band1 band0 |
+| delay_line | vdd vss inp inn vbn band1 band0 tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n |
+| replica_bias | vdd vss pb vctl line_en vbn |
+| converter | vdd vss pb line_en inp inn out |
+| pfd | vdd vss ref_c fb_c pfd_en up upb dn dnb |
+| charge_pump | vdd vss pb up upb dn dnb hold pump1 pump0 vctl |
+| loop_filter | vdd vss vctl preset |
+| vctl_monitor | vdd vss pb vctl vctl_high vctl_low |
+| lock_sampler | vdd vss ref_c fb_c tap2_c outside_clear early outside harmonic |
+| divider | vdd vss clk clk_div |
+| interpolator | vdd vss pb line_en earlyp earlyn latep laten code3 code2 code1 code0 outp outn |
+| output_buffer | vdd vss pb line_en inp inn out |
+
+## Signal meanings
+
+| Signal | Meaning |
+|---|---|
+| ref | CMOS reference input, 450 to 800 MHz |
+| outp, outn (ref_buffer) | complementary drive of the dummy stage in front of tap 0 |
+| refd | always-on CMOS copy of the reference for the divider |
+| trim | dcc output, sets the duty cycle of the reference buffer |
+| ref_c | CMOS tap 0 from its converter |
+| fb_c | CMOS inverted tap 4 from its converter (inputs swapped) |
+| tap2_c | CMOS tap 2 from its converter, for the harmonic flop |
+| up, upb, dn, dnb | PFD outputs and complements; up raises vctl (less delay) |
+| pump1 pump0 | pump current code |
+| hold | pump sources off, vctl held |
+| preset | pulls vctl to the minimum-delay end |
+| pfd_en | arms the PFD through a flop on the falling edge of ref_c |

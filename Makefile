@@ -1,0 +1,30 @@
+# kaytap build, test and sign-off targets
+
+PYTHON ?= python3
+export MPLCONFIGDIR ?= /tmp/kaytap-matplotlib
+export TMPDIR ?= /tmp
+
+.PHONY: setup test sim model plots clean
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+# Every transistor bench at every corner
+sim: setup
+	signoff run signoff/kaytap.toml
+
+# Exit status 2 keeps the missing model from reading as a pass
+model:
+	@echo "model: the sampled loop model is not built yet, its rows are pending" >&2
+	@exit 2
+
+# CYCLES and TUNING name fresh bench data to copy into doc/plots first
+plots: setup
+	$(PYTHON) -m kaytap.plots $(if $(CYCLES),--cycles $(CYCLES)) $(if $(TUNING),--tuning $(TUNING))
+
+clean:
+	rm -rf build .pytest_cache
+	find . -name __pycache__ -type d -prune -exec rm -rf {} +

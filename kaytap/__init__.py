@@ -1,0 +1,1 @@
+"""Measurement code and bench runners for the kaytap DLL."""

@@ -1,0 +1,135 @@
+"""Figures for the documents, drawn from the data files that the benches write."""
+
+import argparse
+import re
+import shutil
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+PLOTS = ROOT / "doc" / "plots"
+CYCLES_DATA = "loop_cycles.csv"
+TUNING_DATA = "line_tuning.csv"
+TUNING_COLUMNS = ("band", "vctl", "delay_ps")
+SIZE_INCHES = (6, 4)
+DOTS_PER_INCH = 100
+
+
+class PlotError(ValueError):
+    """A data file that cannot be plotted."""
+
+
+def read_table(path, columns):
+    """Rows of a CSV or whitespace-separated file as a dict of float arrays.
+
+    Lines starting with # are comments, the first of which is returned as the caption. A
+    first row of names picks the columns by name, otherwise they are taken in the order given.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path}: no such data file")
+    caption, rows, header = "", [], None
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        line = line.strip()
+        if not line:
+            continue
+        if line.startswith("#"):
+            caption = caption or line.lstrip("# ")
+            continue
+        fields = [field for field in re.split(r"[,\s]+", line) if field]
+        if header is None and not rows and not _numeric(fields[0]):
+            header = fields
+            continue
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise PlotError(f"{path}:{number}: non-numeric field in {line[:80]}") from None
+        if len(rows[-1]) != len(rows[0]):
+            raise PlotError(f"{path}:{number}: {len(rows[-1])} fields where the first row has {len(rows[0])}")
+    if not rows:
+        raise PlotError(f"{path}: no data rows")
+
+    table = np.array(rows)
+    header = header or list(columns)
+    missing = [name for name in columns if name not in header]
+    if missing or len(header) != table.shape[1]:
+        raise PlotError(f"{path}: columns {' '.join(header)} do not hold {' '.join(columns)}")
+    return {name: table[:, header.index(name)] for name in columns}, caption
+
+
+def _numeric(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def _save(figure, path, source):
+    figure.tight_layout()
+    figure.savefig(path, dpi=DOTS_PER_INCH, metadata={"Software": "python3 -m kaytap.plots", "Source": source})
+    plt.close(figure)
+
+
+def lock_transient(source, target):
+    data, caption = read_table(source, ("cycle", "error_ps"))
+    figure, axes = plt.subplots(figsize=SIZE_INCHES)
+    axes.plot(data["cycle"], data["error_ps"], lw=1)
+    axes.axhline(0, color="gray", lw=0.5)
+    step = re.search(r"step at cycle (\d+)", caption)
+    if step:
+        axes.axvline(int(step[1]), color="gray", lw=0.5, ls="--")
+    axes.set_xlabel("reference cycle")
+    axes.set_ylabel("tap 4 - tap 0 - T/2 (ps)")
+    axes.set_title(f"Lock transient\n{caption or Path(source).name}", fontsize=9)
+    axes.grid(alpha=0.3)
+    _save(figure, target, Path(source).name)
+
+
+def tuning_curves(source, target):
+    data, caption = read_table(source, TUNING_COLUMNS)
+    figure, axes = plt.subplots(figsize=SIZE_INCHES)
+    for band in np.unique(data["band"]):
+        rows = data["band"] == band
+        order = np.argsort(data["vctl"][rows])
+        axes.plot(data["vctl"][rows][order], data["delay_ps"][rows][order], marker=".", label=f"band {band:g}")
+    axes.set_xlabel("vctl (V)")
+    axes.set_ylabel("line delay (ps)")
+    axes.set_title(f"Delay line tuning\n{caption or Path(source).name}", fontsize=9)
+    axes.legend(fontsize=8)
+    axes.grid(alpha=0.3)
+    _save(figure, target, Path(source).name)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m kaytap.plots")
+    parser.add_argument("--cycles", help=f"a {CYCLES_DATA} from a loop bench run, copied into the output folder")
+    parser.add_argument("--tuning", help="band, vctl, delay_ps table from a line bench run, copied likewise")
+    parser.add_argument("--out", default=str(PLOTS), help="folder of the data and figures")
+    arguments = parser.parse_args(argv)
+
+    folder = Path(arguments.out)
+    folder.mkdir(parents=True, exist_ok=True)
+    jobs = ((arguments.cycles, CYCLES_DATA, "lock_transient.png", lock_transient),
+            (arguments.tuning, TUNING_DATA, "line_tuning.png", tuning_curves))
+    try:
+        for given, name, figure, draw in jobs:
+            data = folder / name
+            draw(given or data, folder / figure)
+            if given and Path(given).resolve() != data.resolve():
+                shutil.copyfile(given, data)
+            print(f"wrote {folder / figure} from {given or data}")
+    except (PlotError, OSError) as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

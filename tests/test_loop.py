@@ -1,0 +1,85 @@
+import numpy as np
+import pytest
+
+from kaytap.loop import LoopError, average_power, cycle_errors, locked, phase_error, settle_index, worst
+
+PERIOD = 1 / 622e6
+
+
+def taps(line_delay, cycles=40, start=0.3e-9):
+    tap0 = start + PERIOD * np.arange(cycles)
+    return tap0, tap0 + line_delay
+
+
+def test_errors_of_a_known_line():
+    tap0, tap4 = taps(PERIOD / 2 + 7e-12)
+    times, errors = cycle_errors(tap0, tap4, PERIOD)
+    assert times == pytest.approx(tap0)
+    assert errors == pytest.approx(np.full(40, 7e-12), abs=1e-15)
+
+
+def test_swapped_taps_flip_the_sign():
+    tap0, tap4 = taps(PERIOD / 2 + 7e-12)
+    _, errors = cycle_errors(tap4, tap0, PERIOD)
+    assert np.mean(errors) == pytest.approx(-7e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("offset", [15e-12, -15e-12])
+def test_late_and_early_lines_read_positive(offset):
+    _, errors = cycle_errors(*taps(PERIOD / 2 + offset), PERIOD)
+    assert phase_error(errors) == pytest.approx(15e-12, abs=1e-15)
+
+
+def test_phase_error_uses_the_last_cycles():
+    errors = np.concatenate([np.full(30, 40e-12), np.full(20, 4e-12)])
+    assert phase_error(errors) == pytest.approx(4e-12)
+    assert phase_error(errors, cycles=40) == pytest.approx(22e-12)
+    with pytest.raises(LoopError):
+        phase_error(errors[:10])
+
+
+def test_no_tap4_edge_after_tap0():
+    with pytest.raises(LoopError):
+        cycle_errors([2e-9, 3e-9], [1e-9], PERIOD)
+
+
+def test_locked():
+    assert locked(np.full(20, 40e-12)) == 1
+    assert locked(np.full(20, -40e-12)) == 1
+    assert locked(np.full(20, 60e-12)) == 0
+    assert locked(np.full(20, -60e-12)) == 0
+    wandering = 10e-12 + 4e-12 * np.where(np.arange(20) % 2, 1, -1)
+    assert locked(wandering) == 0
+    assert locked(10e-12 + 2e-12 * np.where(np.arange(20) % 2, 1, -1)) == 1
+    settling = np.concatenate([np.linspace(200e-12, 0, 30), np.zeros(20)])
+    assert locked(settling) == 1
+    assert locked(settling[:40]) == 0
+
+
+def test_settle_index():
+    errors = np.concatenate([np.full(5, 1e-12), 50e-12 * 0.8 ** np.arange(40)])
+    index = settle_index(errors, 5e-12)
+    expected = 5 + int(np.ceil(np.log(0.1) / np.log(0.8)))
+    assert index == expected
+    assert settle_index(np.full(30, 2e-12), 5e-12) == 0
+    ringing = 20e-12 * np.where(np.arange(30) % 2, 1, -1)
+    assert settle_index(ringing, 5e-12) is None
+
+
+def test_average_power_weights_by_time():
+    time = np.array([0, 1, 1.001, 2, 3, 4, 5, 6, 7, 8, 9, 10.0]) * 1e-9
+    current = np.where(time < 5e-9, 1e-3, 3e-3)
+    vdd = np.full(time.size, 1.8)
+    assert average_power(time, vdd, current, 6e-9, 10e-9) == pytest.approx(5.4e-3)
+    assert average_power(time, vdd, current, 0, 4e-9) == pytest.approx(1.8e-3)
+    with pytest.raises(LoopError):
+        average_power(time, vdd, current, 8e-9, 12e-9)
+
+
+def test_worst_in_both_orders():
+    assert worst([3.0, -7.0]) == -7.0
+    assert worst([-7.0, 3.0]) == -7.0
+    assert worst([2.0, 9.0]) == 9.0
+    assert worst([9.0, 2.0]) == 9.0
+    with pytest.raises(LoopError):
+        worst([])

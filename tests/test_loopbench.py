@@ -1,0 +1,103 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+def run_bench(tmp_path, deck, header=".param vdd=1.8 line_offset=12p\n", drop=(), extra=()):
+    (tmp_path / "header.spice").write_text(header)
+    (tmp_path / "cells.spice").write_text("* no cells in the stand-in\n")
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment |= {"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+                    "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_VDD": "1.8", "SIGNOFF_CORNER": "tt"}
+    for name in drop:
+        environment.pop(name)
+    done = subprocess.run([sys.executable, "-m", "kaytap.loopbench", "--deck", str(deck), "--cycles", "80",
+                           "--step-cycle", "40", *extra], cwd=ROOT, env=environment, capture_output=True, text=True,
+                          timeout=300)
+    figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
+    return done, figures
+
+
+def test_standin_line_of_known_offset(tmp_path):
+    done, figures = run_bench(tmp_path, CASES / "loop_standin.sp")
+    assert done.returncode == 0, done.stderr
+    assert figures["locked"] == 1
+    assert figures["phase_error_ps"] == pytest.approx(12, abs=0.3)
+    assert figures["phase_error_before_step_ps"] == pytest.approx(12, abs=0.3)
+    assert figures["settle_cycles"] == 0
+    assert figures["power_mw"] == pytest.approx(18, rel=1e-3)
+    assert figures["cycles"] == 80
+    assert figures["cpu_s"] > 0
+    rows = (tmp_path / "run" / "loop_cycles.csv").read_text().splitlines()
+    assert rows[1] == "cycle,time_ns,error_ps,vctl_v"
+    assert len(rows) == 82
+    errors = [float(row.split(",")[2]) for row in rows[2:]]
+    assert min(errors) == pytest.approx(12, abs=0.5)
+    assert max(errors) == pytest.approx(12, abs=0.5)
+
+
+def test_standin_early_line_is_not_locked(tmp_path):
+    done, figures = run_bench(tmp_path, CASES / "loop_standin.sp", header=".param vdd=1.8 line_offset=-80p\n")
+    assert done.returncode == 0, done.stderr
+    assert figures["locked"] == 0
+    assert figures["phase_error_ps"] == pytest.approx(80, abs=0.3)
+
+
+def test_reference_source_carries_the_step(tmp_path):
+    from kaytap.loopbench import Reference
+
+    reference = Reference(cycles=10, step_cycle=4)
+    edges = reference.rising_edges()
+    assert edges[2] == pytest.approx(3 * reference.period)
+    assert edges[3] == pytest.approx(4 * reference.period + 50e-12)
+    assert edges[-1] == pytest.approx(10 * reference.period + 50e-12)
+    assert reference.period == pytest.approx(1.6077e-9, rel=1e-4)
+    points = reference.pwl_points(1.8)
+    assert [time for time, _ in points] == sorted(time for time, _ in points)
+
+
+def test_ngspice_error_fails_the_bench(tmp_path):
+    done, figures = run_bench(tmp_path, CASES / "loop_error.sp")
+    assert done.returncode != 0
+    assert "ngspice reported" in done.stderr
+    assert not figures
+
+
+def test_missing_environment_fails(tmp_path):
+    done, figures = run_bench(tmp_path, CASES / "loop_standin.sp", drop=["SIGNOFF_NETLIST"])
+    assert done.returncode != 0
+    assert "SIGNOFF_NETLIST" in done.stderr
+    assert not figures
+
+
+def test_missing_deck_fails(tmp_path):
+    done, figures = run_bench(tmp_path, tmp_path / "absent.sp")
+    assert done.returncode != 0
+    assert not figures
+
+
+def test_truncated_run_fails(tmp_path):
+    deck = tmp_path / "short.sp"
+    text = (CASES / "loop_standin.sp").read_text()
+    deck.write_text(text.replace("tran $&loop_tstep $&loop_tstop", "tran $&loop_tstep 100n"))
+    done, figures = run_bench(tmp_path, deck)
+    assert done.returncode != 0
+    assert "stops" in done.stderr
+    assert not figures
+
+
+def test_missing_data_fails(tmp_path):
+    deck = tmp_path / "silent.sp"
+    text = (CASES / "loop_standin.sp").read_text()
+    deck.write_text(text.replace("wrdata loop.dat", "* wrdata loop.dat"))
+    done, figures = run_bench(tmp_path, deck)
+    assert done.returncode != 0
+    assert "no such waveform" in done.stderr
+    assert not figures

@@ -132,7 +132,7 @@ def write_deck(folder, body_deck, header, netlist, corner, reference, vdd):
         f"* kaytap closed loop at {corner}, from {body_deck.name}\n"
         f'.include "{Path(header).resolve()}"\n'
         f'.include "{Path(netlist).resolve()}"\n'
-        f"{body[1] if len(body) > 1 else ''}\n.end\n")
+        f"{body[1].replace('$ROOT', str(ROOT)) if len(body) > 1 else ''}\n.end\n")
     return deck
 
 

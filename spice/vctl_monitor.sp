@@ -1,0 +1,32 @@
+* vctl_monitor: comparators near both ends of the vctl range
+
+.subckt vctl_monitor vdd vss pb vctl vctl_high vctl_low
+
+* trips, 0.58 vdd and 0.37 vdd
+xrd1 vdd thi vss sky130_fd_pr__res_high_po w=0.35 l=165.5 ; total 360 kohm, 5 uA
+xrd2 thi tlo vss sky130_fd_pr__res_high_po w=0.35 l=82.7 ; sets the window width
+xrd3 tlo vss vss sky130_fd_pr__res_high_po w=0.35 l=145.8 ; sets V_LO
+
+* high trip, nmos pair because the trip sits near 1.1 V
+xph nbh pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; half Iu
+xnbh nbh nbh vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; mirror diode
+xnth th nbh vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; half Iu tail
+xnh1 oh vctl th vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; L=0.5 for lower offset
+xnh2 mh thi th vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches xnh1
+xplh1 oh mh vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; mirror load
+xplh2 mh mh vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; mirror load
+xih1p vctl_high oh vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; output inverter
+xih1n vctl_high oh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; output inverter
+
+* low trip, pmos pair because the trip sits near 0.7 V
+xptl tl pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; half Iu tail
+xpl1 ol vctl tl vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; short L, lowest pfet threshold
+xpl2 ml tlo tl vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xpl1
+xnll1 ol ml vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; mirror load
+xnll2 ml ml vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; mirror load
+xil1p olb ol vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; output inverter
+xil1n olb ol vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; output inverter
+xil2p vctl_low olb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; buffer
+xil2n vctl_low olb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; buffer
+
+.ends vctl_monitor

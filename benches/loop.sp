@@ -1,6 +1,6 @@
 * kaytap closed loop at 622 MHz, every block on transistors
 .include ref.pwl.sp
-.include start.sp
+.include start_point.sp
 .include $ROOT/benches/drivers.sp
 
 * supplies, the IP apart from the bench

@@ -22,11 +22,21 @@ from pathlib import Path
 
 import numpy as np
 
-from kaytap import edges, loop
+from kaytap import edges, loop, start
 from kaytap.waveforms import read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 DEFAULT_DECK = ROOT / "benches" / "loop.sp"
+START_DECK = ROOT / "benches" / "loop_start.sp"
+START_FILE = "start_point.sp"
+START_CYCLES = 60
+START_SETTLE_CYCLES = 17
+BANDS = 4
+
+# The band search accepts a band between the vctl monitor's trips, less an offset allowance
+TRIP_FRACTIONS = (0.37, 0.58)
+TRIP_OFFSET = 0.02
+LOCK_OFFSET = 50e-12
 DECK_VARIABLE = "KAYTAP_LOOP_DECK"
 ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
 
@@ -121,15 +131,15 @@ def settings():
     return values
 
 
-def write_deck(folder, body_deck, header, netlist, corner, reference, vdd):
+def write_deck(folder, body_deck, header, netlist, corner, reference, vdd, name="loop.sp"):
     body_deck = Path(body_deck)
     if not body_deck.is_file():
         raise BenchError(f"no bench deck {body_deck}")
     body = body_deck.read_text().split("\n", 1)
     (folder / REFERENCE_FILE).write_text(reference.source(vdd))
-    deck = folder / "loop.sp"
+    deck = folder / name
     deck.write_text(
-        f"* kaytap closed loop at {corner}, from {body_deck.name}\n"
+        f"* kaytap {deck.stem} at {corner}, from {body_deck.name}\n"
         f'.include "{Path(header).resolve()}"\n'
         f'.include "{Path(netlist).resolve()}"\n'
         f"{body[1].replace('$ROOT', str(ROOT)) if len(body) > 1 else ''}\n.end\n")
@@ -210,6 +220,34 @@ def write_cycles(path, times, errors, data, step_index, run_name, reference):
             table.writerow(row)
 
 
+def find_start(values, folder, timeout):
+    """Band and vctl that put the line LOCK_OFFSET slow of lock at this corner.
+
+    The line, its bias and its tap loads run open loop with vctl ramped across the window in
+    every band. This stands in for the band search of the logic, which is not part of the run.
+    """
+    vdd = values["SIGNOFF_VDD"]
+    reference = Reference(step=0.0, cycles=START_CYCLES, step_cycle=START_CYCLES - 1)
+    deck = write_deck(folder, START_DECK, values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"],
+                      values["SIGNOFF_CORNER"], reference, vdd, name="line_start.sp")
+    for band in range(BANDS):
+        (folder / f"start_band{band}.dat").unlink(missing_ok=True)
+    _, cpu = simulate(deck, timeout)
+
+    curves = {}
+    for band in range(BANDS):
+        data = read_wrdata(folder / f"start_band{band}.dat", TAP0 + TAP4 + ("control",),
+                           min_rows=MIN_POINTS_PER_CYCLE * reference.cycles, end_time=reference.stop_time)
+        curves[band] = start.delay_curve(data["time"], *(data[name] for name in TAP0 + TAP4), data["control"],
+                                         settle_time=START_SETTLE_CYCLES * reference.period)
+    window = tuple(fraction * vdd + sign * TRIP_OFFSET for fraction, sign in zip(TRIP_FRACTIONS, (1, -1)))
+    band, vctl, lock_vctl = start.choose(curves, reference.period / 2, LOCK_OFFSET, window)
+    (folder / START_FILE).write_text(
+        f"* start point found by kaytap.loopbench at {values['SIGNOFF_CORNER']}\n"
+        f".param start_band1={band // 2} start_band0={band % 2} start_vctl={vctl:.5f}\n")
+    return band, vctl, lock_vctl, cpu
+
+
 def run(arguments):
     values = settings()
     folder = Path(values["SIGNOFF_DIR"])
@@ -218,6 +256,12 @@ def run(arguments):
     if not 0 < reference.step_cycle < reference.cycles:
         raise BenchError(f"step cycle {reference.step_cycle} lies outside the run of {reference.cycles} cycles")
 
+    if arguments.start_point:
+        # A given start point, for stand-in decks that have no line to search
+        (folder / START_FILE).write_text(Path(arguments.start_point).read_text())
+        band = start_vctl = lock_vctl = start_cpu = None
+    else:
+        band, start_vctl, lock_vctl, start_cpu = find_start(values, folder, arguments.timeout)
     deck = write_deck(folder, arguments.deck, values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"],
                       values["SIGNOFF_CORNER"], reference, values["SIGNOFF_VDD"])
     (folder / DATA_FILE).unlink(missing_ok=True)
@@ -237,6 +281,11 @@ def run(arguments):
             print(f"{name} = {figures[name]}")
         else:
             print(f"{name} = {figures[name]:.4f}")
+    if band is not None:
+        print(f"start_band = {band}")
+        print(f"start_vctl_v = {start_vctl:.4f}")
+        print(f"open_loop_lock_vctl_v = {lock_vctl:.4f}")
+        print(f"start_cpu_s = {start_cpu:.2f}")
     print(f"cpu_s = {cpu:.2f}")
     print(f"cycles = {figures['cycles']}")
 
@@ -247,11 +296,12 @@ def main(argv=None):
                         help=f"bench deck (default ${DECK_VARIABLE} or benches/loop.sp)")
     parser.add_argument("--cycles", type=int, default=Reference.cycles, help="reference cycles in the run")
     parser.add_argument("--step-cycle", type=int, default=Reference.step_cycle, help="cycle of the phase step")
+    parser.add_argument("--start-point", help="file of start parameters to use instead of the open-loop search")
     parser.add_argument("--timeout", type=float, default=3600, help="seconds before ngspice is stopped")
     arguments = parser.parse_args(argv)
     try:
         run(arguments)
-    except (BenchError, ValueError, KeyError, OSError) as error:
+    except (BenchError, ValueError, KeyError, OSError) as error:  # StartError is a ValueError
         print(f"loopbench: {error}", file=sys.stderr)
         return 1
     return 0

@@ -19,7 +19,8 @@ def run_bench(tmp_path, deck, header=".param vdd=1.8 line_offset=12p\n", drop=()
     for name in drop:
         environment.pop(name)
     done = subprocess.run([sys.executable, "-m", "kaytap.loopbench", "--deck", str(deck), "--cycles", "80",
-                           "--step-cycle", "40", *extra], cwd=ROOT, env=environment, capture_output=True, text=True,
+                           "--step-cycle", "40",
+                           "--start-point", str(CASES / "start_point.sp"), *extra], cwd=ROOT, env=environment, capture_output=True, text=True,
                           timeout=300)
     figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
     return done, figures

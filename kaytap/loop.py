@@ -3,7 +3,10 @@
 import numpy as np
 
 LOCK_CYCLES = 20
-LOCK_SPREAD = 3e-12
+# A noiseless transistor loop still moves a few ps from cycle to cycle (pump ripple and bias
+# kicks from the other blocks), so lock allows that ripple but no drift.
+LOCK_RIPPLE = 10e-12
+LOCK_DRIFT = 2e-12
 LOCK_WINDOW = 50e-12
 
 
@@ -41,11 +44,13 @@ def phase_error(errors, cycles=LOCK_CYCLES):
     return abs(float(np.mean(_last(errors, cycles))))
 
 
-def locked(errors, cycles=LOCK_CYCLES, spread=LOCK_SPREAD, window=LOCK_WINDOW):
-    """1 when every one of the last `cycles` errors lies within `spread` of their mean and the mean within `window`."""
+def locked(errors, cycles=LOCK_CYCLES, ripple=LOCK_RIPPLE, drift=LOCK_DRIFT, window=LOCK_WINDOW):
+    """1 when the last `cycles` errors all lie inside +-`window`, span no more than `ripple`
+    peak to peak, and the mean of their second half is within `drift` of their first half's."""
     tail = _last(errors, cycles)
-    mean = float(np.mean(tail))
-    return int(bool(np.all(np.abs(tail - mean) <= spread) and abs(mean) <= window))
+    half = cycles // 2
+    moved = abs(float(np.mean(tail[half:]) - np.mean(tail[:half])))
+    return int(bool(np.all(np.abs(tail) <= window) and np.ptp(tail) <= ripple and moved <= drift))
 
 
 def settle_index(errors, band, target=None, cycles=LOCK_CYCLES):

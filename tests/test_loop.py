@@ -48,9 +48,13 @@ def test_locked():
     assert locked(np.full(20, -40e-12)) == 1
     assert locked(np.full(20, 60e-12)) == 0
     assert locked(np.full(20, -60e-12)) == 0
-    wandering = 10e-12 + 4e-12 * np.where(np.arange(20) % 2, 1, -1)
+    wandering = 10e-12 + 6e-12 * np.where(np.arange(20) % 2, 1, -1)
     assert locked(wandering) == 0
-    assert locked(10e-12 + 2e-12 * np.where(np.arange(20) % 2, 1, -1)) == 1
+    assert locked(10e-12 + 4e-12 * np.where(np.arange(20) % 2, 1, -1)) == 1
+    drifting = np.linspace(0, 8e-12, 20)
+    assert locked(drifting) == 0
+    assert locked(drifting[::-1]) == 0
+    assert locked(np.full(20, 48e-12) + 4e-12 * np.where(np.arange(20) % 2, 1, -1)) == 0
     settling = np.concatenate([np.linspace(200e-12, 0, 30), np.zeros(20)])
     assert locked(settling) == 1
     assert locked(settling[:40]) == 0

@@ -2,24 +2,34 @@
 
 ## Converter
 
-Every tap has the same converter: an NMOS pair (W = 1 um, L = 0.15 um) on a 40 uA tail mirrored from one pb unit, diode PMOS loads, and a push-pull output that mirrors each side at 2:1 into one node, followed by two inverters. The output follows `inp`, so the fb_c converter, with tap 4's inputs swapped, makes its rising edge from the same input transition as ref_c. The rising output comes through a single PMOS mirror and the falling output through a PMOS and an NMOS mirror, so the falling edge is 15 to 30 ps slower. Only rising edges of ref_c, fb_c and tap2_c are timed by the PFD and the samplers. With `line_en` low the tail and its reference are off and the output is parked low.
+Every tap has the same converter: an NMOS pair (W = 1 um, L = 0.15 um) on a 40 uA tail mirrored from one pb unit, diode PMOS loads, and a push-pull output that mirrors each side at 2:1 into one node, followed by two inverters. The output follows `inp`, so the fb_c converter, with tap 4's inputs swapped, makes its rising edge from the same input transition as ref_c. The rising output comes through a single PMOS mirror and the falling output through a PMOS and an NMOS mirror. Only rising edges of ref_c, fb_c and tap2_c are timed by the PFD and the samplers. With `line_en` low the tail and its reference are off and the output is parked low.
 
-Delay from the differential crossing of the input to `out` at vdd/2, with a 150 ps tap edge, swing per side peak to peak, output loaded by two inverters:
+The converter is the weak point of the loop's static phase error, because the PFD sees any difference of delay between the tap 0 and tap 4 converters. The aim is a rising delay of 150 ps or less at tt, changing by 5 ps or less over swings of 0.1 to 0.6 V per side, common modes of 0.65 to 1.0 V and tap edges of 150 to 300 ps (20 to 80%). The present converter misses both by a wide margin, as the table shows.
 
-| Corner | CM (V) | Swing (mV) | Rise (ps) | Fall (ps) | Supply (uA) |
+Delay is from the differential crossing of the input to `out` at vdd/2, measured on the fifth cycle. The taps are pulse sources through 2 kohm, and `out` drives two bench inverters and 6 fF of wire. Swing is per side, peak to peak. A delay of -1 means that the output did not switch.
+
+| CM (V) | Swing (V) | Rise, 150 ps edge (ps) | Fall, 150 ps edge (ps) | Rise, 300 ps edge (ps) | Fall, 300 ps edge (ps) |
 |---|---|---|---|---|---|
-| tt | 0.8 | 150 | 322 | 329 | 70 |
-| tt | 1.0 | 150 | 222 | 239 | 122 |
-| tt | 1.0 | 300 | 198 | 217 | 112 |
-| tt | 1.2 | 300 | 190 | 209 | 120 |
-| ss | 0.8 | 150 | 417 | 414 | 65 |
-| ss | 1.0 | 300 | 244 | 260 | 107 |
-| ss | 1.2 | 300 | 231 | 246 | 119 |
-| ff | 0.8 | 150 | 229 | 237 | 84 |
-| ff | 1.0 | 300 | 160 | 182 | 121 |
-| ff | 1.2 | 300 | 156 | 176 | 128 |
+| 0.65 | 0.1 | -1 | -1 | -1 | -1 |
+| 0.65 | 0.2 | 660 | 563 | 694 | 583 |
+| 0.65 | 0.4 | 416 | 443 | 475 | 498 |
+| 0.65 | 0.6 | 317 | 347 | 382 | 411 |
+| 0.8 | 0.1 | 392 | 369 | 426 | 390 |
+| 0.8 | 0.2 | 325 | 338 | 362 | 365 |
+| 0.8 | 0.4 | 269 | 294 | 310 | 329 |
+| 0.8 | 0.6 | 241 | 266 | 282 | 304 |
+| 1.0 | 0.1 | 273 | 292 | 305 | 326 |
+| 1.0 | 0.2 | 239 | 254 | 269 | 285 |
+| 1.0 | 0.4 | 218 | 237 | 241 | 257 |
+| 1.0 | 0.6 | 208 | 229 | 229 | 247 |
 
-At 1.0 V and 300 mV the rising delay spans 160 to 244 ps over the corners. Standby current is 2 nA at tt (11 nA at ss) with the output at 0 V. The supply is 0.11 to 0.12 mA at a common mode of 1.0 V or above, a little over the 0.1 mA budget, because the output mirrors carry up to 80 uA during each edge.
+These are tt figures. The supply current is 36 to 133 uA depending on common mode, and in standby it is 2 nA with `out` at 0 V. The ss and ff rows have not been rerun on this bench. The earlier bench (150 ps edge, 50 ohm source, no wire) gave a rising delay at 1.0 V and 0.3 V swing of 198 ps at tt, 244 ps at ss and 160 ps at ff.
+
+Most of the spread comes from the common mode. The NMOS pair needs about 0.76 V of gate-source voltage for 20 uA at tt, so the tail leaves saturation below a common mode of about 0.9 V. At a fixed common mode of 1.0 V the swing alone moves the rising delay by 65 ps (150 ps edge), which is the effect that separated tap 0 and tap 4 in the first closed-loop run.
+
+A version that couples each input through a 72 fF MIM capacitor onto gates biased at about 1.0 V through 90 kohm of res_high_po has no common-mode dependence at all. With a diode-loaded first stage (60 uA), a mirror-loaded second stage (40 uA) and an inverter with 20 kohm of feedback after it, it measured at tt (200 ps edge, same load) a rising delay of 296, 262 and 249 ps at swings of 0.1, 0.2 and 0.6 V, for 152 to 168 uA. It is too slow and still moves by 47 ps with swing, so it has not replaced the present converter. It also turns a duty-cycle error of the tap into a delay shift of about the duty error times the edge time, with opposite sign on the swapped fb_c converter. The back end (second stage and feedback inverter) takes about 200 ps of its delay because its gain-bandwidth is too low at these currents.
+
+Command, from `benches/`: `ngspice -b converter.sp`. The deck prints every case as `rise_ps_e<edge>_cm<cm>_sw<swing> = value`, plus `rise_spread_ps`, `missing_edges`, `standby_ua` and `standby_out_v`.
 
 ## Lock sampler
 

@@ -9,6 +9,8 @@ converter delay over tap swing, common mode and edge
 .param edge=200
 .param period=1.608n
 .param ramp={edge*1e-12/0.6}
+.param high={cm+swing/2}
+.param low={cm-swing/2}
 
 vsupply vdd 0 {vdd}
 vconv vddc 0 {vdd}
@@ -22,9 +24,12 @@ venable level 0 {vdd}
 xenable level line_en vdd 0 bench_level
 
 * tap with line-like edges and source impedance
-* swing is per side peak to peak, edge is 20 to 80 percent in ps
-vtapp srcp 0 pulse({cm-swing/2} {cm+swing/2} 200p {ramp} {ramp} {period/2-ramp} {period})
-vtapn srcn 0 pulse({cm+swing/2} {cm-swing/2} 200p {ramp} {ramp} {period/2-ramp} {period})
+* Swing is per side peak to peak, edge is 20 to 80 percent in ps. Each wave
+* starts in the middle of a rising edge, so the coupling capacitors start at
+* the mean of the tap and only the bias feedback has to settle. Delays are
+* read on the eighth cycle, more than ten bias time constants in.
+vtapp srcp 0 pwl(0 {cm} {ramp/2} {high} {period/2-ramp/2} {high} {period/2+ramp/2} {low} {period-ramp/2} {low} {period} {cm}) r=0
+vtapn srcn 0 pwl(0 {cm} {ramp/2} {low} {period/2-ramp/2} {low} {period/2+ramp/2} {high} {period-ramp/2} {high} {period} {cm}) r=0
 rtapp srcp inp 2k
 rtapn srcn inn 2k
 
@@ -41,26 +46,29 @@ option method=trap
 let rise_max = 0
 let rise_min = 1e6
 let missing_edges = 0
+let current_max = 0
 foreach edgeval 150 300
-  foreach cmval 0.65 0.8 1.0
+  foreach cmval 0.55 0.8 1.0
     foreach swval 0.1 0.2 0.4 0.6
       alterparam cm=$cmval
       alterparam swing=$swval
       alterparam edge=$edgeval
       reset
-      tran 2p 9n 0 2p
+      tran 2p 14.4n 0 2p
       let vd = v(inp)-v(inn)
       let out_rise = -1
       let out_fall = -1
-      meas tran in_rise when vd=0 rise=5
-      meas tran in_fall when vd=0 fall=5
-      meas tran out_rise when v(out)=0.9 rise=5
-      meas tran out_fall when v(out)=0.9 fall=5
-      meas tran current_a avg i(vconv) from=6n to=7.608n
+      meas tran in_rise when vd=0 rise=1 from=12.7n to=13.1n
+      meas tran in_fall when vd=0 fall=1 from=13.5n to=13.9n
+      meas tran out_rise when v(out)=0.9 rise=1 from=12.7n to=13.5n
+      meas tran out_fall when v(out)=0.9 fall=1 from=13.6n to=14.4n
+      meas tran current_a avg i(vconv) from=11.256n to=12.864n
       let rise_ps = (out_rise-in_rise)*1e12
       let fall_ps = (out_fall-in_fall)*1e12
-      * no output edge prints -1
+      * no output edge prints -1 and stays out of the extremes
+      let found = 1
       if out_rise < 0
+        let found = 0
         let rise_ps = -1
         let missing_edges = missing_edges+1
       end
@@ -68,10 +76,13 @@ foreach edgeval 150 300
         let fall_ps = -1
       end
       let current_ua = -current_a*1e6
-      if rise_ps > rise_max
+      if current_ua > current_max
+        let current_max = current_ua
+      end
+      if found > 0 & rise_ps > rise_max
         let rise_max = rise_ps
       end
-      if rise_ps > 0 & rise_ps < rise_min
+      if found > 0 & rise_ps < rise_min
         let rise_min = rise_ps
       end
       echo "rise_ps_e{$edgeval}_cm{$cmval}_sw{$swval} = $&rise_ps"
@@ -85,6 +96,7 @@ echo "rise_max_ps = $&rise_max"
 echo "rise_min_ps = $&rise_min"
 echo "rise_spread_ps = $&rise_spread"
 echo "missing_edges = $&missing_edges"
+echo "current_max_ua = $&current_max"
 
 * standby
 alterparam cm=0.8
@@ -92,9 +104,9 @@ alterparam swing=0.2
 alterparam edge=200
 reset
 alter venable dc=0
-tran 20p 4n 0 20p
-meas tran standby_a avg i(vconv) from=2n to=4n
-meas tran standby_out avg v(out) from=2n to=4n
+tran 20p 6n 0 20p
+meas tran standby_a avg i(vconv) from=2.784n to=6n
+meas tran standby_out avg v(out) from=2.784n to=6n
 let standby_ua = -standby_a*1e6
 echo "standby_ua = $&standby_ua"
 echo "standby_out_v = $&standby_out"

@@ -2,34 +2,40 @@
 
 ## Converter
 
-Every tap has the same converter: an NMOS pair (W = 1 um, L = 0.15 um) on a 40 uA tail mirrored from one pb unit, diode PMOS loads, and a push-pull output that mirrors each side at 2:1 into one node, followed by two inverters. The output follows `inp`, so the fb_c converter, with tap 4's inputs swapped, makes its rising edge from the same input transition as ref_c. The rising output comes through a single PMOS mirror and the falling output through a PMOS and an NMOS mirror. Only rising edges of ref_c, fb_c and tap2_c are timed by the PFD and the samplers. With `line_en` low the tail and its reference are off and the output is parked low.
+Every tap has the same converter. Each input is coupled through an 80 fF MIM capacitor onto its own CMOS inverter (n 2 um, p 5 um), which is biased at its own threshold by 13 kohm of res_high_po from its output to its input. Two smaller inverters (n 0.84 um, p 2 um) follow on each side, DC coupled, and the last pair is cross-coupled weakly (W = 0.42 um, L = 0.3 um) so that both sides switch together. `out` is an inverter on the `inp` side, and the `inn` side drives an equal dummy. The output rises when `inp` rises, so the fb_c converter, with tap 4's inputs swapped, makes its rising edge from the falling edge of tap 4p just as ref_c does from the rising edge of tap 0p. With `line_en` low the feedback resistors are opened by series switches, `inp`'s gate node is pulled to vss and `inn`'s to vdd, so no stage draws crowbar current and `out` is parked low. `pb` is not used.
 
-The converter is the weak point of the loop's static phase error, because the PFD sees any difference of delay between the tap 0 and tap 4 converters. The aim is a rising delay of 150 ps or less at tt, changing by 5 ps or less over swings of 0.1 to 0.6 V per side, common modes of 0.65 to 1.0 V and tap edges of 150 to 300 ps (20 to 80%). The present converter misses both by a wide margin, as the table shows.
+The coupling removes the tap common mode completely. The low feedback resistance is deliberate. The gate node relaxes toward the threshold between edges (about 0.1 ns), so each edge arrives partly differentiated. With 100 to 200 kohm the node sat far from the threshold before each edge and the first stage had to slew out of saturation on its crowbar current, which cost 50 to 90 ps more at small swing.
 
-Delay is from the differential crossing of the input to `out` at vdd/2, measured on the fifth cycle. The taps are pulse sources through 2 kohm, and `out` drives two bench inverters and 6 fF of wire. Swing is per side, peak to peak. A delay of -1 means that the output did not switch.
+The converter is the weak point of the loop's static phase error, because the PFD sees any difference of rising delay between the tap 0 and tap 4 converters. The aim is a rising delay of 150 ps or less at tt, changing by 5 ps or less over swings of 0.1 to 0.6 V per side, common modes of 0.55 to 1.0 V and tap edges of 150 to 300 ps (20 to 80%). The common mode now costs nothing, but the swing still moves the delay by about 70 ps, and the delay at 0.1 V swing is 190 to 200 ps.
 
-| CM (V) | Swing (V) | Rise, 150 ps edge (ps) | Fall, 150 ps edge (ps) | Rise, 300 ps edge (ps) | Fall, 300 ps edge (ps) |
-|---|---|---|---|---|---|
-| 0.65 | 0.1 | -1 | -1 | -1 | -1 |
-| 0.65 | 0.2 | 660 | 563 | 694 | 583 |
-| 0.65 | 0.4 | 416 | 443 | 475 | 498 |
-| 0.65 | 0.6 | 317 | 347 | 382 | 411 |
-| 0.8 | 0.1 | 392 | 369 | 426 | 390 |
-| 0.8 | 0.2 | 325 | 338 | 362 | 365 |
-| 0.8 | 0.4 | 269 | 294 | 310 | 329 |
-| 0.8 | 0.6 | 241 | 266 | 282 | 304 |
-| 1.0 | 0.1 | 273 | 292 | 305 | 326 |
-| 1.0 | 0.2 | 239 | 254 | 269 | 285 |
-| 1.0 | 0.4 | 218 | 237 | 241 | 257 |
-| 1.0 | 0.6 | 208 | 229 | 229 | 247 |
+Delay is from the differential crossing of the input to `out` at vdd/2, on the eighth cycle. The taps are piecewise-linear sources through 2 kohm that start in the middle of a rising edge, so the coupling capacitors start at the tap's mean, and `out` drives two bench inverters and 6 fF of wire. Swing is per side, peak to peak. The rising delay is identical at common modes of 0.55, 0.8 and 1.0 V to the printed digit, so the table gives one column per edge and corner.
 
-These are tt figures. The supply current is 36 to 133 uA depending on common mode, and in standby it is 2 nA with `out` at 0 V. The ss and ff rows have not been rerun on this bench. The earlier bench (150 ps edge, 50 ohm source, no wire) gave a rising delay at 1.0 V and 0.3 V swing of 198 ps at tt, 244 ps at ss and 160 ps at ff.
+| Swing (V) | tt, 150 ps (ps) | tt, 300 ps (ps) | ss, 150 ps (ps) | ss, 300 ps (ps) | ff, 150 ps (ps) | ff, 300 ps (ps) |
+|---|---|---|---|---|---|---|
+| 0.1 | 198.6 | 192.8 | 388.2 | 416.1 | 75.0 | 24.8 |
+| 0.2 | 174.1 | 168.5 | 325.5 | 373.1 | 58.8 | 5.1 |
+| 0.4 | 149.3 | 143.0 | 254.5 | 306.9 | 47.4 | -8.0 |
+| 0.6 | 134.4 | 125.0 | 219.3 | 256.4 | 45.2 | -9.2 |
 
-Most of the spread comes from the common mode. The NMOS pair needs about 0.76 V of gate-source voltage for 20 uA at tt, so the tail leaves saturation below a common mode of about 0.9 V. At a fixed common mode of 1.0 V the swing alone moves the rising delay by 65 ps (150 ps edge), which is the effect that separated tap 0 and tap 4 in the first closed-loop run.
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| rise_min_ps | 125.0 | 219.3 | -9.2 |
+| rise_max_ps | 198.6 | 416.1 | 75.0 |
+| rise_spread_ps | 73.7 | 196.7 | 84.3 |
+| missing_edges | 0 | 0 | 0 |
+| current_max_ua | 186 | 171 | 266 |
+| standby_ua | 0.03 | 0.04 | 0.02 |
+| standby_out_v | 0.000 | 0.000 | 0.000 |
 
-A version that couples each input through a 72 fF MIM capacitor onto gates biased at about 1.0 V through 90 kohm of res_high_po has no common-mode dependence at all. With a diode-loaded first stage (60 uA), a mirror-loaded second stage (40 uA) and an inverter with 20 kohm of feedback after it, it measured at tt (200 ps edge, same load) a rising delay of 296, 262 and 249 ps at swings of 0.1, 0.2 and 0.6 V, for 152 to 168 uA. It is too slow and still moves by 47 ps with swing, so it has not replaced the present converter. It also turns a duty-cycle error of the tap into a delay shift of about the duty error times the edge time, with opposite sign on the swapped fb_c converter. The back end (second stage and feedback inverter) takes about 200 ps of its delay because its gain-bandwidth is too low at these currents.
+ss is 105 C at 1.71 V and ff is -40 C at 1.89 V. The supply current at tt is 138 to 186 uA, highest at the smallest swing because the first stages then spend more of the cycle near their threshold. The first converter, run on this bench at tt, gives no edge in 6 of the 24 cases (every case at 0.55 V) and spreads 208 to 509 ps over the rest.
 
-Command, from `benches/`: `ngspice -b converter.sp`. The deck prints every case as `rise_ps_e<edge>_cm<cm>_sw<swing> = value`, plus `rise_spread_ps`, `missing_edges`, `standby_ua` and `standby_out_v`.
+Note that the delay at ff with 300 ps edges is negative. The partly differentiated input lets a large, slow edge trip the chain before the differential crossing. This is harmless to the loop by itself but shows that the delay follows the slope of the edge, not only its crossing.
+
+The coupling also turns a duty-cycle error of the tap into a delay shift. At tt with 0.2 V swing, a tap duty of 51% instead of 50% delays the rising output by 2.8 ps with 150 ps edges and by 5.5 ps with 300 ps edges. The swapped fb_c converter shifts the other way for the same duty error, so the ref_c to fb_c offset grows by up to twice these figures per percent.
+
+The remaining swing dependence is the gain-bandwidth of the inverter chain. An inverter biased at its threshold at these currents reaches unity gain at about 12 GHz with an equal inverter as its load (13 ps), so a small, slow input takes a stage or two longer to reach a full CMOS level than a large one. A linear chain of diode-loaded inverters, which would make the delay independent of swing, measured 300 to 380 ps. ss at 105 C is the worst case, because the threshold current and with it the gain-bandwidth fall there.
+
+Command, from `benches/`: `ngspice -b converter.sp`. The deck prints every case as `rise_ps_e<edge>_cm<cm>_sw<swing> = value` (with `fall_ps_...` and `current_ua_...`), then `rise_min_ps`, `rise_max_ps`, `rise_spread_ps`, `missing_edges`, `current_max_ua`, `standby_ua` and `standby_out_v`. A delay of -1 means that the output did not switch.
 
 ## Lock sampler
 

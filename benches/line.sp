@@ -1,4 +1,4 @@
-* line: delay range, band overlap, gain and headroom of the delay line
+* line: delay range, band overlap, gain, swing and headroom of the delay line
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/bias_core.sp
@@ -6,6 +6,7 @@
 .include ../spice/delay_stage.sp
 .include ../spice/load_bank.sp
 .include ../spice/delay_line.sp
+.include ../spice/vctl_monitor.sp
 
 .param vdd=1.8
 .param vctl=0.9 b1=0 b0=0 per=1.6n
@@ -17,6 +18,7 @@ vddr vddr 0 {vdd}
 
 * bias
 xcore vddr 0 pb bias_core
+xmon vddr 0 pb vctl vhigh vlow vctl_monitor
 xrep vddr 0 pb vctl en vbn replica_bias
 vctls vctls 0 {vctl}
 rctl vctls vctl 1k
@@ -71,34 +73,45 @@ xl4n t4n tapload
 set num_threads=1
 option method=trap
 
-* Monitor trips as fractions of vdd, as in vctl_monitor, less the comparator
-* offset allowance; every range figure is taken inside this window.
-op
-let vsup = v(vdd)
-set vsup = "$&vsup"
+* monitor trips
+* The line is unpowered for this sweep, because the whole line in a DC sweep
+* needs gmin stepping at every point; the next reset powers it again.
+alter vddl dc=0
+dc vctls 0.5 1.2 5m
+meas dc trhi when v(vhigh)=0.9 rise=1
+meas dc trlo when v(vlow)=0.9 fall=1
+set strhi = "$&trhi"
+set strlo = "$&trlo"
 setplot const
-let v_lo_frac = 0.37
-let v_hi_frac = 0.58
+let vtrip_hi = $strhi
+let vtrip_lo = $strlo
+echo vctl_high_trip_v = $&vtrip_hi
+echo vctl_low_trip_v = $&vtrip_lo
+
+* The comparators get 20 mV of offset allowance at each end, and every range
+* figure is taken inside the trips less that allowance.
 let v_offset = 0.02
-let vlo = v_lo_frac*$vsup + v_offset
-let vhi = v_hi_frac*$vsup - v_offset
-let npts = 7
+let vlo = vtrip_lo + v_offset
+let vhi = vtrip_hi - v_offset
+echo vctl_window_lo_v = $&vlo
+echo vctl_window_hi_v = $&vhi
+
+let npts = 9
 let vx = vector(4*npts)
 let dx = vector(4*npts)
-let ilx = vector(4*npts)
-let irx = vector(4*npts)
 let mx = vector(4*npts)
-let cmx = vector(4*npts)
 let swx = vector(4*npts)
 let guess = vector(4)
 let guess[0] = 500e-12
-let guess[1] = 700e-12
-let guess[2] = 950e-12
-let guess[3] = 1300e-12
+let guess[1] = 650e-12
+let guess[2] = 850e-12
+let guess[3] = 1100e-12
 let k = 0
 let band = 0
+echo band vctl delay_ps > line_curves.txt
 
-* sweep, slow end last so each period follows the last delay
+* Each point runs twice, the second time at twice the delay found by the
+* first, so every delay is read at a period of twice its own value.
 while band < 4
   setplot const
   let bit1 = floor(band/2)
@@ -110,29 +123,36 @@ while band < 4
   while j < npts
     setplot const
     let vc = vhi - (vhi - vlo)*j/(npts - 1)
-    let pr = 2*dprev
-    let tstop = 8*pr
-    let tstep = pr/50
-    let tm = 6*pr
     alterparam vctl = $&vc
-    alterparam per = $&pr
-    reset
-    tran $&tstep $&tstop
-    let x0 = v(t0p) - v(t0n)
-    let x2 = v(t2p) - v(t2n)
-    let x4 = v(t4p) - v(t4n)
-    meas tran ta when x0=0 rise=1 td=$&const.tm
-    meas tran tb when x4=0 rise=1 td=$&ta
-    meas tran sw max x2 from=$&const.tm to=$&const.tstop
-    meas tran cm avg v(t2p) from=$&const.tm to=$&const.tstop
-    meas tran il avg i(vddl) from=$&const.tm to=$&const.tstop
-    meas tran ir avg i(vddr) from=$&const.tm to=$&const.tstop
-    let dd = tb - ta
-    set sd = "$&dd"
-    set ssw = "$&sw"
-    set scm = "$&cm"
-    set sil = "$&il"
-    set sir = "$&ir"
+    let pass = 0
+    while pass < 2
+      setplot const
+      let pr = 2*dprev
+      let tstop = 10*pr
+      let tstep = pr/50
+      let tm = 8*pr
+      alterparam per = $&pr
+      reset
+      tran $&tstep $&tstop
+      let x0 = v(t0p) - v(t0n)
+      let x1 = v(t1p) - v(t1n)
+      let x2 = v(t2p) - v(t2n)
+      let x3 = v(t3p) - v(t3n)
+      let x4 = v(t4p) - v(t4n)
+      meas tran ta when x0=0 rise=1 td=$&const.tm
+      meas tran tb when x4=0 rise=1 td=$&ta
+      meas tran s1 pp x1 from=$&const.tm to=$&const.tstop
+      meas tran s2 pp x2 from=$&const.tm to=$&const.tstop
+      meas tran s3 pp x3 from=$&const.tm to=$&const.tstop
+      meas tran s4 pp x4 from=$&const.tm to=$&const.tstop
+      let smin = min(min(s1, s2), min(s3, s4))
+      let dd = tb - ta
+      set sd = "$&dd"
+      set ssw = "$&smin"
+      setplot const
+      let dprev = $sd
+      let pass = pass + 1
+    end
     op
     let mg = @m.xdl.xstage2.xm6.msky130_fd_pr__nfet_01v8[vds] - @m.xdl.xstage2.xm6.msky130_fd_pr__nfet_01v8[vdsat]
     set smg = "$&mg"
@@ -140,13 +160,10 @@ while band < 4
     let vx[k] = vc
     let dx[k] = $sd
     let swx[k] = $ssw
-    let cmx[k] = $scm
-    let ilx[k] = -$sil
-    let irx[k] = -$sir
     let mx[k] = $smg
-    let dprev = $sd
     let dps = $sd*1e12
     echo curve band $&band vctl $&vc delay_ps $&dps
+    echo $&band $&vc $&dps >> line_curves.txt
     let k = k + 1
     let j = j + 1
   end
@@ -208,55 +225,186 @@ while b < 3
   let b = b + 1
 end
 echo band_overlap_pct = $&ov
+let mgmin = vecmin(mx)*1e3
+echo tail_margin_mv = $&mgmin
+let swmin = vecmin(swx)
+echo tap_swing_min_pp_v = $&swmin
 
 * 804 ps point in the first band that reaches it, as the band search picks
 let target = 804e-12
-let found = 0
+let bsel = -1
 let b = 0
 while b < 4
-  if found = 0
+  if bsel < 0
     if dmax[b] >= target
       if dmin[b] <= target
-        let j = 0
-        while j < npts - 1
-          let da = dx[b*npts + j]
-          let db = dx[b*npts + j + 1]
-          if da <= target
-            if db >= target
-              let va = vx[b*npts + j]
-              let vb = vx[b*npts + j + 1]
-              let vat = va + (vb - va)*(target - da)/(db - da)
-              let kdl = (db - da)/(vb - va)*1e9
-              let bsel = b
-              let ila = ilx[b*npts + j]
-              let ilb = ilx[b*npts + j + 1]
-              let iline = 1e3*(ila + (ilb - ila)*(target - da)/(db - da))
-              let ira = irx[b*npts + j]
-              let irep = 1e3*ira
-              let cma = cmx[b*npts + j]
-              let swa = 2*swx[b*npts + j]
-              let found = 1
-            end
-          end
-          let j = j + 1
-        end
+        let bsel = b
       end
     end
   end
   let b = b + 1
 end
+let va = vlo
+let vb = vhi
+let j = 0
+while j < npts - 1
+  let da = dx[bsel*npts + j]
+  let db = dx[bsel*npts + j + 1]
+  if da <= target
+    if db >= target
+      let va = vx[bsel*npts + j]
+      let vb = vx[bsel*npts + j + 1]
+      let dva = da
+      let dvb = db
+    end
+  end
+  let j = j + 1
+end
+
+* Regula falsi (Illinois) at the 622 MHz period itself, where the
+* self-consistent period is exactly 1.608 ns, then K_DL from 10 mV either side.
+let bit1 = floor(bsel/2)
+let bit0 = bsel - 2*bit1
+alterparam b1 = $&bit1
+alterparam b0 = $&bit0
+let pr = 2*target
+alterparam per = $&pr
+let tstop = 10*pr
+let tstep = pr/50
+let tm = 8*pr
+* The delay at 1.608 ns differs from the sweep's own-period value by a few
+* ps, so both ends of the bracket are read again at 1.608 ns and moved out
+* in 20 mV steps until they straddle 804 ps.
+let fa = 1
+let fb = -1
+let ntry = 0
+while fa > 0
+  setplot const
+  alterparam vctl = $&va
+  reset
+  tran $&tstep $&tstop
+  let x0 = v(t0p) - v(t0n)
+  let x4 = v(t4p) - v(t4n)
+  meas tran ta when x0=0 rise=1 td=$&const.tm
+  meas tran tb when x4=0 rise=1 td=$&ta
+  let dd = tb - ta
+  set sd = "$&dd"
+  setplot const
+  let fa = $sd - target
+  if fa > 0
+    let va = va + 0.02
+  end
+  let ntry = ntry + 1
+  if ntry > 5
+    let fa = -1e-12
+  end
+end
+let ntry = 0
+while fb < 0
+  setplot const
+  alterparam vctl = $&vb
+  reset
+  tran $&tstep $&tstop
+  let x0 = v(t0p) - v(t0n)
+  let x4 = v(t4p) - v(t4n)
+  meas tran ta when x0=0 rise=1 td=$&const.tm
+  meas tran tb when x4=0 rise=1 td=$&ta
+  let dd = tb - ta
+  set sd = "$&dd"
+  setplot const
+  let fb = $sd - target
+  if fb < 0
+    let vb = vb - 0.02
+  end
+  let ntry = ntry + 1
+  if ntry > 5
+    let fb = 1e-12
+  end
+end
+let side = 0
+let it = 0
+while it < 6
+  setplot const
+  let vn = va - fa*(vb - va)/(fb - fa)
+  alterparam vctl = $&vn
+  reset
+  tran $&tstep $&tstop
+  let x0 = v(t0p) - v(t0n)
+  let x4 = v(t4p) - v(t4n)
+  meas tran ta when x0=0 rise=1 td=$&const.tm
+  meas tran tb when x4=0 rise=1 td=$&ta
+  let dd = tb - ta
+  set sd = "$&dd"
+  setplot const
+  let fn = $sd - target
+  if fn < 0
+    let va = vn
+    let fa = fn
+    if side < 0
+      let fb = fb/2
+    end
+    let side = -1
+  else
+    let vb = vn
+    let fb = fn
+    if side > 0
+      let fa = fa/2
+    end
+    let side = 1
+  end
+  let it = it + 1
+end
+let vctl_622 = vn
+let vk = vector(2)
+let dk = vector(2)
+let vk[0] = vctl_622 - 0.01
+let vk[1] = vctl_622 + 0.01
+let i = 0
+while i < 2
+  setplot const
+  let vq = vk[i]
+  alterparam vctl = $&vq
+  reset
+  tran $&tstep $&tstop
+  let x0 = v(t0p) - v(t0n)
+  let x4 = v(t4p) - v(t4n)
+  meas tran ta when x0=0 rise=1 td=$&const.tm
+  meas tran tb when x4=0 rise=1 td=$&ta
+  let dd = tb - ta
+  set sd = "$&dd"
+  setplot const
+  let dk[i] = $sd
+  let i = i + 1
+end
+let kdl = (dk[1] - dk[0])/(vk[1] - vk[0])*1e9
+
+* taps, common mode and currents at the 622 MHz point
+alterparam vctl = $&vctl_622
+reset
+tran $&tstep $&tstop
+let x0 = v(t0p) - v(t0n)
+let x1 = v(t1p) - v(t1n)
+let x2 = v(t2p) - v(t2n)
+let x3 = v(t3p) - v(t3n)
+let x4 = v(t4p) - v(t4n)
+meas tran ta when x0=0 rise=1 td=$&const.tm
+meas tran tb when x4=0 rise=1 td=$&ta
+meas tran s0 pp x0 from=$&const.tm to=$&const.tstop
+meas tran s4 pp x4 from=$&const.tm to=$&const.tstop
+meas tran cm avg v(t2p) from=$&const.tm to=$&const.tstop
+meas tran il avg i(vddl) from=$&const.tm to=$&const.tstop
+meas tran ir avg i(vddr) from=$&const.tm to=$&const.tstop
+let d622 = (tb - ta)*1e12
+let iline = -il*1e3
+let irep = -ir*1e3
 echo band_at_804 = $&bsel
-echo vctl_at_804_v = $&vat
+echo vctl_622 = $&vctl_622
+echo delay_at_vctl_622_ps = $&d622
 echo k_dl_ns_per_v = $&kdl
+echo tap0_swing_pp_v = $&s0
+echo tap4_swing_pp_v = $&s4
+echo tap_cm_v = $&cm
 echo line_current_ma = $&iline
 echo replica_core_current_ma = $&irep
-echo tap_cm_v = $&cma
-echo tap_swing_pp_v = $&swa
-let mgmin = vecmin(mx)*1e3
-echo tail_margin_mv = $&mgmin
-let swmin = 2*vecmin(swx)
-echo tap_swing_min_pp_v = $&swmin
-echo vctl_window_lo_v = $&vlo
-echo vctl_window_hi_v = $&vhi
 .endc
 .end

@@ -8,7 +8,7 @@
 .include ../spice/delay_line.sp
 
 .param vdd=1.8
-.param vctl=0.795 b1=0 b0=1 per=1.608n
+.param vctl=0.858 b1=0 b0=1 per=1.608n
 
 * supplies, line and replica measured apart
 vdd vdd 0 {vdd}

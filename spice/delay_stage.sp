@@ -1,23 +1,25 @@
-* delay_stage: swing-limited differential cell, AC-coupled inputs
+* delay_stage: full-switching differential cell, AC-coupled inputs
 
 .subckt delay_stage vdd vss inp inn outp outn vbn
 
-* gate bias, about 0.64 vdd
-xrtop vdd gbias vss sky130_fd_pr__res_high_po w=0.35 l=70 ; divider about 10 uA
-xrbot gbias vss vss sky130_fd_pr__res_high_po w=0.35 l=125 ; sets gbias near 0.64 vdd
+* gate bias, about 0.58 vdd
+xrtop vdd gbias vss sky130_fd_pr__res_high_po w=0.35 l=82 ; divider about 10 uA
+xrbot gbias vss vss sky130_fd_pr__res_high_po w=0.35 l=113 ; sets gbias near 0.58 vdd
 
 * input coupling
-xcp inp gp sky130_fd_pr__cap_mim_m3_1 w=6 l=7 ; 84 fF, about 6x the pair gate
-xcn inn gn sky130_fd_pr__cap_mim_m3_1 w=6 l=7 ; 84 fF, about 6x the pair gate
-xrbp gp gbias vss sky130_fd_pr__res_high_po w=0.35 l=33 ; 30 kohm, 3 ns with the coupling cap
-xrbn gn gbias vss sky130_fd_pr__res_high_po w=0.35 l=33 ; 30 kohm, 3 ns with the coupling cap
+xcp inp gp sky130_fd_pr__cap_mim_m3_1 w=9 l=9 ; 162 fF, about 4x the pair gate
+xcn inn gn sky130_fd_pr__cap_mim_m3_1 w=9 l=9 ; 162 fF, about 4x the pair gate
+xrbp gp gbias vss sky130_fd_pr__res_high_po w=0.35 l=22 ; 20 kohm, 3.2 ns with the coupling cap
+xrbn gn gbias vss sky130_fd_pr__res_high_po w=0.35 l=22 ; 20 kohm, 3.2 ns with the coupling cap
 
 * pair, loads, limiter, tail
-xm1 outn gp tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; wide for gain over the diode load
-xm2 outp gn tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; wide for gain over the diode load
-xm3 outn outn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; sets tap common mode near 0.85 V
-xm4 outp outp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; sets tap common mode near 0.85 V
-xm5 outp vdd outn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak, clamps only large swings
-xm6 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; L=0.5 for output resistance, 40 to 220 uA
+* The loads are narrower and longer than a plain diode load would be, so
+* the pair sees a DC gain of 2.3 to 3.8 and steers its tail fully.
+xm1 outn gp tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; wide, near weak inversion for gm
+xm2 outp gn tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; wide, near weak inversion for gm
+xm3 outn outn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; Vov sets swing, cm 0.45 to 0.8 V
+xm4 outp outp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; Vov sets swing, cm 0.45 to 0.8 V
+xm5 outp vdd outn vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; very weak, keeps the gain
+xm6 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; wide for headroom at ss, 75 to 300 uA
 
 .ends delay_stage

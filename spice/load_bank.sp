@@ -21,21 +21,21 @@ xi4n seg2 band1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 xi4p seg2 band1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; minimum decode gate
 
 * always-on base
-xc0p outp vss sky130_fd_pr__cap_mim_m3_1 w=5.83 l=5.83 ; always-on base, 68 fF
-xc0n outn vss sky130_fd_pr__cap_mim_m3_1 w=5.83 l=5.83 ; always-on base, 68 fF
+xc0p outp vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; always-on base, 18 fF
+xc0n outn vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; always-on base, 18 fF
 
 * segments, switched at the bottom plate so the switch sees vss
-xc1p outp b1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 ; 47 fF, first geometric step
-xs1p b1p seg1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; about 25 ps with seg1
-xc1n outn b1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 ; 47 fF, first geometric step
-xs1n b1n seg1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; about 25 ps with seg1
-xc2p outp b2p sky130_fd_pr__cap_mim_m3_1 w=5.74 l=5.74 ; 66 fF, 1.4x seg1
-xs2p b2p seg2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 25 ps with seg2
-xc2n outn b2n sky130_fd_pr__cap_mim_m3_1 w=5.74 l=5.74 ; 66 fF, 1.4x seg1
-xs2n b2n seg2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 25 ps with seg2
-xc3p outp b3p sky130_fd_pr__cap_mim_m3_1 w=6.82 l=6.82 ; 93 fF, 1.4x seg2
-xs3p b3p seg3 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; about 25 ps with seg3
-xc3n outn b3n sky130_fd_pr__cap_mim_m3_1 w=6.82 l=6.82 ; 93 fF, 1.4x seg2
-xs3n b3n seg3 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; about 25 ps with seg3
+xc1p outp b1p sky130_fd_pr__cap_mim_m3_1 w=4.42 l=4.42 ; 39 fF, first step
+xs1p b1p seg1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; switch RC about 15 ps
+xc1n outn b1n sky130_fd_pr__cap_mim_m3_1 w=4.42 l=4.42 ; 39 fF, first step
+xs1n b1n seg1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; switch RC about 15 ps
+xc2p outp b2p sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1 ; 52 fF, 1.35x seg1
+xs2p b2p seg2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; switch RC about 15 ps
+xc2n outn b2n sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1 ; 52 fF, 1.35x seg1
+xs2n b2n seg2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; switch RC about 15 ps
+xc3p outp b3p sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; 72 fF, 1.4x seg2
+xs3p b3p seg3 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; switch RC about 15 ps
+xc3n outn b3n sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; 72 fF, 1.4x seg2
+xs3n b3n seg3 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; switch RC about 15 ps
 
 .ends load_bank

@@ -15,30 +15,28 @@ xpsw srcu enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xpu nbias pb srcu vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one Iu from pb
 xnd nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long for mirror matching
 
-* fixed share, 1 Iu
-xnfix vtgt nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 Iu fixed share
+* fixed share, 1.5 Iu
+xnfix vtgt nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 1.5 Iu fixed share
 
 * steered share, up to 4.5 Iu
 xnstail stail nbias vss vss sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; 4.5 Iu steered share
 xns1 vtgt vctl stail vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; wide, steers fully within about 0.15 V
 xns2 vdd vref stail vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; matches xns1
 
-* target diode, two replica loads wide
-xptgt vtgt vtgt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; two replica loads wide
+* target diode
+xptgt vtgt vtgt vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.2 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; same as the replica load
 
 * replica gate bias, same ratio as the stage
-xrgb1 vdd gbias vss sky130_fd_pr__res_high_po w=0.35 l=70 ; same ratio as the stage divider
-xrgb2 gbias vss vss sky130_fd_pr__res_high_po w=0.35 l=125 ; same ratio as the stage divider
+xrgb1 vdd gbias vss sky130_fd_pr__res_high_po w=0.35 l=82 ; same ratio as the stage divider
+xrgb2 gbias vss vss sky130_fd_pr__res_high_po w=0.35 l=113 ; same ratio as the stage divider
 
-* replica stage at a quarter of a line stage
-* Its loads mirror the target diode and its output is vbn itself, so the
-* tail settles where it sinks exactly the steered current. The pair keeps
+* replica stage, a fifth of a line stage's current
+* Its load mirrors the target diode and its output is vbn itself, so the
+* tail settles where it sinks exactly the target current. The pair keeps
 * the replica tail at the same Vds as a line tail.
-xrl1 vbn vtgt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; quarter of a stage load
-xrl2 vbn vtgt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; quarter of a stage load
-xrp1 vbn gbias rtail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; quarter of the pair, split
-xrp2 vbn gbias rtail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; quarter of the pair, split
-xrt rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58 ; quarter of a stage tail
+xrl1 vbn vtgt vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.2 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; both stage loads at quarter width
+xrp1 vbn gbias rtail vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; both pair halves at quarter width
+xrt rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.5 ad=2.784 as=2.784 pd=19.78 ps=19.78 ; a fifth of a stage tail
 
 * vbn decoupling and standby pull-down
 xcdec vbn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; about 0.8 pF against tail kickback

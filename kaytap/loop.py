@@ -8,6 +8,8 @@ LOCK_CYCLES = 20
 LOCK_RIPPLE = 10e-12
 LOCK_DRIFT = 2e-12
 LOCK_WINDOW = 50e-12
+# A loop pinned at the end of its range shows a flat error too, so vctl must hold still
+LOCK_CONTROL_DRIFT = 2e-3
 
 
 class LoopError(ValueError):
@@ -51,6 +53,11 @@ def locked(errors, cycles=LOCK_CYCLES, ripple=LOCK_RIPPLE, drift=LOCK_DRIFT, win
     half = cycles // 2
     moved = abs(float(np.mean(tail[half:]) - np.mean(tail[:half])))
     return int(bool(np.all(np.abs(tail) <= window) and np.ptp(tail) <= ripple and moved <= drift))
+
+
+def control_drift(control, cycles=LOCK_CYCLES):
+    """Largest move of vctl, sampled once a cycle, over the last `cycles` samples."""
+    return float(np.ptp(_last(control, cycles)))
 
 
 def settle_index(errors, band, target=None, cycles=LOCK_CYCLES):

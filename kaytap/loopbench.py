@@ -195,8 +195,12 @@ def measure(data, reference, cycles=loop.LOCK_CYCLES):
     power = loop.average_power(time, data[SUPPLY[0]], data[SUPPLY[1]], stop - cycles * reference.period, stop)
     if power < 0:
         raise BenchError(f"negative supply power {power:.4g} W: idd must be the current drawn from vdd")
+    if CONTROL not in data:
+        raise BenchError(f"the deck wrote no {CONTROL}, so lock can't be told from a loop pinned at its end")
+    drift = loop.control_drift(np.interp(times, time, data[CONTROL]), cycles)
     figures = {
-        "locked": loop.locked(errors, cycles),
+        "locked": int(loop.locked(errors, cycles) and drift <= loop.LOCK_CONTROL_DRIFT),
+        "vctl_drift_mv": drift * 1e3,
         "phase_error_ps": loop.phase_error(errors, cycles) * 1e12,
         "phase_error_before_step_ps": loop.phase_error(errors[:step_index], cycles) * 1e12,
         "settle_cycles": settle,
@@ -273,7 +277,7 @@ def run(arguments):
     run_name = f"loop bench ({Path(arguments.deck).name}) at {values['SIGNOFF_CORNER']}"
     write_cycles(folder / CYCLES_FILE, times, errors, data, step_index, run_name, reference)
 
-    for name in ("locked", "phase_error_ps", "phase_error_before_step_ps", "settle_cycles", "power_mw"):
+    for name in ("locked", "vctl_drift_mv", "phase_error_ps", "phase_error_before_step_ps", "settle_cycles", "power_mw"):
         if figures[name] is None:
             print(f"loopbench: {name} not printed, the error never stayed within "
                   f"{SETTLE_BAND * 1e12:g} ps of its final mean", file=sys.stderr)

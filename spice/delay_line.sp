@@ -1,9 +1,12 @@
-* delay_line: dummy stage, four stages, end load, a bank on every tap
+* delay_line: two dummy stages, four stages, end load, a bank on every tap
 
 .subckt delay_line vdd vss inp inn vbn band1 band0 tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n
 
-* dummy stage makes tap 0
-xdummy vdd vss inp inn tap0p tap0n vbn delay_stage
+* Two dummy stages make tap 0. The first takes the buffer's full CMOS swing, so
+* the second, and with it tap 0, is driven like every stage of the line.
+xdummy1 vdd vss inp inn prep pren vbn delay_stage
+xbankpre vdd vss prep pren band1 band0 load_bank
+xdummy2 vdd vss prep pren tap0p tap0n vbn delay_stage
 
 * line
 xstage1 vdd vss tap0p tap0n tap1p tap1n vbn delay_stage

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from kaytap.loop import LoopError, average_power, cycle_errors, locked, phase_error, settle_index, worst
+from kaytap.loop import LoopError, average_power, control_drift, cycle_errors, locked, phase_error, settle_index, worst
 
 PERIOD = 1 / 622e6
 
@@ -87,3 +87,13 @@ def test_worst_in_both_orders():
     assert worst([9.0, 2.0]) == 9.0
     with pytest.raises(LoopError):
         worst([])
+
+
+def test_control_drift():
+    steady = 0.85 + 0.5e-3 * np.where(np.arange(30) % 2, 1, -1)
+    assert control_drift(steady) == pytest.approx(1e-3)
+    falling = np.linspace(0.7, 0.65, 30)
+    assert control_drift(falling) == pytest.approx(0.05 * 19 / 29)
+    assert control_drift(falling[::-1]) == pytest.approx(0.05 * 19 / 29)
+    with pytest.raises(LoopError):
+        control_drift(falling[:10])

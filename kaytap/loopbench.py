@@ -29,7 +29,7 @@ ROOT = Path(__file__).resolve().parents[1]
 DEFAULT_DECK = ROOT / "benches" / "loop.sp"
 START_DECK = ROOT / "benches" / "loop_start.sp"
 START_FILE = "start_point.sp"
-START_CYCLES = 60
+START_CYCLES = 45
 START_SETTLE_CYCLES = 17
 BANDS = 4
 
@@ -256,7 +256,7 @@ def run(arguments):
     values = settings()
     folder = Path(values["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
-    reference = Reference(cycles=arguments.cycles, step_cycle=arguments.step_cycle)
+    reference = Reference(cycles=arguments.cycles, step_cycle=arguments.step_cycle, duty=arguments.duty)
     if not 0 < reference.step_cycle < reference.cycles:
         raise BenchError(f"step cycle {reference.step_cycle} lies outside the run of {reference.cycles} cycles")
 
@@ -300,6 +300,7 @@ def main(argv=None):
                         help=f"bench deck (default ${DECK_VARIABLE} or benches/loop.sp)")
     parser.add_argument("--cycles", type=int, default=Reference.cycles, help="reference cycles in the run")
     parser.add_argument("--step-cycle", type=int, default=Reference.step_cycle, help="cycle of the phase step")
+    parser.add_argument("--duty", type=float, default=Reference.duty, help="reference duty cycle")
     parser.add_argument("--start-point", help="file of start parameters to use instead of the open-loop search")
     parser.add_argument("--timeout", type=float, default=3600, help="seconds before ngspice is stopped")
     arguments = parser.parse_args(argv)

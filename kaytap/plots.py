@@ -18,6 +18,7 @@ CYCLES_DATA = "loop_cycles.csv"
 TUNING_DATA = "line_tuning.csv"
 TUNING_COLUMNS = ("band", "vctl", "delay_ps")
 SIZE_INCHES = (6, 4)
+START_CYCLES_CLIPPED = 5
 DOTS_PER_INCH = 100
 
 
@@ -85,9 +86,14 @@ def lock_transient(source, target):
     step = re.search(r"step at cycle (\d+)", caption)
     if step:
         axes.axvline(int(step[1]), color="gray", lw=0.5, ls="--")
+    # The first cycles, while the line's coupling capacitors charge, would set the scale
+    shown = data["error_ps"][data["cycle"] >= START_CYCLES_CLIPPED]
+    if shown.size:
+        margin = max(10.0, 0.1 * float(np.ptp(shown)))
+        axes.set_ylim(float(shown.min()) - margin, float(shown.max()) + margin)
     axes.set_xlabel("reference cycle")
     axes.set_ylabel("tap 4 - tap 0 - T/2 (ps)")
-    axes.set_title(f"Lock transient\n{caption or Path(source).name}", fontsize=9)
+    axes.set_title(f"Lock transient\n{caption.split(', written by')[0] or Path(source).name}", fontsize=9)
     axes.grid(alpha=0.3)
     _save(figure, target, Path(source).name)
 

@@ -24,12 +24,12 @@ First review
      - A pfd_en release between the feedback edge and the next reference edge pairs the wrong edges and pumps to the minimum delay for ever.
      - high
      - The PFD is armed by a flop on the falling edge of ref_c.
-     - PFD arming deck at three release points (doc/pump.md) and the behavioural loop (doc/behavioural-loop.md). The release sweep on the transistor loop is not run yet.
+     - PFD arming deck at three release points (doc/pump.md), the behavioural loop (doc/behavioural-loop.md), and the transistor loop from preset with pfd_en released at three points of the period at tt (doc/loop.md). The releases at 450 and 800 MHz and the standby-exit sweep are not run yet.
    * - R3
      - A toggling early bit never settles in a noiseless first-order loop, so locked never asserts.
      - high
      - Window flops at plus and minus t_w with a sticky outside flop, and two vctl comparators for the band search.
-     - Sampler bench (50% point of each flop). The cocotb case with a static offset is not built yet.
+     - Sampler bench, 50% point of each flop at tt, ss and ff, and row lock_window. The cocotb case with a static offset is not built yet.
    * - R4
      - Standby drew about three times its 150 uW.
      - high
@@ -39,7 +39,7 @@ First review
      - The loop sets D to T minus tap 0's high time, so 1% of reference duty error is 16 ps of line error.
      - high
      - A duty-cycle corrector on tap 0, and the phase error measured at the taps.
-     - dcc bench with a 48/52 and a 52/48 reference at tt (doc/refpath.md). The runs at ss and ff are not made yet.
+     - Loop run at tt with a 48/52 reference: D is 20.0 ps above T/2 against 20.7 ps at 50/50 (doc/loop.md), and the dcc bench at tt (doc/refpath.md). The dcc's residual on tap 0 is 12 to 19 ps, above its 3 ps budget, and the runs at ss and ff are not made yet.
    * - R6
      - Taps 0 to 3 carry two interpolator pairs and tap 4 none, and a tail-weighted pair's load follows its code.
      - medium
@@ -59,7 +59,7 @@ First review
      - The closed transistor loop could pass 30 minutes a corner.
      - medium
      - Start about 50 ps from lock, take a 50 ps step, about 300 cycles, and time the first typical run.
-     - The loop bench prints cpu_s. The README gives the typical figure.
+     - The loop bench prints cpu_s and start_cpu_s at every corner, recorded in doc/loop.md. Each corner's closed run is under 30 minutes.
    * - R10
      - A 4-bit code stops at 15/16, so the cell cannot make its own 16th step.
      - low
@@ -92,7 +92,7 @@ Second review
      - Search keeps the first band where vctl_low is clear, however little range is left, so a die that locks hot near the end of a band loses lock when it cools, and track has no way back to search.
      - medium
      - The vctl_low trip leaves the temperature and supply drift in reserve, the bands overlap to match, and track returns to search on loss of lock.
-     - Line bench ranges measured between the trip points (doc/line.md). The return to search is not built yet (logic pending).
+     - Not built yet. The line drifts at most 22 ps over -40 to 105 C at a fixed vctl (line_temp, doc/line.md), and the vctl window itself holds no reserve, so the band search must take a band only where its slow end lies 30 ps or more beyond T/2, which the measured overlap of 28% or more allows. That rule and the return to search belong to the logic, which is pending.
    * - S4
      - The static phase error was signed with only an upper limit, so a line that settles 60 ps too fast passed.
      - high

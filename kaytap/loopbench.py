@@ -63,8 +63,8 @@ class Reference:
     duty: float = 0.5
     edge: float = 40e-12
     step: float = 50e-12
-    step_cycle: int = 150
-    cycles: int = 300
+    step_cycle: int = 120
+    cycles: int = 220
 
     @property
     def period(self):

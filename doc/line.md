@@ -1,12 +1,12 @@
 # Delay line
 
-The line is a dummy stage driven by the reference buffer, four delay stages and an end-load stage, with a load bank on every tap so that taps 0 to 4 see the same load. The line delay D is tap 4 rising minus tap 0 rising, taken at the p-minus-n zero crossings. At lock D is half the reference period (804 ps at 622 MHz).
+The line is two dummy stages driven by the reference buffer, four delay stages and an end-load stage, with a load bank on every tap so that taps 0 to 4 see the same load. The line delay D is tap 4 rising minus tap 0 rising, taken at the p-minus-n zero crossings. At lock D is half the reference period (804 ps at 622 MHz).
 
 ## Stage
 
 Each stage is an NMOS source-coupled pair (W=16 L=0.25) with diode-connected pfet loads (W=3 L=0.2), an NMOS swing limiter (W=0.42 L=4, gate at vdd) between the outputs and an NMOS tail (W=48 L=0.5) on vbn. The pair sits near weak inversion and the loads run at a large Vov, so the DC gain is about 2.3 to 3.8 over the tail range and the pair steers its tail fully. This matters because every stage works at 45 degrees of phase at lock, where a stage with a DC gain of 1.5 (the first cut) has a gain near 1 at 622 MHz and the swing dies along the line. The limiter is kept very weak for the same reason.
 
-The pair's gates are AC coupled through 162 fF of MIM and biased at about 0.58 vdd through 20 kohm of res_high_po, because a DC-coupled stage has no headroom at ss, -40 C and 1.71 V. The coupling time constant is about 3.2 ns, so a testbench must run about four of them before it measures. Note that the dummy stage takes the buffer's full CMOS swing through its coupling capacitors.
+The pair's gates are AC coupled through 162 fF of MIM and biased at about 0.58 vdd through 20 kohm of res_high_po, because a DC-coupled stage has no headroom at ss, -40 C and 1.71 V. The coupling time constant is about 3.2 ns, so a testbench must run about four of them before it measures. Note that the first of the two dummy stages takes the buffer's full CMOS swing through its coupling capacitors.
 
 ## Bands
 
@@ -96,7 +96,7 @@ Only ff comes close. There the 30 ps rule just holds, and the band 2 alternative
 ## Known shortfalls
 
 - The inner taps swing 0.46 to 0.48 V pp at 804 ps at tt and ss, but only 0.27 to 0.28 V pp at ff (804 ps falls near the slow end of band 1) and at ss, -40 C (the tail current is lowest cold). At the slow end of every band the least swing is 0.21 to 0.29 V pp, and 0.13 V pp at ss, -40 C.
-- Tap 0 still swings more than tap 4 (0.76 against 0.46 V pp at tt), because the dummy stage takes the full CMOS swing of the reference buffer. The gap is much smaller than before but it is not gone, so some static phase error between ref_c and fb_c remains from the unequal slopes.
+- With one dummy stage, tap 0 swung more than tap 4 (0.76 against 0.46 V pp at tt), because that stage took the full CMOS swing of the reference buffer. Tap 0 now comes from a second dummy stage, and the tt line bench after that change reads 0.49 against 0.47 V pp, a line current of 1.00 mA, vctl_622 = 0.859 V and K_DL = -1.44 ns/V with all three range rows still met (ref_min 267 MHz, ref_max 1199 MHz, overlap 33.1%). The other columns of the table were taken before the change. In the closed loop tap 4 still swings about half as far as tap 0 (see doc/loop.md).
 - K_DL at the 622 MHz point ranges from -0.63 ns/V (ff) to -1.69 ns/V (ss, -40 C), so the loop gain varies by about 2.7 across corners.
 - At the fast end of the window the tap common mode falls to about 0.45 V, and the pair touches triode at the swing peaks. The tap common mode at 804 ps is 0.50 V at ss, -40 C, which the converter and interpolator inputs must accept.
 - Each sweep point measures after eight periods, which is only about two coupling time constants at the fast end of band 0, so the fastest delays may carry a small start-up error.

@@ -50,6 +50,6 @@ The figures above come from:
 
 The ss and ff corners have not been run yet.
 
-## Open issues
+## Shortfalls
 
 The delay against code bends upward on the real line. At tt the steps grow steadily from 7.3 ps (code 0 to 1) to 15.4 ps (code 15 to the wrap), which is why INL is near 1 LSB while the DNL row of 0.5 LSB is met with little margin. The same cell gave 0.05 LSB on bench taps with sharp edges, so the slow real taps are the cause, and a longer output time constant or a limiting input is the next thing to try. Tap 0 swings about twice as far as the other taps because the dummy stage takes a full CMOS input, so the interpolators of 0 and 180 degrees, which use taps 0 and 1, will be worse than the bench shows. The buffer's duty trim is a ratio at tt and has not been checked at the corners.

@@ -84,21 +84,14 @@ def test_missing_deck_fails(tmp_path):
     assert not figures
 
 
-def test_truncated_run_fails(tmp_path):
-    deck = tmp_path / "short.sp"
-    text = (CASES / "loop_standin.sp").read_text()
-    deck.write_text(text.replace("tran $&loop_tstep $&loop_tstop", "tran $&loop_tstep 100n"))
+@pytest.mark.parametrize("change, message", [
+    (("tran $&loop_tstep $&loop_tstop", "tran $&loop_tstep 100n"), "stops"),
+    (("wrdata loop.dat", "* wrdata loop.dat"), "no such waveform"),
+], ids=["truncated run", "missing data"])
+def test_broken_run_fails(tmp_path, change, message):
+    deck = tmp_path / "broken.sp"
+    deck.write_text((CASES / "loop_standin.sp").read_text().replace(*change))
     done, figures = run_bench(tmp_path, deck)
     assert done.returncode != 0
-    assert "stops" in done.stderr
-    assert not figures
-
-
-def test_missing_data_fails(tmp_path):
-    deck = tmp_path / "silent.sp"
-    text = (CASES / "loop_standin.sp").read_text()
-    deck.write_text(text.replace("wrdata loop.dat", "* wrdata loop.dat"))
-    done, figures = run_bench(tmp_path, deck)
-    assert done.returncode != 0
-    assert "no such waveform" in done.stderr
+    assert message in done.stderr
     assert not figures

@@ -96,7 +96,7 @@ Only ff comes close. There the 30 ps rule just holds, and the band 2 alternative
 ## Known shortfalls
 
 - The inner taps swing 0.46 to 0.48 V pp at 804 ps at tt and ss, but only 0.27 to 0.28 V pp at ff (804 ps falls near the slow end of band 1) and at ss, -40 C (the tail current is lowest cold). At the slow end of every band the least swing is 0.21 to 0.29 V pp, and 0.13 V pp at ss, -40 C.
-- With one dummy stage, tap 0 swung more than tap 4 (0.76 against 0.46 V pp at tt), because that stage took the full CMOS swing of the reference buffer. Tap 0 now comes from a second dummy stage, and the tt line bench after that change reads 0.49 against 0.47 V pp, a line current of 1.00 mA, vctl_622 = 0.859 V and K_DL = -1.44 ns/V with all three range rows still met (ref_min 267 MHz, ref_max 1199 MHz, overlap 33.1%). The other columns of the table were taken before the change. In the closed loop tap 4 still swings about half as far as tap 0 (see doc/loop.md).
+- With one dummy stage, tap 0 swung more than tap 4 (0.76 against 0.46 V pp at tt), because that stage took the full CMOS swing of the reference buffer. Tap 0 now comes from a second dummy stage, and the tt line bench after that change reads 0.49 against 0.47 V pp, a line current of 1.00 mA, vctl_622 = 0.859 V and K_DL = -1.44 ns/V with all three range rows still met (ref_min 267 MHz, ref_max 1199 MHz, overlap 33.1%). At ss the line bench after the change reads 205 MHz, 965 MHz and 32.0%, and at ff 351 MHz, 1471 MHz and 30.4% (`signoff sim signoff/kaytap.toml line --corner ss`, and ff). The other figures of the table were taken before the change. In the closed loop tap 4 still swings about half as far as tap 0 (see doc/loop.md).
 - K_DL at the 622 MHz point ranges from -0.63 ns/V (ff) to -1.69 ns/V (ss, -40 C), so the loop gain varies by about 2.7 across corners.
 - At the fast end of the window the tap common mode falls to about 0.45 V, and the pair touches triode at the swing peaks. The tap common mode at 804 ps is 0.50 V at ss, -40 C, which the converter and interpolator inputs must accept.
 - Each sweep point measures after eight periods, which is only about two coupling time constants at the fast end of band 0, so the fastest delays may carry a small start-up error.

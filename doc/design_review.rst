@@ -59,7 +59,7 @@ First review
      - The closed transistor loop could pass 30 minutes a corner.
      - medium
      - Start about 50 ps from lock, take a 50 ps step, about 300 cycles, and time the first typical run.
-     - The loop bench prints cpu_s and start_cpu_s at every corner, recorded in doc/loop.md. Each corner's closed run is under 30 minutes.
+     - The loop bench prints cpu_s and start_cpu_s at every corner, recorded in doc/loop.md. tt and ss stay under 30 minutes a corner. ff takes about 50 minutes, and its two-run form is not built yet (pending).
    * - R10
      - A 4-bit code stops at 15/16, so the cell cannot make its own 16th step.
      - low

@@ -25,10 +25,10 @@ The PFD compares tap 0 with the inverted tap 4 through identical converters, so 
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Closed loop locked at 622 MHz | 1 | 1 | FF_LOCK | 1 | loop bench |
-| Static phase error (ps) | 20.7 | 48.4 (missed) | FF_PHASE | 25 | loop bench |
-| Active power, four outputs loaded (mW) | 8.93 | 8.01 | FF_POWER | 14 at tt | loop bench |
-| CPU time of the closed run (s) | 924 | 750 | FF_CPU | 1800 a corner | loop bench |
+| Closed loop locked at 622 MHz | 1 | 1 | 1 | 1 | loop bench |
+| Static phase error (ps) | 20.5 | 49.6 (missed) | 35.6 (missed) | 25 | loop bench |
+| Active power, four outputs loaded (mW) | 8.94 | 8.01 | 10.9 | 14 at tt | loop bench |
+| CPU time of the closed run and the start search (s) | 827 + 408 | 746 + 338 | 2050 + 897 | 1800 a corner | loop bench |
 | Lowest reference (MHz) | 267 | 205 | 351 | 450 | line bench |
 | Highest reference (MHz) | 1199 | 965 | 1471 | 800 | line bench |
 | Least band overlap (%) | 33.1 | 32.0 | 30.4 | 10 | line bench |
@@ -37,7 +37,7 @@ The PFD compares tap 0 with the inverted tap 4 through identical converters, so 
 | Pump up/down mismatch (%) | 0.21 | 0.20 | 0.32 | 2 | pump bench |
 | Lock window half-width t_w (ps) | 84 | 112 | 66 | 25 or more | sampler bench |
 
-Every figure comes from the schematic (transistors with junction areas and estimated wire loads), made by `signoff sim signoff/kaytap.toml BENCH --corner C` during the design. `signoff run` in CI makes them afresh on the committed design, and the block notes in `doc/` say which state of the design each recorded run saw. Nothing is extracted yet, and the sampled model is not built yet, so no figure comes from either. The loop figures come from runs of 300 cycles, before the run was cut to 220 (doc/loop.md). The interpolator meets its DNL row at tt with only 0.003 LSB to spare. At a fixed vctl the line moves from 826 ps at -40 C to 804 ps at 27 C and 813 ps at 105 C (line_temp bench, tt), which is the beta-multiplier bias at work.
+Every figure comes from the schematic (transistors with junction areas and estimated wire loads), from `signoff run signoff/kaytap.toml` in CI on the committed design. Nothing is extracted yet, and the sampled model is not built yet, so no figure comes from either. At ff the loop's operating point converges only through ngspice's transient fallback, which drops the start value of vctl, so that run starts from vctl = 0 rather than 50 ps from lock and locks after about 170 cycles (doc/loop.md). The ff corner also takes about 50 minutes of CPU, past the 30 minutes a corner that a single transistor run may take. The interpolator meets its DNL row at tt with only 0.003 LSB to spare. At a fixed vctl the line moves from 826 ps at -40 C to 804 ps at 27 C and 813 ps at 105 C (line_temp bench at tt, run with signoff sim before tap 0 moved behind a second dummy stage, doc/line.md), which is the beta-multiplier bias at work.
 
 See `doc/` for the block notes and their runs, and `signoff/pending` for every row and part that is not met or not built yet.
 

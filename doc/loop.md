@@ -19,15 +19,7 @@ The loop bench closes kaytap at 622 MHz with every analog block on transistors. 
 | settle_cycles | cycles after the step until the error stays within 5 ps of its final mean |
 | power_mw | supply power of the IP over the last 20 cycles, with four outputs loaded |
 | start_band, start_vctl_v | start point of the closed run, from the open-loop search |
-| cpu_s, start_cpu_s | The loop bench's CPU time at each corner, with six to nine other ngspice runs sharing the machine's eight cores:
-
-| Corner | closed run, cpu_s | start search, start_cpu_s |
-|---|---|---|
-| tt | 924 s | 414 s |
-| ss | 750 s | 353 s |
-| ff | 914 s | about 960 s |
-
-Each closed run stays under the 30 minutes a corner, so the single transistor run stands and the two-run form is not needed. The search has since been cut from 60 to 45 cycles a band. time of the closed run and of the search |
+| cpu_s, start_cpu_s | CPU time of the closed run and of the search |
 
 The absolute value in phase_error_ps matters: a line that settles 60 ps too fast must fail the 25 ps row as surely as one 60 ps too slow. The vctl condition in locked matters too, because a loop pinned at the end of its range also shows a flat error. An early run chose a band that could not reach 804 ps, pumped vctl to the bottom of its range, and still read as locked on its errors alone.
 
@@ -35,22 +27,23 @@ The tests in `tests/test_loop.py` and `tests/test_start.py` check these figures 
 
 ## Results
 
-Runs of `signoff sim signoff/kaytap.toml loop --corner C --out build/sim_loop_C`, schematic. They were made with 300 cycles (the step at cycle 150) and a 60-cycle search, before the run was cut to 220 cycles to save CPU time, and before the preset change to the loop filter described below (the loop bench holds preset low, so that change does not enter them).
+Runs of the committed design, schematic, from `signoff run signoff/kaytap.toml` in CI. A `signoff sim` run at ff gave the same figures.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| locked | 1 | 1 | FF_LOCKED |
-| phase_error_ps (after the step) | 20.7 | 48.4 | FF_PHASE |
-| phase_error_before_step_ps | 22.1 | 53.6 | FF_BEFORE |
-| vctl_drift_mv | 0.36 | 0.76 | FF_DRIFT |
-| settle_cycles | 81 | 14 | FF_SETTLE |
-| power_mw | 8.93 | 8.01 | FF_POWER |
-| start_band | 1 | 0 | FF_BAND |
-| vctl in lock (V) | 0.818 | 0.744 | FF_VCTL |
+| locked | 1 | 1 | 1 |
+| phase_error_ps (after the step) | 20.5 | 49.6 | 35.6 |
+| vctl_drift_mv | 0.71 | 0.25 | 0.20 |
+| power_mw | 8.94 | 8.01 | 10.87 |
+| start_band | 1 | 0 | 2 |
+| cpu_s | 827 | 746 | 2050 |
+| start_cpu_s | 408 | 338 | 897 |
 
-The loop reaches and holds lock at every corner. The static phase error meets the 25 ps row at tt, with little margin, and misses it at ss. Reading the taps of the tt run shows where it comes from. The line's inner stages restore the duty cycle, so tap 4 is within 1.3 ps of 50%, and the loop settles where tap 4's falling edge, through the fb_c converter, meets the next tap 0 rising edge through the ref_c converter. The line delay then differs from T/2 by the difference of the two converters' delays. In the loop tap 4 swings about half as far as tap 0 (0.17 against 0.34 V pp differential at tt), and the converter's delay still follows the swing, so ref_c comes about 19 ps late against fb_c. Equal tap swings, or a converter whose delay does not follow the swing, will remove most of the error.
+At ff the DC operating point of the whole loop does not converge by gmin or source stepping, and ngspice falls back to its transient operating point, which drops the `.ic` on the filter node. That run therefore starts from vctl = 0, the maximum-delay end, instead of 50 ps from lock. The line is then longer than a period, the bench pairs the wrong edges for the first 130 cycles (phase_error_before_step_ps reads 5632 ps there and means nothing), and the loop pumps up and locks about 170 cycles in, at vctl = 0.93 V. So the loop acquires from the far end of the band at ff, but the run is not the one the bench intends, and the start at ff stays open until the operating point converges.
 
-A run with a 48/52 reference at tt (`python3 -m kaytap.loopbench --duty 0.48`, run by hand with the tt header and netlist) settles with D 20.0 ps above T/2, against 20.7 ps with 50/50. The dcc holds tap 0 at 11.7 ps above T/2 there, so the 32 ps of reference duty error does not reach the line. The dcc leaves a residual of 12 to 19 ps on tap 0, which is above its 3 ps budget, but the loop's D does not depend on tap 0's duty.
+The loop reaches and holds lock at every corner. The static phase error meets the 25 ps row at tt, with little margin, and misses it at ss and ff. Earlier runs of 300 cycles, before the run was cut to 220, gave 20.7 ps at tt and 48.4 ps at ss. Reading the taps of the earlier 300-cycle tt run shows where it comes from. The line's inner stages restore the duty cycle, so tap 4 is within 1.3 ps of 50%, and the loop settles where tap 4's falling edge, through the fb_c converter, meets the next tap 0 rising edge through the ref_c converter. The line delay then differs from T/2 by the difference of the two converters' delays. In the loop tap 4 swings about half as far as tap 0 (0.17 against 0.34 V pp differential at tt), and the converter's delay still follows the swing, so ref_c comes about 19 ps late against fb_c. Equal tap swings, or a converter whose delay does not follow the swing, will remove most of the error.
+
+A run with a 48/52 reference at tt (`python3 -m kaytap.loopbench --duty 0.48`, run by hand with the tt header and netlist) settles with D 20.0 ps above T/2, against 20.7 ps with 50/50. The dcc holds tap 0 at 11.7 ps above T/2 there, so the 32 ps of reference duty error hardly reaches the line. The dcc's own residual of 12 to 19 ps on tap 0 is above its 3 ps budget, and through the converter's AC coupling it does reach the static phase error, as the arming runs below show.
 
 ## Start-up from preset and the arming flop
 
@@ -68,25 +61,9 @@ From every release point the loop pumps down from the minimum delay, crosses loc
 
 A longer run from the 0.45 T release (520 cycles, the step at cycle 495) shows the error following tap 0's duty cycle down as the dcc recovers: tap 0's high time falls to 51 ps above T/2 and the error to about 40 ps by cycle 475, with vctl steady at 0.816 to 0.818 V. The converter's AC coupling turns tap 0's duty error into a delay shift of ref_c, which is how the dcc's residual reaches the static phase error. The dcc takes several hundred nanoseconds to recover from preset, so the release sweep cannot show the final static error within a run of this length.
 
-## The loop bench's CPU time at each corner, with six to nine other ngspice runs sharing the machine's eight cores:
+## CPU time
 
-| Corner | closed run, cpu_s | start search, start_cpu_s |
-|---|---|---|
-| tt | 924 s | 414 s |
-| ss | 750 s | 353 s |
-| ff | 914 s | about 960 s |
-
-Each closed run stays under the 30 minutes a corner, so the single transistor run stands and the two-run form is not needed. The search has since been cut from 60 to 45 cycles a band. time
-
-The loop bench's CPU time at each corner, with six to nine other ngspice runs sharing the machine's eight cores:
-
-| Corner | closed run, cpu_s | start search, start_cpu_s |
-|---|---|---|
-| tt | 924 s | 414 s |
-| ss | 750 s | 353 s |
-| ff | 914 s | about 960 s |
-
-Each closed run stays under the 30 minutes a corner, so the single transistor run stands and the two-run form is not needed. The search has since been cut from 60 to 45 cycles a band.
+The loop bench's CPU time at each corner is in the table above (220 cycles, a 45-cycle search a band). At tt and ss the whole bench stays under 30 minutes. At ff it takes about 50 minutes, 15 of them in the search, because every time point there costs about twice the CPU time it does at tt, with about 90 points a cycle at both. That is past the 30 minutes a corner that a single transistor run may take, so the ff corner wants the specification's two-run form: a settling run with a behavioural line and divider fitted to the line bench at ff, and ten reference cycles on transistors alone, started in lock, which show the right count and a correction of the right sign. It is not built yet and stands on the pending list. The single transistor run at ff still runs in CI until then, within the bench's 90-minute limit.
 
 ## Comparison with the model
 

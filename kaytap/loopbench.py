@@ -6,8 +6,7 @@ reference pin from node ref_source through its own source resistance. ref.pwl.sp
 sets the parameters and control vectors loop_period, loop_step_time, loop_tstop and
 loop_tstep, so the deck can run `tran $&loop_tstep $&loop_tstop`. The deck's control block
 must end with `wrdata loop.dat` under wr_singlescale and wr_vecnames, with the vectors
-tap0p tap0n tap4p tap4n vdd idd, where idd is the current drawn from the supply, and
-optionally vctl.
+tap0p tap0n tap4p tap4n vdd idd vctl, where idd is the current drawn from the supply.
 """
 
 import argparse
@@ -211,17 +210,14 @@ def measure(data, reference, cycles=loop.LOCK_CYCLES):
 
 
 def write_cycles(path, times, errors, data, step_index, run_name, reference):
-    control = np.interp(times, data["time"], data[CONTROL]) if CONTROL in data else None
+    control = np.interp(times, data["time"], data[CONTROL])
     with open(path, "w", newline="") as output:
         output.write(f"# {run_name}, {reference.step * 1e12:g} ps reference step at cycle {step_index}, "
                      "written by kaytap.loopbench\n")
         table = csv.writer(output)
-        table.writerow(["cycle", "time_ns", "error_ps"] + (["vctl_v"] if control is not None else []))
+        table.writerow(["cycle", "time_ns", "error_ps", "vctl_v"])
         for index, (time, error) in enumerate(zip(times, errors)):
-            row = [index, f"{time * 1e9:.6f}", f"{error * 1e12:.4f}"]
-            if control is not None:
-                row.append(f"{control[index]:.5f}")
-            table.writerow(row)
+            table.writerow([index, f"{time * 1e9:.6f}", f"{error * 1e12:.4f}", f"{control[index]:.5f}"])
 
 
 def find_start(values, folder, timeout):

@@ -4,7 +4,7 @@ PYTHON ?= python3
 export MPLCONFIGDIR ?= /tmp/kaytap-matplotlib
 export TMPDIR ?= /tmp
 
-.PHONY: setup test sim model plots clean
+.PHONY: setup test sim model rtl plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -20,6 +20,16 @@ sim: setup
 model:
 	@echo "model: the sampled loop model is not built yet, its rows are pending" >&2
 	@exit 2
+
+# Synthesis of the logic; check -assert stops on a latch-free but broken netlist
+RTL := rtl/kaytap_pkg.sv $(filter-out rtl/kaytap_pkg.sv,$(wildcard rtl/*.sv))
+
+rtl: build/rtl/kaytap_logic.v
+
+build/rtl/kaytap_logic.v: $(RTL)
+	mkdir -p build/rtl
+	TMPDIR=/tmp yosys -q -l build/rtl/yosys.log -p "read_slang $(RTL); synth -top kaytap_logic; check -assert; \
+		select -assert-none t:\$$dlatch t:\$$_DLATCH_*; stat; write_verilog -noattr $@"
 
 # CYCLES and TUNING name fresh bench data to copy into doc/plots first
 plots: setup

@@ -1,0 +1,101 @@
+"""Logic bench: cocotb cases of the RTL closed around the sampled loop model, under Icarus.
+
+Prints each case with its result, then failures and cases.
+"""
+
+import argparse
+import os
+import shutil
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+from kaytap import rtl
+
+TESTS = rtl.ROOT / "tests" / "logic"
+TEST_MODULE = "test_logic"
+
+
+def results(path):
+    """(name, passed, message) of each case in a cocotb results file."""
+    tree = ElementTree.parse(path)
+    cases = []
+    for case in tree.iter("testcase"):
+        name = case.get("name")
+        if not name:
+            raise ValueError("a case in the results has no name")
+        failed = case.find("failure")
+        if failed is None:
+            failed = case.find("error")
+        skipped = case.find("skipped")
+        if skipped is not None:
+            cases.append((name, False, "skipped"))
+        elif failed is not None:
+            cases.append((name, False, (failed.get("message") or failed.text or "failed").strip()))
+        else:
+            cases.append((name, True, ""))
+    if not cases:
+        raise ValueError("the results hold no case")
+    return cases
+
+
+def run(work, root=rtl.ROOT, cases=None):
+    """Builds and runs the cases in work; returns the results file and the notes file."""
+    from cocotb_tools.runner import get_runner
+
+    rtl.tool("iverilog")
+    rtl.tool("vvp")
+    work = Path(work)
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    notes = work / "notes.txt"
+    notes.touch()
+    runner = get_runner("icarus")
+    runner.build(sources=[str(path) for path in rtl.sources(root)], hdl_toplevel=rtl.TOP, build_dir=work,
+                 timescale=("1ps", "1ps"), log_file=work / "build.log")
+    python_path = os.pathsep.join([str(Path(root) / "tests" / "logic"), str(root),
+                                   os.environ.get("PYTHONPATH", "")])
+    results_file = runner.test(test_module=TEST_MODULE, hdl_toplevel=rtl.TOP, build_dir=work,
+                               test_dir=Path(root) / "tests" / "logic", results_xml=str(work / "results.xml"),
+                               extra_env={"PYTHONPATH": python_path, "KAYTAP_LOGIC_NOTES": str(notes)},
+                               test_filter="|".join(cases) if cases else None, log_file=work / "sim.log", seed=1)
+    return Path(results_file), notes
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dir", help="work folder (default $SIGNOFF_DIR/logic, else build/logic)")
+    parser.add_argument("--case", action="append", help="run the cases whose names match this pattern (may repeat)")
+    args = parser.parse_args(argv)
+
+    # Run by signoff with no corner: the header must still be there
+    header = os.environ.get("SIGNOFF_HEADER")
+    if header is not None and not Path(header).is_file():
+        print(f"logic: SIGNOFF_HEADER {header} is missing", file=sys.stderr)
+        return 2
+    if args.dir:
+        work = Path(args.dir)
+    elif os.environ.get("SIGNOFF_DIR"):
+        work = Path(os.environ["SIGNOFF_DIR"]) / "logic"
+    else:
+        work = rtl.ROOT / "build" / "logic"
+
+    try:
+        results_file, notes = run(work, cases=args.case)
+        cases = results(results_file)
+    except Exception as error:
+        print(f"logic: {type(error).__name__}: {error}", file=sys.stderr)
+        return 2
+
+    for name, passed, message in cases:
+        print(f"case {name}: {'pass' if passed else 'FAIL ' + message.splitlines()[0]}")
+    for line in notes.read_text().splitlines():
+        print(f"note {line}")
+    print(f"failures = {sum(not passed for _, passed, _ in cases)}")
+    print(f"cases = {len(cases)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

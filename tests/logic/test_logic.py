@@ -1,0 +1,329 @@
+"""Cases of the logic bench, each from reset with its own parameter set."""
+
+import os
+from dataclasses import replace
+
+import cocotb
+from cocotb.triggers import Timer
+
+from kaytap import model
+from harness import (BAND, CONTROL, DETAIL, FAIL, FAIL_ABOVE, FAIL_BELOW, FAIL_GAP, FAIL_NONE, LOCKED, MANUAL_BIT, PI0,
+                     PI1, PI2, PI3, PUMP, RESTART_BIT, SEARCH, STANDBY, STANDBY_BIT, STATUS, ClosedLoop,
+                     expected_search, parameter_sets)
+
+SETS = parameter_sets()
+SEARCH_LIMIT = 4 * (model.PRESET_CYCLES + model.SETTLE_CYCLES) * 2 + 200
+HOLD_TICKS = 200
+LOCK_ERROR_S = 5e-12
+
+
+def note(dut, text):
+    """One line for the bench's log, under the running case's name."""
+    dut._log.info(text)
+    path = os.environ.get("KAYTAP_LOGIC_NOTES")
+    if path:
+        with open(path, "a") as notes:
+            notes.write(text + "\n")
+
+
+def mean_error_ps(ticks):
+    errors = [error for tick in ticks for error in tick.errors_s]
+    return sum(errors) / len(errors) * 1e12
+
+
+async def lock_and_hold(closed, what, band=None, fallback=False):
+    """Waits for locked, then checks it holds; returns the tick where locked rose."""
+    waited = await closed.wait_for(lambda tick: tick.locked, SEARCH_LIMIT, f"locked ({what})")
+    start = len(closed.trace)
+    await closed.ticks(HOLD_TICKS)
+    held = closed.since(start)
+    assert all(tick.locked and tick.state == LOCKED for tick in held), f"{what}: lock did not hold"
+    assert not any(tick.search or tick.fail for tick in held), f"{what}: search or fail while locked"
+    if band is not None:
+        assert held[-1].band == band, f"{what}: locked in band {held[-1].band}, expected {band}"
+    status = await closed.read(STATUS)
+    assert status & 0x7 == LOCKED and status & 0x8, f"{what}: status {status:#04x} is not locked"
+    assert (status >> 5) & 0x3 == held[-1].band, f"{what}: status band {(status >> 5) & 3}"
+    assert bool(status & 0x80) == fallback, f"{what}: fallback bit {status >> 7}"
+    return waited
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=["tt", "ss", "ff"], frequency_mhz=[450, 622, 800])
+async def lock(dut, corner, frequency_mhz):
+    """The search finds the band that holds half a period between its search trips, and lock holds."""
+    parameters = replace(SETS[corner], reference_hz=frequency_mhz * 1e6)
+    band, fallback, code = expected_search(parameters)
+    assert code == FAIL_NONE, f"the {corner} line holds no band at {frequency_mhz} MHz"
+    closed = ClosedLoop(dut, parameters)
+    await closed.start()
+    waited = await lock_and_hold(closed, f"{corner} {frequency_mhz} MHz", band, fallback)
+    error = mean_error_ps(closed.trace[-20:])
+    assert abs(error) <= LOCK_ERROR_S * 1e12, f"line error {error:.2f} ps after lock"
+    note(dut, f"{corner} {frequency_mhz} MHz: locked in band {band} after {waited} ticks, "
+              f"line error {error:.2f} ps, vctl {closed.trace[-1].vctl_v:.3f} V")
+
+
+async def search_fails(closed, code, what):
+    start = len(closed.trace)
+    waited = await closed.wait_for(lambda tick: tick.fail, SEARCH_LIMIT, f"fail ({what})")
+    await closed.ticks(100)
+    assert all(tick.fail and tick.state == FAIL for tick in closed.trace[-100:]), f"{what}: fail did not stay"
+    assert not any(tick.locked for tick in closed.since(start)), f"{what}: locked asserted"
+    status = await closed.read(STATUS)
+    detail = await closed.read(DETAIL)
+    assert status & 0x7 == FAIL and status & 0x10, f"{what}: status {status:#04x} shows no search_fail"
+    assert detail & 0x3 == code, f"{what}: fail code {detail & 3}, expected {code}"
+    return waited
+
+
+@cocotb.test()
+@cocotb.parametrize(frequency_mhz=[150, 1600])
+async def out_of_range(dut, frequency_mhz):
+    """A reference outside the line's range at every corner raises search_fail and stays there until restarted."""
+    parameters = replace(SETS["tt"], reference_hz=frequency_mhz * 1e6)
+    _, _, code = expected_search(parameters)
+    for corner in SETS:
+        assert expected_search(replace(SETS[corner], reference_hz=frequency_mhz * 1e6))[2] == code
+    assert code == (FAIL_BELOW if frequency_mhz < 450 else FAIL_ABOVE)
+    closed = ClosedLoop(dut, parameters)
+    await closed.start()
+    waited = await search_fails(closed, code, f"{frequency_mhz} MHz")
+    await closed.write(CONTROL, RESTART_BIT)
+    await closed.wait_for(lambda tick: tick.state == SEARCH, 20, "search after restart")
+    again = await search_fails(closed, code, f"{frequency_mhz} MHz after restart")
+    note(dut, f"{frequency_mhz} MHz: search_fail after {waited} ticks with code {code}, "
+              f"again {again} ticks after a restart")
+
+
+@cocotb.test()
+@cocotb.parametrize(frequency_mhz=[400, 900])
+async def edge_of_range(dut, frequency_mhz):
+    """400 and 900 MHz lie outside the reference range but inside the line's at tt: the search
+    must end as the model's curves say, in band 3 and band 0 here, or in search_fail."""
+    parameters = replace(SETS["tt"], reference_hz=frequency_mhz * 1e6)
+    band, fallback, code = expected_search(parameters)
+    closed = ClosedLoop(dut, parameters)
+    await closed.start()
+    if code == FAIL_NONE:
+        waited = await lock_and_hold(closed, f"{frequency_mhz} MHz", band, fallback)
+        note(dut, f"{frequency_mhz} MHz at tt: inside the line's range, locked in band {band} after {waited} ticks")
+    else:
+        waited = await search_fails(closed, code, f"{frequency_mhz} MHz")
+        note(dut, f"{frequency_mhz} MHz at tt: search_fail with code {code} after {waited} ticks")
+
+
+@cocotb.test()
+@cocotb.parametrize(offset_ps=[10, -10])
+async def static_offset(dut, offset_ps):
+    """A static phase offset (a pump mismatch at the PFD's reset time) still asserts locked and keeps it."""
+    base = SETS["tt"]
+    ratio = 1 + abs(offset_ps) * 1e-12 / base.reset_s
+    up, down = list(base.pump_up_a), list(base.pump_dn_a)
+    if offset_ps > 0:
+        down = [current * ratio for current in down]
+    else:
+        up = [current * ratio for current in up]
+    parameters = replace(base, pump_up_a=tuple(up), pump_dn_a=tuple(down))
+    closed = ClosedLoop(dut, parameters)
+    await closed.start()
+    waited = await lock_and_hold(closed, f"offset {offset_ps} ps")
+    await closed.ticks(HOLD_TICKS)
+    assert all(tick.locked for tick in closed.trace[-HOLD_TICKS:]), "lock dropped"
+    error = mean_error_ps(closed.trace[-20:])
+    assert abs(error - offset_ps) <= 1.5, f"settled at {error:.2f} ps, not {offset_ps} ps"
+    note(dut, f"offset {offset_ps} ps: settled at {error:.2f} ps, locked after {waited} ticks and held "
+              f"{2 * HOLD_TICKS} ticks")
+
+
+@cocotb.test()
+async def hot_lock_held_cold(dut):
+    """A lock made at 105 C at the slow end the search accepts holds through a ramp to -40 C."""
+    base = SETS["tt"]
+    hot = 105.0
+    margin_v = 0.005
+    delay = model.Loop(base, band=1, temperature_c=hot).line_delay_s(vctl=base.search_low_v + margin_v, band=1)
+    parameters = replace(base, reference_hz=1 / (2 * delay))
+    band, _, code = expected_search(parameters, temperature_c=hot)
+    assert (band, code) == (1, FAIL_NONE), f"expected band 1, got {band} ({code})"
+    closed = ClosedLoop(dut, parameters, temperature_c=hot)
+    await closed.start()
+    await lock_and_hold(closed, "105 C", band)
+    start_vctl = closed.trace[-1].vctl_v
+    start = len(closed.trace)
+    steps = 145
+    for step in range(1, steps + 1):
+        closed.loop.temperature_c = hot - step
+        await closed.ticks(10)
+    await closed.ticks(HOLD_TICKS)
+    ramp = closed.since(start)
+    assert all(tick.locked and tick.band == band for tick in ramp), "lock lost in the ramp to -40 C"
+    note(dut, f"{parameters.reference_hz / 1e6:.1f} MHz: locked at 105 C in band {band} at vctl {start_vctl:.3f} V "
+              f"({margin_v * 1e3:.0f} mV above the search's low trip), held to -40 C at vctl "
+              f"{ramp[-1].vctl_v:.3f} V")
+
+
+@cocotb.test()
+async def disturbance(dut):
+    """A reference step past the band's range loses lock, returns to search from the current band and relocks."""
+    parameters = SETS["tt"]
+    closed = ClosedLoop(dut, parameters)
+    await closed.start()
+    first_band, _, _ = expected_search(parameters)
+    await lock_and_hold(closed, "622 MHz", first_band)
+    stepped = replace(parameters, reference_hz=900e6)
+    new_band, _, code = expected_search(stepped, first_band=first_band)
+    assert code == FAIL_NONE and new_band != first_band
+    step = len(closed.trace)
+    closed.retune(reference_hz=900e6)
+    lost = await closed.wait_for(lambda tick: not tick.locked, 200, "loss of lock")
+    after = closed.since(step)
+    searching = [tick for tick in after if tick.search]
+    assert searching, "no return to search"
+    assert searching[0].band == first_band, f"search restarted in band {searching[0].band}, not {first_band}"
+    await lock_and_hold(closed, "900 MHz", new_band)
+    note(dut, f"622 to 900 MHz: lock lost {lost} ticks after the step, search from band {first_band}, "
+              f"relocked in band {new_band}")
+
+
+@cocotb.test()
+async def standby_relock(dut):
+    """1 ms of standby at 105 C keeps every code, and the loop is within 5 ps of lock 1 us after the release."""
+    parameters = SETS["tt"]
+    hot = 105.0
+    closed = ClosedLoop(dut, parameters, temperature_c=hot)
+    await closed.start()
+    await lock_and_hold(closed, "105 C")
+    codes = (5, 9, 3, 14)
+    for address, code in zip((PI0, PI1, PI2, PI3), codes):
+        await closed.write(address, code)
+    await closed.write(PUMP, 2)
+    await closed.ticks(2)
+    before = closed.trace[-1]
+    assert before.pi_codes == codes and before.pump_code == 2
+
+    enter = len(closed.trace)
+    await closed.write(CONTROL, STANDBY_BIT)
+    await closed.wait_for(lambda tick: not tick.line_en, 10, "line_en low")
+    entry = closed.since(enter)
+    hold_tick = next(tick.tick for tick in entry if tick.hold)
+    pfd_tick = next(tick.tick for tick in entry if not tick.pfd_en)
+    line_tick = next(tick.tick for tick in entry if not tick.line_en)
+    assert pfd_tick == hold_tick + 1 and line_tick == pfd_tick + 1, "standby entry out of order"
+    status = await closed.read(STATUS)
+    assert status & 0x7 == STANDBY and not status & 0x8
+
+    standby_ticks = round(1e-3 * parameters.reference_hz / parameters.divide)
+    await closed.ticks(standby_ticks)
+    parked = closed.trace[-1]
+    droop_ps = parked.error_s * 1e12
+    release = len(closed.trace)
+    await closed.write(CONTROL, 0)
+    await closed.wait_for(lambda tick: tick.locked, 400, "locked after standby")
+    await closed.ticks(HOLD_TICKS)
+    after = closed.since(release)
+    line_tick = next(tick.tick for tick in after if tick.line_en)
+    pfd_tick = next(tick.tick for tick in after if tick.pfd_en)
+    hold_tick = next(tick.tick for tick in after if not tick.hold)
+    assert pfd_tick - line_tick == model.EXIT_CYCLES, f"pfd_en {pfd_tick - line_tick} ticks after line_en"
+    assert hold_tick - pfd_tick == model.HOLD_RELEASE_CYCLES, f"hold {hold_tick - pfd_tick} ticks after pfd_en"
+    kept = closed.since(enter)
+    assert all(tick.band == before.band and tick.pi_codes == codes and tick.pump_code == 2 for tick in kept), \
+        "a code changed through standby"
+    assert all(tick.locked for tick in closed.trace[-HOLD_TICKS:]), "lock did not hold after standby"
+
+    # Relock from the release of the request, cycle by cycle
+    errors = [error for tick in after for error in tick.errors_s]
+    last_outside = max((index for index, error in enumerate(errors) if abs(error) > LOCK_ERROR_S), default=-1)
+    relock_s = (last_outside + 1) * parameters.period_s
+    assert relock_s <= 1e-6, f"relock took {relock_s * 1e9:.0f} ns"
+    note(dut, f"standby {standby_ticks} ticks at 105 C: droop to {droop_ps:.1f} ps, within 5 ps "
+              f"{relock_s * 1e9:.0f} ns after the release, codes kept")
+
+
+@cocotb.test()
+async def reset_during_search(dut):
+    """Reset in the middle of a search forces the safe levels at once and starts again from band 0."""
+    parameters = replace(SETS["tt"], reference_hz=450e6)
+    band, _, _ = expected_search(parameters)
+    assert band >= 2
+    closed = ClosedLoop(dut, parameters)
+    await closed.start()
+    await closed.wait_for(lambda tick: tick.band == 1 and tick.state == SEARCH, SEARCH_LIMIT, "search in band 1")
+    await closed.ticks(10)
+    dut.rst_n.value = 0
+    await Timer(1, unit="ns")
+    levels = {name: int(getattr(dut, name).value) for name in
+              ("band", "preset", "hold", "pfd_en", "line_en", "search", "locked", "fail")}
+    assert levels == {"band": 0, "preset": 1, "hold": 1, "pfd_en": 0, "line_en": 1, "search": 0, "locked": 0,
+                      "fail": 0}, f"levels in reset {levels}"
+    await closed.ticks(3)
+    released = len(closed.trace)
+    dut.rst_n.value = 1
+    await lock_and_hold(closed, "after reset", band)
+    bands = [tick.band for tick in closed.since(released) if tick.state == SEARCH]
+    assert bands[0] == 0, f"search restarted in band {bands[0]}"
+    note(dut, f"reset in band 1 of the search: safe levels at once, search again from band 0, locked in band {band}")
+
+
+@cocotb.test()
+async def register_port(dut):
+    """Every register reads back, status is read-only, manual band and restart act."""
+    parameters = replace(SETS["tt"], reference_hz=450e6)
+    closed = ClosedLoop(dut, parameters)
+    await closed.start()
+    defaults = {CONTROL: 0, BAND: 0, PUMP: 1, PI0: 0, PI1: 0, PI2: 0, PI3: 0}
+    for address, value in defaults.items():
+        assert await closed.read(address) == value, f"register {address} resets to {value}"
+    patterns = {BAND: (0x03, 0x03), PUMP: (0xfe, 0x02), PI0: (0xa5, 0x05), PI1: (0x5a, 0x0a), PI2: (0xff, 0x0f),
+                PI3: (0x0c, 0x0c)}
+    for address, (written, kept) in patterns.items():
+        await closed.write(address, written)
+        assert await closed.read(address) == kept, f"register {address} reads {await closed.read(address):#x}"
+    await closed.ticks(2)
+    assert closed.trace[-1].pi_codes == (0x5, 0xa, 0xf, 0xc) and closed.trace[-1].pump_code == 2
+    for address in (9, 15):
+        await closed.write(address, 0xff)
+        assert await closed.read(address) == 0
+    status = await closed.read(STATUS)
+    await closed.write(STATUS, ~status & 0xff)
+    assert (await closed.read(STATUS)) & 0x60 == status & 0x60
+    await closed.write(PUMP, 1)
+
+    # Manual band 2 holds 450 MHz at tt, manual band 1 does not
+    await closed.write(BAND, 2)
+    await closed.write(CONTROL, MANUAL_BIT | RESTART_BIT)
+    assert await closed.read(CONTROL) == MANUAL_BIT, "restart does not read back as 0"
+    await lock_and_hold(closed, "manual band 2", 2)
+    await closed.write(BAND, 1)
+    await closed.write(CONTROL, MANUAL_BIT | RESTART_BIT)
+    await search_fails(closed, FAIL_BELOW, "manual band 1")
+    tried = {tick.band for tick in closed.trace[-300:] if tick.state == SEARCH}
+    assert tried == {1}, f"manual search tried bands {tried}"
+    note(dut, "read back, read-only status, unmapped addresses, manual band 2 locked, manual band 1 failed below")
+
+
+@cocotb.test()
+@cocotb.parametrize(band0_slow_ps=[815, 800])
+async def between_bands(dut, band0_slow_ps):
+    """Half a period beyond band 0's search trip and short of band 1's: band 0 is tried again on the
+    outer trips, and locks there if it reaches, else the search fails with the gap code."""
+    base = SETS["tt"]
+    vctl = base.bands[0].vctl_v
+    bands = (model.Band(vctl_v=vctl, delay_s=(band0_slow_ps * 1e-12, (band0_slow_ps - 330) * 1e-12)),
+             model.Band(vctl_v=vctl, delay_s=(1100e-12, 810e-12))) + base.bands[2:]
+    parameters = replace(base, bands=bands)
+    band, fallback, code = expected_search(parameters)
+    assert fallback and code in (FAIL_NONE, FAIL_GAP)
+    closed = ClosedLoop(dut, parameters)
+    await closed.start()
+    if code == FAIL_NONE:
+        waited = await lock_and_hold(closed, "band 0 on the outer trips", band, fallback=True)
+        tried = [tick.band for tick in closed.trace if tick.state == SEARCH]
+        assert sorted(set(tried)) == [0, 1] and not any(tick.search for tick in closed.trace[-HOLD_TICKS:])
+        note(dut, f"band 0 slow end {band0_slow_ps} ps: band 1 too slow, band 0 taken on the outer trips, "
+                  f"locked after {waited} ticks at vctl {closed.trace[-1].vctl_v:.3f} V")
+    else:
+        waited = await search_fails(closed, code, "gap between bands 0 and 1")
+        note(dut, f"band 0 slow end {band0_slow_ps} ps: no band reaches, search_fail with the gap code "
+                  f"after {waited} ticks")

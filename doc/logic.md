@@ -1,0 +1,196 @@
+# Logic
+
+The logic runs on clk_div, the reference divided by 8 (56 to 100 MHz), and owns every slow decision of the loop: the start-up preset, the band search, lock detection, standby and the register port. Everything at reference rate (the PFD and its arming flop, the lock sampler, the vctl monitor) is transistors, and each of their outputs reaches the logic through two flops. It is SystemVerilog under `rtl/`, one module a file, with `kaytap_logic` at the top.
+
+| Module | Contents |
+|---|---|
+| kaytap_pkg | timing constants, state and fail codes |
+| reset_sync | rst_n asserts at once and is released on clk_div through two flops |
+| sync2 | two-flop synchroniser, one for each of standby, vctl_high, vctl_low, early, outside and harmonic |
+| sequencer | reset, preset, search, track, locked, standby and fail |
+| lock_detect | read schedule of the sticky outside flag, lock and loss counts |
+| registers | register port, codes and status |
+| kaytap_logic | the top, wiring the above |
+
+## Ports
+
+| Port | Direction | Meaning |
+|---|---|---|
+| clk_div | input | clock, reference divided by 8 |
+| rst_n | input | asynchronous reset, active low |
+| standby | input | standby request pin, synchronised; ORed with the control register's standby bit |
+| vctl_high, vctl_low | input | monitor trips, synchronised |
+| early, outside, harmonic | input | lock sampler, synchronised |
+| reg_addr[3:0], reg_wdata[7:0], reg_we | input | register port, synchronous to clk_div |
+| reg_rdata[7:0] | output | register read, one cycle after reg_addr |
+| band[1:0], pump_code[1:0] | output | to load_bank and charge_pump (band1 band0, pump1 pump0) |
+| preset, hold, pfd_en, line_en, outside_clear, search | output | to loop_filter, charge_pump, pfd, line, lock_sampler and vctl_monitor |
+| pi_code0..3[3:0] | output | interpolator codes (pi0_c3..pi0_c0 and so on) |
+| locked, fail | output | status pins |
+
+Every output to the transistors comes straight from a flop, so none of them glitches.
+
+## Sequencer
+
+| Code | State | preset | hold | pfd_en | line_en | search | Leaves for |
+|---|---|---|---|---|---|---|---|
+| 0 | reset | 1 | 1 | 0 | 1 | 0 | preset in band 0 (or the manual band), one cycle after the release |
+| 1 | preset | 1 | 1 | 0 | 1 | 1 | search after PRESET_CYCLES |
+| 2 | search | 0 | 0 | 1 | 1 | 1 | after SETTLE_CYCLES: track, preset in another band, or fail |
+| 3 | track | 0 | 0 | 1 | 1 | 0 | locked; preset in the same band on loss or a trip; standby |
+| 4 | locked | 0 | 0 | 1 | 1 | 0 | as track |
+| 5 | standby | 1 | 1 | 0 | 0 | 0 | track after the exit sequence (fail if it came from fail) |
+| 6 | fail | 0 | 1 | 0 | 1 | 0 | reset on a restart; standby |
+
+The levels in the standby row are those while parked; entry and exit step through them as described below. In reset the outputs take the levels of the reset row as soon as rst_n falls, without a clock.
+
+### Band search
+
+A search starts in band 0 (the fastest) with vctl preset to the minimum-delay end. After PRESET_CYCLES the preset is released and pfd_en raised together; the PFD arms on the next falling edge of ref_c, so the first edge pair it sees is the right one. The loop then has SETTLE_CYCLES (400 reference cycles) to slew across the band, which is enough for the slowest loop (a = 0.02). Throughout the search `search` is high, so the monitor uses its inner trips, which sit about 35 mV inside the outer ones. That reserve covers the line's temperature and supply drift (22 ps over -40 to 105 C at tt), so a band accepted hot still holds the lock cold.
+
+At the end of the wait the synchronised trips decide:
+
+| vctl_high | vctl_low | Band | Next |
+|---|---|---|---|
+| 0 | 0 | any | track in this band |
+| 0 | 1 | 0 to 2 | the next slower band, preset again |
+| 0 | 1 | 3 | fail, reference below range (fail code 2) |
+| 1 | 0 | 0 | fail, reference above range (fail code 1) |
+| 1 | 0 | 1 to 3 | the next faster band, preset again (see below) |
+
+When vctl_high is set in a band above 0, half a period is shorter than this band reaches with the reserve kept. If the band below was refused earlier in this search by its inner low trip, half a period lies between the two bands' inner trips, and neither band can keep the full reserve. We then try the faster band once more, on the outer trips (`search` low during that try), and take it if it settles between them. The status register's fallback bit records that the band runs without the reserve. If that try fails too, the search ends with fail code 3 (no band). With bands that overlap by 28% or more (Line delay, Results) this can only happen when the reference or the temperature moves during the search, so we prefer a lock with less reserve over a fail on a die that can lock; a later loss of lock simply starts a new search. If the band below was not refused in this search (the search started in this band after a loss of lock), the faster band is tried normally on the inner trips, and the search carries on from there. Each band is entered at most twice, so a search always ends.
+
+With the manual bit of the control register set, a search tries only the band of the band register, and any trip after the wait ends in fail with code 1 or 2.
+
+### Track and loss of lock
+
+In track `search` is low, so the monitor uses its outer trips. A vctl trip at a read (see below), LOSS_READS outside reads in a row or one harmonic read send the sequencer back to preset in the current band, which starts a new search there. A restart (control register) starts a new search from band 0.
+
+### Fail
+
+A failed search raises `fail` and search_fail in the status register, holds the pump with pfd_en low and keeps the line running. It stays there until a restart or a reset.
+
+## Lock detection
+
+The lock sampler's outside flag is sticky and is cleared synchronously by outside_clear at the next falling edge of ref_c. The logic reads it once every READ_CYCLES (4) cycles: the first synchroniser flop captures the flag at a clk_div edge, outside_clear goes high for the next cycle, and the captured value is read two cycles later, out of the second flop. Each read therefore covers three of every four clk_div cycles (24 reference cycles). Harmonic and the vctl trips are read at the same points. While the sequencer is not in track or locked, outside_clear is held high.
+
+| Reads | Result |
+|---|---|
+| LOCK_CYCLES (16) clean reads in a row | locked (64 clk_div cycles, 512 reference cycles) |
+| LOSS_READS (2) outside reads in a row | loss, locked drops, search from the current band |
+| one harmonic read | loss at once |
+
+The early bit is synchronised and readable in the detail register, but lock does not use it. A noiseless first-order loop toggles early for ever at lock, and a loop with a static offset inside the window holds it steady at either level (R3 of the design review), so only the window says whether the loop is locked.
+
+## Standby
+
+Standby is taken from track, locked or fail. A request during a search waits for the search to end, because no band is chosen yet. Entry raises hold (pump sources off, vctl held), lowers pfd_en one cycle later and line_en one cycle after that. Exit raises line_en while hold still isolates vctl, waits EXIT_CYCLES for the line, the replica and the dcc, raises pfd_en (the PFD arms on the next falling edge of ref_c), and releases hold HOLD_RELEASE_CYCLES later, in track. Locked is earned again with LOCK_CYCLES clean reads. Every code (band, pump code, interpolator codes) is kept, and the register port works in standby. A restart is ignored during entry, standby and exit.
+
+| Step | Cycle |
+|---|---|
+| hold high | request seen (two flops after the pin, one cycle after a register write) |
+| pfd_en low | + 1 |
+| line_en low | + 2 |
+| line_en high | request gone |
+| pfd_en high | + EXIT_CYCLES (8) |
+| hold low, track | + EXIT_CYCLES + HOLD_RELEASE_CYCLES (9) |
+
+## Timing
+
+All counts are clk_div cycles (8 reference cycles each), in `rtl/kaytap_pkg.sv`. The sampled model uses the same numbers, and `tests/test_rtl_timing.py` compares them.
+
+| Name | Value |
+|---|---|
+| PRESET_CYCLES | 4 |
+| SETTLE_CYCLES | 50 |
+| LOCK_CYCLES | 16 (reads) |
+| LOSS_READS | 2 |
+| EXIT_CYCLES | 8 |
+| HOLD_RELEASE_CYCLES | 1 |
+| READ_CYCLES | 4 |
+
+A search of one band takes 54 cycles, so the longest successful search (band 3) takes 216 cycles and lock 64 more, 5.0 us at 450 MHz.
+
+## Registers
+
+Writes take effect at the clk_div edge where reg_we is high. reg_rdata shows the register addressed one cycle earlier. Unmapped addresses read 0 and ignore writes.
+
+| Address | Name | Bits | Access | Reset | Meaning |
+|---|---|---|---|---|---|
+| 0x0 | control | 0 | rw | 0 | standby request |
+| | | 1 | w | 0 | restart: writing 1 starts a new search (reads 0) |
+| | | 2 | rw | 0 | manual: the search tries only the band register's band |
+| 0x1 | band | 1:0 | rw | 0 | manual band |
+| 0x2 | pump | 1:0 | rw | 1 | pump code (00 100 uA, 01 150 uA, 10 200 uA, 11 250 uA at tt) |
+| 0x3 to 0x6 | pi0 to pi3 | 3:0 | rw | 0 | interpolator codes, x = code/16 |
+| 0x7 | status | 2:0 | r | 0 | sequencer state, as the table above |
+| | | 3 | r | 0 | locked |
+| | | 4 | r | 0 | search_fail |
+| | | 6:5 | r | 0 | band in use (the band found, once in track) |
+| | | 7 | r | 0 | fallback: band taken on the outer trips |
+| 0x8 | detail | 1:0 | r | 0 | fail code: 1 above range, 2 below range, 3 no band |
+| | | 2 to 6 | r | 0 | vctl_high, vctl_low, early, outside, harmonic after their synchronisers |
+
+For example, to park the IP and bring it back one writes 0x01 to address 0x0, waits until the status reads state 5, and later writes 0x00; locked then returns within about 75 cycles.
+
+## Verification
+
+### Synthesis
+
+`make rtl` runs yosys with read_slang, `synth -top kaytap_logic` and `check -assert`, and stops on any latch cell. `tests/test_rtl.py` does the same through `kaytap/rtl.py`, checks the top's ports against the analog names, and checks that the latch test fires on a module with a latch and that a yosys error or a missing yosys fails. The design maps to 79 flops and about 330 gates in yosys's generic cells.
+
+### Reset test
+
+Bench `reset` (`python3 -m kaytap.resetbench`, Icarus Verilog 13) drives every input to a fixed level, asserts rst_n between clock edges, samples every output bit at once, during four clk_div cycles of reset, over eight cycles after a release off the clock edge and during a register read, and prints unknown_bits, the number of output bits that were X or Z at any sample. `tests/test_resetbench.py` checks the parser on truncated and inconsistent logs and shows that a register without its reset value is counted.
+
+| Figure | Value | Run |
+|---|---|---|
+| unknown_bits | 0 (15 samples) | `signoff sim signoff/kaytap.toml reset --corner tt` |
+
+### Logic bench
+
+Bench `logic` (`python3 -m kaytap.logicbench`) runs the cases of `tests/logic/test_logic.py` under cocotb and Icarus. `tests/logic/harness.py` closes the RTL around the sampled loop model (`kaytap/model.py`): on every falling edge of clk_div it reads the logic's outputs, advances the model by eight reference cycles with them, and drives the model's vctl_high, vctl_low, early, outside and harmonic back into the logic for the next rising edge. Every case starts from reset with its own parameter set. The bench prints each case with its result, then failures and cases.
+
+The parameter sets are in `tests/cases/logic_parameters.toml`, one a corner. The model bench had printed no fitted parameters when they were typed in, so each set names the block bench runs its values come from: the bands and trips from the line bench, the reset time from the pump bench, the window from the sampler bench at tt, the filter and the 0.5 nA of held leakage from the architecture's budgets. Each band is a straight line between the line bench's two window ends.
+
+| Case | Checks |
+|---|---|
+| lock, 450, 622 and 800 MHz at tt, ss and ff | locked within the search limit in the band the model's curves give, held 200 cycles in that band with search and fail low, line error within 5 ps, status register in agreement |
+| out_of_range, 150 and 1600 MHz at tt | outside the line's range at every corner: search_fail and fail with the right code, held 100 cycles, never locked, and again after a restart |
+| edge_of_range, 400 and 900 MHz at tt | the outcome the model's curves give (see below) |
+| static_offset, +10 and -10 ps | a pump mismatch at the PFD's reset time settles the loop 10 ps off; locked asserts and holds 400 cycles, and the error is within 1.5 ps of the offset |
+| hot_lock_held_cold | lock at 105 C with vctl 5 mV above the search's low trip (478 MHz, band 1 at tt), then a ramp to -40 C over 1450 cycles; lock and band hold |
+| disturbance | locked at 622 MHz, the reference steps to 900 MHz, beyond band 1; lock drops, search starts again in band 1 and relocks in band 0 |
+| standby_relock | at 105 C: codes set, standby for 1 ms (77750 cycles), entry and exit order and counts, every code kept, line error within 5 ps 1 us after the release, locked again |
+| reset_during_search | rst_n falls during the search of band 1; the reset levels appear without a clock, and the search starts again in band 0 and locks |
+| register_port | reset values, read back, read-only status, unmapped addresses, restart reads 0, codes reach the pins, manual band 2 locks at 450 MHz and manual band 1 fails below |
+| between_bands, band 0 slow end 815 and 800 ps | half a period between band 0's inner low trip and band 1's inner high trip: band 0 taken on the outer trips with the fallback bit, or fail code 3 where band 0 cannot reach |
+
+The specification's reference range is 450 to 800 MHz, but the line reaches 265 to 1170 MHz at tt (Line delay, Results). A reference of 400 or 900 MHz therefore locks at tt, in band 2 and band 0, and search_fail does not rise there. The edge_of_range cases check that outcome, and the out_of_range cases use 150 and 1600 MHz, which lie outside the line's range at tt, ss and ff, to show search_fail.
+
+| Figure | Value | Run |
+|---|---|---|
+| failures | 0 | `signoff sim signoff/kaytap.toml logic --corner tt`, with the first version of the sampled model |
+| cases | 22 | same |
+
+Results of that run, from the model with the parameter sets above:
+
+| Case | Result |
+|---|---|
+| lock at tt, 450 / 622 / 800 MHz | band 2 / 1 / 0, locked 232 / 178 / 124 cycles after reset, error 0.01 ps or less |
+| lock at ss, 450 / 622 / 800 MHz | band 1 / 0 / 0, locked after 178 / 124 / 124 cycles |
+| lock at ff, 450 / 622 / 800 MHz | band 3 / 1 / 1, locked after 286 / 178 / 178 cycles |
+| out_of_range 150 / 1600 MHz | fail code 2 after 219 cycles / code 1 after 57 cycles |
+| static offset +10 / -10 ps | settled at 10.01 / -9.99 ps, locked and held |
+| hot_lock_held_cold | vctl 0.702 V at 105 C, 0.714 V at -40 C, lock held |
+| disturbance | lock lost 13 cycles after the step, relocked in band 0 |
+| standby_relock | 176 ps of droop in 1 ms at 0.5 nA, within 5 ps 217 ns after the release |
+| reset_during_search | reset levels at once, search again from band 0, locked in band 2 |
+| register_port | every check passed |
+| between_bands 815 / 800 ps | band 0 on the outer trips at vctl 0.693 V / fail code 3 after 165 cycles |
+
+The bench took 4 min 54 s of CPU time, most of it in the 77750 cycles of standby.
+
+### Planted fault
+
+`tests/faults/logic_skip_last_band.patch` makes the search treat band 2 as the last band. The ff lock case at 450 MHz, which only band 3 holds, then ends in fail instead of lock, and the logic bench reports it (run on a patched copy with the lock and out_of_range cases: 1 failure in 13 cases).

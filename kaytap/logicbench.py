@@ -5,6 +5,7 @@ Prints each case with its result, then failures and cases.
 
 import argparse
 import os
+import re
 import shutil
 import sys
 import xml.etree.ElementTree as ElementTree
@@ -39,6 +40,14 @@ def results(path):
     return cases
 
 
+def summary_count(log):
+    """The case count of cocotb's closing summary; a log without one ended early."""
+    counts = re.findall(r"\*\* TESTS=(\d+) PASS=\d+ FAIL=\d+ SKIP=\d+ ", log)
+    if len(counts) != 1:
+        raise ValueError("the simulation log has no single closing summary, so the run ended early")
+    return int(counts[0])
+
+
 def run(work, root=rtl.ROOT, cases=None):
     """Builds and runs the cases in work; returns the results file and the notes file."""
     from cocotb_tools.runner import get_runner
@@ -60,7 +69,7 @@ def run(work, root=rtl.ROOT, cases=None):
                                test_dir=Path(root) / "tests" / "logic", results_xml=str(work / "results.xml"),
                                extra_env={"PYTHONPATH": python_path, "KAYTAP_LOGIC_NOTES": str(notes)},
                                test_filter="|".join(cases) if cases else None, log_file=work / "sim.log", seed=1)
-    return Path(results_file), notes
+    return Path(results_file), notes, work / "sim.log"
 
 
 def main(argv=None):
@@ -82,8 +91,11 @@ def main(argv=None):
         work = rtl.ROOT / "build" / "logic"
 
     try:
-        results_file, notes = run(work, cases=args.case)
+        results_file, notes, log = run(work, cases=args.case)
         cases = results(results_file)
+        count = summary_count(log.read_text())
+        if count != len(cases):
+            raise ValueError(f"the simulation ran {count} cases but the results hold {len(cases)}")
     except Exception as error:
         print(f"logic: {type(error).__name__}: {error}", file=sys.stderr)
         return 2

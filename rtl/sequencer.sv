@@ -1,9 +1,7 @@
-// Start-up sequencer, band search, track and standby. A search presets vctl to the minimum
-// delay in each band, arms the PFD and lets the loop settle with the monitor on its inner
-// trips, then reads vctl_high and vctl_low: a clear pair takes the band, vctl_low moves on to
-// the next slower band and vctl_high to the next faster one. Track watches the lock detector
-// and the outer trips and goes back to search from the current band when lock is lost.
-// Standby holds the filter, stops the PFD and the line, and comes back through track.
+// Start-up sequencer, band search, track and standby. Each band try presets vctl to the
+// minimum delay, arms the PFD and reads the monitor's inner trips once the loop has settled,
+// moving to a slower band on vctl_low and a faster one on vctl_high. Track watches the lock
+// detector and the outer trips, and a loss of lock starts a new search from the current band.
 module sequencer
   import kaytap_pkg::*;
 (

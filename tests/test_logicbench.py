@@ -62,3 +62,19 @@ def test_missing_simulator_exits_non_zero(tmp_path, monkeypatch, capsys):
 def test_missing_header_exits_non_zero(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     assert logicbench.main(["--dir", str(tmp_path / "work")]) != 0
+
+
+SUMMARY = """     ** test_logic.register_port    PASS        5627.12           1.38       4073.33  **
+     *****************************************************************************************************
+     ** TESTS=22 PASS=21 FAIL=1 SKIP=0                         1191735.14         294.59       4045.34  **
+"""
+
+
+def test_summary_count():
+    assert logicbench.summary_count(SUMMARY) == 22
+
+
+@pytest.mark.parametrize("log", ["", SUMMARY.splitlines()[0], SUMMARY + SUMMARY])
+def test_log_without_a_single_summary_fails(log):
+    with pytest.raises(ValueError):
+        logicbench.summary_count(log)

@@ -8,8 +8,8 @@ from cocotb.triggers import Timer
 
 from kaytap import model
 from harness import (BAND, CONTROL, DETAIL, FAIL, FAIL_ABOVE, FAIL_BELOW, FAIL_GAP, FAIL_NONE, LOCKED, MANUAL_BIT, PI0,
-                     PI1, PI2, PI3, PUMP, RESTART_BIT, SEARCH, STANDBY, STANDBY_BIT, STATUS, ClosedLoop,
-                     expected_search, parameter_sets)
+                     PI1, PI2, PI3, PRESET, PUMP, RESTART_BIT, SEARCH, STANDBY, STANDBY_BIT, STATUS, TRACK,
+                     ClosedLoop, expected_search, parameter_sets)
 
 SETS = parameter_sets()
 SEARCH_LIMIT = 4 * (model.PRESET_CYCLES + model.SETTLE_CYCLES) * 2 + 200
@@ -327,3 +327,27 @@ async def between_bands(dut, band0_slow_ps):
         waited = await search_fails(closed, code, "gap between bands 0 and 1")
         note(dut, f"band 0 slow end {band0_slow_ps} ps: no band reaches, search_fail with the gap code "
                   f"after {waited} ticks")
+
+
+@cocotb.test()
+async def standby_pin_during_search(dut):
+    """The standby pin raised during a search takes effect once the search ends in track, and its release relocks."""
+    parameters = SETS["tt"]
+    closed = ClosedLoop(dut, parameters)
+    await closed.start()
+    await closed.wait_for(lambda tick: tick.state == SEARCH, 20, "search")
+    raised = len(closed.trace)
+    dut.standby.value = 1
+    await closed.wait_for(lambda tick: not tick.line_en, SEARCH_LIMIT, "line_en low")
+    before = closed.since(raised)
+    states = [tick.state for tick in before]
+    first = next(index for index, state in enumerate(states) if state not in (PRESET, SEARCH))
+    assert states[first:first + 2] == [TRACK, STANDBY], f"states {states[first:first + 2]} after the search"
+    entry = [tick for tick in before if tick.hold and tick.state == STANDBY]
+    assert entry and entry[0].pfd_en and entry[0].line_en, "standby entry did not start with hold alone"
+    await closed.ticks(100)
+    assert all(not tick.line_en and tick.hold for tick in closed.trace[-100:]), "standby not held"
+    dut.standby.value = 0
+    waited = await closed.wait_for(lambda tick: tick.locked, 200, "locked after standby")
+    note(dut, f"standby pin raised in the search: entered once the search ended in band {closed.trace[-1].band}, "
+              f"locked {waited} ticks after the release")

@@ -162,6 +162,7 @@ The parameter sets are in `tests/cases/logic_parameters.toml`, one a corner. The
 | hot_lock_held_cold | lock at 105 C with vctl 5 mV above the search's low trip (478 MHz, band 1 at tt), then a ramp to -40 C over 1450 cycles; lock and band hold |
 | disturbance | locked at 622 MHz, the reference steps to 900 MHz, beyond band 1; lock drops, search starts again in band 1 and relocks in band 0 |
 | standby_relock | at 105 C: codes set, standby for 1 ms (77750 cycles), entry and exit order and counts, every code kept, line error within 5 ps 1 us after the release, locked again |
+| standby_pin_during_search | the standby pin raised during a search: the search ends in track first, then entry starts with hold alone; standby holds 100 cycles and the release relocks |
 | reset_during_search | rst_n falls during the search of band 1; the reset levels appear without a clock, and the search starts again in band 0 and locks |
 | register_port | reset values, read back, read-only status, unmapped addresses, restart reads 0, codes reach the pins, manual band 2 locks at 450 MHz and manual band 1 fails below |
 | between_bands, band 0 slow end 815 and 800 ps | half a period between band 0's inner low trip and band 1's inner high trip: band 0 taken on the outer trips with the fallback bit, or fail code 3 where band 0 cannot reach |

@@ -14,7 +14,7 @@ from pathlib import Path
 from kaytap import rtl
 
 TESTS = rtl.ROOT / "tests" / "logic"
-TEST_MODULE = "test_logic"
+TEST_MODULE = "logic_cases"
 
 
 def results(path):

@@ -6,11 +6,11 @@ from kaytap import logicbench
 
 RESULTS = """<testsuites name="results">
   <testsuite name="all" package="all">
-    <testcase name="lock/corner=tt/frequency_mhz=622" classname="test_logic" file="t.py" lineno="1" time="1.0"/>
-    <testcase name="out_of_range/frequency_mhz=150" classname="test_logic" file="t.py" lineno="2" time="1.0">
+    <testcase name="lock/corner=tt/frequency_mhz=622" classname="logic_cases" file="t.py" lineno="1" time="1.0"/>
+    <testcase name="out_of_range/frequency_mhz=150" classname="logic_cases" file="t.py" lineno="2" time="1.0">
       <failure message="fail not seen within 632 ticks"/>
     </testcase>
-    <testcase name="register_port" classname="test_logic" file="t.py" lineno="3" time="1.0"/>
+    <testcase name="register_port" classname="logic_cases" file="t.py" lineno="3" time="1.0"/>
   </testsuite>
 </testsuites>
 """
@@ -64,7 +64,7 @@ def test_missing_header_exits_non_zero(tmp_path, monkeypatch):
     assert logicbench.main(["--dir", str(tmp_path / "work")]) != 0
 
 
-SUMMARY = """     ** test_logic.register_port    PASS        5627.12           1.38       4073.33  **
+SUMMARY = """     ** logic_cases.register_port    PASS        5627.12           1.38       4073.33  **
      *****************************************************************************************************
      ** TESTS=22 PASS=21 FAIL=1 SKIP=0                         1191735.14         294.59       4045.34  **
 """

@@ -149,7 +149,7 @@ Bench `reset` (`python3 -m kaytap.resetbench`, Icarus Verilog 13) drives every i
 
 ### Logic bench
 
-Bench `logic` (`python3 -m kaytap.logicbench`) runs the cases of `tests/logic/test_logic.py` under cocotb and Icarus. `tests/logic/harness.py` closes the RTL around the sampled loop model (`kaytap/model.py`): on every falling edge of clk_div it reads the logic's outputs, advances the model by eight reference cycles with them, and drives the model's vctl_high, vctl_low, early, outside and harmonic back into the logic for the next rising edge. Every case starts from reset with its own parameter set. The bench prints each case with its result, then failures and cases.
+Bench `logic` (`python3 -m kaytap.logicbench`) runs the cases of `tests/logic/logic_cases.py` under cocotb and Icarus. `tests/logic/harness.py` closes the RTL around the sampled loop model (`kaytap/model.py`): on every falling edge of clk_div it reads the logic's outputs, advances the model by eight reference cycles with them, and drives the model's vctl_high, vctl_low, early, outside and harmonic back into the logic for the next rising edge. Every case starts from reset with its own parameter set. The bench prints each case with its result, then failures and cases.
 
 The parameter sets are in `tests/cases/logic_parameters.toml`, one a corner. The model bench had printed no fitted parameters when they were typed in, so each set names the block bench runs its values come from: the bands and trips from the line bench, the reset time from the pump bench, the window from the sampler bench at tt, the filter and the 0.5 nA of held leakage from the architecture's budgets. Each band is a straight line between the line bench's two window ends.
 
@@ -171,8 +171,8 @@ The specification's reference range is 450 to 800 MHz, but the line reaches 265 
 
 | Figure | Value | Run |
 |---|---|---|
-| failures | 0 | `signoff sim signoff/kaytap.toml logic --corner tt`, with the first version of the sampled model |
-| cases | 22 | same |
+| failures | 0 | `signoff sim signoff/kaytap.toml logic --corner tt`, with the sampled model as first published |
+| cases | 23 | same |
 
 Results of that run, from the model with the parameter sets above:
 
@@ -190,7 +190,7 @@ Results of that run, from the model with the parameter sets above:
 | register_port | every check passed |
 | between_bands 815 / 800 ps | band 0 on the outer trips at vctl 0.693 V / fail code 3 after 165 cycles |
 
-The bench took 4 min 54 s of CPU time, most of it in the 77750 cycles of standby.
+The bench took 35 s of CPU time, most of it in the 77750 cycles of standby.
 
 ### Planted fault
 

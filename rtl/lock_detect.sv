@@ -21,10 +21,15 @@ module lock_detect
   localparam logic [PHASE_BITS-1:0] CAPTURE_PHASE = PHASE_BITS'(READ_CYCLES - 1);
   localparam logic [PHASE_BITS-1:0] READ_PHASE = PHASE_BITS'(1);
 
+  localparam int CLEAN_BITS = $clog2(LOCK_CYCLES + 1);
+  localparam int OUTSIDE_BITS = $clog2(LOSS_READS + 1);
+  localparam logic [CLEAN_BITS-1:0] LAST_CLEAN = CLEAN_BITS'(LOCK_CYCLES - 1);
+  localparam logic [OUTSIDE_BITS-1:0] LAST_OUTSIDE = OUTSIDE_BITS'(LOSS_READS - 1);
+
   logic [PHASE_BITS-1:0] phase;
   logic primed;
-  logic [$clog2(LOCK_CYCLES+1)-1:0] clean_reads;
-  logic [$clog2(LOSS_READS+1)-1:0] outside_reads;
+  logic [CLEAN_BITS-1:0] clean_reads;
+  logic [OUTSIDE_BITS-1:0] outside_reads;
 
   // A read only counts once a capture was taken since enable
   assign read = enable && primed && phase == READ_PHASE;
@@ -68,7 +73,7 @@ module lock_detect
           loss <= 1'b1;
         end else if (outside) begin
           clean_reads <= '0;
-          if (outside_reads + 1'b1 >= LOSS_READS) begin
+          if (outside_reads == LAST_OUTSIDE) begin
             outside_reads <= '0;
             locked <= 1'b0;
             loss <= 1'b1;
@@ -78,7 +83,7 @@ module lock_detect
         end else begin
           outside_reads <= '0;
           if (!locked) begin
-            if (clean_reads + 1'b1 >= LOCK_CYCLES) begin
+            if (clean_reads == LAST_CLEAN) begin
               clean_reads <= '0;
               locked <= 1'b1;
             end else begin

@@ -137,30 +137,37 @@ async def static_offset(dut, offset_ps):
 
 
 @cocotb.test()
-async def hot_lock_held_cold(dut):
-    """A lock made at 105 C at the slow end the search accepts holds through a ramp to -40 C."""
+@cocotb.parametrize(ramp=["hot_to_cold", "cold_to_hot"])
+async def temperature_ramp(dut, ramp):
+    """A lock made at one end of the temperature range, with vctl just above the search's low trip,
+    holds through a ramp to the other end (S3 of the design review, hot to cold, and the reverse)."""
+    start_c, end_c = {"hot_to_cold": (105, -40), "cold_to_hot": (-40, 105)}[ramp]
     base = SETS["tt"]
-    hot = 105.0
     margin_v = 0.005
-    delay = model.Loop(base, band=1, temperature_c=hot).line_delay_s(vctl=base.search_low_v + margin_v, band=1)
+    delay = model.Loop(base, band=1, temperature_c=start_c).line_delay_s(vctl=base.search_low_v + margin_v, band=1)
     parameters = replace(base, reference_hz=1 / (2 * delay))
-    band, _, code = expected_search(parameters, temperature_c=hot)
+    band, _, code = expected_search(parameters, temperature_c=start_c)
     assert (band, code) == (1, FAIL_NONE), f"expected band 1, got {band} ({code})"
-    closed = ClosedLoop(dut, parameters, temperature_c=hot)
+    closed = ClosedLoop(dut, parameters, temperature_c=start_c)
     await closed.start()
-    await lock_and_hold(closed, "105 C", band)
+    await lock_and_hold(closed, f"{start_c} C", band)
     start_vctl = closed.trace[-1].vctl_v
     start = len(closed.trace)
-    steps = 145
+    steps = abs(end_c - start_c)
     for step in range(1, steps + 1):
-        closed.loop.temperature_c = hot - step
+        closed.loop.temperature_c = start_c + step * (1 if end_c > start_c else -1)
         await closed.ticks(10)
     await closed.ticks(HOLD_TICKS)
     ramp = closed.since(start)
-    assert all(tick.locked and tick.band == band for tick in ramp), "lock lost in the ramp to -40 C"
-    note(dut, f"{parameters.reference_hz / 1e6:.1f} MHz: locked at 105 C in band {band} at vctl {start_vctl:.3f} V "
-              f"({margin_v * 1e3:.0f} mV above the search's low trip), held to -40 C at vctl "
-              f"{ramp[-1].vctl_v:.3f} V")
+    lost = next((index for index, tick in enumerate(ramp) if not tick.locked or tick.band != band), None)
+    if lost is not None:
+        temperature = start_c + (lost // 10 + 1) * (1 if end_c > start_c else -1)
+        raise AssertionError(f"lock lost in the ramp to {end_c} C, at about {temperature} C with vctl "
+                             f"{ramp[max(lost - 1, 0)].vctl_v:.3f} V just before")
+    lowest = min(tick.vctl_v for tick in ramp)
+    note(dut, f"{parameters.reference_hz / 1e6:.1f} MHz: locked at {start_c} C in band {band} at vctl {start_vctl:.3f} V "
+              f"({margin_v * 1e3:.0f} mV above the search's low trip), held to {end_c} C at vctl "
+              f"{ramp[-1].vctl_v:.3f} V, lowest {lowest:.3f} V against the outer trip {base.trip_low_v:.3f} V")
 
 
 @cocotb.test()

@@ -28,7 +28,7 @@ The logic runs on clk_div, the reference divided by 8 (56 to 100 MHz), and owns 
 | pi_code0..3[3:0] | output | interpolator codes (pi0_c3..pi0_c0 and so on) |
 | locked, fail | output | status pins |
 
-Every output to the transistors comes straight from a flop, so none of them glitches.
+Every output to the transistors comes straight from a flop, so none of them glitches. The status pins locked and fail are decoded from the sequencer's state register.
 
 ## Sequencer
 
@@ -39,14 +39,14 @@ Every output to the transistors comes straight from a flop, so none of them glit
 | 2 | search | 0 | 0 | 1 | 1 | 1 | after SETTLE_CYCLES: track, preset in another band, or fail |
 | 3 | track | 0 | 0 | 1 | 1 | 0 | locked; preset in the same band on loss or a trip; standby |
 | 4 | locked | 0 | 0 | 1 | 1 | 0 | as track |
-| 5 | standby | 1 | 1 | 0 | 0 | 0 | track after the exit sequence (fail if it came from fail) |
+| 5 | standby | 0 | 1 | 0 | 0 | 0 | track after the exit sequence (fail if it came from fail) |
 | 6 | fail | 0 | 1 | 0 | 1 | 0 | reset on a restart; standby |
 
 The levels in the standby row are those while parked; entry and exit step through them as described below. In reset the outputs take the levels of the reset row as soon as rst_n falls, without a clock.
 
 ### Band search
 
-A search starts in band 0 (the fastest) with vctl preset to the minimum-delay end. After PRESET_CYCLES the preset is released and pfd_en raised together; the PFD arms on the next falling edge of ref_c, so the first edge pair it sees is the right one. The loop then has SETTLE_CYCLES (400 reference cycles) to slew across the band, which is enough for the slowest loop (a = 0.02). Throughout the search `search` is high, so the monitor uses its inner trips, which sit about 35 mV inside the outer ones. That reserve covers the line's temperature and supply drift (22 ps over -40 to 105 C at tt), so a band accepted hot still holds the lock cold.
+A search starts in band 0 (the fastest) with vctl preset to the minimum-delay end. After PRESET_CYCLES the preset is released and pfd_en raised together; the PFD arms on the next falling edge of ref_c, so the first edge pair it sees is the right one. The loop then has SETTLE_CYCLES (400 reference cycles) to slew across the band, which is enough for the slowest loop (a = 0.02). Throughout the search `search` is high, so the monitor uses its inner trips, which sit about 35 mV inside the outer ones. That reserve is meant to hold the line's temperature and supply drift (22 ps over -40 to 105 C at tt, about 16 mV at the typical gain), so that a band accepted hot still holds the lock cold. Near a band's slow end, where the line's gain falls, the reserve may be too small (see the logic bench below).
 
 At the end of the wait the synchronised trips decide:
 

@@ -159,10 +159,10 @@ The parameter sets are in `tests/cases/logic_parameters.toml`, one a corner. The
 | out_of_range, 150 and 1600 MHz at tt | outside the line's range at every corner: search_fail and fail with the right code, held 100 cycles, never locked, and again after a restart |
 | edge_of_range, 400 and 900 MHz at tt | the outcome the model's curves give (see below) |
 | static_offset, +10 and -10 ps | a pump mismatch at the PFD's reset time settles the loop 10 ps off; locked asserts and holds 400 cycles, and the error is within 1.5 ps of the offset |
-| temperature_ramp, hot to cold | lock at 105 C with vctl 5 mV above the search's low trip (478 MHz, band 1 at tt), then a ramp to -40 C over 1450 cycles; lock and band hold (S3 of the design review) |
+| temperature_ramp, hot to cold | the tt set, lock at 105 C with vctl 5 mV above the search's low trip (478 MHz, band 1 at tt), then a ramp to -40 C over 1450 cycles; lock and band hold (S3 of the design review) |
 | temperature_ramp, cold to hot | the same from -40 C (471 MHz) to 105 C |
 | disturbance | locked at 622 MHz, the reference steps to 900 MHz, beyond band 1; lock drops, search starts again in band 1 and relocks in band 0 |
-| standby_relock | at 105 C: codes set, standby for 1 ms (77750 cycles), entry and exit order and counts, every code kept, line error within 5 ps 1 us after the release, locked again |
+| standby_relock | the tt set with the line at 105 C: codes set, standby for 1 ms (77750 cycles), entry and exit order and counts, every code kept, line error within 5 ps 1 us after the release, locked again |
 | standby_pin_during_search | the standby pin raised during a search: the search ends in track first, then entry starts with hold alone; standby holds 100 cycles and the release relocks |
 | reset_during_search | rst_n falls during the search of band 1; the reset levels appear without a clock, and the search starts again in band 0 and locks |
 | register_port | reset values, read back, read-only status, unmapped addresses, restart reads 0, codes reach the pins, manual band 2 locks at 450 MHz and manual band 1 fails below |
@@ -192,7 +192,7 @@ Results of that run, from the model with the parameter sets above:
 | register_port | every check passed |
 | between_bands 815 / 800 ps | band 0 on the outer trips at vctl 0.693 V / fail code 3 after 165 cycles |
 
-The cold-to-hot ramp is a listed miss. The line is slowest cold (Line delay, Temperature), so a lock made at -40 C needs a lower vctl as it warms. At 471 MHz half a period is 1062 ps, and warming to 27 C needs 2.7% (28 ps) more delay, about 20 mV of vctl at the straight band's 1.39 ns/V, inside the 35 mV reserve. But the typed band 1 ends at 0.682 V, where the line bench stopped (the low trip plus 20 mV), and the model holds the delay there, so the line cannot give more than 1062.0 ps and vctl runs to the outer trip. The logic does what it should (it returns to search in band 1 and moves on), but the lock is not held. The case needs the model bench's curves down to the outer trip to decide whether the reserve is enough. Note also that near a band's slow end the line's gain falls to about 0.6 ns/V (Line delay, Temperature), where 28 ps takes about 47 mV, more than the reserve, so the monitor's reserve may need to grow.
+The cold-to-hot ramp is a listed miss. The line is slowest cold (Line delay, Temperature), so a lock made at -40 C needs a lower vctl as it warms. At 471 MHz half a period is 1062 ps, and warming to 27 C needs 2.7% (28 ps) more delay, about 20 mV of vctl at the straight band's 1.39 ns/V, inside the 35 mV reserve. But the typed band 1 ends at 0.682 V, where the line bench stopped (the low trip plus 20 mV), and the model holds the delay there, so the line cannot give more than 1062.0 ps and vctl runs to the outer trip. The logic returns to search on that trip, as it should, but the lock is not held. The case needs the model bench's curves down to the outer trip to decide whether the reserve is enough. Note also that near a band's slow end the line's gain falls to about 0.6 ns/V (Line delay, Temperature), where 28 ps takes about 47 mV, more than the reserve, so the monitor's reserve may need to grow.
 
 The bench took 42 s of CPU time, most of it in the 77750 cycles of standby.
 

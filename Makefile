@@ -21,7 +21,7 @@ model:
 	@echo "model: the sampled loop model is not built yet, its rows are pending" >&2
 	@exit 2
 
-# Synthesis of the logic; check -assert stops on a latch-free but broken netlist
+# Synthesis of the logic, stopped by a failed yosys check or any latch
 RTL := rtl/kaytap_pkg.sv $(filter-out rtl/kaytap_pkg.sv,$(wildcard rtl/*.sv))
 
 rtl: build/rtl/kaytap_logic.v

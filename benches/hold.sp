@@ -43,10 +43,35 @@ xfloat vdd 0 pb low high vfloat held
 xheld vdd 0 pb low high vheld held
 vheld vheld 0 {vstart}
 
+* monitor trips, outer and search pairs, from a swept input
+xmon0 vdd 0 pb vmon low high0 low0 vctl_monitor
+xmon1 vdd 0 pb vmon high high1 low1 vctl_monitor
+xlh0 high0 lh0 vdd 0 bench_inv
+xll0 low0 ll0 vdd 0 bench_inv
+xlh1 high1 lh1 vdd 0 bench_inv
+xll1 low1 ll1 vdd 0 bench_inv
+* a slow ramp, so a comparator delay of 0.1 us moves a trip by under 0.1 mV
+vmon vmon 0 pwl(0 0.5 1m 1.2)
+
 .control
 set num_threads=1
 option method=trap
-tran 1u 1m
+
+tran 1u 1m 0 1u
+
+* trips
+let half = v(vdd)[0]/2
+meas tran thigh0 when v(high0)=half rise=1
+meas tran tlow0 when v(low0)=half fall=1
+meas tran thigh1 when v(high1)=half rise=1
+meas tran tlow1 when v(low1)=half fall=1
+meas tran monitor_high_trip_v find v(vmon) at=thigh0
+meas tran monitor_low_trip_v find v(vmon) at=tlow0
+meas tran search_high_trip_v find v(vmon) at=thigh1
+meas tran search_low_trip_v find v(vmon) at=tlow1
+print monitor_high_trip_v monitor_low_trip_v search_high_trip_v search_low_trip_v
+
+* droop
 meas tran vbegin find v(vfloat) at=0
 meas tran vend find v(vfloat) at=1m
 meas tran iheld avg i(vheld) from=0 to=1m

@@ -18,7 +18,7 @@ vddr vddr 0 {vdd}
 
 * bias
 xcore vddr 0 pb bias_core
-xmon vddr 0 pb vctl vhigh vlow vctl_monitor
+xmon vddr 0 pb vctl 0 vhigh vlow vctl_monitor
 xrep vddr 0 pb vctl en vbn replica_bias
 vctls vctls 0 {vctl}
 rctl vctls vctl 1k

@@ -1,5 +1,5 @@
 * kaytap top level
-.subckt kaytap vdd vss ref band1 band0 pump1 pump0 preset hold pfd_en line_en outside_clear
+.subckt kaytap vdd vss ref band1 band0 pump1 pump0 preset hold pfd_en line_en outside_clear search
 + pi0_c3 pi0_c2 pi0_c1 pi0_c0 pi1_c3 pi1_c2 pi1_c1 pi1_c0 pi2_c3 pi2_c2 pi2_c1 pi2_c0 pi3_c3 pi3_c2 pi3_c1 pi3_c0
 + clk_sample0 clk_sample1 clk_sample2 clk_sample3 clk_div vctl_high vctl_low early outside harmonic
 
@@ -23,7 +23,7 @@ xconv4 vdd vss pb line_en tap4n tap4p fb_c converter
 xpfd vdd vss ref_c fb_c pfd_en up upb dn dnb pfd
 xpump vdd vss pb up upb dn dnb hold pump1 pump0 vctl charge_pump
 xfilter vdd vss vctl preset loop_filter
-xmonitor vdd vss pb vctl vctl_high vctl_low vctl_monitor
+xmonitor vdd vss pb vctl search vctl_high vctl_low vctl_monitor
 xsampler vdd vss ref_c fb_c tap2_c outside_clear early outside harmonic lock_sampler
 xdivider vdd vss refd clk_div divider
 

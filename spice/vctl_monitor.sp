@@ -1,18 +1,32 @@
 * vctl_monitor: comparators near both ends of the vctl range
 
-.subckt vctl_monitor vdd vss pb vctl vctl_high vctl_low
+.subckt vctl_monitor vdd vss pb vctl search vctl_high vctl_low
 
-* trips, 0.58 vdd and 0.37 vdd
+* trips, outer 0.58 vdd and 0.37 vdd, inner about 35 mV closer in
 xrd1 vdd thi vss sky130_fd_pr__res_high_po w=0.35 l=165.5 ; total 360 kohm, 5 uA
-xrd2 thi tlo vss sky130_fd_pr__res_high_po w=0.35 l=82.7 ; sets the window width
+xrd2 thi this vss sky130_fd_pr__res_high_po w=0.35 l=7.66 ; search reserve
+xrd4 this tlos vss sky130_fd_pr__res_high_po w=0.35 l=67.38 ; sets the window width
+xrd5 tlos tlo vss sky130_fd_pr__res_high_po w=0.35 l=7.66 ; search reserve
 xrd3 tlo vss vss sky130_fd_pr__res_high_po w=0.35 l=145.8 ; sets V_LO
+
+* search selects the inner pair
+xisp searchb search vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; static level
+xisn searchb search vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; static level
+xsho rh searchb thi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; gate load only
+xshop rh search thi vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; gate load only
+xshi rh search this vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; gate load only
+xship rh searchb this vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; gate load only
+xslo rl searchb tlo vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; gate load only
+xslop rl search tlo vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; gate load only
+xsli rl search tlos vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; gate load only
+xslip rl searchb tlos vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; gate load only
 
 * high trip, nmos pair because the trip sits near 1.1 V
 xph nbh pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; half Iu
 xnbh nbh nbh vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; mirror diode
 xnth th nbh vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; half Iu tail
 xnh1 oh vctl th vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; L=0.5 for lower offset
-xnh2 mh thi th vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches xnh1
+xnh2 mh rh th vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches xnh1
 xplh1 oh mh vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; mirror load
 xplh2 mh mh vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; mirror load
 xih1p vctl_high oh vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; output inverter
@@ -21,7 +35,7 @@ xih1n vctl_high oh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 * low trip, pmos pair because the trip sits near 0.7 V
 xptl tl pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; half Iu tail
 xpl1 ol vctl tl vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; short L, lowest pfet threshold
-xpl2 ml tlo tl vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xpl1
+xpl2 ml rl tl vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xpl1
 xnll1 ol ml vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; mirror load
 xnll2 ml ml vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; mirror load
 xil1p olb ol vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; output inverter

@@ -29,11 +29,12 @@ Each analog block is one subcircuit in `spice/NAME.sp`. The ports below are the 
 | pfd | vdd vss ref_c fb_c pfd_en up upb dn dnb |
 | charge_pump | vdd vss pb up upb dn dnb hold pump1 pump0 vctl |
 | loop_filter | vdd vss vctl preset |
-| vctl_monitor | vdd vss pb vctl vctl_high vctl_low |
+| vctl_monitor | vdd vss pb vctl search vctl_high vctl_low |
 | lock_sampler | vdd vss ref_c fb_c tap2_c outside_clear early outside harmonic |
 | divider | vdd vss clk clk_div |
 | interpolator | vdd vss pb line_en earlyp earlyn latep laten code3 code2 code1 code0 outp outn |
 | output_buffer | vdd vss pb line_en inp inn out |
+| kaytap | vdd vss ref band1 band0 pump1 pump0 preset hold pfd_en line_en outside_clear search pi0_c3 pi0_c2 pi0_c1 pi0_c0 pi1_c3 pi1_c2 pi1_c1 pi1_c0 pi2_c3 pi2_c2 pi2_c1 pi2_c0 pi3_c3 pi3_c2 pi3_c1 pi3_c0 clk_sample0 clk_sample1 clk_sample2 clk_sample3 clk_div vctl_high vctl_low early outside harmonic |
 
 ## Signal meanings
 
@@ -50,4 +51,5 @@ Each analog block is one subcircuit in `spice/NAME.sp`. The ports below are the 
 | pump1 pump0 | pump current code |
 | hold | pump sources off, vctl held |
 | preset | pulls vctl to the minimum-delay end |
+| search | high during band search, moves both vctl_monitor trips inward by about 35 mV |
 | pfd_en | arms the PFD through a flop on the falling edge of ref_c |

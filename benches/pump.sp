@@ -1,39 +1,74 @@
-PFD, charge pump and loop filter: pump currents, reset pulse, hold leakage
+PFD and charge pump: null skew, pump currents, reset pulse, hold leakage, trips
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/bias_core.sp
 .include ../spice/pfd.sp
 .include ../spice/charge_pump.sp
 .include ../spice/loop_filter.sp
+.include drivers.sp
 
 .param vdd=1.8
 * vctl window, V_LO and V_HI of the vctl monitor
 .param vlo={0.37*vdd} vhi={0.58*vdd}
+* null skew point, about the tt lock point at every corner
+.param vnull=0.82
 .param per=1.608n edge=40p
+* clocks run only in the first analysis
+.param nullon=1
 
-* bench inverter, drives logic and clock inputs
-.subckt binv a y vdd vss
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends binv
+* converter output stage, wire and lock sampler inputs on each PFD input
+.subckt pfd_inputs ref_source fb_source ref_c fb_c vdd vss
+xref ref_source ref_x vdd vss bench_clock
+xfb fb_source fb_x vdd vss bench_clock
+xrefout ref_x ref_c vdd vss bench_inv
+xfbout fb_x fb_c vdd vss bench_inv
+cw_refc ref_c vss 6f
+cw_fbc fb_c vss 6f
+xsr1n ref_slow ref_c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.28 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsr1p ref_slow ref_c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.28 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsr2n ref_fall ref_c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsr2p ref_fall ref_c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsf1n fb_early fb_c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsf1p fb_early fb_c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends pfd_inputs
 
-* unit bias in place of the bias core, one per pump
-.subckt bbias pb vdd
-xp pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-ib pb 0 10u
-.ends bbias
+* PFD and pump as in the IP, vctl held by the bench
+.subckt null_case vdd vss pb hold pump1 pump0 pfd_en vctl skew=0
+vref ref_source vss pulse(0 {vdd*nullon} 2n {edge} {edge} {per/2-edge} {per})
+vfb fb_source vss pulse(0 {vdd*nullon} {2n-skew} {edge} {edge} {per/2-edge} {per})
+xin ref_source fb_source ref_c fb_c vdd vss pfd_inputs
+xpfd vdd vss ref_c fb_c pfd_en up upb dn dnb pfd
+cw_up up vss 3f
+cw_upb upb vss 3f
+cw_dn dn vss 3f
+cw_dnb dnb vss 3f
+xpump vdd vss pb up upb dn dnb hold pump1 pump0 vctl charge_pump
+.ends null_case
 
 vdd vdd 0 {vdd}
-vss vss 0 0
+xbias vdd 0 pb bias_core
 
 * static logic levels, nominal code 01
 vhi_l lhi 0 {vdd}
 vlo_l llo 0 0
-xc0 llo pump0 vdd vss binv
-xc1 lhi pump1 vdd vss binv
-xc2 lhi hold vdd vss binv
-xc3 lhi preset vdd vss binv
-xc4 llo holdon vdd vss binv
-xc5 lhi lowsig vdd vss binv
-xc6 llo highsig vdd vss binv
+xc0 llo pump0 vdd 0 bench_level
+xc1 lhi pump1 vdd 0 bench_level
+xc2 llo hold vdd 0 bench_level
+xc3 llo preset vdd 0 bench_level
+xc4 lhi holdon vdd 0 bench_level
+xc5 llo lowsig vdd 0 bench_level
+xc6 lhi highsig vdd 0 bench_level
+
+* null skew: three skews around zero, charge a cycle at each
+* The source inverts once more than the clock path, so a pulse edge that
+* rises here is a falling edge of ref_c; the later source edge is fb_c's.
+ven enin 0 pwl(0 0 3n 0 3.05n {vdd})
+xen enin pfd_en vdd 0 bench_level
+xnull1 vdd 0 pb hold pump1 pump0 pfd_en vnull1 null_case skew=-10p
+xnull2 vdd 0 pb hold pump1 pump0 pfd_en vnull2 null_case skew=0
+xnull3 vdd 0 pb hold pump1 pump0 pfd_en vnull3 null_case skew=10p
+vnull1 vnull1 0 {vnull}
+vnull2 vnull2 0 {vnull}
+vnull3 vnull3 0 {vnull}
 
 * pump currents: up only, then down only, at vlo and then at vhi
 * Each state lasts 100 ns and only its last 40 ns are averaged, because the
@@ -41,40 +76,89 @@ xc6 llo highsig vdd vss binv
 * takes a few tens of ns to recover after each change.
 vup upin 0 pwl(0 {vdd} 100n {vdd} 100.05n 0 200n 0 200.05n {vdd} 350n {vdd} 350.05n 0 450n 0 450.05n {vdd})
 vdn dnin 0 pwl(0 {vdd} 200n {vdd} 200.05n 0 300n 0 300.05n {vdd} 450n {vdd} 450.05n 0 550n 0 550.05n {vdd})
-xu1 upin up1 vdd vss binv
-xu2 up1 upb1 vdd vss binv
-xd1 dnin dn1 vdd vss binv
-xd2 dn1 dnb1 vdd vss binv
-xb1 pb1 vdd bbias
-xcp1 vdd vss pb1 up1 upb1 dn1 dnb1 hold pump1 pump0 vctl1 charge_pump
-xlf1 vdd vss vctl1 preset loop_filter
+xu1 upin up1 vdd 0 bench_inv
+xu2 up1 upb1 vdd 0 bench_inv
+xd1 dnin dn1 vdd 0 bench_inv
+xd2 dn1 dnb1 vdd 0 bench_inv
+xcp1 vdd 0 pb up1 upb1 dn1 dnb1 hold pump1 pump0 vctl1 charge_pump
+xlf1 vdd 0 vctl1 preset loop_filter
 vctl1 vctl1 0 pwl(0 {vlo} 300n {vlo} 310n {vhi})
 
-* reset pulse: coincident edges through real clock drivers
-vref refs 0 pulse(0 {vdd} 2n {edge} {edge} {per/2-edge} {per})
-vfb fbs 0 pulse(0 {vdd} 2n {edge} {edge} {per/2-edge} {per})
-rref refs refa 50
-rfb fbs fba 50
-xr1 refa refb vdd vss binv
-xr2 refb ref_c vdd vss binv
-xf1 fba fbb vdd vss binv
-xf2 fbb fb_c vdd vss binv
-ven enin 0 pwl(0 {vdd} 5n {vdd} 5.05n 0)
-xe1 enin pfd_en vdd vss binv
-xpfd vdd vss ref_c fb_c pfd_en up upb dn dnb pfd
-xb2 pb2 vdd bbias
-xcp2 vdd vss pb2 up upb dn dnb hold pump1 pump0 vctl2 charge_pump
+* reset pulse: coincident edges through real clock drivers, first analysis
+vref refs 0 pulse(0 {vdd*nullon} 2n {edge} {edge} {per/2-edge} {per})
+xr refs ref_c vdd 0 bench_clock
+xf refs fb_c vdd 0 bench_clock
+xpfd vdd 0 ref_c fb_c pfd_en up upb dn dnb pfd
+xcp2 vdd 0 pb up upb dn dnb hold pump1 pump0 vctl2 charge_pump
 vctl2 vctl2 0 {(vlo+vhi)/2}
 
-* hold leakage at vhi, pump and filter, PFD outputs low
-xb3 pb3 vdd bbias
-xcp3 vdd vss pb3 lowsig highsig lowsig highsig holdon pump1 pump0 vctl3 charge_pump
-xlf3 vdd vss vctl3 preset loop_filter
+* hold leakage at vhi, pump and filter, PFD outputs at rest
+xcp3 vdd 0 pb lowsig highsig lowsig highsig holdon pump1 pump0 vctl3 charge_pump
+xlf3 vdd 0 vctl3 preset loop_filter
 vctl3 vctl3 0 {vhi}
 
 .options method=trap
 .control
 set num_threads=1
+
+* null skew, over cycles 7 and 8 after the pumps have settled
+tran 1p 16n 0 2p
+let half = v(vdd)[0]/2
+meas tran sref1 when v(xnull1.ref_c)=half rise=1 from=12.452n
+meas tran sfb1 when v(xnull1.fb_c)=half rise=1 from=12.3n
+meas tran sref2 when v(xnull2.ref_c)=half rise=1 from=12.452n
+meas tran sfb2 when v(xnull2.fb_c)=half rise=1 from=12.3n
+meas tran sref3 when v(xnull3.ref_c)=half rise=1 from=12.452n
+meas tran sfb3 when v(xnull3.fb_c)=half rise=1 from=12.3n
+meas tran q1 integ i(vnull1) from=12.452n to=15.668n
+meas tran q2 integ i(vnull2) from=12.452n to=15.668n
+meas tran q3 integ i(vnull3) from=12.452n to=15.668n
+let s1 = (sfb1-sref1)*1e12
+let s2 = (sfb2-sref2)*1e12
+let s3 = (sfb3-sref3)*1e12
+let c1 = q1*1e15/2
+let c2 = q2*1e15/2
+let c3 = q3*1e15/2
+* least-squares line through the three cases
+let sm = (s1+s2+s3)/3
+let cm = (c1+c2+c3)/3
+let sxy = (s1-sm)*(c1-cm) + (s2-sm)*(c2-cm) + (s3-sm)*(c3-cm)
+let sxx = (s1-sm)^2 + (s2-sm)^2 + (s3-sm)^2
+let null_slope_fc_per_ps = sxy/sxx
+let null_skew_ps = sm - cm/null_slope_fc_per_ps
+let null_skew_abs_ps = abs(null_skew_ps)
+print s1 s2 s3 c1 c2 c3 null_slope_fc_per_ps null_skew_ps null_skew_abs_ps
+
+* split of the null at the zero-skew case: PFD output delays, the steering
+* edges (up against upb, dn against dnb) and the rest, which is the pump's own
+meas tran tup when v(xnull2.up)=half rise=1 from=12.452n
+meas tran tdn when v(xnull2.dn)=half rise=1 from=12.3n
+meas tran tupf when v(xnull2.up)=half fall=1 from=12.452n
+meas tran tdnf when v(xnull2.dn)=half fall=1 from=12.3n
+meas tran tsu_on when v(xnull2.up)=v(xnull2.upb) cross=1 from=12.452n
+meas tran tsu_off when v(xnull2.up)=v(xnull2.upb) cross=2 from=12.452n
+meas tran tsd_on when v(xnull2.dn)=v(xnull2.dnb) cross=1 from=12.3n
+meas tran tsd_off when v(xnull2.dn)=v(xnull2.dnb) cross=2 from=12.3n
+let ref_to_up_ps = (tup-sref2)*1e12
+let fb_to_dn_ps = (tdn-sfb2)*1e12
+let ref_to_up_fall_ps = (tupf-sref2)*1e12
+let ref_to_dn_fall_ps = (tdnf-sref2)*1e12
+let split_on_ps = ((tsu_on-sref2) - (tsd_on-sfb2))*1e12
+let split_off_ps = (tsu_off-tsd_off)*1e12
+let split_pump_ps = null_skew_ps - split_on_ps + split_off_ps
+print ref_to_up_ps fb_to_dn_ps ref_to_up_fall_ps ref_to_dn_fall_ps split_on_ps split_off_ps split_pump_ps
+
+* reset pulse, up and dn both above 0.9 V
+meas tran tur when v(up)=0.9 rise=1 from=12.452n
+meas tran tdr when v(dn)=0.9 rise=1 from=12.452n
+meas tran tuf when v(up)=0.9 fall=1 from=12.452n
+meas tran tdf when v(dn)=0.9 fall=1 from=12.452n
+let reset_ps = (min(tuf, tdf) - max(tur, tdr))*1e12
+print reset_ps
+
+* pump currents and hold leakage, clocks stopped
+alterparam nullon=0
+reset
 tran 20p 560n
 
 meas tran iup_lo avg i(vctl1) from=160n to=200n
@@ -84,10 +168,6 @@ meas tran idn_hi avg i(vctl1) from=510n to=550n
 meas tran ioff_lo avg i(vctl1) from=60n to=100n
 meas tran ileak avg i(vctl3) from=100n to=560n
 
-meas tran tur when v(up)=0.9 rise=20
-meas tran tdr when v(dn)=0.9 rise=20
-meas tran tuf when v(up)=0.9 fall=20
-meas tran tdf when v(dn)=0.9 fall=20
 
 let i_up_lo_ua = iup_lo*1e6
 let i_dn_lo_ua = -idn_lo*1e6
@@ -97,9 +177,8 @@ let i_off_lo_ua = ioff_lo*1e6
 let mis_lo = 200*abs(i_up_lo_ua-i_dn_lo_ua)/(i_up_lo_ua+i_dn_lo_ua)
 let mis_hi = 200*abs(i_up_hi_ua-i_dn_hi_ua)/(i_up_hi_ua+i_dn_hi_ua)
 let pump_mismatch_pct = max(mis_lo, mis_hi)
-let reset_ps = (min(tuf, tdf) - max(tur, tdr))*1e12
 let hold_leak_out_na = ileak*1e9
 let hold_leak_na = abs(hold_leak_out_na)
-print i_up_lo_ua i_dn_lo_ua i_up_hi_ua i_dn_hi_ua i_off_lo_ua pump_mismatch_pct reset_ps hold_leak_na hold_leak_out_na
+print i_up_lo_ua i_dn_lo_ua i_up_hi_ua i_dn_hi_ua i_off_lo_ua pump_mismatch_pct hold_leak_na hold_leak_out_na
 .endc
 .end

@@ -50,8 +50,8 @@ xbias vdd 0 pb bias_core
 * static logic levels, nominal code 01
 vhi_l lhi 0 {vdd}
 vlo_l llo 0 0
-xc0 llo pump0 vdd 0 bench_level
-xc1 lhi pump1 vdd 0 bench_level
+xc0 lhi pump0 vdd 0 bench_level
+xc1 llo pump1 vdd 0 bench_level
 xc2 llo hold vdd 0 bench_level
 xc3 llo preset vdd 0 bench_level
 xc4 lhi holdon vdd 0 bench_level

@@ -56,6 +56,8 @@ The null splits into three measured parts that add up to it: the on-edge part (r
 | pump's own part | +1.3 ps | -0.05 ps |
 | null skew | 14.7 ps | 0.63 ps |
 
+At ss the null is 1.28 ps and at ff 1.96 ps (see Results). At ff, which runs at -40 C, the pump's own part grows to 1.64 ps while the edge parts stay near 1 ps, so that is where the margin to 3 ps is smallest.
+
 The first column comes from a design deck with the same input stages (not kept), the second from the pump bench at tt. The first design's null of 14.7 ps at the pins is a little above the 11.0 ps found with clean edges, because the lock sampler's extra stage on ref_c slows ref_c's edge. Most of it was the on-edge part, the W = 16 pfet pair on up and upb against the W = 4 nfet pair on dn and dnb, and a further 6 ps came from the unequal loads on ref_c and fb_c. The pump's own part was small in both.
 
 Near the null the net charge changes by about 0.40 fC a cycle for each ps of skew, more than the DC current of about 157 uA would give (0.157 fC/ps). The pulses near the null are only the reset pulse long, and we have not yet split where the extra gain comes from. The model should take its gain near lock from null_slope_fc_per_ps rather than from the DC current.
@@ -97,14 +99,14 @@ Every figure here is from the schematic. The pump bench (bench `pump`) takes pb 
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| null_skew_ps | 0.63 | 1.28 | FF1 |
-| null_slope_fc_per_ps | 0.405 | 0.332 | FF2 |
-| split_on_ps | 1.66 | 2.64 | FF3 |
-| split_off_ps | 0.98 | 1.03 | FF4 |
-| split_pump_ps | -0.05 | -0.33 | FF5 |
-| ref_to_up_ps | 143.7 | 193.8 | FF6 |
-| fb_to_dn_ps | 141.9 | 191.1 | FF7 |
-| reset_ps | 118.8 | 144.4 | FF8 |
+| null_skew_ps | 0.63 | 1.28 | 1.96 |
+| null_slope_fc_per_ps | 0.405 | 0.332 | 0.318 |
+| split_on_ps | 1.66 | 2.64 | 1.15 |
+| split_off_ps | 0.98 | 1.03 | 0.83 |
+| split_pump_ps | -0.05 | -0.33 | 1.64 |
+| ref_to_up_ps | 143.7 | 193.8 | 107.4 |
+| fb_to_dn_ps | 141.9 | 191.1 | 106.2 |
+| reset_ps | 118.8 | 144.4 | 95.0 |
 | i_up_lo_ua | 208.27 | 155.88 | FF9 |
 | i_dn_lo_ua | 207.90 | 155.99 | FF10 |
 | i_up_hi_ua | 207.52 | 155.23 | FF11 |

@@ -1,4 +1,4 @@
-* line: delay range, band overlap, gain, swing and headroom of the delay line
+* line: delay range, band overlap, gain, tap swings and stage delays of the delay line
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/bias_core.sp
@@ -7,14 +7,18 @@
 .include ../spice/load_bank.sp
 .include ../spice/delay_line.sp
 .include ../spice/vctl_monitor.sp
+.include ../spice/converter.sp
+.include ../spice/interpolator.sp
+.include ../spice/dcc.sp
 
 .param vdd=1.8
 .param vctl=0.9 b1=0 b0=0 per=1.6n
 
-* supplies, line and replica measured apart
+* supplies, line, replica and tap loads measured apart
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
 vddr vddr 0 {vdd}
+vddt vddt 0 {vdd}
 
 * bias
 xcore vddr 0 pb bias_core
@@ -34,9 +38,16 @@ vb0 b0n 0 {(1-b0)*vdd}
 xb0p band0 b0n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 xb0n band0 b0n 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 
+* interpolator codes at mid scale, as in lock
+vcode hi 0 {vdd}
+
 * complementary clock, 40 ps edges, 50 ohm, two inverters each side
-vclkp ckp 0 pulse(0 {vdd} 0 40p 40p {per/2-40p} {per})
-vclkn ckn 0 pulse({vdd} 0 0 40p 40p {per/2-40p} {per})
+* The clock starts from mid-supply, so both chains sit at the same level in the
+* operating point, and with a quarter-period first phase, so no coupling
+* capacitor of the line is kicked by the first half cycle. Either kick makes
+* the duty of the taps ring for tens of nanoseconds.
+vclkp ckp 0 pwl(0 {vdd/2} 20p {vdd} {per/4-20p} {vdd} {per/4+20p} 0 {3*per/4-20p} 0 {3*per/4+20p} {vdd} {5*per/4-20p} {vdd}) r={per/4-20p}
+vclkn ckn 0 pwl(0 {vdd/2} 20p 0 {per/4-20p} 0 {per/4+20p} {vdd} {3*per/4-20p} {vdd} {3*per/4+20p} 0 {5*per/4-20p} 0) r={per/4-20p}
 rclkp ckp ckp1 50
 rclkn ckn ckn1 50
 xa1p ckp2 ckp1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
@@ -50,33 +61,60 @@ xc2n inn ckn2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15
 
 xdl vddl 0 inp inn vbn band1 band0 t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n delay_line
 
-* Until the interpolator and converter cells exist, each tap side carries two
-* W=2 gates (two interpolator pairs), one W=1 gate (converter) and 5 fF of wire.
-.subckt tapload a
-xg1 0 a 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15
-xg2 0 a 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15
-xg3 0 a 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
-cwire a 0 5f
-.ends tapload
-xl0p t0p tapload
-xl0n t0n tapload
-xl1p t1p tapload
-xl1n t1n tapload
-xl2p t2p tapload
-xl2n t2n tapload
-xl3p t3p tapload
-xl3n t3n tapload
-xl4p t4p tapload
-xl4n t4n tapload
+* tap loads as in the top level
+* Every tap carries a converter and two interpolator pairs, tap 4 through the
+* dummy interpolator, and tap 0 the dcc input. The sampling buffers behind the
+* interpolators are left out, being two stages away from the taps.
+xdcc vddt 0 pb en t0p t0n trim dcc
+xconv0 vddt 0 pb en t0p t0n ref_c converter
+xconv1 vddt 0 pb en t1p t1n conv1_out converter
+xconv2 vddt 0 pb en t2p t2n tap2_c converter
+xconv3 vddt 0 pb en t3p t3n conv3_out converter
+xconv4 vddt 0 pb en t4n t4p fb_c converter
+xpi0 vddt 0 pb en t0p t0n t1p t1n hi 0 0 0 pi0p pi0n interpolator
+xpi1 vddt 0 pb en t2p t2n t3p t3n hi 0 0 0 pi1p pi1n interpolator
+xpi2 vddt 0 pb en t0n t0p t1n t1p hi 0 0 0 pi2p pi2n interpolator
+xpi3 vddt 0 pb en t2n t2p t3n t3p hi 0 0 0 pi3p pi3n interpolator
+xpidummy vddt 0 pb en t4p t4n t4n t4p 0 0 0 0 dummyp dummyn interpolator
+
+* estimated wire loads of the top level
+cw_tap0p t0p 0 8f
+cw_tap0n t0n 0 8f
+cw_tap1p t1p 0 8f
+cw_tap1n t1n 0 8f
+cw_tap2p t2p 0 8f
+cw_tap2n t2n 0 8f
+cw_tap3p t3p 0 8f
+cw_tap3n t3n 0 8f
+cw_tap4p t4p 0 8f
+cw_tap4n t4n 0 8f
+cw_refc ref_c 0 6f
+cw_fbc fb_c 0 6f
+cw_tap2c tap2_c 0 6f
+cw_conv1 conv1_out 0 3f
+cw_conv3 conv3_out 0 3f
+cw_trim trim 0 5f
+cw_pi0p pi0p 0 4f
+cw_pi0n pi0n 0 4f
+cw_pi1p pi1p 0 4f
+cw_pi1n pi1n 0 4f
+cw_pi2p pi2p 0 4f
+cw_pi2n pi2n 0 4f
+cw_pi3p pi3p 0 4f
+cw_pi3n pi3n 0 4f
+cw_dummyp dummyp 0 4f
+cw_dummyn dummyn 0 4f
 
 .control
 set num_threads=1
 option method=trap
 
 * monitor trips
-* The line is unpowered for this sweep, because the whole line in a DC sweep
-* needs gmin stepping at every point; the next reset powers it again.
+* The line and its tap loads are unpowered for this sweep, because the whole
+* line in a DC sweep needs gmin stepping at every point; the next reset powers
+* them again.
 alter vddl dc=0
+alter vddt dc=0
 dc vctls 0.5 1.2 5m
 meas dc trhi when v(vhigh)=0.9 rise=1
 meas dc trlo when v(vlow)=0.9 fall=1
@@ -96,41 +134,41 @@ let vhi = vtrip_hi - v_offset
 echo vctl_window_lo_v = $&vlo
 echo vctl_window_hi_v = $&vhi
 
-let npts = 9
-let vx = vector(4*npts)
-let dx = vector(4*npts)
-let mx = vector(4*npts)
-let swx = vector(4*npts)
-let guess = vector(4)
-let guess[0] = 500e-12
-let guess[1] = 650e-12
-let guess[2] = 850e-12
-let guess[3] = 1100e-12
+* band ends
+* Each band is run at both window edges, the fast end first. Every point runs
+* twice, the second time at twice the delay found by the first, so its delay
+* is read at a period of twice its own value. The delay is the mean of the
+* rising and falling line delays, which cancels the duty error that is still
+* settling after ten periods.
+let nper = 10
+let dx = vector(8)
+let vx = vector(8)
+let mx = vector(8)
+let swx = vector(8)
+let rx = vector(8)
+let guess = 520e-12
 let k = 0
 let band = 0
 echo band vctl delay_ps > line_curves.txt
-
-* Each point runs twice, the second time at twice the delay found by the
-* first, so every delay is read at a period of twice its own value.
 while band < 4
   setplot const
   let bit1 = floor(band/2)
   let bit0 = band - 2*bit1
   alterparam b1 = $&bit1
   alterparam b0 = $&bit0
-  let dprev = guess[band]
+  let dprev = guess
   let j = 0
-  while j < npts
+  while j < 2
     setplot const
-    let vc = vhi - (vhi - vlo)*j/(npts - 1)
+    let vc = vhi - (vhi - vlo)*j
     alterparam vctl = $&vc
     let pass = 0
     while pass < 2
       setplot const
       let pr = 2*dprev
-      let tstop = 10*pr
+      let tstop = nper*pr
       let tstep = pr/50
-      let tm = 8*pr
+      let tm = (nper - 2)*pr
       alterparam per = $&pr
       reset
       tran $&tstep $&tstop
@@ -141,14 +179,19 @@ while band < 4
       let x4 = v(t4p) - v(t4n)
       meas tran ta when x0=0 rise=1 td=$&const.tm
       meas tran tb when x4=0 rise=1 td=$&ta
+      meas tran tc when x0=0 fall=1 td=$&const.tm
+      meas tran te when x4=0 fall=1 td=$&tc
+      meas tran s0 pp x0 from=$&const.tm to=$&const.tstop
       meas tran s1 pp x1 from=$&const.tm to=$&const.tstop
       meas tran s2 pp x2 from=$&const.tm to=$&const.tstop
       meas tran s3 pp x3 from=$&const.tm to=$&const.tstop
       meas tran s4 pp x4 from=$&const.tm to=$&const.tstop
       let smin = min(min(s1, s2), min(s3, s4))
-      let dd = tb - ta
+      let ratio = s4/s0
+      let dd = (tb - ta + te - tc)/2
       set sd = "$&dd"
       set ssw = "$&smin"
+      set srat = "$&ratio"
       setplot const
       let dprev = $sd
       let pass = pass + 1
@@ -160,47 +203,29 @@ while band < 4
     let vx[k] = vc
     let dx[k] = $sd
     let swx[k] = $ssw
+    let rx[k] = $srat
     let mx[k] = $smg
     let dps = $sd*1e12
     echo curve band $&band vctl $&vc delay_ps $&dps
     echo $&band $&vc $&dps >> line_curves.txt
+    let dprev = 1.8*$sd
     let k = k + 1
     let j = j + 1
   end
+  let guess = 1.35*dx[2*band]
   let band = band + 1
 end
 
 * per-band ends
 setplot const
-let dmin = vector(4)
-let dmax = vector(4)
-let b = 0
-while b < 4
-  let lo = dx[b*npts]
-  let hi = dx[b*npts]
-  let j = 0
-  while j < npts
-    let q = dx[b*npts + j]
-    if q < lo
-      let lo = q
-    end
-    if q > hi
-      let hi = q
-    end
-    let j = j + 1
-  end
-  let dmin[b] = lo
-  let dmax[b] = hi
-  let b = b + 1
-end
-let d0min = dmin[0]*1e12
-let d0max = dmax[0]*1e12
-let d1min = dmin[1]*1e12
-let d1max = dmax[1]*1e12
-let d2min = dmin[2]*1e12
-let d2max = dmax[2]*1e12
-let d3min = dmin[3]*1e12
-let d3max = dmax[3]*1e12
+let d0min = dx[0]*1e12
+let d0max = dx[1]*1e12
+let d1min = dx[2]*1e12
+let d1max = dx[3]*1e12
+let d2min = dx[4]*1e12
+let d2max = dx[5]*1e12
+let d3min = dx[6]*1e12
+let d3max = dx[7]*1e12
 echo band0_min_ps = $&d0min
 echo band0_max_ps = $&d0max
 echo band1_min_ps = $&d1min
@@ -209,8 +234,8 @@ echo band2_min_ps = $&d2min
 echo band2_max_ps = $&d2max
 echo band3_min_ps = $&d3min
 echo band3_max_ps = $&d3max
-let fmin = 1/(2*dmax[3])/1e6
-let fmax = 1/(2*dmin[0])/1e6
+let fmin = 1/(2*dx[7])/1e6
+let fmax = 1/(2*dx[0])/1e6
 echo ref_min_mhz = $&fmin
 echo ref_max_mhz = $&fmax
 
@@ -218,7 +243,7 @@ echo ref_max_mhz = $&fmax
 let ov = 1000
 let b = 0
 while b < 3
-  let o = 100*(dmax[b] - dmin[b+1])/dmin[b+1]
+  let o = 100*(dx[2*b + 1] - dx[2*b + 2])/dx[2*b + 2]
   if o < ov
     let ov = o
   end
@@ -230,97 +255,50 @@ echo tail_margin_mv = $&mgmin
 let swmin = vecmin(swx)
 echo tap_swing_min_pp_v = $&swmin
 
+* tap 4 to tap 0 swing at the slow end of every band
+let r0 = rx[1]
+let r1 = rx[3]
+let r2 = rx[5]
+let r3 = rx[7]
+echo band0_slow_tap4_to_tap0 = $&r0
+echo band1_slow_tap4_to_tap0 = $&r1
+echo band2_slow_tap4_to_tap0 = $&r2
+echo band3_slow_tap4_to_tap0 = $&r3
+
 * 804 ps point in the first band that reaches it, as the band search picks
 let target = 804e-12
 let bsel = -1
 let b = 0
 while b < 4
   if bsel < 0
-    if dmax[b] >= target
-      if dmin[b] <= target
+    if dx[2*b + 1] >= target
+      if dx[2*b] <= target
         let bsel = b
       end
     end
   end
   let b = b + 1
 end
-let va = vlo
-let vb = vhi
-let j = 0
-while j < npts - 1
-  let da = dx[bsel*npts + j]
-  let db = dx[bsel*npts + j + 1]
-  if da <= target
-    if db >= target
-      let va = vx[bsel*npts + j]
-      let vb = vx[bsel*npts + j + 1]
-      let dva = da
-      let dvb = db
-    end
-  end
-  let j = j + 1
+if bsel < 0
+  echo no band reaches 804 ps
+  let bsel = 0
 end
-
-* Regula falsi (Illinois) at the 622 MHz period itself, where the
-* self-consistent period is exactly 1.608 ns, then K_DL from 10 mV either side.
 let bit1 = floor(bsel/2)
 let bit0 = bsel - 2*bit1
 alterparam b1 = $&bit1
 alterparam b0 = $&bit0
+
+* Regula falsi (Illinois) at the 622 MHz period itself, started from the band
+* ends, then K_DL from 10 mV either side.
+let va = vhi
+let fa = dx[2*bsel] - target
+let vb = vlo
+let fb = dx[2*bsel + 1] - target
 let pr = 2*target
 alterparam per = $&pr
-let tstop = 10*pr
+let tstop = nper*pr
 let tstep = pr/50
-let tm = 8*pr
-* The delay at 1.608 ns differs from the sweep's own-period value by a few
-* ps, so both ends of the bracket are read again at 1.608 ns and moved out
-* in 20 mV steps until they straddle 804 ps.
-let fa = 1
-let fb = -1
-let ntry = 0
-while fa > 0
-  setplot const
-  alterparam vctl = $&va
-  reset
-  tran $&tstep $&tstop
-  let x0 = v(t0p) - v(t0n)
-  let x4 = v(t4p) - v(t4n)
-  meas tran ta when x0=0 rise=1 td=$&const.tm
-  meas tran tb when x4=0 rise=1 td=$&ta
-  let dd = tb - ta
-  set sd = "$&dd"
-  setplot const
-  let fa = $sd - target
-  if fa > 0
-    let va = va + 0.02
-  end
-  let ntry = ntry + 1
-  if ntry > 5
-    let fa = -1e-12
-  end
-end
-let ntry = 0
-while fb < 0
-  setplot const
-  alterparam vctl = $&vb
-  reset
-  tran $&tstep $&tstop
-  let x0 = v(t0p) - v(t0n)
-  let x4 = v(t4p) - v(t4n)
-  meas tran ta when x0=0 rise=1 td=$&const.tm
-  meas tran tb when x4=0 rise=1 td=$&ta
-  let dd = tb - ta
-  set sd = "$&dd"
-  setplot const
-  let fb = $sd - target
-  if fb < 0
-    let vb = vb - 0.02
-  end
-  let ntry = ntry + 1
-  if ntry > 5
-    let fb = 1e-12
-  end
-end
+let tm = (nper - 2)*pr
 let side = 0
 let it = 0
 while it < 6
@@ -333,7 +311,9 @@ while it < 6
   let x4 = v(t4p) - v(t4n)
   meas tran ta when x0=0 rise=1 td=$&const.tm
   meas tran tb when x4=0 rise=1 td=$&ta
-  let dd = tb - ta
+  meas tran tc when x0=0 fall=1 td=$&const.tm
+  meas tran te when x4=0 fall=1 td=$&tc
+  let dd = (tb - ta + te - tc)/2
   set sd = "$&dd"
   setplot const
   let fn = $sd - target
@@ -370,7 +350,9 @@ while i < 2
   let x4 = v(t4p) - v(t4n)
   meas tran ta when x0=0 rise=1 td=$&const.tm
   meas tran tb when x4=0 rise=1 td=$&ta
-  let dd = tb - ta
+  meas tran tc when x0=0 fall=1 td=$&const.tm
+  meas tran te when x4=0 fall=1 td=$&tc
+  let dd = (tb - ta + te - tc)/2
   set sd = "$&dd"
   setplot const
   let dk[i] = $sd
@@ -378,7 +360,13 @@ while i < 2
 end
 let kdl = (dk[1] - dk[0])/(vk[1] - vk[0])*1e9
 
-* taps, common mode and currents at the 622 MHz point
+* taps, stage delays, common mode and currents at the 622 MHz point
+* This run is long because the duty error of the chain of coupling capacitors
+* rings for about 70 ns after the start before it settles.
+setplot const
+let nfin = 50
+let tstop = nfin*pr
+let tm = (nfin - 3)*pr
 alterparam vctl = $&vctl_622
 reset
 tran $&tstep $&tstop
@@ -387,22 +375,76 @@ let x1 = v(t1p) - v(t1n)
 let x2 = v(t2p) - v(t2n)
 let x3 = v(t3p) - v(t3n)
 let x4 = v(t4p) - v(t4n)
-meas tran ta when x0=0 rise=1 td=$&const.tm
-meas tran tb when x4=0 rise=1 td=$&ta
+meas tran r0 when x0=0 rise=1 td=$&const.tm
+meas tran r1 when x1=0 rise=1 td=$&r0
+meas tran r2 when x2=0 rise=1 td=$&r1
+meas tran r3 when x3=0 rise=1 td=$&r2
+meas tran r4 when x4=0 rise=1 td=$&r3
+meas tran f0 when x0=0 fall=1 td=$&const.tm
+meas tran f1 when x1=0 fall=1 td=$&f0
+meas tran f2 when x2=0 fall=1 td=$&f1
+meas tran f3 when x3=0 fall=1 td=$&f2
+meas tran f4 when x4=0 fall=1 td=$&f3
+meas tran g0 when x0=0 fall=1 td=$&r0
 meas tran s0 pp x0 from=$&const.tm to=$&const.tstop
+meas tran s1 pp x1 from=$&const.tm to=$&const.tstop
+meas tran s2 pp x2 from=$&const.tm to=$&const.tstop
+meas tran s3 pp x3 from=$&const.tm to=$&const.tstop
 meas tran s4 pp x4 from=$&const.tm to=$&const.tstop
 meas tran cm avg v(t2p) from=$&const.tm to=$&const.tstop
 meas tran il avg i(vddl) from=$&const.tm to=$&const.tstop
 meas tran ir avg i(vddr) from=$&const.tm to=$&const.tstop
-let d622 = (tb - ta)*1e12
+let sw = vector(5)
+let sw[0] = s0
+let sw[1] = s1
+let sw[2] = s2
+let sw[3] = s3
+let sw[4] = s4
+let swspread = 100*vecmax(abs(sw/mean(sw) - 1))
+let dl = vector(8)
+let dl[0] = (r1 - r0)*1e12
+let dl[1] = (f1 - f0)*1e12
+let dl[2] = (r2 - r1)*1e12
+let dl[3] = (f2 - f1)*1e12
+let dl[4] = (r3 - r2)*1e12
+let dl[5] = (f3 - f2)*1e12
+let dl[6] = (r4 - r3)*1e12
+let dl[7] = (f4 - f3)*1e12
+let dlspread = vecmax(abs(dl - mean(dl)))
+let d1r = dl[0]
+let d1f = dl[1]
+let d2r = dl[2]
+let d2f = dl[3]
+let d3r = dl[4]
+let d3f = dl[5]
+let d4r = dl[6]
+let d4f = dl[7]
+let d622 = (r4 - r0)*1e12
+let d622f = (f4 - f0)*1e12
+let high0 = (g0 - r0)*1e12
 let iline = -il*1e3
 let irep = -ir*1e3
 echo band_at_804 = $&bsel
 echo vctl_622 = $&vctl_622
 echo delay_at_vctl_622_ps = $&d622
+echo falling_delay_at_vctl_622_ps = $&d622f
 echo k_dl_ns_per_v = $&kdl
 echo tap0_swing_pp_v = $&s0
+echo tap1_swing_pp_v = $&s1
+echo tap2_swing_pp_v = $&s2
+echo tap3_swing_pp_v = $&s3
 echo tap4_swing_pp_v = $&s4
+echo stage1_rise_ps = $&d1r
+echo stage1_fall_ps = $&d1f
+echo stage2_rise_ps = $&d2r
+echo stage2_fall_ps = $&d2f
+echo stage3_rise_ps = $&d3r
+echo stage3_fall_ps = $&d3f
+echo stage4_rise_ps = $&d4r
+echo stage4_fall_ps = $&d4f
+echo tap_swing_spread_pct = $&swspread
+echo stage_delay_spread_ps = $&dlspread
+echo tap0_high_ps = $&high0
 echo tap_cm_v = $&cm
 echo line_current_ma = $&iline
 echo replica_core_current_ma = $&irep

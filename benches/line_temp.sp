@@ -6,14 +6,18 @@
 .include ../spice/delay_stage.sp
 .include ../spice/load_bank.sp
 .include ../spice/delay_line.sp
+.include ../spice/converter.sp
+.include ../spice/interpolator.sp
+.include ../spice/dcc.sp
 
 .param vdd=1.8
 .param vctl=0.858 b1=0 b0=1 per=1.608n
 
-* supplies, line and replica measured apart
+* supplies, line, replica and tap loads measured apart
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
 vddr vddr 0 {vdd}
+vddt vddt 0 {vdd}
 
 * bias
 xcore vddr 0 pb bias_core
@@ -32,9 +36,16 @@ vb0 b0n 0 {(1-b0)*vdd}
 xb0p band0 b0n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 xb0n band0 b0n 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 
+* interpolator codes at mid scale, as in lock
+vcode hi 0 {vdd}
+
 * complementary clock, 40 ps edges, 50 ohm, two inverters each side
-vclkp ckp 0 pulse(0 {vdd} 0 40p 40p {per/2-40p} {per})
-vclkn ckn 0 pulse({vdd} 0 0 40p 40p {per/2-40p} {per})
+* The clock starts from mid-supply, so both chains sit at the same level in the
+* operating point, and with a quarter-period first phase, so no coupling
+* capacitor of the line is kicked by the first half cycle. Either kick makes
+* the duty of the taps ring for tens of nanoseconds.
+vclkp ckp 0 pwl(0 {vdd/2} 20p {vdd} {per/4-20p} {vdd} {per/4+20p} 0 {3*per/4-20p} 0 {3*per/4+20p} {vdd} {5*per/4-20p} {vdd}) r={per/4-20p}
+vclkn ckn 0 pwl(0 {vdd/2} 20p 0 {per/4-20p} 0 {per/4+20p} {vdd} {3*per/4-20p} {vdd} {3*per/4+20p} 0 {5*per/4-20p} 0) r={per/4-20p}
 rclkp ckp ckp1 50
 rclkn ckn ckn1 50
 xa1p ckp2 ckp1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
@@ -48,34 +59,66 @@ xc2n inn ckn2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15
 
 xdl vddl 0 inp inn vbn band1 band0 t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n delay_line
 
-* Until the interpolator and converter cells exist, each tap side carries two
-* W=2 gates (two interpolator pairs), one W=1 gate (converter) and 5 fF of wire.
-.subckt tapload a
-xg1 0 a 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15
-xg2 0 a 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15
-xg3 0 a 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
-cwire a 0 5f
-.ends tapload
-xl0p t0p tapload
-xl0n t0n tapload
-xl1p t1p tapload
-xl1n t1n tapload
-xl2p t2p tapload
-xl2n t2n tapload
-xl3p t3p tapload
-xl3n t3n tapload
-xl4p t4p tapload
-xl4n t4n tapload
+* tap loads as in the top level
+* Every tap carries a converter and two interpolator pairs, tap 4 through the
+* dummy interpolator, and tap 0 the dcc input. The sampling buffers behind the
+* interpolators are left out, being two stages away from the taps.
+xdcc vddt 0 pb en t0p t0n trim dcc
+xconv0 vddt 0 pb en t0p t0n ref_c converter
+xconv1 vddt 0 pb en t1p t1n conv1_out converter
+xconv2 vddt 0 pb en t2p t2n tap2_c converter
+xconv3 vddt 0 pb en t3p t3n conv3_out converter
+xconv4 vddt 0 pb en t4n t4p fb_c converter
+xpi0 vddt 0 pb en t0p t0n t1p t1n hi 0 0 0 pi0p pi0n interpolator
+xpi1 vddt 0 pb en t2p t2n t3p t3n hi 0 0 0 pi1p pi1n interpolator
+xpi2 vddt 0 pb en t0n t0p t1n t1p hi 0 0 0 pi2p pi2n interpolator
+xpi3 vddt 0 pb en t2n t2p t3n t3p hi 0 0 0 pi3p pi3n interpolator
+xpidummy vddt 0 pb en t4p t4n t4n t4p 0 0 0 0 dummyp dummyn interpolator
+
+* estimated wire loads of the top level
+cw_tap0p t0p 0 8f
+cw_tap0n t0n 0 8f
+cw_tap1p t1p 0 8f
+cw_tap1n t1n 0 8f
+cw_tap2p t2p 0 8f
+cw_tap2n t2n 0 8f
+cw_tap3p t3p 0 8f
+cw_tap3n t3n 0 8f
+cw_tap4p t4p 0 8f
+cw_tap4n t4n 0 8f
+cw_refc ref_c 0 6f
+cw_fbc fb_c 0 6f
+cw_tap2c tap2_c 0 6f
+cw_conv1 conv1_out 0 3f
+cw_conv3 conv3_out 0 3f
+cw_trim trim 0 5f
+cw_pi0p pi0p 0 4f
+cw_pi0n pi0n 0 4f
+cw_pi1p pi1p 0 4f
+cw_pi1n pi1n 0 4f
+cw_pi2p pi2p 0 4f
+cw_pi2n pi2n 0 4f
+cw_pi3p pi3p 0 4f
+cw_pi3n pi3n 0 4f
+cw_dummyp dummyp 0 4f
+cw_dummyn dummyn 0 4f
 
 .control
 set num_threads=1
 option method=trap
-tran 32p 16.08n
+
+* The duty of the taps settles within about 70 ns, so the delay is read in
+* the last periods of 50.
+tran 32.16p 80.4n
 let x0 = v(t0p) - v(t0n)
 let x4 = v(t4p) - v(t4n)
-meas tran ta when x0=0 rise=1 td=12.8n
+meas tran ta when x0=0 rise=1 td=75.576n
 meas tran tb when x4=0 rise=1 td=ta
+meas tran tc when x0=0 fall=1 td=75.576n
+meas tran te when x4=0 fall=1 td=tc
 let dps = (tb - ta)*1e12
+let dfps = (te - tc)*1e12
 echo line_delay_ps = $&dps
+echo line_delay_fall_ps = $&dfps
 .endc
 .end

@@ -1,12 +1,31 @@
-* delay_line: two dummy stages, four stages, end load, a bank on every tap
+* delay_line: three dummy stages, four stages, end load, a bank on every tap
 
 .subckt delay_line vdd vss inp inn vbn band1 band0 tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n
 
-* Two dummy stages make tap 0. The first takes the buffer's full CMOS swing, so
-* the second, and with it tap 0, is driven like every stage of the line.
-xdummy1 vdd vss inp inn prep pren vbn delay_stage
-xbankpre vdd vss prep pren band1 band0 load_bank
-xdummy2 vdd vss prep pren tap0p tap0n vbn delay_stage
+* Three dummy stages make tap 0. The first takes the buffer's full CMOS swing,
+* and the next two let the swing and duty settle before tap 0.
+xdummy1 vdd vss inp inn pre1p pre1n vbn delay_stage
+xbankpre1 vss pre1p pre1n seg1 seg2 seg3 load_bank
+xdummy2 vdd vss pre1p pre1n pre2p pre2n vbn delay_stage
+xbankpre2 vss pre2p pre2n seg1 seg2 seg3 load_bank
+xdummy3 vdd vss pre2p pre2n tap0p tap0n vbn delay_stage
+
+* tap-like loads on the dummy outputs
+* A tap's converter and two interpolator pairs load it, at 622 MHz, like about
+* 106 fF in series with 3.45 kohm, and its wire adds 8 fF, so the dummies
+* swing like the taps and tap 0 already carries the settled swing.
+xcl1p pre1p rl1p sky130_fd_pr__cap_mim_m3_1 w=7.3 l=7.3 ; 106 fF
+xrl1p rl1p vss vss sky130_fd_pr__res_high_po w=0.35 l=3.8 ; 3.45 kohm
+xcw1p pre1p vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; 8 fF
+xcl1n pre1n rl1n sky130_fd_pr__cap_mim_m3_1 w=7.3 l=7.3 ; 106 fF
+xrl1n rl1n vss vss sky130_fd_pr__res_high_po w=0.35 l=3.8 ; 3.45 kohm
+xcw1n pre1n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; 8 fF
+xcl2p pre2p rl2p sky130_fd_pr__cap_mim_m3_1 w=7.3 l=7.3 ; 106 fF
+xrl2p rl2p vss vss sky130_fd_pr__res_high_po w=0.35 l=3.8 ; 3.45 kohm
+xcw2p pre2p vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; 8 fF
+xcl2n pre2n rl2n sky130_fd_pr__cap_mim_m3_1 w=7.3 l=7.3 ; 106 fF
+xrl2n rl2n vss vss sky130_fd_pr__res_high_po w=0.35 l=3.8 ; 3.45 kohm
+xcw2n pre2n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; 8 fF
 
 * line
 xstage1 vdd vss tap0p tap0n tap1p tap1n vbn delay_stage
@@ -16,13 +35,31 @@ xstage4 vdd vss tap3p tap3n tap4p tap4n vbn delay_stage
 
 * end load keeps tap 4 like the others
 xend vdd vss tap4p tap4n endp endn vbn delay_stage
-xbankend vdd vss endp endn band1 band0 load_bank
+xbankend vss endp endn seg1 seg2 seg3 load_bank
 
 * banks
-xbank0 vdd vss tap0p tap0n band1 band0 load_bank
-xbank1 vdd vss tap1p tap1n band1 band0 load_bank
-xbank2 vdd vss tap2p tap2n band1 band0 load_bank
-xbank3 vdd vss tap3p tap3n band1 band0 load_bank
-xbank4 vdd vss tap4p tap4n band1 band0 load_bank
+xbank0 vss tap0p tap0n seg1 seg2 seg3 load_bank
+xbank1 vss tap1p tap1n seg1 seg2 seg3 load_bank
+xbank2 vss tap2p tap2n seg1 seg2 seg3 load_bank
+xbank3 vss tap3p tap3n seg1 seg2 seg3 load_bank
+xbank4 vss tap4p tap4n seg1 seg2 seg3 load_bank
+
+* band decode, shared by every bank: seg1 = band1 | band0, seg2 = band1, seg3 = band1 & band0
+xn1a n1 band1 nx vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum decode gate
+xn1b nx band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum decode gate
+xp1a n1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum decode gate
+xp1b n1 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum decode gate
+xi1n seg3 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum decode gate
+xi1p seg3 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; minimum decode gate
+xn2a n2 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum decode gate
+xn2b n2 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum decode gate
+xp2a n2 band1 ny vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; minimum decode gate
+xp2b ny band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; minimum decode gate
+xi2n seg1 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum decode gate
+xi2p seg1 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; minimum decode gate
+xi3n band1b band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum decode gate
+xi3p band1b band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; minimum decode gate
+xi4n seg2 band1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum decode gate
+xi4p seg2 band1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; minimum decode gate
 
 .ends delay_line

@@ -24,17 +24,19 @@ xns1 vtgt vctl stail vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12
 xns2 vdd vref stail vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; matches xns1
 
 * target diode
-xptgt vtgt vtgt vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.2 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; same as the replica load
+xptgt vtgt vtgt vdd vdd sky130_fd_pr__pfet_01v8 w=2.125 l=0.2 ad=0.616 as=0.616 pd=4.83 ps=4.83 ; same as the replica load
 
 * replica gate bias, same ratio as the stage
 xrgb1 vdd gbias vss sky130_fd_pr__res_high_po w=0.35 l=82 ; same ratio as the stage divider
 xrgb2 gbias vss vss sky130_fd_pr__res_high_po w=0.35 l=113 ; same ratio as the stage divider
 
 * replica stage, a fifth of a line stage's current
+* At balance each stage half carries its diode load and one cross-coupled
+* device at the same gate voltage, so the replica load is a quarter of both.
 * Its load mirrors the target diode and its output is vbn itself, so the
 * tail settles where it sinks exactly the target current. The pair keeps
 * the replica tail at the same Vds as a line tail.
-xrl1 vbn vtgt vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.2 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; both stage loads at quarter width
+xrl1 vbn vtgt vdd vdd sky130_fd_pr__pfet_01v8 w=2.125 l=0.2 ad=0.616 as=0.616 pd=4.83 ps=4.83 ; a quarter of both stage halves, diode and cross-coupled
 xrp1 vbn gbias rtail vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; both pair halves at quarter width
 xrt rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.5 ad=2.784 as=2.784 pd=19.78 ps=19.78 ; a fifth of a stage tail
 

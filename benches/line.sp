@@ -115,7 +115,7 @@ option method=trap
 * them again.
 alter vddl dc=0
 alter vddt dc=0
-dc vctls 0.5 1.2 5m
+dc vctls 0.5 1.2 10m
 meas dc trhi when v(vhigh)=0.9 rise=1
 meas dc trlo when v(vlow)=0.9 fall=1
 set strhi = "$&trhi"

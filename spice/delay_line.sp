@@ -5,9 +5,9 @@
 * Three dummy stages make tap 0. The first takes the buffer's full CMOS swing,
 * and the next two let the swing and duty settle before tap 0.
 xdummy1 vdd vss inp inn pre1p pre1n vbn delay_stage
-xbankpre1 vss pre1p pre1n seg1 seg2 seg3 load_bank
+xbankpre1 vdd vss pre1p pre1n seg1 seg2 seg3 load_bank
 xdummy2 vdd vss pre1p pre1n pre2p pre2n vbn delay_stage
-xbankpre2 vss pre2p pre2n seg1 seg2 seg3 load_bank
+xbankpre2 vdd vss pre2p pre2n seg1 seg2 seg3 load_bank
 xdummy3 vdd vss pre2p pre2n tap0p tap0n vbn delay_stage
 
 * tap-like loads on the dummy outputs
@@ -35,14 +35,14 @@ xstage4 vdd vss tap3p tap3n tap4p tap4n vbn delay_stage
 
 * end load keeps tap 4 like the others
 xend vdd vss tap4p tap4n endp endn vbn delay_stage
-xbankend vss endp endn seg1 seg2 seg3 load_bank
+xbankend vdd vss endp endn seg1 seg2 seg3 load_bank
 
 * banks
-xbank0 vss tap0p tap0n seg1 seg2 seg3 load_bank
-xbank1 vss tap1p tap1n seg1 seg2 seg3 load_bank
-xbank2 vss tap2p tap2n seg1 seg2 seg3 load_bank
-xbank3 vss tap3p tap3n seg1 seg2 seg3 load_bank
-xbank4 vss tap4p tap4n seg1 seg2 seg3 load_bank
+xbank0 vdd vss tap0p tap0n seg1 seg2 seg3 load_bank
+xbank1 vdd vss tap1p tap1n seg1 seg2 seg3 load_bank
+xbank2 vdd vss tap2p tap2n seg1 seg2 seg3 load_bank
+xbank3 vdd vss tap3p tap3n seg1 seg2 seg3 load_bank
+xbank4 vdd vss tap4p tap4n seg1 seg2 seg3 load_bank
 
 * band decode, shared by every bank: seg1 = band1 | band0, seg2 = band1, seg3 = band1 & band0
 xn1a n1 band1 nx vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum decode gate

@@ -1,10 +1,6 @@
 * load_bank: MIM segments on each output, switched by the line's band decode
 
-.subckt load_bank vss outp outn seg1 seg2 seg3
-
-* always-on base
-xc0p outp vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; always-on base, 18 fF
-xc0n outn vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; always-on base, 18 fF
+.subckt load_bank vdd vss outp outn seg1 seg2 seg3
 
 * segments, switched at the bottom plate so the switch sees vss
 xc1p outp b1p sky130_fd_pr__cap_mim_m3_1 w=4.42 l=4.42 ; 39 fF, first step

@@ -22,7 +22,7 @@ Each analog block is one subcircuit in `spice/NAME.sp`. The ports below are the 
 | ref_buffer | vdd vss pb ref line_en trim outp outn refd |
 | dcc | vdd vss pb line_en tap0p tap0n trim |
 | delay_stage | vdd vss inp inn outp outn vbn |
-| load_bank | vdd vss outp outn band1 band0 |
+| load_bank | vdd vss outp outn seg1 seg2 seg3 |
 | delay_line | vdd vss inp inn vbn band1 band0 tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n |
 | replica_bias | vdd vss pb vctl line_en vbn |
 | converter | vdd vss pb line_en inp inn out |

@@ -1,16 +1,32 @@
-dcc bench: reference buffer, dummy stage and duty-cycle corrector closing the trim
+dcc bench: reference buffer, line front with tap 0's real loads, dcc closing the trim
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/ref_buffer.sp
 .include ../spice/dcc.sp
 .include ../spice/delay_stage.sp
+.include ../spice/load_bank.sp
+.include ../spice/converter.sp
+.include ../spice/interpolator.sp
+.include ../spice/replica_bias.sp
 .include drivers.sp
 
 .param vdd=1.8
-.param duty=0.48
+.param duty=0.5
 .param per={1/622e6}
 .param tedge=40p
-.param tsettle=1.5u
-.param thold=1u
+.param vlock=0.84
+.param vpreset={0.62*vdd}
+
+* timeline in reference cycles: settle, then with recovery=1 standby, run, preset, run
+.param nsettle=80
+.param recovery=0
+.param nstandby=200
+.param nrun=60
+.param npreset=40
+.param tstandby={nsettle*per}
+.param texit={tstandby+nstandby*per}
+.param tpreset={texit+nrun*per}
+.param trelease={tpreset+npreset*per}
+.param tstop={recovery > 0.5 ? trelease+nrun*per : tstandby}
 .option method=trap
 
 * supplies and bench bias
@@ -19,65 +35,180 @@ vbuffer vdd_buffer 0 {vdd}
 vcorrector vdd_corrector 0 {vdd}
 ipb pb 0 10u
 xpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-ibn vdd vbn 300u
-xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+vctlsource vctls 0 pwl(0 {vlock} {tpreset} {vlock} {tpreset+1n} {vpreset} {trelease} {vpreset} {trelease+1n} {vlock})
+rctl vctls vctl 1k
 
-* reference, then standby after settling
+* reference and logic levels
 vref source 0 pulse(0 {vdd} 0 {tedge} {tedge} {duty*per-tedge} {per})
-xclk source ref vdd 0 bench_clock
-venable level 0 pwl(0 {vdd} {tsettle+50n} {vdd} {tsettle+50.1n} 0)
+xclock source ref vdd 0 bench_clock
+venable level 0 pwl(0 {vdd} {tstandby} {vdd} {tstandby+0.1n} 0 {texit} 0 {texit+0.1n} {vdd})
 xenable level line_en vdd 0 bench_level
+vhigh high_level 0 {vdd}
+vlow low_level 0 0
+xhigh high_level logic_high vdd 0 bench_level
+xlow low_level logic_low vdd 0 bench_level
 
 * blocks under test
-xbuffer vdd_buffer 0 pb ref line_en trim outp outn refd ref_buffer
-xcorrector vdd_corrector 0 pb line_en tap0p tap0n trim dcc
+xbuffer vdd_buffer 0 pb ref line_en trim drivep driven refd ref_buffer
+* The dcc's input loads for taps 2 to 4 sit on tap 1 here.
+xcorrector vdd_corrector 0 pb line_en tap0p tap0n tap1p tap1n tap1p tap1n tap1p tap1n tap1p tap1n trim dcc
+xreplica vdd 0 pb vctl line_en vbn replica_bias
 
-* dummy stage and what tap 0 drives
-xdummy vdd 0 outp outn tap0p tap0n vbn delay_stage
+* line front in band 1
+xdummy1 vdd 0 drivep driven prep pren vbn delay_stage
+xbankpre vdd 0 prep pren logic_low logic_high load_bank
+xdummy2 vdd 0 prep pren tap0p tap0n vbn delay_stage
+xbank0 vdd 0 tap0p tap0n logic_low logic_high load_bank
 xstage1 vdd 0 tap0p tap0n tap1p tap1n vbn delay_stage
-xstage2 vdd 0 tap1p tap1n tap2p tap2n vbn delay_stage
-ctap0p tap0p 0 30f
-ctap0n tap0n 0 30f
-ctap1p tap1p 0 30f
-ctap1n tap1n 0 30f
-cdivider refd 0 5f
+xbank1 vdd 0 tap1p tap1n logic_low logic_high load_bank
 
-* start trim near its typical value instead of at a rail
+* tap 0 loads of the top level
+xconv0 vdd 0 pb line_en tap0p tap0n ref_c converter
+xpi0 vdd 0 pb line_en tap0p tap0n tap1p tap1n logic_high logic_low logic_low logic_low pi0p pi0n interpolator
+xpi2 vdd 0 pb line_en tap0n tap0p tap1n tap1p logic_high logic_low logic_low logic_low pi2p pi2n interpolator
+
+* wire and lumped loads
+* Tap 1 carries its converter, two interpolator pairs and the next stage as
+* about 45 fF a side, less the three extra dcc inputs, and ref_c the PFD and
+* sampler gates as 6 fF.
+cw_tap0p tap0p 0 8f
+cw_tap0n tap0n 0 8f
+cw_tap1p tap1p 0 8f
+cw_tap1n tap1n 0 8f
+cl_tap1p tap1p 0 36f
+cl_tap1n tap1n 0 36f
+cw_drivep drivep 0 10f
+cw_driven driven 0 10f
+cw_refc ref_c 0 6f
+cl_refc ref_c 0 6f
+cw_trim trim 0 5f
+cw_refd refd 0 5f
+cw_pi0p pi0p 0 4f
+cw_pi0n pi0n 0 4f
+cw_pi2p pi2p 0 4f
+cw_pi2n pi2n 0 4f
+
+* trim starts at the buffer's no-correction point
 .ic v(trim)=0.9
 
-* window before standby
-.meas tran trim_v avg v(trim) from={tsettle-33*per} to={tsettle}
-.meas tran ref_buffer_ma avg par('-1e3*i(vbuffer)') from={tsettle-33*per} to={tsettle}
-.meas tran dcc_ma avg par('-1e3*i(vcorrector)') from={tsettle-33*per} to={tsettle}
-
-.csparam window_start={tsettle-33*per}
-.csparam hold_start={tsettle+100n}
-.csparam hold_end={tsettle+thold+100n}
+.csparam tstandby={tstandby}
+.csparam texit={texit}
+.csparam tpreset={tpreset}
+.csparam trelease={trelease}
+.csparam tstop={tstop}
+.csparam per={per}
+.csparam nsettle={nsettle}
+.csparam nrun={nrun}
+.csparam recovery={recovery}
 
 .control
 set num_threads=1
-tran 32p 2.7u 0 32p
+let duties = vector(3)
+let duties[0] = 0.48
+let duties[1] = 0.50
+let duties[2] = 0.52
+let run = 0
+while run < 3
+  let d = duties[run]
+  alterparam duty = $&d
+  reset
+  tran 4p $&tstop 0 20p
+  echo duty = $&d
 
-* tap 0 high time, mean over 32 cycles before standby
-let t0 = window_start
-meas tran rise_first when v(tap0p)=v(tap0n) rise=1 td=$&t0
-meas tran rise_last when v(tap0p)=v(tap0n) rise=33 td=$&t0
-let period = (rise_last - rise_first)/32
-let high = 0
-let k = 1
-while k <= 32
-  meas tran edge_rise when v(tap0p)=v(tap0n) rise=$&k td=$&t0
-  meas tran edge_fall when v(tap0p)=v(tap0n) fall=1 td=$&edge_rise
-  let high = high + (edge_fall - edge_rise)
-  let k = k + 1
+  * tap 0's high time minus T/2 cycle by cycle, in three segments
+  * The line restarts over a few cycles after standby and preset, so every
+  * segment is anchored on a rising crossing three cycles after its start.
+  let starts = vector(3)
+  let starts[0] = 3*per
+  let starts[1] = texit + 3*per
+  let starts[2] = trelease + 3*per
+  let counts = vector(3)
+  let counts[0] = nsettle - 4
+  let counts[1] = nrun - 4
+  let counts[2] = nrun - 4
+  let offsets = vector(3)
+  let offsets[0] = 0
+  let offsets[1] = nsettle
+  let offsets[2] = nsettle + nrun
+  let errors = vector(nsettle + 2*nrun)
+  let segments = 1
+  if recovery > 0.5
+    let segments = 3
+  end
+  let seg = 0
+  while seg < segments
+    let t0 = starts[seg]
+    let off = offsets[seg]
+    let count = counts[seg]
+    meas tran anchor when v(tap0p)=v(tap0n) rise=1 td=$&t0
+    let k = 0
+    while k < count
+      let tk = anchor + (k - 0.25)*per
+      meas tran edge_rise when v(tap0p)=v(tap0n) rise=1 td=$&tk
+      meas tran edge_fall when v(tap0p)=v(tap0n) fall=1 td=$&edge_rise
+      let errors[off + k] = (edge_fall - edge_rise - per/2)*1e12
+      let k = k + 1
+    end
+    let seg = seg + 1
+  end
+
+  * settled error, mean of the last 20 cycles before standby
+  let n0 = counts[0]
+  let settled = mean(errors[n0 - 20, n0 - 1])
+  let tap0_duty_error_ps = abs(settled)
+  echo tap0_duty_error_ps = $&tap0_duty_error_ps
+  echo tap0_duty_error_signed_ps = $&settled
+
+  * trim move over the last 20 cycles, one-cycle means
+  let ta = tstandby - 21*per
+  let tb = tstandby - 20*per
+  let tc = tstandby - per
+  meas tran trim_early avg v(trim) from=$&ta to=$&tb
+  meas tran trim_late avg v(trim) from=$&tc to=$&tstandby
+  let trim_move_mv = (trim_late - trim_early)*1e3
+  echo trim_move_mv = $&trim_move_mv
+
+  * cycles from the start after which every error stays within 1 ps of the
+  * settled error, then the same after standby and after preset
+  let seg = 0
+  while seg < segments
+    let off = offsets[seg]
+    let count = counts[seg]
+    let last = -1
+    let k = 0
+    while k < count
+      if abs(errors[off + k] - settled) > 1
+        let last = k
+      end
+      let k = k + 1
+    end
+    let cycles = last + 4
+    if seg = 0
+      echo settle_cycles = $&cycles
+    end
+    if seg = 1
+      let final = mean(errors[off + count - 10, off + count - 1])
+      echo standby_recovery_cycles = $&cycles
+      echo standby_final_error_ps = $&final
+    end
+    if seg = 2
+      let final = mean(errors[off + count - 10, off + count - 1])
+      echo preset_recovery_cycles = $&cycles
+      echo preset_final_error_ps = $&final
+    end
+    let seg = seg + 1
+  end
+
+  * held trim through standby
+  if recovery > 0.5
+    let th = tstandby + 20n
+    let tx = texit - 1n
+    meas tran trim_standby_start find v(trim) at=$&th
+    meas tran trim_standby_end find v(trim) at=$&tx
+    let trim_standby_drift_mv = (trim_standby_end - trim_standby_start)*1e3
+    echo trim_standby_drift_mv = $&trim_standby_drift_mv
+  end
+  let run = run + 1
 end
-let tap0_duty_error_ps = (high/32 - period/2)*1e12
-echo tap0_duty_error_ps = $&tap0_duty_error_ps
-
-* trim drift through standby
-meas tran trim_hold_start find v(trim) at=$&hold_start
-meas tran trim_hold_end find v(trim) at=$&hold_end
-let trim_hold_drift_mv = (trim_hold_end - trim_hold_start)*1e3
-echo trim_hold_drift_mv = $&trim_hold_drift_mv
 .endc
 .end

@@ -1,41 +1,69 @@
-* dcc: duty-cycle corrector on tap 0, integrates onto the buffer trim
-.subckt dcc vdd vss pb line_en tap0p tap0n trim
+* dcc: limits tap 0, integrates its crossing duty onto the buffer trim
+
+* First limiter stage. Every tap carries one, so the taps see equal loads.
+.subckt dcc_input vdd vss pb enb inp inn outp outn
+xm1 src pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units, 20 uA
+xm2 tail enb src vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off in standby
+xm3 outn inp tail vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pfet pair suits the 0.45 to 0.8 V tap common mode, short for gain at about 8 fF a tap side
+xm4 outp inn tail vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xm3
+xr1 outp vss vss sky130_fd_pr__res_high_po w=0.35 l=22 $ 20 kohm, 0.4 V at the full tail
+xr2 outn vss vss sky130_fd_pr__res_high_po w=0.35 l=22 $ matches xr1
+.ends dcc_input
+
+.subckt dcc vdd vss pb line_en tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n trim
 
 * enable complement
 xm1 enb line_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static
 xm2 enb line_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static
 
-* tap 0 low-pass
-xr1 tap0p fp vss sky130_fd_pr__res_high_po w=0.35 l=100 $ about 90 kohm, light load on the tap
-xr2 tap0n fn vss sky130_fd_pr__res_high_po w=0.35 l=100 $ matches xr1
-xc1 fp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, 18 ns, pole well above the loop crossover
-xc2 fn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ matches xc1
+* limiter on tap 0, equal input loads on taps 1 to 4
+xin0 vdd vss pb enb tap0p tap0n o1p o1n dcc_input
+xin1 vdd vss pb enb tap1p tap1n d1p d1n dcc_input
+xin2 vdd vss pb enb tap2p tap2n d2p d2n dcc_input
+xin3 vdd vss pb enb tap3p tap3n d3p d3n dcc_input
+xin4 vdd vss pb enb tap4p tap4n d4p d4n dcc_input
 
-* bias from pb
-xm3 pbs pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit current, 10 uA
-xm4 nb enb pbs vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ breaks the bias in standby
-xm5 nb nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail mirror diode, wide for a low tail saturation voltage
-xm6 nb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the tail off in standby
+* second and third limiter stages
+* The last stage steers its whole tail, so the mean of o3p minus o3n is
+* 0.8 V times (2 duty - 1) whatever the edge shapes.
+xm3 s2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units, 20 uA
+xm4 t2 enb s2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off in standby
+xm5 o2n o1p t2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same pair as the first stage
+xm6 o2p o1n t2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xm5
+xr1 o2p vss vss sky130_fd_pr__res_high_po w=0.35 l=22 $ 20 kohm
+xr2 o2n vss vss sky130_fd_pr__res_high_po w=0.35 l=22 $ matches xr1
+xm7 s3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units, 20 uA
+xm8 t3 enb s3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off in standby
+xm9 o3n o2p t3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same pair
+xm10 o3p o2n t3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xm9
+xr3 o3p vss vss sky130_fd_pr__res_high_po w=0.35 l=44 $ 40 kohm, 0.8 V of limited swing for 1 mV per ps
+xr4 o3n vss vss sky130_fd_pr__res_high_po w=0.35 l=44 $ matches xr3
 
-* input pair
-xm7 tail nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA tail, 5 uA a side, left in saturation at a 0.7 V input
-xm8 d1 fp tail vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ deep weak inversion, low Vgs for the 0.7 V tap common mode
-xm9 d2 fn tail vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xm8
-xm10 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ load diode, wide for headroom over the pair
-xm11 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches xm10
+* two-pole low-pass, each side
+xr5 o3p f1p vss sky130_fd_pr__res_high_po w=0.35 l=110 $ 100 kohm, light load on the last stage
+xc1 f1p vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF, 2 ns
+xr6 f1p fp vss sky130_fd_pr__res_high_po w=0.35 l=55 $ 50 kohm into the pair gate, about 3 ns
+xr7 o3n f1n vss sky130_fd_pr__res_high_po w=0.35 l=110 $ matches xr5
+xc2 f1n vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ matches xc1
+xr8 f1n fn vss sky130_fd_pr__res_high_po w=0.35 l=55 $ matches xr6
 
-* output mirrors
-* Long output devices set the DC gain, which sets the residual duty error.
-xm12 m d2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ copies the fn side
-xm13 m m vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode for the sinking half
-xm14 trim d1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ sources the fp side into trim
-xm15 trim m vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks the fn side from trim
+* integrator OTA, pfet pair for the 0.4 V input common mode
+xm11 s4 pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four units, 40 uA
+xm12 t4 enb s4 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off in standby
+xm13 a1 fp t4 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide for gm near weak inversion
+xm14 a2 fn t4 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xm13
+xm15 a1 a1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ load diode, wide for a low Vgs under the pair, long against the Vds offset
+xm16 a2 a2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches xm15
+xm17 m a2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ copies the fn side
+xm18 m m vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode for the sourcing half, short to keep its pole fast
+xm19 trim m vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sources the fn side into trim
+xm20 trim a1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ sinks the fp side from trim
 
-* standby: every mirror gate to its rail, so trim floats on its capacitor
-xm16 d1 line_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off in operation
-xm17 d2 line_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off in operation
-xm18 m enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off in operation
+* standby: mirror gates to their rails, so trim floats on its capacitor
+xm21 a1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off in operation
+xm22 a2 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off in operation
+xm23 m line_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off in operation
 
 * integrating capacitor
-xc3 trim vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, sets the loop time constant with the pair gm
+xc5 trim vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, about 20 ns of loop time constant at tt
 .ends dcc

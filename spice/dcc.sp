@@ -42,10 +42,10 @@ xr4 o3n vss vss sky130_fd_pr__res_high_po w=0.35 l=44 $ matches xr3
 * two-pole low-pass, each side
 xr5 o3p f1p vss sky130_fd_pr__res_high_po w=0.35 l=110 $ 100 kohm, light load on the last stage
 xc1 f1p vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF, 2 ns
-xr6 f1p fp vss sky130_fd_pr__res_high_po w=0.35 l=55 $ 50 kohm into the pair gate, about 3 ns
+xr6 f1p fp vss sky130_fd_pr__res_high_po w=0.35 l=28 $ 25 kohm into the pair gate, about 2 ns
 xr7 o3n f1n vss sky130_fd_pr__res_high_po w=0.35 l=110 $ matches xr5
 xc2 f1n vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ matches xc1
-xr8 f1n fn vss sky130_fd_pr__res_high_po w=0.35 l=55 $ matches xr6
+xr8 f1n fn vss sky130_fd_pr__res_high_po w=0.35 l=28 $ matches xr6
 
 * integrator OTA, pfet pair for the 0.4 V input common mode
 xm11 s4 pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four units, 40 uA
@@ -65,5 +65,7 @@ xm22 a2 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 xm23 m line_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off in operation
 
 * integrating capacitor
-xc5 trim vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, about 20 ns of loop time constant at tt
+* The filter, the nfet mirrors and the line's coupling add about 10 ns of lag,
+* so the crossover is kept near 50 Mrad/s at ss, where the loop gain is highest.
+xc5 trim vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF
 .ends dcc

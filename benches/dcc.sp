@@ -27,6 +27,10 @@ dcc bench: reference buffer, line front with tap 0's real loads, dcc closing the
 .param tpreset={texit+nrun*per}
 .param trelease={tpreset+npreset*per}
 .param tstop={recovery > 0.5 ? trelease+nrun*per : tstandby}
+* hold rises 16 cycles before standby and falls 72 cycles after it, as the
+* sequencer's entry and exit steps do
+.param thold={recovery > 0.5 ? tstandby-16*per : tstandby+per}
+.param trelhold={texit+72*per}
 .option method=trap
 
 * supplies and bench bias
@@ -43,6 +47,8 @@ vref source 0 pulse(0 {vdd} 0 {tedge} {tedge} {duty*per-tedge} {per})
 xclock source ref vdd 0 bench_clock
 venable level 0 pwl(0 {vdd} {tstandby} {vdd} {tstandby+0.1n} 0 {texit} 0 {texit+0.1n} {vdd})
 xenable level line_en vdd 0 bench_level
+vhold hold_level 0 pwl(0 0 {thold} 0 {thold+0.1n} {vdd} {trelhold} {vdd} {trelhold+0.1n} 0)
+xhold hold_level hold vdd 0 bench_level
 vhigh high_level 0 {vdd}
 vlow low_level 0 0
 xhigh high_level logic_high vdd 0 bench_level
@@ -51,7 +57,7 @@ xlow low_level logic_low vdd 0 bench_level
 * blocks under test
 xbuffer vdd_buffer 0 pb ref line_en trim drivep driven refd ref_buffer
 * The dcc's input loads for taps 2 to 4 sit on tap 1 here.
-xcorrector vdd_corrector 0 pb line_en tap0p tap0n tap1p tap1n tap1p tap1n tap1p tap1n tap1p tap1n trim dcc
+xcorrector vdd_corrector 0 pb line_en hold tap0p tap0n tap1p tap1n tap1p tap1n tap1p tap1n tap1p tap1n trim dcc
 xreplica vdd 0 pb vctl line_en vbn replica_bias
 
 * line front in band 1
@@ -167,6 +173,14 @@ while run < 3
   meas tran trim_late avg v(trim) from=$&tc to=$&tstandby
   let trim_move_mv = (trim_late - trim_early)*1e3
   echo trim_move_mv = $&trim_move_mv
+
+  * supply currents over the same 20 cycles
+  meas tran dcc_supply avg i(vcorrector) from=$&tb to=$&tstandby
+  meas tran buffer_supply avg i(vbuffer) from=$&tb to=$&tstandby
+  let dcc_ma = -1e3*dcc_supply
+  let ref_buffer_ma = -1e3*buffer_supply
+  echo dcc_ma = $&dcc_ma
+  echo ref_buffer_ma = $&ref_buffer_ma
 
   * cycles from the start after which every error stays within 1 ps of the
   * settled error, then the same after standby and after preset

@@ -10,11 +10,21 @@ xr1 outp vss vss sky130_fd_pr__res_high_po w=0.35 l=22 $ 20 kohm, 0.4 V at the f
 xr2 outn vss vss sky130_fd_pr__res_high_po w=0.35 l=22 $ matches xr1
 .ends dcc_input
 
-.subckt dcc vdd vss pb line_en tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n trim
+.subckt dcc vdd vss pb line_en hold tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n trim
 
 * enable complement
 xm1 enb line_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static
 xm2 enb line_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static
+
+* integrate only with line_en high and hold low
+* hold rises before line_en falls and falls well after it rises, so trim is
+* frozen while the line stops and restarts.
+xm24 runx enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nor stack
+xm25 run hold runx vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nor stack
+xm26 run enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor
+xm27 run hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor
+xm28 runb run vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static
+xm29 runb run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static
 
 * limiter on tap 0, equal input loads on taps 1 to 4
 xin0 vdd vss pb enb tap0p tap0n o1p o1n dcc_input
@@ -49,20 +59,23 @@ xr8 f1n fn vss sky130_fd_pr__res_high_po w=0.35 l=28 $ matches xr6
 
 * integrator OTA, pfet pair for the 0.4 V input common mode
 xm11 s4 pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four units, 40 uA
-xm12 t4 enb s4 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off in standby
+xm12 t4 runb s4 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off in hold and standby
 xm13 a1 fp t4 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide for gm near weak inversion
 xm14 a2 fn t4 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xm13
 xm15 a1 a1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ load diode, wide for a low Vgs under the pair, long against the Vds offset
 xm16 a2 a2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches xm15
 xm17 m a2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ copies the fn side
 xm18 m m vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode for the sourcing half, short to keep its pole fast
-xm19 trim m vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sources the fn side into trim
-xm20 trim a1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ sinks the fp side from trim
+xm19 q m vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sources the fn side
+xm20 q a1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ sinks the fp side
 
-* standby: mirror gates to their rails, so trim floats on its capacitor
-xm21 a1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off in operation
-xm22 a2 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off in operation
-xm23 m line_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off in operation
+* hold and standby: mirror gates to their rails, output switch open
+* The switch keeps the OTA's switching kick off trim. Its channel charge is
+* about 0.1 fC, under 0.1 mV on trim.
+xm21 a1 runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off in operation
+xm22 a2 runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off in operation
+xm23 m run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off in operation
+xm30 q run trim vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output switch, minimum for the least charge
 
 * integrating capacitor
 * The filter, the nfet mirrors and the line's coupling add about 10 ns of lag,

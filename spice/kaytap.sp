@@ -6,7 +6,7 @@
 * bias and reference path
 xbias vdd vss pb bias_core
 xrefbuf vdd vss pb ref line_en trim drivep driven refd ref_buffer
-xdcc vdd vss pb line_en tap0p tap0n trim dcc
+xdcc vdd vss pb line_en hold tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n trim dcc
 
 * line and its bias
 xline vdd vss drivep driven vbn band1 band0 tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n delay_line

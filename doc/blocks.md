@@ -20,7 +20,7 @@ Each analog block is one subcircuit in `spice/NAME.sp`. The ports below are the 
 |---|---|
 | bias_core | vdd vss pb |
 | ref_buffer | vdd vss pb ref line_en trim outp outn refd |
-| dcc | vdd vss pb line_en tap0p tap0n trim |
+| dcc | vdd vss pb line_en hold tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n trim |
 | delay_stage | vdd vss inp inn outp outn vbn |
 | load_bank | vdd vss outp outn band1 band0 |
 | delay_line | vdd vss inp inn vbn band1 band0 tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n |

@@ -16,7 +16,7 @@ xr2 outn vss vss sky130_fd_pr__res_high_po w=0.35 l=22 $ matches xr1
 xm1 enb line_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static
 xm2 enb line_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static
 
-* integrate only with line_en high and hold low
+* connect the integrator only with line_en high and hold low
 * hold rises before line_en falls and falls well after it rises, so trim is
 * frozen while the line stops and restarts.
 xm24 runx enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nor stack
@@ -59,7 +59,7 @@ xr8 f1n fn vss sky130_fd_pr__res_high_po w=0.35 l=28 $ matches xr6
 
 * integrator OTA, pfet pair for the 0.4 V input common mode
 xm11 s4 pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four units, 40 uA
-xm12 t4 runb s4 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off in hold and standby
+xm12 t4 enb s4 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off in standby
 xm13 a1 fp t4 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide for gm near weak inversion
 xm14 a2 fn t4 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xm13
 xm15 a1 a1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ load diode, wide for a low Vgs under the pair, long against the Vds offset
@@ -69,13 +69,17 @@ xm18 m m vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.
 xm19 q m vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sources the fn side
 xm20 q a1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ sinks the fp side
 
-* hold and standby: mirror gates to their rails, output switch open
-* The switch keeps the OTA's switching kick off trim. Its channel charge is
-* about 0.1 fC, under 0.1 mV on trim.
-xm21 a1 runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off in operation
-xm22 a2 runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off in operation
-xm23 m run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off in operation
-xm30 q run trim vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output switch, minimum for the least charge
+* standby: mirror gates to their rails, so the OTA draws nothing
+* On hold only the output switch opens and the OTA keeps running. Switching
+* the OTA on with the switch closed kicked trim by about 30 ps of tap 0 duty.
+* The switch's overlap charges are opposite and leave under 1 mV on trim.
+xm21 a1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off in operation
+xm22 a2 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off in operation
+xm23 m line_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off in operation
+* A minimum nfet alone hardly conducts with trim near 1 V, because of its body
+* effect, and the loop slowed to a crawl at 52/48.
+xm30 q run trim vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ output switch, wide for trim near 1 V
+xm31 q runb trim vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ takes over above about 1.1 V
 
 * integrating capacitor
 * The filter, the nfet mirrors and the line's coupling add about 10 ns of lag,

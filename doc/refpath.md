@@ -47,7 +47,7 @@ The limiter stages are fast enough to limit at 622 MHz (the last stage swings it
 
 The offset of the OTA comes from the drain voltages of its mirrors: the nfet diodes sit near 0.7 V while the output device sees trim at about 0.9 V. The nfet mirrors are L=4 for that reason. A cascode on the sinking device would remove most of the remaining 1 ps. The random offset of the input pair (W=8 L=0.15) was not simulated; mismatch samples of the dcc bench are still to be run, and the tap's slope of about 0.66 mV per ps means every mV of pair offset costs about 1.5 ps.
 
-The OTA's output reaches trim through a minimum nfet switch that is closed only while line_en is high and hold is low. The sequencer raises hold two clk_div cycles before line_en falls and drops it one clk_div cycle after pfd_en rises at standby exit, so trim is frozen while the line stops and restarts. Without that, the restarting line gave the limiter a full-scale error for about 20 cycles and trim ran to the rail (see the failure notes). The OTA keeps running on hold, because switching it on with the switch closed kicked trim. In standby every stage and the OTA are switched off and the OTA's mirror gates go to their rails, every tap's input stage alike.
+The OTA's output reaches trim through a transmission gate (W=4 nfet and pfet) that is closed only while line_en is high and hold is low. The sequencer raises hold two clk_div cycles before line_en falls and drops it one clk_div cycle after pfd_en rises at standby exit, so trim is frozen while the line stops and restarts. Without that, the restarting line gave the limiter a full-scale error for about 20 cycles and trim ran to the rail (see the failure notes). The OTA keeps running on hold, because switching it on with the switch closed kicked trim. In standby every stage and the OTA are switched off and the OTA's mirror gates go to their rails, every tap's input stage alike.
 
 | Port | Direction | Meaning |
 |---|---|---|

@@ -11,16 +11,27 @@ xrefsw nbias enb ref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 xdiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror diode
 xoff nbias enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tails off in standby
 
-* level shift from the high input CM
-xtail1 tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 6x diode, 60 uA
-xin1p s1n inp tail1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small load on the interpolator
-xin1n s1p inn tail1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xin1p
-xload1p s1p s1p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode, output CM near 1 V
-xload1n s1n s1n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xload1p
+* Two resistor-loaded pairs ahead of the mirror amplifiers. A linear stage keeps
+* the input crossing's time at any swing, so the swing dependence is left to the
+* one stage that limits. The cascodes on the second pair stop its limited drains
+* from kicking back onto the first stage's output.
+xtail1 tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 8x diode, 80 uA
+xin1p s0n inp tail1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow, linear over the full interpolator swing
+xin1n s0p inn tail1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xin1p
+xr0p vdd s0p vss sky130_fd_pr__res_high_po w=0.69 l=16 $ 7.4 kohm, gain near 3, CM 0.3 V below vdd
+xr0n vdd s0n vss sky130_fd_pr__res_high_po w=0.69 l=16 $ matches xr0p
+
+xtail2 tail2 nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 12x diode, 120 uA for a short time constant
+xin2p c2n s0p tail2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ limits, switched by 0.15 V
+xin2n c2p s0n tail2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xin2p
+xcas2p s1n vdd c2n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gate at vdd, drain of xin2p near 1 V
+xcas2n s1p vdd c2p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xcas2p
+xr1p vdd s1p vss sky130_fd_pr__res_high_po w=0.69 l=13 $ 6 kohm, CM near 1.4 V for the mirror amplifiers
+xr1n vdd s1n vss sky130_fd_pr__res_high_po w=0.69 l=13 $ matches xr1p
 
 * two mirror amplifiers of opposite sense
 xtaila taila nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3x diode, 30 uA
-xina1 ma s1n taila vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same pair as stage one
+xina1 ma s1n taila vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 15 uA a side
 xina2 a s1p taila vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xina1
 xmira1 ma ma vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror diode
 xmira2 a ma vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 mirror
@@ -49,9 +60,9 @@ xxba_p ai bi vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd
 xxba_n ai bi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xxab_n
 
 * drivers
-xd1_p d1 ai vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ weak rise, trimmed with xd2_p for 50% duty at tt
+xd1_p d1 ai vdd vdd sky130_fd_pr__pfet_01v8 w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ weak rise, trimmed with xd2_p for 50% duty at tt
 xd1_n d1 ai vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ taper 1:3 toward the switch
-xdb_p db bi vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ dummy, balances the load on bi
+xdb_p db bi vdd vdd sky130_fd_pr__pfet_01v8 w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ dummy, balances the load on bi
 xdb_n db bi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy, balances the load on bi
 xd2_p out d1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 30 fF of switch gate and wire
 xd2_n out d1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 30 fF of switch gate and wire

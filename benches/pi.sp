@@ -1,6 +1,8 @@
-pi: interpolator code sweep between two adjacent line taps
+pi: interpolator code sweep at the line's own 622 MHz point, real tap loads
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/bias_core.sp
+.include ../spice/ref_buffer.sp
+.include ../spice/dcc.sp
 .include ../spice/replica_bias.sp
 .include ../spice/delay_stage.sp
 .include ../spice/load_bank.sp
@@ -12,140 +14,315 @@ pi: interpolator code sweep between two adjacent line taps
 
 .param vdd=1.8
 .param period=1.6077n
-.param vctl=0.822
+
+* The first pass holds vctl at the middle of the band search window and steps
+* through the bands. The second takes two vctl points in the chosen band, and
+* the third sweeps the code at the vctl found between them.
+.param search=1 bset1=0 bset0=0 vset={0.475*vdd} vdelta=0 buffers=0 phase=0
 
 * supplies, interpolator A and its buffer measured apart
 vsup vdd 0 {vdd}
 vsupa vdda 0 {vdd}
 vsupo vddo 0 {vdd}
+vbench vddb 0 {vdd}
 
-* bias, vctl at the typical 622 MHz point of band 1
-xcore vdd 0 pb bias_core
-xrep vdd 0 pb vctl line_en vbn replica_bias
-vctls vctls 0 {vctl}
+* vctl: held value and the second pass's step in series
+vhold vhold 0 {vset}
+vrefine vctls vhold pwl(0 0 {7*period} 0 {7*period+50p} {vdelta})
 rctl vctls vctl 1k
 
-* static logic levels
-vlen lenl 0 {vdd}
-xlen lenl line_en vdd 0 bench_level
-vb1 lb1 0 0
-xb1 lb1 band1 vdd 0 bench_level
-vb0 lb0 0 {vdd}
-xb0 lb0 band0 vdd 0 bench_level
-vzero lz 0 0
-xlz lz cz vdd 0 bench_level
+* band: the first pass's staircase plus the chosen band
+vsb1 sb1 0 pwl(0 0 {12*period} 0 {12*period+50p} {search*vdd})
+vbset1 lb1 sb1 {bset1*vdd}
+vsb0 sb0 0 pwl(0 0 {8*period} 0 {8*period+50p} {search*vdd} {12*period} {search*vdd} {12*period+50p} 0
++ {16*period} 0 {16*period+50p} {search*vdd})
+vbset0 lb0 sb0 {bset0*vdd}
+xb1 lb1 band1 vddb 0 bench_level
+xb0 lb0 band0 vddb 0 bench_level
 
-* reference, then a complementary CMOS drive into the line
-vrefp refp 0 pulse(0 {vdd} 0 40p 40p {period/2-40p} {period})
-vrefn refn 0 pulse({vdd} 0 0 40p 40p {period/2-40p} {period})
-xckp refp ckp vdd 0 bench_clock
-xckn refn ckn vdd 0 bench_clock
-xdp1p dp1 ckp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdp1n dp1 ckp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdp2p inn dp1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdp2n inn dp1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdn1p dn1 ckn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdn1n dn1 ckn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdn2p inp dn1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdn2n inp dn1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The buffers are parked in the first two passes, which need only the taps.
+vbuf lbuf 0 {buffers*vdd}
+xbuf lbuf buffer_en vddb 0 bench_level
 
-* line, a converter on every tap
-xline vdd 0 inp inn vbn band1 band0 tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n delay_line
-xconv0 vdd 0 pb line_en tap0p tap0n ref_c converter
-xconv1 vdd 0 pb line_en tap1p tap1n conv1 converter
-xconv2 vdd 0 pb line_en tap2p tap2n conv2 converter
-xconv3 vdd 0 pb line_en tap3p tap3n conv3 converter
-xconv4 vdd 0 pb line_en tap4n tap4p fb_c converter
+* static levels
+vhigh lh 0 {vdd}
+xhigh lh logic_high vddb 0 bench_level
+vlow ll 0 0
+xlow ll logic_low vddb 0 bench_level
 
-* Tap 0 comes from the dummy stage, whose full CMOS input gives it a larger
-* swing than the other taps, so the sweep runs on taps 1 and 2. The pairs on
-* taps 0 and 4 are plain gates.
-.subckt pairload a
-xg1 0 a 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xg2 0 a 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends pairload
-xl0p tap0p pairload
-xl0n tap0n pairload
-xl4p tap4p pairload
-xl4n tap4n pairload
+* reference through the reference buffer, with the dcc on tap 0, as in the top level
+vref refs 0 pulse(0 {vdd} 0 40p 40p {period/2-40p} {period})
+xclock refs ref vddb 0 bench_clock
+xbias vdd 0 pb bias_core
+xrefbuf vdd 0 pb ref logic_high trim drivep driven refd ref_buffer
+xdcc vdd 0 pb logic_high tap0p tap0n trim dcc
+xline vdd 0 drivep driven vbn band1 band0 tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n delay_line
+xreplica vdd 0 pb vctl logic_high vbn replica_bias
 
-* code steps every four periods, two to settle and two measured
-vc3 l3 0 pwl(0 0 77.1696n 0 77.2196n {vdd})
-vc2 l2 0 pwl(0 0 51.4464n 0 51.4964n {vdd} 77.1696n {vdd} 77.2196n 0 102.8928n 0 102.9428n {vdd})
-vc1 l1 0 pwl(0 0 38.5848n 0 38.6348n {vdd} 51.4464n {vdd} 51.4964n 0 64.3080n 0 64.3580n {vdd} 77.1696n {vdd} 77.2196n 0 90.0312n 0 90.0812n {vdd} 102.8928n {vdd} 102.9428n 0 115.7544n 0 115.8044n {vdd})
-vc0 l0 0 pwl(0 0 32.1540n 0 32.2040n {vdd} 38.5848n {vdd} 38.6348n 0 45.0156n 0 45.0656n {vdd} 51.4464n {vdd} 51.4964n 0 57.8772n 0 57.9272n {vdd} 64.3080n {vdd} 64.3580n 0 70.7388n 0 70.7888n {vdd} 77.1696n {vdd} 77.2196n 0 83.6004n 0 83.6504n {vdd} 90.0312n {vdd} 90.0812n 0 96.4620n 0 96.5120n {vdd} 102.8928n {vdd} 102.9428n 0 109.3236n 0 109.3736n {vdd} 115.7544n {vdd} 115.8044n 0 122.1852n 0 122.2352n {vdd})
-xl3 l3 c3 vdd 0 bench_level
-xl2 l2 c2 vdd 0 bench_level
-xl1 l1 c1 vdd 0 bench_level
-xl0 l0 c0 vdd 0 bench_level
+* converters, one on every tap
+xconv0 vdd 0 pb logic_high tap0p tap0n ref_c converter
+xconv1 vdd 0 pb logic_high tap1p tap1n conv1_out converter
+xconv2 vdd 0 pb logic_high tap2p tap2n tap2_c converter
+xconv3 vdd 0 pb logic_high tap3p tap3n conv3_out converter
+xconv4 vdd 0 pb logic_high tap4n tap4p fb_c converter
 
-* swept interpolator on taps 1 and 2
-vsense tap1p tap1sense 0
-xpia vdda 0 pb line_en tap1sense tap1n tap2p tap2n c3 c2 c1 c0 pap pan interpolator
-xoba vddo 0 pb line_en pap pan outa output_buffer
+* Code of interpolator A, stepped in the third pass while taps 2 and 3 are both
+* high, where the code does not change the current into either output.
+vc3 l3 0 pwl(0 0
++ {20*period+phase} 0
++ {20*period+phase+50p} {vdd})
+vc2 l2 0 pwl(0 0
++ {12*period+phase} 0
++ {12*period+phase+50p} {vdd}
++ {20*period+phase} {vdd}
++ {20*period+phase+50p} 0
++ {28*period+phase} 0
++ {28*period+phase+50p} {vdd})
+vc1 l1 0 pwl(0 0
++ {8*period+phase} 0
++ {8*period+phase+50p} {vdd}
++ {12*period+phase} {vdd}
++ {12*period+phase+50p} 0
++ {16*period+phase} 0
++ {16*period+phase+50p} {vdd}
++ {20*period+phase} {vdd}
++ {20*period+phase+50p} 0
++ {24*period+phase} 0
++ {24*period+phase+50p} {vdd}
++ {28*period+phase} {vdd}
++ {28*period+phase+50p} 0
++ {32*period+phase} 0
++ {32*period+phase+50p} {vdd})
+vc0 l0 0 pwl(0 0
++ {6*period+phase} 0
++ {6*period+phase+50p} {vdd}
++ {8*period+phase} {vdd}
++ {8*period+phase+50p} 0
++ {10*period+phase} 0
++ {10*period+phase+50p} {vdd}
++ {12*period+phase} {vdd}
++ {12*period+phase+50p} 0
++ {14*period+phase} 0
++ {14*period+phase+50p} {vdd}
++ {16*period+phase} {vdd}
++ {16*period+phase+50p} 0
++ {18*period+phase} 0
++ {18*period+phase+50p} {vdd}
++ {20*period+phase} {vdd}
++ {20*period+phase+50p} 0
++ {22*period+phase} 0
++ {22*period+phase+50p} {vdd}
++ {24*period+phase} {vdd}
++ {24*period+phase+50p} 0
++ {26*period+phase} 0
++ {26*period+phase+50p} {vdd}
++ {28*period+phase} {vdd}
++ {28*period+phase+50p} 0
++ {30*period+phase} 0
++ {30*period+phase+50p} {vdd}
++ {32*period+phase} {vdd}
++ {32*period+phase+50p} 0
++ {34*period+phase} 0
++ {34*period+phase+50p} {vdd})
+xl3 l3 c3 vddb 0 bench_level
+xl2 l2 c2 vddb 0 bench_level
+xl1 l1 c1 vddb 0 bench_level
+xl0 l0 c0 vddb 0 bench_level
+
+* Interpolator A is the 90-degree interpolator of the top level, on taps 2 and 3.
+* B on taps 3 and 4 at code 0 gives the step after code 15. C takes the place of
+* the 270-degree interpolator and of the tap 4 dummy, so every tap carries two
+* input pairs as in the top level.
+xpi0 vdd 0 pb logic_high tap0p tap0n tap1p tap1n logic_high logic_low logic_low logic_low pi0p pi0n interpolator
+xpi2 vdd 0 pb logic_high tap0n tap0p tap1n tap1p logic_high logic_low logic_low logic_low pi2p pi2n interpolator
+vsense tap2p tap2sense 0
+xpia vdda 0 pb logic_high tap2sense tap2n tap3p tap3n c3 c2 c1 c0 pap pan interpolator
+xpib vdd 0 pb logic_high tap3p tap3n tap4p tap4n logic_low logic_low logic_low logic_low pbp pbn interpolator
+xpic vdd 0 pb logic_high tap2n tap2p tap4n tap4p logic_low logic_low logic_low logic_low pcp pcn interpolator
+xoba vddo 0 pb buffer_en pap pan outa output_buffer
+xobb vdd 0 pb buffer_en pbp pbn outb output_buffer
 xsa outa 0 bench_sampler
-
-* wrap interpolator on taps 2 and 3 at code 0
-xpib vdd 0 pb line_en tap2p tap2n tap3p tap3n cz cz cz cz pbp pbn interpolator
-xobb vdd 0 pb line_en pbp pbn outb output_buffer
 xsb outb 0 bench_sampler
 
-* taps 1 and 3 carry two pairs like tap 2
-xpic vdd 0 pb line_en tap3p tap3n tap1p tap1n cz cz cz cz pcp pcn interpolator
+* Two more buffers take copies of A's output about its common mode, at full and
+* at 76% of the swing, through A's 4 kohm. They load nothing of the IP.
+efullp fullsp 0 vol={(v(pap)+v(pan))/2+(v(pap)-v(pan))/2}
+efulln fullsn 0 vol={(v(pap)+v(pan))/2-(v(pap)-v(pan))/2}
+esmallp smallsp 0 vol={(v(pap)+v(pan))/2+0.76*(v(pap)-v(pan))/2}
+esmalln smallsn 0 vol={(v(pap)+v(pan))/2-0.76*(v(pap)-v(pan))/2}
+rfullp fullsp fullp 4k
+rfulln fullsn fulln 4k
+rsmallp smallsp smallp 4k
+rsmalln smallsn smalln 4k
+xobfull vdd 0 pb buffer_en fullp fulln outfull output_buffer
+xobsmall vdd 0 pb buffer_en smallp smalln outsmall output_buffer
+xsfull outfull 0 bench_sampler
+xssmall outsmall 0 bench_sampler
+
+* wire loads of the top level
+cw_tap0p tap0p 0 8f
+cw_tap0n tap0n 0 8f
+cw_tap1p tap1p 0 8f
+cw_tap1n tap1n 0 8f
+cw_tap2p tap2p 0 8f
+cw_tap2n tap2n 0 8f
+cw_tap3p tap3p 0 8f
+cw_tap3n tap3n 0 8f
+cw_tap4p tap4p 0 8f
+cw_tap4n tap4n 0 8f
+cw_drivep drivep 0 10f
+cw_driven driven 0 10f
+cw_refc ref_c 0 6f
+cw_fbc fb_c 0 6f
+cw_tap2c tap2_c 0 6f
+cw_conv1 conv1_out 0 3f
+cw_conv3 conv3_out 0 3f
+cw_vbn vbn 0 30f
+cw_pb pb 0 60f
+cw_trim trim 0 5f
+cw_refd refd 0 5f
+cw_pi0p pi0p 0 4f
+cw_pi0n pi0n 0 4f
+cw_pi2p pi2p 0 4f
+cw_pi2n pi2n 0 4f
+cw_pap pap 0 4f
+cw_pan pan 0 4f
+cw_pbp pbp 0 4f
+cw_pbn pbn 0 4f
+cw_pcp pcp 0 4f
+cw_pcn pcn 0 4f
 
 .control
 set num_threads=1
 option method=trap
-* 4 ps steps: the step is 12.6 ps and DNL needs sub-ps edge times
-tran 4p 130.224n 0 4p
-let period = 1.6077e-09
-let half = v(vdd)[0]/2
-let tap1 = v(tap1p) - v(tap1n)
-let pidiff = v(pap) - v(pan)
-let t = vector(17)
-let wrap = vector(32)
-let cin = vector(16)
 
-* A against B, two periods a code
+* first pass: every band at the middle of the window
+tran 50p 32.48n
+let period = 1.6077e-09
+let target = period/2
+let tap0 = v(tap0p) - v(tap0n)
+let tap4 = v(tap4p) - v(tap4n)
+let delay = vector(4)
+let band = 0
+while band < 4
+  let from = (4*band + 6.5)*period
+  meas tran t0 when tap0=0 rise=1 td=$&from
+  meas tran t4 when tap4=0 rise=1 td=$&t0
+  let delay[band] = t4 - t0
+  let band = band + 1
+end
+let middle = v(vctl)[length(v(vctl)) - 1]
+let search_delay_ps = 1e12*delay
+echo "line delays in bands 0 to 3 at vctl = $&middle"
+print search_delay_ps
+
+* The band whose delay at the middle lies nearest 804 ps on a log scale wins.
+* The bands scale the tap load, so this is the band whose 804 ps point lies
+* nearest the middle of the window, which the band search prefers.
+let best = 0
+let band = 1
+while band < 4
+  if abs(ln(delay[band]/target)) < abs(ln(delay[best]/target))
+    let best = band
+  end
+  let band = band + 1
+end
+let bit1 = floor(best/2)
+let bit0 = best - 2*bit1
+let step = 0.04
+if delay[best] < target
+  let step = -0.04
+end
+set band_used = "$&best"
+set middle = "$&middle"
+set step = "$&step"
+
+* second pass: the middle and one step toward 804 ps, in the chosen band
+alterparam search = 0
+alterparam bset1 = $&bit1
+alterparam bset0 = $&bit0
+alterparam vdelta = $step
+reset
+tran 50p 21.7n
+let period = 1.6077e-09
+let target = period/2
+let tap0 = v(tap0p) - v(tap0n)
+let tap2 = v(tap2p) - v(tap2n)
+let tap4 = v(tap4p) - v(tap4n)
+let from = 5.5*period
+meas tran t0 when tap0=0 rise=1 td=$&from
+meas tran t4 when tap4=0 rise=1 td=$&t0
+let d1 = t4 - t0
+let from = 11.5*period
+meas tran t0 when tap0=0 rise=1 td=$&from
+meas tran t4 when tap4=0 rise=1 td=$&t0
+meas tran t2 when tap2=0 rise=1 td=$&from
+let d2 = t4 - t0
+let refined = $middle + $step*(target - d1)/(d2 - d1)
+
+* The code changes 0.5 ns after tap 2 rises, while taps 2 and 3 are both high.
+let switch = t2 + 0.5e-9
+let phase = switch - period*floor(switch/period)
+set vctl_used = "$&refined"
+set phase = "$&phase"
+
+* third pass: the code sweep, buffers on
+alterparam vset = $vctl_used
+alterparam vdelta = 0
+alterparam buffers = 1
+alterparam phase = $phase
+reset
+* 5 ps steps: the step is 12.6 ps and DNL needs sub-ps edge times
+tran 5p 59.48n 0 5p
+let period = 1.6077e-09
+let tap0 = v(tap0p) - v(tap0n)
+let tap2 = v(tap2p) - v(tap2n)
+let tap3 = v(tap3p) - v(tap3n)
+let tap4 = v(tap4p) - v(tap4n)
+let pidiff = v(pap) - v(pan)
+let fulldiff = v(fullp) - v(fulln)
+let smalldiff = v(smallp) - v(smalln)
+let half = v(vdd)[0]/2
+let t = vector(17)
+let spacing = vector(16)
+let offset = vector(16)
 let k = 0
 while k < 16
-  let suma = 0
-  let j = 0
-  while j < 2
-    let base = (16 + 4*k + 1 + j)*period
-    meas tran tref when tap1=0 rise=1 td=$&base
-    meas tran ta when v(outa)=$&half rise=1 td=$&tref
-    meas tran tb when v(outb)=$&half rise=1 td=$&tref
-    let suma = suma + ta - tb
-    let wrap[2*k + j] = tb - tref
-    let j = j + 1
+  let from = (4 + 2*k)*period + $phase
+  meas tran tref when tap2=0 rise=1 td=$&from
+  meas tran t3 when tap3=0 rise=1 td=$&tref
+  meas tran ta when v(outa)=$&half rise=1 td=$&tref
+  meas tran tb when v(outb)=$&half rise=1 td=$&tref
+  let t[k] = ta - tb
+  let spacing[k] = t3 - tref
+  let offset[k] = (tb - t3) - (ta - tref)
+  if k = 0
+    meas tran t0 when tap0=0 rise=1 td=$&from
+    meas tran t4 when tap4=0 rise=1 td=$&t0
+    let line_delay = t4 - t0
+    meas tran cross0 when pidiff=0 rise=1 td=$&tref
+    meas tran fall0 when v(outa)=$&half fall=1 td=$&ta
+    meas tran next0 when v(outa)=$&half rise=1 td=$&fall0
+    let duty_error_pct = 100*((fall0 - ta)/(next0 - ta) - 0.5)
+    let buffer_delay_ps = 1e12*(ta - cross0)
+    let to = from + period
+    meas tran supply_a avg i(vsupa) from=$&from to=$&to
+    meas tran supply_o avg i(vsupo) from=$&from to=$&to
+    meas tran swing2 pp tap2 from=$&from to=$&to
+    meas tran swing3 pp tap3 from=$&from to=$&to
+    meas tran pispan0 pp pidiff from=$&from to=$&to
   end
-  let t[k] = suma/2
-
-  * charge into interpolator A over a rising edge of tap 1
-  let from = tref - period/4
-  let to = tref + period/4
-  meas tran qin integ i(vsense) from=$&from to=$&to
-  meas tran vfrom find v(tap1p) at=$&from
-  meas tran vto find v(tap1p) at=$&to
-  let cin[k] = qin/(vto - vfrom)
+  if k = 8
+    meas tran cfull when fulldiff=0 rise=1 td=$&tref
+    meas tran rfull when v(outfull)=$&half rise=1 td=$&cfull
+    meas tran csmall when smalldiff=0 rise=1 td=$&tref
+    meas tran rsmall when v(outsmall)=$&half rise=1 td=$&csmall
+    let buffer_swing_skew_ps = 1e12*((rsmall - csmall) - (rfull - cfull))
+    let to = from + period
+    meas tran pispan8 pp pidiff from=$&from to=$&to
+  end
   let k = k + 1
 end
-
-* buffer at code 0
-let from = (16 + 1)*period
-let to = from + period
-meas tran cross0 when pidiff=0 rise=1 td=$&from
-meas tran rise0 when v(outa)=$&half rise=1 td=$&cross0
-meas tran fall0 when v(outa)=$&half fall=1 td=$&rise0
-meas tran supply_a avg i(vsupa) from=$&from to=$&to
-meas tran supply_o avg i(vsupo) from=$&from to=$&to
-meas tran tapswing pp tap1 from=$&from to=$&to
-meas tran pispan pp pidiff from=$&from to=$&to
-let duty_error_pct = 100*((fall0 - rise0)/period - 0.5)
-let buffer_delay_ps = 1e12*(rise0 - cross0)
-let pi_current_ua = -1e6*supply_a
-let buffer_current_ua = -1e6*supply_o
 
 * Each edge of A is taken against the edge of B in the same period, which
 * cancels the slow settling of the line that both see. B at code 0 is then
@@ -154,11 +331,17 @@ let t[16] = 0
 let lsb = (t[16] - t[0])/16
 let dnl = 0
 let inl = 0
+let scurve = 0
 let k = 0
 while k < 16
   let step = abs((t[k+1] - t[k])/lsb - 1)
   if step > dnl
     let dnl = step
+  end
+  if k < 15
+    if step > scurve
+      let scurve = step
+    end
   end
   let err = abs((t[k] - t[0])/lsb - k)
   if err > inl
@@ -166,25 +349,37 @@ while k < 16
   end
   let k = k + 1
 end
+let wrap_step_lsb = (t[16] - t[15])/lsb
 let lsb_ps = 1e12*lsb
 let code_delay_ps = 1e12*t
-let wrap_spread_ps = 1e12*(maximum(wrap) - minimum(wrap))
-let cin_min_ff = 1e15*minimum(cin)
-let cin_max_ff = 1e15*maximum(cin)
-let tap_swing_mv = 1e3*tapswing
-let pi_swing_mv = 1e3*pispan
-echo code delays in ps
-print code_delay_ps[0,16]
+let tap_spacing_ps = 1e12*mean(spacing)
+let code0_offset_ps = 1e12*mean(offset)
+let line_delay_ps = 1e12*line_delay
+let tap2_swing_mv = 1e3*swing2
+let tap3_swing_mv = 1e3*swing3
+let pi_swing_code0_mv = 1e3*pispan0
+let pi_swing_code8_mv = 1e3*pispan8
+let pi_current_ua = -1e6*supply_a
+let buffer_current_ua = -1e6*supply_o
+echo code delays against B in ps
+print code_delay_ps
+echo "band = $band_used"
+echo "vctl_v = $vctl_used"
+echo "line_delay_ps = $&line_delay_ps"
 echo "lsb_ps = $&lsb_ps"
 echo "dnl_lsb = $&dnl"
 echo "inl_lsb = $&inl"
-echo "wrap_spread_ps = $&wrap_spread_ps"
-echo "tap_swing_mv = $&tap_swing_mv"
-echo "pi_swing_mv = $&pi_swing_mv"
-echo "cin_min_ff = $&cin_min_ff"
-echo "cin_max_ff = $&cin_max_ff"
+echo "scurve_dnl_lsb = $&scurve"
+echo "wrap_step_lsb = $&wrap_step_lsb"
+echo "tap_spacing_ps = $&tap_spacing_ps"
+echo "code0_offset_ps = $&code0_offset_ps"
+echo "tap2_swing_mv = $&tap2_swing_mv"
+echo "tap3_swing_mv = $&tap3_swing_mv"
+echo "pi_swing_code0_mv = $&pi_swing_code0_mv"
+echo "pi_swing_code8_mv = $&pi_swing_code8_mv"
 echo "duty_error_pct = $&duty_error_pct"
 echo "buffer_delay_ps = $&buffer_delay_ps"
+echo "buffer_swing_skew_ps = $&buffer_swing_skew_ps"
 echo "pi_current_ua = $&pi_current_ua"
 echo "buffer_current_ua = $&buffer_current_ua"
 .endc

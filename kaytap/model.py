@@ -1,0 +1,348 @@
+"""Sampled z-domain model of the kaytap loop, one update per reference cycle."""
+
+import math
+from dataclasses import dataclass, field, replace
+
+import numpy as np
+
+# Logic timing, in clk_div cycles (the RTL uses the same numbers)
+DIVIDE = 8
+PRESET_CYCLES = 4
+SETTLE_CYCLES = 50
+LOCK_CYCLES = 16
+LOSS_READS = 2
+EXIT_CYCLES = 8
+HOLD_RELEASE_CYCLES = 1
+
+NOMINAL_PUMP_CODE = 1
+RELOCK_BAND = 5e-12
+
+# Line delay at a fixed vctl at tt (line bench over temperature), scaled to the corner
+DRIFT_POINTS = ((-40.0, 826e-12), (27.0, 804e-12), (105.0, 813e-12))
+
+
+class ModelError(ValueError):
+    """The parameters or the run can't give the figure."""
+
+
+@dataclass(frozen=True)
+class Band:
+    """Line delay of one band against vctl, measured at the parameters' temperature.
+
+    Delay falls as vctl rises. Outside the measured points the delay is held at the end
+    values, as the line's tail is then fully steered.
+    """
+
+    vctl_v: tuple
+    delay_s: tuple
+
+    def __post_init__(self):
+        if len(self.vctl_v) != len(self.delay_s) or len(self.vctl_v) < 2:
+            raise ModelError("a band needs at least two (vctl, delay) points of equal count")
+        if any(b <= a for a, b in zip(self.vctl_v, self.vctl_v[1:])):
+            raise ModelError("a band's vctl points must rise")
+
+    def delay(self, vctl):
+        return float(np.interp(vctl, self.vctl_v, self.delay_s))
+
+    def gain(self, vctl):
+        """K_DL in s/V at vctl, the slope of the segment that holds it (negative)."""
+        index = int(np.clip(np.searchsorted(self.vctl_v, vctl) - 1, 0, len(self.vctl_v) - 2))
+        return (self.delay_s[index + 1] - self.delay_s[index]) / (self.vctl_v[index + 1] - self.vctl_v[index])
+
+    def vctl_for(self, delay):
+        """vctl at which the band gives delay, or None where it never does."""
+        delays = np.asarray(self.delay_s)
+        for index in range(len(delays) - 1):
+            low, high = sorted((delays[index], delays[index + 1]))
+            if low <= delay <= high and delays[index] != delays[index + 1]:
+                share = (delay - delays[index]) / (delays[index + 1] - delays[index])
+                return float(self.vctl_v[index] + share * (self.vctl_v[index + 1] - self.vctl_v[index]))
+        return None
+
+
+@dataclass(frozen=True)
+class Parameters:
+    """Everything the model reads, in SI units. Currents are magnitudes.
+
+    bands: one Band per band code, measured at temperature_c.
+    trip_low_v, trip_high_v: the monitor's outer trips (track); search_low_v and
+    search_high_v the inner pair used while search is high.
+    pump_up_a, pump_dn_a: pump currents per pump code (0 to 3).
+    reset_s: the PFD's both-on time. dead_zone_s: phase error below which no pulse comes.
+    leakage_a: current out of vctl while the filter is held (positive lowers vctl).
+    droop_v: measured vctl change over droop_time_s of hold (signed); relock uses it.
+    window_s: the lock sampler's half-width t_w.
+    dcc_step_s, dcc_tau_s: tap 0 duty error after standby exit and its recovery time constant.
+    """
+
+    bands: tuple
+    reference_hz: float = 622e6
+    temperature_c: float = 27.0
+    trip_low_v: float = 0.37 * 1.8
+    trip_high_v: float = 0.58 * 1.8
+    search_low_v: float = 0.37 * 1.8 + 0.035
+    search_high_v: float = 0.58 * 1.8 - 0.035
+    preset_v: float = 0.62 * 1.8
+    pump_up_a: tuple = (100e-6, 150e-6, 200e-6, 250e-6)
+    pump_dn_a: tuple = (100e-6, 150e-6, 200e-6, 250e-6)
+    reset_s: float = 112e-12
+    dead_zone_s: float = 0.0
+    capacitance_f: float = 4e-12
+    leakage_a: float = 0.0
+    droop_v: float = None
+    droop_time_s: float = 1e-3
+    window_s: float = 84e-12
+    dcc_step_s: float = 2e-12
+    dcc_tau_s: float = 120e-9
+    drift_points: tuple = DRIFT_POINTS
+    arm_on_falling_edge: bool = True
+    preset_cycles: int = PRESET_CYCLES
+    settle_cycles: int = SETTLE_CYCLES
+    lock_cycles: int = LOCK_CYCLES
+    loss_reads: int = LOSS_READS
+    exit_cycles: int = EXIT_CYCLES
+    hold_release_cycles: int = HOLD_RELEASE_CYCLES
+    divide: int = DIVIDE
+
+    @property
+    def period_s(self):
+        return 1 / self.reference_hz
+
+    def standby_droop_v(self, standby_s):
+        """vctl change over standby_s of hold: the measured droop scaled in time, else I t / C."""
+        if self.droop_v is not None:
+            return self.droop_v * standby_s / self.droop_time_s
+        return -self.leakage_a * standby_s / self.capacitance_f
+
+    def drift_factor(self, temperature_c):
+        """Line delay at temperature_c over the delay at the measured temperature."""
+        temperatures, delays = zip(*self.drift_points)
+        curve = np.polyfit(temperatures, delays, len(delays) - 1)
+        return float(np.polyval(curve, temperature_c) / np.polyval(curve, self.temperature_c))
+
+
+@dataclass(frozen=True)
+class Controls:
+    """The logic's outputs during one reference cycle.
+
+    release_phase is where pfd_en rises within the cycle, as a fraction of the period after
+    a ref_c rising edge; it matters only when the PFD arms at once (arm_on_falling_edge off).
+    """
+
+    band: int = 0
+    pump_code: int = NOMINAL_PUMP_CODE
+    preset: bool = False
+    hold: bool = False
+    pfd_en: bool = True
+    line_en: bool = True
+    search: bool = False
+    outside_clear: bool = False
+    release_phase: float = 0.0
+
+
+@dataclass(frozen=True)
+class Outputs:
+    """Loop state seen at the end of one reference cycle."""
+
+    error_s: float
+    vctl_v: float
+    early: bool
+    outside: bool
+    harmonic: bool
+    vctl_high: bool
+    vctl_low: bool
+    armed: bool
+
+
+@dataclass
+class Loop:
+    """State of the loop: vctl, the PFD's pairing, the dcc's duty error and the sampler's sticky flag.
+
+    error_s is the line delay error (line delay minus T/2). The PFD sees the error plus the
+    dcc's duty error on tap 0, because the loop locks D to T minus tap 0's high time.
+    """
+
+    parameters: Parameters
+    vctl_v: float = None
+    band: int = 0
+    temperature_c: float = None
+    duty_error_s: float = 0.0
+    armed: bool = False
+    pairing: int = 0
+    outside: bool = False
+    cycles: int = 0
+    history: list = field(default_factory=list)
+
+    def __post_init__(self):
+        if self.vctl_v is None:
+            self.vctl_v = self.parameters.preset_v
+        if self.temperature_c is None:
+            self.temperature_c = self.parameters.temperature_c
+        self._pfd_en = False
+        self._line_en = True
+
+    def line_delay_s(self, vctl=None, band=None):
+        bands = self.parameters.bands
+        band = self.band if band is None else band
+        if not 0 <= band < len(bands):
+            raise ModelError(f"band {band} is not one of the {len(bands)} measured")
+        vctl = self.vctl_v if vctl is None else vctl
+        return bands[band].delay(vctl) * self.parameters.drift_factor(self.temperature_c)
+
+    @property
+    def error_s(self):
+        return self.line_delay_s() - self.parameters.period_s / 2
+
+    def _arm(self, controls, seen):
+        # fb_c arrives seen + T/2 after tap 0 rises, so at phase p of a cycle after ref_c
+        period = self.parameters.period_s
+        arrival = seen % period
+        release = period / 2 if self.parameters.arm_on_falling_edge else controls.release_phase * period
+        first = arrival if release > arrival else arrival - period
+        self.pairing = round((first - seen) / period)
+        self.armed = True
+
+    def _phase(self, seen):
+        period = self.parameters.period_s
+        phase = seen + self.pairing * period
+        # A pulse that runs past a whole period slips one cycle of pairing
+        while phase >= period:
+            self.pairing -= 1
+            phase -= period
+        while phase <= -period:
+            self.pairing += 1
+            phase += period
+        return phase
+
+    def cycle(self, controls=Controls()):
+        """Advance one reference cycle under controls and return the Outputs."""
+        p = self.parameters
+        period = p.period_s
+        self.band = controls.band
+
+        # standby: line off, the dcc holds its trim, the filter leaks
+        if controls.line_en and not self._line_en:
+            self.duty_error_s = p.dcc_step_s
+        self._line_en = controls.line_en
+        if controls.line_en:
+            self.duty_error_s *= math.exp(-period / p.dcc_tau_s)
+
+        if not controls.pfd_en or not controls.line_en:
+            self.armed = False
+        seen = self.error_s + self.duty_error_s
+        if controls.pfd_en and controls.line_en and not self.armed:
+            self._arm(controls, seen)
+
+        # pump pulses: the error with its pairing, plus the reset time on both sides
+        if controls.preset:
+            self.vctl_v = p.preset_v
+        elif self.armed and not controls.hold:
+            phase = self._phase(seen)
+            if abs(phase) < p.dead_zone_s:
+                phase = 0.0
+            up = max(phase, 0.0) + p.reset_s
+            down = max(-phase, 0.0) + p.reset_s
+            charge = p.pump_up_a[controls.pump_code] * up - p.pump_dn_a[controls.pump_code] * down
+            self.vctl_v += charge / p.capacitance_f
+        self.vctl_v -= p.leakage_a * period / p.capacitance_f
+
+        # lock sampler and monitor
+        error = self.error_s
+        delay = self.line_delay_s()
+        if controls.outside_clear:
+            self.outside = False
+        elif controls.line_en and abs(error + self.duty_error_s) > p.window_s:
+            self.outside = True
+        low, high = (p.search_low_v, p.search_high_v) if controls.search else (p.trip_low_v, p.trip_high_v)
+        outputs = Outputs(error_s=error, vctl_v=self.vctl_v, early=error + self.duty_error_s < 0,
+                          outside=self.outside, harmonic=delay > period, vctl_high=self.vctl_v > high,
+                          vctl_low=self.vctl_v < low, armed=self.armed)
+        self.cycles += 1
+        self.history.append(outputs)
+        return outputs
+
+    def advance(self, count, controls=Controls()):
+        """Run count cycles under the same controls; returns the list of Outputs."""
+        return [self.cycle(controls) for _ in range(count)]
+
+
+def loop_gain(parameters, band, vctl, pump_code=NOMINAL_PUMP_CODE):
+    """a = Icp |K_DL| / C, the share of the error removed each cycle (Icp the mean of up and down)."""
+    current = (parameters.pump_up_a[pump_code] + parameters.pump_dn_a[pump_code]) / 2
+    return current * abs(parameters.bands[band].gain(vctl)) / parameters.capacitance_f
+
+
+def lock_point(parameters):
+    """(band, vctl) where the search settles at 622 MHz: the first band whose T/2 point lies
+    between the search trips, else the band whose point lies nearest the middle of the outer trips."""
+    target = parameters.period_s / 2
+    middle = (parameters.trip_low_v + parameters.trip_high_v) / 2
+    inside = []
+    for band, curve in enumerate(parameters.bands):
+        vctl = curve.vctl_for(target)
+        if vctl is None:
+            continue
+        if parameters.search_low_v <= vctl <= parameters.search_high_v:
+            return band, vctl
+        if parameters.trip_low_v <= vctl <= parameters.trip_high_v:
+            inside.append((abs(vctl - middle), band, vctl))
+    if not inside:
+        raise ModelError(f"no band reaches {target * 1e12:.1f} ps between the monitor's trips")
+    _, band, vctl = min(inside)
+    return band, vctl
+
+
+def bandwidth_mhz(parameters, pump_code=NOMINAL_PUMP_CODE):
+    """Loop bandwidth a f_ref / 2 pi at the lock point, in MHz."""
+    band, vctl = lock_point(parameters)
+    return loop_gain(parameters, band, vctl, pump_code) * parameters.reference_hz / (2 * math.pi) / 1e6
+
+
+def normalised_decay(parameters, initial_error_s, cycles, band=None, pump_code=NOMINAL_PUMP_CODE):
+    """Line delay error over cycles from a start initial_error_s off lock, divided by that error.
+
+    The loop starts armed at the lock point's band with vctl moved to give the initial error,
+    as the transistor loop bench starts from preset codes.
+    """
+    if initial_error_s == 0:
+        raise ModelError("a decay needs a non-zero initial error")
+    lock_band, _ = lock_point(parameters)
+    band = lock_band if band is None else band
+    curve = parameters.bands[band]
+    vctl = curve.vctl_for(parameters.period_s / 2 + initial_error_s)
+    if vctl is None:
+        raise ModelError(f"band {band} can't start {initial_error_s * 1e12:.1f} ps off lock")
+    quiet = replace(parameters, leakage_a=0.0, dcc_step_s=0.0)
+    loop = Loop(quiet, vctl_v=vctl, band=band)
+    controls = Controls(band=band, pump_code=pump_code)
+    errors = [loop.error_s] + [outputs.error_s for outputs in loop.advance(cycles - 1, controls)]
+    return np.asarray(errors) / initial_error_s
+
+
+def relock_ns(parameters, standby_s=1e-3, limit_cycles=20000, pump_code=NOMINAL_PUMP_CODE):
+    """Time from the release of standby until the line stays within 5 ps of its locked error.
+
+    The loop sits locked at the lock point, enters standby as the logic does, holds for
+    standby_s (vctl moves by the measured droop), then leaves it: line_en, the exit wait,
+    pfd_en, hold released one clk_div cycle later, then track.
+    """
+    band, vctl = lock_point(parameters)
+    loop = Loop(parameters, vctl_v=vctl + parameters.standby_droop_v(standby_s), band=band)
+    loop._line_en = False
+    period = parameters.period_s
+    step = parameters.divide
+
+    schedule = [Controls(band=band, pump_code=pump_code, hold=True, pfd_en=False)] * (parameters.exit_cycles * step)
+    schedule += [Controls(band=band, pump_code=pump_code, hold=True)] * (parameters.hold_release_cycles * step)
+    track = Controls(band=band, pump_code=pump_code)
+    errors = [outputs.error_s for outputs in (loop.cycle(controls) for controls in schedule)]
+    errors += [outputs.error_s for outputs in loop.advance(limit_cycles - len(errors), track)]
+
+    errors = np.abs(np.asarray(errors))
+    outside = np.flatnonzero(errors > RELOCK_BAND)
+    if outside.size == 0:
+        return period * 1e9
+    if outside[-1] >= errors.size - LOCK_CYCLES * step:
+        raise ModelError(f"no relock within {limit_cycles} cycles")
+    return (outside[-1] + 2) * period * 1e9

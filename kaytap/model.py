@@ -65,7 +65,8 @@ class Band:
 class Parameters:
     """Everything the model reads, in SI units. Currents are magnitudes.
 
-    bands: one Band per band code, measured at temperature_c.
+    bands: one Band per band code, measured at temperature_c (None where a band gave too
+    few sound delays to draw a curve).
     trip_low_v, trip_high_v: the monitor's outer trips (track); search_low_v and
     search_high_v the inner pair used while search is high.
     pump_up_a, pump_dn_a: pump currents per pump code (0 to 3).
@@ -185,8 +186,8 @@ class Loop:
     def line_delay_s(self, vctl=None, band=None):
         bands = self.parameters.bands
         band = self.band if band is None else band
-        if not 0 <= band < len(bands):
-            raise ModelError(f"band {band} is not one of the {len(bands)} measured")
+        if not 0 <= band < len(bands) or bands[band] is None:
+            raise ModelError(f"band {band} has no measured delay curve")
         vctl = self.vctl_v if vctl is None else vctl
         return bands[band].delay(vctl) * self.parameters.drift_factor(self.temperature_c)
 
@@ -280,6 +281,8 @@ def lock_point(parameters):
     middle = (parameters.trip_low_v + parameters.trip_high_v) / 2
     inside = []
     for band, curve in enumerate(parameters.bands):
+        if curve is None:
+            continue
         vctl = curve.vctl_for(target)
         if vctl is None:
             continue
@@ -346,3 +349,45 @@ def relock_ns(parameters, standby_s=1e-3, limit_cycles=20000, pump_code=NOMINAL_
     if outside[-1] >= errors.size - LOCK_CYCLES * step:
         raise ModelError(f"no relock within {limit_cycles} cycles")
     return (outside[-1] + 2) * period * 1e9
+
+
+def transistor_decay(errors_s, final_cycles=LOCK_CYCLES):
+    """A transistor run's per-cycle errors as a decay: the offset from their final mean over the first.
+
+    The loop settles at its static phase error, not at zero, so the decay is taken about the
+    mean of the last final_cycles errors.
+    """
+    errors = np.asarray(errors_s, dtype=float)
+    if errors.size < 2 * final_cycles or not np.all(np.isfinite(errors)):
+        raise ModelError(f"{errors.size} finite errors, at least {2 * final_cycles} needed")
+    final = errors[-final_cycles:].mean()
+    initial = errors[0] - final
+    return (errors - final) / initial, initial
+
+
+def decay_difference_pct(model_decay, measured_decay, floor=0.05):
+    """Rms difference of two normalised decays over the settling cycles, as a percentage of the
+    model decay's own rms over them. The settling cycles run until the model falls below floor."""
+    model_decay = np.asarray(model_decay, dtype=float)
+    measured_decay = np.asarray(measured_decay, dtype=float)
+    count = min(model_decay.size, measured_decay.size)
+    below = np.flatnonzero(np.abs(model_decay[:count]) < floor)
+    settling = int(below[0]) if below.size else count
+    if settling < 4:
+        raise ModelError(f"the model settles within {settling} cycles, too few to compare")
+    difference = measured_decay[:settling] - model_decay[:settling]
+    return 100 * math.sqrt(np.sum(difference ** 2) / np.sum(model_decay[:settling] ** 2))
+
+
+def model_error_pct(parameters, errors_s, band=None, pump_code=NOMINAL_PUMP_CODE, final_cycles=LOCK_CYCLES):
+    """loop.model_error_pct: the transistor loop's decay of its initial line-delay error against
+    the model's from the same error, both normalised to that error.
+
+    errors_s are the run's per-cycle errors from its start up to the phase step (or its end),
+    with the start a few tens of ps off lock.
+    """
+    measured, initial = transistor_decay(errors_s, final_cycles)
+    if abs(initial) < 5e-12:
+        raise ModelError(f"the run starts {initial * 1e12:.1f} ps from its final error, too close to show the gain")
+    predicted = normalised_decay(parameters, initial, measured.size, band=band, pump_code=pump_code)
+    return decay_difference_pct(predicted, measured)

@@ -1,0 +1,79 @@
+* kaytap line delay against vctl, for the sampled model
+* vctl steps through levels held for several cycles each, because the replica bias lags
+* vctl by about 4 ns and a ramp fast enough to be cheap reads the delay of a stale vctl.
+* model_vctl.sp (the vctl source) and the control block are written by kaytap.modelbench,
+* which replaces the RUNS line. The taps carry the top level's loads.
+.include $ROOT/benches/drivers.sp
+.include ref.pwl.sp
+
+vsupply vdd 0 {vdd}
+vbench vddb 0 {vdd}
+xclock ref_source ref vddb 0 bench_clock
+
+* logic levels
+vband1 band1_level 0 0
+vband0 band0_level 0 0
+vlow low_level 0 0
+vhigh high_level 0 {vdd}
+xband1 band1_level band1 vddb 0 bench_level
+xband0 band0_level band0 vddb 0 bench_level
+xlow low_level logic_low vddb 0 bench_level
+xhigh high_level logic_high vddb 0 bench_level
+
+.include model_vctl.sp
+
+* line, its bias and the reference path as in the top level
+xbias vdd 0 pb bias_core
+xrefbuf vdd 0 pb ref logic_high trim drivep driven refd ref_buffer
+xdcc vdd 0 pb logic_high tap0p tap0n trim dcc
+xline vdd 0 drivep driven vbn band1 band0 tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n delay_line
+xreplica vdd 0 pb vctl logic_high vbn replica_bias
+
+* tap loads of the top level
+xconv0 vdd 0 pb logic_high tap0p tap0n ref_c converter
+xconv1 vdd 0 pb logic_high tap1p tap1n conv1_out converter
+xconv2 vdd 0 pb logic_high tap2p tap2n tap2_c converter
+xconv3 vdd 0 pb logic_high tap3p tap3n conv3_out converter
+xconv4 vdd 0 pb logic_high tap4n tap4p fb_c converter
+xpi0 vdd 0 pb logic_high tap0p tap0n tap1p tap1n logic_high logic_low logic_low logic_low pi0p pi0n interpolator
+xpi1 vdd 0 pb logic_high tap2p tap2n tap3p tap3n logic_high logic_low logic_low logic_low pi1p pi1n interpolator
+xpi2 vdd 0 pb logic_high tap0n tap0p tap1n tap1p logic_high logic_low logic_low logic_low pi2p pi2n interpolator
+xpi3 vdd 0 pb logic_high tap2n tap2p tap3n tap3p logic_high logic_low logic_low logic_low pi3p pi3n interpolator
+xpidummy vdd 0 pb logic_high tap4p tap4n tap4n tap4p 0 0 0 0 dummyp dummyn interpolator
+cw_tap0p tap0p 0 8f
+cw_tap0n tap0n 0 8f
+cw_tap1p tap1p 0 8f
+cw_tap1n tap1n 0 8f
+cw_tap2p tap2p 0 8f
+cw_tap2n tap2n 0 8f
+cw_tap3p tap3p 0 8f
+cw_tap3n tap3n 0 8f
+cw_tap4p tap4p 0 8f
+cw_tap4n tap4n 0 8f
+cw_refc ref_c 0 6f
+cw_fbc fb_c 0 6f
+cw_tap2c tap2_c 0 6f
+cw_conv1 conv1_out 0 3f
+cw_conv3 conv3_out 0 3f
+cw_pi0p pi0p 0 4f
+cw_pi0n pi0n 0 4f
+cw_pi1p pi1p 0 4f
+cw_pi1n pi1n 0 4f
+cw_pi2p pi2p 0 4f
+cw_pi2n pi2n 0 4f
+cw_pi3p pi3p 0 4f
+cw_pi3n pi3n 0 4f
+cw_dummyp dummyp 0 4f
+cw_dummyn dummyn 0 4f
+
+.csparam vdd_level={vdd}
+
+.control
+set num_threads=1
+option method=trap
+set wr_singlescale
+set wr_vecnames
+let step = loop_period/50
+let high = vdd_level
+* RUNS
+.endc

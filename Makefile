@@ -16,10 +16,11 @@ test: setup
 sim: setup
 	signoff run signoff/kaytap.toml
 
-# Exit status 2 keeps the missing model from reading as a pass
-model:
-	@echo "model: the sampled loop model is not built yet, its rows are pending" >&2
-	@exit 2
+# The model rows at the three corners; relock also runs at 105 C, as its row asks
+model: setup
+	for corner in tt ss ff; do \
+		signoff sim signoff/kaytap.toml model --corner $$corner --out build/model-$$corner -j 1 || exit 1; \
+	done
 
 # CYCLES and TUNING name fresh bench data to copy into doc/plots first
 plots: setup

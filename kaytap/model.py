@@ -1,5 +1,6 @@
 """Sampled z-domain model of the kaytap loop, one update per reference cycle."""
 
+import functools
 import math
 from dataclasses import dataclass, field, replace
 
@@ -19,6 +20,13 @@ RELOCK_BAND = 5e-12
 
 # Line delay at a fixed vctl at tt (line bench over temperature), scaled to the corner
 DRIFT_POINTS = ((-40.0, 826e-12), (27.0, 804e-12), (105.0, 813e-12))
+
+
+@functools.lru_cache(maxsize=64)
+def _drift_factor(points, measured_c, temperature_c):
+    temperatures, delays = zip(*points)
+    curve = np.polyfit(temperatures, delays, len(delays) - 1)
+    return float(np.polyval(curve, temperature_c) / np.polyval(curve, measured_c))
 
 
 class ModelError(ValueError):
@@ -118,9 +126,7 @@ class Parameters:
 
     def drift_factor(self, temperature_c):
         """Line delay at temperature_c over the delay at the measured temperature."""
-        temperatures, delays = zip(*self.drift_points)
-        curve = np.polyfit(temperatures, delays, len(delays) - 1)
-        return float(np.polyval(curve, temperature_c) / np.polyval(curve, self.temperature_c))
+        return _drift_factor(self.drift_points, self.temperature_c, temperature_c)
 
 
 @dataclass(frozen=True)
@@ -351,17 +357,23 @@ def relock_ns(parameters, standby_s=1e-3, limit_cycles=20000, pump_code=NOMINAL_
     return (outside[-1] + 2) * period * 1e9
 
 
-def transistor_decay(errors_s, final_cycles=LOCK_CYCLES):
+def transistor_decay(errors_s, final_cycles=LOCK_CYCLES, least_move=5e-12):
     """A transistor run's per-cycle errors as a decay: the offset from their final mean over the first.
 
     The loop settles at its static phase error, not at zero, so the decay is taken about the
-    mean of the last final_cycles errors.
+    mean of the last final_cycles errors. A run that never moved, or had not settled by its
+    end, has no decay to compare (a loop with no gain or reversed gain), so it is refused.
     """
     errors = np.asarray(errors_s, dtype=float)
     if errors.size < 2 * final_cycles or not np.all(np.isfinite(errors)):
         raise ModelError(f"{errors.size} finite errors, at least {2 * final_cycles} needed")
-    final = errors[-final_cycles:].mean()
+    tail = errors[-final_cycles:]
+    final = tail.mean()
     initial = errors[0] - final
+    if abs(initial) < least_move:
+        raise ModelError(f"the error moved {initial * 1e12:.1f} ps over the run, no decay to compare")
+    if np.ptp(tail) > 0.2 * abs(initial):
+        raise ModelError(f"the error still moves {np.ptp(tail) * 1e12:.1f} ps over the last {final_cycles} cycles")
     return (errors - final) / initial, initial
 
 
@@ -387,7 +399,5 @@ def model_error_pct(parameters, errors_s, band=None, pump_code=NOMINAL_PUMP_CODE
     with the start a few tens of ps off lock.
     """
     measured, initial = transistor_decay(errors_s, final_cycles)
-    if abs(initial) < 5e-12:
-        raise ModelError(f"the run starts {initial * 1e12:.1f} ps from its final error, too close to show the gain")
     predicted = normalised_decay(parameters, initial, measured.size, band=band, pump_code=pump_code)
     return decay_difference_pct(predicted, measured)

@@ -20,11 +20,11 @@ BANDS = 4
 TAPS = ("tap0p", "tap0n", "tap4p", "tap4n")
 
 # Line runs: vctl levels held long enough for the replica bias (about 4 ns) to settle
-FIRST_LEVEL_CYCLES = 12
-LEVEL_CYCLES = 8
-READ_CYCLES = 2
-COARSE_LEVELS = (0.59, 0.475, 0.36)
-FINE_OFFSETS = (-0.03, 0.0, 0.03)
+FIRST_LEVEL_CYCLES = 14
+LEVEL_CYCLES = 10
+READ_CYCLES = 3
+COARSE_LEVELS = (0.59, 0.36)
+FINE_OFFSETS = (-0.04, 0.04)
 MIN_POINTS_PER_CYCLE = 10
 RUNS_MARK = "* RUNS"
 
@@ -87,8 +87,8 @@ def control_block(bands):
 def level_delays(data, spans, period, hysteresis=0.02):
     """(vctl, delay, settling) at the end of each level, or None where the line gave no sound pair.
 
-    The delay is the mean over the level's last READ_CYCLES tap 0 edges, each paired with the
-    next tap 4 edge; settling is the change between those cycles. A delay near a period or
+    The delay is the mean over the level's last READ_CYCLES tap 0 edges whose next tap 4 edge
+    still falls within the level; settling is the change between those cycles. A delay near a period or
     more can't be told from a wrong pair, so that level gives no point.
     """
     time = data["time"]
@@ -96,9 +96,12 @@ def level_delays(data, spans, period, hysteresis=0.02):
     tap4 = edges.differential_crossings(time, data["tap4p"], data["tap4n"], hysteresis=hysteresis)
     points = []
     for begin, end in spans:
-        starts = tap0[(tap0 >= end - (READ_CYCLES + 0.5) * period) & (tap0 < end - 0.5 * period)]
+        starts = tap0[(tap0 >= begin) & (tap0 < end)]
         following = np.searchsorted(tap4, starts, side="right")
-        if starts.size < READ_CYCLES or np.any(following >= tap4.size):
+        starts, following = starts[following < tap4.size], following[following < tap4.size]
+        finished = tap4[following] <= end
+        starts, following = starts[finished][-READ_CYCLES:], following[finished][-READ_CYCLES:]
+        if starts.size < READ_CYCLES:
             points.append(None)
             continue
         delays = tap4[following] - starts
@@ -145,8 +148,8 @@ def make_band(points):
 
 
 def measure_line(values, folder, timeout):
-    """Band curves: three levels across the window in every band, then three around the lock
-    point in the band that takes it. Returns (bands, largest settling, CPU seconds)."""
+    """Band curves: levels just outside the nominal trips in every band, then two levels
+    either side of the lock point in the band that takes it. Returns (bands, largest settling, CPU seconds)."""
     vdd = values["SIGNOFF_VDD"]
     coarse, coarse_cpu = run_levels(values, folder, range(BANDS), [fraction * vdd for fraction in COARSE_LEVELS],
                                     "model_line", timeout)
@@ -287,6 +290,7 @@ def measure_and_fit(values, folder, timeout=1800):
             "lock_band": band,
             "lock_vctl_v": vctl,
             "k_dl_ns_per_v": parameters.bands[band].gain(vctl) * 1e9,
+            **{f"bandwidth_mhz_code{code}": model.bandwidth_mhz(parameters, code) for code in range(4)},
         }
     except model.ModelError as error:
         raise BenchError(str(error)) from None

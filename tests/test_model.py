@@ -132,7 +132,7 @@ def test_sampler_outputs():
     loop.vctl_v = 0.85
     out = loop.cycle(model.Controls(band=1, pfd_en=False))
     assert not out.outside and not out.early
-    long_line = model.Loop(p, vctl_v=0.55, band=0)
+    long_line = model.Loop(parameters(bands=(linear_band(HALF + 900e-12, -1.3e-9),)), vctl_v=0.55, band=0)
     assert long_line.cycle(model.Controls(band=0, pfd_en=False)).harmonic
 
 
@@ -194,17 +194,29 @@ def synthetic_run(a, initial=50e-12, static=20e-12, cycles=120, ripple=0.0):
     return errors + ripple * rng.standard_normal(cycles)
 
 
-@pytest.mark.parametrize("factor", [0.0, 0.5, 2.0, -1.0])
-def test_wrong_gain_fails_the_comparison(factor):
+@pytest.mark.parametrize("factor", [0.5, 2.0])
+def test_transistors_with_wrong_gain_fail_the_comparison(factor):
     p = parameters()
     a = model.loop_gain(p, 1, 0.85)
-    if factor < 0:
-        errors = 20e-12 + 50e-12 * (1 + a) ** np.arange(120)
-        errors[-16:] = errors[-17]
-    else:
-        errors = synthetic_run(a * factor)
-    # a reversed loop never settles, so its final mean is taken from its last, largest errors
-    assert model.model_error_pct(p, errors, band=1) > 20
+    assert model.model_error_pct(p, synthetic_run(a * factor), band=1) > 20
+
+
+@pytest.mark.parametrize("factor", [0.0, -1.0])
+def test_transistors_without_a_decay_are_refused(factor):
+    # a flat run has nothing to normalise by and a growing one never settles
+    p = parameters()
+    a = model.loop_gain(p, 1, 0.85)
+    errors = 20e-12 + 50e-12 * (1 - a * factor) ** np.arange(120)
+    with pytest.raises(model.ModelError):
+        model.model_error_pct(p, errors, band=1)
+
+
+@pytest.mark.parametrize("factor", [0.0, 0.5, 2.0, -1.0])
+def test_model_with_wrong_gain_fails_the_comparison(factor):
+    true = parameters()
+    a = model.loop_gain(true, 1, 0.85)
+    wrong = parameters(current=150e-6 * factor)
+    assert model.model_error_pct(wrong, synthetic_run(a), band=1) > 20
 
 
 def test_true_gain_passes_the_comparison():

@@ -1,6 +1,6 @@
 * kaytap line delay against vctl, for the sampled model
-* vctl steps through levels held for several cycles each, because the replica bias lags
-* vctl by about 4 ns and a ramp fast enough to be cheap reads the delay of a stale vctl.
+* vctl steps through levels held for ten cycles or more, because the line's bias lags vctl
+* by several ns and a ramp fast enough to be cheap reads the delay of a stale vctl.
 * model_vctl.sp (the vctl source) and the control block are written by kaytap.modelbench,
 * which replaces the RUNS line. The taps carry the top level's loads.
 .include $ROOT/benches/drivers.sp

@@ -357,22 +357,23 @@ def relock_ns(parameters, standby_s=1e-3, limit_cycles=20000, pump_code=NOMINAL_
     return (outside[-1] + 2) * period * 1e9
 
 
-def transistor_decay(errors_s, final_cycles=LOCK_CYCLES, least_move=5e-12):
+def transistor_decay(errors_s, final_cycles=LOCK_CYCLES, least_move=5e-12, final_error_s=None):
     """A transistor run's per-cycle errors as a decay: the offset from their final mean over the first.
 
     The loop settles at its static phase error, not at zero, so the decay is taken about the
-    mean of the last final_cycles errors. A run that never moved, or had not settled by its
+    mean of the last final_cycles errors, or about final_error_s where the run settles
+    further on (after its phase step, say). A run that never moved, or had not settled by its
     end, has no decay to compare (a loop with no gain or reversed gain), so it is refused.
     """
     errors = np.asarray(errors_s, dtype=float)
     if errors.size < 2 * final_cycles or not np.all(np.isfinite(errors)):
         raise ModelError(f"{errors.size} finite errors, at least {2 * final_cycles} needed")
     tail = errors[-final_cycles:]
-    final = tail.mean()
+    final = tail.mean() if final_error_s is None else final_error_s
     initial = errors[0] - final
     if abs(initial) < least_move:
         raise ModelError(f"the error moved {initial * 1e12:.1f} ps over the run, no decay to compare")
-    if np.ptp(tail) > 0.2 * abs(initial):
+    if np.ptp(tail) > 0.2 * abs(initial) or abs(tail.mean() - final) > 0.2 * abs(initial):
         raise ModelError(f"the error still moves {np.ptp(tail) * 1e12:.1f} ps over the last {final_cycles} cycles")
     return (errors - final) / initial, initial
 
@@ -391,13 +392,15 @@ def decay_difference_pct(model_decay, measured_decay, floor=0.05):
     return 100 * math.sqrt(np.sum(difference ** 2) / np.sum(model_decay[:settling] ** 2))
 
 
-def model_error_pct(parameters, errors_s, band=None, pump_code=NOMINAL_PUMP_CODE, final_cycles=LOCK_CYCLES):
+def model_error_pct(parameters, errors_s, band=None, pump_code=NOMINAL_PUMP_CODE, final_cycles=LOCK_CYCLES,
+                    final_error_s=None):
     """loop.model_error_pct: the transistor loop's decay of its initial line-delay error against
     the model's from the same error, both normalised to that error.
 
     errors_s are the run's per-cycle errors from its start up to the phase step (or its end),
-    with the start a few tens of ps off lock.
+    with the start a few tens of ps off lock. final_error_s is the settled error where the run
+    gives it better than its own last cycles (the signed mean at the end of the whole run).
     """
-    measured, initial = transistor_decay(errors_s, final_cycles)
+    measured, initial = transistor_decay(errors_s, final_cycles, final_error_s=final_error_s)
     predicted = normalised_decay(parameters, initial, measured.size, band=band, pump_code=pump_code)
     return decay_difference_pct(predicted, measured)

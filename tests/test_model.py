@@ -227,6 +227,15 @@ def test_true_gain_passes_the_comparison():
     assert model.model_error_pct(p, synthetic_run(a, initial=-40e-12), band=1) < 2
 
 
+def test_comparison_takes_a_given_final_error():
+    p = parameters()
+    a = model.loop_gain(p, 1, 0.85)
+    short = synthetic_run(a, cycles=60)
+    assert model.model_error_pct(p, short, band=1, final_error_s=20e-12) < 2
+    with pytest.raises(model.ModelError):
+        model.model_error_pct(p, short, band=1, final_error_s=0.0)
+
+
 def test_comparison_refuses_short_or_flat_runs():
     p = parameters()
     with pytest.raises(model.ModelError):

@@ -45,12 +45,12 @@ A slow line (e > 0) gets up pulses, a higher vctl and a shorter delay, because K
 
 `python3 -m kaytap.modelbench` runs under signoff with the corner's header and every block's netlist. It makes four ngspice runs.
 
-1. `benches/model_line.sp`: the line, its bias, the reference path and the top level's tap loads, with vctl held at 0.59 vdd and then 0.36 vdd (just outside the nominal trips) in every band. The replica bias lags vctl by about 4 ns, so a ramp fast enough to be cheap reads the delay of a stale vctl (a first try with a 30-cycle ramp down and back up gave branches 80 to 130 ps apart). Each level is therefore held 7 cycles (10 for the first), and the delay is the mean of its last two cycles. A level whose delay is 0.9 T or more gives no point, as it can't be told from a wrong pair.
+1. `benches/model_line.sp`: the line, its bias, the reference path and the top level's tap loads, with vctl held at 0.59 vdd and then 0.36 vdd (just outside the nominal trips) in every band. The replica bias lags vctl by about 4 ns, so a ramp fast enough to be cheap reads the delay of a stale vctl (a first try with a 30-cycle ramp down and back up gave branches 80 to 130 ps apart). Each level is therefore held 10 cycles (14 for the first, which starts from the operating point), and the delay is the mean of its last three cycles whose tap 4 edge falls within the level. A first try with levels of 7 cycles read band 1 at 0.36 vdd 100 ps short of its settled delay, with 105 ps between the two read cycles. A level whose delay is 0.9 T or more gives no point, as it can't be told from a wrong pair.
 2. The same deck in the band that takes T/2 first between the trips, with vctl 40 mV either side of the estimated lock point, so K_DL at 622 MHz is a central difference.
 3. `benches/model_pump.sp`: four pumps, one a code, each on its own bias core, with vctl held at the lock point (100 ns up, then 100 ns down, the last 40 ns of each averaged); a PFD and pump on 16 coincident clocks for the reset time; a pump and the real filter for C; and the monitor, instanced from the ports that the netlist gives it (with the search input at 0 and at 1 where it has one).
 4. `benches/hold.sp`: the held filter for 1 ms at the run's temperature.
 
-It prints bandwidth_mhz (nominal pump code 01) and relock_ns, and the fitted parameters: k_dl_ns_per_v, lock_band, lock_vctl_v, loop_gain, pump_up_ua and pump_dn_ua (code 01) with pump_up_ua_N and pump_dn_ua_N for every code, reset_ps, filter_pf, droop_mv, leak_na, the four trips, each band's delay at the outer trips (bandN_delay_low_trip_ps, bandN_delay_high_trip_ps, where the measured points span the trip), bandwidth_mhz_codeN, line_settling_ps (the largest change between the two read cycles of a level) and cpu_s. Any failed run, missing figure or unphysical value (a negative current, trips out of order, no band that reaches T/2) ends the bench with exit status 1.
+It prints bandwidth_mhz (nominal pump code 01) and relock_ns, and the fitted parameters: k_dl_ns_per_v, lock_band, lock_vctl_v, loop_gain, pump_up_ua and pump_dn_ua (code 01) with pump_up_ua_N and pump_dn_ua_N for every code, reset_ps, filter_pf, droop_mv, leak_na, the four trips, each band's delay at the outer trips (bandN_delay_low_trip_ps, bandN_delay_high_trip_ps, where the measured points span the trip), bandwidth_mhz_codeN, line_settling_ps (the largest spread of the three read cycles of a level) and cpu_s. Any failed run, missing figure or unphysical value (a negative current, trips out of order, no band that reaches T/2) ends the bench with exit status 1.
 
 ## Relock
 

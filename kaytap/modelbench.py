@@ -149,7 +149,11 @@ def make_band(points):
 
 def measure_line(values, folder, timeout):
     """Band curves: levels just outside the nominal trips in every band, then two levels
-    either side of the lock point in the band that takes it. Returns (bands, largest settling, CPU seconds)."""
+    either side of the lock point in the band that takes it. A fine level without a sound
+    delay is left out, and the curve falls back on the coarse points there.
+
+    Returns (bands, largest settling, CPU seconds).
+    """
     vdd = values["SIGNOFF_VDD"]
     coarse, coarse_cpu = run_levels(values, folder, range(BANDS), [fraction * vdd for fraction in COARSE_LEVELS],
                                     "model_line", timeout)
@@ -161,11 +165,10 @@ def measure_line(values, folder, timeout):
     except model.ModelError as error:
         raise BenchError(f"coarse curves: {error}") from None
 
-    fine, fine_cpu = run_levels(values, folder, [band], [vctl + offset for offset in FINE_OFFSETS],
-                                "model_line_lock", timeout)
+    # The fine run starts at the fast end, where the line starts cleanly from its operating point
+    levels = [COARSE_LEVELS[0] * vdd] + [vctl + offset for offset in FINE_OFFSETS]
+    fine, fine_cpu = run_levels(values, folder, [band], levels, "model_line_lock", timeout)
     points = coarse[band] + fine[band]
-    if any(point is None for point in fine[band]):
-        raise BenchError(f"band {band} gave no sound delay at a level around {vctl:.3f} V")
     bands = tuple(make_band(points) if index == band else curve for index, curve in enumerate(bands))
     settling = max(point[2] for run in (coarse, fine) for levels in run.values() for point in levels if point)
     return bands, settling, coarse_cpu + fine_cpu

@@ -46,7 +46,7 @@ A slow line (e > 0) gets up pulses, a higher vctl and a shorter delay, because K
 `python3 -m kaytap.modelbench` runs under signoff with the corner's header and every block's netlist. It makes four ngspice runs.
 
 1. `benches/model_line.sp`: the line, its bias, the reference path and the top level's tap loads, with vctl held at 0.59 vdd and then 0.36 vdd (just outside the nominal trips) in every band. The replica bias lags vctl by about 4 ns, so a ramp fast enough to be cheap reads the delay of a stale vctl (a first try with a 30-cycle ramp down and back up gave branches 80 to 130 ps apart). Each level is therefore held 10 cycles (14 for the first, which starts from the operating point), and the delay is the mean of its last three cycles whose tap 4 edge falls within the level. A first try with levels of 7 cycles read band 1 at 0.36 vdd 100 ps short of its settled delay, with 105 ps between the two read cycles. A level whose delay is 0.9 T or more gives no point, as it can't be told from a wrong pair.
-2. The same deck in the band that takes T/2 first between the trips, with vctl 40 mV either side of the estimated lock point, so K_DL at 622 MHz is a central difference.
+2. The same deck in the band that takes T/2 first between the trips, with vctl first at 0.59 vdd (where the line starts cleanly from its operating point) and then 40 mV either side of the lock point estimated from the first run, so that K_DL at 622 MHz is read across the lock point. A level without a sound delay is left out, and the curve then falls back on the wider segment between the remaining points.
 3. `benches/model_pump.sp`: four pumps, one a code, each on its own bias core, with vctl held at the lock point (100 ns up, then 100 ns down, the last 40 ns of each averaged); a PFD and pump on 16 coincident clocks for the reset time; a pump and the real filter for C; and the monitor, instanced from the ports that the netlist gives it (with the search input at 0 and at 1 where it has one).
 4. `benches/hold.sp`: the held filter for 1 ms at the run's temperature.
 

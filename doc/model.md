@@ -61,3 +61,32 @@ relock_ns starts from lock at the lock point, moves vctl by the droop measured o
 `model.model_error_pct(parameters, errors, band)` gives loop.model_error_pct. The loop bench passes the per-cycle errors of its run from the start up to the phase step, and the band it started in. The transistor errors are taken about the mean of their last 16 cycles (the static phase error) and normalised to their first value, and the model starts from the same error in the same band. The figure is the rms difference of the two decays over the cycles until the model's decay falls below 5%, as a percentage of the model decay's own rms over them. On synthetic responses with a = 0.049 (tests/test_model.py), transistors with half and double the gain give 43% and 41%, and a model with zero, half, double or reversed gain against the true response gives 87%, 41%, 50% and 99%. A run that never moved, or was still moving at its end (no gain or reversed gain), has no decay and is refused, so the bench fails. `modelbench.measure_and_fit` is the measurement and fit that the loop bench calls first, the same code as bench `model`.
 
 ## Results
+
+Figures of bench `model`, fitted to schematic benches, from `signoff sim signoff/kaytap.toml model --corner tt --out build/sim-model -j 1`. That command runs tt at 27 C for loop_bandwidth and again at 105 C for relock. The ss and ff corners have not been run yet.
+
+| Figure | tt, 105 C |
+|---|---|
+| bandwidth_mhz (code 01) | 2.25 |
+| relock_ns | 844 |
+| lock_band, lock_vctl_v | 2, 0.886 |
+| k_dl_ns_per_v | -0.496 |
+| loop_gain (a) | 0.0227 |
+| pump_up_ua, pump_dn_ua (code 01) | 189.2, 189.2 |
+| reset_ps | 114 |
+| filter_pf | 4.12 |
+| droop_mv over 1 ms | +913 |
+| leak_na (out of vctl) | -3.77 |
+| trip_low_v, trip_high_v | 0.656, 1.045 |
+| band 0 delay at the low and high trip (ps) | 711, 541 |
+| band 1 | 764, 660 |
+| band 2 | 918, 793 |
+| line_settling_ps | 140 |
+| cpu_s | 649 |
+
+The held filter rises by 913 mV in 1 ms at 105 C, so vctl reaches the supply, the line sits at its minimum delay in band 2 (about 40 ps short of T/2), and the loop first has to pull vctl back down at about 1.8 mV a cycle. That slew takes most of the 844 ns. The current comes in through the preset switch of the loop filter, whose pfet sees its source near vdd with the preset divider off, and it is the leaking device of design review item L5. Once the switch is mended, the droop, and with it the relock time, should fall to the 116 ns of waits plus a few tens of cycles.
+
+The line does not settle cleanly at low vctl in the slower bands. Held at 0.36 vdd, band 1 at 105 C reads 717, 784, 830, 844, 826, 805, 782, 761, 755 and 780 ps in successive cycles after the step, a ringing of about 8 cycles that has not died out when the level ends, and band 2 swings by 140 ps. line_settling_ps shows it in every run. The delays read at the low trip therefore carry an error of a few tens of ps, and K_DL at the lock point is read from a step of 80 mV rather than from a settled curve. At tt and 27 C the line in band 2 also lost tap 4 edges for four cycles after starting from its operating point at 0.83 V.
+
+## Planted fault
+
+`tests/faults/pump_mirror_tenth.patch` draws the pump's bias mirror xm11 at a tenth of its width, as a decimal slip would. signoff applies it to a copy and reruns the relock row. Applied by hand to a scratch copy and run there with `signoff sim signoff/kaytap.toml model --corner tt --at temp=105 -j 1`, it gave a pump current of 17.7 uA (code 01) against 189 uA, a bandwidth of 0.21 MHz and a relock time of 7875 ns against 844 ns, so the relock row fails at tt. It was not run at ss or ff.

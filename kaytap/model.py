@@ -404,3 +404,25 @@ def model_error_pct(parameters, errors_s, band=None, pump_code=NOMINAL_PUMP_CODE
     measured, initial = transistor_decay(errors_s, final_cycles, final_error_s=final_error_s)
     predicted = normalised_decay(parameters, initial, measured.size, band=band, pump_code=pump_code)
     return decay_difference_pct(predicted, measured)
+
+
+def recorded_parameters():
+    """A parameter set typed from bench model at tt and 105 C (schematic), for benches that need
+    one without running the blocks. Each band is the straight line through its delays at the two
+    outer trips, so K_DL is the band's mean slope; band 3 gave no delay at the low trip and is left out."""
+    low, high = 0.656173, 1.04522
+    delays = ((710.532e-12, 540.983e-12), (763.843e-12, 660.199e-12), (917.589e-12, 792.818e-12))
+    return Parameters(
+        bands=tuple(Band((low, high), pair) for pair in delays) + (None,),
+        temperature_c=105.0,
+        trip_low_v=low,
+        trip_high_v=high,
+        search_low_v=low,
+        search_high_v=high,
+        pump_up_a=(126.109e-6, 189.214e-6, 251.496e-6, 314.36e-6),
+        pump_dn_a=(126.113e-6, 189.22e-6, 251.722e-6, 313.991e-6),
+        reset_s=114.07e-12,
+        capacitance_f=4.12474e-12,
+        droop_v=0.913055,
+        leakage_a=-0.913055 * 4.12474e-12 / 1e-3,
+    )

@@ -251,3 +251,12 @@ def test_comparison_refuses_short_or_flat_runs():
 def test_timing_constants_match_the_logic():
     assert (model.PRESET_CYCLES, model.SETTLE_CYCLES, model.LOCK_CYCLES, model.LOSS_READS, model.EXIT_CYCLES,
             model.HOLD_RELEASE_CYCLES, model.DIVIDE) == (4, 50, 16, 2, 8, 1, 8)
+
+
+def test_recorded_parameters_lock_in_band_2():
+    p = model.recorded_parameters()
+    band, vctl = model.lock_point(p)
+    assert band == 2 and p.trip_low_v < vctl < p.trip_high_v
+    assert p.bands[3] is None
+    with pytest.raises(model.ModelError):
+        model.Loop(p, band=3).cycle(model.Controls(band=3))

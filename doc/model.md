@@ -90,3 +90,5 @@ The line does not settle cleanly at low vctl in the slower bands. Held at 0.36 v
 ## Planted fault
 
 `tests/faults/pump_mirror_tenth.patch` draws the pump's bias mirror xm11 at a tenth of its width, as a decimal slip would. signoff applies it to a copy and reruns the relock row. Applied by hand to a scratch copy and run there with `signoff sim signoff/kaytap.toml model --corner tt --at temp=105 -j 1`, it gave a pump current of 17.7 uA (code 01) against 189 uA, a bandwidth of 0.21 MHz and a relock time of 7875 ns against 844 ns, so the relock row fails at tt. It was not run at ss or ff.
+
+`model.recorded_parameters()` is a parameter set typed from the tt run at 105 C above, for benches (the logic's cocotb bench, for one) that need a model without running the blocks. Each band in it is the straight line between its delays at the two trips, so its K_DL is the band's mean slope rather than the slope at the lock point, and band 3, which gave no delay at the low trip, is left out.

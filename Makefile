@@ -18,9 +18,9 @@ sim: setup
 
 # The model rows at the three corners; relock also runs at 105 C, as its row asks
 model: setup
-	for corner in tt ss ff; do \
-		signoff sim signoff/kaytap.toml model --corner $$corner --out build/model-$$corner -j 1 || exit 1; \
-	done
+	status=0; for corner in tt ss ff; do \
+		signoff sim signoff/kaytap.toml model --corner $$corner --out build/model-$$corner -j 1 || status=1; \
+	done; exit $$status
 
 # CYCLES and TUNING name fresh bench data to copy into doc/plots first
 plots: setup

@@ -62,26 +62,28 @@ relock_ns starts from lock at the lock point, moves vctl by the droop measured o
 
 ## Results
 
-Figures of bench `model`, fitted to schematic benches, from `signoff sim signoff/kaytap.toml model --corner tt --out build/sim-model -j 1`. That command runs tt at 27 C for loop_bandwidth and again at 105 C for relock. The ss and ff corners have not been run yet.
+Figures of bench `model`, fitted to schematic benches. The 105 C column is from `signoff sim signoff/kaytap.toml model --corner tt --out build/sim-model -j 1`, which runs tt at 27 C for loop_bandwidth and again at 105 C for relock; its 27 C run lost a fine line level and gave no figures, and the 27 C column is from the rerun `signoff sim signoff/kaytap.toml model --corner tt --at temp=27 --out build/sim-model27 -j 1` after the fine run was changed to start at the fast end. The 105 C run used the earlier fine run (two levels, no fast-end start). The ss and ff corners have not been run yet.
 
-| Figure | tt, 105 C |
-|---|---|
-| bandwidth_mhz (code 01) | 2.25 |
-| relock_ns | 844 |
-| lock_band, lock_vctl_v | 2, 0.886 |
-| k_dl_ns_per_v | -0.496 |
-| loop_gain (a) | 0.0227 |
-| pump_up_ua, pump_dn_ua (code 01) | 189.2, 189.2 |
-| reset_ps | 114 |
-| filter_pf | 4.12 |
-| droop_mv over 1 ms | +913 |
-| leak_na (out of vctl) | -3.77 |
-| trip_low_v, trip_high_v | 0.656, 1.045 |
-| band 0 delay at the low and high trip (ps) | 711, 541 |
-| band 1 | 764, 660 |
-| band 2 | 918, 793 |
-| line_settling_ps | 140 |
-| cpu_s | 649 |
+| Figure | tt, 27 C | tt, 105 C |
+|---|---|---|
+| bandwidth_mhz (code 01) | 5.06 | 2.25 |
+| relock_ns | 186 | 844 |
+| lock_band, lock_vctl_v | 2, 1.027 | 2, 0.886 |
+| k_dl_ns_per_v | -1.35 | -0.496 |
+| loop_gain (a) | 0.0512 | 0.0227 |
+| pump_up_ua, pump_dn_ua (code 01) | 156.2, 156.5 | 189.2, 189.2 |
+| reset_ps | 115 | 114 |
+| filter_pf | 4.13 | 4.12 |
+| droop_mv over 1 ms | +34 | +913 |
+| leak_na (out of vctl) | -0.14 | -3.77 |
+| trip_low_v, trip_high_v | 0.659, 1.045 | 0.656, 1.045 |
+| band 0 delay at the low and high trip (ps) | 689, 533 | 711, 541 |
+| band 1 | 716, 651 | 764, 660 |
+| band 2 | 856, 780 | 918, 793 |
+| line_settling_ps | 238 | 140 |
+| cpu_s | 825 | 649 |
+
+At 27 C the lock point (1.027 V) lies above both fine levels (0.83 and 0.91 V, placed around a coarse estimate of 0.87 V), so K_DL there is the slope of the 150 mV segment between 0.91 V and the 1.062 V level, not a local slope. The two columns' K_DL differ by 2.7 times for the same reason, and the bandwidth figures carry that uncertainty. The relock figure at 27 C is a side result, as the row runs at 105 C.
 
 The held filter rises by 913 mV in 1 ms at 105 C, so vctl reaches the supply, the line sits at its minimum delay in band 2 (about 40 ps short of T/2), and the loop first has to pull vctl back down at about 1.8 mV a cycle. That slew takes most of the 844 ns. The current comes in through the preset switch of the loop filter, whose pfet sees its source near vdd with the preset divider off, and it is the leaking device of design review item L5. Once the switch is mended, the droop, and with it the relock time, should fall to the 116 ns of waits plus a few tens of cycles.
 

@@ -56,7 +56,11 @@ let tap4p = v(xdut.tap4p)
 let tap4n = v(xdut.tap4n)
 let vctl = v(xdut.vctl)
 let idd = -i(vsupply)
+let clk_sample0 = v(clk_sample0)
+let clk_sample1 = v(clk_sample1)
+let clk_sample2 = v(clk_sample2)
+let clk_sample3 = v(clk_sample3)
 set wr_singlescale
 set wr_vecnames
-wrdata loop.dat tap0p tap0n tap4p tap4n vdd idd vctl
+wrdata loop.dat tap0p tap0n tap4p tap4n vdd idd vctl clk_sample0 clk_sample1 clk_sample2 clk_sample3
 .endc

@@ -96,3 +96,36 @@ def worst(values):
     if not values:
         raise LoopError("no values to pick the worst of")
     return max(values, key=abs)
+
+
+def spacing_errors(clocks, period, start, stop):
+    """Mean spacing of each sampling clock to the next, less T/4, over the cycles from start to stop.
+
+    `clocks` holds the rising edge times of the four clocks in phase order. Each clock 0 edge
+    in the window starts a chain through the first clock 1, 2 and 3 edges after it and the
+    next clock 0 edge, so entry k is clock k to clock k+1, and entry 3 is clock 3 to clock 0.
+    """
+    clocks = [np.asarray(edges, dtype=float) for edges in clocks]
+    if len(clocks) != 4:
+        raise LoopError(f"{len(clocks)} sampling clocks, 4 needed")
+    if period <= 0:
+        raise LoopError(f"period must be positive, not {period}")
+    first = clocks[0][(clocks[0] >= start) & (clocks[0] <= stop - period)]
+    spacings = []
+    for edge in first:
+        chain = [edge]
+        for clock in clocks[1:] + clocks[:1]:
+            following = np.searchsorted(clock, chain[-1], side="right")
+            if following == clock.size:
+                break
+            chain.append(clock[following])
+        if len(chain) == 5:
+            spacings.append(np.diff(chain))
+    if len(spacings) < 2:
+        raise LoopError(f"{len(spacings)} complete cycles of the sampling clocks between {start:.4e} and {stop:.4e} s")
+    return np.mean(spacings, axis=0) - period / 4
+
+
+def output_spacing(clocks, period, start, stop):
+    """Worst magnitude of the sampling clocks' spacing error against T/4."""
+    return float(np.max(np.abs(spacing_errors(clocks, period, start, stop))))

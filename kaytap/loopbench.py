@@ -6,7 +6,8 @@ reference pin from node ref_source through its own source resistance. ref.pwl.sp
 sets the parameters and control vectors loop_period, loop_step_time, loop_tstop and
 loop_tstep, so the deck can run `tran $&loop_tstep $&loop_tstop`. The deck's control block
 must end with `wrdata loop.dat` under wr_singlescale and wr_vecnames, with the vectors
-tap0p tap0n tap4p tap4n vdd idd vctl, where idd is the current drawn from the supply.
+tap0p tap0n tap4p tap4n vdd idd vctl and clk_sample0 to clk_sample3, where idd is the
+current drawn from the supply.
 """
 
 import argparse
@@ -46,24 +47,42 @@ TAP0 = ("tap0p", "tap0n")
 TAP4 = ("tap4p", "tap4n")
 SUPPLY = ("vdd", "idd")
 CONTROL = "vctl"
+CLOCKS = tuple(f"clk_sample{index}" for index in range(4))
 
 # Taps swing a few hundred mV, so 40 mV of hysteresis rejects only noise and glitches
 TAP_HYSTERESIS = 0.04
+CLOCK_HYSTERESIS = 0.1
 SETTLE_BAND = 5e-12
 POINTS_PER_CYCLE = 200
 MIN_POINTS_PER_CYCLE = 10
 
+# ngspice's last point can miss tstop by the rounding of its steps, so the data may end
+# this share of a period early. A run that stopped early is short by far more.
+END_ROUNDING = 0.01
+
+# Start check: the filter must hold its start vctl at time zero, and the first cycles must
+# show the intended offset. The first edge leaves a line at rest, so it is left out.
+START_VCTL_TOLERANCE = 5e-3
+EARLY_CYCLES = slice(1, 5)
+FIRST_CYCLES_LOGGED = 8
+START_ERROR_RANGE = (0.5 * LOCK_OFFSET, 1.5 * LOCK_OFFSET)
+
+# Cycles of the closed run: the initial error settles within the first 80 at every corner,
+# then come the 20 lock cycles
+RUN_CYCLES = 100
+
 
 @dataclass(frozen=True)
 class Reference:
-    """The reference clock and its phase step."""
+    """The reference clock. The model's decks may shift its phase by `step` from `step_cycle` on;
+    the loop run itself takes no step."""
 
     frequency: float = 622e6
     duty: float = 0.5
     edge: float = 40e-12
-    step: float = 50e-12
-    step_cycle: int = 120
-    cycles: int = 220
+    cycles: int = RUN_CYCLES
+    step: float = 0.0
+    step_cycle: int = 0
 
     @property
     def period(self):
@@ -78,9 +97,10 @@ class Reference:
         return (self.cycles + 1) * self.period
 
     def rising_edges(self):
-        """Start of each rising ramp. Edges from the step time on are late by the step."""
+        """Start of each rising ramp."""
         cycles = np.arange(1, self.cycles + 1)
-        return cycles * self.period + np.where(cycles >= self.step_cycle, self.step, 0.0)
+        shift = np.where(cycles >= self.step_cycle, self.step, 0.0) if self.step else 0.0
+        return cycles * self.period + shift
 
     def pwl_points(self, amplitude):
         points = [(0.0, 0.0)]
@@ -92,16 +112,19 @@ class Reference:
     def source(self, amplitude):
         """Text of ref.pwl.sp: the source on node ref_source and the run's parameters."""
         lines = [
-            f"* reference clock, {self.frequency / 1e6:g} MHz, {self.step * 1e12:g} ps step at cycle "
-            f"{self.step_cycle} of {self.cycles}, written by kaytap.loopbench",
-            f".param loop_period={self.period:.6e} loop_step_time={self.step_time:.6e}",
-            f"+ loop_tstop={self.stop_time:.6e} loop_tstep={self.period / POINTS_PER_CYCLE:.6e}",
+            f"* reference clock, {self.frequency / 1e6:g} MHz, {self.cycles} cycles, written by kaytap.loopbench",
+            f".param loop_period={self.period:.12e} loop_step_time={self.step_time:.12e}",
+            f"+ loop_tstop={self.stop_time:.12e} loop_tstep={self.period / POINTS_PER_CYCLE:.12e}",
             *(f".csparam {name}={{{name}}}" for name in ("loop_period", "loop_step_time", "loop_tstop", "loop_tstep")),
             "vref ref_source 0 pwl(",
         ]
-        lines += [f"+ {time:.6e} {value:.6g}" for time, value in self.pwl_points(amplitude)]
+        lines += [f"+ {time:.12e} {value:.6g}" for time, value in self.pwl_points(amplitude)]
         lines.append("+ )")
         return "\n".join(lines) + "\n"
+
+    @property
+    def end_tolerance(self):
+        return END_ROUNDING * self.period
 
 
 class BenchError(RuntimeError):
@@ -172,8 +195,15 @@ def simulate(deck, timeout):
     return text, cpu
 
 
-def measure(data, reference, cycles=loop.LOCK_CYCLES):
-    """Figures of one run from the columns of loop.dat."""
+def clock_edges(data, vdd):
+    """Rising edges of the four sampling clocks at their CMOS midpoint."""
+    return [edges.require_edges(edges.crossings(data["time"], data[name], vdd / 2, "rising",
+                                                hysteresis=CLOCK_HYSTERESIS * vdd), f"{name} rising", 2)
+            for name in CLOCKS]
+
+
+def measure(data, reference, vdd, cycles=loop.LOCK_CYCLES):
+    """Figures of one run from the columns of loop.dat, and the per-cycle times and errors."""
     time = data["time"]
     tap0 = edges.require_edges(
         edges.differential_crossings(time, *(data[name] for name in TAP0), hysteresis=TAP_HYSTERESIS), "tap 0 rising",
@@ -182,52 +212,74 @@ def measure(data, reference, cycles=loop.LOCK_CYCLES):
         edges.differential_crossings(time, *(data[name] for name in TAP4), hysteresis=TAP_HYSTERESIS), "tap 4 rising",
         2 * cycles)
     times, errors = loop.cycle_errors(tap0, tap4, reference.period)
+    if times.size < EARLY_CYCLES.stop + cycles:
+        raise loop.LoopError(f"{times.size} cycles, {EARLY_CYCLES.stop + cycles} needed")
 
-    # The first tap 0 edge after the step time carries the step while the reference buffer is faster than a period
-    step_index = int(np.searchsorted(times, reference.step_time, side="right"))
-    if step_index < cycles or times.size - step_index < cycles:
-        raise loop.LoopError(f"{step_index} cycles before the step and {times.size - step_index} after it, "
-                             f"{cycles} needed on each side")
-
-    settle = loop.settle_index(errors[step_index:], SETTLE_BAND, cycles=cycles)
     stop = time[-1]
-    power = loop.average_power(time, data[SUPPLY[0]], data[SUPPLY[1]], stop - cycles * reference.period, stop)
+    lock_start = stop - cycles * reference.period
+    power = loop.average_power(time, data[SUPPLY[0]], data[SUPPLY[1]], lock_start, stop)
     if power < 0:
         raise BenchError(f"negative supply power {power:.4g} W: idd must be the current drawn from vdd")
-    if CONTROL not in data:
-        raise BenchError(f"the deck wrote no {CONTROL}, so lock can't be told from a loop pinned at its end")
-    drift = loop.control_drift(np.interp(times, time, data[CONTROL]), cycles)
+    control = np.interp(times, time, data[CONTROL])
+    drift = loop.control_drift(control, cycles)
+    spacing = loop.output_spacing(clock_edges(data, vdd), reference.period, lock_start, stop)
     figures = {
         "locked": int(loop.locked(errors, cycles) and drift <= loop.LOCK_CONTROL_DRIFT),
         "vctl_drift_mv": drift * 1e3,
         "phase_error_ps": loop.phase_error(errors, cycles) * 1e12,
-        "phase_error_before_step_ps": loop.phase_error(errors[:step_index], cycles) * 1e12,
-        "settle_cycles": settle,
+        "output_spacing_ps": spacing * 1e12,
         "power_mw": power * 1e3,
+        "initial_error_ps": float(np.mean(errors[EARLY_CYCLES])) * 1e12,
+        "initial_vctl_v": float(data[CONTROL][0]),
+        "settle_cycles": loop.settle_index(errors, SETTLE_BAND, cycles=cycles),
         "cycles": times.size,
     }
-    return figures, times, errors, step_index
+    return figures, times, errors, control
 
 
-def write_cycles(path, times, errors, data, step_index, run_name, reference):
-    control = np.interp(times, data["time"], data[CONTROL])
+def check_start(figures, start_vctl):
+    """Refuse a run that did not start at the intended vctl and offset.
+
+    Where the operating point fails, ngspice's transient fallback drops the .ic on vctl, and
+    the run then starts wherever that transient left the filter.
+    """
+    if abs(figures["initial_vctl_v"] - start_vctl) > START_VCTL_TOLERANCE:
+        raise BenchError(f"the run started at vctl {figures['initial_vctl_v']:.4f} V, not at {start_vctl:.4f} V "
+                         "(did the operating point fail?)")
+    low, high = (limit * 1e12 for limit in START_ERROR_RANGE)
+    if not low <= figures["initial_error_ps"] <= high:
+        raise BenchError(f"the first cycles' error is {figures['initial_error_ps']:.1f} ps, "
+                         f"not {low:g} to {high:g} ps from lock")
+
+
+def write_cycles(path, times, errors, control, run_name):
     with open(path, "w", newline="") as output:
-        output.write(f"# {run_name}, {reference.step * 1e12:g} ps reference step at cycle {step_index}, "
-                     "written by kaytap.loopbench\n")
+        output.write(f"# {run_name}, written by kaytap.loopbench\n")
         table = csv.writer(output)
         table.writerow(["cycle", "time_ns", "error_ps", "vctl_v"])
         for index, (time, error) in enumerate(zip(times, errors)):
             table.writerow([index, f"{time * 1e9:.6f}", f"{error * 1e12:.4f}", f"{control[index]:.5f}"])
 
 
+def write_start(folder, corner, band, vctl):
+    (folder / START_FILE).write_text(
+        f"* start point found by kaytap.loopbench at {corner}\n"
+        f".param start_band1={band // 2} start_band0={band % 2} start_vctl={vctl:.5f}\n")
+
+
+def trip_window(vdd):
+    return tuple(fraction * vdd + sign * TRIP_OFFSET for fraction, sign in zip(TRIP_FRACTIONS, (1, -1)))
+
+
 def find_start(values, folder, timeout):
-    """Band and vctl that put the line LOCK_OFFSET slow of lock at this corner.
+    """Band and vctl that put the line LOCK_OFFSET slow of lock at this corner, from an open-loop run.
 
     The line, its bias and its tap loads run open loop with vctl ramped across the window in
     every band. This stands in for the band search of the logic, which is not part of the run.
+    Returns the band, the start vctl, the lock vctl and the CPU seconds.
     """
     vdd = values["SIGNOFF_VDD"]
-    reference = Reference(step=0.0, cycles=START_CYCLES, step_cycle=START_CYCLES - 1)
+    reference = Reference(cycles=START_CYCLES)
     deck = write_deck(folder, START_DECK, values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"],
                       values["SIGNOFF_CORNER"], reference, vdd, name="line_start.sp")
     for band in range(BANDS):
@@ -237,43 +289,81 @@ def find_start(values, folder, timeout):
     curves = {}
     for band in range(BANDS):
         data = read_wrdata(folder / f"start_band{band}.dat", TAP0 + TAP4 + ("control",),
-                           min_rows=MIN_POINTS_PER_CYCLE * reference.cycles, end_time=reference.stop_time)
+                           min_rows=MIN_POINTS_PER_CYCLE * reference.cycles, end_time=reference.stop_time,
+                           end_tolerance=reference.end_tolerance)
         curves[band] = start.delay_curve(data["time"], *(data[name] for name in TAP0 + TAP4), data["control"],
                                          settle_time=START_SETTLE_CYCLES * reference.period)
-    window = tuple(fraction * vdd + sign * TRIP_OFFSET for fraction, sign in zip(TRIP_FRACTIONS, (1, -1)))
-    band, vctl, lock_vctl = start.choose(curves, reference.period / 2, LOCK_OFFSET, window)
-    (folder / START_FILE).write_text(
-        f"* start point found by kaytap.loopbench at {values['SIGNOFF_CORNER']}\n"
-        f".param start_band1={band // 2} start_band0={band % 2} start_vctl={vctl:.5f}\n")
+    band, vctl, lock_vctl = start.choose(curves, reference.period / 2, LOCK_OFFSET, trip_window(vdd))
     return band, vctl, lock_vctl, cpu
+
+
+# The sampled model is a part of its own. Where it is present, the bench measures its blocks
+# at the corner first, takes the start point from the model's line curves and compares the
+# model's decay of the initial error with the run's.
+try:
+    from kaytap import model, modelbench
+except ImportError:
+    model = modelbench = None
+MODEL_FUNCTIONS = (("modelbench", "measure_and_fit"), ("model", "model_error_pct"))
+
+
+def model_missing():
+    """Why the model comparison can't run, or None when it can."""
+    if model is None or modelbench is None:
+        return "kaytap.model or kaytap.modelbench is not present"
+    parts = {"model": model, "modelbench": modelbench}
+    absent = [f"{part}.{name}" for part, name in MODEL_FUNCTIONS if not hasattr(parts[part], name)]
+    return f"{', '.join(absent)} is not present" if absent else None
+
+
+def model_start(parameters, reference, vdd):
+    """Start point from the model's fitted line curves, as the own search would pick it."""
+    curves = {index: (np.asarray(band.vctl_v), np.asarray(band.delay_s)) for index, band in enumerate(parameters.bands)}
+    return start.choose(curves, reference.period / 2, LOCK_OFFSET, trip_window(vdd))
 
 
 def run(arguments):
     values = settings()
     folder = Path(values["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
-    reference = Reference(cycles=arguments.cycles, step_cycle=arguments.step_cycle, duty=arguments.duty)
-    if not 0 < reference.step_cycle < reference.cycles:
-        raise BenchError(f"step cycle {reference.step_cycle} lies outside the run of {reference.cycles} cycles")
+    corner = values["SIGNOFF_CORNER"]
+    vdd = values["SIGNOFF_VDD"]
+    reference = Reference(frequency=arguments.frequency, cycles=arguments.cycles, duty=arguments.duty)
+    timings = {}
 
+    # model fit, then the start point
+    missing = None if arguments.start_point else model_missing()
+    parameters = band = start_vctl = lock_vctl = None
     if arguments.start_point:
         # A given start point, for stand-in decks that have no line to search
         (folder / START_FILE).write_text(Path(arguments.start_point).read_text())
-        band = start_vctl = lock_vctl = start_cpu = None
+    elif missing is None:
+        parameters, model_figures = modelbench.measure_and_fit(values, folder / "model", arguments.timeout)
+        timings["model_cpu_s"] = model_figures["cpu_s"]
+        band, start_vctl, lock_vctl = model_start(parameters, reference, vdd)
     else:
-        band, start_vctl, lock_vctl, start_cpu = find_start(values, folder, arguments.timeout)
-    deck = write_deck(folder, arguments.deck, values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"],
-                      values["SIGNOFF_CORNER"], reference, values["SIGNOFF_VDD"])
+        band, start_vctl, lock_vctl, timings["start_cpu_s"] = find_start(values, folder, arguments.timeout)
+    if band is not None:
+        write_start(folder, corner, band, start_vctl)
+
+    # closed run
+    deck = write_deck(folder, arguments.deck, values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"], corner,
+                      reference, vdd)
     (folder / DATA_FILE).unlink(missing_ok=True)
-    _, cpu = simulate(deck, arguments.timeout)
+    _, timings["cpu_s"] = simulate(deck, arguments.timeout)
+    data = read_wrdata(folder / DATA_FILE, TAP0 + TAP4 + SUPPLY + (CONTROL,) + CLOCKS,
+                       min_rows=MIN_POINTS_PER_CYCLE * reference.cycles, end_time=reference.stop_time,
+                       end_tolerance=reference.end_tolerance)
+    figures, times, errors, control = measure(data, reference, vdd)
+    run_name = f"loop bench ({Path(arguments.deck).name}) at {corner}, {reference.frequency / 1e6:g} MHz"
+    write_cycles(folder / CYCLES_FILE, times, errors, control, run_name)
+    first = " ".join(f"{error * 1e12:.1f}" for error in errors[:FIRST_CYCLES_LOGGED])
+    print(f"loopbench: first cycles' errors (ps): {first}", file=sys.stderr)
+    if start_vctl is not None:
+        check_start(figures, start_vctl)
 
-    data = read_wrdata(folder / DATA_FILE, TAP0 + TAP4 + SUPPLY, min_rows=MIN_POINTS_PER_CYCLE * reference.cycles,
-                       end_time=reference.stop_time)
-    figures, times, errors, step_index = measure(data, reference)
-    run_name = f"loop bench ({Path(arguments.deck).name}) at {values['SIGNOFF_CORNER']}"
-    write_cycles(folder / CYCLES_FILE, times, errors, data, step_index, run_name, reference)
-
-    for name in ("locked", "vctl_drift_mv", "phase_error_ps", "phase_error_before_step_ps", "settle_cycles", "power_mw"):
+    for name in ("locked", "vctl_drift_mv", "phase_error_ps", "output_spacing_ps", "power_mw", "initial_error_ps",
+                 "initial_vctl_v", "settle_cycles"):
         if figures[name] is None:
             print(f"loopbench: {name} not printed, the error never stayed within "
                   f"{SETTLE_BAND * 1e12:g} ps of its final mean", file=sys.stderr)
@@ -285,8 +375,16 @@ def run(arguments):
         print(f"start_band = {band}")
         print(f"start_vctl_v = {start_vctl:.4f}")
         print(f"open_loop_lock_vctl_v = {lock_vctl:.4f}")
-        print(f"start_cpu_s = {start_cpu:.2f}")
-    print(f"cpu_s = {cpu:.2f}")
+
+    # comparison with the model's decay of the same initial error
+    if parameters is not None:
+        print(f"model_error_pct = {model.model_error_pct(parameters, errors, band=band):.4f}")
+    elif not arguments.start_point:
+        print(f"loopbench: model_error_pct not printed, {missing}", file=sys.stderr)
+
+    for name, value in timings.items():
+        print(f"{name} = {value:.2f}")
+    print(f"total_cpu_s = {sum(timings.values()):.2f}")
     print(f"cycles = {figures['cycles']}")
 
 
@@ -294,10 +392,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kaytap.loopbench")
     parser.add_argument("--deck", default=os.environ.get(DECK_VARIABLE, str(DEFAULT_DECK)),
                         help=f"bench deck (default ${DECK_VARIABLE} or benches/loop.sp)")
-    parser.add_argument("--cycles", type=int, default=Reference.cycles, help="reference cycles in the run")
-    parser.add_argument("--step-cycle", type=int, default=Reference.step_cycle, help="cycle of the phase step")
+    parser.add_argument("--cycles", type=int, default=RUN_CYCLES, help="reference cycles in the run")
+    parser.add_argument("--frequency", type=float, default=Reference.frequency, help="reference frequency in Hz")
     parser.add_argument("--duty", type=float, default=Reference.duty, help="reference duty cycle")
-    parser.add_argument("--start-point", help="file of start parameters to use instead of the open-loop search")
+    parser.add_argument("--start-point", help="file of start parameters to use instead of the start search")
     parser.add_argument("--timeout", type=float, default=3600, help="seconds before ngspice is stopped")
     arguments = parser.parse_args(argv)
     try:
@@ -309,4 +407,8 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # Run the imported module rather than __main__, so that the model bench, which imports
+    # kaytap.loopbench, raises the same BenchError that main catches
+    from kaytap.loopbench import main as entry
+
+    sys.exit(entry())

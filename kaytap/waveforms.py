@@ -10,12 +10,13 @@ class WaveformError(ValueError):
     """A waveform file that is missing, malformed or cut short."""
 
 
-def read_wrdata(path, names=(), min_rows=2, end_time=None, relative_tolerance=1e-6):
+def read_wrdata(path, names=(), min_rows=2, end_time=None, end_tolerance=0.0, relative_tolerance=1e-6):
     """Read a file written by wrdata under `set wr_singlescale` and `set wr_vecnames`.
 
     The first line holds the vector names and the first column is time. Returns a dict of
     numpy arrays keyed by vector name. Every name in `names` must be present, and with
-    `end_time` the data must reach that time, so a run that stopped early is caught.
+    `end_time` the data must reach that time, less `end_tolerance` seconds and a relative
+    rounding allowance, so a run that stopped early is caught.
     """
     path = Path(path)
     if not path.is_file():
@@ -55,7 +56,9 @@ def read_wrdata(path, names=(), min_rows=2, end_time=None, relative_tolerance=1e
     if np.any(np.diff(time) <= 0):
         where = int(np.argmax(np.diff(time) <= 0)) + 1
         raise WaveformError(f"{path}: time does not increase at data row {where + 1} ({time[where]:.6e} s)")
-    if end_time is not None and time[-1] < end_time * (1 - relative_tolerance):
+    if end_tolerance < 0:
+        raise ValueError("end_tolerance cannot be negative")
+    if end_time is not None and time[-1] < end_time * (1 - relative_tolerance) - end_tolerance:
         raise WaveformError(f"{path}: data stops at {time[-1]:.6e} s, before the end of the run at {end_time:.6e} s")
 
     return {name: table[:, index] for index, name in enumerate(header)}

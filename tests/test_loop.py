@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from kaytap.loop import LoopError, average_power, control_drift, cycle_errors, locked, phase_error, settle_index, worst
+from kaytap.loop import (LoopError, average_power, control_drift, cycle_errors, locked, output_spacing, phase_error,
+                         settle_index, spacing_errors, worst)
 
 PERIOD = 1 / 622e6
 
@@ -97,3 +98,46 @@ def test_control_drift():
     assert control_drift(falling[::-1]) == pytest.approx(0.05 * 19 / 29)
     with pytest.raises(LoopError):
         control_drift(falling[:10])
+
+
+def sampling_clocks(shifts, cycles=30, start=0.2e-9):
+    base = start + PERIOD * np.arange(cycles)
+    return [base + index * PERIOD / 4 + shift for index, shift in enumerate(shifts)]
+
+
+def test_spacing_of_known_clocks():
+    clocks = sampling_clocks((0, 3e-12, -5e-12, 0))
+    errors = spacing_errors(clocks, PERIOD, 0, 30 * PERIOD)
+    assert errors == pytest.approx([3e-12, -8e-12, 5e-12, 0], abs=1e-16)
+    assert output_spacing(clocks, PERIOD, 0, 30 * PERIOD) == pytest.approx(8e-12, abs=1e-16)
+
+
+def test_spacing_at_equal_codes_is_zero():
+    assert output_spacing(sampling_clocks((0, 0, 0, 0)), PERIOD, 0, 30 * PERIOD) == pytest.approx(0, abs=1e-16)
+
+
+@pytest.mark.parametrize("shifts", [(0, 6e-12, 0, -2e-12), (0, -2e-12, 0, 6e-12)])
+def test_spacing_picks_the_worst_in_both_orders(shifts):
+    assert output_spacing(sampling_clocks(shifts), PERIOD, 0, 30 * PERIOD) == pytest.approx(6e-12, abs=1e-16)
+
+
+def test_spacing_uses_the_window_only():
+    clocks = sampling_clocks((0, 0, 0, 0), cycles=40)
+    clocks[1][:20] += 30e-12
+    assert output_spacing(clocks, PERIOD, 20 * PERIOD, 40 * PERIOD) == pytest.approx(0, abs=1e-16)
+    assert output_spacing(clocks, PERIOD, 0, 40 * PERIOD) > 10e-12
+
+
+def test_swapped_clocks_give_a_large_error():
+    clocks = sampling_clocks((0, 0, 0, 0))
+    clocks[1], clocks[3] = clocks[3], clocks[1]
+    assert output_spacing(clocks, PERIOD, 0, 30 * PERIOD) > PERIOD / 4
+
+
+def test_missing_clock_fails():
+    clocks = sampling_clocks((0, 0, 0, 0))
+    with pytest.raises(LoopError):
+        output_spacing(clocks[:3], PERIOD, 0, 30 * PERIOD)
+    clocks[2] = np.empty(0)
+    with pytest.raises(LoopError):
+        output_spacing(clocks, PERIOD, 0, 30 * PERIOD)

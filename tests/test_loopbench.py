@@ -19,9 +19,8 @@ def run_bench(tmp_path, deck, header=".param vdd=1.8 line_offset=12p\n", drop=()
     for name in drop:
         environment.pop(name)
     done = subprocess.run([sys.executable, "-m", "kaytap.loopbench", "--deck", str(deck), "--cycles", "80",
-                           "--step-cycle", "40",
-                           "--start-point", str(CASES / "start_point.sp"), *extra], cwd=ROOT, env=environment, capture_output=True, text=True,
-                          timeout=300)
+                           "--start-point", str(CASES / "start_point.sp"), *extra], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=300)
     figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
     return done, figures
 
@@ -31,11 +30,16 @@ def test_standin_line_of_known_offset(tmp_path):
     assert done.returncode == 0, done.stderr
     assert figures["locked"] == 1
     assert figures["phase_error_ps"] == pytest.approx(12, abs=0.3)
-    assert figures["phase_error_before_step_ps"] == pytest.approx(12, abs=0.3)
+    assert figures["initial_error_ps"] == pytest.approx(12, abs=0.3)
+    assert figures["initial_vctl_v"] == pytest.approx(0.9)
+    assert figures["output_spacing_ps"] == pytest.approx(6, abs=0.3)
     assert figures["settle_cycles"] == 0
     assert figures["power_mw"] == pytest.approx(18, rel=1e-3)
     assert figures["cycles"] == 80
     assert figures["cpu_s"] > 0
+    assert figures["total_cpu_s"] == figures["cpu_s"]
+    assert "model_error_pct" not in figures
+    assert "first cycles' errors (ps): 12.1 12.1" in done.stderr
     rows = (tmp_path / "run" / "loop_cycles.csv").read_text().splitlines()
     assert rows[1] == "cycle,time_ns,error_ps,vctl_v"
     assert len(rows) == 82
@@ -51,17 +55,27 @@ def test_standin_early_line_is_not_locked(tmp_path):
     assert figures["phase_error_ps"] == pytest.approx(80, abs=0.3)
 
 
-def test_reference_source_carries_the_step(tmp_path):
+def test_other_reference_frequency(tmp_path):
+    done, figures = run_bench(tmp_path, CASES / "loop_standin.sp", extra=["--frequency", "795e6"])
+    assert done.returncode == 0, done.stderr
+    assert figures["phase_error_ps"] == pytest.approx(12, abs=0.3)
+    assert figures["output_spacing_ps"] == pytest.approx(6, abs=0.3)
+    assert figures["cycles"] == 80
+
+
+def test_reference_source_is_a_steady_clock():
     from kaytap.loopbench import Reference
 
-    reference = Reference(cycles=10, step_cycle=4)
+    reference = Reference(cycles=10)
     edges = reference.rising_edges()
     assert edges[2] == pytest.approx(3 * reference.period)
-    assert edges[3] == pytest.approx(4 * reference.period + 50e-12)
-    assert edges[-1] == pytest.approx(10 * reference.period + 50e-12)
+    assert edges[-1] == pytest.approx(10 * reference.period)
     assert reference.period == pytest.approx(1.6077e-9, rel=1e-4)
+    assert reference.stop_time == pytest.approx(11 * reference.period)
     points = reference.pwl_points(1.8)
     assert [time for time, _ in points] == sorted(time for time, _ in points)
+    # twelve digits, so the deck's stop time is the one the reader expects
+    assert f"loop_tstop={reference.stop_time:.12e}" in reference.source(1.8)
 
 
 def test_ngspice_error_fails_the_bench(tmp_path):
@@ -87,7 +101,8 @@ def test_missing_deck_fails(tmp_path):
 @pytest.mark.parametrize("change, message", [
     (("tran $&loop_tstep $&loop_tstop", "tran $&loop_tstep 100n"), "stops"),
     (("wrdata loop.dat", "* wrdata loop.dat"), "no such waveform"),
-], ids=["truncated run", "missing data"])
+    ((" clk_sample3\n.endc", "\n.endc"), "clk_sample3"),
+], ids=["truncated run", "missing data", "missing clock"])
 def test_broken_run_fails(tmp_path, change, message):
     deck = tmp_path / "broken.sp"
     deck.write_text((CASES / "loop_standin.sp").read_text().replace(*change))
@@ -95,3 +110,22 @@ def test_broken_run_fails(tmp_path, change, message):
     assert done.returncode != 0
     assert message in done.stderr
     assert not figures
+
+
+def test_swapped_clock_reads_as_a_large_spacing_error(tmp_path):
+    deck = tmp_path / "swapped.sp"
+    deck.write_text((CASES / "loop_standin.sp").read_text().replace("td={loop_period/4}", "td={3*loop_period/4}"))
+    done, figures = run_bench(tmp_path, deck)
+    assert done.returncode == 0, done.stderr
+    assert figures["output_spacing_ps"] > 300
+
+
+def test_start_check():
+    from kaytap.loopbench import BenchError, check_start
+
+    check_start({"initial_vctl_v": 0.902, "initial_error_ps": 48.0}, 0.9)
+    with pytest.raises(BenchError, match="vctl"):
+        check_start({"initial_vctl_v": 0.0, "initial_error_ps": 48.0}, 0.9)
+    for error in (5632.0, 10.0, -48.0):
+        with pytest.raises(BenchError, match="first cycles"):
+            check_start({"initial_vctl_v": 0.9, "initial_error_ps": error}, 0.9)

@@ -74,6 +74,23 @@ def test_truncated_run(tmp_path):
         read_wrdata(path, end_time=1e-9)
 
 
+def test_end_within_rounding_passes(tmp_path):
+    # a 795 MHz run of 221 cycles whose last point lies 0.4 ps before the end
+    end = 221 / 795e6
+    path = write(tmp_path / "round.dat", ["time", "tap0p", "idd"], good_rows(stop=end - 0.4e-12))
+    with pytest.raises(WaveformError, match="stops"):
+        read_wrdata(path, end_time=end)
+    data = read_wrdata(path, end_time=end, end_tolerance=0.01 / 795e6)
+    assert data["time"][-1] == pytest.approx(end - 0.4e-12, rel=1e-9)
+
+
+def test_truncated_run_fails_with_rounding_allowed(tmp_path):
+    end = 221 / 795e6
+    path = write(tmp_path / "cut.dat", ["time", "tap0p", "idd"], good_rows(stop=end - 1 / 795e6))
+    with pytest.raises(WaveformError, match="stops"):
+        read_wrdata(path, end_time=end, end_tolerance=0.01 / 795e6)
+
+
 def test_no_time_column(tmp_path):
     path = write(tmp_path / "scale.dat", ["tap0p", "idd"], [row[1:] for row in good_rows()])
     with pytest.raises(WaveformError, match="time"):

@@ -18,6 +18,18 @@ rterm line_out 0 50
 etap4 tap4p 0 line_out 0 1
 etap4n tap4n 0 tap0n 0 1
 
+* sampling clocks a quarter period apart, clock 2 late by 6 ps
+eclk0 clk_sample0 0 tap0p 0 1
+tclk1 tap0p 0 clk1_out 0 z0=50 td={loop_period/4}
+rclk1 clk1_out 0 50
+eclk1 clk_sample1 0 clk1_out 0 1
+tclk2 tap0p 0 clk2_out 0 z0=50 td={loop_period/2 + 6p}
+rclk2 clk2_out 0 50
+eclk2 clk_sample2 0 clk2_out 0 1
+tclk3 tap0p 0 clk3_out 0 z0=50 td={3*loop_period/4}
+rclk3 clk3_out 0 50
+eclk3 clk_sample3 0 clk3_out 0 1
+
 .control
 set num_threads=1
 tran $&loop_tstep $&loop_tstop
@@ -25,6 +37,6 @@ let idd = -i(vsupply)
 let vctl = 0.5 * v(vdd)
 set wr_singlescale
 set wr_vecnames
-wrdata loop.dat tap0p tap0n tap4p tap4n vdd idd vctl
+wrdata loop.dat tap0p tap0n tap4p tap4n vdd idd vctl clk_sample0 clk_sample1 clk_sample2 clk_sample3
 .endc
 .end

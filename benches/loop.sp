@@ -24,8 +24,13 @@ xpump0 pump0_level pump0 vddb 0 bench_level
 xlow low_level logic_low vddb 0 bench_level
 xhigh high_level logic_high vddb 0 bench_level
 
+* pfd_en low clears the PFD's flops, so the operating point has one solution and the idle
+* pump holds vctl while the line settles open loop; it rises at loop_arm_time
+varm arm_level 0 pwl(0 0 {loop_arm_time} 0 {loop_arm_time+20p} {vdd})
+xarm arm_level pfd_en vddb 0 bench_level
+
 * IP, interpolator codes at mid-scale
-xdut vdd 0 ref band1 band0 pump1 pump0 logic_low logic_low logic_high logic_high logic_low
+xdut vdd 0 ref band1 band0 pump1 pump0 logic_low logic_low pfd_en logic_high logic_low
 + logic_high logic_low logic_low logic_low logic_high logic_low logic_low logic_low
 + logic_high logic_low logic_low logic_low logic_high logic_low logic_low logic_low
 + clk_sample0 clk_sample1 clk_sample2 clk_sample3 clk_div vctl_high vctl_low early outside harmonic kaytap
@@ -42,7 +47,8 @@ xloadearly early load_early vddb 0 bench_inv
 xloadoutside outside load_outside vddb 0 bench_inv
 xloadharmonic harmonic load_harmonic vddb 0 bench_inv
 
-* The loop starts with the filter about 50 ps of line delay from lock.
+* The filter starts about 50 ps of line delay from lock. The bench checks that the run
+* really starts there, because a failed operating point would drop this.
 .ic v(xdut.vctl)={start_vctl}
 
 .control

@@ -4,7 +4,8 @@ The bench deck (benches/loop.sp by default) is an ordinary ngspice deck whose ti
 is replaced. It includes ref.pwl.sp, which this runner writes beside it, and drives the
 reference pin from node ref_source through its own source resistance. ref.pwl.sp also
 sets the parameters and control vectors loop_period, loop_step_time, loop_tstop and
-loop_tstep, so the deck can run `tran $&loop_tstep $&loop_tstop`. The deck's control block
+loop_tstep, so the deck can run `tran $&loop_tstep $&loop_tstop`, and the parameter
+loop_arm_time, at which the deck raises pfd_en. The deck's control block
 must end with `wrdata loop.dat` under wr_singlescale and wr_vecnames, with the vectors
 tap0p tap0n tap4p tap4n vdd idd vctl and clk_sample0 to clk_sample3, where idd is the
 current drawn from the supply.
@@ -60,12 +61,20 @@ MIN_POINTS_PER_CYCLE = 10
 # this share of a period early. A run that stopped early is short by far more.
 END_ROUNDING = 0.01
 
-# Start check: the filter must hold its start vctl at time zero, and the first cycles must
-# show the intended offset. The first edge leaves a line at rest, so it is left out.
+# The line runs with pfd_en low for ARM_CYCLES, so the pump holds the start vctl while the taps
+# and the converters' coupling settle, and pfd_en rises at ARM_PHASE of the next period. The
+# PFD arms on the following falling edge of ref_c.
+ARM_CYCLES = 8
+ARM_PHASE = 0.45
+
+# Start check: vctl at time zero must be the start vctl, and the open-loop cycles just before
+# pfd_en rises must show the intended offset. The first edges leave a line at rest.
 START_VCTL_TOLERANCE = 5e-3
-EARLY_CYCLES = slice(1, 5)
-FIRST_CYCLES_LOGGED = 8
+EARLY_CYCLES = slice(ARM_CYCLES - 4, ARM_CYCLES)
+FIRST_CYCLES_LOGGED = ARM_CYCLES + 8
 START_ERROR_RANGE = (0.5 * LOCK_OFFSET, 1.5 * LOCK_OFFSET)
+
+TRANSIENT_OPERATING_POINT = "Transient op started"
 
 # Cycles of the closed run: the initial error settles within the first 80 at every corner,
 # then come the 20 lock cycles
@@ -81,6 +90,7 @@ class Reference:
     duty: float = 0.5
     edge: float = 40e-12
     cycles: int = RUN_CYCLES
+    arm_cycle: int = ARM_CYCLES
     step: float = 0.0
     step_cycle: int = 0
 
@@ -91,6 +101,10 @@ class Reference:
     @property
     def step_time(self):
         return self.step_cycle * self.period
+
+    @property
+    def arm_time(self):
+        return (self.arm_cycle + ARM_PHASE) * self.period
 
     @property
     def stop_time(self):
@@ -114,6 +128,7 @@ class Reference:
         lines = [
             f"* reference clock, {self.frequency / 1e6:g} MHz, {self.cycles} cycles, written by kaytap.loopbench",
             f".param loop_period={self.period:.12e} loop_step_time={self.step_time:.12e}",
+            f"+ loop_arm_time={self.arm_time:.12e}",
             f"+ loop_tstop={self.stop_time:.12e} loop_tstep={self.period / POINTS_PER_CYCLE:.12e}",
             *(f".csparam {name}={{{name}}}" for name in ("loop_period", "loop_step_time", "loop_tstop", "loop_tstep")),
             "vref ref_source 0 pwl(",
@@ -350,7 +365,10 @@ def run(arguments):
     deck = write_deck(folder, arguments.deck, values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"], corner,
                       reference, vdd)
     (folder / DATA_FILE).unlink(missing_ok=True)
-    _, timings["cpu_s"] = simulate(deck, arguments.timeout)
+    log, timings["cpu_s"] = simulate(deck, arguments.timeout)
+    if TRANSIENT_OPERATING_POINT in log:
+        raise BenchError("the operating point did not converge and ngspice fell back to its transient operating "
+                         "point, which drops the .ic on vctl")
     data = read_wrdata(folder / DATA_FILE, TAP0 + TAP4 + SUPPLY + (CONTROL,) + CLOCKS,
                        min_rows=MIN_POINTS_PER_CYCLE * reference.cycles, end_time=reference.stop_time,
                        end_tolerance=reference.end_tolerance)

@@ -83,9 +83,6 @@ def lock_transient(source, target):
     figure, axes = plt.subplots(figsize=SIZE_INCHES)
     axes.plot(data["cycle"], data["error_ps"], lw=1)
     axes.axhline(0, color="gray", lw=0.5)
-    step = re.search(r"step at cycle (\d+)", caption)
-    if step:
-        axes.axvline(int(step[1]), color="gray", lw=0.5, ls="--")
     # The first cycles, while the line's coupling capacitors charge, would set the scale
     shown = data["error_ps"][data["cycle"] >= START_CYCLES_CLIPPED]
     if shown.size:

@@ -102,7 +102,8 @@ def test_missing_deck_fails(tmp_path):
     (("tran $&loop_tstep $&loop_tstop", "tran $&loop_tstep 100n"), "stops"),
     (("wrdata loop.dat", "* wrdata loop.dat"), "no such waveform"),
     ((" clk_sample3\n.endc", "\n.endc"), "clk_sample3"),
-], ids=["truncated run", "missing data", "missing clock"])
+    (("set num_threads=1", "set num_threads=1\necho Note: Transient op started"), "transient operating point"),
+], ids=["truncated run", "missing data", "missing clock", "operating point fallback"])
 def test_broken_run_fails(tmp_path, change, message):
     deck = tmp_path / "broken.sp"
     deck.write_text((CASES / "loop_standin.sp").read_text().replace(*change))

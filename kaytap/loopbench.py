@@ -50,8 +50,9 @@ SUPPLY = ("vdd", "idd")
 CONTROL = "vctl"
 CLOCKS = tuple(f"clk_sample{index}" for index in range(4))
 
-# Taps swing a few hundred mV, so 40 mV of hysteresis rejects only noise and glitches
-TAP_HYSTERESIS = 0.04
+# Tap 4 swings only about 70 mV at the slow end of a band (the line does not regenerate its
+# swing yet), so the hysteresis is 20 mV
+TAP_HYSTERESIS = 0.02
 CLOCK_HYSTERESIS = 0.1
 SETTLE_BAND = 5e-12
 POINTS_PER_CYCLE = 200
@@ -62,9 +63,9 @@ MIN_POINTS_PER_CYCLE = 10
 END_ROUNDING = 0.01
 
 # The line runs with pfd_en low for ARM_CYCLES, so the pump holds the start vctl while the taps
-# and the converters' coupling settle, and pfd_en rises at ARM_PHASE of the next period. The
+# and the converters' coupling settle (tap 4's offset takes about 12 cycles at tt), and pfd_en rises at ARM_PHASE of the next period. The
 # PFD arms on the following falling edge of ref_c.
-ARM_CYCLES = 8
+ARM_CYCLES = 16
 ARM_PHASE = 0.45
 
 # Start check: vctl at time zero must be the start vctl, and the open-loop cycles just before
@@ -76,9 +77,9 @@ START_ERROR_RANGE = (0.5 * LOCK_OFFSET, 1.5 * LOCK_OFFSET)
 
 TRANSIENT_OPERATING_POINT = "Transient op started"
 
-# Cycles of the closed run: the initial error settles within the first 80 at every corner,
-# then come the 20 lock cycles
-RUN_CYCLES = 100
+# Cycles of the closed run: the open-loop start, the settling of the initial error (about 70
+# cycles at tt) and the 20 lock cycles
+RUN_CYCLES = 110
 
 
 @dataclass(frozen=True)
@@ -396,7 +397,9 @@ def run(arguments):
 
     # comparison with the model's decay of the same initial error
     if parameters is not None:
-        print(f"model_error_pct = {model.model_error_pct(parameters, errors, band=band):.4f}")
+        armed = errors[np.searchsorted(times, reference.arm_time):]
+        difference = model.model_error_pct(parameters, armed, figures["initial_error_ps"] * 1e-12, band=band)
+        print(f"model_error_pct = {difference:.4f}")
     elif not arguments.start_point:
         print(f"loopbench: model_error_pct not printed, {missing}", file=sys.stderr)
 

@@ -130,3 +130,51 @@ def test_start_check():
     for error in (5632.0, 10.0, -48.0):
         with pytest.raises(BenchError, match="first cycles"):
             check_start({"initial_vctl_v": 0.9, "initial_error_ps": error}, 0.9)
+
+
+def test_model_hook_sets_the_start_and_prints_the_comparison(tmp_path, monkeypatch, capsys):
+    from types import SimpleNamespace
+
+    from kaytap import loopbench
+
+    half = loopbench.Reference().period / 2
+    # delay falls 1 ps a mV, so the start (50 ps slow) sits at 0.9 V, where the stand-in holds vctl
+    band = SimpleNamespace(vctl_v=(0.7, 1.0), delay_s=(half + 250e-12, half - 50e-12))
+    calls = []
+
+    def measure_and_fit(values, folder, timeout):
+        calls.append(("fit", values["SIGNOFF_CORNER"]))
+        return SimpleNamespace(bands=(band,)), {"cpu_s": 12.5}
+
+    def model_error_pct(parameters, errors, initial_error, band):
+        calls.append(("compare", len(errors), round(initial_error * 1e12), band))
+        return 3.25
+
+    monkeypatch.setattr(loopbench, "modelbench", SimpleNamespace(measure_and_fit=measure_and_fit))
+    monkeypatch.setattr(loopbench, "model", SimpleNamespace(model_error_pct=model_error_pct))
+    (tmp_path / "header.spice").write_text(".param vdd=1.8 line_offset=50p\n")
+    (tmp_path / "cells.spice").write_text("* no cells in the stand-in\n")
+    for name, value in (("SIGNOFF_HEADER", tmp_path / "header.spice"), ("SIGNOFF_NETLIST", tmp_path / "cells.spice"),
+                        ("SIGNOFF_DIR", tmp_path / "run"), ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_CORNER", "tt")):
+        monkeypatch.setenv(name, str(value))
+    assert loopbench.main(["--deck", str(CASES / "loop_standin.sp"), "--cycles", "60"]) == 0
+    printed = capsys.readouterr().out
+    assert "model_error_pct = 3.2500" in printed
+    assert "start_vctl_v = 0.9000" in printed
+    assert "model_cpu_s = 12.50" in printed
+    assert "start_cpu_s" not in printed
+    assert calls[0] == ("fit", "tt")
+    assert calls[1][0] == "compare" and calls[1][2] == 50 and calls[1][3] == 0
+    assert 40 <= calls[1][1] <= 44
+
+
+def test_missing_model_prints_no_comparison(monkeypatch):
+    from types import SimpleNamespace
+
+    from kaytap import loopbench
+
+    monkeypatch.setattr(loopbench, "model", None)
+    assert "not present" in loopbench.model_missing()
+    monkeypatch.setattr(loopbench, "model", SimpleNamespace())
+    monkeypatch.setattr(loopbench, "modelbench", SimpleNamespace(measure_and_fit=None))
+    assert "model.model_error_pct" in loopbench.model_missing()

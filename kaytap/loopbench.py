@@ -30,8 +30,11 @@ ROOT = Path(__file__).resolve().parents[1]
 DEFAULT_DECK = ROOT / "benches" / "loop.sp"
 START_DECK = ROOT / "benches" / "loop_start.sp"
 START_FILE = "start_point.sp"
+# Open-loop search: 15 cycles at the fast end, vctl down across the window over 15 cycles and
+# back up over 15. Delays are read from cycle 17, after the line has settled at the fast end.
 START_CYCLES = 45
 START_SETTLE_CYCLES = 17
+START_TURN_CYCLE = 30
 BANDS = 4
 
 # The band search accepts a band between the vctl monitor's trips, less an offset allowance
@@ -290,8 +293,8 @@ def trip_window(vdd):
 def find_start(values, folder, timeout):
     """Band and vctl that put the line LOCK_OFFSET slow of lock at this corner, from an open-loop run.
 
-    The line, its bias and its tap loads run open loop with vctl ramped across the window in
-    every band. This stands in for the band search of the logic, which is not part of the run.
+    The line, its bias and its tap loads run open loop with vctl ramped down across the window
+    and back up in every band. This stands in for the band search of the logic, which is not part of the run.
     Returns the band, the start vctl, the lock vctl and the CPU seconds.
     """
     vdd = values["SIGNOFF_VDD"]
@@ -307,8 +310,9 @@ def find_start(values, folder, timeout):
         data = read_wrdata(folder / f"start_band{band}.dat", TAP0 + TAP4 + ("control",),
                            min_rows=MIN_POINTS_PER_CYCLE * reference.cycles, end_time=reference.stop_time,
                            end_tolerance=reference.end_tolerance)
-        curves[band] = start.delay_curve(data["time"], *(data[name] for name in TAP0 + TAP4), data["control"],
-                                         settle_time=START_SETTLE_CYCLES * reference.period)
+        samples = start.delay_samples(data["time"], *(data[name] for name in TAP0 + TAP4), data["control"],
+                                      settle_time=START_SETTLE_CYCLES * reference.period)
+        curves[band] = start.mean_of_branches(*samples, turn_time=START_TURN_CYCLE * reference.period)
     band, vctl, lock_vctl = start.choose(curves, reference.period / 2, LOCK_OFFSET, trip_window(vdd))
     return band, vctl, lock_vctl, cpu
 

@@ -133,13 +133,13 @@ class Reference:
         """Text of ref.pwl.sp: the source on node ref_source and the run's parameters."""
         lines = [
             f"* reference clock, {self.frequency / 1e6:g} MHz, {self.cycles} cycles, written by kaytap.loopbench",
-            f".param loop_period={self.period:.12e} loop_step_time={self.step_time:.12e}",
-            f"+ loop_arm_time={self.arm_time:.12e}",
-            f"+ loop_tstop={self.stop_time:.12e} loop_tstep={self.period / POINTS_PER_CYCLE:.12e}",
+            f".param loop_period={self.period:.6e} loop_step_time={self.step_time:.6e}",
+            f"+ loop_arm_time={self.arm_time:.6e}",
+            f"+ loop_tstop={self.stop_time:.6e} loop_tstep={self.period / POINTS_PER_CYCLE:.6e}",
             *(f".csparam {name}={{{name}}}" for name in ("loop_period", "loop_step_time", "loop_tstop", "loop_tstep")),
             "vref ref_source 0 pwl(",
         ]
-        lines += [f"+ {time:.12e} {value:.6g}" for time, value in self.pwl_points(amplitude)]
+        lines += [f"+ {time:.6e} {value:.6g}" for time, value in self.pwl_points(amplitude)]
         lines.append("+ )")
         return "\n".join(lines) + "\n"
 

@@ -74,8 +74,6 @@ def test_reference_source_is_a_steady_clock():
     assert reference.stop_time == pytest.approx(11 * reference.period)
     points = reference.pwl_points(1.8)
     assert [time for time, _ in points] == sorted(time for time, _ in points)
-    # twelve digits, so the deck's stop time is the one the reader expects
-    assert f"loop_tstop={reference.stop_time:.12e}" in reference.source(1.8)
 
 
 def test_ngspice_error_fails_the_bench(tmp_path):

@@ -1,7 +1,6 @@
 * kaytap line at the loop's corner, delay against vctl in every band
 * It stands in for the band search, so the closed loop can start from preset codes
-* and a vctl about 50 ps from lock. The taps carry the loads of the top level. vctl runs
-* down and back up, so the line's slow settling drops out of the mean of the two branches.
+* and a vctl about 50 ps from lock. The taps carry the loads of the top level.
 .include $ROOT/benches/drivers.sp
 .include ref.pwl.sp
 
@@ -19,8 +18,8 @@ xband0 band0_level band0 vddb 0 bench_level
 xlow low_level logic_low vddb 0 bench_level
 xhigh high_level logic_high vddb 0 bench_level
 
-* vctl ramps from the fast end of the window to the slow end and back
-vctl vctl 0 pwl(0 {start_vhigh} {loop_settle} {start_vhigh} {loop_turn} {start_vlow} {loop_tstop} {start_vhigh})
+* vctl ramps from the fast end of the window to the slow end
+vctl vctl 0 pwl(0 {start_vhigh} {loop_settle} {start_vhigh} {loop_tstop} {start_vlow})
 
 * line, its bias and the reference path as in the top level
 xbias vdd 0 pb bias_core
@@ -66,7 +65,7 @@ cw_pi3n pi3n 0 4f
 cw_dummyp dummyp 0 4f
 cw_dummyn dummyn 0 4f
 
-.param start_vhigh={0.60*vdd} start_vlow={0.35*vdd} loop_settle={15*loop_period} loop_turn={30*loop_period}
+.param start_vhigh={0.60*vdd} start_vlow={0.35*vdd} loop_settle={15*loop_period}
 .csparam vdd_level={vdd}
 
 .control

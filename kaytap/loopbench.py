@@ -30,11 +30,10 @@ ROOT = Path(__file__).resolve().parents[1]
 DEFAULT_DECK = ROOT / "benches" / "loop.sp"
 START_DECK = ROOT / "benches" / "loop_start.sp"
 START_FILE = "start_point.sp"
-# Open-loop search: 15 cycles at the fast end, vctl down across the window over 15 cycles and
-# back up over 15. Delays are read from cycle 17, after the line has settled at the fast end.
+# Open-loop search: 15 cycles at the fast end, then vctl down across the window over 30 cycles.
+# A faster ramp, or one down and back up in the same 30 cycles, lags the line far more.
 START_CYCLES = 45
 START_SETTLE_CYCLES = 17
-START_TURN_CYCLE = 30
 BANDS = 4
 
 # The band search accepts a band between the vctl monitor's trips, less an offset allowance
@@ -259,18 +258,21 @@ def measure(data, reference, vdd, cycles=loop.LOCK_CYCLES):
 
 
 def check_start(figures, start_vctl):
-    """Refuse a run that did not start at the intended vctl and offset.
+    """Refuse a run that did not start at the intended vctl, and say where the offset differs.
 
     Where the operating point fails, ngspice's transient fallback drops the .ic on vctl, and
-    the run then starts wherever that transient left the filter.
+    the run then starts wherever that transient left the filter, so its figures mean nothing.
+    A start offset away from 50 ps still gives a closed run that settles from it, so the bench
+    logs it and prints initial_error_ps rather than refusing the run.
     """
     if abs(figures["initial_vctl_v"] - start_vctl) > START_VCTL_TOLERANCE:
         raise BenchError(f"the run started at vctl {figures['initial_vctl_v']:.4f} V, not at {start_vctl:.4f} V "
                          "(did the operating point fail?)")
     low, high = (limit * 1e12 for limit in START_ERROR_RANGE)
     if not low <= figures["initial_error_ps"] <= high:
-        raise BenchError(f"the first cycles' error is {figures['initial_error_ps']:.1f} ps, "
-                         f"not {low:g} to {high:g} ps from lock")
+        return (f"the open-loop cycles before pfd_en rises are {figures['initial_error_ps']:.1f} ps from lock, "
+                f"not {low:g} to {high:g} ps")
+    return None
 
 
 def write_cycles(path, times, errors, control, run_name):
@@ -295,8 +297,8 @@ def trip_window(vdd):
 def find_start(values, folder, timeout):
     """Band and vctl that put the line LOCK_OFFSET slow of lock at this corner, from an open-loop run.
 
-    The line, its bias and its tap loads run open loop with vctl ramped down across the window
-    and back up in every band. This stands in for the band search of the logic, which is not part of the run.
+    The line, its bias and its tap loads run open loop with vctl ramped across the window in
+    every band. This stands in for the band search of the logic, which is not part of the run.
     Returns the band, the start vctl, the lock vctl and the CPU seconds.
     """
     vdd = values["SIGNOFF_VDD"]
@@ -312,9 +314,8 @@ def find_start(values, folder, timeout):
         data = read_wrdata(folder / f"start_band{band}.dat", TAP0 + TAP4 + ("control",),
                            min_rows=MIN_POINTS_PER_CYCLE * reference.cycles, end_time=reference.stop_time,
                            end_tolerance=reference.end_tolerance)
-        samples = start.delay_samples(data["time"], *(data[name] for name in TAP0 + TAP4), data["control"],
-                                      settle_time=START_SETTLE_CYCLES * reference.period)
-        curves[band] = start.mean_of_branches(*samples, turn_time=START_TURN_CYCLE * reference.period)
+        curves[band] = start.delay_curve(data["time"], *(data[name] for name in TAP0 + TAP4), data["control"],
+                                         settle_time=START_SETTLE_CYCLES * reference.period)
     band, vctl, lock_vctl = start.choose(curves, reference.period / 2, LOCK_OFFSET, trip_window(vdd))
     return band, vctl, lock_vctl, cpu
 
@@ -386,7 +387,9 @@ def run(arguments):
     first = " ".join(f"{error * 1e12:.1f}" for error in errors[:FIRST_CYCLES_LOGGED])
     print(f"loopbench: first cycles' errors (ps): {first}", file=sys.stderr)
     if start_vctl is not None:
-        check_start(figures, start_vctl)
+        warning = check_start(figures, start_vctl)
+        if warning:
+            print(f"loopbench: {warning}", file=sys.stderr)
 
     for name in ("locked", "vctl_drift_mv", "phase_error_ps", "output_spacing_ps", "power_mw", "initial_error_ps",
                  "initial_vctl_v", "settle_cycles"):

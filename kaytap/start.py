@@ -32,28 +32,6 @@ def delay_curve(time, tap0p, tap0n, tap4p, tap4n, control, settle_time, hysteres
     return values, delays
 
 
-def mean_of_branches(starts, control, delays, turn_time, points=40):
-    """Delay against vctl from a ramp down and back up, as the mean of the two branches.
-
-    The line settles slowly at the slow end of a band, so each branch sees the delay of a vctl
-    behind the ramp, in opposite directions. Their mean cancels that lag to first order.
-    Returns a vctl grid over the span both branches cover, and the mean delay on it.
-    """
-    down = starts < turn_time
-    branches = []
-    for chosen in (down, ~down):
-        if chosen.sum() < 4:
-            raise StartError(f"a branch of the vctl ramp holds {int(chosen.sum())} delays, 4 needed")
-        order = np.argsort(control[chosen])
-        branches.append((control[chosen][order], delays[chosen][order]))
-    low = max(branch[0][0] for branch in branches)
-    high = min(branch[0][-1] for branch in branches)
-    if not low < high:
-        raise StartError("the two branches of the vctl ramp do not overlap")
-    grid = np.linspace(low, high, points)
-    return grid, np.mean([np.interp(grid, *branch) for branch in branches], axis=0)
-
-
 def vctl_for(control, delays, target):
     """vctl at which the curve crosses the target delay, or None where it never does."""
     order = np.argsort(control)

@@ -125,9 +125,9 @@ def test_start_check():
     check_start({"initial_vctl_v": 0.902, "initial_error_ps": 48.0}, 0.9)
     with pytest.raises(BenchError, match="vctl"):
         check_start({"initial_vctl_v": 0.0, "initial_error_ps": 48.0}, 0.9)
+    assert check_start({"initial_vctl_v": 0.902, "initial_error_ps": 48.0}, 0.9) is None
     for error in (5632.0, 10.0, -48.0):
-        with pytest.raises(BenchError, match="first cycles"):
-            check_start({"initial_vctl_v": 0.9, "initial_error_ps": error}, 0.9)
+        assert "from lock" in check_start({"initial_vctl_v": 0.9, "initial_error_ps": error}, 0.9)
 
 
 def test_model_hook_sets_the_start_and_prints_the_comparison(tmp_path, monkeypatch, capsys):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from kaytap.start import StartError, choose, delay_curve, mean_of_branches, vctl_for
+from kaytap.start import StartError, choose, delay_curve, vctl_for
 
 PERIOD = 1 / 622e6
 
@@ -49,25 +49,3 @@ def test_delay_curve_of_a_known_line():
         delay_curve(time, np.sin(phase0), -np.sin(phase0), np.sin(phase4), -np.sin(phase4), control,
                     settle_time=38 * PERIOD)
 
-
-def test_mean_of_branches_cancels_a_lag():
-    # the line sees vctl 20 mV behind the ramp, down and then up
-    starts = np.arange(60) * PERIOD
-    turn = 30 * PERIOD
-    control = np.where(starts < turn, 1.1 - 0.5 * starts / turn, 0.6 + 0.5 * (starts - turn) / turn)
-    lag = np.where(starts < turn, 0.02, -0.02)
-    control_line, delays_line = band_curve(600e-12, 1100e-12)
-    delays = np.interp(control + lag, control_line, delays_line)
-    grid, mean = mean_of_branches(starts, control, delays, turn)
-    assert vctl_for(grid, mean, 850e-12) == pytest.approx(0.85, abs=1e-3)
-    # one branch alone is 20 mV off
-    down = starts < turn
-    assert vctl_for(control[down], delays[down], 850e-12) == pytest.approx(0.83, abs=1e-3)
-
-
-def test_mean_of_branches_needs_both_branches():
-    starts = np.arange(20) * PERIOD
-    control = np.linspace(1.1, 0.6, 20)
-    delays = np.linspace(600e-12, 1100e-12, 20)
-    with pytest.raises(StartError):
-        mean_of_branches(starts, control, delays, 30 * PERIOD)

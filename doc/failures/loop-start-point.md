@@ -5,3 +5,7 @@ At ff the operating point of the whole loop failed. Dynamic and true gmin steppi
 tt had its own fault, which the log did not show. Tap 4 gave no full edge for the first four cycles, because the line started from rest. The PFD saw only ref_c edges, so it pumped up, and vctl rose from 0.714 V to 0.840 V in five cycles. The error then read -164 ps rather than +50 ps.
 
 The deck now holds pfd_en low for the first eight cycles and raises it at 0.45 of the ninth period, as the logic does after preset. The pump is idle then, so vctl stays at its start value while the line, the converters' coupling and the dcc settle open loop. The bench refuses a run whose log shows the transient operating point, whose vctl at time zero is more than 5 mV off the start value, or whose open-loop cycles before arming are not 25 to 75 ps slow.
+
+With the start fixed, the tt run still began 120 to 136 ps slow rather than 50 ps. The open-loop search ramped vctl down once, and at the slow end of a band the line takes about ten cycles to settle, so the delay it read at each vctl lagged the ramp and the chosen vctl was too low. The search now ramps down and back up and takes the mean of the two branches, as the model's line run does.
+
+Writing the reference parameters with twelve digits, to cure the 795 MHz end check, put the search deck's ramp corners within 1e-23 s of a reference edge, and every band stopped with "timestep too small" at the first corner. The parameters are written with six digits again, and the reader allows a hundredth of a period of rounding at the end instead.

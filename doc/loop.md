@@ -6,50 +6,44 @@ The loop bench closes kaytap at 622 MHz with every analog block on transistors. 
 
 `python3 -m kaytap.loopbench` is the bench's command. signoff runs it once a corner with the corner's model header and the netlist of every block.
 
-1. The line, its bias, the reference path and the real tap loads (a converter and two interpolator pairs on every tap) run open loop with vctl ramped from 0.60 vdd to 0.35 vdd, once in each band. From the delay of every cycle the bench picks the band whose 804 ps point lies nearest the middle of the vctl window between the monitor's trips (0.37 vdd and 0.58 vdd, less 20 mV each), and the vctl at which the line is 50 ps slow. This stands in for the band search of the logic, which is not built yet.
-2. The closed loop starts from that band and vctl (`.ic` on the filter node), runs 120 reference cycles, takes a 50 ps step of the reference phase and runs 100 more.
-3. The measurement code reads tap 0, tap 4, vctl and the supply current and prints the figures below.
+1. Start point. Where the sampled model is present, the bench first runs the model's block measurement and fit at the corner (`modelbench.measure_and_fit`) and takes the band and start vctl from the model's fitted line curves. Otherwise the line, its bias, the reference path and the real tap loads run open loop, once in each band (`benches/loop_start.sp`, 45 cycles a band). vctl stays at 0.60 vdd for 15 cycles and then ramps down to 0.35 vdd over 30. The line settles slowly at the slow end of a band, so the delay read on the ramp lags vctl and the chosen start vctl lies too low. The tt run therefore starts about 130 ps slow rather than 50 ps (see the results). Either way the bench picks the band whose 804 ps point lies nearest the middle of the vctl window between the monitor's trips (0.37 vdd and 0.58 vdd, less 20 mV each), and the vctl at which the line is 50 ps slow. This stands in for the band search of the logic, which is not built yet.
+2. Open-loop start. The closed deck starts with the filter at that vctl (`.ic` on vctl) and pfd_en low, which clears the PFD's flops, so the pump is idle and holds vctl while the line, the converters' coupling and the dcc settle for 16 cycles. pfd_en rises at 0.45 of the 17th period, and the PFD arms on the next falling edge of ref_c.
+3. Closed run. The loop then runs from about 50 ps of line-delay error until the end of the run, 150 cycles in all at tt and ss and 100 at ff. There is no reference phase step. At tt vctl comes to rest about 80 cycles after pfd_en rises, but the error still wanders by 18 to 22 ps from cycle to cycle there, more than the lock flag's 10 ps, so tt and ss run 50 cycles more than the settling and the 20 lock cycles need. At ff vctl rests within 45 cycles of pfd_en.
+4. Measurement. The code reads tap 0, tap 4, vctl, the four sampling clocks and the supply current, checks the start and prints the figures below. Where the model is present the bench then compares the model's decay of the same initial error with the run's (`model.model_error_pct`).
 
 | Figure | Meaning |
 |---|---|
 | locked | 1 when over the last 20 cycles every error lies within 50 ps, the errors span 10 ps or less, the mean of the last 10 is within 2 ps of the 10 before, and vctl moves 2 mV or less |
-| phase_error_ps | absolute mean of the error over the last 20 cycles, the error being tap 4 rising minus tap 0 rising minus T/2 |
-| phase_error_before_step_ps | the same over the 20 cycles before the step |
+| phase_error_ps | static phase error, the absolute mean of the error over the last 20 cycles, the error being tap 4 rising minus tap 0 rising minus T/2 |
+| output_spacing_ps | the worst of the four sampling clocks' spacings (clock k to clock k+1, and clock 3 to the next clock 0) less T/4, each averaged over the last 20 cycles, at interpolator code 8 on every clock, edges taken at vdd/2 |
 | vctl_drift_mv | the largest move of vctl over the last 20 cycles |
-| settle_cycles | cycles after the step until the error stays within 5 ps of its final mean |
 | power_mw | supply power of the IP over the last 20 cycles, with four outputs loaded |
-| start_band, start_vctl_v | start point of the closed run, from the open-loop search |
-| cpu_s, start_cpu_s | CPU time of the closed run and of the search |
+| initial_error_ps | mean error of the 4 open-loop cycles before pfd_en rises |
+| initial_vctl_v | vctl at time zero |
+| settle_cycles | first cycle from which the error stays within 5 ps of its final mean (not printed where it never does) |
+| start_band, start_vctl_v, open_loop_lock_vctl_v | start point of the closed run |
+| model_error_pct | model against transistors on the decay of the initial error (printed only where the model is present) |
+| model_cpu_s or start_cpu_s, cpu_s, total_cpu_s | CPU time of the model's block runs or of the open-loop search, of the closed run, and their sum |
 
-The absolute value in phase_error_ps matters: a line that settles 60 ps too fast must fail the 25 ps row as surely as one 60 ps too slow. The vctl condition in locked matters too, because a loop pinned at the end of its range also shows a flat error. An early run chose a band that could not reach 804 ps, pumped vctl to the bottom of its range, and still read as locked on its errors alone.
+The absolute value in phase_error_ps matters: a line that settles 60 ps too fast must fail the 25 ps row as surely as one 60 ps too slow. The vctl condition in locked matters too, because a loop pinned at the end of its range also shows a flat error. An early run chose a band that could not reach 804 ps, pumped vctl to the bottom of its range, and still read as locked on its errors alone. The bench also logs the errors of the first 24 cycles on stderr, so a reader can see where the run really started.
 
-The tests in `tests/test_loop.py` and `tests/test_start.py` check these figures on edges of known delay, with early and late lines, swapped taps and both orders of a pick.
+The sampling clocks' spacing is measured at equal codes, so it shows the skew that the line and the interpolators add by themselves. One interpolator LSB at 622 MHz is 12.6 ps, and the row output_spacing holds the figure to that.
 
-## Results
+## Start check
 
-Runs of the committed design, schematic, from `signoff run signoff/kaytap.toml` in CI. A `signoff sim` run at ff gave the same figures.
+A failed operating point is the hazard here. Where gmin and source stepping both fail, ngspice falls back to its transient operating point and drops the `.ic` on vctl, and the run then starts wherever that transient left the filter. That happened at ff with pfd_en high (doc/failures/loop-start-point.md). The bench refuses a run whose log shows the transient operating point, or whose vctl at time zero lies more than 5 mV from the start vctl. Both say the `.ic` was lost. Where initial_error_ps lies outside 25 to 75 ps the bench logs it on stderr but keeps the run, because the line is then not where the start search put it, yet the closed run still settles from the error it had, and the model comparison is normalised to that error.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| locked | 1 | 1 | 1 |
-| phase_error_ps (after the step) | 20.5 | 49.6 | 35.6 |
-| vctl_drift_mv | 0.71 | 0.25 | 0.20 |
-| power_mw | 8.94 | 8.01 | 10.87 |
-| start_band | 1 | 0 | 2 |
-| cpu_s | 827 | 746 | 2050 |
-| start_cpu_s | 408 | 338 | 897 |
+The data file may end up to a hundredth of a period before the run's end, because ngspice's last point can miss tstop by the rounding of its steps. A run that stopped early is short by far more, and it still fails. At 795 MHz the data of a run ended 0.4 ps short, and the bench used to refuse it.
 
-At ff the DC operating point of the whole loop does not converge by gmin or source stepping, and ngspice falls back to its transient operating point, which drops the `.ic` on the filter node. That run therefore starts from vctl = 0, the maximum-delay end, instead of 50 ps from lock. The line is then longer than a period, the bench pairs the wrong edges for the first 130 cycles (phase_error_before_step_ps reads 5632 ps there and means nothing), and the loop pumps up and locks about 170 cycles in, at vctl = 0.93 V. So the loop acquires from the far end of the band at ff, but the run is not the one the bench intends, and the start at ff stays open until the operating point converges.
+The tests in `tests/test_loop.py`, `tests/test_loopbench.py`, `tests/test_start.py` and `tests/test_waveforms.py` check these figures on edges of known delay, with early and late lines, swapped taps and clocks, both orders of a pick, a missing clock, a fallen-back operating point and data that ends early or within rounding.
 
-The loop reaches and holds lock at every corner. The static phase error meets the 25 ps row at tt, with little margin, and misses it at ss and ff. Earlier runs of 300 cycles, before the run was cut to 220, gave 20.7 ps at tt and 48.4 ps at ss. Reading the taps of the earlier 300-cycle tt run shows where it comes from. The line's inner stages restore the duty cycle, so tap 4 is within 1.3 ps of 50%, and the loop settles where tap 4's falling edge, through the fb_c converter, meets the next tap 0 rising edge through the ref_c converter. The line delay then differs from T/2 by the difference of the two converters' delays. In the loop tap 4 swings about half as far as tap 0 (0.17 against 0.34 V pp differential at tt), and the converter's delay still follows the swing, so ref_c comes about 19 ps late against fb_c. Equal tap swings, or a converter whose delay does not follow the swing, will remove most of the error.
-
-A run with a 48/52 reference at tt (`python3 -m kaytap.loopbench --duty 0.48`, run by hand with the tt header and netlist) settles with D 20.0 ps above T/2, against 20.7 ps with 50/50. The dcc holds tap 0 at 11.7 ps above T/2 there, so the 32 ps of reference duty error hardly reaches the line. The dcc's own residual of 12 to 19 ps on tap 0 is above its 3 ps budget, and through the converter's AC coupling it does reach the static phase error, as the arming runs below show.
+RESULTS_PLACEHOLDER
 
 ## Start-up from preset and the arming flop
 
 Preset now pulls vctl to 0.62 vdd rather than to vdd. An early run from a preset to vdd slewed down at a fraction of the pump current, because at that vctl the up source has no headroom and the matching amplifier brings the down current down with it; vctl took 230 cycles to reach the window. At 0.62 vdd the steering pair is already fully over, so the line is still at its minimum delay.
 
-`benches/loop_arming.sp` starts the loop from preset in band 1 at tt, releases preset after 20 cycles and raises pfd_en at 0.10, 0.45 and 0.80 of a period after a reference edge in cycle 25. Each run is `python3 -m kaytap.loopbench --deck benches/loop_arming.sp --start-point FILE --cycles 260 --step-cycle 235` with the tt header and netlist, run by hand.
+`benches/loop_arming.sp` starts the loop from preset in band 1 at tt, releases preset after 20 cycles and raises pfd_en at 0.10, 0.45 and 0.80 of a period after a reference edge in cycle 25. Each run was `python3 -m kaytap.loopbench --deck benches/loop_arming.sp --start-point FILE --cycles 260 --step-cycle 235` with the tt header and netlist, run by hand while the bench still took a phase step (at cycle 235, after the figures below were read). The same runs are now made without `--step-cycle`.
 
 | pfd_en release | vctl at the end (V) | vctl_drift_mv | error at the end (ps) | locked |
 |---|---|---|---|---|
@@ -63,8 +57,19 @@ A longer run from the 0.45 T release (520 cycles, the step at cycle 495) shows t
 
 ## CPU time
 
-The loop bench's CPU time at each corner is in the table above (220 cycles, a 45-cycle search a band). At tt and ss the whole bench stays under 30 minutes. At ff it takes about 50 minutes, 15 of them in the search, because every time point there costs about twice the CPU time it does at tt, with about 90 points a cycle at both. That is past the 30 minutes a corner that a single transistor run may take, so the ff corner wants the specification's two-run form: a settling run with a behavioural line and divider fitted to the line bench at ff, and ten reference cycles on transistors alone, started in lock, which show the right count and a correction of the right sign. It is not built yet and stands on the pending list. The single transistor run at ff still runs in CI until then, within the bench's 90-minute limit.
+Every part of the bench prints its own CPU time: start_cpu_s for the open-loop search (or model_cpu_s for the model's block runs, where the model is present), cpu_s for the closed run and total_cpu_s for both. The loop's runs cost 5 to 6 s of CPU a cycle at tt and about 15 s at ff on this machine while it was fully loaded, with 50 time steps a cycle or more and the default reltol.
+
+CPU_PLACEHOLDER
 
 ## Comparison with the model
 
-The sampled model is not built yet, so the bench prints no model_error_pct and the row model_agreement is pending. A 50 ps reference phase step alone hardly shows the loop gain: the PFD sees the step for one cycle, and afterwards only the pump's correction of a times 50 ps (2.5 ps at a = 0.05) remains, so a model with zero or reversed gain would still agree within 20%. The comparison will therefore be made on the decay of a sustained error, the 50 ps line-delay offset with which every run starts, normalised to that offset. The bench already writes the per-cycle error and vctl to `loop_cycles.csv` for it.
+A 50 ps reference phase step alone hardly shows the loop gain: the PFD sees the step for one cycle, and afterwards only the pump's correction of a times 50 ps (2.5 ps at a = 0.05) remains, so a model with zero or reversed gain would still agree within 20%. The comparison is therefore made on the decay of a sustained error, the line-delay offset with which every run starts, normalised to that offset, and the run takes no phase step.
+
+The model is a part of its own (`kaytap/model.py` and `kaytap/modelbench.py`). The bench imports both where they are present and needs two functions of them:
+
+| Function | Called with | Returns |
+|---|---|---|
+| `modelbench.measure_and_fit(values, folder, timeout)` | the bench's settings, a `model` subfolder and the time-out | the fitted Parameters and the model bench's figures, cpu_s among them |
+| `model.model_error_pct(parameters, errors, initial_error, band)` | the errors in seconds from the first cycle after pfd_en rises, initial_error_ps in seconds, the start band | the difference of the two decays in percent of the initial error |
+
+Where either is missing the bench runs its own start search, logs why on stderr and prints no model_error_pct, so the row model_agreement fails rather than reading a value that was never measured. On this branch the model part is not present, so no run here has printed model_error_pct.

@@ -37,7 +37,35 @@ The data file may end up to a hundredth of a period before the run's end, becaus
 
 The tests in `tests/test_loop.py`, `tests/test_loopbench.py`, `tests/test_start.py` and `tests/test_waveforms.py` check these figures on edges of known delay, with early and late lines, swapped taps and clocks, both orders of a pick, a missing clock, a fallen-back operating point and data that ends early or within rounding.
 
-RESULTS_PLACEHOLDER
+## Results
+
+Runs of the committed deck on the schematic, made by hand with the header and netlist that `signoff sim signoff/kaytap.toml loop --corner CORNER` writes, through `kaytap.loopbench`. The closed runs reused the start point of an open-loop search run earlier the same day with the same search code, so start_cpu_s is that run's. ss was not run this round (see below). The machine was fully loaded during these runs, so the CPU times are higher than in CI.
+
+| Figure | tt | ff |
+|---|---|---|
+| locked | 1 | FF_LOCKED |
+| phase_error_ps | 22.2 | FF_PHASE |
+| output_spacing_ps | 32.6 | FF_SPACING |
+| vctl_drift_mv | 0.38 | FF_DRIFT |
+| power_mw | 8.94 | FF_POWER |
+| start_band | 1 | 2 |
+| start_vctl_v | 0.7135 | 0.8848 |
+| initial_vctl_v | 0.7135 | FF_VCTL |
+| initial_error_ps | 119.4 | FF_INITIAL |
+| cycles (paired errors) | 148 | FF_CYCLES |
+| start_cpu_s | 468 | 993 |
+| cpu_s | 899 | FF_CPU |
+| total_cpu_s | 1366 | FF_TOTAL |
+
+At both corners vctl held its start value exactly while pfd_en was low, so the `.ic` survived. At ff the operating point converged by true gmin stepping, where the CI run with pfd_en high had fallen back to the transient operating point. The first cycles' errors at tt (stderr of the run) are 6540, 4856, 3237, 1632 and 29 ps, then the same again, because tap 4 gives no full edge for the first ten cycles and each tap 0 edge is paired with a later tap 4 edge. From cycle 10 they read 27, 72, 102, 114, 132, 129, 138 and 128 ps as the line settles open loop, then fall from 93 ps after pfd_en rises. So the run starts about 120 ps from lock rather than 50 ps, which the bench logs, and the search's lag causes it (doc/failures/loop-start-point.md). FF_FIRST
+
+The static phase error misses the 25 ps row at ff and barely meets it at tt, for the reasons given in the earlier runs below. The sampling clocks' spacing misses its 12.6 ps row at both corners. At tt the four spacings at code 8 are those of L1 in the design review, about 30 ps either way of T/4, because the inner taps swing less than tap 0 and the output buffers turn that into skew. The line's regenerating stage is meant to fix it.
+
+At ss the open-loop search, run by hand with the ss header (105 C), printed `Fatal: Pclm = -0.00102272 is not positive` for bias_core's weak pull-up xs1 (pfet W = 0.42, L = 20) in every band, and the bench's log check refuses any run that prints "Fatal". The last CI run passed ss with the same check, so the cause is not understood yet.
+
+Earlier CI runs, of 220 cycles with a 50 ps step at cycle 120, read a static phase error of 20.5 ps at tt, 49.6 ps at ss and 35.6 ps at ff (the ff run started from vctl = 0). Reading the taps of an earlier 300-cycle tt run shows where the error comes from. The line's inner stages restore the duty cycle, so tap 4 is within 1.3 ps of 50%, and the loop settles where tap 4's falling edge, through the fb_c converter, meets the next tap 0 rising edge through the ref_c converter. The line delay then differs from T/2 by the difference of the two converters' delays. In the loop tap 4 swings about half as far as tap 0 (0.17 against 0.34 V pp differential at tt), and the converter's delay still follows the swing, so ref_c comes about 19 ps late against fb_c. Equal tap swings, or a converter whose delay does not follow the swing, will remove most of the error.
+
+A run with a 48/52 reference at tt (`python3 -m kaytap.loopbench --duty 0.48`, run by hand with the tt header and netlist, with the phase step) settled with D 20.0 ps above T/2, against 20.7 ps with 50/50. The dcc holds tap 0 at 11.7 ps above T/2 there, so the 32 ps of reference duty error hardly reaches the line. The dcc's own residual of 12 to 19 ps on tap 0 is above its 3 ps budget, and through the converter's AC coupling it does reach the static phase error, as the arming runs below show.
 
 ## Start-up from preset and the arming flop
 
@@ -59,7 +87,9 @@ A longer run from the 0.45 T release (520 cycles, the step at cycle 495) shows t
 
 Every part of the bench prints its own CPU time: start_cpu_s for the open-loop search (or model_cpu_s for the model's block runs, where the model is present), cpu_s for the closed run and total_cpu_s for both. The loop's runs cost 5 to 6 s of CPU a cycle at tt and about 15 s at ff on this machine while it was fully loaded, with 50 time steps a cycle or more and the default reltol.
 
-CPU_PLACEHOLDER
+At tt the whole bench takes 1366 s, 468 of them in the search and 899 in the 150-cycle closed run, within the 30 minutes a corner. At ff it takes FF_TOTAL s, 993 in the search and FF_CPU in the 100-cycle closed run. Every time point there costs two to three times what it does at tt, so ff stays past 30 minutes even with fewer cycles, and it wants the specification's two-run form: a settling run with a behavioural line and divider fitted to their benches at ff, and ten reference cycles on transistors alone, started in lock, which show the right count and a correction of the right sign, each figure naming its run. It is not built yet and stands on the pending list. Until then the single transistor run at ff runs in CI within the bench's 60-minute limit, and it is CI's long pole.
+
+Once the model part is merged, the model's block measurement replaces the search. Its line run (30 cycles a band against 45 here) gives the start point as well, so the search's cost drops out, but the model's pump and hold runs are added. The start search was not cut further. Its 15 cycles at the fast end let the dcc and the line settle before the ramp, and a faster ramp lags the line more, as the failed two-branch search showed.
 
 ## Comparison with the model
 

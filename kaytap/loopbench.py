@@ -65,8 +65,8 @@ MIN_POINTS_PER_CYCLE = 10
 END_ROUNDING = 0.01
 
 # The line runs with pfd_en low for ARM_CYCLES, so the pump holds the start vctl while the taps
-# and the converters' coupling settle (tap 4's offset takes about 12 cycles at tt), and pfd_en rises at ARM_PHASE of the next period. The
-# PFD arms on the following falling edge of ref_c.
+# and the converters' coupling settle (tap 4's offset takes about 12 cycles at tt). pfd_en
+# rises at ARM_PHASE of the next period, and the PFD arms on the following falling edge of ref_c.
 ARM_CYCLES = 16
 ARM_PHASE = 0.45
 

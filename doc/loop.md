@@ -8,7 +8,7 @@ The loop bench closes kaytap at 622 MHz with every analog block on transistors. 
 
 1. Start point. Where the sampled model is present, the bench first runs the model's block measurement and fit at the corner (`modelbench.measure_and_fit`) and takes the band and start vctl from the model's fitted line curves. Otherwise the line, its bias, the reference path and the real tap loads run open loop, once in each band (`benches/loop_start.sp`, 45 cycles a band). vctl stays at 0.60 vdd for 15 cycles and then ramps down to 0.35 vdd over 30. The line settles slowly at the slow end of a band, so the delay read on the ramp lags vctl and the chosen start vctl lies too low. The tt run therefore starts about 130 ps slow rather than 50 ps (see the results). Either way the bench picks the band whose 804 ps point lies nearest the middle of the vctl window between the monitor's trips (0.37 vdd and 0.58 vdd, less 20 mV each), and the vctl at which the line is 50 ps slow. This stands in for the band search of the logic, which is not built yet.
 2. Open-loop start. The closed deck starts with the filter at that vctl (`.ic` on vctl) and pfd_en low, which clears the PFD's flops, so the pump is idle and holds vctl while the line, the converters' coupling and the dcc settle for 16 cycles. pfd_en rises at 0.45 of the 17th period, and the PFD arms on the next falling edge of ref_c.
-3. Closed run. The loop then runs from about 50 ps of line-delay error until the end of the run, 150 cycles in all at tt and ss and 100 at ff. There is no reference phase step. At tt vctl comes to rest about 80 cycles after pfd_en rises, but the error still wanders by 18 to 22 ps from cycle to cycle there, more than the lock flag's 10 ps, so tt and ss run 50 cycles more than the settling and the 20 lock cycles need. At ff vctl rests within 45 cycles of pfd_en.
+3. Closed run. The loop then runs from about 50 ps of line-delay error until the end of the run, 150 cycles in all at tt and ss and 100 at ff. There is no reference phase step. At tt vctl comes to rest about 80 cycles after pfd_en rises, but a 110-cycle run still read an error that wandered by 18 to 22 ps over its last 20 cycles, more than the lock flag's 10 ps, while the 150-cycle run reads locked. So tt and ss run about 50 cycles more than the settling and the 20 lock cycles need. At ff vctl rests within 45 cycles of pfd_en.
 4. Measurement. The code reads tap 0, tap 4, vctl, the four sampling clocks and the supply current, checks the start and prints the figures below. Where the model is present the bench then compares the model's decay of the same initial error with the run's (`model.model_error_pct`).
 
 | Figure | Meaning |

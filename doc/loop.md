@@ -43,21 +43,23 @@ Runs of the committed deck on the schematic, made by hand with the header and ne
 
 | Figure | tt | ff |
 |---|---|---|
-| locked | 1 | FF_LOCKED |
-| phase_error_ps | 22.2 | FF_PHASE |
-| output_spacing_ps | 32.6 | FF_SPACING |
-| vctl_drift_mv | 0.38 | FF_DRIFT |
-| power_mw | 8.94 | FF_POWER |
+| locked | 1 | 0 |
+| phase_error_ps | 22.2 | 31.9 |
+| output_spacing_ps | 32.6 | 17.2 |
+| vctl_drift_mv | 0.38 | 0.41 |
+| power_mw | 8.94 | 10.82 |
 | start_band | 1 | 2 |
 | start_vctl_v | 0.7135 | 0.8848 |
-| initial_vctl_v | 0.7135 | FF_VCTL |
-| initial_error_ps | 119.4 | FF_INITIAL |
-| cycles (paired errors) | 148 | FF_CYCLES |
+| initial_vctl_v | 0.7135 | 0.8848 |
+| initial_error_ps | 119.4 | 85.3 |
+| cycles (paired errors) | 148 | 98 |
 | start_cpu_s | 468 | 993 |
-| cpu_s | 899 | FF_CPU |
-| total_cpu_s | 1366 | FF_TOTAL |
+| cpu_s | 899 | 1602 |
+| total_cpu_s | 1366 | 2596 |
 
-At both corners vctl held its start value exactly while pfd_en was low, so the `.ic` survived. At ff the operating point converged by true gmin stepping, where the CI run with pfd_en high had fallen back to the transient operating point. The first cycles' errors at tt (stderr of the run) are 6540, 4856, 3237, 1632 and 29 ps, then the same again, because tap 4 gives no full edge for the first ten cycles and each tap 0 edge is paired with a later tap 4 edge. From cycle 10 they read 27, 72, 102, 114, 132, 129, 138 and 128 ps as the line settles open loop, then fall from 93 ps after pfd_en rises. So the run starts about 120 ps from lock rather than 50 ps, which the bench logs, and the search's lag causes it (doc/failures/loop-start-point.md). FF_FIRST
+At both corners vctl held its start value exactly while pfd_en was low, so the `.ic` survived. At ff the operating point converged by true gmin stepping, where the CI run with pfd_en high had fallen back to the transient operating point. The first cycles' errors at tt (stderr of the run) are 6540, 4856, 3237, 1632 and 29 ps, then the same again, because tap 4 gives no full edge for the first ten cycles and each tap 0 edge is paired with a later tap 4 edge. From cycle 10 they read 27, 72, 102, 114, 132, 129, 138 and 128 ps as the line settles open loop, then fall from 93 ps after pfd_en rises. So the run starts about 120 ps from lock rather than 50 ps, which the bench logs, and the search's lag causes it (doc/failures/loop-start-point.md). At ff tap 4 gives full edges from the third cycle, the open-loop cycles settle at 70 to 97 ps before pfd_en rises (initial_error_ps 85.3), and the error falls to about 30 ps within 45 cycles of it.
+
+The ff run reads locked = 0 although it has settled: over its last 30 cycles vctl stays within 0.5 mV, and the mean of the error moves by less than 2 ps, but the error wanders by 11 to 12.6 ps from cycle to cycle, just over the lock flag's 10 ps. An earlier ff run of this round (pfd_en rising after 8 cycles, 100 cycles) read 7.6 to 10 ps over its last windows and locked = 1, and the CI run of 220 cycles read locked = 1. The wander comes from tap 4's small swing at the converter, and the regenerating line stage should shrink it. A longer ff run would cost CPU that the corner doesn't have, so it was not run.
 
 The static phase error misses the 25 ps row at ff and barely meets it at tt, for the reasons given in the earlier runs below. The sampling clocks' spacing misses its 12.6 ps row at both corners. At tt the four spacings at code 8 are those of L1 in the design review, about 30 ps either way of T/4, because the inner taps swing less than tap 0 and the output buffers turn that into skew. The line's regenerating stage is meant to fix it.
 
@@ -85,9 +87,9 @@ A longer run from the 0.45 T release (520 cycles, the step at cycle 495) shows t
 
 ## CPU time
 
-Every part of the bench prints its own CPU time: start_cpu_s for the open-loop search (or model_cpu_s for the model's block runs, where the model is present), cpu_s for the closed run and total_cpu_s for both. The loop's runs cost 5 to 6 s of CPU a cycle at tt and about 15 s at ff on this machine while it was fully loaded, with 50 time steps a cycle or more and the default reltol.
+Every part of the bench prints its own CPU time: start_cpu_s for the open-loop search (or model_cpu_s for the model's block runs, where the model is present), cpu_s for the closed run and total_cpu_s for both. The closed runs cost 6.0 s of CPU a cycle at tt and 16 s at ff on this machine while it was fully loaded, with 50 time steps a cycle or more and the default reltol.
 
-At tt the whole bench takes 1366 s, 468 of them in the search and 899 in the 150-cycle closed run, within the 30 minutes a corner. At ff it takes FF_TOTAL s, 993 in the search and FF_CPU in the 100-cycle closed run. Every time point there costs two to three times what it does at tt, so ff stays past 30 minutes even with fewer cycles, and it wants the specification's two-run form: a settling run with a behavioural line and divider fitted to their benches at ff, and ten reference cycles on transistors alone, started in lock, which show the right count and a correction of the right sign, each figure naming its run. It is not built yet and stands on the pending list. Until then the single transistor run at ff runs in CI within the bench's 60-minute limit, and it is CI's long pole.
+At tt the whole bench takes 1366 s, 468 of them in the search and 899 in the 150-cycle closed run, within the 30 minutes a corner. At ff it takes 2596 s, 993 in the search and 1602 in the 100-cycle closed run. Every time point there costs two to three times what it does at tt, so ff stays past 30 minutes even with fewer cycles, and it wants the specification's two-run form: a settling run with a behavioural line and divider fitted to their benches at ff, and ten reference cycles on transistors alone, started in lock, which show the right count and a correction of the right sign, each figure naming its run. It is not built yet and stands on the pending list. Until then the single transistor run at ff runs in CI within the bench's 60-minute limit, and it is CI's long pole.
 
 Once the model part is merged, the model's block measurement replaces the search. Its line run (30 cycles a band against 45 here) gives the start point as well, so the search's cost drops out, but the model's pump and hold runs are added. The start search was not cut further. Its 15 cycles at the fast end let the dcc and the line settle before the ramp, and a faster ramp lags the line more, as the failed two-branch search showed.
 

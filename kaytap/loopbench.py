@@ -341,7 +341,8 @@ def model_missing():
 
 def model_start(parameters, reference, vdd):
     """Start point from the model's fitted line curves, as the own search would pick it."""
-    curves = {index: (np.asarray(band.vctl_v), np.asarray(band.delay_s)) for index, band in enumerate(parameters.bands)}
+    curves = {index: (np.asarray(band.vctl_v), np.asarray(band.delay_s))
+              for index, band in enumerate(parameters.bands) if band is not None}
     return start.choose(curves, reference.period / 2, LOCK_OFFSET, trip_window(vdd))
 
 
@@ -408,7 +409,7 @@ def run(arguments):
     # comparison with the model's decay of the same initial error
     if parameters is not None:
         armed = errors[np.searchsorted(times, reference.arm_time):]
-        difference = model.model_error_pct(parameters, armed, figures["initial_error_ps"] * 1e-12, band=band)
+        difference = model.model_error_pct(parameters, armed, band=band)
         print(f"model_error_pct = {difference:.4f}")
     elif not arguments.start_point:
         print(f"loopbench: model_error_pct not printed, {missing}", file=sys.stderr)

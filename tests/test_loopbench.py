@@ -142,10 +142,10 @@ def test_model_hook_sets_the_start_and_prints_the_comparison(tmp_path, monkeypat
 
     def measure_and_fit(values, folder, timeout):
         calls.append(("fit", values["SIGNOFF_CORNER"]))
-        return SimpleNamespace(bands=(band,)), {"cpu_s": 12.5}
+        return SimpleNamespace(bands=(band, None)), {"cpu_s": 12.5}
 
-    def model_error_pct(parameters, errors, initial_error, band):
-        calls.append(("compare", len(errors), round(initial_error * 1e12), band))
+    def model_error_pct(parameters, errors, band):
+        calls.append(("compare", len(errors), round(errors[0] * 1e12), band))
         return 3.25
 
     monkeypatch.setattr(loopbench, "modelbench", SimpleNamespace(measure_and_fit=measure_and_fit))

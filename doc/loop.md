@@ -102,6 +102,6 @@ The model is a part of its own (`kaytap/model.py` and `kaytap/modelbench.py`). T
 | Function | Called with | Returns |
 |---|---|---|
 | `modelbench.measure_and_fit(values, folder, timeout)` | the bench's settings, a `model` subfolder and the time-out | the fitted Parameters and the model bench's figures, cpu_s among them |
-| `model.model_error_pct(parameters, errors, initial_error, band)` | the errors in seconds from the first cycle after pfd_en rises, initial_error_ps in seconds, the start band | the difference of the two decays in percent of the initial error |
+| `model.model_error_pct(parameters, errors, band=band)` | the errors in seconds from the first cycle after pfd_en rises, and the start band | the rms difference of the two decays, each normalised to its initial error, in percent |
 
 Where either is missing the bench runs its own start search, logs why on stderr and prints no model_error_pct, so the row model_agreement fails rather than reading a value that was never measured. On this branch the model part is not present, so no run here has printed model_error_pct.

@@ -9,8 +9,8 @@ class StartError(ValueError):
     """No band reaches the wanted delay inside the vctl window."""
 
 
-def delay_curve(time, tap0p, tap0n, tap4p, tap4n, control, settle_time, hysteresis=0.02):
-    """Line delay of every cycle after settle_time, against vctl at tap 0's edge.
+def delay_samples(time, tap0p, tap0n, tap4p, tap4n, control, settle_time, hysteresis=0.02):
+    """Time, vctl and line delay of every cycle after settle_time, vctl taken at tap 0's edge.
 
     Each tap 0 rising edge is paired with the first tap 4 rising edge after it, which holds
     while the line is shorter than a period.
@@ -23,7 +23,13 @@ def delay_curve(time, tap0p, tap0n, tap4p, tap4n, control, settle_time, hysteres
     starts, delays = starts[keep], tap4[following[keep]] - starts[keep]
     if starts.size < 4:
         raise StartError(f"only {starts.size} line delays after {settle_time:.3g} s")
-    return np.interp(starts, time, control), delays
+    return starts, np.interp(starts, time, control), delays
+
+
+def delay_curve(time, tap0p, tap0n, tap4p, tap4n, control, settle_time, hysteresis=0.02):
+    """Line delay of every cycle after settle_time, against vctl at tap 0's edge."""
+    _, values, delays = delay_samples(time, tap0p, tap0n, tap4p, tap4n, control, settle_time, hysteresis)
+    return values, delays
 
 
 def vctl_for(control, delays, target):

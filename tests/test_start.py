@@ -48,3 +48,4 @@ def test_delay_curve_of_a_known_line():
     with pytest.raises(StartError):
         delay_curve(time, np.sin(phase0), -np.sin(phase0), np.sin(phase4), -np.sin(phase4), control,
                     settle_time=38 * PERIOD)
+

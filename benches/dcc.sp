@@ -62,11 +62,11 @@ xreplica vdd 0 pb vctl line_en vbn replica_bias
 
 * line front in band 1
 xdummy1 vdd 0 drivep driven prep pren vbn delay_stage
-xbankpre vdd 0 prep pren logic_low logic_high load_bank
+xbankpre vdd 0 prep pren logic_high logic_low logic_low load_bank
 xdummy2 vdd 0 prep pren tap0p tap0n vbn delay_stage
-xbank0 vdd 0 tap0p tap0n logic_low logic_high load_bank
+xbank0 vdd 0 tap0p tap0n logic_high logic_low logic_low load_bank
 xstage1 vdd 0 tap0p tap0n tap1p tap1n vbn delay_stage
-xbank1 vdd 0 tap1p tap1n logic_low logic_high load_bank
+xbank1 vdd 0 tap1p tap1n logic_high logic_low logic_low load_bank
 
 * tap 0 loads of the top level
 xconv0 vdd 0 pb line_en tap0p tap0n ref_c converter

@@ -63,7 +63,7 @@ xdl vddl 0 inp inn vbn band1 band0 t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n delay
 * Every tap carries a converter and two interpolator pairs, tap 4 through the
 * dummy interpolator, and tap 0 the dcc input. The sampling buffers behind the
 * interpolators are left out, being two stages away from the taps.
-xdcc vddt 0 pb en t0p t0n trim dcc
+xdcc vddt 0 pb en 0 t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n trim dcc
 xconv0 vddt 0 pb en t0p t0n ref_c converter
 xconv1 vddt 0 pb en t1p t1n conv1_out converter
 xconv2 vddt 0 pb en t2p t2n tap2_c converter

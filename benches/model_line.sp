@@ -25,7 +25,7 @@ xhigh high_level logic_high vddb 0 bench_level
 * line, its bias and the reference path as in the top level
 xbias vdd 0 pb bias_core
 xrefbuf vdd 0 pb ref logic_high trim drivep driven refd ref_buffer
-xdcc vdd 0 pb logic_high tap0p tap0n trim dcc
+xdcc vdd 0 pb logic_high logic_low tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n trim dcc
 xline vdd 0 drivep driven vbn band1 band0 tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n delay_line
 xreplica vdd 0 pb vctl logic_high vbn replica_bias
 

@@ -55,7 +55,7 @@ vref refs 0 pulse(0 {vdd} 0 40p 40p {period/2-40p} {period})
 xclock refs ref vddb 0 bench_clock
 xbias vdd 0 pb bias_core
 xrefbuf vdd 0 pb ref logic_high trim drivep driven refd ref_buffer
-xdcc vdd 0 pb logic_high tap0p tap0n trim dcc
+xdcc vdd 0 pb logic_high logic_low tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n trim dcc
 xline vdd 0 drivep driven vbn band1 band0 tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n delay_line
 xreplica vdd 0 pb vctl logic_high vbn replica_bias
 

@@ -173,11 +173,32 @@ def settings():
     return values
 
 
+# Lines of a deck written for signoff sim that the header and netlist already give
+SUPPLIED_LINE = re.compile(r"^\s*(\.lib\s|\.include\s+\S*\.\./spice/|\.param\s+vdd\s*=)", re.IGNORECASE)
+RELATIVE_INCLUDE = re.compile(r"^(\s*\.include\s+)([^\s/$\"]+)\s*$", re.IGNORECASE)
+
+
+def own_body(body, deck_folder):
+    """A deck's body without the models, cells and supply that the header and netlist give, and
+    with its includes of bench files made absolute, so that it runs from another folder."""
+    lines = []
+    for line in body.splitlines():
+        if SUPPLIED_LINE.match(line):
+            continue
+        match = RELATIVE_INCLUDE.match(line)
+        if match and (deck_folder / match.group(2)).is_file():
+            line = f'{match.group(1)}"{(deck_folder / match.group(2)).resolve()}"'
+        lines.append(line)
+    return "\n".join(lines)
+
+
 def write_deck(folder, body_deck, header, netlist, corner, reference, vdd, name="loop.sp"):
     body_deck = Path(body_deck)
     if not body_deck.is_file():
         raise BenchError(f"no bench deck {body_deck}")
     body = body_deck.read_text().split("\n", 1)
+    if len(body) > 1:
+        body[1] = own_body(body[1], body_deck.parent)
     (folder / REFERENCE_FILE).write_text(reference.source(vdd))
     deck = folder / name
     deck.write_text(

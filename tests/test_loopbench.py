@@ -176,3 +176,17 @@ def test_missing_model_prints_no_comparison(monkeypatch):
     monkeypatch.setattr(loopbench, "model", SimpleNamespace())
     monkeypatch.setattr(loopbench, "modelbench", SimpleNamespace(measure_and_fit=None))
     assert "model.model_error_pct" in loopbench.model_missing()
+
+
+def test_own_body_drops_supplied_lines_and_resolves_bench_includes(tmp_path):
+    from kaytap import loopbench
+
+    (tmp_path / "drivers.sp").write_text("* drivers\n")
+    body = ("\n.lib /opt/pdk/x.lib tt\n.include ../spice/bias_core.sp\n.param vdd=1.8\n"
+            ".include drivers.sp\n.include ref.pwl.sp\n.param vstart=0.8\nxa a b c\n")
+    text = loopbench.own_body(body, tmp_path)
+    assert ".lib" not in text and "bias_core" not in text and "vdd=1.8" not in text
+    assert f'.include "{(tmp_path / "drivers.sp").resolve()}"' in text
+    # a file of the run folder stays relative
+    assert ".include ref.pwl.sp" in text
+    assert ".param vstart=0.8" in text and "xa a b c" in text

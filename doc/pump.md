@@ -99,22 +99,22 @@ Every figure here is from the schematic. The pump bench (bench `pump`) takes pb 
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| null_skew_ps | 0.63 | 1.28 | 1.96 |
-| null_slope_fc_per_ps | 0.405 | 0.332 | 0.318 |
+| null_skew_ps | 0.96 | 1.28 | 1.96 |
+| null_slope_fc_per_ps | 0.319 | 0.332 | 0.318 |
 | split_on_ps | 1.66 | 2.64 | 1.15 |
-| split_off_ps | 0.98 | 1.03 | 0.83 |
-| split_pump_ps | -0.05 | -0.33 | 1.64 |
+| split_off_ps | 0.99 | 1.03 | 0.83 |
+| split_pump_ps | 0.29 | -0.33 | 1.64 |
 | ref_to_up_ps | 143.7 | 193.8 | 107.4 |
 | fb_to_dn_ps | 141.9 | 191.1 | 106.2 |
 | reset_ps | 118.8 | 144.4 | 95.0 |
-| i_up_lo_ua | 208.27 | 155.88 | FF9 |
-| i_dn_lo_ua | 207.90 | 155.99 | FF10 |
-| i_up_hi_ua | 207.52 | 155.23 | FF11 |
-| i_dn_hi_ua | 207.43 | 155.53 | FF12 |
-| pump_mismatch_pct | 0.18 | 0.19 | FF13 |
-| hold_leak_na | 0.0006 | 0.016 | FF14 |
+| i_up_lo_ua | 156.74 | 155.88 | 156.48 |
+| i_dn_lo_ua | 156.76 | 155.99 | 156.45 |
+| i_up_hi_ua | 156.16 | 155.23 | 155.88 |
+| i_dn_hi_ua | 156.45 | 155.53 | 156.31 |
+| pump_mismatch_pct | 0.18 | 0.19 | 0.28 |
+| hold_leak_na | 0.0006 | 0.016 | 0.0006 |
 
-The tt column was run at pump code 10 (about 208 uA), because the bench's code inputs were inverted in that run. ss and ff are at the nominal code 01. The fit's slope near the null (null_slope_fc_per_ps) is printed with the null and is discussed above. hold_leak_out_na gives the leakage with its sign (positive flows out of vctl).
+Every column is at the nominal pump code 01. Every column comes from this round's runs on the merged design. The fit's slope near the null (null_slope_fc_per_ps) is printed with the null and is discussed above. hold_leak_out_na gives the leakage with its sign (positive flows out of vctl).
 
 The hold bench (bench `hold`) holds vctl on every device that sits on it in standby: the pump in hold with its inputs at the PFD's rest levels, the filter with preset low, the monitor with search low, the replica bias with line_en low (its steering gate on vctl), the bias core, and 10 fF of wire. One copy starts at vstart = 0.8 V by .ic and floats for 1 ms, and a second copy is held at 0.8 V by a source that gives the current directly (leak_na, positive into vctl). The bench prints vctl_start_v and prints no droop when the start missed 0.8 V by 5 mV or more, so a failed operating point that drops the .ic fails the row instead of passing it. The row held_droop runs it at 105 C on every corner:
 

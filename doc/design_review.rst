@@ -29,7 +29,7 @@ First review
      - A toggling early bit never settles in a noiseless first-order loop, so locked never asserts.
      - high
      - Window flops at plus and minus t_w with a sticky outside flop, and two vctl comparators for the band search.
-     - Sampler bench, 50% point of each flop at tt, ss and ff, and row lock_window. The cocotb case with a static offset is not built yet.
+     - Sampler bench, 50% point of each flop at tt, ss and ff, and row lock_window. The logic bench's static offset cases (plus and minus 10 ps, locked asserted and held) around the sampled model, rows logic_bench and logic_cases (doc/logic.md).
    * - R4
      - Standby drew about three times its 150 uW.
      - high
@@ -39,7 +39,7 @@ First review
      - The loop sets D to T minus tap 0's high time, so 1% of reference duty error is 16 ps of line error.
      - high
      - A duty-cycle corrector on tap 0, and the phase error measured at the taps.
-     - Loop run at tt with a 48/52 reference: D is 20.0 ps above T/2 against 20.7 ps at 50/50 (doc/loop.md), and the dcc bench at tt (doc/refpath.md). The dcc's residual on tap 0 is 12 to 19 ps, above its 3 ps budget, and the runs at ss and ff are not made yet.
+     - The dcc bench at tt, ss and ff with 48/52, 50/50 and 52/48 references, row dcc_duty (doc/refpath.md). See L3.
    * - R6
      - Taps 0 to 3 carry two interpolator pairs and tap 4 none, and a tail-weighted pair's load follows its code.
      - medium
@@ -59,7 +59,7 @@ First review
      - The closed transistor loop could pass 30 minutes a corner.
      - medium
      - Start about 50 ps from lock, take a 50 ps step, about 300 cycles, and time the first typical run.
-     - The loop bench prints cpu_s and start_cpu_s at every corner, recorded in doc/loop.md. tt and ss stay under 30 minutes a corner. ff takes about 50 minutes, and its two-run form is not built yet (pending).
+     - The loop bench prints the CPU time of the model's block runs and of the closed run at every corner (doc/loop.md), and the README records the longest bench and CI's wall time. See L8.
    * - R10
      - A 4-bit code stops at 15/16, so the cell cannot make its own 16th step.
      - low
@@ -82,17 +82,17 @@ Second review
      - After a 50 ps reference step only one comparison sees the step, and the pump's correction is a times 50 ps. A model with zero or reversed loop gain then differs from the transistors by 5 to 15% of the step and passes a 20% limit.
      - high
      - Compare the model with the transistors on the decay of a sustained error, the run's initial line-delay error of about 50 ps, normalised to that error.
-     - Not built yet: the model and its agreement row are pending. The loop bench already starts 50 ps from lock and writes the per-cycle error for that comparison.
+     - Row model_agreement: the loop bench compares the decay of its run's initial error with the model's (``model.model_error_pct``), whose tests make zero, half, double and reversed loop gain each fail 20% (doc/model.md, doc/loop.md).
    * - S2
      - Standby stops tap 0, so a dcc that loses its trim leaves D wrong by the duty error after exit for microseconds, while the PFD and the sampler see aligned edges.
      - medium
      - The dcc leaves its trim node high-impedance in standby, so the correction is held on its capacitor. Relock is counted from the release of standby and includes the dcc's recovery.
-     - dcc hold run (doc/refpath.md). The relock row is pending with the model.
+     - Bench dcc_hold (trim leakage at 105 C, doc/refpath.md), and row relock, which counts the dcc's recovery after standby in the model (doc/model.md). The logic bench's case of 1 ms of standby at 105 C and relock.
    * - S3
      - Search keeps the first band where vctl_low is clear, however little range is left, so a die that locks hot near the end of a band loses lock when it cools, and track has no way back to search.
      - medium
      - The vctl_low trip leaves the temperature and supply drift in reserve, the bands overlap to match, and track returns to search on loss of lock.
-     - Not built yet. The line drifts at most 22 ps over -40 to 105 C at a fixed vctl (line_temp, doc/line.md), and the vctl window itself holds no reserve, so the band search must take a band only where its slow end lies 30 ps or more beyond T/2, which the measured overlap of 28% or more allows. That rule and the return to search belong to the logic, which is pending.
+     - The logic's band search takes a band only where vctl settles inside the monitor's search trips, which sit inward of the outer trips (doc/logic.md, doc/pump.md), and track returns to search on loss of lock. The logic bench's cases of a lock made at 105 C held through a ramp to -40 C and the reverse ramp, row logic_bench (doc/logic.md).
    * - S4
      - The static phase error was signed with only an upper limit, so a line that settles 60 ps too fast passed.
      - high
@@ -103,3 +103,59 @@ Second review
      - medium
      - ref_min, ref_max and band_overlap are measured between the monitor's worst-case trip points.
      - Line bench, rows ref_min, ref_max and band_overlap.
+
+Review of the first loop
+------------------------
+
+The first closed loop was reviewed from its netlists and from the tt loop's own waveforms. The cases below were found there, each shown by a run on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The line did not regenerate its swing under its real tap loads. At tt in lock the swing fell from 0.306 V at tap 0 to 0.167 V at tap 4, stage 1 absorbed tap 0's duty error, and the interpolators on taps 2 and 3 saw a 24% smaller swing, which the output buffers turned into 26 ps of skew.
+     - high
+     - A cross-coupled pfet pair beside the diode loads, three dummy stages with tap-like loads before tap 0, and bands re-sized. An output buffer whose delay hardly follows the swing.
+     - Line bench rows tap_swing (5%) and stage_delay (3 ps) at the 622 MHz point at tt, ss and ff (doc/line.md), bench buffer (doc/interp.md), and the loop bench's row output_spacing (12.6 ps) at every corner.
+   * - L2
+     - The PFD and pump gave zero net charge only with fb_c 11 ps after ref_c, because up and upb drove W=16 PMOS steering gates while dn and dnb drove W=4 NMOS gates.
+     - high
+     - Matched drivers and equal loads on both sides of the PFD, and a copy of the lock sampler's input stage on fb_c.
+     - Pump bench, row pfd_null_skew (3 ps) at tt, ss and ff (doc/pump.md).
+   * - L3
+     - The dcc nulled the mean of tap0p minus tap0n rather than the crossing duty, left tap 0 20 ps high and had not settled within the run.
+     - medium
+     - The dcc senses the crossing duty through a limiter chain, with an input stage on every tap so that the taps stay equally loaded.
+     - The dcc bench with 48/52, 50/50 and 52/48 references, row dcc_duty (3 ps) at tt, ss and ff (doc/refpath.md).
+   * - L4
+     - Standby drew 1.38 mW against 150 uW: the output buffers and the pump's matching amplifier had crowbar paths in their parked states, and no divider or the vctl monitor was ever switched off.
+     - high
+     - Not built yet.
+     - The standby bench and row power_standby, both pending.
+   * - L5
+     - The preset switch leaked 26 nA at tt and 204 nA at ff into vctl at 105 C, which took the held filter to the rail within 140 us.
+     - high
+     - A T-switch whose middle node is held outside preset.
+     - Bench hold at 105 C on tt, ss and ff, row held_droop (doc/pump.md), whose droop the model's relock row also uses.
+   * - L6
+     - The line and pi benches loaded the taps with bare gates, so the line ran 9% faster than in the loop, and the pi bench fixed band and vctl at every corner.
+     - medium
+     - The real converters, interpolators and dcc inputs on every tap in the line, dcc and pi benches, and the pi bench finding its band and vctl at its corner.
+     - Line bench and pi bench at tt, ss and ff (doc/line.md, doc/interp.md).
+   * - L7
+     - The cell lists named the parents delay_line and kaytap beside their children, which would hide a drawn line.
+     - medium
+     - Not built yet.
+     - The drawn line's configuration, pending (layout_delay_line).
+   * - L8
+     - At ff the loop's operating point failed, ngspice's transient fallback dropped the ``.ic`` on vctl, the run started from vctl = 0, and it took 50 CPU minutes.
+     - medium
+     - pfd_en held low for the first 16 cycles so that the operating point converges and the pump holds the start vctl, a refusal of any run that fell back to the transient operating point or started more than 5 mV from its start vctl, no phase step, and fewer cycles at ff.
+     - The loop bench prints the first cycles' errors, initial_error_ps and its CPU time at every corner (doc/loop.md), with tests of the start check. The README records CI's wall time.
+

@@ -80,10 +80,9 @@ START_ERROR_RANGE = (0.5 * LOCK_OFFSET, 1.5 * LOCK_OFFSET)
 TRANSIENT_OPERATING_POINT = "Transient op started"
 
 # Cycles of the closed run: the open-loop start, the settling of the initial error and the 20
-# lock cycles. At tt vctl settles about 80 cycles after pfd_en rises, but the error still
-# wanders by 18 to 22 ps peak to peak there, so tt and ss get 150. ff settles within 45.
+# lock cycles. vctl comes to rest 80 to 100 cycles after pfd_en rises, so every corner gets 150.
 RUN_CYCLES = 150
-CORNER_CYCLES = {"ff": 100}
+CORNER_CYCLES = {}
 
 
 @dataclass(frozen=True)
@@ -445,8 +444,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kaytap.loopbench")
     parser.add_argument("--deck", default=os.environ.get(DECK_VARIABLE, str(DEFAULT_DECK)),
                         help=f"bench deck (default ${DECK_VARIABLE} or benches/loop.sp)")
-    parser.add_argument("--cycles", type=int, help=f"reference cycles in the run (default {RUN_CYCLES}, "
-                        f"or {', '.join(f'{count} at {corner}' for corner, count in CORNER_CYCLES.items())})")
+    parser.add_argument("--cycles", type=int, help=f"reference cycles in the run (default {RUN_CYCLES}"
+                        + "".join(f", {count} at {corner}" for corner, count in CORNER_CYCLES.items()) + ")")
     parser.add_argument("--frequency", type=float, default=Reference.frequency, help="reference frequency in Hz")
     parser.add_argument("--duty", type=float, default=Reference.duty, help="reference duty cycle")
     parser.add_argument("--start-point", help="file of start parameters to use instead of the start search")

@@ -9,7 +9,7 @@ Each analog block is one subcircuit in `spice/NAME.sp`. The ports below are the 
 | Supply | `vdd` 1.71 to 1.89 V, `vss` 0 V. Benches feed `vdd` from `{vdd}`. |
 | Bias | `pb` is the gate of the bias core's PMOS mirror. A `pfet_01v8` of W = 2 um, L = 1 um with its source on `vdd` and its gate on `pb` gives the unit current Iu, 10 uA at tt. Blocks make their own currents from `pb` with such devices (wider W for more current, same L). |
 | Logic levels | CMOS, 0 and `vdd`. Active high unless the name ends in `b`. |
-| Line taps | Differential pairs `tapKp`, `tapKn` (K = 0..4), common mode about 0.45 to 0.95 V over corners and vctl, differential swing of 0.15 to 0.5 V pp. The `p` side rises on the rising edge of tap K. The stages, converters and interpolators couple a tap in through MIM, so its common mode does not set their bias. |
+| Line taps | Differential pairs `tapKp`, `tapKn` (K = 0..4), common mode about 0.45 to 0.95 V over corners and vctl, differential swing of about 0.3 to 0.75 V pp at the 622 MHz point (line bench). The `p` side rises on the rising edge of tap K. The stages, converters and interpolators couple a tap in through MIM, so its common mode does not set their bias. |
 | vctl | Higher vctl gives more tail current and less delay. `preset` pulls vctl to the minimum-delay end. |
 | Band | `band1 band0`, 0 is the fastest band. |
 | Standby | `line_en` low turns off the line, replica OTA, converters, samplers, interpolators and buffers. |
@@ -41,7 +41,7 @@ Each analog block is one subcircuit in `spice/NAME.sp`. The ports below are the 
 | Signal | Meaning |
 |---|---|
 | ref | CMOS reference input, 450 to 800 MHz |
-| outp, outn (ref_buffer) | complementary drive of the dummy stage in front of tap 0 |
+| outp, outn (ref_buffer) | complementary drive of the first of the three dummy stages in front of tap 0 |
 | refd | always-on CMOS copy of the reference for the divider |
 | trim | dcc output, sets the duty cycle of the reference buffer |
 | ref_c | CMOS tap 0 from its converter |
@@ -49,7 +49,7 @@ Each analog block is one subcircuit in `spice/NAME.sp`. The ports below are the 
 | tap2_c | CMOS tap 2 from its converter, for the harmonic flop |
 | up, upb, dn, dnb | PFD outputs and complements; up raises vctl (less delay) |
 | pump1 pump0 | pump current code |
-| hold | pump sources off, vctl held |
+| hold | pump sources off and vctl held; the dcc holds its trim on its capacitor |
 | preset | pulls vctl to the minimum-delay end |
 | search | high during band search, moves both vctl_monitor trips inward by about 35 mV |
 | pfd_en | arms the PFD through a flop on the falling edge of ref_c |

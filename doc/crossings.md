@@ -1,0 +1,50 @@
+# Crossings
+
+The specification's corners pair slow transistors with hot and low supply, and fast transistors with cold and high supply, and they move the resistors and capacitors with the transistors. The crossings below take the combinations that those corners leave out: slow transistors cold, fast transistors hot at the low supply, and the passives against the transistors. They are defined in `benches/crossings/crossings.toml`, which includes the project's configuration and adds six corners, so any bench runs at them with
+
+    signoff sim benches/crossings/crossings.toml BENCH --corner NAME -j 1
+
+The crossings are not in CI. Every figure here is from the schematic.
+
+| Crossing | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold | ss | 1.71 V | -40 C | high |
+| ff_low_hot | ff | 1.71 V | 105 C | low |
+| tt_rc_high | tt | 1.8 V | 27 C | high |
+| tt_rc_low | tt | 1.8 V | 27 C | low |
+| ss_rc_low | ss | 1.71 V | 105 C | low |
+| ff_rc_high | ff | 1.89 V | -40 C | high |
+
+## PFD, pump and lock sampler
+
+Benches `pump` and `sampler` on the design as merged before the pump's slow-cold change. The rows are pfd_reset (250 ps), pump_match (2%), pfd_null_skew (3 ps) and lock_window (25 ps or more).
+
+| Crossing | reset_ps | pump_mismatch_pct | null_skew_ps | pump up current at V_LO (uA) | t_w_ps |
+|---|---|---|---|---|---|
+| ss_cold | 161.6 | 2.24 (missed) | -18.8 (missed) | 92.1 | 110.0 |
+| ff_low_hot | 110.6 | 0.04 | 2.73 | 209.1 | 78.5 |
+| tt_rc_high | 118.8 | 0.63 | 1.01 | 122.9 | 84.0 |
+| tt_rc_low | 118.8 | 0.04 | 0.66 | 207.8 | 84.0 |
+| ss_rc_low | 144.4 | 0.02 | 0.26 | 230.5 | 112.0 |
+| ff_rc_high | 95.0 | 1.32 | 2.58 | 83.5 | 65.6 |
+
+At ss_cold the pump's current falls to 92 uA and the pump itself, not the PFD's timing, gives 18.8 ps of offset (split_pump_ps -18.8, split_on and split_off 1.17 ps each). The pump current follows the resistor corner, from 84 to 231 uA over the crossings against about 156 uA at the three corners, and the loop bandwidth follows it.
+
+## Output buffer
+
+Bench `buffer`, driven alone from an interpolator-like source of 367 mV pp.
+
+| Crossing | delay (ps) | delay change for 24% less swing (ps) | duty error (%) |
+|---|---|---|---|
+| ss_cold | 640.0 | 2.25 | -1.64 |
+| ff_low_hot | 396.0 | 6.73 | 1.19 |
+| tt_rc_high | 509.3 | 3.99 | -1.48 |
+| tt_rc_low | 403.2 | 4.80 | 1.31 |
+| ss_rc_low | 456.2 | 7.60 | 3.44 |
+| ff_rc_high | 515.3 | 1.00 | -4.88 |
+
+The buffer's duty error reaches -4.9% at ff_rc_high and 3.4% at ss_rc_low, against -0.7 to 1.5% at the three corners. The specification sets no limit on the sampling clocks' duty, so it is recorded here and not listed.
+
+## Not run yet
+
+The line, dcc, pi, hold and loop benches have not been run at the crossings.

@@ -11,7 +11,7 @@
 .include ../spice/dcc.sp
 
 .param vdd=1.8
-.param vctl=0.8785 b1=0 b0=1 per=1.608n
+.param vctl=0.8645 b1=0 b0=1 per=1.608n
 
 * supplies, line, replica and tap loads measured apart
 vdd vdd 0 {vdd}

@@ -15,11 +15,11 @@ xpsw srcu enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xpu nbias pb srcu vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one Iu from pb
 xnd nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long for mirror matching
 
-* fixed share, 1.5 Iu
-xnfix vtgt nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 1.5 Iu fixed share
+* fixed share, 2 Iu
+xnfix vtgt nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2 Iu floor, band 0 stops short of 804 ps at tt and ff
 
-* steered share, up to 6 Iu
-xnstail stail nbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 6 Iu steered share, so band 0 reaches 800 MHz at ss
+* steered share, up to 5.25 Iu
+xnstail stail nbias vss vss sky130_fd_pr__nfet_01v8 w=10.5 l=1 ad=3.045 as=3.045 pd=21.58 ps=21.58 ; 5.25 Iu steered share, 7.25 Iu at the top
 xns1 vtgt vctl stail vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; wide, steers fully within about 0.15 V
 xns2 vdd vref stail vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; matches xns1
 

@@ -14,47 +14,99 @@ Each coupling network turns a duty error into a shift of the next gate's mean an
 
 ## Dummy stages
 
-Tap 0 must carry the swing and duty that every later tap carries. The swing relaxes only slowly towards its loaded value, so the dummy stages are loaded like taps. The outputs of the first two carry 106 fF in series with 3.45 kohm, plus 8 fF, which is the admittance of a converter and two interpolator pairs at 622 MHz (next section). The third dummy drives tap 0 itself. The first dummy takes the buffer's full CMOS swing.
+Tap 0 must carry the swing and duty that every later tap carries. The swing relaxes only slowly towards its loaded value (about half the remaining error is left after each stage), so the dummy stages are loaded like taps. The outputs of the first two carry 130 fF in series with an nfet in triode (W=0.55 L=0.5, gate at vdd), plus 25 fF of MIM. The series branch stands for the converter and two interpolator pairs, and the MIM for the dcc input and the wire. The third dummy drives tap 0 itself. The first dummy takes the buffer's full CMOS swing.
+
+The converter's input is a coupling capacitor into a self-biased inverter, whose input resistance follows the nfet corner, so its load at 622 MHz changes a lot between corners (next section). A res_high_po in the series branch could match it at one corner only. With 3.45 kohm of res_high_po and 8 fF, the dummies were 34 fF lighter than a tap at ff and tap 0 swung 6.3% above the mean of the taps there (failure notes). The triode nfet follows the inverter over the process corners, though not over temperature (Known shortfalls). AC runs at the 622 MHz point of each corner give a dummy output equal to a tap at tt (149 fF, 0.476 mS), and 8 fF and 0.045 mS heavier at ss and 0.04 mS heavier at ff.
 
 ## Tap loads
 
-Every tap carries the next stage, one converter, two interpolator input pairs (tap 4 through the dummy interpolator) and 8 fF of wire, and tap 0 also the dcc input. An AC run at tt with the tap biased at 0.65 V gives, per tap side at 622 MHz:
+Every tap carries the next stage, one converter, two interpolator input pairs (tap 4 through the dummy interpolator), the dcc's input stage (tap 0 senses, taps 1 to 4 carry equal dummies) and 8 fF of wire. AC runs of the line testbench's netlist at the 622 MHz point, with the converters or the dcc left out, give per tap side at 622 MHz:
 
-| load | capacitance | conductance |
-|---|---|---|
-| converter | 23 fF | 0.158 mS |
-| two interpolator pairs | 12 fF | 0.034 mS |
-| wire (estimate) | 8 fF | |
+| load | tt | ss | ff |
+|---|---|---|---|
+| converter, capacitance | 25 fF | 11 fF | 44 fF |
+| converter, conductance | 0.149 mS | 0.057 mS | 0.133 mS |
+| dcc input, capacitance | 9 fF | 10 fF | 9 fF |
 
-The converter's self-biased first inverter makes its input look like about 94 fF in series with 4.8 kohm. Its conductance is about a quarter of a diode load's at the lock current, and it is the main loss of gain that the cross-coupled pair makes up.
+The two interpolator pairs add about 12 fF and 0.034 mS (AC run at tt with the tap at 0.65 V). The converter's self-biased first inverter makes its input look like a capacitor in series with a few kohm, and the resistance is what moves with the corner. Together the tap loads add about 0.21 mS to the stage's output conductance at tt, more than the stage's own net conductance at the slow end of band 0 (next sections).
 
 ## Bands
 
-The load bank switches three thermometer segments per output at the bottom plate with NMOS switches to vss. The band decode (band1 band0 to seg1 seg2 seg3) sits once in the line and drives all eight banks, because a decode in every bank cost 112 devices. The bank has no always-on base any more: with the cross-coupled loads the stage is slower for the same current, and band 0 then reached only 688 MHz at ss.
+The load bank switches three thermometer segments per output at the bottom plate with NMOS switches to vss. The band decode (band1 band0 to seg1 seg2 seg3) sits once in the line and drives all eight banks, because a decode in every bank cost 112 devices. The bank has no always-on base: with the cross-coupled loads the stage is slower for the same current, and band 0 then reached only 688 MHz at ss.
 
 | band | segments on | added C per output |
 |---|---|---|
 | 0 | none | 0 fF |
-| 1 | seg1 | 39 fF |
-| 2 | seg1, seg2 | 91 fF |
-| 3 | seg1, seg2, seg3 | 163 fF |
+| 1 | seg1 | 32 fF |
+| 2 | seg1, seg2 | 84 fF |
+| 3 | seg1, seg2, seg3 | 156 fF |
+
+The first segment was 39 fF. It was cut to 32 fF together with the raised current floor (Bias), so that band 0 and band 1 still overlap by about 20% at ss.
 
 ## Bias
 
 The bias core is a PMOS beta multiplier (M1 W=2 L=1 on pb, M2 W=8 L=1 over 13 kohm of res_high_po) with a start-up, 20 uA at tt. A pfet W=2 L=1 on pb gives 10 uA (Iu).
 
-In replica_bias a steering pair (W=6 L=0.5) compares vctl with vdd/2 and steers up to 6 Iu into a target diode that also carries a fixed 1.5 Iu, so the replica current spans 1.5 to 7.5 Iu. The steered share was 4.5 Iu, and it was raised so that band 0 reaches 800 MHz at ss. The replica stage (load W=2.125 L=0.2, pair device W=8 L=0.25, tail W=9.6 L=0.5) mirrors that current through its load, and its output is vbn itself, which drives its own tail. Every line tail then carries five times the replica current, 75 to 375 uA at tt. The replica load is a quarter of both stage halves, diode and cross-coupled device together, because at balance both carry the stage current at one gate voltage. line_en low pulls vbn to vss.
+In replica_bias a steering pair (W=6 L=0.5) compares vctl with vdd/2 and steers up to 5.25 Iu into a target diode that also carries a fixed 2 Iu, so the replica current spans 2 to 7.25 Iu. The floor sets the slowest delay of every band, and at 2 Iu band 0 stops short of 804 ps at tt and ff, so the 622 MHz point falls into band 1 there (Swing at the lock point). The top of 7.25 Iu keeps band 0 above 800 MHz at ss (862 MHz), with 8 mV of tail margin there. The replica stage (load W=2.125 L=0.2, pair device W=8 L=0.25, tail W=9.6 L=0.5) mirrors that current through its load, and its output is vbn itself, which drives its own tail. Every line tail then carries five times the replica current, 100 to 362 uA at tt. The replica load is a quarter of both stage halves, diode and cross-coupled device together, because at balance both carry the stage current at one gate voltage. line_en low pulls vbn to vss.
 
 ## Device count
 
-| | before | now |
-|---|---|---|
-| MOS | 196 | 128 |
-| res_high_po | 28 | 36 |
-| MIM | 70 | 72 |
-| total | 294 | 236 |
+| | first line | with cross-coupled loads | now |
+|---|---|---|---|
+| MOS | 196 | 128 | 132 |
+| res_high_po | 28 | 36 | 32 |
+| MIM | 70 | 72 | 72 |
+| total | 294 | 236 | 236 |
 
-The count is of delay_line with its stages and banks. The replica bias has 14 MOS, 4 resistors and 1 MIM, as before.
+The count is of delay_line with its stages and banks. The dummy loads now use four nfets in place of four resistors. The replica bias has 14 MOS, 4 resistors and 1 MIM.
+
+## Swing at the lock point
+
+A chain of these stages holds its swing only where each stage limits hard, that is where the swing its pair can produce by switching fully is well above the input swing the pair needs to switch. The output conductance at 45 degrees must be about omega C, so a band's capacitance fixes the conductance that a stage runs at, and with it the current it can carry at 804 ps. The tap loads supply about 0.21 mS of that conductance whatever the current, and the stage's own conductance, the diode's gm less the cross-coupled device's gm plus the output conductances, supplies the rest. The cross-coupled device cancels a fixed share of the diode (0.43 at balance), so it scales down with the current and cannot make up for the tap loads at a low current.
+
+When the dcc's input stage was added to every tap, the line became slower, and at tt the 622 MHz point fell into band 0 at vctl 0.751 V, 65 ps from band 0's slowest delay. The swing fell from 0.378 V at tap 0 to 0.312 V at tap 4. We split that loss with a design deck, which is the line testbench's netlist at tt with an operating point, an AC run at 622 MHz (the clock sources carry the AC input, and the clock inverters sit at their trip points) and a 50-period transient at the point, read over its last three periods (plain ngspice, schematic). The same was run at band 1's 804 ps point, vctl 0.907 V, both on the design before this change:
+
+| stage 2, tt | band 0, 0.751 V | band 1, 0.907 V |
+|---|---|---|
+| tail current | 91 uA | 193 uA |
+| pair gm | 0.850 mS | 1.475 mS |
+| diode load gm | 0.223 mS | 0.329 mS |
+| cross-coupled gm | -0.097 mS | -0.137 mS |
+| output conductances (pair, diode, cross-coupled, twice the limiter) | 0.046 mS | 0.081 mS |
+| stage's own conductance | 0.172 mS | 0.273 mS |
+| tap loads at 622 MHz (rest of the AC output conductance) | 0.214 mS | 0.227 mS |
+| output conductance from the AC run | 0.386 mS | 0.500 mS |
+| output susceptance (capacitance) | 0.453 mS (116 fF) | 0.612 mS (157 fF) |
+| pair gm over output admittance | 1.43 | 1.87 |
+| input coupling, tap to gate | 0.840 | 0.832 |
+| small-signal stage gain at 622 MHz | 1.20 at 45.2 degrees | 1.55 at 46.0 degrees |
+| pair's linear input range, 2 Id / gm | 107 mV | 131 mV |
+| tap 0's fundamental at the gate | 157 mV | 273 mV |
+
+Stages 1 to 3 have the same small-signal gain. Stage 4 has 1.15 (band 0) and 1.52 (band 1), because tap 4 carries about 5 fF and 0.01 mS more than the other taps (AC runs at tt and ff).
+
+From the waveforms the swing loss splits by stage as follows (peak-to-peak and fundamental ratios of tap K to tap K-1):
+
+| tt | stage 1 | stage 2 | stage 3 | stage 4 | tap 4 over tap 0 |
+|---|---|---|---|---|---|
+| band 0, peak-to-peak | 0.923 | 0.961 | 0.979 | 0.950 | 0.826 |
+| band 0, fundamental | 0.939 | 0.966 | 0.978 | 0.942 | 0.835 |
+| band 1, peak-to-peak | 0.981 | 0.992 | 1.001 | 0.979 | 0.954 |
+| band 1, fundamental | 0.985 | 0.995 | 0.997 | 0.975 | 0.952 |
+
+In band 0 the loss halves from stage 1 to stage 3 (7.7, 3.9 and 2.1%), which is tap 0's swing relaxing towards the chain's settled value, and stage 4 adds 3% for tap 4's heavier load. The small-signal gain of 1.20 is above one, but at 91 uA the swing at the gate is only about 1.5 times the pair's linear input range, so the pair limits softly and its large-signal gain stays close to one over a wide range of input swing. Each stage then passes on about half of any swing error it receives. In band 1 the gate sees twice the linear range and the gain is 1.55. At ss the 622 MHz point in band 0 needs 141 uA a tail (gain 1.68), which is why ss held 3.7% with the same design.
+
+The cross-coupled ratio cannot fix this by itself. The ratio is set by the fast end, where the tap loads are small against the diode and 0.5 already let the duty wander (failure notes), while at the slow end it cancels only 20% of the output conductance. We therefore moved the lock point instead. With a 2 Iu floor in the replica, band 0 stops at 775 ps at tt and 734 ps at ff, the search goes on to band 1, and the 622 MHz point lies there at about 180 uA a tail at tt (160 uA at ff), near the middle of the band's vctl range. At ss band 0 still reaches 937 ps, and the point stays in band 0 at 141 uA. The logic's search is unchanged, and the line testbench keeps its rule of the first band whose window reaches 804 ps.
+
+In band 1 tap 0 still came out 3 to 6% above the settled swing at tt and ff, because the dummy stages had become lighter than the taps (Dummy stages). With the tracking dummy loads tap 0 lands on the settled value at tt, ss and ff, and tap 4's heavier load is the largest swing error left.
+
+The line then draws 1.45 mA at the 622 MHz point at tt, against 0.81 mA in band 0, which adds about 1.2 mW to the active power.
+
+## Latching
+
+A single stage, biased from the replica at the corner with its inputs at mid-supply and 150 fF on each output, was kicked with a 300 uA differential current pulse of 1 ns (design deck, plain ngspice). It came back to within 4 mV of balance 19 ns later at tt, ss and ff at the 622 MHz point, at the window's top, at the preset level (0.62 vdd) and at vctl = vdd, so the stage has no second stable state anywhere in the window. At ff (-40 C) the line also toggled every period at band 0's fast end, at 0.62 vdd and at vdd (30-period runs at 806 ps, tap 4 swing 0.73 to 0.81 V).
+
+When the clock stops, the line does not settle at once. With the clock held after 30 periods at ff, band 0 and vctl 1.075 V, the taps kept flipping between about +1.4 and -1.5 V for the 40 ns of the run, and the design before this change does the same. Each coupling network turns a stage's full step into a decaying kick at the next gate, which the next stage amplifies into a full step of the opposite sign, so the chain rings for many coupling time constants. Every stage follows its gates in these runs (stage 2 carries its whole tail on the side its gates select), so this is not a latch. In the loop this matters only if the reference stops while the line is enabled.
 
 ## Usable vctl window
 
@@ -62,7 +114,7 @@ vctl_monitor sets its trips from a res_high_po divider. The line testbench finds
 
 ## Measurement
 
-The line testbench loads every tap as the top level does (next stage, converter, two interpolator pairs with codes at mid scale, the dummy interpolator on tap 4, the dcc on tap 0, and the top level's estimated wire loads). The sampling buffers behind the interpolators are left out. The loads run from their own supply, which the trip sweep turns off together with the line.
+The line testbench loads every tap as the top level does (next stage, converter, two interpolator pairs with codes at mid scale, the dummy interpolator on tap 4, the dcc's input stage on every tap, and the top level's estimated wire loads). The sampling buffers behind the interpolators are left out. The loads run from their own supply, which the trip sweep turns off together with the line.
 
 The clock starts from mid-supply with a quarter-period first phase. The operating point then has both clock chains at the same level, and no coupling capacitor of the line sees a net charge from the first half cycle. Either kick made the duty of tap 4 ring by up to 300 ps over the first 40 ns.
 
@@ -79,7 +131,7 @@ Each band is run at both window edges. Every point runs twice, the second time a
 
 The line's delay at both window edges in every band is what the loop model needs for its per-band line curve.
 
-## Swing and delay before and after
+## Choice of the cross-coupled width
 
 The review's loop run at tt measured tap swings of 0.306, 0.245, 0.211, 0.186 and 0.167 V and stage delays rising (falling) of 214 (195), 207 (203), 202 (201) and 202 (203) ps. With the real tap loads on the old stage and two dummies, a design run at tt, band 1, vctl 0.858 V and 45 ns (plain ngspice, schematic) split that as follows:
 
@@ -91,7 +143,7 @@ The review's loop run at tt measured tap swings of 0.306, 0.245, 0.211, 0.186 an
 
 The swing fell by 15% at stage 1 (tap 0 came from a lightly loaded dummy) and by 6 to 9% a stage after it, where the stage gain at 45 degrees was below one. The stage delays were already within 2.2 ps once the duty had settled. The 20 ps spread in the loop came from tap 0's duty error, which the review's run had not let settle.
 
-The same run on the new stage, and with the new dummies, gave:
+The same run on the cross-coupled stage, with the dummies of that time, gave:
 
 | design run (tt, 80 ns) | swings taps 0 to 4 (V pp) | swing spread | delay spread |
 |---|---|---|---|
@@ -99,78 +151,74 @@ The same run on the new stage, and with the new dummies, gave:
 | W=1.25, band 0, 0.83 V | 0.426 0.415 0.410 0.409 0.398 | 3.4% | 1.5 ps |
 | W=1.5, band 0, 0.858 V | 0.520 0.518 0.516 0.517 0.504 | 2.1% | 2.9 ps, duty wandering |
 
-The line testbench at the 622 MHz point now gives:
-
-| figure | tt | ss | ff |
-|---|---|---|---|
-| tap0_swing_pp_v | 0.579 | 0.632 | 0.465 |
-| tap1_swing_pp_v | 0.579 | 0.637 | 0.452 |
-| tap2_swing_pp_v | 0.576 | 0.643 | 0.442 |
-| tap3_swing_pp_v | 0.576 | 0.648 | 0.441 |
-| tap4_swing_pp_v | 0.566 | 0.625 | 0.433 |
-| stage1 rise, fall (ps) | 202.2, 202.4 | 204.8, 204.8 | 202.9, 203.9 |
-| stage2 rise, fall (ps) | 200.3, 200.5 | 201.0, 201.0 | 198.9, 200.2 |
-| stage3 rise, fall (ps) | 201.0, 201.3 | 200.2, 200.3 | 199.4, 201.3 |
-| stage4 rise, fall (ps) | 201.0, 201.4 | 198.9, 199.0 | 199.9, 202.9 |
-| tap_swing_spread_pct | 1.56 | 1.92 | 4.10 |
-| stage_delay_spread_ps | 1.16 | 3.53 | 2.70 |
-| tap0_high_ps | 803.6 | 804.1 | 804.9 |
-
-At ss the stage delays fall steadily along the line, and stage 1 is 3.5 ps above the mean. Its input, tap 0, swings 1 to 2.5% less than taps 1 to 3, because the RC dummy load matches a converter's input at tt but is heavier than it at ss. A dummy load built like the converter's input (a coupling capacitor into a self-biased inverter) would track it across corners.
-
 ## Results
 
-Schematic with junction areas and the real tap loads. The signoff corners are tt at 1.8 V and 27 C, ss at 1.71 V and 105 C, ff at 1.89 V and -40 C, and ss at 1.71 V and -40 C.
+Schematic with junction areas and the real tap loads. The signoff corners are tt at 1.8 V and 27 C, ss at 1.71 V and 105 C, ff at 1.89 V and -40 C, and the ss crossing at 1.71 V and -40 C.
 
 | figure | tt | ss | ff | ss, -40 C |
 |---|---|---|---|---|
-| vctl_high_trip_v (V) | 1.045 | 0.992 | 1.095 | 0.985 |
-| vctl_low_trip_v (V) | 0.665 | 0.625 | 0.695 | 0.625 |
-| ref_min_mhz | 204.3 | 173.5 | 246.6 | 179.7 |
-| ref_max_mhz | 1137.1 | 896.2 | 1356.0 | 939.1 |
-| band_overlap_pct | 29.1 | 24.9 | 47.3 | 37.3 |
-| band 0 ps | 440 to 786 | 558 to 995 | 369 to 732 | 532 to 1056 |
-| band 1 ps | 609 to 1190 | 797 to 1464 | 497 to 1080 | 761 to 1495 |
-| band 2 ps | 864 to 1759 | 1124 to 2090 | 716 to 1525 | 1073 to 2060 |
-| band 3 ps | 1228 to 2447 | 1568 to 2882 | 1029 to 2027 | 1500 to 2783 |
+| vctl_high_trip_v, vctl_low_trip_v (V) | 1.045, 0.655 | 0.995, 0.625 | 1.095, 0.695 | 0.995, 0.625 |
+| ref_min_mhz | 224.7 | 193.9 | 268.9 | 199.4 |
+| ref_max_mhz | 1064.2 | 862.0 | 1244.1 | 891.4 |
+| band_overlap_pct | 25.2 | 17.7 | 34.1 | 23.6 |
+| band 0 (ps) | 470 to 775 | 580 to 937 | 402 to 734 | 561 to 988 |
+| band 1 (ps) | 616 to 1085 | 780 to 1286 | 516 to 1003 | 752 to 1312 |
+| band 2 (ps) | 866 to 1597 | 1092 to 1852 | 733 to 1402 | 1059 to 1831 |
+| band 3 (ps) | 1229 to 2226 | 1521 to 2578 | 1046 to 1860 | 1481 to 2507 |
 | band at 804 ps | 1 | 0 | 1 | 0 |
-| vctl_622 (V) | 0.878 | 0.781 | 0.888 | 0.808 |
-| k_dl_ns_per_v | -1.10 | -1.21 | -1.41 | -2.45 |
-| line current at 804 ps (mA) | 1.44 | 1.05 | 1.24 | 0.71 |
-| bias core, replica and monitor (mA) | 0.166 | 0.140 | 1.24R | 0.71R |
-| tap common mode at 804 ps (V) | 0.64 | 0.68 | 0.71 | 0.53 |
-| tap_swing_min_pp_v (band ends) | 0.27 | 0.39 | 0.19 | 0.17 |
-| tail_margin_mv (least at the band ends) | 65.2 | 13.0 | 120.8 | 49.7 |
-| tap 4 over tap 0 at the slow ends, bands 0 to 3 | 0.80 0.86 0.91 0.93 | 0.97 1.03 1.04 1.02 | 0.69 0.80 0.89 0.92 | 1.07 1.07 0.99 0.90 |
+| vctl_622 (V) | 0.864 | 0.781 | 0.876 | 0.810 |
+| k_dl_ns_per_v | -0.92 | -0.89 | -1.13 | -1.94 |
+| tap0_swing_pp_v | 0.578 | 0.698 | 0.447 | 0.407 |
+| tap1_swing_pp_v | 0.580 | 0.703 | 0.447 | 0.449 |
+| tap2_swing_pp_v | 0.582 | 0.710 | 0.450 | 0.472 |
+| tap3_swing_pp_v | 0.585 | 0.714 | 0.453 | 0.483 |
+| tap4_swing_pp_v | 0.571 | 0.685 | 0.445 | 0.468 |
+| stage1 rise, fall (ps) | 202.0, 201.9 | 203.0, 202.9 | 203.2, 203.1 | 206.5, 205.8 |
+| stage2 rise, fall (ps) | 200.2, 199.9 | 200.6, 200.6 | 198.7, 199.0 | 200.6, 200.1 |
+| stage3 rise, fall (ps) | 201.6, 201.5 | 200.9, 201.1 | 200.8, 201.4 | 201.4, 200.9 |
+| stage4 rise, fall (ps) | 201.3, 201.7 | 200.5, 200.8 | 201.6, 203.0 | 201.2, 200.9 |
+| tap_swing_spread_pct | 1.38 | 2.46 | 1.03 | 10.66 |
+| stage_delay_spread_ps | 1.32 | 1.69 | 2.67 | 4.31 |
+| tap0_high_ps | 804.0 | 804.0 | 801.3 | 804.1 |
+| line current at 804 ps (mA) | 1.45 | 1.21 | 1.27 | 0.80 |
+| bias core, replica and monitor (mA) | 0.166 | 0.146 | 0.171 | 0.103 |
+| tap common mode at 804 ps (V) | 0.64 | 0.65 | 0.71 | 0.51 |
+| tap_swing_min_pp_v (band ends) | 0.37 | 0.52 | 0.29 | 0.25 |
+| tail_margin_mv (least at the band ends) | 65.4 | 8.2 | 122.6 | 48.5 |
+| tap 4 over tap 0 at the slow ends, bands 0 to 3 | 0.92 0.96 0.99 1.00 | 0.97 1.00 1.02 1.02 | 0.91 0.98 1.00 1.00 | 1.21 1.20 1.15 1.07 |
 
-Commands, from the project root:
+Commands, from the project root (CPU minutes in brackets):
 
-    signoff sim signoff/kaytap.toml line --corner tt
-    signoff sim signoff/kaytap.toml line --corner ss
-    signoff sim signoff/kaytap.toml line --corner ff
-    signoff sim signoff/kaytap.toml line --corner ss --at temp=-40
+    signoff sim signoff/kaytap.toml line --corner tt -j 1                  (8.4)
+    signoff sim signoff/kaytap.toml line --corner ss -j 1                  (8.0)
+    signoff sim signoff/kaytap.toml line --corner ff -j 1                  (16.8)
+    signoff sim signoff/kaytap.toml line --corner ss --at temp=-40 -j 1    (7.9)
 
-With a = Icp |K_DL| / C, Icp = 150 uA and C = 4 pF, K_DL gives a = 0.041 at tt, 0.046 at ss and 0.053 at ff (0.092 at ss, -40 C). The ss, -40 C run took 19.3 CPU minutes (the tt and ss runs about 18 minutes of wall time each, CPU not recorded). The signoff ff run was stopped at its 30-minute limit (29.3 CPU minutes) during the search for the 622 MHz point, after its range sweep had printed the ff column's range figures. The bench now has a 60-minute limit. The ff figures at the 622 MHz point come from that run's own deck rerun in plain ngspice from the search on, with the band-end delays of the stopped run entered by hand.
+The same command on the design before this change gave tap_swing_spread_pct of 10.99 (tt), 3.70 (ss) and 13.79 (ff), with band 0 picked at every corner and vctl_622 at 0.751, 0.814 and 0.808 V. The ref_min, ref_max and band_overlap rows are met at all four points, and tap_swing and stage_delay at tt, ss and ff.
+
+With a = Icp |K_DL| / C, Icp = 150 uA and C = 4 pF, K_DL gives a = 0.035 at tt, 0.033 at ss and 0.042 at ff (0.073 at the ss crossing).
 
 ## Temperature
 
-With band 1, vctl fixed at 0.8785 V (the typical 622 MHz point) and a 1.608 ns period, line_temp gives (50-period runs, real tap loads):
+With band 1, vctl fixed at 0.8645 V (the typical 622 MHz point) and a 1.608 ns period, line_temp gives (50-period runs, real tap loads):
 
 | temp | line_delay_ps (rising) | falling |
 |---|---|---|
-| -40 C | 802.7 | 802.8 |
-| 27 C | 803.5 | 806.4 |
-| 105 C | 822.5 | 825.3 |
+| -40 C | 807.5 | 806.6 |
+| 27 C | 806.3 | 803.9 |
+| 105 C | 819.1 | 817.7 |
 
-    signoff sim signoff/kaytap.toml line_temp --corner tt --at temp=-40
-    signoff sim signoff/kaytap.toml line_temp --corner tt --at temp=27
-    signoff sim signoff/kaytap.toml line_temp --corner tt --at temp=105
+    signoff sim signoff/kaytap.toml line_temp --corner tt --at temp=-40 -j 1    (1.9 CPU minutes)
+    signoff sim signoff/kaytap.toml line_temp --corner tt --at temp=27 -j 1     (1.4)
+    signoff sim signoff/kaytap.toml line_temp --corner tt --at temp=105 -j 1    (1.2)
 
-The line is slowest hot now, and over -40 to 105 C it moves by about 20 ps, about 18 mV of vctl at the typical K_DL. The vctl monitor's search input is to keep this drift in reserve when a band is chosen.
+The line is slowest hot, and over -40 to 105 C it moves by about 13 ps, about 14 mV of vctl at the typical K_DL. At tt the 622 MHz point sits 190 mV above the window's low edge and 160 mV below its high edge, so the drift is small against the band's reserve. The monitor's search trips keep 35 mV in reserve at either end when a band is chosen.
 
 ## Known shortfalls
 
-- stage_delay_spread_ps is 3.53 ps at ss against 3 ps (see above). In the ss, -40 C crossing the tap swing spread is 6.0% and the stage delay spread 4.1 ps, for the same reason. At ff the swing falls towards tap 4 (4.1% spread) while the delays hold 2.7 ps.
-- At tt the swing still falls towards tap 4 at the slow end of every band (tap 4 over tap 0 is 0.80 in band 0 and 0.93 in band 3, from ten-period runs). The stage regenerates there only at ss. Stronger cross-coupling makes the duty wander at the fast end, so the slow ends need a different remedy, for example a larger fixed share of the replica current.
-- The tail margin at ss is 13 mV at the fast end of band 0, where the line now draws 7.5 Iu a tail.
-- K_DL at the 622 MHz point ranges from -1.10 ns/V (tt) to -1.41 ns/V (ff), and -2.45 ns/V at ss, -40 C, so the loop gain varies by -1.10 ns/V (tt) to -1.41 ns/V (ff), and -2.45 ns/V at ss, -40 CR across corners.
+- At the ss crossing (ss, -40 C) tap_swing is 10.7% and stage_delay 4.3 ps. The 622 MHz point lies in band 0 there at only 0.80 mA of line current (K_DL -1.94 ns/V), where the stage limits softly, and tap 0 swings 16% below tap 3 because the dummy loads are too heavy in that corner. An AC run at the point gives a dummy output of 128 fF and 0.444 mS against 101 fF and 0.287 mS for a tap: the converter's inverter is weak at ss and cold, while the triode nfet of the dummy load is at its lowest resistance when cold. A dummy load that follows the inverter in temperature as well as in process is still needed.
+- Tap 4 carries about 5 fF and 0.01 mS more than taps 1 to 3 (the dummy interpolator has both inputs on it), and it is the lowest tap at tt, ss and ff (1 to 2.5% under the mean).
+- At ff stage 1 is the slowest stage (203.1 ps) and stage 2 the fastest (198.7 ps), which leaves stage_delay at 2.67 ps against 3 ps. The pattern was the same before this change (2.99 ps).
+- The tail margin at ss is 8.2 mV at band 0's fast end (11.5 mV with the former 1.5 plus 6 Iu and the former bank).
+- The swing still falls towards tap 4 at the slow ends of bands 0 and 1 at tt and ff (tap 4 over tap 0 0.91 to 0.98, ten-period runs). The 622 MHz point is away from those ends at the signoff corners, but a die or temperature that puts it at a band's slow end locks at a low current.
+- K_DL at the 622 MHz point ranges from -0.89 ns/V (ss) to -1.13 ns/V (ff), and -1.94 ns/V at the ss crossing, so the loop gain varies by about 2.2 to 1 across the four points.

@@ -45,6 +45,20 @@ Bench `buffer`, driven alone from an interpolator-like source of 367 mV pp.
 
 The buffer's duty error reaches -4.9% at ff_rc_high and 3.4% at ss_rc_low, against -0.7 to 1.5% at the three corners. The specification sets no limit on the sampling clocks' duty, so it is recorded here and not listed.
 
+## Line
+
+`signoff sim signoff/kaytap.toml line --corner ss --at temp=-40` (ss, 1.71 V, -40 C) on the line with the 2 Iu replica floor, from doc/line.md:
+
+| Figure | ss at -40 C | ss (105 C) |
+|---|---|---|
+| ref_min / ref_max (MHz) | 199.4 / 891.4 | 193.9 / 862.0 |
+| band_overlap (%) | 23.6 | 17.7 |
+| band and vctl at 804 ps | 0, 0.810 V | 0, 0.781 V |
+| tap_swing spread (%) | 10.66 (missed) | 2.46 |
+| stage_delay spread (ps) | 4.31 (missed) | 1.69 |
+
+Slow-cold puts the 622 MHz point in band 0 at 0.80 mA of line current, and the dummy stages' loads (a triode nfet in series with MIM) are heaviest when cold, so tap 0 swings 15% below tap 3 there.
+
 ## Not run yet
 
-The line, dcc, pi, hold and loop benches have not been run at the crossings.
+The dcc, pi, hold and loop benches have not been run at the crossings, nor the line at the other five.

@@ -1,8 +1,9 @@
-dcc bench: reference buffer, line front with tap 0's real loads, dcc closing the trim
+dcc bench: reference buffer, the line with tap 0's and tap 1's real loads, dcc closing the trim
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/ref_buffer.sp
 .include ../spice/dcc.sp
 .include ../spice/delay_stage.sp
+.include ../spice/delay_line.sp
 .include ../spice/load_bank.sp
 .include ../spice/converter.sp
 .include ../spice/interpolator.sp
@@ -56,37 +57,45 @@ xlow low_level logic_low vdd 0 bench_level
 
 * blocks under test
 xbuffer vdd_buffer 0 pb ref line_en trim drivep driven refd ref_buffer
-* The dcc's input loads for taps 2 to 4 sit on tap 1 here.
-xcorrector vdd_corrector 0 pb line_en hold tap0p tap0n tap1p tap1n tap1p tap1n tap1p tap1n tap1p tap1n trim dcc
+xcorrector vdd_corrector 0 pb line_en hold tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n trim dcc
 xreplica vdd 0 pb vctl line_en vbn replica_bias
+xline vdd 0 drivep driven vbn logic_low logic_high tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n delay_line
 
-* line front in band 1
-xdummy1 vdd 0 drivep driven prep pren vbn delay_stage
-xbankpre vdd 0 prep pren logic_high logic_low logic_low load_bank
-xdummy2 vdd 0 prep pren tap0p tap0n vbn delay_stage
-xbank0 vdd 0 tap0p tap0n logic_high logic_low logic_low load_bank
-xstage1 vdd 0 tap0p tap0n tap1p tap1n vbn delay_stage
-xbank1 vdd 0 tap1p tap1n logic_high logic_low logic_low load_bank
-
-* tap 0 loads of the top level
+* tap 0 and tap 1 loads of the top level
 xconv0 vdd 0 pb line_en tap0p tap0n ref_c converter
+xconv1 vdd 0 pb line_en tap1p tap1n conv1_out converter
 xpi0 vdd 0 pb line_en tap0p tap0n tap1p tap1n logic_high logic_low logic_low logic_low pi0p pi0n interpolator
 xpi2 vdd 0 pb line_en tap0n tap0p tap1n tap1p logic_high logic_low logic_low logic_low pi2p pi2n interpolator
 
-* wire and lumped loads
-* Tap 1 carries its converter, two interpolator pairs and the next stage as
-* about 45 fF a side, less the three extra dcc inputs, and ref_c the PFD and
-* sampler gates as 6 fF.
+* taps 2 to 4 as the line's own model of a tap's converter and two
+* interpolator pairs, 106 fF in series with 3.45 kohm a side
+ctap2p tap2p rtap2p 106f
+rtap2p rtap2p 0 3.45k
+ctap2n tap2n rtap2n 106f
+rtap2n rtap2n 0 3.45k
+ctap3p tap3p rtap3p 106f
+rtap3p rtap3p 0 3.45k
+ctap3n tap3n rtap3n 106f
+rtap3n rtap3n 0 3.45k
+ctap4p tap4p rtap4p 106f
+rtap4p rtap4p 0 3.45k
+ctap4n tap4n rtap4n 106f
+rtap4n rtap4n 0 3.45k
+
+* wire loads of the top level
 cw_tap0p tap0p 0 8f
 cw_tap0n tap0n 0 8f
 cw_tap1p tap1p 0 8f
 cw_tap1n tap1n 0 8f
-cl_tap1p tap1p 0 36f
-cl_tap1n tap1n 0 36f
+cw_tap2p tap2p 0 8f
+cw_tap2n tap2n 0 8f
+cw_tap3p tap3p 0 8f
+cw_tap3n tap3n 0 8f
+cw_tap4p tap4p 0 8f
+cw_tap4n tap4n 0 8f
 cw_drivep drivep 0 10f
 cw_driven driven 0 10f
-cw_refc ref_c 0 6f
-cl_refc ref_c 0 6f
+cw_conv1 conv1_out 0 3f
 cw_trim trim 0 5f
 cw_refd refd 0 5f
 cw_pi0p pi0p 0 4f
@@ -94,8 +103,13 @@ cw_pi0n pi0n 0 4f
 cw_pi2p pi2p 0 4f
 cw_pi2n pi2n 0 4f
 
-* trim starts at the buffer's no-correction point
-.ic v(trim)=0.9
+* ref_c drives the PFD and sampler gates, about 6 fF
+cw_refc ref_c 0 6f
+cl_refc ref_c 0 6f
+
+* trim starts near the buffer's no-correction point, 0.9 V
+* The dcc drives trim through a follower about 0.6 V above its integrator.
+.ic v(xcorrector.integ)=0.31 v(xcorrector.ci)=0.31
 
 .csparam tstandby={tstandby}
 .csparam texit={texit}
@@ -213,12 +227,12 @@ while run < 3
     let seg = seg + 1
   end
 
-  * held trim through standby
+  * held integrator through standby, the follower is off there
   if recovery > 0.5
     let th = tstandby + 20n
     let tx = texit - 1n
-    meas tran trim_standby_start find v(trim) at=$&th
-    meas tran trim_standby_end find v(trim) at=$&tx
+    meas tran trim_standby_start find v(xcorrector.integ) at=$&th
+    meas tran trim_standby_end find v(xcorrector.integ) at=$&tx
     let trim_standby_drift_mv = (trim_standby_end - trim_standby_start)*1e3
     echo trim_standby_drift_mv = $&trim_standby_drift_mv
   end

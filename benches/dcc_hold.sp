@@ -5,7 +5,7 @@ dcc hold bench: trim held in standby, leakage and droop over 1 ms
 .include drivers.sp
 
 .param vdd=1.8
-.param vtrim=0.92
+.param vtrim=0.45
 .option method=trap
 
 * supplies and bench bias
@@ -21,25 +21,25 @@ xhold high_level hold vdd 0 bench_level
 vtap tap 0 0.72
 vref ref 0 {vdd}
 
-* blocks under test, trim on its own capacitor from vtrim
+* blocks under test, the integrator held from vtrim, about 0.6 V below the trim it sets
 xbuffer vdd 0 pb ref line_en trim outp outn refd ref_buffer
 xcorrector vdd 0 pb line_en hold tap tap tap tap tap tap tap tap tap tap trim dcc
 cw_trim trim 0 5f
 cw_outp outp 0 10f
 cw_outn outn 0 10f
 cw_refd refd 0 5f
-.ic v(trim)={vtrim}
+.ic v(xcorrector.integ)={vtrim} v(xcorrector.ci)={vtrim}
 
 .control
 set num_threads=1
 tran 1u 1m 0 2u
-meas tran trim_start find v(trim) at=2u
-meas tran trim_end find v(trim) at=1m
+meas tran trim_start find v(xcorrector.integ) at=2u
+meas tran trim_end find v(xcorrector.integ) at=1m
 let trim_droop_mv = (trim_end - trim_start)*1e3
 echo trim_droop_mv = $&trim_droop_mv
 
-* equivalent current on the trim node, 1 pF of MIM and about 20 fF of wire and gate
-let trim_leak_pa = trim_droop_mv*1e-3*1.02e-12/(1m - 2u)*1e12
+* equivalent current on the integrator, 2 pF of MIM and about 20 fF of switch and gate
+let trim_leak_pa = trim_droop_mv*1e-3*2.02e-12/(1m - 2u)*1e12
 echo trim_leak_pa = $&trim_leak_pa
 .endc
 .end

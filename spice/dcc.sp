@@ -1,4 +1,4 @@
-* dcc: limits tap 0, integrates its crossing duty onto the buffer trim
+* dcc: limits tap 0 and integrates its crossing duty onto trim
 
 * First limiter stage. Every tap carries one, so the taps see equal loads.
 .subckt dcc_input vdd vss pb enb inp inn outp outn
@@ -34,8 +34,8 @@ xin3 vdd vss pb enb tap3p tap3n d3p d3n dcc_input
 xin4 vdd vss pb enb tap4p tap4n d4p d4n dcc_input
 
 * second and third limiter stages
-* The last stage steers its whole tail, so the mean of o3p minus o3n is
-* 0.8 V times (2 duty - 1) whatever the edge shapes.
+* The last stage steers its whole tail, so the mean of o3p minus o3n follows
+* about 1 mV per ps of crossing duty.
 xm3 s2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units, 20 uA
 xm4 t2 enb s2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off in standby
 xm5 o2n o1p t2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same pair as the first stage
@@ -50,39 +50,49 @@ xr3 o3p vss vss sky130_fd_pr__res_high_po w=0.35 l=44 $ 40 kohm, 0.8 V of limite
 xr4 o3n vss vss sky130_fd_pr__res_high_po w=0.35 l=44 $ matches xr3
 
 * two-pole low-pass, each side
-xr5 o3p f1p vss sky130_fd_pr__res_high_po w=0.35 l=110 $ 100 kohm, light load on the last stage
+xr5 o3p f1p vss sky130_fd_pr__res_high_po w=0.35 l=55 $ 50 kohm, 1 ns, about 18 mV of differential ripple
 xc1 f1p vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF, 2 ns
 xr6 f1p fp vss sky130_fd_pr__res_high_po w=0.35 l=28 $ 25 kohm into the pair gate, about 2 ns
-xr7 o3n f1n vss sky130_fd_pr__res_high_po w=0.35 l=110 $ matches xr5
+xr7 o3n f1n vss sky130_fd_pr__res_high_po w=0.35 l=55 $ matches xr5
 xc2 f1n vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ matches xc1
 xr8 f1n fn vss sky130_fd_pr__res_high_po w=0.35 l=28 $ matches xr6
 
 * integrator OTA, pfet pair for the 0.4 V input common mode
-xm11 s4 pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four units, 40 uA
+xm11 s4 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units, 20 uA
 xm12 t4 enb s4 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off in standby
 xm13 a1 fp t4 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide for gm near weak inversion
 xm14 a2 fn t4 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xm13
-xm15 a1 a1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ load diode, wide for a low Vgs under the pair, long against the Vds offset
-xm16 a2 a2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches xm15
-xm17 m a2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ copies the fn side
-xm18 m m vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode for the sourcing half, short to keep its pole fast
-xm19 q m vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sources the fn side
-xm20 q a1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ sinks the fp side
+xm15 a1 a1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ load diode, long against the Vds offset
+xm16 a2 a2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xm15
+xm17 m a2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copies an eighth of the fn side
+xm18 m m vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode for the sourcing half, long against the Vds offset
+xm19 q m vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sources the fn side
+xm20 q a1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks an eighth of the fp side
 
 * standby: mirror gates to their rails, so the OTA draws nothing
 * On hold only the output switch opens and the OTA keeps running. Switching
 * the OTA on with the switch closed kicked trim by about 30 ps of tap 0 duty.
-* The switch's overlap charges are opposite and leave under 1 mV on trim.
+* The switch's overlap charges are opposite and leave under 1 mV on the integrator.
 xm21 a1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off in operation
 xm22 a2 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off in operation
 xm23 m line_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off in operation
-* A minimum nfet alone hardly conducts with trim near 1 V, because of its body
-* effect, and the loop slowed to a crawl at 52/48.
-xm30 q run trim vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ output switch, wide for trim near 1 V
-xm31 q runb trim vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ takes over above about 1.1 V
+xm30 q run integ vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ output switch
+xm31 q runb integ vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pairs with xm30 against charge injection
 
-* integrating capacitor
-* The filter, the nfet mirrors and the line's coupling add about 10 ns of lag,
-* so the crossover is kept near 50 Mrad/s at ss, where the loop gain is highest.
-xc5 trim vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF
+* integrator with a zero
+* The output mirrors carry an eighth of the pair current. With full-size
+* mirrors the loop rang on the buffer trim's fast path through the line, and a
+* trim on the last dummy stage's gate bias, about 6 to 11 ps of tap 0 per mV,
+* needs the lower gain as well. 4.5 kohm puts a zero on the 8 ns lag of that
+* stage's bias network.
+xrz integ ci vss sky130_fd_pr__res_high_po w=0.35 l=5 $ 4.5 kohm
+xc5 ci vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF
+
+* trim follower
+* Trim is driven by a follower, so the integrator only sees the follower's
+* gate. A bias resistor on trim, as for the last dummy stage, would otherwise
+* return the charge of its coupling capacitor at every common-mode step.
+xm32 sf pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, 10 uA
+xm33 trim enb sf vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off in standby
+xm34 vss integ trim trim sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low-Vt in its own well on its source, integ sits about 0.6 V below trim
 .ends dcc

@@ -1,6 +1,8 @@
 # Reference buffer and duty-cycle corrector
 
-The reference buffer turns the CMOS reference into the complementary drive of the first dummy stage in front of tap 0. The PFD compares tap 0 with the inverted tap 4, so the loop sets the line delay D to T minus the high time of tap 0, and tap 0 must be at 50% duty within 3 ps. The duty-cycle corrector (dcc) limits tap 0 through a differential chain that keeps its p-minus-n crossings, low-passes the limited signal and integrates the difference onto the buffer's trim input until tap 0's high time is T/2.
+The reference buffer turns the CMOS reference into the complementary drive of the first dummy stage in front of tap 0. The PFD compares tap 0 with the inverted tap 4, so the loop sets the line delay D to T minus the high time of tap 0, and tap 0 must be at 50% duty within 3 ps. The duty-cycle corrector (dcc) limits tap 0 through a differential chain that keeps its p-minus-n crossings, low-passes the limited signal and integrates the difference onto trim until tap 0's high time is T/2.
+
+Trim goes to the buffer's duty trim. On the real line that trim moves tap 0 only for some tens of cycles, because the three AC-coupled dummy stages in front of tap 0 restore their own duty. Once the line has settled, tap 0's duty is set by the line itself (+1.0 ps at ss with trim held at 0.9 V), and what is left of the trim's effect is small and of the opposite sign. The loop therefore has negative feedback only on its fast path and weak positive feedback at DC. The dcc runs at a low loop gain, so it does not ring on the fast path and meets the 3 ps row in the 80-cycle testbench at all three corners, but its trim creeps by about 0.3 to 1 mV every 20 cycles, and over some microseconds it would walk away. A trim on the gate bias of one side of the last dummy stage has a proper DC slope and is proposed for the line (see "Trim on the last dummy stage").
 
 ## ref_buffer
 
@@ -28,7 +30,7 @@ The no-correction point is near 0.9 V, and plus or minus 65 ps are reached betwe
 | supply current, running, driving the first dummy stage (dcc testbench) | 0.23 mA |
 | supply current, line_en low | 20 uA |
 
-The trim reaches tap 0 through two dummy stages whose input coupling and limiting compress the buffer's duty change, so tap 0 moves only about 190 ps per volt of trim near 0.9 V at tt (dcc bench, hand run, 19 mV of trim for 3.6 ps), against about 400 to 650 ps/V at the buffer's own output.
+On the two-stage front of the previous testbench, tap 0 moved about 190 ps per volt of trim near 0.9 V at tt, against about 400 to 650 ps/V at the buffer's own output. Through the real line the effect fades within some tens of cycles (see "Trim authority through the real line").
 
 ## dcc
 
@@ -38,27 +40,28 @@ The dcc is a limiter on tap 0, a two-pole low-pass and an integrating OTA.
 |---|---|---|
 | input stage (dcc_input), one on every tap | pfet pair W=8 L=0.15, 20 uA tail from pb, 20 kohm res_high_po loads | DC-coupled, so its output crosses where tap0p crosses tap0n. A pfet pair suits the 0.45 to 0.95 V tap common mode. Taps 1 to 4 carry identical stages whose outputs are unused, so every tap carries the same load, about 8 fF a side. |
 | second stage | same pair and tail, 20 kohm | gain |
-| third stage | same pair and tail, 40 kohm | steers its whole tail, so the mean of o3p minus o3n is 0.8 V times (2 duty - 1), 1 mV per ps of duty at 622 MHz, whatever the edge shapes |
-| low-pass, each side | 100 kohm and 20 fF, then 25 kohm into the OTA gate | two poles near 2 ns, 9 mV of differential ripple |
-| OTA | pfet pair W=20 L=0.5 on 40 uA, nfet mirrors W=16 L=4, pfet mirror W=8 L=1 | gm 224 uS, 1.25 mV of systematic input offset at 0.9 V of trim (about 1 ps) |
-| integrator | 1.5 pF of MIM on trim | sets the loop time constant |
+| third stage | same pair and tail, 40 kohm | steers its whole tail, so the mean of o3p minus o3n follows the crossing duty at about 1 mV per ps at 622 MHz |
+| low-pass, each side | 50 kohm and 20 fF, then 25 kohm into the OTA gate | two poles near 1 and 2 ns, about 18 mV of differential ripple |
+| OTA | pfet pair W=20 L=0.5 on 20 uA, nfet diodes W=8 L=4, output mirrors at an eighth (nfet W=1 L=4, pfet W=1 L=4) | about 0.6 to 1.2 uA of output at full scale |
+| integrator | 2 pF of MIM behind 4.5 kohm | sets the loop gain, the zero sits on the 8 ns lag of the last dummy stage's bias network for the proposed line trim |
+| trim follower | pfet_01v8_lvt W=4 L=0.5 in its own well, 10 uA from pb | drives trim about 0.6 V above the integrator, so the line's coupling charge never reaches the integrator |
 
-The limiter stages are fast enough to limit at 622 MHz (the last stage swings its full 0.8 V), and its output duty follows tap 0's within about 1 ps at tt. A differential chain has antisymmetric edges, so its mean follows the crossings and not the tap's waveform shape.
+The limiter stages are fast enough to limit at 622 MHz (the last stage swings its full 0.8 V), and its output duty follows tap 0's within about 1 ps. Its filtered mean does not follow its crossings exactly: in the runs split below the filtered difference stood 0.4 to 1.4 mV below what the limiter's crossing duty would give at 1 mV per ps.
 
-The offset of the OTA comes from the drain voltages of its mirrors: the nfet diodes sit near 0.7 V while the output device sees trim at about 0.9 V. The nfet mirrors are L=4 for that reason. A cascode on the sinking device would remove most of the remaining 1 ps. The random offset of the input pair (W=8 L=0.15) was not simulated; mismatch samples of the dcc bench are still to be run, and the tap's slope of about 0.66 mV per ps means every mV of pair offset costs about 1.5 ps.
+The offset of the OTA comes from the drain voltages of its mirrors. With the integrator on trim near 1 V (the line-trim hand runs before the follower, pfet mirror at L=1), the loop balanced with 0.4 mV on the OTA input at ss and 1.3 mV at ff, which left +2.2 ps on tap 0 at ff. The pfet mirror is now L=4, and the follower puts the integrator, and so the sinking device's drain, at 0.3 to 0.5 V, near the nfet diodes, but the balance point of the present dcc was not measured on its own. A cascode on the output devices would remove most of the offset. The random offset of the pairs was not simulated, mismatch samples of the dcc testbench are still to be run, and every mV of offset in the first limiter pair costs about 1.5 ps on tap 0.
 
-The OTA's output reaches trim through a transmission gate (W=4 nfet and pfet) that is closed only while line_en is high and hold is low. The sequencer raises hold two clk_div cycles before line_en falls and drops it one clk_div cycle after pfd_en rises at standby exit, so trim is frozen while the line stops and restarts. Without that, the restarting line gave the limiter a full-scale error for about 20 cycles and trim ran to the rail (see the failure notes). The OTA keeps running on hold, because switching it on with the switch closed kicked trim. In standby every stage and the OTA are switched off and the OTA's mirror gates go to their rails, every tap's input stage alike.
+The OTA's output reaches the integrator through a transmission gate (W=4 nfet and pfet) that is closed only while line_en is high and hold is low. The sequencer raises hold two clk_div cycles before line_en falls and drops it one clk_div cycle after pfd_en rises at standby exit, so the integrator is frozen while the line stops and restarts. Without that, the restarting line gave the limiter a full-scale error for about 20 cycles and trim ran to the rail (see the failure notes). The OTA keeps running on hold, because switching it on with the switch closed kicked trim. In standby every stage, the OTA and the follower's current source are switched off and the OTA's mirror gates go to their rails, every tap's input stage alike.
 
 | Port | Direction | Meaning |
 |---|---|---|
 | line_en | in | high runs the limiter, low switches the whole dcc off |
-| hold | in | high freezes trim, as for the pump |
+| hold | in | high freezes the integrator, as for the pump |
 | tap0p ... tap4n | in | tap 0 is sensed, taps 1 to 4 carry equal input stages |
-| trim | out | reference buffer trim, higher shortens tap 0's high time |
+| trim | out | buffer duty trim, higher shortens the buffer's high time, driven by a follower about 0.6 V above the integrator |
 
 ## Testbench
 
-The `dcc` testbench drives the reference through 50 ohm and two inverters into ref_buffer, which drives the line's front as instances of delay_stage and load_bank (the two dummy stages with the bank between them, tap 0 with its bank and stage 1, tap 1 with its bank). Tap 0 carries its real loads: stage 1, a converter (ref_c, with 12 fF for the PFD, sampler and wire), two interpolators as in the top level (codes 8), the bank, the dcc input and 8 fF of wire a side. Tap 1 carries its bank, 8 fF of wire, the other four dcc inputs and 36 fF for the rest. The replica bias sets vbn from vctl = 0.84 V in band 1. Trim starts at 0.9 V, the no-correction point.
+The `dcc` testbench drives the reference through 50 ohm and two inverters into ref_buffer, which drives the real delay_line in band 1, so tap 0 comes out of the three dummy stages with their RC loads exactly as in the top level. Taps 0 and 1 carry their real loads (converters, the two interpolators on taps 0 and 1 at code 8, 8 fF of wire a side, ref_c with 12 fF for the PFD, sampler and wire). Taps 2 to 4 carry the line's own model of a tap's converter and interpolator pairs (106 fF in series with 3.45 kohm a side) and 8 fF of wire. Every tap carries its dcc input stage. The replica bias sets vbn from vctl = 0.84 V. The integrator starts at 0.31 V, which puts trim near 0.9 V, the buffer's no-correction point.
 
 For each of the 48/52, 50/50 and 52/48 references the testbench runs 80 cycles and measures tap 0's high time at every p-minus-n crossing pair. It prints:
 
@@ -71,17 +74,115 @@ For each of the 48/52, 50/50 and 52/48 references the testbench runs 80 cycles a
 
 With `recovery=1` the same deck adds standby (line_en low for nstandby cycles), a run, a preset (vctl to 0.62 vdd for npreset cycles) and a run, and prints the recovery cycles and final errors after each, and the trim's drift during standby.
 
+The line restarts slowly. With trim held, tap 0 is 308 ps short of T/2 in cycles 4 and 5, crosses T/2 near cycle 11 and is still drifting by several ps a cycle at cycle 20 (tt, hand run of a step deck kept outside the repository). A dcc that integrates from the start sees that as a large error, so the first 20 to 30 cycles of every run are dominated by the line's start and not by the dcc. In the top level the sequencer holds the dcc for the first four clk_div cycles after reset.
+
 ## Results
 
-Schematic, `signoff sim signoff/kaytap.toml dcc --corner tt|ss|ff`, run before the last change to the trim switch (the OTA now keeps running on hold), so these figures are of the previous switch and the runs on the committed dcc are still to be made. Each cell gives tap0_duty_error_ps, then trim_move_mv over the last 20 cycles.
+Schematic, `signoff sim signoff/kaytap.toml dcc --corner tt|ss|ff -j 1`, the present dcc on the real line with the buffer trim (runs dcc2-final-tt, -ss and -ff). Each cell gives tap0_duty_error_signed_ps, trim_move_mv over the last 20 cycles and settle_cycles.
 
 | Reference | tt | ss | ff |
 |---|---|---|---|
-| 48/52 | 1.55, 0.96 | 2.85, 1.27 | 1.20, -0.49 |
-| 50/50 | 1.96, 3.85 | 2.58, 1.54 | 2.25, 2.65 |
-| 52/48 | 2.93, 8.68 | 2.91, 5.74 | 3.88, 13.75 |
+| 48/52 | +0.62, +0.14, 29 | +2.38, +0.42, 54 | +0.57, +0.10, 23 |
+| 50/50 | +0.95, +0.29, 30 | +1.31, +0.28, 37 | +1.64, +0.62, 23 |
+| 52/48 | +1.29, +0.55, 30 | +0.27, +0.34, 37 | +2.48, +1.01, 24 |
 
-The row dcc_duty (3 ps) is missed at ff with the 52/48 reference, and the trim still moves by up to 14 mV over the last 20 cycles of the 80-cycle run, so the loop has not fully settled there. The settle_cycles figure was 38 to 79.
+The row dcc_duty (3 ps) is met at all three corners, with 0.5 to 0.6 ps of margin at ss 48/52 and ff 52/48 against the 1 ps we aimed for. The dcc draws 0.149 mA at tt (0.145 mA at ss, 0.152 mA at ff), and the buffer 0.228 mA. Trim moved only from 0.90 V to between 0.87 and 0.92 V, so these figures are mostly the line's own settled duty. The first 20 to 30 cycles are the line's start. Trim still creeps by 0.1 to 1 mV every 20 cycles in the direction that the DC slope above makes self-reinforcing, so the figures hold for the run but are not a steady state.
+
+The previous dcc (OTA on 40 uA with full-size mirrors, 1.5 pF, 100 kohm first filter resistor) on the same testbench rang on the fast path (runs dcc2-base-tt, -ss and -ff, same command):
+
+| Reference | tt | ss | ff |
+|---|---|---|---|
+| 48/52 | +2.85, -1.2, 79 | +14.0, -30.0, 79 | +1.00, -1.8, 58 |
+| 50/50 | +2.48, -1.9, 79 | +4.16, -21.4, 79 | +1.73, +3.2, 50 |
+| 52/48 | +1.78, -1.4, 79 | -2.56, -11.8, 79 | +2.09, +7.6, 50 |
+
+At ss 48/52 tap 0 swung between -323 and +199 ps in the first 20 cycles and was still swinging through +60 ps at the end.
+
+Hold, `signoff sim signoff/kaytap.toml dcc_hold --corner tt|ss|ff -j 1` (runs dcc2-hold-tt, -ss and -ff), integrator held at 0.45 V for 1 ms in standby: droop +0.45 mV at tt, -1.20 mV at ss (105 C) and +0.60 mV at ff, or 0.9, -2.4 and 1.2 pA on the integrator. At the buffer trim's settled slope that is well under 0.1 ps.
+
+Standby and preset recovery, dcc testbench with recovery=1 at tt and the 50/50 reference only (hand run of the deck with the three-reference loop cut to one, run dcc2-recovery-tt): tap 0 read +0.98 ps before standby, the integrator drifted by -0.20 mV over the 200 standby cycles, tap 0 ended the 60-cycle run after standby at -3.02 ps (recovery_cycles 59, so it never came within 1 ps of the value before standby) and the run after the preset at +1.04 ps (26 cycles). In this timeline hold stays high until 72 cycles after standby exit, which is through the whole run after standby, so the -3.02 ps is the restarted line with trim held and not the dcc. The recovery was not run at ss and ff.
+
+## Error split on the two-stage front
+
+The figures that started this round came from the previous testbench front (two dummy stages and a bank, no RC loads) and the previous dcc (OTA on 40 uA with full-size mirrors, 1.5 pF): 1.27, 2.37 and 3.27 ps at tt and 4.23 to 5.69 ps at ss for the 48/52, 50/50 and 52/48 references, with trim still moving by up to 14 mV. We reran that deck for 240 cycles with a per-cycle printout of tap 0's error, the limiter output's crossing duty, the mean of o3p minus o3n, the mean of fp minus fn and trim (hand runs of a copy of the deck kept outside the repository, tt and ss, one duty a run).
+
+| Reference | tt, 80 cycles | tt, settled | ss, 80 cycles | ss, settled |
+|---|---|---|---|---|
+| 48/52 | +1.27 | +1.3 (trim 0.863 V) | +4.22 | +1.3 (0.859 V) |
+| 50/50 | +2.37 | +1.6 (0.924 V) | +5.69 | +1.5 (0.905 V) |
+| 52/48 | +3.27 | +2.0 (1.007 V, still creeping) | +4.32 | +1.8 (0.964 V, still creeping) |
+
+So the unsettled part was -0.0, +0.8 and +1.3 ps at tt and +2.9, +4.2 and +2.5 ps at ss, where the loop still rang with a period of about 45 cycles. The settled part rose with trim by about 0.7 ps over 144 mV at tt, which puts the OTA's DC gain near 200. The settled 50/50 figure splits as follows (mean of cycles 180 to 195 of a 200-cycle run).
+
+| Part | tt | ss |
+|---|---|---|
+| OTA balance point, mean of fp minus fn at 1 mV per ps | +1.7 | +1.9 |
+| filtered mean against the limiter's crossing duty | +0.6 | +0.4 |
+| limiter output against tap 0's crossings (sensing point) | -0.7 | -0.7 |
+| tap 0, settled | +1.6 | +1.6 |
+
+The OTA part came from the drain voltages of its mirrors with trim near 0.9 V and its finite gain. The limiter kept its output high about 0.7 ps longer than tap 0.
+
+## Trim authority through the real line
+
+The real delay_line puts three AC-coupled dummy stages with tap-like RC loads in front of tap 0, and each of them pulls its output back toward its own duty, over some tens of cycles. We first held trim with a source and stepped it every 14 cycles, reading the duty at the buffer output, at both dummy outputs and at tap 0 in the 10th cycle of each step (50/50 reference, hand runs of a sweep deck kept outside the repository). Those tap 0 readings are therefore transients of the steps.
+
+| trim (V) | buffer (ps) | first dummy (ps) | second dummy (ps) | tap 0, tt (ps) | tap 0, ss (ps) | tap 0, ff (ps) |
+|---|---|---|---|---|---|---|
+| 0.70 | +139 | +260 | +53 | +4.5 | +37.6 | +4.4 |
+| 0.80 | +71 | +133 | +21 | +9.7 | +39.4 | +7.7 |
+| 0.90 | +10 | +18 | -4 | +8.1 | +28.2 | +7.2 |
+| 1.00 | -32 | -61 | -19 | +5.1 | +18.8 | +3.4 |
+| 1.20 | -73 | -137 | -32 | +2.3 | +7.8 | +2.2 |
+
+The columns other than tap 0 are at tt. Held for 200 cycles from the start instead, trim gave the settled tap 0 below (ss, 50/50, one hand run a value, tap 0 steady from about cycle 50 on).
+
+| trim held at (V) | tap 0 from cycle 60 on, ss (ps) |
+|---|---|
+| 0.7 | -6.3 |
+| 0.9 | +1.0 |
+| 1.2 | +4.7 |
+
+So the buffer's duty reaches tap 0 only for a while, and the settled slope is +36 to +12 ps/V, the opposite sign of the fast response. The reference duty is lost the same way. The previous dcc, with sixteen times the output current and 1.5 pF, rang on the fast path on the real line (see the results), and the present one keeps the fast loop slow enough, but no sizing of the dcc gives the DC loop the right sign.
+
+## Trim on the last dummy stage
+
+A trim acting after the dummies' duty recovery works. In a copy of the line kept outside the repository, the bias resistor of the inn side of the last dummy stage (xrbn of xdummy3) returns to a trim port instead of gbias, so trim shifts that gate's DC level against the other side. We swept trim by 5 mV steps around gbias (0.579 vdd) with the same sweep deck.
+
+| Corner | trim for T/2 | gbias | slope near T/2 |
+|---|---|---|---|
+| tt | 1.043 V | 1.043 V | -7.0 ps/mV |
+| ss | 0.992 V | 0.991 V | -6.2 ps/mV |
+| ff | 1.095 V | 1.095 V | -10.5 ps/mV |
+
+The response is linear to within a few % over plus and minus 150 ps, it holds (the bias is DC), and a higher trim shortens tap 0's high time as before. After a 3 mV step tap 0 settled with a time constant of about 5 cycles (8 ns), which is the 20 kohm bias resistor with the 162 fF coupling capacitor and the pair's gate. Because this slope is several times what the buffer trim gave on the old two-stage front, the dcc was resized for it (see the table above): the output mirrors carry an eighth of the pair current, the integrator has 2 pF behind a 4.5 kohm zero, and the first filter resistor is 50 kohm. With trim tied straight to the bias resistor, the coupling capacitor dumped its charge into the integrator at every common-mode step of the line (12.6 mV of drift at standby entry, tt), so trim is now driven by a follower (see the failure notes).
+
+We ran the dcc testbench on that line copy with trim starting at gbias (hand runs, 80 cycles, three references). Each cell gives tap0_duty_error_signed_ps, trim_move_mv and settle_cycles.
+
+| Reference | tt, no follower | ss, no follower | ff, no follower | tt, follower | ss, follower |
+|---|---|---|---|---|---|
+| 48/52 | +0.70, -0.30, 79 | -2.05, -0.85, 79 | +3.04, -0.02, 52 | +0.43, -0.84, 79 | -12.15, -3.55, 79 |
+| 50/50 | +0.27, -0.33, 61 | -2.07, -0.83, 62 | +2.16, -0.01, 43 | -0.18, -0.84, 79 | -11.16, -3.43, 79 |
+| 52/48 | -0.11, -0.19, 59 | -2.12, -0.55, 61 | +1.24, -0.04, 43 | -0.69, -0.50, 79 | -10.25, -2.79, 79 |
+
+The version without the follower (trim on the integrator itself) settled in 43 to 79 cycles, mostly because the line's start kicks the integrator by 15 to 25 mV in the first 10 cycles, but it left 2.1 ps at ss and 3.0 ps at ff 48/52 as static error, and in the recovery run (tt, 48/52) the line's coupling charge moved trim by 12.6 mV during standby, leaving tap 0 22 ps above T/2 after standby and 23.6 ps below after the preset. The follower removes that path, but with it the start kick is no longer partly cancelled by the same coupling charge, and the loop overshot to +170 ps at ss and had not settled in 80 cycles (ff was not completed, and the recovery run with the follower was not made). With the line trim, the dcc's settling from a cold start is set by the line's own start (tap 0 is 300 to 450 ps short of T/2 in cycles 4 to 10 and drifts for another 20 cycles). In the top level the sequencer holds the dcc for four clk_div cycles after reset, which the testbench does not model.
+
+## Runs of this round
+
+All runs are of the schematic (no layout exists), one ngspice thread each. Hand runs use copies of the testbench decks with the corner models of signoff and are kept outside the repository.
+
+| Run | Command or deck | Corners | CPU a run |
+|---|---|---|---|
+| present dcc, real line | `signoff sim signoff/kaytap.toml dcc --corner X -j 1` | tt, ss, ff | 140, 159, 228 s |
+| previous dcc, real line | the same, before the dcc change | tt, ss, ff | 119, 113, 170 s |
+| hold | `signoff sim signoff/kaytap.toml dcc_hold --corner X -j 1` | tt, ss, ff | 1.5 to 1.9 s |
+| standby and preset recovery | dcc testbench with recovery=1, 50/50 only | tt | 260 s |
+| error split, two-stage front | previous testbench and dcc, 240 cycles, one reference a run | tt, ss | 72 to 93 s |
+| trim steps, real line | 13 steps of 14 cycles, one reference a run | tt (three references), ss, ff | 72 to 132 s |
+| trim held, real line | 200 cycles at 0.7, 0.9 and 1.2 V | ss | 127 to 154 s |
+| line trim steps | 13 steps of 5 mV | tt, ss, ff | 91 to 130 s |
+| dcc variants on the line trim | 80 cycles, one reference a run, eight variants | ss, ff | 42 to 131 s |
+| line trim, full testbench | three references, with and without the follower | tt, ss, ff | 131 to 216 s |
 
 ## Tap 0's duty error before the change
 

@@ -2,7 +2,7 @@
 
 The reference buffer turns the CMOS reference into the complementary drive of the first dummy stage in front of tap 0. The PFD compares tap 0 with the inverted tap 4, so the loop sets the line delay D to T minus the high time of tap 0, and tap 0 must be at 50% duty within 3 ps. The duty-cycle corrector (dcc) limits tap 0 through a differential chain that keeps its p-minus-n crossings, low-passes the limited signal and integrates the difference onto trim until tap 0's high time is T/2.
 
-Trim goes to the buffer's duty trim. On the real line that trim moves tap 0 only for some tens of cycles, because the three AC-coupled dummy stages in front of tap 0 restore their own duty. Once the line has settled, tap 0's duty is set by the line itself (+1.0 ps at ss with trim held at 0.9 V), and what is left of the trim's effect is small and of the opposite sign. The loop therefore has negative feedback only on its fast path and weak positive feedback at DC. The dcc runs at a low loop gain, so it does not ring on the fast path and meets the 3 ps row in the 80-cycle testbench at all three corners, but its trim creeps by about 0.3 to 1 mV every 20 cycles, and over some microseconds it would walk away. A trim on the gate bias of one side of the last dummy stage has a proper DC slope and is proposed for the line (see "Trim on the last dummy stage").
+Trim goes to the buffer's duty trim. On the real line that trim moves tap 0 only for some tens of cycles, because the three AC-coupled dummy stages in front of tap 0 restore their own duty. Once the line has settled, tap 0's duty is set by the line itself (+1.0 ps at ss with trim held at 0.9 V), and what is left of the trim's effect is small and of the opposite sign. The loop therefore has negative feedback only on its fast path and weak positive feedback at DC. The dcc runs at a low loop gain, so it does not ring on the fast path and meets the 3 ps row in the 80-cycle testbench at all three corners, but its trim creeps by 0.1 to 1 mV every 20 cycles, and by extrapolation tap 0 would leave the 3 ps window at ss within about a microsecond. A trim on the gate bias of one side of the last dummy stage has a proper DC slope and is proposed for the line (see "Trim on the last dummy stage").
 
 ## ref_buffer
 
@@ -86,7 +86,7 @@ Schematic, `signoff sim signoff/kaytap.toml dcc --corner tt|ss|ff -j 1`, the pre
 | 50/50 | +0.95, +0.29, 30 | +1.31, +0.28, 37 | +1.64, +0.62, 23 |
 | 52/48 | +1.29, +0.55, 30 | +0.27, +0.34, 37 | +2.48, +1.01, 24 |
 
-The row dcc_duty (3 ps) is met at all three corners, with 0.5 to 0.6 ps of margin at ss 48/52 and ff 52/48 against the 1 ps we aimed for. The dcc draws 0.149 mA at tt (0.145 mA at ss, 0.152 mA at ff), and the buffer 0.228 mA. Trim moved only from 0.90 V to between 0.87 and 0.92 V, so these figures are mostly the line's own settled duty. The first 20 to 30 cycles are the line's start. Trim still creeps by 0.1 to 1 mV every 20 cycles in the direction that the DC slope above makes self-reinforcing, so the figures hold for the run but are not a steady state.
+The row dcc_duty (3 ps) is met at all three corners, with 0.5 to 0.6 ps of margin at ss 48/52 and ff 52/48 against the 1 ps we aimed for. The dcc draws 0.149 mA at tt (0.145 mA at ss, 0.152 mA at ff), and the buffer 0.228 mA. Trim moved only from 0.90 V to between 0.87 and 0.92 V, so these figures are mostly the line's own settled duty. The first 20 to 30 cycles are the line's start. Trim still creeps by 0.1 to 1 mV every 20 cycles in the direction that the DC slope below makes self-reinforcing, so the figures hold for the run but are not a steady state. The same testbench run for 400 cycles at ss with the 48/52 reference (hand run of the deck with nsettle=400 and one reference, run dcc2-long-ss, 213 s of CPU) kept tap 0 between +2.2 and +2.4 ps from cycle 40 to cycle 396 while trim crept up by 0.36 mV every 20 cycles. Extrapolating that growth, which we did not simulate, tap 0 would pass 3 ps after roughly another 700 cycles (about 1 us).
 
 The previous dcc (OTA on 40 uA with full-size mirrors, 1.5 pF, 100 kohm first filter resistor) on the same testbench rang on the fast path (runs dcc2-base-tt, -ss and -ff, same command):
 
@@ -180,6 +180,7 @@ All runs are of the schematic (no layout exists), one ngspice thread each. Hand 
 | error split, two-stage front | previous testbench and dcc, 240 cycles, one reference a run | tt, ss | 72 to 93 s |
 | trim steps, real line | 13 steps of 14 cycles, one reference a run | tt (three references), ss, ff | 72 to 132 s |
 | trim held, real line | 200 cycles at 0.7, 0.9 and 1.2 V | ss | 127 to 154 s |
+| present dcc, real line, 400 cycles | dcc testbench, 48/52 only | ss | 213 s |
 | line trim steps | 13 steps of 5 mV | tt, ss, ff | 91 to 130 s |
 | dcc variants on the line trim | 80 cycles, one reference a run, eight variants | ss, ff | 42 to 131 s |
 | line trim, full testbench | three references, with and without the follower | tt, ss, ff | 131 to 216 s |

@@ -65,9 +65,9 @@ MIN_POINTS_PER_CYCLE = 10
 END_ROUNDING = 0.01
 
 # The line runs with pfd_en low for ARM_CYCLES, so the pump holds the start vctl while the taps
-# and the converters' coupling settle (tap 4's offset takes about 12 cycles at tt). pfd_en
-# rises at ARM_PHASE of the next period, and the PFD arms on the following falling edge of ref_c.
-ARM_CYCLES = 16
+# and the stages' coupling settle (tap 4 gives its first full edges after about 24 cycles at tt).
+# pfd_en rises at ARM_PHASE of the next period, and the PFD arms on the following falling edge of ref_c.
+ARM_CYCLES = 32
 ARM_PHASE = 0.45
 
 # Start check: vctl at time zero must be the start vctl, and the open-loop cycles just before
@@ -80,8 +80,8 @@ START_ERROR_RANGE = (0.5 * LOCK_OFFSET, 1.5 * LOCK_OFFSET)
 TRANSIENT_OPERATING_POINT = "Transient op started"
 
 # Cycles of the closed run: the open-loop start, the settling of the initial error and the 20
-# lock cycles. vctl comes to rest 80 to 100 cycles after pfd_en rises, so every corner gets 150.
-RUN_CYCLES = 150
+# lock cycles. vctl comes to rest 80 to 100 cycles after pfd_en rises, so every corner gets 160.
+RUN_CYCLES = 160
 CORNER_CYCLES = {}
 
 

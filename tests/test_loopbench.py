@@ -163,7 +163,7 @@ def test_model_hook_sets_the_start_and_prints_the_comparison(tmp_path, monkeypat
     assert "start_cpu_s" not in printed
     assert calls[0] == ("fit", "tt")
     assert calls[1][0] == "compare" and calls[1][2] == 50 and calls[1][3] == 0
-    assert 40 <= calls[1][1] <= 44
+    assert 56 - loopbench.ARM_CYCLES <= calls[1][1] <= 60 - loopbench.ARM_CYCLES
 
 
 def test_missing_model_prints_no_comparison(monkeypatch):

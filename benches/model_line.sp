@@ -1,8 +1,7 @@
 * kaytap line delay against vctl, for the sampled model
-* vctl steps through levels held for ten cycles or more, because the line's bias lags vctl
-* by several ns and a ramp fast enough to be cheap reads the delay of a stale vctl.
-* model_vctl.sp (the vctl source) and the control block are written by kaytap.modelbench,
-* which replaces the RUNS line. The taps carry the top level's loads.
+* vctl steps down through levels, each held until vbn has followed it, because vbn lags a
+* step by 5 to 7 ns. model_vctl.sp (the vctl source) and the control block of one band are
+* written by kaytap.modelbench, which replaces the RUNS line. The taps carry the top level's loads.
 .include $ROOT/benches/drivers.sp
 .include ref.pwl.sp
 
@@ -23,9 +22,12 @@ xhigh high_level logic_high vddb 0 bench_level
 .include model_vctl.sp
 
 * line, its bias and the reference path as in the top level
+* The dcc is held, so its trim keeps the operating point's value. Running, its loop rings
+* with the line's coupling networks for tens of ns after every start and step, tap 0's
+* duty swings by up to 190 ps and the line drops tap 4 edges at low swing.
 xbias vdd 0 pb bias_core
 xrefbuf vdd 0 pb ref logic_high trim drivep driven refd ref_buffer
-xdcc vdd 0 pb logic_high logic_low tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n trim dcc
+xdcc vdd 0 pb logic_high logic_high tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n trim dcc
 xline vdd 0 drivep driven vbn band1 band0 tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n delay_line
 xreplica vdd 0 pb vctl logic_high vbn replica_bias
 

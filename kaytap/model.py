@@ -408,21 +408,27 @@ def model_error_pct(parameters, errors_s, band=None, pump_code=NOMINAL_PUMP_CODE
 
 def recorded_parameters():
     """A parameter set typed from bench model at tt and 105 C (schematic), for benches that need
-    one without running the blocks. Each band is the straight line through its delays at the two
-    outer trips, so K_DL is the band's mean slope; band 3 gave no delay at the low trip and is left out."""
-    low, high = 0.656173, 1.04522
-    delays = ((710.532e-12, 540.983e-12), (763.843e-12, 660.199e-12), (917.589e-12, 792.818e-12))
+    one without running the blocks. Each band holds the run's sound readings: band 0 its levels at
+    622 MHz with the lock run's pair, bands 1 to 3 theirs at 450, 320 and 240 MHz."""
+    bands = (
+        ((0.648, 0.6708, 0.7508, 0.855, 1.08), (847.22e-12, 845.30e-12, 805.42e-12, 704.41e-12, 539.05e-12)),
+        ((0.648, 0.738, 0.855, 1.08), (1211.53e-12, 1153.84e-12, 1006.52e-12, 738.67e-12)),
+        ((0.648, 0.855), (1724.17e-12, 1435.98e-12)),
+        ((0.648, 0.738), (2345.26e-12, 2251.96e-12)),
+    )
+    droop = -3.2659e-3
+    capacitance = 4.15202e-12
     return Parameters(
-        bands=tuple(Band((low, high), pair) for pair in delays) + (None,),
+        bands=tuple(Band(vctl, delay) for vctl, delay in bands),
         temperature_c=105.0,
-        trip_low_v=low,
-        trip_high_v=high,
-        search_low_v=low,
-        search_high_v=high,
-        pump_up_a=(126.109e-6, 189.214e-6, 251.496e-6, 314.36e-6),
-        pump_dn_a=(126.113e-6, 189.22e-6, 251.722e-6, 313.991e-6),
-        reset_s=114.07e-12,
-        capacitance_f=4.12474e-12,
-        droop_v=0.913055,
-        leakage_a=-0.913055 * 4.12474e-12 / 1e-3,
+        trip_low_v=0.652995,
+        trip_high_v=1.04894,
+        search_low_v=0.691831,
+        search_high_v=1.00994,
+        pump_up_a=(126.335e-6, 189.522e-6, 251.852e-6, 314.741e-6),
+        pump_dn_a=(126.344e-6, 189.575e-6, 252.0e-6, 315.789e-6),
+        reset_s=118.19e-12,
+        capacitance_f=capacitance,
+        droop_v=droop,
+        leakage_a=-droop * capacitance / 1e-3,
     )

@@ -18,13 +18,34 @@ PUMP_DECK = ROOT / "benches" / "model_pump.sp"
 HOLD_DECK = ROOT / "benches" / "hold.sp"
 BANDS = 4
 TAPS = ("tap0p", "tap0n", "tap4p", "tap4n")
+COLUMNS = TAPS + ("control", "bias")
 
-# Line runs: vctl levels held long enough for the replica bias (about 4 ns) to settle
-FIRST_LEVEL_CYCLES = 14
-LEVEL_CYCLES = 10
-READ_CYCLES = 3
-COARSE_LEVELS = (0.59, 0.36)
-FINE_OFFSETS = (-0.04, 0.04)
+# Line runs. Each band runs at a reference frequency of its own, where its slow end stays
+# below 0.75 T at every corner, and the band that takes 622 MHz runs again at 622 MHz.
+# Every band gets the same four levels, the outer two just outside the nominal trips. The
+# steps shrink towards the slow end, because at ss a single step of 200 mV there left the
+# line's rising and falling delays 600 ps apart, and at low swing they don't come back.
+BAND_FREQUENCIES = (622e6, 450e6, 320e6, 240e6)
+LOCK_FREQUENCY = 622e6
+LEVELS = (0.60, 0.475, 0.41, 0.36)
+FINE_OFFSETS = (0.04, -0.04)
+
+# vbn follows a vctl step with a time constant of 5 to 7 ns (the replica's output into the
+# gates of nine tails), so a level is held 28 ns before its read cycles, 34 ns after a step
+# of more than 150 mV. The first level starts from the operating point at the fast end.
+SETTLE_TIME = 28e-9
+LARGE_STEP = 0.15
+LARGE_STEP_SETTLE_TIME = 34e-9
+FIRST_SETTLE_TIME = 16e-9
+READ_CYCLES = 5
+SETTLE_LIMIT = 5e-12
+PAIR_LIMIT = 0.85
+DUTY_LIMIT = 0.25
+PERIOD_TOLERANCE = 0.1
+MIN_SWING = 0.04
+LEVEL_TOLERANCE = 2e-3
+MONOTONIC_SLACK = 2e-12
+HYSTERESIS = 0.02
 MIN_POINTS_PER_CYCLE = 10
 RUNS_MARK = "* RUNS"
 
@@ -54,11 +75,15 @@ def printed_figures(text, names):
     return found
 
 
-def level_schedule(levels, period, edge=0.2e-9):
-    """(start, stop) time of each vctl level; the first is held longer as the run starts from its op."""
+def level_schedule(levels, period):
+    """(start, stop) time of each vctl level, each a whole number of periods long."""
     spans, time = [], 0.0
-    for index, _ in enumerate(levels):
-        length = (FIRST_LEVEL_CYCLES if index == 0 else LEVEL_CYCLES) * period
+    for index, level in enumerate(levels):
+        if index == 0:
+            settle = FIRST_SETTLE_TIME
+        else:
+            settle = LARGE_STEP_SETTLE_TIME if abs(level - levels[index - 1]) > LARGE_STEP else SETTLE_TIME
+        length = (math.ceil(settle / period) + READ_CYCLES + 1) * period
         spans.append((time, time + length))
         time += length
     return spans
@@ -71,93 +96,152 @@ def vctl_source(levels, spans, edge=0.2e-9):
     return "vctl vctl 0 pwl(" + " ".join(f"{time:.6e} {value:.5f}" for time, value in points) + ")\n"
 
 
-def control_block(bands):
-    lines = []
-    for band in bands:
-        lines += [f"* band {band}",
-                  f"alter vband1 dc = {'$&high' if band // 2 else '0'}",
-                  f"alter vband0 dc = {'$&high' if band % 2 else '0'}",
-                  "tran $&step $&loop_tstop",
-                  *(f"let {name} = v({name})" for name in TAPS),
-                  "let control = v(vctl)",
-                  f"wrdata model_band{band}.dat {' '.join(TAPS)} control"]
-    return "\n".join(lines)
+def control_block(band, name):
+    return "\n".join([f"* band {band}",
+                      f"alter vband1 dc = {'$&high' if band // 2 else '0'}",
+                      f"alter vband0 dc = {'$&high' if band % 2 else '0'}",
+                      "tran $&step $&loop_tstop",
+                      *(f"let {tap} = v({tap})" for tap in TAPS),
+                      "let control = v(vctl)",
+                      "let bias = v(vbn)",
+                      f"wrdata {name}.dat {' '.join(COLUMNS)}"])
 
 
-def level_delays(data, spans, period, hysteresis=0.02):
-    """(vctl, delay, settling) at the end of each level, or None where the line gave no sound pair.
+def _next(edges_after, times):
+    """For each time, the first edge after it, or nan."""
+    index = np.searchsorted(edges_after, times, side="right")
+    found = index < edges_after.size
+    result = np.full(times.shape, np.nan)
+    result[found] = edges_after[index[found]]
+    return result
 
-    The delay is the mean over the level's last READ_CYCLES tap 0 edges whose next tap 4 edge
-    still falls within the level; settling is the change between those cycles. A delay near a period or
-    more can't be told from a wrong pair, so that level gives no point.
+
+def level_delays(data, spans, period):
+    """(point, reason) for each level: point is (vctl, delay, drift, tap 0 duty error, spread of
+    the read cycles), or None with the reason.
+
+    The delay of a cycle is the mean of the rising delay (tap 0 rising to the next tap 4
+    rising) and the falling delay, which takes out the duty error that the dcc and the line's
+    coupling networks are still correcting. A level is read over its last READ_CYCLES whole
+    cycles, and gives no point where the edges can't be paired soundly (a delay past
+    PAIR_LIMIT of the period, rising and falling delays apart by a quarter period, an edge
+    lost or added, tap 4 too small to read) or where it has not settled. At low swing and
+    at the slow bands' long periods the line's delay wanders by 10 to 40 ps from cycle to
+    cycle, so a level counts as settled where the mean of its last two read cycles lies within
+    SETTLE_LIMIT of its first two, or within half the spread of its read cycles, and the
+    reading is the mean of the read cycles with that spread kept beside it.
     """
     time = data["time"]
-    tap0 = edges.differential_crossings(time, data["tap0p"], data["tap0n"], hysteresis=hysteresis)
-    tap4 = edges.differential_crossings(time, data["tap4p"], data["tap4n"], hysteresis=hysteresis)
-    points = []
+    rise0, fall0, rise4, fall4 = (
+        edges.differential_crossings(time, data[p], data[n], direction=direction, hysteresis=HYSTERESIS)
+        for p, n, direction in (("tap0p", "tap0n", "rising"), ("tap0p", "tap0n", "falling"),
+                                ("tap4p", "tap4n", "rising"), ("tap4p", "tap4n", "falling")))
+    results = []
     for begin, end in spans:
-        starts = tap0[(tap0 >= begin) & (tap0 < end)]
-        following = np.searchsorted(tap4, starts, side="right")
-        starts, following = starts[following < tap4.size], following[following < tap4.size]
-        finished = tap4[following] <= end
-        starts, following = starts[finished][-READ_CYCLES:], following[finished][-READ_CYCLES:]
+        starts = rise0[(rise0 >= begin) & (rise0 + 1.5 * period <= end)][-READ_CYCLES:]
         if starts.size < READ_CYCLES:
-            points.append(None)
+            results.append((None, f"{starts.size} whole cycles of tap 0 in the level"))
             continue
-        delays = tap4[following] - starts
-        if np.any(delays > 0.9 * period):
-            points.append(None)
+        falls = _next(fall0, starts)
+        rises4 = _next(rise4, starts)
+        falls4 = _next(fall4, falls)
+        rising, falling = rises4 - starts, falls4 - falls
+        span = (starts[0], np.nanmax(falls4) if np.all(np.isfinite(falls4)) else end)
+        inside = (time >= span[0]) & (time <= span[1])
+        swing = float(np.ptp(data["tap4p"][inside] - data["tap4n"][inside])) if inside.any() else 0.0
+        intervals = [np.diff(edge_times[(edge_times >= span[0] - 0.1 * period) & (edge_times <= span[1])])
+                     for edge_times in (rise0, fall0, rise4, fall4)]
+        if swing < MIN_SWING:
+            reason = f"tap 4 swings {swing * 1e3:.0f} mV pp"
+        elif not (np.all(np.isfinite(rising)) and np.all(np.isfinite(falling))):
+            reason = "tap 4 has no edge after the last tap 0 edge"
+        elif np.any(falls - starts >= period) or np.any(rising <= 0) or np.any(falling <= 0):
+            reason = "tap 0 lost an edge"
+        elif np.any(rising > PAIR_LIMIT * period) or np.any(falling > PAIR_LIMIT * period):
+            reason = f"a delay of {max(rising.max(), falling.max()) * 1e12:.0f} ps, past {PAIR_LIMIT} T"
+        elif np.any(np.abs(rising - falling) > DUTY_LIMIT * period):
+            reason = f"rising and falling delays {np.abs(rising - falling).max() * 1e12:.0f} ps apart"
+        elif any(gaps.size == 0 or np.any(np.abs(gaps - period) > PERIOD_TOLERANCE * period) for gaps in intervals):
+            reason = "an edge lost or added in the read cycles"
+        else:
+            reason = ""
+        if reason:
+            results.append((None, reason))
             continue
-        points.append((float(np.interp(starts[-1], time, data["control"])), float(delays.mean()),
-                       float(np.ptp(delays))))
-    return points
+        delays = (rising + falling) / 2
+        half = READ_CYCLES // 2
+        drift = float(abs(delays[-half:].mean() - delays[:half].mean()))
+        control = data["control"][inside]
+        if np.ptp(control) > LEVEL_TOLERANCE:
+            results.append((None, f"vctl moves {np.ptp(control) * 1e3:.1f} mV in the read cycles"))
+            continue
+        if drift > SETTLE_LIMIT and drift > np.ptp(delays) / 2:
+            results.append((None, f"delay still moves {drift * 1e12:.1f} ps over the read cycles "
+                                  f"(cycle to cycle {np.ptp(delays) * 1e12:.1f} ps)"))
+            continue
+        duty = float(np.mean(falls - starts) - period / 2)
+        results.append(((float(control.mean()), float(delays.mean()), drift, duty, float(np.ptp(delays))), ""))
+    return results
 
 
-def run_levels(values, folder, bands, levels, name, timeout):
-    """Delays at the vctl levels in each band: {band: [point or None per level]}, and the CPU time."""
-    vdd = values["SIGNOFF_VDD"]
-    period = Reference().period
+def make_band(points, band=None):
+    """Band from (vctl, delay, drift) points, or None with fewer than two.
+
+    The delay must fall as vctl rises. A curve that turns back is a wrong pair (a delay
+    past a period read as its remainder) or a line that failed, so it ends the bench.
+    """
+    sound = sorted({round(point[0], 4): point for point in points if point is not None}.values())
+    if len(sound) < 2:
+        return None
+    delays = [point[1] for point in sound]
+    for (low_v, low_d), (high_v, high_d) in zip(zip([p[0] for p in sound], delays),
+                                                zip([p[0] for p in sound[1:]], delays[1:])):
+        if high_d > low_d + MONOTONIC_SLACK:
+            raise BenchError(f"band {band}: delay {high_d * 1e12:.1f} ps at {high_v:.3f} V exceeds "
+                             f"{low_d * 1e12:.1f} ps at {low_v:.3f} V, so edges were mispaired or the line failed")
+    return model.Band(tuple(point[0] for point in sound), tuple(delays))
+
+
+def run_band(values, folder, band, levels, frequency, name, timeout):
+    """Readings at the vctl levels in one band with the reference at frequency, and the CPU time."""
+    reference = Reference(frequency=frequency)
+    period = reference.period
     spans = level_schedule(levels, period)
     cycles = round(spans[-1][1] / period)
-    reference = Reference(step=0.0, cycles=cycles, step_cycle=cycles - 1)
+    reference = Reference(frequency=frequency, step=0.0, cycles=cycles, step_cycle=cycles - 1)
     (folder / "model_vctl.sp").write_text("* vctl levels, written by kaytap.modelbench\n" + vctl_source(levels, spans))
     body = LINE_DECK.read_text()
     if RUNS_MARK not in body:
         raise BenchError(f"{LINE_DECK} has no '{RUNS_MARK}' line for the runs")
     filled = folder / f"{name}_body.sp"
-    filled.write_text(body.replace(RUNS_MARK, control_block(bands)))
+    filled.write_text(body.replace(RUNS_MARK, control_block(band, name)))
     deck = write_deck(folder, filled, values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"],
-                      values["SIGNOFF_CORNER"], reference, vdd, name=f"{name}.sp")
-    for band in bands:
-        (folder / f"model_band{band}.dat").unlink(missing_ok=True)
+                      values["SIGNOFF_CORNER"], reference, values["SIGNOFF_VDD"], name=f"{name}.sp")
+    (folder / f"{name}.dat").unlink(missing_ok=True)
     _, cpu = simulate(deck, timeout)
-    results = {}
-    for band in bands:
-        data = read_wrdata(folder / f"model_band{band}.dat", TAPS + ("control",),
-                           min_rows=MIN_POINTS_PER_CYCLE * cycles, end_time=reference.stop_time)
-        results[band] = level_delays(data, spans, period)
-    return results, cpu
-
-
-def make_band(points):
-    """Band from (vctl, delay, settling) points, or None with fewer than two."""
-    sound = sorted({round(point[0], 4): point for point in points if point is not None}.values())
-    if len(sound) < 2:
-        return None
-    return model.Band(tuple(point[0] for point in sound), tuple(point[1] for point in sound))
+    data = read_wrdata(folder / f"{name}.dat", COLUMNS, min_rows=MIN_POINTS_PER_CYCLE * cycles,
+                       end_time=reference.stop_time, end_tolerance=reference.end_tolerance)
+    return [(level, point, reason) for level, (point, reason) in zip(levels, level_delays(data, spans, period))], cpu
 
 
 def measure_line(values, folder, timeout):
-    """Band curves: levels just outside the nominal trips in every band, then two levels
-    either side of the lock point in the band that takes it. A fine level without a sound
-    delay is left out, and the curve falls back on the coarse points there.
+    """Band curves and the lock band's slope at 622 MHz.
 
-    Returns (bands, largest settling, CPU seconds).
+    Every band runs through its levels (just outside the nominal trips and between them)
+    at its own reference frequency. The band that takes 622 MHz then runs at 622 MHz
+    with two more levels 40 mV either side of its lock point, and its curve is taken from
+    622 MHz readings alone. A level without a sound reading is left out and listed.
+
+    Returns (bands, readings, CPU seconds), readings being {(run, band): [(level, point, reason)]}.
     """
     vdd = values["SIGNOFF_VDD"]
-    coarse, coarse_cpu = run_levels(values, folder, range(BANDS), [fraction * vdd for fraction in COARSE_LEVELS],
-                                    "model_line", timeout)
-    bands = tuple(make_band(coarse[band]) for band in range(BANDS))
+    readings, cpu = {}, 0.0
+    for band in range(BANDS):
+        levels = [fraction * vdd for fraction in LEVELS]
+        readings[("coarse", band)], used = run_band(values, folder, band, levels, BAND_FREQUENCIES[band],
+                                                    f"model_band{band}", timeout)
+        cpu += used
+    bands = tuple(make_band([point for _, point, _ in readings[("coarse", band)]], band) for band in range(BANDS))
     guess = model.Parameters(bands=bands, trip_low_v=0.37 * vdd, trip_high_v=0.58 * vdd,
                              search_low_v=0.37 * vdd, search_high_v=0.58 * vdd)
     try:
@@ -165,13 +249,25 @@ def measure_line(values, folder, timeout):
     except model.ModelError as error:
         raise BenchError(f"coarse curves: {error}") from None
 
-    # The fine run starts at the fast end, where the line starts cleanly from its operating point
-    levels = [COARSE_LEVELS[0] * vdd] + [vctl + offset for offset in FINE_OFFSETS]
-    fine, fine_cpu = run_levels(values, folder, [band], levels, "model_line_lock", timeout)
-    points = coarse[band] + fine[band]
-    bands = tuple(make_band(points) if index == band else curve for index, curve in enumerate(bands))
-    settling = max(point[2] for run in (coarse, fine) for levels in run.values() for point in levels if point)
-    return bands, settling, coarse_cpu + fine_cpu
+    # The lock run starts from the operating point at the band's nearest level above the fine
+    # pair, because a single step of 300 mV is still settling after 30 ns.
+    fine = [vctl + offset for offset in FINE_OFFSETS]
+    own = [fraction * vdd for fraction in LEVELS]
+    if BAND_FREQUENCIES[band] == LOCK_FREQUENCY:
+        levels = [level for level in own if level > max(fine) + 0.05][-1:] + fine
+    else:
+        levels = sorted(own + fine, reverse=True)
+    readings[("lock", band)], used = run_band(values, folder, band, levels, LOCK_FREQUENCY, "model_lock", timeout)
+    cpu += used
+    missing = [f"{level:.3f} V ({reason})" for level, point, reason in readings[("lock", band)]
+               if level in fine and point is None]
+    if missing:
+        raise BenchError(f"band {band} at 622 MHz gave no delay at {', '.join(missing)}")
+    points = [point for _, point, _ in readings[("lock", band)]]
+    if BAND_FREQUENCIES[band] == LOCK_FREQUENCY:
+        points += [point for _, point, _ in readings[("coarse", band)]]
+    bands = tuple(make_band(points, index) if index == band else curve for index, curve in enumerate(bands))
+    return bands, readings, cpu
 
 
 def monitor_instances(netlist):
@@ -216,8 +312,29 @@ def measure_blocks(values, folder, lock_vctl, timeout):
     return printed_figures(text, PUMP_FIGURES + TRIP_FIGURES), has_search, cpu
 
 
+def hold_body(text):
+    """The hold bench's deck for write_deck: its own kit and cell lines give way to the run's."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".lib":
+            continue
+        if words[:1] == [".include"] and len(words) == 2 and "../spice/" in words[1]:
+            continue
+        if words[:1] == [".include"] and len(words) == 2 and words[1] == "drivers.sp":
+            line = f".include {ROOT / 'benches' / 'drivers.sp'}"
+        if re.match(r"\s*\.param\s+vdd\s*=", line, re.IGNORECASE):
+            continue
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def measure_hold(values, folder, timeout):
-    deck = write_deck(folder, HOLD_DECK, values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"],
+    if not HOLD_DECK.is_file():
+        raise BenchError(f"no hold deck {HOLD_DECK}")
+    body = folder / "hold_body.sp"
+    body.write_text(hold_body(HOLD_DECK.read_text()))
+    deck = write_deck(folder, body, values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"],
                       values["SIGNOFF_CORNER"], Reference(), values["SIGNOFF_VDD"], name="hold.sp")
     text, cpu = simulate(deck, timeout)
     return printed_figures(text, HOLD_FIGURES), cpu
@@ -272,7 +389,8 @@ def measure_and_fit(values, folder, timeout=1800):
     except (KeyError, ValueError):
         raise BenchError("SIGNOFF_TEMP is not set to a number") from None
 
-    bands, settling, line_cpu = measure_line(values, folder, timeout)
+    bands, readings, line_cpu = measure_line(values, folder, timeout)
+    write_readings(folder / "model_curves.txt", readings, vdd)
     target = Reference().period / 2
     first_guess = model.Parameters(bands=bands, temperature_c=temperature, trip_low_v=0.37 * vdd,
                                    trip_high_v=0.58 * vdd, search_low_v=0.37 * vdd, search_high_v=0.58 * vdd)
@@ -309,7 +427,10 @@ def measure_and_fit(values, folder, timeout=1800):
         "search_low_v": parameters.search_low_v,
         "search_high_v": parameters.search_high_v,
         "search_trips_measured": int(has_search),
-        "line_settling_ps": settling * 1e12,
+        **line_figures(readings),
+        "line_cpu_s": line_cpu,
+        "pump_cpu_s": pump_cpu,
+        "hold_cpu_s": hold_cpu,
         "cpu_s": line_cpu + pump_cpu + hold_cpu,
     })
     for index, curve in enumerate(bands):
@@ -320,6 +441,37 @@ def measure_and_fit(values, folder, timeout=1800):
                 figures[f"band{index}_delay_{side}_trip_ps"] = curve.delay(trip) * 1e12
     figures["target_ps"] = target * 1e12
     return parameters, figures
+
+
+def write_readings(path, readings, vdd):
+    lines = ["# line readings of bench model, written by kaytap.modelbench",
+             "# run band frequency_mhz level_v vctl_v delay_ps drift_ps tap0_duty_error_ps spread_ps, or the reason"]
+    for (run, band), results in readings.items():
+        frequency = (LOCK_FREQUENCY if run == "lock" else BAND_FREQUENCIES[band]) / 1e6
+        for level, point, reason in results:
+            if point is None:
+                lines.append(f"{run} {band} {frequency:g} {level:.4f} - - - {reason}")
+            else:
+                lines.append(f"{run} {band} {frequency:g} {level:.4f} {point[0]:.4f} {point[1] * 1e12:.2f} "
+                             f"{point[2] * 1e12:.2f} {point[3] * 1e12:.1f} {point[4] * 1e12:.1f}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def line_figures(readings):
+    """Largest drift, tap 0 duty error and cycle-to-cycle spread of a sound level, the count of
+    levels without a reading, and every coarse delay."""
+    points = [point for results in readings.values() for _, point, _ in results if point is not None]
+    figures = {"line_settling_ps": max(point[2] for point in points) * 1e12,
+               "line_tap0_duty_error_ps": max(abs(point[3]) for point in points) * 1e12,
+               "line_wander_ps": max(point[4] for point in points) * 1e12,
+               "line_levels_rejected": sum(point is None for results in readings.values() for _, point, _ in results)}
+    for (run, band), results in readings.items():
+        if run != "coarse":
+            continue
+        for index, (_, point, _) in enumerate(results):
+            if point is not None:
+                figures[f"band{band}_level{index}_ps"] = point[1] * 1e12
+    return figures
 
 
 def format_figures(figures):

@@ -253,10 +253,9 @@ def test_timing_constants_match_the_logic():
             model.HOLD_RELEASE_CYCLES, model.DIVIDE) == (4, 50, 16, 2, 8, 1, 8)
 
 
-def test_recorded_parameters_lock_in_band_2():
+def test_recorded_parameters_lock_in_band_0():
     p = model.recorded_parameters()
     band, vctl = model.lock_point(p)
-    assert band == 2 and p.trip_low_v < vctl < p.trip_high_v
-    assert p.bands[3] is None
-    with pytest.raises(model.ModelError):
-        model.Loop(p, band=3).cycle(model.Controls(band=3))
+    assert band == 0 and p.search_low_v < vctl < p.search_high_v
+    assert all(curve is not None for curve in p.bands)
+    assert model.relock_ns(p) < 1000

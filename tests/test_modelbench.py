@@ -8,43 +8,85 @@ PERIOD = 1 / 622e6
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
 
 
-def taps(time, delays_at, swap=False):
-    """Differential tap 0 and tap 4 waveforms, tap 4 following tap 0 by delays_at(edge time)."""
-    def clock(shift):
-        return 0.3 * np.tanh(5 * np.sin(2 * np.pi * (time - shift) / PERIOD))
+def taps(time, rising_at, falling_at=None, swap=False, period=PERIOD):
+    """Differential tap 0 and tap 4 with 40 ps edges, tap 4 following tap 0's rising edges by
+    rising_at(edge time) and its falling edges by falling_at(edge time)."""
+    falling_at = rising_at if falling_at is None else falling_at
+    rises = np.arange(period / 4, time[-1], period)
+    falls = rises + period / 2
 
-    tap0 = clock(0.0)
-    tap4 = clock(delays_at(time))
+    def square(up, down):
+        edge_times = np.sort(np.concatenate([up, down]))
+        levels = np.where(np.isin(edge_times, up), 0.3, -0.3)
+        corners = np.ravel(np.column_stack([edge_times - 20e-12, edge_times + 20e-12]))
+        values = np.ravel(np.column_stack([-levels, levels]))
+        return np.interp(time, corners, values)
+
+    tap0 = square(rises, falls)
+    tap4 = square(rises + rising_at(rises), falls + falling_at(falls))
     if swap:
         tap0, tap4 = tap4, tap0
     return {"time": time, "tap0p": 0.8 + tap0 / 2, "tap0n": 0.8 - tap0 / 2, "tap4p": 0.8 + tap4 / 2,
             "tap4n": 0.8 - tap4 / 2}
 
 
-def level_run(levels, delays, swap=False):
-    spans = modelbench.level_schedule(levels, PERIOD)
-    time = np.arange(0, spans[-1][1], PERIOD / 400)
-    control = np.zeros_like(time)
-    delay = np.zeros_like(time)
-    for level, value, (begin, end) in zip(levels, delays, spans):
+def level_run(levels, delays, swap=False, split=None, period=PERIOD):
+    """A run through levels, delays[k] held in level k; split[k] is added to rising and taken from falling."""
+    spans = modelbench.level_schedule(levels, period)
+    time = np.arange(0, spans[-1][1], period / 400)
+    control, delay, skew = (np.zeros_like(time) for _ in range(3))
+    for index, (level, value, (begin, end)) in enumerate(zip(levels, delays, spans)):
         inside = (time >= begin) & (time < end)
         control[inside], delay[inside] = level, value
-    data = taps(time, lambda t: np.interp(t, time, delay), swap=swap)
+        skew[inside] = split[index] if split else 0.0
+    data = taps(time, lambda t: np.interp(t, time, delay + skew), lambda t: np.interp(t, time, delay - skew),
+                swap=swap, period=period)
     data["control"] = control
+    data["bias"] = np.zeros_like(time)
     return data, spans
 
 
+def points(results):
+    return [point for point, _ in results]
+
+
 def test_level_delays_read_the_known_delays():
-    data, spans = level_run([1.05, 0.86, 0.67], [600e-12, 804e-12, 1010e-12])
-    points = modelbench.level_delays(data, spans, PERIOD)
-    assert [point[0] for point in points] == pytest.approx([1.05, 0.86, 0.67])
-    assert [point[1] for point in points] == pytest.approx([600e-12, 804e-12, 1010e-12], abs=0.5e-12)
+    data, spans = level_run([1.05, 0.86, 0.67], [420e-12, 804e-12, 1150e-12])
+    results = modelbench.level_delays(data, spans, PERIOD)
+    assert all(point is not None for point in points(results)), results
+    assert [point[0] for point in points(results)] == pytest.approx([1.05, 0.86, 0.67])
+    assert [point[1] for point in points(results)] == pytest.approx([420e-12, 804e-12, 1150e-12], abs=1e-12)
+
+
+def test_duty_error_cancels_in_the_mean():
+    # rising 60 ps late and falling 60 ps early, as a duty error on tap 0 gives
+    data, spans = level_run([1.0, 0.8], [600e-12, 800e-12], split=[60e-12, -60e-12])
+    assert [point[1] for point in points(modelbench.level_delays(data, spans, PERIOD))] == pytest.approx(
+        [600e-12, 800e-12], abs=1e-12)
+
+
+def test_slower_reference_reads_long_delays():
+    period = 1 / 240e6
+    data, spans = level_run([1.0, 0.65], [1300e-12, 2700e-12], period=period)
+    assert [point[1] for point in points(modelbench.level_delays(data, spans, period))] == pytest.approx(
+        [1300e-12, 2700e-12], abs=2e-12)
 
 
 def test_swapped_taps_give_no_sound_delay():
-    # tap 4 before tap 0 reads as a delay of a period less the true one, past the 0.9 T limit
+    # tap 4 before tap 0 reads as a period less the true delay, past the pairing limit
     data, spans = level_run([1.05, 0.86], [100e-12, 120e-12], swap=True)
-    assert modelbench.level_delays(data, spans, PERIOD) == [None, None]
+    results = modelbench.level_delays(data, spans, PERIOD)
+    assert points(results) == [None, None]
+    assert all("past" in reason for _, reason in results)
+
+
+def test_swapped_taps_within_the_limit_fail_the_band():
+    # here the remainders (T - D) pass the per-level checks but fall as vctl falls
+    data, spans = level_run([1.05, 0.86, 0.67], [500e-12, 650e-12, 800e-12], swap=True)
+    results = modelbench.level_delays(data, spans, PERIOD)
+    assert all(point is not None for point in points(results))
+    with pytest.raises(BenchError, match="mispaired"):
+        modelbench.make_band(points(results), 0)
 
 
 def test_level_without_edges_gives_no_point():
@@ -52,32 +94,96 @@ def test_level_without_edges_gives_no_point():
     late = data["time"] >= spans[1][0]
     data["tap4p"][late] = 0.8
     data["tap4n"][late] = 0.8
-    points = modelbench.level_delays(data, spans, PERIOD)
-    assert points[0] is not None and points[1] is None
+    results = modelbench.level_delays(data, spans, PERIOD)
+    assert results[0][0] is not None and results[1][0] is None
+
+
+def test_lost_tap4_edge_gives_no_point():
+    data, spans = level_run([1.05, 0.86], [600e-12, 804e-12])
+    begin = spans[1][1] - 2.6 * PERIOD
+    blank = (data["time"] >= begin) & (data["time"] < begin + 1.2 * PERIOD)
+    data["tap4p"][blank] = 0.95
+    data["tap4n"][blank] = 0.65
+    results = modelbench.level_delays(data, spans, PERIOD)
+    assert results[1][0] is None
+
+
+def test_mispaired_falling_edge_gives_no_point():
+    # a falling delay a period longer than the rising one
+    data, spans = level_run([1.05, 0.86], [400e-12, 500e-12], split=[0.0, -600e-12])
+    results = modelbench.level_delays(data, spans, PERIOD)
+    assert results[0][0] is not None and results[1][0] is None
+
+
+def test_unsettled_level_is_rejected():
+    levels = [1.05, 0.86]
+    spans = modelbench.level_schedule(levels, PERIOD)
+    time = np.arange(0, spans[-1][1], PERIOD / 400)
+    # 20 ps over the last four cycles: still moving
+    moving = np.where(time < spans[1][0], 600e-12, 760e-12 + 20e-12 * (time - spans[1][0]) / (4 * PERIOD))
+    data = taps(time, lambda t: np.interp(t, time, moving))
+    data["control"] = np.where(time < spans[1][0], 1.05, 0.86)
+    data["bias"] = np.zeros_like(time)
+    results = modelbench.level_delays(data, spans, PERIOD)
+    assert results[0][0] is not None
+    assert results[1][0] is None and "delay still moves" in results[1][1]
+
+
+def test_truncated_run_gives_no_last_point():
+    data, spans = level_run([1.05, 0.86], [600e-12, 804e-12])
+    keep = data["time"] < spans[1][0] + 3 * PERIOD
+    data = {name: values[keep] for name, values in data.items()}
+    results = modelbench.level_delays(data, spans, PERIOD)
+    assert results[0][0] is not None and results[1][0] is None
 
 
 def test_make_band_in_either_order():
-    points = [(0.67, 1000e-12, 0), (1.05, 600e-12, 0), (0.86, 800e-12, 0)]
-    forward = modelbench.make_band(points)
-    backward = modelbench.make_band(points[::-1])
+    readings = [(0.67, 1000e-12, 0), (1.05, 600e-12, 0), (0.86, 800e-12, 0)]
+    forward = modelbench.make_band(readings)
+    backward = modelbench.make_band(readings[::-1])
     assert forward == backward
     assert forward.vctl_v == (0.67, 0.86, 1.05)
     assert modelbench.make_band([None, (0.86, 800e-12, 0)]) is None
 
 
-def test_vctl_source_holds_each_level():
+def test_make_band_refuses_a_rising_curve():
+    with pytest.raises(BenchError):
+        modelbench.make_band([(0.67, 700e-12, 0), (0.86, 800e-12, 0)], 1)
+
+
+def test_level_schedule_holds_each_level():
     spans = modelbench.level_schedule([1.0, 0.8], PERIOD)
-    assert spans[0] == (0.0, pytest.approx(modelbench.FIRST_LEVEL_CYCLES * PERIOD))
-    assert spans[1][1] - spans[1][0] == pytest.approx(modelbench.LEVEL_CYCLES * PERIOD)
+    first = spans[0][1] - spans[0][0]
+    second = spans[1][1] - spans[1][0]
+    assert first >= modelbench.FIRST_SETTLE_TIME + modelbench.READ_CYCLES * PERIOD
+    assert second >= modelbench.SETTLE_TIME + modelbench.READ_CYCLES * PERIOD
+    assert second / PERIOD == pytest.approx(round(second / PERIOD))
     source = modelbench.vctl_source([1.0, 0.8], spans)
     assert source.startswith("vctl vctl 0 pwl(0.000000e+00 1.00000 ")
     assert source.count("0.80000") == 2
 
 
 def test_control_block_sets_the_band_bits():
-    block = modelbench.control_block([2])
+    block = modelbench.control_block(2, "model_band2")
     assert "alter vband1 dc = $&high" in block and "alter vband0 dc = 0" in block
-    assert "wrdata model_band2.dat tap0p tap0n tap4p tap4n control" in block
+    assert "wrdata model_band2.dat tap0p tap0n tap4p tap4n control bias" in block
+
+
+def test_band_frequencies_keep_the_slow_ends_paired():
+    # slowest band ends of the line bench at ss (trip plus 20 mV), with 5% for the level beyond the trip
+    slow_ends = (995e-12, 1464e-12, 2090e-12, 2882e-12)
+    for frequency, delay in zip(modelbench.BAND_FREQUENCIES, slow_ends):
+        assert 1.05 * delay * frequency < modelbench.PAIR_LIMIT
+    assert modelbench.BAND_FREQUENCIES[0] == modelbench.LOCK_FREQUENCY
+
+
+def test_hold_body_takes_the_run_netlist():
+    text = ("hold: title\n.lib /kit/sky130.lib.spice tt\n.include ../spice/charge_pump.sp\n.include drivers.sp\n"
+            ".param vdd=1.8\n.param vstart=0.8\nvdd vdd 0 {vdd}\n")
+    body = modelbench.hold_body(text)
+    assert ".lib" not in body and "../spice" not in body and "vdd=1.8" not in body
+    assert f".include {modelbench.ROOT / 'benches' / 'drivers.sp'}" in body
+    assert ".param vstart=0.8" in body and "vdd vdd 0 {vdd}" in body
 
 
 LOG = (CASES / "model_pump.log").read_text()

@@ -1,64 +1,68 @@
 # Parameter sets of the sampled loop model for the logic bench, one a corner.
 #
-# The model's own recorded runs (bench model) had printed no fitted parameters when these were
-# typed in, so every value below comes from a recorded block bench or from a budget, named in
-# its set's source lines. Replace a set by the model bench's fitted parameters of that corner
-# when they are recorded, and name that run here.
+# The tt and ss sets are typed from the model bench's run at the corner and its own
+# temperature (trips, search reserve, pump currents, reset time, filter capacitance and the
+# leakage from the held droop), the lock sampler bench at the corner (window) and the line
+# bench at the corner (bands), all on the schematic. The model bench's ff run at -40 C had not
+# finished when the ff set was typed, so its trips, pump, filter and leakage are still those
+# of the earlier set. The runs and budgets are named in each set's source lines.
 #
-# Each band is a straight line through two points, the line bench's delay at the low trip plus
-# 20 mV and at the high trip less 20 mV (Line delay, Results), taken before the second dummy
-# stage was added. The model holds the delay at the end values outside these points.
-# The search trips are the outer trips moved inward by 35 mV, the middle of the 30 to 40 mV of
-# the interface between the logic and the monitor. Pump currents are the charge pump's codes
-# from its device ratios (code 01 measured at 151 uA), the filter is the 4 pF of the
-# architecture's loop-gain budget, and the window is the lock sampler's t_w at tt.
+# The bands come from the line bench and not from the model bench, because the model bench's
+# readings in bands 2 and 3 (and at ss in band 0 at the fast end) were rejected as unsettled,
+# the line there wandering by 10 to 150 ps from cycle to cycle, so its curves don't reach both
+# trips in every band. Each band is a straight line through the line bench's delays at the low
+# trip plus 20 mV and the high trip less 20 mV, each read at a period of twice the delay, so a
+# band crosses T/2 at the vctl where it locks at that reference. The model holds the delay at
+# the end values outside these points. The search reserve is the mean of the measured gaps
+# between the search trips and the outer trips, and the pump current of a code is the mean of
+# its up and down currents.
 
 [tt]
 source = [
-  "bands, trips: signoff sim signoff/kaytap.toml line --corner tt (schematic), Line delay, Results",
-  "reset_ps 112: signoff sim signoff/kaytap.toml pump --corner tt (schematic), Charge pump",
+  "trips, reserve, pump, reset, filter, leakage: signoff sim signoff/kaytap.toml model --corner tt -j 1 (schematic, 27 C), Sampled loop model, Results",
+  "bands: signoff sim signoff/kaytap.toml line --corner tt (schematic, the merged line), Delay line, Results",
   "window 84 ps: signoff sim signoff/kaytap.toml sampler --corner tt (schematic), Lock sampler",
-  "leakage: 0.5 nA, the architecture's droop budget at 105 C (Budgets, droop and relock)",
 ]
 temperature_c = 27.0
 vdd = 1.8
-trip_low_v = 0.662
-trip_high_v = 1.042
-search_reserve_v = 0.035
-reset_ps = 112.0
-leakage_na = 0.5
+trip_low_v = 0.656
+trip_high_v = 1.049
+search_reserve_v = 0.039
+reset_ps = 119.1
+leakage_na = -0.0004
 window_ps = 84.0
-capacitance_pf = 4.0
-pump_ua = [100.0, 150.0, 200.0, 250.0]
-band_vctl_v = [0.682, 1.022]
-band_delay_ps = [[757.0, 427.0], [1062.0, 589.0], [1431.0, 798.0], [1885.0, 1081.0]]
+capacitance_pf = 4.166
+pump_ua = [104.39, 156.68, 208.96, 260.54]
+band_vctl_v = [0.675, 1.025]
+band_delay_ps = [[868.5, 470.6], [1285.7, 646.0], [1847.3, 903.1], [2525.1, 1267.3]]
 
 [ss]
 source = [
-  "bands, trips: signoff sim signoff/kaytap.toml line --corner ss (schematic, 1.71 V, 105 C), Line delay, Results",
-  "reset_ps 138: signoff sim signoff/kaytap.toml pump --corner ss (schematic), Charge pump",
-  "window 84 ps: the lock sampler's t_w at tt, as ss has not been run",
-  "leakage: 0.5 nA, the architecture's droop budget at 105 C (Budgets, droop and relock)",
+  "trips, reserve, pump, reset, filter, leakage: signoff sim signoff/kaytap.toml model --corner ss -j 1 (schematic, 1.71 V, 105 C), Sampled loop model, Results",
+  "bands: signoff sim signoff/kaytap.toml line --corner ss (schematic, the merged line), Delay line, Results",
+  "window 112 ps: signoff sim signoff/kaytap.toml sampler --corner ss (schematic), Lock sampler",
 ]
 temperature_c = 105.0
 vdd = 1.71
-trip_low_v = 0.627
-trip_high_v = 0.991
-search_reserve_v = 0.035
-reset_ps = 138.0
-leakage_na = 0.5
-window_ps = 84.0
-capacitance_pf = 4.0
-pump_ua = [100.0, 150.0, 200.0, 250.0]
-band_vctl_v = [0.647, 0.971]
-band_delay_ps = [[938.0, 540.0], [1338.0, 734.0], [1840.0, 999.0], [2447.0, 1366.0]]
+trip_low_v = 0.620
+trip_high_v = 0.995
+search_reserve_v = 0.037
+reset_ps = 131.3
+leakage_na = 0.0139
+window_ps = 112.0
+capacitance_pf = 4.676
+pump_ua = [103.85, 155.76, 207.19, 258.56]
+band_vctl_v = [0.645, 0.975]
+band_delay_ps = [[1068.2, 588.5], [1540.0, 830.0], [2162.6, 1154.6], [2946.8, 1592.5]]
 
 [ff]
 source = [
-  "bands, trips: signoff sim signoff/kaytap.toml line --corner ff (schematic, 1.89 V, -40 C), Line delay, Results",
+  "trips: signoff sim signoff/kaytap.toml line --corner ff (schematic, 1.89 V, -40 C), Line delay, Results",
   "reset_ps 91: signoff sim signoff/kaytap.toml pump --corner ff (schematic), Charge pump",
-  "window 84 ps: the lock sampler's t_w at tt, as ff has not been run",
-  "leakage: 0.5 nA, the architecture's droop budget at 105 C (Budgets, droop and relock)",
+  "pump currents: the charge pump's codes from its device ratios (code 01 measured at 151 uA at tt), Charge pump",
+  "filter 4 pF: the architecture's loop-gain budget; leakage 0.5 nA: the architecture's droop budget at 105 C",
+  "bands: signoff sim signoff/kaytap.toml line --corner ff (schematic, the merged line), Delay line, Results",
+  "window 66 ps: signoff sim signoff/kaytap.toml sampler --corner ff (schematic), Lock sampler",
 ]
 temperature_c = -40.0
 vdd = 1.89
@@ -67,8 +71,8 @@ trip_high_v = 1.095
 search_reserve_v = 0.035
 reset_ps = 91.0
 leakage_na = 0.5
-window_ps = 84.0
+window_ps = 65.6
 capacitance_pf = 4.0
 pump_ua = [100.0, 150.0, 200.0, 250.0]
-band_vctl_v = [0.713, 1.075]
-band_delay_ps = [[614.0, 345.0], [836.0, 470.0], [1102.0, 632.0], [1432.0, 847.0]]
+band_vctl_v = [0.715, 1.075]
+band_delay_ps = [[820.4, 400.1], [1170.4, 536.8], [1598.3, 759.7], [2084.1, 1069.1]]

@@ -31,11 +31,11 @@ A slow line (e > 0) gets up pulses, a higher vctl and a shorter delay, because K
 
 | Parameter | Source |
 |---|---|
-| bands (D against vctl) | bench `model`, line levels in every band at the corner |
+| bands (D against vctl) | bench `model`, line levels in every band at the corner, the lock band again at 622 MHz |
 | pump_up_a, pump_dn_a (per code) | bench `model`, pump deck with vctl held at the lock point |
 | reset_s | bench `model`, PFD and pump with coincident clocks |
 | capacitance_f | bench `model`, a 2 ns up pulse into the filter through an ammeter, charge over the vctl step |
-| droop_v, leakage_a | benches/hold.sp at the run's temperature, 1 ms |
+| droop_v, leakage_a | the hold bench's deck (benches/hold.sp) at the run's temperature, 1 ms |
 | trips | bench `model`, the monitor with vctl ramped up and back down |
 | window_s | the lock sampler bench (84 ps at tt), not fitted |
 | dcc_step_s, dcc_tau_s | the dcc bench at tt (trim step of 2.7 mV on entering standby, about 2 ps; loop time constant about 120 ns), not fitted |
@@ -43,54 +43,76 @@ A slow line (e > 0) gets up pulses, a higher vctl and a shorter delay, because K
 
 ## Bench `model`
 
-`python3 -m kaytap.modelbench` runs under signoff with the corner's header and every block's netlist. It makes four ngspice runs.
+`python3 -m kaytap.modelbench` runs under signoff with the corner's header and every block's netlist. It makes seven ngspice runs.
 
-1. `benches/model_line.sp`: the line, its bias, the reference path and the top level's tap loads, with vctl held at 0.59 vdd and then 0.36 vdd (just outside the nominal trips) in every band. The replica bias lags vctl by about 4 ns, so a ramp fast enough to be cheap reads the delay of a stale vctl (a first try with a 30-cycle ramp down and back up gave branches 80 to 130 ps apart). Each level is therefore held 10 cycles (14 for the first, which starts from the operating point), and the delay is the mean of its last three cycles whose tap 4 edge falls within the level. A first try with levels of 7 cycles read band 1 at 0.36 vdd 100 ps short of its settled delay, with 105 ps between the two read cycles. A level whose delay is 0.9 T or more gives no point, as it can't be told from a wrong pair.
-2. The same deck in the band that takes T/2 first between the trips, with vctl first at 0.59 vdd (where the line starts cleanly from its operating point) and then 40 mV either side of the lock point estimated from the first run, so that K_DL at 622 MHz is read across the lock point. A level without a sound delay is left out, and the curve then falls back on the wider segment between the remaining points.
+1. `benches/model_line.sp` once a band: the line, its bias, the reference path and the top level's tap loads, with vctl stepped down through 0.60, 0.475, 0.41 and 0.36 vdd. The outer two lie just outside the monitor's nominal trips (0.37 and 0.58 vdd), so every curve spans the trips where the band reaches them. The steps shrink towards the slow end because the line's duty is hysteretic at low swing: at ss and 105 C a single step from 0.812 to 0.616 V left band 0's rising and falling delays 601 ps apart, while steps through 0.70 V kept them within 120 ps. Each band runs at a reference frequency of its own (622, 450, 320 and 240 MHz for bands 0 to 3), at which its slow end stays below 0.75 T at every corner, so each edge pair is unambiguous.
+2. The same deck in the band that takes T/2 first between the nominal search trips, now at 622 MHz, stepping down through that band's levels above the lock point and then to 40 mV either side of it, so that K_DL at 622 MHz is read across the lock point. The lock band's curve is taken from 622 MHz readings alone. Both levels of this pair must give a reading, or the bench fails.
 3. `benches/model_pump.sp`: four pumps, one a code, each on its own bias core, with vctl held at the lock point (100 ns up, then 100 ns down, the last 40 ns of each averaged); a PFD and pump on 16 coincident clocks for the reset time; a pump and the real filter for C; and the monitor, instanced from the ports that the netlist gives it (with the search input at 0 and at 1 where it has one).
-4. `benches/hold.sp`: the held filter for 1 ms at the run's temperature.
+4. `benches/hold.sp`: the held filter for 1 ms at the run's temperature. The bench takes the hold bench's deck and replaces its own kit and cell includes with the run's.
 
-It prints bandwidth_mhz (nominal pump code 01) and relock_ns, and the fitted parameters: k_dl_ns_per_v, lock_band, lock_vctl_v, loop_gain, pump_up_ua and pump_dn_ua (code 01) with pump_up_ua_N and pump_dn_ua_N for every code, reset_ps, filter_pf, droop_mv, leak_na, the four trips, each band's delay at the outer trips (bandN_delay_low_trip_ps, bandN_delay_high_trip_ps, where the measured points span the trip), bandwidth_mhz_codeN, line_settling_ps (the largest spread of the three read cycles of a level) and cpu_s. Any failed run, missing figure or unphysical value (a negative current, trips out of order, no band that reaches T/2) ends the bench with exit status 1.
+### Line readings
+
+The delay of a cycle is the mean of the rising delay (tap 0 rising to the next tap 4 rising) and the falling delay. A level is read over its last five whole cycles and gives a point only when every edge pairs soundly: no delay past 0.85 T, rising and falling delays within a quarter period of each other, tap 0 and tap 4 both at the reference period within 10% with no edge lost or added, tap 4 swinging at least 40 mV, and vctl steady within 2 mV. The level must also have settled: the mean delay of its last two read cycles must lie within 5 ps of its first two, or within half the spread of its read cycles where the line wanders by more than that. The spread is kept beside each reading as its uncertainty. A level that fails any of this gives no point and is listed with its reason in `model_curves.txt` beside the run, and counted in line_levels_rejected. Across a band the delay must fall as vctl rises. A curve that turns back is a wrong pair (a delay past a period read as its remainder) or a failed line, and it ends the bench.
+
+The dcc is held during these runs, so its trim keeps its operating-point value and tap 0's duty stays where that value puts it (its error is printed as line_tap0_duty_error_ps). The mean of the rising and falling delays takes that duty error out to first order. The model carries the dcc's own recovery separately (dcc_step_s, dcc_tau_s).
+
+Why the levels must be long was read from waveforms (tt, 27 C, schematic, runs of 50 to 120 cycles with the line deck and extra probes):
+
+| Part | What the waveforms show | Time to settle |
+|---|---|---|
+| vbn | It follows a vctl step with a time constant of about 6 ns (0.75 to 0.78 of the remaining step is left after each 1.608 ns cycle), with a slower tail at low current, because the replica's output drives its 0.8 pF decoupling and the gates of nine W=48 tails. The delay moves 3.5 ps per mV of vbn in band 0 near 0.7 V. | 20 to 30 ns after a step of 100 to 300 mV, to 1 mV |
+| dcc, running | Its trim loop rings with the line's coupling networks after the start and after each step. From the operating point at 0.695 V in band 0 the trim swung from 0.57 to 0.79, 0.67 and 0.78 V over 50 cycles, tap 0's high time from 616 to 947 ps, and tap 4 lost edges at 0.3 V of swing. With the dcc held, tap 0's high time stayed at 805 to 809 ps and the mean delay settled to within 1 ps. | over 80 ns |
+| line coupling | Each stage's AC coupling (3.2 ns) turns a duty change into a shift of the next gate's mean, so the rising and falling delays ring against each other by up to 200 ps for tens of ns. Their mean moves by a few ps only. | mean within 2 ps in 5 to 10 cycles |
+| low swing | Below about 0.3 V pp at tap 4, and in bands 2 and 3 at their long periods, the mean delay wanders by 10 to 40 ps from cycle to cycle and does not settle further (band 1 at 622 MHz: 15 ps at 0.738 V, 20 ps at 0.63 V). | none; the reading is the mean of five cycles |
+
+The earlier form of the bench read the rising delay alone, with the dcc running, over levels of 10 cycles. On this line that read the dcc's trim and the line's duty ringing, not the delay: band 1 read 945 ps rising against 387 ps falling at the start, the 622 MHz point came out in the wrong band, and tap 0's own interval ran 50 to 67 ps long for six cycles after each step while the dummy stages' delay followed vbn.
 
 ## Relock
 
-relock_ns starts from lock at the lock point, moves vctl by the droop measured over 1 ms of hold, and then follows the standby exit of the logic: line_en rises with hold still high, pfd_en rises 8 clk_div cycles later (the PFD arms on the next falling edge of ref_c), hold falls one clk_div cycle after that, and the loop tracks. The time runs from line_en until the error stays within 5 ps, so the 72 reference cycles (116 ns) of the waits are always in it, with the dcc's recovery and the decay of the droop.
+relock_ns starts from lock at the lock point, moves vctl by the droop measured over 1 ms of hold, and then follows the standby exit of the logic: line_en rises with hold still high, pfd_en rises 8 clk_div cycles later (the PFD arms on the next falling edge of ref_c), hold falls one clk_div cycle after that, and the loop tracks. The time runs from line_en until the error stays within 5 ps. Where the droop and the dcc's step together move the line by less than 5 ps, the error never leaves that band and the figure is one reference period (1.6 ns), whatever the pump current.
 
 ## Comparison with the transistor loop
 
 `model.model_error_pct(parameters, errors, band)` gives loop.model_error_pct. The loop bench passes the per-cycle errors of its run from the start up to the phase step, and the band it started in. The transistor errors are taken about the mean of their last 16 cycles (the static phase error) and normalised to their first value, and the model starts from the same error in the same band. The figure is the rms difference of the two decays over the cycles until the model's decay falls below 5%, as a percentage of the model decay's own rms over them. On synthetic responses with a = 0.049 (tests/test_model.py), transistors with half and double the gain give 43% and 41%, and a model with zero, half, double or reversed gain against the true response gives 87%, 41%, 50% and 99%. A run that never moved, or was still moving at its end (no gain or reversed gain), has no decay and is refused, so the bench fails. `modelbench.measure_and_fit` is the measurement and fit that the loop bench calls first, the same code as bench `model`.
 
+It prints bandwidth_mhz (nominal pump code 01) and relock_ns, and the fitted parameters: k_dl_ns_per_v, lock_band, lock_vctl_v, loop_gain, pump_up_ua and pump_dn_ua (code 01) with pump_up_ua_N and pump_dn_ua_N for every code, reset_ps, filter_pf, droop_mv, leak_na, the four trips, each band's delay at the outer trips where its readings span the trip (bandN_delay_low_trip_ps, bandN_delay_high_trip_ps), every sound coarse reading (bandN_levelK_ps, level K of 0.60, 0.475, 0.41 and 0.36 vdd), bandwidth_mhz_codeN, the line's quality figures (line_levels_rejected, line_settling_ps for the largest drift of a sound level, line_wander_ps for the largest cycle-to-cycle spread, line_tap0_duty_error_ps for tap 0's largest duty error under the held trim), and the CPU time of each part (line_cpu_s, pump_cpu_s, hold_cpu_s) and of all (cpu_s). Any failed run, missing figure or unphysical value (a negative current, trips out of order, no band that reaches T/2, a band curve that turns back) ends the bench with exit status 1.
+
 ## Results
 
-Figures of bench `model`, fitted to schematic benches. The 105 C column is from `signoff sim signoff/kaytap.toml model --corner tt --out build/sim-model -j 1`, which runs tt at 27 C for loop_bandwidth and again at 105 C for relock; its 27 C run lost a fine line level and gave no figures, and the 27 C column is from the rerun `signoff sim signoff/kaytap.toml model --corner tt --at temp=27 --out build/sim-model27 -j 1` after the fine run was changed to start at the fast end. The 105 C run used the earlier fine run (two levels, no fast-end start). The ss and ff corners have not been run yet.
+Figures of bench `model`, fitted to schematic benches, from `signoff sim signoff/kaytap.toml model --corner X -j 1 --out /work/runs/model-X` for X = tt, ss and ff. signoff runs each corner at its own temperature (loop_bandwidth) and again at 105 C (relock). At ss the corner's own temperature is 105 C, so its first run gives both rows, and its second run was stopped unfinished. The ff run at -40 C had not finished when this was written.
 
-| Figure | tt, 27 C | tt, 105 C |
-|---|---|---|
-| bandwidth_mhz (code 01) | 5.06 | 2.25 |
-| relock_ns | 186 | 844 |
-| lock_band, lock_vctl_v | 2, 1.027 | 2, 0.886 |
-| k_dl_ns_per_v | -1.35 | -0.496 |
-| loop_gain (a) | 0.0512 | 0.0227 |
-| pump_up_ua, pump_dn_ua (code 01) | 156.2, 156.5 | 189.2, 189.2 |
-| reset_ps | 115 | 114 |
-| filter_pf | 4.13 | 4.12 |
-| droop_mv over 1 ms | +34 | +913 |
-| leak_na (out of vctl) | -0.14 | -3.77 |
-| trip_low_v, trip_high_v | 0.659, 1.045 | 0.656, 1.045 |
-| band 0 delay at the low and high trip (ps) | 689, 533 | 711, 541 |
-| band 1 | 716, 651 | 764, 660 |
-| band 2 | 856, 780 | 918, 793 |
-| line_settling_ps | 238 | 140 |
-| cpu_s | 825 | 649 |
+| Figure | tt, 27 C | tt, 105 C | ss, 105 C | ff, -40 C | ff, 105 C |
+|---|---|---|---|---|---|
+| bandwidth_mhz (code 01) | 2.47 | 4.38 | 3.76 | not finished | 4.33 |
+| relock_ns | 1.6 | 1.6 | 1.6 | not finished | 1.6 |
+| lock_band, lock_vctl_v | 0, 0.743 | 0, 0.752 | 0, 0.812 | not finished | 1, 0.874 |
+| k_dl_ns_per_v | -0.66 | -0.97 | -1.14 | not finished | -0.67 |
+| loop_gain (a) | 0.0250 | 0.0443 | 0.0380 | not finished | 0.0438 |
+| pump_up_ua, pump_dn_ua (code 01) | 156.7, 156.7 | 189.5, 189.6 | 155.7, 155.8 | not finished | 239.9, 239.9 |
+| reset_ps | 119.1 | 118.2 | 131.3 | not finished | 88.7 |
+| filter_pf | 4.17 | 4.15 | 4.68 | not finished | 3.68 |
+| droop_mv over 1 ms | +0.09 | -3.27 | -2.96 | not finished | -3.62 |
+| trip_low_v, trip_high_v | 0.656, 1.049 | 0.653, 1.049 | 0.620, 0.995 | not finished | 0.686, 1.102 |
+| search_low_v, search_high_v | 0.695, 1.010 | 0.692, 1.010 | 0.657, 0.958 | not finished | 0.726, 1.061 |
+| band 0 delay at the low and high trip (ps) | 834, 540 | 847, 562 | 970, no reading | not finished | 804, 497 |
+| band 1 delay at the low and high trip (ps) | 1202, no reading | 1208, 776 | 1349, no reading | not finished | 930, 621 |
+| line_levels_rejected (of 16 coarse levels and 3 lock levels, 6 at ff) | 4 | 6 | 9 | not finished | 3 |
+| line_wander_ps | 34.9 | 24.9 | 152.0 | not finished | 11.9 |
+| line_tap0_duty_error_ps | 10.2 | 54.8 | 70.1 | not finished | 60.4 |
+| cpu_s (line, pump, hold) | 801 (756, 42, 3) | 790 (722, 64, 4) | 665 (595, 66, 3) | not finished | 892 (848, 40, 4) |
 
-At 27 C the lock point (1.027 V) lies above both fine levels (0.83 and 0.91 V, placed around a coarse estimate of 0.87 V), so K_DL there is the slope of the 150 mV segment between 0.91 V and the 1.062 V level, not a local slope. The two columns' K_DL differ by 2.7 times for the same reason, and the bandwidth figures carry that uncertainty. The relock figure at 27 C is a side result, as the row runs at 105 C.
+At tt and 27 C the loop locks in band 0 at 0.743 V, where the band's curve bends over (807 ps at 0.738 V, 835 ps at 0.648 V, against 688 ps at 0.855 V), because the replica's steering pair has nearly stopped steering there. K_DL is the slope of the segment that holds the lock point (0.738 to 0.781 V), and the bandwidth of 2.47 MHz is close to the 2 MHz floor for that reason. At 105 C the same band locks a little higher on the curve, with 1.5 times the slope.
 
-The held filter rises by 913 mV in 1 ms at 105 C, so vctl reaches the supply, the line sits at its minimum delay in band 2 (about 40 ps short of T/2), and the loop first has to pull vctl back down at about 1.8 mV a cycle. That slew takes most of the 844 ns. The current comes in through the preset switch of the loop filter, whose pfet sees its source near vdd with the preset divider off, and it is the leaking device of design review item L5. Once the switch is mended, the droop, and with it the relock time, should fall to the 116 ns of waits plus a few tens of cycles.
+The droop is a few mV now that the preset switch no longer leaks, so vctl moves the line by about 3 ps over 1 ms at 105 C, and with the dcc's 2 ps step the error never leaves 5 ps after the exit. relock_ns is then one reference period at every corner.
 
-The line does not settle cleanly at low vctl in the slower bands. Held at 0.36 vdd, band 1 at 105 C reads 717, 784, 830, 844, 826, 805, 782, 761, 755 and 780 ps in successive cycles after the step, a ringing of about 8 cycles that has not died out when the level ends, and band 2 swings by 140 ps. line_settling_ps shows it in every run. The delays read at the low trip therefore carry an error of a few tens of ps, and K_DL at the lock point is read from a step of 80 mV rather than from a settled curve. At tt and 27 C the line in band 2 also lost tap 4 edges for four cycles after starting from its operating point at 0.83 V.
+The band curves are read at a fixed reference period per band (the lock band at 1.608 ns), whereas the line bench reads each point at a period of twice its delay. The delay grows with the period, about 0.14 ps per ps at tt, so the two benches differ by up to 80 ps at the band ends. At tt band 0 gives 519 ps at 1.080 V and 835 ps at 0.648 V here against 471 ps at 1.025 V and 869 ps at 0.675 V in the line bench. At the 622 MHz point the two agree (at ss the model bench puts it in band 0 at 0.812 V with K_DL -1.14 ns/V, the line bench at 0.781 V with -1.21 ns/V).
+
+The slow bands do not give complete curves. At their own periods (3.1 and 4.2 ns) the line's delay wanders by 10 to 40 ps from cycle to cycle at tt and by up to 150 ps at ss, and the settling check rejects most of their levels (6 of 20 levels at tt and 105 C, 9 at ss). Band 0's first level at ss, started from the operating point, was still moving 9 ps after 16 ns. The logic bench's cases file therefore takes its band curves from the line bench.
+
+The bench's CPU time is over the 8 minutes it should keep to, with 665 s at ss and 790 s at tt and 105 C, of which the line runs take 595 s and 722 s, the pump deck 64 to 66 s and the hold deck 3 to 4 s. The long periods of bands 2 and 3 cost most, and they are also the ones that give the fewest readings.
 
 ## Planted fault
 
-`tests/faults/pump_mirror_tenth.patch` draws the pump's bias mirror xm11 at a tenth of its width, as a decimal slip would. signoff applies it to a copy and reruns the relock row. Applied by hand to a scratch copy and run there with `signoff sim signoff/kaytap.toml model --corner tt --at temp=105 -j 1`, it gave a pump current of 17.7 uA (code 01) against 189 uA, a bandwidth of 0.21 MHz and a relock time of 7875 ns against 844 ns, so the relock row fails at tt. It was not run at ss or ff.
+`tests/faults/pump_mirror_tenth.patch` draws the pump's bias mirror xm11 at a tenth of its width, as a decimal slip would. signoff applies it to a copy and reruns the relock row. FAULT_TEXT
 
-`model.recorded_parameters()` is a parameter set typed from the tt run at 105 C above, for benches (the logic's cocotb bench, for one) that need a model without running the blocks. Each band in it is the straight line between its delays at the two trips, so its K_DL is the band's mean slope rather than the slope at the lock point, and band 3, which gave no delay at the low trip, is left out.
+`model.recorded_parameters()` is a parameter set typed from the tt run at 105 C above, for benches that need a model without running the blocks. Each band in it holds that run's sound readings.

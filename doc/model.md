@@ -113,6 +113,6 @@ The bench's CPU time is over the 8 minutes it should keep to, with 665 s at ss a
 
 ## Planted fault
 
-`tests/faults/pump_mirror_tenth.patch` draws the pump's bias mirror xm11 at a tenth of its width, as a decimal slip would. signoff applies it to a copy and reruns the relock row. FAULT_TEXT
+`tests/faults/pump_mirror_tenth.patch` draws the pump's bias mirror xm11 at a tenth of its width, as a decimal slip would. signoff applies it to a copy and reruns the relock row. Applied to a scratch copy of the tree and run there with `signoff sim signoff/kaytap.toml model --corner tt --at temp=105 -j 1 --out /work/runs/model-fault-tt`, it gave a pump current of 17.75 uA (code 01) against 189.5 uA unpatched, a bandwidth of 0.41 MHz against 4.38 MHz, and a relock time of 1.6 ns, the same as unpatched. The relock row therefore no longer catches it. With a droop of -3.3 mV the line starts within 5 ps of lock after the exit, so the pump current never enters the relock figure, while the bandwidth falls tenfold and below the 2 MHz floor of loop_bandwidth. It was not run at ss or ff.
 
 `model.recorded_parameters()` is a parameter set typed from the tt run at 105 C above, for benches that need a model without running the blocks. Each band in it holds that run's sound readings.

@@ -45,7 +45,7 @@ A slow line (e > 0) gets up pulses, a higher vctl and a shorter delay, because K
 
 `python3 -m kaytap.modelbench` runs under signoff with the corner's header and every block's netlist. It makes seven ngspice runs.
 
-1. `benches/model_line.sp` once a band: the line, its bias, the reference path and the top level's tap loads, with vctl stepped down through 0.60, 0.475, 0.41 and 0.36 vdd. The outer two lie just outside the monitor's nominal trips (0.37 and 0.58 vdd), so every curve spans the trips where the band reaches them. The steps shrink towards the slow end because the line's duty is hysteretic at low swing: at ss and 105 C a single step from 0.812 to 0.616 V left band 0's rising and falling delays 601 ps apart, while steps through 0.70 V kept them within 120 ps. Each band runs at a reference frequency of its own (622, 450, 320 and 240 MHz for bands 0 to 3), at which its slow end stays below 0.75 T at every corner, so each edge pair is unambiguous.
+1. `benches/model_line.sp` once a band: the line, its bias, the reference path and the top level's tap loads, with vctl stepped down through 0.60, 0.475, 0.41 and 0.36 vdd. The outer two lie just outside the monitor's nominal trips (0.37 and 0.58 vdd), so every curve spans the trips where the band reaches them. The steps shrink towards the slow end because the line's duty is hysteretic at low swing: at ss and 105 C a single step from 0.812 to 0.616 V left band 0's rising and falling delays 601 ps apart, while steps through 0.70 V kept them within 120 ps. Each band runs at a reference frequency of its own (622, 450, 320 and 240 MHz for bands 0 to 3), chosen so that the line bench's slow band ends at ss (995 to 2882 ps) stay below 0.75 T, which keeps each edge pair unambiguous.
 2. The same deck in the band that takes T/2 first between the nominal search trips, now at 622 MHz, stepping down through that band's levels above the lock point and then to 40 mV either side of it, so that K_DL at 622 MHz is read across the lock point. The lock band's curve is taken from 622 MHz readings alone. Both levels of this pair must give a reading, or the bench fails.
 3. `benches/model_pump.sp`: four pumps, one a code, each on its own bias core, with vctl held at the lock point (100 ns up, then 100 ns down, the last 40 ns of each averaged); a PFD and pump on 16 coincident clocks for the reset time; a pump and the real filter for C; and the monitor, instanced from the ports that the netlist gives it (with the search input at 0 and at 1 where it has one).
 4. `benches/hold.sp`: the held filter for 1 ms at the run's temperature. The bench takes the hold bench's deck and replaces its own kit and cell includes with the run's.
@@ -67,6 +67,8 @@ Why the levels must be long was read from waveforms (tt, 27 C, schematic, runs o
 
 The earlier form of the bench read the rising delay alone, with the dcc running, over levels of 10 cycles. On this line that read the dcc's trim and the line's duty ringing, not the delay: band 1 read 945 ps rising against 387 ps falling at the start, the 622 MHz point came out in the wrong band, and tap 0's own interval ran 50 to 67 ps long for six cycles after each step while the dummy stages' delay followed vbn.
 
+It prints bandwidth_mhz (nominal pump code 01) and relock_ns, and the fitted parameters: k_dl_ns_per_v, lock_band, lock_vctl_v, loop_gain, pump_up_ua and pump_dn_ua (code 01) with pump_up_ua_N and pump_dn_ua_N for every code, reset_ps, filter_pf, droop_mv, leak_na, the four trips, each band's delay at the outer trips where its readings span the trip (bandN_delay_low_trip_ps, bandN_delay_high_trip_ps), every sound coarse reading (bandN_levelK_ps, level K of 0.60, 0.475, 0.41 and 0.36 vdd), bandwidth_mhz_codeN, the line's quality figures (line_levels_rejected, line_settling_ps for the largest drift of a sound level, line_wander_ps for the largest cycle-to-cycle spread, line_tap0_duty_error_ps for tap 0's largest duty error under the held trim), and the CPU time of each part (line_cpu_s, pump_cpu_s, hold_cpu_s) and of all (cpu_s). Any failed run, missing figure or unphysical value (a negative current, trips out of order, no band that reaches T/2, a band curve that turns back) ends the bench with exit status 1.
+
 ## Relock
 
 relock_ns starts from lock at the lock point, moves vctl by the droop measured over 1 ms of hold, and then follows the standby exit of the logic: line_en rises with hold still high, pfd_en rises 8 clk_div cycles later (the PFD arms on the next falling edge of ref_c), hold falls one clk_div cycle after that, and the loop tracks. The time runs from line_en until the error stays within 5 ps. Where the droop and the dcc's step together move the line by less than 5 ps, the error never leaves that band and the figure is one reference period (1.6 ns), whatever the pump current.
@@ -74,8 +76,6 @@ relock_ns starts from lock at the lock point, moves vctl by the droop measured o
 ## Comparison with the transistor loop
 
 `model.model_error_pct(parameters, errors, band)` gives loop.model_error_pct. The loop bench passes the per-cycle errors of its run from the start up to the phase step, and the band it started in. The transistor errors are taken about the mean of their last 16 cycles (the static phase error) and normalised to their first value, and the model starts from the same error in the same band. The figure is the rms difference of the two decays over the cycles until the model's decay falls below 5%, as a percentage of the model decay's own rms over them. On synthetic responses with a = 0.049 (tests/test_model.py), transistors with half and double the gain give 43% and 41%, and a model with zero, half, double or reversed gain against the true response gives 87%, 41%, 50% and 99%. A run that never moved, or was still moving at its end (no gain or reversed gain), has no decay and is refused, so the bench fails. `modelbench.measure_and_fit` is the measurement and fit that the loop bench calls first, the same code as bench `model`.
-
-It prints bandwidth_mhz (nominal pump code 01) and relock_ns, and the fitted parameters: k_dl_ns_per_v, lock_band, lock_vctl_v, loop_gain, pump_up_ua and pump_dn_ua (code 01) with pump_up_ua_N and pump_dn_ua_N for every code, reset_ps, filter_pf, droop_mv, leak_na, the four trips, each band's delay at the outer trips where its readings span the trip (bandN_delay_low_trip_ps, bandN_delay_high_trip_ps), every sound coarse reading (bandN_levelK_ps, level K of 0.60, 0.475, 0.41 and 0.36 vdd), bandwidth_mhz_codeN, the line's quality figures (line_levels_rejected, line_settling_ps for the largest drift of a sound level, line_wander_ps for the largest cycle-to-cycle spread, line_tap0_duty_error_ps for tap 0's largest duty error under the held trim), and the CPU time of each part (line_cpu_s, pump_cpu_s, hold_cpu_s) and of all (cpu_s). Any failed run, missing figure or unphysical value (a negative current, trips out of order, no band that reaches T/2, a band curve that turns back) ends the bench with exit status 1.
 
 ## Results
 

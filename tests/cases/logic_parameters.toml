@@ -1,11 +1,9 @@
 # Parameter sets of the sampled loop model for the logic bench, one a corner.
 #
-# The tt and ss sets are typed from the model bench's run at the corner and its own
-# temperature (trips, search reserve, pump currents, reset time, filter capacitance and the
-# leakage from the held droop), the lock sampler bench at the corner (window) and the line
-# bench at the corner (bands), all on the schematic. The model bench's ff run at -40 C had not
-# finished when the ff set was typed, so its trips, pump, filter and leakage are still those
-# of the earlier set. The runs and budgets are named in each set's source lines.
+# Each set is typed from the model bench's run at the corner and its own temperature (trips,
+# search reserve, pump currents, reset time, filter capacitance and the leakage from the held
+# droop), the lock sampler bench at the corner (window) and the line bench at the corner
+# (bands), all on the schematic. The runs are named in each set's source lines.
 #
 # The bands come from the line bench and not from the model bench, because the model bench's
 # readings in bands 2 and 3 (and at ss in band 0 at the fast end) were rejected as unsettled,
@@ -57,22 +55,19 @@ band_delay_ps = [[1068.2, 588.5], [1540.0, 830.0], [2162.6, 1154.6], [2946.8, 15
 
 [ff]
 source = [
-  "trips: signoff sim signoff/kaytap.toml line --corner ff (schematic, 1.89 V, -40 C), Line delay, Results",
-  "reset_ps 91: signoff sim signoff/kaytap.toml pump --corner ff (schematic), Charge pump",
-  "pump currents: the charge pump's codes from its device ratios (code 01 measured at 151 uA at tt), Charge pump",
-  "filter 4 pF: the architecture's loop-gain budget; leakage 0.5 nA: the architecture's droop budget at 105 C",
+  "trips, reserve, pump, reset, filter, leakage: signoff sim signoff/kaytap.toml model --corner ff -j 1 (schematic, 1.89 V, -40 C), Sampled loop model, Results",
   "bands: signoff sim signoff/kaytap.toml line --corner ff (schematic, the merged line), Delay line, Results",
   "window 66 ps: signoff sim signoff/kaytap.toml sampler --corner ff (schematic), Lock sampler",
 ]
 temperature_c = -40.0
 vdd = 1.89
-trip_low_v = 0.693
-trip_high_v = 1.095
-search_reserve_v = 0.035
-reset_ps = 91.0
-leakage_na = 0.5
+trip_low_v = 0.690
+trip_high_v = 1.102
+search_reserve_v = 0.041
+reset_ps = 92.6
+leakage_na = -0.0005
 window_ps = 65.6
-capacitance_pf = 4.0
-pump_ua = [100.0, 150.0, 200.0, 250.0]
+capacitance_pf = 3.663
+pump_ua = [104.08, 156.41, 207.82, 259.84]
 band_vctl_v = [0.715, 1.075]
 band_delay_ps = [[820.4, 400.1], [1170.4, 536.8], [1598.3, 759.7], [2084.1, 1069.1]]

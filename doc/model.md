@@ -79,29 +79,29 @@ relock_ns starts from lock at the lock point, moves vctl by the droop measured o
 
 ## Results
 
-Figures of bench `model`, fitted to schematic benches, from `signoff sim signoff/kaytap.toml model --corner X -j 1 --out /work/runs/model-X` for X = tt, ss and ff. signoff runs each corner at its own temperature (loop_bandwidth) and again at 105 C (relock). At ss the corner's own temperature is 105 C, so its first run gives both rows, and its second run was stopped unfinished. The ff run at -40 C had not finished when this was written.
+Figures of bench `model`, fitted to schematic benches, from `signoff sim signoff/kaytap.toml model --corner X -j 1 --out /work/runs/model-X` for X = tt, ss and ff. signoff runs each corner at its own temperature (loop_bandwidth) and again at 105 C (relock). At ss the corner's own temperature is 105 C, so its first run gives both rows, and its second run was stopped unfinished.
 
 | Figure | tt, 27 C | tt, 105 C | ss, 105 C | ff, -40 C | ff, 105 C |
 |---|---|---|---|---|---|
-| bandwidth_mhz (code 01) | 2.47 | 4.38 | 3.76 | not finished | 4.33 |
-| relock_ns | 1.6 | 1.6 | 1.6 | not finished | 1.6 |
-| lock_band, lock_vctl_v | 0, 0.743 | 0, 0.752 | 0, 0.812 | not finished | 1, 0.874 |
-| k_dl_ns_per_v | -0.66 | -0.97 | -1.14 | not finished | -0.67 |
-| loop_gain (a) | 0.0250 | 0.0443 | 0.0380 | not finished | 0.0438 |
-| pump_up_ua, pump_dn_ua (code 01) | 156.7, 156.7 | 189.5, 189.6 | 155.7, 155.8 | not finished | 239.9, 239.9 |
-| reset_ps | 119.1 | 118.2 | 131.3 | not finished | 88.7 |
-| filter_pf | 4.17 | 4.15 | 4.68 | not finished | 3.68 |
-| droop_mv over 1 ms | +0.09 | -3.27 | -2.96 | not finished | -3.62 |
-| trip_low_v, trip_high_v | 0.656, 1.049 | 0.653, 1.049 | 0.620, 0.995 | not finished | 0.686, 1.102 |
-| search_low_v, search_high_v | 0.695, 1.010 | 0.692, 1.010 | 0.657, 0.958 | not finished | 0.726, 1.061 |
-| band 0 delay at the low and high trip (ps) | 834, 540 | 847, 562 | 970, no reading | not finished | 804, 497 |
-| band 1 delay at the low and high trip (ps) | 1202, no reading | 1208, 776 | 1349, no reading | not finished | 930, 621 |
-| line_levels_rejected (of 16 coarse levels and 3 lock levels, 6 at ff) | 4 | 6 | 9 | not finished | 3 |
-| line_wander_ps | 34.9 | 24.9 | 152.0 | not finished | 11.9 |
-| line_tap0_duty_error_ps | 10.2 | 54.8 | 70.1 | not finished | 60.4 |
-| cpu_s (line, pump, hold) | 801 (756, 42, 3) | 790 (722, 64, 4) | 665 (595, 66, 3) | not finished | 892 (848, 40, 4) |
+| bandwidth_mhz (code 01) | 2.47 | 4.38 | 3.76 | 3.61 | 4.33 |
+| relock_ns | 1.6 | 1.6 | 1.6 | 1.6 | 1.6 |
+| lock_band, lock_vctl_v | 0, 0.743 | 0, 0.752 | 0, 0.812 | 0, 0.802 | 1, 0.874 |
+| k_dl_ns_per_v | -0.66 | -0.97 | -1.14 | -0.85 | -0.67 |
+| loop_gain (a) | 0.0250 | 0.0443 | 0.0380 | 0.0365 | 0.0438 |
+| pump_up_ua, pump_dn_ua (code 01) | 156.7, 156.7 | 189.5, 189.6 | 155.7, 155.8 | 156.4, 156.4 | 239.9, 239.9 |
+| reset_ps | 119.1 | 118.2 | 131.3 | 92.6 | 88.7 |
+| filter_pf | 4.17 | 4.15 | 4.68 | 3.66 | 3.68 |
+| droop_mv over 1 ms | +0.09 | -3.27 | -2.96 | +0.15 | -3.62 |
+| trip_low_v, trip_high_v | 0.656, 1.049 | 0.653, 1.049 | 0.620, 0.995 | 0.690, 1.102 | 0.686, 1.102 |
+| search_low_v, search_high_v | 0.695, 1.010 | 0.692, 1.010 | 0.657, 0.958 | 0.731, 1.061 | 0.726, 1.061 |
+| band 0 delay at the low and high trip (ps) | 834, 540 | 847, 562 | 970, no reading | 842, 521 | 804, 497 |
+| band 1 delay at the low and high trip (ps) | 1202, no reading | 1208, 776 | 1349, no reading | 1176, 738 | 930, 621 |
+| line_levels_rejected (of 16 coarse levels and 3 lock levels, 6 at ff) | 4 | 6 | 9 | 4 | 3 |
+| line_wander_ps | 34.9 | 24.9 | 152.0 | 21.0 | 11.9 |
+| line_tap0_duty_error_ps | 10.2 | 54.8 | 70.1 | 7.7 | 60.4 |
+| cpu_s (line, pump, hold) | 801 (756, 42, 3) | 790 (722, 64, 4) | 665 (595, 66, 3) | 1454 (1405, 44, 5) | 892 (848, 40, 4) |
 
-At tt and 27 C the loop locks in band 0 at 0.743 V, where the band's curve bends over (807 ps at 0.738 V, 835 ps at 0.648 V, against 688 ps at 0.855 V), because the replica's steering pair has nearly stopped steering there. K_DL is the slope of the segment that holds the lock point (0.738 to 0.781 V), and the bandwidth of 2.47 MHz is close to the 2 MHz floor for that reason. At 105 C the same band locks a little higher on the curve, with 1.5 times the slope.
+At ff and 105 C the coarse curve of band 1, read at 450 MHz, put the lock point near 0.99 V, while at 622 MHz it lies at 0.874 V, so the fine pair (0.95 and 1.03 V) missed it and K_DL there is the slope of the 0.68 to 0.90 V segment. At tt and 27 C the loop locks in band 0 at 0.743 V, where the band's curve bends over (807 ps at 0.738 V, 835 ps at 0.648 V, against 688 ps at 0.855 V), because the replica's steering pair has nearly stopped steering there. K_DL is the slope of the segment that holds the lock point (0.738 to 0.781 V), and the bandwidth of 2.47 MHz is close to the 2 MHz floor for that reason. At 105 C the same band locks a little higher on the curve, with 1.5 times the slope.
 
 The droop is a few mV now that the preset switch no longer leaks, so vctl moves the line by about 3 ps over 1 ms at 105 C, and with the dcc's 2 ps step the error never leaves 5 ps after the exit. relock_ns is then one reference period at every corner.
 
@@ -109,7 +109,7 @@ The band curves are read at a fixed reference period per band (the lock band at 
 
 The slow bands do not give complete curves. At their own periods (3.1 and 4.2 ns) the line's delay wanders by 10 to 40 ps from cycle to cycle at tt and by up to 150 ps at ss, and the settling check rejects most of their levels (6 of 20 levels at tt and 105 C, 9 at ss). Band 0's first level at ss, started from the operating point, was still moving 9 ps after 16 ns. The logic bench's cases file therefore takes its band curves from the line bench.
 
-The bench's CPU time is over the 8 minutes it should keep to, with 665 s at ss and 790 s at tt and 105 C, of which the line runs take 595 s and 722 s, the pump deck 64 to 66 s and the hold deck 3 to 4 s. The long periods of bands 2 and 3 cost most, and they are also the ones that give the fewest readings.
+The bench's CPU time is over the 8 minutes it should keep to at every corner: 665 s at ss, 801 s at tt, 892 s at ff and 105 C and 1454 s at ff and -40 C, of which the line runs take 595 to 1405 s, the pump deck 40 to 66 s and the hold deck 3 to 5 s. The long periods of bands 2 and 3 cost most, and they are also the ones that give the fewest readings.
 
 ## Planted fault
 

@@ -105,7 +105,7 @@ At ff and 105 C the coarse curve of band 1, read at 450 MHz, put the lock point 
 
 The droop is a few mV now that the preset switch no longer leaks, so vctl moves the line by about 3 ps over 1 ms at 105 C, and with the dcc's 2 ps step the error never leaves 5 ps after the exit. relock_ns is then one reference period at every corner.
 
-The band curves are read at a fixed reference period per band (the lock band at 1.608 ns), whereas the line bench reads each point at a period of twice its delay. The delay grows with the period, about 0.14 ps per ps at tt, so the two benches differ by up to 80 ps at the band ends. At tt band 0 gives 519 ps at 1.080 V and 835 ps at 0.648 V here against 471 ps at 1.025 V and 869 ps at 0.675 V in the line bench. At the 622 MHz point the two agree (at ss the model bench puts it in band 0 at 0.812 V with K_DL -1.14 ns/V, the line bench at 0.781 V with -1.21 ns/V).
+The band curves are read at a fixed reference period per band (the lock band at 1.608 ns), whereas the line bench reads each point at a period of twice its delay. The delay grows with the period, about 0.14 ps per ps at tt, so the two benches differ by up to 80 ps at the band ends. At tt band 0 gives 519 ps at 1.080 V and 835 ps at 0.648 V here against 471 ps at 1.025 V and 869 ps at 0.675 V in the line bench. At the 622 MHz point the two agree (at ss the model bench puts it in band 0 at 0.812 V with K_DL -1.14 ns/V, the line bench before the merge at 0.781 V with -1.21 ns/V, Delay line, Results).
 
 The slow bands do not give complete curves. At their own periods (3.1 and 4.2 ns) the line's delay wanders by 10 to 40 ps from cycle to cycle at tt and by up to 150 ps at ss, and the settling check rejects most of their levels (6 of 20 levels at tt and 105 C, 9 at ss). Band 0's first level at ss, started from the operating point, was still moving 9 ps after 16 ns. The logic bench's cases file therefore takes its band curves from the line bench.
 

@@ -348,13 +348,14 @@ def relock_ns(parameters, standby_s=1e-3, limit_cycles=20000, pump_code=NOMINAL_
     errors = [outputs.error_s for outputs in (loop.cycle(controls) for controls in schedule)]
     errors += [outputs.error_s for outputs in loop.advance(limit_cycles - len(errors), track)]
 
+    # The line's edges mean nothing until the exit waits are over, so relock never ends
+    # before them, however small the droop.
     errors = np.abs(np.asarray(errors))
     outside = np.flatnonzero(errors > RELOCK_BAND)
-    if outside.size == 0:
-        return period * 1e9
-    if outside[-1] >= errors.size - LOCK_CYCLES * step:
+    if outside.size and outside[-1] >= errors.size - LOCK_CYCLES * step:
         raise ModelError(f"no relock within {limit_cycles} cycles")
-    return (outside[-1] + 2) * period * 1e9
+    last = max(len(schedule) - 1, outside[-1] if outside.size else 0)
+    return (last + 2) * period * 1e9
 
 
 def transistor_decay(errors_s, final_cycles=LOCK_CYCLES, least_move=5e-12, final_error_s=None):

@@ -26,6 +26,11 @@ COLUMNS = TAPS + ("control", "bias")
 # steps shrink towards the slow end, because at ss a single step of 200 mV there left the
 # line's rising and falling delays 600 ps apart, and at low swing they don't come back.
 BAND_FREQUENCIES = (622e6, 450e6, 320e6, 240e6)
+
+# Bands 0 and 1 hold the 622 MHz point at every corner (line bench), so the rows and the loop
+# bench fit those two alone. The slow bands cost most of the line runs' time and serve only
+# the logic's parameter sets, which are typed from a run with every band (--bands 0,1,2,3).
+FIT_BANDS = (0, 1)
 LOCK_FREQUENCY = 622e6
 LEVELS = (0.60, 0.475, 0.41, 0.36)
 FINE_OFFSETS = (0.04, -0.04)
@@ -224,7 +229,7 @@ def run_band(values, folder, band, levels, frequency, name, timeout):
     return [(level, point, reason) for level, (point, reason) in zip(levels, level_delays(data, spans, period))], cpu
 
 
-def measure_line(values, folder, timeout):
+def measure_line(values, folder, timeout, fit_bands=FIT_BANDS):
     """Band curves and the lock band's slope at 622 MHz.
 
     Every band runs through its levels (just outside the nominal trips and between them)
@@ -236,12 +241,13 @@ def measure_line(values, folder, timeout):
     """
     vdd = values["SIGNOFF_VDD"]
     readings, cpu = {}, 0.0
-    for band in range(BANDS):
+    for band in fit_bands:
         levels = [fraction * vdd for fraction in LEVELS]
         readings[("coarse", band)], used = run_band(values, folder, band, levels, BAND_FREQUENCIES[band],
                                                     f"model_band{band}", timeout)
         cpu += used
-    bands = tuple(make_band([point for _, point, _ in readings[("coarse", band)]], band) for band in range(BANDS))
+    bands = tuple(make_band([point for _, point, _ in readings[("coarse", band)]], band) if band in fit_bands
+                  else None for band in range(BANDS))
     guess = model.Parameters(bands=bands, trip_low_v=0.37 * vdd, trip_high_v=0.58 * vdd,
                              search_low_v=0.37 * vdd, search_high_v=0.58 * vdd)
     try:
@@ -376,7 +382,7 @@ def fit(bands, blocks, hold, temperature, vdd):
     )
 
 
-def measure_and_fit(values, folder, timeout=1800):
+def measure_and_fit(values, folder, timeout=1800, fit_bands=FIT_BANDS):
     """Run the model's block decks at the corner in values (from loopbench.settings) and fit the Parameters.
 
     Returns (parameters, figures), figures being the measured and fitted values to print.
@@ -389,7 +395,7 @@ def measure_and_fit(values, folder, timeout=1800):
     except (KeyError, ValueError):
         raise BenchError("SIGNOFF_TEMP is not set to a number") from None
 
-    bands, readings, line_cpu = measure_line(values, folder, timeout)
+    bands, readings, line_cpu = measure_line(values, folder, timeout, fit_bands)
     write_readings(folder / "model_curves.txt", readings, vdd)
     target = Reference().period / 2
     first_guess = model.Parameters(bands=bands, temperature_c=temperature, trip_low_v=0.37 * vdd,
@@ -484,10 +490,15 @@ def format_figures(figures):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kaytap.modelbench")
     parser.add_argument("--timeout", type=float, default=1800, help="seconds before an ngspice run is stopped")
+    parser.add_argument("--bands", default=",".join(str(band) for band in FIT_BANDS),
+                        help="bands whose curves are measured, with commas between them (default %(default)s)")
     arguments = parser.parse_args(argv)
     try:
         values = settings()
-        _, figures = measure_and_fit(values, values["SIGNOFF_DIR"], arguments.timeout)
+        fit_bands = tuple(sorted({int(band) for band in arguments.bands.split(",")}))
+        if not fit_bands or not all(0 <= band < BANDS for band in fit_bands):
+            raise BenchError(f"--bands {arguments.bands}: bands run from 0 to {BANDS - 1}")
+        _, figures = measure_and_fit(values, values["SIGNOFF_DIR"], arguments.timeout, fit_bands)
     except (BenchError, ValueError, KeyError, OSError) as error:
         print(f"modelbench: {error}", file=sys.stderr)
         return 1

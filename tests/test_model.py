@@ -84,6 +84,13 @@ def test_relock_counts_waits_and_decay():
     assert model.relock_ns(p) == pytest.approx((waits + track) * PERIOD * 1e9, abs=1.01 * PERIOD * 1e9)
 
 
+def test_relock_is_never_shorter_than_the_exit_waits():
+    waits = (model.EXIT_CYCLES + model.HOLD_RELEASE_CYCLES) * model.DIVIDE
+    for droop in (0.0, -0.001, 0.001):
+        relock = model.relock_ns(parameters(droop_v=droop))
+        assert relock == pytest.approx((waits + 1) * PERIOD * 1e9, abs=1.01 * PERIOD * 1e9)
+
+
 def test_relock_grows_with_droop_and_falls_with_gain():
     small = model.relock_ns(parameters(droop_v=-0.050))
     large = model.relock_ns(parameters(droop_v=-0.200))

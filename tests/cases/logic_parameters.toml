@@ -18,7 +18,7 @@
 [tt]
 source = [
   "trips, reserve, pump, reset, filter, leakage: signoff sim signoff/kaytap.toml model --corner tt -j 1 (schematic, 27 C), Sampled loop model, Results",
-  "bands: signoff sim signoff/kaytap.toml line --corner tt (schematic, the merged line), Delay line, Results",
+  "bands: signoff sim signoff/kaytap.toml line --corner tt (schematic, the line with the 2 Iu replica floor), Delay line, Results",
   "window 84 ps: signoff sim signoff/kaytap.toml sampler --corner tt (schematic), Lock sampler",
 ]
 temperature_c = 27.0
@@ -32,12 +32,12 @@ window_ps = 84.0
 capacitance_pf = 4.166
 pump_ua = [104.39, 156.68, 208.96, 260.54]
 band_vctl_v = [0.675, 1.025]
-band_delay_ps = [[868.5, 470.6], [1285.7, 646.0], [1847.3, 903.1], [2525.1, 1267.3]]
+band_delay_ps = [[774.7, 469.8], [1084.9, 616.1], [1597.0, 866.4], [2225.6, 1229.0]]
 
 [ss]
 source = [
   "trips, reserve, pump, reset, filter, leakage: signoff sim signoff/kaytap.toml model --corner ss -j 1 (schematic, 1.71 V, 105 C), Sampled loop model, Results",
-  "bands: signoff sim signoff/kaytap.toml line --corner ss (schematic, the merged line), Delay line, Results",
+  "bands: signoff sim signoff/kaytap.toml line --corner ss (schematic, the line with the 2 Iu replica floor), Delay line, Results",
   "window 112 ps: signoff sim signoff/kaytap.toml sampler --corner ss (schematic), Lock sampler",
 ]
 temperature_c = 105.0
@@ -51,12 +51,12 @@ window_ps = 112.0
 capacitance_pf = 4.676
 pump_ua = [103.85, 155.76, 207.19, 258.56]
 band_vctl_v = [0.645, 0.975]
-band_delay_ps = [[1068.2, 588.5], [1540.0, 830.0], [2162.6, 1154.6], [2946.8, 1592.5]]
+band_delay_ps = [[936.9, 580.0], [1286.1, 779.8], [1851.6, 1092.4], [2578.1, 1521.3]]
 
 [ff]
 source = [
   "trips, reserve, pump, reset, filter, leakage: signoff sim signoff/kaytap.toml model --corner ff -j 1 (schematic, 1.89 V, -40 C), Sampled loop model, Results",
-  "bands: signoff sim signoff/kaytap.toml line --corner ff (schematic, the merged line), Delay line, Results",
+  "bands: signoff sim signoff/kaytap.toml line --corner ff (schematic, the line with the 2 Iu replica floor), Delay line, Results",
   "window 66 ps: signoff sim signoff/kaytap.toml sampler --corner ff (schematic), Lock sampler",
 ]
 temperature_c = -40.0
@@ -70,4 +70,4 @@ window_ps = 65.6
 capacitance_pf = 3.663
 pump_ua = [104.08, 156.41, 207.82, 259.84]
 band_vctl_v = [0.715, 1.075]
-band_delay_ps = [[820.4, 400.1], [1170.4, 536.8], [1598.3, 759.7], [2084.1, 1069.1]]
+band_delay_ps = [[734.1, 401.9], [1003.4, 516.2], [1401.9, 732.8], [1859.7, 1045.8]]

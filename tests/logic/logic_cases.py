@@ -100,7 +100,7 @@ async def out_of_range(dut, frequency_mhz):
 @cocotb.parametrize(frequency_mhz=[400, 900])
 async def edge_of_range(dut, frequency_mhz):
     """400 and 900 MHz lie outside the reference range but inside the line's at tt: the search
-    must end as the model's curves say, in band 3 and band 0 here, or in search_fail."""
+    must end as the model's curves say, in band 2 and band 0 here, or in search_fail."""
     parameters = replace(SETS["tt"], reference_hz=frequency_mhz * 1e6)
     band, fallback, code = expected_search(parameters)
     closed = ClosedLoop(dut, parameters)
@@ -111,6 +111,23 @@ async def edge_of_range(dut, frequency_mhz):
     else:
         waited = await search_fails(closed, code, f"{frequency_mhz} MHz")
         note(dut, f"{frequency_mhz} MHz at tt: search_fail with code {code} after {waited} ticks")
+
+
+@cocotb.test()
+@cocotb.parametrize(band=[0, 1, 2, 3])
+async def every_band(dut, band):
+    """The search reaches every band: at tt, a reference whose half period lies at the middle of
+    the vctl window in the given band locks there (band 3 at about 260 MHz, below the range)."""
+    base = SETS["tt"]
+    middle = (base.trip_low_v + base.trip_high_v) / 2
+    frequency = 1 / (2 * base.bands[band].delay(middle))
+    parameters = replace(base, reference_hz=frequency)
+    expected, fallback, code = expected_search(parameters)
+    assert code == FAIL_NONE and expected == band, f"the tt curves put {frequency / 1e6:.1f} MHz in band {expected}"
+    closed = ClosedLoop(dut, parameters)
+    await closed.start()
+    waited = await lock_and_hold(closed, f"band {band} at {frequency / 1e6:.1f} MHz", band, fallback)
+    note(dut, f"band {band} at {frequency / 1e6:.1f} MHz at tt: locked after {waited} ticks")
 
 
 @cocotb.test()

@@ -151,13 +151,14 @@ Bench `reset` (`python3 -m kaytap.resetbench`, Icarus Verilog 13) drives every i
 
 Bench `logic` (`python3 -m kaytap.logicbench`) runs the cases of `tests/logic/logic_cases.py` under cocotb and Icarus. `tests/logic/harness.py` closes the RTL around the sampled loop model (`kaytap/model.py`): on every falling edge of clk_div it reads the logic's outputs, advances the model by eight reference cycles with them, and drives the model's vctl_high, vctl_low, early, outside and harmonic back into the logic for the next rising edge. Every case starts from reset with its own parameter set. The bench prints each case with its result, then failures and cases.
 
-The parameter sets are in `tests/cases/logic_parameters.toml`, one a corner. The model bench had printed no fitted parameters when they were typed in, so each set names the block bench runs its values come from: the bands and trips from the line bench, the reset time from the pump bench, the window from the sampler bench at tt, the filter and the 0.5 nA of held leakage from the architecture's budgets. Each band is a straight line between the line bench's two window ends.
+The parameter sets are in `tests/cases/logic_parameters.toml`, one a corner, and the file names the run behind each value: the trips, search reserve, pump currents, reset time, filter capacitance and held leakage from the model bench at the corner, the window from the sampler bench, and the bands from the line bench on the line with the 2 Iu replica floor. Each band is a straight line between the line bench's two window ends (the low trip plus 20 mV and the high trip less 20 mV), because the model bench measures bands 0 and 1 alone, and its readings in the slow bands did not reach both trips.
 
 | Case | Checks |
 |---|---|
 | lock, 450, 622 and 800 MHz at tt, ss and ff | locked within the search limit in the band the model's curves give, held 200 cycles in that band with search and fail low, line error within 5 ps, status register in agreement |
 | out_of_range, 150 and 1600 MHz at tt | outside the line's range at every corner: search_fail and fail with the right code, held 100 cycles, never locked, and again after a restart |
 | edge_of_range, 400 and 900 MHz at tt | the outcome the model's curves give (see below) |
+| every_band, bands 0 to 3 at tt | a reference whose half period lies at the middle of the vctl window in that band (806, 590, 408 and 291 MHz) locks in that band, so the search reaches every band |
 | static_offset, +10 and -10 ps | a pump mismatch at the PFD's reset time settles the loop 10 ps off; locked asserts and holds 400 cycles, and the error is within 1.5 ps of the offset |
 | temperature_ramp, hot to cold | the tt set, lock at 105 C with vctl 5 mV above the search's low trip (478 MHz, band 1 at tt), then a ramp to -40 C over 1450 cycles; lock and band hold (S3 of the design review) |
 | temperature_ramp, cold to hot | the same from -40 C (471 MHz) to 105 C |
@@ -168,34 +169,35 @@ The parameter sets are in `tests/cases/logic_parameters.toml`, one a corner. The
 | register_port | reset values, read back, read-only status, unmapped addresses, restart reads 0, codes reach the pins, manual band 2 locks at 450 MHz and manual band 1 fails below |
 | between_bands, band 0 slow end 815 and 800 ps | half a period between band 0's inner low trip and band 1's inner high trip: band 0 taken on the outer trips with the fallback bit, or fail code 3 where band 0 cannot reach |
 
-The specification's reference range is 450 to 800 MHz, but the line reaches 265 to 1170 MHz at tt (Line delay, Results). A reference of 400 or 900 MHz therefore locks at tt, in band 2 and band 0, and search_fail does not rise there. The edge_of_range cases check that outcome, and the out_of_range cases use 150 and 1600 MHz, which lie outside the line's range at tt, ss and ff, to show search_fail.
+The specification's reference range is 450 to 800 MHz, but the line reaches 225 to 1064 MHz at tt (Line delay, Results). A reference of 400 or 900 MHz therefore locks at tt, in band 2 and band 0, and search_fail does not rise there. The edge_of_range cases check that outcome, and the out_of_range cases use 150 and 1600 MHz, which lie outside the line's range at tt, ss and ff, to show search_fail.
 
 | Figure | Value | Run |
 |---|---|---|
-| failures | 1 (temperature_ramp, cold to hot) | `signoff sim signoff/kaytap.toml logic --corner tt`, with the sampled model as first published |
-| cases | 24 | same |
+| failures | 0 | `signoff sim signoff/kaytap.toml logic -j 1` on the committed RTL and cases |
+| cases | 28 | same |
 
-Results of that run, from the model with the parameter sets above:
+Results of that run:
 
 | Case | Result |
 |---|---|
 | lock at tt, 450 / 622 / 800 MHz | band 2 / 1 / 0, locked 232 / 178 / 124 cycles after reset, error 0.01 ps or less |
 | lock at ss, 450 / 622 / 800 MHz | band 1 / 0 / 0, locked after 178 / 124 / 124 cycles |
-| lock at ff, 450 / 622 / 800 MHz | band 3 / 1 / 1, locked after 286 / 178 / 178 cycles |
+| lock at ff, 450 / 622 / 800 MHz | band 2 / 1 / 0, locked after 232 / 178 / 124 cycles |
+| every_band at tt | bands 0 to 3 locked after 124 / 178 / 232 / 286 cycles |
 | out_of_range 150 / 1600 MHz | fail code 2 after 219 cycles / code 1 after 57 cycles |
 | static offset +10 / -10 ps | settled at 10.01 / -9.99 ps, locked and held |
 | temperature_ramp, hot to cold | vctl 0.702 V at 105 C, 0.714 V at -40 C, lowest 0.693 V, lock held |
-| temperature_ramp, cold to hot | fails: lock lost at about 34 C, vctl 0.661 V, past the outer low trip (0.662 V) |
+| temperature_ramp, cold to hot | lock at -40 C in band 1 at 463 MHz, vctl 0.700 V, held to 105 C at 0.687 V, lowest 0.677 V against the outer trip 0.656 V |
 | disturbance | lock lost 13 cycles after the step, relocked in band 0 |
 | standby_relock | 176 ps of droop in 1 ms at 0.5 nA, within 5 ps 217 ns after the release |
 | reset_during_search | reset levels at once, search again from band 0, locked in band 2 |
 | register_port | every check passed |
-| between_bands 815 / 800 ps | band 0 on the outer trips at vctl 0.693 V / fail code 3 after 165 cycles |
+| between_bands 815 / 800 ps | band 0 on the outer trips at vctl 0.687 V, locked after 232 cycles / fail code 3 after 165 cycles |
 
-The cold-to-hot ramp is a listed miss. The line is slowest cold (Line delay, Temperature), so a lock made at -40 C needs a lower vctl as it warms. At 471 MHz half a period is 1062 ps, and warming to 27 C needs 2.7% (28 ps) more delay, about 20 mV of vctl at the straight band's 1.39 ns/V, inside the 35 mV reserve. But the typed band 1 ends at 0.682 V, where the line bench stopped (the low trip plus 20 mV), and the model holds the delay there, so the line cannot give more than 1062.0 ps and vctl runs to the outer trip. The logic returns to search on that trip, as it should, but the lock is not held. The case needs the model bench's curves down to the outer trip to decide whether the reserve is enough. Note also that near a band's slow end the line's gain falls to about 0.6 ns/V (Line delay, Temperature), where 28 ps takes about 47 mV, more than the reserve, so the monitor's reserve may need to grow.
+Every case passes with these sets. The cold-to-hot ramp missed with the earlier sets, whose band 1 ended at 0.682 V where the line bench stopped, so the model held the delay there and vctl ran to the outer trip. With the present line the ramp starts at 463 MHz in band 1 and keeps 21 mV above the outer trip. Near a band's slow end the line's gain falls, so the monitor's reserve of about 38 mV holds less delay there than in the middle of a band.
 
 The bench took 42 s of CPU time, most of it in the 77750 cycles of standby.
 
 ### Planted fault
 
-`tests/faults/logic_skip_last_band.patch` makes the search treat band 2 as the last band. The ff lock case at 450 MHz, which only band 3 holds, then ends in fail instead of lock, and the logic bench reports it (run on a patched copy with the lock and out_of_range cases: 1 failure in 13 cases).
+`tests/faults/logic_skip_last_band.patch` makes the search treat band 2 as the last band. On the present line no reference from 450 to 800 MHz needs band 3 at any corner, so the lock cases no longer see it. The every_band case at 291 MHz, which only band 3 holds, then ends in fail instead of lock, and the logic bench reports it (run on a patched copy: 1 failure in 28 cases, every_band with band 3).

@@ -4,7 +4,7 @@
 
 The PFD (`pfd`) is a tristate detector built from two dynamic edge cells and one reset gate. Each cell has an armed node that charges while its clock is low, and a node qb that an NMOS stack (clock on top, armed node below) pulls low on the next rising clock edge. up is qb inverted. When both qb nodes are low, an OAI21 gate raises rst, which clears both armed nodes at once and, one inverter later, pulls both qb nodes back high. The simultaneous up and dn pulse is therefore three gate delays long, long enough for the outputs to reach full swing, so there is no dead zone. A cell that has just been reset cannot fire again until its clock has gone low, so an edge that arrives during reset is lost, as in any tristate PFD.
 
-The complements come from the same qb node: upb through two inverters and up through an always-on pass gate and one inverter, so their edges are within about 10 ps of each other at tt. All four outputs are inverters of W = 2/4 um, and each drives one equal steering driver in the pump.
+The complements come from the same qb node: upb through two inverters and up through an always-on pass gate and one inverter, so their edges are within about 10 ps of each other at tt. All four outputs are inverters of W = 2/4 um. In the pump, up and upb each drive nfet gates of W = 8 and 2, and dn and dnb each drive a pfet gate of W = 8 and an nfet gate of W = 4 (see the steering drivers below). The loads are close but not equal, and the bench's null includes their effect.
 
 Both inputs carry the same gates. fb_c drives copies of the arming clock's input inverter and of the lock sampler's slow offset stage (an inverter of 0.42/0.84 um at L = 0.28 um), which the sampler hangs on ref_c only. A slower edge fires an edge cell later, so without these copies ref_c's extra load alone moved the null by about 6 ps. If the sampler's input stages change, these copies must follow.
 
@@ -18,7 +18,9 @@ pfd_en goes through a static master-slave flop that captures on the falling edge
 
 The up source is a bank of PMOS devices on vdd (100 uA, plus 50 uA on pump0 and 100 uA on pump1) whose drain node (ps) is steered either into vctl or into a dummy node (dum). The down sink is a single NMOS of W = 40 um, L = 1 um whose drain is steered the same way by dn and dnb. A follower holds the dummy node at vctl, so the sources always see about the same drain voltage.
 
-Each of the four steering switches has its own driver, and the four drivers are one cell: a clocked inverter (pfet 8 um and nfet 4 um, each stacked with a head or foot of the same size) whose head and foot open in hold. up drives the up switch's driver and upb its twin's, dnb drives the down switch's driver and dn its twin's. Every switch gate carries one W = 16 pfet gate and one W = 4 nfet gate, the one that is not a switch being a dummy with its source and drain on dum. The PFD therefore sees four equal loads, and both pairs steer at the crossing of a signal from the PFD's pass-gate path with one from its inverter path, one gate later. Before this the PFD drove the W = 16 pfet pair and the W = 4 nfet pair directly (see the split below).
+Each of the four steering switches has its own driver, with a head and foot that open in hold. up drives the up switch's pull-down and its twin's pull-up, upb the reverse, so in the up pair both gates are pulled up by an nfet (W = 2) whose source is the gate itself and pulled down by an nfet (W = 8). The down pair has plain clocked inverters (pfet 8 um, nfet 4 um), the down switch's from dnb and its twin's from dn. The up pair's gates therefore rise only to about vdd less an nfet threshold (about 1.1 V at ss -40 C and 1.2 V at ff), which still leaves the up switches off by 0.7 V or more. Heads and feet are wide (48/24 um in the up pair, 32/16 um in the down pair) so the stack costs little drive. Every switch gate carries one W = 16 pfet gate and one W = 4 nfet gate, the one that is not a switch being a dummy with its source and drain on dum.
+
+Both switches of a pair conduct only with their gates near a rail (the up switches below about ps less 1 V, the down switches above about ns plus 0.9 V at ss -40 C), so a switch that turns off leaves a short gap which the next one to turn on makes up. The charge a switch delivers therefore runs from the moment its twin turns off to the moment it turns off itself. In both pairs these moments are the start of an nfet edge driven by a rising PFD output (up and upb for the up pair, dn and dnb for the down pair), so the two pairs keep equal times when the nfets and pfets move apart with process and temperature. The first drivers pulled the up gates high through a pfet and gave 18.8 ps of null skew at ss -40 C (see Crossings). The width of the up pair's nfet pull-up and of the down pair's head trim the remaining offset.
 
 The pump makes its own PMOS bias (pbl) from one pb unit, at a quarter of the bias core's current density. In this PDK the PMOS threshold is near 1 V, and at the core's density a source needs about 0.4 V of drop, which the top of the vctl range does not leave. At the lower density the sources stay saturated with about 0.15 V.
 
@@ -35,7 +37,7 @@ Only code 01 is measured so far. The others follow from the device ratios.
 
 A replica branch (copies of the up source, both switches held on, and the sink) runs at all times. An OTA compares its middle node with vctl and drives the gate of both sinks, so the down current equals the up current at whatever vctl the loop sits. A 1 pF MIM capacitor from the sink gate to the replica's middle node is the Miller compensation of that loop.
 
-The OTAs need inputs from about 0.6 to 1.3 V. With thresholds near 0.65 V (NMOS) and 1 V (PMOS), neither pair alone covers that, so each OTA has an NMOS pair with a PMOS mirror and a PMOS pair with an NMOS mirror, whose outputs are tied together. The NMOS pair works above about 0.75 V and the PMOS pair below about 0.65 V, and in between both run with reduced current.
+The OTAs need inputs from about 0.6 to 1.3 V. With thresholds near 0.65 V (NMOS) and 1 V (PMOS), neither pair alone covers that, so each OTA has an NMOS pair with a PMOS mirror and a PMOS pair with an NMOS mirror, whose outputs are tied together. The PMOS pairs are low-threshold devices (pfet_01v8_lvt). With the standard pfet, at ss, 1.71 V and -40 C the PMOS threshold reaches 1.15 V and both PMOS pairs were cut off at every vctl in the window, which left the follower unable to hold the dummy node (see Crossings). The NMOS pair works above about 0.75 V at tt, and the low-threshold PMOS pair takes over below that.
 
 ### Hold
 
@@ -49,18 +51,18 @@ The null splits into three measured parts that add up to it: the on-edge part (r
 
 | Part, tt | First PFD and pump | Now |
 |---|---|---|
-| ref_c to up (vdd/2) | 146.2 ps | 143.7 ps |
-| fb_c to dn (vdd/2) | 119.8 ps | FBDN_TT ps |
-| on-edge part | +22.0 ps | +1.66 ps |
-| off-edge part (subtracted) | 8.6 ps | 0.98 ps |
-| pump's own part | +1.3 ps | -0.05 ps |
-| null skew | 14.7 ps | 0.63 ps |
+| ref_c to up (vdd/2) | 146.2 ps | 137.6 ps |
+| fb_c to dn (vdd/2) | 119.8 ps | 142.7 ps |
+| on-edge part | +22.0 ps | -0.26 ps |
+| off-edge part (subtracted) | 8.6 ps | 1.34 ps |
+| pump's own part | +1.3 ps | +2.70 ps |
+| null skew | 14.7 ps | 1.10 ps |
 
-At ss the null is 1.28 ps and at ff 1.96 ps (see Results). At ff, which runs at -40 C, the pump's own part grows to 1.64 ps while the edge parts stay near 1 ps, so that is where the margin to 3 ps is smallest.
+At ss the null is 0.48 ps and at ff 1.93 ps (see Results). The pump's own part is now 2.2 to 2.9 ps at the three corners, against an off-edge part of 0.8 to 1.8 ps, and the on-edge part is near zero. up and upb now drive nfet gates only and dn and dnb a pfet and an nfet gate, so up's edge comes about 5 ps before dn's at tt, but their crossings with the complements stay within 0.3 ps. The smallest margin to 3 ps among the corners is at ff, and among the crossings ff_rc_high misses (see Crossings).
 
-The first column comes from a design deck with the same input stages (not kept), the second from the pump bench at tt. The first design's null of 14.7 ps at the pins is a little above the 11.0 ps found with clean edges, because the lock sampler's extra stage on ref_c slows ref_c's edge. Most of it was the on-edge part, the W = 16 pfet pair on up and upb against the W = 4 nfet pair on dn and dnb, and a further 6 ps came from the unequal loads on ref_c and fb_c. The pump's own part was small in both.
+The first column comes from a design deck with the same input stages (not kept), the second from the pump bench at tt on the present pump. The first design's null of 14.7 ps at the pins is a little above the 11.0 ps found with clean edges, because the lock sampler's extra stage on ref_c slows ref_c's edge. Most of it was the on-edge part, the W = 16 pfet pair on up and upb against the W = 4 nfet pair on dn and dnb, and a further 6 ps came from the unequal loads on ref_c and fb_c. The pump's own part was small in both.
 
-Near the null the net charge changes by about 0.40 fC a cycle for each ps of skew, more than the DC current of about 157 uA would give (0.157 fC/ps). The pulses near the null are only the reset pulse long, and we have not yet split where the extra gain comes from. The model should take its gain near lock from null_slope_fc_per_ps rather than from the DC current.
+Near the null the net charge changes by about 0.22 fC a cycle for each ps of skew at tt (0.32 fC with the previous drivers), more than the DC current of about 157 uA would give (0.157 fC/ps). The pulses near the null are only the reset pulse long, and we have not yet split where the extra gain comes from. The model should take its gain near lock from null_slope_fc_per_ps rather than from the DC current.
 
 ## Loop filter
 
@@ -95,41 +97,43 @@ The reserve is 38.7 and 38.9 mV at tt, 36.8 and 36.9 mV at ss and 40.7 mV at bot
 
 Every figure here is from the schematic. The pump bench (bench `pump`) takes pb from the real bias core and drives every logic input through two bench inverters. Its first analysis (16 ns, clocks running) gives the null skew and its split (see above) and the reset pulse, measured on a fourth PFD and pump with ref_c and fb_c from one pulse source through 50 ohm and two inverters each, between 0.9 V crossings. Its second analysis (560 ns, clocks stopped) holds vctl with a source at V_LO = 0.37 vdd and V_HI = 0.58 vdd, drives the pump's inputs through bench inverters, and averages the current over the last 40 ns of each 100 ns state. The hold leakage is measured on a further pump in hold with the PFD outputs at rest, together with a loop filter, at vhi and the corner's own temperature. Every figure comes from
 
-    signoff sim signoff/kaytap.toml pump --corner tt   (also ss, ff)
+    signoff sim signoff/kaytap.toml pump --corner tt -j 1 --out /work/runs/pump2-pump-tt   (also ss, ff)
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| null_skew_ps | 0.96 | 1.28 | 1.96 |
-| null_slope_fc_per_ps | 0.319 | 0.332 | 0.318 |
-| split_on_ps | 1.66 | 2.64 | 1.15 |
-| split_off_ps | 0.99 | 1.03 | 0.83 |
-| split_pump_ps | 0.29 | -0.33 | 1.64 |
-| ref_to_up_ps | 143.7 | 193.8 | 107.4 |
-| fb_to_dn_ps | 141.9 | 191.1 | 106.2 |
-| reset_ps | 118.8 | 144.4 | 95.0 |
-| i_up_lo_ua | 156.74 | 155.88 | 156.48 |
-| i_dn_lo_ua | 156.76 | 155.99 | 156.45 |
+| null_skew_ps | 1.10 | 0.48 | 1.93 |
+| null_slope_fc_per_ps | 0.222 | 0.225 | 0.220 |
+| split_on_ps | -0.26 | 0.07 | -0.22 |
+| split_off_ps | 1.34 | 1.79 | 0.79 |
+| split_pump_ps | 2.70 | 2.20 | 2.94 |
+| ref_to_up_ps | 137.6 | 186.4 | 102.6 |
+| fb_to_dn_ps | 142.7 | 191.9 | 106.9 |
+| reset_ps | 119.5 | 145.3 | 95.6 |
+| i_up_lo_ua | 156.73 | 155.87 | 156.47 |
+| i_dn_lo_ua | 156.75 | 155.96 | 156.46 |
 | i_up_hi_ua | 156.16 | 155.23 | 155.88 |
-| i_dn_hi_ua | 156.45 | 155.53 | 156.31 |
-| pump_mismatch_pct | 0.18 | 0.19 | 0.28 |
-| hold_leak_na | 0.0006 | 0.016 | 0.0006 |
+| i_dn_hi_ua | 156.15 | 155.22 | 155.87 |
+| pump_mismatch_pct | 0.013 | 0.060 | 0.006 |
+| hold_leak_na | 0.0006 | 0.0155 | 0.0006 |
+| CPU | 339 s | 328 s | 327 s |
 
-Every column is at the nominal pump code 01. Every column comes from this round's runs on the merged design. The fit's slope near the null (null_slope_fc_per_ps) is printed with the null and is discussed above. hold_leak_out_na gives the leakage with its sign (positive flows out of vctl).
+Every column is at the nominal pump code 01 and comes from the runs named above, on the present pump. CPU is user plus system time of the run at one thread. The fit's slope near the null (null_slope_fc_per_ps) is printed with the null and is discussed above. hold_leak_out_na gives the leakage with its sign (positive flows out of vctl).
 
 The hold bench (bench `hold`) holds vctl on every device that sits on it in standby: the pump in hold with its inputs at the PFD's rest levels, the filter with preset low, the monitor with search low, the replica bias with line_en low (its steering gate on vctl), the bias core, and 10 fF of wire. One copy starts at vstart = 0.8 V by .ic and floats for 1 ms, and a second copy is held at 0.8 V by a source that gives the current directly (leak_na, positive into vctl). The bench prints vctl_start_v and prints no droop when the start missed 0.8 V by 5 mV or more, so a failed operating point that drops the .ic fails the row instead of passing it. The row held_droop runs it at 105 C on every corner:
 
-    signoff sim signoff/kaytap.toml hold --corner tt --at temp=105   (also ss, ff)
+    signoff sim signoff/kaytap.toml hold --corner tt --at temp=105 -j 1 --out /work/runs/pump2-hold-tt   (also ss, ff)
 
 | Figure, 105 C | tt | ss | ff |
 |---|---|---|---|
-| droop_mv | -3.27 | -2.96 | -3.62 |
+| droop_mv | -3.26 | -2.96 | -3.62 |
 | leak_na | -0.0146 | -0.0147 | -0.0144 |
 | monitor_high_trip_v | 1.0467 | 0.9935 | 1.1000 |
 | search_high_trip_v | 1.0080 | 0.9567 | 1.0593 |
-| search_low_trip_v | 0.6943 | 0.6600 | 0.7283 |
+| search_low_trip_v | 0.6943 | 0.6600 | 0.7282 |
 | monitor_low_trip_v | 0.6553 | 0.6231 | 0.6875 |
+| CPU | 4 s | 5 s | 5 s |
 
-What is left is junction leakage, so it hardly moves with process. The first filter alone leaked 32 nA into vctl at tt and 255 nA at ff at 105 C (see the failure note), and the first pump in hold gave the same droop as the present one when run with the present filter (-3.27 mV at tt and -3.23 mV at ff, 105 C, the hold deck run by plain ngspice with the first pump's netlist and the kit's typical resistor and capacitor models), so the preset switch was the only large leak. The pump's parked switches keep it that way with the new drivers, which otherwise leave every switch gate floating in hold.
+What is left is junction leakage, so it hardly moves with process. The first filter alone leaked 32 nA into vctl at tt and 255 nA at ff at 105 C (see the failure note), and the first pump in hold gave the same droop as the present one when run with the present filter (-3.27 mV at tt and -3.23 mV at ff, 105 C, the hold deck run by plain ngspice with the first pump's netlist and the kit's typical resistor and capacitor models), so the preset switch was the only large leak. The pump's parked switches keep it that way with the clocked drivers, which otherwise leave every switch gate floating in hold. The runs above are on the present pump, and its droop is within 0.01 mV of the previous pump's (-3.27, -2.96 and -3.62 mV).
 
 The arming deck (benches/pfd_arming.sp, run at tt with `ngspice -b pfd_arming.sp` from benches/, with the .lib line in place) releases pfd_en 0.15, 0.45 and 0.85 of a 1.608 ns period after a ref_c edge, with fb_c 100 ps late. The first release falls between the fb_c edge and the next ref_c edge, where a PFD armed at once would pair ref_c with the following fb_c. In each case the first pulse is an up pulse, followed by a dn pulse, as before the balancing. The deck drives both inputs alike, so fb_c now carries the PFD's extra dummy loads without the lock sampler's matching stage on ref_c, and its edge comes later: the up pulse grew from 208 to 229 ps and the dn pulse fell from 117 to 103 ps.
 
@@ -139,9 +143,88 @@ The arming deck (benches/pfd_arming.sp, run at tt with `ngspice -b pfd_arming.sp
 | 0.45 T | 1 | 229 | 103 | 18.28 ns |
 | 0.85 T | 1 | 229 | 103 | 19.89 ns |
 
+## Crossings
+
+Outside the three corners the pump bench runs at six crossings of process, supply, temperature and passives, one corner a run:
+
+    signoff sim benches/crossings/crossings.toml pump --corner ss_cold -j 1 --out /work/runs/pump2-pump-ss_cold   (and the other five)
+
+The present pump gives:
+
+| Crossing | Process, vdd, temp, res/cap | null_skew_ps | split_on / off / pump | pump_mismatch_pct | reset_ps | i_up_lo / i_dn_lo / i_up_hi / i_dn_hi (uA) | CPU |
+|---|---|---|---|---|---|---|---|
+| ss_cold | ss, 1.71 V, -40 C, high | -1.86 | 0.18 / 2.82 / 0.78 | 0.062 | 162.7 | 92.1 / 92.1 / 92.0 / 91.9 | 327 s |
+| ff_low_hot | ff, 1.71 V, 105 C, low | 1.64 | -0.14 / 0.46 / 2.24 | 0.025 | 111.4 | 209.1 / 209.1 / 207.6 / 207.5 | 321 s |
+| tt_rc_high | tt, 1.8 V, 27 C, high | 1.74 | -0.26 / 1.33 / 3.33 | 0.076 | 119.5 | 122.9 / 123.0 / 122.5 / 122.5 | 348 s |
+| tt_rc_low | tt, 1.8 V, 27 C, low | 0.43 | -0.26 / 1.34 / 2.03 | 0.014 | 119.5 | 207.8 / 207.8 / 207.0 / 207.0 | 365 s |
+| ss_rc_low | ss, 1.71 V, 105 C, low | -0.49 | 0.07 / 1.80 / 1.24 | 0.016 | 145.3 | 230.5 / 230.5 / 229.4 / 229.4 | 382 s |
+| ff_rc_high | ff, 1.89 V, -40 C, high | 4.27 (missed) | -0.21 / 0.78 / 5.26 | 0.173 | 95.6 | 83.5 / 83.7 / 83.3 / 83.3 | 354 s |
+
+Every figure is from the schematic. CPU is user plus system time of the whole run at one thread. The pump current follows the bias core's current, which is set for a constant gm rather than a constant current, so at the nominal code it runs from 84 uA (ff_rc_high) to 230 uA (ss_rc_low).
+
+ff_rc_high misses the null by 1.3 ps, and all of it is the pump's own part (5.26 ps). It is the crossing with the lowest current and fast edges. The offset there is 0.50 fC a cycle (the null times the slope), against 0.24 fC at tt, so it behaves like a charge offset that the low current turns into more time, and it has not been split further. The previous pump gave 2.58 ps there, with a pump's own part of 2.26 ps (run x-pump-ff_rc_high), so the new drivers trade the 18.8 ps at ss_cold for 1.7 ps more at ff_rc_high. The decks that found the new drivers put ff_rc_high between 3.4 and 7.5 ps for every setting that kept ss_cold within 3 ps (see Mend below). The mismatch at ff_rc_high fell from 1.32 % to 0.17 % with the low-threshold follower.
+
+The previous pump (pfet pull-ups in the up pair's drivers, heads and feet of 8 and 4 um, standard PMOS pairs in both OTAs) gave, in the runs x-pump-<crossing> made with the same command:
+
+| Crossing | Process, vdd, temp, res/cap | null_skew_ps | split_on / off / pump | pump_mismatch_pct | reset_ps | i_up_lo / i_dn_lo / i_up_hi / i_dn_hi (uA) |
+|---|---|---|---|---|---|---|
+| ss_cold | ss, 1.71 V, -40 C, high | -18.78 (missed) | 1.17 / 1.17 / -18.78 | 2.24 (missed) | 161.6 | 92.1 / 94.2 / 92.2 / 92.8 |
+| ff_low_hot | ff, 1.71 V, 105 C, low | 2.73 | 2.68 / 0.83 / 0.88 | 0.04 | 110.6 | 209.1 / 209.1 / 207.6 / 207.7 |
+| tt_rc_high | tt, 1.8 V, 27 C, high | 1.01 | 1.66 / 0.98 / 0.33 | 0.63 | 118.8 | 122.9 / 123.0 / 122.5 / 123.3 |
+| tt_rc_low | tt, 1.8 V, 27 C, low | 0.66 | 1.66 / 0.98 / -0.02 | 0.04 | 118.8 | 207.8 / 207.8 / 207.0 / 207.1 |
+| ss_rc_low | ss, 1.71 V, 105 C, low | 0.26 | 2.65 / 1.02 / -1.37 | 0.02 | 144.4 | 230.5 / 230.5 / 229.4 / 229.5 |
+| ff_rc_high | ff, 1.89 V, -40 C, high | 2.58 | 1.16 / 0.84 / 2.26 | 1.32 | 95.0 | 83.5 / 83.7 / 83.4 / 84.5 |
+
+Those runs took about 5 minutes each of wall time at one thread, and their logs do not record CPU time.
+
+The decks named below were run with `ngspice -b` in the run folders /work/runs/pump2-diag-ss_cold and /work/runs/pump2-diag-tt (the variants in subfolders, written by the scripts in /work/runs/pump2-tools): null.sp (one zero-skew case with ammeters, about 9 CPU s), sat.sp and op.sp (operating points, under 2 CPU s), cur_ss_cold.sp (the bench's current states for one pump, about 60 CPU s), and null_<corner>.sp for the variants (a zero-skew and a +10 ps case, about 10 to 15 CPU s). Where the bench was run on the same pump, the null of these decks is within 1 ps of it (-17.9 against -18.8 ps at ss_cold and 0.92 against 0.96 ps at tt for the previous pump, -2.00 against -1.86 ps at ss_cold and 4.37 against 4.27 ps at ff_rc_high for the present one).
+
+### Slow-cold split of the previous pump
+
+At ss_cold the null skew is -18.8 ps and the pump's own part is all of it, since the on-edge and off-edge parts are both 1.17 ps. We split it with a deck of one PFD and pump case at zero skew, as in the bench, with ammeters between each main switch and vctl (ngspice, ss_cold and tt, about 9 CPU s each). The effective time of a switch is its charge a cycle divided by the pump current.
+
+| Zero-skew case, vctl 0.82 V | tt | ss_cold |
+|---|---|---|
+| PFD up pulse at vdd/2 | 120.6 ps | 165.3 ps |
+| up switch gate (gum) low, at vdd/2 | 133.2 ps | 191.7 ps |
+| down switch gate (gdm) high, at vdd/2 | 95.8 ps | 118.5 ps |
+| up switch charge a cycle | 14.67 fC | 13.11 fC |
+| down switch charge a cycle | 14.94 fC | 9.57 fC |
+| pump current | 156.7 uA | 92.0 uA |
+| up switch effective time | 93.6 ps | 142.5 ps |
+| down switch effective time | 95.3 ps | 104.0 ps |
+| up less down, effective | -1.7 ps | +38.5 ps |
+
+The change of 40.2 ps from tt to ss_cold splits into two measured parts. The steering drivers add 35.8 ps of it: the gate pulses differ by 37.4 ps at tt and by 73.2 ps at ss_cold. Each driver is one clocked inverter, so the up switch turns off, and the down switch turns on, on the driver's rising edge, through two W = 8 pfets in series. At ss_cold the pfet threshold is about 0.85 V for the driver and 1.1 V for the larger devices, against a 1.71 V supply, so that edge slows far more than the falling one (PFD output to switch gate: 72 and 76 ps rising, 45 and 28 ps falling), which lengthens the up pulse and shortens the down pulse. The switches' own thresholds give the other 4.4 ps. The up switch conducts only with its gate well below ps less 1.05 V, and it loses 39.6 ps of its gate pulse at tt and 49.2 ps at ss_cold, while the down switch loses 0.5 ps and 14.5 ps. At tt these two large effects cancel to about 1 ps, and that balance does not hold at the slow-cold crossing. The net charge is +3.53 fC a cycle, which at the fitted slope of 0.195 fC/ps gives the -17.9 ps of the deck (the bench's three-point fit gives -18.8 ps).
+
+The pump current falls to 92 uA because the bias core's current falls to 6.29 uA from 10.4 uA at tt (operating point, ss_cold, vctl 0.82 V). The core is a beta multiplier, whose current goes as 1/(mu_p R^2), and at -40 C with res high both factors lower it. No device in the pump's current path leaves saturation (the base source has 0.53 V across it against a saturation voltage of 0.13 V, the sink 0.67 V against 0.10 V).
+
+The 2.24 % mismatch is not a static error. The operating point at ss_cold gives up and down currents within 0.014 % at V_LO and 0.004 % at V_HI. In the bench's 100 ns down-only state at V_LO the dummy node climbs from 0.40 V to 1.00 V and is still moving when the average is taken, and the sink then reads 94.0 uA against 91.9 uA at its operating point. The follower cannot hold the dummy node because its PMOS half is off at ss_cold (its tail has 12 mV across it and passes 15.5 uA of its nominal 150 uA) and its NMOS pair has little range below 0.7 V. The matching OTA's PMOS half is off as well (0.1 uA in its tail), which leaves the matching loop to its NMOS pair alone.
+
+### Mend
+
+The split points at the up pair's pfet pull-up, so we looked for drivers in which every switch turns off on the same kind of edge, and for PMOS pairs that work at ss_cold. The table gives the null of the zero-skew and +10 ps deck (null_<corner>.sp) for the settings tried. The up pair's pull-up and pull-down widths are in um, as are the heads (the feet are half as wide).
+
+| Setting | tt | ss_cold | ff_rc_high | Other corners |
+|---|---|---|---|---|
+| Previous pump | 0.92 | -17.85 | 2.56 | |
+| Two-stage drivers (an inverter ahead of each clocked inverter, up switch from upb, down switch from dn) | 11.01 | 10.15 | not run | ss 13.66, ff 8.55 |
+| As above, pfet_01v8_lvt up switches and their copies (W = 16, L = 0.35) | 6.49 | 11.87 | not run | ff 5.26 |
+| nfet pull-up 8, pull-down 4, heads 8 and 8 | -3.09 | -17.31 | not run | ss -3.14, ff -2.90 |
+| nfet pull-up 8, pull-down 4, heads 8 and 16 | 5.20 | -0.64 | 7.83 | ss 6.72, ff_low_hot 4.12 |
+| nfet pull-up 3, pull-down 8, heads 48 and 32 | 1.21 | -1.48 | 3.80 | ss 0.67, ff 1.79, ff_low_hot 1.43, tt_rc_high 1.78 |
+| nfet pull-up 2, pull-down 8, heads 48 and 32 | 0.70 | -2.18 | 3.52 | |
+| nfet pull-up 2, pull-down 8, heads 48 and 64 | 1.94 | 0.27 | 4.40 | |
+| As pull-up 2 and heads 48 and 16, nfet_01v8_lvt down switches | -0.01 | -3.73 | 3.17 | |
+| Pull-up 2, heads 48 and 32, lvt PMOS pair in the matching OTA only | not run | not run | 3.44 | |
+| Pull-up 2, heads 48 and 32, lvt PMOS pairs in both OTAs (present pump) | 1.02 | -2.00 | 4.37 | |
+| As the present pump, follower PMOS pair W = 40 | not run | not run | 4.23 | |
+
+A stronger head in the down pair moves the slow corners toward the down side and narrows the spread between them, and a narrower up pull-up moves every corner toward the up side. Neither narrows the spread between ss_cold and ff_rc_high below about 4 ps. With standard PMOS pairs (pull-up 3, heads 48 and 32) the current deck (cur_ss_cold.sp) still gave 2.2 % at ss_cold, and low-threshold PMOS pairs in both OTAs brought it to 0.06 %. A low-threshold pair in the matching OTA alone left it at 2.2 %, so the follower is what settles the bench's one-sided states.
+
 ## Limits
 
-The dummy follower has 150 uA tails, but near V_LO its NMOS pair is nearly off, so it cannot hold the dummy node under a one-sided pump current that lasts many cycles. In the bench's 100 ns states the dummy node runs 0.1 to 0.25 V away from vctl, and the shared bias takes a few tens of ns to recover afterwards. In lock the up and dn pulses nearly cancel, and the measured matching is unaffected, but long one-sided pulses during acquisition will show a small step on each switch-over.
+The dummy follower has 150 uA tails at tt, but it cannot carry a whole one-sided pump current, so in the bench's 100 ns states the dummy node settles 0.1 to 0.25 V away from vctl. At ss, 1.71 V and -40 C (92 uA) the current deck on the present pump puts it 0.14 V below vctl in the up-only state and 0.08 V above in the down-only state at V_LO (0.07 and 0.06 V at V_HI), settled within 50 ns. With the standard PMOS pair the follower there was cut off on one side and the node was still drifting at the end of each state. In lock the up and dn pulses nearly cancel, but long one-sided pulses during acquisition will show a small step on each switch-over.
 
 By design the pump draws about 0.65 mA at tt (not yet measured): 150 uA in the main branch, 150 uA in the replica, 300 uA in the follower, and about 50 uA in the matching OTA and the bias.
 
@@ -149,4 +232,4 @@ The matching loop has not been checked by an AC or step analysis. In the bench i
 
 The null skew is measured at vctl = 0.82 V and one pump code on each corner. It has not been run at the ends of the vctl window or at the other codes, nor under mismatch. It also rests on the lock sampler keeping its present input stages, whose copy the PFD carries on fb_c.
 
-The pump bench takes about 15 to 20 CPU minutes a corner, most of it in the 560 ns current analysis, where the idle pumps of the null cases are solved along with the measured one.
+The pump bench took 321 to 382 CPU s a corner in this round's runs, most of it in the 560 ns current analysis, where the idle pumps of the null cases are solved along with the measured one.

@@ -202,9 +202,11 @@ let period = 1.6077e-09
 let target = period/2
 let tap0 = v(tap0p) - v(tap0n)
 let tap4 = v(tap4p) - v(tap4n)
-let delay = vector(4)
+* Only bands 0 and 1 are read. Bands 2 and 3 are far slower than 804 ps at the middle at
+* every corner, and their tap 4 edge can fall past the end of the run.
+let delay = vector(2)
 let band = 0
-while band < 4
+while band < 2
   let from = (4*band + 6.5)*period
   meas tran t0 when tap0=0 rise=1 td=$&from
   meas tran t4 when tap4=0 rise=1 td=$&t0
@@ -213,7 +215,7 @@ while band < 4
 end
 let middle = v(vctl)[length(v(vctl)) - 1]
 let search_delay_ps = 1e12*delay
-echo "line delays in bands 0 to 3 at vctl = $&middle"
+echo "line delays in bands 0 and 1 at vctl = $&middle"
 print search_delay_ps
 
 * The band whose delay at the middle lies nearest 804 ps on a log scale wins.
@@ -221,7 +223,7 @@ print search_delay_ps
 * nearest the middle of the window, which the band search prefers.
 let best = 0
 let band = 1
-while band < 4
+while band < 2
   if abs(ln(delay[band]/target)) < abs(ln(delay[best]/target))
     let best = band
   end

@@ -427,10 +427,16 @@ def run(arguments):
         print(f"open_loop_lock_vctl_v = {lock_vctl:.4f}")
 
     # comparison with the model's decay of the same initial error
+    # A run that gives no decay to compare prints no model_error_pct, so the row fails on its
+    # own, while the run's other figures still stand.
     if parameters is not None:
         armed = errors[np.searchsorted(times, reference.arm_time):]
-        difference = model.model_error_pct(parameters, armed, band=band)
-        print(f"model_error_pct = {difference:.4f}")
+        try:
+            difference = model.model_error_pct(parameters, armed, band=band)
+        except model.ModelError as error:
+            print(f"loopbench: model_error_pct not printed, {error}", file=sys.stderr)
+        else:
+            print(f"model_error_pct = {difference:.4f}")
     elif not arguments.start_point:
         print(f"loopbench: model_error_pct not printed, {missing}", file=sys.stderr)
 

@@ -190,3 +190,34 @@ def test_own_body_drops_supplied_lines_and_resolves_bench_includes(tmp_path):
     # a file of the run folder stays relative
     assert ".include ref.pwl.sp" in text
     assert ".param vstart=0.8" in text and "xa a b c" in text
+
+
+def test_failed_comparison_keeps_the_run_figures(tmp_path, monkeypatch, capsys):
+    from types import SimpleNamespace
+
+    from kaytap import loopbench
+
+    class ModelError(ValueError):
+        pass
+
+    half = loopbench.Reference().period / 2
+    band = SimpleNamespace(vctl_v=(0.7, 1.0), delay_s=(half + 250e-12, half - 50e-12))
+
+    def measure_and_fit(values, folder, timeout):
+        return SimpleNamespace(bands=(band, None)), {"cpu_s": 12.5}
+
+    def model_error_pct(parameters, errors, band):
+        raise ModelError("the error still moves 70.7 ps over the last 16 cycles")
+
+    monkeypatch.setattr(loopbench, "modelbench", SimpleNamespace(measure_and_fit=measure_and_fit))
+    monkeypatch.setattr(loopbench, "model", SimpleNamespace(model_error_pct=model_error_pct, ModelError=ModelError))
+    (tmp_path / "header.spice").write_text(".param vdd=1.8 line_offset=50p\n")
+    (tmp_path / "cells.spice").write_text("* no cells in the stand-in\n")
+    for name, value in (("SIGNOFF_HEADER", tmp_path / "header.spice"), ("SIGNOFF_NETLIST", tmp_path / "cells.spice"),
+                        ("SIGNOFF_DIR", tmp_path / "run"), ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_CORNER", "tt")):
+        monkeypatch.setenv(name, str(value))
+    assert loopbench.main(["--deck", str(CASES / "loop_standin.sp"), "--cycles", "60"]) == 0
+    captured = capsys.readouterr()
+    assert "model_error_pct" not in captured.out
+    assert "phase_error_ps = " in captured.out and "locked = " in captured.out
+    assert "model_error_pct not printed, the error still moves" in captured.err

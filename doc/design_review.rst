@@ -132,7 +132,7 @@ The first closed loop was reviewed from its netlists and from the tt loop's own 
      - The dcc nulled the mean of tap0p minus tap0n rather than the crossing duty, left tap 0 20 ps high and had not settled within the run.
      - medium
      - The dcc senses the crossing duty through a limiter chain, with an input stage on every tap so that the taps stay equally loaded.
-     - The dcc bench with 48/52, 50/50 and 52/48 references, row dcc_duty (3 ps) at tt, ss and ff (doc/refpath.md).
+     - The dcc bench with 48/52, 50/50 and 52/48 references on the real line, row dcc_duty (3 ps) at tt, ss and ff (doc/refpath.md). The buffer trim's settled effect through the AC-coupled dummy stages has the wrong sign, so the trim still creeps after the bench's 80 cycles, and in the tt loop the dcc's loop makes the line's duty oscillate; both stand in the pending list (dcc_actuator, lock).
    * - L4
      - Standby drew 1.38 mW against 150 uW: the output buffers and the pump's matching amplifier had crowbar paths in their parked states, and no divider or the vctl monitor was ever switched off.
      - high
@@ -157,5 +157,5 @@ The first closed loop was reviewed from its netlists and from the tt loop's own 
      - At ff the loop's operating point failed, ngspice's transient fallback dropped the ``.ic`` on vctl, the run started from vctl = 0, and it took 50 CPU minutes.
      - medium
      - pfd_en held low for the first 16 cycles so that the operating point converges and the pump holds the start vctl, a refusal of any run that fell back to the transient operating point or started more than 5 mV from its start vctl, no phase step, and fewer cycles at ff.
-     - The loop bench prints the first cycles' errors, initial_error_ps and its CPU time at every corner (doc/loop.md), with tests of the start check. The README records CI's wall time.
+     - The loop bench prints the first cycles' errors, initial_error_ps and its CPU time at every corner (doc/loop.md), with tests of the start check. The README records CI's wall time. ff still takes past 30 minutes with the model's fit, and its two-run form is pending.
 

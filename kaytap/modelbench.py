@@ -21,11 +21,14 @@ TAPS = ("tap0p", "tap0n", "tap4p", "tap4n")
 COLUMNS = TAPS + ("control", "bias")
 
 # Line runs. Each band runs at a reference frequency of its own, where its slow end stays
-# below 0.75 T at every corner, and the band that takes 622 MHz runs again at 622 MHz.
+# below 0.75 T at every corner, and the band that takes 622 MHz runs again at 622 MHz. The
+# line's delay follows the period through its stages' coupling (band 1 at ff and 105 C reads
+# 855 ps at 450 MHz and 742 ps at 622 MHz at the same vctl), so bands 0 and 1, which hold the
+# 622 MHz point, run at 622 MHz from the start.
 # Every band gets the same four levels, the outer two just outside the nominal trips. The
 # steps shrink towards the slow end, because at ss a single step of 200 mV there left the
 # line's rising and falling delays 600 ps apart, and at low swing they don't come back.
-BAND_FREQUENCIES = (622e6, 450e6, 320e6, 240e6)
+BAND_FREQUENCIES = (622e6, 622e6, 320e6, 240e6)
 
 # Bands 0 and 1 hold the 622 MHz point at every corner (line bench), so the rows and the loop
 # bench fit those two alone. The slow bands cost most of the line runs' time and serve only
@@ -37,11 +40,12 @@ FINE_OFFSETS = (0.04, -0.04)
 
 # vbn follows a vctl step with a time constant of 5 to 7 ns (the replica's output into the
 # gates of nine tails), so a level is held 28 ns before its read cycles, 34 ns after a step
-# of more than 150 mV. The first level starts from the operating point at the fast end.
+# of more than 150 mV. The first level starts from the operating point at the fast end, where
+# the line's first edges still settle, and at ff and 105 C band 1 still moved 5 ps after 16 ns.
 SETTLE_TIME = 28e-9
 LARGE_STEP = 0.15
 LARGE_STEP_SETTLE_TIME = 34e-9
-FIRST_SETTLE_TIME = 16e-9
+FIRST_SETTLE_TIME = 28e-9
 READ_CYCLES = 5
 SETTLE_LIMIT = 5e-12
 PAIR_LIMIT = 0.85

@@ -170,8 +170,9 @@ def test_control_block_sets_the_band_bits():
 
 
 def test_band_frequencies_keep_the_slow_ends_paired():
-    # slowest band ends of the line bench at ss (trip plus 20 mV), with 5% for the level beyond the trip
-    slow_ends = (995e-12, 1464e-12, 2090e-12, 2882e-12)
+    # slowest band ends of the line bench at ss (trip plus 20 mV) on the line with the 2 Iu
+    # replica floor, with 5% for the level beyond the trip
+    slow_ends = (937e-12, 1286e-12, 1852e-12, 2578e-12)
     for frequency, delay in zip(modelbench.BAND_FREQUENCIES, slow_ends):
         assert 1.05 * delay * frequency < modelbench.PAIR_LIMIT
     assert modelbench.BAND_FREQUENCIES[0] == modelbench.LOCK_FREQUENCY

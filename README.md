@@ -5,7 +5,7 @@ kaytap is a multiphase delay-locked loop for SKY130 at 1.8 V (1.71 to 1.89 V, -4
 The line stage is the swing-limited cell with diode-connected PMOS loads of the interpolating ring described in "Low Phase Noise Voltage-Controlled Oscillator" (Dai, 1997), sections 4 to 6. Every tail current in the line is a vctl-set share of one beta-multiplier current in which I times mu_p is constant (that report's equations 12 to 14), so a stage's delay follows R times C rather than MOS mobility, and the line holds its delay over temperature at a fixed vctl.
 
 ```
-ref -> ref_buffer (trim from dcc) -> dummy stage -tap0-> stage1 -tap1-> stage2 -tap2-> stage3 -tap3-> stage4 -tap4-> end load
+ref -> ref_buffer (trim from dcc) -> 3 dummy stages -tap0-> stage1 -tap1-> stage2 -tap2-> stage3 -tap3-> stage4 -tap4-> end load
                                          |                                       |                              |
                                      converter                               converter                      converter
                                          |                                       |                              |
@@ -23,44 +23,75 @@ The PFD compares tap 0 with the inverted tap 4 through identical converters, so 
 
 ## Results
 
+Every figure comes from the schematic: transistors with junction areas and estimated wire loads. Nothing is extracted yet. Each figure was made by `signoff sim signoff/kaytap.toml BENCH --corner C -j 1` on the design as merged in this round, except where the Run column says otherwise, and the doc notes of each block name their runs. The model's figures come from the sampled model fitted to the blocks at the corner by bench `model`.
+
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Closed loop locked at 622 MHz | 1 | 1 | 1 | 1 | loop bench |
-| Static phase error (ps) | 20.5 | 49.6 (missed) | 35.6 (missed) | 25 | loop bench |
-| Active power, four outputs loaded (mW) | 8.94 | 8.01 | 10.9 | 14 at tt | loop bench |
-| CPU time of the closed run and the start search (s) | 827 + 408 | 746 + 338 | 2050 + 897 | 1800 a corner | loop bench |
-| Lowest reference (MHz) | 267 | 205 | 351 | 450 | line bench |
-| Highest reference (MHz) | 1199 | 965 | 1471 | 800 | line bench |
-| Least band overlap (%) | 33.1 | 32.0 | 30.4 | 10 | line bench |
-| Interpolator DNL (LSB) | 0.497 | 0.424 | 0.375 | 0.5 | pi bench |
-| PFD reset pulse (ps) | 112 | 138 | 91 | 250 | pump bench |
-| Pump up/down mismatch (%) | 0.21 | 0.20 | 0.32 | 2 | pump bench |
-| Lock window half-width t_w (ps) | 84 | 112 | 66 | 25 or more | sampler bench |
+| Lowest reference (MHz) | 224.7 | 193.9 | 268.9 | 450 or less | line bench |
+| Highest reference (MHz) | 1064.2 | 862.0 | 1244.1 | 800 or more | line bench |
+| Least band overlap (%) | 25.2 | 17.7 | 34.1 | 10 or more | line bench |
+| Tap swing spread at 622 MHz (%) | 1.38 | 2.46 | 1.03 | 5 (own row) | line bench |
+| Stage delay spread at 622 MHz (ps) | 1.32 | 1.69 | 2.67 | 3 (own row) | line bench |
+| PFD reset pulse (ps) | 119.5 | 145.3 | 95.6 | 250 (own row) | pump bench |
+| Pump up/down mismatch (%) | 0.013 | 0.060 | 0.006 | 2 (own row) | pump bench |
+| PFD and pump null skew (ps) | 1.10 | 0.48 | 1.93 | 3 (own row) | pump bench |
+| Held filter droop over 1 ms at 105 C (mV) | 3.26 | 2.96 | 3.62 | 125 (own row) | hold bench |
+| Lock window half-width t_w (ps) | 84 | 112 | 65.6 | 25 or more (own row) | sampler bench |
+| Tap 0 duty error, worst of 48/52, 50/50, 52/48 (ps) | 1.29 | 2.38 | 2.48 | 3 (own row) | dcc bench |
+| Loop bandwidth at 622 MHz (MHz) | 3.24 | 2.71 | 2.77 | 2 to 15 | model bench |
+| Relock after 1 ms of standby at 105 C (ns) | 117.4 | 117.4 | FF_RELOCK | 1000 | model bench |
+| Closed loop locked | 0 (missed) | 1 | FF_LOCKED | 1 | loop bench |
+| Static phase error (ps) | 1.90 | 14.17 | FF_PHASE | 25 | loop bench |
+| Sampling clock spacing off T/4 at code 8 (ps) | 3.01 | 10.94 | FF_SPACING | 12.6 (own row) | loop bench |
+| Active power, four outputs loaded (mW) | 11.86 | 10.52 | FF_POWER | 14 at tt | loop bench |
+| Model against transistors (%) | not printed | not printed | FF_MODEL | 20 | loop bench |
+| Interpolator DNL (LSB) | 2.68 (missed) | not run | not run | 0.5 | pi bench |
+| Logic cases, failures | 28, 0 | | | 6 or more, 0 | logic bench (no corner) |
+| Unknown output bits after reset | 0 | | | 0 | reset bench (no corner) |
 
-Every figure comes from the schematic (transistors with junction areas and estimated wire loads), from `signoff run signoff/kaytap.toml` in CI on the committed design. Nothing is extracted yet, and the sampled model is not built yet, so no figure comes from either. At ff the loop's operating point converges only through ngspice's transient fallback, which drops the start value of vctl, so that run starts from vctl = 0 rather than 50 ps from lock and locks after about 170 cycles (doc/loop.md). The ff corner also takes about 50 minutes of CPU, past the 30 minutes a corner that a single transistor run may take. The interpolator meets its DNL row at tt with only 0.003 LSB to spare. At a fixed vctl the line moves from 826 ps at -40 C to 804 ps at 27 C and 813 ps at 105 C (line_temp bench at tt, run with signoff sim before tap 0 moved behind a second dummy stage, doc/line.md), which is the beta-multiplier bias at work.
+The loop figures come from runs before the pump's last driver change (doc/pump.md), which moved its null skew by less than 0.2 ps at tt. At tt the loop settles to 1.9 ps of static phase error, but the line's duty oscillates with a period of about 11 cycles and the error swings by about 70 ps peak to peak, so the lock flag stays low (doc/failures/loop-tt-duty-oscillation.md). The same swing leaves no clean decay for the model comparison, and at ss the run started 77 ps from lock, further than the fitted band 0 curve reaches, so the comparison printed no figure at either corner. The earlier loop with the first line read locked at tt, so the lock row at tt is a regression of this round, and it is listed. Where a figure is not met, `signoff/pending` says why.
 
-See `doc/` for the block notes and their runs, and `signoff/pending` for every row and part that is not met or not built yet.
+## Time
+
+| Item | Figure |
+|---|---|
+| CI wall time on 8 cores (.ci/run on a clean clone, every bench, the model and the faults) | CI_WALL |
+| Longest bench: the loop at ff (model fit and 160-cycle closed run) | FF_LOOP_CPU |
+| Loop at tt and ss | about 20 and 25 minutes of CPU, of which the model fit takes 9 to 12 |
+| Model bench, one corner | 9 (tt) to 19 (ff) minutes of CPU |
+| Line bench, one corner | 8 (tt) to 17 (ff) minutes of CPU |
+
+The loop bench at ff takes past the 30 CPU minutes that one corner of a transistor run may take, most of it in the model's line runs at ff. The specification's two-run form for ff is not built yet, and it stands in `signoff/pending`.
 
 ## Running
 
-Two commands do all the set-up on a fresh machine:
+Two commands set up and run everything on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make sim` | installs the Python packages and runs `signoff run signoff/kaytap.toml`, every transistor bench at the tt, ss and ff corners |
-| `make test` | installs the Python packages and runs the tests of the measurement code (pytest) |
+| `make sim` | installs the Python packages and runs `signoff run signoff/kaytap.toml`: every transistor bench at tt, ss and ff, the model, the logic and reset benches and the planted faults |
+| `make test` | installs the Python packages and runs the tests of the measurement code, the model and the logic (pytest, with cocotb and Icarus) |
 
-`make model` stands for the sampled loop model, which is not built yet, and exits with an error. `make plots` redraws the PNGs in `doc/plots/` from bench data.
+`.ci/run` installs the Debian packages that it finds missing (ngspice, Icarus Verilog, yosys), runs `make test`, prints `signoff/pending` and signs off every configuration. Other targets:
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice and the SKY130 PDK under `$PDK_ROOT`. signoff judges every row of the specification. Only a last line of SIGNOFF PASS means signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+| Command | What it does |
+|---|---|
+| `make model` | the model bench at tt, ss and ff (rows loop_bandwidth and relock) |
+| `make rtl` | synthesis of the logic with yosys and read_slang, stopped by a failed check or a latch |
+| `make plots` | redraws the PNGs in `doc/plots/` from bench data |
+| `signoff sim signoff/kaytap.toml BENCH --corner C` | one bench at one corner, while designing |
+| `signoff sim benches/crossings/crossings.toml BENCH --corner C` | one bench at a crossing outside the three corners (doc/crossings.md) |
+
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, Icarus Verilog, yosys and the SKY130 PDK under `$PDK_ROOT`. signoff judges every row of the specification. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and SIGNOFF FAIL means that something outside it failed.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and the top level `kaytap` |
+| `rtl/` | the logic in SystemVerilog: sequencer, band search, lock detection, standby and registers |
 | `benches/` | ngspice testbenches; `benches/behavioural/` holds the behavioural loop, which no product file includes |
-| `kaytap/` | measurement code of the loop bench and the plots |
+| `kaytap/` | the sampled loop model, the measurement code of the loop, model and logic benches, and the plots |
 | `tests/` | tests of the measurement code, with their inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design notes, the review table, failure notes and plots |

@@ -383,10 +383,16 @@ def run(arguments):
         # A given start point, for stand-in decks that have no line to search
         (folder / START_FILE).write_text(Path(arguments.start_point).read_text())
     elif missing is None:
-        parameters, model_figures = modelbench.measure_and_fit(values, folder / "model", arguments.timeout)
-        timings["model_cpu_s"] = model_figures["cpu_s"]
-        band, start_vctl, lock_vctl = model_start(parameters, reference, vdd)
-    else:
+        # A fit that fails leaves the comparison unmeasured, not the run's own figures
+        try:
+            parameters, model_figures = modelbench.measure_and_fit(values, folder / "model", arguments.timeout)
+            timings["model_cpu_s"] = model_figures["cpu_s"]
+            band, start_vctl, lock_vctl = model_start(parameters, reference, vdd)
+        except (BenchError, ValueError) as error:
+            missing = f"the model's fit gave no start ({error})"
+            print(f"loopbench: {missing}, so the bench searches its own", file=sys.stderr)
+            parameters = None
+    if not arguments.start_point and parameters is None:
         band, start_vctl, lock_vctl, timings["start_cpu_s"] = find_start(values, folder, arguments.timeout)
     if band is not None:
         write_start(folder, corner, band, start_vctl)

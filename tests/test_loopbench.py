@@ -221,3 +221,32 @@ def test_failed_comparison_keeps_the_run_figures(tmp_path, monkeypatch, capsys):
     assert "model_error_pct" not in captured.out
     assert "phase_error_ps = " in captured.out and "locked = " in captured.out
     assert "model_error_pct not printed, the error still moves" in captured.err
+
+
+def test_failed_fit_falls_back_on_the_own_search(tmp_path, monkeypatch, capsys):
+    from types import SimpleNamespace
+
+    from kaytap import loopbench
+
+    def measure_and_fit(values, folder, timeout):
+        raise loopbench.BenchError("coarse curves: no band reaches 803.9 ps between the monitor's trips")
+
+    def find_start(values, folder, timeout):
+        return 0, 0.9, 0.95, 7.0
+
+    def model_error_pct(parameters, errors, band):
+        raise AssertionError("no comparison without a fit")
+
+    monkeypatch.setattr(loopbench, "modelbench", SimpleNamespace(measure_and_fit=measure_and_fit))
+    monkeypatch.setattr(loopbench, "model", SimpleNamespace(model_error_pct=model_error_pct))
+    monkeypatch.setattr(loopbench, "find_start", find_start)
+    (tmp_path / "header.spice").write_text(".param vdd=1.8 line_offset=50p\n")
+    (tmp_path / "cells.spice").write_text("* no cells in the stand-in\n")
+    for name, value in (("SIGNOFF_HEADER", tmp_path / "header.spice"), ("SIGNOFF_NETLIST", tmp_path / "cells.spice"),
+                        ("SIGNOFF_DIR", tmp_path / "run"), ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_CORNER", "tt")):
+        monkeypatch.setenv(name, str(value))
+    assert loopbench.main(["--deck", str(CASES / "loop_standin.sp"), "--cycles", "60"]) == 0
+    captured = capsys.readouterr()
+    assert "start_cpu_s = 7.00" in captured.out and "model_cpu_s" not in captured.out
+    assert "model_error_pct" not in captured.out and "phase_error_ps = " in captured.out
+    assert "the model's fit gave no start (coarse curves" in captured.err

@@ -39,12 +39,12 @@ Every figure comes from the schematic: transistors with junction areas and estim
 | Lock window half-width t_w (ps) | 84 | 112 | 65.6 | 25 or more (own row) | sampler bench |
 | Tap 0 duty error, worst of 48/52, 50/50, 52/48 (ps) | 1.29 | 2.38 | 2.48 | 3 (own row) | dcc bench |
 | Loop bandwidth at 622 MHz (MHz) | 3.24 | 2.71 | 2.77 | 2 to 15 | model bench |
-| Relock after 1 ms of standby at 105 C (ns) | 117.4 | 117.4 | FF_RELOCK | 1000 | model bench |
-| Closed loop locked | 0 (missed) | 1 | FF_LOCKED | 1 | loop bench |
-| Static phase error (ps) | 1.90 | 14.17 | FF_PHASE | 25 | loop bench |
-| Sampling clock spacing off T/4 at code 8 (ps) | 3.01 | 10.94 | FF_SPACING | 12.6 (own row) | loop bench |
-| Active power, four outputs loaded (mW) | 11.86 | 10.52 | FF_POWER | 14 at tt | loop bench |
-| Model against transistors (%) | not printed | not printed | FF_MODEL | 20 | loop bench |
+| Relock after 1 ms of standby at 105 C (ns) | 117.4 | 117.4 | 117.4 | 1000 | model bench |
+| Closed loop locked | 0 (missed) | 1 | 0 (missed) | 1 | loop bench |
+| Static phase error (ps) | 1.90 | 14.17 | 4.45 | 25 | loop bench |
+| Sampling clock spacing off T/4 at code 8 (ps) | 3.01 | 10.94 | 4.01 | 12.6 (own row) | loop bench |
+| Active power, four outputs loaded (mW) | 11.86 | 10.52 | 12.94 | 14 at tt | loop bench |
+| Model against transistors (%) | not printed | not printed | not printed | 20 | loop bench |
 | Interpolator DNL (LSB) | 2.68 (missed) | not run | not run | 0.5 | pi bench |
 | Logic cases, failures | 28, 0 | | | 6 or more, 0 | logic bench (no corner) |
 | Unknown output bits after reset | 0 | | | 0 | reset bench (no corner) |
@@ -56,7 +56,7 @@ The loop figures come from runs before the pump's last driver change (doc/pump.m
 | Item | Figure |
 |---|---|
 | CI wall time on 8 cores (.ci/run on a clean clone, every bench, the model and the faults) | CI_WALL |
-| Longest bench: the loop at ff (model fit and 160-cycle closed run) | FF_LOOP_CPU |
+| Longest bench: the loop at ff (model fit and 160-cycle closed run) | about 43 minutes on a loaded machine: 23 in the model's fit, 20 in the closed run |
 | Loop at tt and ss | about 20 and 25 minutes of CPU, of which the model fit takes 9 to 12 |
 | Model bench, one corner | 9 (tt) to 19 (ff) minutes of CPU |
 | Line bench, one corner | 8 (tt) to 17 (ff) minutes of CPU |

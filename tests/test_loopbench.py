@@ -130,6 +130,18 @@ def test_start_check():
         assert "from lock" in check_start({"initial_vctl_v": 0.9, "initial_error_ps": error}, 0.9)
 
 
+
+def run_standin(tmp_path, monkeypatch):
+    """Runs the loop bench on the stand-in deck as signoff would at tt, and returns its exit code."""
+    from kaytap import loopbench
+
+    (tmp_path / "header.spice").write_text(".param vdd=1.8 line_offset=50p\n")
+    (tmp_path / "cells.spice").write_text("* no cells in the stand-in\n")
+    for name, value in (("SIGNOFF_HEADER", tmp_path / "header.spice"), ("SIGNOFF_NETLIST", tmp_path / "cells.spice"),
+                        ("SIGNOFF_DIR", tmp_path / "run"), ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_CORNER", "tt")):
+        monkeypatch.setenv(name, str(value))
+    return loopbench.main(["--deck", str(CASES / "loop_standin.sp"), "--cycles", "60"])
+
 def test_model_hook_sets_the_start_and_prints_the_comparison(tmp_path, monkeypatch, capsys):
     from types import SimpleNamespace
 
@@ -150,12 +162,7 @@ def test_model_hook_sets_the_start_and_prints_the_comparison(tmp_path, monkeypat
 
     monkeypatch.setattr(loopbench, "modelbench", SimpleNamespace(measure_and_fit=measure_and_fit))
     monkeypatch.setattr(loopbench, "model", SimpleNamespace(model_error_pct=model_error_pct))
-    (tmp_path / "header.spice").write_text(".param vdd=1.8 line_offset=50p\n")
-    (tmp_path / "cells.spice").write_text("* no cells in the stand-in\n")
-    for name, value in (("SIGNOFF_HEADER", tmp_path / "header.spice"), ("SIGNOFF_NETLIST", tmp_path / "cells.spice"),
-                        ("SIGNOFF_DIR", tmp_path / "run"), ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_CORNER", "tt")):
-        monkeypatch.setenv(name, str(value))
-    assert loopbench.main(["--deck", str(CASES / "loop_standin.sp"), "--cycles", "60"]) == 0
+    assert run_standin(tmp_path, monkeypatch) == 0
     printed = capsys.readouterr().out
     assert "model_error_pct = 3.2500" in printed
     assert "start_vctl_v = 0.9000" in printed
@@ -211,12 +218,7 @@ def test_failed_comparison_keeps_the_run_figures(tmp_path, monkeypatch, capsys):
 
     monkeypatch.setattr(loopbench, "modelbench", SimpleNamespace(measure_and_fit=measure_and_fit))
     monkeypatch.setattr(loopbench, "model", SimpleNamespace(model_error_pct=model_error_pct, ModelError=ModelError))
-    (tmp_path / "header.spice").write_text(".param vdd=1.8 line_offset=50p\n")
-    (tmp_path / "cells.spice").write_text("* no cells in the stand-in\n")
-    for name, value in (("SIGNOFF_HEADER", tmp_path / "header.spice"), ("SIGNOFF_NETLIST", tmp_path / "cells.spice"),
-                        ("SIGNOFF_DIR", tmp_path / "run"), ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_CORNER", "tt")):
-        monkeypatch.setenv(name, str(value))
-    assert loopbench.main(["--deck", str(CASES / "loop_standin.sp"), "--cycles", "60"]) == 0
+    assert run_standin(tmp_path, monkeypatch) == 0
     captured = capsys.readouterr()
     assert "model_error_pct" not in captured.out
     assert "phase_error_ps = " in captured.out and "locked = " in captured.out
@@ -240,12 +242,7 @@ def test_failed_fit_falls_back_on_the_own_search(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(loopbench, "modelbench", SimpleNamespace(measure_and_fit=measure_and_fit))
     monkeypatch.setattr(loopbench, "model", SimpleNamespace(model_error_pct=model_error_pct))
     monkeypatch.setattr(loopbench, "find_start", find_start)
-    (tmp_path / "header.spice").write_text(".param vdd=1.8 line_offset=50p\n")
-    (tmp_path / "cells.spice").write_text("* no cells in the stand-in\n")
-    for name, value in (("SIGNOFF_HEADER", tmp_path / "header.spice"), ("SIGNOFF_NETLIST", tmp_path / "cells.spice"),
-                        ("SIGNOFF_DIR", tmp_path / "run"), ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_CORNER", "tt")):
-        monkeypatch.setenv(name, str(value))
-    assert loopbench.main(["--deck", str(CASES / "loop_standin.sp"), "--cycles", "60"]) == 0
+    assert run_standin(tmp_path, monkeypatch) == 0
     captured = capsys.readouterr()
     assert "start_cpu_s = 7.00" in captured.out and "model_cpu_s" not in captured.out
     assert "model_error_pct" not in captured.out and "phase_error_ps = " in captured.out

@@ -271,8 +271,11 @@ def measure_line(values, folder, timeout, fit_bands=FIT_BANDS):
     cpu += used
     missing = [f"{level:.3f} V ({reason})" for level, point, reason in readings[("lock", band)]
                if level in fine and point is None]
+    # A fine level that never settles (the line wanders most at ff) is left out, and the slope
+    # there falls back on the neighbouring levels of the same band at 622 MHz.
     if missing:
-        raise BenchError(f"band {band} at 622 MHz gave no delay at {', '.join(missing)}")
+        print(f"modelbench: band {band} at 622 MHz gave no delay at {', '.join(missing)}; "
+              "the curve falls back on its other levels there", file=sys.stderr)
     points = [point for _, point, _ in readings[("lock", band)]]
     if BAND_FREQUENCIES[band] == LOCK_FREQUENCY:
         points += [point for _, point, _ in readings[("coarse", band)]]

@@ -275,3 +275,27 @@ def test_bench_refuses_to_run_outside_signoff(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert modelbench.main([]) == 1
     assert "not set" in capsys.readouterr().err
+
+
+def test_unsettled_fine_level_falls_back_on_the_other_levels(monkeypatch, tmp_path, capsys):
+    def point(vctl, delay_ps):
+        return (vctl, delay_ps * 1e-12, 1e-12, 5e-12, 2e-12)
+
+    coarse = {0: {1.08: 470, 0.855: 620, 0.738: 700, 0.648: 740}, 1: {1.08: 620, 0.855: 860, 0.738: 980, 0.648: 1020}}
+
+    def run_band(values, folder, band, levels, frequency, name, timeout):
+        if name == "model_lock":
+            readings = {1.08: point(1.08, 620), 0.87: point(0.87, 845)}
+            return [(level, readings.get(round(level, 2)), "" if round(level, 2) in readings
+                     else "delay still moves 25.3 ps over the read cycles") for level in levels], 1.0
+        return [(level, point(level, coarse[band][round(level, 3)]), "") for level in levels], 1.0
+
+    monkeypatch.setattr(modelbench, "run_band", run_band)
+    monkeypatch.setattr(modelbench, "LEVELS", (0.6, 0.475, 0.41, 0.36))
+    monkeypatch.setattr(modelbench, "FINE_OFFSETS", (0.04, -0.04))
+    monkeypatch.setattr(modelbench.model, "lock_point", lambda parameters: (1, 0.91))
+    bands, readings, cpu = modelbench.measure_line({"SIGNOFF_VDD": 1.8}, tmp_path, 60)
+    assert bands[0] is not None and bands[2] is None and bands[3] is None
+    assert 0.87 in [round(v, 2) for v in bands[1].vctl_v] and 0.95 not in [round(v, 2) for v in bands[1].vctl_v]
+    assert bands[1].delay(0.87) == pytest.approx(845e-12) and bands[1].delay(1.08) == pytest.approx(620e-12)
+    assert "gave no delay at 0.950 V" in capsys.readouterr().err

@@ -23,42 +23,42 @@ The PFD compares tap 0 with the inverted tap 4 through identical converters, so 
 
 ## Results
 
-Every figure comes from the schematic: transistors with junction areas and estimated wire loads. Nothing is extracted yet. Each figure was made by `signoff sim signoff/kaytap.toml BENCH --corner C -j 1` on the design as merged in this round, except where the Run column says otherwise, and the doc notes of each block name their runs. The model's figures come from the sampled model fitted to the blocks at the corner by bench `model`.
+Every figure comes from the schematic: transistors with junction areas and estimated wire loads. Nothing is extracted yet. The loop and model figures come from the CI run of `signoff run signoff/kaytap.toml` on a clean clone of the committed design, and the others from `signoff sim signoff/kaytap.toml BENCH --corner C -j 1` runs of the same blocks, which the doc notes of each block name. The model's figures come from the sampled model fitted to the blocks at the corner by bench `model`.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
 | Lowest reference (MHz) | 224.7 | 193.9 | 268.9 | 450 or less | line bench |
 | Highest reference (MHz) | 1064.2 | 862.0 | 1244.1 | 800 or more | line bench |
 | Least band overlap (%) | 25.2 | 17.7 | 34.1 | 10 or more | line bench |
-| Tap swing spread at 622 MHz (%) | 1.38 | 2.46 | 1.03 | 5 (own row) | line bench |
-| Stage delay spread at 622 MHz (ps) | 1.32 | 1.69 | 2.67 | 3 (own row) | line bench |
+| Tap swing spread at 622 MHz (%) | 1.38 | 2.46 | 0.90 | 5 (own row) | line bench in CI |
+| Stage delay spread at 622 MHz (ps) | 1.34 | 1.67 | 3.01 (missed) | 3 (own row) | line bench in CI |
 | PFD reset pulse (ps) | 119.5 | 145.3 | 95.6 | 250 (own row) | pump bench |
 | Pump up/down mismatch (%) | 0.013 | 0.060 | 0.006 | 2 (own row) | pump bench |
 | PFD and pump null skew (ps) | 1.10 | 0.48 | 1.93 | 3 (own row) | pump bench |
 | Held filter droop over 1 ms at 105 C (mV) | 3.26 | 2.96 | 3.62 | 125 (own row) | hold bench |
 | Lock window half-width t_w (ps) | 84 | 112 | 65.6 | 25 or more (own row) | sampler bench |
 | Tap 0 duty error, worst of 48/52, 50/50, 52/48 (ps) | 1.29 | 2.38 | 2.48 | 3 (own row) | dcc bench |
-| Loop bandwidth at 622 MHz (MHz) | 3.24 | 2.71 | 2.77 | 2 to 15 | model bench |
+| Loop bandwidth at 622 MHz (MHz) | 3.38 | 2.71 | 3.38 | 2 to 15 | model bench |
 | Relock after 1 ms of standby at 105 C (ns) | 117.4 | 117.4 | 117.4 | 1000 | model bench |
 | Closed loop locked | 0 (missed) | 1 | 0 (missed) | 1 | loop bench |
-| Static phase error (ps) | 1.90 | 14.17 | 4.45 | 25 | loop bench |
-| Sampling clock spacing off T/4 at code 8 (ps) | 3.01 | 10.94 | 4.01 | 12.6 (own row) | loop bench |
-| Active power, four outputs loaded (mW) | 11.86 | 10.52 | 12.94 | 14 at tt | loop bench |
+| Static phase error (ps) | 0.97 | 17.53 | 3.44 | 25 | loop bench |
+| Sampling clock spacing off T/4 at code 8 (ps) | 1.72 | 11.39 | 2.88 | 12.6 (own row) | loop bench |
+| Active power, four outputs loaded (mW) | 12.07 | 10.68 | 13.16 | 14 at tt | loop bench |
 | Model against transistors (%) | not printed | not printed | not printed | 20 | loop bench |
 | Interpolator DNL (LSB) | 2.68 (missed) | not run | not run | 0.5 | pi bench |
 | Logic cases, failures | 28, 0 | | | 6 or more, 0 | logic bench (no corner) |
 | Unknown output bits after reset | 0 | | | 0 | reset bench (no corner) |
 
-The loop figures come from runs before the pump's last driver change (doc/pump.md), which moved its null skew by less than 0.2 ps at tt. At tt the loop settles to 1.9 ps of static phase error, but the line's duty oscillates with a period of about 11 cycles and the error swings by about 70 ps peak to peak, so the lock flag stays low (doc/failures/loop-tt-duty-oscillation.md). The same swing leaves no clean decay for the model comparison, and at ss the run started 77 ps from lock, further than the fitted band 0 curve reaches, so the comparison printed no figure at either corner. The earlier loop with the first line read locked at tt, so the lock row at tt is a regression of this round, and it is listed. Where a figure is not met, `signoff/pending` says why.
+At tt the loop settles to 1.0 ps of static phase error, but the line's duty oscillates with a period of about 11 cycles and the error swings by about 70 ps peak to peak, so the lock flag stays low (doc/failures/loop-tt-duty-oscillation.md). The same swing leaves no clean decay for the model comparison, and at ss the run started 76 ps from lock, further than the fitted band 0 curve reaches, so the comparison printed no figure at either corner. The earlier loop with the first line read locked at tt, so the lock row at tt is a regression of this round, and it is listed. Where a figure is not met, `signoff/pending` says why.
 
 ## Time
 
 | Item | Figure |
 |---|---|
-| CI wall time on 8 cores (.ci/run on a clean clone, every bench, the model and the faults) | CI_WALL |
-| Longest bench: the loop at ff (model fit and 160-cycle closed run) | about 43 minutes on a loaded machine: 23 in the model's fit, 20 in the closed run |
-| Loop at tt and ss | about 20 and 25 minutes of CPU, of which the model fit takes 9 to 12 |
-| Model bench, one corner | 9 (tt) to 19 (ff) minutes of CPU |
+| CI wall time on 8 cores (.ci/run on a clean clone, every bench, the model and the faults) | 3002 s (50 minutes); that run failed on stage_delay at ff (3.01 ps against 3), which now stands in the pending list, and it was not repeated |
+| Longest bench: the loop at ff (model fit and 160-cycle closed run) | 2044 s of CPU in CI: 948 in the model's fit, 1096 in the closed run |
+| Loop at tt and ss | 948 and 789 s of CPU, of which the model fit takes 468 and 397 |
+| Model bench, one corner | 361 (ss) to 978 (ff) s of CPU |
 | Line bench, one corner | 8 (tt) to 17 (ff) minutes of CPU |
 
 The loop bench at ff takes past the 30 CPU minutes that one corner of a transistor run may take, most of it in the model's line runs at ff. The specification's two-run form for ff is not built yet, and it stands in `signoff/pending`.

@@ -45,8 +45,8 @@ A slow line (e > 0) gets up pulses, a higher vctl and a shorter delay, because K
 
 `python3 -m kaytap.modelbench` runs under signoff with the corner's header and every block's netlist. It makes seven ngspice runs.
 
-1. `benches/model_line.sp` once a band: the line, its bias, the reference path and the top level's tap loads, with vctl stepped down through 0.60, 0.475, 0.41 and 0.36 vdd. The outer two lie just outside the monitor's nominal trips (0.37 and 0.58 vdd), so every curve spans the trips where the band reaches them. The steps shrink towards the slow end because the line's duty is hysteretic at low swing: at ss and 105 C a single step from 0.812 to 0.616 V left band 0's rising and falling delays 601 ps apart, while steps through 0.70 V kept them within 120 ps. Each band runs at a reference frequency of its own (622, 450, 320 and 240 MHz for bands 0 to 3), chosen so that the line bench's slow band ends at ss (995 to 2882 ps) stay below 0.75 T, which keeps each edge pair unambiguous.
-2. The same deck in the band that takes T/2 first between the nominal search trips, now at 622 MHz, stepping down through that band's levels above the lock point and then to 40 mV either side of it, so that K_DL at 622 MHz is read across the lock point. The lock band's curve is taken from 622 MHz readings alone. Both levels of this pair must give a reading, or the bench fails.
+1. `benches/model_line.sp` in bands 0 and 1, which hold the 622 MHz point at every corner: the line, its bias, the reference path and the top level's tap loads at 622 MHz, with vctl stepped down through 0.60, 0.475, 0.41 and 0.36 vdd. The outer two lie just outside the monitor's nominal trips (0.37 and 0.58 vdd), so each curve spans the trips where the band reaches. The line's delay follows the reference period through its stages' coupling (band 1 at ff and 105 C read 855 ps at 450 MHz and 742 ps at 622 MHz at one vctl), so both run at 622 MHz. The slow bands run only with `--bands 0,1,2,3`, at 320 and 240 MHz, for recording parameter sets; they cost most of the line runs' time and the rows do not use them.
+2. The same deck in the band that takes T/2 first between the nominal search trips, at 622 MHz, from its nearest level above the lock point to 40 mV either side of it, so that K_DL at 622 MHz is read across the lock point. A fine level that never settles (at ff the line wanders by up to 27 ps from cycle to cycle there) is left out with its reason, and the curve falls back on the band's other levels at 622 MHz, so K_DL there is the slope between them.
 3. `benches/model_pump.sp`: four pumps, one a code, each on its own bias core, with vctl held at the lock point (100 ns up, then 100 ns down, the last 40 ns of each averaged); a PFD and pump on 16 coincident clocks for the reset time; a pump and the real filter for C; and the monitor, instanced from the ports that the netlist gives it (with the search input at 0 and at 1 where it has one).
 4. `benches/hold.sp`: the held filter for 1 ms at the run's temperature. The bench takes the hold bench's deck and replaces its own kit and cell includes with the run's.
 
@@ -71,13 +71,27 @@ It prints bandwidth_mhz (nominal pump code 01) and relock_ns, and the fitted par
 
 ## Relock
 
-relock_ns starts from lock at the lock point, moves vctl by the droop measured over 1 ms of hold, and then follows the standby exit of the logic: line_en rises with hold still high, pfd_en rises 8 clk_div cycles later (the PFD arms on the next falling edge of ref_c), hold falls one clk_div cycle after that, and the loop tracks. The time runs from line_en until the error stays within 5 ps. Where the droop and the dcc's step together move the line by less than 5 ps, the error never leaves that band and the figure is one reference period (1.6 ns), whatever the pump current.
+relock_ns starts from lock at the lock point, moves vctl by the droop measured over 1 ms of hold, and then follows the standby exit of the logic: line_en rises with hold still high, pfd_en rises 8 clk_div cycles later (the PFD arms on the next falling edge of ref_c), hold falls one clk_div cycle after that, and the loop tracks. The figure runs from the release of standby to the last cycle outside 5 ps, and never ends before the exit waits, because the line's edges mean nothing until then. With a droop of a few mV, relock is the 72 cycles of the waits, about 117 ns at 622 MHz.
 
 ## Comparison with the transistor loop
 
 `model.model_error_pct(parameters, errors, band)` gives loop.model_error_pct. The loop bench passes the per-cycle errors of its run from the start up to the phase step, and the band it started in. The transistor errors are taken about the mean of their last 16 cycles (the static phase error) and normalised to their first value, and the model starts from the same error in the same band. The figure is the rms difference of the two decays over the cycles until the model's decay falls below 5%, as a percentage of the model decay's own rms over them. On synthetic responses with a = 0.049 (tests/test_model.py), transistors with half and double the gain give 43% and 41%, and a model with zero, half, double or reversed gain against the true response gives 87%, 41%, 50% and 99%. A run that never moved, or was still moving at its end (no gain or reversed gain), has no decay and is refused, so the bench fails. `modelbench.measure_and_fit` is the measurement and fit that the loop bench calls first, the same code as bench `model`.
 
 ## Results
+
+Figures of bench `model` on the present line, fitted to schematic benches, from the CI run of `signoff run signoff/kaytap.toml` on a clean clone (the same runs as `signoff sim signoff/kaytap.toml model --corner C`). signoff runs each corner at its own temperature for loop_bandwidth and again at 105 C for relock.
+
+| Figure | tt, 27 C | tt, 105 C | ss, 105 C | ff, -40 C | ff, 105 C |
+|---|---|---|---|---|---|
+| bandwidth_mhz (code 01) | 3.38 | 3.40 | 2.71 | 3.38 | 4.49 |
+| relock_ns | 117.4 | 117.4 | 117.4 | 117.4 | 117.4 |
+| lock_band, lock_vctl_v | 1, 0.862 | 1, 0.878 | 0, 0.772 | 1, 0.870 | 1, 0.812 |
+| k_dl_ns_per_v | -0.91 | -0.75 | -0.82 | -0.80 | -0.69 |
+| cpu_s | 453 | 399 | 361 | 978 | 461 |
+
+At ff and -40 C the fine level at 0.830 V never settled (its delay still moved 25 ps over the read cycles, 28 ps from cycle to cycle), so K_DL there is the slope between the band's other levels at 622 MHz. relock_ns is the 72 cycles of the exit waits at every corner, because the held filter droops by only a few mV over 1 ms at 105 C. With the pump fault planted (the bias mirror at a tenth of its width) the pump falls to about 18 uA and the bandwidth to about 0.4 MHz at tt and 105 C (run of the bench's earlier form on a patched copy), below the 2 MHz row.
+
+The table below is from the bench's earlier form on the previous line, which read all four bands at 622, 450, 320 and 240 MHz and counted relock without the exit waits (so relock_ns read one period). It is kept for the band curves and the line's behaviour it records.
 
 Figures of bench `model`, fitted to schematic benches, from `signoff sim signoff/kaytap.toml model --corner X -j 1 --out /work/runs/model-X` for X = tt, ss and ff. signoff runs each corner at its own temperature (loop_bandwidth) and again at 105 C (relock). At ss the corner's own temperature is 105 C, so its first run gives both rows, and its second run was stopped unfinished.
 
@@ -113,6 +127,6 @@ The bench's CPU time is over the 8 minutes it should keep to at every corner: 66
 
 ## Planted fault
 
-`tests/faults/pump_mirror_tenth.patch` draws the pump's bias mirror xm11 at a tenth of its width, as a decimal slip would. signoff applies it to a copy and reruns the relock row. Applied to a scratch copy of the tree and run there with `signoff sim signoff/kaytap.toml model --corner tt --at temp=105 -j 1 --out /work/runs/model-fault-tt`, it gave a pump current of 17.75 uA (code 01) against 189.5 uA unpatched, a bandwidth of 0.41 MHz against 4.38 MHz, and a relock time of 1.6 ns, the same as unpatched. The relock row therefore no longer catches it. With a droop of -3.3 mV the line starts within 5 ps of lock after the exit, so the pump current never enters the relock figure, while the bandwidth falls tenfold and below the 2 MHz floor of loop_bandwidth. It was not run at ss or ff.
+`tests/faults/pump_mirror_tenth.patch` draws the pump's bias mirror xm11 at a tenth of its width, as a decimal slip would. signoff applies it to a copy and reruns the loop_bandwidth row at every corner. Applied to a scratch copy of the tree and run there with `signoff sim signoff/kaytap.toml model --corner tt --at temp=105 -j 1` (the bench's earlier form), it gave a pump current of 17.75 uA (code 01) against 189.5 uA unpatched and a bandwidth of 0.41 MHz against 4.38 MHz, below the 2 MHz floor. The relock row does not catch it: the droop over 1 ms is a few mV, so the line is within 5 ps of lock when the exit waits end, and the pump current never enters the relock figure. In the CI run on a clean clone signoff's faults check caught it, together with the logic fault (2 of 2, 940 s).
 
 `model.recorded_parameters()` is a parameter set typed from the tt run at 105 C above, for benches that need a model without running the blocks. Each band in it holds that run's sound readings.

@@ -198,6 +198,8 @@ The same command on the design before this change gave tap_swing_spread_pct of 1
 
 With a = Icp |K_DL| / C, Icp = 150 uA and C = 4 pF, K_DL gives a = 0.035 at tt, 0.033 at ss and 0.042 at ff (0.073 at the ss crossing).
 
+In the CI run of the committed design on a clean clone, after the dcc was resized, the line bench read stage_delay spreads of 1.34, 1.67 and 3.01 ps and tap_swing spreads of 1.38, 2.46 and 0.90% at tt, ss and ff. At ff stage 1 rises 2.5 ps slower and stage 2 falls 3.0 ps faster than the mean of 200.8 ps, so the row misses there by 0.01 ps. That split is not taken further yet, and the row is listed.
+
 ## Temperature
 
 With band 1, vctl fixed at 0.8645 V (the typical 622 MHz point) and a 1.608 ns period, line_temp gives (50-period runs, real tap loads):

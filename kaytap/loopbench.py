@@ -82,7 +82,6 @@ TRANSIENT_OPERATING_POINT = "Transient op started"
 # Cycles of the closed run: the open-loop start, the settling of the initial error and the 20
 # lock cycles. vctl comes to rest 80 to 100 cycles after pfd_en rises, so every corner gets 160.
 RUN_CYCLES = 160
-CORNER_CYCLES = {}
 
 
 @dataclass(frozen=True)
@@ -372,7 +371,7 @@ def run(arguments):
     folder.mkdir(parents=True, exist_ok=True)
     corner = values["SIGNOFF_CORNER"]
     vdd = values["SIGNOFF_VDD"]
-    cycles = arguments.cycles or CORNER_CYCLES.get(corner, RUN_CYCLES)
+    cycles = arguments.cycles or RUN_CYCLES
     reference = Reference(frequency=arguments.frequency, cycles=cycles, duty=arguments.duty)
     timings = {}
 
@@ -456,8 +455,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kaytap.loopbench")
     parser.add_argument("--deck", default=os.environ.get(DECK_VARIABLE, str(DEFAULT_DECK)),
                         help=f"bench deck (default ${DECK_VARIABLE} or benches/loop.sp)")
-    parser.add_argument("--cycles", type=int, help=f"reference cycles in the run (default {RUN_CYCLES}"
-                        + "".join(f", {count} at {corner}" for corner, count in CORNER_CYCLES.items()) + ")")
+    parser.add_argument("--cycles", type=int, help=f"reference cycles in the run (default {RUN_CYCLES})")
     parser.add_argument("--frequency", type=float, default=Reference.frequency, help="reference frequency in Hz")
     parser.add_argument("--duty", type=float, default=Reference.duty, help="reference duty cycle")
     parser.add_argument("--start-point", help="file of start parameters to use instead of the start search")

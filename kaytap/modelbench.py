@@ -325,29 +325,9 @@ def measure_blocks(values, folder, lock_vctl, timeout):
     return printed_figures(text, PUMP_FIGURES + TRIP_FIGURES), has_search, cpu
 
 
-def hold_body(text):
-    """The hold bench's deck for write_deck: its own kit and cell lines give way to the run's."""
-    lines = []
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".lib":
-            continue
-        if words[:1] == [".include"] and len(words) == 2 and "../spice/" in words[1]:
-            continue
-        if words[:1] == [".include"] and len(words) == 2 and words[1] == "drivers.sp":
-            line = f".include {ROOT / 'benches' / 'drivers.sp'}"
-        if re.match(r"\s*\.param\s+vdd\s*=", line, re.IGNORECASE):
-            continue
-        lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
 def measure_hold(values, folder, timeout):
-    if not HOLD_DECK.is_file():
-        raise BenchError(f"no hold deck {HOLD_DECK}")
-    body = folder / "hold_body.sp"
-    body.write_text(hold_body(HOLD_DECK.read_text()))
-    deck = write_deck(folder, body, values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"],
+    # write_deck gives way the hold bench's own kit, cell and supply lines to the run's
+    deck = write_deck(folder, HOLD_DECK, values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"],
                       values["SIGNOFF_CORNER"], Reference(), values["SIGNOFF_VDD"], name="hold.sp")
     text, cpu = simulate(deck, timeout)
     return printed_figures(text, HOLD_FIGURES), cpu

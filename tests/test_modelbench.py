@@ -178,13 +178,28 @@ def test_band_frequencies_keep_the_slow_ends_paired():
     assert modelbench.BAND_FREQUENCIES[0] == modelbench.LOCK_FREQUENCY
 
 
-def test_hold_body_takes_the_run_netlist():
-    text = ("hold: title\n.lib /kit/sky130.lib.spice tt\n.include ../spice/charge_pump.sp\n.include drivers.sp\n"
-            ".param vdd=1.8\n.param vstart=0.8\nvdd vdd 0 {vdd}\n")
-    body = modelbench.hold_body(text)
+def test_hold_deck_takes_the_run_netlist(tmp_path):
+    from kaytap.loopbench import Reference, write_deck
+
+    deck = tmp_path / "hold.sp"
+    deck.write_text("hold: title\n.lib /kit/sky130.lib.spice tt\n.include ../spice/charge_pump.sp\n"
+                    f".include {modelbench.HOLD_DECK.parent / 'drivers.sp'}\n"
+                    ".param vdd=1.8\n.param vstart=0.8\nvdd vdd 0 {vdd}\n")
+    (tmp_path / "run").mkdir()
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    body = write_deck(tmp_path / "run", deck, header, netlist, "tt", Reference(), 1.8, name="hold.sp").read_text()
     assert ".lib" not in body and "../spice" not in body and "vdd=1.8" not in body
     assert f".include {modelbench.ROOT / 'benches' / 'drivers.sp'}" in body
     assert ".param vstart=0.8" in body and "vdd vdd 0 {vdd}" in body
+    assert f'.include "{netlist.resolve()}"' in body
+
+
+def test_hold_deck_resolves_its_bench_include():
+    from kaytap.loopbench import own_body
+
+    body = own_body(modelbench.HOLD_DECK.read_text(), modelbench.HOLD_DECK.parent)
+    assert "../spice" not in body and ".lib" not in body
+    assert f'.include "{(modelbench.ROOT / "benches" / "drivers.sp").resolve()}"' in body
 
 
 LOG = (CASES / "model_pump.log").read_text()

@@ -59,6 +59,21 @@ The buffer's duty error reaches -4.9% at ff_rc_high and 3.4% at ss_rc_low, again
 
 Slow-cold puts the 622 MHz point in band 0 at 0.80 mA of line current, and the dummy stages' loads (a triode nfet in series with MIM) are heaviest when cold, so tap 0 swings 15% below tap 3 there.
 
+## Held filter
+
+Bench `hold`, which runs at 105 C whatever the crossing's temperature, because the row is taken there. Each figure is the droop of vctl over 1 ms of standby from 0.8 V (`signoff sim benches/crossings/crossings.toml hold --corner NAME -j 1`, about 5 s of CPU each).
+
+| Crossing | droop_mv | leak_na |
+|---|---|---|
+| ss_cold (run at 105 C) | 2.96 | -0.0147 |
+| ff_low_hot | 3.71 | -0.0147 |
+| tt_rc_high | 2.93 | -0.0146 |
+| tt_rc_low | 3.66 | -0.0146 |
+| ss_rc_low | 3.70 | -0.0147 |
+| ff_rc_high (run at 105 C) | 2.90 | -0.0144 |
+
+Every crossing holds the row (125 mV) by a wide margin. The droop moves with the resistor corner rather than the transistors', by less than 1 mV.
+
 ## Not run yet
 
-The dcc, pi, hold and loop benches have not been run at the crossings, nor the line at the other five.
+The dcc, pi and loop benches have not been run at the crossings, nor the line at the other five.

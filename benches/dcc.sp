@@ -19,6 +19,7 @@ dcc bench: reference buffer, the line with tap 0's and tap 1's real loads, dcc c
 
 * timeline in reference cycles: settle, then with recovery=1 standby, run, preset, run
 .param nsettle=80
+.param nstart=32
 .param recovery=0
 .param nstandby=200
 .param nrun=60
@@ -32,6 +33,10 @@ dcc bench: reference buffer, the line with tap 0's and tap 1's real loads, dcc c
 * sequencer's entry and exit steps do
 .param thold={recovery > 0.5 ? tstandby-16*per : tstandby+per}
 .param trelhold={texit+72*per}
+* the sequencer also holds the dcc through its first preset, four clk_div
+* cycles of eight reference cycles, while the line starts, and hold is low
+* only for the operating point
+.param tstart={nstart*per}
 .option method=trap
 
 * supplies and bench bias
@@ -48,7 +53,7 @@ vref source 0 pulse(0 {vdd} 0 {tedge} {tedge} {duty*per-tedge} {per})
 xclock source ref vdd 0 bench_clock
 venable level 0 pwl(0 {vdd} {tstandby} {vdd} {tstandby+0.1n} 0 {texit} 0 {texit+0.1n} {vdd})
 xenable level line_en vdd 0 bench_level
-vhold hold_level 0 pwl(0 0 {thold} 0 {thold+0.1n} {vdd} {trelhold} {vdd} {trelhold+0.1n} 0)
+vhold hold_level 0 pwl(0 0 0.1n 0 0.2n {vdd} {tstart} {vdd} {tstart+0.1n} 0 {thold} 0 {thold+0.1n} {vdd} {trelhold} {vdd} {trelhold+0.1n} 0)
 xhold hold_level hold vdd 0 bench_level
 vhigh high_level 0 {vdd}
 vlow low_level 0 0
@@ -56,10 +61,10 @@ xhigh high_level logic_high vdd 0 bench_level
 xlow low_level logic_low vdd 0 bench_level
 
 * blocks under test
-xbuffer vdd_buffer 0 pb ref line_en trim drivep driven refd ref_buffer
-xcorrector vdd_corrector 0 pb line_en hold tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n trim dcc
+xbuffer vdd_buffer 0 pb ref line_en buffer_trim drivep driven refd ref_buffer
+xcorrector vdd_corrector 0 pb line_en hold tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n trimp trimn dcc
 xreplica vdd 0 pb vctl line_en vbn replica_bias
-xline vdd 0 drivep driven vbn logic_low logic_high tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n delay_line
+xline vdd 0 drivep driven vbn logic_low logic_high tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n line_en trimp trimn delay_line
 
 * tap 0 and tap 1 loads of the top level
 xconv0 vdd 0 pb line_en tap0p tap0n ref_c converter
@@ -96,7 +101,8 @@ cw_tap4n tap4n 0 8f
 cw_drivep drivep 0 10f
 cw_driven driven 0 10f
 cw_conv1 conv1_out 0 3f
-cw_trim trim 0 5f
+cw_trimp trimp 0 5f
+cw_trimn trimn 0 5f
 cw_refd refd 0 5f
 cw_pi0p pi0p 0 4f
 cw_pi0n pi0n 0 4f
@@ -107,9 +113,12 @@ cw_pi2n pi2n 0 4f
 cw_refc ref_c 0 6f
 cl_refc ref_c 0 6f
 
-* trim starts near the buffer's no-correction point, 0.9 V
-* The dcc drives trim through a follower about 0.6 V above its integrator.
-.ic v(xcorrector.integ)=0.31 v(xcorrector.ci)=0.31
+* buffer trim at its no-correction point, a half-vdd divider in the top level
+vbuffertrim buffer_trim 0 {vdd/2}
+
+* no .ic on the integrator
+* Hold is low for the operating point, so the dcc balances the static line
+* and integ starts at its no-correction point, wherever that is at the corner.
 
 .csparam tstandby={tstandby}
 .csparam texit={texit}
@@ -118,6 +127,7 @@ cl_refc ref_c 0 6f
 .csparam tstop={tstop}
 .csparam per={per}
 .csparam nsettle={nsettle}
+.csparam tstart={tstart}
 .csparam nrun={nrun}
 .csparam recovery={recovery}
 
@@ -183,8 +193,8 @@ while run < 3
   let ta = tstandby - 21*per
   let tb = tstandby - 20*per
   let tc = tstandby - per
-  meas tran trim_early avg v(trim) from=$&ta to=$&tb
-  meas tran trim_late avg v(trim) from=$&tc to=$&tstandby
+  meas tran trim_early avg v(trimn) from=$&ta to=$&tb
+  meas tran trim_late avg v(trimn) from=$&tc to=$&tstandby
   let trim_move_mv = (trim_late - trim_early)*1e3
   echo trim_move_mv = $&trim_move_mv
 

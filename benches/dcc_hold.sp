@@ -22,9 +22,11 @@ vtap tap 0 0.72
 vref ref 0 {vdd}
 
 * blocks under test, the integrator held from vtrim, about 0.6 V below the trim it sets
-xbuffer vdd 0 pb ref line_en trim outp outn refd ref_buffer
-xcorrector vdd 0 pb line_en hold tap tap tap tap tap tap tap tap tap tap trim dcc
-cw_trim trim 0 5f
+xbuffer vdd 0 pb ref line_en buffer_trim outp outn refd ref_buffer
+vbuffertrim buffer_trim 0 {vdd/2}
+xcorrector vdd 0 pb line_en hold tap tap tap tap tap tap tap tap tap tap trimp trimn dcc
+cw_trimp trimp 0 5f
+cw_trimn trimn 0 5f
 cw_outp outp 0 10f
 cw_outn outn 0 10f
 cw_refd refd 0 5f

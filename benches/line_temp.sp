@@ -57,13 +57,19 @@ xc1n ckn2 ckn1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15
 xc2p inn ckn2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
 xc2n inn ckn2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15
 
-xdl vddl 0 inp inn vbn band1 band0 t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n delay_line
+xdl vddl 0 inp inn vbn band1 band0 t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n en lastbias lastbias delay_line
+
+* last dummy stage biased at the line's own 0.58 vdd
+* The dcc trims these two gates in the top level. Here its trim is left
+* unconnected, so the line is measured without duty correction.
+xlastbiastop vddl lastbias 0 sky130_fd_pr__res_high_po w=0.35 l=82
+xlastbiasbot lastbias 0 0 sky130_fd_pr__res_high_po w=0.35 l=113
 
 * tap loads as in the top level
 * Every tap carries a converter and two interpolator pairs, tap 4 through the
 * dummy interpolator, and tap 0 the dcc input. The sampling buffers behind the
 * interpolators are left out, being two stages away from the taps.
-xdcc vddt 0 pb en 0 t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n trim dcc
+xdcc vddt 0 pb en 0 t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n trimp trimn dcc
 xconv0 vddt 0 pb en t0p t0n ref_c converter
 xconv1 vddt 0 pb en t1p t1n conv1_out converter
 xconv2 vddt 0 pb en t2p t2n tap2_c converter
@@ -91,7 +97,8 @@ cw_fbc fb_c 0 6f
 cw_tap2c tap2_c 0 6f
 cw_conv1 conv1_out 0 3f
 cw_conv3 conv3_out 0 3f
-cw_trim trim 0 5f
+cw_trimp trimp 0 5f
+cw_trimn trimn 0 5f
 cw_pi0p pi0p 0 4f
 cw_pi0n pi0n 0 4f
 cw_pi1p pi1p 0 4f

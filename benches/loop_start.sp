@@ -23,9 +23,11 @@ vctl vctl 0 pwl(0 {start_vhigh} {loop_settle} {start_vhigh} {loop_tstop} {start_
 
 * line, its bias and the reference path as in the top level
 xbias vdd 0 pb bias_core
-xrefbuf vdd 0 pb ref logic_high trim drivep driven refd ref_buffer
-xdcc vdd 0 pb logic_high logic_low tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n trim dcc
-xline vdd 0 drivep driven vbn band1 band0 tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n delay_line
+* buffer trim at its no-correction point, a half-vdd divider in the top level
+vbuffertrim buffer_trim 0 {vdd/2}
+xrefbuf vdd 0 pb ref logic_high buffer_trim drivep driven refd ref_buffer
+xdcc vdd 0 pb logic_high logic_low tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n trimp trimn dcc
+xline vdd 0 drivep driven vbn band1 band0 tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n logic_high trimp trimn delay_line
 xreplica vdd 0 pb vctl logic_high vbn replica_bias
 
 * tap loads of the top level

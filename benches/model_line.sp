@@ -26,9 +26,10 @@ xhigh high_level logic_high vddb 0 bench_level
 * with the line's coupling networks for tens of ns after every start and step, tap 0's
 * duty swings by up to 190 ps and the line drops tap 4 edges at low swing.
 xbias vdd 0 pb bias_core
-xrefbuf vdd 0 pb ref logic_high trim drivep driven refd ref_buffer
-xdcc vdd 0 pb logic_high logic_high tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n trim dcc
-xline vdd 0 drivep driven vbn band1 band0 tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n delay_line
+xrefbuf vdd 0 pb ref logic_high buffer_trim drivep driven refd ref_buffer
+vbuffertrim buffer_trim 0 {vdd/2}
+xdcc vdd 0 pb logic_high logic_high tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n trimp trimn dcc
+xline vdd 0 drivep driven vbn band1 band0 tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n logic_high trimp trimn delay_line
 xreplica vdd 0 pb vctl logic_high vbn replica_bias
 
 * tap loads of the top level

@@ -54,9 +54,11 @@ xlow ll logic_low vddb 0 bench_level
 vref refs 0 pulse(0 {vdd} 0 40p 40p {period/2-40p} {period})
 xclock refs ref vddb 0 bench_clock
 xbias vdd 0 pb bias_core
-xrefbuf vdd 0 pb ref logic_high trim drivep driven refd ref_buffer
-xdcc vdd 0 pb logic_high logic_low tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n trim dcc
-xline vdd 0 drivep driven vbn band1 band0 tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n delay_line
+* buffer trim at its no-correction point, a half-vdd divider in the top level
+vbuffertrim buffer_trim 0 {vdd/2}
+xrefbuf vdd 0 pb ref logic_high buffer_trim drivep driven refd ref_buffer
+xdcc vdd 0 pb logic_high logic_low tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n trimp trimn dcc
+xline vdd 0 drivep driven vbn band1 band0 tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n logic_high trimp trimn delay_line
 xreplica vdd 0 pb vctl logic_high vbn replica_bias
 
 * converters, one on every tap
@@ -179,7 +181,8 @@ cw_conv1 conv1_out 0 3f
 cw_conv3 conv3_out 0 3f
 cw_vbn vbn 0 30f
 cw_pb pb 0 60f
-cw_trim trim 0 5f
+cw_trimp trimp 0 5f
+cw_trimn trimn 0 5f
 cw_refd refd 0 5f
 cw_pi0p pi0p 0 4f
 cw_pi0n pi0n 0 4f

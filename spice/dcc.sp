@@ -1,4 +1,4 @@
-* dcc: limits tap 0 and integrates its crossing duty onto trim
+* dcc: limits tap 0 and integrates its crossing duty onto the last dummy stage's gate bias
 
 * First limiter stage. Every tap carries one, so the taps see equal loads.
 .subckt dcc_input vdd vss pb enb inp inn outp outn
@@ -10,7 +10,7 @@ xr1 outp vss vss sky130_fd_pr__res_high_po w=0.35 l=22 $ 20 kohm, 0.4 V at the f
 xr2 outn vss vss sky130_fd_pr__res_high_po w=0.35 l=22 $ matches xr1
 .ends dcc_input
 
-.subckt dcc vdd vss pb line_en hold tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n trim
+.subckt dcc vdd vss pb line_en hold tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n trimp trimn
 
 * enable complement
 xm1 enb line_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static
@@ -60,8 +60,8 @@ xr8 f1n fn vss sky130_fd_pr__res_high_po w=0.35 l=28 $ matches xr6
 * integrator OTA, pfet pair for the 0.4 V input common mode
 xm11 s4 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units, 20 uA
 xm12 t4 enb s4 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off in standby
-xm13 a1 fp t4 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide for gm near weak inversion
-xm14 a2 fn t4 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xm13
+xm13 a1 fp t4 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ small gate, so the 25 kohm filter resistor adds little lag
+xm14 a2 fn t4 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches xm13
 xm15 a1 a1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ load diode, long against the Vds offset
 xm16 a2 a2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xm15
 xm17 m a2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copies an eighth of the fn side
@@ -76,8 +76,17 @@ xm20 q a1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.5
 xm21 a1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off in operation
 xm22 a2 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off in operation
 xm23 m line_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off in operation
-xm30 q run integ vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ output switch
-xm31 q runb integ vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pairs with xm30 against charge injection
+xm30 q run integ vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output switch, minimum so q carries little charge
+xm31 q runb integ vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pairs with xm30 against charge injection
+
+* park for q while the switch is open
+* Left open, q ran to a rail during hold and its few fF of charge moved the
+* integrator by about 2 mV, some 20 ps of tap 0, at release.
+xm39 ptop enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off in standby
+xr11 ptop park vss sky130_fd_pr__res_high_po w=0.35 l=116 $ about 105 kohm
+xr12 park vss vss sky130_fd_pr__res_high_po w=0.35 l=40 $ park near integ's own level
+xm40 q runb park vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ closed while the output switch is open
+xm41 q run park vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pairs with xm40
 
 * integrator with a zero
 * The output mirrors carry an eighth of the pair current. With full-size
@@ -88,11 +97,19 @@ xm31 q runb integ vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 xrz integ ci vss sky130_fd_pr__res_high_po w=0.35 l=5 $ 4.5 kohm
 xc5 ci vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF
 
-* trim follower
-* Trim is driven by a follower, so the integrator only sees the follower's
-* gate. A bias resistor on trim, as for the last dummy stage, would otherwise
-* return the charge of its coupling capacitor at every common-mode step.
-xm32 sf pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, 10 uA
-xm33 trim enb sf vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off in standby
-xm34 vss integ trim trim sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low-Vt in its own well on its source, integ sits about 0.6 V below trim
+* trim followers
+* Both gate biases of the last dummy stage come from matched followers, one
+* on the integrator and one on a fixed fraction of vdd, so no correction
+* means integ equal to center at every corner. The followers also keep the
+* charge of the stage's coupling capacitors off the integrator at every
+* common-mode step of the line.
+xm35 rtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off in standby
+xr9 rtop center vss sky130_fd_pr__res_high_po w=0.35 l=231 $ about 210 kohm
+xr10 center vss vss sky130_fd_pr__res_high_po w=0.35 l=80 $ puts center near 0.26 vdd, trimp near the stage's own 0.58 vdd
+xm32 sfn pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, 10 uA
+xm33 trimn enb sfn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off in standby
+xm34 vss integ trimn trimn sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low-Vt in its own well on its source, integ sits about 0.6 V below trimn
+xm36 sfp pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xm32
+xm37 trimp enb sfp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xm33
+xm38 vss center trimp trimp sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xm34
 .ends dcc

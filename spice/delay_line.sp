@@ -1,14 +1,16 @@
 * delay_line: three dummy stages, four stages, end load, a bank on every tap
 
-.subckt delay_line vdd vss inp inn vbn band1 band0 tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n
+.subckt delay_line vdd vss inp inn vbn band1 band0 tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n line_en trimp trimn
 
 * Three dummy stages make tap 0. The first takes the buffer's full CMOS swing,
 * and the next two let the swing and duty settle before tap 0.
-xdummy1 vdd vss inp inn pre1p pre1n vbn delay_stage
+xdummy1 vdd vss inp inn pre1p pre1n vbn gbias gbias delay_stage
 xbankpre1 vdd vss pre1p pre1n seg1 seg2 seg3 load_bank
-xdummy2 vdd vss pre1p pre1n pre2p pre2n vbn delay_stage
+xdummy2 vdd vss pre1p pre1n pre2p pre2n vbn gbias gbias delay_stage
 xbankpre2 vdd vss pre2p pre2n seg1 seg2 seg3 load_bank
-xdummy3 vdd vss pre2p pre2n tap0p tap0n vbn delay_stage
+* The last dummy takes its gate bias from the dcc. Its duty at tap 0 follows
+* the offset of trimn against trimp, about 6 to 11 ps per mV, and holds it.
+xdummy3 vdd vss pre2p pre2n tap0p tap0n vbn trimp trimn delay_stage
 
 * tap-like loads on the dummy outputs
 * A tap's converter and two interpolator pairs load it, at 622 MHz, like about
@@ -29,14 +31,23 @@ xcl2n pre2n rl2n sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06 ; 130 fF
 xrl2n rl2n vdd vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.5 ad=0.16 as=0.16 pd=1.68 ps=1.68 ; triode, about 4.2 kohm at tt
 xcw2n pre2n vss sky130_fd_pr__cap_mim_m3_1 w=3.54 l=3.54 ; 25 fF, dcc input and wire
 
+* gate bias of every stage but the last dummy, about 0.58 vdd
+* One divider serves seven stages, so it runs at six times the current of a
+* stage's own divider to keep the common-mode recovery of the gates after
+* a restart as short as before. It is off with line_en low, and gbias then
+* sits at vdd, near the parked taps, which keeps the restart kick small.
+xrtop vdd gbias vss sky130_fd_pr__res_high_po w=2.1 l=82 ; about 60 uA, 12 kohm Thevenin
+xrbot gbias gbot vss sky130_fd_pr__res_high_po w=2.1 l=113 ; sets gbias near 0.58 vdd
+xmbot gbot line_en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; under 1 % of xrbot
+
 * line
-xstage1 vdd vss tap0p tap0n tap1p tap1n vbn delay_stage
-xstage2 vdd vss tap1p tap1n tap2p tap2n vbn delay_stage
-xstage3 vdd vss tap2p tap2n tap3p tap3n vbn delay_stage
-xstage4 vdd vss tap3p tap3n tap4p tap4n vbn delay_stage
+xstage1 vdd vss tap0p tap0n tap1p tap1n vbn gbias gbias delay_stage
+xstage2 vdd vss tap1p tap1n tap2p tap2n vbn gbias gbias delay_stage
+xstage3 vdd vss tap2p tap2n tap3p tap3n vbn gbias gbias delay_stage
+xstage4 vdd vss tap3p tap3n tap4p tap4n vbn gbias gbias delay_stage
 
 * end load keeps tap 4 like the others
-xend vdd vss tap4p tap4n endp endn vbn delay_stage
+xend vdd vss tap4p tap4n endp endn vbn gbias gbias delay_stage
 xbankend vdd vss endp endn seg1 seg2 seg3 load_bank
 
 * banks

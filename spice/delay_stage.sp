@@ -1,16 +1,12 @@
 * delay_stage: swing-limited differential cell with regenerating loads, AC-coupled inputs
 
-.subckt delay_stage vdd vss inp inn outp outn vbn
+.subckt delay_stage vdd vss inp inn outp outn vbn biasp biasn
 
-* gate bias, about 0.58 vdd
-xrtop vdd gbias vss sky130_fd_pr__res_high_po w=0.35 l=82 ; divider about 10 uA
-xrbot gbias vss vss sky130_fd_pr__res_high_po w=0.35 l=113 ; sets gbias near 0.58 vdd
-
-* input coupling
+* input coupling, gate bias from the line
 xcp inp gp sky130_fd_pr__cap_mim_m3_1 w=9 l=9 ; 162 fF, about 4x the pair gate
 xcn inn gn sky130_fd_pr__cap_mim_m3_1 w=9 l=9 ; 162 fF, about 4x the pair gate
-xrbp gp gbias vss sky130_fd_pr__res_high_po w=0.35 l=22 ; 20 kohm, 3.2 ns with the coupling cap
-xrbn gn gbias vss sky130_fd_pr__res_high_po w=0.35 l=22 ; 20 kohm, 3.2 ns with the coupling cap
+xrbp gp biasp vss sky130_fd_pr__res_high_po w=0.35 l=22 ; 20 kohm, 3.2 ns with the coupling cap
+xrbn gn biasn vss sky130_fd_pr__res_high_po w=0.35 l=22 ; 20 kohm, 3.2 ns with the coupling cap
 
 * pair, loads, limiter, tail
 * The cross-coupled pfets take back part of the diode loads' conductance, so

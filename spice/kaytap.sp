@@ -5,11 +5,17 @@
 
 * bias and reference path
 xbias vdd vss pb bias_core
-xrefbuf vdd vss pb ref line_en trim drivep driven refd ref_buffer
-xdcc vdd vss pb line_en hold tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n trim dcc
+xrefbuf vdd vss pb ref line_en buffer_trim drivep driven refd ref_buffer
+xdcc vdd vss pb line_en hold tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n trimp trimn dcc
+
+* buffer trim at its no-correction point
+* The dcc trims the last dummy stage, whose duty holds at tap 0, so the buffer
+* trim only sits at mid-range. The divider draws about 4.5 uA, in standby too.
+xbtrimtop vdd buffer_trim vss sky130_fd_pr__res_high_po w=0.35 l=220
+xbtrimbot buffer_trim vss vss sky130_fd_pr__res_high_po w=0.35 l=220
 
 * line and its bias
-xline vdd vss drivep driven vbn band1 band0 tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n delay_line
+xline vdd vss drivep driven vbn band1 band0 tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n line_en trimp trimn delay_line
 xreplica vdd vss pb vctl line_en vbn replica_bias
 
 * converters, one on every tap; fb_c takes tap 4 inverted
@@ -66,7 +72,8 @@ cw_dnb dnb vss 3f
 cw_vctl vctl vss 10f
 cw_vbn vbn vss 30f
 cw_pb pb vss 60f
-cw_trim trim vss 5f
+cw_trimp trimp vss 5f
+cw_trimn trimn vss 5f
 cw_refd refd vss 5f
 cw_pi0p pi0p vss 4f
 cw_pi0n pi0n vss 4f

@@ -189,12 +189,15 @@ while run < 3
   echo tap0_duty_error_ps = $&tap0_duty_error_ps
   echo tap0_duty_error_signed_ps = $&settled
 
-  * trim move over the last 20 cycles, one-cycle means
+  * trim move over the last 20 cycles, one-cycle means of the integrator
+  * The followers carry about 10 mV of ripple at the reference frequency, and
+  * one-cycle means of trimn read up to 0.3 mV apart with the integrator held.
+  * The followers are matched and fast, so the integrator moves as the trim does.
   let ta = tstandby - 21*per
   let tb = tstandby - 20*per
   let tc = tstandby - per
-  meas tran trim_early avg v(trimn) from=$&ta to=$&tb
-  meas tran trim_late avg v(trimn) from=$&tc to=$&tstandby
+  meas tran trim_early avg v(xcorrector.integ) from=$&ta to=$&tb
+  meas tran trim_late avg v(xcorrector.integ) from=$&tc to=$&tstandby
   let trim_move_mv = (trim_late - trim_early)*1e3
   echo trim_move_mv = $&trim_move_mv
 

@@ -23,10 +23,18 @@ vctl vctl 0 pwl(0 {start_vhigh} {loop_settle} {start_vhigh} {loop_tstop} {start_
 
 * line, its bias and the reference path as in the top level
 xbias vdd 0 pb bias_core
+* The dcc is held, so the line runs with its trim at the no-correction point.
+* dcc hold low only for the operating point
+* The operating point then balances the dcc on the static line, which puts its
+* integrator at the no-correction point. Held from the operating point on, the
+* integrator would float to a rail and bias the last dummy stage off.
+vdcchold dcc_hold_level 0 pwl(0 0 0.1n 0 0.2n {vdd})
+xdcchold dcc_hold_level dcc_hold vddb 0 bench_level
+
 * buffer trim at its no-correction point, a half-vdd divider in the top level
 vbuffertrim buffer_trim 0 {vdd/2}
 xrefbuf vdd 0 pb ref logic_high buffer_trim drivep driven refd ref_buffer
-xdcc vdd 0 pb logic_high logic_low tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n trimp trimn dcc
+xdcc vdd 0 pb logic_high dcc_hold tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n trimp trimn dcc
 xline vdd 0 drivep driven vbn band1 band0 tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n logic_high trimp trimn delay_line
 xreplica vdd 0 pb vctl logic_high vbn replica_bias
 

@@ -25,10 +25,16 @@ xhigh high_level logic_high vddb 0 bench_level
 * The dcc is held, so its trim keeps the operating point's value. Running, its loop rings
 * with the line's coupling networks for tens of ns after every start and step, tap 0's
 * duty swings by up to 190 ps and the line drops tap 4 edges at low swing.
+* dcc hold low only for the operating point
+* The operating point then balances the dcc on the static line, which puts its
+* integrator at the no-correction point. Held from the operating point on, the
+* integrator would float to a rail and bias the last dummy stage off.
+vdcchold dcc_hold_level 0 pwl(0 0 0.1n 0 0.2n {vdd})
+xdcchold dcc_hold_level dcc_hold vddb 0 bench_level
 xbias vdd 0 pb bias_core
 xrefbuf vdd 0 pb ref logic_high buffer_trim drivep driven refd ref_buffer
 vbuffertrim buffer_trim 0 {vdd/2}
-xdcc vdd 0 pb logic_high logic_high tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n trimp trimn dcc
+xdcc vdd 0 pb logic_high dcc_hold tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n trimp trimn dcc
 xline vdd 0 drivep driven vbn band1 band0 tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n logic_high trimp trimn delay_line
 xreplica vdd 0 pb vctl logic_high vbn replica_bias
 

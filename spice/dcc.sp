@@ -89,12 +89,12 @@ xm40 q runb park vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xm41 q run park vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pairs with xm40
 
 * integrator with a zero
-* The output mirrors carry an eighth of the pair current. With full-size
-* mirrors the loop rang on the buffer trim's fast path through the line, and a
-* trim on the last dummy stage's gate bias, about 6 to 11 ps of tap 0 per mV,
-* needs the lower gain as well. 4.5 kohm puts a zero on the 8 ns lag of that
-* stage's bias network.
-xrz integ ci vss sky130_fd_pr__res_high_po w=0.35 l=5 $ 4.5 kohm
+* The output mirrors carry an eighth of the pair current, because the trim on
+* the last dummy stage moves tap 0 by about 6 to 11 ps per mV. The zero
+* resistor sets the proportional path. At 9 kohm the loop at ss sheds what it
+* integrated of the line's start tail within about 25 cycles and still does
+* not ring at ff, where 4.5 kohm left ss about 2.3 ps short after 80 cycles.
+xrz integ ci vss sky130_fd_pr__res_high_po w=0.35 l=10 $ 9 kohm
 xc5 ci vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF
 
 * trim followers

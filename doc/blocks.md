@@ -12,7 +12,7 @@ Each analog block is one subcircuit in `spice/NAME.sp`. The ports below are the 
 | Line taps | Differential pairs `tapKp`, `tapKn` (K = 0..4), common mode about 0.45 to 0.95 V over corners and vctl, differential swing of about 0.3 to 0.75 V pp at the 622 MHz point (line bench). The `p` side rises on the rising edge of tap K. The stages, converters and interpolators couple a tap in through MIM, so its common mode does not set their bias. |
 | vctl | Higher vctl gives more tail current and less delay. `preset` pulls vctl to the minimum-delay end. |
 | Band | `band1 band0`, 0 is the fastest band. |
-| Standby | `line_en` low turns off the line, replica OTA, converters, samplers, interpolators and buffers. |
+| Standby | `line_en` low turns off the line and its gate-bias divider, replica OTA, converters, samplers, interpolators and buffers. |
 
 ## Ports
 
@@ -20,10 +20,10 @@ Each analog block is one subcircuit in `spice/NAME.sp`. The ports below are the 
 |---|---|
 | bias_core | vdd vss pb |
 | ref_buffer | vdd vss pb ref line_en trim outp outn refd |
-| dcc | vdd vss pb line_en hold tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n trim |
-| delay_stage | vdd vss inp inn outp outn vbn |
+| dcc | vdd vss pb line_en hold tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n trimp trimn |
+| delay_stage | vdd vss inp inn outp outn vbn biasp biasn |
 | load_bank | vdd vss outp outn seg1 seg2 seg3 |
-| delay_line | vdd vss inp inn vbn band1 band0 tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n |
+| delay_line | vdd vss inp inn vbn band1 band0 tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n line_en trimp trimn |
 | replica_bias | vdd vss pb vctl line_en vbn |
 | converter | vdd vss pb line_en inp inn out |
 | pfd | vdd vss ref_c fb_c pfd_en up upb dn dnb |
@@ -43,7 +43,9 @@ Each analog block is one subcircuit in `spice/NAME.sp`. The ports below are the 
 | ref | CMOS reference input, 450 to 800 MHz |
 | outp, outn (ref_buffer) | complementary drive of the first of the three dummy stages in front of tap 0 |
 | refd | always-on CMOS copy of the reference for the divider |
-| trim | dcc output, sets the duty cycle of the reference buffer |
+| trim (ref_buffer) | duty trim of the reference buffer, tied to half vdd in the top level |
+| trimp, trimn | dcc outputs, the gate biases of the last dummy stage in front of tap 0. trimn above trimp shortens tap 0's high time. |
+| biasp, biasn (delay_stage) | gate bias of the inp and inn sides, each through 20 kohm. Every stage but the last dummy takes gbias from the line's shared divider. |
 | ref_c | CMOS tap 0 from its converter |
 | fb_c | CMOS inverted tap 4 from its converter (inputs swapped) |
 | tap2_c | CMOS tap 2 from its converter, for the harmonic flop |

@@ -23,11 +23,12 @@ vctl vctl 0 pwl(0 {start_vhigh} {loop_settle} {start_vhigh} {loop_tstop} {start_
 
 * line, its bias and the reference path as in the top level
 xbias vdd 0 pb bias_core
-* The dcc is held, so the line runs with its trim at the no-correction point.
-* dcc hold low only for the operating point
+
+* dcc hold low only for the operating point, so the line runs with its trim
+* at the no-correction point
 * The operating point then balances the dcc on the static line, which puts its
-* integrator at the no-correction point. Held from the operating point on, the
-* integrator would float to a rail and bias the last dummy stage off.
+* integrator at the no-correction point. Held from the operating point on, only
+* leakage set the integrator, and tap 0 gave no whole cycle.
 vdcchold dcc_hold_level 0 pwl(0 0 0.1n 0 0.2n {vdd})
 xdcchold dcc_hold_level dcc_hold vddb 0 bench_level
 

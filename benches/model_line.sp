@@ -27,8 +27,8 @@ xhigh high_level logic_high vddb 0 bench_level
 * duty swings by up to 190 ps and the line drops tap 4 edges at low swing.
 * dcc hold low only for the operating point
 * The operating point then balances the dcc on the static line, which puts its
-* integrator at the no-correction point. Held from the operating point on, the
-* integrator would float to a rail and bias the last dummy stage off.
+* integrator at the no-correction point. Held from the operating point on, only
+* leakage set the integrator, and tap 0 gave no whole cycle.
 vdcchold dcc_hold_level 0 pwl(0 0 0.1n 0 0.2n {vdd})
 xdcchold dcc_hold_level dcc_hold vddb 0 bench_level
 xbias vdd 0 pb bias_core

@@ -32,10 +32,9 @@ xrl2n rl2n vdd vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.5 ad=0.16 as=0.16 pd=1
 xcw2n pre2n vss sky130_fd_pr__cap_mim_m3_1 w=3.54 l=3.54 ; 25 fF, dcc input and wire
 
 * gate bias of every stage but the last dummy, about 0.58 vdd
-* One divider serves seven stages, so it runs at six times the current of a
-* stage's own divider to keep the common-mode recovery of the gates after
-* a restart as short as before. It is off with line_en low, and gbias then
-* sits at vdd, near the parked taps, which keeps the restart kick small.
+* One divider serves seven stages and is off with line_en low, when gbias
+* sits at vdd. It runs at about 60 uA, so the fourteen gates' common mode
+* still recovers within about 38 ns of a restart.
 xrtop vdd gbias vss sky130_fd_pr__res_high_po w=2.1 l=82 ; about 60 uA, 12 kohm Thevenin
 xrbot gbias gbot vss sky130_fd_pr__res_high_po w=2.1 l=113 ; sets gbias near 0.58 vdd
 xmbot gbot line_en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; under 1 % of xrbot

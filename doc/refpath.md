@@ -200,6 +200,8 @@ All runs are of the schematic (no layout exists), one ngspice thread each. Hand 
 | loop, dcc held from the operating point in the model deck | `signoff sim signoff/kaytap.toml loop --corner tt -j 1` (duty-loop-tt), stopped without a start point | tt | 614 s |
 | loop | the same (duty-loop2-tt) | tt | 1144 s |
 | loop, trim held | hand copy of the loop deck (duty-loopheld-tt) | tt | 480 s |
+| loop, 320 cycles | hand copy of the loop deck (duty-looplong-tt) | tt | 823 s |
+| loop, 320 cycles, trim held | hand copy of the loop deck (duty-loopheldlong-tt) | tt | 782 s |
 
 ## The loop at tt
 
@@ -226,7 +228,19 @@ We split the wander with a hand copy of the same deck in which the dcc is held f
 | trim held (duty-loopheld-tt) | +0.8 to +40.9 ps, 40 ps pp | 37 ps pp | -1.6 to +14.6 ps | +25.3 mV |
 | first round, buffer trim (loop6-tt) | -33.5 to +37.1 ps, 71 ps pp | 70 ps pp | -16.2 to +16.7 ps | -2.7 mV |
 
-With the trim held the wander is as large as with the dcc running, so the dcc's loop no longer drives it, where in the first round it was about three quarters of it. What is left is the loop still pulling in (the trend, about 10 ps of the swing) and the line's own duty and delay wander while vctl moves, which the stages' 3.2 ns input coupling passes along the line (tap 0's duty alone swings by 16 ps with the trim held). A run long enough for vctl to settle was not made, so whether the lock flag rises once the loop has pulled in is still open.
+With the trim held the wander is as large as with the dcc running, so the dcc's loop no longer drives it, where in the first round it was about three quarters of it. What is left is the loop still pulling in (the trend, about 10 ps of the swing) and the line's own duty and delay wander while vctl moves, which the stages' 3.2 ns input coupling passes along the line (tap 0's duty alone swings by 16 ps with the trim held). To see the loop after it has pulled in, we ran a hand copy of the signoff deck with the reference written for 320 cycles (run duty-looplong-tt, 823 s of CPU). Its errors follow the signoff run's to within 1 ps up to cycle 21 and then part by up to 84 ps (cycle 45), presumably because ngspice's time steps depend on the stop time. vctl settled near cycle 160.
+
+| Figure, last 20 cycles of 320 | tt |
+|---|---|
+| locked | 0 |
+| phase_error_ps | 3.12 |
+| output_spacing_ps | 1.43 |
+| vctl_drift_mv | 0.58 |
+| error, last 40 cycles | -5.1 to +7.9 ps |
+| error, last 20 cycles | -3.8 to +7.9 ps (11.7 ps pp, halves 4.6 ps apart) |
+| tap 0 high time minus T/2, last 40 cycles | -7.0 to +2.6 ps |
+
+Once pulled in, the loop holds vctl within 0.6 mV and the error within about 13 ps pp, against the first round's 71 ps. The same 320-cycle run with the trim held from the operating point (run duty-loopheldlong-tt, 782 s of CPU) swung between -1.4 and +16.0 ps over the last 40 cycles and 11.6 ps pp over the last 20, with tap 0's duty between -1.1 and +12.4 ps and a phase error of 6.3 ps. So the wander left after pull-in is the line's and the loop's own, and the dcc only takes out tap 0's mean duty error. The lock flag still reads 0, because the last 20 cycles span 11.7 ps against the 10 ps allowed and the means of their halves differ by 4.6 ps against 2 ps.
 
 ## Development of the line trim
 

@@ -50,17 +50,27 @@ The other seven stages (the first two dummies, the four line stages and the end 
 
 The line testbench keeps its dcc's trim unconnected and biases the last dummy stage from a divider of its own at 0.58 vdd, so it measures the line without duty correction. After the change it meets its rows at tt (`signoff sim signoff/kaytap.toml line --corner tt -j 1`, run duty-line-tt, schematic, 446 s of CPU).
 
-| Row | Limit | tt |
+| Row | Limit | tt | ss |
+|---|---|---|---|
+| ref_min | at most 450 MHz | 222.9 MHz | 192.4 MHz |
+| ref_max | at least 800 MHz | 1031.0 MHz | 821.9 MHz |
+| band_overlap | at least 10 % | 21.9 % | 12.2 % |
+| tap_swing | at most 5 % | 1.36 % | 2.46 % |
+| stage_delay | at most 3 ps | 1.16 ps | 1.53 ps |
+
+The ss column is the same command at ss (run duty-line-ss, 416 s of CPU). The line testbench was not run at ff after the change.
+
+The shared divider costs the line some of its fast end. Against the figures in the line document, ref_max fell from 1064.2 to 1031.0 MHz at tt and from 862.0 to 821.9 MHz at ss (band 0's shortest delay rose from 469.8 to 485.0 ps and from 580.0 to 608.4 ps), and band_overlap from 25.2 to 21.9 % and from 17.7 to 12.2 %. DC does not explain it, because the shared divider sits 4 mV above the old one. We ran the line testbench at tt on hand copies of the design with gbias made stiffer (runs duty-lineL-tt, duty-lineL2-tt and duty-lineM-tt, 489, 475 and 492 s of CPU):
+
+| gbias | ref_max at tt | band 0's shortest delay |
 |---|---|---|
-| ref_min | at most 450 MHz | 222.9 MHz |
-| ref_max | at least 800 MHz | 1031.0 MHz |
-| band_overlap | at least 10 % | 21.9 % |
-| tap_swing | at most 5 % | 1.36 % |
-| stage_delay | at most 3 ps | 1.16 ps |
+| a divider in every stage (line document) | 1064.2 MHz | 469.8 ps |
+| shared, 60 uA (committed) | 1031.0 MHz | 485.0 ps |
+| shared, 60 uA, 2 pF of MIM on gbias | 1041.1 MHz | 480.3 ps |
+| shared, 120 uA | 1038.7 MHz | 481.4 ps |
+| shared, 60 uA, an ideal 20 pF on gbias | 1058.8 MHz | 472.2 ps |
 
-Against the tt figures in the line document, ref_max fell from 1064.2 to 1031.0 MHz and band_overlap from 25.2 to 21.9 %. That shift was not split.
-
-The line testbench was not run at ss and ff after the change.
+So the stages do interact through the shared node, and only a node far stiffer than the gates' own 2.8 pF takes that out. Because 2 pF and twice the current each recover only a quarter to a third of the loss, the mechanism (a slow common-mode exchange between the stages while the testbench steps vctl, or a lasting one) was not split. The rows stay met at tt and ss, with 22 MHz of margin on ref_max at ss.
 
 ## dcc
 
@@ -193,7 +203,8 @@ All runs are of the schematic (no layout exists), one ngspice thread each. Hand 
 | dcc, 4.5 kohm zero | the same (duty-dcc1) | tt, ss, ff | 130, 133, 177 s |
 | hold | `signoff sim signoff/kaytap.toml dcc_hold --corner X -j 1` (duty-hold) | tt, ss, ff | 1.4 to 1.6 s |
 | hold, switch variants | hand copies of the hold deck | tt, ss, ff | about 1.5 s |
-| line | `signoff sim signoff/kaytap.toml line --corner tt -j 1` (duty-line-tt) | tt | 446 s |
+| line | `signoff sim signoff/kaytap.toml line --corner X -j 1` (duty-line-tt, -ss) | tt, ss | 446, 416 s |
+| line, stiffer gbias | the same on hand copies of the design (duty-lineL, -lineL2, -lineM) | tt | 475 to 492 s |
 | line alone, hold kept high | hand deck, 100 cycles, one reference (duty-held) | ss, ff | 64, 64 s |
 | integrator variants | hand deck, 100 cycles, one reference (duty-varA to duty-varF) | ss, ff | 56 to 86 s |
 | standby and preset recovery | dcc testbench, recovery=1, 50/50 only (duty-recovery-tt) | tt | 249 s |

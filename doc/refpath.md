@@ -67,7 +67,7 @@ The shared divider costs the line some of its fast end. Against the figures in t
 | a divider in every stage (line document) | 1064.2 MHz | 469.8 ps |
 | shared, 60 uA (committed) | 1031.0 MHz | 485.0 ps |
 | shared, 60 uA, 2 pF of MIM on gbias | 1041.1 MHz | 480.3 ps |
-| shared, 120 uA | 1038.7 MHz | 481.4 ps |
+| shared, 120 uA | 1038.7 MHz (831.5 MHz at ss, run duty-lineM-ss) | 481.4 ps |
 | shared, 60 uA, an ideal 20 pF on gbias | 1058.8 MHz | 472.2 ps |
 
 So the stages do interact through the shared node, and only a node far stiffer than the gates' own 2.8 pF takes that out. Because 2 pF and twice the current each recover only a quarter to a third of the loss, the mechanism (a slow common-mode exchange between the stages while the testbench steps vctl, or a lasting one) was not split. The rows stay met at tt and ss, with 22 MHz of margin on ref_max at ss.
@@ -187,7 +187,7 @@ A smaller capacitor (more integral gain) deepens the overshoot on the start tail
 | trim_leak_pa | 0.92 | 1.25 | 1.22 |
 | tap 0 after 1 ms of standby, at the line trim's slope | -3.2 ps | -3.8 ps | -6.3 ps |
 
-The droop rises with the integrator, so it shortens tap 0's high time. The dcc takes it out once hold falls after standby exit, but tap 0 starts the locked run with it. Hand variants of the hold deck show where it comes from: without the output switch's pfet the droop is -0.23, -0.89 and -0.25 mV, so the pfet's diffusion on the integrator, whose well sits at vdd, pushes the integrator up by about 0.7 to 1.5 mV and the nfet pulls it down by 0.2 to 0.9 mV. Halving the pfet (W=0.42) gave +0.45, +0.34 and +0.57 mV, and parking q at the integrator's level in standby changed nothing, so the channel does not leak. A larger integrator capacitor is the direct fix, and with it a retuned zero.
+The integrator drifts up, which shortens tap 0's high time. The dcc takes it out once hold falls after standby exit, but tap 0 starts the locked run with it. Hand variants of the hold deck show where it comes from: without the output switch's pfet the droop is -0.23, -0.89 and -0.25 mV, so the pfet's diffusion on the integrator, whose well sits at vdd, pushes the integrator up by about 0.7 to 1.5 mV and the nfet pulls it down by 0.2 to 0.9 mV. Halving the pfet (W=0.42) gave +0.45, +0.34 and +0.57 mV, and parking q at the integrator's level in standby changed nothing, so the channel does not leak. A larger integrator capacitor is the direct fix, and with it a retuned zero.
 
 ### Standby and preset recovery
 
@@ -204,7 +204,7 @@ All runs are of the schematic (no layout exists), one ngspice thread each. Hand 
 | hold | `signoff sim signoff/kaytap.toml dcc_hold --corner X -j 1` (duty-hold) | tt, ss, ff | 1.4 to 1.6 s |
 | hold, switch variants | hand copies of the hold deck | tt, ss, ff | about 1.5 s |
 | line | `signoff sim signoff/kaytap.toml line --corner X -j 1` (duty-line-tt, -ss) | tt, ss | 446, 416 s |
-| line, stiffer gbias | the same on hand copies of the design (duty-lineL, -lineL2, -lineM) | tt | 475 to 492 s |
+| line, stiffer gbias | the same on hand copies of the design (duty-lineL, -lineL2, -lineM) | tt, ss (120 uA only) | 475 to 492 s |
 | line alone, hold kept high | hand deck, 100 cycles, one reference (duty-held) | ss, ff | 64, 64 s |
 | integrator variants | hand deck, 100 cycles, one reference (duty-varA to duty-varF) | ss, ff | 56 to 86 s |
 | standby and preset recovery | dcc testbench, recovery=1, 50/50 only (duty-recovery-tt) | tt | 249 s |
@@ -229,17 +229,17 @@ All runs are of the schematic (no layout exists), one ngspice thread each. Hand 
 | error over the last 40 cycles | -5.7 to +41.5 ps |
 | error over the last 20 cycles | -5.7 to +23.9 ps |
 
-The lock flag stays low, because the loop has not finished pulling in. vctl still rises by 24 mV over the last 40 cycles and 5 mV over the last 20, and the error's mean walks down from about +35 to +8 ps while it swings around that mean with a period of about 9 cycles. The first round's tt run (run loop6-tt, buffer trim) swung between -34 and +37 ps with vctl steady.
+The lock flag stays low, because the loop has not finished pulling in. vctl still rises by 24 mV over the last 40 cycles and 5 mV over the last 20, and the error's mean walks down from about +35 to +8 ps while it swings around that mean with a period of about 9 cycles. The previous design's tt run (run loop6-tt, buffer trim) swung between -34 and +37 ps with vctl moving by 2.7 mV over its last 40 cycles.
 
-We split the wander with a hand copy of the same deck in which the dcc is held from just after the operating point, so the trim stays at its no-correction point for the whole run (run duty-loopheld-tt, 480 s of CPU). Swings are over the last 40 cycles, and detrended means after taking out a straight line fitted to the same cycles.
+We split the wander with a hand copy of the same deck in which the dcc is held from just after the operating point, so the trim stays at its no-correction point for the whole run (run duty-loopheld-tt, 480 s of CPU). Swings are over the last 40 cycles, and detrended swings are taken after removing a straight line fitted to the same cycles.
 
 | Run | error | error, detrended | tap 0 high time minus T/2 | vctl move |
 |---|---|---|---|---|
 | dcc running (duty-loop2-tt) | -5.7 to +41.5 ps, 47 ps pp | 38 ps pp | -7.3 to +11.5 ps | +23.6 mV |
 | trim held (duty-loopheld-tt) | +0.8 to +40.9 ps, 40 ps pp | 37 ps pp | -1.6 to +14.6 ps | +25.3 mV |
-| first round, buffer trim (loop6-tt) | -33.5 to +37.1 ps, 71 ps pp | 70 ps pp | -16.2 to +16.7 ps | -2.7 mV |
+| previous design, buffer trim (loop6-tt) | -33.5 to +37.1 ps, 71 ps pp | 70 ps pp | -16.2 to +16.7 ps | -2.7 mV |
 
-With the trim held the wander is as large as with the dcc running, so the dcc's loop no longer drives it, where in the first round it was about three quarters of it. What is left is the loop still pulling in (the trend, about 10 ps of the swing) and the line's own duty and delay wander while vctl moves, which the stages' 3.2 ns input coupling passes along the line (tap 0's duty alone swings by 16 ps with the trim held). To see the loop after it has pulled in, we ran a hand copy of the signoff deck with the reference written for 320 cycles (run duty-looplong-tt, 823 s of CPU). Its errors follow the signoff run's to within 1 ps up to cycle 21 and then part by up to 84 ps (cycle 45), presumably because ngspice's time steps depend on the stop time. vctl settled near cycle 160.
+With the trim held the wander is as large as with the dcc running, so the dcc's loop no longer drives it, where with the buffer trim it was about three quarters of it. What is left is the loop still pulling in (the trend, about 10 ps of the swing) and the line's own duty and delay wander while vctl moves, which the stages' 3.2 ns input coupling passes along the line (tap 0's duty alone swings by 16 ps with the trim held). To see the loop after it has pulled in, we ran a hand copy of the signoff deck with the reference written for 320 cycles (run duty-looplong-tt, 823 s of CPU). Its errors follow the signoff run's to within 1 ps up to cycle 21 and then part by up to 84 ps (cycle 45), presumably because ngspice's time steps depend on the stop time. vctl settled near cycle 160.
 
 | Figure, last 20 cycles of 320 | tt |
 |---|---|
@@ -251,7 +251,7 @@ With the trim held the wander is as large as with the dcc running, so the dcc's 
 | error, last 20 cycles | -3.8 to +7.9 ps (11.7 ps pp, halves 4.6 ps apart) |
 | tap 0 high time minus T/2, last 40 cycles | -7.0 to +2.6 ps |
 
-Once pulled in, the loop holds vctl within 0.6 mV and the error within about 13 ps pp, against the first round's 71 ps. The same 320-cycle run with the trim held from the operating point (run duty-loopheldlong-tt, 782 s of CPU) swung between -1.4 and +16.0 ps over the last 40 cycles and 11.6 ps pp over the last 20, with tap 0's duty between -1.1 and +12.4 ps and a phase error of 6.3 ps. So the wander left after pull-in is the line's and the loop's own, and the dcc only takes out tap 0's mean duty error. The lock flag still reads 0, because the last 20 cycles span 11.7 ps against the 10 ps allowed and the means of their halves differ by 4.6 ps against 2 ps.
+Once pulled in, the loop holds vctl within 0.6 mV and the error within about 13 ps pp, against 71 ps with the buffer trim. The same 320-cycle run with the trim held from the operating point (run duty-loopheldlong-tt, 782 s of CPU) swung between -1.4 and +16.0 ps over the last 40 cycles and 11.6 ps pp over the last 20, with tap 0's duty between -1.1 and +12.4 ps and a phase error of 6.3 ps. So the wander left after pull-in is the line's and the loop's own, and the dcc only takes out tap 0's mean duty error. The lock flag still reads 0, because the last 20 cycles span 11.7 ps against the 10 ps allowed and the means of their halves differ by 4.6 ps against 2 ps.
 
 ## Development of the line trim
 

@@ -362,7 +362,7 @@ Standby and preset recovery, dcc testbench with recovery=1 at tt and the 50/50 r
 
 ### Error split on the two-stage front
 
-The figures that started this round came from the previous testbench front (two dummy stages and a bank, no RC loads) and the previous dcc (OTA on 40 uA with full-size mirrors, 1.5 pF): 1.27, 2.37 and 3.27 ps at tt and 4.23 to 5.69 ps at ss for the 48/52, 50/50 and 52/48 references, with trim still moving by up to 14 mV. We reran that deck for 240 cycles with a per-cycle printout of tap 0's error, the limiter output's crossing duty, the mean of o3p minus o3n, the mean of fp minus fn and trim (hand runs of a copy of the deck kept outside the repository, tt and ss, one duty a run).
+The figures that started the buffer-trim round came from the previous testbench front (two dummy stages and a bank, no RC loads) and the previous dcc (OTA on 40 uA with full-size mirrors, 1.5 pF): 1.27, 2.37 and 3.27 ps at tt and 4.23 to 5.69 ps at ss for the 48/52, 50/50 and 52/48 references, with trim still moving by up to 14 mV. We reran that deck for 240 cycles with a per-cycle printout of tap 0's error, the limiter output's crossing duty, the mean of o3p minus o3n, the mean of fp minus fn and trim (hand runs of a copy of the deck kept outside the repository, tt and ss, one duty a run).
 
 | Reference | tt, 80 cycles | tt, settled | ss, 80 cycles | ss, settled |
 |---|---|---|---|---|

@@ -191,7 +191,7 @@ The integrator drifts up, which shortens tap 0's high time. The dcc takes it out
 
 ### Standby and preset recovery
 
-dcc testbench with recovery=1 at tt and the 50/50 reference only (hand run of the deck with the three-reference loop cut to one, run duty-recovery-tt, 249 s of CPU). The integrator drifted by -0.17 mV over the 200 standby cycles. After standby exit, with gbias back from vdd, tap 0 gave no sound crossing pair for about 32 cycles, came within 10 ps of T/2 about 48 cycles after exit and ended the 60-cycle run after standby at +4.2 ps, still with hold high. That is no slower than the restart with a divider in every stage (no crossing for 23 to 33 cycles and still 10 to 18 ps of swing at the end of the same run, run dcc3-recovery-tt). After the preset's release tap 0 peaked at +15 and -8 ps and was within 0.3 ps of its final -1.0 ps from about 32 cycles on. standby_recovery_cycles and preset_recovery_cycles read 59, because both compare with the error before standby (+0.89 ps, read while hold had already been high for 16 cycles). The same run at ss with the 48/52 reference (run duty-recovery-ss, 259 s of CPU) gave -0.80 ps before standby and an integrator drift of -0.12 mV in standby. Tap 0 gave no sound crossing pair for about 30 cycles after exit, came within 10 ps of T/2 about 52 cycles after exit and read +0.72 ps over the last 10 cycles of the run after standby. After the preset's release it peaked at +13.5 and -4.9 ps and was within 1 ps of its final -0.74 ps from about 41 cycles on (preset_recovery_cycles 35). The recovery was not run at ff.
+dcc testbench with recovery=1 at tt and the 50/50 reference only (hand run of the deck with the three-reference loop cut to one, run duty-recovery-tt, 249 s of CPU). The integrator drifted by -0.17 mV over the 200 standby cycles. After standby exit, with gbias back from vdd, tap 0 gave no sound crossing pair for about 32 cycles, came within 10 ps of T/2 about 48 cycles after exit and ended the 60-cycle run after standby at +4.2 ps, still with hold high. That is no slower than the restart with a divider in every stage (no crossing for 23 to 33 cycles and still 10 to 18 ps of swing at the end of the same run, run dcc3-recovery-tt). After the preset's release tap 0 peaked at +15 and -8 ps and was within 0.3 ps of its final -1.0 ps from about 32 cycles on. standby_recovery_cycles and preset_recovery_cycles read 59, because both compare with the error before standby (+0.89 ps, read while hold had already been high for 16 cycles). The same run at ss with the 48/52 reference (run duty-recovery-ss, 259 s of CPU) gave -0.80 ps before standby and an integrator drift of -0.12 mV in standby. Tap 0 gave no sound crossing pair for about 30 cycles after exit, came within 10 ps of T/2 about 52 cycles after exit and read +0.72 ps over the last 10 cycles of the run after standby. After the preset's release it peaked at +13.5 and -4.9 ps and was within 1 ps of its final -0.74 ps from about 36 cycles after the release on (preset_recovery_cycles 35). The recovery was not run at ff.
 
 ### Runs of this round
 

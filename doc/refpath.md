@@ -50,15 +50,15 @@ The other seven stages (the first two dummies, the four line stages and the end 
 
 The line testbench keeps its dcc's trim unconnected and biases the last dummy stage from a divider of its own at 0.58 vdd, so it measures the line without duty correction. After the change it meets its rows at tt (`signoff sim signoff/kaytap.toml line --corner tt -j 1`, run duty-line-tt, schematic, 446 s of CPU).
 
-| Row | Limit | tt | ss |
-|---|---|---|---|
-| ref_min | at most 450 MHz | 222.9 MHz | 192.4 MHz |
-| ref_max | at least 800 MHz | 1031.0 MHz | 821.9 MHz |
-| band_overlap | at least 10 % | 21.9 % | 12.2 % |
-| tap_swing | at most 5 % | 1.36 % | 2.46 % |
-| stage_delay | at most 3 ps | 1.16 ps | 1.53 ps |
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| ref_min | at most 450 MHz | 222.9 MHz | 192.4 MHz | 268.3 MHz |
+| ref_max | at least 800 MHz | 1031.0 MHz | 821.9 MHz | 1227.8 MHz |
+| band_overlap | at least 10 % | 21.9 % | 12.2 % | 32.5 % |
+| tap_swing | at most 5 % | 1.36 % | 2.46 % | 1.22 % |
+| stage_delay | at most 3 ps | 1.16 ps | 1.53 ps | 2.44 ps |
 
-The ss column is the same command at ss (run duty-line-ss, 416 s of CPU). The line testbench was not run at ff after the change.
+The ss and ff columns are the same command at those corners (runs duty-line-ss and duty-line-ff, 416 and 938 s of CPU).
 
 The shared divider costs the line some of its fast end. Against the figures in the line document, ref_max fell from 1064.2 to 1031.0 MHz at tt and from 862.0 to 821.9 MHz at ss (band 0's shortest delay rose from 469.8 to 485.0 ps and from 580.0 to 608.4 ps), and band_overlap from 25.2 to 21.9 % and from 17.7 to 12.2 %. DC does not explain it, because the shared divider sits 4 mV above the old one. We ran the line testbench at tt on hand copies of the design with gbias made stiffer (runs duty-lineL-tt, duty-lineL2-tt and duty-lineM-tt, 489, 475 and 492 s of CPU):
 
@@ -203,7 +203,7 @@ All runs are of the schematic (no layout exists), one ngspice thread each. Hand 
 | dcc, 4.5 kohm zero | the same (duty-dcc1) | tt, ss, ff | 130, 133, 177 s |
 | hold | `signoff sim signoff/kaytap.toml dcc_hold --corner X -j 1` (duty-hold) | tt, ss, ff | 1.4 to 1.6 s |
 | hold, switch variants | hand copies of the hold deck | tt, ss, ff | about 1.5 s |
-| line | `signoff sim signoff/kaytap.toml line --corner X -j 1` (duty-line-tt, -ss) | tt, ss | 446, 416 s |
+| line | `signoff sim signoff/kaytap.toml line --corner X -j 1` (duty-line-tt, -ss, -ff) | tt, ss, ff | 446, 416, 938 s |
 | line, stiffer gbias | the same on hand copies of the design (duty-lineL, -lineL2, -lineM) | tt, ss (120 uA only) | 475 to 492 s |
 | line alone, hold kept high | hand deck, 100 cycles, one reference (duty-held) | ss, ff | 64, 64 s |
 | integrator variants | hand deck, 100 cycles, one reference (duty-varA to duty-varF) | ss, ff | 56 to 86 s |

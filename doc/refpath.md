@@ -60,7 +60,7 @@ The line testbench keeps its dcc's trim unconnected and biases the last dummy st
 
 The ss and ff columns are the same command at those corners (runs duty-line-ss and duty-line-ff, 416 and 938 s of CPU).
 
-The shared divider costs the line some of its fast end. Against the figures in the line document, ref_max fell from 1064.2 to 1031.0 MHz at tt and from 862.0 to 821.9 MHz at ss (band 0's shortest delay rose from 469.8 to 485.0 ps and from 580.0 to 608.4 ps), and band_overlap from 25.2 to 21.9 % and from 17.7 to 12.2 %. DC does not explain it, because the shared divider sits 4 mV above the old one. We ran the line testbench at tt on hand copies of the design with gbias made stiffer (runs duty-lineL-tt, duty-lineL2-tt and duty-lineM-tt, 489, 475 and 492 s of CPU):
+The shared divider costs the line some of its fast end. Against the figures in the line document, ref_max fell from 1064.2 to 1031.0 MHz at tt, from 862.0 to 821.9 MHz at ss and from 1244.1 to 1227.8 MHz at ff (band 0's shortest delay rose from 469.8 to 485.0 ps and from 580.0 to 608.4 ps), and band_overlap from 25.2 to 21.9 % and from 17.7 to 12.2 %. DC does not explain it, because the shared divider sits 4 mV above the old one. We ran the line testbench at tt on hand copies of the design with gbias made stiffer (runs duty-lineL-tt, duty-lineL2-tt and duty-lineM-tt, 489, 475 and 492 s of CPU):
 
 | gbias | ref_max at tt | band 0's shortest delay |
 |---|---|---|

@@ -228,6 +228,7 @@ def run_band(values, folder, band, levels, frequency, name, timeout):
                       values["SIGNOFF_CORNER"], reference, values["SIGNOFF_VDD"], name=f"{name}.sp")
     (folder / f"{name}.dat").unlink(missing_ok=True)
     _, cpu = simulate(deck, timeout)
+    print(f"modelbench: {name} ran {cycles} cycles in {cpu:.1f} s of CPU", file=sys.stderr)
     data = read_wrdata(folder / f"{name}.dat", COLUMNS, min_rows=MIN_POINTS_PER_CYCLE * cycles,
                        end_time=reference.stop_time, end_tolerance=reference.end_tolerance)
     return [(level, point, reason) for level, (point, reason) in zip(levels, level_delays(data, spans, period))], cpu

@@ -1,7 +1,7 @@
 * kaytap line delay against vctl, for the sampled model
-* vctl steps down through levels, each held until vbn has followed it, because vbn lags a
-* step by 5 to 7 ns. model_vctl.sp (the vctl source) and the control block of one band are
-* written by kaytap.modelbench, which replaces the RUNS line. The taps carry the top level's loads.
+* kaytap.modelbench runs this deck in ngspice's pipe mode. It stops the transient, sets vctl
+* and the band with alter, and resumes, holding each level until the line has settled.
+* The taps carry the top level's loads.
 .include $ROOT/benches/drivers.sp
 .include ref.pwl.sp
 
@@ -19,7 +19,10 @@ xband0 band0_level band0 vddb 0 bench_level
 xlow low_level logic_low vddb 0 bench_level
 xhigh high_level logic_high vddb 0 bench_level
 
-.include model_vctl.sp
+* vctl level, set by the bench; the RC makes each step a 0.2 ns ramp
+vctl vctl_level 0 dc 0
+rvctl vctl_level vctl 1k
+cvctl vctl 0 0.2p
 
 * line, its bias and the reference path as in the top level
 * The dcc is held, so its trim keeps the operating point's value. Running, its loop rings
@@ -68,14 +71,9 @@ cw_pi3n pi3n 0 4f
 cw_dummyp dummyp 0 4f
 cw_dummyn dummyn 0 4f
 
-.csparam vdd_level={vdd}
-
 .control
 set num_threads=1
 option method=trap
 set wr_singlescale
 set wr_vecnames
-let step = loop_period/50
-let high = vdd_level
-* RUNS
 .endc

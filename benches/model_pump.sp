@@ -69,7 +69,7 @@ set num_threads=1
 option method=trap
 let half = vdd_level/2
 
-tran 50p 270n
+tran 50p 270n 0 200p
 meas tran up0 avg i(vheld0) from=120n to=160n
 meas tran up1 avg i(vheld1) from=120n to=160n
 meas tran up2 avg i(vheld2) from=120n to=160n

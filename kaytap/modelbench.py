@@ -3,14 +3,19 @@
 import argparse
 import math
 import os
+import queue
 import re
+import resource
+import subprocess
 import sys
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
 
 from kaytap import edges, model
-from kaytap.loopbench import ROOT, BenchError, Reference, settings, simulate, write_deck
+from kaytap.loopbench import NGSPICE_ERROR, ROOT, BenchError, Reference, settings, simulate, write_deck
 from kaytap.waveforms import read_wrdata
 
 LINE_DECK = ROOT / "benches" / "model_line.sp"
@@ -20,34 +25,41 @@ BANDS = 4
 TAPS = ("tap0p", "tap0n", "tap4p", "tap4n")
 COLUMNS = TAPS + ("control", "bias")
 
-# Line runs. Each band runs at a reference frequency of its own, where its slow end stays
-# below 0.75 T at every corner, and the band that takes 622 MHz runs again at 622 MHz. The
-# line's delay follows the period through its stages' coupling (band 1 at ff and 105 C reads
-# 855 ps at 450 MHz and 742 ps at 622 MHz at the same vctl), so bands 0 and 1, which hold the
-# 622 MHz point, run at 622 MHz from the start.
-# Every band gets the same four levels, the outer two just outside the nominal trips. The
-# steps shrink towards the slow end, because at ss a single step of 200 mV there left the
-# line's rising and falling delays 600 ps apart, and at low swing they don't come back.
+# The line's delay follows the reference period through its stages' coupling (band 1 at ff and
+# 105 C reads 855 ps at 450 MHz and 742 ps at 622 MHz at the same vctl), so bands 0 and 1, which
+# hold the 622 MHz point at every corner, are read at 622 MHz. The slow bands run only with
+# --bands, at their own frequencies, for the logic's parameter sets.
 BAND_FREQUENCIES = (622e6, 622e6, 320e6, 240e6)
-
-# Bands 0 and 1 hold the 622 MHz point at every corner (line bench), so the rows and the loop
-# bench fit those two alone. The slow bands cost most of the line runs' time and serve only
-# the logic's parameter sets, which are typed from a run with every band (--bands 0,1,2,3).
 FIT_BANDS = (0, 1)
 LOCK_FREQUENCY = 622e6
 LEVELS = (0.60, 0.475, 0.41, 0.36)
-FINE_OFFSETS = (0.04, -0.04)
 
-# vbn follows a vctl step with a time constant of 5 to 7 ns (the replica's output into the
-# gates of nine tails), so a level is held 28 ns before its read cycles, 34 ns after a step
-# of more than 150 mV. The first level starts from the operating point at the fast end, where
-# the line's first edges still settle, and at ff and 105 C band 1 still moved 5 ps after 16 ns.
-SETTLE_TIME = 28e-9
+# Levels of the fit, all in one run. Band 0 is read at the fast end, where the line starts from
+# its operating point, and just below the nominal low trip, which tells whether it reaches T/2.
+# Band 1 takes about 1.2 times band 0's delay at one vctl (1.17 to 1.25 at ss and ff), which
+# places its first level. That level is put 60 mV above the predicted lock point, and the pair
+# 40 mV either side of the lock point that it gives follows from the fast side down, as does a
+# level on the slow side where the loop's start would lie past the pair.
+PROBE_LEVELS = (0.60, 0.36)
+BAND_RATIO = 1.2
+GUESS_ABOVE = 0.06
+FINE_OFFSETS = (0.04, -0.04)
+REUSE_DISTANCE = 0.012
+START_COVER = 65e-12
+WIDE_SEGMENT = 0.1
+
+# Cycles a level is held before its read cycles (least, most). vbn follows a small vctl step
+# with a time constant of 3 to 6 ns, a large one more slowly, and the first level starts from
+# the operating point. A level ends at its least count once its read cycles have settled, and
+# is checked again every CHECK_CYCLES up to its most.
+FIRST_SETTLE_CYCLES = (6, 18)
+LARGE_SETTLE_CYCLES = (12, 22)
+SETTLE_CYCLES = (10, 18)
+CHECK_CYCLES = 2
 LARGE_STEP = 0.15
-LARGE_STEP_SETTLE_TIME = 34e-9
-FIRST_SETTLE_TIME = 28e-9
 READ_CYCLES = 5
 SETTLE_LIMIT = 5e-12
+EARLY_SETTLE_LIMIT = 1.5e-12
 PAIR_LIMIT = 0.85
 DUTY_LIMIT = 0.25
 PERIOD_TOLERANCE = 0.1
@@ -55,8 +67,8 @@ MIN_SWING = 0.04
 LEVEL_TOLERANCE = 2e-3
 MONOTONIC_SLACK = 2e-12
 HYSTERESIS = 0.02
-MIN_POINTS_PER_CYCLE = 10
-RUNS_MARK = "* RUNS"
+LINE_CYCLES = 200
+MARK = "@@kaytap@@"
 
 PUMP_FIGURES = tuple(f"pump_{side}_ua_{code}" for side in ("up", "dn") for code in range(4)) + (
     "reset_ps", "filter_pf", "filter_step_mv")
@@ -84,38 +96,6 @@ def printed_figures(text, names):
     return found
 
 
-def level_schedule(levels, period):
-    """(start, stop) time of each vctl level, each a whole number of periods long."""
-    spans, time = [], 0.0
-    for index, level in enumerate(levels):
-        if index == 0:
-            settle = FIRST_SETTLE_TIME
-        else:
-            settle = LARGE_STEP_SETTLE_TIME if abs(level - levels[index - 1]) > LARGE_STEP else SETTLE_TIME
-        length = (math.ceil(settle / period) + READ_CYCLES + 1) * period
-        spans.append((time, time + length))
-        time += length
-    return spans
-
-
-def vctl_source(levels, spans, edge=0.2e-9):
-    points = []
-    for level, (begin, end) in zip(levels, spans):
-        points += [(begin + (edge if begin > 0 else 0.0), level), (end, level)]
-    return "vctl vctl 0 pwl(" + " ".join(f"{time:.6e} {value:.5f}" for time, value in points) + ")\n"
-
-
-def control_block(band, name):
-    return "\n".join([f"* band {band}",
-                      f"alter vband1 dc = {'$&high' if band // 2 else '0'}",
-                      f"alter vband0 dc = {'$&high' if band % 2 else '0'}",
-                      "tran $&step $&loop_tstop",
-                      *(f"let {tap} = v({tap})" for tap in TAPS),
-                      "let control = v(vctl)",
-                      "let bias = v(vbn)",
-                      f"wrdata {name}.dat {' '.join(COLUMNS)}"])
-
-
 def _next(edges_after, times):
     """For each time, the first edge after it, or nan."""
     index = np.searchsorted(edges_after, times, side="right")
@@ -125,7 +105,7 @@ def _next(edges_after, times):
     return result
 
 
-def level_delays(data, spans, period):
+def level_delays(data, spans, period, settle_limit=SETTLE_LIMIT):
     """(point, reason) for each level: point is (vctl, delay, drift, tap 0 duty error, spread of
     the read cycles), or None with the reason.
 
@@ -137,7 +117,7 @@ def level_delays(data, spans, period):
     lost or added, tap 4 too small to read) or where it has not settled. At low swing and
     at the slow bands' long periods the line's delay wanders by 10 to 40 ps from cycle to
     cycle, so a level counts as settled where the mean of its last two read cycles lies within
-    SETTLE_LIMIT of its first two, or within half the spread of its read cycles, and the
+    settle_limit of its first two, or within half the spread of its read cycles, and the
     reading is the mean of the read cycles with that spread kept beside it.
     """
     time = data["time"]
@@ -184,7 +164,7 @@ def level_delays(data, spans, period):
         if np.ptp(control) > LEVEL_TOLERANCE:
             results.append((None, f"vctl moves {np.ptp(control) * 1e3:.1f} mV in the read cycles"))
             continue
-        if drift > SETTLE_LIMIT and drift > np.ptp(delays) / 2:
+        if drift > settle_limit and drift > np.ptp(delays) / 2:
             results.append((None, f"delay still moves {drift * 1e12:.1f} ps over the read cycles "
                                   f"(cycle to cycle {np.ptp(delays) * 1e12:.1f} ps)"))
             continue
@@ -211,77 +191,238 @@ def make_band(points, band=None):
     return model.Band(tuple(point[0] for point in sound), tuple(delays))
 
 
-def run_band(values, folder, band, levels, frequency, name, timeout):
-    """Readings at the vctl levels in one band with the reference at frequency, and the CPU time."""
-    reference = Reference(frequency=frequency)
-    period = reference.period
-    spans = level_schedule(levels, period)
-    cycles = round(spans[-1][1] / period)
-    reference = Reference(frequency=frequency, step=0.0, cycles=cycles, step_cycle=cycles - 1)
-    (folder / "model_vctl.sp").write_text("* vctl levels, written by kaytap.modelbench\n" + vctl_source(levels, spans))
-    body = LINE_DECK.read_text()
-    if RUNS_MARK not in body:
-        raise BenchError(f"{LINE_DECK} has no '{RUNS_MARK}' line for the runs")
-    filled = folder / f"{name}_body.sp"
-    filled.write_text(body.replace(RUNS_MARK, control_block(band, name)))
-    deck = write_deck(folder, filled, values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"],
-                      values["SIGNOFF_CORNER"], reference, values["SIGNOFF_VDD"], name=f"{name}.sp")
-    (folder / f"{name}.dat").unlink(missing_ok=True)
-    _, cpu = simulate(deck, timeout)
-    print(f"modelbench: {name} ran {cycles} cycles in {cpu:.1f} s of CPU", file=sys.stderr)
-    data = read_wrdata(folder / f"{name}.dat", COLUMNS, min_rows=MIN_POINTS_PER_CYCLE * cycles,
-                       end_time=reference.stop_time, end_tolerance=reference.end_tolerance)
-    return [(level, point, reason) for level, (point, reason) in zip(levels, level_delays(data, spans, period))], cpu
+class Session:
+    """An ngspice run in pipe mode, stopped and resumed from here."""
+
+    def __init__(self, deck, timeout):
+        self.deck = Path(deck)
+        self.timeout = timeout
+        self.deadline = time.monotonic() + timeout
+        self.before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.log = open(self.deck.with_suffix(".log"), "w")
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.deck.parent, stdin=subprocess.PIPE,
+                                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        except FileNotFoundError:
+            self.log.close()
+            raise BenchError("ngspice is not on PATH") from None
+        self.lines = queue.Queue()
+        threading.Thread(target=self._read, daemon=True).start()
+        self.cpu_s = None
+
+    def _read(self):
+        for line in self.process.stdout:
+            self.log.write(line)
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def send(self, *commands):
+        """Run commands and wait for them; any error line of ngspice ends the bench."""
+        try:
+            self.process.stdin.write("\n".join(commands + (f"echo {MARK}",)) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise BenchError(f"ngspice stopped; see {self.log.name}") from None
+        output = []
+        while True:
+            remaining = self.deadline - time.monotonic()
+            if remaining <= 0:
+                self.process.kill()
+                raise BenchError(f"ngspice ran past {self.timeout} s; see {self.log.name}")
+            try:
+                line = self.lines.get(timeout=remaining)
+            except queue.Empty:
+                continue
+            if line is None:
+                raise BenchError(f"ngspice stopped before the bench was done; see {self.log.name}")
+            if line.strip() == MARK:
+                break
+            output.append(line)
+        errors = [line.strip() for line in output if NGSPICE_ERROR.search(line)]
+        if errors:
+            raise BenchError(f"ngspice reported: {errors[0][:200]}; see {self.log.name}")
+        return output
+
+    def close(self):
+        """Quit ngspice and return the CPU seconds of the whole run."""
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+            try:
+                self.process.wait(timeout=60)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+                self.process.wait()
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.log.close()
+        self.cpu_s = (after.ru_utime - self.before.ru_utime) + (after.ru_stime - self.before.ru_stime)
+        return self.cpu_s
 
 
-def measure_line(values, folder, timeout, fit_bands=FIT_BANDS):
-    """Band curves and the lock band's slope at 622 MHz.
+class LineRun:
+    """One transient of the line deck at one reference frequency, held at a level at a time.
 
-    Every band runs through its levels (just outside the nominal trips and between them)
-    at its own reference frequency. The band that takes 622 MHz then runs at 622 MHz
-    with two more levels 40 mV either side of its lock point, and its curve is taken from
-    622 MHz readings alone. A level without a sound reading is left out and listed.
+    Each level sets the band and vctl with alter and runs until its last READ_CYCLES have
+    settled. Returns (point, reason, estimate) per level, estimate being the mean delay of the
+    read cycles where the edges pair soundly, settled or not, for placing the next level.
+    """
 
-    Returns (bands, readings, CPU seconds), readings being {(run, band): [(level, point, reason)]}.
+    COLUMNS = {name: f"v({name})" for name in TAPS} | {"control": "v(vctl)", "bias": "v(vbn)"}
+
+    def __init__(self, values, folder, frequency, name, timeout):
+        self.vdd = values["SIGNOFF_VDD"]
+        self.reference = Reference(frequency=frequency, step=0.0, cycles=LINE_CYCLES, step_cycle=LINE_CYCLES - 1)
+        self.period = self.reference.period
+        self.folder = Path(folder)
+        self.name = name
+        deck = write_deck(self.folder, LINE_DECK, values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"],
+                          values["SIGNOFF_CORNER"], self.reference, self.vdd, name=f"{name}.sp")
+        (self.folder / f"{name}.dat").unlink(missing_ok=True)
+        self.session = Session(deck, timeout)
+        self.session.send(f"source {deck.name}")
+        self.band = self.vctl = None
+        self.time = 0.0
+        self.levels = []
+
+    def _run_to(self, stop, commands):
+        if self.time == 0.0:
+            commands += [f"stop when time > {stop:.6e}", f"tran {self.period / 50:.6e} {self.reference.stop_time:.6e}"]
+        else:
+            commands += ["delete all", f"stop when time > {stop:.6e}", "resume"]
+        self.session.send(*commands)
+        self.session.send(f"wrdata {self.name}.dat {' '.join(self.COLUMNS.values())}")
+        columns = read_wrdata(self.folder / f"{self.name}.dat", self.COLUMNS.values())
+        data = {"time": columns["time"], **{name: columns[column] for name, column in self.COLUMNS.items()}}
+        if data["time"][-1] < stop:
+            raise BenchError(f"{self.name} stopped at {data['time'][-1]:.4g} s, before {stop:.4g} s")
+        self.time = float(data["time"][-1])
+        return data
+
+    def level(self, band, vctl, settle=True):
+        """Hold band and vctl and return (point, reason, estimate). With settle, the level is held
+        until its read cycles have settled or for its most cycles; without, for its least."""
+        commands = []
+        if band != self.band:
+            commands += [f"alter vband1 dc = {self.vdd if band // 2 else 0}",
+                         f"alter vband0 dc = {self.vdd if band % 2 else 0}"]
+        commands.append(f"alter vctl dc = {vctl:.5f}")
+        if self.vctl is None:
+            least, most = FIRST_SETTLE_CYCLES
+        elif band != self.band or abs(vctl - self.vctl) > LARGE_STEP:
+            least, most = LARGE_SETTLE_CYCLES
+        else:
+            least, most = SETTLE_CYCLES
+        self.band, self.vctl = band, vctl
+        if self.time + (most + READ_CYCLES + 2) * self.period > self.reference.stop_time:
+            raise BenchError(f"{self.name} has no room for another level in {LINE_CYCLES} cycles")
+        begin = self.time
+        cycles = least
+        while True:
+            data = self._run_to(begin + (cycles + READ_CYCLES + 1.5) * self.period, commands)
+            commands = []
+            span = [(begin, self.time)]
+            early = cycles < most and settle
+            point, reason = level_delays(data, span, self.period, EARLY_SETTLE_LIMIT if early else SETTLE_LIMIT)[0]
+            if point is not None or cycles >= most or not settle:
+                break
+            cycles = min(cycles + CHECK_CYCLES, most)
+        loose, _ = level_delays(data, span, self.period, math.inf)[0]
+        self.levels.append((band, vctl, cycles, round((self.time - begin) / self.period)))
+        return point, reason, (loose[1] if loose is not None else None)
+
+    def close(self):
+        return self.session.close()
+
+
+def run_levels(values, folder, band, levels, frequency, name, timeout):
+    """Readings at fixed vctl levels in one band, with the CPU time and cycles of the run."""
+    run = LineRun(values, folder, frequency, name, timeout)
+    try:
+        results = []
+        for level in levels:
+            point, reason, _ = run.level(band, level)
+            results.append((band, frequency, level, point, reason))
+    finally:
+        cpu = run.close()
+    return results, cpu, run.time / run.period
+
+
+def measure_line(values, folder, timeout):
+    """Curves of bands 0 and 1 at 622 MHz around the lock point, in one run.
+
+    Band 0 is read at its fast end and below the nominal low trip. Where it reaches T/2 there
+    it holds the lock point, else band 1 does, as the logic's search would find. The lock band
+    is then read above the predicted lock point, at a pair 40 mV either side of the lock point
+    that this reading gives, and on the slow side as far as the loop's start. A level without
+    a sound reading is left out and listed.
+
+    Returns (bands, readings, CPU seconds, cycles), readings being [(band, frequency, level, point, reason)].
     """
     vdd = values["SIGNOFF_VDD"]
-    readings, cpu = {}, 0.0
-    for band in fit_bands:
-        levels = [fraction * vdd for fraction in LEVELS]
-        readings[("coarse", band)], used = run_band(values, folder, band, levels, BAND_FREQUENCIES[band],
-                                                    f"model_band{band}", timeout)
-        cpu += used
-    bands = tuple(make_band([point for _, point, _ in readings[("coarse", band)]], band) if band in fit_bands
-                  else None for band in range(BANDS))
-    guess = model.Parameters(bands=bands, trip_low_v=0.37 * vdd, trip_high_v=0.58 * vdd,
-                             search_low_v=0.37 * vdd, search_high_v=0.58 * vdd)
-    try:
-        band, vctl = model.lock_point(guess)
-    except model.ModelError as error:
-        raise BenchError(f"coarse curves: {error}") from None
+    target = Reference().period / 2
+    readings = []
+    run = LineRun(values, folder, LOCK_FREQUENCY, "model_line", timeout)
 
-    # The lock run starts from the operating point at the band's nearest level above the fine
-    # pair, because a single step of 300 mV is still settling after 30 ns.
-    fine = [vctl + offset for offset in FINE_OFFSETS]
-    own = [fraction * vdd for fraction in LEVELS]
-    if BAND_FREQUENCIES[band] == LOCK_FREQUENCY:
-        levels = [level for level in own if level > max(fine) + 0.05][-1:] + fine
-    else:
-        levels = sorted(own + fine, reverse=True)
-    readings[("lock", band)], used = run_band(values, folder, band, levels, LOCK_FREQUENCY, "model_lock", timeout)
-    cpu += used
-    missing = [f"{level:.3f} V ({reason})" for level, point, reason in readings[("lock", band)]
-               if level in fine and point is None]
-    # A fine level that never settles (the line wanders most at ff) is left out, and the slope
-    # there falls back on the neighbouring levels of the same band at 622 MHz.
+    def read(band, level, settle=True):
+        point, reason, estimate = run.level(band, level, settle)
+        readings.append((band, LOCK_FREQUENCY, level, point, reason))
+        return estimate
+
+    def curve_of(band):
+        return make_band([point for index, _, _, point, _ in readings if index == band], band)
+
+    try:
+        high_level, low_level = (fraction * vdd for fraction in PROBE_LEVELS)
+        high, low = read(0, high_level, settle=False), read(0, low_level, settle=False)
+        if high is None or low is None:
+            raise BenchError("band 0 gave no delay at its fast end or below the low trip: "
+                             + "; ".join(reason for _, _, _, point, reason in readings if point is None))
+        slope = (low - high) / (low_level - high_level)
+        if slope >= 0:
+            raise BenchError(f"band 0 reads {high * 1e12:.1f} ps at {high_level:.3f} V and {low * 1e12:.1f} ps at "
+                             f"{low_level:.3f} V, so edges were mispaired or the line failed")
+        band, ratio = (0, 1.0) if low >= target else (1, BAND_RATIO)
+        predicted = high_level + (target / ratio - high) / slope
+        guess = min(max(predicted + GUESS_ABOVE, low_level + 0.02), high_level - 0.02)
+        reading = read(band, guess, settle=False)
+        if reading is None:
+            raise BenchError(f"band {band} gave no delay at {guess:.3f} V: {readings[-1][4]}")
+        _read_pair(read, band, guess + (target - reading) / (ratio * slope), readings)
+
+        curve = curve_of(band)
+        lock = curve.vctl_for(target) if curve is not None else None
+        if lock is not None:
+            below = [level for level in curve.vctl_v if level <= lock]
+            above = [level for level in curve.vctl_v if level >= lock]
+            if below and above and min(above) - max(below) > WIDE_SEGMENT:
+                _read_pair(read, band, lock, readings)
+                curve = curve_of(band)
+            # the model's comparison starts from the loop's own start error, up to START_COVER slow
+            if curve.vctl_for(target + START_COVER) is None and curve.gain(lock) < 0:
+                read(band, lock + START_COVER / curve.gain(lock) - REUSE_DISTANCE)
+    finally:
+        cpu = run.close()
+    missing = [f"{level:.3f} V ({reason})" for index, _, level, point, reason in readings
+               if index == band and point is None]
     if missing:
         print(f"modelbench: band {band} at 622 MHz gave no delay at {', '.join(missing)}; "
               "the curve falls back on its other levels there", file=sys.stderr)
-    points = [point for _, point, _ in readings[("lock", band)]]
-    if BAND_FREQUENCIES[band] == LOCK_FREQUENCY:
-        points += [point for _, point, _ in readings[("coarse", band)]]
-    bands = tuple(make_band(points, index) if index == band else curve for index, curve in enumerate(bands))
-    return bands, readings, cpu
+    bands = tuple(curve_of(number) if number in FIT_BANDS else None for number in range(BANDS))
+    return bands, readings, cpu, run.time / run.period
+
+
+def _read_pair(read, band, centre, readings):
+    """Levels 40 mV either side of centre, from the faster one down, skipping any sound reading
+    that the band already has there."""
+    done = [level for index, _, level, point, _ in readings if index == band and point is not None]
+    for offset in sorted(FINE_OFFSETS, reverse=True):
+        level = centre + offset
+        if all(abs(level - other) > REUSE_DISTANCE for other in done):
+            read(band, level)
+            done.append(level)
 
 
 def monitor_instances(netlist):
@@ -383,7 +524,19 @@ def measure_and_fit(values, folder, timeout=1800, fit_bands=FIT_BANDS):
     except (KeyError, ValueError):
         raise BenchError("SIGNOFF_TEMP is not set to a number") from None
 
-    bands, readings, line_cpu = measure_line(values, folder, timeout, fit_bands)
+    bands, readings, line_cpu, line_cycles = measure_line(values, folder, timeout)
+    run_cpu = {"line_fit_cpu_s": line_cpu}
+    for band in fit_bands:
+        if band in FIT_BANDS:
+            continue
+        extra, run_cpu[f"line_band{band}_cpu_s"], cycles = run_levels(
+            values, folder, band, [fraction * vdd for fraction in LEVELS], BAND_FREQUENCIES[band], f"model_band{band}",
+            timeout)
+        readings += extra
+        line_cycles += cycles
+        bands = tuple(make_band([point for _, _, _, point, _ in extra], band) if index == band else curve
+                      for index, curve in enumerate(bands))
+    line_cpu = sum(run_cpu.values())
     write_readings(folder / "model_curves.txt", readings, vdd)
     target = Reference().period / 2
     first_guess = model.Parameters(bands=bands, temperature_c=temperature, trip_low_v=0.37 * vdd,
@@ -422,6 +575,8 @@ def measure_and_fit(values, folder, timeout=1800, fit_bands=FIT_BANDS):
         "search_high_v": parameters.search_high_v,
         "search_trips_measured": int(has_search),
         **line_figures(readings),
+        **run_cpu,
+        "line_cycles": round(line_cycles),
         "line_cpu_s": line_cpu,
         "pump_cpu_s": pump_cpu,
         "hold_cpu_s": hold_cpu,
@@ -438,34 +593,26 @@ def measure_and_fit(values, folder, timeout=1800, fit_bands=FIT_BANDS):
 
 
 def write_readings(path, readings, vdd):
-    lines = ["# line readings of bench model, written by kaytap.modelbench",
-             "# run band frequency_mhz level_v vctl_v delay_ps drift_ps tap0_duty_error_ps spread_ps, or the reason"]
-    for (run, band), results in readings.items():
-        frequency = (LOCK_FREQUENCY if run == "lock" else BAND_FREQUENCIES[band]) / 1e6
-        for level, point, reason in results:
-            if point is None:
-                lines.append(f"{run} {band} {frequency:g} {level:.4f} - - - {reason}")
-            else:
-                lines.append(f"{run} {band} {frequency:g} {level:.4f} {point[0]:.4f} {point[1] * 1e12:.2f} "
-                             f"{point[2] * 1e12:.2f} {point[3] * 1e12:.1f} {point[4] * 1e12:.1f}")
+    lines = ["# line readings of bench model, written by kaytap.modelbench, in the order they were taken",
+             "# band frequency_mhz level_v vctl_v delay_ps drift_ps tap0_duty_error_ps spread_ps, or the reason"]
+    for band, frequency, level, point, reason in readings:
+        if point is None:
+            lines.append(f"{band} {frequency / 1e6:g} {level:.4f} - - - {reason}")
+        else:
+            lines.append(f"{band} {frequency / 1e6:g} {level:.4f} {point[0]:.4f} {point[1] * 1e12:.2f} "
+                         f"{point[2] * 1e12:.2f} {point[3] * 1e12:.1f} {point[4] * 1e12:.1f}")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
 def line_figures(readings):
-    """Largest drift, tap 0 duty error and cycle-to-cycle spread of a sound level, the count of
-    levels without a reading, and every coarse delay."""
-    points = [point for results in readings.values() for _, point, _ in results if point is not None]
-    figures = {"line_settling_ps": max(point[2] for point in points) * 1e12,
-               "line_tap0_duty_error_ps": max(abs(point[3]) for point in points) * 1e12,
-               "line_wander_ps": max(point[4] for point in points) * 1e12,
-               "line_levels_rejected": sum(point is None for results in readings.values() for _, point, _ in results)}
-    for (run, band), results in readings.items():
-        if run != "coarse":
-            continue
-        for index, (_, point, _) in enumerate(results):
-            if point is not None:
-                figures[f"band{band}_level{index}_ps"] = point[1] * 1e12
-    return figures
+    """Largest drift, tap 0 duty error and cycle-to-cycle spread of a sound level, and the count
+    of levels read and of those without a reading."""
+    points = [point for _, _, _, point, _ in readings if point is not None]
+    return {"line_settling_ps": max(point[2] for point in points) * 1e12,
+            "line_tap0_duty_error_ps": max(abs(point[3]) for point in points) * 1e12,
+            "line_wander_ps": max(point[4] for point in points) * 1e12,
+            "line_levels": len(readings),
+            "line_levels_rejected": sum(point is None for _, _, _, point, _ in readings)}
 
 
 def format_figures(figures):

@@ -30,9 +30,14 @@ def taps(time, rising_at, falling_at=None, swap=False, period=PERIOD):
             "tap4n": 0.8 - tap4 / 2}
 
 
+def schedule(levels, period, cycles=24):
+    """(start, stop) of each level, held for cycles periods."""
+    return [(index * cycles * period, (index + 1) * cycles * period) for index in range(len(levels))]
+
+
 def level_run(levels, delays, swap=False, split=None, period=PERIOD):
     """A run through levels, delays[k] held in level k; split[k] is added to rising and taken from falling."""
-    spans = modelbench.level_schedule(levels, period)
+    spans = schedule(levels, period)
     time = np.arange(0, spans[-1][1], period / 400)
     control, delay, skew = (np.zeros_like(time) for _ in range(3))
     for index, (level, value, (begin, end)) in enumerate(zip(levels, delays, spans)):
@@ -117,7 +122,7 @@ def test_mispaired_falling_edge_gives_no_point():
 
 def test_unsettled_level_is_rejected():
     levels = [1.05, 0.86]
-    spans = modelbench.level_schedule(levels, PERIOD)
+    spans = schedule(levels, PERIOD)
     time = np.arange(0, spans[-1][1], PERIOD / 400)
     # 20 ps over the last four cycles: still moving
     moving = np.where(time < spans[1][0], 600e-12, 760e-12 + 20e-12 * (time - spans[1][0]) / (4 * PERIOD))
@@ -149,24 +154,6 @@ def test_make_band_in_either_order():
 def test_make_band_refuses_a_rising_curve():
     with pytest.raises(BenchError):
         modelbench.make_band([(0.67, 700e-12, 0), (0.86, 800e-12, 0)], 1)
-
-
-def test_level_schedule_holds_each_level():
-    spans = modelbench.level_schedule([1.0, 0.8], PERIOD)
-    first = spans[0][1] - spans[0][0]
-    second = spans[1][1] - spans[1][0]
-    assert first >= modelbench.FIRST_SETTLE_TIME + modelbench.READ_CYCLES * PERIOD
-    assert second >= modelbench.SETTLE_TIME + modelbench.READ_CYCLES * PERIOD
-    assert second / PERIOD == pytest.approx(round(second / PERIOD))
-    source = modelbench.vctl_source([1.0, 0.8], spans)
-    assert source.startswith("vctl vctl 0 pwl(0.000000e+00 1.00000 ")
-    assert source.count("0.80000") == 2
-
-
-def test_control_block_sets_the_band_bits():
-    block = modelbench.control_block(2, "model_band2")
-    assert "alter vband1 dc = $&high" in block and "alter vband0 dc = 0" in block
-    assert "wrdata model_band2.dat tap0p tap0n tap4p tap4n control bias" in block
 
 
 def test_band_frequencies_keep_the_slow_ends_paired():
@@ -292,25 +279,97 @@ def test_bench_refuses_to_run_outside_signoff(monkeypatch, capsys):
     assert "not set" in capsys.readouterr().err
 
 
-def test_unsettled_fine_level_falls_back_on_the_other_levels(monkeypatch, tmp_path, capsys):
-    def point(vctl, delay_ps):
-        return (vctl, delay_ps * 1e-12, 1e-12, 5e-12, 2e-12)
 
-    coarse = {0: {1.08: 470, 0.855: 620, 0.738: 700, 0.648: 740}, 1: {1.08: 620, 0.855: 860, 0.738: 980, 0.648: 1020}}
 
-    def run_band(values, folder, band, levels, frequency, name, timeout):
-        if name == "model_lock":
-            readings = {1.08: point(1.08, 620), 0.87: point(0.87, 845)}
-            return [(level, readings.get(round(level, 2)), "" if round(level, 2) in readings
-                     else "delay still moves 25.3 ps over the read cycles") for level in levels], 1.0
-        return [(level, point(level, coarse[band][round(level, 3)]), "") for level in levels], 1.0
+class FakeRun:
+    """Stands in for LineRun: a line whose delay is curves[band](vctl), and the levels asked for."""
 
-    monkeypatch.setattr(modelbench, "run_band", run_band)
-    monkeypatch.setattr(modelbench, "LEVELS", (0.6, 0.475, 0.41, 0.36))
-    monkeypatch.setattr(modelbench, "FINE_OFFSETS", (0.04, -0.04))
-    monkeypatch.setattr(modelbench.model, "lock_point", lambda parameters: (1, 0.91))
-    bands, readings, cpu = modelbench.measure_line({"SIGNOFF_VDD": 1.8}, tmp_path, 60)
-    assert bands[0] is not None and bands[2] is None and bands[3] is None
-    assert 0.87 in [round(v, 2) for v in bands[1].vctl_v] and 0.95 not in [round(v, 2) for v in bands[1].vctl_v]
-    assert bands[1].delay(0.87) == pytest.approx(845e-12) and bands[1].delay(1.08) == pytest.approx(620e-12)
-    assert "gave no delay at 0.950 V" in capsys.readouterr().err
+    curves = {}
+    refused = ()
+
+    def __init__(self, values, folder, frequency, name, timeout):
+        self.period = 1 / frequency
+        self.time = 0.0
+        self.asked = []
+        FakeRun.last = self
+
+    def level(self, band, vctl, strict=True):
+        self.asked.append((band, round(vctl, 4)))
+        self.time += 20 * self.period
+        delay = self.curves[band](vctl)
+        if any(abs(vctl - level) < 1e-3 for level in self.refused):
+            return None, "delay still moves 25.3 ps over the read cycles", delay
+        return (vctl, delay, 1e-12, 3e-12, 2e-12), "", delay
+
+    def close(self):
+        return 42.0
+
+
+def linear(at_high, slope, high=1.08):
+    """Delay falling by slope (s/V) from at_high at vctl high."""
+    return lambda vctl: at_high + slope * (high - vctl)
+
+
+@pytest.mark.parametrize("slope0, ratio", [(0.62e-9, 1.2), (0.62e-9, 1.25), (0.55e-9, 1.17)])
+def test_fit_run_finds_band_1_and_brackets_its_lock_point(monkeypatch, tmp_path, slope0, ratio):
+    # band 0 never reaches T/2; band 1 holds it, with a slope ratio times band 0's
+    target = PERIOD / 2
+    FakeRun.curves = {0: linear(520e-12, slope0), 1: linear(ratio * 520e-12, ratio * slope0)}
+    FakeRun.refused = ()
+    monkeypatch.setattr(modelbench, "LineRun", FakeRun)
+    bands, readings, cpu, cycles = modelbench.measure_line({"SIGNOFF_VDD": 1.8}, tmp_path, 60)
+    lock = 1.08 - (target - ratio * 520e-12) / (ratio * slope0)
+    if FakeRun.curves[0](0.648) >= target:
+        pytest.skip("this band 0 reaches T/2")
+    assert bands[0] is not None and bands[1] is not None and bands[2] is None
+    assert bands[1].vctl_for(target) == pytest.approx(lock, abs=1e-4)
+    assert bands[1].gain(lock) == pytest.approx(-ratio * slope0, rel=1e-6)
+    # the pair lies either side of the lock point, and the curve covers the start 50 ps slow
+    assert min(bands[1].vctl_v) < lock - 0.02 and max(bands[1].vctl_v) > lock + 0.02
+    assert bands[1].vctl_for(target + 50e-12) is not None
+    assert [band for band, _ in FakeRun.last.asked[:2]] == [0, 0]
+    assert cpu == 42.0 and cycles == pytest.approx(20 * len(FakeRun.last.asked))
+
+
+def test_fit_run_keeps_band_0_where_it_reaches_half_a_period(monkeypatch, tmp_path):
+    target = PERIOD / 2
+    FakeRun.curves = {0: linear(600e-12, 0.7e-9), 1: lambda vctl: pytest.fail("band 1 is not needed")}
+    FakeRun.refused = ()
+    monkeypatch.setattr(modelbench, "LineRun", FakeRun)
+    bands, readings, _, _ = modelbench.measure_line({"SIGNOFF_VDD": 1.8}, tmp_path, 60)
+    lock = 1.08 - (target - 600e-12) / 0.7e-9
+    assert bands[1] is None
+    assert bands[0].vctl_for(target) == pytest.approx(lock, abs=1e-4)
+    assert bands[0].gain(lock) == pytest.approx(-0.7e-9)
+    assert all(band == 0 for band, _ in FakeRun.last.asked)
+
+
+def test_fit_run_refuses_a_band_0_that_rises_with_vctl(monkeypatch, tmp_path):
+    FakeRun.curves = {0: linear(800e-12, -0.6e-9), 1: linear(900e-12, 0.7e-9)}
+    FakeRun.refused = ()
+    monkeypatch.setattr(modelbench, "LineRun", FakeRun)
+    with pytest.raises(BenchError, match="mispaired"):
+        modelbench.measure_line({"SIGNOFF_VDD": 1.8}, tmp_path, 60)
+
+
+def test_fit_run_fails_without_a_band_0_reading(monkeypatch, tmp_path):
+    class Silent(FakeRun):
+        def level(self, band, vctl, strict=True):
+            return None, "tap 4 swings 12 mV pp", None
+
+    monkeypatch.setattr(modelbench, "LineRun", Silent)
+    with pytest.raises(BenchError, match="band 0 gave no delay"):
+        modelbench.measure_line({"SIGNOFF_VDD": 1.8}, tmp_path, 60)
+
+
+def test_unsettled_pair_level_falls_back_on_the_other_levels(monkeypatch, tmp_path, capsys):
+    FakeRun.curves = {0: linear(520e-12, 0.62e-9), 1: linear(624e-12, 0.744e-9)}
+    FakeRun.refused = ()
+    monkeypatch.setattr(modelbench, "LineRun", FakeRun)
+    modelbench.measure_line({"SIGNOFF_VDD": 1.8}, tmp_path, 60)
+    lower = min(vctl for band, vctl in FakeRun.last.asked[3:] if band == 1)
+    FakeRun.refused = (lower,)
+    bands, readings, _, _ = modelbench.measure_line({"SIGNOFF_VDD": 1.8}, tmp_path, 60)
+    assert round(lower, 3) not in [round(v, 3) for v in bands[1].vctl_v]
+    assert sum(point is None for _, _, _, point, _ in readings) == 1
+    assert "the curve falls back on its other levels" in capsys.readouterr().err

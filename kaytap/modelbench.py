@@ -37,12 +37,13 @@ LEVELS = (0.60, 0.475, 0.41, 0.36)
 # Levels of the fit, all in one run. Band 0 is read at the fast end, where the line starts from
 # its operating point, and just below the nominal low trip, which tells whether it reaches T/2.
 # Band 1 takes about 1.2 times band 0's delay at one vctl (1.17 to 1.25 at ss and ff), which
-# places its first level. That level is put 60 mV above the predicted lock point, and the pair
-# 40 mV either side of the lock point that it gives follows from the fast side down, as does a
-# level on the slow side where the loop's start would lie past the pair.
+# places its first level. That level is put 100 mV above the predicted lock point, so that the
+# pair 40 mV either side of the lock point that it gives follows from the fast side down, as does
+# a level on the slow side where the loop's start would lie past the pair. The first level only
+# places the pair: it has settled less, and the line approaches it from the slow side.
 PROBE_LEVELS = (0.60, 0.36)
 BAND_RATIO = 1.2
-GUESS_ABOVE = 0.06
+GUESS_ABOVE = 0.1
 FINE_OFFSETS = (0.04, -0.04)
 REUSE_DISTANCE = 0.012
 START_COVER = 65e-12
@@ -344,7 +345,7 @@ def run_levels(values, folder, band, levels, frequency, name, timeout):
         results = []
         for level in levels:
             point, reason, _ = run.level(band, level)
-            results.append((band, frequency, level, point, reason))
+            results.append((band, frequency, level, point, reason, "fixed"))
     finally:
         cpu = run.close()
     return results, cpu, run.time / run.period
@@ -359,27 +360,27 @@ def measure_line(values, folder, timeout):
     that this reading gives, and on the slow side as far as the loop's start. A level without
     a sound reading is left out and listed.
 
-    Returns (bands, readings, CPU seconds, cycles), readings being [(band, frequency, level, point, reason)].
+    Returns (bands, readings, CPU seconds, cycles), readings being [(band, frequency, level, point, reason, role)].
     """
     vdd = values["SIGNOFF_VDD"]
     target = Reference().period / 2
     readings = []
     run = LineRun(values, folder, LOCK_FREQUENCY, "model_line", timeout)
 
-    def read(band, level, settle=True):
+    def read(band, level, settle=True, role="curve"):
         point, reason, estimate = run.level(band, level, settle)
-        readings.append((band, LOCK_FREQUENCY, level, point, reason))
+        readings.append((band, LOCK_FREQUENCY, level, point, reason, role))
         return estimate
 
     def curve_of(band):
-        return make_band([point for index, _, _, point, _ in readings if index == band], band)
+        return make_band([point for index, _, _, point, _, role in readings if index == band and role == "curve"], band)
 
     try:
         high_level, low_level = (fraction * vdd for fraction in PROBE_LEVELS)
         high, low = read(0, high_level, settle=False), read(0, low_level, settle=False)
         if high is None or low is None:
             raise BenchError("band 0 gave no delay at its fast end or below the low trip: "
-                             + "; ".join(reason for _, _, _, point, reason in readings if point is None))
+                             + "; ".join(reason for _, _, _, point, reason, _ in readings if point is None))
         slope = (low - high) / (low_level - high_level)
         if slope >= 0:
             raise BenchError(f"band 0 reads {high * 1e12:.1f} ps at {high_level:.3f} V and {low * 1e12:.1f} ps at "
@@ -387,7 +388,7 @@ def measure_line(values, folder, timeout):
         band, ratio = (0, 1.0) if low >= target else (1, BAND_RATIO)
         predicted = high_level + (target / ratio - high) / slope
         guess = min(max(predicted + GUESS_ABOVE, low_level + 0.02), high_level - 0.02)
-        reading = read(band, guess, settle=False)
+        reading = read(band, guess, settle=False, role="placing")
         if reading is None:
             raise BenchError(f"band {band} gave no delay at {guess:.3f} V: {readings[-1][4]}")
         _read_pair(read, band, guess + (target - reading) / (ratio * slope), readings)
@@ -405,7 +406,7 @@ def measure_line(values, folder, timeout):
                 read(band, lock + START_COVER / curve.gain(lock) - REUSE_DISTANCE)
     finally:
         cpu = run.close()
-    missing = [f"{level:.3f} V ({reason})" for index, _, level, point, reason in readings
+    missing = [f"{level:.3f} V ({reason})" for index, _, level, point, reason, _ in readings
                if index == band and point is None]
     if missing:
         print(f"modelbench: band {band} at 622 MHz gave no delay at {', '.join(missing)}; "
@@ -417,7 +418,8 @@ def measure_line(values, folder, timeout):
 def _read_pair(read, band, centre, readings):
     """Levels 40 mV either side of centre, from the faster one down, skipping any sound reading
     that the band already has there."""
-    done = [level for index, _, level, point, _ in readings if index == band and point is not None]
+    done = [level for index, _, level, point, _, role in readings if index == band and point is not None
+            and role == "curve"]
     for offset in sorted(FINE_OFFSETS, reverse=True):
         level = centre + offset
         if all(abs(level - other) > REUSE_DISTANCE for other in done):
@@ -534,7 +536,7 @@ def measure_and_fit(values, folder, timeout=1800, fit_bands=FIT_BANDS):
             timeout)
         readings += extra
         line_cycles += cycles
-        bands = tuple(make_band([point for _, _, _, point, _ in extra], band) if index == band else curve
+        bands = tuple(make_band([point for _, _, _, point, _, _ in extra], band) if index == band else curve
                       for index, curve in enumerate(bands))
     line_cpu = sum(run_cpu.values())
     write_readings(folder / "model_curves.txt", readings, vdd)
@@ -594,12 +596,13 @@ def measure_and_fit(values, folder, timeout=1800, fit_bands=FIT_BANDS):
 
 def write_readings(path, readings, vdd):
     lines = ["# line readings of bench model, written by kaytap.modelbench, in the order they were taken",
-             "# band frequency_mhz level_v vctl_v delay_ps drift_ps tap0_duty_error_ps spread_ps, or the reason"]
-    for band, frequency, level, point, reason in readings:
+             "# a placing level only places the next ones and is left out of the curve",
+             "# band frequency_mhz role level_v vctl_v delay_ps drift_ps tap0_duty_error_ps spread_ps, or the reason"]
+    for band, frequency, level, point, reason, role in readings:
         if point is None:
-            lines.append(f"{band} {frequency / 1e6:g} {level:.4f} - - - {reason}")
+            lines.append(f"{band} {frequency / 1e6:g} {role} {level:.4f} - - - {reason}")
         else:
-            lines.append(f"{band} {frequency / 1e6:g} {level:.4f} {point[0]:.4f} {point[1] * 1e12:.2f} "
+            lines.append(f"{band} {frequency / 1e6:g} {role} {level:.4f} {point[0]:.4f} {point[1] * 1e12:.2f} "
                          f"{point[2] * 1e12:.2f} {point[3] * 1e12:.1f} {point[4] * 1e12:.1f}")
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -607,12 +610,12 @@ def write_readings(path, readings, vdd):
 def line_figures(readings):
     """Largest drift, tap 0 duty error and cycle-to-cycle spread of a sound level, and the count
     of levels read and of those without a reading."""
-    points = [point for _, _, _, point, _ in readings if point is not None]
+    points = [point for _, _, _, point, _, _ in readings if point is not None]
     return {"line_settling_ps": max(point[2] for point in points) * 1e12,
             "line_tap0_duty_error_ps": max(abs(point[3]) for point in points) * 1e12,
             "line_wander_ps": max(point[4] for point in points) * 1e12,
             "line_levels": len(readings),
-            "line_levels_rejected": sum(point is None for _, _, _, point, _ in readings)}
+            "line_levels_rejected": sum(point is None for _, _, _, point, _, _ in readings)}
 
 
 def format_figures(figures):

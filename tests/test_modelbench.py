@@ -371,5 +371,5 @@ def test_unsettled_pair_level_falls_back_on_the_other_levels(monkeypatch, tmp_pa
     FakeRun.refused = (lower,)
     bands, readings, _, _ = modelbench.measure_line({"SIGNOFF_VDD": 1.8}, tmp_path, 60)
     assert round(lower, 3) not in [round(v, 3) for v in bands[1].vctl_v]
-    assert sum(point is None for _, _, _, point, _ in readings) == 1
+    assert sum(point is None for _, _, _, point, _, _ in readings) == 1
     assert "the curve falls back on its other levels" in capsys.readouterr().err

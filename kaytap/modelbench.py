@@ -37,13 +37,14 @@ LEVELS = (0.60, 0.475, 0.41, 0.36)
 # Levels of the fit, all in one run. Band 0 is read at the fast end, where the line starts from
 # its operating point, and just below the nominal low trip, which tells whether it reaches T/2.
 # Band 1 takes about 1.2 times band 0's delay at one vctl (1.17 to 1.25 at ss and ff), which
-# places its first level. That level is put 100 mV above the predicted lock point, so that the
-# pair 40 mV either side of the lock point that it gives follows from the fast side down, as does
-# a level on the slow side where the loop's start would lie past the pair. The first level only
-# places the pair: it has settled less, and the line approaches it from the slow side.
+# places its first level. That level is put 140 mV above the predicted lock point, so that the
+# pair 40 mV either side of the lock point that it gives follows from the fast side down, each by
+# a step of some 80 mV, as does a level on the slow side where the loop's start would lie past the
+# pair. The line still creeps by about 0.4 ps a cycle after such a step, so steps of one size
+# bias both ends of the pair alike. The first level only places the pair and has settled less.
 PROBE_LEVELS = (0.60, 0.36)
 BAND_RATIO = 1.2
-GUESS_ABOVE = 0.1
+GUESS_ABOVE = 0.14
 FINE_OFFSETS = (0.04, -0.04)
 REUSE_DISTANCE = 0.012
 START_COVER = 65e-12
@@ -55,12 +56,13 @@ WIDE_SEGMENT = 0.1
 # is checked again every CHECK_CYCLES up to its most.
 FIRST_SETTLE_CYCLES = (6, 18)
 LARGE_SETTLE_CYCLES = (12, 22)
-SETTLE_CYCLES = (10, 18)
+SETTLE_CYCLES = (12, 18)
+PLACING_SETTLE_CYCLES = 8
 CHECK_CYCLES = 2
 LARGE_STEP = 0.15
 READ_CYCLES = 5
 SETTLE_LIMIT = 5e-12
-EARLY_SETTLE_LIMIT = 1.5e-12
+EARLY_SETTLE_LIMIT = 1e-12
 PAIR_LIMIT = 0.85
 DUTY_LIMIT = 0.25
 PERIOD_TOLERANCE = 0.1
@@ -302,7 +304,7 @@ class LineRun:
         self.time = float(data["time"][-1])
         return data
 
-    def level(self, band, vctl, settle=True):
+    def level(self, band, vctl, settle=True, least=None):
         """Hold band and vctl and return (point, reason, estimate). With settle, the level is held
         until its read cycles have settled or for its most cycles; without, for its least."""
         commands = []
@@ -311,11 +313,12 @@ class LineRun:
                          f"alter vband0 dc = {self.vdd if band % 2 else 0}"]
         commands.append(f"alter vctl dc = {vctl:.5f}")
         if self.vctl is None:
-            least, most = FIRST_SETTLE_CYCLES
+            least_cycles, most = FIRST_SETTLE_CYCLES
         elif band != self.band or abs(vctl - self.vctl) > LARGE_STEP:
-            least, most = LARGE_SETTLE_CYCLES
+            least_cycles, most = LARGE_SETTLE_CYCLES
         else:
-            least, most = SETTLE_CYCLES
+            least_cycles, most = SETTLE_CYCLES
+        least = least or least_cycles
         self.band, self.vctl = band, vctl
         if self.time + (most + READ_CYCLES + 2) * self.period > self.reference.stop_time:
             raise BenchError(f"{self.name} has no room for another level in {LINE_CYCLES} cycles")
@@ -367,8 +370,8 @@ def measure_line(values, folder, timeout):
     readings = []
     run = LineRun(values, folder, LOCK_FREQUENCY, "model_line", timeout)
 
-    def read(band, level, settle=True, role="curve"):
-        point, reason, estimate = run.level(band, level, settle)
+    def read(band, level, settle=True, role="curve", least=None):
+        point, reason, estimate = run.level(band, level, settle, least)
         readings.append((band, LOCK_FREQUENCY, level, point, reason, role))
         return estimate
 
@@ -388,7 +391,7 @@ def measure_line(values, folder, timeout):
         band, ratio = (0, 1.0) if low >= target else (1, BAND_RATIO)
         predicted = high_level + (target / ratio - high) / slope
         guess = min(max(predicted + GUESS_ABOVE, low_level + 0.02), high_level - 0.02)
-        reading = read(band, guess, settle=False, role="placing")
+        reading = read(band, guess, settle=False, role="placing", least=PLACING_SETTLE_CYCLES)
         if reading is None:
             raise BenchError(f"band {band} gave no delay at {guess:.3f} V: {readings[-1][4]}")
         _read_pair(read, band, guess + (target - reading) / (ratio * slope), readings)

@@ -293,7 +293,7 @@ class FakeRun:
         self.asked = []
         FakeRun.last = self
 
-    def level(self, band, vctl, strict=True):
+    def level(self, band, vctl, settle=True, least=None):
         self.asked.append((band, round(vctl, 4)))
         self.time += 20 * self.period
         delay = self.curves[band](vctl)
@@ -354,7 +354,7 @@ def test_fit_run_refuses_a_band_0_that_rises_with_vctl(monkeypatch, tmp_path):
 
 def test_fit_run_fails_without_a_band_0_reading(monkeypatch, tmp_path):
     class Silent(FakeRun):
-        def level(self, band, vctl, strict=True):
+        def level(self, band, vctl, settle=True, least=None):
             return None, "tap 4 swings 12 mV pp", None
 
     monkeypatch.setattr(modelbench, "LineRun", Silent)

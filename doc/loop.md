@@ -6,10 +6,11 @@ The loop bench closes kaytap at 622 MHz with every analog block on transistors. 
 
 `python3 -m kaytap.loopbench` is the bench's command. signoff runs it once a corner with the corner's model header and the netlist of every block.
 
-1. Start point. The bench first runs the model's block measurement and fit at the corner (`modelbench.measure_and_fit`, bands 0 and 1 at 622 MHz) and takes the band and start vctl from the model's fitted line curves. Where the model part is missing, the line, its bias, the reference path and the real tap loads run open loop, once in each band (`benches/loop_start.sp`, 45 cycles a band). vctl stays at 0.60 vdd for 15 cycles and then ramps down to 0.35 vdd over 30. The line settles slowly at the slow end of a band, so the delay read on the ramp lags vctl and the chosen start vctl lies too low. The tt run therefore starts about 130 ps slow rather than 50 ps (see the results). Either way the bench picks the band whose 804 ps point lies nearest the middle of the vctl window between the monitor's trips (0.37 vdd and 0.58 vdd, less 20 mV each), and the vctl at which the line is 50 ps slow. This stands in for the band search of the logic, which is not built yet.
-2. Open-loop start. The closed deck starts with the filter at that vctl (`.ic` on vctl) and pfd_en low, which clears the PFD's flops, so the pump is idle and holds vctl while the line, the stages' coupling and the dcc settle for 32 cycles. Tap 4 gives its first full edges only about 24 cycles after the start. pfd_en rises at 0.45 of the 33rd period, and the PFD arms on the next falling edge of ref_c.
-3. Closed run. The loop then runs from its initial line-delay error until the end of the run, 160 cycles in all at every corner. There is no reference phase step. vctl comes to rest 80 to 110 cycles after pfd_en rises.
-4. Measurement. The code reads tap 0, tap 4, vctl, the four sampling clocks and the supply current, checks the start and prints the figures below. The bench then compares the model's decay of the same initial error with the run's (`model.model_error_pct`). Where the run gives no clean decay (an error still moving at the end, or a start past the end of the fitted curve), it logs why and prints no model_error_pct, and the run's other figures still stand.
+1. Start point. The bench first runs the model's block measurement and fit at the corner (`modelbench.measure_and_fit`, bands 0 and 1 at 622 MHz) and takes the band and a first start vctl from the model's fitted line curves. Where the model part is missing, the line, its bias, the reference path and the real tap loads run open loop, once in each band (`benches/loop_start.sp`, 45 cycles a band). vctl stays at 0.60 vdd for 15 cycles and then ramps down to 0.35 vdd over 30. Either way the bench picks the band whose 804 ps point lies nearest the middle of the vctl window between the monitor's trips (0.37 vdd and 0.58 vdd, less 20 mV each), and the vctl at which the curve puts the line 50 ps slow. This stands in for the band search of the logic, which is not built yet.
+2. Start check. The closed deck then runs alone for its 32 open-loop cycles at that vctl, with pfd_en never rising, and the mean error of cycles 28 to 31 is read, as the closed run will read it. vctl is moved along the curve's slope between the start and the lock point until that reading would be 50 ps, and the closed run starts there. The check costs about a sixth of the closed run.
+3. Open-loop start. The closed deck starts with the filter at that vctl (`.ic` on vctl) and pfd_en low, which clears the PFD's flops, so the pump is idle and holds vctl while the line, the stages' coupling and the dcc settle for 32 cycles. Tap 4 gives its first full edges only about 24 cycles after the start. pfd_en rises at 0.45 of the 33rd period, and the PFD arms on the next falling edge of ref_c.
+4. Closed run. The loop then runs from its initial line-delay error until the end of the run, 160 cycles in all at every corner. There is no reference phase step. vctl comes to rest 80 to 110 cycles after pfd_en rises.
+5. Measurement. The code reads tap 0, tap 4, vctl, the four sampling clocks and the supply current, checks the start and prints the figures below. The bench then compares the model's decay of the same initial error with the run's (`model.model_error_pct`). Where the run gives no clean decay (an error still moving at the end, or a start past the end of the fitted curve), it logs why and prints no model_error_pct, and the run's other figures still stand.
 
 | Figure | Meaning |
 |---|---|
@@ -21,9 +22,10 @@ The loop bench closes kaytap at 622 MHz with every analog block on transistors. 
 | initial_error_ps | mean error of the 4 open-loop cycles before pfd_en rises |
 | initial_vctl_v | vctl at time zero |
 | settle_cycles | first cycle from which the error stays within 5 ps of its final mean (not printed where it never does) |
-| start_band, start_vctl_v, open_loop_lock_vctl_v | start point of the closed run |
+| start_band, start_vctl_v, open_loop_lock_vctl_v | start point of the closed run, and the lock point of the curve it came from |
+| start_curve_vctl_v, start_check_error_ps | the curve's start vctl, and the error that the start check read there |
 | model_error_pct | model against transistors on the decay of the initial error (printed only where the model is present) |
-| model_cpu_s or start_cpu_s, cpu_s, total_cpu_s | CPU time of the model's block runs or of the open-loop search, of the closed run, and their sum |
+| model_cpu_s or start_cpu_s, start_check_cpu_s, cpu_s, total_cpu_s | CPU time of the model's block runs or of the open-loop search, of the start check, of the closed run, and their sum |
 
 The absolute value in phase_error_ps matters: a line that settles 60 ps too fast must fail the 25 ps row as surely as one 60 ps too slow. The vctl condition in locked matters too, because a loop pinned at the end of its range also shows a flat error. An early run chose a band that could not reach 804 ps, pumped vctl to the bottom of its range, and still read as locked on its errors alone. The bench also logs the errors of the first 24 cycles on stderr, so a reader can see where the run really started.
 
@@ -31,7 +33,7 @@ The sampling clocks' spacing is measured at equal codes, so it shows the skew th
 
 ## Start check
 
-A failed operating point is the hazard here. Where gmin and source stepping both fail, ngspice falls back to its transient operating point and drops the `.ic` on vctl, and the run then starts wherever that transient left the filter. That happened at ff with pfd_en high (doc/failures/loop-start-point.md). The bench refuses a run whose log shows the transient operating point, or whose vctl at time zero lies more than 5 mV from the start vctl. Both say the `.ic` was lost. Where initial_error_ps lies outside 25 to 75 ps the bench logs it on stderr but keeps the run, because the line is then not where the start search put it, yet the closed run still settles from the error it had, and the model comparison is normalised to that error.
+A failed operating point is the hazard here. Where gmin and source stepping both fail, ngspice falls back to its transient operating point and drops the `.ic` on vctl, and the run then starts wherever that transient left the filter. That happened at ff with pfd_en high (failure note on the loop bench's start point). The bench refuses a run whose log shows the transient operating point, or whose vctl at time zero lies more than 5 mV from the start vctl. Both say the `.ic` was lost. The start check runs the same deck and is refused on the same two counts. Where initial_error_ps lies outside 35 to 65 ps the bench logs it on stderr but keeps the run, because the line is then not where the start search put it, yet the closed run still settles from the error it had, and the model comparison is normalised to that error.
 
 The data file may end up to a hundredth of a period before the run's end, because ngspice's last point can miss tstop by the rounding of its steps. A run that stopped early is short by far more, and it still fails. At 795 MHz the data of a run ended 0.4 ps short, and the bench used to refuse it.
 

@@ -23,7 +23,6 @@ PUMP_DECK = ROOT / "benches" / "model_pump.sp"
 HOLD_DECK = ROOT / "benches" / "hold.sp"
 BANDS = 4
 TAPS = ("tap0p", "tap0n", "tap4p", "tap4n")
-COLUMNS = TAPS + ("control", "bias")
 
 # The line's delay follows the reference period through its stages' coupling (band 1 at ff and
 # 105 C reads 855 ps at 450 MHz and 742 ps at 622 MHz at the same vctl), so bands 0 and 1, which
@@ -72,6 +71,7 @@ MONOTONIC_SLACK = 2e-12
 HYSTERESIS = 0.02
 LINE_CYCLES = 200
 MARK = "@@kaytap@@"
+SESSION_ERROR = re.compile(r"Command '\w+' failed|interrupted due to error", re.IGNORECASE)
 
 PUMP_FIGURES = tuple(f"pump_{side}_ua_{code}" for side in ("up", "dn") for code in range(4)) + (
     "reset_ps", "filter_pf", "filter_step_mv")
@@ -210,8 +210,8 @@ class Session:
             self.log.close()
             raise BenchError("ngspice is not on PATH") from None
         self.lines = queue.Queue()
-        threading.Thread(target=self._read, daemon=True).start()
-        self.cpu_s = None
+        self.reader = threading.Thread(target=self._read, daemon=True)
+        self.reader.start()
 
     def _read(self):
         for line in self.process.stdout:
@@ -238,10 +238,11 @@ class Session:
                 continue
             if line is None:
                 raise BenchError(f"ngspice stopped before the bench was done; see {self.log.name}")
-            if line.strip() == MARK:
+            # after an error ngspice prints its next prompt and the mark on one line
+            if line.rstrip().endswith(MARK) and not line.rstrip().endswith(f"echo {MARK}"):
                 break
             output.append(line)
-        errors = [line.strip() for line in output if NGSPICE_ERROR.search(line)]
+        errors = [line.strip() for line in output if NGSPICE_ERROR.search(line) or SESSION_ERROR.search(line)]
         if errors:
             raise BenchError(f"ngspice reported: {errors[0][:200]}; see {self.log.name}")
         return output
@@ -260,9 +261,9 @@ class Session:
                 self.process.kill()
                 self.process.wait()
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.reader.join(timeout=10)
         self.log.close()
-        self.cpu_s = (after.ru_utime - self.before.ru_utime) + (after.ru_stime - self.before.ru_stime)
-        return self.cpu_s
+        return (after.ru_utime - self.before.ru_utime) + (after.ru_stime - self.before.ru_stime)
 
 
 class LineRun:
@@ -285,10 +286,13 @@ class LineRun:
                           values["SIGNOFF_CORNER"], self.reference, self.vdd, name=f"{name}.sp")
         (self.folder / f"{name}.dat").unlink(missing_ok=True)
         self.session = Session(deck, timeout)
-        self.session.send(f"source {deck.name}")
+        try:
+            self.session.send(f"source {deck.name}")
+        except BenchError:
+            self.session.close()
+            raise
         self.band = self.vctl = None
         self.time = 0.0
-        self.levels = []
 
     def _run_to(self, stop, commands):
         if self.time == 0.0:
@@ -334,7 +338,6 @@ class LineRun:
                 break
             cycles = min(cycles + CHECK_CYCLES, most)
         loose, _ = level_delays(data, span, self.period, math.inf)[0]
-        self.levels.append((band, vctl, cycles, round((self.time - begin) / self.period)))
         return point, reason, (loose[1] if loose is not None else None)
 
     def close(self):

@@ -373,3 +373,28 @@ def test_unsettled_pair_level_falls_back_on_the_other_levels(monkeypatch, tmp_pa
     assert round(lower, 3) not in [round(v, 3) for v in bands[1].vctl_v]
     assert sum(point is None for _, _, _, point, _, _ in readings) == 1
     assert "the curve falls back on its other levels" in capsys.readouterr().err
+
+
+def test_session_stops_alters_and_resumes(tmp_path):
+    import shutil
+
+    deck = tmp_path / "session_rc.sp"
+    shutil.copy(CASES / "session_rc.sp", deck)
+    session = modelbench.Session(deck, timeout=60)
+    try:
+        session.send(f"source {deck.name}")
+        session.send("stop when time > 5n", "tran 10p 40n")
+        session.send("alter vlevel dc = 2", "delete all", "stop when time > 15n", "resume")
+        session.send("wrdata rc.dat v(out)")
+        with pytest.raises(BenchError, match="ngspice reported"):
+            session.send("source no_such_deck.sp")
+    finally:
+        cpu = session.close()
+    data = modelbench.read_wrdata(tmp_path / "rc.dat", ["v(out)"])
+    time, out = data["time"], data["v(out)"]
+    # 1 V until the alter at 5 ns, then 2 V less e^(-t/1 ns); the stop lands just past 15 ns
+    assert 15e-9 <= time[-1] < 15.2e-9
+    assert np.interp(4.9e-9, time, out) == pytest.approx(1.0, abs=1e-3)
+    assert np.interp(6e-9, time, out) == pytest.approx(2 - np.exp(-1), abs=0.03)
+    assert out[-1] == pytest.approx(2.0, abs=1e-3)
+    assert cpu >= 0

@@ -36,14 +36,15 @@ LEVELS = (0.60, 0.475, 0.41, 0.36)
 # Levels of the fit, all in one run. Band 0 is read at the fast end, where the line starts from
 # its operating point, and just below the nominal low trip, which tells whether it reaches T/2.
 # Band 1 takes about 1.2 times band 0's delay at one vctl (1.17 to 1.25 at ss and ff), which
-# places its first level. That level is put 140 mV above the predicted lock point, so that the
-# pair 40 mV either side of the lock point that it gives follows from the fast side down, each by
-# a step of some 80 mV, as does a level on the slow side where the loop's start would lie past the
-# pair. The line still creeps by about 0.4 ps a cycle after such a step, so steps of one size
-# bias both ends of the pair alike. The first level only places the pair and has settled less.
+# places its first level, 100 mV above the predicted lock point. From there the lock point is
+# taken along 1.35 times band 0's slope (the lock bands' slopes near lock were 1.2 to 1.5 times
+# band 0's from end to end at tt, ss and ff), and the pair 40 mV either side of it follows from
+# the fast side down, as does a level on the slow side where the loop's start would lie past
+# the pair. The first level only places the pair and has settled less.
 PROBE_LEVELS = (0.60, 0.36)
 BAND_RATIO = 1.2
-GUESS_ABOVE = 0.14
+GUESS_ABOVE = 0.1
+SLOPE_FACTOR = 1.35
 FINE_OFFSETS = (0.04, -0.04)
 REUSE_DISTANCE = 0.012
 START_COVER = 65e-12
@@ -370,12 +371,14 @@ def measure_line(values, folder, timeout):
     """
     vdd = values["SIGNOFF_VDD"]
     target = Reference().period / 2
-    readings = []
+    readings, estimates = [], []
     run = LineRun(values, folder, LOCK_FREQUENCY, "model_line", timeout)
 
     def read(band, level, settle=True, role="curve", least=None):
         point, reason, estimate = run.level(band, level, settle, least)
         readings.append((band, LOCK_FREQUENCY, level, point, reason, role))
+        if estimate is not None:
+            estimates.append((band, level, estimate))
         return estimate
 
     def curve_of(band):
@@ -397,10 +400,16 @@ def measure_line(values, folder, timeout):
         reading = read(band, guess, settle=False, role="placing", least=PLACING_SETTLE_CYCLES)
         if reading is None:
             raise BenchError(f"band {band} gave no delay at {guess:.3f} V: {readings[-1][4]}")
-        _read_pair(read, band, guess + (target - reading) / (ratio * slope), readings)
+        _read_pair(read, band, guess + (target - reading) / (SLOPE_FACTOR * ratio * slope), readings)
 
         curve = curve_of(band)
         lock = curve.vctl_for(target) if curve is not None else None
+        if lock is None:
+            # the pair missed the lock point, so it is placed again from every reading of the band
+            _read_pair(read, band, _crossing([(level, value) for index, level, value in estimates if index == band],
+                                             target), readings)
+            curve = curve_of(band)
+            lock = curve.vctl_for(target) if curve is not None else None
         if lock is not None:
             below = [level for level in curve.vctl_v if level <= lock]
             above = [level for level in curve.vctl_v if level >= lock]
@@ -419,6 +428,21 @@ def measure_line(values, folder, timeout):
               "the curve falls back on its other levels there", file=sys.stderr)
     bands = tuple(curve_of(number) if number in FIT_BANDS else None for number in range(BANDS))
     return bands, readings, cpu, run.time / run.period
+
+
+def _crossing(readings, target):
+    """vctl where (vctl, delay) readings cross target, between the two readings that bracket it,
+    else along the two nearest it."""
+    readings = sorted(readings)
+    if len(readings) < 2:
+        raise BenchError(f"{len(readings)} readings of the lock band, too few to place its pair")
+    for (low, slow), (high, fast) in zip(readings, readings[1:]):
+        if fast <= target <= slow and slow != fast:
+            return low + (slow - target) / (slow - fast) * (high - low)
+    (first, first_delay), (second, second_delay) = sorted(readings, key=lambda item: abs(item[1] - target))[:2]
+    if first_delay == second_delay or first == second:
+        raise BenchError("the lock band's readings give no slope to place its pair")
+    return first + (target - first_delay) * (second - first) / (second_delay - first_delay)
 
 
 def _read_pair(read, band, centre, readings):

@@ -398,3 +398,24 @@ def test_session_stops_alters_and_resumes(tmp_path):
     assert np.interp(6e-9, time, out) == pytest.approx(2 - np.exp(-1), abs=0.03)
     assert out[-1] == pytest.approx(2.0, abs=1e-3)
     assert cpu >= 0
+
+
+def test_fit_run_places_its_pair_again_where_the_first_one_misses(monkeypatch, tmp_path):
+    # band 1 is far shallower than the prior puts it, so the first pair lies wholly above lock
+    target = PERIOD / 2
+    FakeRun.curves = {0: linear(520e-12, 0.62e-9), 1: linear(700e-12, 0.4e-9)}
+    FakeRun.refused = ()
+    monkeypatch.setattr(modelbench, "LineRun", FakeRun)
+    bands, readings, _, _ = modelbench.measure_line({"SIGNOFF_VDD": 1.8}, tmp_path, 60)
+    lock = 1.08 - (target - 700e-12) / 0.4e-9
+    assert bands[1].vctl_for(target) == pytest.approx(lock, abs=1e-4)
+    assert min(bands[1].vctl_v) < lock < max(bands[1].vctl_v)
+    assert len(FakeRun.last.asked) >= 6
+
+
+def test_crossing_between_and_beyond_the_readings():
+    readings = [(0.9, 760e-12), (0.8, 840e-12), (1.0, 680e-12)]
+    assert modelbench._crossing(readings, 800e-12) == pytest.approx(0.85)
+    assert modelbench._crossing(readings[::-1], 880e-12) == pytest.approx(0.75)
+    with pytest.raises(BenchError):
+        modelbench._crossing([(0.9, 760e-12)], 800e-12)

@@ -88,17 +88,24 @@ relock_ns starts from lock at the lock point, moves vctl by the droop measured o
 
 ## Results
 
-Figures of bench `model` on the present line, fitted to schematic benches, from the CI run of `signoff run signoff/kaytap.toml` on a clean clone (the same runs as `signoff sim signoff/kaytap.toml model --corner C`). signoff runs each corner at its own temperature for loop_bandwidth and again at 105 C for relock.
+Figures of bench `model` on the present line, fitted to schematic benches, from `signoff sim signoff/kaytap.toml model --corner C -j 1` (with `--at temp=105` at ss and `--at temp=-40` at ff), one run at a time on a machine shared with other runs. The CI column is the clean-clone CI run of `signoff run signoff/kaytap.toml`, with the bench's earlier form of separate coarse and lock runs.
 
 | Figure | tt, 27 C | tt, 105 C | ss, 105 C | ff, -40 C | ff, 105 C |
 |---|---|---|---|---|---|
-| bandwidth_mhz (code 01) | 3.38 | 3.40 | 2.71 | 3.38 | 4.49 |
-| relock_ns | 117.4 | 117.4 | 117.4 | 117.4 | 117.4 |
-| lock_band, lock_vctl_v | 1, 0.862 | 1, 0.878 | 0, 0.772 | 1, 0.870 | 1, 0.812 |
-| k_dl_ns_per_v | -0.91 | -0.75 | -0.82 | -0.80 | -0.69 |
-| cpu_s | 453 | 399 | 361 | 978 | 461 |
+| bandwidth_mhz (code 01) | 3.40 | 3.11 | 2.73 | FF40_BW | FF105_BW |
+| bandwidth_mhz in CI | 3.38 | 3.40 | 2.71 | 3.38 | 4.49 |
+| relock_ns (CI the same) | 117.4 | 117.4 | 117.4 | 117.4 | 117.4 |
+| lock_band, lock_vctl_v | 1, 0.863 | 1, 0.879 | 0, 0.773 | FF40_LOCK | FF105_LOCK |
+| k_dl_ns_per_v (CI) | -0.91 (-0.91) | -0.69 (-0.75) | -0.83 (-0.82) | FF40_K (-0.80) | FF105_K (-0.69) |
+| line_cycles | 103 | 109 | 111 | FF40_CYC | FF105_CYC |
+| cpu_s (line, pump, hold) | 176 (155, 19, 3) | 166 (146, 16, 4) | 164 (145, 16, 3) | FF40_CPU | FF105_CPU |
+| cpu_s in CI | 453 | 399 | 361 | 978 | 461 |
 
-At ff and -40 C the fine level at 0.830 V never settled (its delay still moved 25 ps over the read cycles, 28 ps from cycle to cycle), so K_DL there is the slope between the band's other levels at 622 MHz. relock_ns is the 72 cycles of the exit waits at every corner, because the held filter droops by only a few mV over 1 ms at 105 C. With the pump fault planted (the bias mirror at a tenth of its width) the pump falls to about 18 uA and the bandwidth to about 0.4 MHz at tt and 105 C (run of the bench's earlier form on a patched copy), below the 2 MHz row.
+The CPU time of the earlier form at ff and -40 C, from the same command on the same machine (run cpu-model-ff-base), was 1093 s: 329 s for band 0's four levels, 397 s for band 1's, 302 s for the lock band's second run, 60 s for the pump deck and 6 s for the hold deck. It gave 3.38 MHz as in CI.
+
+K_DL moves with the way the pair is reached, because the line creeps for tens of cycles after a step. At tt and 105 C the earlier form reached the upper pair level by a 162 mV step from 1.08 V and read -0.75 ns/V. The present form reached it from 33 mV above and read -0.69 ns/V, and its readings put the slope across the earlier pair's levels at -0.68 ns/V, so most of the difference is the settling of the earlier upper level. At ff and -40 C the earlier form's lower fine level never settled (28 ps from cycle to cycle), so its K_DL was the slope of a 123 mV segment. FF40_NOTE
+
+relock_ns is the 72 cycles of the exit waits at every corner, because the held filter droops by only a few mV over 1 ms at 105 C. With the pump's longer largest step the pump currents, filter capacitance and trips stay within 0.3% of the earlier form's at ff and -40 C, and reset_ps reads 88.3 against 91.4 ps.
 
 The table below is from the bench's earlier form on the previous line, which read all four bands at 622, 450, 320 and 240 MHz and counted relock without the exit waits (so relock_ns read one period). It is kept for the band curves and the line's behaviour it records.
 

@@ -51,11 +51,11 @@ A slow line (e > 0) gets up pulses, a higher vctl and a shorter delay, because K
     |---|---|---|---|
     | fast end | 0 | 0.60 vdd, from the operating point | 6 cycles |
     | slow end | 0 | 0.36 vdd, just below the nominal low trip | 12 cycles |
-    | first lock-band level | 0 where the slow end reads T/2 or more, else 1 | 140 mV above the predicted lock point | 8 cycles |
+    | first lock-band level | 0 where the slow end reads T/2 or more, else 1 | 100 mV above the predicted lock point | 8 cycles |
     | pair | lock band | 40 mV either side of the lock point that the first level gives, the faster one first | 12 to 18 cycles |
     | slow side | lock band | where the loop's start lies, only if the pair does not reach 65 ps slow | 12 to 18 cycles |
 
-    Each level is held for the cycles in the table and then read over five more. A pair or slow-side level that has not settled (its last two read cycles more than 1 ps from its first two, and more than half their spread) is held two cycles longer at a time, up to 18 cycles after a small step and 22 after a large one, where the usual 5 ps test of the line readings below decides. The two band 0 levels and the first lock-band level are read once after their cycles. Their mean delay places the next level even where it has not settled, and only a settled reading of band 0 enters its curve. The first lock-band level places the pair and is left out of the curve. Both pair levels are then reached from the fast side by steps of about 80 mV. After such a step the line still creeps by about 0.4 ps a cycle after 12 cycles (tt, 105 C), so a pair reached by unequal steps, or from opposite sides, reads a slope biased by several percent. A sound pair reading is reused where it lies within 12 mV of a pair level, and a pair that turns out more than 100 mV wide around the lock point is read once more around it. The lock point is predicted from band 0's two readings, with band 1 taken as 1.2 times band 0's delay at one vctl (1.17 to 1.25 in the earlier runs at ss and ff). Band 1 is not read at all where band 0 holds the lock point, and the slow bands run only with `--bands 0,1,2,3`, each in a run of its own at 320 and 240 MHz through 0.60, 0.475, 0.41 and 0.36 vdd, for recording parameter sets.
+    Each level is held for the cycles in the table and then read over five more. A pair or slow-side level that has not settled (its last two read cycles more than 1 ps from its first two, and more than half their spread) is held two cycles longer at a time, up to 18 cycles after a small step and 22 after a large one, where the usual 5 ps test of the line readings below decides. The two band 0 levels and the first lock-band level are read once after their cycles. Their mean delay places the next level even where it has not settled, and only a settled reading of band 0 enters its curve. The first lock-band level places the pair and is left out of the curve. Both pair levels are then reached from the fast side. After a step of 80 mV the line still creeps by about 0.4 ps a cycle after 12 cycles (tt, 105 C), so a pair reached from opposite sides, or by very unequal steps, reads a slope biased by several percent. A sound pair reading is reused where it lies within 12 mV of a pair level, and a pair that turns out more than 100 mV wide around the lock point is read once more around it. The lock point is predicted from band 0's two readings, with band 1 taken as 1.2 times band 0's delay at one vctl (1.17 to 1.25 in the earlier runs at ss and ff). The first lock-band level then gives the pair's centre along 1.35 times band 0's slope from end to end, as the lock band's slope near lock was 1.2 to 1.5 times that at tt, ss and ff. Where the pair still misses the lock point, it is placed again from every reading of the band, settled or not. Band 1 is not read at all where band 0 holds the lock point, and the slow bands run only with `--bands 0,1,2,3`, each in a run of its own at 320 and 240 MHz through 0.60, 0.475, 0.41 and 0.36 vdd, for recording parameter sets.
 2. `benches/model_pump.sp`: four pumps, one a code, each on its own bias core, with vctl held at the lock point (100 ns up, then 100 ns down, the last 40 ns of each averaged); a PFD and pump on 16 coincident clocks for the reset time; a pump and the real filter for C; and the monitor, instanced from the ports that the netlist gives it (with the search input at 0 and at 1 where it has one). Its steps may grow to 200 ps once the clocks stop, because the rest of the deck moves slowly.
 3. `benches/hold.sp`: the held filter for 1 ms at the run's temperature. The bench takes the hold bench's deck and replaces its own kit and cell includes with the run's.
 
@@ -92,18 +92,18 @@ Figures of bench `model` on the present line, fitted to schematic benches, from 
 
 | Figure | tt, 27 C | tt, 105 C | ss, 105 C | ff, -40 C | ff, 105 C |
 |---|---|---|---|---|---|
-| bandwidth_mhz (code 01) | 3.40 | 3.11 | 2.73 | FF40_BW | FF105_BW |
+| bandwidth_mhz (code 01) | 3.40 | 3.11 | 2.73 | 4.55 | 4.41 |
 | bandwidth_mhz in CI | 3.38 | 3.40 | 2.71 | 3.38 | 4.49 |
 | relock_ns (CI the same) | 117.4 | 117.4 | 117.4 | 117.4 | 117.4 |
-| lock_band, lock_vctl_v | 1, 0.863 | 1, 0.879 | 0, 0.773 | FF40_LOCK | FF105_LOCK |
-| k_dl_ns_per_v (CI) | -0.91 (-0.91) | -0.69 (-0.75) | -0.83 (-0.82) | FF40_K (-0.80) | FF105_K (-0.69) |
-| line_cycles | 103 | 109 | 111 | FF40_CYC | FF105_CYC |
-| cpu_s (line, pump, hold) | 176 (155, 19, 3) | 166 (146, 16, 4) | 164 (145, 16, 3) | FF40_CPU | FF105_CPU |
+| lock_band, lock_vctl_v | 1, 0.863 | 1, 0.879 | 0, 0.773 | 1, 0.872 | 1, 0.811 |
+| k_dl_ns_per_v (CI) | -0.91 (-0.91) | -0.69 (-0.75) | -0.83 (-0.82) | -1.08 (-0.80) | -0.68 (-0.69) |
+| line_cycles | 103 | 109 | 111 | 111 | 101 |
+| cpu_s (line, pump, hold) | 176 (155, 19, 3) | 166 (146, 16, 4) | 164 (145, 16, 3) | 449 (420, 23, 6) | 194 (170, 20, 3) |
 | cpu_s in CI | 453 | 399 | 361 | 978 | 461 |
 
 The CPU time of the earlier form at ff and -40 C, from the same command on the same machine (run cpu-model-ff-base), was 1093 s: 329 s for band 0's four levels, 397 s for band 1's, 302 s for the lock band's second run, 60 s for the pump deck and 6 s for the hold deck. It gave 3.38 MHz as in CI.
 
-K_DL moves with the way the pair is reached, because the line creeps for tens of cycles after a step. At tt and 105 C the earlier form reached the upper pair level by a 162 mV step from 1.08 V and read -0.75 ns/V. The present form reached it from 33 mV above and read -0.69 ns/V, and its readings put the slope across the earlier pair's levels at -0.68 ns/V, so most of the difference is the settling of the earlier upper level. At ff and -40 C the earlier form's lower fine level never settled (28 ps from cycle to cycle), so its K_DL was the slope of a 123 mV segment. FF40_NOTE
+K_DL moves with the way the pair is reached, because the line creeps for tens of cycles after a step. At tt and 105 C the earlier form reached the upper pair level by a 162 mV step from 1.08 V and read -0.75 ns/V. The present form reached it from 33 mV above and read -0.69 ns/V, and its readings put the slope across the earlier pair's levels at -0.68 ns/V, so most of the difference is the settling of the earlier upper level. At ff and -40 C the earlier form's lower fine level never settled (28 ps from cycle to cycle), so its K_DL was the slope of a 123 mV segment. Near the lock point there the line's rising and falling delays ring by about 60 ps with a period of 8 to 9 cycles and their mean by about 15 ps, so five read cycles leave K_DL uncertain by some 15%. An earlier run of the present form read -0.92 ns/V there (3.86 MHz), and the lower pair level and the slow-side level ran to their most cycles, which is why this corner takes past 400 s.
 
 relock_ns is the 72 cycles of the exit waits at every corner, because the held filter droops by only a few mV over 1 ms at 105 C. With the pump's longer largest step the pump currents, filter capacitance and trips stay within 0.3% of the earlier form's at ff and -40 C, and reset_ps reads 88.3 against 91.4 ps.
 

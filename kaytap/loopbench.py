@@ -77,8 +77,8 @@ EARLY_CYCLES = slice(ARM_CYCLES - 4, ARM_CYCLES)
 FIRST_CYCLES_LOGGED = ARM_CYCLES + 8
 START_ERROR_RANGE = (LOCK_OFFSET - 15e-12, LOCK_OFFSET + 15e-12)
 
-# The start check runs the closed deck's open-loop cycles alone, with pfd_en set to rise this
-# many cycles after its end
+# The start check runs the closed deck's open-loop cycles and a few more alone, since tap 0's
+# first edge comes only in the second cycle, with pfd_en set to rise after its end
 START_CHECK_FOLDER = "start_check"
 START_CHECK_MARGIN = 4
 
@@ -331,8 +331,8 @@ def check_open_loop(values, folder, deck, reference, band, vctl, timeout):
     """
     folder.mkdir(parents=True, exist_ok=True)
     write_start(folder, values["SIGNOFF_CORNER"], band, vctl)
-    short = Reference(frequency=reference.frequency, duty=reference.duty, cycles=reference.arm_cycle,
-                      arm_cycle=reference.arm_cycle + START_CHECK_MARGIN)
+    short = Reference(frequency=reference.frequency, duty=reference.duty,
+                      cycles=reference.arm_cycle + START_CHECK_MARGIN, arm_cycle=reference.arm_cycle + 2 * START_CHECK_MARGIN)
     deck = write_deck(folder, deck, values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"], values["SIGNOFF_CORNER"],
                       short, values["SIGNOFF_VDD"])
     (folder / DATA_FILE).unlink(missing_ok=True)

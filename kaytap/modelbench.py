@@ -421,8 +421,8 @@ def measure_line(values, folder, timeout):
                 read(band, lock + START_COVER / curve.gain(lock) - REUSE_DISTANCE)
     finally:
         cpu = run.close()
-    missing = [f"{level:.3f} V ({reason})" for index, _, level, point, reason, _ in readings
-               if index == band and point is None]
+    missing = [f"{level:.3f} V ({reason})" for index, _, level, point, reason, role in readings
+               if index == band and point is None and role == "curve"]
     if missing:
         print(f"modelbench: band {band} at 622 MHz gave no delay at {', '.join(missing)}; "
               "the curve falls back on its other levels there", file=sys.stderr)

@@ -143,6 +143,6 @@ The bench's CPU time is over the 8 minutes it should keep to at every corner: 66
 
 ## Planted fault
 
-`tests/faults/pump_mirror_tenth.patch` draws the pump's bias mirror xm11 at a tenth of its width, as a decimal slip would. signoff applies it to a copy and reruns the loop_bandwidth row at every corner. Applied to a scratch copy of the tree and run there with `signoff sim signoff/kaytap.toml model --corner tt --at temp=105 -j 1` (the bench's earlier form), it gave a pump current of 17.75 uA (code 01) against 189.5 uA unpatched and a bandwidth of 0.41 MHz against 4.38 MHz, below the 2 MHz floor. The relock row does not catch it: the droop over 1 ms is a few mV, so the line is within 5 ps of lock when the exit waits end, and the pump current never enters the relock figure. In the CI run on a clean clone signoff's faults check caught it, together with the logic fault (2 of 2, 940 s).
+`tests/faults/pump_mirror_tenth.patch` draws the pump's bias mirror xm11 at a tenth of its width, as a decimal slip would. signoff applies it to a copy and reruns the loop_bandwidth row at every corner. Applied to a scratch copy of the tree and run there with `signoff sim signoff/kaytap.toml model --corner tt --at temp=105 -j 1` (run cpu-model-fault2-tt105, the bench's present form), it gave a pump current of 17.71 uA (code 01) and a bandwidth of 0.29 MHz against 3.11 MHz unpatched, so loop_bandwidth fails its 2 MHz floor. The relock row does not catch it: the droop over 1 ms is a few mV, so the line is within 5 ps of lock when the exit waits end, and the pump current never enters the relock figure. In the CI run on a clean clone signoff's faults check caught it, together with the logic fault (2 of 2, 940 s).
 
 `model.recorded_parameters()` is a parameter set typed from the tt run at 105 C above, for benches that need a model without running the blocks. Each band in it holds that run's sound readings.

@@ -314,9 +314,10 @@ def open_loop_error(data, reference):
     tap0 = edges.require_edges(
         edges.differential_crossings(time, *(data[name] for name in TAP0), hysteresis=TAP_HYSTERESIS), "tap 0 rising",
         EARLY_CYCLES.stop)
+    # tap 4 gives full edges only after about 24 cycles, so only its edges after cycle 28 count
     tap4 = edges.require_edges(
         edges.differential_crossings(time, *(data[name] for name in TAP4), hysteresis=TAP_HYSTERESIS), "tap 4 rising",
-        EARLY_CYCLES.stop)
+        EARLY_CYCLES.stop - EARLY_CYCLES.start)
     _, errors = loop.cycle_errors(tap0, tap4, reference.period)
     if errors.size < EARLY_CYCLES.stop:
         raise loop.LoopError(f"{errors.size} cycles before pfd_en rises, {EARLY_CYCLES.stop} needed")
@@ -326,8 +327,8 @@ def open_loop_error(data, reference):
 def check_open_loop(values, folder, deck, reference, band, vctl, timeout):
     """Error of the closed deck's open-loop cycles at the start point, and the CPU seconds.
 
-    The deck runs up to the cycle where pfd_en would rise, with pfd_en held low, so the
-    reading is the one that the closed run will start from at this vctl.
+    The deck runs a few cycles past the point where pfd_en would rise, with pfd_en held low,
+    so the reading is the one that the closed run will start from at this vctl.
     """
     folder.mkdir(parents=True, exist_ok=True)
     write_start(folder, values["SIGNOFF_CORNER"], band, vctl)

@@ -4,6 +4,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -275,3 +276,27 @@ def test_start_check_moves_the_start_to_the_offset(tmp_path, monkeypatch, capsys
     assert float(figures["start_vctl_v"]) == pytest.approx(start, abs=1e-3)
     assert float(figures["initial_error_ps"]) == pytest.approx(50, abs=0.5)
     assert float(figures["start_check_cpu_s"]) >= 0
+
+
+def test_open_loop_error_reads_the_cycles_before_arming_with_late_tap4_edges():
+    from kaytap import loopbench
+
+    reference = loopbench.Reference(cycles=36)
+    period = reference.period
+    time = np.arange(0, reference.stop_time, period / 2000)
+    offset = np.where(time < 20 * period, 120e-12, 60e-12)
+
+    def square(shift, start):
+        phase = ((time - shift) / period) % 1.0
+        wave = np.where(phase < 0.5, 0.3, -0.3)
+        return np.where(time >= start, wave, 0.0)
+
+    tap0 = square(0.3 * period, 0.0)
+    # tap 4 only swings from cycle 24, and runs 60 ps slow of T/2 over the read cycles
+    tap4 = square(0.3 * period + period / 2 + offset, 24 * period)
+    data = {"time": time, "tap0p": 0.8 + tap0 / 2, "tap0n": 0.8 - tap0 / 2, "tap4p": 0.8 + tap4 / 2,
+            "tap4n": 0.8 - tap4 / 2}
+    assert loopbench.open_loop_error(data, reference) == pytest.approx(60e-12, abs=2e-12)
+    short = {name: values[time < 20 * period] for name, values in data.items()}
+    with pytest.raises(ValueError):
+        loopbench.open_loop_error(short, reference)

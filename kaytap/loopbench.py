@@ -77,11 +77,6 @@ EARLY_CYCLES = slice(ARM_CYCLES - 4, ARM_CYCLES)
 FIRST_CYCLES_LOGGED = ARM_CYCLES + 8
 START_ERROR_RANGE = (LOCK_OFFSET - 15e-12, LOCK_OFFSET + 15e-12)
 
-# The start check runs the closed deck's open-loop cycles and a few more alone, since tap 0's
-# first edge comes only in the second cycle, with pfd_en set to rise after its end
-START_CHECK_FOLDER = "start_check"
-START_CHECK_MARGIN = 4
-
 TRANSIENT_OPERATING_POINT = "Transient op started"
 
 # Cycles of the closed run: the open-loop start, the settling of the initial error and the 20
@@ -308,45 +303,6 @@ def write_cycles(path, times, errors, control, run_name):
             table.writerow([index, f"{time * 1e9:.6f}", f"{error * 1e12:.4f}", f"{control[index]:.5f}"])
 
 
-def open_loop_error(data, reference):
-    """Mean error of the open-loop cycles before pfd_en rises (EARLY_CYCLES), from the columns of loop.dat."""
-    time = data["time"]
-    tap0 = edges.require_edges(
-        edges.differential_crossings(time, *(data[name] for name in TAP0), hysteresis=TAP_HYSTERESIS), "tap 0 rising",
-        EARLY_CYCLES.stop)
-    # tap 4 gives full edges only after about 24 cycles, so only its edges after cycle 28 count
-    tap4 = edges.require_edges(
-        edges.differential_crossings(time, *(data[name] for name in TAP4), hysteresis=TAP_HYSTERESIS), "tap 4 rising",
-        EARLY_CYCLES.stop - EARLY_CYCLES.start)
-    _, errors = loop.cycle_errors(tap0, tap4, reference.period)
-    if errors.size < EARLY_CYCLES.stop:
-        raise loop.LoopError(f"{errors.size} cycles before pfd_en rises, {EARLY_CYCLES.stop} needed")
-    return float(np.mean(errors[EARLY_CYCLES]))
-
-
-def check_open_loop(values, folder, deck, reference, band, vctl, timeout):
-    """Error of the closed deck's open-loop cycles at the start point, and the CPU seconds.
-
-    The deck runs a few cycles past the point where pfd_en would rise, with pfd_en held low,
-    so the reading is the one that the closed run will start from at this vctl.
-    """
-    folder.mkdir(parents=True, exist_ok=True)
-    write_start(folder, values["SIGNOFF_CORNER"], band, vctl)
-    short = Reference(frequency=reference.frequency, duty=reference.duty,
-                      cycles=reference.arm_cycle + START_CHECK_MARGIN, arm_cycle=reference.arm_cycle + 2 * START_CHECK_MARGIN)
-    deck = write_deck(folder, deck, values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"], values["SIGNOFF_CORNER"],
-                      short, values["SIGNOFF_VDD"])
-    (folder / DATA_FILE).unlink(missing_ok=True)
-    log, cpu = simulate(deck, timeout)
-    if TRANSIENT_OPERATING_POINT in log:
-        raise BenchError("the start check's operating point did not converge, so its .ic on vctl was dropped")
-    data = read_wrdata(folder / DATA_FILE, TAP0 + TAP4 + (CONTROL,), min_rows=MIN_POINTS_PER_CYCLE * short.cycles,
-                       end_time=short.stop_time, end_tolerance=short.end_tolerance)
-    if abs(data[CONTROL][0] - vctl) > START_VCTL_TOLERANCE:
-        raise BenchError(f"the start check began at vctl {data[CONTROL][0]:.4f} V, not at {vctl:.4f} V")
-    return open_loop_error(data, short), cpu
-
-
 def write_start(folder, corner, band, vctl):
     (folder / START_FILE).write_text(
         f"* start point found by kaytap.loopbench at {corner}\n"
@@ -437,18 +393,7 @@ def run(arguments):
             parameters = None
     if not arguments.start_point and parameters is None:
         band, start_vctl, lock_vctl, timings["start_cpu_s"] = find_start(values, folder, arguments.timeout)
-    # The model's curves are read with the dcc held, from settled levels, as the mean of the
-    # rising and falling delays. The closed deck starts from its operating point with the dcc
-    # running and reads tap 4 rising after 32 cycles, when the line is still settling or
-    # ringing, so its start is checked on the deck itself and vctl moved along the curve.
     if band is not None:
-        curve_vctl = start_vctl
-        slope = LOCK_OFFSET / (start_vctl - lock_vctl)
-        reading, timings["start_check_cpu_s"] = check_open_loop(values, folder / START_CHECK_FOLDER, arguments.deck,
-                                                                reference, band, start_vctl, arguments.timeout)
-        start_vctl = start.corrected(start_vctl, reading, LOCK_OFFSET, slope)
-        print(f"loopbench: the open-loop cycles at {curve_vctl:.4f} V read an error of {reading * 1e12:.1f} ps, "
-              f"so the run starts at {start_vctl:.4f} V", file=sys.stderr)
         write_start(folder, corner, band, start_vctl)
 
     # closed run
@@ -483,8 +428,6 @@ def run(arguments):
             print(f"{name} = {figures[name]:.4f}")
     if band is not None:
         print(f"start_band = {band}")
-        print(f"start_curve_vctl_v = {curve_vctl:.4f}")
-        print(f"start_check_error_ps = {reading * 1e12:.4f}")
         print(f"start_vctl_v = {start_vctl:.4f}")
         print(f"open_loop_lock_vctl_v = {lock_vctl:.4f}")
 

@@ -66,22 +66,3 @@ def choose(curves, lock_delay, offset, window):
         raise StartError(f"no band reaches {lock_delay * 1e12:.0f} ps and {(lock_delay + offset) * 1e12:.0f} ps "
                          f"between {low:.3f} V and {high:.3f} V")
     return best
-
-
-def corrected(vctl, reading, target, slope, largest_move=0.15):
-    """vctl that moves a reading of the line's error to target, along slope (delay over vctl, negative).
-
-    The closed deck reads the error of the open-loop cycles before pfd_en rises, which is
-    where the start lands by the transistors' own reading. A slope that is not negative, or
-    a move past largest_move volts, means the reading or the curve is wrong, so it is refused.
-    """
-    values = (vctl, reading, target, slope)
-    if not all(np.isfinite(value) for value in values):
-        raise StartError(f"start correction from non-finite values {values}")
-    if slope >= 0:
-        raise StartError(f"the line's delay must fall as vctl rises, not by {slope * 1e9:.3f} ns/V")
-    move = (target - reading) / slope
-    if abs(move) > largest_move:
-        raise StartError(f"the open-loop error of {reading * 1e12:.1f} ps asks for a vctl move of "
-                         f"{move * 1e3:.0f} mV, past {largest_move * 1e3:.0f} mV")
-    return float(vctl + move)

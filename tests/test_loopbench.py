@@ -4,7 +4,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -132,16 +131,16 @@ def test_start_check():
 
 
 
-def run_standin(tmp_path, monkeypatch, deck="loop_standin.sp", offset="50p"):
+def run_standin(tmp_path, monkeypatch):
     """Runs the loop bench on the stand-in deck as signoff would at tt, and returns its exit code."""
     from kaytap import loopbench
 
-    (tmp_path / "header.spice").write_text(f".param vdd=1.8 line_offset={offset}\n")
+    (tmp_path / "header.spice").write_text(".param vdd=1.8 line_offset=50p\n")
     (tmp_path / "cells.spice").write_text("* no cells in the stand-in\n")
     for name, value in (("SIGNOFF_HEADER", tmp_path / "header.spice"), ("SIGNOFF_NETLIST", tmp_path / "cells.spice"),
                         ("SIGNOFF_DIR", tmp_path / "run"), ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_CORNER", "tt")):
         monkeypatch.setenv(name, str(value))
-    return loopbench.main(["--deck", str(CASES / deck), "--cycles", "60"])
+    return loopbench.main(["--deck", str(CASES / "loop_standin.sp"), "--cycles", "60"])
 
 def test_model_hook_sets_the_start_and_prints_the_comparison(tmp_path, monkeypatch, capsys):
     from types import SimpleNamespace
@@ -169,7 +168,6 @@ def test_model_hook_sets_the_start_and_prints_the_comparison(tmp_path, monkeypat
     assert "start_vctl_v = 0.9000" in printed
     assert "model_cpu_s = 12.50" in printed
     assert "start_cpu_s" not in printed
-    assert "start_check_error_ps = 50." in printed or "start_check_error_ps = 49.9" in printed
     assert calls[0] == ("fit", "tt")
     assert calls[1][0] == "compare" and calls[1][2] == 50 and calls[1][3] == 0
     assert 56 - loopbench.ARM_CYCLES <= calls[1][1] <= 60 - loopbench.ARM_CYCLES
@@ -249,54 +247,3 @@ def test_failed_fit_falls_back_on_the_own_search(tmp_path, monkeypatch, capsys):
     assert "start_cpu_s = 7.00" in captured.out and "model_cpu_s" not in captured.out
     assert "model_error_pct" not in captured.out and "phase_error_ps = " in captured.out
     assert "the model's fit gave no start (coarse curves" in captured.err
-
-
-@pytest.mark.parametrize("offset, start", [("70p", 0.92), ("30p", 0.88)])
-def test_start_check_moves_the_start_to_the_offset(tmp_path, monkeypatch, capsys, offset, start):
-    from types import SimpleNamespace
-
-    from kaytap import loopbench
-
-    # The model's curve puts the start at 0.9 V (1 ps a mV), where the stand-in reads offset instead
-    half = loopbench.Reference().period / 2
-    band = SimpleNamespace(vctl_v=(0.7, 1.0), delay_s=(half + 250e-12, half - 50e-12))
-
-    def measure_and_fit(values, folder, timeout):
-        return SimpleNamespace(bands=(band, None)), {"cpu_s": 12.5}
-
-    def model_error_pct(parameters, errors, band):
-        return 3.25
-
-    monkeypatch.setattr(loopbench, "modelbench", SimpleNamespace(measure_and_fit=measure_and_fit))
-    monkeypatch.setattr(loopbench, "model", SimpleNamespace(model_error_pct=model_error_pct))
-    assert run_standin(tmp_path, monkeypatch, "loop_standin_vctl.sp", offset) == 0
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert float(figures["start_curve_vctl_v"]) == pytest.approx(0.9, abs=1e-4)
-    assert float(figures["start_check_error_ps"]) == pytest.approx(float(offset[:-1]), abs=0.5)
-    assert float(figures["start_vctl_v"]) == pytest.approx(start, abs=1e-3)
-    assert float(figures["initial_error_ps"]) == pytest.approx(50, abs=0.5)
-    assert float(figures["start_check_cpu_s"]) >= 0
-
-
-def test_open_loop_error_reads_the_cycles_before_arming_with_late_tap4_edges():
-    from kaytap import loopbench
-
-    reference = loopbench.Reference(cycles=36)
-    period = reference.period
-    time = np.arange(0, reference.stop_time, period / 2000)
-    offset = np.where(time < 20 * period, 120e-12, 60e-12)
-
-    def square(shift, start):
-        phase = ((time - shift) / period) % 1.0
-        wave = np.where(phase < 0.5, 0.3, -0.3)
-        return np.where(time >= start, wave, 0.0)
-
-    tap0 = square(0.3 * period, 0.0)
-    # tap 4 only swings from cycle 24, and runs 60 ps slow of T/2 over the read cycles
-    tap4 = square(0.3 * period + period / 2 + offset, 24 * period)
-    data = {"time": time, "tap0p": 0.8 + tap0 / 2, "tap0n": 0.8 - tap0 / 2, "tap4p": 0.8 + tap4 / 2,
-            "tap4n": 0.8 - tap4 / 2}
-    assert loopbench.open_loop_error(data, reference) == pytest.approx(60e-12, abs=2e-12)
-    short = {name: values[time < 20 * period] for name, values in data.items()}
-    with pytest.raises(ValueError):
-        loopbench.open_loop_error(short, reference)

@@ -49,23 +49,3 @@ def test_delay_curve_of_a_known_line():
         delay_curve(time, np.sin(phase0), -np.sin(phase0), np.sin(phase4), -np.sin(phase4), control,
                     settle_time=38 * PERIOD)
 
-
-
-def test_corrected_start_moves_vctl_along_the_slope():
-    from kaytap.start import corrected
-
-    # a line 30 ps too slow at 0.80 V, 0.8 ns/V, needs 37.5 mV more vctl
-    assert corrected(0.80, 80e-12, 50e-12, -0.8e-9) == pytest.approx(0.8375, abs=1e-9)
-    # too fast: less vctl; half the slope moves twice as far
-    assert corrected(0.80, 20e-12, 50e-12, -0.8e-9) == pytest.approx(0.7625, abs=1e-9)
-    assert corrected(0.80, 20e-12, 50e-12, -0.4e-9) == pytest.approx(0.725, abs=1e-9)
-    assert corrected(0.80, 50e-12, 50e-12, -0.8e-9) == pytest.approx(0.80, abs=1e-12)
-
-
-@pytest.mark.parametrize("reading, slope", [(80e-12, 0.8e-9), (80e-12, 0.0), (float("nan"), -0.8e-9),
-                                            (300e-12, -0.8e-9)])
-def test_corrected_start_refuses_a_wrong_slope_or_reading(reading, slope):
-    from kaytap.start import corrected
-
-    with pytest.raises(StartError):
-        corrected(0.80, reading, 50e-12, slope)

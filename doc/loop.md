@@ -6,11 +6,10 @@ The loop bench closes kaytap at 622 MHz with every analog block on transistors. 
 
 `python3 -m kaytap.loopbench` is the bench's command. signoff runs it once a corner with the corner's model header and the netlist of every block.
 
-1. Start point. The bench first runs the model's block measurement and fit at the corner (`modelbench.measure_and_fit`, bands 0 and 1 at 622 MHz) and takes the band and a first start vctl from the model's fitted line curves. Where the model part is missing, the line, its bias, the reference path and the real tap loads run open loop, once in each band (`benches/loop_start.sp`, 45 cycles a band). vctl stays at 0.60 vdd for 15 cycles and then ramps down to 0.35 vdd over 30. Either way the bench picks the band whose 804 ps point lies nearest the middle of the vctl window between the monitor's trips (0.37 vdd and 0.58 vdd, less 20 mV each), and the vctl at which the curve puts the line 50 ps slow. This stands in for the band search of the logic, which is not built yet.
-2. Start check. The closed deck then runs alone for its 32 open-loop cycles at that vctl, with pfd_en never rising, and the mean error of cycles 28 to 31 is read, as the closed run will read it. vctl is moved along the curve's slope between the start and the lock point until that reading would be 50 ps, and the closed run starts there. The check costs about a sixth of the closed run.
-3. Open-loop start. The closed deck starts with the filter at that vctl (`.ic` on vctl) and pfd_en low, which clears the PFD's flops, so the pump is idle and holds vctl while the line, the stages' coupling and the dcc settle for 32 cycles. Tap 4 gives its first full edges only about 24 cycles after the start. pfd_en rises at 0.45 of the 33rd period, and the PFD arms on the next falling edge of ref_c.
-4. Closed run. The loop then runs from its initial line-delay error until the end of the run, 160 cycles in all at every corner. There is no reference phase step. vctl comes to rest 80 to 110 cycles after pfd_en rises.
-5. Measurement. The code reads tap 0, tap 4, vctl, the four sampling clocks and the supply current, checks the start and prints the figures below. The bench then compares the model's decay of the same initial error with the run's (`model.model_error_pct`). Where the run gives no clean decay (an error still moving at the end, or a start past the end of the fitted curve), it logs why and prints no model_error_pct, and the run's other figures still stand.
+1. Start point. The bench first runs the model's block measurement and fit at the corner (`modelbench.measure_and_fit`, bands 0 and 1 at 622 MHz) and takes the band and start vctl from the model's fitted line curves. The model's lock band has a measured level on the slow side of the lock point, where the start lies, so the start vctl is read between readings about 50 mV apart. Where the model part is missing, the line, its bias, the reference path and the real tap loads run open loop, once in each band (`benches/loop_start.sp`, 45 cycles a band). vctl stays at 0.60 vdd for 15 cycles and then ramps down to 0.35 vdd over 30. Either way the bench picks the band whose 804 ps point lies nearest the middle of the vctl window between the monitor's trips (0.37 vdd and 0.58 vdd, less 20 mV each), and the vctl at which the curve puts the line 50 ps slow. This stands in for the band search of the logic, which is not built yet.
+2. Open-loop start. The closed deck starts with the filter at that vctl (`.ic` on vctl) and pfd_en low, which clears the PFD's flops, so the pump is idle and holds vctl while the line, the stages' coupling and the dcc settle for 32 cycles. Tap 4 gives its first full edges only about 24 cycles after the start. pfd_en rises at 0.45 of the 33rd period, and the PFD arms on the next falling edge of ref_c.
+3. Closed run. The loop then runs from its initial line-delay error until the end of the run, 160 cycles in all at every corner. There is no reference phase step. vctl comes to rest 80 to 110 cycles after pfd_en rises.
+4. Measurement. The code reads tap 0, tap 4, vctl, the four sampling clocks and the supply current, checks the start and prints the figures below. The bench then compares the model's decay of the same initial error with the run's (`model.model_error_pct`). Where the run gives no clean decay (an error still moving at the end, or a start past the end of the fitted curve), it logs why and prints no model_error_pct, and the run's other figures still stand.
 
 | Figure | Meaning |
 |---|---|
@@ -23,9 +22,8 @@ The loop bench closes kaytap at 622 MHz with every analog block on transistors. 
 | initial_vctl_v | vctl at time zero |
 | settle_cycles | first cycle from which the error stays within 5 ps of its final mean (not printed where it never does) |
 | start_band, start_vctl_v, open_loop_lock_vctl_v | start point of the closed run, and the lock point of the curve it came from |
-| start_curve_vctl_v, start_check_error_ps | the curve's start vctl, and the error that the start check read there |
 | model_error_pct | model against transistors on the decay of the initial error (printed only where the model is present) |
-| model_cpu_s or start_cpu_s, start_check_cpu_s, cpu_s, total_cpu_s | CPU time of the model's block runs or of the open-loop search, of the start check, of the closed run, and their sum |
+| model_cpu_s or start_cpu_s, cpu_s, total_cpu_s | CPU time of the model's block runs or of the open-loop search, of the closed run, and their sum |
 
 The absolute value in phase_error_ps matters: a line that settles 60 ps too fast must fail the 25 ps row as surely as one 60 ps too slow. The vctl condition in locked matters too, because a loop pinned at the end of its range also shows a flat error. An early run chose a band that could not reach 804 ps, pumped vctl to the bottom of its range, and still read as locked on its errors alone. The bench also logs the errors of the first 24 cycles on stderr, so a reader can see where the run really started.
 
@@ -33,7 +31,7 @@ The sampling clocks' spacing is measured at equal codes, so it shows the skew th
 
 ## Start check
 
-A failed operating point is the hazard here. Where gmin and source stepping both fail, ngspice falls back to its transient operating point and drops the `.ic` on vctl, and the run then starts wherever that transient left the filter. That happened at ff with pfd_en high (failure note on the loop bench's start point). The bench refuses a run whose log shows the transient operating point, or whose vctl at time zero lies more than 5 mV from the start vctl. Both say the `.ic` was lost. The start check runs the same deck and is refused on the same two counts. Where initial_error_ps lies outside 35 to 65 ps the bench logs it on stderr but keeps the run, because the line is then not where the start search put it, yet the closed run still settles from the error it had, and the model comparison is normalised to that error.
+A failed operating point is the hazard here. Where gmin and source stepping both fail, ngspice falls back to its transient operating point and drops the `.ic` on vctl, and the run then starts wherever that transient left the filter. That happened at ff with pfd_en high (failure note on the loop bench's start point). The bench refuses a run whose log shows the transient operating point, or whose vctl at time zero lies more than 5 mV from the start vctl. Both say the `.ic` was lost. Where initial_error_ps lies outside 35 to 65 ps the bench logs it on stderr but keeps the run, because the line is then not where the start search put it, yet the closed run still settles from the error it had, and the model comparison is normalised to that error.
 
 The data file may end up to a hundredth of a period before the run's end, because ngspice's last point can miss tstop by the rounding of its steps. A run that stopped early is short by far more, and it still fails. At 795 MHz the data of a run ended 0.4 ps short, and the bench used to refuse it.
 
@@ -58,6 +56,8 @@ Runs of `signoff sim signoff/kaytap.toml loop --corner C -j 1` on the line with 
 
 The static phase error and the sampling clocks' spacing now sit well inside their rows at every corner, against 22.2 and 32.6 ps at tt with the first line. At ss the error is steady within 1 ps over the last 40 cycles. At tt and ff the line's duty oscillates: at tt the error swings from -34 to +37 ps with a period of about 11 cycles, and at ff it still moves 54 ps over the last 16 cycles, so locked reads 0 and the model comparison finds no decay (doc/failures/loop-tt-duty-oscillation.md gives the split). The start points came from the model's curves: at tt the start landed 6 ps from lock rather than 50 ps, and at ff 112 ps, because the model's band 1 curve is a secant between levels 120 mV apart, and the line's delay follows the reference period.
 
+A run at tt on the present line, fitted model and all (`signoff sim signoff/kaytap.toml loop --corner tt -j 1`, run cpu-loop-tt3), tried a start check that has since been removed: the closed deck ran its open-loop cycles alone at the curve's start, read the error of cycles 28 to 31, and moved vctl along the curve to put that reading at 50 ps. At the curve's start (0.805 V in band 1, 50 ps slow by the curve) the check read 26.5 ps, so the run started 27.6 mV lower at 0.777 V, and there it read 11.3 ps. In both runs the open-loop error was still ringing when pfd_en rose, from 57 to -30 ps over cycles 28 to 31 in the second, so four cycles of it give no reading of the start that vctl can set. The run read locked 0, phase_error_ps 1.26, output_spacing_ps 5.18, vctl_drift_mv 1.75 and power_mw 12.05. Its error still moved 51 ps over the last 16 cycles, so it printed no model_error_pct.
+
 ## Start-up from preset and the arming flop
 
 The runs below were made on the first line and have not been repeated on the present one, nor at 450 and 800 MHz or at standby exit.
@@ -78,11 +78,11 @@ A longer run from the 0.45 T release (520 cycles, the step at cycle 495) shows t
 
 ## CPU time
 
-Every part of the bench prints its own CPU time: model_cpu_s for the model's block runs, start_check_cpu_s for the start check, cpu_s for the closed run and total_cpu_s for all. LOOP_CPU_TEXT
+Every part of the bench prints its own CPU time: model_cpu_s for the model's block runs, cpu_s for the closed run and total_cpu_s for both. A run of `signoff sim signoff/kaytap.toml loop --corner tt -j 1` (run cpu-loop-tt3, with a start check since removed, below) took 202 s in the model's fit and 572 s in the closed run, on a machine shared with other runs, against 468 and 480 s in CI.
 
-The model's fit now takes 165 to 194 s at tt, ss and ff at 105 C and 449 s at ff and -40 C (Sampled loop model, Results), against 948 s in the loop at ff in CI. With the start check at about a sixth of the closed run's 1096 s, the loop at ff and -40 C should take about 1730 s, inside the 1800 s aim, so the two-run form is not needed. That ff figure is an estimate from the parts and has not been run.
+The model's fit takes 165 to 194 s at tt, ss and ff at 105 C and 449 s at ff and -40 C (Sampled loop model, Results), against 948 s in the loop at ff in CI. With CI's 1096 s for the closed run, the loop at ff and -40 C should take about 1550 s, inside the 1800 s aim, so the two-run form is not needed. That ff figure is an estimate from its parts and was not run.
 
-The closed run cannot be much shorter. pfd_en rises at cycle 32, vctl comes to rest 80 to 110 cycles later, and the lock flag reads the last 20 cycles after that, so 160 cycles in all leaves no more than a few cycles to spare at the slow corners. The model comparison needs the decay until the model falls below 5%, about 60 cycles at a = 0.05, which the same run covers.
+The closed run cannot be much shorter. pfd_en rises at cycle 32, vctl comes to rest 80 to 110 cycles later, and the lock flag reads the last 20 cycles after that, so the 160 cycles leave no more than a few to spare at the slow corners. The model comparison needs the decay until the model falls below 5%, about 60 cycles at a = 0.05, which the same run covers.
 
 ## Comparison with the model
 

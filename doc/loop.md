@@ -54,7 +54,7 @@ Runs of `signoff sim signoff/kaytap.toml loop --corner C -j 1` on the line with 
 | model_error_pct | not printed | not printed | not printed |
 | model fit and closed run, minutes of wall time on a loaded machine | 12 + 8 | 12 + 10 | 23 + 20 |
 
-The static phase error and the sampling clocks' spacing now sit well inside their rows at every corner, against 22.2 and 32.6 ps at tt with the first line. At ss the error is steady within 1 ps over the last 40 cycles. At tt and ff the line's duty oscillates: at tt the error swings from -34 to +37 ps with a period of about 11 cycles, and at ff it still moves 54 ps over the last 16 cycles, so locked reads 0 and the model comparison finds no decay (doc/failures/loop-tt-duty-oscillation.md gives the split). The start points came from the model's curves: at tt the start landed 6 ps from lock rather than 50 ps, and at ff 112 ps, because the model's band 1 curve is a secant between levels 120 mV apart, and the line's delay follows the reference period.
+The static phase error and the sampling clocks' spacing now sit well inside their rows at every corner, against 22.2 and 32.6 ps at tt with the first line. At ss the error is steady within 1 ps over the last 40 cycles. At tt and ff the line's duty oscillates: at tt the error swings from -34 to +37 ps with a period of about 11 cycles, and at ff it still moves 54 ps over the last 16 cycles, so locked reads 0 and the model comparison finds no decay (doc/failures/loop-tt-duty-oscillation.md gives the split). The start points came from the model's curves: at tt the start landed 6 ps from lock rather than 50 ps, and at ff 112 ps. In these runs the open-loop error was still falling at ss and ringing at tt and ff when pfd_en rose, which the run below shows decides the reading more than the curve does.
 
 A run at tt on the present line, fitted model and all (`signoff sim signoff/kaytap.toml loop --corner tt -j 1`, run cpu-loop-tt3), tried a start check that has since been removed: the closed deck ran its open-loop cycles alone at the curve's start, read the error of cycles 28 to 31, and moved vctl along the curve to put that reading at 50 ps. At the curve's start (0.805 V in band 1, 50 ps slow by the curve) the check read 26.5 ps, so the run started 27.6 mV lower at 0.777 V, and there it read 11.3 ps. In both runs the open-loop error was still ringing when pfd_en rose, from 57 to -30 ps over cycles 28 to 31 in the second, so four cycles of it give no reading of the start that vctl can set. The run read locked 0, phase_error_ps 1.26, output_spacing_ps 5.18, vctl_drift_mv 1.75 and power_mw 12.05. Its error still moved 51 ps over the last 16 cycles, so it printed no model_error_pct.
 
@@ -80,7 +80,7 @@ A longer run from the 0.45 T release (520 cycles, the step at cycle 495) shows t
 
 Every part of the bench prints its own CPU time: model_cpu_s for the model's block runs, cpu_s for the closed run and total_cpu_s for both. A run of `signoff sim signoff/kaytap.toml loop --corner tt -j 1` (run cpu-loop-tt3, with a start check since removed, below) took 202 s in the model's fit and 572 s in the closed run, on a machine shared with other runs, against 468 and 480 s in CI.
 
-The model's fit takes 165 to 194 s at tt, ss and ff at 105 C and 449 s at ff and -40 C (Sampled loop model, Results), against 948 s in the loop at ff in CI. With CI's 1096 s for the closed run, the loop at ff and -40 C should take about 1550 s, inside the 1800 s aim, so the two-run form is not needed. That ff figure is an estimate from its parts and was not run.
+The model bench takes 186 to 218 s at tt, ss and ff at 105 C and 449 s at ff and -40 C (Sampled loop model, Results), against 948 s in the loop at ff in CI. With CI's 1096 s for the closed run, the loop at ff and -40 C should take about 1550 s, inside the 1800 s aim, so the two-run form is not needed. That ff figure is an estimate from its parts and was not run.
 
 The closed run cannot be much shorter. pfd_en rises at cycle 32, vctl comes to rest 80 to 110 cycles later, and the lock flag reads the last 20 cycles after that, so the 160 cycles leave no more than a few to spare at the slow corners. The model comparison needs the decay until the model falls below 5%, about 60 cycles at a = 0.05, which the same run covers.
 

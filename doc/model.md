@@ -88,22 +88,22 @@ relock_ns starts from lock at the lock point, moves vctl by the droop measured o
 
 ## Results
 
-Figures of bench `model` on the present line, fitted to schematic benches, from `signoff sim signoff/kaytap.toml model --corner C -j 1` (with `--at temp=105` at ss and `--at temp=-40` at ff), one run at a time on a machine shared with other runs. The CI column is the clean-clone CI run of `signoff run signoff/kaytap.toml`, with the bench's earlier form of separate coarse and lock runs.
+Figures of bench `model` on the present line, fitted to schematic benches, from `signoff sim signoff/kaytap.toml model --corner C -j 1` (runs cpu-model-tt3, cpu-model-ss4, cpu-model-ff3 with `--at temp=-40` and cpu-model-ff105 with `--at temp=105`), one run at a time on a machine shared with other runs. The CI column is the clean-clone CI run of `signoff run signoff/kaytap.toml`, with the bench's earlier form of separate coarse and lock runs.
 
 | Figure | tt, 27 C | tt, 105 C | ss, 105 C | ff, -40 C | ff, 105 C |
 |---|---|---|---|---|---|
-| bandwidth_mhz (code 01) | 3.40 | 3.11 | 2.73 | 4.55 | 4.41 |
+| bandwidth_mhz (code 01) | 3.30 | 3.10 | 2.66 | 4.55 | 4.41 |
 | bandwidth_mhz in CI | 3.38 | 3.40 | 2.71 | 3.38 | 4.49 |
 | relock_ns (CI the same) | 117.4 | 117.4 | 117.4 | 117.4 | 117.4 |
-| lock_band, lock_vctl_v | 1, 0.863 | 1, 0.879 | 0, 0.773 | 1, 0.872 | 1, 0.811 |
-| k_dl_ns_per_v (CI) | -0.91 (-0.91) | -0.69 (-0.75) | -0.83 (-0.82) | -1.08 (-0.80) | -0.68 (-0.69) |
-| line_cycles | 103 | 109 | 111 | 111 | 101 |
-| cpu_s (line, pump, hold) | 176 (155, 19, 3) | 166 (146, 16, 4) | 164 (145, 16, 3) | 449 (420, 23, 6) | 194 (170, 20, 3) |
+| lock_band, lock_vctl_v | 1, 0.864 | 1, 0.881 | 0, 0.775 | 1, 0.872 | 1, 0.811 |
+| k_dl_ns_per_v (CI) | -0.89 (-0.91) | -0.69 (-0.75) | -0.80 (-0.82) | -1.08 (-0.80) | -0.68 (-0.69) |
+| line_cycles | 107 | 105 | 113 | 111 | 101 |
+| cpu_s (line, pump, hold) | 218 (191, 24, 3) | 201 (181, 16, 3) | 186 (161, 22, 3) | 449 (420, 23, 6) | 194 (170, 20, 3) |
 | cpu_s in CI | 453 | 399 | 361 | 978 | 461 |
 
 The CPU time of the earlier form at ff and -40 C, from the same command on the same machine (run cpu-model-ff-base), was 1093 s: 329 s for band 0's four levels, 397 s for band 1's, 302 s for the lock band's second run, 60 s for the pump deck and 6 s for the hold deck. It gave 3.38 MHz as in CI.
 
-K_DL moves with the way the pair is reached, because the line creeps for tens of cycles after a step. At tt and 105 C the earlier form reached the upper pair level by a 162 mV step from 1.08 V and read -0.75 ns/V. The present form reached it from 33 mV above and read -0.69 ns/V, and its readings put the slope across the earlier pair's levels at -0.68 ns/V, so most of the difference is the settling of the earlier upper level. At ff and -40 C the earlier form's lower fine level never settled (28 ps from cycle to cycle), so its K_DL was the slope of a 123 mV segment. Near the lock point there the line's rising and falling delays ring by about 60 ps with a period of 8 to 9 cycles and their mean by about 15 ps, so five read cycles leave K_DL uncertain by some 15%. An earlier run of the present form read -0.92 ns/V there (3.86 MHz), and the lower pair level and the slow-side level ran to their most cycles, which is why this corner takes past 400 s.
+K_DL moves with the way the pair is reached, because the line creeps for tens of cycles after a step. At tt and 105 C the earlier form reached the upper pair level by a 162 mV step from 1.08 V and read -0.75 ns/V. The present form reached it by a 10 mV step and read -0.69 ns/V, and its readings put the slope across the earlier pair's levels (0.838 and 0.918 V) at -0.69 ns/V as well, so the 9% is the settling of the earlier upper level, not the pair's place. At ff and -40 C the earlier form's lower fine level never settled (28 ps from cycle to cycle), so its K_DL was the slope of a 123 mV segment. Near the lock point there the line's rising and falling delays ring by about 60 ps with a period of 8 to 9 cycles and their mean by about 15 ps, so five read cycles leave K_DL uncertain by some 15%. A run of an earlier version of the present form read -0.92 ns/V there (3.86 MHz, run cpu-model-ff1), and the lower pair level and the slow-side level ran to their most cycles, which is why this corner takes past 400 s.
 
 relock_ns is the 72 cycles of the exit waits at every corner, because the held filter droops by only a few mV over 1 ms at 105 C. With the pump's longer largest step the pump currents, filter capacitance and trips stay within 0.3% of the earlier form's at ff and -40 C, and reset_ps reads 88.3 against 91.4 ps.
 
@@ -143,6 +143,6 @@ The bench's CPU time is over the 8 minutes it should keep to at every corner: 66
 
 ## Planted fault
 
-`tests/faults/pump_mirror_tenth.patch` draws the pump's bias mirror xm11 at a tenth of its width, as a decimal slip would. signoff applies it to a copy and reruns the loop_bandwidth row at every corner. Applied to a scratch copy of the tree and run there with `signoff sim signoff/kaytap.toml model --corner tt --at temp=105 -j 1` (run cpu-model-fault2-tt105, the bench's present form), it gave a pump current of 17.71 uA (code 01) and a bandwidth of 0.29 MHz against 3.11 MHz unpatched, so loop_bandwidth fails its 2 MHz floor. The relock row does not catch it: the droop over 1 ms is a few mV, so the line is within 5 ps of lock when the exit waits end, and the pump current never enters the relock figure. In the CI run on a clean clone signoff's faults check caught it, together with the logic fault (2 of 2, 940 s).
+`tests/faults/pump_mirror_tenth.patch` draws the pump's bias mirror xm11 at a tenth of its width, as a decimal slip would. signoff applies it to a copy and reruns the loop_bandwidth row at every corner. Applied to a scratch copy of the tree and run there with `signoff sim signoff/kaytap.toml model --corner tt --at temp=105 -j 1` (run cpu-model-fault2-tt105, the bench's present form), it gave a pump current of 17.71 uA (code 01) and a bandwidth of 0.29 MHz against 3.10 MHz unpatched (run cpu-model-tt3), so loop_bandwidth fails its 2 MHz floor. The relock row does not catch it: the droop over 1 ms is a few mV, so the line is within 5 ps of lock when the exit waits end, and the pump current never enters the relock figure. In the CI run on a clean clone signoff's faults check caught it, together with the logic fault (2 of 2, 940 s).
 
 `model.recorded_parameters()` is a parameter set typed from the tt run at 105 C above, for benches that need a model without running the blocks. Each band in it holds that run's sound readings.

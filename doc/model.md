@@ -76,7 +76,7 @@ Why the levels must be long was read from waveforms (tt, 27 C, schematic, runs o
 
 The earlier form of the bench read the rising delay alone, with the dcc running, over levels of 10 cycles. On this line that read the dcc's trim and the line's duty ringing, not the delay: band 1 read 945 ps rising against 387 ps falling at the start, the 622 MHz point came out in the wrong band, and tap 0's own interval ran 50 to 67 ps long for six cycles after each step while the dummy stages' delay followed vbn.
 
-It prints bandwidth_mhz (nominal pump code 01) and relock_ns, and the fitted parameters: k_dl_ns_per_v, lock_band, lock_vctl_v, loop_gain, pump_up_ua and pump_dn_ua (code 01) with pump_up_ua_N and pump_dn_ua_N for every code, reset_ps, filter_pf, droop_mv, leak_na, the four trips, each band's delay at the outer trips where its readings span the trip (bandN_delay_low_trip_ps, bandN_delay_high_trip_ps), every sound coarse reading (bandN_levelK_ps, level K of 0.60, 0.475, 0.41 and 0.36 vdd), bandwidth_mhz_codeN, the line's quality figures (line_levels_rejected, line_settling_ps for the largest drift of a sound level, line_wander_ps for the largest cycle-to-cycle spread, line_tap0_duty_error_ps for tap 0's largest duty error under the held trim), and the CPU time of each part (line_cpu_s, pump_cpu_s, hold_cpu_s) and of all (cpu_s). Any failed run, missing figure or unphysical value (a negative current, trips out of order, no band that reaches T/2, a band curve that turns back) ends the bench with exit status 1.
+It prints bandwidth_mhz (nominal pump code 01) and relock_ns, and the fitted parameters: k_dl_ns_per_v, lock_band, lock_vctl_v, loop_gain, pump_up_ua and pump_dn_ua (code 01) with pump_up_ua_N and pump_dn_ua_N for every code, reset_ps, filter_pf, droop_mv, leak_na, the four trips, each band's delay at the outer trips where its readings span the trip (bandN_delay_low_trip_ps, bandN_delay_high_trip_ps), bandwidth_mhz_codeN, the line's quality figures (line_levels_rejected, line_settling_ps for the largest drift of a sound level, line_wander_ps for the largest cycle-to-cycle spread, line_tap0_duty_error_ps for tap 0's largest duty error under the held trim), the count of line levels read (line_levels) and of simulated line cycles (line_cycles), and the CPU time of each part (line_fit_cpu_s for the fit's run, line_bandN_cpu_s for a slow band's run, line_cpu_s for all line runs, pump_cpu_s, hold_cpu_s) and of all (cpu_s). Any failed run, missing figure or unphysical value (a negative current, trips out of order, no band that reaches T/2, a band curve that turns back) ends the bench with exit status 1.
 
 ## Relock
 

@@ -43,12 +43,21 @@ A slow line (e > 0) gets up pulses, a higher vctl and a shorter delay, because K
 
 ## Bench `model`
 
-`python3 -m kaytap.modelbench` runs under signoff with the corner's header and every block's netlist. It makes seven ngspice runs.
+`python3 -m kaytap.modelbench` runs under signoff with the corner's header and every block's netlist. It makes three ngspice runs.
 
-1. `benches/model_line.sp` in bands 0 and 1, which hold the 622 MHz point at every corner: the line, its bias, the reference path and the top level's tap loads at 622 MHz, with vctl stepped down through 0.60, 0.475, 0.41 and 0.36 vdd. The outer two lie just outside the monitor's nominal trips (0.37 and 0.58 vdd), so each curve spans the trips where the band reaches. The line's delay follows the reference period through its stages' coupling (band 1 at ff and 105 C read 855 ps at 450 MHz and 742 ps at 622 MHz at one vctl), so both run at 622 MHz. The slow bands run only with `--bands 0,1,2,3`, at 320 and 240 MHz, for recording parameter sets; they cost most of the line runs' time and the rows do not use them.
-2. The same deck in the band that takes T/2 first between the nominal search trips, at 622 MHz, from its nearest level above the lock point to 40 mV either side of it, so that K_DL at 622 MHz is read across the lock point. A fine level that never settles (at ff the line wanders by up to 27 ps from cycle to cycle there) is left out with its reason, and the curve falls back on the band's other levels at 622 MHz, so K_DL there is the slope between them.
-3. `benches/model_pump.sp`: four pumps, one a code, each on its own bias core, with vctl held at the lock point (100 ns up, then 100 ns down, the last 40 ns of each averaged); a PFD and pump on 16 coincident clocks for the reset time; a pump and the real filter for C; and the monitor, instanced from the ports that the netlist gives it (with the search input at 0 and at 1 where it has one).
-4. `benches/hold.sp`: the held filter for 1 ms at the run's temperature. The bench takes the hold bench's deck and replaces its own kit and cell includes with the run's.
+1. `benches/model_line.sp`, one run in ngspice's pipe mode: the line, its bias, the reference path and the top level's tap loads at 622 MHz. The bench stops the transient, sets the band and vctl with `alter` and resumes, so every level is placed from the readings before it. The line's delay follows the reference period through its stages' coupling (band 1 at ff and 105 C read 855 ps at 450 MHz and 742 ps at 622 MHz at one vctl), so every level of the fit is read at 622 MHz. The levels go as follows.
+
+    | Level | Band | vctl | Held |
+    |---|---|---|---|
+    | fast end | 0 | 0.60 vdd, from the operating point | 6 cycles |
+    | slow end | 0 | 0.36 vdd, just below the nominal low trip | 12 cycles |
+    | first lock-band level | 0 where the slow end reads T/2 or more, else 1 | 100 mV above the predicted lock point | 8 cycles |
+    | pair | lock band | 40 mV either side of the lock point that the first level gives, the faster one first | 12 to 18 cycles |
+    | slow side | lock band | where the loop's start lies, only if the pair does not reach 65 ps slow | 12 to 18 cycles |
+
+    Each level is held for the cycles in the table and then read over five more. A pair or slow-side level that has not settled (its last two read cycles more than 1 ps from its first two, and more than half their spread) is held two cycles longer at a time, up to 18 cycles after a small step and 22 after a large one, where the usual 5 ps test of the line readings below decides. The two band 0 levels and the first lock-band level are read once after their cycles. Their mean delay places the next level even where it has not settled, and only a settled reading of band 0 enters its curve. The first lock-band level places the pair and is left out of the curve. Both pair levels are then reached from the fast side. After a step of 80 mV the line still creeps by about 0.4 ps a cycle after 12 cycles (tt, 105 C), so a pair reached from opposite sides, or by very unequal steps, reads a slope biased by several percent. A sound pair reading is reused where it lies within 12 mV of a pair level, and a pair that turns out more than 100 mV wide around the lock point is read once more around it. The lock point is predicted from band 0's two readings, with band 1 taken as 1.2 times band 0's delay at one vctl (1.17 to 1.25 in the earlier runs at ss and ff). The first lock-band level then gives the pair's centre along 1.35 times band 0's slope from end to end, as the lock band's slope near lock was 1.2 to 1.5 times that at tt, ss and ff. Where the pair still misses the lock point, it is placed again from every reading of the band, settled or not. Band 1 is not read at all where band 0 holds the lock point, and the slow bands run only with `--bands 0,1,2,3`, each in a run of its own at 320 and 240 MHz through 0.60, 0.475, 0.41 and 0.36 vdd, for recording parameter sets.
+2. `benches/model_pump.sp`: four pumps, one a code, each on its own bias core, with vctl held at the lock point (100 ns up, then 100 ns down, the last 40 ns of each averaged); a PFD and pump on 16 coincident clocks for the reset time; a pump and the real filter for C; and the monitor, instanced from the ports that the netlist gives it (with the search input at 0 and at 1 where it has one). Its steps may grow to 200 ps once the clocks stop, because the rest of the deck moves slowly.
+3. `benches/hold.sp`: the held filter for 1 ms at the run's temperature. The bench takes the hold bench's deck and replaces its own kit and cell includes with the run's.
 
 ### Line readings
 
@@ -67,7 +76,7 @@ Why the levels must be long was read from waveforms (tt, 27 C, schematic, runs o
 
 The earlier form of the bench read the rising delay alone, with the dcc running, over levels of 10 cycles. On this line that read the dcc's trim and the line's duty ringing, not the delay: band 1 read 945 ps rising against 387 ps falling at the start, the 622 MHz point came out in the wrong band, and tap 0's own interval ran 50 to 67 ps long for six cycles after each step while the dummy stages' delay followed vbn.
 
-It prints bandwidth_mhz (nominal pump code 01) and relock_ns, and the fitted parameters: k_dl_ns_per_v, lock_band, lock_vctl_v, loop_gain, pump_up_ua and pump_dn_ua (code 01) with pump_up_ua_N and pump_dn_ua_N for every code, reset_ps, filter_pf, droop_mv, leak_na, the four trips, each band's delay at the outer trips where its readings span the trip (bandN_delay_low_trip_ps, bandN_delay_high_trip_ps), every sound coarse reading (bandN_levelK_ps, level K of 0.60, 0.475, 0.41 and 0.36 vdd), bandwidth_mhz_codeN, the line's quality figures (line_levels_rejected, line_settling_ps for the largest drift of a sound level, line_wander_ps for the largest cycle-to-cycle spread, line_tap0_duty_error_ps for tap 0's largest duty error under the held trim), and the CPU time of each part (line_cpu_s, pump_cpu_s, hold_cpu_s) and of all (cpu_s). Any failed run, missing figure or unphysical value (a negative current, trips out of order, no band that reaches T/2, a band curve that turns back) ends the bench with exit status 1.
+It prints bandwidth_mhz (nominal pump code 01) and relock_ns, and the fitted parameters: k_dl_ns_per_v, lock_band, lock_vctl_v, loop_gain, pump_up_ua and pump_dn_ua (code 01) with pump_up_ua_N and pump_dn_ua_N for every code, reset_ps, filter_pf, droop_mv, leak_na, the four trips, each band's delay at the outer trips where its readings span the trip (bandN_delay_low_trip_ps, bandN_delay_high_trip_ps), bandwidth_mhz_codeN, the line's quality figures (line_levels_rejected, line_settling_ps for the largest drift of a sound level, line_wander_ps for the largest cycle-to-cycle spread, line_tap0_duty_error_ps for tap 0's largest duty error under the held trim), the count of line levels read (line_levels) and of simulated line cycles (line_cycles), and the CPU time of each part (line_fit_cpu_s for the fit's run, line_bandN_cpu_s for a slow band's run, line_cpu_s for all line runs, pump_cpu_s, hold_cpu_s) and of all (cpu_s). Any failed run, missing figure or unphysical value (a negative current, trips out of order, no band that reaches T/2, a band curve that turns back) ends the bench with exit status 1.
 
 ## Relock
 
@@ -79,17 +88,24 @@ relock_ns starts from lock at the lock point, moves vctl by the droop measured o
 
 ## Results
 
-Figures of bench `model` on the present line, fitted to schematic benches, from the CI run of `signoff run signoff/kaytap.toml` on a clean clone (the same runs as `signoff sim signoff/kaytap.toml model --corner C`). signoff runs each corner at its own temperature for loop_bandwidth and again at 105 C for relock.
+Figures of bench `model` on the present line, fitted to schematic benches, from `signoff sim signoff/kaytap.toml model --corner C -j 1` (runs cpu-model-tt3, cpu-model-ss4, cpu-model-ff3 with `--at temp=-40` and cpu-model-ff105 with `--at temp=105`), one run at a time on a machine shared with other runs. The CI column is the clean-clone CI run of `signoff run signoff/kaytap.toml`, with the bench's earlier form of separate coarse and lock runs.
 
 | Figure | tt, 27 C | tt, 105 C | ss, 105 C | ff, -40 C | ff, 105 C |
 |---|---|---|---|---|---|
-| bandwidth_mhz (code 01) | 3.38 | 3.40 | 2.71 | 3.38 | 4.49 |
-| relock_ns | 117.4 | 117.4 | 117.4 | 117.4 | 117.4 |
-| lock_band, lock_vctl_v | 1, 0.862 | 1, 0.878 | 0, 0.772 | 1, 0.870 | 1, 0.812 |
-| k_dl_ns_per_v | -0.91 | -0.75 | -0.82 | -0.80 | -0.69 |
-| cpu_s | 453 | 399 | 361 | 978 | 461 |
+| bandwidth_mhz (code 01) | 3.30 | 3.10 | 2.66 | 4.55 | 4.41 |
+| bandwidth_mhz in CI | 3.38 | 3.40 | 2.71 | 3.38 | 4.49 |
+| relock_ns (CI the same) | 117.4 | 117.4 | 117.4 | 117.4 | 117.4 |
+| lock_band, lock_vctl_v | 1, 0.864 | 1, 0.881 | 0, 0.775 | 1, 0.872 | 1, 0.811 |
+| k_dl_ns_per_v (CI) | -0.89 (-0.91) | -0.69 (-0.75) | -0.80 (-0.82) | -1.08 (-0.80) | -0.68 (-0.69) |
+| line_cycles | 107 | 105 | 113 | 111 | 101 |
+| cpu_s (line, pump, hold) | 218 (191, 24, 3) | 201 (181, 16, 3) | 186 (161, 22, 3) | 449 (420, 23, 6) | 194 (170, 20, 3) |
+| cpu_s in CI | 453 | 399 | 361 | 978 | 461 |
 
-At ff and -40 C the fine level at 0.830 V never settled (its delay still moved 25 ps over the read cycles, 28 ps from cycle to cycle), so K_DL there is the slope between the band's other levels at 622 MHz. relock_ns is the 72 cycles of the exit waits at every corner, because the held filter droops by only a few mV over 1 ms at 105 C. With the pump fault planted (the bias mirror at a tenth of its width) the pump falls to about 18 uA and the bandwidth to about 0.4 MHz at tt and 105 C (run of the bench's earlier form on a patched copy), below the 2 MHz row.
+The CPU time of the earlier form at ff and -40 C, from the same command on the same machine (run cpu-model-ff-base), was 1093 s: 329 s for band 0's four levels, 397 s for band 1's, 302 s for the lock band's second run, 60 s for the pump deck and 6 s for the hold deck. It gave 3.38 MHz as in CI.
+
+K_DL moves with the way the pair is reached, because the line creeps for tens of cycles after a step. At tt and 105 C the earlier form reached the upper pair level by a 162 mV step from 1.08 V and read -0.75 ns/V. The present form reached it by a 10 mV step and read -0.69 ns/V, and its readings put the slope across the earlier pair's levels (0.838 and 0.918 V) at -0.69 ns/V as well, so the 9% is the settling of the earlier upper level, not the pair's place. At ff and -40 C the earlier form's lower fine level never settled (28 ps from cycle to cycle), so its K_DL was the slope of a 123 mV segment. Near the lock point there the line's rising and falling delays ring by about 60 ps with a period of 8 to 9 cycles and their mean by about 15 ps, so five read cycles leave K_DL uncertain by some 15%. A run of an earlier version of the present form read -0.92 ns/V there (3.86 MHz, run cpu-model-ff1), and the lower pair level and the slow-side level ran to their most cycles, which is why this corner takes past 400 s.
+
+relock_ns is the 72 cycles of the exit waits at every corner, because the held filter droops by only a few mV over 1 ms at 105 C. With the pump's longer largest step the pump currents, filter capacitance and trips stay within 0.3% of the earlier form's at ff and -40 C, and reset_ps reads 88.3 against 91.4 ps.
 
 The table below is from the bench's earlier form on the previous line, which read all four bands at 622, 450, 320 and 240 MHz and counted relock without the exit waits (so relock_ns read one period). It is kept for the band curves and the line's behaviour it records.
 
@@ -127,6 +143,6 @@ The bench's CPU time is over the 8 minutes it should keep to at every corner: 66
 
 ## Planted fault
 
-`tests/faults/pump_mirror_tenth.patch` draws the pump's bias mirror xm11 at a tenth of its width, as a decimal slip would. signoff applies it to a copy and reruns the loop_bandwidth row at every corner. Applied to a scratch copy of the tree and run there with `signoff sim signoff/kaytap.toml model --corner tt --at temp=105 -j 1` (the bench's earlier form), it gave a pump current of 17.75 uA (code 01) against 189.5 uA unpatched and a bandwidth of 0.41 MHz against 4.38 MHz, below the 2 MHz floor. The relock row does not catch it: the droop over 1 ms is a few mV, so the line is within 5 ps of lock when the exit waits end, and the pump current never enters the relock figure. In the CI run on a clean clone signoff's faults check caught it, together with the logic fault (2 of 2, 940 s).
+`tests/faults/pump_mirror_tenth.patch` draws the pump's bias mirror xm11 at a tenth of its width, as a decimal slip would. signoff applies it to a copy and reruns the loop_bandwidth row at every corner. Applied to a scratch copy of the tree and run there with `signoff sim signoff/kaytap.toml model --corner tt --at temp=105 -j 1` (run cpu-model-fault2-tt105, the bench's present form), it gave a pump current of 17.71 uA (code 01) and a bandwidth of 0.29 MHz against 3.10 MHz unpatched (run cpu-model-tt3), so loop_bandwidth fails its 2 MHz floor. The relock row does not catch it: the droop over 1 ms is a few mV, so the line is within 5 ps of lock when the exit waits end, and the pump current never enters the relock figure. In the CI run on a clean clone signoff's faults check caught it, together with the logic fault (2 of 2, 940 s).
 
 `model.recorded_parameters()` is a parameter set typed from the tt run at 105 C above, for benches that need a model without running the blocks. Each band in it holds that run's sound readings.

@@ -71,6 +71,11 @@ LEVEL_TOLERANCE = 2e-3
 MONOTONIC_SLACK = 2e-12
 HYSTERESIS = 0.02
 LINE_CYCLES = 200
+
+# Steps above about 30 ps leave a few ps of error on every crossing, which the stages' input
+# coupling integrates into a wander of the line's duty and delay (delay line notes, Duty at
+# the lock point), so every line run steps at most 20 ps.
+MAX_STEP = 20e-12
 MARK = "@@kaytap@@"
 SESSION_ERROR = re.compile(r"Command '\w+' failed|interrupted due to error", re.IGNORECASE)
 
@@ -297,7 +302,7 @@ class LineRun:
 
     def _run_to(self, stop, commands):
         if self.time == 0.0:
-            commands += [f"stop when time > {stop:.6e}", f"tran {self.period / 50:.6e} {self.reference.stop_time:.6e}"]
+            commands += [f"stop when time > {stop:.6e}", f"tran {self.period / 50:.6e} {self.reference.stop_time:.6e} 0 {MAX_STEP:.3e}"]
         else:
             commands += ["delete all", f"stop when time > {stop:.6e}", "resume"]
         self.session.send(*commands)

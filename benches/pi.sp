@@ -15,10 +15,10 @@ pi: interpolator code sweep at the line's own 622 MHz point, real tap loads
 .param vdd=1.8
 .param period=1.6077n
 
-* The first pass holds vctl at the middle of the band search window and steps
-* through the bands. The second takes two vctl points in the chosen band, and
-* the third sweeps the code at the vctl found between them.
-.param search=1 bset1=0 bset0=0 vset={0.475*vdd} vdelta=0 buffers=0 phase=0
+* The lock passes run the line in one band with the bench's own loop on vctl,
+* from enable on. The sweep pass starts from the vctl found, holds it from freeze
+* on, and steps the code from start on.
+.param bset1=0 bset0=0 vstart={0.475*vdd} enable={16*period} freeze=1 start=1 buffers=0
 
 * supplies, interpolator A and its buffer measured apart
 vsup vdd 0 {vdd}
@@ -26,21 +26,27 @@ vsupa vdda 0 {vdd}
 vsupo vddo 0 {vdd}
 vbench vddb 0 {vdd}
 
-* vctl: held value and the second pass's step in series
-vhold vhold 0 {vset}
-vrefine vctls vhold pwl(0 0 {7*period} 0 {7*period+50p} {vdelta})
+* Ideal lock of the line. Around every edge of tap 0 the sign of tap 0 plus the
+* sign of tap 4 is nonzero only while tap 4 lags or leads the inverse of tap 0,
+* and the sign of tap 2 gives it the same sense at both edges. Its mean follows
+* the mean of the rising and falling delays less half the period, as the line
+* testbench reads it, and not the swing, and it is quiet at lock. The tap duty
+* still moves in these short runs, so one edge alone would lock to it. About
+* 9 ns of time constant at 0.9 ns/V of line gain.
+vstart vstart 0 {vstart}
+cint vint vstart 10p
+rint vint vstart 1e12
+bpd vint 0 i=0.5m*u(time-{enable})*u({freeze}-time)*(tanh(v(tap0p,tap0n)/5m)+tanh(v(tap4p,tap4n)/5m))*tanh(v(tap2p,tap2n)/5m)
+bctl vctls 0 v=max(min(v(vint), {0.65*vdd}), {0.32*vdd})
 rctl vctls vctl 1k
 
-* band: the first pass's staircase plus the chosen band
-vsb1 sb1 0 pwl(0 0 {12*period} 0 {12*period+50p} {search*vdd})
-vbset1 lb1 sb1 {bset1*vdd}
-vsb0 sb0 0 pwl(0 0 {8*period} 0 {8*period+50p} {search*vdd} {12*period} {search*vdd} {12*period+50p} 0
-+ {16*period} 0 {16*period+50p} {search*vdd})
-vbset0 lb0 sb0 {bset0*vdd}
+* band
+vb1 lb1 0 {bset1*vdd}
+vb0 lb0 0 {bset0*vdd}
 xb1 lb1 band1 vddb 0 bench_level
 xb0 lb0 band0 vddb 0 bench_level
 
-* The buffers are parked in the first two passes, which need only the taps.
+* The buffers are parked in the lock passes, which need only the taps.
 vbuf lbuf 0 {buffers*vdd}
 xbuf lbuf buffer_en vddb 0 bench_level
 
@@ -66,64 +72,65 @@ xconv2 vdd 0 pb logic_high tap2p tap2n tap2_c converter
 xconv3 vdd 0 pb logic_high tap3p tap3n conv3_out converter
 xconv4 vdd 0 pb logic_high tap4n tap4p fb_c converter
 
-* Code of interpolator A, stepped in the third pass while taps 2 and 3 are both
-* high, where the code does not change the current into either output.
+* Code of interpolator A, a new code every two periods from start on. start falls
+* where taps 2 and 3 are both high, so the step does not change the current into
+* either output.
 vc3 l3 0 pwl(0 0
-+ {20*period+phase} 0
-+ {20*period+phase+50p} {vdd})
++ {start+16*period} 0
++ {start+16*period+50p} {vdd})
 vc2 l2 0 pwl(0 0
-+ {12*period+phase} 0
-+ {12*period+phase+50p} {vdd}
-+ {20*period+phase} {vdd}
-+ {20*period+phase+50p} 0
-+ {28*period+phase} 0
-+ {28*period+phase+50p} {vdd})
++ {start+8*period} 0
++ {start+8*period+50p} {vdd}
++ {start+16*period} {vdd}
++ {start+16*period+50p} 0
++ {start+24*period} 0
++ {start+24*period+50p} {vdd})
 vc1 l1 0 pwl(0 0
-+ {8*period+phase} 0
-+ {8*period+phase+50p} {vdd}
-+ {12*period+phase} {vdd}
-+ {12*period+phase+50p} 0
-+ {16*period+phase} 0
-+ {16*period+phase+50p} {vdd}
-+ {20*period+phase} {vdd}
-+ {20*period+phase+50p} 0
-+ {24*period+phase} 0
-+ {24*period+phase+50p} {vdd}
-+ {28*period+phase} {vdd}
-+ {28*period+phase+50p} 0
-+ {32*period+phase} 0
-+ {32*period+phase+50p} {vdd})
++ {start+4*period} 0
++ {start+4*period+50p} {vdd}
++ {start+8*period} {vdd}
++ {start+8*period+50p} 0
++ {start+12*period} 0
++ {start+12*period+50p} {vdd}
++ {start+16*period} {vdd}
++ {start+16*period+50p} 0
++ {start+20*period} 0
++ {start+20*period+50p} {vdd}
++ {start+24*period} {vdd}
++ {start+24*period+50p} 0
++ {start+28*period} 0
++ {start+28*period+50p} {vdd})
 vc0 l0 0 pwl(0 0
-+ {6*period+phase} 0
-+ {6*period+phase+50p} {vdd}
-+ {8*period+phase} {vdd}
-+ {8*period+phase+50p} 0
-+ {10*period+phase} 0
-+ {10*period+phase+50p} {vdd}
-+ {12*period+phase} {vdd}
-+ {12*period+phase+50p} 0
-+ {14*period+phase} 0
-+ {14*period+phase+50p} {vdd}
-+ {16*period+phase} {vdd}
-+ {16*period+phase+50p} 0
-+ {18*period+phase} 0
-+ {18*period+phase+50p} {vdd}
-+ {20*period+phase} {vdd}
-+ {20*period+phase+50p} 0
-+ {22*period+phase} 0
-+ {22*period+phase+50p} {vdd}
-+ {24*period+phase} {vdd}
-+ {24*period+phase+50p} 0
-+ {26*period+phase} 0
-+ {26*period+phase+50p} {vdd}
-+ {28*period+phase} {vdd}
-+ {28*period+phase+50p} 0
-+ {30*period+phase} 0
-+ {30*period+phase+50p} {vdd}
-+ {32*period+phase} {vdd}
-+ {32*period+phase+50p} 0
-+ {34*period+phase} 0
-+ {34*period+phase+50p} {vdd})
++ {start+2*period} 0
++ {start+2*period+50p} {vdd}
++ {start+4*period} {vdd}
++ {start+4*period+50p} 0
++ {start+6*period} 0
++ {start+6*period+50p} {vdd}
++ {start+8*period} {vdd}
++ {start+8*period+50p} 0
++ {start+10*period} 0
++ {start+10*period+50p} {vdd}
++ {start+12*period} {vdd}
++ {start+12*period+50p} 0
++ {start+14*period} 0
++ {start+14*period+50p} {vdd}
++ {start+16*period} {vdd}
++ {start+16*period+50p} 0
++ {start+18*period} 0
++ {start+18*period+50p} {vdd}
++ {start+20*period} {vdd}
++ {start+20*period+50p} 0
++ {start+22*period} 0
++ {start+22*period+50p} {vdd}
++ {start+24*period} {vdd}
++ {start+24*period+50p} 0
++ {start+26*period} 0
++ {start+26*period+50p} {vdd}
++ {start+28*period} {vdd}
++ {start+28*period+50p} 0
++ {start+30*period} 0
++ {start+30*period+50p} {vdd})
 xl3 l3 c3 vddb 0 bench_level
 xl2 l2 c2 vddb 0 bench_level
 xl1 l1 c1 vddb 0 bench_level
@@ -196,86 +203,78 @@ cw_pcn pcn 0 4f
 set num_threads=1
 option method=trap
 
-* first pass: every band at the middle of the window
-tran 50p 32.48n
-let period = 1.6077e-09
-let target = period/2
-let tap0 = v(tap0p) - v(tap0n)
-let tap4 = v(tap4p) - v(tap4n)
-* Only bands 0 and 1 are read. Bands 2 and 3 are far slower than 804 ps at the middle at
-* every corner, and their tap 4 edge can fall past the end of the run.
-let delay = vector(2)
+* Lock passes: bands in order until the loop holds 804 ps inside the clamp, as
+* the band search takes the first band that reaches it. The line's delay still
+* moves by hundreds of ps for about 15 periods after it starts, which would throw
+* the loop to its clamp, so the loop waits 16 periods and then has 32.
+let found = -1
 let band = 0
-while band < 2
-  let from = (4*band + 6.5)*period
-  meas tran t0 when tap0=0 rise=1 td=$&from
-  meas tran t4 when tap4=0 rise=1 td=$&t0
-  let delay[band] = t4 - t0
-  let band = band + 1
-end
-let middle = v(vctl)[length(v(vctl)) - 1]
-let search_delay_ps = 1e12*delay
-echo "line delays in bands 0 and 1 at vctl = $&middle"
-print search_delay_ps
-
-* The band whose delay at the middle lies nearest 804 ps on a log scale wins.
-* The bands scale the tap load, so this is the band whose 804 ps point lies
-* nearest the middle of the window, which the band search prefers.
-let best = 0
-let band = 1
-while band < 2
-  if abs(ln(delay[band]/target)) < abs(ln(delay[best]/target))
-    let best = band
+while band < 4
+  if found < 0
+    let bit1 = floor(band/2)
+    let bit0 = band - 2*bit1
+    alterparam bset1 = $&bit1
+    alterparam bset0 = $&bit0
+    alterparam vstart = 0.855
+    alterparam freeze = 1
+    alterparam start = 1
+    alterparam buffers = 0
+    reset
+    tran 50p 77.17n
+    let period = 1.6077e-09
+    let target = period/2
+    let lo = 0.32*v(vdd)[0]
+    let hi = 0.65*v(vdd)[0]
+    let tap0 = v(tap0p) - v(tap0n)
+    let tap2 = v(tap2p) - v(tap2n)
+    let tap4 = v(tap4p) - v(tap4n)
+    let from = 44*period
+    meas tran t0 when tap0=0 rise=1 td=$&from
+    meas tran t4 when tap4=0 rise=1 td=$&t0
+    meas tran t2 when tap2=0 rise=1 td=$&t0
+    meas tran f0 when tap0=0 fall=1 td=$&from
+    meas tran f4 when tap4=0 fall=1 td=$&f0
+    let held = v(vint)[length(v(vint)) - 1]
+    let mean_delay = (t4 - t0 + f4 - f0)/2
+    let lock_delay_ps = 1e12*mean_delay
+    echo "band $&band: vint $&held V, mean line delay $&lock_delay_ps ps"
+    if abs(mean_delay - target) < 10e-12
+      if held > lo
+        if held < hi
+          let found = band
+          let vlock = held
+          let switch = t2 + 0.5e-9
+          let phase = switch - period*floor(switch/period)
+          set phase_used = "$&phase"
+        end
+      end
+    end
   end
   let band = band + 1
 end
-let bit1 = floor(best/2)
-let bit0 = best - 2*bit1
-let step = 0.04
-if delay[best] < target
-  let step = -0.04
+if found < 0
+  echo "no band holds 804 ps"
+  quit 1
 end
-set band_used = "$&best"
-set middle = "$&middle"
-set step = "$&step"
+let bit1 = floor(found/2)
+let bit0 = found - 2*bit1
+let codestart = 24*period + $phase_used
+let freezeat = 22*period
+set band_used = "$&found"
+set vctl_used = "$&vlock"
 
-* second pass: the middle and one step toward 804 ps, in the chosen band
-alterparam search = 0
+* Sweep pass: the loop starts from the vctl found, runs from period 16 to 22 and
+* then holds vctl, and the code steps every two periods from period 24 on. Each
+* code is read in its second period.
 alterparam bset1 = $&bit1
 alterparam bset0 = $&bit0
-alterparam vdelta = $step
-reset
-tran 50p 21.7n
-let period = 1.6077e-09
-let target = period/2
-let tap0 = v(tap0p) - v(tap0n)
-let tap2 = v(tap2p) - v(tap2n)
-let tap4 = v(tap4p) - v(tap4n)
-let from = 5.5*period
-meas tran t0 when tap0=0 rise=1 td=$&from
-meas tran t4 when tap4=0 rise=1 td=$&t0
-let d1 = t4 - t0
-let from = 11.5*period
-meas tran t0 when tap0=0 rise=1 td=$&from
-meas tran t4 when tap4=0 rise=1 td=$&t0
-meas tran t2 when tap2=0 rise=1 td=$&from
-let d2 = t4 - t0
-let refined = $middle + $step*(target - d1)/(d2 - d1)
-
-* The code changes 0.5 ns after tap 2 rises, while taps 2 and 3 are both high.
-let switch = t2 + 0.5e-9
-let phase = switch - period*floor(switch/period)
-set vctl_used = "$&refined"
-set phase = "$&phase"
-
-* third pass: the code sweep, buffers on
-alterparam vset = $vctl_used
-alterparam vdelta = 0
+alterparam vstart = $vctl_used
+alterparam freeze = $&freezeat
+alterparam start = $&codestart
 alterparam buffers = 1
-alterparam phase = $phase
 reset
 * 5 ps steps: the step is 12.6 ps and DNL needs sub-ps edge times
-tran 5p 59.48n 0 5p
+tran 5p 96.5n 0 5p
 let period = 1.6077e-09
 let tap0 = v(tap0p) - v(tap0n)
 let tap2 = v(tap2p) - v(tap2n)
@@ -288,20 +287,24 @@ let half = v(vdd)[0]/2
 let t = vector(17)
 let spacing = vector(16)
 let offset = vector(16)
+let delays = vector(16)
 let k = 0
 while k < 16
-  let from = (4 + 2*k)*period + $phase
+  * the second period of code k
+  let from = 24*period + $phase_used + (2*k + 1)*period
   meas tran tref when tap2=0 rise=1 td=$&from
   meas tran t3 when tap3=0 rise=1 td=$&tref
   meas tran ta when v(outa)=$&half rise=1 td=$&tref
   meas tran tb when v(outb)=$&half rise=1 td=$&tref
+  meas tran t0 when tap0=0 rise=1 td=$&from
+  meas tran t4 when tap4=0 rise=1 td=$&t0
+  meas tran f0 when tap0=0 fall=1 td=$&from
+  meas tran f4 when tap4=0 fall=1 td=$&f0
   let t[k] = ta - tb
   let spacing[k] = t3 - tref
   let offset[k] = (tb - t3) - (ta - tref)
+  let delays[k] = (t4 - t0 + f4 - f0)/2
   if k = 0
-    meas tran t0 when tap0=0 rise=1 td=$&from
-    meas tran t4 when tap4=0 rise=1 td=$&t0
-    let line_delay = t4 - t0
     meas tran cross0 when pidiff=0 rise=1 td=$&tref
     meas tran fall0 when v(outa)=$&half fall=1 td=$&ta
     meas tran next0 when v(outa)=$&half rise=1 td=$&fall0
@@ -327,8 +330,7 @@ while k < 16
 end
 
 * Each edge of A is taken against the edge of B in the same period, which
-* cancels the slow settling of the line that both see. B at code 0 is then
-* the 16th step at zero.
+* cancels what the line still moves. B at code 0 is then the 16th step at zero.
 let t[16] = 0
 let lsb = (t[16] - t[0])/16
 let dnl = 0
@@ -353,21 +355,26 @@ while k < 16
 end
 let wrap_step_lsb = (t[16] - t[15])/lsb
 let lsb_ps = 1e12*lsb
-let code_delay_ps = 1e12*t
 let tap_spacing_ps = 1e12*mean(spacing)
 let code0_offset_ps = 1e12*mean(offset)
-let line_delay_ps = 1e12*line_delay
+let line_delay_ps = 1e12*mean(delays)
+let line_delay_span_ps = 1e12*(vecmax(delays) - vecmin(delays))
 let tap2_swing_mv = 1e3*swing2
 let tap3_swing_mv = 1e3*swing3
 let pi_swing_code0_mv = 1e3*pispan0
 let pi_swing_code8_mv = 1e3*pispan8
 let pi_current_ua = -1e6*supply_a
 let buffer_current_ua = -1e6*supply_o
-echo code delays against B in ps
-print code_delay_ps
+let k = 0
+while k < 17
+  let code_ps = 1e12*t[k]
+  echo "code $&k: $&code_ps ps against B"
+  let k = k + 1
+end
 echo "band = $band_used"
 echo "vctl_v = $vctl_used"
 echo "line_delay_ps = $&line_delay_ps"
+echo "line_delay_span_ps = $&line_delay_span_ps"
 echo "lsb_ps = $&lsb_ps"
 echo "dnl_lsb = $&dnl"
 echo "inl_lsb = $&inl"

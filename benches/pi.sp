@@ -286,7 +286,6 @@ let smalldiff = v(smallp) - v(smalln)
 let half = v(vdd)[0]/2
 let t = vector(17)
 let spacing = vector(16)
-let offset = vector(16)
 let delays = vector(16)
 let k = 0
 while k < 16
@@ -302,9 +301,9 @@ while k < 16
   meas tran f4 when tap4=0 fall=1 td=$&f0
   let t[k] = ta - tb
   let spacing[k] = t3 - tref
-  let offset[k] = (tb - t3) - (ta - tref)
   let delays[k] = (t4 - t0 + f4 - f0)/2
   if k = 0
+    let code0_offset_ps = 1e12*((tb - t3) - (ta - tref))
     meas tran cross0 when pidiff=0 rise=1 td=$&tref
     meas tran fall0 when v(outa)=$&half fall=1 td=$&ta
     meas tran next0 when v(outa)=$&half rise=1 td=$&fall0
@@ -356,7 +355,6 @@ end
 let wrap_step_lsb = (t[16] - t[15])/lsb
 let lsb_ps = 1e12*lsb
 let tap_spacing_ps = 1e12*mean(spacing)
-let code0_offset_ps = 1e12*mean(offset)
 let line_delay_ps = 1e12*mean(delays)
 let line_delay_span_ps = 1e12*(vecmax(delays) - vecmin(delays))
 let tap2_swing_mv = 1e3*swing2

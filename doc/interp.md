@@ -13,6 +13,8 @@ The interpolator is a Gilbert-weighted cell that forms Vout = x Vlate + (1 - x) 
 
 Exactly 16 units conduct from every pair device at any code, so the split follows the unit count and the gate load on a tap stays the same at every code. Units are repeated rather than widened so that the weights do not depend on the width bins of the models. The two dumps together always carry one tail current, so the dump sits on two load resistors in parallel and stays near the output common mode.
 
+The units are L=0.5. At L=0.15 the share of a unit followed its drain voltage, so the split between output and dump moved with the output swing and the output was no longer the weighted sum of the two taps (failure notes). Each code level drives up to 32 unit gates, whose sources jump when a pair switches. The levels therefore carry 200 fF of MIM to vdd each and come from inverters of W=2 and W=4, which settle them within about 1 ns of a code change, against more than a period with minimum inverters. Without the MIM the levels bounced by the coupled charge and moved the split, which showed as a step pattern on the code bits and as a large step from code 15 to the next tap.
+
 The outputs are 4 kohm of res_high_po to vdd with 50 fF of MIM to vdd. Interpolation is only linear when each pair's contribution still moves for most of the 201 ps between the taps, so the outputs are deliberately slow (about 0.4 ns).
 
 The taps sit at a common mode near 0.8 V, which leaves a DC-coupled pair no room for its tail. Every input is therefore coupled through 72 fF of MIM onto a gate bias of about 0.65 vdd, set by a res_high_po divider, with 45 kohm to each gate. The divider is cut by line_en. With line_en low the tails are off and both outputs rest at vdd.
@@ -37,16 +39,45 @@ Driven alone from an interpolator-like source (edges into 4 kohm and 95 fF, 367 
 
 The buffer draws about 400 uA at tt against 210 uA before, about 1.3 mW more for four.
 
-## Results
 
-The pi testbench runs the line with the loads of the top level: a converter on every tap, the dcc on tap 0, two interpolator pairs on every tap and 8 fF of wire a side. Interpolator A is the 90-degree interpolator on taps 2 and 3, B sits on taps 3 and 4 at code 0 and gives the step after code 15, and C takes the place of the 270-degree interpolator and the tap 4 dummy so that every tap still carries two pairs. The bench finds its own operating point in three passes of one run. The first holds vctl at the middle of the band search window (0.475 vdd) and steps through the four bands, and the band whose delay lies nearest 804 ps on a log scale is chosen. The second takes a secant step of 40 mV in that band, and the third sweeps the code at the vctl found, with the code changed while taps 2 and 3 are both high, where it does not change the current into either output. The bench prints the band, the vctl and the line delay of the third pass, and the split of the DNL: tap_spacing_ps (tap 2 to tap 3), code0_offset_ps (B's delay from tap 3 less A's from tap 2 at code 0), scurve_dnl_lsb (worst step within A's codes 0 to 15) and wrap_step_lsb (B at code 0 less A at code 15). Two extra buffers take copies of A's output at full and 76% swing at code 8 and give buffer_swing_skew_ps.
+## Testbench
 
-No complete run of the new bench has a valid result yet. The first full run at tt (9.7 CPU minutes) picked band 3 because of an indexing error in the band pass, since fixed, so its figures are not recorded here. In that run the first pass read 647, 750 and 811 ps in bands 0, 1 and 2 at 0.855 V, so band 2 is expected at tt. The ss and ff corners have not been run.
+The pi testbench runs the line with the loads of the top level: a converter on every tap, the dcc on tap 0, two interpolator pairs on every tap and 8 fF of wire a side. Interpolator A is the 90-degree interpolator on taps 2 and 3, B sits on taps 3 and 4 at code 0 and gives the step after code 15, and C takes the place of the 270-degree interpolator and the tap 4 dummy so that every tap still carries two pairs.
 
-## DNL split from the interpolator alone
+The line's delay moves by hundreds of ps for about 15 periods after it starts, and its duty for longer, so the bench holds the line at its 622 MHz point with a loop of its own before it reads anything. The loop is an ideal integrator on vctl (10 pF, clamped to 0.32 to 0.65 vdd) fed by a sign detector: around each edge of tap 0 the sign of tap 0 plus the sign of tap 4 is nonzero only while tap 4 is not yet the inverse of tap 0, and the sign of tap 2 gives it the same sense at both edges. Its mean is the mean of the rising and falling line delays less half the period, which is what the line testbench reads, and it does not depend on the swing. The loop is enabled after 16 periods and has a time constant of about 9 ns at tt.
 
-A design deck (not in the configuration) drives 16 interpolators at fixed codes and B from sine taps 45 degrees apart through 2 kohm, each into its own buffer and sampler, at tt. With tap 3 at 0.88 of tap 2's amplitude the crossing steps of the interpolator grow steadily from 6.3 ps at code 0 to 17.5 ps at code 15, and with equal source amplitudes the steps still grow from 9.6 to 16.2 ps (DNL 0.51 LSB at the interpolator crossing, 0.46 LSB at the buffer output). The buffer adds a code-dependent delay of 5 ps or less over the codes. The bow is therefore the interpolator's own, and it does not come from the buffer. A variant with half the tail current, W=8 input pairs and 8 kohm loads, which switches the pairs more fully, bowed the same way (8.2 to 18.1 ps), so it was not kept.
+The bench runs in passes of one ngspice run:
 
-## Shortfalls
+1. Lock passes, one band at a time from band 0, each 48 periods at 50 ps steps. The first band in which the loop holds the mean delay within 10 ps of 804 ps with vctl inside the clamp is taken, as the band search takes the first band that reaches 804 ps.
+2. The sweep pass starts the loop from the vctl found, runs it from period 16 to 22 and then holds vctl. From period 24 on the code of A steps every two periods, changed 0.5 ns after tap 2 rises, while taps 2 and 3 are both high. Each code is read in its second period, at 5 ps steps.
 
-The DNL row has no new figure from the bench yet, and its margin at tt (0.497 LSB before this work) is not improved. The bow of the interpolator on slow taps is still open. The next step is to run the bench at tt, ss and ff and read the split it prints. The bench's CPU time is about 10 minutes a corner at tt, most of it in the code pass at 5 ps steps.
+Every edge of A is taken against B's edge in the same period. The bench prints the band, vctl, line delay and its spread over the sweep, the code delays, dnl_lsb, inl_lsb and the split: tap_spacing_ps (tap 2 to tap 3), code0_offset_ps (B's delay from tap 3 less A's from tap 2 at code 0), scurve_dnl_lsb (worst step within A's codes 0 to 15) and wrap_step_lsb (B at code 0 less A at code 15). Two extra buffers take copies of A's output at full and 76% swing at code 8 and give buffer_swing_skew_ps. If no band holds 804 ps the run stops with an error and prints no figure.
+
+## DNL split on the present line
+
+The first valid run of the earlier bench on the present line read 2.68 LSB at tt (`signoff sim signoff/kaytap.toml pi --corner tt -j 1`, 205 s of CPU, schematic). We reran the same deck with the waveforms written out and read every period of each pass. Almost all of the figure is the bench, which read a line that had not settled.
+
+| part | what the waveforms show |
+|---|---|
+| band and vctl | The first pass held vctl at 0.855 V and read band 0 at period 6 (512 ps) and band 1 at period 10 (2254 ps), while the line's delay still moved between 460 and 4117 ps. It picked band 0, and the secant pass took 654 and 597 ps from periods 5 and 11 and set vctl to 0.960 V. There the line settles at 586 ps with taps 1.04 V pp and 146 ps apart (LSB 8.7 ps), against band 1, 0.864 V and 804 ps on the line testbench. |
+| code 0 to 1 step, 32.1 ps (the 2.68 LSB) | Code 0 was read at period 4 and code 1 at period 6, while the line delay fell from 604 to 500 ps. The tap 2 to tap 3 spacing fell from 148 to 122 ps (+26 ps on the step), B's delay from tap 3 fell from 232.5 to 211.4 ps (+21 ps) and A's delay from tap 2 fell from 241.1 to 226.7 ps (-14 ps). The buffers moved by less than 1 ps. |
+| codes 1 to 4 | Read at periods 6 to 12 of the same settling, with steps of -10 to +5 ps. |
+| interpolator, settled codes 8 to 15 | Steps of 6.6, 8.8, 8.7, 9.2, 9.2, 9.8 and 10.8 ps, and 17.9 ps (2.05 LSB) from code 15 to B, on 1.04 V pp taps at 146 ps. |
+| output buffer | A's buffer delay stayed within 447.0 to 448.3 ps over codes 8 to 15, and the swing skew at code 8 was 2.2 ps. |
+
+At ss the first pass found no tap 4 edge in band 1, and the log of the negative delay stopped the run with "argument out of range".
+
+## Interpolator alone on sine taps
+
+A design deck (not in the configuration) drives 16 interpolators at fixed codes and B from ideal sine taps 201 ps apart at 0.58 V pp, each into 4 fF, and reads the differential output crossings at tt (plain ngspice, schematic, about 4 CPU minutes a run). In a smaller deck of the same kind, against the weighted sum of the code 0 and B waveforms, the crossing of the first cell came 3.3 ps early at code 1, 16.5 ps early at code 8 and 7.6 ps early at code 15, so the cell did not superpose the taps. Two causes were found, the units' output conductance and the bounce of the code levels.
+
+| cell | DNL (LSB) | steps, code 0 to 1 and 15 to B (LSB) |
+|---|---|---|
+| units L=0.15, minimum level inverters (first cell) | 0.42 | 0.77, 1.42 |
+| units L=0.5 | 0.25 | 1.02, 1.25 |
+| units L=1 | 0.32 | 0.99, 1.31 |
+| units L=0.5, 200 fF output MIM | 0.44 | 1.02, 1.44 |
+| units L=0.5, 1 pF ideal on each code level | 0.14 | 1.00, 1.11 |
+| units L=0.5, 200 fF MIM on each code level | 0.14 | 1.00, 1.13 |
+
+With both fixes the steps follow the mild bow of a weighted sum of two sines 45 degrees apart, from 1.08 LSB in the lower middle to 0.86 LSB at code 14. The output swing and the current did not change (565 mV pp at code 0, 223 uA a cell with its bias share).

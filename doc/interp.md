@@ -4,7 +4,7 @@ Each sampling clock passes through an interpolator, which places its edge betwee
 
 ## Interpolator
 
-The interpolator is a Gilbert-weighted cell that forms Vout = x Vlate + (1 - x) Vearly with x = code/16. It has one NMOS pair on the early tap and one on the late tap, each with a constant 100 uA tail mirrored from pb. The code never touches the tails. Instead the drain current of every pair device is split by 16 unit cascodes (W=1 L=0.15) with their gates at the code levels, so the current goes either to the output load or to a dump node.
+The interpolator is a Gilbert-weighted cell that forms Vout = x Vlate + (1 - x) Vearly with x = code/16. It has one NMOS pair on the early tap and one on the late tap, each with a constant 100 uA tail mirrored from pb. The code never touches the tails. Instead the drain current of every pair device is split by 16 unit cascodes (W=1 L=0.5) with their gates at the code levels, so the current goes either to the output load or to a dump node.
 
 | Pair | Always on | Bit k (2^k units) |
 |---|---|---|
@@ -13,7 +13,7 @@ The interpolator is a Gilbert-weighted cell that forms Vout = x Vlate + (1 - x) 
 
 Exactly 16 units conduct from every pair device at any code, so the split follows the unit count and the gate load on a tap stays the same at every code. Units are repeated rather than widened so that the weights do not depend on the width bins of the models. The two dumps together always carry one tail current, so the dump sits on two load resistors in parallel and stays near the output common mode.
 
-The units are L=0.5. At L=0.15 the share of a unit followed its drain voltage, so the split between output and dump moved with the output swing and the output was no longer the weighted sum of the two taps (failure notes). Each code level drives up to 32 unit gates, whose sources jump when a pair switches. The levels therefore carry 200 fF of MIM to vdd each and come from inverters of W=2 and W=4, which settle them within about 1 ns of a code change, against more than a period with minimum inverters. Without the MIM the levels bounced by the coupled charge and moved the split, which showed as a step pattern on the code bits and as a large step from code 15 to the next tap.
+The units are longer than the minimum because at L=0.15 the share of a unit followed its drain voltage, so the split between output and dump moved with the output swing and the output was no longer the weighted sum of the two taps (failure notes). Each code level drives up to 32 unit gates, whose sources jump when a pair switches. The levels therefore carry 200 fF of MIM to vdd each and come from inverters of W=2 and W=4, which settle them within about 1 ns of a code change, against more than a period with minimum inverters. Without the MIM the levels bounced by the coupled charge and moved the split, which showed as a step pattern on the code bits and as a large step from code 15 to the next tap.
 
 The outputs are 4 kohm of res_high_po to vdd with 50 fF of MIM to vdd. Interpolation is only linear when each pair's contribution still moves for most of the 201 ps between the taps, so the outputs are deliberately slow (about 0.4 ns).
 
@@ -81,3 +81,35 @@ A design deck (not in the configuration) drives 16 interpolators at fixed codes 
 | units L=0.5, 200 fF MIM on each code level | 0.14 | 1.00, 1.13 |
 
 With both fixes the steps follow the mild bow of a weighted sum of two sines 45 degrees apart, from 1.08 LSB in the lower middle to 0.86 LSB at code 14. The output swing and the current did not change (565 mV pp at code 0, 223 uA a cell with its bias share).
+
+## Results
+
+Pi testbench on the present line with the cell as it is now, `signoff sim signoff/kaytap.toml pi --corner C -j 1`, schematic (no layout exists):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| band, vctl_v | 1, 0.865 | 0, 0.782 | 1, 0.877 |
+| line_delay_ps (spread over the sweep) | 801.6 (0.9) | 806.4 (1.0) | 801.5 (1.0) |
+| tap2_swing_mv | 593 | 705 | 454 |
+| tap_spacing_ps | 199.4 | 202.9 | 200.7 |
+| lsb_ps | 11.62 | 12.60 | 12.53 |
+| dnl_lsb | 0.399 | 0.444 | 0.172 |
+| inl_lsb | 0.93 | 0.64 | 0.31 |
+| step from code 0 to 1 (LSB) | 0.60 | 1.44 | 0.83 |
+| wrap_step_lsb | 1.23 | 1.25 | 1.04 |
+| code0_offset_ps | -11.5 | -15.8 | 6.7 |
+| pi_swing_code0_mv | 567 | 525 | 569 |
+| buffer_delay_ps | 448.1 | 527.5 | 378.3 |
+| buffer_swing_skew_ps | 2.1 | 4.4 | 1.5 |
+| duty_error_pct | -0.59 | -1.47 | -0.97 |
+| pi_current_ua (A with its bias share) | 221 | 211 | 231 |
+| buffer_current_ua | 398 | 376 | 416 |
+| CPU (s) | 416 | 370 | 619 |
+
+With the L=0.5 units alone, before the code levels had their MIM, the same bench read 0.366 LSB at tt and 0.437 LSB at ss (394 and 319 s of CPU), with wrap steps of 1.33 and 1.40 LSB and a step pattern on bit 3 at ss (0.75 and 1.17 LSB around code 8). The MIM took the wrap step down to 1.23 and 1.25 LSB and the bit pattern away, but the first step at tt went from 0.63 to 0.60 LSB, so the tt figure rose a little.
+
+Where the DNL peaks, the split is now the first step, and it has opposite signs at tt and ss. At ss the taps swing 0.70 V pp and switch the pairs fully, so the pair currents are nearly square, and the output's RC gives the early-heavy codes the larger steps (1.44 LSB from code 0 to 1, falling to about 0.9). At tt the taps swing 0.59 V pp and the pairs switch over much of each edge, and the early-heavy codes get the smaller steps (0.60 LSB, rising to about 1.1). We take that to be the shape of the line's own edges, since ideal sine taps at the same swing give no such rise (previous section), but it has not been read from the tap waveforms yet. At ff (0.45 V pp) every step lies between 0.83 and 1.12 LSB. The buffers add 1.5 to 4.4 ps of swing skew at code 8. code0_offset_ps is the difference between taps 2 and 3 as the AC-coupled pairs see them, and it drops out of the DNL because every code is read against B, which sees tap 3 the same way.
+
+## Shortfalls
+
+The DNL row is met at tt, ss and ff, with 20% margin at tt but only 11% at ss. The remaining error is the edge shape of the line's taps, which the sine deck does not reproduce, so the next step is a design deck driven by the line's own tap waveforms at each corner. Sharper inputs (a limiting stage ahead of each pair) would make the currents square at every corner, which leaves only the output RC's curve, but it costs a stage and its current on every input. The code levels now take about 1 ns to settle after a code change, which does not matter for codes that are set through registers. The bench's lock passes do not model the vctl monitor's trips, only a clamp at 0.32 and 0.65 vdd.

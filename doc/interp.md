@@ -106,7 +106,7 @@ Pi testbench on the present line with the cell as it is now, `signoff sim signof
 | buffer_current_ua | 398 | 376 | 416 |
 | CPU (s) | 416 | 370 | 619 |
 
-With the L=0.5 units alone, before the code levels had their MIM, the same bench read 0.366 LSB at tt and 0.437 LSB at ss (394 and 319 s of CPU), with wrap steps of 1.33 and 1.40 LSB and a step pattern on bit 3 at ss (0.75 and 1.17 LSB around code 8). The MIM took the wrap step down to 1.23 and 1.25 LSB and the bit pattern away, but the first step at tt went from 0.63 to 0.60 LSB, so the tt figure rose a little.
+The first cell on the same bench read 0.608 LSB at tt (the bench run from a copy of the project with that cell, 455 s of CPU), with steps from 0.39 LSB at code 0 to 1.54 LSB from code 15 to B and an INL of 1.63 LSB. Of the 2.68 LSB of the earlier bench, 2.07 LSB was therefore the bench and 0.61 LSB the cell at the right point, and the present cell takes that to 0.40 LSB. With the L=0.5 units alone, before the code levels had their MIM, the same bench read 0.366 LSB at tt and 0.437 LSB at ss (394 and 319 s of CPU), with wrap steps of 1.33 and 1.40 LSB and a step pattern on bit 3 at ss (0.75 and 1.17 LSB around code 8). The MIM took the wrap step down to 1.23 and 1.25 LSB and the bit pattern away, but the first step at tt went from 0.63 to 0.60 LSB, so the tt figure rose a little.
 
 Where the DNL peaks, the split is now the first step, and it has opposite signs at tt and ss. At ss the taps swing 0.70 V pp and switch the pairs fully, so the pair currents are nearly square, and the output's RC gives the early-heavy codes the larger steps (1.44 LSB from code 0 to 1, falling to about 0.9). At tt the taps swing 0.59 V pp and the pairs switch over much of each edge, and the early-heavy codes get the smaller steps (0.60 LSB, rising to about 1.1). We take that to be the shape of the line's own edges, since ideal sine taps at the same swing give no such rise (previous section), but it has not been read from the tap waveforms yet. At ff (0.45 V pp) every step lies between 0.83 and 1.12 LSB. The buffers add 1.5 to 4.4 ps of swing skew at code 8. code0_offset_ps is the difference between taps 2 and 3 as the AC-coupled pairs see them, and it drops out of the DNL because every code is read against B, which sees tap 3 the same way.
 

@@ -65,9 +65,11 @@ MIN_POINTS_PER_CYCLE = 10
 END_ROUNDING = 0.01
 
 # The line runs with pfd_en low for ARM_CYCLES, so the pump holds the start vctl while the taps
-# and the stages' coupling settle (tap 4 gives its first full edges after about 24 cycles at tt).
+# and the stages' coupling settle. The reference starts from rest, and the line's delay rings for
+# about 40 cycles after that (within 1 ps of its settled value from cycle 42 at tt), so the start
+# error is read in the four cycles before pfd_en rises at cycle 44.
 # pfd_en rises at ARM_PHASE of the next period, and the PFD arms on the following falling edge of ref_c.
-ARM_CYCLES = 32
+ARM_CYCLES = 44
 ARM_PHASE = 0.45
 
 # Start check: vctl at time zero must be the start vctl, and the open-loop cycles just before
@@ -80,7 +82,7 @@ START_ERROR_RANGE = (LOCK_OFFSET - 15e-12, LOCK_OFFSET + 15e-12)
 TRANSIENT_OPERATING_POINT = "Transient op started"
 
 # Cycles of the closed run: the open-loop start, the settling of the initial error and the 20
-# lock cycles. vctl comes to rest 80 to 100 cycles after pfd_en rises, so every corner gets 160.
+# lock cycles. vctl comes to rest about 80 cycles after pfd_en rises at tt, so every corner gets 160.
 RUN_CYCLES = 160
 
 

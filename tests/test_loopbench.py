@@ -140,7 +140,7 @@ def run_standin(tmp_path, monkeypatch):
     for name, value in (("SIGNOFF_HEADER", tmp_path / "header.spice"), ("SIGNOFF_NETLIST", tmp_path / "cells.spice"),
                         ("SIGNOFF_DIR", tmp_path / "run"), ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_CORNER", "tt")):
         monkeypatch.setenv(name, str(value))
-    return loopbench.main(["--deck", str(CASES / "loop_standin.sp"), "--cycles", "60"])
+    return loopbench.main(["--deck", str(CASES / "loop_standin.sp"), "--cycles", "80"])
 
 def test_model_hook_sets_the_start_and_prints_the_comparison(tmp_path, monkeypatch, capsys):
     from types import SimpleNamespace
@@ -170,7 +170,7 @@ def test_model_hook_sets_the_start_and_prints_the_comparison(tmp_path, monkeypat
     assert "start_cpu_s" not in printed
     assert calls[0] == ("fit", "tt")
     assert calls[1][0] == "compare" and calls[1][2] == 50 and calls[1][3] == 0
-    assert 56 - loopbench.ARM_CYCLES <= calls[1][1] <= 60 - loopbench.ARM_CYCLES
+    assert 76 - loopbench.ARM_CYCLES <= calls[1][1] <= 80 - loopbench.ARM_CYCLES
 
 
 def test_missing_model_prints_no_comparison(monkeypatch):

@@ -299,6 +299,12 @@ alterparam per = $&pr
 let tstop = nper*pr
 let tstep = pr/50
 let tm = (nper - 2)*pr
+
+* Every run at the 622 MHz period steps at most 10 ps. With the default
+* maximum step of tstep (32 ps) the crossings carry numerical noise of a few
+* ps, which the coupling networks integrate into a duty wander (6 ps of line
+* delay at ff), and the finer steps cost no more CPU time.
+let tmax = 10e-12
 let side = 0
 let it = 0
 while it < 6
@@ -306,7 +312,7 @@ while it < 6
   let vn = va - fa*(vb - va)/(fb - fa)
   alterparam vctl = $&vn
   reset
-  tran $&tstep $&tstop
+  tran $&tstep $&tstop 0 $&tmax
   let x0 = v(t0p) - v(t0n)
   let x4 = v(t4p) - v(t4n)
   meas tran ta when x0=0 rise=1 td=$&const.tm
@@ -345,7 +351,7 @@ while i < 2
   let vq = vk[i]
   alterparam vctl = $&vq
   reset
-  tran $&tstep $&tstop
+  tran $&tstep $&tstop 0 $&tmax
   let x0 = v(t0p) - v(t0n)
   let x4 = v(t4p) - v(t4n)
   meas tran ta when x0=0 rise=1 td=$&const.tm
@@ -369,7 +375,7 @@ let tstop = nfin*pr
 let tm = (nfin - 3)*pr
 alterparam vctl = $&vctl_622
 reset
-tran $&tstep $&tstop
+tran $&tstep $&tstop 0 $&tmax
 let x0 = v(t0p) - v(t0n)
 let x1 = v(t1p) - v(t1n)
 let x2 = v(t2p) - v(t2n)

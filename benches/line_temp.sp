@@ -108,8 +108,9 @@ set num_threads=1
 option method=trap
 
 * The duty of the taps settles within about 70 ns, so the delay is read in
-* the last periods of 50.
-tran 32.16p 80.4n
+* the last periods of 50. Steps of at most 10 ps keep numerical noise out of
+* the crossings, as in the line testbench.
+tran 32.16p 80.4n 0 10p
 let x0 = v(t0p) - v(t0n)
 let x4 = v(t4p) - v(t4n)
 meas tran ta when x0=0 rise=1 td=75.576n

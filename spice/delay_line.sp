@@ -14,20 +14,23 @@ xdummy3 vdd vss pre2p pre2n tap0p tap0n vbn delay_stage
 * A tap's converter and two interpolator pairs load it, at 622 MHz, like about
 * 130 fF in series with the converter's self-biased input, which is a few
 * kohm and follows the nfet corner. An nfet in triode stands in for it, so the
-* load follows the process corners. The dcc input and the wire add 25 fF. The dummies
-* then swing like the taps and tap 0 already carries the settled swing.
+* load follows the process corners. The dcc input and the wire add 25 fF on
+* the first dummy. Tap 0 then carries about the settled swing.
 xcl1p pre1p rl1p sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06 ; 130 fF
 xrl1p rl1p vdd vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.5 ad=0.16 as=0.16 pd=1.68 ps=1.68 ; triode, about 4.2 kohm at tt
 xcw1p pre1p vss sky130_fd_pr__cap_mim_m3_1 w=3.54 l=3.54 ; 25 fF, dcc input and wire
 xcl1n pre1n rl1n sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06 ; 130 fF
 xrl1n rl1n vdd vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.5 ad=0.16 as=0.16 pd=1.68 ps=1.68 ; triode, about 4.2 kohm at tt
 xcw1n pre1n vss sky130_fd_pr__cap_mim_m3_1 w=3.54 l=3.54 ; 25 fF, dcc input and wire
+
+* The second dummy has no 25 fF beside its series branch. Its output then
+* swings a little more than a tap, which sharpens tap 0's edges towards the
+* settled edge of the chain and evens out the stage delays (stage 2 was 2.7 ps
+* fast at ff with the full load).
 xcl2p pre2p rl2p sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06 ; 130 fF
 xrl2p rl2p vdd vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.5 ad=0.16 as=0.16 pd=1.68 ps=1.68 ; triode, about 4.2 kohm at tt
-xcw2p pre2p vss sky130_fd_pr__cap_mim_m3_1 w=3.54 l=3.54 ; 25 fF, dcc input and wire
 xcl2n pre2n rl2n sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06 ; 130 fF
 xrl2n rl2n vdd vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.5 ad=0.16 as=0.16 pd=1.68 ps=1.68 ; triode, about 4.2 kohm at tt
-xcw2n pre2n vss sky130_fd_pr__cap_mim_m3_1 w=3.54 l=3.54 ; 25 fF, dcc input and wire
 
 * line
 xstage1 vdd vss tap0p tap0n tap1p tap1n vbn delay_stage

@@ -14,7 +14,7 @@ Each coupling network turns a duty error into a shift of the next gate's mean an
 
 ## Dummy stages
 
-Tap 0 must carry the swing and duty that every later tap carries. The swing relaxes only slowly towards its loaded value (about half the remaining error is left after each stage), so the dummy stages are loaded like taps. The outputs of the first two carry 130 fF in series with an nfet in triode (W=0.55 L=0.5, gate at vdd), plus 25 fF of MIM. The series branch stands for the converter and two interpolator pairs, and the MIM for the dcc input and the wire. The third dummy drives tap 0 itself. The first dummy takes the buffer's full CMOS swing.
+Tap 0 must carry the swing and duty that every later tap carries. The swing relaxes only slowly towards its loaded value (about half the remaining error is left after each stage), so the dummy stages are loaded like taps. The outputs of the first two carry 130 fF in series with an nfet in triode (W=0.55 L=0.5, gate at vdd), and the first also 25 fF of MIM. The series branch stands for the converter and two interpolator pairs, and the MIM for the dcc input and the wire. The second dummy goes without the MIM, so that tap 0 gets the settled edge as well as about the settled swing (Stage delays at ff). The third dummy drives tap 0 itself. The first dummy takes the buffer's full CMOS swing.
 
 The converter's input is a coupling capacitor into a self-biased inverter, whose input resistance follows the nfet corner, so its load at 622 MHz changes a lot between corners (next section). A res_high_po in the series branch could match it at one corner only. With 3.45 kohm of res_high_po and 8 fF, the dummies were 34 fF lighter than a tap at ff and tap 0 swung 6.3% above the mean of the taps there (failure notes). The triode nfet follows the inverter over the process corners, though not over temperature (Known shortfalls). AC runs at the 622 MHz point of each corner give a dummy output equal to a tap at tt (149 fF, 0.476 mS), and 8 fF and 0.045 mS heavier at ss and 0.04 mS heavier at ff.
 
@@ -55,10 +55,10 @@ In replica_bias a steering pair (W=6 L=0.5) compares vctl with vdd/2 and steers 
 |---|---|---|---|
 | MOS | 196 | 128 | 132 |
 | res_high_po | 28 | 36 | 32 |
-| MIM | 70 | 72 | 72 |
-| total | 294 | 236 | 236 |
+| MIM | 70 | 72 | 70 |
+| total | 294 | 236 | 234 |
 
-The count is of delay_line with its stages and banks. The dummy loads now use four nfets in place of four resistors. The replica bias has 14 MOS, 4 resistors and 1 MIM.
+The count is of delay_line with its stages and banks. The dummy loads now use four nfets in place of four resistors, and the second dummy has lost its two 25 fF capacitors. The replica bias has 14 MOS, 4 resistors and 1 MIM.
 
 ## Swing at the lock point
 
@@ -108,6 +108,25 @@ A single stage, biased from the replica at the corner with its inputs at mid-sup
 
 When the clock stops, the line does not settle at once. With the clock held after 30 periods at ff, band 0 and vctl 1.075 V, the taps kept flipping between about +1.4 and -1.5 V for the 40 ns of the run, and the design before this change does the same. Each coupling network turns a stage's full step into a decaying kick at the next gate, which the next stage amplifies into a full step of the opposite sign, so the chain rings for many coupling time constants. Every stage follows its gates in these runs (stage 2 carries its whole tail on the side its gates select), so this is not a latch. In the loop this matters only if the reference stops while the line is enabled.
 
+## Duty at the lock point
+
+The tt loop run read an error that wandered by about ±30 ps, and ±11 to 16 ps with the dcc's trim held by a source. We split that with open-loop design decks (plain ngspice, schematic), all in band 1 at 622 MHz with vctl and the trim held by sources, reading every reference cycle the high time of tap 0 minus T/2, the line delay D (tap 4 minus tap 0) at the rising and falling crossings and the eight stage delays. The line testbench's netlist ran 150 cycles at tt (vctl 0.8645 V) and ff (0.876 V). The top level ran with the loop testbench's reference and drivers at tt, vctl 0.868 V (where the held-trim loop came to rest) and trim 0.9 V. Each cell gives the peak-to-peak spread over cycles 60 to the end (cycles 40 to 60 for the 60-cycle run):
+
+| run | max step | tap 0 high time | D rising | D falling | any stage delay |
+|---|---|---|---|---|---|
+| line netlist, tt, 150 cycles (line-open-tt) | 10 ps | 0.02 ps | 0.01 ps | 0.02 ps | 0.01 ps |
+| line netlist, ff, 150 cycles (line-open-ff) | 10 ps | 0.01 ps | 0.01 ps | 0.01 ps | 0.01 ps |
+| line netlist, ff, 60 cycles (line-abl-ff-base32) | 32 ps | 2.76 ps | 6.17 ps | 6.08 ps | 3.01 ps |
+| top level, pfd_en low, 160 cycles (line-top-tt-A) | 32 ps | 18.8 ps | 41.0 ps | 37.7 ps | 17.3 ps |
+| top level, PFD and pump running, 160 cycles (line-top-tt-B) | 32 ps | 19.3 ps | 33.4 ps | 28.9 ps | 13.9 ps |
+| top level, pfd_en low, 100 cycles (line-top-tt-A10) | 10 ps | 0.40 ps | 0.72 ps | 0.74 ps | 0.32 ps |
+
+The line has no wander of its own at fixed vctl and trim. What the loop runs showed is numerical. The loop testbench runs `tran` with a step of T/50 and no maximum step, so ngspice steps up to 32 ps, and the crossings then carry errors of a few ps from cycle to cycle. Every coupling network integrates those errors into its gate's mean (stage 1's differential gate mean moved 9 mV peak-to-peak at 32 ps and 0.15 mV at 10 ps), so they show up as a wander of tap 0's duty and of D with no fixed period (the largest spectral lines of tap 0's error lie at 17 and 20 cycles). In the same runs the reference buffer's output high time moved 5.5 ps at 32 ps steps and 0.11 ps at 10 ps, vbn and pb by less than 0.05 mV, and the PFD and pump made no difference. With 10 ps steps the top level took 527 s of CPU for 100 cycles against 466 s for 160 cycles at 32 ps, and the line netlist at ff took 176 s against 208 s for 60 cycles, because ngspice rejects fewer steps.
+
+The line does ring after its start, as described under Latching and Measurement. In the line netlist, whose clock starts without a kick, tap 0's high time is within 1 ps of its settled value from cycle 4 on and D within 1 ps from cycle 20 (tt) or 17 (ff). The top level starts its reference from rest, and there tap 0's high time swings from +163 ps (cycle 3) to -170 ps (cycle 6), overshoots to +14 ps at cycle 20 and is within 0.3 ps of its settled +1.2 ps from cycle 40 on. D is then within 1 ps of its settled 802 ps from cycle 42. So the ring at the start has a period of about 30 cycles and is damped out within 40, and it is not what kept the loop from locking.
+
+The closed loop with the trim held at 0.9 V, run from the loop testbench's deck changed only to a 10 ps maximum step (160 cycles, design run line-loop-held-tt, 14.5 CPU minutes), comes to rest without wander. The loop testbench's own measurement of that run reads locked 1, a phase error of 0.48 ps, a vctl drift of 0.04 mV over the last 20 cycles, errors of -0.84 to -0.18 ps in those cycles and settling at cycle 62. The same deck at the 32 ps step reads locked 0 with errors of -11 to +16 ps and a drift of 2.6 mV. The loop testbench needs the same maximum step before its lock figures can be trusted.
+
 ## Usable vctl window
 
 vctl_monitor sets its trips from a res_high_po divider. The line testbench finds both trips at the corner with a DC sweep of vctl through 1 kohm in 10 mV steps and prints them (vctl_high_trip_v, vctl_low_trip_v). The steps were 5 mV, and at tt the trips moved by 2.5 mV with the coarser sweep. A comparator offset of 20 mV is allowed at each end, so every range figure is taken from the low trip plus 20 mV to the high trip minus 20 mV.
@@ -118,7 +137,7 @@ The line testbench loads every tap as the top level does (next stage, converter,
 
 The clock starts from mid-supply with a quarter-period first phase. The operating point then has both clock chains at the same level, and no coupling capacitor of the line sees a net charge from the first half cycle. Either kick made the duty of tap 4 ring by up to 300 ps over the first 40 ns.
 
-Each band is run at both window edges. Every point runs twice, the second time at twice the delay found by the first, so each delay is read at a period of twice its own value. Those runs are ten periods long, and they read the mean of the rising and falling line delays, which cancels the duty error that is still settling. The 622 MHz point (vctl_622) is then found in the first band that reaches 804 ps by regula falsi at the 1.608 ns period itself, and K_DL comes from runs 10 mV either side of it. The swings, stage delays, common mode and currents are read from a 50-period run at vctl_622, in its last periods.
+Each band is run at both window edges. Every point runs twice, the second time at twice the delay found by the first, so each delay is read at a period of twice its own value. Those runs are ten periods long, and they read the mean of the rising and falling line delays, which cancels the duty error that is still settling. The 622 MHz point (vctl_622) is then found in the first band that reaches 804 ps by regula falsi at the 1.608 ns period itself, and K_DL comes from runs 10 mV either side of it. Every run at the 1.608 ns period steps at most 10 ps, because at the default maximum step (T/50, 32 ps) the crossings carry a few ps of numerical noise, which the coupling networks integrate into a wander of the duty (Duty at the lock point). The swings, stage delays, common mode and currents are read from a 50-period run at vctl_622, in its last periods.
 
 | figure | meaning |
 |---|---|
@@ -150,6 +169,47 @@ The same run on the cross-coupled stage, with the dummies of that time, gave:
 | W=1.0, band 0, 0.80 V | 0.345 0.327 0.317 0.312 0.303 | 7.5% | 1.8 ps |
 | W=1.25, band 0, 0.83 V | 0.426 0.415 0.410 0.409 0.398 | 3.4% | 1.5 ps |
 | W=1.5, band 0, 0.858 V | 0.520 0.518 0.516 0.517 0.504 | 2.1% | 2.9 ps, duty wandering |
+
+## Stage delays at ff
+
+The clean-clone CI run read stage_delay_spread_ps 3.01 at ff: stage 1 rose 2.5 ps slower than the mean of 200.8 ps and stage 2 fell 3.0 ps faster. We split it with 60-cycle design decks of the line testbench's netlist at ff, band 1 and vctl 0.876 V (plain ngspice, schematic), read at cycle 55.
+
+About 0.3 ps of it was numerical. The testbench then stepped up to 32 ps, and at that step the rising and falling delays of one stage differed by up to 1.7 ps and moved by up to 3 ps from cycle to cycle (line-abl-ff-base32). At 10 ps the spread is 2.71 ps with rising and falling delays within 0.05 ps of each other, and at 5 ps it is 2.74 ps, so 10 ps is converged. The testbench now steps at most 10 ps in every run at the 622 MHz period, and so does line_temp.
+
+The rest is the chain, not the tap loads. Leaving a kind of load out of the netlist moves every stage by about the same amount, and the pattern stays (rising delays, ps):
+
+| netlist at ff | stage 1 | stage 2 | stage 3 | stage 4 | spread | tap swing spread |
+|---|---|---|---|---|---|---|
+| every tap load (line-abl-ff-base10) | 203.09 | 198.43 | 200.89 | 202.16 | 2.71 | 1.3% |
+| no interpolators | 199.60 | 194.78 | 197.06 | 198.19 | 2.63 | 3.1% |
+| no converters | 201.00 | 197.12 | 199.28 | 199.51 | 2.11 | 9.3% |
+| no dcc input stages | 193.94 | 189.98 | 191.72 | 193.12 | 2.21 | 1.3% |
+| wire loads only | 195.63 | 193.36 | 195.56 | 195.51 | 1.65 | 12.7% |
+
+The interpolators add 3.5 ps to stages 1 to 3 and 4.0 ps to stage 4 (the dummy interpolator puts both pairs on tap 4), the converters 1.9 to 2.7 ps and the dcc input stages 8.4 to 9.2 ps. The early and late inputs of the interpolators and the converters therefore do not make taps 1 and 2 differ. Stage 2 is 1.7 to 2.5 ps faster than stage 3 in every case, with equal loads on taps 2 and 3.
+
+Split into the coupling network (tap K-1 crossing to gate crossing) and the pair with its load (gate crossing to tap K crossing), with every tap load in place:
+
+| ff, every tap load | dummy 3 (tap 0) | stage 1 | stage 2 | stage 3 | stage 4 |
+|---|---|---|---|---|---|
+| input tap's slope at its crossing (V/ns) | 0.776 | 0.803 | 0.823 | 0.845 | 0.835 |
+| coupling network (ps) | -25.9 | -25.8 | -25.6 | -24.8 | -24.9 |
+| pair and load (ps) | 232.0 | 228.9 | 224.0 | 225.7 | 227.1 |
+| stage delay (ps) | 206.1 | 203.1 | 198.4 | 200.9 | 202.2 |
+| output swing (V pp) | 0.447 | 0.445 | 0.446 | 0.448 | 0.439 |
+
+The taps' edges sharpen along the line (0.776 V/ns on the second dummy's output, 0.803 on tap 0 and 0.845 on tap 2) while their swings stay within 1%. So tap 0 carries the settled swing but not yet the settled edge, and the stages after it are still relaxing. The delay does not follow the slope at the crossing alone (stage 2 is faster than stage 3 with a slower input edge), so it is the whole edge shape that relaxes, over about three stages. Stage 4 is slow by its heavier tap (Tap loads). The fix is therefore in the dummy stages, which set tap 0's edge. We tried these dummy loads on the same deck (spread in ps, and the swing spread of taps 0 to 4):
+
+| dummy loads | stage delay spread | tap swing spread |
+|---|---|---|
+| as committed, 130 fF series branch and 25 fF on both dummies | 2.71 | 1.3% |
+| second dummy's series capacitor 100 fF | 2.62 | 1.6% |
+| both series capacitors 100 fF | 2.53 | 1.7% |
+| second dummy's series capacitor 100 fF and no 25 fF there | 2.24 | 3.2% |
+| no 25 fF on the second dummy | 2.05 | 2.9% |
+| no 25 fF on either dummy | 2.03 | 4.3% |
+
+Dropping the 25 fF on the second dummy steepens tap 0's edge to 0.832 V/ns and gives stage delays of 202.9, 199.2, 200.7 and 202.1 ps. Tap 0 then swings 3% above the other taps at ff. Dropping it on both dummies gains nothing more on the delays and takes tap 0 to 4.3% above, so only the second dummy lost its 25 fF. Note that a lighter dummy also moves the ss, -40 C crossing the right way, where the dummies were too heavy (Known shortfalls).
 
 ## Results
 

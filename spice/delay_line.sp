@@ -23,14 +23,17 @@ xcl1n pre1n rl1n sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06 ; 130 fF
 xrl1n rl1n vdd vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.5 ad=0.16 as=0.16 pd=1.68 ps=1.68 ; triode, about 4.2 kohm at tt
 xcw1n pre1n vss sky130_fd_pr__cap_mim_m3_1 w=3.54 l=3.54 ; 25 fF, dcc input and wire
 
-* The second dummy has no 25 fF beside its series branch. Its output then
-* swings a little more than a tap, which sharpens tap 0's edges towards the
-* settled edge of the chain and evens out the stage delays (stage 2 was 2.7 ps
-* fast at ff with the full load).
+* The second dummy carries only half of the 25 fF. Its output then swings a
+* little more than a tap, which sharpens tap 0's edges towards the settled
+* edge of the chain and evens out the stage delays (stage 2 was 2.7 ps fast at
+* ff with the full load). Without any of it tap 4 fell 4.3% below the mean
+* swing at ss.
 xcl2p pre2p rl2p sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06 ; 130 fF
 xrl2p rl2p vdd vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.5 ad=0.16 as=0.16 pd=1.68 ps=1.68 ; triode, about 4.2 kohm at tt
+xcw2p pre2p vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 ; 12.5 fF, half the first dummy's
 xcl2n pre2n rl2n sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06 ; 130 fF
 xrl2n rl2n vdd vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.5 ad=0.16 as=0.16 pd=1.68 ps=1.68 ; triode, about 4.2 kohm at tt
+xcw2n pre2n vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 ; 12.5 fF, half the first dummy's
 
 * line
 xstage1 vdd vss tap0p tap0n tap1p tap1n vbn delay_stage

@@ -303,7 +303,7 @@ let tm = (nper - 2)*pr
 * Every run at the 622 MHz period steps at most 10 ps. With the default
 * maximum step of tstep (32 ps) the crossings carry numerical noise of a few
 * ps, which the coupling networks integrate into a duty wander (6 ps of line
-* delay at ff), and the finer steps cost no more CPU time.
+* delay at ff).
 let tmax = 10e-12
 let side = 0
 let it = 0

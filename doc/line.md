@@ -14,7 +14,7 @@ Each coupling network turns a duty error into a shift of the next gate's mean an
 
 ## Dummy stages
 
-Tap 0 must carry the swing and duty that every later tap carries. The swing relaxes only slowly towards its loaded value (about half the remaining error is left after each stage), so the dummy stages are loaded like taps. The outputs of the first two carry 130 fF in series with an nfet in triode (W=0.55 L=0.5, gate at vdd), and the first also 25 fF of MIM. The series branch stands for the converter and two interpolator pairs, and the MIM for the dcc input and the wire. The second dummy goes without the MIM, so that tap 0 gets the settled edge as well as about the settled swing (Stage delays at ff). The third dummy drives tap 0 itself. The first dummy takes the buffer's full CMOS swing.
+Tap 0 must carry the swing and duty that every later tap carries. The swing relaxes only slowly towards its loaded value (about half the remaining error is left after each stage), so the dummy stages are loaded like taps. The outputs of the first two carry 130 fF in series with an nfet in triode (W=0.55 L=0.5, gate at vdd), plus 25 fF of MIM on the first and 12.5 fF on the second. The series branch stands for the converter and two interpolator pairs, and the MIM for the dcc input and the wire. The second dummy carries only half of that MIM, so that tap 0 gets closer to the settled edge as well as the settled swing (Stage delays at ff). The third dummy drives tap 0 itself. The first dummy takes the buffer's full CMOS swing.
 
 The converter's input is a coupling capacitor into a self-biased inverter, whose input resistance follows the nfet corner, so its load at 622 MHz changes a lot between corners (next section). A res_high_po in the series branch could match it at one corner only. With 3.45 kohm of res_high_po and 8 fF, the dummies were 34 fF lighter than a tap at ff and tap 0 swung 6.3% above the mean of the taps there (failure notes). The triode nfet follows the inverter over the process corners, though not over temperature (Known shortfalls). AC runs at the 622 MHz point of each corner give a dummy output equal to a tap at tt (149 fF, 0.476 mS), and 8 fF and 0.045 mS heavier at ss and 0.04 mS heavier at ff.
 
@@ -55,10 +55,10 @@ In replica_bias a steering pair (W=6 L=0.5) compares vctl with vdd/2 and steers 
 |---|---|---|---|
 | MOS | 196 | 128 | 132 |
 | res_high_po | 28 | 36 | 32 |
-| MIM | 70 | 72 | 70 |
-| total | 294 | 236 | 234 |
+| MIM | 70 | 72 | 72 |
+| total | 294 | 236 | 236 |
 
-The count is of delay_line with its stages and banks. The dummy loads now use four nfets in place of four resistors, and the second dummy has lost its two 25 fF capacitors. The replica bias has 14 MOS, 4 resistors and 1 MIM.
+The count is of delay_line with its stages and banks. The dummy loads now use four nfets in place of four resistors. The replica bias has 14 MOS, 4 resistors and 1 MIM.
 
 ## Swing at the lock point
 
@@ -209,7 +209,7 @@ The taps' edges sharpen along the line (0.776 V/ns on the second dummy's output,
 | no 25 fF on the second dummy | 2.05 | 2.9% |
 | no 25 fF on either dummy | 2.03 | 4.3% |
 
-Dropping the 25 fF on the second dummy steepens tap 0's edge to 0.832 V/ns and gives stage delays of 202.9, 199.2, 200.7 and 202.1 ps. Tap 0 then swings 3% above the other taps at ff. Dropping it on both dummies gains nothing more on the delays and takes tap 0 to 4.3% above, so only the second dummy lost its 25 fF. Note that a lighter dummy also moves the ss, -40 C crossing the right way, where the dummies were too heavy (Known shortfalls).
+Dropping the 25 fF on the second dummy steepens tap 0's edge to 0.832 V/ns and gives stage delays of 202.9, 199.2, 200.7 and 202.1 ps, with tap 0 3% above the other taps at ff. Dropping it on both dummies gains nothing more on the delays and takes tap 0 to 4.3% above. The line testbench with the 25 fF dropped on the second dummy read stage_delay_spread_ps 0.86, 1.66 and 2.06 at tt, ss and ff, but tap_swing_spread_pct rose to 4.34 at ss (from 2.46), where tap 0 rose 3% above the mean and tap 4 stayed 4.3% below it (runs line-fix-tt, line-fix-ss and line-fix-ff). We therefore kept half of it, 12.5 fF, on the second dummy. The testbench then reads a stage delay spread of 2.45 ps at ff, 1.03 ps at tt and 1.62 ps at ss, and a swing spread of 1.96, 3.32 and 1.82% (Results).
 
 ## Results
 
@@ -218,47 +218,47 @@ Schematic with junction areas and the real tap loads. The signoff corners are tt
 | figure | tt | ss | ff | ss, -40 C |
 |---|---|---|---|---|
 | vctl_high_trip_v, vctl_low_trip_v (V) | 1.045, 0.655 | 0.995, 0.625 | 1.095, 0.695 | 0.995, 0.625 |
-| ref_min_mhz | 224.7 | 193.9 | 268.9 | 199.4 |
-| ref_max_mhz | 1064.2 | 862.0 | 1244.1 | 891.4 |
-| band_overlap_pct | 25.2 | 17.7 | 34.1 | 23.6 |
-| band 0 (ps) | 470 to 775 | 580 to 937 | 402 to 734 | 561 to 988 |
-| band 1 (ps) | 616 to 1085 | 780 to 1286 | 516 to 1003 | 752 to 1312 |
-| band 2 (ps) | 866 to 1597 | 1092 to 1852 | 733 to 1402 | 1059 to 1831 |
-| band 3 (ps) | 1229 to 2226 | 1521 to 2578 | 1046 to 1860 | 1481 to 2507 |
+| ref_min_mhz | 224.6 | 193.8 | 268.8 | 199.3 |
+| ref_max_mhz | 1063.2 | 861.0 | 1242.5 | 891.2 |
+| band_overlap_pct | 25.2 | 17.7 | 34.0 | 23.6 |
+| band 0 (ps) | 470 to 775 | 581 to 937 | 402 to 736 | 561 to 987 |
+| band 1 (ps) | 617 to 1085 | 781 to 1286 | 516 to 1003 | 752 to 1312 |
+| band 2 (ps) | 867 to 1597 | 1093 to 1852 | 733 to 1401 | 1059 to 1830 |
+| band 3 (ps) | 1230 to 2226 | 1522 to 2579 | 1046 to 1860 | 1480 to 2508 |
 | band at 804 ps | 1 | 0 | 1 | 0 |
-| vctl_622 (V) | 0.864 | 0.781 | 0.876 | 0.810 |
-| k_dl_ns_per_v | -0.92 | -0.89 | -1.13 | -1.94 |
-| tap0_swing_pp_v | 0.578 | 0.698 | 0.447 | 0.407 |
-| tap1_swing_pp_v | 0.580 | 0.703 | 0.447 | 0.449 |
-| tap2_swing_pp_v | 0.582 | 0.710 | 0.450 | 0.472 |
-| tap3_swing_pp_v | 0.585 | 0.714 | 0.453 | 0.483 |
-| tap4_swing_pp_v | 0.571 | 0.685 | 0.445 | 0.468 |
-| stage1 rise, fall (ps) | 202.0, 201.9 | 203.0, 202.9 | 203.2, 203.1 | 206.5, 205.8 |
-| stage2 rise, fall (ps) | 200.2, 199.9 | 200.6, 200.6 | 198.7, 199.0 | 200.6, 200.1 |
-| stage3 rise, fall (ps) | 201.6, 201.5 | 200.9, 201.1 | 200.8, 201.4 | 201.4, 200.9 |
-| stage4 rise, fall (ps) | 201.3, 201.7 | 200.5, 200.8 | 201.6, 203.0 | 201.2, 200.9 |
-| tap_swing_spread_pct | 1.38 | 2.46 | 1.03 | 10.66 |
-| stage_delay_spread_ps | 1.32 | 1.69 | 2.67 | 4.31 |
-| tap0_high_ps | 804.0 | 804.0 | 801.3 | 804.1 |
-| line current at 804 ps (mA) | 1.45 | 1.21 | 1.27 | 0.80 |
-| bias core, replica and monitor (mA) | 0.166 | 0.146 | 0.171 | 0.103 |
+| vctl_622 (V) | 0.864 | 0.781 | 0.876 | 0.809 |
+| k_dl_ns_per_v | -0.93 | -0.88 | -1.13 | -1.92 |
+| tap0_swing_pp_v | 0.589 | 0.718 | 0.454 | 0.421 |
+| tap1_swing_pp_v | 0.584 | 0.713 | 0.449 | 0.455 |
+| tap2_swing_pp_v | 0.582 | 0.713 | 0.448 | 0.473 |
+| tap3_swing_pp_v | 0.583 | 0.715 | 0.449 | 0.482 |
+| tap4_swing_pp_v | 0.570 | 0.685 | 0.440 | 0.465 |
+| stage1 rise, fall (ps) | 202.1, 202.2 | 202.9, 202.9 | 203.2, 203.2 | 206.3, 206.3 |
+| stage2 rise, fall (ps) | 200.3, 200.3 | 200.8, 200.8 | 198.8, 198.9 | 200.4, 200.4 |
+| stage3 rise, fall (ps) | 201.4, 201.4 | 200.9, 200.9 | 201.0, 201.0 | 200.9, 201.0 |
+| stage4 rise, fall (ps) | 201.6, 201.6 | 200.7, 200.7 | 202.2, 202.1 | 201.1, 201.1 |
+| tap_swing_spread_pct | 1.96 | 3.32 | 1.82 | 8.20 |
+| stage_delay_spread_ps | 1.03 | 1.62 | 2.45 | 4.17 |
+| tap0_high_ps | 804.0 | 804.1 | 804.0 | 804.1 |
+| line current at 804 ps (mA) | 1.45 | 1.21 | 1.26 | 0.80 |
+| bias core, replica and monitor (mA) | 0.165 | 0.146 | 0.171 | 0.103 |
 | tap common mode at 804 ps (V) | 0.64 | 0.65 | 0.71 | 0.51 |
-| tap_swing_min_pp_v (band ends) | 0.37 | 0.52 | 0.29 | 0.25 |
+| tap_swing_min_pp_v (band ends) | 0.38 | 0.53 | 0.29 | 0.25 |
 | tail_margin_mv (least at the band ends) | 65.4 | 8.2 | 122.6 | 48.5 |
-| tap 4 over tap 0 at the slow ends, bands 0 to 3 | 0.92 0.96 0.99 1.00 | 0.97 1.00 1.02 1.02 | 0.91 0.98 1.00 1.00 | 1.21 1.20 1.15 1.07 |
+| tap 4 over tap 0 at the slow ends, bands 0 to 3 | 0.89 0.94 0.98 0.99 | 0.94 0.98 1.01 1.01 | 0.89 0.95 0.98 0.99 | 1.16 1.17 1.12 1.05 |
 
 Commands, from the project root (CPU minutes in brackets):
 
-    signoff sim signoff/kaytap.toml line --corner tt -j 1                  (8.4)
-    signoff sim signoff/kaytap.toml line --corner ss -j 1                  (8.0)
-    signoff sim signoff/kaytap.toml line --corner ff -j 1                  (16.8)
-    signoff sim signoff/kaytap.toml line --corner ss --at temp=-40 -j 1    (7.9)
+    signoff sim signoff/kaytap.toml line --corner tt -j 1                  (11.6)
+    signoff sim signoff/kaytap.toml line --corner ss -j 1                  (9.0)
+    signoff sim signoff/kaytap.toml line --corner ff -j 1                  (17.4)
+    signoff sim signoff/kaytap.toml line --corner ss --at temp=-40 -j 1    (10.1)
 
-The same command on the design before this change gave tap_swing_spread_pct of 10.99 (tt), 3.70 (ss) and 13.79 (ff), with band 0 picked at every corner and vctl_622 at 0.751, 0.814 and 0.808 V. The ref_min, ref_max and band_overlap rows are met at all four points, and tap_swing and stage_delay at tt, ss and ff.
+The 10 ps maximum step costs about 3 CPU minutes a corner. Before the change of the second dummy and the step, the same commands gave stage_delay_spread_ps 1.32, 1.69 and 2.67 and tap_swing_spread_pct 1.38, 2.46 and 1.03 at tt, ss and ff, and 4.31 ps and 10.66% at the ss crossing. The ref_min, ref_max and band_overlap rows are met at all four points, and tap_swing and stage_delay at tt, ss and ff.
 
-With a = Icp |K_DL| / C, Icp = 150 uA and C = 4 pF, K_DL gives a = 0.035 at tt, 0.033 at ss and 0.042 at ff (0.073 at the ss crossing).
+With a = Icp |K_DL| / C, Icp = 150 uA and C = 4 pF, K_DL gives a = 0.035 at tt, 0.033 at ss and 0.042 at ff (0.072 at the ss crossing).
 
-In the CI run of the committed design on a clean clone, after the dcc was resized, the line bench read stage_delay spreads of 1.34, 1.67 and 3.01 ps and tap_swing spreads of 1.38, 2.46 and 0.90% at tt, ss and ff. At ff stage 1 rises 2.5 ps slower and stage 2 falls 3.0 ps faster than the mean of 200.8 ps, so the row misses there by 0.01 ps. That split is not taken further yet, and the row is listed.
+In the CI run on a clean clone of the design before this change, after the dcc was resized, the line testbench read stage_delay spreads of 1.34, 1.67 and 3.01 ps at tt, ss and ff, so the row missed at ff by 0.01 ps (Stage delays at ff gives the split and the fix).
 
 ## Temperature
 
@@ -266,21 +266,21 @@ With band 1, vctl fixed at 0.8645 V (the typical 622 MHz point) and a 1.608 ns p
 
 | temp | line_delay_ps (rising) | falling |
 |---|---|---|
-| -40 C | 807.5 | 806.6 |
-| 27 C | 806.3 | 803.9 |
-| 105 C | 819.1 | 817.7 |
+| -40 C | 806.4 | 806.5 |
+| 27 C | 804.6 | 804.7 |
+| 105 C | 817.8 | 817.9 |
 
-    signoff sim signoff/kaytap.toml line_temp --corner tt --at temp=-40 -j 1    (1.9 CPU minutes)
-    signoff sim signoff/kaytap.toml line_temp --corner tt --at temp=27 -j 1     (1.4)
-    signoff sim signoff/kaytap.toml line_temp --corner tt --at temp=105 -j 1    (1.2)
+    signoff sim signoff/kaytap.toml line_temp --corner tt --at temp=-40 -j 1    (2.3 CPU minutes)
+    signoff sim signoff/kaytap.toml line_temp --corner tt --at temp=27 -j 1     (3.1)
+    signoff sim signoff/kaytap.toml line_temp --corner tt --at temp=105 -j 1    (2.8)
 
-The line is slowest hot, and over -40 to 105 C it moves by about 13 ps, about 14 mV of vctl at the typical K_DL. At tt the 622 MHz point sits 190 mV above the window's low edge and 160 mV below its high edge, so the drift is small against the band's reserve. The monitor's search trips keep 35 mV in reserve at either end when a band is chosen.
+The rising and falling delays now agree within 0.1 ps, where the 32 ps step left up to 2.4 ps between them. The line is slowest hot, and over -40 to 105 C it moves by about 13 ps, about 14 mV of vctl at the typical K_DL. At tt the 622 MHz point sits 190 mV above the window's low edge and 160 mV below its high edge, so the drift is small against the band's reserve. The monitor's search trips keep 35 mV in reserve at either end when a band is chosen.
 
 ## Known shortfalls
 
-- At the ss crossing (ss, -40 C) tap_swing is 10.7% and stage_delay 4.3 ps. The 622 MHz point lies in band 0 there at only 0.80 mA of line current (K_DL -1.94 ns/V), where the stage limits softly, and tap 0 swings 16% below tap 3 because the dummy loads are too heavy in that corner. An AC run at the point gives a dummy output of 128 fF and 0.444 mS against 101 fF and 0.287 mS for a tap: the converter's inverter is weak at ss and cold, while the triode nfet of the dummy load is at its lowest resistance when cold. A dummy load that follows the inverter in temperature as well as in process is still needed.
-- Tap 4 carries about 5 fF and 0.01 mS more than taps 1 to 3 (the dummy interpolator has both inputs on it), and it is the lowest tap at tt, ss and ff (1 to 2.5% under the mean).
-- At ff stage 1 is the slowest stage (203.1 ps) and stage 2 the fastest (198.7 ps), which leaves stage_delay at 2.67 ps against 3 ps. The pattern was the same before this change (2.99 ps).
+- At the ss crossing (ss, -40 C) tap_swing is 8.2% and stage_delay 4.2 ps. The 622 MHz point lies in band 0 there at only 0.80 mA of line current (K_DL -1.92 ns/V), where the stage limits softly, and tap 0 swings 13% below tap 3 because the dummy loads are too heavy in that corner (16% before the second dummy lost half of its 25 fF). An AC run at the point gives a dummy output of 128 fF and 0.444 mS against 101 fF and 0.287 mS for a tap: the converter's inverter is weak at ss and cold, while the triode nfet of the dummy load is at its lowest resistance when cold. A dummy load that follows the inverter in temperature as well as in process is still needed.
+- Tap 4 carries about 5 fF and 0.01 mS more than taps 1 to 3 (the dummy interpolator has both inputs on it), and it is the lowest tap at tt, ss and ff (1.8 to 3.3% under the mean).
+- At ff stage 1 is still the slowest stage (203.2 ps) and stage 2 the fastest (198.8 ps), which leaves stage_delay at 2.45 ps against 3 ps. Tap 0 does not yet carry the settled edge of the chain, and a lighter second dummy that would give it also raises tap 0's swing (Stage delays at ff). A dummy chain that delivers both the settled swing and the settled edge is still needed.
 - The tail margin at ss is 8.2 mV at band 0's fast end (11.5 mV with the former 1.5 plus 6 Iu and the former bank).
-- The swing still falls towards tap 4 at the slow ends of bands 0 and 1 at tt and ff (tap 4 over tap 0 0.91 to 0.98, ten-period runs). The 622 MHz point is away from those ends at the signoff corners, but a die or temperature that puts it at a band's slow end locks at a low current.
-- K_DL at the 622 MHz point ranges from -0.89 ns/V (ss) to -1.13 ns/V (ff), and -1.94 ns/V at the ss crossing, so the loop gain varies by about 2.2 to 1 across the four points.
+- The swing still falls towards tap 4 at the slow ends of bands 0 and 1 at tt and ff (tap 4 over tap 0 0.89 to 0.95, ten-period runs). The 622 MHz point is away from those ends at the signoff corners, but a die or temperature that puts it at a band's slow end locks at a low current.
+- K_DL at the 622 MHz point ranges from -0.88 ns/V (ss) to -1.13 ns/V (ff), and -1.92 ns/V at the ss crossing, so the loop gain varies by about 2.2 to 1 across the four points.

@@ -123,7 +123,7 @@ The tt loop run read an error that wandered by about ±30 ps, and ±11 to 16 ps 
 
 The line has no wander of its own at fixed vctl and trim. What the loop runs showed is numerical. The loop testbench runs `tran` with a step of T/50 and no maximum step, so ngspice steps up to 32 ps, and the crossings then carry errors of a few ps from cycle to cycle. Every coupling network integrates those errors into its gate's mean (stage 1's differential gate mean moved 9 mV peak-to-peak at 32 ps and 0.15 mV at 10 ps), so they show up as a wander of tap 0's duty and of D with no fixed period (the largest spectral lines of tap 0's error lie at 17 and 20 cycles). In the same runs the reference buffer's output high time moved 5.5 ps at 32 ps steps and 0.11 ps at 10 ps, vbn and pb by less than 0.05 mV, and the PFD and pump made no difference. With 10 ps steps the top level took 527 s of CPU for 100 cycles against 466 s for 160 cycles at 32 ps, and the line netlist at ff took 176 s against 208 s for 60 cycles, because ngspice rejects fewer steps.
 
-The line does ring after its start, as described under Latching and Measurement. In the line netlist, whose clock starts without a kick, tap 0's high time is within 1 ps of its settled value from cycle 4 on and D within 1 ps from cycle 20 (tt) or 17 (ff). The top level starts its reference from rest, and there tap 0's high time swings from +163 ps (cycle 3) to -170 ps (cycle 6), overshoots to +14 ps at cycle 20 and is within 0.3 ps of its settled +1.2 ps from cycle 40 on. D is then within 1 ps of its settled 802 ps from cycle 42. So the ring at the start has a period of about 30 cycles and is damped out within 40, and it is not what kept the loop from locking.
+The line does ring after its start, as described under Latching and Measurement. In the line netlist, whose clock starts without a kick, tap 0's high time is within 1 ps of its settled value from cycle 4 on at tt and from cycle 33 at ff, and D within 1 ps from cycle 20 (tt) or 39 (ff). The top level starts its reference from rest, and there tap 0's high time swings from +163 ps (cycle 3) to -170 ps (cycle 6), overshoots to +14 ps at cycle 20 and is within 0.3 ps of its settled +1.2 ps from cycle 40 on. D is then within 1 ps of its settled 802 ps from cycle 42. So the ring at the start has a period of about 30 cycles and is damped out within 40, and it is not what kept the loop from locking.
 
 The closed loop with the trim held at 0.9 V, run from the loop testbench's deck changed only to a 10 ps maximum step (160 cycles, design run line-loop-held-tt, 14.5 CPU minutes), comes to rest without wander. The loop testbench's own measurement of that run reads locked 1, a phase error of 0.48 ps, a vctl drift of 0.04 mV over the last 20 cycles, errors of -0.84 to -0.18 ps in those cycles and settling at cycle 62. The same deck at the 32 ps step reads locked 0 with errors of -11 to +16 ps and a drift of 2.6 mV. The loop with the dcc running behaves the same way. We ran the tt loop run's own deck and start point, changed only to the 10 ps step (design run line-loop-dcc-tt, 11.2 CPU minutes, on the line before the dummy change in Stage delays at ff). The loop testbench's measurement reads locked 1, a phase error of 3.07 ps, a vctl drift of 0.04 mV and errors of -3.44 to -2.76 ps over the last 20 cycles, settled at cycle 66, and tap 0's high time stays at -0.5 to -0.9 ps. At the 32 ps step the same deck oscillated by ±37 ps with a period of about 11 cycles and a drift of 4.0 mV. So the oscillation that kept the tt loop from locking is numerical too. The ff loop run's deck and start point at the 10 ps step (line-loop-dcc-ff, 13.1 CPU minutes, same line) read locked 1, a phase error of 0.88 ps, a drift of 0.04 mV and errors of -1.43 to -0.32 ps over the last 20 cycles, settled at cycle 74, where the 32 ps step gave locked 0 with errors of -29 to +26 ps. The loop testbench needs the same maximum step before its lock figures can be trusted.
 

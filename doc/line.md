@@ -125,7 +125,7 @@ The line has no wander of its own at fixed vctl and trim. What the loop runs sho
 
 The line does ring after its start, as described under Latching and Measurement. In the line netlist, whose clock starts without a kick, tap 0's high time is within 1 ps of its settled value from cycle 4 on at tt and from cycle 33 at ff, and D within 1 ps from cycle 20 (tt) or 39 (ff). The top level starts its reference from rest, and there tap 0's high time swings from +163 ps (cycle 3) to -170 ps (cycle 6), overshoots to +14 ps at cycle 20 and is within 0.3 ps of its settled +1.2 ps from cycle 40 on. D is then within 1 ps of its settled 802 ps from cycle 42. So the ring at the start has a period of about 30 cycles and is damped out within 40, and it is not what kept the loop from locking.
 
-The closed loop with the trim held at 0.9 V, run from the loop testbench's deck changed only to a 10 ps maximum step (160 cycles, design run line-loop-held-tt, 14.5 CPU minutes), comes to rest without wander. The loop testbench's own measurement of that run reads locked 1, a phase error of 0.48 ps, a vctl drift of 0.04 mV over the last 20 cycles, errors of -0.84 to -0.18 ps in those cycles and settling at cycle 62. The same deck at the 32 ps step reads locked 0 with errors of -11 to +16 ps and a drift of 2.6 mV. The loop with the dcc running behaves the same way. We ran the tt loop run's own deck and start point, changed only to the 10 ps step (design run line-loop-dcc-tt, 11.2 CPU minutes, on the line before the dummy change in Stage delays at ff). The loop testbench's measurement reads locked 1, a phase error of 3.07 ps, a vctl drift of 0.04 mV and errors of -3.44 to -2.76 ps over the last 20 cycles, settled at cycle 66, and tap 0's high time stays at -0.5 to -0.9 ps. At the 32 ps step the same deck oscillated by ±37 ps with a period of about 11 cycles and a drift of 4.0 mV. So the oscillation that kept the tt loop from locking is numerical too. The ff loop run's deck and start point at the 10 ps step (line-loop-dcc-ff, 13.1 CPU minutes, same line) read locked 1, a phase error of 0.88 ps, a drift of 0.04 mV and errors of -1.43 to -0.32 ps over the last 20 cycles, settled at cycle 74, where the 32 ps step gave locked 0 with errors of -29 to +26 ps. The loop testbench needs the same maximum step before its lock figures can be trusted.
+The closed loop with the trim held at 0.9 V, run from the loop testbench's deck changed only to a 10 ps maximum step (160 cycles, design run line-loop-held-tt, 14.5 CPU minutes), comes to rest without wander. The loop testbench's own measurement of that run reads locked 1, a phase error of 0.48 ps, a vctl drift of 0.04 mV over the last 20 cycles, errors of -0.84 to -0.18 ps in those cycles and settling at cycle 62. The same deck at the 32 ps step reads locked 0 with errors of -11 to +16 ps and a drift of 2.6 mV. The loop with the dcc running behaves the same way. We ran the tt loop run's own deck and start point, changed only to the 10 ps step (design run line-loop-dcc-tt, 11.2 CPU minutes, on the line before the dummy change in Stage delays at ff). The loop testbench's measurement reads locked 1, a phase error of 3.07 ps, a vctl drift of 0.04 mV and errors of -3.44 to -2.76 ps over the last 20 cycles, settled at cycle 66, and tap 0's high time stays at -0.5 to -0.9 ps. At the 32 ps step the same deck oscillated by ±37 ps with a period of about 11 cycles and a drift of 4.0 mV. So the oscillation that kept the tt loop from locking is numerical too. The ff loop run's deck and start point at the 10 ps step (line-loop-dcc-ff, 13.1 CPU minutes, same line) read locked 1, a phase error of 0.88 ps, a drift of 0.04 mV and errors of -1.43 to -0.32 ps over the last 20 cycles, settled at cycle 74, where the 32 ps step gave locked 0 with errors of -29 to +26 ps. With the present line (12.5 fF on the second dummy) the tt deck at the 10 ps step (line-loop-new-tt, 13.0 CPU minutes) reads locked 1, a phase error of 3.10 ps, a drift of 0.04 mV, errors of -3.45 to -2.79 ps over the last 20 cycles and settling at cycle 65, with tap 0's high time at -1.8 to -2.2 ps. The loop testbench needs the same maximum step before its lock figures can be trusted.
 
 ## Usable vctl window
 

@@ -14,7 +14,7 @@ Each coupling network turns a duty error into a shift of the next gate's mean an
 
 ## Dummy stages
 
-Tap 0 must carry the swing and duty that every later tap carries. The swing relaxes only slowly towards its loaded value (about half the remaining error is left after each stage), so the dummy stages are loaded like taps. The outputs of the first two carry 130 fF in series with an nfet in triode (W=0.55 L=0.5, gate at vdd), plus 25 fF of MIM. The series branch stands for the converter and two interpolator pairs, and the MIM for the dcc input and the wire. The third dummy drives tap 0 itself. The first dummy takes the buffer's full CMOS swing.
+Tap 0 must carry the swing and duty that every later tap carries. The swing relaxes only slowly towards its loaded value (about half the remaining error is left after each stage), so the dummy stages are loaded like taps. The outputs of the first two carry 130 fF in series with an nfet in triode (W=0.55 L=0.5, gate at vdd), plus 25 fF of MIM on the first and 12.5 fF on the second. The series branch stands for the converter and two interpolator pairs, and the MIM for the dcc input and the wire. The second dummy carries only half of that MIM, so that tap 0 gets closer to the settled edge as well as the settled swing (Stage delays at ff). The third dummy drives tap 0 itself. The first dummy takes the buffer's full CMOS swing.
 
 The converter's input is a coupling capacitor into a self-biased inverter, whose input resistance follows the nfet corner, so its load at 622 MHz changes a lot between corners (next section). A res_high_po in the series branch could match it at one corner only. With 3.45 kohm of res_high_po and 8 fF, the dummies were 34 fF lighter than a tap at ff and tap 0 swung 6.3% above the mean of the taps there (failure notes). The triode nfet follows the inverter over the process corners, though not over temperature (Known shortfalls). AC runs at the 622 MHz point of each corner give a dummy output equal to a tap at tt (149 fF, 0.476 mS), and 8 fF and 0.045 mS heavier at ss and 0.04 mS heavier at ff.
 
@@ -108,6 +108,25 @@ A single stage, biased from the replica at the corner with its inputs at mid-sup
 
 When the clock stops, the line does not settle at once. With the clock held after 30 periods at ff, band 0 and vctl 1.075 V, the taps kept flipping between about +1.4 and -1.5 V for the 40 ns of the run, and the design before this change does the same. Each coupling network turns a stage's full step into a decaying kick at the next gate, which the next stage amplifies into a full step of the opposite sign, so the chain rings for many coupling time constants. Every stage follows its gates in these runs (stage 2 carries its whole tail on the side its gates select), so this is not a latch. In the loop this matters only if the reference stops while the line is enabled.
 
+## Duty at the lock point
+
+The tt loop run read an error that wandered by about ±30 ps, and ±11 to 16 ps with the dcc's trim held by a source. We split that with open-loop design decks (plain ngspice, schematic), all in band 1 at 622 MHz with vctl and the trim held by sources, reading every reference cycle the high time of tap 0 minus T/2, the line delay D (tap 4 minus tap 0) at the rising and falling crossings and the eight stage delays. The line testbench's netlist ran 150 cycles at tt (vctl 0.8645 V) and ff (0.876 V). The top level ran with the loop testbench's reference and drivers at tt, vctl 0.868 V (where the held-trim loop came to rest) and trim 0.9 V. Each cell gives the peak-to-peak spread over cycles 60 to the end (cycles 40 to 60 for the 60-cycle run):
+
+| run | max step | tap 0 high time | D rising | D falling | any stage delay |
+|---|---|---|---|---|---|
+| line netlist, tt, 150 cycles (line-open-tt) | 10 ps | 0.02 ps | 0.01 ps | 0.02 ps | 0.01 ps |
+| line netlist, ff, 150 cycles (line-open-ff) | 10 ps | 0.01 ps | 0.01 ps | 0.01 ps | 0.01 ps |
+| line netlist, ff, 60 cycles (line-abl-ff-base32) | 32 ps | 2.76 ps | 6.17 ps | 6.08 ps | 3.01 ps |
+| top level, pfd_en low, 160 cycles (line-top-tt-A) | 32 ps | 18.8 ps | 41.0 ps | 37.7 ps | 17.3 ps |
+| top level, PFD and pump running, 160 cycles (line-top-tt-B) | 32 ps | 19.3 ps | 33.4 ps | 28.9 ps | 13.9 ps |
+| top level, pfd_en low, 100 cycles (line-top-tt-A10) | 10 ps | 0.40 ps | 0.72 ps | 0.74 ps | 0.32 ps |
+
+The line has no wander of its own at fixed vctl and trim. What the loop runs showed is numerical. The loop testbench runs `tran` with a step of T/50 and no maximum step, so ngspice steps up to 32 ps, and the crossings then carry errors of a few ps from cycle to cycle. Every coupling network integrates those errors into its gate's mean (stage 1's differential gate mean moved 9 mV peak-to-peak at 32 ps and 0.15 mV at 10 ps), so they show up as a wander of tap 0's duty and of D with no fixed period (the largest spectral lines of tap 0's error lie at 17 and 20 cycles). In the same runs the reference buffer's output high time moved 5.5 ps at 32 ps steps and 0.11 ps at 10 ps, vbn and pb by less than 0.05 mV, and the PFD and pump made no difference. With 10 ps steps the top level took 527 s of CPU for 100 cycles against 466 s for 160 cycles at 32 ps, and the line netlist at ff took 176 s against 208 s for 60 cycles, because ngspice rejects fewer steps.
+
+The line does ring after its start, as described under Latching and Measurement. In the line netlist, whose clock starts without a kick, tap 0's high time is within 1 ps of its settled value from cycle 4 on at tt and from cycle 33 at ff, and D within 1 ps from cycle 20 (tt) or 39 (ff). The top level starts its reference from rest, and there tap 0's high time swings from +163 ps (cycle 3) to -170 ps (cycle 6), overshoots to +14 ps at cycle 20 and is within 0.3 ps of its settled +1.2 ps from cycle 40 on. D is then within 1 ps of its settled 802 ps from cycle 42. So the ring at the start has a period of about 30 cycles and is damped out within 40, and it is not what kept the loop from locking.
+
+The closed loop with the trim held at 0.9 V, run from the loop testbench's deck changed only to a 10 ps maximum step (160 cycles, design run line-loop-held-tt, 14.5 CPU minutes), comes to rest without wander. The loop testbench's own measurement of that run reads locked 1, a phase error of 0.48 ps, a vctl drift of 0.04 mV over the last 20 cycles, errors of -0.84 to -0.18 ps in those cycles and settling at cycle 62. The same deck at the 32 ps step reads locked 0 with errors of -11 to +16 ps and a drift of 2.6 mV. The loop with the dcc running behaves the same way. We ran the tt loop run's own deck and start point, changed only to the 10 ps step (design run line-loop-dcc-tt, 11.2 CPU minutes, on the line before the dummy change in Stage delays at ff). The loop testbench's measurement reads locked 1, a phase error of 3.07 ps, a vctl drift of 0.04 mV and errors of -3.44 to -2.76 ps over the last 20 cycles, settled at cycle 66, and tap 0's high time stays at -0.5 to -0.9 ps. At the 32 ps step the same deck oscillated by ±37 ps with a period of about 11 cycles and a drift of 4.0 mV. So the oscillation that kept the tt loop from locking is numerical too. The ff loop run's deck and start point at the 10 ps step (line-loop-dcc-ff, 13.1 CPU minutes, same line) read locked 1, a phase error of 0.88 ps, a drift of 0.04 mV and errors of -1.43 to -0.32 ps over the last 20 cycles, settled at cycle 74, where the 32 ps step gave locked 0 with errors of -29 to +26 ps. With the present line (12.5 fF on the second dummy) the tt deck at the 10 ps step (line-loop-new-tt, 13.0 CPU minutes) reads locked 1, a phase error of 3.10 ps, a drift of 0.04 mV, errors of -3.45 to -2.79 ps over the last 20 cycles and settling at cycle 65, with tap 0's high time at -1.8 to -2.2 ps. The loop testbench needs the same maximum step before its lock figures can be trusted.
+
 ## Usable vctl window
 
 vctl_monitor sets its trips from a res_high_po divider. The line testbench finds both trips at the corner with a DC sweep of vctl through 1 kohm in 10 mV steps and prints them (vctl_high_trip_v, vctl_low_trip_v). The steps were 5 mV, and at tt the trips moved by 2.5 mV with the coarser sweep. A comparator offset of 20 mV is allowed at each end, so every range figure is taken from the low trip plus 20 mV to the high trip minus 20 mV.
@@ -118,7 +137,7 @@ The line testbench loads every tap as the top level does (next stage, converter,
 
 The clock starts from mid-supply with a quarter-period first phase. The operating point then has both clock chains at the same level, and no coupling capacitor of the line sees a net charge from the first half cycle. Either kick made the duty of tap 4 ring by up to 300 ps over the first 40 ns.
 
-Each band is run at both window edges. Every point runs twice, the second time at twice the delay found by the first, so each delay is read at a period of twice its own value. Those runs are ten periods long, and they read the mean of the rising and falling line delays, which cancels the duty error that is still settling. The 622 MHz point (vctl_622) is then found in the first band that reaches 804 ps by regula falsi at the 1.608 ns period itself, and K_DL comes from runs 10 mV either side of it. The swings, stage delays, common mode and currents are read from a 50-period run at vctl_622, in its last periods.
+Each band is run at both window edges. Every point runs twice, the second time at twice the delay found by the first, so each delay is read at a period of twice its own value. Those runs are ten periods long, and they read the mean of the rising and falling line delays, which cancels the duty error that is still settling. The 622 MHz point (vctl_622) is then found in the first band that reaches 804 ps by regula falsi at the 1.608 ns period itself, and K_DL comes from runs 10 mV either side of it. Every run at the 1.608 ns period steps at most 10 ps, because at the default maximum step (T/50, 32 ps) the crossings carry a few ps of numerical noise, which the coupling networks integrate into a wander of the duty (Duty at the lock point). The swings, stage delays, common mode and currents are read from a 50-period run at vctl_622, in its last periods.
 
 | figure | meaning |
 |---|---|
@@ -151,6 +170,47 @@ The same run on the cross-coupled stage, with the dummies of that time, gave:
 | W=1.25, band 0, 0.83 V | 0.426 0.415 0.410 0.409 0.398 | 3.4% | 1.5 ps |
 | W=1.5, band 0, 0.858 V | 0.520 0.518 0.516 0.517 0.504 | 2.1% | 2.9 ps, duty wandering |
 
+## Stage delays at ff
+
+The clean-clone CI run read stage_delay_spread_ps 3.01 at ff: stage 1 rose 2.5 ps slower than the mean of 200.8 ps and stage 2 fell 3.0 ps faster. We split it with 60-cycle design decks of the line testbench's netlist at ff, band 1 and vctl 0.876 V (plain ngspice, schematic), read at cycle 55.
+
+About 0.3 ps of it was numerical. The testbench then stepped up to 32 ps, and at that step the rising and falling delays of one stage differed by up to 1.7 ps and moved by up to 3 ps from cycle to cycle (line-abl-ff-base32). At 10 ps the spread is 2.71 ps with rising and falling delays within 0.05 ps of each other, and at 5 ps it is 2.74 ps, so 10 ps is converged. The testbench now steps at most 10 ps in every run at the 622 MHz period, and so does line_temp.
+
+The rest is the chain, not the tap loads. Leaving a kind of load out of the netlist moves every stage by about the same amount, and the pattern stays (rising delays, ps):
+
+| netlist at ff | stage 1 | stage 2 | stage 3 | stage 4 | spread | tap swing spread |
+|---|---|---|---|---|---|---|
+| every tap load (line-abl-ff-base10) | 203.09 | 198.43 | 200.89 | 202.16 | 2.71 | 1.3% |
+| no interpolators | 199.60 | 194.78 | 197.06 | 198.19 | 2.63 | 3.1% |
+| no converters | 201.00 | 197.12 | 199.28 | 199.51 | 2.11 | 9.3% |
+| no dcc input stages | 193.94 | 189.98 | 191.72 | 193.12 | 2.21 | 1.3% |
+| wire loads only | 195.63 | 193.36 | 195.56 | 195.51 | 1.65 | 12.7% |
+
+The interpolators add 3.5 ps to stages 1 to 3 and 4.0 ps to stage 4 (the dummy interpolator puts both pairs on tap 4), the converters 1.9 to 2.7 ps and the dcc input stages 8.4 to 9.2 ps. The early and late inputs of the interpolators and the converters therefore do not make taps 1 and 2 differ. Stage 2 is 1.7 to 2.5 ps faster than stage 3 in every case, with equal loads on taps 2 and 3.
+
+Split into the coupling network (tap K-1 crossing to gate crossing) and the pair with its load (gate crossing to tap K crossing), with every tap load in place:
+
+| ff, every tap load | dummy 3 (tap 0) | stage 1 | stage 2 | stage 3 | stage 4 |
+|---|---|---|---|---|---|
+| input tap's slope at its crossing (V/ns) | 0.776 | 0.803 | 0.823 | 0.845 | 0.835 |
+| coupling network (ps) | -25.9 | -25.8 | -25.6 | -24.8 | -24.9 |
+| pair and load (ps) | 232.0 | 228.9 | 224.0 | 225.7 | 227.1 |
+| stage delay (ps) | 206.1 | 203.1 | 198.4 | 200.9 | 202.2 |
+| output swing (V pp) | 0.447 | 0.445 | 0.446 | 0.448 | 0.439 |
+
+The taps' edges sharpen along the line (0.776 V/ns on the second dummy's output, 0.803 on tap 0 and 0.845 on tap 2) while their swings stay within 1%. So tap 0 carries the settled swing but not yet the settled edge, and the stages after it are still relaxing. The delay does not follow the slope at the crossing alone (stage 2 is faster than stage 3 with a slower input edge), so it is the whole edge shape that relaxes, over about three stages. Stage 4 is slow by its heavier tap (Tap loads). The fix is therefore in the dummy stages, which set tap 0's edge. We tried these dummy loads on the same deck (spread in ps, and the swing spread of taps 0 to 4):
+
+| dummy loads | stage delay spread | tap swing spread |
+|---|---|---|
+| as committed, 130 fF series branch and 25 fF on both dummies | 2.71 | 1.3% |
+| second dummy's series capacitor 100 fF | 2.62 | 1.6% |
+| both series capacitors 100 fF | 2.53 | 1.7% |
+| second dummy's series capacitor 100 fF and no 25 fF there | 2.24 | 3.2% |
+| no 25 fF on the second dummy | 2.05 | 2.9% |
+| no 25 fF on either dummy | 2.03 | 4.3% |
+
+Dropping the 25 fF on the second dummy steepens tap 0's edge to 0.832 V/ns and gives stage delays of 202.9, 199.2, 200.7 and 202.1 ps, with tap 0 3% above the other taps at ff. Dropping it on both dummies gains nothing more on the delays and takes tap 0 to 4.3% above. The line testbench with the 25 fF dropped on the second dummy read stage_delay_spread_ps 0.86, 1.66 and 2.06 at tt, ss and ff, but tap_swing_spread_pct rose to 4.34 at ss (from 2.46), where tap 0 rose 3% above the mean and tap 4 stayed 4.3% below it (runs line-fix-tt, line-fix-ss and line-fix-ff). We therefore kept half of it, 12.5 fF, on the second dummy. The testbench then reads a stage delay spread of 2.45 ps at ff, 1.03 ps at tt and 1.62 ps at ss, and a swing spread of 1.96, 3.32 and 1.82% (Results).
+
 ## Results
 
 Schematic with junction areas and the real tap loads. The signoff corners are tt at 1.8 V and 27 C, ss at 1.71 V and 105 C, ff at 1.89 V and -40 C, and the ss crossing at 1.71 V and -40 C.
@@ -158,47 +218,47 @@ Schematic with junction areas and the real tap loads. The signoff corners are tt
 | figure | tt | ss | ff | ss, -40 C |
 |---|---|---|---|---|
 | vctl_high_trip_v, vctl_low_trip_v (V) | 1.045, 0.655 | 0.995, 0.625 | 1.095, 0.695 | 0.995, 0.625 |
-| ref_min_mhz | 224.7 | 193.9 | 268.9 | 199.4 |
-| ref_max_mhz | 1064.2 | 862.0 | 1244.1 | 891.4 |
-| band_overlap_pct | 25.2 | 17.7 | 34.1 | 23.6 |
-| band 0 (ps) | 470 to 775 | 580 to 937 | 402 to 734 | 561 to 988 |
-| band 1 (ps) | 616 to 1085 | 780 to 1286 | 516 to 1003 | 752 to 1312 |
-| band 2 (ps) | 866 to 1597 | 1092 to 1852 | 733 to 1402 | 1059 to 1831 |
-| band 3 (ps) | 1229 to 2226 | 1521 to 2578 | 1046 to 1860 | 1481 to 2507 |
+| ref_min_mhz | 224.6 | 193.8 | 268.8 | 199.3 |
+| ref_max_mhz | 1063.2 | 861.0 | 1242.5 | 891.2 |
+| band_overlap_pct | 25.2 | 17.7 | 34.0 | 23.6 |
+| band 0 (ps) | 470 to 775 | 581 to 937 | 402 to 736 | 561 to 987 |
+| band 1 (ps) | 617 to 1085 | 781 to 1286 | 516 to 1003 | 752 to 1312 |
+| band 2 (ps) | 867 to 1597 | 1093 to 1852 | 733 to 1401 | 1059 to 1830 |
+| band 3 (ps) | 1230 to 2226 | 1522 to 2579 | 1046 to 1860 | 1480 to 2508 |
 | band at 804 ps | 1 | 0 | 1 | 0 |
-| vctl_622 (V) | 0.864 | 0.781 | 0.876 | 0.810 |
-| k_dl_ns_per_v | -0.92 | -0.89 | -1.13 | -1.94 |
-| tap0_swing_pp_v | 0.578 | 0.698 | 0.447 | 0.407 |
-| tap1_swing_pp_v | 0.580 | 0.703 | 0.447 | 0.449 |
-| tap2_swing_pp_v | 0.582 | 0.710 | 0.450 | 0.472 |
-| tap3_swing_pp_v | 0.585 | 0.714 | 0.453 | 0.483 |
-| tap4_swing_pp_v | 0.571 | 0.685 | 0.445 | 0.468 |
-| stage1 rise, fall (ps) | 202.0, 201.9 | 203.0, 202.9 | 203.2, 203.1 | 206.5, 205.8 |
-| stage2 rise, fall (ps) | 200.2, 199.9 | 200.6, 200.6 | 198.7, 199.0 | 200.6, 200.1 |
-| stage3 rise, fall (ps) | 201.6, 201.5 | 200.9, 201.1 | 200.8, 201.4 | 201.4, 200.9 |
-| stage4 rise, fall (ps) | 201.3, 201.7 | 200.5, 200.8 | 201.6, 203.0 | 201.2, 200.9 |
-| tap_swing_spread_pct | 1.38 | 2.46 | 1.03 | 10.66 |
-| stage_delay_spread_ps | 1.32 | 1.69 | 2.67 | 4.31 |
-| tap0_high_ps | 804.0 | 804.0 | 801.3 | 804.1 |
-| line current at 804 ps (mA) | 1.45 | 1.21 | 1.27 | 0.80 |
-| bias core, replica and monitor (mA) | 0.166 | 0.146 | 0.171 | 0.103 |
+| vctl_622 (V) | 0.864 | 0.781 | 0.876 | 0.809 |
+| k_dl_ns_per_v | -0.93 | -0.88 | -1.13 | -1.92 |
+| tap0_swing_pp_v | 0.589 | 0.718 | 0.454 | 0.421 |
+| tap1_swing_pp_v | 0.584 | 0.713 | 0.449 | 0.455 |
+| tap2_swing_pp_v | 0.582 | 0.713 | 0.448 | 0.473 |
+| tap3_swing_pp_v | 0.583 | 0.715 | 0.449 | 0.482 |
+| tap4_swing_pp_v | 0.570 | 0.685 | 0.440 | 0.465 |
+| stage1 rise, fall (ps) | 202.1, 202.2 | 202.9, 202.9 | 203.2, 203.2 | 206.3, 206.3 |
+| stage2 rise, fall (ps) | 200.3, 200.3 | 200.8, 200.8 | 198.8, 198.9 | 200.4, 200.4 |
+| stage3 rise, fall (ps) | 201.4, 201.4 | 200.9, 200.9 | 201.0, 201.0 | 200.9, 201.0 |
+| stage4 rise, fall (ps) | 201.6, 201.6 | 200.7, 200.7 | 202.2, 202.1 | 201.1, 201.1 |
+| tap_swing_spread_pct | 1.96 | 3.32 | 1.82 | 8.20 |
+| stage_delay_spread_ps | 1.03 | 1.62 | 2.45 | 4.17 |
+| tap0_high_ps | 804.0 | 804.1 | 804.0 | 804.1 |
+| line current at 804 ps (mA) | 1.45 | 1.21 | 1.26 | 0.80 |
+| bias core, replica and monitor (mA) | 0.165 | 0.146 | 0.171 | 0.103 |
 | tap common mode at 804 ps (V) | 0.64 | 0.65 | 0.71 | 0.51 |
-| tap_swing_min_pp_v (band ends) | 0.37 | 0.52 | 0.29 | 0.25 |
+| tap_swing_min_pp_v (band ends) | 0.38 | 0.53 | 0.29 | 0.25 |
 | tail_margin_mv (least at the band ends) | 65.4 | 8.2 | 122.6 | 48.5 |
-| tap 4 over tap 0 at the slow ends, bands 0 to 3 | 0.92 0.96 0.99 1.00 | 0.97 1.00 1.02 1.02 | 0.91 0.98 1.00 1.00 | 1.21 1.20 1.15 1.07 |
+| tap 4 over tap 0 at the slow ends, bands 0 to 3 | 0.89 0.94 0.98 0.99 | 0.94 0.98 1.01 1.01 | 0.89 0.95 0.98 0.99 | 1.16 1.17 1.12 1.05 |
 
 Commands, from the project root (CPU minutes in brackets):
 
-    signoff sim signoff/kaytap.toml line --corner tt -j 1                  (8.4)
-    signoff sim signoff/kaytap.toml line --corner ss -j 1                  (8.0)
-    signoff sim signoff/kaytap.toml line --corner ff -j 1                  (16.8)
-    signoff sim signoff/kaytap.toml line --corner ss --at temp=-40 -j 1    (7.9)
+    signoff sim signoff/kaytap.toml line --corner tt -j 1                  (11.6)
+    signoff sim signoff/kaytap.toml line --corner ss -j 1                  (9.0)
+    signoff sim signoff/kaytap.toml line --corner ff -j 1                  (17.4)
+    signoff sim signoff/kaytap.toml line --corner ss --at temp=-40 -j 1    (10.1)
 
-The same command on the design before this change gave tap_swing_spread_pct of 10.99 (tt), 3.70 (ss) and 13.79 (ff), with band 0 picked at every corner and vctl_622 at 0.751, 0.814 and 0.808 V. The ref_min, ref_max and band_overlap rows are met at all four points, and tap_swing and stage_delay at tt, ss and ff.
+The 10 ps maximum step costs about 3 CPU minutes a corner. Before the change of the second dummy and the step, the same commands gave stage_delay_spread_ps 1.32, 1.69 and 2.67 and tap_swing_spread_pct 1.38, 2.46 and 1.03 at tt, ss and ff, and 4.31 ps and 10.66% at the ss crossing. The ref_min, ref_max and band_overlap rows are met at all four points, and tap_swing and stage_delay at tt, ss and ff.
 
-With a = Icp |K_DL| / C, Icp = 150 uA and C = 4 pF, K_DL gives a = 0.035 at tt, 0.033 at ss and 0.042 at ff (0.073 at the ss crossing).
+With a = Icp |K_DL| / C, Icp = 150 uA and C = 4 pF, K_DL gives a = 0.035 at tt, 0.033 at ss and 0.042 at ff (0.072 at the ss crossing).
 
-In the CI run of the committed design on a clean clone, after the dcc was resized, the line bench read stage_delay spreads of 1.34, 1.67 and 3.01 ps and tap_swing spreads of 1.38, 2.46 and 0.90% at tt, ss and ff. At ff stage 1 rises 2.5 ps slower and stage 2 falls 3.0 ps faster than the mean of 200.8 ps, so the row misses there by 0.01 ps. That split is not taken further yet, and the row is listed.
+In the CI run on a clean clone of the design before this change, after the dcc was resized, the line testbench read stage_delay spreads of 1.34, 1.67 and 3.01 ps at tt, ss and ff, so the row missed at ff by 0.01 ps (Stage delays at ff gives the split and the fix).
 
 ## Temperature
 
@@ -206,21 +266,21 @@ With band 1, vctl fixed at 0.8645 V (the typical 622 MHz point) and a 1.608 ns p
 
 | temp | line_delay_ps (rising) | falling |
 |---|---|---|
-| -40 C | 807.5 | 806.6 |
-| 27 C | 806.3 | 803.9 |
-| 105 C | 819.1 | 817.7 |
+| -40 C | 806.4 | 806.5 |
+| 27 C | 804.6 | 804.7 |
+| 105 C | 817.8 | 817.9 |
 
-    signoff sim signoff/kaytap.toml line_temp --corner tt --at temp=-40 -j 1    (1.9 CPU minutes)
-    signoff sim signoff/kaytap.toml line_temp --corner tt --at temp=27 -j 1     (1.4)
-    signoff sim signoff/kaytap.toml line_temp --corner tt --at temp=105 -j 1    (1.2)
+    signoff sim signoff/kaytap.toml line_temp --corner tt --at temp=-40 -j 1    (2.3 CPU minutes)
+    signoff sim signoff/kaytap.toml line_temp --corner tt --at temp=27 -j 1     (3.1)
+    signoff sim signoff/kaytap.toml line_temp --corner tt --at temp=105 -j 1    (2.8)
 
-The line is slowest hot, and over -40 to 105 C it moves by about 13 ps, about 14 mV of vctl at the typical K_DL. At tt the 622 MHz point sits 190 mV above the window's low edge and 160 mV below its high edge, so the drift is small against the band's reserve. The monitor's search trips keep 35 mV in reserve at either end when a band is chosen.
+The rising and falling delays now agree within 0.1 ps, where the 32 ps step left up to 2.4 ps between them. The line is slowest hot, and over -40 to 105 C it moves by about 13 ps, about 14 mV of vctl at the typical K_DL. At tt the 622 MHz point sits 190 mV above the window's low edge and 160 mV below its high edge, so the drift is small against the band's reserve. The monitor's search trips keep 35 mV in reserve at either end when a band is chosen.
 
 ## Known shortfalls
 
-- At the ss crossing (ss, -40 C) tap_swing is 10.7% and stage_delay 4.3 ps. The 622 MHz point lies in band 0 there at only 0.80 mA of line current (K_DL -1.94 ns/V), where the stage limits softly, and tap 0 swings 16% below tap 3 because the dummy loads are too heavy in that corner. An AC run at the point gives a dummy output of 128 fF and 0.444 mS against 101 fF and 0.287 mS for a tap: the converter's inverter is weak at ss and cold, while the triode nfet of the dummy load is at its lowest resistance when cold. A dummy load that follows the inverter in temperature as well as in process is still needed.
-- Tap 4 carries about 5 fF and 0.01 mS more than taps 1 to 3 (the dummy interpolator has both inputs on it), and it is the lowest tap at tt, ss and ff (1 to 2.5% under the mean).
-- At ff stage 1 is the slowest stage (203.1 ps) and stage 2 the fastest (198.7 ps), which leaves stage_delay at 2.67 ps against 3 ps. The pattern was the same before this change (2.99 ps).
+- At the ss crossing (ss, -40 C) tap_swing is 8.2% and stage_delay 4.2 ps. The 622 MHz point lies in band 0 there at only 0.80 mA of line current (K_DL -1.92 ns/V), where the stage limits softly, and tap 0 swings 13% below tap 3 because the dummy loads are too heavy in that corner (16% before the second dummy lost half of its 25 fF). An AC run at the point gives a dummy output of 128 fF and 0.444 mS against 101 fF and 0.287 mS for a tap: the converter's inverter is weak at ss and cold, while the triode nfet of the dummy load is at its lowest resistance when cold. A dummy load that follows the inverter in temperature as well as in process is still needed.
+- Tap 4 carries about 5 fF and 0.01 mS more than taps 1 to 3 (the dummy interpolator has both inputs on it), and it is the lowest tap at tt, ss and ff (1.8 to 3.3% under the mean).
+- At ff stage 1 is still the slowest stage (203.2 ps) and stage 2 the fastest (198.8 ps), which leaves stage_delay at 2.45 ps against 3 ps. Tap 0 does not yet carry the settled edge of the chain, and a lighter second dummy that would give it also raises tap 0's swing (Stage delays at ff). A dummy chain that delivers both the settled swing and the settled edge is still needed.
 - The tail margin at ss is 8.2 mV at band 0's fast end (11.5 mV with the former 1.5 plus 6 Iu and the former bank).
-- The swing still falls towards tap 4 at the slow ends of bands 0 and 1 at tt and ff (tap 4 over tap 0 0.91 to 0.98, ten-period runs). The 622 MHz point is away from those ends at the signoff corners, but a die or temperature that puts it at a band's slow end locks at a low current.
-- K_DL at the 622 MHz point ranges from -0.89 ns/V (ss) to -1.13 ns/V (ff), and -1.94 ns/V at the ss crossing, so the loop gain varies by about 2.2 to 1 across the four points.
+- The swing still falls towards tap 4 at the slow ends of bands 0 and 1 at tt and ff (tap 4 over tap 0 0.89 to 0.95, ten-period runs). The 622 MHz point is away from those ends at the signoff corners, but a die or temperature that puts it at a band's slow end locks at a low current.
+- K_DL at the 622 MHz point ranges from -0.88 ns/V (ss) to -1.13 ns/V (ff), and -1.92 ns/V at the ss crossing, so the loop gain varies by about 2.2 to 1 across the four points.

@@ -132,7 +132,7 @@ The first closed loop was reviewed from its netlists and from the tt loop's own 
      - The dcc nulled the mean of tap0p minus tap0n rather than the crossing duty, left tap 0 20 ps high and had not settled within the run.
      - medium
      - The dcc senses the crossing duty through a limiter chain, with an input stage on every tap so that the taps stay equally loaded.
-     - The dcc bench with 48/52, 50/50 and 52/48 references on the real line, row dcc_duty (3 ps) at tt, ss and ff (doc/refpath.md). The buffer trim's settled effect through the AC-coupled dummy stages has the wrong sign, so the trim still creeps after the bench's 80 cycles, and in the tt loop the dcc's loop makes the line's duty oscillate; both stand in the pending list (dcc_actuator, lock).
+     - The dcc bench with 48/52, 50/50 and 52/48 references on the real line, row dcc_duty (3 ps) at tt, ss and ff (doc/refpath.md). The dcc now trims the gate bias of the last dummy stage, which holds at DC, and the loop bench's lock row at tt (doc/loop.md).
    * - L4
      - Standby drew 1.38 mW against 150 uW: the output buffers and the pump's matching amplifier had crowbar paths in their parked states, and no divider or the vctl monitor was ever switched off.
      - high

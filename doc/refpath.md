@@ -253,6 +253,8 @@ With the trim held the wander is as large as with the dcc running, so the dcc's 
 
 Once pulled in, the loop holds vctl within 0.6 mV and the error within about 13 ps pp, against 71 ps with the buffer trim. The same 320-cycle run with the trim held from the operating point (run duty-loopheldlong-tt, 782 s of CPU) swung between -1.4 and +16.0 ps over the last 40 cycles and 11.6 ps pp over the last 20, with tap 0's duty between -1.1 and +12.4 ps and a phase error of 6.3 ps. So the wander left after pull-in is the line's and the loop's own, and the dcc only takes out tap 0's mean duty error. The lock flag still reads 0, because the last 20 cycles span 11.7 ps against the 10 ps allowed and the means of their halves differ by 4.6 ps against 2 ps.
 
+These loop runs, like every loop run before them, let ngspice step up to 32 ps (T/50). At that step the crossings carry a few ps of numerical error, which the stages' coupling networks integrate into a wander of the line's duty and delay, and the same tt deck with the line and the trim held by sources wanders by 38 ps at 32 ps steps and by 0.7 ps at 10 ps (Delay line, Duty at the lock point). The wander in the tables above is therefore mostly numerical. The loop testbench now steps at most 20 ps, and with hold kept low it locks at tt with the dcc running (run me-loop3-tt, locked 1, phase error 1.45 ps, vctl drift 0.03 mV). The slow pull-in of duty-loop2-tt also had a second cause: its hold stayed high until pfd_en rose, and the pump's down sink comes back only about 100 ns after hold falls (failure notes, charge pump hold release).
+
 ## Development of the line trim
 
 The trim on the last dummy stage was first tried on a copy of the line in which only the inn side of that stage returned to a trim port. The dcc was resized for its slope, several times what the buffer trim gave: the output mirrors carry an eighth of the pair current, the integrator had 2 pF behind a 4.5 kohm zero, and the first filter resistor is 50 kohm. With trim tied straight to the bias resistor, the coupling capacitor dumped its charge into the integrator at every common-mode step of the line, so trim is driven by a follower (see the failure notes).

@@ -57,7 +57,7 @@ The buffer's duty error reaches -4.9% at ff_rc_high and 3.4% at ss_rc_low, again
 | tap_swing spread (%) | 10.66 (missed) | 2.46 |
 | stage_delay spread (ps) | 4.31 (missed) | 1.69 |
 
-Slow-cold puts the 622 MHz point in band 0 at 0.80 mA of line current, and the dummy stages' loads (a triode nfet in series with MIM) are heaviest when cold, so tap 0 swings 15% below tap 3 there.
+With half of the second dummy's 25 fF removed and the line testbench stepping at most 10 ps (run line-half-ssm40, same command), tap_swing reads 8.20% and stage_delay 4.17 ps there, both still missed. Slow-cold puts the 622 MHz point in band 0 at 0.80 mA of line current, and the dummy stages' loads (a triode nfet in series with MIM) are heaviest when cold, so tap 0 swings 15% below tap 3 there.
 
 ## Held filter
 

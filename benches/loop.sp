@@ -29,15 +29,10 @@ xhigh high_level logic_high vddb 0 bench_level
 varm arm_level 0 pwl(0 0 {loop_arm_time} 0 {loop_arm_time+20p} {vdd})
 xarm arm_level pfd_en vddb 0 bench_level
 
-* hold high from just after the operating point until pfd_en rises, as the
-* sequencer holds the dcc for its first four clk_div cycles
-* The operating point with hold low balances the dcc on the static line. The
-* pump is idle with pfd_en low, so holding it too changes nothing there.
-vhold hold_level 0 pwl(0 0 0.1n 0 0.2n {vdd} {loop_arm_time} {vdd} {loop_arm_time+20p} 0)
-xhold hold_level hold vddb 0 bench_level
+* hold stays low, because the pump's down sink takes about 100 ns to come back from hold
 
 * IP, interpolator codes at mid-scale
-xdut vdd 0 ref band1 band0 pump1 pump0 logic_low hold pfd_en logic_high logic_low logic_low
+xdut vdd 0 ref band1 band0 pump1 pump0 logic_low logic_low pfd_en logic_high logic_low logic_low
 + logic_high logic_low logic_low logic_low logic_high logic_low logic_low logic_low
 + logic_high logic_low logic_low logic_low logic_high logic_low logic_low logic_low
 + clk_sample0 clk_sample1 clk_sample2 clk_sample3 clk_div vctl_high vctl_low early outside harmonic kaytap

@@ -82,8 +82,9 @@ START_ERROR_RANGE = (LOCK_OFFSET - 15e-12, LOCK_OFFSET + 15e-12)
 TRANSIENT_OPERATING_POINT = "Transient op started"
 
 # Cycles of the closed run: the open-loop start, the settling of the initial error and the 20
-# lock cycles. vctl comes to rest about 80 cycles after pfd_en rises at tt, so every corner gets 160.
-RUN_CYCLES = 160
+# lock cycles. vctl comes to rest about 70 cycles after pfd_en rises at tt, and the loop is about a
+# quarter slower at ss, so every corner gets 170.
+RUN_CYCLES = 170
 
 
 @dataclass(frozen=True)

@@ -8,7 +8,7 @@ The loop bench closes kaytap at 622 MHz with every analog block on transistors. 
 
 1. Start point. The bench first runs the model's block measurement and fit at the corner (`modelbench.measure_and_fit`, bands 0 and 1 at 622 MHz) and takes the band and start vctl from the model's fitted line curves. The model's lock band has a measured level on the slow side of the lock point, where the start lies, so the start vctl is read between readings about 50 mV apart. Where the model part is missing, the line, its bias, the reference path and the real tap loads run open loop, once in each band (`benches/loop_start.sp`, 45 cycles a band). vctl stays at 0.60 vdd for 15 cycles and then ramps down to 0.35 vdd over 30. Either way the bench picks the band whose 804 ps point lies nearest the middle of the vctl window between the monitor's trips (0.37 vdd and 0.58 vdd, less 20 mV each), and the vctl at which the curve puts the line 50 ps slow. This stands in for the band search of the logic, which is not built yet.
 2. Open-loop start. The closed deck starts with the filter at that vctl (`.ic` on vctl) and pfd_en low, which clears the PFD's flops, so the pump is idle and holds vctl while the line, the stages' coupling and the dcc settle for 44 cycles. The reference starts from rest, and the line's delay rings for about 40 cycles after that (within 1 ps of its settled value from cycle 42 at tt), so the start error is read in cycles 40 to 43. pfd_en rises at 0.45 of the 45th period, and the PFD arms on the next falling edge of ref_c. hold stays low for the whole run, because the pump's down sink comes back only about 100 ns after hold falls (failure notes), which would add to every start what the bench is not there to measure.
-3. Closed run. The loop then runs from its initial line-delay error until the end of the run, 160 cycles in all at every corner. There is no reference phase step. vctl comes to rest about 80 cycles after pfd_en rises at tt. ngspice steps at most 20 ps in every loop, start and model deck. At its default of T/50 (32 ps) the crossings carry a few ps of numerical error, which the stages' coupling networks integrate into a wander of the line's duty and delay of up to 40 ps (failure note on the tt loop's wander), and at 10, 16 and 20 ps the open-loop top level agrees within 0.05 ps.
+3. Closed run. The loop then runs from its initial line-delay error until the end of the run, 170 cycles in all at every corner. There is no reference phase step. vctl comes to rest about 70 cycles after pfd_en rises at tt, and the loop is about a quarter slower at ss. ngspice steps at most 20 ps in every loop, start and model deck. At its default of T/50 (32 ps) the crossings carry a few ps of numerical error, which the stages' coupling networks integrate into a wander of the line's duty and delay of up to 40 ps (failure note on the tt loop's wander), and at 10, 16 and 20 ps the open-loop top level agrees within 0.05 ps.
 4. Measurement. The code reads tap 0, tap 4, vctl, the four sampling clocks and the supply current, checks the start and prints the figures below. The bench then compares the model's decay of the same initial error with the run's (`model.model_error_pct`). Where the run gives no clean decay (an error still moving at the end, or a start past the end of the fitted curve), it logs why and prints no model_error_pct, and the run's other figures still stand.
 
 | Figure | Meaning |
@@ -82,7 +82,7 @@ Every part of the bench prints its own CPU time: model_cpu_s for the model's blo
 
 The model bench takes 186 to 218 s at tt, ss and ff at 105 C and 449 s at ff and -40 C (Sampled loop model, Results), against 948 s in the loop at ff in CI. With CI's 1096 s for the closed run, the loop at ff and -40 C should take about 1550 s, inside the 1800 s aim, so the two-run form is not needed. That ff figure is an estimate from its parts and was not run.
 
-The closed run cannot be much shorter. pfd_en rises at cycle 32, vctl comes to rest 80 to 110 cycles later, and the lock flag reads the last 20 cycles after that, so the 160 cycles leave no more than a few to spare at the slow corners. The model comparison needs the decay until the model falls below 5%, about 60 cycles at a = 0.05, which the same run covers.
+The closed run cannot be much shorter. pfd_en rises at cycle 44, vctl comes to rest about 70 cycles later at tt and about 90 at ss, and the lock flag reads the last 20 cycles after that, so the 170 cycles leave about ten to spare at ss. The model comparison needs the decay until the model falls below 5%, about 60 cycles at a = 0.05, which the same run covers.
 
 ## Comparison with the model
 

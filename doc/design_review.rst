@@ -156,6 +156,6 @@ The first closed loop was reviewed from its netlists and from the tt loop's own 
    * - L8
      - At ff the loop's operating point failed, ngspice's transient fallback dropped the ``.ic`` on vctl, the run started from vctl = 0, and it took 50 CPU minutes.
      - medium
-     - pfd_en held low for the first 16 cycles so that the operating point converges and the pump holds the start vctl, a refusal of any run that fell back to the transient operating point or started more than 5 mV from its start vctl, no phase step, and fewer cycles at ff.
-     - The loop bench prints the first cycles' errors, initial_error_ps and its CPU time at every corner (doc/loop.md), with tests of the start check. The README records CI's wall time. ff still takes past 30 minutes with the model's fit, and its two-run form is pending.
+     - pfd_en held low until cycle 44 so that the operating point converges, the pump holds the start vctl and the line's start ring dies out, a refusal of any run that fell back to the transient operating point or started more than 5 mV from its start vctl, no phase step, a 20 ps maximum step, and the model's line curves read in one ngspice session.
+     - The loop bench prints the first cycles' errors, initial_error_ps and its CPU time at every corner (doc/loop.md), with tests of the start check. The README records CI's wall time. The loop at ff takes 1765 s of CPU with the model's fit, within 30 minutes, so no two-run form is needed.
 

@@ -5,7 +5,7 @@ kaytap is a multiphase delay-locked loop for SKY130 at 1.8 V (1.71 to 1.89 V, -4
 The line stage is the swing-limited cell with diode-connected PMOS loads of the interpolating ring described in "Low Phase Noise Voltage-Controlled Oscillator" (Dai, 1997), sections 4 to 6. Every tail current in the line is a vctl-set share of one beta-multiplier current in which I times mu_p is constant (that report's equations 12 to 14), so a stage's delay follows R times C rather than MOS mobility, and the line holds its delay over temperature at a fixed vctl.
 
 ```
-ref -> ref_buffer (trim from dcc) -> 3 dummy stages -tap0-> stage1 -tap1-> stage2 -tap2-> stage3 -tap3-> stage4 -tap4-> end load
+ref -> ref_buffer ---------------> 3 dummy stages -tap0-> stage1 -tap1-> stage2 -tap2-> stage3 -tap3-> stage4 -tap4-> end load
                                          |                                       |                              |
                                      converter                               converter                      converter
                                          |                                       |                              |
@@ -17,51 +17,52 @@ ref -> ref_buffer (trim from dcc) -> 3 dummy stages -tap0-> stage1 -tap1-> stage
 bias_core -> pb for every block
 taps 0..3 and complements -> 4 x interpolator -> 4 x output_buffer -> clk_sample[3:0]
 ref_buffer -> divider (/8) -> clk_div
+tap 0 -> dcc -> gate bias of the last dummy stage (trimp, trimn)
 ```
 
 The PFD compares tap 0 with the inverted tap 4 through identical converters, so at lock the inverted tap 4 rises with the next reference edge and the line delay D is half a period (804 ps at 622 MHz). An arming flop on the falling edge of ref_c makes sure that the first edges the PFD sees after pfd_en are a true pair. The pump steers its currents between vctl and a dummy node held at vctl, and an amplifier matches the down current to the up current at the actual vctl. Four bands of switched MIM load (band 0 fastest) cover 450 to 800 MHz over corners.
 
 ## Results
 
-Every figure comes from the schematic: transistors with junction areas and estimated wire loads. Nothing is extracted yet. The loop and model figures come from the CI run of `signoff run signoff/kaytap.toml` on a clean clone of the committed design, and the others from `signoff sim signoff/kaytap.toml BENCH --corner C -j 1` runs of the same blocks, which the doc notes of each block name. The model's figures come from the sampled model fitted to the blocks at the corner by bench `model`.
+Every figure comes from the schematic: transistors with junction areas and estimated wire loads. Nothing is extracted yet. Every figure in the table comes from the CI run of `.ci/run` on a clean clone of commit e278764 (`signoff run signoff/kaytap.toml`, every bench at tt, ss and ff), and the model's figures from the sampled model fitted to the blocks at the corner by bench `model` in that run. The block notes in `doc/` name the single-bench runs behind each design step.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Lowest reference (MHz) | 224.7 | 193.9 | 268.9 | 450 or less | line bench |
-| Highest reference (MHz) | 1064.2 | 862.0 | 1244.1 | 800 or more | line bench |
-| Least band overlap (%) | 25.2 | 17.7 | 34.1 | 10 or more | line bench |
-| Tap swing spread at 622 MHz (%) | 1.38 | 2.46 | 0.90 | 5 (own row) | line bench in CI |
-| Stage delay spread at 622 MHz (ps) | 1.34 | 1.67 | 3.01 (missed) | 3 (own row) | line bench in CI |
-| PFD reset pulse (ps) | 119.5 | 145.3 | 95.6 | 250 (own row) | pump bench |
+| Lowest reference (MHz) | 222.9 | 192.4 | 268.1 | 450 or less | line bench |
+| Highest reference (MHz) | 1031.1 | 822.0 | 1228.8 | 800 or more | line bench |
+| Least band overlap (%) | 22.1 | 12.2 | 32.6 | 10 or more | line bench |
+| Tap swing spread at 622 MHz (%) | 1.98 | 3.33 | 1.79 | 5 (own row) | line bench |
+| Stage delay spread at 622 MHz (ps) | 0.99 | 1.57 | 2.31 | 3 (own row) | line bench |
+| PFD reset pulse (ps) | 119.6 | 145.3 | 95.6 | 250 (own row) | pump bench |
 | Pump up/down mismatch (%) | 0.013 | 0.060 | 0.006 | 2 (own row) | pump bench |
 | PFD and pump null skew (ps) | 1.10 | 0.48 | 1.93 | 3 (own row) | pump bench |
-| Held filter droop over 1 ms at 105 C (mV) | 3.26 | 2.96 | 3.62 | 125 (own row) | hold bench |
+| Held filter droop over 1 ms at 105 C (mV) | 3.27 | 2.96 | 3.62 | 125 (own row) | hold bench |
 | Lock window half-width t_w (ps) | 84 | 112 | 65.6 | 25 or more (own row) | sampler bench |
-| Tap 0 duty error, worst of 48/52, 50/50, 52/48 (ps) | 1.29 | 2.38 | 2.48 | 3 (own row) | dcc bench |
-| Loop bandwidth at 622 MHz (MHz) | 3.38 | 2.71 | 3.38 | 2 to 15 | model bench |
+| Tap 0 duty error, worst of 48/52, 50/50, 52/48 (ps) | 0.41 | 1.02 | 1.29 | 3 (own row) | dcc bench |
+| Loop bandwidth at 622 MHz (MHz) | 3.36 | 2.64 | 4.34 | 2 to 15 | model bench |
 | Relock after 1 ms of standby at 105 C (ns) | 117.4 | 117.4 | 117.4 | 1000 | model bench |
-| Closed loop locked | 0 (missed) | 1 | 0 (missed) | 1 | loop bench |
-| Static phase error (ps) | 0.97 | 17.53 | 3.44 | 25 | loop bench |
-| Sampling clock spacing off T/4 at code 8 (ps) | 1.72 | 11.39 | 2.88 | 12.6 (own row) | loop bench |
-| Active power, four outputs loaded (mW) | 12.07 | 10.68 | 13.16 | 14 at tt | loop bench |
-| Model against transistors (%) | not printed | not printed | not printed | 20 | loop bench |
-| Interpolator DNL (LSB) | 2.68 (missed) | not run | not run | 0.5 | pi bench |
+| Closed loop locked | 1 | 1 | 1 | 1 | loop bench |
+| Static phase error (ps) | 1.55 | 11.48 | 4.19 | 25 | loop bench |
+| Sampling clock spacing off T/4 at code 8 (ps) | 1.45 | 6.23 | 1.53 | 12.6 (own row) | loop bench |
+| Active power, four outputs loaded (mW) | 12.05 | 10.65 | 13.16 | 14 at tt | loop bench |
+| Model against transistors (%) | 34.4 (missed) | 26.1 (missed) | not printed | 20 | loop bench |
+| Interpolator DNL (LSB) | 0.19 | 0.43 | 0.39 | 0.5 | pi bench |
 | Logic cases, failures | 28, 0 | | | 6 or more, 0 | logic bench (no corner) |
 | Unknown output bits after reset | 0 | | | 0 | reset bench (no corner) |
 
-At tt the loop settles to 1.0 ps of static phase error, but the line's duty oscillates with a period of about 11 cycles and the error swings by about 70 ps peak to peak, so the lock flag stays low (doc/failures/loop-tt-duty-oscillation.md). The same swing leaves no clean decay for the model comparison, and at ss the run started 76 ps from lock, further than the fitted band 0 curve reaches, so the comparison printed no figure at either corner. The earlier loop with the first line read locked at tt, so the lock row at tt is a regression of this round, and it is listed. Where a figure is not met, `signoff/pending` says why.
+The loop bandwidth at 105 C reads 3.08 MHz at tt and 4.57 MHz at ff. The closed loop locks at every corner, and vctl moves by 0.04, 0.18 and 0.03 mV over the last 20 cycles. The model comparison misses by 14 and 6 points at tt and ss, and at ff it prints no figure, because the run started 65.7 ps from lock, past the end of the model's fitted band 1 curve. Where a figure is not met, `signoff/pending` says why.
 
 ## Time
 
 | Item | Figure |
 |---|---|
-| CI wall time on 8 cores (.ci/run on a clean clone, every bench, the model and the faults) | 3002 s (50 minutes); that run failed on stage_delay at ff (3.01 ps against 3), which now stands in the pending list, and it was not repeated |
-| Longest bench: the loop at ff (model fit and 160-cycle closed run) | 2044 s of CPU in CI: 948 in the model's fit, 1096 in the closed run |
-| Loop at tt and ss | 948 and 789 s of CPU, of which the model fit takes 468 and 397 |
-| Model bench, one corner | 361 (ss) to 978 (ff) s of CPU |
-| Line bench, one corner | 8 (tt) to 17 (ff) minutes of CPU |
+| CI wall time on 8 cores (.ci/run on a clean clone with an empty HOME, every bench, the model and the faults) | 2122 s (35 minutes) for commit e278764, ending SIGNOFF OPEN with exit 0; the previous run of this round took 1967 s |
+| Longest bench: the loop at ff (model fit and 168-cycle closed run) | 1765 s of CPU: 405 in the model's fit, 1360 in the closed run |
+| Loop at tt and ss | 923 and 866 s of CPU, of which the model fit takes 237 and 223 |
+| Model bench, one corner | 229 (tt) to 415 (ff) s of CPU |
+| Line bench, one corner | 9 (ss) to 17 (ff) minutes of CPU |
 
-The loop bench at ff takes past the 30 CPU minutes that one corner of a transistor run may take, most of it in the model's line runs at ff. The specification's two-run form for ff is not built yet, and it stands in `signoff/pending`.
+Every transistor run stays within 30 CPU minutes a corner, so the loop needs no two-run form. The loop at ff has the least margin, 35 s of CPU on the CI machine, and a machine much slower than this one would take it past the limit. CI must finish within 60 minutes on 8 cores.
 
 ## Running
 

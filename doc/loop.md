@@ -39,24 +39,23 @@ The tests in `tests/test_loop.py`, `tests/test_loopbench.py`, `tests/test_start.
 
 ## Results
 
-Runs of `signoff sim signoff/kaytap.toml loop --corner C -j 1` on the line with the 2 Iu replica floor and the resized dcc, before the pump's last driver change, schematic. At tt and ff the comparison with the model stopped the bench before the bench kept the run's figures, so those figures are read from the bench's printout in its command log.
+The CI run of `.ci/run` on a clean clone of commit e278764 (schematic, hold low, 20 ps steps, pfd_en at cycle 44, 170 cycles):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| locked | 0 | 1 | 0 |
-| phase_error_ps | 1.90 | 14.17 | 4.45 |
-| output_spacing_ps | 3.01 | 10.94 | 4.01 |
-| vctl_drift_mv | 4.03 | 0.26 | 2.60 |
-| power_mw | 11.86 | 10.52 | 12.94 |
-| start_band | 1 | 0 | 1 |
-| start_vctl_v | 0.794 | 0.704 | 0.732 |
-| initial_error_ps | 6.0 | 76.6 | 111.8 |
-| model_error_pct | not printed | not printed | not printed |
-| model fit and closed run, minutes of wall time on a loaded machine | 12 + 8 | 12 + 10 | 23 + 20 |
+| locked | 1 | 1 | 1 |
+| phase_error_ps | 1.55 | 11.48 | 4.19 |
+| output_spacing_ps | 1.45 | 6.23 | 1.53 |
+| vctl_drift_mv | 0.04 | 0.18 | 0.03 |
+| power_mw | 12.05 | 10.65 | 13.16 |
+| initial_error_ps | 57.0 | 47.9 | 65.3 |
+| settle_cycles | 87 | 111 | 81 |
+| model_error_pct | 34.4 | 26.1 | not printed |
+| model_cpu_s, cpu_s | 237, 687 | 223, 643 | 405, 1360 |
 
-The static phase error and the sampling clocks' spacing now sit well inside their rows at every corner, against 22.2 and 32.6 ps at tt with the first line. At ss the error is steady within 1 ps over the last 40 cycles. At tt and ff the line's duty oscillates: at tt the error swings from -34 to +37 ps with a period of about 11 cycles, and at ff it still moves 54 ps over the last 16 cycles, so locked reads 0 and the model comparison finds no decay (doc/failures/loop-tt-duty-oscillation.md gives the split). The start points came from the model's curves: at tt the start landed 6 ps from lock rather than 50 ps, and at ff 112 ps. In these runs the open-loop error was still falling at ss and ringing at tt and ff when pfd_en rose, which the run below shows decides the reading more than the curve does.
+At ff the run started 65.3 ps from lock, just past the 35 to 65 ps that the bench expects, and the model's fitted band 1 curve does not reach that far, so the comparison printed no figure there.
 
-A run at tt on the present line, fitted model and all (`signoff sim signoff/kaytap.toml loop --corner tt -j 1`, run cpu-loop-tt3), tried a start check that has since been removed: the closed deck ran its open-loop cycles alone at the curve's start, read the error of cycles 28 to 31, and moved vctl along the curve to put that reading at 50 ps. At the curve's start (0.805 V in band 1, 50 ps slow by the curve) the check read 26.5 ps, so the run started 27.6 mV lower at 0.777 V, and there it read 11.3 ps. In both runs the open-loop error was still ringing when pfd_en rose, from 57 to -30 ps over cycles 28 to 31 in the second, so four cycles of it give no reading of the start that vctl can set. The run read locked 0, phase_error_ps 1.26, output_spacing_ps 5.18, vctl_drift_mv 1.75 and power_mw 12.05. Its error still moved 51 ps over the last 16 cycles, so it printed no model_error_pct.
+The previous round's runs read locked 0 at tt and ff, with an error that swung by up to 70 ps. Those runs let ngspice step up to 32 ps, and the wander was numerical (failure note on the tt loop's wander). A run with the dcc's trim on the line and hold high until pfd_en rose, as the sequencer does after a preset (run me-loop2-tt, 20 ps steps, pfd_en at cycle 32), pumped vctl the wrong way for 40 cycles after pfd_en rose and settled only at cycle 139, because the pump's down sink comes back slowly from hold (failure note on the pump's hold release). The same run with hold low (run me-loop3-tt) read locked 1 with a phase error of 1.45 ps. A start check that ran the closed deck's open-loop cycles alone and moved vctl to put their reading at 50 ps was tried and removed (run cpu-loop-tt3), because the line's delay still rang when pfd_en rose at cycle 32. Arming at cycle 44 reads the start on a settled line.
 
 ## Start-up from preset and the arming flop
 
@@ -78,9 +77,7 @@ A longer run from the 0.45 T release (520 cycles, the step at cycle 495) shows t
 
 ## CPU time
 
-Every part of the bench prints its own CPU time: model_cpu_s for the model's block runs, cpu_s for the closed run and total_cpu_s for both. A run of `signoff sim signoff/kaytap.toml loop --corner tt -j 1` (run cpu-loop-tt3, with a start check since removed, below) took 202 s in the model's fit and 572 s in the closed run, on a machine shared with other runs, against 468 and 480 s in CI.
-
-The model bench takes 186 to 218 s at tt, ss and ff at 105 C and 449 s at ff and -40 C (Sampled loop model, Results), against 948 s in the loop at ff in CI. With CI's 1096 s for the closed run, the loop at ff and -40 C should take about 1550 s, inside the 1800 s aim, so the two-run form is not needed. That ff figure is an estimate from its parts and was not run.
+Every part of the bench prints its own CPU time: model_cpu_s for the model's block runs, cpu_s for the closed run and total_cpu_s for both. In the CI run above the loop took 923 s at tt, 866 s at ss and 1765 s at ff, the last 35 s inside the 30 CPU minutes that a corner may take, so the two-run form is not needed on that machine. The 20 ps step costs about a fifth more per cycle at tt than the default step, and at ff the 20 ps and 10 ps steps cost about the same (runs me-top-tt-s20 and me-top-ff-s10, -s20).
 
 The closed run cannot be much shorter. pfd_en rises at cycle 44, vctl comes to rest about 70 cycles later at tt and about 90 at ss, and the lock flag reads the last 20 cycles after that, so the 170 cycles leave about ten to spare at ss. The model comparison needs the decay until the model falls below 5%, about 60 cycles at a = 0.05, which the same run covers.
 

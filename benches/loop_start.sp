@@ -88,7 +88,7 @@ let step = loop_period/50
 let high = vdd_level
 
 * band 0
-tran $&step $&loop_tstop 0 20p
+tran $&step $&loop_tstop 0 $&loop_max_step
 let tap0p = v(tap0p)
 let tap0n = v(tap0n)
 let tap4p = v(tap4p)
@@ -98,7 +98,7 @@ wrdata start_band0.dat tap0p tap0n tap4p tap4n control
 
 * band 1
 alter vband0 dc = $&high
-tran $&step $&loop_tstop 0 20p
+tran $&step $&loop_tstop 0 $&loop_max_step
 let tap0p = v(tap0p)
 let tap0n = v(tap0n)
 let tap4p = v(tap4p)
@@ -109,7 +109,7 @@ wrdata start_band1.dat tap0p tap0n tap4p tap4n control
 * band 2
 alter vband1 dc = $&high
 alter vband0 dc = 0
-tran $&step $&loop_tstop 0 20p
+tran $&step $&loop_tstop 0 $&loop_max_step
 let tap0p = v(tap0p)
 let tap0n = v(tap0n)
 let tap4p = v(tap4p)
@@ -119,7 +119,7 @@ wrdata start_band2.dat tap0p tap0n tap4p tap4n control
 
 * band 3
 alter vband0 dc = $&high
-tran $&step $&loop_tstop 0 20p
+tran $&step $&loop_tstop 0 $&loop_max_step
 let tap0p = v(tap0p)
 let tap0n = v(tap0n)
 let tap4p = v(tap4p)

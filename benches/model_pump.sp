@@ -1,7 +1,7 @@
-* kaytap pump currents, PFD reset, filter capacitance and monitor trips, for the sampled model
-* model_point.sp sets lock_vctl, the line's 622 MHz point at this corner,
-* model_monitor.sp holds the monitor instances, written from the netlist's own ports,
-* and model_clocks.sp the two clock sources; kaytap.modelbench writes all three.
+* kaytap pump currents, filter capacitance and monitor trips, for the sampled model
+* model_point.sp sets lock_vctl, the line's 622 MHz point at this corner, and
+* model_monitor.sp holds the monitor instances, written from the netlist's own ports;
+* kaytap.modelbench writes both.
 .include $ROOT/benches/drivers.sp
 .include model_point.sp
 .include model_monitor.sp
@@ -37,20 +37,6 @@ vheld1 held1 0 {lock_vctl}
 vheld2 held2 0 {lock_vctl}
 vheld3 held3 0 {lock_vctl}
 
-* reset pulse: coincident edges at 622 MHz through real clock drivers, nominal code.
-* The clocks (model_clocks.sp) stop after 16 cycles, so the rest of the run takes long steps.
-.include model_clocks.sp
-xrefclock ref_source ref_c vddb 0 bench_clock
-xfbclock fb_source fb_c vddb 0 bench_clock
-xpfd vdd 0 ref_c fb_c logic_high pup pupb pdn pdnb pfd
-xbias4 vdd 0 pb4 bias_core
-xpump4 vdd 0 pb4 pup pupb pdn pdnb logic_low logic_low logic_high held4 charge_pump
-vheld4 held4 0 {lock_vctl}
-cw_pup pup 0 3f
-cw_pupb pupb 0 3f
-cw_pdn pdn 0 3f
-cw_pdnb pdnb 0 3f
-
 * filter capacitance: a 2 ns up pulse of the nominal pump into the filter, through an ammeter
 vcapin cap_level 0 pwl(0 0 40n 0 40.05n {vdd} 42.05n {vdd} 42.1n 0)
 xcup cap_level cup vddb 0 bench_level
@@ -79,11 +65,6 @@ meas tran dn1 avg i(vheld1) from=220n to=260n
 meas tran dn2 avg i(vheld2) from=220n to=260n
 meas tran dn3 avg i(vheld3) from=220n to=260n
 
-meas tran up_rise when v(pup)=$&half rise=12
-meas tran dn_rise when v(pdn)=$&half rise=12
-meas tran up_fall when v(pup)=$&half fall=12
-meas tran dn_fall when v(pdn)=$&half fall=12
-
 * monitor trips: vctl ramps up and back down, and the mean of the two crossings
 * takes out the comparators' delay
 meas tran high_outer_up find v(monitor_vctl) when v(high_outer)=$&half rise=1
@@ -111,10 +92,9 @@ let pump_dn_ua_0 = -dn0*1e6
 let pump_dn_ua_1 = -dn1*1e6
 let pump_dn_ua_2 = -dn2*1e6
 let pump_dn_ua_3 = -dn3*1e6
-let reset_ps = (min(up_fall, dn_fall) - max(up_rise, dn_rise))*1e12
 let filter_pf = charge/(after - before)*1e12
 let filter_step_mv = (after - before)*1e3
 print trip_high_outer trip_low_outer trip_high_search trip_low_search
 print pump_up_ua_0 pump_up_ua_1 pump_up_ua_2 pump_up_ua_3 pump_dn_ua_0 pump_dn_ua_1 pump_dn_ua_2 pump_dn_ua_3
-print reset_ps filter_pf filter_step_mv
+print filter_pf filter_step_mv
 .endc

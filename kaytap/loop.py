@@ -34,6 +34,41 @@ def cycle_errors(tap0, tap4, period):
     return tap0[paired], tap4[following[paired]] - tap0[paired] - period / 2
 
 
+
+def _following(edges, times):
+    if edges.size == 0:
+        return np.full(times.shape, np.nan)
+    index = np.searchsorted(edges, times, side="right")
+    found = index < edges.size
+    return np.where(found, edges[np.minimum(index, edges.size - 1)], np.nan)
+
+
+def cycle_delay_errors(tap0_rising, tap0_falling, tap4_rising, tap4_falling, period):
+    """Per-cycle error of the line's delay, the mean of its rising delay (tap 0 rising to the
+    next tap 4 rising) and its falling delay (the next tap 0 falling to the tap 4 falling after
+    it), less T/2. Their difference is the duty error that the line adds on its way to tap 4,
+    which rings for tens of cycles after a start while the mean follows vctl.
+
+    Returns the tap 0 rising times of the cycles that pair soundly (both edges found, and the two
+    delays within a quarter period of each other) and their errors, in seconds.
+    """
+    rising0, falling0, rising4, falling4 = (np.asarray(edges, dtype=float) for edges in (
+        tap0_rising, tap0_falling, tap4_rising, tap4_falling))
+    if period <= 0:
+        raise LoopError(f"period must be positive, not {period}")
+    fall0 = _following(falling0, rising0)
+    rise4 = _following(rising4, rising0)
+    fall4 = _following(falling4, fall0)
+    rising_delay, falling_delay = rise4 - rising0, fall4 - fall0
+    # a rising and a falling delay a quarter period apart are edges of different cycles
+    with np.errstate(invalid="ignore"):
+        sound = (np.isfinite(rising_delay) & np.isfinite(falling_delay) & (fall0 - rising0 < period)
+                 & (np.abs(rising_delay - falling_delay) < period / 4))
+    if not np.any(sound):
+        raise LoopError("no tap 0 cycle has both tap 4 edges after it")
+    delay = (rising_delay + falling_delay)[sound] / 2
+    return rising0[sound], delay - period / 2
+
 def _last(errors, cycles):
     errors = np.asarray(errors, dtype=float)
     if cycles < 1 or errors.size < cycles:

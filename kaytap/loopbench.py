@@ -3,8 +3,9 @@
 The bench deck (benches/loop.sp by default) is an ordinary ngspice deck whose title line
 is replaced. It includes ref.pwl.sp, which this runner writes beside it, and drives the
 reference pin from node ref_source through its own source resistance. ref.pwl.sp also
-sets the parameters and control vectors loop_period, loop_step_time, loop_tstop and
-loop_tstep, so the deck can run `tran $&loop_tstep $&loop_tstop`, and the parameter
+sets the parameters and control vectors loop_period, loop_step_time, loop_tstop, loop_tstep
+and loop_max_step, so the deck can run `tran $&loop_tstep $&loop_tstop 0 $&loop_max_step`, and
+the parameter
 loop_arm_time, at which the deck raises pfd_en. The deck's control block
 must end with `wrdata loop.dat` under wr_singlescale and wr_vecnames, with the vectors
 tap0p tap0n tap4p tap4n vdd idd vctl and clk_sample0 to clk_sample3, where idd is the
@@ -24,7 +25,7 @@ from pathlib import Path
 import numpy as np
 
 from kaytap import edges, loop, start
-from kaytap.waveforms import read_wrdata
+from kaytap.waveforms import WaveformError, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 DEFAULT_DECK = ROOT / "benches" / "loop.sp"
@@ -60,14 +61,20 @@ SETTLE_BAND = 5e-12
 POINTS_PER_CYCLE = 200
 MIN_POINTS_PER_CYCLE = 10
 
+# Steps above about 30 ps leave a few ps of error on every crossing, which the stages' input
+# coupling integrates into a wander of the line's duty and delay (delay line notes, Duty at the
+# lock point), so every loop, start and model deck steps at most this
+MAX_STEP = 20e-12
+
 # ngspice's last point can miss tstop by the rounding of its steps, so the data may end
 # this share of a period early. A run that stopped early is short by far more.
 END_ROUNDING = 0.01
 
 # The line runs with pfd_en low for ARM_CYCLES, so the pump holds the start vctl while the taps
-# and the stages' coupling settle. The reference starts from rest, and the line's delay rings for
-# about 40 cycles after that (within 1 ps of its settled value from cycle 42 at tt), so the start
-# error is read in the four cycles before pfd_en rises at cycle 44.
+# and the stages' coupling settle. The reference starts from rest, and the line's mean delay
+# rings for about 40 cycles after that (within 2 ps of its settled value from cycle 40 at tt),
+# while its rising and falling delays still ring against each other by up to 20 ps. The start
+# error is therefore the mean delay's, read in the four cycles before pfd_en rises at cycle 44.
 # pfd_en rises at ARM_PHASE of the next period, and the PFD arms on the following falling edge of ref_c.
 ARM_CYCLES = 44
 ARM_PHASE = 0.45
@@ -136,7 +143,9 @@ class Reference:
             f".param loop_period={self.period:.6e} loop_step_time={self.step_time:.6e}",
             f"+ loop_arm_time={self.arm_time:.6e}",
             f"+ loop_tstop={self.stop_time:.6e} loop_tstep={self.period / POINTS_PER_CYCLE:.6e}",
-            *(f".csparam {name}={{{name}}}" for name in ("loop_period", "loop_step_time", "loop_tstop", "loop_tstep")),
+            f"+ loop_max_step={MAX_STEP:.6e}",
+            *(f".csparam {name}={{{name}}}" for name in ("loop_period", "loop_step_time", "loop_tstop", "loop_tstep",
+                                                          "loop_max_step")),
             "vref ref_source 0 pwl(",
         ]
         lines += [f"+ {time:.6e} {value:.6g}" for time, value in self.pwl_points(amplitude)]
@@ -245,7 +254,8 @@ def clock_edges(data, vdd):
 
 
 def measure(data, reference, vdd, cycles=loop.LOCK_CYCLES):
-    """Figures of one run from the columns of loop.dat, and the per-cycle times and errors."""
+    """Figures of one run from the columns of loop.dat, the per-cycle times, errors and vctl, and
+    the (times, errors) of the line's mean delay."""
     time = data["time"]
     tap0 = edges.require_edges(
         edges.differential_crossings(time, *(data[name] for name in TAP0), hysteresis=TAP_HYSTERESIS), "tap 0 rising",
@@ -265,18 +275,32 @@ def measure(data, reference, vdd, cycles=loop.LOCK_CYCLES):
     control = np.interp(times, time, data[CONTROL])
     drift = loop.control_drift(control, cycles)
     spacing = loop.output_spacing(clock_edges(data, vdd), reference.period, lock_start, stop)
+    delay_times, delay_error = delays = delay_errors(data, reference.period)
+    early = (delay_times >= times[EARLY_CYCLES.start]) & (delay_times <= times[EARLY_CYCLES.stop - 1])
+    if not np.any(early):
+        raise loop.LoopError("no cycle before pfd_en rises has both tap 4 edges")
     figures = {
         "locked": int(loop.locked(errors, cycles) and drift <= loop.LOCK_CONTROL_DRIFT),
         "vctl_drift_mv": drift * 1e3,
         "phase_error_ps": loop.phase_error(errors, cycles) * 1e12,
         "output_spacing_ps": spacing * 1e12,
         "power_mw": power * 1e3,
-        "initial_error_ps": float(np.mean(errors[EARLY_CYCLES])) * 1e12,
+        "initial_error_ps": float(np.mean(delay_error[early])) * 1e12,
         "initial_vctl_v": float(data[CONTROL][0]),
         "settle_cycles": loop.settle_index(errors, SETTLE_BAND, cycles=cycles),
         "cycles": times.size,
     }
-    return figures, times, errors, control
+    return figures, times, errors, control, delays
+
+
+def delay_errors(data, period):
+    """Tap 0 rising times and the per-cycle error of the line's mean delay (rising and falling)
+    from the columns of loop.dat."""
+    time = data["time"]
+    edge_times = [edges.differential_crossings(time, *(data[name] for name in tap), direction=direction,
+                                               hysteresis=TAP_HYSTERESIS)
+                  for tap in (TAP0, TAP4) for direction in ("rising", "falling")]
+    return loop.cycle_delay_errors(*edge_times, period)
 
 
 def check_start(figures, start_vctl):
@@ -297,13 +321,20 @@ def check_start(figures, start_vctl):
     return None
 
 
-def write_cycles(path, times, errors, control, run_name):
+def write_cycles(path, times, errors, control, run_name, delays=None):
+    """One row a cycle. delays, (times, errors) of the line's mean delay, fills delay_error_ps
+    where a cycle has one, else the column is left empty."""
+    matched = {}
+    if delays is not None:
+        matched = {round(time * 1e15): error for time, error in zip(*delays)}
     with open(path, "w", newline="") as output:
         output.write(f"# {run_name}, written by kaytap.loopbench\n")
         table = csv.writer(output)
-        table.writerow(["cycle", "time_ns", "error_ps", "vctl_v"])
+        table.writerow(["cycle", "time_ns", "error_ps", "vctl_v", "delay_error_ps"])
         for index, (time, error) in enumerate(zip(times, errors)):
-            table.writerow([index, f"{time * 1e9:.6f}", f"{error * 1e12:.4f}", f"{control[index]:.5f}"])
+            delay = matched.get(round(time * 1e15))
+            table.writerow([index, f"{time * 1e9:.6f}", f"{error * 1e12:.4f}", f"{control[index]:.5f}",
+                            "" if delay is None else f"{delay * 1e12:.4f}"])
 
 
 def write_start(folder, corner, band, vctl):
@@ -390,7 +421,7 @@ def run(arguments):
             parameters, model_figures = modelbench.measure_and_fit(values, folder / "model", arguments.timeout)
             timings["model_cpu_s"] = model_figures["cpu_s"]
             band, start_vctl, lock_vctl = model_start(parameters, reference, vdd)
-        except (BenchError, ValueError) as error:
+        except (BenchError, model.ModelError, start.StartError, WaveformError, edges.EdgeError) as error:
             missing = f"the model's fit gave no start ({error})"
             print(f"loopbench: {missing}, so the bench searches its own", file=sys.stderr)
             parameters = None
@@ -410,9 +441,9 @@ def run(arguments):
     data = read_wrdata(folder / DATA_FILE, TAP0 + TAP4 + SUPPLY + (CONTROL,) + CLOCKS,
                        min_rows=MIN_POINTS_PER_CYCLE * reference.cycles, end_time=reference.stop_time,
                        end_tolerance=reference.end_tolerance)
-    figures, times, errors, control = measure(data, reference, vdd)
+    figures, times, errors, control, delays = measure(data, reference, vdd)
     run_name = f"loop bench ({Path(arguments.deck).name}) at {corner}, {reference.frequency / 1e6:g} MHz"
-    write_cycles(folder / CYCLES_FILE, times, errors, control, run_name)
+    write_cycles(folder / CYCLES_FILE, times, errors, control, run_name, delays)
     first = " ".join(f"{error * 1e12:.1f}" for error in errors[:FIRST_CYCLES_LOGGED])
     print(f"loopbench: first cycles' errors (ps): {first}", file=sys.stderr)
     if start_vctl is not None:
@@ -435,10 +466,13 @@ def run(arguments):
         print(f"open_loop_lock_vctl_v = {lock_vctl:.4f}")
 
     # comparison with the model's decay of the same initial error
+    # The model's line curves are the mean of the rising and falling delays, so the run's
+    # decay is read on the same mean, which leaves out the duty ring of the line's start.
     # A run that gives no decay to compare prints no model_error_pct, so the row fails on its
     # own, while the run's other figures still stand.
     if parameters is not None:
-        armed = errors[np.searchsorted(times, reference.arm_time):]
+        delay_times, delay_error = delays
+        armed = delay_error[np.searchsorted(delay_times, reference.arm_time):]
         try:
             difference = model.model_error_pct(parameters, armed, band=band)
         except model.ModelError as error:

@@ -78,6 +78,10 @@ class Parameters:
     trip_low_v, trip_high_v: the monitor's outer trips (track); search_low_v and
     search_high_v the inner pair used while search is high.
     pump_up_a, pump_dn_a: pump currents per pump code (0 to 3).
+    line_tau_s: time constant with which the line's bias, and so its delay, follows vctl.
+    pump_gain_a: charge a cycle per unit of PFD input skew at the nominal code, where measured.
+    The switching edges move charge too, so it differs from the DC current, and the skew term
+    of every code is scaled by its ratio to the nominal code's mean current.
     reset_s: the PFD's both-on time. dead_zone_s: phase error below which no pulse comes.
     leakage_a: current out of vctl while the filter is held (positive lowers vctl).
     droop_v: measured vctl change over droop_time_s of hold (signed); relock uses it.
@@ -96,6 +100,8 @@ class Parameters:
     pump_up_a: tuple = (100e-6, 150e-6, 200e-6, 250e-6)
     pump_dn_a: tuple = (100e-6, 150e-6, 200e-6, 250e-6)
     reset_s: float = 112e-12
+    pump_gain_a: float = None
+    line_tau_s: float = 0.0
     dead_zone_s: float = 0.0
     capacitance_f: float = 4e-12
     leakage_a: float = 0.0
@@ -117,6 +123,14 @@ class Parameters:
     @property
     def period_s(self):
         return 1 / self.reference_hz
+
+    @property
+    def gain_ratio(self):
+        """Pump gain over the nominal code's mean DC current, 1 where the gain was not measured."""
+        if self.pump_gain_a is None:
+            return 1.0
+        code = NOMINAL_PUMP_CODE
+        return self.pump_gain_a / ((self.pump_up_a[code] + self.pump_dn_a[code]) / 2)
 
     def standby_droop_v(self, standby_s):
         """vctl change over standby_s of hold: the measured droop scaled in time, else I t / C."""
@@ -167,7 +181,8 @@ class Loop:
     """State of the loop: vctl, the PFD's pairing, the dcc's duty error and the sampler's sticky flag.
 
     error_s is the line delay error (line delay minus T/2). The PFD sees the error plus the
-    dcc's duty error on tap 0, because the loop locks D to T minus tap 0's high time.
+    dcc's duty error on tap 0, because the loop locks D to T minus tap 0's high time. The line
+    follows bias_v, which follows vctl with the time constant line_tau_s (at once where it is 0).
     """
 
     parameters: Parameters
@@ -180,10 +195,13 @@ class Loop:
     outside: bool = False
     cycles: int = 0
     history: list = field(default_factory=list)
+    bias_v: float = None
 
     def __post_init__(self):
         if self.vctl_v is None:
             self.vctl_v = self.parameters.preset_v
+        if self.bias_v is None:
+            self.bias_v = self.vctl_v
         if self.temperature_c is None:
             self.temperature_c = self.parameters.temperature_c
         self._pfd_en = False
@@ -194,7 +212,8 @@ class Loop:
         band = self.band if band is None else band
         if not 0 <= band < len(bands) or bands[band] is None:
             raise ModelError(f"band {band} has no measured delay curve")
-        vctl = self.vctl_v if vctl is None else vctl
+        if vctl is None:
+            vctl = self.bias_v if self.parameters.line_tau_s > 0 else self.vctl_v
         return bands[band].delay(vctl) * self.parameters.drift_factor(self.temperature_c)
 
     @property
@@ -241,18 +260,20 @@ class Loop:
         if controls.pfd_en and controls.line_en and not self.armed:
             self._arm(controls, seen)
 
-        # pump pulses: the error with its pairing, plus the reset time on both sides
+        # pump pulses: the error with its pairing at the pump gain, plus the reset time on both sides
         if controls.preset:
             self.vctl_v = p.preset_v
         elif self.armed and not controls.hold:
             phase = self._phase(seen)
             if abs(phase) < p.dead_zone_s:
                 phase = 0.0
-            up = max(phase, 0.0) + p.reset_s
-            down = max(-phase, 0.0) + p.reset_s
-            charge = p.pump_up_a[controls.pump_code] * up - p.pump_dn_a[controls.pump_code] * down
+            up_a, dn_a = p.pump_up_a[controls.pump_code], p.pump_dn_a[controls.pump_code]
+            skew = p.gain_ratio * (up_a * max(phase, 0.0) - dn_a * max(-phase, 0.0))
+            charge = skew + (up_a - dn_a) * p.reset_s
             self.vctl_v += charge / p.capacitance_f
         self.vctl_v -= p.leakage_a * period / p.capacitance_f
+        follow = 1 - math.exp(-period / p.line_tau_s) if p.line_tau_s > 0 else 1.0
+        self.bias_v += follow * (self.vctl_v - self.bias_v)
 
         # lock sampler and monitor
         error = self.error_s
@@ -275,8 +296,9 @@ class Loop:
 
 
 def loop_gain(parameters, band, vctl, pump_code=NOMINAL_PUMP_CODE):
-    """a = Icp |K_DL| / C, the share of the error removed each cycle (Icp the mean of up and down)."""
-    current = (parameters.pump_up_a[pump_code] + parameters.pump_dn_a[pump_code]) / 2
+    """a = Icp |K_DL| / C, the share of the error removed each cycle (Icp the mean of up and down,
+    at the pump gain)."""
+    current = parameters.gain_ratio * (parameters.pump_up_a[pump_code] + parameters.pump_dn_a[pump_code]) / 2
     return current * abs(parameters.bands[band].gain(vctl)) / parameters.capacitance_f
 
 
@@ -401,9 +423,13 @@ def model_error_pct(parameters, errors_s, band=None, pump_code=NOMINAL_PUMP_CODE
     errors_s are the run's per-cycle errors from its start up to the phase step (or its end),
     with the start a few tens of ps off lock. final_error_s is the settled error where the run
     gives it better than its own last cycles (the signed mean at the end of the whole run).
+
+    The model starts from the run's own first error, so both start at the same vctl and line
+    gain, and each decay is taken about its own end: the model's at T/2, the run's at its
+    static phase error, which the model does not carry.
     """
-    measured, initial = transistor_decay(errors_s, final_cycles, final_error_s=final_error_s)
-    predicted = normalised_decay(parameters, initial, measured.size, band=band, pump_code=pump_code)
+    measured, _ = transistor_decay(errors_s, final_cycles, final_error_s=final_error_s)
+    predicted = normalised_decay(parameters, float(errors_s[0]), measured.size, band=band, pump_code=pump_code)
     return decay_difference_pct(predicted, measured)
 
 

@@ -15,11 +15,12 @@ from pathlib import Path
 import numpy as np
 
 from kaytap import edges, model
-from kaytap.loopbench import NGSPICE_ERROR, ROOT, BenchError, Reference, settings, simulate, write_deck
+from kaytap.loopbench import MAX_STEP, NGSPICE_ERROR, ROOT, BenchError, Reference, settings, simulate, write_deck
 from kaytap.waveforms import read_wrdata
 
 LINE_DECK = ROOT / "benches" / "model_line.sp"
 PUMP_DECK = ROOT / "benches" / "model_pump.sp"
+GAIN_DECK = ROOT / "benches" / "model_gain.sp"
 HOLD_DECK = ROOT / "benches" / "hold.sp"
 BANDS = 4
 TAPS = ("tap0p", "tap0n", "tap4p", "tap4n")
@@ -72,15 +73,25 @@ MONOTONIC_SLACK = 2e-12
 HYSTERESIS = 0.02
 LINE_CYCLES = 200
 
-# Steps above about 30 ps leave a few ps of error on every crossing, which the stages' input
-# coupling integrates into a wander of the line's duty and delay (delay line notes, Duty at
-# the lock point), so every line run steps at most 20 ps.
-MAX_STEP = 20e-12
+# The line's bias follows vctl through the replica's amplifier with a time constant of about
+# three reference cycles, which the model carries. It is read on the vctl steps of 20 to 150 mV
+# within the lock band, over the part of vbn's settling from 80% to 5% of its step.
+BIAS_STEP = (0.02, 0.15)
+BIAS_FIT = (0.8, 0.05)
+MIN_BIAS_STEP = 1e-3
+BIAS_FIT_RESIDUAL = 0.1
+
 MARK = "@@kaytap@@"
 SESSION_ERROR = re.compile(r"Command '\w+' failed|interrupted due to error", re.IGNORECASE)
 
 PUMP_FIGURES = tuple(f"pump_{side}_ua_{code}" for side in ("up", "dn") for code in range(4)) + (
-    "reset_ps", "filter_pf", "filter_step_mv")
+    "filter_pf", "filter_step_mv")
+GAIN_FIGURES = ("pump_gain_ua", "reset_ps")
+
+# Pump gain: fb_c moved this far either side of ref_c, and the charge of two cycles from the
+# eighth of the 16 reset clock edges on, once the pumps have settled
+GAIN_SKEW = 20e-12
+GAIN_EDGES = (7, 9)
 TRIP_FIGURES = ("trip_high_outer", "trip_low_outer", "trip_high_search", "trip_low_search")
 HOLD_FIGURES = ("droop_mv",)
 HOLD_TIME = 1e-3
@@ -180,6 +191,45 @@ def level_delays(data, spans, period, settle_limit=SETTLE_LIMIT):
         duty = float(np.mean(falls - starts) - period / 2)
         results.append(((float(control.mean()), float(delays.mean()), drift, duty, float(np.ptp(delays))), ""))
     return results
+
+
+def bias_time_constant(time, bias, step_time, end_time, period):
+    """Time constant of the line's bias (vbn) after a vctl step at step_time, or None where the
+    bias moved too little or did not settle like one pole.
+
+    The bias carries a kick from every edge of the line, so it is averaged over each reference
+    period after the step, and the part of its settling between BIAS_FIT of the way to its
+    last period's mean is fitted with one exponential."""
+    time, bias = np.asarray(time, dtype=float), np.asarray(bias, dtype=float)
+    count = int((end_time - step_time) / period)
+    if count < 4:
+        return None
+    before = time <= step_time
+    if not np.any(before):
+        return None
+    starts = step_time + period * np.arange(count)
+    means = np.array([_period_mean(time, bias, start, start + period) for start in starts])
+    centres = starts + period / 2
+    initial = float(np.interp(step_time, time, bias))
+    final = means[-1]
+    span = initial - final
+    if abs(span) < MIN_BIAS_STEP:
+        return None
+    remaining = (means - final) / span
+    high, low = BIAS_FIT
+    use = (remaining < high) & (remaining > low)
+    if np.count_nonzero(use) < 3:
+        return None
+    slope, offset = np.polyfit(centres[use], np.log(remaining[use]), 1)
+    residual = np.log(remaining[use]) - slope * centres[use] - offset
+    if slope >= 0 or np.sqrt(np.mean(residual ** 2)) > BIAS_FIT_RESIDUAL:
+        return None
+    return float(-1 / slope)
+
+
+def _period_mean(time, signal, start, stop):
+    grid = np.linspace(start, stop, 65)
+    return float(np.mean(np.interp(grid, time, signal)))
 
 
 def make_band(points, band=None):
@@ -299,6 +349,7 @@ class LineRun:
             raise
         self.band = self.vctl = None
         self.time = 0.0
+        self.bias_steps = []
 
     def _run_to(self, stop, commands):
         if self.time == 0.0:
@@ -329,6 +380,7 @@ class LineRun:
         else:
             least_cycles, most = SETTLE_CYCLES
         least = least or least_cycles
+        step = vctl - self.vctl if band == self.band and self.vctl is not None else None
         self.band, self.vctl = band, vctl
         if self.time + (most + READ_CYCLES + 2) * self.period > self.reference.stop_time:
             raise BenchError(f"{self.name} has no room for another level in {LINE_CYCLES} cycles")
@@ -344,6 +396,9 @@ class LineRun:
                 break
             cycles = min(cycles + CHECK_CYCLES, most)
         loose, _ = level_delays(data, span, self.period, math.inf)[0]
+        if step is not None and BIAS_STEP[0] <= abs(step) <= BIAS_STEP[1]:
+            self.bias_steps.append((band, vctl, step, bias_time_constant(data["time"], data["bias"], begin, self.time,
+                                                                         self.period)))
         return point, reason, (loose[1] if loose is not None else None)
 
     def close(self):
@@ -372,7 +427,8 @@ def measure_line(values, folder, timeout):
     that this reading gives, and on the slow side as far as the loop's start. A level without
     a sound reading is left out and listed.
 
-    Returns (bands, readings, CPU seconds, cycles), readings being [(band, frequency, level, point, reason, role)].
+    Returns (bands, readings, CPU seconds, cycles, the bias's time constant in seconds), readings
+    being [(band, frequency, level, point, reason, role)].
     """
     vdd = values["SIGNOFF_VDD"]
     target = Reference().period / 2
@@ -432,7 +488,11 @@ def measure_line(values, folder, timeout):
         print(f"modelbench: band {band} at 622 MHz gave no delay at {', '.join(missing)}; "
               "the curve falls back on its other levels there", file=sys.stderr)
     bands = tuple(curve_of(number) if number in FIT_BANDS else None for number in range(BANDS))
-    return bands, readings, cpu, run.time / run.period
+    constants = [tau for index, _, _, tau in run.bias_steps if index == band and tau is not None]
+    if not constants:
+        raise BenchError(f"no vctl step of {BIAS_STEP[0] * 1e3:g} to {BIAS_STEP[1] * 1e3:g} mV in band {band} gave "
+                         "the bias's time constant")
+    return bands, readings, cpu, run.time / run.period, float(np.median(constants))
 
 
 def _crossing(readings, target):
@@ -481,27 +541,47 @@ def monitor_instances(netlist):
     return "\n".join(lines) + "\n", "search" in (port.lower() for port in ports)
 
 
-def reset_clocks(vdd, period, cycles=16, delay=2e-9, edge=40e-12):
-    """Two equal PWL clocks (ref_source and fb_source) of cycles pulses, then low."""
+def _pulses(vdd, period, cycles, delay, edge):
     points = [(0.0, 0.0)]
     for index in range(cycles):
         rise = delay + index * period
         points += [(rise, 0.0), (rise + edge, vdd), (rise + period / 2, vdd), (rise + period / 2 + edge, 0.0)]
-    wave = " ".join(f"{time:.6e} {value:g}" for time, value in points)
-    return f"vref ref_source 0 pwl({wave})\nvfb fb_source 0 pwl({wave})\n"
+    return " ".join(f"{time:.6e} {value:g}" for time, value in points)
+
+
+def reset_clocks(vdd, period, cycles=16, delay=2e-9, edge=40e-12, skew=GAIN_SKEW, gain_edges=GAIN_EDGES):
+    """Text of model_clocks.sp: two equal PWL clocks (ref_source and fb_source) of cycles pulses,
+    then low, two copies of fb_source moved skew later and earlier (fb_late_source and
+    fb_early_source), and the pump gain's charge window. The gain cases' PFD inputs invert the
+    sources, so their pulses follow the sources' falling edges, and the window runs from the
+    rising edge gain_edges[0] to the rising edge gain_edges[1] (counted from 0), half a period
+    from any pulse."""
+    first, last = gain_edges
+    lines = [f"vref ref_source 0 pwl({_pulses(vdd, period, cycles, delay, edge)})",
+             f"vfb fb_source 0 pwl({_pulses(vdd, period, cycles, delay, edge)})",
+             f"vfblate fb_late_source 0 pwl({_pulses(vdd, period, cycles, delay + skew, edge)})",
+             f"vfbearly fb_early_source 0 pwl({_pulses(vdd, period, cycles, delay - skew, edge)})",
+             f".param gain_skew={skew:.6e} gain_cycles={last - first}",
+             f".param gain_from={delay + first * period:.6e} gain_to={delay + last * period:.6e}",
+             *(f".csparam {name}={{{name}}}" for name in ("gain_skew", "gain_cycles", "gain_from", "gain_to"))]
+    return "\n".join(lines) + "\n"
 
 
 def measure_blocks(values, folder, lock_vctl, timeout):
-    """Pump currents per code, reset time, filter capacitance and monitor trips."""
+    """Pump currents per code, reset time, filter capacitance, monitor trips and pump gain."""
     instances, has_search = monitor_instances(values["SIGNOFF_NETLIST"])
     (folder / "model_monitor.sp").write_text(f"* monitor instances, written by kaytap.modelbench\n{instances}")
     (folder / "model_point.sp").write_text(f"* lock point, written by kaytap.modelbench\n.param lock_vctl={lock_vctl:.5f}\n")
     (folder / "model_clocks.sp").write_text("* reset clocks, written by kaytap.modelbench\n"
                                             + reset_clocks(values["SIGNOFF_VDD"], Reference().period))
-    deck = write_deck(folder, PUMP_DECK, values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"],
-                      values["SIGNOFF_CORNER"], Reference(), values["SIGNOFF_VDD"], name="model_pump.sp")
-    text, cpu = simulate(deck, timeout)
-    return printed_figures(text, PUMP_FIGURES + TRIP_FIGURES), has_search, cpu
+    figures, cpu = {}, 0.0
+    for deck_file, names in ((PUMP_DECK, PUMP_FIGURES + TRIP_FIGURES), (GAIN_DECK, GAIN_FIGURES)):
+        deck = write_deck(folder, deck_file, values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"],
+                          values["SIGNOFF_CORNER"], Reference(), values["SIGNOFF_VDD"], name=deck_file.name)
+        text, deck_cpu = simulate(deck, timeout)
+        figures.update(printed_figures(text, names))
+        cpu += deck_cpu
+    return figures, has_search, cpu
 
 
 def measure_hold(values, folder, timeout):
@@ -512,7 +592,7 @@ def measure_hold(values, folder, timeout):
     return printed_figures(text, HOLD_FIGURES), cpu
 
 
-def fit(bands, blocks, hold, temperature, vdd):
+def fit(bands, blocks, hold, temperature, vdd, bias_tau=0.0):
     """Parameters from the measured figures. Checks that each is physical before it is used."""
     for side in ("up", "dn"):
         for code in range(4):
@@ -522,6 +602,8 @@ def fit(bands, blocks, hold, temperature, vdd):
         raise BenchError(f"filter_pf = {blocks['filter_pf']:g}, the filter took no charge")
     if not blocks["reset_ps"] > 0:
         raise BenchError(f"reset_ps = {blocks['reset_ps']:g}, up and dn never overlapped")
+    if not blocks["pump_gain_ua"] > 0:
+        raise BenchError(f"pump_gain_ua = {blocks['pump_gain_ua']:g}, a later fb_c gave no more charge")
     trips = [blocks[name] for name in TRIP_FIGURES]
     if not (blocks["trip_low_outer"] <= blocks["trip_low_search"] < blocks["trip_high_search"]
             <= blocks["trip_high_outer"]) or not all(0 < trip < vdd for trip in trips):
@@ -541,6 +623,8 @@ def fit(bands, blocks, hold, temperature, vdd):
         pump_up_a=tuple(blocks[f"pump_up_ua_{code}"] * 1e-6 for code in range(4)),
         pump_dn_a=tuple(blocks[f"pump_dn_ua_{code}"] * 1e-6 for code in range(4)),
         reset_s=blocks["reset_ps"] * 1e-12,
+        pump_gain_a=blocks["pump_gain_ua"] * 1e-6,
+        line_tau_s=bias_tau,
         capacitance_f=capacitance,
         leakage_a=-droop * capacitance / HOLD_TIME,
         droop_v=droop,
@@ -561,7 +645,7 @@ def measure_and_fit(values, folder, timeout=1800, fit_bands=FIT_BANDS):
     except (KeyError, ValueError):
         raise BenchError("SIGNOFF_TEMP is not set to a number") from None
 
-    bands, readings, line_cpu, line_cycles = measure_line(values, folder, timeout)
+    bands, readings, line_cpu, line_cycles, bias_tau = measure_line(values, folder, timeout)
     run_cpu = {"line_fit_cpu_s": line_cpu}
     for band in fit_bands:
         if band in FIT_BANDS:
@@ -584,7 +668,7 @@ def measure_and_fit(values, folder, timeout=1800, fit_bands=FIT_BANDS):
         raise BenchError(str(error)) from None
     blocks, has_search, pump_cpu = measure_blocks(values, folder, lock_vctl, timeout)
     hold, hold_cpu = measure_hold(values, folder, timeout)
-    parameters = fit(bands, blocks, hold, temperature, vdd)
+    parameters = fit(bands, blocks, hold, temperature, vdd, bias_tau)
 
     try:
         band, vctl = model.lock_point(parameters)
@@ -602,8 +686,9 @@ def measure_and_fit(values, folder, timeout=1800, fit_bands=FIT_BANDS):
     figures.update({
         "pump_up_ua": blocks[f"pump_up_ua_{model.NOMINAL_PUMP_CODE}"],
         "pump_dn_ua": blocks[f"pump_dn_ua_{model.NOMINAL_PUMP_CODE}"],
-        **{name: blocks[name] for name in PUMP_FIGURES},
+        **{name: blocks[name] for name in PUMP_FIGURES + GAIN_FIGURES},
         "filter_pf": blocks["filter_pf"],
+        "line_tau_ns": bias_tau * 1e9,
         "droop_mv": hold["droop_mv"],
         "leak_na": parameters.leakage_a * 1e9,
         "trip_low_v": parameters.trip_low_v,

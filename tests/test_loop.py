@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from kaytap.loop import (LoopError, average_power, control_drift, cycle_errors, locked, output_spacing, phase_error,
+from kaytap.loop import (LoopError, average_power, control_drift, cycle_delay_errors, cycle_errors, locked, output_spacing, phase_error,
                          settle_index, spacing_errors, worst)
 
 PERIOD = 1 / 622e6
@@ -37,6 +37,38 @@ def test_phase_error_uses_the_last_cycles():
     assert phase_error(errors, cycles=40) == pytest.approx(22e-12)
     with pytest.raises(LoopError):
         phase_error(errors[:10])
+
+
+def line_edges(rising_delay, falling_delay, high_time=PERIOD / 2 - 6e-12, cycles=40, start=0.3e-9):
+    rising0 = start + PERIOD * np.arange(cycles)
+    falling0 = rising0 + high_time
+    return rising0, falling0, rising0 + rising_delay, falling0 + falling_delay
+
+
+def test_delay_errors_take_the_mean_of_both_edges():
+    edges = line_edges(PERIOD / 2 + 10e-12, PERIOD / 2 + 30e-12)
+    times, errors = cycle_delay_errors(*edges, PERIOD)
+    assert times == pytest.approx(edges[0])
+    assert errors == pytest.approx(np.full(40, 20e-12), abs=1e-15)
+    _, errors = cycle_delay_errors(*line_edges(PERIOD / 2 - 30e-12, PERIOD / 2 - 10e-12), PERIOD)
+    assert errors == pytest.approx(np.full(40, -20e-12), abs=1e-15)
+
+
+def test_delay_errors_with_swapped_edges_read_far_off():
+    # tap 4's rising and falling edges swapped pair each tap 0 edge half a period later
+    rising0, falling0, rising4, falling4 = line_edges(PERIOD / 2 + 10e-12, PERIOD / 2 + 10e-12)
+    times, errors = cycle_delay_errors(rising0, falling0, falling4, rising4, PERIOD)
+    assert times.size == 39 and np.all(np.abs(errors) > PERIOD / 4)
+
+
+def test_delay_errors_drop_cycles_without_edges():
+    rising0, falling0, rising4, falling4 = line_edges(PERIOD / 2, PERIOD / 2)
+    times, errors = cycle_delay_errors(rising0, falling0, rising4[:-3], falling4[:-3], PERIOD)
+    assert times.size == 37 and errors == pytest.approx(np.zeros(37), abs=1e-15)
+    with pytest.raises(LoopError):
+        cycle_delay_errors(rising0, falling0, [], falling4, PERIOD)
+    with pytest.raises(LoopError):
+        cycle_delay_errors(rising0, falling0, rising4, falling4, 0.0)
 
 
 def test_no_tap4_edge_after_tap0():

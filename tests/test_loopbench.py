@@ -41,11 +41,14 @@ def test_standin_line_of_known_offset(tmp_path):
     assert "model_error_pct" not in figures
     assert "first cycles' errors (ps): 12.1 12.1" in done.stderr
     rows = (tmp_path / "run" / "loop_cycles.csv").read_text().splitlines()
-    assert rows[1] == "cycle,time_ns,error_ps,vctl_v"
+    assert rows[1] == "cycle,time_ns,error_ps,vctl_v,delay_error_ps"
     assert len(rows) == 82
     errors = [float(row.split(",")[2]) for row in rows[2:]]
     assert min(errors) == pytest.approx(12, abs=0.5)
     assert max(errors) == pytest.approx(12, abs=0.5)
+    delays = [float(row.split(",")[4]) for row in rows[2:] if row.split(",")[4]]
+    assert len(delays) >= 78
+    assert min(delays) == pytest.approx(12, abs=0.5) and max(delays) == pytest.approx(12, abs=0.5)
 
 
 def test_standin_early_line_is_not_locked(tmp_path):
@@ -225,6 +228,29 @@ def test_failed_comparison_keeps_the_run_figures(tmp_path, monkeypatch, capsys):
     assert "model_error_pct not printed, the error still moves" in captured.err
 
 
+class ModelError(ValueError):
+    pass
+
+
+def test_fault_in_the_fit_code_fails_the_bench(tmp_path, monkeypatch, capsys):
+    # only the fit's own failures fall back on the search; any other error ends the run
+    from types import SimpleNamespace
+
+    from kaytap import loopbench
+
+    def measure_and_fit(values, folder, timeout):
+        raise ValueError("operands could not be broadcast together")
+
+    def find_start(values, folder, timeout):
+        raise AssertionError("no fallback on a fault in the code")
+
+    monkeypatch.setattr(loopbench, "modelbench", SimpleNamespace(measure_and_fit=measure_and_fit))
+    monkeypatch.setattr(loopbench, "model", SimpleNamespace(model_error_pct=None, ModelError=ModelError))
+    monkeypatch.setattr(loopbench, "find_start", find_start)
+    assert run_standin(tmp_path, monkeypatch) == 1
+    assert "operands could not be broadcast" in capsys.readouterr().err
+
+
 def test_failed_fit_falls_back_on_the_own_search(tmp_path, monkeypatch, capsys):
     from types import SimpleNamespace
 
@@ -240,7 +266,7 @@ def test_failed_fit_falls_back_on_the_own_search(tmp_path, monkeypatch, capsys):
         raise AssertionError("no comparison without a fit")
 
     monkeypatch.setattr(loopbench, "modelbench", SimpleNamespace(measure_and_fit=measure_and_fit))
-    monkeypatch.setattr(loopbench, "model", SimpleNamespace(model_error_pct=model_error_pct))
+    monkeypatch.setattr(loopbench, "model", SimpleNamespace(model_error_pct=model_error_pct, ModelError=ModelError))
     monkeypatch.setattr(loopbench, "find_start", find_start)
     assert run_standin(tmp_path, monkeypatch) == 0
     captured = capsys.readouterr()

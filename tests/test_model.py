@@ -16,6 +16,9 @@ def linear_band(delay_at_lock, gain_s_per_v, lock_vctl=0.85):
     return model.Band(tuple(points), tuple(delay_at_lock + gain_s_per_v * (points - lock_vctl)))
 
 
+PERIOD_S = 1 / 622e6
+
+
 def parameters(gain=-1.3e-9, current=150e-6, **changes):
     bands = (linear_band(HALF + 300e-12, gain), linear_band(HALF, gain), linear_band(HALF - 300e-12, gain),
              linear_band(HALF - 500e-12, gain))
@@ -32,6 +35,53 @@ def test_first_order_decay():
     decay = model.normalised_decay(p, 40e-12, 30)
     assert decay[0] == pytest.approx(1.0)
     assert decay == pytest.approx((1 - a) ** np.arange(30), rel=1e-6)
+
+
+def test_pump_gain_scales_the_skew_and_not_the_reset():
+    # a pump gain 1.5 times the DC current: 1.5 times the loop gain and the decay's rate
+    p = parameters(pump_gain_a=225e-6)
+    a = 1.5 * 150e-6 * 1.3e-9 / 4e-12
+    assert p.gain_ratio == pytest.approx(1.5)
+    assert model.loop_gain(p, 1, 0.85) == pytest.approx(a)
+    assert model.normalised_decay(p, 40e-12, 30) == pytest.approx((1 - a) ** np.arange(30), rel=1e-6)
+    # every code takes the same ratio, so code 3 keeps its current over code 1's
+    codes = parameters(pump_gain_a=225e-6, pump_up_a=(100e-6, 150e-6, 200e-6, 300e-6),
+                       pump_dn_a=(100e-6, 150e-6, 200e-6, 300e-6))
+    assert model.loop_gain(codes, 1, 0.85, pump_code=3) == pytest.approx(2 * a)
+    # matched currents: the reset pulse moves no charge at either gain
+    for value in (None, 225e-6):
+        loop = model.Loop(parameters(pump_gain_a=value), vctl_v=0.85, band=1)
+        loop.advance(5, model.Controls(band=1))
+        assert loop.vctl_v == pytest.approx(0.85, abs=1e-9)
+
+
+def test_unequal_currents_charge_through_the_reset_pulse_at_the_dc_currents():
+    p = parameters(pump_gain_a=300e-6, pump_dn_a=(140e-6,) * 4)
+    loop = model.Loop(p, vctl_v=0.85, band=1)
+    loop.cycle(model.Controls(band=1))
+    assert loop.vctl_v - 0.85 == pytest.approx(10e-6 * 100e-12 / 4e-12, rel=1e-6)
+
+
+def test_line_follows_vctl_through_its_bias_lag():
+    # held pump: vctl jumps 20 mV and the line's delay follows with the bias's time constant
+    tau = 3 * PERIOD_S
+    p = parameters(line_tau_s=tau)
+    loop = model.Loop(p, vctl_v=0.85, band=1)
+    loop.vctl_v = 0.87
+    errors = [loop.cycle(model.Controls(band=1, hold=True)).error_s for _ in range(6)]
+    step = -1.3e-9 * 0.02
+    expected = step * (1 - np.exp(-np.arange(1, 7) / 3))
+    assert errors == pytest.approx(expected, rel=1e-6)
+    # no lag: the whole step at once
+    loop = model.Loop(parameters(), vctl_v=0.85, band=1)
+    loop.vctl_v = 0.87
+    assert loop.error_s == pytest.approx(step)
+
+
+def test_bias_lag_slows_the_first_cycles_of_a_decay():
+    fast = model.normalised_decay(parameters(), 40e-12, 30)
+    slow = model.normalised_decay(parameters(line_tau_s=3 * PERIOD_S), 40e-12, 30)
+    assert slow[1] > fast[1] + 0.02 and slow[0] == pytest.approx(1.0)
 
 
 def test_loop_gain_and_bandwidth():

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -190,26 +192,31 @@ def test_hold_deck_resolves_its_bench_include():
 
 
 LOG = (CASES / "model_pump.log").read_text()
+GAIN_LOG = (CASES / "model_gain.log").read_text()
 
 
 def test_printed_figures_from_a_log():
     figures = modelbench.printed_figures(LOG, modelbench.PUMP_FIGURES + modelbench.TRIP_FIGURES)
-    assert figures["pump_up_ua_1"] == pytest.approx(156.5937)
-    assert figures["reset_ps"] == pytest.approx(117.58)
-    assert figures["trip_low_outer"] == pytest.approx(0.6592626)
+    assert figures["pump_up_ua_1"] == pytest.approx(156.5774)
+    assert figures["trip_low_outer"] == pytest.approx(0.6562132)
+    gain = modelbench.printed_figures(GAIN_LOG, modelbench.GAIN_FIGURES)
+    assert gain["pump_gain_ua"] == pytest.approx(221.6064)
+    assert gain["reset_ps"] == pytest.approx(112.05)
+    # the slope of the log's own charges: (8.469 + 9.260) fC over 40 ps and two cycles
+    assert gain["pump_gain_ua"] == pytest.approx((8.46873 + 9.25978) / 40 / 2 * 1e3, rel=1e-5)
 
 
 @pytest.mark.parametrize("damage", ["missing", "garbled", "truncated", "twice"])
 def test_damaged_log_fails(damage):
     lines = LOG.splitlines()
     if damage == "missing":
-        text = "\n".join(line for line in lines if not line.startswith("reset_ps"))
+        text = "\n".join(line for line in lines if not line.startswith("filter_pf"))
     elif damage == "garbled":
-        text = LOG.replace("reset_ps = 1.175800e+02", "reset_ps = 1.17x800e+02")
+        text = LOG.replace("filter_pf = 4.159494e+00", "filter_pf = 4.15x9494e+00")
     elif damage == "truncated":
         text = "\n".join(lines[: len(lines) // 2])
     else:
-        text = LOG + "\nreset_ps = 1.0e+02\n"
+        text = LOG + "\nfilter_pf = 4.0e+00\n"
     with pytest.raises(BenchError):
         modelbench.printed_figures(text, modelbench.PUMP_FIGURES + modelbench.TRIP_FIGURES)
 
@@ -232,8 +239,19 @@ def test_monitor_instances_follow_the_ports(tmp_path):
         modelbench.monitor_instances(netlist)
 
 
+@pytest.mark.parametrize("damage", ["missing", "garbled"])
+def test_damaged_gain_log_fails(damage):
+    if damage == "missing":
+        text = "\n".join(line for line in GAIN_LOG.splitlines() if not line.startswith("pump_gain_ua"))
+    else:
+        text = GAIN_LOG.replace("pump_gain_ua = 2.216064e+02", "pump_gain_ua = nan")
+    with pytest.raises(BenchError):
+        modelbench.printed_figures(text, modelbench.GAIN_FIGURES)
+
+
 def blocks(**changes):
     values = modelbench.printed_figures(LOG, modelbench.PUMP_FIGURES + modelbench.TRIP_FIGURES)
+    values.update(modelbench.printed_figures(GAIN_LOG, modelbench.GAIN_FIGURES))
     values.update(changes)
     return values
 
@@ -246,30 +264,50 @@ def bands():
 
 def test_fit_takes_the_measured_figures():
     p = modelbench.fit(bands(), blocks(), {"droop_mv": -2.0}, 105.0, 1.8)
-    assert p.pump_up_a[1] == pytest.approx(156.5937e-6)
-    assert p.pump_dn_a[3] == pytest.approx(259.8614e-6)
-    assert p.capacitance_f == pytest.approx(4.130214e-12)
-    assert p.reset_s == pytest.approx(117.58e-12)
+    assert p.pump_up_a[1] == pytest.approx(156.5774e-6)
+    assert p.pump_dn_a[3] == pytest.approx(260.1712e-6)
+    assert p.capacitance_f == pytest.approx(4.159494e-12)
+    assert p.reset_s == pytest.approx(112.05e-12)
+    assert p.pump_gain_a == pytest.approx(221.6064e-6)
+    assert p.gain_ratio == pytest.approx(221.6064 / 156.578, rel=1e-4)
     assert p.droop_v == pytest.approx(-2e-3)
-    assert p.leakage_a == pytest.approx(2e-3 * 4.130214e-12 / 1e-3)
+    assert p.leakage_a == pytest.approx(2e-3 * 4.159494e-12 / 1e-3)
     assert p.temperature_c == 105.0
     assert model.lock_point(p)[0] == 1
 
 
 @pytest.mark.parametrize("changes", [{"pump_up_ua_1": -150.0}, {"pump_dn_ua_0": 0.0}, {"filter_pf": -4.1},
-                                     {"reset_ps": -5.0}, {"trip_low_outer": 1.2},
+                                     {"reset_ps": -5.0}, {"pump_gain_ua": 0.0}, {"pump_gain_ua": -220.0}, {"trip_low_outer": 1.2},
                                      {"trip_low_search": 0.60}, {"trip_high_search": 1.1}])
 def test_fit_refuses_unphysical_figures(changes):
     with pytest.raises(BenchError):
         modelbench.fit(bands(), blocks(**changes), {"droop_mv": -2.0}, 27.0, 1.8)
 
 
+def pwl_times(line):
+    values = [float(item) for item in line.split("pwl(")[1].rstrip(")").split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
 def test_reset_clocks_are_equal_and_stop():
     text = modelbench.reset_clocks(1.8, PERIOD, cycles=3)
-    ref, fb = text.splitlines()
+    ref, fb, late, early = (line for line in text.splitlines() if line.startswith("v"))
     assert ref.split("pwl")[1] == fb.split("pwl")[1]
     assert ref.count(" 1.8") == 6
     assert ref.rstrip(")").endswith(" 0")
+    ref_times, ref_levels = pwl_times(ref)
+    for line, shift in ((late, 20e-12), (early, -20e-12)):
+        times, levels = pwl_times(line)
+        assert levels == pytest.approx(ref_levels)
+        assert times[1:] - ref_times[1:] == pytest.approx(np.full(times.size - 1, shift), abs=1e-17)
+
+
+def test_gain_window_lies_between_pulses():
+    text = modelbench.reset_clocks(1.8, PERIOD, delay=2e-9, gain_edges=(7, 9))
+    values = dict(re.findall(r"(gain_\w+)=([-+.\de]+)", text))
+    assert float(values["gain_from"]) == pytest.approx(2e-9 + 7 * PERIOD)
+    assert float(values["gain_to"]) == pytest.approx(2e-9 + 9 * PERIOD)
+    assert float(values["gain_cycles"]) == 2 and float(values["gain_skew"]) == pytest.approx(20e-12)
 
 
 def test_bench_refuses_to_run_outside_signoff(monkeypatch, capsys):
@@ -287,13 +325,20 @@ class FakeRun:
     curves = {}
     refused = ()
 
+    bias_tau = 5e-9
+
     def __init__(self, values, folder, frequency, name, timeout):
         self.period = 1 / frequency
         self.time = 0.0
         self.asked = []
+        self.bias_steps = []
         FakeRun.last = self
 
     def level(self, band, vctl, settle=True, least=None):
+        if self.asked and self.asked[-1][0] == band:
+            step = vctl - self.asked[-1][1]
+            if modelbench.BIAS_STEP[0] <= abs(step) <= modelbench.BIAS_STEP[1]:
+                self.bias_steps.append((band, vctl, step, self.bias_tau))
         self.asked.append((band, round(vctl, 4)))
         self.time += 20 * self.period
         delay = self.curves[band](vctl)
@@ -317,7 +362,7 @@ def test_fit_run_finds_band_1_and_brackets_its_lock_point(monkeypatch, tmp_path,
     FakeRun.curves = {0: linear(520e-12, slope0), 1: linear(ratio * 520e-12, ratio * slope0)}
     FakeRun.refused = ()
     monkeypatch.setattr(modelbench, "LineRun", FakeRun)
-    bands, readings, cpu, cycles = modelbench.measure_line({"SIGNOFF_VDD": 1.8}, tmp_path, 60)
+    bands, readings, cpu, cycles, tau = modelbench.measure_line({"SIGNOFF_VDD": 1.8}, tmp_path, 60)
     lock = 1.08 - (target - ratio * 520e-12) / (ratio * slope0)
     if FakeRun.curves[0](0.648) >= target:
         pytest.skip("this band 0 reaches T/2")
@@ -336,7 +381,7 @@ def test_fit_run_keeps_band_0_where_it_reaches_half_a_period(monkeypatch, tmp_pa
     FakeRun.curves = {0: linear(600e-12, 0.7e-9), 1: lambda vctl: pytest.fail("band 1 is not needed")}
     FakeRun.refused = ()
     monkeypatch.setattr(modelbench, "LineRun", FakeRun)
-    bands, readings, _, _ = modelbench.measure_line({"SIGNOFF_VDD": 1.8}, tmp_path, 60)
+    bands, readings, _, _, tau = modelbench.measure_line({"SIGNOFF_VDD": 1.8}, tmp_path, 60)
     lock = 1.08 - (target - 600e-12) / 0.7e-9
     assert bands[1] is None
     assert bands[0].vctl_for(target) == pytest.approx(lock, abs=1e-4)
@@ -369,7 +414,7 @@ def test_unsettled_pair_level_falls_back_on_the_other_levels(monkeypatch, tmp_pa
     modelbench.measure_line({"SIGNOFF_VDD": 1.8}, tmp_path, 60)
     lower = min(vctl for band, vctl in FakeRun.last.asked[3:] if band == 1)
     FakeRun.refused = (lower,)
-    bands, readings, _, _ = modelbench.measure_line({"SIGNOFF_VDD": 1.8}, tmp_path, 60)
+    bands, readings, _, _, tau = modelbench.measure_line({"SIGNOFF_VDD": 1.8}, tmp_path, 60)
     assert round(lower, 3) not in [round(v, 3) for v in bands[1].vctl_v]
     assert sum(point is None for _, _, _, point, _, _ in readings) == 1
     assert "the curve falls back on its other levels" in capsys.readouterr().err
@@ -406,7 +451,7 @@ def test_fit_run_places_its_pair_again_where_the_first_one_misses(monkeypatch, t
     FakeRun.curves = {0: linear(520e-12, 0.62e-9), 1: linear(700e-12, 0.4e-9)}
     FakeRun.refused = ()
     monkeypatch.setattr(modelbench, "LineRun", FakeRun)
-    bands, readings, _, _ = modelbench.measure_line({"SIGNOFF_VDD": 1.8}, tmp_path, 60)
+    bands, readings, _, _, tau = modelbench.measure_line({"SIGNOFF_VDD": 1.8}, tmp_path, 60)
     lock = 1.08 - (target - 700e-12) / 0.4e-9
     assert bands[1].vctl_for(target) == pytest.approx(lock, abs=1e-4)
     assert min(bands[1].vctl_v) < lock < max(bands[1].vctl_v)
@@ -419,3 +464,35 @@ def test_crossing_between_and_beyond_the_readings():
     assert modelbench._crossing(readings[::-1], 880e-12) == pytest.approx(0.75)
     with pytest.raises(BenchError):
         modelbench._crossing([(0.9, 760e-12)], 800e-12)
+
+
+def settling_bias(tau, span, step_time=10e-9, end_time=60e-9):
+    time = np.linspace(0, end_time, 6001)
+    bias = 0.74 - span * (1 - np.exp(-np.clip(time - step_time, 0, None) / tau))
+    return time, bias
+
+
+@pytest.mark.parametrize("span", [0.025, -0.025])
+@pytest.mark.parametrize("tau", [2.5e-9, 5e-9])
+def test_bias_time_constant_of_a_known_pole(tau, span):
+    time, bias = settling_bias(tau, span)
+    # a kick at every edge, as the line gives, is averaged out
+    bias = bias + 0.004 * (np.sin(2 * np.pi * time / PERIOD) > 0.99)
+    assert modelbench.bias_time_constant(time, bias, 10e-9, 60e-9, PERIOD) == pytest.approx(tau, rel=0.03)
+
+
+def test_bias_time_constant_refuses_what_is_no_step():
+    time, bias = settling_bias(5e-9, 0.0005)
+    assert modelbench.bias_time_constant(time, bias, 10e-9, 60e-9, PERIOD) is None
+    time, _ = settling_bias(5e-9, 0.025)
+    assert modelbench.bias_time_constant(time, 0.74 + 0.02 * np.sin(time / 3e-9), 10e-9, 60e-9, PERIOD) is None
+    assert modelbench.bias_time_constant(time, bias, 10e-9, 13e-9, PERIOD) is None
+
+
+def test_fit_run_without_a_bias_step_fails(monkeypatch, tmp_path):
+    FakeRun.curves = {0: linear(500e-12, 0.62e-9), 1: linear(1.2 * 500e-12, 1.2 * 0.62e-9)}
+    FakeRun.refused = ()
+    monkeypatch.setattr(modelbench, "LineRun", FakeRun)
+    monkeypatch.setattr(modelbench, "BIAS_STEP", (1.0, 2.0))
+    with pytest.raises(BenchError, match="time constant"):
+        modelbench.measure_line({"SIGNOFF_VDD": 1.8}, tmp_path, 60)

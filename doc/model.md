@@ -10,9 +10,9 @@ The line delay error of cycle n is e[n] = D(vctl[n], band) - T/2, where D comes 
 
 where phi is the seen error with the PFD's pairing applied (below) and t_rst is the PFD's both-on reset time. vctl then moves by
 
-    vctl[n+1] = vctl[n] + (I_up t_up - I_dn t_dn) / C - I_leak T / C
+    vctl[n+1] = vctl[n] + (g (I_up max(phi, 0) - I_dn max(-phi, 0)) + (I_up - I_dn) t_rst) / C - I_leak T / C
 
-A slow line (e > 0) gets up pulses, a higher vctl and a shorter delay, because K_DL = dD/dvctl is negative. Near lock each cycle removes the share a = I_cp |K_DL| / C of the error, with I_cp the mean of the up and down currents of the pump code, so e[n] = e[0] (1 - a)^n and the bandwidth is a f_ref / 2 pi.
+which is (I_up t_up - I_dn t_dn) / C with the skew's part scaled by g. The factor g is the pump gain over the DC current: the charge a cycle that one more ps of input skew moves, measured through the real PFD at the nominal code, over the mean of that code's up and down currents. The switching edges move charge of their own, which grows with the pulse, so g is about 1.4 and not 1 (below). A slow line (e > 0) gets up pulses, a higher vctl and a shorter delay, because K_DL = dD/dvctl is negative. Near lock each cycle removes the share a = g I_cp |K_DL| / C of the error, with I_cp the mean of the up and down currents of the pump code, so e[n] = e[0] (1 - a)^n and the bandwidth is a f_ref / 2 pi.
 
 | Part | Model |
 |---|---|
@@ -34,6 +34,7 @@ A slow line (e > 0) gets up pulses, a higher vctl and a shorter delay, because K
 | bands (D against vctl) | bench `model`, line levels in every band at the corner, the lock band again at 622 MHz |
 | pump_up_a, pump_dn_a (per code) | bench `model`, pump deck with vctl held at the lock point |
 | reset_s | bench `model`, PFD and pump with coincident clocks |
+| pump_gain_a (g times I_cp) | bench `model`, PFD and pump at the nominal code with fb_c 20 ps after and 20 ps before ref_c, each PFD input driven as the converters drive it, charge over two cycles |
 | capacitance_f | bench `model`, a 2 ns up pulse into the filter through an ammeter, charge over the vctl step |
 | droop_v, leakage_a | the hold bench's deck (benches/hold.sp) at the run's temperature, 1 ms |
 | trips | bench `model`, the monitor with vctl ramped up and back down |
@@ -56,7 +57,7 @@ A slow line (e > 0) gets up pulses, a higher vctl and a shorter delay, because K
     | slow side | lock band | where the loop's start lies, only if the pair does not reach 65 ps slow | 12 to 18 cycles |
 
     Each level is held for the cycles in the table and then read over five more. A pair or slow-side level that has not settled (its last two read cycles more than 1 ps from its first two, and more than half their spread) is held two cycles longer at a time, up to 18 cycles after a small step and 22 after a large one, where the usual 5 ps test of the line readings below decides. The two band 0 levels and the first lock-band level are read once after their cycles. Their mean delay places the next level even where it has not settled, and only a settled reading of band 0 enters its curve. The first lock-band level places the pair and is left out of the curve. Both pair levels are then reached from the fast side. After a step of 80 mV the line still creeps by about 0.4 ps a cycle after 12 cycles (tt, 105 C), so a pair reached from opposite sides, or by very unequal steps, reads a slope biased by several percent. A sound pair reading is reused where it lies within 12 mV of a pair level, and a pair that turns out more than 100 mV wide around the lock point is read once more around it. The lock point is predicted from band 0's two readings, with band 1 taken as 1.2 times band 0's delay at one vctl (1.17 to 1.25 in the earlier runs at ss and ff). The first lock-band level then gives the pair's centre along 1.35 times band 0's slope from end to end, as the lock band's slope near lock was 1.2 to 1.5 times that at tt, ss and ff. Where the pair still misses the lock point, it is placed again from every reading of the band, settled or not. Band 1 is not read at all where band 0 holds the lock point, and the slow bands run only with `--bands 0,1,2,3`, each in a run of its own at 320 and 240 MHz through 0.60, 0.475, 0.41 and 0.36 vdd, for recording parameter sets.
-2. `benches/model_pump.sp`: four pumps, one a code, each on its own bias core, with vctl held at the lock point (100 ns up, then 100 ns down, the last 40 ns of each averaged); a PFD and pump on 16 coincident clocks for the reset time; a pump and the real filter for C; and the monitor, instanced from the ports that the netlist gives it (with the search input at 0 and at 1 where it has one). Its steps may grow to 200 ps once the clocks stop, because the rest of the deck moves slowly.
+2. `benches/model_pump.sp`: four pumps, one a code, each on its own bias core, with vctl held at the lock point (100 ns up, then 100 ns down, the last 40 ns of each averaged); a PFD and pump on 16 coincident clocks for the reset time; two more on the same clocks with fb_c 20 ps late and 20 ps early, whose charge over two cycles gives the pump gain; a pump and the real filter for C; and the monitor, instanced from the ports that the netlist gives it (with the search input at 0 and at 1 where it has one). Its steps may grow to 200 ps once the clocks stop, because the rest of the deck moves slowly.
 3. `benches/hold.sp`: the held filter for 1 ms at the run's temperature. The bench takes the hold bench's deck and replaces its own kit and cell includes with the run's.
 
 ### Line readings

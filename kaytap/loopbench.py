@@ -381,6 +381,8 @@ try:
 except ImportError:
     model = modelbench = None
 MODEL_FUNCTIONS = (("modelbench", "measure_and_fit"), ("model", "model_error_pct"))
+MODEL_LOGGED = ("bandwidth_mhz", "loop_gain", "k_dl_ns_per_v", "pump_up_ua", "pump_gain_ua", "reset_ps", "filter_pf",
+                "line_tau_ns")
 
 
 def model_missing():
@@ -420,6 +422,8 @@ def run(arguments):
         try:
             parameters, model_figures = modelbench.measure_and_fit(values, folder / "model", arguments.timeout)
             timings["model_cpu_s"] = model_figures["cpu_s"]
+            print("loopbench: model fit: " + ", ".join(
+                f"{name} {model_figures[name]:.4g}" for name in MODEL_LOGGED if name in model_figures), file=sys.stderr)
             band, start_vctl, lock_vctl = model_start(parameters, reference, vdd)
         except (BenchError, model.ModelError, start.StartError, WaveformError, edges.EdgeError) as error:
             missing = f"the model's fit gave no start ({error})"

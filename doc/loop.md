@@ -7,9 +7,9 @@ The loop bench closes kaytap at 622 MHz with every analog block on transistors. 
 `python3 -m kaytap.loopbench` is the bench's command. signoff runs it once a corner with the corner's model header and the netlist of every block.
 
 1. Start point. The bench first runs the model's block measurement and fit at the corner (`modelbench.measure_and_fit`, bands 0 and 1 at 622 MHz) and takes the band and start vctl from the model's fitted line curves. The model's lock band has a measured level on the slow side of the lock point, where the start lies, so the start vctl is read between readings about 50 mV apart. Where the model part is missing, the line, its bias, the reference path and the real tap loads run open loop, once in each band (`benches/loop_start.sp`, 45 cycles a band). vctl stays at 0.60 vdd for 15 cycles and then ramps down to 0.35 vdd over 30. Either way the bench picks the band whose 804 ps point lies nearest the middle of the vctl window between the monitor's trips (0.37 vdd and 0.58 vdd, less 20 mV each), and the vctl at which the curve puts the line 50 ps slow. This stands in for the band search of the logic, which is not built yet.
-2. Open-loop start. The closed deck starts with the filter at that vctl (`.ic` on vctl) and pfd_en low, which clears the PFD's flops, so the pump is idle and holds vctl while the line, the stages' coupling and the dcc settle for 44 cycles. The reference starts from rest, and the line's delay rings for about 40 cycles after that (within 1 ps of its settled value from cycle 42 at tt), so the start error is read in cycles 40 to 43. pfd_en rises at 0.45 of the 45th period, and the PFD arms on the next falling edge of ref_c. hold stays low for the whole run, because the pump's down sink comes back only about 100 ns after hold falls (failure notes), which would add to every start what the bench is not there to measure.
-3. Closed run. The loop then runs from its initial line-delay error until the end of the run, 170 cycles in all at every corner. There is no reference phase step. vctl comes to rest about 70 cycles after pfd_en rises at tt, and the loop is about a quarter slower at ss. ngspice steps at most 20 ps in every loop, start and model deck. At its default of T/50 (32 ps) the crossings carry a few ps of numerical error, which the stages' coupling networks integrate into a wander of the line's duty and delay of up to 40 ps (failure note on the tt loop's wander), and at 10, 16 and 20 ps the open-loop top level agrees within 0.05 ps.
-4. Measurement. The code reads tap 0, tap 4, vctl, the four sampling clocks and the supply current, checks the start and prints the figures below. The bench then compares the model's decay of the same initial error with the run's (`model.model_error_pct`). Where the run gives no clean decay (an error still moving at the end, or a start past the end of the fitted curve), it logs why and prints no model_error_pct, and the run's other figures still stand.
+2. Open-loop start. The closed deck starts with the filter at that vctl (`.ic` on vctl) and pfd_en low, which clears the PFD's flops, so the pump is idle and holds vctl while the line, the stages' coupling and the dcc settle for 44 cycles. The reference starts from rest, and the line's mean delay rings for about 40 cycles after that (within 2 ps of its settled value from cycle 40 at tt), while its rising and falling delays still swing against each other by up to 40 ps. The start error is therefore the mean delay's, read in cycles 40 to 43. pfd_en rises at 0.45 of the 45th period, and the PFD arms on the next falling edge of ref_c. hold stays low for the whole run, because the pump's down sink comes back only about 100 ns after hold falls (failure notes), which would add to every start what the bench is not there to measure.
+3. Closed run. The loop then runs from its initial line-delay error until the end of the run, 170 cycles in all at every corner. There is no reference phase step. vctl comes to rest about 70 cycles after pfd_en rises at tt, and the loop is about a quarter slower at ss. ngspice steps at most 20 ps in every loop, start and model deck (`loop_max_step`, which the bench writes into ref.pwl.sp). At its default of T/50 (32 ps) the crossings carry a few ps of numerical error, which the stages' coupling networks integrate into a wander of the line's duty and delay of up to 40 ps (failure note on the tt loop's wander), and at 10, 16 and 20 ps the open-loop top level agrees within 0.05 ps.
+4. Measurement. The code reads tap 0, tap 4, vctl, the four sampling clocks and the supply current, checks the start and prints the figures below. The bench then compares the model's decay of the same initial error with the run's (`model.model_error_pct`), both on the line's mean delay (the mean of the rising and the falling delay from tap 0 to tap 4), which is what the model's curves are read on. Where the run gives no clean decay (an error still moving at the end, or a start past the end of the fitted curve), it logs why and prints no model_error_pct, and the run's other figures still stand.
 
 | Figure | Meaning |
 |---|---|
@@ -18,7 +18,7 @@ The loop bench closes kaytap at 622 MHz with every analog block on transistors. 
 | output_spacing_ps | the worst of the four sampling clocks' spacings (clock k to clock k+1, and clock 3 to the next clock 0) less T/4, each averaged over the last 20 cycles, at interpolator code 8 on every clock, edges taken at vdd/2 |
 | vctl_drift_mv | the largest move of vctl over the last 20 cycles |
 | power_mw | supply power of the IP over the last 20 cycles, with four outputs loaded |
-| initial_error_ps | mean error of the 4 open-loop cycles before pfd_en rises |
+| initial_error_ps | mean error of the line's mean delay over the 4 open-loop cycles before pfd_en rises |
 | initial_vctl_v | vctl at time zero |
 | settle_cycles | first cycle from which the error stays within 5 ps of its final mean (not printed where it never does) |
 | start_band, start_vctl_v, open_loop_lock_vctl_v | start point of the closed run, and the lock point of the curve it came from |
@@ -90,6 +90,6 @@ The model is a part of its own (`kaytap/model.py` and `kaytap/modelbench.py`). T
 | Function | Called with | Returns |
 |---|---|---|
 | `modelbench.measure_and_fit(values, folder, timeout)` | the bench's settings, a `model` subfolder and the time-out | the fitted Parameters and the model bench's figures, cpu_s among them |
-| `model.model_error_pct(parameters, errors, band=band)` | the errors in seconds from the first cycle after pfd_en rises, and the start band | the rms difference of the two decays, each normalised to its initial error, in percent |
+| `model.model_error_pct(parameters, errors, band=band)` | the errors of the line's mean delay in seconds from the first cycle after pfd_en rises, and the start band | the rms difference of the two decays, each normalised to its initial error, in percent |
 
 Where either is missing the bench runs its own start search, logs why on stderr and prints no model_error_pct, so the row model_agreement fails rather than reading a value that was never measured.

@@ -12,7 +12,11 @@ where phi is the seen error with the PFD's pairing applied (below) and t_rst is 
 
     vctl[n+1] = vctl[n] + (g (I_up max(phi, 0) - I_dn max(-phi, 0)) + (I_up - I_dn) t_rst) / C - I_leak T / C
 
-which is (I_up t_up - I_dn t_dn) / C with the skew's part scaled by g. The factor g is the pump gain over the DC current: the charge a cycle that one more ps of input skew moves, measured through the real PFD at the nominal code, over the mean of that code's up and down currents. The switching edges move charge of their own, which grows with the pulse, so g is about 1.4 and not 1 (below). A slow line (e > 0) gets up pulses, a higher vctl and a shorter delay, because K_DL = dD/dvctl is negative. Near lock each cycle removes the share a = g I_cp |K_DL| / C of the error, with I_cp the mean of the up and down currents of the pump code, so e[n] = e[0] (1 - a)^n and the bandwidth is a f_ref / 2 pi.
+which is (I_up t_up - I_dn t_dn) / C with the skew's part scaled by g. The factor g is the pump gain over the DC current: the charge a cycle that one more ps of input skew moves, measured through the real PFD at the nominal code, over the mean of that code's up and down currents. The switching edges move charge of their own, which grows with the pulse, so g is about 1.4 and not 1 (below). The line's delay does not follow vctl at once. The replica's amplifier sets the stages' bias vbn, which settles after a vctl step with a time constant tau_b of 3 to 4 reference cycles (5.1 ns at tt, 6.6 ns at ss, 4.5 ns at ff in the model bench's line runs), so the model reads the curve at a bias voltage that follows vctl:
+
+    v_b[n+1] = v_b[n] + (1 - exp(-T / tau_b)) (vctl[n+1] - v_b[n])        e[n] = D(v_b[n], band) - T/2
+
+A slow line (e > 0) gets up pulses, a higher vctl and a shorter delay, because K_DL = dD/dvctl is negative. Near lock each cycle removes the share a = g I_cp |K_DL| / C of the error, with I_cp the mean of the up and down currents of the pump code, so e[n] = e[0] (1 - a)^n and the bandwidth is a f_ref / 2 pi.
 
 | Part | Model |
 |---|---|
@@ -33,8 +37,8 @@ which is (I_up t_up - I_dn t_dn) / C with the skew's part scaled by g. The facto
 |---|---|
 | bands (D against vctl) | bench `model`, line levels in every band at the corner, the lock band again at 622 MHz |
 | pump_up_a, pump_dn_a (per code) | bench `model`, pump deck with vctl held at the lock point |
-| reset_s | bench `model`, PFD and pump with coincident clocks |
-| pump_gain_a (g times I_cp) | bench `model`, PFD and pump at the nominal code with fb_c 20 ps after and 20 ps before ref_c, each PFD input driven as the converters drive it, charge over two cycles |
+| pump_gain_a (g times I_cp), reset_s | bench `model`, PFD and pump at the nominal code with fb_c 20 ps after and 20 ps before ref_c, each PFD input driven as the converters drive it, charge over two cycles; the reset time from the same run |
+| line_tau_s (tau_b) | bench `model`, vbn's settling after the vctl steps of 20 to 150 mV within the lock band in the line run, averaged over each period, one exponential fitted from 80% to 5% of the step, the median of the steps |
 | capacitance_f | bench `model`, a 2 ns up pulse into the filter through an ammeter, charge over the vctl step |
 | droop_v, leakage_a | the hold bench's deck (benches/hold.sp) at the run's temperature, 1 ms |
 | trips | bench `model`, the monitor with vctl ramped up and back down |
@@ -44,7 +48,7 @@ which is (I_up t_up - I_dn t_dn) / C with the skew's part scaled by g. The facto
 
 ## Bench `model`
 
-`python3 -m kaytap.modelbench` runs under signoff with the corner's header and every block's netlist. It makes three ngspice runs.
+`python3 -m kaytap.modelbench` runs under signoff with the corner's header and every block's netlist. It makes four ngspice runs.
 
 1. `benches/model_line.sp`, one run in ngspice's pipe mode: the line, its bias, the reference path and the top level's tap loads at 622 MHz. The bench stops the transient, sets the band and vctl with `alter` and resumes, so every level is placed from the readings before it. The line's delay follows the reference period through its stages' coupling (band 1 at ff and 105 C read 855 ps at 450 MHz and 742 ps at 622 MHz at one vctl), so every level of the fit is read at 622 MHz. The levels go as follows.
 
@@ -57,8 +61,9 @@ which is (I_up t_up - I_dn t_dn) / C with the skew's part scaled by g. The facto
     | slow side | lock band | where the loop's start lies, only if the pair does not reach 65 ps slow | 12 to 18 cycles |
 
     Each level is held for the cycles in the table and then read over five more. A pair or slow-side level that has not settled (its last two read cycles more than 1 ps from its first two, and more than half their spread) is held two cycles longer at a time, up to 18 cycles after a small step and 22 after a large one, where the usual 5 ps test of the line readings below decides. The two band 0 levels and the first lock-band level are read once after their cycles. Their mean delay places the next level even where it has not settled, and only a settled reading of band 0 enters its curve. The first lock-band level places the pair and is left out of the curve. Both pair levels are then reached from the fast side. After a step of 80 mV the line still creeps by about 0.4 ps a cycle after 12 cycles (tt, 105 C), so a pair reached from opposite sides, or by very unequal steps, reads a slope biased by several percent. A sound pair reading is reused where it lies within 12 mV of a pair level, and a pair that turns out more than 100 mV wide around the lock point is read once more around it. The lock point is predicted from band 0's two readings, with band 1 taken as 1.2 times band 0's delay at one vctl (1.17 to 1.25 in the earlier runs at ss and ff). The first lock-band level then gives the pair's centre along 1.35 times band 0's slope from end to end, as the lock band's slope near lock was 1.2 to 1.5 times that at tt, ss and ff. Where the pair still misses the lock point, it is placed again from every reading of the band, settled or not. Band 1 is not read at all where band 0 holds the lock point, and the slow bands run only with `--bands 0,1,2,3`, each in a run of its own at 320 and 240 MHz through 0.60, 0.475, 0.41 and 0.36 vdd, for recording parameter sets.
-2. `benches/model_pump.sp`: four pumps, one a code, each on its own bias core, with vctl held at the lock point (100 ns up, then 100 ns down, the last 40 ns of each averaged); a PFD and pump on 16 coincident clocks for the reset time; two more on the same clocks with fb_c 20 ps late and 20 ps early, whose charge over two cycles gives the pump gain; a pump and the real filter for C; and the monitor, instanced from the ports that the netlist gives it (with the search input at 0 and at 1 where it has one). Its steps may grow to 200 ps once the clocks stop, because the rest of the deck moves slowly.
-3. `benches/hold.sp`: the held filter for 1 ms at the run's temperature. The bench takes the hold bench's deck and replaces its own kit and cell includes with the run's.
+2. `benches/model_pump.sp`: four pumps, one a code, each on its own bias core, with vctl held at the lock point (100 ns up, then 100 ns down, the last 40 ns of each averaged); a pump and the real filter for C; and the monitor, instanced from the ports that the netlist gives it (with the search input at 0 and at 1 where it has one). Its steps may grow to 200 ps, because the deck moves slowly.
+3. `benches/model_gain.sp`: two PFDs and pumps at the nominal code on 16 clocks, with fb_c 20 ps late and 20 ps early, each PFD input driven through a converter-like output stage with the lock sampler's inputs as in the pump bench. The charge of two cycles gives the pump gain and the pulses give the reset time. It steps at most 5 ps, which reads the gain within 0.5% of 2 ps steps at tt and ss. The pump deck's 200 ps steps read the gain 6% high at ss and the reset time anywhere from 104 to 119 ps at tt as other cells were added, which is why both moved here.
+4. `benches/hold.sp`: the held filter for 1 ms at the run's temperature. The bench takes the hold bench's deck and replaces its own kit and cell includes with the run's.
 
 ### Line readings
 
@@ -85,7 +90,27 @@ relock_ns starts from lock at the lock point, moves vctl by the droop measured o
 
 ## Comparison with the transistor loop
 
-`model.model_error_pct(parameters, errors, band)` gives loop.model_error_pct. The loop bench passes the per-cycle errors of its run from the start up to the phase step, and the band it started in. The transistor errors are taken about the mean of their last 16 cycles (the static phase error) and normalised to their first value, and the model starts from the same error in the same band. The figure is the rms difference of the two decays over the cycles until the model's decay falls below 5%, as a percentage of the model decay's own rms over them. On synthetic responses with a = 0.049 (tests/test_model.py), transistors with half and double the gain give 43% and 41%, and a model with zero, half, double or reversed gain against the true response gives 87%, 41%, 50% and 99%. A run that never moved, or was still moving at its end (no gain or reversed gain), has no decay and is refused, so the bench fails. `modelbench.measure_and_fit` is the measurement and fit that the loop bench calls first, the same code as bench `model`.
+`model.model_error_pct(parameters, errors, band)` gives loop.model_error_pct. The loop bench passes the per-cycle errors of the line's mean delay (the mean of its rising and its falling delay, less T/2) from the first cycle after pfd_en rises to the end of the run, and the band it started in. The model's curves are read on the same mean, which leaves out the duty error that the line adds between tap 0 and tap 4. That duty error rings for tens of cycles after a start, by up to 40 ps between the rising and the falling delay at tt and ff, while their mean follows vctl. The transistor errors are taken about the mean of their last 16 cycles (the static phase error) and normalised to their first value. The model starts from the run's own first error, so both start at the same vctl and line gain, and settles to T/2, as it carries no static error. The figure is the rms difference of the two decays over the cycles until the model's decay falls below 5%, as a percentage of the model decay's own rms over them. On synthetic responses with a = 0.049 (tests/test_model.py), transistors with half and double the gain give 43% and 41%, and a model with zero, half, double or reversed gain against the true response gives 87%, 41%, 50% and 99%. A run that never moved, or was still moving at its end (no gain or reversed gain), has no decay and is refused, so the bench fails. `modelbench.measure_and_fit` is the measurement and fit that the loop bench calls first, the same code as bench `model`.
+
+### What the difference was made of
+
+The clean-clone CI run of commit e278764 read 34.4% at tt and 26.1% at ss, and none at ff, where the run started past the model's curve. Its waveforms (loop.dat of each corner, schematic) were read cycle by cycle: the rising and the falling delay from tap 0 to tap 4, tap 0's high time, and vctl at each tap 0 edge. Three parts came out.
+
+1. The rising delay carries the line's duty ring. At tt the rising and falling delays stood 73.6 and 37.1 ps from T/2 when pfd_en rose and swung against each other with a period of about 8 cycles for 20 cycles, while their mean fell smoothly. At ss the rising delay stayed at 46 ps for 12 cycles while the falling delay fell from 76 to 45 ps. The model's line curves are the mean of both, so the comparison now reads the mean too.
+2. The pump moves more charge per ps of skew than its DC current gives. With equal clocks 10 ps apart either way, the pump bench's PFD and pump give 0.222 fC per ps a cycle at tt (0.225 at ss, 0.220 at ff) against a DC current of 157 uA at the nominal code. The current into the held vctl node during a pulse swings from -130 to +220 uA as the steering switches and the sink's source node (which moves by about 190 mV) settle, and a longer pulse takes more of that tail. Over ±40 ps the slope falls only to 0.206 fC/ps (design run me-pumpgain, tt). In the tt loop vctl moved by 0.046 mV per ps of seen error over cycles 60 to 100, which is 0.19 fC/ps on the 4.16 pF filter. The model now takes the measured slope as its pump gain, about 1.4 times the DC current at every corner.
+3. The line follows vctl with a lag. vbn settles after a vctl step with a time constant of 3 to 4 reference cycles, and the mean delay with it (after the 80 mV step of the tt line run the remaining delay error fell by 0.74 a cycle, 3.3 cycles). In the loop the error therefore stayed flat for about 4 cycles after pfd_en rose and then fell faster than the model's. The model now carries the lag, measured on vbn in its own line run.
+
+The figure after each part, from the same runs (the closed runs are the same in both forms, because the start point comes from the same curves):
+
+| Form | tt | ss |
+|---|---|---|
+| rising delay, DC pump currents (the CI form of e278764) | 34.4 | 26.1 |
+| mean delay, DC pump currents | 25.4 | 27.4 |
+| mean delay, pump gain | 21.3 | 13.4 |
+| mean delay, pump gain and bias lag (present form) | 13.2 | 5.9 |
+| rising delay, pump gain and bias lag | 21.1 | 26.6 |
+
+The model's pump gain ratio was 1.415 at tt and 1.422 at ss, and its bias lag 3.16 and 4.12 cycles (runs me-looplag-tt, -ss, `signoff sim signoff/kaytap.toml loop --corner C -j 1`, schematic). The pump gain and the bias lag are block measurements of the model bench at the corner, not fitted to a loop run. The bandwidth row moves with the pump gain, by about 1.4 times.
 
 ## Results
 

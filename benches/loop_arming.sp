@@ -1,7 +1,6 @@
 * kaytap closed loop from preset, pfd_en released at a chosen point of the period
 .include ref.pwl.sp
 .include start_point.sp
-.include arming.sp
 .include $ROOT/benches/drivers.sp
 
 * supplies, the IP apart from the bench
@@ -25,8 +24,11 @@ xpump0 pump0_level pump0 vddb 0 bench_level
 xlow low_level logic_low vddb 0 bench_level
 xhigh high_level logic_high vddb 0 bench_level
 
-* preset holds vctl at the minimum-delay end, then pfd_en rises at arm_time
-vpreset preset_level 0 pwl(0 {vdd} {preset_end} {vdd} {preset_end+20p} 0)
+* preset holds vctl at the minimum-delay end while the line settles from rest, then falls as
+* pfd_en rises at arm_phase of period arm_cycle, one clk_div edge for both as in the sequencer.
+* hold stays low, because the pump's down sink takes about 100 ns to come back from hold.
+.param arm_time={(arm_cycle+arm_phase)*loop_period}
+vpreset preset_level 0 pwl(0 {vdd} {arm_time} {vdd} {arm_time+20p} 0)
 varm arm_level 0 pwl(0 0 {arm_time} 0 {arm_time+20p} {vdd})
 xpreset preset_level preset vddb 0 bench_level
 xarm arm_level pfd_en vddb 0 bench_level
@@ -67,5 +69,12 @@ let clk_sample2 = v(clk_sample2)
 let clk_sample3 = v(clk_sample3)
 set wr_singlescale
 set wr_vecnames
+let ref_c = v(xdut.ref_c)
+let fb_c = v(xdut.fb_c)
+let up = v(xdut.up)
+let dn = v(xdut.dn)
+let armed = v(xdut.xpfd.armed)
+let enable = v(pfd_en)
+wrdata arming.dat ref_c fb_c up dn armed enable
 wrdata loop.dat tap0p tap0n tap4p tap4n vdd idd vctl clk_sample0 clk_sample1 clk_sample2 clk_sample3
 .endc

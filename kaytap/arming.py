@@ -29,22 +29,21 @@ class ArmingError(ValueError):
 
 # Band search
 
-def search_band(curves, lock_delay, trips, bands=loopbench.BANDS):
+def search_band(curve, lock_delay, trips, bands=loopbench.BANDS):
     """Band on which the logic's search settles, and the lock vctl of every band tried.
 
-    The search starts in band 0 and moves to a slower band when the loop settles below the low
-    trip, or where the band never reaches the lock delay, and to a faster one above the high trip.
-    Each band is tried at most once here, which is the search without its outer-trip fallback.
-    Returns (band, {band: lock vctl or None}).
+    curve(band) gives that band's (vctl, delay) readings, and is asked only for the bands the
+    search visits. The search starts in band 0 and moves to a slower band when the loop settles
+    below the low trip, or where the band never reaches the lock delay, and to a faster one above
+    the high trip. Each band is tried at most once here, which is the search without its
+    outer-trip fallback. Returns (band, {band: lock vctl or None}).
     """
     low, high = trips
     tried = {}
     band = 0
     while band not in tried:
-        if band not in curves:
-            raise ArmingError(f"no curve for band {band}")
-        control, delays = curves[band]
-        lock = start.vctl_for(np.asarray(control), np.asarray(delays), lock_delay)
+        control, delays = (np.asarray(values, dtype=float) for values in curve(band))
+        lock = start.vctl_for(control, delays, lock_delay)
         tried[band] = lock
         if lock is None:
             # Too fast everywhere pumps vctl down, too slow everywhere up
@@ -62,7 +61,11 @@ def search_band(curves, lock_delay, trips, bands=loopbench.BANDS):
 
 
 def run_search(values, frequency, timeout):
-    """Open-loop line curves of every band at this frequency, from the loop bench's start deck."""
+    """Open-loop line curves of every band at this frequency, from the loop bench's start deck.
+
+    Returns a function that reads one band's curve, the reference and the CPU seconds. A band
+    whose taps do not switch at this period fails only when the search asks for it.
+    """
     folder = Path(values["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
     reference = loopbench.Reference(frequency=frequency, cycles=loopbench.START_CYCLES)
@@ -71,16 +74,15 @@ def run_search(values, frequency, timeout):
     for band in range(loopbench.BANDS):
         (folder / f"start_band{band}.dat").unlink(missing_ok=True)
     _, cpu = loopbench.simulate(deck, timeout)
+    return lambda band: band_curve(folder, band, reference), reference, cpu
 
-    curves = {}
-    for band in range(loopbench.BANDS):
-        data = read_wrdata(folder / f"start_band{band}.dat", loopbench.TAP0 + loopbench.TAP4 + ("control",),
-                           min_rows=loopbench.MIN_POINTS_PER_CYCLE * reference.cycles, end_time=reference.stop_time,
-                           end_tolerance=reference.end_tolerance)
-        curves[band] = start.delay_curve(data["time"], *(data[name] for name in loopbench.TAP0 + loopbench.TAP4),
-                                         data["control"],
-                                         settle_time=loopbench.START_SETTLE_CYCLES * reference.period)
-    return curves, reference, cpu
+
+def band_curve(folder, band, reference):
+    data = read_wrdata(Path(folder) / f"start_band{band}.dat", loopbench.TAP0 + loopbench.TAP4 + ("control",),
+                       min_rows=loopbench.MIN_POINTS_PER_CYCLE * reference.cycles, end_time=reference.stop_time,
+                       end_tolerance=reference.end_tolerance)
+    return start.delay_curve(data["time"], *(data[name] for name in loopbench.TAP0 + loopbench.TAP4), data["control"],
+                             settle_time=loopbench.START_SETTLE_CYCLES * reference.period)
 
 
 # Figures of one run
@@ -238,12 +240,12 @@ def main(argv=None):
 
     try:
         if arguments.command == "search":
-            curves, reference, cpu = run_search(loopbench.settings(), arguments.frequency, arguments.timeout)
-            for band, (control, delays) in sorted(curves.items()):
-                print(f"band{band}_delay_ps = {np.min(delays) * 1e12:.1f} to {np.max(delays) * 1e12:.1f} "
-                      f"(vctl {np.min(control):.3f} to {np.max(control):.3f} V)")
-            band, tried = search_band(curves, reference.period / 2, SEARCH_TRIPS)
+            curve, reference, cpu = run_search(loopbench.settings(), arguments.frequency, arguments.timeout)
+            band, tried = search_band(curve, reference.period / 2, SEARCH_TRIPS)
             for index, lock in tried.items():
+                control, delays = curve(index)
+                print(f"band{index}_delay_ps = {np.min(delays) * 1e12:.1f} to {np.max(delays) * 1e12:.1f} "
+                      f"(vctl {np.min(control):.3f} to {np.max(control):.3f} V)")
                 print(f"band{index}_lock_vctl_v = {'none' if lock is None else f'{lock:.4f}'}")
             print(f"search_band = {band}")
             print(f"cpu_s = {cpu:.2f}")

@@ -131,7 +131,7 @@ def curve(fast, slow):
 def test_search_moves_to_slower_bands():
     curves = {0: curve(450e-12, 780e-12), 1: curve(600e-12, 1090e-12), 2: curve(860e-12, 1600e-12),
               3: curve(1230e-12, 2230e-12)}
-    band, tried = arming.search_band(curves, 1111e-12, (0.694, 1.008))
+    band, tried = arming.search_band(curves.__getitem__, 1111e-12, (0.694, 1.008))
     assert band == 2
     assert tried[0] is None and tried[1] is None
     assert tried[2] == pytest.approx(0.63 + 0.45 * (1600 - 1111) / (1600 - 860))
@@ -139,7 +139,7 @@ def test_search_moves_to_slower_bands():
 
 def test_search_stays_in_band_zero():
     curves = {0: curve(450e-12, 780e-12), 1: curve(600e-12, 1090e-12)}
-    band, tried = arming.search_band(curves, 625e-12, (0.694, 1.008))
+    band, tried = arming.search_band(curves.__getitem__, 625e-12, (0.694, 1.008))
     assert band == 0
     assert list(tried) == [0]
 
@@ -147,15 +147,23 @@ def test_search_stays_in_band_zero():
 def test_search_below_the_low_trip_goes_slower():
     # Band 0 reaches 760 ps only below the low trip, band 1 inside the trips
     curves = {0: curve(450e-12, 780e-12), 1: curve(600e-12, 1090e-12)}
-    band, tried = arming.search_band(curves, 760e-12, (0.694, 1.008))
+    band, tried = arming.search_band(curves.__getitem__, 760e-12, (0.694, 1.008))
     assert band == 1
     assert tried[0] < 0.694
+
+
+def test_search_asks_only_for_the_bands_it_visits():
+    curves = {0: curve(450e-12, 780e-12)}
+    band, _ = arming.search_band(curves.__getitem__, 625e-12, (0.694, 1.008))
+    assert band == 0
+    with pytest.raises(KeyError):
+        arming.search_band(curves.__getitem__, 1111e-12, (0.694, 1.008))
 
 
 def test_search_that_finds_no_band_fails():
     curves = {0: curve(900e-12, 1000e-12), 1: curve(1100e-12, 1300e-12)}
     with pytest.raises(arming.ArmingError):
-        arming.search_band(curves, 625e-12, (0.694, 1.008))
+        arming.search_band(curves.__getitem__, 625e-12, (0.694, 1.008))
 
 
 def square(time, rises, width):

@@ -1,5 +1,4 @@
-"""Arming sweep of the transistor loop: the band the search would take, and the figures of a run
-started from preset with pfd_en released at a chosen point of the period."""
+"""Arming sweep of the transistor loop: the band the search takes, and the figures of a run from preset."""
 
 import argparse
 import csv
@@ -192,8 +191,8 @@ def first_edges(data, period, pulse_count=FIRST_PULSES):
         raise ArmingError(f"{len(up)} up and {len(dn)} dn pulses after the PFD armed, {pulse_count} of each needed")
     found["armed_after_release_ps"] = (armed - release) * 1e12
     found["first_pulse"] = "up" if up[0][0] < dn[0][0] else "dn"
-    found["first_net_dn_ps"] = [round((fall - rise - (up_fall - up_rise)) * 1e12, 1)
-                                for (rise, fall), (up_rise, up_fall) in zip(dn, up)]
+    found["first_net_dn_ps"] = " ".join(f"{(fall - rise - (up_fall - up_rise)) * 1e12:.1f}"
+                                        for (rise, fall), (up_rise, up_fall) in zip(dn, up))
     return found
 
 

@@ -198,13 +198,13 @@ def test_first_pulses_of_a_short_line():
     assert found["release_after_fb_c"] == pytest.approx(0.45 + 200e-12 / PERIOD, abs=1e-3)
     assert found["armed_after_release_ps"] == pytest.approx(0.05 * PERIOD * 1e12 + 30, abs=2)
     assert found["first_pulse"] == "dn"
-    assert found["first_net_dn_ps"] == pytest.approx([200, 200, 200], abs=2)
+    assert [float(width) for width in found["first_net_dn_ps"].split()] == pytest.approx([200, 200, 200], abs=2)
 
 
 def test_first_pulse_up_is_reported():
     found = arming.first_edges(pfd_run(early=-150e-12, release_phase=0.8), PERIOD)
     assert found["first_pulse"] == "up"
-    assert found["first_net_dn_ps"] == pytest.approx([-150, -150, -150], abs=2)
+    assert [float(width) for width in found["first_net_dn_ps"].split()] == pytest.approx([-150, -150, -150], abs=2)
     assert found["armed_after_release_ps"] == pytest.approx(0.7 * PERIOD * 1e12 + 30, abs=2)
 
 

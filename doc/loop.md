@@ -59,21 +59,73 @@ The previous round's runs read locked 0 at tt and ff, with an error that swung b
 
 ## Start-up from preset and the arming flop
 
-The runs below were made on the first line and have not been repeated on the present one, nor at 450 and 800 MHz or at standby exit.
+Every band try of the search starts from preset, which pulls vctl to the minimum-delay end of the window. The sequencer then drops preset and hold and raises pfd_en on one clk_div edge, which can fall anywhere in the reference period. The PFD's arming flop takes pfd_en on the next falling edge of ref_c (PFD, charge pump and loop filter, Arming), so the first edges the PFD compares are the next rising edge of ref_c and the fb_c edge just before it. With the line at its minimum delay fb_c is early, so the first pulse must be a dn pulse about T/2 minus the line delay wide, and vctl must fall from the preset level. A PFD that paired ref_c with the following fb_c edge would pump up instead and stay at the minimum delay.
 
-Preset now pulls vctl to 0.62 vdd rather than to vdd. An early run from a preset to vdd slewed down at a fraction of the pump current, because at that vctl the up source has no headroom and the matching amplifier brings the down current down with it; vctl took 230 cycles to reach the window. At 0.62 vdd the steering pair is already fully over, so the line is still at its minimum delay.
+Preset pulls vctl to about 0.62 vdd rather than to vdd (1.147 V at tt in the runs below). An early run from a preset to vdd slewed down at a fraction of the pump current, because the up source has no headroom there and the matching amplifier brings the down current down with it, and vctl took 230 cycles to reach the window. At 0.62 vdd the steering pair is already fully over, so the line is still at its minimum delay.
 
-`benches/loop_arming.sp` starts the loop from preset in band 1 at tt, releases preset after 20 cycles and raises pfd_en at 0.10, 0.45 and 0.80 of a period after a reference edge in cycle 25. Each run was `python3 -m kaytap.loopbench --deck benches/loop_arming.sp --start-point FILE --cycles 260 --step-cycle 235` with the tt header and netlist, run by hand while the bench still took a phase step (at cycle 235, after the figures below were read). The same runs are now made without `--step-cycle`.
+### Arming testbench
 
-| pfd_en release | vctl at the end (V) | vctl_drift_mv | error at the end (ps) | locked |
-|---|---|---|---|---|
-| 0.10 T | 0.816 | 0.92 | 55.6 | 0 |
-| 0.45 T | 0.816 | 0.73 | 54.6 | 0 |
-| 0.80 T | 0.816 | 0.83 | 55.9 | 0 |
+`benches/loop_arming.sp` runs the top level as the loop testbench does, with preset high from time zero and the band set from the start. The line settles from rest under preset for 40 cycles (its delay is within 1 ps of its value at the release from about cycle 27 at 450 MHz and cycle 32 at 800 MHz). Preset then falls and pfd_en rises together, at a chosen fraction of a period after the rising edge of the reference source in cycle 40. hold stays low for the whole run, as in the loop testbench, because the pump's down sink comes back only about 100 ns after hold falls (failure note on the pump's hold release). The file given to `--start-point` sets the band (start_band1, start_band0) and the release (arm_cycle, arm_phase). Besides loop.dat the deck writes arming.dat with ref_c, fb_c, up, dn, the arming flop's output and pfd_en.
 
-From every release point the loop pumps down from the minimum delay, crosses lock near cycle 70 and comes to rest at the same vctl within 1 mV, so no release paired the wrong edges. The error at rest is 55 ps, just outside the 50 ps lock window, so the bench's lock flag reads 0. Tap 0's high time in these runs is still 73 ps above T/2 at the end, against 19 ps in the run that starts near lock: the dcc had not recovered yet from the preset, during which the line ran at its minimum delay.
+    SIGNOFF_HEADER=... SIGNOFF_NETLIST=... SIGNOFF_DIR=RUN SIGNOFF_VDD=1.8 SIGNOFF_CORNER=tt \
+        python3 -m kaytap.loopbench --deck benches/loop_arming.sp --start-point FILE --frequency 450e6 --cycles 240
+    python3 -m kaytap.arming figures RUN
 
-A longer run from the 0.45 T release (520 cycles, the step at cycle 495) shows the error following tap 0's duty cycle down as the dcc recovers: tap 0's high time falls to 51 ps above T/2 and the error to about 40 ps by cycle 475, with vctl steady at 0.816 to 0.818 V. The converter's AC coupling turns tap 0's duty error into a delay shift of ref_c, which is how the dcc's residual reaches the static phase error. The dcc takes several hundred nanoseconds to recover from preset, so the release sweep cannot show the final static error within a run of this length.
+The header and netlist are the ones that `signoff sim signoff/kaytap.toml loop --corner tt -j 1` writes for the loop bench (run arm-env, stopped once they were written). `kaytap.arming figures` reads loop_cycles.csv and arming.dat and prints:
+
+| Figure | Meaning |
+|---|---|
+| locked | as in the loop testbench, over the last 20 cycles |
+| static_error_ps | signed mean of the error (tap 4 rising minus tap 0 rising minus T/2) over the last 20 cycles |
+| step_pp_ps, step_rms_ps | peak-to-peak and rms of the cycle-to-cycle difference of the error over those cycles |
+| vctl_end_v | vctl at the last cycle |
+| settle_after_release | cycles from pfd_en's rise until the error stays within 5 ps of its final mean |
+| first_move_mv | vctl's move over the first 10 cycles after pfd_en rises |
+| release_after_ref_c, release_after_fb_c | pfd_en's rise after the last rising edge of ref_c and of fb_c, in periods |
+| armed_after_release_ps | the arming flop's output rising after pfd_en |
+| first_pulse, first_net_dn_ps | the pump pulse that comes first after arming, and the dn width less the up width of each of the first three pulse pairs |
+| wrong_pairing | 1 when vctl first rises by more than 5 mV, the error settles more than T/4 from zero or the first pulse is up |
+
+The settle figure is taken against the final mean rather than zero, because at 800 MHz the loop comes to rest 5.3 ps short of lock. `tests/test_arming.py` checks the figures on runs of known error, ripple and settling, a loop that pumps the wrong way, an error half a period off, PFD edges of known phase with either pulse first, and damaged or missing files.
+
+### Band at 450 and 800 MHz
+
+The search starts in band 0 and moves to a slower band when the loop settles below the inner low trip, and to a faster one above the inner high trip (Logic, Band search). At tt these trips are 0.694 V and 1.008 V (PFD, charge pump and loop filter, vctl monitor, read at 105 C). We chose the band as the search would, from the line's delay in each band at the reference period itself, since the stages' input coupling makes the delay follow the period. `python3 -m kaytap.arming search --frequency F` runs the loop testbench's open-loop start deck (vctl ramped from 0.60 vdd to 0.35 vdd over 30 cycles in every band) and applies the search's rule to the curves. The ramp reads the slow end of a band low, because the line lags the ramp there (failure note on the loop testbench's start point), so the delays at the inner trips were also read at a held vctl. Those design runs (arm-fixed-450-tt and arm-fixed-800-tt, plain ngspice on the start deck's netlist, 60 cycles, mean of the last five) gave:
+
+| tt | 450 MHz, T/2 = 1111 ps | 800 MHz, T/2 = 625 ps |
+|---|---|---|
+| band 0 | 572 to 906 ps on the ramp, so it never reaches T/2 | 522 ps at 1.008 V and 690 ps at 0.694 V held, T/2 at 0.780 V on the ramp |
+| band 1 | 1094 ps at 0.694 V held, 17 ps short of T/2 | not tried |
+| band 2 | 1300 ps at 0.694 V held, T/2 at 0.877 V on the ramp | not tried |
+| band taken | 2 | 0 |
+
+At 450 MHz the search therefore passes through bands 0 and 1 to band 2, and at 800 MHz it stays in band 0. The closed runs came to rest at 0.893 V and 0.831 V, inside the inner trips. The search runs are arm-search-450-tt (380 CPU seconds) and arm-search2-800-tt (272 CPU seconds). The search reads only the bands it visits, because band 3's tap 4 does not switch at 800 MHz, and an earlier form of the script that read every band stopped there (run arm-search-800-tt).
+
+### Results
+
+Six runs at tt, from the schematic, with 20 ps steps: 240 cycles at 450 MHz in band 2 and 360 cycles at 800 MHz in band 0, with pfd_en rising in cycle 40 (runs arm-450-10-tt to arm-800-80-tt, named after the frequency and the release). At 800 MHz none of the three points falls between fb_c's edge and the next ref_c edge, the case the design review names, so a seventh run released pfd_en at 0.68 of the period, which does. Two timing runs of 20 cycles with the release in cycle 10 (arm-time-450-tt and arm-time-800-tt) took 172 and 130 CPU seconds, which is about 2 s a simulated nanosecond and about 75 s of loading and operating point, and the cycles were sized from them. cpu_s is the closed run's CPU time as the loop testbench prints it.
+
+TABLE
+
+Every run locked, and no release paired the wrong edges. In every run the first pulse was a dn pulse as wide as the line was short, vctl fell at once and the error settled a few ps from zero. The arming flop maps a release onto the next falling edge of ref_c. At 450 MHz that edge comes 0.07 of a period after the source edge, so all three releases arm the PFD on the same edge in cycle 41, and from there on the three runs are the same. At 800 MHz the release at 0.10 arms in cycle 40 and the others in cycle 41. The loop at 800 MHz takes about 100 cycles to bring the error from -145 ps to within 5 ps of its rest, because band 0 moves only 0.46 ns/V on average between the preset level and the rest point (145 ps over 316 mV), where band 1 has a K_DL of -0.93 ns/V at the 622 MHz point (Delay line, Results). The error does not approach its rest smoothly. It pauses or moves back by up to 1.5 ps a few times, and near -10 ps it jumps by 3 to 8 ps within two cycles at both frequencies, far more than vctl moves in that time. In those cycles tap 4's high time swings from +7.6 ps to -6.4 ps and tap 0's by about 4 ps (run arm-450-45-tt, cycles 90 to 96 of loop_cycles.csv), and at 800 MHz tap 4's high time falls by 8 ps over the six cycles of the jump (run arm-800-45-tt). The jump is therefore a disturbance of the line's duty, whose source we have not found yet. It is why the settle figures at 800 MHz, where the last approach is slow, differ by up to 5 cycles between releases.
+
+The static error is the same for every release at one frequency, so it is a property of the lock point and not of the start. Split from the waveforms of the last 20 cycles (run arm-450-10-tt and arm-800-10-tt, the others agree within 0.01 ps), the loop holds fb_c's rising edge, which tap 4's falling edge makes, on the next rising edge of ref_c. The error is then T/2 minus tap 4's high time, plus the delay of tap 0's converter less that of tap 4's, plus the time by which fb_c rises after ref_c at rest:
+
+| tt, last 20 cycles | 450 MHz, band 2 | 800 MHz, band 0 |
+|---|---|---|
+| T/2 minus tap 4's high time | 0.40 ps | -0.01 ps |
+| tap 0's converter (tap 0 rising to ref_c rising) | 107.5 ps | 220.3 ps |
+| tap 4's converter (tap 4 falling to fb_c rising) | 105.8 ps | 223.6 ps |
+| converter difference | 1.73 ps | -3.31 ps |
+| fb_c rising minus ref_c rising | 0.96 ps | -1.97 ps |
+| sum | 3.09 ps | -5.28 ps |
+| static_error_ps | 3.09 ps | -5.28 ps |
+
+Tap 0's high time is within 0.6 ps of T/2 at the end of every run, so the dcc has recovered from preset. At 800 MHz tap 4 swings 7% less than tap 0 (0.504 against 0.540 V peak-to-peak differential, where 450 MHz gives 0.656 and 0.663 V), and its converter is 3.3 ps slower, as the converter's delay follows the swing (failure note on the converter's swing-dependent delay). The PFD's null skew of -1.97 ps at 800 MHz is inside the 3 ps of row pfd_null_skew.
+
+The earlier runs of this testbench were made on the first line at 622 MHz, with preset released five cycles before pfd_en. From every release point they pumped down from the minimum delay and came to rest at the same vctl, as the present runs do. Their rest lay 55 ps from lock because the dcc of that line took several hundred nanoseconds to recover from preset, which no longer holds.
+
+Not run yet are the releases at ss and ff, the release at standby exit, and a run with hold released together with pfd_en as the sequencer does it.
 
 ## CPU time
 

@@ -24,8 +24,9 @@ xpump0 pump0_level pump0 vddb 0 bench_level
 xlow low_level logic_low vddb 0 bench_level
 xhigh high_level logic_high vddb 0 bench_level
 
-* preset holds vctl at the minimum-delay end while the line settles from rest, then falls as
-* pfd_en rises at arm_phase of period arm_cycle, one clk_div edge for both as in the sequencer.
+* preset holds vctl at the minimum-delay end while the line settles from rest. It falls as pfd_en
+* rises, arm_phase of a period after the reference edge of cycle arm_cycle, because the
+* sequencer changes both on one clk_div edge.
 * hold stays low, because the pump's down sink takes about 100 ns to come back from hold.
 .param arm_time={(arm_cycle+arm_phase)*loop_period}
 vpreset preset_level 0 pwl(0 {vdd} {arm_time} {vdd} {arm_time+20p} 0)

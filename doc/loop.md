@@ -103,13 +103,26 @@ At 450 MHz the search therefore passes through bands 0 and 1 to band 2, and at 8
 
 ### Results
 
-Six runs at tt, from the schematic, with 20 ps steps: 240 cycles at 450 MHz in band 2 and 360 cycles at 800 MHz in band 0, with pfd_en rising in cycle 40 (runs arm-450-10-tt to arm-800-80-tt, named after the frequency and the release). At 800 MHz none of the three points falls between fb_c's edge and the next ref_c edge, the case the design review names, so a seventh run released pfd_en at 0.68 of the period, which does. Two timing runs of 20 cycles with the release in cycle 10 (arm-time-450-tt and arm-time-800-tt) took 172 and 130 CPU seconds, which is about 2 s a simulated nanosecond and about 75 s of loading and operating point, and the cycles were sized from them. cpu_s is the closed run's CPU time as the loop testbench prints it.
+Six runs at tt, from the schematic, with 20 ps steps: 240 cycles at 450 MHz in band 2 and 360 cycles at 800 MHz in band 0, with pfd_en rising in cycle 40 (runs arm-450-10-tt to arm-800-80-tt, named after the frequency and the release). At 800 MHz none of the three points falls between fb_c's edge and the next ref_c edge, the case the design review names, so a seventh run (arm-800-68-tt) released pfd_en at 0.68 of the period, which does. Two timing runs of 20 cycles with the release in cycle 10 (arm-time-450-tt and arm-time-800-tt) took 172 and 130 CPU seconds, which is about 2 s a simulated nanosecond and about 75 s of loading and operating point, and the cycles were sized from them. cpu_s is the closed run's CPU time as the loop testbench prints it.
 
-TABLE
+| tt, release | 450 MHz, 0.10 | 450 MHz, 0.45 | 450 MHz, 0.80 | 800 MHz, 0.10 | 800 MHz, 0.45 | 800 MHz, 0.80 | 800 MHz, 0.68 |
+|---|---|---|---|---|---|---|---|
+| release after ref_c rising (periods) | 0.57 | 0.92 | 0.27 | 0.36 | 0.70 | 0.05 | 0.94 |
+| release after fb_c rising (periods) | 0.67 | 0.02 | 0.37 | 0.48 | 0.82 | 0.17 | 0.05 |
+| PFD armed after the release (ps) | 2161 | 1383 | 597 | 290 | 1112 | 675 | 824 |
+| first pulse, its dn minus up width (ps) | dn, 237 | dn, 237 | dn, 237 | dn, 149 | dn, 150 | dn, 148 | dn, 150 |
+| vctl's move over the first 10 cycles (mV) | -76.9 | -77.6 | -85.3 | -57.6 | -50.6 | -58.0 | -58.0 |
+| locked | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| static_error_ps | 3.09 | 3.09 | 3.09 | -5.28 | -5.28 | -5.28 | -5.28 |
+| step_pp_ps, step_rms_ps | 0.81, 0.26 | 0.81, 0.26 | 0.81, 0.26 | 0.02, 0.01 | 0.02, 0.01 | 0.02, 0.01 | 0.02, 0.01 |
+| vctl_end_v | 0.893 | 0.893 | 0.893 | 0.831 | 0.831 | 0.831 | 0.831 |
+| settle_after_release (cycles) | 69 | 69 | 68 | 105 | 100 | 105 | 105 |
+| wrong_pairing | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| cpu_s | 1098 | 869 | 1094 | 1055 | 801 | 1033 | 1040 |
 
-Every run locked, and no release paired the wrong edges. In every run the first pulse was a dn pulse as wide as the line was short, vctl fell at once and the error settled a few ps from zero. The arming flop maps a release onto the next falling edge of ref_c. At 450 MHz that edge comes 0.07 of a period after the source edge, so all three releases arm the PFD on the same edge in cycle 41, and from there on the three runs are the same. At 800 MHz the release at 0.10 arms in cycle 40 and the others in cycle 41. The loop at 800 MHz takes about 100 cycles to bring the error from -145 ps to within 5 ps of its rest, because band 0 moves only 0.46 ns/V on average between the preset level and the rest point (145 ps over 316 mV), where band 1 has a K_DL of -0.93 ns/V at the 622 MHz point (Delay line, Results). The error does not approach its rest smoothly. It pauses or moves back by up to 1.5 ps a few times, and near -10 ps it jumps by 3 to 8 ps within two cycles at both frequencies, far more than vctl moves in that time. In those cycles tap 4's high time swings from +7.6 ps to -6.4 ps and tap 0's by about 4 ps (run arm-450-45-tt, cycles 90 to 96 of loop_cycles.csv), and at 800 MHz tap 4's high time falls by 8 ps over the six cycles of the jump (run arm-800-45-tt). The jump is therefore a disturbance of the line's duty, whose source we have not found yet. It is why the settle figures at 800 MHz, where the last approach is slow, differ by up to 5 cycles between releases.
+All seven runs locked, and no release paired the wrong edges. In every run the first pulse was a dn pulse about as wide as the line was short (237 ps against 229 ps at 450 MHz, 149 ps against 146 ps at 800 MHz), vctl fell at once and the error settled a few ps from zero. The arming flop maps a release onto the next falling edge of ref_c. At 450 MHz that edge comes 0.07 of a period after the source edge, so all three releases arm the PFD on the same edge in cycle 41, and from there on the three runs are the same. At 800 MHz the release at 0.10 arms in cycle 40 and the other three in cycle 41. At 450 MHz the release at 0.45 falls 0.02 of a period after fb_c's edge and at 800 MHz the release at 0.68 falls 0.05 after it, both before the next ref_c edge, and both arm on the following falling edge of ref_c like the rest. The loop at 800 MHz takes about 100 cycles to bring the error from -145 ps to within 5 ps of its rest, because band 0 moves only 0.46 ns/V on average between the preset level and the rest point (145 ps over 316 mV), where band 1 has a K_DL of -0.93 ns/V at the 622 MHz point (Delay line, Results). The error does not approach its rest smoothly. It pauses or moves back by up to 1.5 ps a few times, and near -10 ps it jumps by 3 to 8 ps within two cycles at both frequencies, far more than vctl moves in that time. In those cycles tap 4's high time swings from +7.6 ps to -6.4 ps and tap 0's by about 4 ps (run arm-450-45-tt, cycles 90 to 96 of loop_cycles.csv), and at 800 MHz tap 4's high time falls by 8 ps over the six cycles of the jump (run arm-800-45-tt). The jump is therefore a disturbance of the line's duty, whose source we have not found yet. It is why the settle figures at 800 MHz, where the last approach is slow, differ by up to 5 cycles between releases.
 
-The static error is the same for every release at one frequency, so it is a property of the lock point and not of the start. Split from the waveforms of the last 20 cycles (run arm-450-10-tt and arm-800-10-tt, the others agree within 0.01 ps), the loop holds fb_c's rising edge, which tap 4's falling edge makes, on the next rising edge of ref_c. The error is then T/2 minus tap 4's high time, plus the delay of tap 0's converter less that of tap 4's, plus the time by which fb_c rises after ref_c at rest:
+The static error is the same for every release at one frequency, so it is a property of the lock point and not of the start. Split from the waveforms of the last 20 cycles (runs arm-450-10-tt and arm-800-10-tt, the other five agree within 0.01 ps), the loop holds fb_c's rising edge, which tap 4's falling edge makes, on the next rising edge of ref_c. The error is then T/2 minus tap 4's high time, plus the delay of tap 0's converter less that of tap 4's, plus the time by which fb_c rises after ref_c at rest:
 
 | tt, last 20 cycles | 450 MHz, band 2 | 800 MHz, band 0 |
 |---|---|---|

@@ -196,6 +196,60 @@ def first_edges(data, period, pulse_count=FIRST_PULSES):
     return found
 
 
+def following(starts, edges_after):
+    """Time from each start to the first edge after it, for the starts that have one."""
+    index = np.searchsorted(edges_after, starts, side="right")
+    keep = index < edges_after.size
+    return edges_after[index[keep]] - starts[keep]
+
+
+def static_split(tap0_rising, tap4_rising, tap4_falling, ref_rising, feedback_rising, period):
+    """Parts of the mean error of the given tap 0 edges, in seconds.
+
+    The loop holds fb_c rising, which tap 4's falling edge makes, on the next rising edge of
+    ref_c. The error is then T/2 minus tap 4's high time, plus tap 0's converter delay less
+    tap 4's, plus the time by which fb_c rises after ref_c.
+    """
+    error = float(np.mean(following(tap0_rising, tap4_rising))) - period / 2
+    tap4 = tap0_rising + error + period / 2
+    high = float(np.mean(following(tap4, tap4_falling)))
+    reference = float(np.mean(following(tap0_rising, ref_rising)))
+    feedback = float(np.mean(following(tap4 + high, feedback_rising)))
+    skew = float(np.mean(following(tap0_rising + reference + period / 2, feedback_rising))) - period / 2
+    return {
+        "error": error,
+        "tap4_low_less_half": period / 2 - high,
+        "tap0_converter": reference,
+        "tap4_converter": feedback,
+        "converter_difference": reference - feedback,
+        "feedback_after_reference": skew,
+        "sum": period / 2 - high + reference - feedback + skew,
+    }
+
+
+def split_figures(loop_data, arming_data, period, cycles=FINAL_CYCLES):
+    """static_split over the last `cycles` whole cycles of a run, in ps."""
+    time = loop_data["time"]
+    if not np.array_equal(time, arming_data["time"]):
+        raise ArmingError("loop.dat and arming.dat have different time points")
+    threshold = float(np.max(arming_data["enable"])) / 2
+    found = {}
+    for name, positive, negative in (("tap0_rising", "tap0p", "tap0n"), ("tap4_rising", "tap4p", "tap4n"),
+                                     ("tap4_falling", "tap4n", "tap4p")):
+        found[name] = edges.require_edges(
+            edges.differential_crossings(time, loop_data[positive], loop_data[negative],
+                                         hysteresis=loopbench.TAP_HYSTERESIS), name, cycles + 2)
+    for name, column in (("ref_rising", "ref_c"), ("feedback_rising", "fb_c")):
+        found[name] = edges.require_edges(edges.crossings(time, arming_data[column], threshold, "rising"),
+                                          f"{column} rising", cycles + 2)
+    # Tap 0 edges whose tap 4, ref_c and fb_c edges all lie inside the data
+    starts = found.pop("tap0_rising")
+    starts = starts[starts < time[-1] - 2 * period][-cycles:]
+    if starts.size < cycles:
+        raise ArmingError(f"{starts.size} whole cycles for the split, {cycles} needed")
+    return {f"split_{name}_ps": value * 1e12 for name, value in static_split(starts, **found, period=period).items()}
+
+
 PARAMETER = re.compile(r"(\w+)\s*=\s*([-+0-9.eE]+)")
 
 
@@ -221,7 +275,10 @@ def report(folder):
     arm_cycle, arm_phase = parameters(folder / loopbench.START_FILE, ["arm_cycle", "arm_phase"])
     times, errors, control = read_cycles(folder / loopbench.CYCLES_FILE)
     found = figures(times, errors, control, (arm_cycle + arm_phase) * period, period)
-    found.update(first_edges(read_wrdata(folder / ARMING_FILE, ARMING_VECTORS), period))
+    pfd = read_wrdata(folder / ARMING_FILE, ARMING_VECTORS)
+    found.update(first_edges(pfd, period))
+    taps = read_wrdata(folder / loopbench.DATA_FILE, loopbench.TAP0 + loopbench.TAP4)
+    found.update(split_figures(taps, pfd, period))
     if found["first_pulse"] == "up":
         found["wrong_pairing"] = 1
     return found

@@ -83,10 +83,18 @@ def write_run(folder, arm_line=".param start_band1=0 start_band0=0 arm_cycle=10 
     write_cycles(folder / "loop_cycles.csv", *settling_run())
     (folder / "ref.pwl.sp").write_text(f"* reference\n.param loop_period={PERIOD:.6e} loop_step_time=0\n")
     (folder / "start_point.sp").write_text(arm_line)
-    data = pfd_run(cycles=8)
+    data = pfd_run(cycles=30)
     names = list(arming.ARMING_VECTORS)
     rows = np.column_stack([data["time"]] + [data[name] for name in names])[::5]
     np.savetxt(folder / "arming.dat", rows, header=" ".join(["time"] + names), comments="")
+
+    # taps 5 ps slow of lock, on the same time points
+    time = data["time"]
+    starts = np.arange(1, 30) * PERIOD - 300e-12
+    tap0 = np.where(square(time, starts, PERIOD / 2) > 0, 0.15, -0.15)
+    tap4 = np.where(square(time, starts + PERIOD / 2 + 5e-12, PERIOD / 2) > 0, 0.15, -0.15)
+    taps = np.column_stack([time, 0.9 + tap0, 0.9 - tap0, 0.9 + tap4, 0.9 - tap4])[::5]
+    np.savetxt(folder / "loop.dat", taps, header="time tap0p tap0n tap4p tap4n", comments="")
 
 
 def test_report_from_files(tmp_path):
@@ -218,8 +226,46 @@ def test_pfd_that_never_arms_fails():
 def test_report_reads_the_pulses(tmp_path):
     write_run(tmp_path)
     figures = arming.report(tmp_path)
+    assert figures["split_error_ps"] == pytest.approx(5, abs=0.5)
+    assert figures["split_sum_ps"] == pytest.approx(figures["split_error_ps"], abs=1e-6)
     assert figures["first_pulse"] == "dn"
     assert figures["wrong_pairing"] == 0
     (tmp_path / "arming.dat").write_text("time ref_c\n0 0\n")
     with pytest.raises(ValueError):
         arming.report(tmp_path)
+
+
+def split_edges(tap4_high=2e-12, reference=200e-12, feedback=210e-12, error=-5e-12, cycles=30):
+    """Edges of a locked loop whose parts are known. fb_c then rises after ref_c by
+    error - (T/2 - high time) - (reference - feedback)."""
+    tap0 = np.arange(1, cycles + 1) * PERIOD
+    tap4_rising = tap0 + PERIOD / 2 + error
+    tap4_falling = tap4_rising + PERIOD / 2 + tap4_high
+    return dict(tap0_rising=tap0, tap4_rising=tap4_rising, tap4_falling=tap4_falling, ref_rising=tap0 + reference,
+                feedback_rising=tap4_falling + feedback, period=PERIOD)
+
+
+def test_split_of_known_parts():
+    parts = arming.static_split(**split_edges())
+    assert parts["error"] == pytest.approx(-5e-12, abs=1e-15)
+    assert parts["tap4_low_less_half"] == pytest.approx(-2e-12, abs=1e-15)
+    assert parts["tap0_converter"] == pytest.approx(200e-12, abs=1e-15)
+    assert parts["tap4_converter"] == pytest.approx(210e-12, abs=1e-15)
+    assert parts["converter_difference"] == pytest.approx(-10e-12, abs=1e-15)
+    assert parts["feedback_after_reference"] == pytest.approx(7e-12, abs=1e-15)
+    assert parts["sum"] == pytest.approx(parts["error"], abs=1e-15)
+
+
+def test_split_with_the_converters_the_other_way():
+    parts = arming.static_split(**split_edges(tap4_high=-3e-12, reference=210e-12, feedback=200e-12, error=4e-12))
+    assert parts["tap4_low_less_half"] == pytest.approx(3e-12, abs=1e-15)
+    assert parts["converter_difference"] == pytest.approx(10e-12, abs=1e-15)
+    assert parts["feedback_after_reference"] == pytest.approx(-9e-12, abs=1e-15)
+    assert parts["sum"] == pytest.approx(4e-12, abs=1e-15)
+
+
+def test_split_needs_matching_time_points():
+    data = pfd_run()
+    taps = {"time": data["time"][:-1]}
+    with pytest.raises(arming.ArmingError, match="time points"):
+        arming.split_figures(taps, data, PERIOD)

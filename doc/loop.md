@@ -85,6 +85,7 @@ The header and netlist are the ones that `signoff sim signoff/kaytap.toml loop -
 | armed_after_release_ps | the arming flop's output rising after pfd_en |
 | first_pulse, first_net_dn_ps | the pump pulse that comes first after arming, and the dn width less the up width of each of the first three pulse pairs |
 | wrong_pairing | 1 when vctl first rises by more than 5 mV, the error settles more than T/4 from zero or the first pulse is up |
+| split_* | parts of the static error (Results) |
 
 The settle figure is taken against the final mean rather than zero, because at 800 MHz the loop comes to rest 5.3 ps short of lock. `tests/test_arming.py` checks the figures on runs of known error, ripple and settling, a loop that pumps the wrong way, an error half a period off, PFD edges of known phase with either pulse first, and damaged or missing files.
 
@@ -103,7 +104,7 @@ At 450 MHz the search therefore passes through bands 0 and 1 to band 2, and at 8
 
 ### Results
 
-Six runs at tt, from the schematic, with 20 ps steps: 240 cycles at 450 MHz in band 2 and 360 cycles at 800 MHz in band 0, with pfd_en rising in cycle 40 (runs arm-450-10-tt to arm-800-80-tt, named after the frequency and the release). At 800 MHz none of the three points falls between fb_c's edge and the next ref_c edge, the case the design review names, so a seventh run (arm-800-68-tt) released pfd_en at 0.68 of the period, which does. Two timing runs of 20 cycles with the release in cycle 10 (arm-time-450-tt and arm-time-800-tt) took 172 and 130 CPU seconds, which is about 2 s a simulated nanosecond and about 75 s of loading and operating point, and the cycles were sized from them. cpu_s is the closed run's CPU time as the loop testbench prints it.
+Six runs at tt, from the schematic (no layout exists), with 20 ps steps: 240 cycles at 450 MHz in band 2 and 360 cycles at 800 MHz in band 0, with pfd_en rising in cycle 40 (runs arm-450-10-tt to arm-800-80-tt, named after the frequency and the release). At 800 MHz none of the three points falls between fb_c's edge and the next ref_c edge, the case the design review names, so a seventh run (arm-800-68-tt) released pfd_en at 0.68 of the period, which does. Two timing runs of 20 cycles with the release in cycle 10 (arm-time-450-tt and arm-time-800-tt) took 172 and 130 CPU seconds, which is about 2 s a simulated nanosecond and about 75 s of loading and operating point, and the cycles were sized from them. cpu_s is the closed run's CPU time as the loop testbench prints it.
 
 | tt, release | 450 MHz, 0.10 | 450 MHz, 0.45 | 450 MHz, 0.80 | 800 MHz, 0.10 | 800 MHz, 0.45 | 800 MHz, 0.80 | 800 MHz, 0.68 |
 |---|---|---|---|---|---|---|---|
@@ -122,19 +123,19 @@ Six runs at tt, from the schematic, with 20 ps steps: 240 cycles at 450 MHz in b
 
 All seven runs locked, and no release paired the wrong edges. In every run the first pulse was a dn pulse about as wide as the line was short (237 ps against 229 ps at 450 MHz, 149 ps against 146 ps at 800 MHz), vctl fell at once and the error settled a few ps from zero. The arming flop maps a release onto the next falling edge of ref_c. At 450 MHz that edge comes 0.07 of a period after the source edge, so all three releases arm the PFD on the same edge in cycle 41, and from there on the three runs are the same. At 800 MHz the release at 0.10 arms in cycle 40 and the other three in cycle 41. At 450 MHz the release at 0.45 falls 0.02 of a period after fb_c's edge and at 800 MHz the release at 0.68 falls 0.05 after it, both before the next ref_c edge, and both arm on the following falling edge of ref_c like the rest. The loop at 800 MHz takes about 100 cycles to bring the error from -145 ps to within 5 ps of its rest, because band 0 moves only 0.46 ns/V on average between the preset level and the rest point (145 ps over 316 mV), where band 1 has a K_DL of -0.93 ns/V at the 622 MHz point (Delay line, Results). The error does not approach its rest smoothly. It pauses or moves back by up to 1.5 ps a few times, and near -10 ps it jumps by 3 to 8 ps within two cycles at both frequencies, far more than vctl moves in that time. In those cycles tap 4's high time swings from +7.6 ps to -6.4 ps and tap 0's by about 4 ps (run arm-450-45-tt, cycles 90 to 96 of loop_cycles.csv), and at 800 MHz tap 4's high time falls by 8 ps over the six cycles of the jump (run arm-800-45-tt). The jump is therefore a disturbance of the line's duty, whose source we have not found yet. It is why the settle figures at 800 MHz, where the last approach is slow, differ by up to 5 cycles between releases.
 
-The static error is the same for every release at one frequency, so it is a property of the lock point and not of the start. Split from the waveforms of the last 20 cycles (runs arm-450-10-tt and arm-800-10-tt, the other five agree within 0.01 ps), the loop holds fb_c's rising edge, which tap 4's falling edge makes, on the next rising edge of ref_c. The error is then T/2 minus tap 4's high time, plus the delay of tap 0's converter less that of tap 4's, plus the time by which fb_c rises after ref_c at rest:
+The static error is the same for every release at one frequency, so it is a property of the lock point and not of the start. `kaytap.arming figures` splits it over the last 20 cycles whose edges all lie inside the data (figures split_*, runs arm-450-10-tt and arm-800-10-tt, the other five agree within 0.01 ps). The loop holds fb_c's rising edge, which tap 4's falling edge makes, on the next rising edge of ref_c. The error is then T/2 minus tap 4's high time, plus the delay of tap 0's converter less that of tap 4's, plus the time by which fb_c rises after ref_c at rest:
 
-| tt, last 20 cycles | 450 MHz, band 2 | 800 MHz, band 0 |
+| tt, last 20 whole cycles | 450 MHz, band 2 | 800 MHz, band 0 |
 |---|---|---|
-| T/2 minus tap 4's high time | 0.40 ps | -0.01 ps |
-| tap 0's converter (tap 0 rising to ref_c rising) | 107.5 ps | 220.3 ps |
-| tap 4's converter (tap 4 falling to fb_c rising) | 105.8 ps | 223.6 ps |
-| converter difference | 1.73 ps | -3.31 ps |
-| fb_c rising minus ref_c rising | 0.96 ps | -1.97 ps |
-| sum | 3.09 ps | -5.28 ps |
+| T/2 minus tap 4's high time | 0.43 ps | -0.01 ps |
+| tap 0's converter (tap 0 rising to ref_c rising) | 108.1 ps | 220.9 ps |
+| tap 4's converter (tap 4 falling to fb_c rising) | 106.3 ps | 224.2 ps |
+| converter difference | 1.73 ps | -3.34 ps |
+| fb_c rising minus ref_c rising | 0.94 ps | -1.94 ps |
+| sum (split_sum_ps) | 3.10 ps | -5.28 ps |
 | static_error_ps | 3.09 ps | -5.28 ps |
 
-Tap 0's high time is within 0.6 ps of T/2 at the end of every run, so the dcc has recovered from preset. At 800 MHz tap 4 swings 7% less than tap 0 (0.504 against 0.540 V peak-to-peak differential, where 450 MHz gives 0.656 and 0.663 V), and its converter is 3.3 ps slower, as the converter's delay follows the swing (failure note on the converter's swing-dependent delay). The PFD's null skew of -1.97 ps at 800 MHz is inside the 3 ps of row pfd_null_skew.
+Tap 0's high time is within 0.6 ps of T/2 at the end of every run, so the dcc has recovered from preset. At 800 MHz tap 4 swings 7% less than tap 0 (0.504 against 0.540 V peak-to-peak differential, where 450 MHz gives 0.656 and 0.663 V), and its converter is 3.3 ps slower, as the converter's delay follows the swing (failure note on the converter's swing-dependent delay). The PFD's null skew of -1.94 ps at 800 MHz is inside the 3 ps of row pfd_null_skew.
 
 The earlier runs of this testbench were made on the first line at 622 MHz, with preset released five cycles before pfd_en. From every release point they pumped down from the minimum delay and came to rest at the same vctl, as the present runs do. Their rest lay 55 ps from lock because the dcc of that line took several hundred nanoseconds to recover from preset, which no longer holds.
 

@@ -61,7 +61,7 @@ The previous round's runs read locked 0 at tt and ff, with an error that swung b
 
 Every band try of the search starts from preset, which pulls vctl to the minimum-delay end of the window. The sequencer then drops preset and hold and raises pfd_en on one clk_div edge, which can fall anywhere in the reference period. The PFD's arming flop takes pfd_en on the next falling edge of ref_c (PFD, charge pump and loop filter, Arming), so the first edges the PFD compares are the next rising edge of ref_c and the fb_c edge just before it. With the line at its minimum delay fb_c is early, so the first pulse must be a dn pulse about T/2 minus the line delay wide, and vctl must fall from the preset level. A PFD that paired ref_c with the following fb_c edge would pump up instead and stay at the minimum delay.
 
-Preset pulls vctl to about 0.62 vdd rather than to vdd (1.147 V at tt in the runs below). An early run from a preset to vdd slewed down at a fraction of the pump current, because the up source has no headroom there and the matching amplifier brings the down current down with it, and vctl took 230 cycles to reach the window. At 0.62 vdd the steering pair is already fully over, so the line is still at its minimum delay.
+Preset pulls vctl to 0.62 vdd by design rather than to vdd (1.147 V, 0.64 vdd, at tt in the runs below). An early run from a preset to vdd slewed down at a fraction of the pump current, because the up source has no headroom there and the matching amplifier brings the down current down with it, and vctl took 230 cycles to reach the window. At 0.62 vdd the steering pair is already fully over, so the line is still at its minimum delay.
 
 ### Arming testbench
 
@@ -95,7 +95,7 @@ The search starts in band 0 and moves to a slower band when the loop settles bel
 
 | tt | 450 MHz, T/2 = 1111 ps | 800 MHz, T/2 = 625 ps |
 |---|---|---|
-| band 0 | 572 to 906 ps on the ramp, so it never reaches T/2 | 522 ps at 1.008 V and 690 ps at 0.694 V held, T/2 at 0.780 V on the ramp |
+| band 0 | 572 to 906 ps on the ramp, so it never reaches T/2 | 522 ps at 1.008 V held, and 690 ps at 0.694 V still rising at the end of the run, T/2 at 0.780 V on the ramp |
 | band 1 | 1094 ps at 0.694 V held, 17 ps short of T/2 | not tried |
 | band 2 | 1300 ps at 0.694 V held, T/2 at 0.877 V on the ramp | not tried |
 | band taken | 2 | 0 |
@@ -135,7 +135,7 @@ The static error is the same for every release at one frequency, so it is a prop
 | sum (split_sum_ps) | 3.10 ps | -5.28 ps |
 | static_error_ps | 3.09 ps | -5.28 ps |
 
-Tap 0's high time is within 0.6 ps of T/2 at the end of every run, so the dcc has recovered from preset. At 800 MHz tap 4 swings 7% less than tap 0 (0.504 against 0.540 V peak-to-peak differential, where 450 MHz gives 0.656 and 0.663 V), and its converter is 3.3 ps slower, as the converter's delay follows the swing (failure note on the converter's swing-dependent delay). The PFD's null skew of -1.94 ps at 800 MHz is inside the 3 ps of row pfd_null_skew.
+Tap 0's high time is within 0.6 ps of T/2 at the end of every run, so the dcc has recovered from preset. At 800 MHz tap 4 swings 7% less than tap 0 (0.504 against 0.540 V peak-to-peak differential over the last 20 cycles of loop.dat, where 450 MHz gives 0.656 and 0.663 V), and its converter is 3.3 ps slower, as the converter's delay follows the swing (failure note on the converter's swing-dependent delay). With the pump at rest, fb_c's rise 1.94 ps ahead of ref_c's at 800 MHz is the PFD's null skew there, inside the 3 ps of row pfd_null_skew.
 
 The earlier runs of this testbench were made on the first line at 622 MHz, with preset released five cycles before pfd_en. From every release point they pumped down from the minimum delay and came to rest at the same vctl, as the present runs do. Their rest lay 55 ps from lock because the dcc of that line took several hundred nanoseconds to recover from preset, which no longer holds.
 

@@ -24,7 +24,7 @@ First review
      - A pfd_en release between the feedback edge and the next reference edge pairs the wrong edges and pumps to the minimum delay for ever.
      - high
      - The PFD is armed by a flop on the falling edge of ref_c.
-     - PFD arming deck at three release points (doc/pump.md), the behavioural loop (doc/behavioural-loop.md), and the transistor loop from preset with pfd_en released at three points of the period at tt (doc/loop.md). The releases at 450 and 800 MHz and the standby-exit sweep are not run yet.
+     - PFD arming deck at three release points (doc/pump.md), the behavioural loop (doc/behavioural-loop.md), and the transistor loop from preset at tt with pfd_en released at 0.10, 0.45 and 0.80 of a period at 450 MHz and 800 MHz, and at 0.68 at 800 MHz, where the release falls between the feedback and the reference edge (runs arm-450-*-tt and arm-800-*-tt, doc/loop.md). Every release locked with no wrong pairing. The standby-exit sweep and the other corners are not run yet.
    * - R3
      - A toggling early bit never settles in a noiseless first-order loop, so locked never asserts.
      - high

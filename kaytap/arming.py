@@ -87,19 +87,22 @@ def band_curve(folder, band, reference):
 # Figures of one run
 
 def read_cycles(path):
-    """Columns of loop_cycles.csv: cycle index, tap 0 time, error and vctl, in seconds and volts."""
+    """Columns of loop_cycles.csv: cycle index, tap 0 time, error and vctl, in seconds and volts.
+    The bench's later tables add delay_error_ps, which may be empty, and which this leaves out."""
     path = Path(path)
     if not path.is_file():
         raise ArmingError(f"{path}: no such file")
     lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
-    if not lines or lines[0].split(",") != ["cycle", "time_ns", "error_ps", "vctl_v"]:
+    columns = ["cycle", "time_ns", "error_ps", "vctl_v"]
+    if not lines or lines[0].split(",") not in (columns, columns + ["delay_error_ps"]):
         raise ArmingError(f"{path}: not a loop_cycles.csv table")
+    width = len(lines[0].split(","))
     rows = []
     for number, row in enumerate(csv.reader(lines[1:]), 2):
-        if len(row) != 4:
-            raise ArmingError(f"{path}: row {number} has {len(row)} fields, not 4")
+        if len(row) != width:
+            raise ArmingError(f"{path}: row {number} has {len(row)} fields, not {width}")
         try:
-            values = [float(value) for value in row]
+            values = [float(value) for value in row[:4]]
         except ValueError:
             raise ArmingError(f"{path}: row {number} is not numeric: {','.join(row)[:60]}") from None
         if not all(np.isfinite(values)):

@@ -110,6 +110,20 @@ def test_report_needs_the_release_point(tmp_path):
         arming.report(tmp_path)
 
 
+def test_cycles_file_with_the_delay_column(tmp_path):
+    # the bench's present table: a fifth column, empty where a cycle has no mean delay
+    path = tmp_path / "loop_cycles.csv"
+    times, errors, control = settling_run()
+    rows = [f"{index},{time * 1e9:.6f},{error * 1e12:.4f},{value:.5f},{'' if index < 3 else f'{error * 1e12:.4f}'}"
+            for index, (time, error, value) in enumerate(zip(times, errors, control))]
+    path.write_text("# test\ncycle,time_ns,error_ps,vctl_v,delay_error_ps\n" + "\n".join(rows) + "\n")
+    read_times, read_errors, read_control = arming.read_cycles(path)
+    assert read_errors == pytest.approx(errors, abs=1e-16) and read_control == pytest.approx(control, abs=1e-5)
+    path.write_text(path.read_text().replace(rows[5], rows[5].rsplit(",", 1)[0]))
+    with pytest.raises(arming.ArmingError):
+        arming.read_cycles(path)
+
+
 @pytest.mark.parametrize("damage", ["garbled", "short row", "header", "empty", "missing"])
 def test_damaged_cycles_file_fails(tmp_path, damage):
     path = tmp_path / "loop_cycles.csv"

@@ -91,11 +91,10 @@ xm41 q run park vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 * integrator with a zero
 * The output mirrors carry an eighth of the pair current, because the trim on
 * the last dummy stage moves tap 0 by about 6 to 11 ps per mV. The zero
-* resistor sets the proportional path. At 9 kohm the loop rang at ff with
-* high resistors and capacitors (about 31 cycles a swing, -3.7 ps after 80
-* cycles), and at 4.5 kohm ss shed the line's start tail too slowly (2.3 ps
-* short after 80 cycles).
-xrz integ ci vss sky130_fd_pr__res_high_po w=0.35 l=7.5 $ 6.8 kohm
+* resistor sets the proportional path. At 9 kohm the loop at ss sheds what it
+* integrated of the line's start tail within about 25 cycles and still does
+* not ring at ff, where 4.5 kohm left ss about 2.3 ps short after 80 cycles.
+xrz integ ci vss sky130_fd_pr__res_high_po w=0.35 l=10 $ 9 kohm
 xc5 ci vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF
 
 * trim followers

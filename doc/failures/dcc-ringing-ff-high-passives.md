@@ -26,4 +26,6 @@ Hand copies of the same deck (50/50, 120 cycles) with only the integrator's zero
 
 The proportional path is too strong for the loop's lag at this crossing. A larger resistor deepened the ring and a smaller one damped it, while the filter changed little. The cost is at ss, where a weaker proportional path sheds the line's start tail more slowly. With the 48/52 reference (100 cycles, hand runs of the ss deck) 9 kohm read -0.74 ps, 6.8 kohm -1.17 ps and 5.6 kohm -1.41 ps over cycles 59 to 78.
 
-Fix: the zero resistor went from 9 to 6.8 kohm. The testbench then reads at most 0.77 ps at ff_rc_high and meets the row at tt, ss, ff and every crossing (Crossings, Duty-cycle corrector). The loop still rings at ff_rc_high, with swings of +11 and -7 ps between cycles 55 and 80 and a settle_cycles of 79, so its damping there is the next thing to improve. The testbench biases pb from an ideal 10 uA, where in the top level the bias core's current falls with high resistors, so the loop's gain there is likely lower than in the testbench.
+Fix tried and not kept: with the zero resistor at 6.8 kohm the dcc testbench read at most 0.77 ps at ff_rc_high, at most 2.29 ps over the six crossings (ss_rc_low) and at most 0.63, 1.17 and 1.33 ps at tt, ss and ff (runs cross-mend-dcc-NAME on a copy of the project with that change). The loop still rang at ff_rc_high, with swings of +11 and -7 ps between cycles 55 and 80, and the window's mean was small partly because it caught a zero crossing of the ring. The pi testbench, which runs the dcc on the line, then lost its figure at ss (run cross-mend-pi-ss): its lock passes read 817.0 ps in band 0 and 791.0 ps in band 1 after 48 periods, both outside their 10 ps window, and no band was taken. So the resistor stays at 9 kohm, and the row is open at ff_rc_high. A fix must damp the ring at ff_rc_high without slowing ss, for example a loop gain that does not rise with the trim's slope, and the pi testbench's lock passes need more settling before they can judge it.
+
+The testbench biases pb from an ideal 10 uA, where in the top level the bias core's current falls with high resistors, so the loop's gain at this crossing is probably lower in the top level than in the testbench.

@@ -100,7 +100,7 @@ Hand copies with the zero resistor at 11.3 and 13.5 kohm rang harder (-6.15 and 
 
 Note that the dcc testbench biases pb from an ideal 10 uA. In the top level pb comes from the bias core, whose current follows the resistor corner (the pump's current spans 84 to 231 uA over the crossings), so the dcc's gain at ff_rc_high is probably lower there than in the testbench, and at ss_rc_low higher.
 
-Bench `dcc_hold`, the integrator held at 0.45 V for 1 ms in standby at the crossing's own temperature (`signoff sim benches/crossings/crossings.toml dcc_hold --corner NAME -j 1`, runs cross-dcc_hold-NAME, 9 kohm, which carries only the leakage here). No row is set on it.
+Bench `dcc_hold`, the integrator held at 0.45 V for 1 ms in standby at the crossing's own temperature (`signoff sim benches/crossings/crossings.toml dcc_hold --corner NAME -j 1`, runs cross-dcc_hold-NAME). No row is set on it.
 
 | Crossing | trim_droop_mv | trim_leak_pa | CPU (s) |
 |---|---|---|---|
@@ -111,7 +111,7 @@ Bench `dcc_hold`, the integrator held at 0.45 V for 1 ms in standby at the cross
 | ss_rc_low | +0.79 | 1.59 | 2.1 |
 | ff_rc_high | +0.48 | 0.96 | 2.6 |
 
-Fast and hot, the integrator falls by 2.4 mV, against a rise of 0.46 to 0.62 mV at the three corners. At those corners the output switch's pfet pushes the integrator up and its nfet pulls it down (Reference buffer and duty-cycle corrector, Hold), so fast and hot the nfet's leakage presumably wins. That was not split here. At the line trim's slope at ff (-10.5 ps/mV, measured cold) that is about +25 ps of tap 0's high time at standby exit, which the dcc takes out after hold falls.
+Fast and hot, the integrator falls by 2.4 mV, against a rise of 0.46 to 0.62 mV at the three corners. At those corners the output switch's pfet pushes the integrator up and its nfet pulls it down (Reference buffer and duty-cycle corrector, Hold), so fast and hot the nfet's leakage presumably wins, which was not split here. At the line trim's slope at ff (-10.5 ps/mV, measured cold) the 2.4 mV are about +25 ps of tap 0's high time at standby exit, which the dcc takes out after hold falls.
 
 ## Interpolator
 
@@ -138,7 +138,7 @@ Bench `pi`, row pi_dnl (0.5 LSB), `signoff sim benches/crossings/crossings.toml 
 
 The row misses at ff_rc_high (4.26 LSB) and tt_rc_high (0.707 LSB). Both figures come from the testbench, which read the line before its taps' duty had settled, and the cell meets the row at both crossings when the same deck sweeps later.
 
-At ff_rc_high the taps swing only 0.29 V pp in band 0, and their duty was still ringing when the sweep began at period 24. From the sweep's waveforms (run cross-hand-pi-ffrch, 480 s of CPU), tap 3's high time ran from -336 to +91 ps off T/2 over the sweep and tap 4's from -414 to +201 ps, and the tap 2 to tap 3 spacing went from 274 to 144 ps and back to 205 ps. The pairs are AC coupled, so a tap's duty error shifts the crossing they see, and A (taps 2 and 3) and B (taps 3 and 4) see different taps. Reading each code against B in the same period does not cancel that. A copy of the deck that holds the bench loop to period 78 and sweeps from period 80 (run cross-hand-pi-ffrch-late, 820 s of CPU) read 0.185 LSB, an INL of 0.38 LSB, a wrap step of 1.05 LSB, code0_offset_ps +5.3, a line delay of 802.8 ps with 0.75 ps of spread and a tap spacing of 199.7 ps. The failure notes ("pi testbench read a ringing line at ff with high resistors and capacitors") give the per-code split.
+At ff_rc_high the taps swing only 0.29 V pp in band 0, and their duty was still ringing when the sweep began at period 24. From the sweep's waveforms (run cross-hand-pi-ffrch, 480 s of CPU), tap 3's high time ran from -336 to +91 ps off T/2 over the sweep and tap 4's from -414 to +201 ps, and the tap 2 to tap 3 spacing went from 274 to 144 ps and back to 205 ps. The pairs are AC coupled, so a tap's duty error shifts the crossing they see, and A (taps 2 and 3) and B (taps 3 and 4) see different taps. Reading each code against B in the same period does not cancel that. A copy of the deck that holds the bench loop to period 78 and sweeps from period 80 (run cross-hand-pi-ffrch-late, 820 s of CPU) read 0.185 LSB, an INL of 0.38 LSB, a wrap step of 1.05 LSB, code0_offset_ps +5.3, a line delay of 802.8 ps with 0.75 ps of spread and a tap spacing of 199.7 ps. The failure notes ("pi testbench read a ringing line with high resistors and capacitors") give the per-code split.
 
 At tt_rc_high the largest steps are the first three (1.71, 1.38 and 1.18 LSB), and the later ones lie between 0.68 and 1.02 LSB, with a wrap step of 1.23 LSB. Over codes 0 to 7 (periods 25 to 39) tap 3's high time still moved from -47 to -2 ps off T/2, tap 4's from -101 to +18 ps and the tap 2 to tap 3 spacing from 224.5 to 197.0 ps (run cross-hand-pi-ttrch, 494 s of CPU). The late copy of the deck (run cross-hand-pi-ttrch-late, 818 s of CPU) read 0.291 LSB, with its largest step the wrap step (1.29 LSB), an INL of 0.29 LSB, a line delay of 803.9 ps with 0.1 ps of spread and a tap spacing of 200.9 ps.
 
@@ -171,11 +171,11 @@ Bench `line`, rows ref_min, ref_max, band_overlap, tap_swing and stage_delay, `s
 | tap 4 over tap 0 at the slow ends, bands 0 to 3 | 1.17 1.15 1.11 1.04 | 0.90 0.93 0.96 0.97 | 0.90 0.94 0.98 0.99 | 0.91 0.94 0.97 0.98 | 0.93 0.95 0.97 0.98 | 0.71 0.87 0.96 0.97 |
 | CPU (s) | 615 | 695 | 745 | 603 | 469 | 1195 |
 
-The rows are met at ff_low_hot, tt_rc_high, tt_rc_low and ss_rc_low. tt_rc_high comes closest, with a tap_swing of 4.21% (tap 4 at 0.342 V pp against 0.370 V at tap 0), because the 622 MHz point falls into band 0 there at 0.83 mA of line current. At ss_rc_low the least tail margin over the band ends is -30.2 mV, so the tail of stage 2 leaves saturation there (8.2 mV at ss). No row is set on it.
+The rows are met at ff_low_hot, tt_rc_high, tt_rc_low and ss_rc_low. tt_rc_high comes closest, with a tap_swing of 4.21% (tap 4 at 0.342 V pp against 0.370 V at tap 0), where the 622 MHz point falls into band 0 at 0.83 mA of line current. At ss_rc_low the least tail margin over the band ends is -30.2 mV, so the tail of stage 2 leaves saturation there (the line document gives 8.2 mV at ss). No row is set on it.
 
 At ss_cold tap_swing (7.76%) and stage_delay (4.00 ps) miss. ss_cold is the same point as `signoff sim signoff/kaytap.toml line --corner ss --at temp=-40`, since the ss corner already carries high resistors and capacitors. The earlier figures at that point (8.20% and 4.17 ps, Delay line, Results) were taken on the line before it had the shared gate-bias divider and the trim ports of the last dummy stage. Both misses come from tap 0. Its swing is 0.438 V pp against a mean of 0.475 V (-7.8%), while taps 1 to 4 lie at -0.8, +2.9, +4.7 and +1.0%. Stage 1 takes 203.1 ps against 197.6 to 198.1 ps for stages 2 to 4, 4.0 ps above the mean of 199.2 ps, and the other stages lie within 1.7 ps of it. That is the known shortfall of the dummy loads at slow and cold (Delay line, Known shortfalls): the 622 MHz point lies in band 0 at 0.81 mA, the dummy outputs are heavier than a tap there, and tap 0 arrives with too little swing and a slow edge.
 
-At ff_rc_high the testbench stopped without a figure for any row. In its ten-period run at band 0's slow end (vctl 0.714 V, 1.818 ns period) tap 4 gave no crossing in the last two periods, and every later figure rests on that delay. A 30-period hand run of that point from the same netlist (run cross-hand-line-ffrch-b0, 74 s of CPU) shows that the line carries 0.53 mA there, that the swing falls from 0.157 V pp at tap 0 through 0.137, 0.127 and 0.123 V to 0.115 V at tap 4, and that tap 4 misses its crossing in 9 of the first 12 periods and toggles in every period from period 12 on. The bias core's current is lowest with high resistors, and the replica's 2 Iu floor then leaves band 0's slow end too little current to hold the swing. Band 0's fast end and bands 1 to 3 were measured (ref_max 990 MHz, ref_min 151 MHz), and band_overlap, the 622 MHz point, tap_swing and stage_delay were not. The pi testbench held band 0 at 804 ps there at vctl 0.879 V with taps of 0.29 V pp.
+At ff_rc_high the testbench stopped without a figure for any row. In its ten-period run at band 0's slow end (vctl 0.714 V, 1.818 ns period) tap 4 gave no crossing in the last two periods, and every later figure rests on that delay. A 30-period hand run of that point from the same netlist (run cross-hand-line-ffrch-b0, 74 s of CPU) shows that the line carries 0.53 mA there, that the swing falls from 0.157 V pp at tap 0 through 0.137, 0.127 and 0.123 V to 0.115 V at tap 4, and that tap 4 misses its crossing in 9 of the first 12 periods and toggles in every period from period 12 on. The bias core's current is lowest with high resistors (the pump's current is lowest at ff_rc_high, above), so the replica's 2 Iu floor leaves band 0's slow end only that 0.53 mA, where the stages no longer hold the swing. Band 0's fast end and bands 1 to 3 were measured (ref_max 990 MHz, ref_min 151 MHz), and band_overlap, the 622 MHz point, tap_swing and stage_delay were not. The pi testbench held band 0 at 804 ps there at vctl 0.879 V with taps of 0.29 V pp.
 
 ## Not run yet
 

@@ -1,4 +1,4 @@
-# pi testbench read a ringing line at ff with high resistors and capacitors
+# pi testbench read a ringing line with high resistors and capacitors
 
 At the ff_rc_high crossing (ff, 1.89 V, -40 C, high resistors and capacitors) the pi testbench read dnl_lsb 4.26, with code 0 to 1 a step of 49 ps (4.3 LSB of 9.4 ps), codes 1 to 8 all within 8 ps of each other and code0_offset_ps -123.9 (run cross-pi-ff_rc_high, schematic, 530 s of CPU). The line's delay moved by 34.4 ps over the sweep, against 0.2 to 3.4 ps at the other crossings.
 
@@ -15,4 +15,6 @@ The interpolator's inputs are AC coupled, so a tap whose duty is off by a few hu
 
 A copy of the same deck with the bench loop held to period 78 and the sweep started at period 80 (run cross-hand-pi-ffrch-late, 820 s of CPU) read dnl_lsb 0.185, inl_lsb 0.38, wrap_step_lsb 1.05, code0_offset_ps +5.3, a line delay of 802.8 ps with a spread of 0.75 ps and a tap spacing of 199.7 ps. So the 4.26 LSB is the testbench reading the line before it settled, and the cell meets the row at this crossing. The same deck with the dcc held from the operating point found no band that held 804 ps in its lock passes (band 0 read 759.7 ps and band 1 843.6 ps after 48 periods), so it gave no split.
 
-The testbench's sweep start (period 24) is still too early at this crossing. It needs to start later, or to wait until the taps' duty has settled.
+tt_rc_high (tt, high resistors and capacitors) shows the same on a smaller scale: 0.707 LSB from steps of 1.71, 1.38 and 1.18 LSB over codes 0 to 3, while tap 4's high time still moved from -101 to +18 ps over codes 0 to 7 (runs cross-pi-tt_rc_high and cross-hand-pi-ttrch). Swept from period 80 the same deck read 0.291 LSB (run cross-hand-pi-ttrch-late). These tt_rc_high runs had a 6.8 kohm zero resistor in the dcc, which was tried and not kept.
+
+The testbench's sweep start (period 24) is still too early at these crossings. It needs to start later, or to wait until the taps' duty has settled. Its lock passes have the same weakness: at tt_rc_high and tt_rc_low they left the first band that reaches 804 ps 14 and 12 ps away from it after 48 periods and went on to the next band (Crossings, Interpolator).

@@ -7,32 +7,46 @@ xm2 pump0b pump0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xm3 pump1b pump1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static level
 xm4 pump1b pump1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static level
 
-* hold parks every bias, so pb itself is never switched
-xm5 holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static level
-xm6 holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static level
+* hold stops every current and leaves every bias node where it was
+xm5 holdb hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the down cuts
+xm6 holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the down cuts
+xm98 holdp holdb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the up cuts, an inverter after the down cuts
+xm99 holdp holdb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the up cuts, an inverter after the down cuts
 xm7 vsb hold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ feeds the 10 uA unit only
-xm8 vn hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks off
-xm53 nb hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nmos tails off
-xm54 pbl holdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sources and pmos tails off
+xm53 nbd hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks the bias diodes off
+xm54 pbld holdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks the bias diodes off
+
+* bias sample
+* The bias buses nb and pbl are cut from their diodes in hold and float on their
+* gate capacitance (about 1 and 5 pF), while the cuts below stop every current
+* at the drains, so no gate moves. They reconnect only after ben has ramped up,
+* some 40 ns after hold falls, because the diodes restart from the rails and
+* would otherwise share their charge with the held buses.
+xm85 nb ben nbd vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, little leakage off the held bus
+xm86 pbl ben pbld vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off by the bus level in hold
+xm87 benx pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1 uA, tracks the bias
+xm88 ben hold benx vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved pull-up
+xm89 ben hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the buses at once
+xc3 ben vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 30 fF, sets the delay
 
 * local bias at a quarter of the pb current density
-xm9 nb pb vsb vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, 10 uA
-xm10 nb nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, 0.1 V tails
-xm11 pbl nb vss vss sky130_fd_pr__nfet_01v8 w=18.5 l=1 ad=5.365 as=5.365 pd=37.58 ps=37.58 $ 23 uA, trimmed to 150 uA at tt
-xm12 pbl pbl vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 0.15 V overdrive for the sources
+xm9 nbd pb vsb vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, 10 uA
+xm10 nbd nbd vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, 0.1 V tails
+xm11 pbld nbd vss vss sky130_fd_pr__nfet_01v8 w=18.5 l=1 ad=5.365 as=5.365 pd=37.58 ps=37.58 $ 23 uA, trimmed to 150 uA at tt
+xm12 pbld pbld vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 0.15 V overdrive for the sources
 
 * code segment gates
-xm13 pbl pump0 pg0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static
-xm14 pbl pump0b pg0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static
-xm15 pg0 pump0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ parks the segment off
-xm16 pbl pump1 pg1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static
-xm17 pbl pump1b pg1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static
-xm18 pg1 pump1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ parks the segment off
+xm13 pbl pump0 pg0 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, leaks little into the held bus
+xm14 pbl pump0b pg0 vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, leaks little into the held bus
+xm15 pg0 pump0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long, leaks little into the held bus
+xm16 pbl pump1 pg1 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, leaks little into the held bus
+xm17 pbl pump1b pg1 vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, leaks little into the held bus
+xm18 pg1 pump1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long, leaks little into the held bus
 
 * up sources, 100 uA plus 50 and 100 uA by code
-xm19 ps pbl vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ base, 100 uA
-xm20 ps pg0 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ pump0, 50 uA
-xm21 ps pg1 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ pump1, 100 uA
+xm19 psa pbl vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ base, 100 uA
+xm20 psa pg0 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ pump0, 50 uA
+xm21 psa pg1 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ pump1, 100 uA
 
 * steering drivers
 * Every switch turns off on the start of an nfet edge driven by a rising PFD
@@ -85,37 +99,49 @@ xm82 dum gdt dum vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.5
 xm83 ps hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes the off sources' leakage
 xm84 ns holdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ feeds the off sink's leakage
 
+* hold cuts
+* Each current stops at its drain, so sources and gates stay where they work.
+* Main and replica paths carry equal cuts, so the drops match.
+xm90 ps holdp psa vdd sky130_fd_pr__pfet_01v8 w=96 l=0.25 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ about 30 mV at 150 uA
+xm92 rps holdp rpsa vdd sky130_fd_pr__pfet_01v8 w=96 l=0.25 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ copy of the up cut
+xm94 mtn holdb mtna vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail cut
+xm95 mtp holdp mtpa vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail cut
+xm96 ftn holdb ftna vss sky130_fd_pr__nfet_01v8 w=32 l=0.25 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ tail cut
+xm97 ftp holdp ftpa vdd sky130_fd_pr__pfet_01v8 w=64 l=0.25 ad=18.56 as=18.56 pd=128.6 ps=128.6 $ tail cut
+
+xm91 vns holdb vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.25 ad=18.56 as=18.56 pd=128.6 ps=128.6 $ foot of both sinks
+
 * down sink, gate set by the matching loop
-xm26 ns vn vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ saturated at 250 uA down to 0.5 V
+xm26 ns vn vns vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ saturated at 250 uA down to 0.5 V
 
 * replica branch, middle held at vctl
-xm27 rps pbl vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ copy of the base source
-xm28 rps pg0 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ copy of the pump0 source
-xm29 rps pg1 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ copy of the pump1 source
+xm27 rpsa pbl vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ copy of the base source
+xm28 rpsa pg0 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ copy of the pump0 source
+xm29 rpsa pg1 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ copy of the pump1 source
 xm30 rps vss rep vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ copy of the up switch, on
 xm31 rns vdd rep vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the down switch, on
-xm32 rns vn vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ copy of the sink
+xm32 rns vn vns vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ copy of the sink
 xc1 vn rep sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ miller, about 1 pF
 
 * matching ota, nmos pair above 0.75 V and pmos pair below
-xm33 mtn nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA tail
+xm33 mtna nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA tail
 xm34 mda rep mtn vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide for a low vgs
 xm35 vn vctl mtn vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide for a low vgs
 xm36 mda mda vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low density keeps the pair saturated
 xm37 vn mda vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low density keeps the pair saturated
-xm38 mtp pbl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA tail
+xm38 mtpa pbl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA tail
 xm39 mdb rep mtp vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ low vt, works to V_LO at ss -40 C
 xm40 vn vctl mtp vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ low vt, works to V_LO at ss -40 C
 xm41 mdb mdb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load
 xm42 vn mdb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load
 
 * dummy follower, same ota with 150 uA tails to carry unequal pulses
-xm43 ftn nb vss vss sky130_fd_pr__nfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ 150 uA tail
+xm43 ftna nb vss vss sky130_fd_pr__nfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ 150 uA tail
 xm44 fda vctl ftn vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ wide for a low vgs
 xm45 dum dum ftn vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ wide for a low vgs
 xm46 fda fda vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ mirror load
 xm47 dum fda vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ mirror load
-xm48 ftp pbl vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ 150 uA tail
+xm48 ftpa pbl vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ 150 uA tail
 xm49 fdb vctl ftp vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ low vt, as in the matching ota
 xm50 dum dum ftp vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ low vt, as in the matching ota
 xm51 fdb fdb vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ mirror load

@@ -8,10 +8,10 @@ xm3 pump1b pump1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 
 xm4 pump1b pump1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static level
 
 * hold stops every current and leaves every bias node where it was
-xm5 holdb hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the down cuts
-xm6 holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the down cuts
-xm98 holdp holdb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the up cuts, an inverter after the down cuts
-xm99 holdp holdb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the up cuts, an inverter after the down cuts
+xm5 holdb hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the sinks' foot and the nmos tail cuts
+xm6 holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ no wider, its leakage is most of the standby current
+xm98 holdp holdb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up cuts close an inverter after the foot
+xm99 holdp holdb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ up cuts close an inverter after the foot
 xm7 vsb hold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ feeds the 10 uA unit only
 xm53 nbd hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks the bias diodes off
 xm54 pbld holdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks the bias diodes off
@@ -19,7 +19,7 @@ xm54 pbld holdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 * bias sample
 * The bias buses nb and pbl are cut from their diodes in hold and float on their
 * gate capacitance (about 1 and 5 pF), while the cuts below stop every current
-* at the drains, so no gate moves. They reconnect only after ben has ramped up,
+* without moving a gate. They reconnect only after ben has ramped up,
 * some 40 ns after hold falls, because the diodes restart from the rails and
 * would otherwise share their charge with the held buses.
 xm85 nb ben nbd vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, little leakage off the held bus
@@ -100,16 +100,17 @@ xm83 ps hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xm84 ns holdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ feeds the off sink's leakage
 
 * hold cuts
-* Each current stops at its drain, so sources and gates stay where they work.
-* Main and replica paths carry equal cuts, so the drops match.
+* The sources and tails stop at their drains and both sinks at one shared foot,
+* so sources and gates stay where they work and the main and replica paths see
+* equal drops. A cut at the sink's drain instead let ns swing further on every
+* switch-over and moved the null skew by 14 ps.
 xm90 ps holdp psa vdd sky130_fd_pr__pfet_01v8 w=96 l=0.25 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ about 30 mV at 150 uA
 xm92 rps holdp rpsa vdd sky130_fd_pr__pfet_01v8 w=96 l=0.25 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ copy of the up cut
 xm94 mtn holdb mtna vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail cut
 xm95 mtp holdp mtpa vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail cut
 xm96 ftn holdb ftna vss sky130_fd_pr__nfet_01v8 w=32 l=0.25 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ tail cut
 xm97 ftp holdp ftpa vdd sky130_fd_pr__pfet_01v8 w=64 l=0.25 ad=18.56 as=18.56 pd=128.6 ps=128.6 $ tail cut
-
-xm91 vns holdb vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.25 ad=18.56 as=18.56 pd=128.6 ps=128.6 $ foot of both sinks
+xm91 vns holdb vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.25 ad=18.56 as=18.56 pd=128.6 ps=128.6 $ under 5 mV at 300 uA
 
 * down sink, gate set by the matching loop
 xm26 ns vn vns vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ saturated at 250 uA down to 0.5 V

@@ -41,7 +41,35 @@ The OTAs need inputs from about 0.6 to 1.3 V. With thresholds near 0.65 V (NMOS)
 
 ### Hold
 
-hold parks every bias instead of breaking a supply: pbl is pulled to vdd (sources and PMOS tails off), the NMOS tail bias and the sink gate are pulled to vss, and the pb unit that feeds the local bias is cut off. hold also opens the four steering drivers, whose small pulls then park every switch off, and pulls ps to vss and the sink's drain (ns) to vdd. The switches on vctl then see a Vgs of about minus vctl rather than zero, which matters at 105 C, where a W = 16 switch at a Vgs of zero with 1 V across it leaks tens of nA. Only the off sources' and sink's leakage flows during hold. Series supply switches were tried first and gave unequal drops in the main and replica branches.
+hold stops every current in the pump but leaves the bias nodes at their working levels, so the pump can deliver the right currents a few cycles after hold falls. Each current is cut where cutting it moves no gate: the main and replica source banks through a pfet at their drains (W = 96, L = 0.25 um), both sinks through one shared foot (W = 64, L = 0.25 um), and the four amplifier tails through small cuts at their drains. The bias buses nb and pbl are disconnected from their diodes by two nfet passes (W = 2, L = 0.5 um), and the diodes are parked off (nbd to vss, pbld to vdd), so the buses float on their gate capacitance, about 1 pF and 5 pF. The passes close again only when ben has ramped up, about 40 ns after hold falls at tt, because the diodes restart from the rails and would otherwise share their charge with the held buses. ben is pulled up by about 1 uA from a pb mirror into 30 fF, so its delay follows the bias current, and it is pulled down at once when hold rises. The foot and the NMOS tail cuts are driven by holdb (an inverter of W = 2 um nfet and 2 um pfet), and the up cuts by holdp, one inverter later, so at the release the sink's path closes first.
+
+The sink's cut is a foot, not a cut at its drain. A drain cut put about 50 ohm between ns and the sink's drain capacitance, so ns swung further on every switch-over, and the null skew went from 1.1 to -12.6 ps at tt (failure note on the sink's drain cut). The sources' drain cut costs little there. A null design deck (a zero-skew and a +10 ps case of the pump bench, run folder /work/runs/pump3-null, about 15 CPU s each) gives 1.02 ps at tt for the pump without cuts, 1.57 ps with the source cuts alone and 1.41 ps for the present pump, whose bench figure is 1.50 ps. The shared foot keeps the main and replica sinks at one source voltage, so it adds no mismatch.
+
+hold also opens the four steering drivers, whose small pulls then park every switch off, and pulls ps to vss and ns to vdd. The switches on vctl then see a Vgs of about minus vctl rather than zero, which matters at 105 C, where a W = 16 switch at a Vgs of zero with 1 V across it leaks tens of nA. With the source cut open, ps can be pulled low without drawing current, and the sink pulls its foot node up towards vn less a threshold, where it stops. The segment switches of pg0 and pg1 are L = 1 um, because at L = 0.15 um an off pfet with 1.2 V across it would leak into the held pbl bus.
+
+In hold the pump draws only leakage. In an operating point of the pump and the bias core at 105 C with hold high, vctl at 0.8 V and the PFD outputs at rest (design decks op_G_<corner>.sp and op_present_<corner>.sp in /work/runs/pump3-standby, the kit's corner models with typical resistors and capacitors), the pump draws 0.150, 0.021 and 1.145 uA at tt, ss and ff, against 12.43, 21.84 and 1.156 uA for the previous pump, whose vn pull-down fought the matching amplifier's still-running NMOS half. At ff most of it is the leakage of the down-side steering drivers' heads and of holdb's pull-up, which is why that pfet is only W = 2 um. An operating point puts the floating buses where their leakages balance, not where a 1 ms hold leaves them, so these currents are those of a long standby.
+
+## Return from hold
+
+We split the return from hold in a design deck of the bias core, PFD, pump and loop filter at tt and 27 C, with equal clocks on ref_c and fb_c: hold rises at 10 ns with the PFD disarmed, stays high for 1 ms, pfd_en rises eight reference cycles before hold falls, and the run continues for 250 ns (ngspice, schematic, run folder /work/runs/pump3-long, Ptt27 for the previous pump and Ftt27 for the present one, about 25 CPU s each). The bus levels are read against their values at the end of the run, and the currents are the main source bank's (xm19 and xm20) and the sink's (xm26) averaged over each reference cycle.
+
+| Node, tt 27 C | Working level | Previous pump, end of hold | within 20 mV after | Present pump, end of hold | within 20 mV after |
+|---|---|---|---|---|---|
+| nb (tail bias) | 0.662 V | 0.000 V | 48 ns | 0.603 V | 1.3 ns |
+| pbl (source bias) | 0.599 V | 1.800 V | 118 ns | 0.670 V | 2.2 ns |
+| vn (sink gate) | 0.750 V | 0.002 V | 113 ns | 1.093 V | 3.0 ns |
+| mda, mdb (amplifier mirrors) | 0.683, 0.676 V | 0.773, 0.121 V | 144 ns | 1.321, 0.152 V | 16 ns |
+
+In the previous pump the parts add up in series: nb charges from the 10 uA unit (48 ns), pbl can only follow once nb is up (another 70 ns), and the amplifier must then slew vn across the Miller capacitor, so the source and the sink are both off for about 60 cycles and come back unequal (+14 % more sink than source in cycles 70 to 80). In the present pump pbl is back within 2 ns, because the charge that its held level lost to coupling when the drains moved comes back when they return. vn follows rep through the Miller capacitor in the same way. nb and pbl keep a few mV of leakage drift until ben closes the passes about 40 ns after the release, and the amplifier's mirrors, which run off in hold, take 5 to 15 ns to restart.
+
+| Reference cycle after hold falls | 1 | 2 | 3 | 4 to 8 | 9 to 20 |
+|---|---|---|---|---|---|
+| previous pump | both off | both off | both off | both off | both off (until cycle 60 to 70) |
+| present pump, sink less source | +15 % | +4.7 % | +0.1 % | -4.3 to -1.8 % | -0.2 to +1.3 % |
+
+Cycle 0 holds the release itself, in which the foot and the cuts close and ps and ns return from the rails where hold parks them. The ringing of cycles 4 to 8 is the matching loop settling while the amplifier's mirrors restart. At ff and 105 C (run Fff105) the sink comes back one cycle later (-87 % in cycle 1, -17 % in cycle 2), then runs 4 to 8 % above the source in cycles 3 to 11 and within 1 % from cycle 15. There the source current sits about 5 % high for the first 25 cycles, because pbl leaked 8 mV in 1 ms, and the sink follows it.
+
+Entering and leaving hold moves vctl through the amplifiers' input gates, whose tail nodes drift when the tails are cut: by about +5 mV on entry and back by the same amount on release, both in the design deck and in the loop run below. The step cancels over a standby, and the held droop of the hold bench, which starts in hold, does not include it.
 
 ## Null skew
 
@@ -58,11 +86,11 @@ The null splits into three measured parts that add up to it: the on-edge part (r
 | pump's own part | +1.3 ps | +2.70 ps |
 | null skew | 14.7 ps | 1.10 ps |
 
-At ss the null is 0.48 ps and at ff 1.93 ps (see Results). The pump's own part is now 2.2 to 2.9 ps at the three corners, against an off-edge part of 0.8 to 1.8 ps, and the on-edge part is near zero. up and upb now drive nfet gates only and dn and dnb a pfet and an nfet gate, so up's edge comes about 5 ps before dn's at tt, but their crossings with the complements stay within 0.3 ps. The smallest margin to 3 ps among the corners is at ff, and among the crossings ff_rc_high misses (see Crossings).
+At tt the null is now 1.50 ps, at ss 0.53 ps and at ff 1.77 ps (see Results). The hold cuts moved it by +0.40, +0.05 and -0.16 ps against the pump without them (1.10, 0.48 and 1.93 ps), and the pump's own part is 2.2 to 3.1 ps at the three corners, against an off-edge part of 0.8 to 1.8 ps, and the on-edge part is near zero. up and upb now drive nfet gates only and dn and dnb a pfet and an nfet gate, so up's edge comes about 5 ps before dn's at tt, but their crossings with the complements stay within 0.3 ps. The smallest margin to 3 ps among the corners is at ff, and among the crossings ff_rc_high misses (see Crossings).
 
 The first column comes from a design deck with the same input stages (not kept), the second from the pump bench at tt on the present pump. The first design's null of 14.7 ps at the pins is a little above the 11.0 ps found with clean edges, because the lock sampler's extra stage on ref_c slows ref_c's edge. Most of it was the on-edge part, the W = 16 pfet pair on up and upb against the W = 4 nfet pair on dn and dnb, and a further 6 ps came from the unequal loads on ref_c and fb_c. The pump's own part was small in both.
 
-Near the null the net charge changes by about 0.22 fC a cycle for each ps of skew at tt (0.32 fC with the previous drivers), more than the DC current of about 157 uA would give (0.157 fC/ps). The pulses near the null are only the reset pulse long, and we have not yet split where the extra gain comes from. The model should take its gain near lock from null_slope_fc_per_ps rather than from the DC current.
+Near the null the net charge changes by about 0.22 fC a cycle for each ps of skew at tt (0.32 fC with the previous drivers, and 0.218 against 0.222 fC before the hold cuts), more than the DC current of about 157 uA would give (0.157 fC/ps). The pulses near the null are only the reset pulse long, and we have not yet split where the extra gain comes from. The model should take its gain near lock from null_slope_fc_per_ps rather than from the DC current.
 
 ## Loop filter
 
@@ -97,43 +125,43 @@ The reserve is 38.7 and 38.9 mV at tt, 36.8 and 36.9 mV at ss and 40.7 mV at bot
 
 Every figure here is from the schematic. The pump bench (bench `pump`) takes pb from the real bias core and drives every logic input through two bench inverters. Its first analysis (16 ns, clocks running) gives the null skew and its split (see above) and the reset pulse, measured on a fourth PFD and pump with ref_c and fb_c from one pulse source through 50 ohm and two inverters each, between 0.9 V crossings. Its second analysis (560 ns, clocks stopped) holds vctl with a source at V_LO = 0.37 vdd and V_HI = 0.58 vdd, drives the pump's inputs through bench inverters, and averages the current over the last 40 ns of each 100 ns state. The hold leakage is measured on a further pump in hold with the PFD outputs at rest, together with a loop filter, at vhi and the corner's own temperature. Every figure comes from
 
-    signoff sim signoff/kaytap.toml pump --corner tt -j 1 --out /work/runs/pump2-pump-tt   (also ss, ff)
+    signoff sim signoff/kaytap.toml pump --corner tt -j 1 --out /work/runs/pump3-pump-tt   (also ss, ff)
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| null_skew_ps | 1.10 | 0.48 | 1.93 |
-| null_slope_fc_per_ps | 0.222 | 0.225 | 0.220 |
+| null_skew_ps | 1.50 | 0.53 | 1.77 |
+| null_slope_fc_per_ps | 0.218 | 0.220 | 0.217 |
 | split_on_ps | -0.26 | 0.07 | -0.22 |
 | split_off_ps | 1.34 | 1.79 | 0.79 |
-| split_pump_ps | 2.70 | 2.20 | 2.94 |
+| split_pump_ps | 3.10 | 2.25 | 2.78 |
 | ref_to_up_ps | 137.6 | 186.4 | 102.6 |
 | fb_to_dn_ps | 142.7 | 191.9 | 106.9 |
 | reset_ps | 119.5 | 145.3 | 95.6 |
-| i_up_lo_ua | 156.73 | 155.87 | 156.47 |
-| i_dn_lo_ua | 156.75 | 155.96 | 156.46 |
-| i_up_hi_ua | 156.16 | 155.23 | 155.88 |
-| i_dn_hi_ua | 156.15 | 155.22 | 155.87 |
-| pump_mismatch_pct | 0.013 | 0.060 | 0.006 |
+| i_up_lo_ua | 156.11 | 155.22 | 155.82 |
+| i_dn_lo_ua | 156.49 | 156.24 | 155.92 |
+| i_up_hi_ua | 155.87 | 154.97 | 155.59 |
+| i_dn_hi_ua | 155.85 | 154.93 | 155.48 |
+| pump_mismatch_pct | 0.247 | 0.658 | 0.067 |
 | hold_leak_na | 0.0006 | 0.0155 | 0.0006 |
-| CPU | 339 s | 328 s | 327 s |
+| CPU | 483 s | 455 s | 480 s |
 
-Every column is at the nominal pump code 01 and comes from the runs named above, on the present pump. CPU is user plus system time of the run at one thread. The fit's slope near the null (null_slope_fc_per_ps) is printed with the null and is discussed above. hold_leak_out_na gives the leakage with its sign (positive flows out of vctl).
+Every column is at the nominal pump code 01 and comes from the runs named above, on the present pump. With the hold cuts the mismatch rose from 0.013, 0.060 and 0.006 % to 0.25, 0.66 and 0.07 %, all of it at V_LO, where the sink now reads up to 1 uA above the source in the bench's 100 ns one-sided states. This has not been split further. CPU is user plus system time of the run at one thread. The fit's slope near the null (null_slope_fc_per_ps) is printed with the null and is discussed above. hold_leak_out_na gives the leakage with its sign (positive flows out of vctl).
 
 The hold bench (bench `hold`) holds vctl on every device that sits on it in standby: the pump in hold with its inputs at the PFD's rest levels, the filter with preset low, the monitor with search low, the replica bias with line_en low (its steering gate on vctl), the bias core, and 10 fF of wire. One copy starts at vstart = 0.8 V by .ic and floats for 1 ms, and a second copy is held at 0.8 V by a source that gives the current directly (leak_na, positive into vctl). The bench prints vctl_start_v and prints no droop when the start missed 0.8 V by 5 mV or more, so a failed operating point that drops the .ic fails the row instead of passing it. The row held_droop runs it at 105 C on every corner:
 
-    signoff sim signoff/kaytap.toml hold --corner tt --at temp=105 -j 1 --out /work/runs/pump2-hold-tt   (also ss, ff)
+    signoff sim signoff/kaytap.toml hold --corner tt --at temp=105 -j 1 --out /work/runs/pump3-hold-tt   (also ss, ff)
 
 | Figure, 105 C | tt | ss | ff |
 |---|---|---|---|
-| droop_mv | -3.26 | -2.96 | -3.62 |
+| droop_mv | -3.27 | -2.96 | -3.63 |
 | leak_na | -0.0146 | -0.0147 | -0.0144 |
 | monitor_high_trip_v | 1.0467 | 0.9935 | 1.1000 |
 | search_high_trip_v | 1.0080 | 0.9567 | 1.0593 |
 | search_low_trip_v | 0.6943 | 0.6600 | 0.7282 |
 | monitor_low_trip_v | 0.6553 | 0.6231 | 0.6875 |
-| CPU | 4 s | 5 s | 5 s |
+| CPU | 4 s | 5 s | 4 s |
 
-What is left is junction leakage, so it hardly moves with process. The first filter alone leaked 32 nA into vctl at tt and 255 nA at ff at 105 C (see the failure note), and the first pump in hold gave the same droop as the present one when run with the present filter (-3.27 mV at tt and -3.23 mV at ff, 105 C, the hold deck run by plain ngspice with the first pump's netlist and the kit's typical resistor and capacitor models), so the preset switch was the only large leak. The pump's parked switches keep it that way with the clocked drivers, which otherwise leave every switch gate floating in hold. The runs above are on the present pump, and its droop is within 0.01 mV of the previous pump's (-3.27, -2.96 and -3.62 mV).
+What is left is junction leakage, so it hardly moves with process. The first filter alone leaked 32 nA into vctl at tt and 255 nA at ff at 105 C (see the failure note), and the first pump in hold gave the same droop as the present one when run with the present filter (-3.27 mV at tt and -3.23 mV at ff, 105 C, the hold deck run by plain ngspice with the first pump's netlist and the kit's typical resistor and capacitor models), so the preset switch was the only large leak. The pump's parked switches keep it that way with the clocked drivers, which otherwise leave every switch gate floating in hold. The runs above are on the present pump, whose hold now cuts currents instead of parking gates, and its droop is within 0.01 mV of the previous pump's (-3.26, -2.96 and -3.62 mV).
 
 The arming deck (benches/pfd_arming.sp, run at tt with `ngspice -b pfd_arming.sp` from benches/, with the .lib line in place) releases pfd_en 0.15, 0.45 and 0.85 of a 1.608 ns period after a ref_c edge, with fb_c 100 ps late. The first release falls between the fb_c edge and the next ref_c edge, where a PFD armed at once would pair ref_c with the following fb_c. In each case the first pulse is an up pulse, followed by a dn pulse, as before the balancing. The deck drives both inputs alike, so fb_c now carries the PFD's extra dummy loads without the lock sampler's matching stage on ref_c, and its edge comes later: the up pulse grew from 208 to 229 ps and the dn pulse fell from 117 to 103 ps.
 

@@ -1,9 +1,5 @@
-# charge pump: the down sink comes back about 100 ns after hold is released
+# charge pump: the down sink came back about 100 ns after hold was released
 
-In hold the pump pulls the sink's gate (vn, the matching amplifier's output) to vss and turns the amplifier's tails off. When hold falls, the amplifier must slew vn back to about 0.75 V across the 1 pF Miller capacitor with its 10 uA tails, and until it does the down current is missing or wrong.
+In hold the pump pulled the sink's gate (vn, the matching amplifier's output) to vss, its bias buses nb and pbl to the rails, and turned the amplifier's tails off. When hold fell, nb had to charge from the 10 uA unit (about 50 ns), pbl could only follow nb (about 120 ns), and the amplifier then slewed vn back across the 1 pF Miller capacitor, so source and sink were both off for about 60 reference cycles and came back unequal. A design deck of the bias core, PFD, pump and loop filter at tt (1 ms of hold, then release, run pump3-long/Ptt27) shows vn within 20 mV of its working level only 113 ns after hold fell. The loop testbench showed it first: with hold high until pfd_en rose (run me-loop2-tt) the loop pumped vctl the wrong way for 40 cycles and settled only 139 cycles into the run. The same run showed that with hold low the loop locks normally, so the loop testbench kept hold low.
 
-A design deck of the bias core, PFD, pump and loop filter at tt, with equal clocks on ref_c and fb_c and hold released together with pfd_en at 51.4 ns (plain ngspice, schematic, run me-pumphold), shows vn near 0 V until about 150 ns and above 0.6 V only from 152 ns, so the sink is off for about 100 ns (62 reference cycles). With hold low throughout, vn sits at 0.750 V from the start.
-
-The loop testbench showed it first. Run with hold high until pfd_en rises, as the sequencer does after a preset (run me-loop2-tt, 20 ps steps), the loop pumped vctl down from 0.792 to 0.779 V between cycles 45 and 87 while the line was 50 to 86 ps slow, and only then turned and settled, 139 cycles into the run. The loop testbench therefore keeps hold low, as before, and the recovery stays open.
-
-The fix is to keep vn at its working level through hold, for example with a foot switch under the sink in place of the pull-down on its gate, together with a check of vn's droop over 1 ms of standby at 105 C. Standby exit releases hold one clk_div cycle after pfd_en, so the model's relock figure does not include this recovery yet.
+Fix: hold now stops every current without moving a gate. The source banks and amplifier tails are cut at their drains, both sinks share one foot, the bias buses are cut from their diodes and float on their gate capacitance, and they reconnect about 40 ns after the release, once the diodes have restarted. In the same deck vn is within 20 mV 2.4 ns after hold falls, and the sink's current is within 5% of the source's from the third reference cycle (run pump3-long/Dtt27). Two earlier attempts failed (notes on the pump's virtual rails and on the sink's drain cut).

@@ -93,3 +93,28 @@ The model is a part of its own (`kaytap/model.py` and `kaytap/modelbench.py`). T
 | `model.model_error_pct(parameters, errors, band=band)` | the errors in seconds from the first cycle after pfd_en rises, and the start band | the rms difference of the two decays, each normalised to its initial error, in percent |
 
 Where either is missing the bench runs its own start search, logs why on stderr and prints no model_error_pct, so the row model_agreement fails rather than reading a value that was never measured.
+
+## Standby exit
+
+`benches/loop_standby.sp` runs the closed loop through the logic's standby exit at tt. The operating point is taken as in the loop bench, with the line running, hold low and pfd_en low, so the dcc's trim balances on the static line and the pump biases at its working levels. hold then rises at 0.1 ns and line_en falls at 0.3 ns, in the sequencer's order, and the line stays off for 30 reference cycles. line_en rises at 30 cycles plus exit_phase, pfd_en 64 cycles later (the 8 clk_div cycles of the exit wait) and hold 8 cycles after that, all at the same point of the period, as the sequencer moves them on clk_div edges. The filter starts at the locked vctl less the held droop over 1 ms at 105 C, so a standby of 1 ms enters the run only through vctl. The leakage drift of the pump's held biases over that time is not in the run (see the pump's return from hold). The start point files in `tests/cases/standby_exit_*.sp` set the band, start_vctl and exit_phase. Each run was
+
+    python3 -m kaytap.loopbench --deck benches/loop_standby.sp --start-point tests/cases/standby_exit_0p45.sp --cycles 190
+
+with the tt header and netlist of the loop run below and SIGNOFF_DIR set to /work/runs/pump3-exit-0p45 (also 0p10 and 0p80). The bench's own figures apply, except that its cycles count from the line's first edges, about 30 cycles into the run, and initial_error_ps is read during the exit wait. The static error, the spread and the settling time below come from the bench's loop_cycles.csv. start_vctl is 0.86061 V, the lock point of run me-loop3-tt (0.8639 V) less the 3.27 mV droop of the hold bench at tt and 105 C (run pump3-hold-tt).
+
+| pfd_en after a reference edge | 0.10 T | 0.45 T | 0.80 T |
+|---|---|---|---|
+| locked | 1 | 1 | 1 |
+| static phase error (mean of the last 20 cycles) | 1.59 ps | 1.58 ps | 1.57 ps |
+| spread of the error over the last 20 cycles | 0.76 ps | 0.76 ps | 0.77 ps |
+| cycle-to-cycle change of the error, rms and largest | 0.27, 0.44 ps | 0.27, 0.44 ps | 0.27, 0.44 ps |
+| error within 5 ps of its final mean, after line_en rises | 139.2 ns | 117.7 ns | 117.1 ns |
+| vctl step at the release of hold | -14.0 mV | -9.4 mV | -3.8 mV |
+| error just after the release, largest | +9.0 ps | +5.4 ps | +0.9 ps |
+| CPU | 558 s | 588 s | 569 s |
+
+The model's relock figure at tt is 117.4 ns (bench `model`, see the model's document): the 72 cycles of the exit waits, since the droop moves the line by only a few ps. The transistor runs agree at 0.45 and 0.80 T. In all three the line's error is -5 to -7 ps at the end of the exit wait, so it is on the edge of the 5 ps band before hold falls. hold's entry raised vctl from 0.8606 to 0.8697 V within the first cycles, through the amplifiers' input gates as their tail nodes drift and through the line's start, and the release takes most of it back in one step. How large that step is depends on where the release falls against the PFD's pulses, and at 0.10 T it overshoots to +9 ps, which costs the extra 21 ns. The pump's design deck shows the same entry and release steps (about +5 mV each way, see the pump's return from hold), and they have not been removed.
+
+The closed loop with hold high until pfd_en rises, as the sequencer does after a preset, was run with a copy of benches/loop.sp in which hold rises at 0.1 ns and falls with pfd_en (deck /work/runs/pump3-loopdeck/loop_hold.sp, `KAYTAP_LOOP_DECK` set to it, `signoff sim signoff/kaytap.toml loop --corner tt -j 1 --out /work/runs/pump3-loop-tt`). It read locked 1, phase_error_ps 1.79, output_spacing_ps 1.62, settle_cycles 87, initial_error_ps 54.2, model_error_pct 31.4, with model_cpu_s 222 and cpu_s 770. vctl rose from the first cycle after the release (0.8056 V at cycle 44 to 0.8149 V at cycle 48, with the line 45 to 61 ps slow), where the previous pump had pumped the wrong way for 40 cycles (run me-loop2-tt). The run's vctl also shows hold's entry step (+5 mV in the first cycles) and its return at the release (-5.6 mV at cycles 43 and 44).
+
+These runs are from the schematic, and they were made with holdb's pull-up in the pump at W = 4 um, before it was narrowed to 2 um for the standby current. That pfet only sets how fast holdb rises at the release, and in the pump's design deck the narrower one delays the sink by about one cycle at ff and 105 C and not at all at tt. The runs have not been repeated with it.

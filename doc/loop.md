@@ -117,4 +117,4 @@ The model's relock figure at tt is 117.4 ns (bench `model`, see the model's docu
 
 The closed loop with hold high until pfd_en rises, as the sequencer does after a preset, was run with a copy of benches/loop.sp in which hold rises at 0.1 ns and falls with pfd_en (deck /work/runs/pump3-loopdeck/loop_hold.sp, `KAYTAP_LOOP_DECK` set to it, `signoff sim signoff/kaytap.toml loop --corner tt -j 1 --out /work/runs/pump3-loop-tt`). It read locked 1, phase_error_ps 1.79, output_spacing_ps 1.62, settle_cycles 87, initial_error_ps 54.2, model_error_pct 31.4, with model_cpu_s 222 and cpu_s 770. vctl rose from the first cycle after the release (0.8056 V at cycle 44 to 0.8149 V at cycle 48, with the line 45 to 61 ps slow), where the previous pump had pumped the wrong way for 40 cycles (run me-loop2-tt). The run's vctl also shows hold's entry step (+5 mV in the first cycles) and its return at the release (-5.6 mV at cycles 43 and 44).
 
-These runs are from the schematic, and they were made with holdb's pull-up in the pump at W = 4 um, before it was narrowed to 2 um for the standby current. That pfet only sets how fast holdb rises at the release, and in the pump's design deck the narrower one delays the sink by about one cycle at ff and 105 C and not at all at tt. The runs have not been repeated with it.
+These runs are from the schematic, and they were made with holdb's pull-up in the pump at W = 4 um, before it was narrowed to 2 um for the standby current. That pfet only sets how fast holdb rises at the release. In the pump's design deck at tt the narrower one leaves the source and the sink 35 % and 26 % short in the first cycle after the release, against 4 % short and 5 % over with the wider one (runs pump3-long/Ftt27 and Dtt27), and from the second cycle on the two runs agree within 2 %. The loop runs have not been repeated with it.

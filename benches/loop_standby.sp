@@ -72,7 +72,7 @@ xloadharmonic harmonic load_harmonic vddb 0 bench_inv
 set num_threads=1
 option method=trap
 let step = loop_period/50
-tran $&step $&loop_tstop 0 20p
+tran $&step $&loop_tstop 0 $&loop_max_step
 let tap0p = v(xdut.tap0p)
 let tap0n = v(xdut.tap0n)
 let tap4p = v(xdut.tap4p)

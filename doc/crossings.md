@@ -17,18 +17,18 @@ The crossings are not in CI. Every figure here is from the schematic.
 
 ## PFD, pump and lock sampler
 
-Benches `pump` and `sampler`. The rows are pfd_reset (250 ps), pump_match (2%), pfd_null_skew (3 ps) and lock_window (25 ps or more). The pump columns are from the pump with nfet pull-ups on its up drivers and low-Vt input pairs in its amplifiers (doc/pump.md), the first column pair from the pump before that change, and t_w from the sampler, which did not change.
+Benches `pump` and `sampler`. The rows are pfd_reset (250 ps), pump_match (2%), pfd_null_skew (3 ps) and lock_window (25 ps or more). The pump columns are from the present pump, which stops its currents by cuts in hold and keeps its biases (doc/pump.md), run as `signoff sim benches/crossings/crossings.toml pump --corner NAME -j 1 --out /work/runs/pump3-pump-NAME`. The next column is the null of the pump before the hold cuts, with nfet pull-ups on its up drivers and low-Vt input pairs in its amplifiers, then the null and up current of the pump before that change, and t_w from the sampler, which did not change.
 
-| Crossing | reset_ps | pump_mismatch_pct | null_skew_ps | null_skew_ps before | pump up current at V_LO before (uA) | t_w_ps |
-|---|---|---|---|---|---|---|
-| ss_cold | 162.7 | 0.06 | -1.86 | -18.8 (missed) | 92.1 | 110.0 |
-| ff_low_hot | 111.4 | 0.03 | 1.64 | 2.73 | 209.1 | 78.5 |
-| tt_rc_high | 119.5 | 0.08 | 1.74 | 1.01 | 122.9 | 84.0 |
-| tt_rc_low | 119.5 | 0.01 | 0.43 | 0.66 | 207.8 | 84.0 |
-| ss_rc_low | 145.3 | 0.02 | -0.49 | 0.26 | 230.5 | 112.0 |
-| ff_rc_high | 95.6 | 0.17 | 4.27 (missed) | 2.58 | 83.5 | 65.6 |
+| Crossing | reset_ps | pump_mismatch_pct | null_skew_ps | null_skew_ps before the hold cuts | null_skew_ps with the first drivers | pump up current at V_LO with the first drivers (uA) | t_w_ps |
+|---|---|---|---|---|---|---|---|
+| ss_cold | 162.7 | 0.36 | -1.17 | -1.86 | -18.8 (missed) | 92.1 | 110.0 |
+| ff_low_hot | 111.4 | 0.27 | 1.32 | 1.64 | 2.73 | 209.1 | 78.5 |
+| tt_rc_high | 119.5 | 0.45 | 2.00 | 1.74 | 1.01 | 122.9 | 84.0 |
+| tt_rc_low | 119.5 | 0.11 | 0.85 | 0.43 | 0.66 | 207.8 | 84.0 |
+| ss_rc_low | 145.3 | 0.29 | -0.71 | -0.49 | 0.26 | 230.5 | 112.0 |
+| ff_rc_high | 95.6 | 0.46 | 3.87 (missed) | 4.27 (missed) | 2.58 | 83.5 | 65.6 |
 
-Before the change, at ss_cold the pump's current fell to 92 uA and its up switches turned off through a slow pfet pull-up, so the pump itself gave 18.8 ps of offset. The change fixed that, but it leaves 4.27 ps at ff_rc_high, where the pump runs at its lowest current (84 uA), so the row pfd_null_skew misses at that crossing. The pump current follows the bias core's resistor corner, from 84 to 231 uA over the crossings against about 156 uA at the three corners, and the loop bandwidth follows it.
+With the first drivers, at ss_cold the pump's current fell to 92 uA and its up switches turned off through a slow pfet pull-up, so the pump itself gave 18.8 ps of offset. The new drivers fixed that, but they leave 3.87 ps at ff_rc_high (4.27 ps before the hold cuts), where the pump runs at its lowest current (83 uA), so the row pfd_null_skew misses at that crossing. All of it is the pump's own part (4.86 ps, against an off-edge part of 0.78 ps), and it has not been split further. The pump current follows the bias core's resistor corner, from 83 to 230 uA over the crossings against about 156 uA at the three corners, and the loop bandwidth follows it.
 
 ## Output buffer
 

@@ -175,9 +175,20 @@ The arming deck (benches/pfd_arming.sp, run at tt with `ngspice -b pfd_arming.sp
 
 Outside the three corners the pump bench runs at six crossings of process, supply, temperature and passives, one corner a run:
 
-    signoff sim benches/crossings/crossings.toml pump --corner ss_cold -j 1 --out /work/runs/pump2-pump-ss_cold   (and the other five)
+    signoff sim benches/crossings/crossings.toml pump --corner ss_cold -j 1 --out /work/runs/pump3-pump-ss_cold   (and the other five)
 
-The present pump gives:
+The present pump gives (runs pump3-pump-<crossing>):
+
+| Crossing | Process, vdd, temp, res/cap | null_skew_ps | split_on / off / pump | pump_mismatch_pct | reset_ps | i_up_lo / i_dn_lo / i_up_hi / i_dn_hi (uA) | CPU |
+|---|---|---|---|---|---|---|---|
+| ss_cold | ss, 1.71 V, -40 C, high | -1.17 | 0.18 / 2.81 / 1.46 | 0.36 | 162.7 | 91.7 / 92.1 / 91.8 / 91.7 | 452 s |
+| ff_low_hot | ff, 1.71 V, 105 C, low | 1.32 | -0.14 / 0.45 / 1.91 | 0.27 | 111.4 | 208.3 / 208.8 / 207.3 / 207.3 | 505 s |
+| tt_rc_high | tt, 1.8 V, 27 C, high | 2.00 | -0.26 / 1.33 / 3.59 | 0.45 | 119.5 | 122.4 / 122.9 / 122.3 / 122.3 | 508 s |
+| tt_rc_low | tt, 1.8 V, 27 C, low | 0.85 | -0.26 / 1.34 / 2.45 | 0.11 | 119.5 | 207.0 / 207.2 / 206.5 / 206.5 | 460 s |
+| ss_rc_low | ss, 1.71 V, 105 C, low | -0.71 | 0.07 / 1.80 / 1.02 | 0.29 | 145.3 | 229.6 / 230.2 / 228.9 / 228.7 | 432 s |
+| ff_rc_high | ff, 1.89 V, -40 C, high | 3.87 (missed) | -0.21 / 0.78 / 4.86 | 0.46 | 95.6 | 83.1 / 83.5 / 83.1 / 83.1 | 444 s |
+
+Before the hold cuts the same pump gave (runs pump2-pump-<crossing>):
 
 | Crossing | Process, vdd, temp, res/cap | null_skew_ps | split_on / off / pump | pump_mismatch_pct | reset_ps | i_up_lo / i_dn_lo / i_up_hi / i_dn_hi (uA) | CPU |
 |---|---|---|---|---|---|---|---|
@@ -190,7 +201,7 @@ The present pump gives:
 
 Every figure is from the schematic. CPU is user plus system time of the whole run at one thread. The pump current follows the bias core's current, which is set for a constant gm rather than a constant current, so at the nominal code it runs from 84 uA (ff_rc_high) to 230 uA (ss_rc_low).
 
-ff_rc_high misses the null by 1.3 ps, and all of it is the pump's own part (5.26 ps). It is the crossing with the lowest current and fast edges. The offset there is 0.50 fC a cycle (the null times the slope), against 0.24 fC at tt, so it behaves like a charge offset that the low current turns into more time, and it has not been split further. The previous pump gave 2.58 ps there, with a pump's own part of 2.26 ps (run x-pump-ff_rc_high), so the new drivers trade the 18.8 ps at ss_cold for 1.7 ps more at ff_rc_high. The decks that found the new drivers put ff_rc_high between 3.4 and 7.5 ps for every setting that kept ss_cold within 3 ps (see Mend below). The mismatch at ff_rc_high fell from 1.32 % to 0.17 % with the low-threshold follower.
+ff_rc_high misses the null by 0.9 ps (1.3 ps before the hold cuts), and all of it is the pump's own part (4.86 ps, 5.26 ps before). It is the crossing with the lowest current and fast edges. The offset there is 0.50 fC a cycle (the null times the slope), against 0.24 fC at tt, so it behaves like a charge offset that the low current turns into more time, and it has not been split further. The previous pump gave 2.58 ps there, with a pump's own part of 2.26 ps (run x-pump-ff_rc_high), so the new drivers trade the 18.8 ps at ss_cold for 1.7 ps more at ff_rc_high. The decks that found the new drivers put ff_rc_high between 3.4 and 7.5 ps for every setting that kept ss_cold within 3 ps (see Mend below). The mismatch at ff_rc_high fell from 1.32 % to 0.17 % with the low-threshold follower.
 
 The previous pump (pfet pull-ups in the up pair's drivers, heads and feet of 8 and 4 um, standard PMOS pairs in both OTAs) gave, in the runs x-pump-<crossing> made with the same command:
 

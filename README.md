@@ -24,7 +24,7 @@ The PFD compares tap 0 with the inverted tap 4 through identical converters, so 
 
 ## Results
 
-Every figure comes from the schematic: transistors with junction areas and estimated wire loads. Nothing is extracted yet. Every figure in the table comes from the CI run of `.ci/run` on a clean clone of commit e278764 (`signoff run signoff/kaytap.toml`, every bench at tt, ss and ff), and the model's figures from the sampled model fitted to the blocks at the corner by bench `model` in that run. The block notes in `doc/` name the single-bench runs behind each design step.
+Every figure comes from the schematic: transistors with junction areas and estimated wire loads. Nothing is extracted yet. Every figure in the table comes from the CI run of `.ci/run` on a clean clone of commit cea94ea (`signoff run signoff/kaytap.toml`, every bench at tt, ss and ff), and the model's figures from the sampled model fitted to the blocks at the corner by bench `model` in that run. The block notes in `doc/` name the single-bench runs behind each design step.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
@@ -34,35 +34,35 @@ Every figure comes from the schematic: transistors with junction areas and estim
 | Tap swing spread at 622 MHz (%) | 1.98 | 3.33 | 1.79 | 5 (own row) | line bench |
 | Stage delay spread at 622 MHz (ps) | 0.99 | 1.57 | 2.31 | 3 (own row) | line bench |
 | PFD reset pulse (ps) | 119.6 | 145.3 | 95.6 | 250 (own row) | pump bench |
-| Pump up/down mismatch (%) | 0.013 | 0.060 | 0.006 | 2 (own row) | pump bench |
-| PFD and pump null skew (ps) | 1.10 | 0.48 | 1.93 | 3 (own row) | pump bench |
-| Held filter droop over 1 ms at 105 C (mV) | 3.27 | 2.96 | 3.62 | 125 (own row) | hold bench |
+| Pump up/down mismatch (%) | 0.247 | 0.658 | 0.067 | 2 (own row) | pump bench |
+| PFD and pump null skew (ps) | 1.50 | 0.53 | 1.77 | 3 (own row) | pump bench |
+| Held filter droop over 1 ms at 105 C (mV) | 3.27 | 2.96 | 3.63 | 125 (own row) | hold bench |
 | Lock window half-width t_w (ps) | 84 | 112 | 65.6 | 25 or more (own row) | sampler bench |
 | Tap 0 duty error, worst of 48/52, 50/50, 52/48 (ps) | 0.41 | 1.02 | 1.29 | 3 (own row) | dcc bench |
-| Loop bandwidth at 622 MHz (MHz) | 3.36 | 2.64 | 4.34 | 2 to 15 | model bench |
+| Loop bandwidth at 622 MHz (MHz) | 4.68 | 3.68 | 5.95 | 2 to 15 | model bench |
 | Relock after 1 ms of standby at 105 C (ns) | 117.4 | 117.4 | 117.4 | 1000 | model bench |
 | Closed loop locked | 1 | 1 | 1 | 1 | loop bench |
-| Static phase error (ps) | 1.55 | 11.48 | 4.19 | 25 | loop bench |
-| Sampling clock spacing off T/4 at code 8 (ps) | 1.45 | 6.23 | 1.53 | 12.6 (own row) | loop bench |
+| Static phase error (ps) | 1.82 | 11.47 | 4.14 | 25 | loop bench |
+| Sampling clock spacing off T/4 at code 8 (ps) | 1.64 | 6.22 | 1.50 | 12.6 (own row) | loop bench |
 | Active power, four outputs loaded (mW) | 12.05 | 10.65 | 13.16 | 14 at tt | loop bench |
-| Model against transistors (%) | 34.4 (missed) | 26.1 (missed) | not printed | 20 | loop bench |
+| Model against transistors (%) | 13.5 | 6.1 | 11.8 | 20 | loop bench |
 | Interpolator DNL (LSB) | 0.19 | 0.43 | 0.39 | 0.5 | pi bench |
 | Logic cases, failures | 28, 0 | | | 6 or more, 0 | logic bench (no corner) |
 | Unknown output bits after reset | 0 | | | 0 | reset bench (no corner) |
 
-The loop bandwidth at 105 C reads 3.08 MHz at tt and 4.57 MHz at ff. The closed loop locks at every corner, and vctl moves by 0.04, 0.18 and 0.03 mV over the last 20 cycles. The model comparison misses by 14 and 6 points at tt and ss, and at ff it prints no figure, because the run started 65.7 ps from lock, past the end of the model's fitted band 1 curve. Where a figure is not met, `signoff/pending` says why.
+The loop bandwidth at 105 C reads 4.36 MHz at tt and 6.80 MHz at ff. The model now charges the filter at the pump's measured gain, about 1.4 times its DC current, so the bandwidth reads about 1.4 times the previous figures. The closed loop locks at every corner with hold low, and the model's decay of the start error agrees with the transistors' within 14% at every corner (doc/model.md, What the difference was made of). Where a figure is not met, `signoff/pending` says why.
 
 ## Time
 
 | Item | Figure |
 |---|---|
-| CI wall time on 8 cores (.ci/run on a clean clone with an empty HOME, every bench, the model and the faults) | 2122 s (35 minutes) for commit e278764, ending SIGNOFF OPEN with exit 0; the previous run of this round took 1967 s |
-| Longest bench: the loop at ff (model fit and 168-cycle closed run) | 1765 s of CPU: 405 in the model's fit, 1360 in the closed run |
-| Loop at tt and ss | 923 and 866 s of CPU, of which the model fit takes 237 and 223 |
-| Model bench, one corner | 229 (tt) to 415 (ff) s of CPU |
+| CI wall time on 8 cores (.ci/run on a clean clone with an empty HOME, every bench, the model and the faults) | 1959 s (33 minutes) for commit cea94ea, whose faults check failed only because the pump fault's patch no longer applied to the new pump (mended since) |
+| Longest bench: the loop at ff (model fit and 168-cycle closed run) | 1797 s of CPU: 470 in the model's fit, 1326 in the closed run |
+| Loop at tt and ss | 983 and 931 s of CPU, of which the model fit takes 294 and 282 |
+| Model bench, one corner | 236 (tt at 105 C) to 425 (ff) s of CPU |
 | Line bench, one corner | 9 (ss) to 17 (ff) minutes of CPU |
 
-Every transistor run stays within 30 CPU minutes a corner, so the loop needs no two-run form. The loop at ff has the least margin, 35 s of CPU on the CI machine, and a machine much slower than this one would take it past the limit. CI must finish within 60 minutes on 8 cores.
+Every ngspice run stays within 30 CPU minutes a corner, so the loop needs no two-run form, but the margin at ff is thin. The closed run there takes 1326 s, and the loop bench, which makes the model's block runs first, 1797 s in all, 3 s inside the limit on the CI machine. The same bench run beside other runs on this machine took 2001 and 2071 s in all (runs me-looplag-ff, me-loopfin-ff), past 30 minutes, of which the closed run took 1505 and 1583 s. CI must finish within 60 minutes on 8 cores.
 
 ## Running
 

@@ -39,21 +39,19 @@ The tests in `tests/test_loop.py`, `tests/test_loopbench.py`, `tests/test_start.
 
 ## Results
 
-The CI run of `.ci/run` on a clean clone of commit e278764 (schematic, hold low, 20 ps steps, pfd_en at cycle 44, 170 cycles):
+The CI run of `.ci/run` on a clean clone of commit cea94ea (schematic, hold low, 20 ps steps, pfd_en at cycle 44, 170 cycles):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | locked | 1 | 1 | 1 |
-| phase_error_ps | 1.55 | 11.48 | 4.19 |
-| output_spacing_ps | 1.45 | 6.23 | 1.53 |
-| vctl_drift_mv | 0.04 | 0.18 | 0.03 |
+| phase_error_ps | 1.82 | 11.47 | 4.14 |
+| output_spacing_ps | 1.64 | 6.22 | 1.50 |
 | power_mw | 12.05 | 10.65 | 13.16 |
-| initial_error_ps | 57.0 | 47.9 | 65.3 |
-| settle_cycles | 87 | 111 | 81 |
-| model_error_pct | 34.4 | 26.1 | not printed |
-| model_cpu_s, cpu_s | 237, 687 | 223, 643 | 405, 1360 |
+| initial_error_ps (mean delay) | 53.2 | 61.4 | 54.6 |
+| model_error_pct | 13.5 | 6.1 | 11.8 |
+| model_cpu_s, cpu_s | 294, 689 | 282, 649 | 470, 1326 |
 
-At ff the run started 65.3 ps from lock, just past the 35 to 65 ps that the bench expects, and the model's fitted band 1 curve does not reach that far, so the comparison printed no figure there.
+The run of commit e278764, before the model took the pump's gain and the bias lag and before the pump's hold cuts, read 34.4% and 26.1% at tt and ss and printed nothing at ff (the model's document splits the difference).
 
 The previous round's runs read locked 0 at tt and ff, with an error that swung by up to 70 ps. Those runs let ngspice step up to 32 ps, and the wander was numerical (failure note on the tt loop's wander). A run with the dcc's trim on the line and hold high until pfd_en rose, as the sequencer does after a preset (run me-loop2-tt, 20 ps steps, pfd_en at cycle 32), pumped vctl the wrong way for 40 cycles after pfd_en rose and settled only at cycle 139, because the pump's down sink comes back slowly from hold (failure note on the pump's hold release). The same run with hold low (run me-loop3-tt) read locked 1 with a phase error of 1.45 ps. A start check that ran the closed deck's open-loop cycles alone and moved vctl to put their reading at 50 ps was tried and removed (run cpu-loop-tt3), because the line's delay still rang when pfd_en rose at cycle 32. Arming at cycle 44 reads the start on a settled line.
 

@@ -114,6 +114,18 @@ The model's pump gain ratio was 1.415 at tt and 1.422 at ss, and its bias lag 3.
 
 ## Results
 
+The clean-clone CI run of commit cea94ea, with the pump gain, the bias lag and the pump's hold cuts (schematic):
+
+| Figure | tt, 27 C | tt, 105 C | ss, 105 C | ff, -40 C | ff, 105 C |
+|---|---|---|---|---|---|
+| bandwidth_mhz (code 01) | 4.68 | 4.36 | 3.68 | 5.95 | 6.80 |
+| pump_gain_ua | 217.6 | 272.6 | 216.4 | 214.3 | 356.7 |
+| line_tau_ns | 5.08 | 4.96 | 6.63 | 4.46 | 4.49 |
+| relock_ns | 117.4 | 117.4 | 117.4 | 117.4 | 117.4 |
+| cpu_s | 246 | 236 | 239 to 248 | 425 | 271 |
+
+At 105 C the DC current at the nominal code is higher (189 uA at tt and 240 uA at ff, against 156 uA at 27 C and -40 C), and the gain is 1.44 and 1.49 times it, against 1.38 to 1.39 times in the other columns. The loop is run at the corners' own temperatures, so only the first, third and fourth columns meet a loop run. The tables below are from before the pump gain and the bias lag.
+
 Figures of bench `model` on the present line, fitted to schematic benches, from `signoff sim signoff/kaytap.toml model --corner C -j 1` (runs cpu-model-tt3, cpu-model-ss4, cpu-model-ff3 with `--at temp=-40` and cpu-model-ff105 with `--at temp=105`), one run at a time on a machine shared with other runs. The CI column is the clean-clone CI run of `signoff run signoff/kaytap.toml`, with the bench's earlier form of separate coarse and lock runs.
 
 | Figure | tt, 27 C | tt, 105 C | ss, 105 C | ff, -40 C | ff, 105 C |
@@ -169,6 +181,6 @@ The bench's CPU time is over the 8 minutes it should keep to at every corner: 66
 
 ## Planted fault
 
-`tests/faults/pump_mirror_tenth.patch` draws the pump's bias mirror xm11 at a tenth of its width, as a decimal slip would. signoff applies it to a copy and reruns the loop_bandwidth row at every corner. Applied to a scratch copy of the tree and run there with `signoff sim signoff/kaytap.toml model --corner tt --at temp=105 -j 1` (run cpu-model-fault2-tt105, the bench's present form), it gave a pump current of 17.71 uA (code 01) and a bandwidth of 0.29 MHz against 3.10 MHz unpatched (run cpu-model-tt3), so loop_bandwidth fails its 2 MHz floor. The relock row does not catch it: the droop over 1 ms is a few mV, so the line is within 5 ps of lock when the exit waits end, and the pump current never enters the relock figure. In the CI run on a clean clone signoff's faults check caught it, together with the logic fault (2 of 2, 940 s).
+`tests/faults/pump_mirror_tenth.patch` draws the pump's bias mirror xm11 at a tenth of its width, as a decimal slip would. signoff applies it to a copy and reruns the loop_bandwidth row at every corner. Applied to a scratch copy of the tree and run there with `signoff sim signoff/kaytap.toml model --corner tt --at temp=105 -j 1` (run me-fault2-model-tt105, on the pump with its hold cuts and the model with its pump gain and bias lag), it gave a pump current of 17.72 uA (code 01), a pump gain of 28.6 uA and a bandwidth of 0.47 MHz against 4.36 MHz unpatched (CI run of commit cea94ea), so loop_bandwidth fails its 2 MHz floor. The patch was written again for the pump's present netlist, where xm11 mirrors onto the sampled bias node pbld. The relock row does not catch it: the droop over 1 ms is a few mV, so the line is within 5 ps of lock when the exit waits end, and the pump current never enters the relock figure. In the CI run on a clean clone signoff's faults check caught it, together with the logic fault (2 of 2, 940 s).
 
 `model.recorded_parameters()` is a parameter set typed from the tt run at 105 C above, for benches that need a model without running the blocks. Each band in it holds that run's sound readings.

@@ -56,13 +56,13 @@ The loop bandwidth at 105 C reads 4.36 MHz at tt and 6.80 MHz at ff. The model n
 
 | Item | Figure |
 |---|---|
-| CI wall time on 8 cores (.ci/run on a clean clone with an empty HOME, every bench, the model and the faults) | 1959 s (33 minutes) for commit cea94ea, whose faults check failed only because the pump fault's patch no longer applied to the new pump (mended since) |
-| Longest bench: the loop at ff (model fit and 168-cycle closed run) | 1797 s of CPU: 470 in the model's fit, 1326 in the closed run |
-| Loop at tt and ss | 983 and 931 s of CPU, of which the model fit takes 294 and 282 |
+| CI wall time on 8 cores (.ci/run on a clean clone with an empty HOME, every bench, the model and the faults) | 2218 s (37 minutes) for commit ab4b79b, ending SIGNOFF OPEN with exit 0 (spec 1767 s, faults 2 of 2 in 437 s); the run of commit cea94ea took 1959 s, and its faults check failed only because the pump fault's patch no longer applied to the new pump |
+| Longest bench: the loop at ff (model fit and 168-cycle closed run) | 1762 s of CPU in the run of ab4b79b (417 in the model's fit, 1345 in the closed run), 1797 s in that of cea94ea (470 and 1326) |
+| Loop at tt and ss | 939 and 908 s of CPU in the run of ab4b79b, of which the model fit takes 243 and 242 |
 | Model bench, one corner | 236 (tt at 105 C) to 425 (ff) s of CPU |
 | Line bench, one corner | 9 (ss) to 17 (ff) minutes of CPU |
 
-Every ngspice run stays within 30 CPU minutes a corner, so the loop needs no two-run form, but the margin at ff is thin. The closed run there takes 1326 s, and the loop bench, which makes the model's block runs first, 1797 s in all, 3 s inside the limit on the CI machine. The same bench run beside other runs on this machine took 2001 and 2071 s in all (runs me-looplag-ff, me-loopfin-ff), past 30 minutes, of which the closed run took 1505 and 1583 s. CI must finish within 60 minutes on 8 cores.
+Every ngspice run stays within 30 CPU minutes a corner, so the loop needs no two-run form, but the margin at ff is thin. The closed run there takes 1326 to 1345 s in CI, and the loop bench, which makes the model's block runs first, 1762 to 1797 s in all, 3 to 38 s inside the limit on the CI machine. The same bench run beside other runs on this machine took 2001 and 2071 s in all (runs me-looplag-ff, me-loopfin-ff), past 30 minutes, of which the closed run took 1505 and 1583 s. CI must finish within 60 minutes on 8 cores.
 
 ## Running
 

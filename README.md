@@ -24,7 +24,7 @@ The PFD compares tap 0 with the inverted tap 4 through identical converters, so 
 
 ## Results
 
-Every figure comes from the schematic: transistors with junction areas and estimated wire loads. Nothing is extracted yet. Every figure in the table comes from the CI run of `.ci/run` on a clean clone of commit cea94ea (`signoff run signoff/kaytap.toml`, every bench at tt, ss and ff), and the model's figures from the sampled model fitted to the blocks at the corner by bench `model` in that run. The block notes in `doc/` name the single-bench runs behind each design step.
+Every figure comes from the schematic: transistors with junction areas and estimated wire loads. Nothing is extracted yet. Every figure in the table comes from the CI runs of `.ci/run` on clean clones of commits cea94ea and ab4b79b, which gave the same figures (`signoff run signoff/kaytap.toml`, every bench at tt, ss and ff), and the model's figures from the sampled model fitted to the blocks at the corner by bench `model` in that run. The block notes in `doc/` name the single-bench runs behind each design step.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|

@@ -35,12 +35,14 @@ def cycle_errors(tap0, tap4, period):
 
 
 
-def _following(edges, times):
-    if edges.size == 0:
-        return np.full(times.shape, np.nan)
+def next_edges(edges, times):
+    """For each time, the first edge after it, or nan."""
+    edges, times = np.asarray(edges, dtype=float), np.asarray(times, dtype=float)
     index = np.searchsorted(edges, times, side="right")
     found = index < edges.size
-    return np.where(found, edges[np.minimum(index, edges.size - 1)], np.nan)
+    result = np.full(times.shape, np.nan)
+    result[found] = edges[index[found]]
+    return result
 
 
 def cycle_delay_errors(tap0_rising, tap0_falling, tap4_rising, tap4_falling, period):
@@ -56,9 +58,9 @@ def cycle_delay_errors(tap0_rising, tap0_falling, tap4_rising, tap4_falling, per
         tap0_rising, tap0_falling, tap4_rising, tap4_falling))
     if period <= 0:
         raise LoopError(f"period must be positive, not {period}")
-    fall0 = _following(falling0, rising0)
-    rise4 = _following(rising4, rising0)
-    fall4 = _following(falling4, fall0)
+    fall0 = next_edges(falling0, rising0)
+    rise4 = next_edges(rising4, rising0)
+    fall4 = next_edges(falling4, fall0)
     rising_delay, falling_delay = rise4 - rising0, fall4 - fall0
     # a rising and a falling delay a quarter period apart are edges of different cycles
     with np.errstate(invalid="ignore"):
@@ -68,6 +70,7 @@ def cycle_delay_errors(tap0_rising, tap0_falling, tap4_rising, tap4_falling, per
         raise LoopError("no tap 0 cycle has both tap 4 edges after it")
     delay = (rising_delay + falling_delay)[sound] / 2
     return rising0[sound], delay - period / 2
+
 
 def _last(errors, cycles):
     errors = np.asarray(errors, dtype=float)

@@ -275,7 +275,9 @@ def measure(data, reference, vdd, cycles=loop.LOCK_CYCLES):
     control = np.interp(times, time, data[CONTROL])
     drift = loop.control_drift(control, cycles)
     spacing = loop.output_spacing(clock_edges(data, vdd), reference.period, lock_start, stop)
-    delay_times, delay_error = delays = delay_errors(data, reference.period)
+    falling0, falling4 = (edges.differential_crossings(time, *(data[name] for name in tap), direction="falling",
+                                                       hysteresis=TAP_HYSTERESIS) for tap in (TAP0, TAP4))
+    delay_times, delay_error = delays = loop.cycle_delay_errors(tap0, falling0, tap4, falling4, reference.period)
     early = (delay_times >= times[EARLY_CYCLES.start]) & (delay_times <= times[EARLY_CYCLES.stop - 1])
     if not np.any(early):
         raise loop.LoopError("no cycle before pfd_en rises has both tap 4 edges")
@@ -291,16 +293,6 @@ def measure(data, reference, vdd, cycles=loop.LOCK_CYCLES):
         "cycles": times.size,
     }
     return figures, times, errors, control, delays
-
-
-def delay_errors(data, period):
-    """Tap 0 rising times and the per-cycle error of the line's mean delay (rising and falling)
-    from the columns of loop.dat."""
-    time = data["time"]
-    edge_times = [edges.differential_crossings(time, *(data[name] for name in tap), direction=direction,
-                                               hysteresis=TAP_HYSTERESIS)
-                  for tap in (TAP0, TAP4) for direction in ("rising", "falling")]
-    return loop.cycle_delay_errors(*edge_times, period)
 
 
 def check_start(figures, start_vctl):

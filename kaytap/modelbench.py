@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kaytap import edges, model
+from kaytap import edges, loop, model
 from kaytap.loopbench import MAX_STEP, NGSPICE_ERROR, ROOT, BenchError, Reference, settings, simulate, write_deck
 from kaytap.waveforms import read_wrdata
 
@@ -116,15 +116,6 @@ def printed_figures(text, names):
     return found
 
 
-def _next(edges_after, times):
-    """For each time, the first edge after it, or nan."""
-    index = np.searchsorted(edges_after, times, side="right")
-    found = index < edges_after.size
-    result = np.full(times.shape, np.nan)
-    result[found] = edges_after[index[found]]
-    return result
-
-
 def level_delays(data, spans, period, settle_limit=SETTLE_LIMIT):
     """(point, reason) for each level: point is (vctl, delay, drift, tap 0 duty error, spread of
     the read cycles), or None with the reason.
@@ -151,9 +142,9 @@ def level_delays(data, spans, period, settle_limit=SETTLE_LIMIT):
         if starts.size < READ_CYCLES:
             results.append((None, f"{starts.size} whole cycles of tap 0 in the level"))
             continue
-        falls = _next(fall0, starts)
-        rises4 = _next(rise4, starts)
-        falls4 = _next(fall4, falls)
+        falls = loop.next_edges(fall0, starts)
+        rises4 = loop.next_edges(rise4, starts)
+        falls4 = loop.next_edges(fall4, falls)
         rising, falling = rises4 - starts, falls4 - falls
         span = (starts[0], np.nanmax(falls4) if np.all(np.isfinite(falls4)) else end)
         inside = (time >= span[0]) & (time <= span[1])

@@ -232,35 +232,14 @@ class ModelError(ValueError):
     pass
 
 
-def test_fault_in_the_fit_code_fails_the_bench(tmp_path, monkeypatch, capsys):
-    # only the fit's own failures fall back on the search; any other error ends the run
+def fit_that_raises(monkeypatch, error, find_start):
+    """Stand-in model parts whose fit raises error, with find_start as the own search."""
     from types import SimpleNamespace
 
     from kaytap import loopbench
 
     def measure_and_fit(values, folder, timeout):
-        raise ValueError("operands could not be broadcast together")
-
-    def find_start(values, folder, timeout):
-        raise AssertionError("no fallback on a fault in the code")
-
-    monkeypatch.setattr(loopbench, "modelbench", SimpleNamespace(measure_and_fit=measure_and_fit))
-    monkeypatch.setattr(loopbench, "model", SimpleNamespace(model_error_pct=None, ModelError=ModelError))
-    monkeypatch.setattr(loopbench, "find_start", find_start)
-    assert run_standin(tmp_path, monkeypatch) == 1
-    assert "operands could not be broadcast" in capsys.readouterr().err
-
-
-def test_failed_fit_falls_back_on_the_own_search(tmp_path, monkeypatch, capsys):
-    from types import SimpleNamespace
-
-    from kaytap import loopbench
-
-    def measure_and_fit(values, folder, timeout):
-        raise loopbench.BenchError("coarse curves: no band reaches 803.9 ps between the monitor's trips")
-
-    def find_start(values, folder, timeout):
-        return 0, 0.9, 0.95, 7.0
+        raise error
 
     def model_error_pct(parameters, errors, band):
         raise AssertionError("no comparison without a fit")
@@ -268,6 +247,26 @@ def test_failed_fit_falls_back_on_the_own_search(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(loopbench, "modelbench", SimpleNamespace(measure_and_fit=measure_and_fit))
     monkeypatch.setattr(loopbench, "model", SimpleNamespace(model_error_pct=model_error_pct, ModelError=ModelError))
     monkeypatch.setattr(loopbench, "find_start", find_start)
+
+
+def test_fault_in_the_fit_code_fails_the_bench(tmp_path, monkeypatch, capsys):
+    # only the fit's own failures fall back on the search; any other error ends the run
+    def find_start(values, folder, timeout):
+        raise AssertionError("no fallback on a fault in the code")
+
+    fit_that_raises(monkeypatch, ValueError("operands could not be broadcast together"), find_start)
+    assert run_standin(tmp_path, monkeypatch) == 1
+    assert "operands could not be broadcast" in capsys.readouterr().err
+
+
+def test_failed_fit_falls_back_on_the_own_search(tmp_path, monkeypatch, capsys):
+    from kaytap import loopbench
+
+    def find_start(values, folder, timeout):
+        return 0, 0.9, 0.95, 7.0
+
+    fit_that_raises(monkeypatch, loopbench.BenchError("coarse curves: no band reaches 803.9 ps between the monitor's "
+                                                      "trips"), find_start)
     assert run_standin(tmp_path, monkeypatch) == 0
     captured = capsys.readouterr()
     assert "start_cpu_s = 7.00" in captured.out and "model_cpu_s" not in captured.out

@@ -76,7 +76,7 @@ def test_too_few_cycles_after_release():
 def write_cycles(path, times, errors, control):
     rows = [f"{index},{time * 1e9:.6f},{error * 1e12:.4f},{value:.5f}"
             for index, (time, error, value) in enumerate(zip(times, errors, control))]
-    path.write_text("# test, written by hand\ncycle,time_ns,error_ps,vctl_v\n" + "\n".join(rows) + "\n")
+    path.write_text("# test, synthetic settling run\ncycle,time_ns,error_ps,vctl_v\n" + "\n".join(rows) + "\n")
 
 
 def write_run(folder, arm_line=".param start_band1=0 start_band0=0 arm_cycle=10 arm_phase=0.45\n"):

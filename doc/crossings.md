@@ -77,7 +77,7 @@ Bench `dcc`, row dcc_duty (3 ps). Each error cell gives tap0_duty_error_signed_p
 
 A settle_cycles of 78 or 79 means that the error did not stay within 1 ps of its settled mean before the end of the 80 cycles. The row misses at ff_rc_high by 0.73 ps and holds at the other five crossings, closest at ss_rc_low (+2.15 ps). There the integrator still rises by 0.33 to 0.43 mV over the last 20 cycles, which shortens tap 0's high time, so the loop is still shedding the line's start tail in the window.
 
-The miss at ff_rc_high is the loop ringing. We split the 50/50 figure over its window (cycles 59 to 78) with 200-cycle hand copies of that run's deck that print every cycle, one as run and one with hold kept high after the operating point (runs cross-hand-ffrch-050 and cross-hand-ffrch-050-held, 203 and 171 s of CPU):
+The miss at ff_rc_high is the loop ringing. We split the 50/50 figure over its window (cycles 59 to 78) with 200-cycle copies of that run's deck that print every cycle, one as run and one with hold kept high after the operating point (runs cross-hand-ffrch-050 and cross-hand-ffrch-050-held, 203 and 171 s of CPU):
 
 | Part, ff_rc_high, 50/50 | ps |
 |---|---|
@@ -88,7 +88,7 @@ The miss at ff_rc_high is the loop ringing. We split the 50/50 figure over its w
 
 After the release at cycle 32 tap 0 swung to -31.8 ps (cycle 40) and +20.4 ps (cycle 56), and on with a period of about 31 cycles, losing only about 40% of each swing every half period. The window caught the third half swing. Over cycles 179 to 198 the loop read -0.31 ps, so it does settle. tt_rc_high shows the same slow ring, smaller (settle_cycles 79 and 0.53 mV of trim move over the last 20 cycles).
 
-Hand copies with the zero resistor at 11.3 and 13.5 kohm rang harder (-6.15 and -6.98 ps in the window), while 6.8 and 5.6 kohm read -0.12 and +1.52 ps (failure notes, "dcc: loop rang at ff with high resistors and capacitors"). With 6.8 kohm the dcc testbench met the row at every crossing (last columns above) and at the three corners (table below), but the loop still rang at ff_rc_high, and the pi testbench, which runs the dcc on the line, lost its figure at ss. Its lock passes read 817.0 ps in band 0 and 791.0 ps in band 1 after 48 periods, both outside their 10 ps window, so it took no band (run cross-mend-pi-ss, 258 s of CPU). The resistor therefore stays at 9 kohm. The three corners, `signoff sim signoff/kaytap.toml dcc --corner C -j 1` (runs cross-base-dcc-C on an unchanged copy of the project, cross-mend-dcc-C with 6.8 kohm):
+Copies of the deck with the zero resistor at 11.3 and 13.5 kohm rang harder (-6.15 and -6.98 ps in the window), while 6.8 and 5.6 kohm read -0.12 and +1.52 ps (failure notes, "dcc: loop rang at ff with high resistors and capacitors"). With 6.8 kohm the dcc testbench met the row at every crossing (last columns above) and at the three corners (table below), but the loop still rang at ff_rc_high, and the pi testbench, which runs the dcc on the line, lost its figure at ss. Its lock passes read 817.0 ps in band 0 and 791.0 ps in band 1 after 48 periods, both outside their 10 ps window, so it took no band (run cross-mend-pi-ss, 258 s of CPU). The resistor therefore stays at 9 kohm. The three corners, `signoff sim signoff/kaytap.toml dcc --corner C -j 1` (runs cross-base-dcc-C on an unchanged copy of the project, cross-mend-dcc-C with 6.8 kohm):
 
 | Reference | tt, 9 kohm | tt, 6.8 kohm | ss, 9 kohm | ss, 6.8 kohm | ff, 9 kohm | ff, 6.8 kohm |
 |---|---|---|---|---|---|---|
@@ -115,7 +115,7 @@ Fast and hot, the integrator falls by 2.4 mV, against a rise of 0.46 to 0.62 mV 
 
 ## Interpolator
 
-Bench `pi`, row pi_dnl (0.5 LSB), `signoff sim benches/crossings/crossings.toml pi --corner NAME -j 1` (runs cross-pi-NAME). The runs at ss_cold, ff_low_hot, ss_rc_low and ff_rc_high used the committed dcc. Those at tt_rc_high and tt_rc_low, and the hand runs made from the tt_rc_high deck, had the dcc's 6.8 kohm zero resistor that was tried and not kept (Duty-cycle corrector), which moves tap 0's duty while the line starts.
+Bench `pi`, row pi_dnl (0.5 LSB), `signoff sim benches/crossings/crossings.toml pi --corner NAME -j 1` (runs cross-pi-NAME). The runs at ss_cold, ff_low_hot, ss_rc_low and ff_rc_high used the committed dcc. Those at tt_rc_high and tt_rc_low, and the design runs made from the tt_rc_high deck, had the dcc's 6.8 kohm zero resistor that was tried and not kept (Duty-cycle corrector), which moves tap 0's duty while the line starts.
 
 | figure | ss_cold | ff_low_hot | tt_rc_high | tt_rc_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|
@@ -175,7 +175,7 @@ The rows are met at ff_low_hot, tt_rc_high, tt_rc_low and ss_rc_low. tt_rc_high 
 
 At ss_cold tap_swing (7.76%) and stage_delay (4.00 ps) miss. ss_cold is the same point as `signoff sim signoff/kaytap.toml line --corner ss --at temp=-40`, since the ss corner already carries high resistors and capacitors. The earlier figures at that point (8.20% and 4.17 ps, Delay line, Results) were taken on the line before it had the shared gate-bias divider and the trim ports of the last dummy stage. Both misses come from tap 0. Its swing is 0.438 V pp against a mean of 0.475 V (-7.8%), while taps 1 to 4 lie at -0.8, +2.9, +4.7 and +1.0%. Stage 1 takes 203.1 ps against 197.6 to 198.1 ps for stages 2 to 4, 4.0 ps above the mean of 199.2 ps, and the other stages lie within 1.7 ps of it. That is the known shortfall of the dummy loads at slow and cold (Delay line, Known shortfalls): the 622 MHz point lies in band 0 at 0.81 mA, the dummy outputs are heavier than a tap there, and tap 0 arrives with too little swing and a slow edge.
 
-At ff_rc_high the testbench stopped without a figure for any row. In its ten-period run at band 0's slow end (vctl 0.714 V, 1.818 ns period) tap 4 gave no crossing in the last two periods, and every later figure rests on that delay. A 30-period hand run of that point from the same netlist (run cross-hand-line-ffrch-b0, 74 s of CPU) shows that the line carries 0.53 mA there, that the swing falls from 0.157 V pp at tap 0 through 0.137, 0.127 and 0.123 V to 0.115 V at tap 4, and that tap 4 misses its crossing in 9 of the first 12 periods and toggles in every period from period 12 on. The bias core's current is lowest with high resistors (the pump's current is lowest at ff_rc_high, above), so the replica's 2 Iu floor leaves band 0's slow end only that 0.53 mA, where the stages no longer hold the swing. Band 0's fast end and bands 1 to 3 were measured (ref_max 990 MHz, ref_min 151 MHz), and band_overlap, the 622 MHz point, tap_swing and stage_delay were not. The pi testbench held band 0 at 804 ps there at vctl 0.879 V with taps of 0.29 V pp.
+At ff_rc_high the testbench stopped without a figure for any row. In its ten-period run at band 0's slow end (vctl 0.714 V, 1.818 ns period) tap 4 gave no crossing in the last two periods, and every later figure rests on that delay. A 30-period design run of that point from the same netlist (run cross-hand-line-ffrch-b0, 74 s of CPU) shows that the line carries 0.53 mA there, that the swing falls from 0.157 V pp at tap 0 through 0.137, 0.127 and 0.123 V to 0.115 V at tap 4, and that tap 4 misses its crossing in 9 of the first 12 periods and toggles in every period from period 12 on. The bias core's current is lowest with high resistors (the pump's current is lowest at ff_rc_high, above), so the replica's 2 Iu floor leaves band 0's slow end only that 0.53 mA, where the stages no longer hold the swing. Band 0's fast end and bands 1 to 3 were measured (ref_max 990 MHz, ref_min 151 MHz), and band_overlap, the 622 MHz point, tap_swing and stage_delay were not. The pi testbench held band 0 at 804 ps there at vctl 0.879 V with taps of 0.29 V pp.
 
 ## Not run yet
 

@@ -10,7 +10,7 @@ An input inverter sharpens the reference. Its output feeds refd through one more
 
 An inverter restores the trimmed edge before the split into the two outputs. The outp path is an inverter, a NAND with line_en and the output inverter. The outn path has a pass gate in place of the inverter, then a NOR with the inverted line_en and its output inverter. Weak cross-coupled inverters pull the two crossings together. With line_en low the NAND and NOR park outp low and outn high, and the trim stage's rise source is switched off, so nothing toggles except the input inverter and refd.
 
-Trim sweep at tt, 622 MHz, 50% reference, outputs loaded by two W=4 L=0.15 gates and 10 fF each (hand run of a sweep deck kept outside the repository):
+Trim sweep at tt, 622 MHz, 50% reference, outputs loaded by two W=4 L=0.15 gates and 10 fF each (design run of a sweep deck kept outside the repository, plain ngspice):
 
 | trim (V) | outp high time minus T/2 (ps) |
 |---|---|
@@ -36,7 +36,7 @@ In the top level trim is tied to a divider of two equal res_high_po (W=0.35 L=22
 
 ## Line trim
 
-The last dummy stage (xdummy3 in delay_line) takes its two gate biases from the ports trimp and trimn, where every other stage takes gbias. A DC offset of trimn against trimp shifts the crossing of that stage's pair, so tap 0's duty moves with it, and no later AC coupling pulls it back. A higher trimn shortens tap 0's high time. We swept the trim by 5 mV steps around gbias with a hand sweep deck, on a copy of the line in which only the inn side of the last dummy stage was trimmed (the sweep was not repeated on the committed line):
+The last dummy stage (xdummy3 in delay_line) takes its two gate biases from the ports trimp and trimn, where every other stage takes gbias. A DC offset of trimn against trimp shifts the crossing of that stage's pair, so tap 0's duty moves with it, and no later AC coupling pulls it back. A higher trimn shortens tap 0's high time. We swept the trim by 5 mV steps around gbias with a sweep deck in plain ngspice, on a copy of the line in which only the inn side of the last dummy stage was trimmed (the sweep was not repeated on the committed line):
 
 | Corner | trim for T/2 | gbias | slope near T/2 |
 |---|---|---|---|
@@ -46,7 +46,7 @@ The last dummy stage (xdummy3 in delay_line) takes its two gate biases from the 
 
 The response is linear to within a few % over plus and minus 150 ps, and it holds, because the bias is DC. After a 3 mV step tap 0 settled with a time constant of about 5 cycles (8 ns), which is the 20 kohm bias resistor with the 162 fF coupling capacitor and the pair's gate.
 
-The other seven stages (the first two dummies, the four line stages and the end load) share one divider at 0.58 vdd in delay_line, two res_high_po of W=2.1 (L=82 and 113) with an nfet switch (W=4) at the bottom. It draws about 60 uA while line_en is high and nothing in standby, where gbias rises to vdd. Each stage used to carry its own always-on 10 uA divider, eight of them, about 144 uW in standby. The shared divider's Thevenin resistance is about 12 kohm, so the common mode of all fourteen gates now recovers with roughly 38 ns against about 21 ns before. With the dcc held for the whole run at ss and the 48/52 reference, tap 0's start differed from the one with a divider in every stage by up to 11 ps in the first 12 cycles and up to 3 ps through cycle 32, and by under 0.5 ps from cycle 40 on, with the same settled +6.05 ps (hand runs duty-held-ss and dcc3-held-ss, 100 cycles, 64 and 58 s of CPU).
+The other seven stages (the first two dummies, the four line stages and the end load) share one divider at 0.58 vdd in delay_line, two res_high_po of W=2.1 (L=82 and 113) with an nfet switch (W=4) at the bottom. It draws about 60 uA while line_en is high and nothing in standby, where gbias rises to vdd. Each stage used to carry its own always-on 10 uA divider, eight of them, about 144 uW in standby. The shared divider's Thevenin resistance is about 12 kohm, so the common mode of all fourteen gates now recovers with roughly 38 ns against about 21 ns before. With the dcc held for the whole run at ss and the 48/52 reference, tap 0's start differed from the one with a divider in every stage by up to 11 ps in the first 12 cycles and up to 3 ps through cycle 32, and by under 0.5 ps from cycle 40 on, with the same settled +6.05 ps (design runs duty-held-ss and dcc3-held-ss, 100 cycles, 64 and 58 s of CPU).
 
 The line testbench keeps its dcc's trim unconnected and biases the last dummy stage from a divider of its own at 0.58 vdd, so it measures the line without duty correction. After the change it meets its rows at tt (`signoff sim signoff/kaytap.toml line --corner tt -j 1`, run duty-line-tt, schematic, 446 s of CPU).
 
@@ -60,7 +60,7 @@ The line testbench keeps its dcc's trim unconnected and biases the last dummy st
 
 The ss and ff columns are the same command at those corners (runs duty-line-ss and duty-line-ff, 416 and 938 s of CPU).
 
-The shared divider costs the line some of its fast end. Against the figures in the line document, ref_max fell from 1064.2 to 1031.0 MHz at tt, from 862.0 to 821.9 MHz at ss and from 1244.1 to 1227.8 MHz at ff (band 0's shortest delay rose from 469.8 to 485.0 ps and from 580.0 to 608.4 ps), and band_overlap from 25.2 to 21.9 % and from 17.7 to 12.2 %. DC does not explain it, because the shared divider sits 4 mV above the old one. We ran the line testbench at tt on hand copies of the design with gbias made stiffer (runs duty-lineL-tt, duty-lineL2-tt and duty-lineM-tt, 489, 475 and 492 s of CPU):
+The shared divider costs the line some of its fast end. Against the figures in the line document, ref_max fell from 1064.2 to 1031.0 MHz at tt, from 862.0 to 821.9 MHz at ss and from 1244.1 to 1227.8 MHz at ff (band 0's shortest delay rose from 469.8 to 485.0 ps and from 580.0 to 608.4 ps), and band_overlap from 25.2 to 21.9 % and from 17.7 to 12.2 %. DC does not explain it, because the shared divider sits 4 mV above the old one. We ran the line testbench at tt on copies of the design with gbias made stiffer (runs duty-lineL-tt, duty-lineL2-tt and duty-lineM-tt, 489, 475 and 492 s of CPU):
 
 | gbias | ref_max at tt | band 0's shortest delay |
 |---|---|---|
@@ -123,7 +123,7 @@ trim_move_mv is read on the integrator because the followers' ripple made one-cy
 
 With `recovery=1` the same deck adds standby (line_en low for nstandby cycles), a run, a preset (vctl to 0.62 vdd for npreset cycles) and a run, and prints the recovery cycles and final errors after each, and the integrator's drift during standby.
 
-The line starts slowly. With the dcc held for the whole run at ss and the 48/52 reference, tap 0 is 213 ps short of T/2 in cycle 6, crosses T/2 near cycle 18, reads +30 ps at cycle 26 and settles at +6 ps only near cycle 50 (hand run duty-held-ss). The dcc is released at cycle 32, when tap 0 still reads +23 ps, so the loop integrates the rest of that tail as if it were lasting and must shed it again (see the split below).
+The line starts slowly. With the dcc held for the whole run at ss and the 48/52 reference, tap 0 is 213 ps short of T/2 in cycle 6, crosses T/2 near cycle 18, reads +30 ps at cycle 26 and settles at +6 ps only near cycle 50 (design run duty-held-ss). The dcc is released at cycle 32, when tap 0 still reads +23 ps, so the loop integrates the rest of that tail as if it were lasting and must shed it again (see the split below).
 
 ## dcc_hold testbench
 
@@ -151,20 +151,20 @@ The same command with a 4.5 kohm zero resistor, the line and the rest of the dcc
 
 ### Split of the ss figure
 
-The 4.5 kohm figure missed the 2 ps aim at ss. We split it for the 48/52 reference into the line alone, with hold kept high for the whole run so the trim stays at its no-correction point (hand runs duty-held-ss and duty-held-ff, 100 cycles, 64 s of CPU each), and the closed loop. The hand runs print every other cycle, so their means over cycles 59 to 78 differ from the testbench's by a few tenths of a ps.
+The 4.5 kohm figure missed the 2 ps aim at ss. We split it for the 48/52 reference into the line alone, with hold kept high for the whole run so the trim stays at its no-correction point (design runs duty-held-ss and duty-held-ff, 100 cycles, 64 s of CPU each), and the closed loop. The design runs print every other cycle, so their means over cycles 59 to 78 differ from the testbench's by a few tenths of a ps.
 
 | Part, cycles 59 to 78 (ps) | ss 48/52, 4.5 kohm | ss 48/52, 9 kohm | ff 52/48, 9 kohm |
 |---|---|---|---|
 | line alone, settled (mean of cycles 80 to 98) | +6.05 | +6.05 | +5.55 |
 | line alone, start still settling | +0.18 | +0.18 | +0.00 |
 | dcc correction | -8.52 | -7.26 | -6.79 |
-| closed loop | -2.29 (testbench) | -1.03 (hand run duty-varE-0.48-ss), -1.01 (testbench) | -1.24 (hand run duty-varE-0.52-ff), -1.27 (testbench) |
+| closed loop | -2.29 (testbench) | -1.03 (design run duty-varE-0.48-ss), -1.01 (testbench) | -1.24 (design run duty-varE-0.52-ff), -1.27 (testbench) |
 
 At ff the line has no tail left by cycle 59, and the 1.2 ps left there is the loop's own settled error. So the miss at ss was the dcc's correction overshooting the line's static error by 2.3 ps. The loop integrates the start tail after the release at cycle 32 (+23 ps there, +6.8 ps at cycle 48) and sheds it again with a time constant of about 25 cycles at ss. A larger proportional path answers the tail at once and leaves less of it in the integrator. With 9 kohm the closed loop at ss 48/52 reads -0.70 ps at cycle 78 and -0.72 ps at cycle 96, so what is left at ss is mostly the loop's own settled error.
 
 ### Zero resistor and integrator
 
-Hand runs of the dcc testbench deck, one reference, 100 cycles, the dcc as committed except for the integrator (runs duty-varA to duty-varF, 56 to 86 s of CPU). Each cell gives tap 0's extreme after the release at cycle 32, the mean of cycles 59 to 78, and the values at cycles 78 and 96.
+Design runs of the dcc testbench deck, one reference, 100 cycles, the dcc as committed except for the integrator (runs duty-varA to duty-varF, 56 to 86 s of CPU). Each cell gives tap 0's extreme after the release at cycle 32, the mean of cycles 59 to 78, and the values at cycles 78 and 96.
 
 | Integrator | ss 48/52 | ff 52/48 |
 |---|---|---|
@@ -187,32 +187,32 @@ A smaller capacitor (more integral gain) deepens the overshoot on the start tail
 | trim_leak_pa | 0.92 | 1.25 | 1.22 |
 | tap 0 after 1 ms of standby, at the line trim's slope | -3.2 ps | -3.8 ps | -6.3 ps |
 
-The integrator drifts up, which shortens tap 0's high time. The dcc takes it out once hold falls after standby exit, but tap 0 starts the locked run with it. Hand variants of the hold deck show where it comes from: without the output switch's pfet the droop is -0.23, -0.89 and -0.25 mV, so the pfet's diffusion on the integrator, whose well sits at vdd, pushes the integrator up by about 0.7 to 1.5 mV and the nfet pulls it down by 0.2 to 0.9 mV. Halving the pfet (W=0.42) gave +0.45, +0.34 and +0.57 mV, and parking q at the integrator's level in standby changed nothing, so the channel does not leak. A larger integrator capacitor is the direct fix, and with it a retuned zero.
+The integrator drifts up, which shortens tap 0's high time. The dcc takes it out once hold falls after standby exit, but tap 0 starts the locked run with it. Variants of the hold deck show where it comes from: without the output switch's pfet the droop is -0.23, -0.89 and -0.25 mV, so the pfet's diffusion on the integrator, whose well sits at vdd, pushes the integrator up by about 0.7 to 1.5 mV and the nfet pulls it down by 0.2 to 0.9 mV. Halving the pfet (W=0.42) gave +0.45, +0.34 and +0.57 mV, and parking q at the integrator's level in standby changed nothing, so the channel does not leak. A larger integrator capacitor is the direct fix, and with it a retuned zero.
 
 ### Standby and preset recovery
 
-dcc testbench with recovery=1 at tt and the 50/50 reference only (hand run of the deck with the three-reference loop cut to one, run duty-recovery-tt, 249 s of CPU). The integrator drifted by -0.17 mV over the 200 standby cycles. After standby exit, with gbias back from vdd, tap 0 gave no sound crossing pair for about 32 cycles, came within 10 ps of T/2 about 48 cycles after exit and ended the 60-cycle run after standby at +4.2 ps, still with hold high. That is no slower than the restart with a divider in every stage (no crossing for 23 to 33 cycles and still 10 to 18 ps of swing at the end of the same run, run dcc3-recovery-tt). After the preset's release tap 0 peaked at +15 and -8 ps and was within 0.3 ps of its final -1.0 ps from about 32 cycles on. standby_recovery_cycles and preset_recovery_cycles read 59, because both compare with the error before standby (+0.89 ps, read while hold had already been high for 16 cycles). The same run at ss with the 48/52 reference (run duty-recovery-ss, 259 s of CPU) gave -0.80 ps before standby and an integrator drift of -0.12 mV in standby. Tap 0 gave no sound crossing pair for about 30 cycles after exit, came within 10 ps of T/2 about 52 cycles after exit and read +0.72 ps over the last 10 cycles of the run after standby. After the preset's release it peaked at +13.5 and -4.9 ps and was within 1 ps of its final -0.74 ps from about 36 cycles after the release on (preset_recovery_cycles 35). The recovery was not run at ff.
+dcc testbench with recovery=1 at tt and the 50/50 reference only (design run of the deck with the three-reference loop cut to one, run duty-recovery-tt, 249 s of CPU). The integrator drifted by -0.17 mV over the 200 standby cycles. After standby exit, with gbias back from vdd, tap 0 gave no sound crossing pair for about 32 cycles, came within 10 ps of T/2 about 48 cycles after exit and ended the 60-cycle run after standby at +4.2 ps, still with hold high. That is no slower than the restart with a divider in every stage (no crossing for 23 to 33 cycles and still 10 to 18 ps of swing at the end of the same run, run dcc3-recovery-tt). After the preset's release tap 0 peaked at +15 and -8 ps and was within 0.3 ps of its final -1.0 ps from about 32 cycles on. standby_recovery_cycles and preset_recovery_cycles read 59, because both compare with the error before standby (+0.89 ps, read while hold had already been high for 16 cycles). The same run at ss with the 48/52 reference (run duty-recovery-ss, 259 s of CPU) gave -0.80 ps before standby and an integrator drift of -0.12 mV in standby. Tap 0 gave no sound crossing pair for about 30 cycles after exit, came within 10 ps of T/2 about 52 cycles after exit and read +0.72 ps over the last 10 cycles of the run after standby. After the preset's release it peaked at +13.5 and -4.9 ps and was within 1 ps of its final -0.74 ps from about 36 cycles after the release on (preset_recovery_cycles 35). The recovery was not run at ff.
 
 ### Runs of this round
 
-All runs are of the schematic (no layout exists), one ngspice thread each. Hand runs use copies of the testbench decks with the corner models of signoff and are kept outside the repository.
+All runs are of the schematic (no layout exists), one ngspice thread each. Design runs use copies of the testbench decks with the corner models of signoff and are kept outside the repository.
 
 | Run | Command or deck | Corners | CPU a run |
 |---|---|---|---|
 | dcc, committed | `signoff sim signoff/kaytap.toml dcc --corner X -j 1` (duty-dcc2) | tt, ss, ff | 140, 158, 184 s |
 | dcc, 4.5 kohm zero | the same (duty-dcc1) | tt, ss, ff | 130, 133, 177 s |
 | hold | `signoff sim signoff/kaytap.toml dcc_hold --corner X -j 1` (duty-hold) | tt, ss, ff | 1.4 to 1.6 s |
-| hold, switch variants | hand copies of the hold deck | tt, ss, ff | about 1.5 s |
+| hold, switch variants | copies of the hold deck | tt, ss, ff | about 1.5 s |
 | line | `signoff sim signoff/kaytap.toml line --corner X -j 1` (duty-line-tt, -ss, -ff) | tt, ss, ff | 446, 416, 938 s |
-| line, stiffer gbias | the same on hand copies of the design (duty-lineL, -lineL2, -lineM) | tt, ss (120 uA only) | 475 to 492 s |
-| line alone, hold kept high | hand deck, 100 cycles, one reference (duty-held) | ss, ff | 64, 64 s |
-| integrator variants | hand deck, 100 cycles, one reference (duty-varA to duty-varF) | ss, ff | 56 to 86 s |
+| line, stiffer gbias | the same on copies of the design (duty-lineL, -lineL2, -lineM) | tt, ss (120 uA only) | 475 to 492 s |
+| line alone, hold kept high | design deck, 100 cycles, one reference (duty-held) | ss, ff | 64, 64 s |
+| integrator variants | design deck, 100 cycles, one reference (duty-varA to duty-varF) | ss, ff | 56 to 86 s |
 | standby and preset recovery | dcc testbench, recovery=1, one reference (duty-recovery-tt at 50/50, -ss at 48/52) | tt, ss | 249, 259 s |
 | loop, dcc held from the operating point in the model deck | `signoff sim signoff/kaytap.toml loop --corner tt -j 1` (duty-loop-tt), stopped without a start point | tt | 614 s |
 | loop | the same (duty-loop2-tt) | tt | 1144 s |
-| loop, trim held | hand copy of the loop deck (duty-loopheld-tt) | tt | 480 s |
-| loop, 320 cycles | hand copy of the loop deck (duty-looplong-tt) | tt | 823 s |
-| loop, 320 cycles, trim held | hand copy of the loop deck (duty-loopheldlong-tt) | tt | 782 s |
+| loop, trim held | copy of the loop deck (duty-loopheld-tt) | tt | 480 s |
+| loop, 320 cycles | copy of the loop deck (duty-looplong-tt) | tt | 823 s |
+| loop, 320 cycles, trim held | copy of the loop deck (duty-loopheldlong-tt) | tt | 782 s |
 
 ## The loop at tt
 
@@ -231,7 +231,7 @@ All runs are of the schematic (no layout exists), one ngspice thread each. Hand 
 
 The lock flag stays low, because the loop has not finished pulling in. vctl still rises by 24 mV over the last 40 cycles and 5 mV over the last 20, and the error's mean walks down from about +35 to +8 ps while it swings around that mean with a period of about 9 cycles. The previous design's tt run (run loop6-tt, buffer trim) swung between -34 and +37 ps with vctl moving by 2.7 mV over its last 40 cycles.
 
-We split the wander with a hand copy of the same deck in which the dcc is held from just after the operating point, so the trim stays at its no-correction point for the whole run (run duty-loopheld-tt, 480 s of CPU). Swings are over the last 40 cycles, and detrended swings are taken after removing a straight line fitted to the same cycles.
+We split the wander with a copy of the same deck in which the dcc is held from just after the operating point, so the trim stays at its no-correction point for the whole run (run duty-loopheld-tt, 480 s of CPU). Swings are over the last 40 cycles, and detrended swings are taken after removing a straight line fitted to the same cycles.
 
 | Run | error | error, detrended | tap 0 high time minus T/2 | vctl move |
 |---|---|---|---|---|
@@ -239,7 +239,7 @@ We split the wander with a hand copy of the same deck in which the dcc is held f
 | trim held (duty-loopheld-tt) | +0.8 to +40.9 ps, 40 ps pp | 37 ps pp | -1.6 to +14.6 ps | +25.3 mV |
 | previous design, buffer trim (loop6-tt) | -33.5 to +37.1 ps, 71 ps pp | 70 ps pp | -16.2 to +16.7 ps | -2.7 mV |
 
-With the trim held the wander is as large as with the dcc running, so the dcc's loop no longer drives it, where with the buffer trim it was about three quarters of it. What is left is the loop still pulling in (the trend, about 10 ps of the swing) and the line's own duty and delay wander while vctl moves, which the stages' 3.2 ns input coupling passes along the line (tap 0's duty alone swings by 16 ps with the trim held). To see the loop after it has pulled in, we ran a hand copy of the signoff deck with the reference written for 320 cycles (run duty-looplong-tt, 823 s of CPU). Its errors follow the signoff run's to within 1 ps up to cycle 21 and then part by up to 84 ps (cycle 45), presumably because ngspice's time steps depend on the stop time. vctl settled near cycle 160.
+With the trim held the wander is as large as with the dcc running, so the dcc's loop no longer drives it, where with the buffer trim it was about three quarters of it. What is left is the loop still pulling in (the trend, about 10 ps of the swing) and the line's own duty and delay wander while vctl moves, which the stages' 3.2 ns input coupling passes along the line (tap 0's duty alone swings by 16 ps with the trim held). To see the loop after it has pulled in, we ran a copy of the signoff deck with the reference written for 320 cycles (run duty-looplong-tt, 823 s of CPU). Its errors follow the signoff run's to within 1 ps up to cycle 21 and then part by up to 84 ps (cycle 45), presumably because ngspice's time steps depend on the stop time. vctl settled near cycle 160.
 
 | Figure, last 20 cycles of 320 | tt |
 |---|---|
@@ -259,7 +259,7 @@ These loop runs, like every loop run before them, let ngspice step up to 32 ps (
 
 The trim on the last dummy stage was first tried on a copy of the line in which only the inn side of that stage returned to a trim port. The dcc was resized for its slope, several times what the buffer trim gave: the output mirrors carry an eighth of the pair current, the integrator had 2 pF behind a 4.5 kohm zero, and the first filter resistor is 50 kohm. With trim tied straight to the bias resistor, the coupling capacitor dumped its charge into the integrator at every common-mode step of the line, so trim is driven by a follower (see the failure notes).
 
-We ran the dcc testbench on that line copy with trim starting at gbias (hand runs, 80 cycles, three references). Each cell gives tap0_duty_error_signed_ps, trim_move_mv and settle_cycles.
+We ran the dcc testbench on that line copy with trim starting at gbias (design runs, 80 cycles, three references). Each cell gives tap0_duty_error_signed_ps, trim_move_mv and settle_cycles.
 
 | Reference | tt, no follower | ss, no follower | ff, no follower | tt, follower | ss, follower |
 |---|---|---|---|---|---|
@@ -275,7 +275,7 @@ The next step was the design described above with a divider in every stage and a
 
 #### Split of the 80-cycle figure
 
-The figure is the mean of cycles 59 to 78. We ran one reference a run for 100 cycles, once with hold kept high throughout (the line alone with trim at its start point) and once with the loop closed, and read tap 0's crossing error, the limiter output's crossing error and the mean of fp minus fn cycle by cycle (hand runs, dcc3-held and dcc3-h6, the dcc as in the table of results below). These hand runs stop at a different time from the testbench's own, and their figures differ from it by about 0.1 ps.
+The figure is the mean of cycles 59 to 78. We ran one reference a run for 100 cycles, once with hold kept high throughout (the line alone with trim at its start point) and once with the loop closed, and read tap 0's crossing error, the limiter output's crossing error and the mean of fp minus fn cycle by cycle (design runs dcc3-held and dcc3-h6, the dcc as in the table of results below). These design runs stop at a different time from the testbench's own, and their figures differ from it by about 0.1 ps.
 
 | Part (ps) | ss 48/52 | ff 52/48 |
 |---|---|---|
@@ -288,7 +288,7 @@ The closed loop's own settled error is the second limit. At ff the loop was sett
 
 #### Loop variants
 
-All variants ran at ss 48/52 and ff 52/48 for 100 cycles (hand runs dcc3-h2 to dcc3-h7). Each cell gives tap 0's extreme after the release at cycle 32 and the value at cycle 78.
+All variants ran at ss 48/52 and ff 52/48 for 100 cycles (design runs dcc3-h2 to dcc3-h7). Each cell gives tap 0's extreme after the release at cycle 32 and the value at cycle 78.
 
 | OTA and integrator | ss 48/52 | ff 52/48 |
 |---|---|---|
@@ -314,19 +314,19 @@ The row dcc_duty reads met at every corner, but with 0.56 ps of margin at ss and
 
 Hold, `signoff sim signoff/kaytap.toml dcc_hold --corner tt|ss|ff -j 1` on the first closed loop (runs dcc3-hold-tt, -ss and -ff): +0.46, +0.62 and +0.60 mV over 1 ms. At the line trim's slope that is 3 to 6 ps of tap 0 after 1 ms of standby, against well under 0.1 ps on the buffer trim, so the hold leakage matters again with a DC-holding trim.
 
-The same testbench run for 300 cycles at ss with the 48/52 reference (hand run of the deck with nsettle=300 and one reference, run dcc3-long-ss) settled at -0.5 ps from about cycle 140 and stayed there to cycle 298 (-0.48 ps over the last 20 cycles), with trim moving by +0.003 mV over those cycles. The creep of the buffer trim is gone, and the slow part of the figure above is the loop still recovering from the line's start.
+The same testbench run for 300 cycles at ss with the 48/52 reference (design run of the deck with nsettle=300 and one reference, run dcc3-long-ss) settled at -0.5 ps from about cycle 140 and stayed there to cycle 298 (-0.48 ps over the last 20 cycles), with trim moving by +0.003 mV over those cycles. The creep of the buffer trim is gone, and the slow part of the figure above is the loop still recovering from the line's start.
 
-Standby and preset recovery, dcc testbench with recovery=1 and one reference a run (hand runs dcc3-recovery-tt at 50/50, -ss at 48/52 and -ff at 52/48). The integrator drifted by -0.31, -0.33 and -0.30 mV over the 200 standby cycles, or about +2 ps of tap 0. After standby exit tap 0 did not cross at all for 23 to 33 cycles, and the line was still swinging by 10 to 18 ps when the preset began 60 cycles after exit, with hold still high. So the run after standby shows the line's restart and not the dcc, and standby_recovery_cycles reads 59 at every corner. After the preset's release the dcc (released 12 cycles into the preset) brought tap 0 within 3 ps of its final value for good after 32 cycles at tt, 36 at ss and 32 at ff, where tap 0 was within 1 ps after 17 cycles and dipped to -6.4 ps once more near cycle 30. The final errors were -0.47, -0.82 and -1.68 ps, and within 1 ps of them after 35 cycles at tt but not within the 60-cycle run at ss and ff (preset_recovery_cycles 35, 59 and 59).
+Standby and preset recovery, dcc testbench with recovery=1 and one reference a run (design runs dcc3-recovery-tt at 50/50, -ss at 48/52 and -ff at 52/48). The integrator drifted by -0.31, -0.33 and -0.30 mV over the 200 standby cycles, or about +2 ps of tap 0. After standby exit tap 0 did not cross at all for 23 to 33 cycles, and the line was still swinging by 10 to 18 ps when the preset began 60 cycles after exit, with hold still high. So the run after standby shows the line's restart and not the dcc, and standby_recovery_cycles reads 59 at every corner. After the preset's release the dcc (released 12 cycles into the preset) brought tap 0 within 3 ps of its final value for good after 32 cycles at tt, 36 at ss and 32 at ff, where tap 0 was within 1 ps after 17 cycles and dipped to -6.4 ps once more near cycle 30. The final errors were -0.47, -0.82 and -1.68 ps, and within 1 ps of them after 35 cycles at tt but not within the 60-cycle run at ss and ff (preset_recovery_cycles 35, 59 and 59).
 
 #### Runs of the first closed loop
 
-All runs are of the schematic, one ngspice thread each. Hand runs use copies of the testbench decks with the corner models of signoff.
+All runs are of the schematic, one ngspice thread each. Design runs use copies of the testbench decks with the corner models of signoff.
 
 | Run | Command or deck | Corners | CPU a run |
 |---|---|---|---|
 | first closed loop, .ic on integ at 0.257 vdd | `signoff sim signoff/kaytap.toml dcc --corner X -j 1` on the first closed loop (dcc3-a) | ss, ff | 149, 186 s |
-| line alone, hold kept high | hand deck, 100 cycles, one reference (dcc3-held) | ss, ff | 58, 71 s |
-| loop variants | hand deck, 40 to 120 cycles, one reference (dcc3-h1 to dcc3-h7) | ss, ff | 36 to 78 s |
+| line alone, hold kept high | design deck, 100 cycles, one reference (dcc3-held) | ss, ff | 58, 71 s |
+| loop variants | design deck, 40 to 120 cycles, one reference (dcc3-h1 to dcc3-h7) | ss, ff | 36 to 78 s |
 | first closed loop, 4.5 kohm | `signoff sim signoff/kaytap.toml dcc --corner X -j 1` (dcc3-b) | tt, ss, ff | 134, 140, 191 s |
 | hold | `signoff sim signoff/kaytap.toml dcc_hold --corner X -j 1` (dcc3-hold) | tt, ss, ff | 1.4 to 1.7 s |
 | first closed loop, 300 cycles | dcc testbench, nsettle=300, 48/52 only (dcc3-long-ss) | ss | 175 s |
@@ -346,7 +346,7 @@ Schematic, `signoff sim signoff/kaytap.toml dcc --corner tt|ss|ff -j 1`, the pre
 | 50/50 | +0.95, +0.29, 30 | +1.31, +0.28, 37 | +1.64, +0.62, 23 |
 | 52/48 | +1.29, +0.55, 30 | +0.27, +0.34, 37 | +2.48, +1.01, 24 |
 
-The row dcc_duty (3 ps) is met at all three corners, with 0.5 to 0.6 ps of margin at ss 48/52 and ff 52/48 against the 1 ps we aimed for. The dcc draws 0.149 mA at tt (0.145 mA at ss, 0.152 mA at ff), and the buffer 0.228 mA. Trim moved only from 0.90 V to between 0.87 and 0.92 V, so these figures are mostly the line's own settled duty. The first 20 to 30 cycles are the line's start. Trim still creeps by 0.1 to 1 mV every 20 cycles in the direction that the DC slope below makes self-reinforcing, so the figures hold for the run but are not a steady state. The same testbench run for 400 cycles at ss with the 48/52 reference (hand run of the deck with nsettle=400 and one reference, run dcc2-long-ss, 213 s of CPU) kept tap 0 between +2.2 and +2.4 ps from cycle 40 to cycle 396 while trim crept up by 0.36 mV every 20 cycles. Extrapolating that growth, which we did not simulate, tap 0 would pass 3 ps after roughly another 700 cycles (about 1 us).
+The row dcc_duty (3 ps) is met at all three corners, with 0.5 to 0.6 ps of margin at ss 48/52 and ff 52/48 against the 1 ps we aimed for. The dcc draws 0.149 mA at tt (0.145 mA at ss, 0.152 mA at ff), and the buffer 0.228 mA. Trim moved only from 0.90 V to between 0.87 and 0.92 V, so these figures are mostly the line's own settled duty. The first 20 to 30 cycles are the line's start. Trim still creeps by 0.1 to 1 mV every 20 cycles in the direction that the DC slope below makes self-reinforcing, so the figures hold for the run but are not a steady state. The same testbench run for 400 cycles at ss with the 48/52 reference (design run of the deck with nsettle=400 and one reference, run dcc2-long-ss, 213 s of CPU) kept tap 0 between +2.2 and +2.4 ps from cycle 40 to cycle 396 while trim crept up by 0.36 mV every 20 cycles. Extrapolating that growth, which we did not simulate, tap 0 would pass 3 ps after roughly another 700 cycles (about 1 us).
 
 The previous dcc (OTA on 40 uA with full-size mirrors, 1.5 pF, 100 kohm first filter resistor) on the same testbench rang on the fast path (runs dcc2-base-tt, -ss and -ff, same command):
 
@@ -360,11 +360,11 @@ At ss 48/52 tap 0 swung between -323 and +199 ps in the first 20 cycles and was 
 
 Hold, `signoff sim signoff/kaytap.toml dcc_hold --corner tt|ss|ff -j 1` (runs dcc2-hold-tt, -ss and -ff), integrator held at 0.45 V for 1 ms in standby: droop +0.45 mV at tt, -1.20 mV at ss (105 C) and +0.60 mV at ff, or 0.9, -2.4 and 1.2 pA on the integrator. At the buffer trim's settled slope that is well under 0.1 ps.
 
-Standby and preset recovery, dcc testbench with recovery=1 at tt and the 50/50 reference only (hand run of the deck with the three-reference loop cut to one, run dcc2-recovery-tt): tap 0 read +0.98 ps before standby, the integrator drifted by -0.20 mV over the 200 standby cycles, tap 0 ended the 60-cycle run after standby at -3.02 ps (recovery_cycles 59, so it never came within 1 ps of the value before standby) and the run after the preset at +1.04 ps (26 cycles). In this timeline hold stays high until 72 cycles after standby exit, which is through the whole run after standby, so the -3.02 ps is the restarted line with trim held and not the dcc. The recovery was not run at ss and ff.
+Standby and preset recovery, dcc testbench with recovery=1 at tt and the 50/50 reference only (design run of the deck with the three-reference loop cut to one, run dcc2-recovery-tt): tap 0 read +0.98 ps before standby, the integrator drifted by -0.20 mV over the 200 standby cycles, tap 0 ended the 60-cycle run after standby at -3.02 ps (recovery_cycles 59, so it never came within 1 ps of the value before standby) and the run after the preset at +1.04 ps (26 cycles). In this timeline hold stays high until 72 cycles after standby exit, which is through the whole run after standby, so the -3.02 ps is the restarted line with trim held and not the dcc. The recovery was not run at ss and ff.
 
 ### Error split on the two-stage front
 
-The figures that started the buffer-trim round came from the previous testbench front (two dummy stages and a bank, no RC loads) and the previous dcc (OTA on 40 uA with full-size mirrors, 1.5 pF): 1.27, 2.37 and 3.27 ps at tt and 4.23 to 5.69 ps at ss for the 48/52, 50/50 and 52/48 references, with trim still moving by up to 14 mV. We reran that deck for 240 cycles with a per-cycle printout of tap 0's error, the limiter output's crossing duty, the mean of o3p minus o3n, the mean of fp minus fn and trim (hand runs of a copy of the deck kept outside the repository, tt and ss, one duty a run).
+The figures that started the buffer-trim round came from the previous testbench front (two dummy stages and a bank, no RC loads) and the previous dcc (OTA on 40 uA with full-size mirrors, 1.5 pF): 1.27, 2.37 and 3.27 ps at tt and 4.23 to 5.69 ps at ss for the 48/52, 50/50 and 52/48 references, with trim still moving by up to 14 mV. We reran that deck for 240 cycles with a per-cycle printout of tap 0's error, the limiter output's crossing duty, the mean of o3p minus o3n, the mean of fp minus fn and trim (design runs of a copy of the deck kept outside the repository, tt and ss, one duty a run).
 
 | Reference | tt, 80 cycles | tt, settled | ss, 80 cycles | ss, settled |
 |---|---|---|---|---|
@@ -385,7 +385,7 @@ The OTA part came from the drain voltages of its mirrors with trim near 0.9 V an
 
 ### Trim authority through the real line
 
-The real delay_line puts three AC-coupled dummy stages with tap-like RC loads in front of tap 0, and each of them pulls its output back toward its own duty, over some tens of cycles. We first held trim with a source and stepped it every 14 cycles, reading the duty at the buffer output, at both dummy outputs and at tap 0 in the 10th cycle of each step (50/50 reference, hand runs of a sweep deck kept outside the repository). Those tap 0 readings are therefore transients of the steps.
+The real delay_line puts three AC-coupled dummy stages with tap-like RC loads in front of tap 0, and each of them pulls its output back toward its own duty, over some tens of cycles. We first held trim with a source and stepped it every 14 cycles, reading the duty at the buffer output, at both dummy outputs and at tap 0 in the 10th cycle of each step (50/50 reference, design runs of a sweep deck kept outside the repository). Those tap 0 readings are therefore transients of the steps.
 
 | trim (V) | buffer (ps) | first dummy (ps) | second dummy (ps) | tap 0, tt (ps) | tap 0, ss (ps) | tap 0, ff (ps) |
 |---|---|---|---|---|---|---|
@@ -395,7 +395,7 @@ The real delay_line puts three AC-coupled dummy stages with tap-like RC loads in
 | 1.00 | -32 | -61 | -19 | +5.1 | +18.8 | +3.4 |
 | 1.20 | -73 | -137 | -32 | +2.3 | +7.8 | +2.2 |
 
-The columns other than tap 0 are at tt. Held for 200 cycles from the start instead, trim gave the settled tap 0 below (ss, 50/50, one hand run a value, tap 0 steady from about cycle 50 on).
+The columns other than tap 0 are at tt. Held for 200 cycles from the start instead, trim gave the settled tap 0 below (ss, 50/50, one design run a value, tap 0 steady from about cycle 50 on).
 
 | trim held at (V) | tap 0 from cycle 60 on, ss (ps) |
 |---|---|
@@ -407,7 +407,7 @@ So the buffer's duty reaches tap 0 only for a while, and the settled slope is +3
 
 ### Runs of the buffer-trim round
 
-All runs are of the schematic (no layout exists), one ngspice thread each. Hand runs use copies of the testbench decks with the corner models of signoff and are kept outside the repository.
+All runs are of the schematic (no layout exists), one ngspice thread each. Design runs use copies of the testbench decks with the corner models of signoff and are kept outside the repository.
 
 | Run | Command or deck | Corners | CPU a run |
 |---|---|---|---|

@@ -80,6 +80,6 @@ Three TSPC flops, each with its output node fed back to its input, toggle on eve
 
 Power counts the divider's own supply, without the buffer that makes `refd`. A run that ramps the supply from 0 V in 1 ns with the clock running divides by 8 from the second output edge at tt.
 
-## Running the hand benches
+## Running the plain ngspice benches
 
 `benches/converter.sp` and `benches/divider.sp` run as `ngspice -b converter.sp` from `benches/` at tt. The ss and ff rows come from copies with the `.lib` corner changed, `.temp` set (105 C or -40 C) and `vdd` set to 1.71 V or 1.89 V.

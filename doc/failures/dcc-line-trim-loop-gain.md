@@ -1,6 +1,6 @@
 # dcc: the integrator rang on the line trim
 
-The line trim moves tap 0 by 6 to 11 ps per mV and holds it, so with the previous sizes (output mirrors at full size, 1.5 pF) the loop crossed over far above the 8 ns lag of the dummy stage's bias network. Hand runs of the dcc testbench on a line copy with that trim (50/50 reference, 80 cycles) gave:
+The line trim moves tap 0 by 6 to 11 ps per mV and holds it, so with the previous sizes (output mirrors at full size, 1.5 pF) the loop crossed over far above the 8 ns lag of the dummy stage's bias network. Design runs of the dcc testbench on a line copy with that trim (50/50 reference, 80 cycles) gave:
 
 | dcc | ss | ff |
 |---|---|---|

@@ -1,6 +1,6 @@
 # Sampled loop model
 
-The model in `kaytap/model.py` follows the loop one reference cycle at a time. Its state is vctl, the band, the PFD's pairing, the dcc's duty error on tap 0, the lock sampler's sticky flag and the temperature. The logic's cocotb bench closes the RTL around it, and bench `model` fits it to the blocks at each corner and prints the two rows that the specification gives the model, loop_bandwidth and relock.
+The model in `kaytap/model.py` follows the loop one reference cycle at a time. Its state is vctl, the bias voltage that the line follows, the band, the PFD's pairing, the dcc's duty error on tap 0, the lock sampler's sticky flag and the temperature. The logic's cocotb bench closes the RTL around it on parameter sets typed into its cases file, of which only the tt set is run so far (Design review, M6), and bench `model` fits it to the blocks at each corner and prints the two rows that the specification gives the model, loop_bandwidth and relock.
 
 ## Equations
 
@@ -12,7 +12,7 @@ where phi is the seen error with the PFD's pairing applied (below) and t_rst is 
 
     vctl[n+1] = vctl[n] + (g (I_up max(phi, 0) - I_dn max(-phi, 0)) + (I_up - I_dn) t_rst) / C - I_leak T / C
 
-which is (I_up t_up - I_dn t_dn) / C with the skew's part scaled by g. The factor g is the pump gain over the DC current: the charge a cycle that one more ps of input skew moves, measured through the real PFD at the nominal code, over the mean of that code's up and down currents. The switching edges move charge of their own, which grows with the pulse, so g is about 1.4 and not 1 (below). The line's delay does not follow vctl at once. The replica's amplifier sets the stages' bias vbn, which settles after a vctl step with a time constant tau_b of 3 to 4 reference cycles (5.1 ns at tt, 6.6 ns at ss, 4.5 ns at ff in the model bench's line runs), so the model reads the curve at a bias voltage that follows vctl:
+which is (I_up t_up - I_dn t_dn) / C with the skew's part scaled by g. The factor g is the pump gain over the DC current: the charge a cycle that one more ps of input skew moves, measured through the real PFD at the nominal code, over the mean of that code's up and down currents. The switching edges move charge of their own, which grows with the pulse, so g is about 1.4 and not 1 (below). The line's delay does not follow vctl at once. The replica's amplifier sets the stages' bias vbn, which settles after a vctl step with a time constant tau_b of 2.8 to 4.1 reference cycles (5.1 ns at tt, 6.6 ns at ss, 4.5 ns at ff in the model bench's line runs), so the model reads the curve at a bias voltage that follows vctl:
 
     v_b[n+1] = v_b[n] + (1 - exp(-T / tau_b)) (vctl[n+1] - v_b[n])        e[n] = D(v_b[n], band) - T/2
 
@@ -25,26 +25,26 @@ A slow line (e > 0) gets up pulses, a higher vctl and a shorter delay, because K
 | Dead zone | Errors below dead_zone_s give no pulse (zero for the tristate PFD with its reset pulse). |
 | Preset | Sets vctl to the preset level (0.62 vdd). |
 | Hold | No pump current; the leakage still acts. |
-| dcc | On line_en rising, tap 0 starts with the duty error dcc_step_s, which decays with dcc_tau_s. The trim is held in standby, so the step is small. |
+| dcc | On line_en rising, tap 0 starts with the duty error dcc_step_s, which decays with dcc_tau_s. The trim is held in standby, so the step is small. Both are typical figures at every corner (next section). |
 | Lock sampler | early when the seen error is negative; outside set when it exceeds t_w and held until outside_clear; harmonic when the line delay exceeds T. |
 | Monitor | vctl_high above the high trip, vctl_low below the low trip; with search high the inner pair applies. |
-| Temperature | The delay scales with the line's drift at a fixed vctl at tt (826 ps at -40 C, 804 ps at 27 C, 813 ps at 105 C, a quadratic through the three), relative to the temperature at which the curves were measured. |
+| Temperature | The delay scales with the line's drift at a fixed vctl at tt, a quadratic through three points, relative to the temperature at which the curves were measured. The points are 826 ps at -40 C, 804 ps at 27 C and 813 ps at 105 C, from an earlier line. The present line reads 806.4, 804.6 and 817.8 ps there (Delay line, Temperature), and the model does not carry those yet. |
 | Logic timing | The interface constants of the logic (preset 4, settle 50, lock 16, loss 2 reads, exit 8 and hold release 1 clk_div cycles, 8 reference cycles each). |
 
 ## Parameters and where they come from
 
 | Parameter | Source |
 |---|---|
-| bands (D against vctl) | bench `model`, line levels in every band at the corner, the lock band again at 622 MHz |
+| bands (D against vctl) | bench `model`, line levels at 622 MHz in band 0 and the lock band at the corner (bands 2 and 3 only with `--bands 0,1,2,3`) |
 | pump_up_a, pump_dn_a (per code) | bench `model`, pump deck with vctl held at the lock point |
 | pump_gain_a (g times I_cp), reset_s | bench `model`, PFD and pump at the nominal code with fb_c 20 ps after and 20 ps before ref_c, each PFD input driven as the converters drive it, charge over two cycles; the reset time from the same run |
 | line_tau_s (tau_b) | bench `model`, vbn's settling after the vctl steps of 20 to 150 mV within the lock band in the line run, averaged over each period, one exponential fitted from 80% to 5% of the step, the median of the steps |
 | capacitance_f | bench `model`, a 2 ns up pulse into the filter through an ammeter, charge over the vctl step |
 | droop_v, leakage_a | the hold bench's deck (benches/hold.sp) at the run's temperature, 1 ms |
 | trips | bench `model`, the monitor with vctl ramped up and back down |
-| window_s | the lock sampler bench (84 ps at tt), not fitted |
-| dcc_step_s, dcc_tau_s | the dcc bench at tt (trim step of 2.7 mV on entering standby, about 2 ps; loop time constant about 120 ns), not fitted |
-| drift | the line bench over temperature at tt |
+| window_s | the lock sampler bench (84 ps at tt), not fitted, so every corner uses the tt figure |
+| dcc_step_s, dcc_tau_s | the dcc bench at tt (trim step of 2.7 mV on entering standby, about 2 ps; loop time constant about 120 ns), not fitted, so the relock row never sees the held trim's drift at other corners (up to -2.4 mV at ff, 1.71 V and 105 C, about +25 ps of tap 0; Design review, M7) |
+| drift | the line_temp bench at tt on an earlier line, fixed in the code (Equations, Temperature) |
 
 ## Bench `model`
 
@@ -86,11 +86,11 @@ It prints bandwidth_mhz (nominal pump code 01) and relock_ns, and the fitted par
 
 ## Relock
 
-relock_ns starts from lock at the lock point, moves vctl by the droop measured over 1 ms of hold, and then follows the standby exit of the logic: line_en rises with hold still high, pfd_en rises 8 clk_div cycles later (the PFD arms on the next falling edge of ref_c), hold falls one clk_div cycle after that, and the loop tracks. The figure runs from the release of standby to the last cycle outside 5 ps, and never ends before the exit waits, because the line's edges mean nothing until then. With a droop of a few mV, relock is the 72 cycles of the waits, about 117 ns at 622 MHz.
+relock_ns starts from lock at the lock point, moves vctl by the droop measured over 1 ms of hold, and then follows the standby exit of the logic: line_en rises with hold still high, pfd_en rises 8 clk_div cycles later (the PFD arms on the next falling edge of ref_c), hold falls one clk_div cycle after that, and the loop tracks. The figure runs from the release of standby to the last cycle outside 5 ps, and never ends before the exit waits, because the line's edges mean nothing until then. With a droop of a few mV, relock is set by the waits alone: 73 reference periods from the release of standby, of which 72 are the exit waits, or 117.4 ns at 622 MHz. The figure therefore reads the same at every corner, and it carries the dcc's typical step and time constant, not the corner's.
 
 ## Comparison with the transistor loop
 
-`model.model_error_pct(parameters, errors, band)` gives loop.model_error_pct. The loop bench passes the per-cycle errors of the line's mean delay (the mean of its rising and its falling delay, less T/2) from the first cycle after pfd_en rises to the end of the run, and the band it started in. The model's curves are read on the same mean, which leaves out the duty error that the line adds between tap 0 and tap 4. That duty error rings for tens of cycles after a start, by up to 40 ps between the rising and the falling delay at tt and ff, while their mean follows vctl. The transistor errors are taken about the mean of their last 16 cycles (the static phase error) and normalised to their first value. The model starts from the run's own first error, so both start at the same vctl and line gain, and settles to T/2, as it carries no static error. The figure is the rms difference of the two decays over the cycles until the model's decay falls below 5%, as a percentage of the model decay's own rms over them. On synthetic responses with a = 0.049 (tests/test_model.py), transistors with half and double the gain give 43% and 41%, and a model with zero, half, double or reversed gain against the true response gives 87%, 41%, 50% and 99%. A run that never moved, or was still moving at its end (no gain or reversed gain), has no decay and is refused, so the bench fails. `modelbench.measure_and_fit` is the measurement and fit that the loop bench calls first, the same code as bench `model`.
+`model.model_error_pct(parameters, errors, band)` gives loop.model_error_pct. The loop bench passes the per-cycle errors of the line's mean delay (the mean of its rising and its falling delay, less T/2) from the first cycle after pfd_en rises to the end of the run, and the band it started in. The model's curves are read on the same mean, which leaves out the duty error that the line adds between tap 0 and tap 4. That duty error rings for tens of cycles after a start, by up to 40 ps between the rising and the falling delay at tt and ff, while their mean follows vctl. The transistor errors are taken about the mean of their last 16 cycles (the static phase error) and normalised to their first value. The model starts from the run's own first error, so both start at the same vctl and line gain, and settles to T/2, as it carries no static error. The figure is the rms difference of the two decays over the cycles until the model's decay falls below 5%, as a percentage of the model decay's own rms over them. On synthetic responses with a = 0.049 (tests/test_model.py), transistors with half and double the gain give 43% and 41%, and a model with zero, half, double or reversed gain against the true response gives 87%, 41%, 50% and 99%. A run that never moved, or was still moving at its end (no gain or reversed gain), has no decay and is refused, so the loop bench prints no model_error_pct and the row model_agreement fails. `modelbench.measure_and_fit` is the measurement and fit that the loop bench calls first, the same code as bench `model`.
 
 ### What the difference was made of
 
@@ -126,7 +126,9 @@ The clean-clone CI run of commit cea94ea, with the pump gain, the bias lag and t
 
 At 105 C the DC current at the nominal code is higher (189 uA at tt and 240 uA at ff, against 156 uA at 27 C and -40 C), and the gain is 1.44 and 1.49 times it, against 1.38 to 1.39 times in the other columns. The loop is run at the corners' own temperatures, so only the first, third and fourth columns meet a loop run. The tables below are from before the pump gain and the bias lag.
 
-Figures of bench `model` on the present line, fitted to schematic benches, from `signoff sim signoff/kaytap.toml model --corner C -j 1` (runs cpu-model-tt3, cpu-model-ss4, cpu-model-ff3 with `--at temp=-40` and cpu-model-ff105 with `--at temp=105`), one run at a time on a machine shared with other runs. The CI column is the clean-clone CI run of `signoff run signoff/kaytap.toml`, with the bench's earlier form of separate coarse and lock runs.
+### Earlier forms of the bench
+
+Figures of bench `model` before the pump gain and the bias lag, on the line with the replica's 2 Iu floor, fitted to schematic benches, from `signoff sim signoff/kaytap.toml model --corner C -j 1` (runs cpu-model-tt3, cpu-model-ss4, cpu-model-ff3 with `--at temp=-40` and cpu-model-ff105 with `--at temp=105`), one run at a time on a machine shared with other runs. The CI column is the clean-clone CI run of `signoff run signoff/kaytap.toml`, with the bench's earlier form of separate coarse and lock runs.
 
 | Figure | tt, 27 C | tt, 105 C | ss, 105 C | ff, -40 C | ff, 105 C |
 |---|---|---|---|---|---|
@@ -143,7 +145,7 @@ The CPU time of the earlier form at ff and -40 C, from the same command on the s
 
 K_DL moves with the way the pair is reached, because the line creeps for tens of cycles after a step. At tt and 105 C the earlier form reached the upper pair level by a 162 mV step from 1.08 V and read -0.75 ns/V. The present form reached it by a 10 mV step and read -0.69 ns/V, and its readings put the slope across the earlier pair's levels (0.838 and 0.918 V) at -0.69 ns/V as well, so the 9% is the settling of the earlier upper level, not the pair's place. At ff and -40 C the earlier form's lower fine level never settled (28 ps from cycle to cycle), so its K_DL was the slope of a 123 mV segment. Near the lock point there the line's rising and falling delays ring by about 60 ps with a period of 8 to 9 cycles and their mean by about 15 ps, so five read cycles leave K_DL uncertain by some 15%. A run of an earlier version of the present form read -0.92 ns/V there (3.86 MHz, run cpu-model-ff1), and the lower pair level and the slow-side level ran to their most cycles, which is why this corner takes past 400 s.
 
-relock_ns is the 72 cycles of the exit waits at every corner, because the held filter droops by only a few mV over 1 ms at 105 C. With the pump's longer largest step the pump currents, filter capacitance and trips stay within 0.3% of the earlier form's at ff and -40 C, and reset_ps reads 88.3 against 91.4 ps.
+relock_ns is set by the exit waits at every corner, because the held filter droops by only a few mV over 1 ms at 105 C. With the pump's longer largest step the pump currents, filter capacitance and trips stay within 0.3% of the earlier form's at ff and -40 C, and reset_ps reads 88.3 against 91.4 ps.
 
 The table below is from the bench's earlier form on the previous line, which read all four bands at 622, 450, 320 and 240 MHz and counted relock without the exit waits (so relock_ns read one period). It is kept for the band curves and the line's behaviour it records.
 
@@ -169,18 +171,18 @@ Figures of bench `model`, fitted to schematic benches, from `signoff sim signoff
 | line_tap0_duty_error_ps | 10.2 | 54.8 | 70.1 | 7.7 | 60.4 |
 | cpu_s (line, pump, hold) | 801 (756, 42, 3) | 790 (722, 64, 4) | 665 (595, 66, 3) | 1454 (1405, 44, 5) | 892 (848, 40, 4) |
 
-At ff and 105 C the coarse curve of band 1, read at 450 MHz, put the lock point near 0.99 V, while at 622 MHz it lies at 0.874 V, so the fine pair (0.95 and 1.03 V) missed it and K_DL there is the slope of the 0.68 to 0.90 V segment. At tt and 27 C the loop locks in band 0 at 0.743 V, where the band's curve bends over (807 ps at 0.738 V, 835 ps at 0.648 V, against 688 ps at 0.855 V), because the replica's steering pair has nearly stopped steering there. K_DL is the slope of the segment that holds the lock point (0.738 to 0.781 V), and the bandwidth of 2.47 MHz is close to the 2 MHz floor for that reason. At 105 C the same band locks a little higher on the curve, with 1.5 times the slope.
+At ff and 105 C the coarse curve of band 1, read at 450 MHz, put the lock point near 0.99 V, while at 622 MHz it lay at 0.874 V, so the fine pair (0.95 and 1.03 V) missed it and K_DL there was the slope of the 0.68 to 0.90 V segment. On that line the loop locked at tt and 27 C in band 0 at 0.743 V, where the band's curve bent over (807 ps at 0.738 V, 835 ps at 0.648 V, against 688 ps at 0.855 V), because the replica's steering pair had nearly stopped steering there. K_DL was the slope of the segment that held the lock point (0.738 to 0.781 V), and the bandwidth of 2.47 MHz was close to the 2 MHz floor for that reason. At 105 C the same band locked a little higher on the curve, with 1.5 times the slope. This no longer holds. Since the replica's 2 Iu floor, band 0 stops at 775 ps at tt and 734 ps at ff, so the 622 MHz point lies in band 1 there, near the middle of the band's vctl range, and only at ss does it stay in band 0 (Delay line, Swing at the lock point). The table of the form before the pump gain, above, shows it in band 1 at tt and ff and in band 0 at ss.
 
-The droop is a few mV now that the preset switch no longer leaks, so vctl moves the line by about 3 ps over 1 ms at 105 C, and with the dcc's 2 ps step the error never leaves 5 ps after the exit. relock_ns is then one reference period at every corner.
+The droop was a few mV once the preset switch no longer leaked, so vctl moved the line by about 3 ps over 1 ms at 105 C, and with the dcc's 2 ps step the error never left 5 ps after the exit. relock_ns, counted then without the exit waits, was one reference period at every corner.
 
-The band curves are read at a fixed reference period per band (the lock band at 1.608 ns), whereas the line bench reads each point at a period of twice its delay. The delay grows with the period, about 0.14 ps per ps at tt, so the two benches differ by up to 80 ps at the band ends. At tt band 0 gives 519 ps at 1.080 V and 835 ps at 0.648 V here against 471 ps at 1.025 V and 869 ps at 0.675 V in the line bench. At the 622 MHz point the two agree (at ss the model bench puts it in band 0 at 0.812 V with K_DL -1.14 ns/V, the line bench before the merge at 0.781 V with -1.21 ns/V, Delay line, Results).
+The band curves were read at a fixed reference period per band (the lock band at 1.608 ns), as the present form's fit still is, whereas the line bench reads each point at a period of twice its delay. The delay grows with the period, about 0.14 ps per ps at tt, so the two benches differed by up to 80 ps at the band ends. At tt band 0 gave 519 ps at 1.080 V and 835 ps at 0.648 V here against 471 ps at 1.025 V and 869 ps at 0.675 V in the line bench. At the 622 MHz point the two agreed (at ss the model bench puts it in band 0 at 0.812 V with K_DL -1.14 ns/V, the line bench before the merge at 0.781 V with -1.21 ns/V, Delay line, Results).
 
-The slow bands do not give complete curves. At their own periods (3.1 and 4.2 ns) the line's delay wanders by 10 to 40 ps from cycle to cycle at tt and by up to 150 ps at ss, and the settling check rejects most of their levels (6 of 20 levels at tt and 105 C, 9 at ss). Band 0's first level at ss, started from the operating point, was still moving 9 ps after 16 ns. The logic bench's cases file therefore takes its band curves from the line bench.
+The slow bands did not give complete curves. At their own periods (3.1 and 4.2 ns) the line's delay wandered by 10 to 40 ps from cycle to cycle at tt and by up to 150 ps at ss, and the settling check rejected most of their levels (6 of 20 levels at tt and 105 C, 9 at ss). Band 0's first level at ss, started from the operating point, was still moving 9 ps after 16 ns. The logic bench's cases file therefore takes its band curves from the line bench.
 
-The bench's CPU time is over the 8 minutes it should keep to at every corner: 665 s at ss, 801 s at tt, 892 s at ff and 105 C and 1454 s at ff and -40 C, of which the line runs take 595 to 1405 s, the pump deck 40 to 66 s and the hold deck 3 to 5 s. The long periods of bands 2 and 3 cost most, and they are also the ones that give the fewest readings.
+In that form the bench took more than the 8 CPU minutes a corner that it aims at, at every corner: 665 s at ss, 801 s at tt, 892 s at ff and 105 C and 1454 s at ff and -40 C, of which the line runs took 595 to 1405 s, the pump deck 40 to 66 s and the hold deck 3 to 5 s. The long periods of bands 2 and 3 cost most, and they were also the ones that gave the fewest readings. The present form takes 236 to 425 s a corner (Results, CI run of commit cea94ea). Inside the loop bench of the CI run of commit 7095440 the same fit took 500 s at ff (Design review, M8).
 
 ## Planted fault
 
 `tests/faults/pump_mirror_tenth.patch` draws the pump's bias mirror xm11 at a tenth of its width, as a decimal slip would. signoff applies it to a copy and reruns the loop_bandwidth row at every corner. Applied to a scratch copy of the tree and run there with `signoff sim signoff/kaytap.toml model --corner tt --at temp=105 -j 1` (run me-fault2-model-tt105, on the pump with its hold cuts and the model with its pump gain and bias lag), it gave a pump current of 17.72 uA (code 01), a pump gain of 28.6 uA and a bandwidth of 0.47 MHz against 4.36 MHz unpatched (CI run of commit cea94ea), so loop_bandwidth fails its 2 MHz floor. The patch was written again for the pump's present netlist, where xm11 mirrors onto the sampled bias node pbld. The relock row does not catch it: the droop over 1 ms is a few mV, so the line is within 5 ps of lock when the exit waits end, and the pump current never enters the relock figure. In the CI run on a clean clone of commit ab4b79b signoff's faults check caught it, together with the logic fault (2 of 2, 437 s).
 
-`model.recorded_parameters()` is a parameter set typed from the tt run at 105 C above, for benches that need a model without running the blocks. Each band in it holds that run's sound readings.
+`model.recorded_parameters()` is a parameter set typed from the earlier form's run at tt and 105 C (Results, Earlier forms of the bench, last table, on the line before the 2 Iu floor), for benches that need a model without running the blocks. Each band in it holds that run's sound readings, with band 0 holding the 622 MHz point. It carries no pump gain and no bias lag.

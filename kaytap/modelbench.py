@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from kaytap import edges, loop, model
-from kaytap.loopbench import MAX_STEP, NGSPICE_ERROR, ROOT, BenchError, Reference, settings, simulate, write_deck
+from kaytap.ngspice import MAX_STEP, NGSPICE_ERROR, ROOT, BenchError, Reference, settings, simulate, write_deck
 from kaytap.waveforms import read_wrdata
 
 LINE_DECK = ROOT / "benches" / "model_line.sp"
@@ -624,7 +624,7 @@ def fit(bands, blocks, hold, temperature, vdd, bias_tau=0.0):
 
 
 def measure_and_fit(values, folder, timeout=1800, fit_bands=FIT_BANDS):
-    """Run the model's block decks at the corner in values (from loopbench.settings) and fit the Parameters.
+    """Run the model's block decks at the corner in values (from ngspice.settings) and fit the Parameters.
 
     Returns (parameters, figures), figures being the measured and fitted values to print.
     """

@@ -67,7 +67,7 @@ def test_other_reference_frequency(tmp_path):
 
 
 def test_reference_source_is_a_steady_clock():
-    from kaytap.loopbench import Reference
+    from kaytap.ngspice import Reference
 
     reference = Reference(cycles=10)
     edges = reference.rising_edges()
@@ -123,7 +123,8 @@ def test_swapped_clock_reads_as_a_large_spacing_error(tmp_path):
 
 
 def test_start_check():
-    from kaytap.loopbench import BenchError, check_start
+    from kaytap.loopbench import check_start
+    from kaytap.ngspice import BenchError
 
     check_start({"initial_vctl_v": 0.902, "initial_error_ps": 48.0}, 0.9)
     with pytest.raises(BenchError, match="vctl"):
@@ -189,12 +190,12 @@ def test_missing_model_prints_no_comparison(monkeypatch):
 
 
 def test_own_body_drops_supplied_lines_and_resolves_bench_includes(tmp_path):
-    from kaytap import loopbench
+    from kaytap import ngspice
 
     (tmp_path / "drivers.sp").write_text("* drivers\n")
     body = ("\n.lib /opt/pdk/x.lib tt\n.include ../spice/bias_core.sp\n.param vdd=1.8\n"
             ".include drivers.sp\n.include ref.pwl.sp\n.param vstart=0.8\nxa a b c\n")
-    text = loopbench.own_body(body, tmp_path)
+    text = ngspice.own_body(body, tmp_path)
     assert ".lib" not in text and "bias_core" not in text and "vdd=1.8" not in text
     assert f'.include "{(tmp_path / "drivers.sp").resolve()}"' in text
     # a file of the run folder stays relative

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from kaytap import model, modelbench
-from kaytap.loopbench import BenchError
+from kaytap.ngspice import BenchError
 
 PERIOD = 1 / 622e6
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
@@ -168,7 +168,7 @@ def test_band_frequencies_keep_the_slow_ends_paired():
 
 
 def test_hold_deck_takes_the_run_netlist(tmp_path):
-    from kaytap.loopbench import Reference, write_deck
+    from kaytap.ngspice import Reference, write_deck
 
     deck = tmp_path / "hold.sp"
     deck.write_text("hold: title\n.lib /kit/sky130.lib.spice tt\n.include ../spice/charge_pump.sp\n"
@@ -184,7 +184,7 @@ def test_hold_deck_takes_the_run_netlist(tmp_path):
 
 
 def test_hold_deck_resolves_its_bench_include():
-    from kaytap.loopbench import own_body
+    from kaytap.ngspice import own_body
 
     body = own_body(modelbench.HOLD_DECK.read_text(), modelbench.HOLD_DECK.parent)
     assert "../spice" not in body and ".lib" not in body
@@ -308,6 +308,16 @@ def test_gain_window_lies_between_pulses():
     assert float(values["gain_from"]) == pytest.approx(2e-9 + 7 * PERIOD)
     assert float(values["gain_to"]) == pytest.approx(2e-9 + 9 * PERIOD)
     assert float(values["gain_cycles"]) == 2 and float(values["gain_skew"]) == pytest.approx(20e-12)
+
+
+def test_model_bench_runs_without_the_loop_bench():
+    import subprocess
+    import sys
+
+    script = "import sys, kaytap.modelbench; sys.exit('kaytap.loopbench' in sys.modules)"
+    done = subprocess.run([sys.executable, "-c", script], cwd=modelbench.ROOT, capture_output=True, text=True,
+                          timeout=60)
+    assert done.returncode == 0, done.stderr
 
 
 def test_bench_refuses_to_run_outside_signoff(monkeypatch, capsys):

@@ -158,28 +158,38 @@ def trip_window(vdd):
     return tuple(fraction * vdd + sign * TRIP_OFFSET for fraction, sign in zip(TRIP_FRACTIONS, (1, -1)))
 
 
-def find_start(values, folder, timeout):
+def find_start(values, folder, timeout, reference=Reference()):
     """Band and vctl that put the line LOCK_OFFSET slow of lock at this corner, from an open-loop run.
 
     The line, its bias and its tap loads run open loop with vctl ramped across the window in
-    every band. This stands in for the band search of the logic, which is not part of the run.
-    Returns the band, the start vctl, the lock vctl and the CPU seconds.
+    every band, clocked at the frequency and duty of the run's reference. This stands in for the
+    band search of the logic, which is not part of the run. A band whose taps give too few edges
+    at this period (tap 4 of a slow band near the top of the frequency range) is left out and
+    named on stderr, so that another band can serve. A missing or truncated band file still
+    ends the bench. Returns the band, the start vctl, the lock vctl and the CPU seconds.
     """
     vdd = values["SIGNOFF_VDD"]
-    reference = Reference(cycles=START_CYCLES)
+    reference = Reference(frequency=reference.frequency, duty=reference.duty, cycles=START_CYCLES)
     deck = write_deck(folder, START_DECK, values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"],
                       values["SIGNOFF_CORNER"], reference, vdd, name="line_start.sp")
     for band in range(BANDS):
         (folder / f"start_band{band}.dat").unlink(missing_ok=True)
     _, cpu = simulate(deck, timeout)
 
-    curves = {}
+    curves, left_out = {}, []
+    settle_time = START_SETTLE_CYCLES * reference.period
     for band in range(BANDS):
         data = read_wrdata(folder / f"start_band{band}.dat", TAP0 + TAP4 + ("control",),
                            min_rows=MIN_POINTS_PER_CYCLE * reference.cycles, end_time=reference.stop_time,
                            end_tolerance=reference.end_tolerance)
-        curves[band] = start.delay_curve(data["time"], *(data[name] for name in TAP0 + TAP4), data["control"],
-                                         settle_time=START_SETTLE_CYCLES * reference.period)
+        try:
+            curves[band] = start.delay_curve(data["time"], *(data[name] for name in TAP0 + TAP4), data["control"],
+                                             settle_time=settle_time, hysteresis=TAP_HYSTERESIS)
+        except (edges.EdgeError, start.StartError) as error:
+            left_out.append(f"band {band} ({error})")
+    if left_out:
+        print(f"loopbench: the start search leaves out {'; '.join(left_out)} at "
+              f"{reference.frequency / 1e6:g} MHz", file=sys.stderr)
     band, vctl, lock_vctl = start.choose(curves, reference.period / 2, LOCK_OFFSET, trip_window(vdd))
     return band, vctl, lock_vctl, cpu
 
@@ -241,7 +251,7 @@ def run(arguments):
             print(f"loopbench: {missing}, so the bench searches its own", file=sys.stderr)
             parameters = None
     if not arguments.start_point and parameters is None:
-        band, start_vctl, lock_vctl, timings["start_cpu_s"] = find_start(values, folder, arguments.timeout)
+        band, start_vctl, lock_vctl, timings["start_cpu_s"] = find_start(values, folder, arguments.timeout, reference)
     if band is not None:
         write_start(folder, corner, band, start_vctl)
 

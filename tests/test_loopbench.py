@@ -4,6 +4,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -135,7 +136,7 @@ def test_start_check():
 
 
 
-def run_standin(tmp_path, monkeypatch):
+def run_standin(tmp_path, monkeypatch, extra=()):
     """Runs the loop bench on the stand-in deck as signoff would at tt, and returns its exit code."""
     from kaytap import loopbench
 
@@ -144,7 +145,7 @@ def run_standin(tmp_path, monkeypatch):
     for name, value in (("SIGNOFF_HEADER", tmp_path / "header.spice"), ("SIGNOFF_NETLIST", tmp_path / "cells.spice"),
                         ("SIGNOFF_DIR", tmp_path / "run"), ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_CORNER", "tt")):
         monkeypatch.setenv(name, str(value))
-    return loopbench.main(["--deck", str(CASES / "loop_standin.sp"), "--cycles", "80"])
+    return loopbench.main(["--deck", str(CASES / "loop_standin.sp"), "--cycles", "80", *extra])
 
 def test_model_hook_sets_the_start_and_prints_the_comparison(tmp_path, monkeypatch, capsys):
     from types import SimpleNamespace
@@ -252,7 +253,7 @@ def fit_that_raises(monkeypatch, error, find_start):
 
 def test_fault_in_the_fit_code_fails_the_bench(tmp_path, monkeypatch, capsys):
     # only the fit's own failures fall back on the search; any other error ends the run
-    def find_start(values, folder, timeout):
+    def find_start(values, folder, timeout, reference):
         raise AssertionError("no fallback on a fault in the code")
 
     fit_that_raises(monkeypatch, ValueError("operands could not be broadcast together"), find_start)
@@ -263,13 +264,87 @@ def test_fault_in_the_fit_code_fails_the_bench(tmp_path, monkeypatch, capsys):
 def test_failed_fit_falls_back_on_the_own_search(tmp_path, monkeypatch, capsys):
     from kaytap import loopbench
 
-    def find_start(values, folder, timeout):
+    searched = []
+
+    def find_start(values, folder, timeout, reference):
+        searched.append(reference)
         return 0, 0.9, 0.95, 7.0
 
     fit_that_raises(monkeypatch, loopbench.BenchError("coarse curves: no band reaches 803.9 ps between the monitor's "
                                                       "trips"), find_start)
-    assert run_standin(tmp_path, monkeypatch) == 0
+    assert run_standin(tmp_path, monkeypatch, ["--frequency", "700e6", "--duty", "0.48"]) == 0
+    assert [(reference.frequency, reference.duty) for reference in searched] == [(700e6, 0.48)]
     captured = capsys.readouterr()
     assert "start_cpu_s = 7.00" in captured.out and "model_cpu_s" not in captured.out
     assert "model_error_pct" not in captured.out and "phase_error_ps = " in captured.out
     assert "the model's fit gave no start (coarse curves" in captured.err
+
+
+def band_delay(at_middle, slope=1e-9, middle=0.855):
+    """Open-loop delay of a band, falling by slope (s/V) through at_middle at vctl middle."""
+    return lambda vctl: at_middle + slope * (middle - vctl)
+
+
+def start_search(tmp_path, monkeypatch, delays, frequency=622e6, files=4):
+    """Runs find_start on stand-in band files: band b's tap 4 follows tap 0 by delays[b](vctl),
+    and stays flat where delays[b] is None. The stand-in takes the period from ref.pwl.sp and
+    ramps vctl as the start deck does. Returns find_start's answer and the period it was run at."""
+    from kaytap import loopbench
+
+    def simulate(deck, timeout):
+        text = (deck.parent / "ref.pwl.sp").read_text()
+        period = float(re.search(r"loop_period=(\S+)", text).group(1))
+        stop = float(re.search(r"loop_tstop=(\S+)", text).group(1))
+        time = np.arange(0, stop + period / 200, period / 100)
+        control = np.interp(time, [0, 15 * period, stop], [1.08, 1.08, 0.63])
+        tap0 = 0.3 * np.sin(2 * np.pi * time / period)
+        for band in range(files):
+            if delays[band] is None:
+                tap4 = np.zeros_like(time)
+            else:
+                tap4 = 0.3 * np.sin(2 * np.pi * (time - delays[band](control)) / period)
+            columns = np.column_stack([time, 0.9 + tap0 / 2, 0.9 - tap0 / 2, 0.9 + tap4 / 2, 0.9 - tap4 / 2, control])
+            np.savetxt(deck.parent / f"start_band{band}.dat", columns, header="time tap0p tap0n tap4p tap4n control",
+                       comments="")
+        return "", 1.5
+
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    values = {"SIGNOFF_VDD": 1.8, "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+              "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_CORNER": "tt"}
+    monkeypatch.setattr(loopbench, "simulate", simulate)
+    found = loopbench.find_start(values, tmp_path, 60, loopbench.Reference(frequency=frequency))
+    text = (tmp_path / "ref.pwl.sp").read_text()
+    return found, float(re.search(r"loop_period=(\S+)", text).group(1))
+
+
+# band 0 holds 804 ps at the window's middle, band 2 holds 1111 ps there, and band 1 reads 1.2
+# times band 0; band 3 passes no edge to tap 4
+BANDS_OF_THE_SEARCH = (band_delay(804e-12), band_delay(965e-12, 1.2e-9), band_delay(1111e-12, 1.2e-9), None)
+
+
+@pytest.mark.parametrize("frequency, band", [(622e6, 0), (450e6, 2)])
+def test_start_search_runs_at_the_run_frequency(tmp_path, monkeypatch, capsys, frequency, band):
+    (found_band, start_vctl, lock_vctl, cpu), period = start_search(tmp_path, monkeypatch, BANDS_OF_THE_SEARCH,
+                                                                    frequency)
+    assert period == pytest.approx(1 / frequency, rel=1e-6)
+    assert found_band == band
+    assert lock_vctl == pytest.approx(0.855, abs=0.02)
+    # 50 ps slow of lock lies 50 mV (band 0) or 42 mV (band 2) below it
+    assert lock_vctl - start_vctl == pytest.approx(50e-3 if band == 0 else 50e-3 / 1.2, abs=5e-3)
+    assert cpu == 1.5
+    assert "leaves out band 3 (tap 4 rising: 0 edges" in capsys.readouterr().err
+
+
+def test_start_search_fails_where_no_band_serves(tmp_path, monkeypatch):
+    from kaytap.start import StartError
+
+    with pytest.raises(StartError, match="no band reaches"):
+        start_search(tmp_path, monkeypatch, (None, None, BANDS_OF_THE_SEARCH[2], None))
+
+
+def test_start_search_fails_on_a_missing_band_file(tmp_path, monkeypatch):
+    from kaytap.waveforms import WaveformError
+
+    with pytest.raises(WaveformError, match="start_band3.dat: no such waveform file"):
+        start_search(tmp_path, monkeypatch, BANDS_OF_THE_SEARCH, files=3)

@@ -128,14 +128,6 @@ def average_power(time, vdd, idd, start, stop):
     return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(points)) / (stop - start))
 
 
-def worst(values):
-    """The value of largest magnitude, keeping its sign."""
-    values = list(values)
-    if not values:
-        raise LoopError("no values to pick the worst of")
-    return max(values, key=abs)
-
-
 def spacing_errors(clocks, period, start, stop):
     """Mean spacing of each sampling clock to the next, less T/4, over the cycles from start to stop.
 

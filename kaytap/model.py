@@ -431,31 +431,3 @@ def model_error_pct(parameters, errors_s, band=None, pump_code=NOMINAL_PUMP_CODE
     measured, _ = transistor_decay(errors_s, final_cycles, final_error_s=final_error_s)
     predicted = normalised_decay(parameters, float(errors_s[0]), measured.size, band=band, pump_code=pump_code)
     return decay_difference_pct(predicted, measured)
-
-
-def recorded_parameters():
-    """A parameter set typed from bench model at tt and 105 C (schematic), for benches that need
-    one without running the blocks. Each band holds the run's sound readings: band 0 its levels at
-    622 MHz with the lock run's pair, bands 1 to 3 theirs at 450, 320 and 240 MHz."""
-    bands = (
-        ((0.648, 0.6708, 0.7508, 0.855, 1.08), (847.22e-12, 845.30e-12, 805.42e-12, 704.41e-12, 539.05e-12)),
-        ((0.648, 0.738, 0.855, 1.08), (1211.53e-12, 1153.84e-12, 1006.52e-12, 738.67e-12)),
-        ((0.648, 0.855), (1724.17e-12, 1435.98e-12)),
-        ((0.648, 0.738), (2345.26e-12, 2251.96e-12)),
-    )
-    droop = -3.2659e-3
-    capacitance = 4.15202e-12
-    return Parameters(
-        bands=tuple(Band(vctl, delay) for vctl, delay in bands),
-        temperature_c=105.0,
-        trip_low_v=0.652995,
-        trip_high_v=1.04894,
-        search_low_v=0.691831,
-        search_high_v=1.00994,
-        pump_up_a=(126.335e-6, 189.522e-6, 251.852e-6, 314.741e-6),
-        pump_dn_a=(126.344e-6, 189.575e-6, 252.0e-6, 315.789e-6),
-        reset_s=118.19e-12,
-        capacitance_f=capacitance,
-        droop_v=droop,
-        leakage_a=-droop * capacitance / 1e-3,
-    )

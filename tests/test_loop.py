@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from kaytap.loop import (LoopError, average_power, control_drift, cycle_delay_errors, cycle_errors, locked, output_spacing, phase_error,
-                         settle_index, spacing_errors, worst)
+from kaytap.loop import (LoopError, average_power, control_drift, cycle_delay_errors, cycle_errors, locked, output_spacing,
+                         phase_error, settle_index, spacing_errors)
 
 PERIOD = 1 / 622e6
 
@@ -111,15 +111,6 @@ def test_average_power_weights_by_time():
     assert average_power(time, vdd, current, 0, 4e-9) == pytest.approx(1.8e-3)
     with pytest.raises(LoopError):
         average_power(time, vdd, current, 8e-9, 12e-9)
-
-
-def test_worst_in_both_orders():
-    assert worst([3.0, -7.0]) == -7.0
-    assert worst([-7.0, 3.0]) == -7.0
-    assert worst([2.0, 9.0]) == 9.0
-    assert worst([9.0, 2.0]) == 9.0
-    with pytest.raises(LoopError):
-        worst([])
 
 
 def test_control_drift():

@@ -308,11 +308,3 @@ def test_comparison_refuses_short_or_flat_runs():
 def test_timing_constants_match_the_logic():
     assert (model.PRESET_CYCLES, model.SETTLE_CYCLES, model.LOCK_CYCLES, model.LOSS_READS, model.EXIT_CYCLES,
             model.HOLD_RELEASE_CYCLES, model.DIVIDE) == (4, 50, 16, 2, 8, 1, 8)
-
-
-def test_recorded_parameters_lock_in_band_0():
-    p = model.recorded_parameters()
-    band, vctl = model.lock_point(p)
-    assert band == 0 and p.search_low_v < vctl < p.search_high_v
-    assert all(curve is not None for curve in p.bands)
-    assert model.relock_ns(p) < 1000

@@ -348,3 +348,48 @@ def test_start_search_fails_on_a_missing_band_file(tmp_path, monkeypatch):
 
     with pytest.raises(WaveformError, match="start_band3.dat: no such waveform file"):
         start_search(tmp_path, monkeypatch, BANDS_OF_THE_SEARCH, files=3)
+
+
+def loop_data(offset, control=lambda time: np.full(time.shape, 0.9), current=10e-3, cycles=80, frequency=622e6):
+    """Columns of loop.dat for a line offset seconds slow of lock (fast where negative), with
+    vctl from control(time), idd current and the sampling clocks a quarter period apart."""
+    period = 1 / frequency
+    time = np.arange(0, (cycles + 1) * period, period / 200)
+    tap0 = 0.3 * np.sin(2 * np.pi * time / period)
+    tap4 = 0.3 * np.sin(2 * np.pi * (time - period / 2 - offset) / period)
+    data = {"time": time, "tap0p": 0.9 + tap0 / 2, "tap0n": 0.9 - tap0 / 2, "tap4p": 0.9 + tap4 / 2,
+            "tap4n": 0.9 - tap4 / 2, "vdd": np.full(time.shape, 1.8), "idd": np.full(time.shape, current),
+            "vctl": control(time)}
+    for index in range(4):
+        data[f"clk_sample{index}"] = 0.9 + 0.9 * np.sin(2 * np.pi * (time - index * period / 4) / period)
+    return data
+
+
+@pytest.mark.parametrize("offset", [12e-12, -12e-12])
+def test_measure_keeps_the_sign_of_the_start_error(offset):
+    from kaytap import loopbench
+
+    figures, *_ = loopbench.measure(loop_data(offset), loopbench.Reference(cycles=80), 1.8)
+    assert figures["initial_error_ps"] == pytest.approx(offset * 1e12, abs=0.3)
+    assert figures["phase_error_ps"] == pytest.approx(12, abs=0.3)
+    assert figures["power_mw"] == pytest.approx(18, rel=1e-3)
+    assert figures["locked"] == 1
+
+
+def test_flat_errors_with_a_moving_vctl_do_not_read_locked():
+    from kaytap import loop, loopbench
+
+    period = 1 / 622e6
+    # vctl falls 0.25 mV a cycle while the error stays flat, as where the line cannot follow vctl
+    ramp = lambda time: 0.9 - 0.25e-3 * time / period
+    figures, _, errors, control, _ = loopbench.measure(loop_data(3e-12, ramp), loopbench.Reference(cycles=80), 1.8)
+    assert loop.locked(errors) == 1
+    assert figures["vctl_drift_mv"] == pytest.approx(4.75, abs=0.3)
+    assert figures["locked"] == 0
+
+
+def test_negative_supply_power_is_refused():
+    from kaytap import loopbench
+
+    with pytest.raises(loopbench.BenchError, match="negative supply power"):
+        loopbench.measure(loop_data(12e-12, current=-10e-3), loopbench.Reference(cycles=80), 1.8)

@@ -10,12 +10,13 @@ PERIOD = 1 / 622e6
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
 
 
-def taps(time, rising_at, falling_at=None, swap=False, period=PERIOD):
+def taps(time, rising_at, falling_at=None, swap=False, period=PERIOD, high_time=None):
     """Differential tap 0 and tap 4 with 40 ps edges, tap 4 following tap 0's rising edges by
-    rising_at(edge time) and its falling edges by falling_at(edge time)."""
+    rising_at(edge time) and its falling edges by falling_at(edge time). Tap 0 is high for
+    high_time, half a period unless given."""
     falling_at = rising_at if falling_at is None else falling_at
     rises = np.arange(period / 4, time[-1], period)
-    falls = rises + period / 2
+    falls = rises + (period / 2 if high_time is None else high_time)
 
     def square(up, down):
         edge_times = np.sort(np.concatenate([up, down]))
@@ -70,6 +71,19 @@ def test_duty_error_cancels_in_the_mean():
     data, spans = level_run([1.0, 0.8], [600e-12, 800e-12], split=[60e-12, -60e-12])
     assert [point[1] for point in points(modelbench.level_delays(data, spans, PERIOD))] == pytest.approx(
         [600e-12, 800e-12], abs=1e-12)
+
+
+@pytest.mark.parametrize("excess", [30e-12, -30e-12])
+def test_tap0_duty_error_keeps_its_sign(excess):
+    levels = [1.0, 0.8]
+    spans = schedule(levels, PERIOD)
+    time = np.arange(0, spans[-1][1], PERIOD / 400)
+    data = taps(time, lambda t: np.full(t.shape, 700e-12), high_time=PERIOD / 2 + excess)
+    data["control"] = np.where(time < spans[1][0], levels[0], levels[1])
+    data["bias"] = np.zeros_like(time)
+    results = modelbench.level_delays(data, spans, PERIOD)
+    assert [point[3] for point in points(results)] == pytest.approx([excess, excess], abs=0.5e-12)
+    assert [point[1] for point in points(results)] == pytest.approx([700e-12, 700e-12], abs=1e-12)
 
 
 def test_slower_reference_reads_long_delays():
@@ -151,6 +165,19 @@ def test_make_band_in_either_order():
     assert forward == backward
     assert forward.vctl_v == (0.67, 0.86, 1.05)
     assert modelbench.make_band([None, (0.86, 800e-12, 0)]) is None
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_line_figures_pick_the_worst_in_either_order(order):
+    # the larger drift, the larger duty error (negative here) and the larger spread lie in different levels
+    readings = [(0, 622e6, 1.0, (1.0, 600e-12, 1e-12, -5e-12, 4e-12), "", "curve"),
+                (0, 622e6, 0.9, (0.9, 700e-12, 3e-12, 2e-12, 1e-12), "", "curve"),
+                (0, 622e6, 0.8, None, "tap 4 swings 20 mV pp", "curve")][::order]
+    figures = modelbench.line_figures(readings)
+    assert figures["line_settling_ps"] == pytest.approx(3)
+    assert figures["line_tap0_duty_error_ps"] == pytest.approx(5)
+    assert figures["line_wander_ps"] == pytest.approx(4)
+    assert (figures["line_levels"], figures["line_levels_rejected"]) == (3, 1)
 
 
 def test_make_band_refuses_a_rising_curve():

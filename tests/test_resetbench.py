@@ -1,8 +1,11 @@
 import shutil
+import subprocess
 
 import pytest
 
 from kaytap import resetbench, rtl
+
+FAULT = rtl.ROOT / "tests" / "faults" / "reset_pump_code.patch"
 
 LOG = """sample assert at 2000 ps: 0 unknown, outputs 0101
 sample reset at 10000 ps: 0 unknown, outputs 0101
@@ -43,12 +46,11 @@ def test_clean_logic_has_no_unknown_bit(tmp_path):
 def test_a_flop_without_reset_is_caught(tmp_path):
     copy = tmp_path / "copy"
     shutil.copytree(rtl.ROOT / "rtl", copy / "rtl")
-    registers = copy / "rtl" / "registers.sv"
-    text = registers.read_text()
-    assert "      pump_code <= 2'd1;\n" in text
-    registers.write_text(text.replace("      pump_code <= 2'd1;\n", "", 1))
+    subprocess.run([rtl.tool("patch"), "--batch", "--forward", "-p1", "-d", str(copy), "-i", str(FAULT)], check=True,
+                   capture_output=True, timeout=60)
+    assert (copy / "rtl" / "registers.sv").read_text() != (rtl.ROOT / "rtl" / "registers.sv").read_text()
     unknown, _ = resetbench.parse(resetbench.run(tmp_path / "work", root=copy))
-    assert unknown >= 2
+    assert unknown >= 4
 
 
 def test_missing_simulator_fails(tmp_path, monkeypatch):

@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from kaytap import edges, loop, model
-from kaytap.ngspice import MAX_STEP, NGSPICE_ERROR, ROOT, BenchError, Reference, settings, simulate, write_deck
+from kaytap.ngspice import NGSPICE_ERROR, ROOT, BenchError, Reference, settings, simulate, write_deck
 from kaytap.waveforms import read_wrdata
 
 LINE_DECK = ROOT / "benches" / "model_line.sp"
@@ -344,7 +344,7 @@ class LineRun:
 
     def _run_to(self, stop, commands):
         if self.time == 0.0:
-            commands += [f"stop when time > {stop:.6e}", f"tran {self.period / 50:.6e} {self.reference.stop_time:.6e} 0 {MAX_STEP:.3e}"]
+            commands += [f"stop when time > {stop:.6e}", f"tran {self.period / 50:.6e} {self.reference.stop_time:.6e} 0 {self.reference.max_step:.3e}"]
         else:
             commands += ["delete all", f"stop when time > {stop:.6e}", "resume"]
         self.session.send(*commands)

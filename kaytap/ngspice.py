@@ -16,7 +16,9 @@ POINTS_PER_CYCLE = 200
 
 # Steps above about 30 ps leave a few ps of error on every crossing, which the stages' input
 # coupling integrates into a wander of the line's duty and delay (delay line notes, Duty at the
-# lock point), so every loop, start and model deck steps at most this
+# lock point), so every loop, start and model deck steps at most T/80 (20 ps at 622 MHz). Slower
+# references keep 20 ps, the largest step that was checked against finer ones.
+STEPS_PER_PERIOD = 80
 MAX_STEP = 20e-12
 
 # ngspice's last point can miss tstop by the rounding of its steps, so the data may end
@@ -67,6 +69,10 @@ class Reference:
     def stop_time(self):
         return (self.cycles + 1) * self.period
 
+    @property
+    def max_step(self):
+        return min(self.period / STEPS_PER_PERIOD, MAX_STEP)
+
     def rising_edges(self):
         """Start of each rising ramp."""
         cycles = np.arange(1, self.cycles + 1)
@@ -87,7 +93,7 @@ class Reference:
             f".param loop_period={self.period:.6e} loop_step_time={self.step_time:.6e}",
             f"+ loop_arm_time={self.arm_time:.6e}",
             f"+ loop_tstop={self.stop_time:.6e} loop_tstep={self.period / POINTS_PER_CYCLE:.6e}",
-            f"+ loop_max_step={MAX_STEP:.6e}",
+            f"+ loop_max_step={self.max_step:.6e}",
             *(f".csparam {name}={{{name}}}" for name in ("loop_period", "loop_step_time", "loop_tstop", "loop_tstep",
                                                           "loop_max_step")),
             "vref ref_source 0 pwl(",

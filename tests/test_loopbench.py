@@ -80,6 +80,16 @@ def test_reference_source_is_a_steady_clock():
     assert [time for time, _ in points] == sorted(time for time, _ in points)
 
 
+@pytest.mark.parametrize("frequency, step", [(622e6, 20e-12), (1e9, 12.5e-12), (800e6, 15.625e-12), (450e6, 20e-12)])
+def test_maximum_step_follows_the_period(frequency, step):
+    from kaytap.ngspice import Reference
+
+    reference = Reference(frequency=frequency, cycles=4)
+    assert reference.max_step == pytest.approx(step, rel=1e-9)
+    written = re.search(r"loop_max_step=(\S+)", reference.source(1.8)).group(1)
+    assert float(written) == pytest.approx(step, rel=1e-6)
+
+
 def test_ngspice_error_fails_the_bench(tmp_path):
     done, figures = run_bench(tmp_path, CASES / "loop_error.sp")
     assert done.returncode != 0

@@ -457,6 +457,34 @@ def test_unsettled_pair_level_falls_back_on_the_other_levels(monkeypatch, tmp_pa
     assert "the curve falls back on its other levels" in capsys.readouterr().err
 
 
+@pytest.mark.parametrize("frequency, step", [(622e6, 20e-12), (1e9, 12.5e-12), (240e6, 20e-12)])
+def test_line_run_steps_as_the_loop_decks_do(monkeypatch, tmp_path, frequency, step):
+    sent = []
+
+    class FakeSession:
+        def __init__(self, deck, timeout):
+            pass
+
+        def send(self, *commands):
+            sent.extend(commands)
+            return []
+
+    def read_wrdata(path, names):
+        return {"time": np.array([0.0, 1.0]), **{name: np.zeros(2) for name in names}}
+
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    monkeypatch.setattr(modelbench, "Session", FakeSession)
+    monkeypatch.setattr(modelbench, "read_wrdata", read_wrdata)
+    values = {"SIGNOFF_VDD": 1.8, "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+              "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_CORNER": "tt"}
+    run = modelbench.LineRun(values, tmp_path, frequency, "model_line", 60)
+    run._run_to(10 / frequency, [])
+    tran = [command.split() for command in sent if command.startswith("tran ")]
+    assert len(tran) == 1 and float(tran[0][-1]) == pytest.approx(step, rel=1e-3)
+    assert float(tran[0][-1]) == pytest.approx(run.reference.max_step, rel=1e-3)
+
+
 def test_session_stops_alters_and_resumes(tmp_path):
     import shutil
 

@@ -4,18 +4,19 @@ import numpy as np
 import pytest
 
 from kaytap import model, modelbench
-from kaytap.loopbench import BenchError
+from kaytap.ngspice import BenchError
 
 PERIOD = 1 / 622e6
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
 
 
-def taps(time, rising_at, falling_at=None, swap=False, period=PERIOD):
+def taps(time, rising_at, falling_at=None, swap=False, period=PERIOD, high_time=None):
     """Differential tap 0 and tap 4 with 40 ps edges, tap 4 following tap 0's rising edges by
-    rising_at(edge time) and its falling edges by falling_at(edge time)."""
+    rising_at(edge time) and its falling edges by falling_at(edge time). Tap 0 is high for
+    high_time, half a period unless given."""
     falling_at = rising_at if falling_at is None else falling_at
     rises = np.arange(period / 4, time[-1], period)
-    falls = rises + period / 2
+    falls = rises + (period / 2 if high_time is None else high_time)
 
     def square(up, down):
         edge_times = np.sort(np.concatenate([up, down]))
@@ -70,6 +71,19 @@ def test_duty_error_cancels_in_the_mean():
     data, spans = level_run([1.0, 0.8], [600e-12, 800e-12], split=[60e-12, -60e-12])
     assert [point[1] for point in points(modelbench.level_delays(data, spans, PERIOD))] == pytest.approx(
         [600e-12, 800e-12], abs=1e-12)
+
+
+@pytest.mark.parametrize("excess", [30e-12, -30e-12])
+def test_tap0_duty_error_keeps_its_sign(excess):
+    levels = [1.0, 0.8]
+    spans = schedule(levels, PERIOD)
+    time = np.arange(0, spans[-1][1], PERIOD / 400)
+    data = taps(time, lambda t: np.full(t.shape, 700e-12), high_time=PERIOD / 2 + excess)
+    data["control"] = np.where(time < spans[1][0], levels[0], levels[1])
+    data["bias"] = np.zeros_like(time)
+    results = modelbench.level_delays(data, spans, PERIOD)
+    assert [point[3] for point in points(results)] == pytest.approx([excess, excess], abs=0.5e-12)
+    assert [point[1] for point in points(results)] == pytest.approx([700e-12, 700e-12], abs=1e-12)
 
 
 def test_slower_reference_reads_long_delays():
@@ -153,6 +167,19 @@ def test_make_band_in_either_order():
     assert modelbench.make_band([None, (0.86, 800e-12, 0)]) is None
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_line_figures_pick_the_worst_in_either_order(order):
+    # the larger drift, the larger duty error (negative here) and the larger spread lie in different levels
+    readings = [(0, 622e6, 1.0, (1.0, 600e-12, 1e-12, -5e-12, 4e-12), "", "curve"),
+                (0, 622e6, 0.9, (0.9, 700e-12, 3e-12, 2e-12, 1e-12), "", "curve"),
+                (0, 622e6, 0.8, None, "tap 4 swings 20 mV pp", "curve")][::order]
+    figures = modelbench.line_figures(readings)
+    assert figures["line_settling_ps"] == pytest.approx(3)
+    assert figures["line_tap0_duty_error_ps"] == pytest.approx(5)
+    assert figures["line_wander_ps"] == pytest.approx(4)
+    assert (figures["line_levels"], figures["line_levels_rejected"]) == (3, 1)
+
+
 def test_make_band_refuses_a_rising_curve():
     with pytest.raises(BenchError):
         modelbench.make_band([(0.67, 700e-12, 0), (0.86, 800e-12, 0)], 1)
@@ -168,7 +195,7 @@ def test_band_frequencies_keep_the_slow_ends_paired():
 
 
 def test_hold_deck_takes_the_run_netlist(tmp_path):
-    from kaytap.loopbench import Reference, write_deck
+    from kaytap.ngspice import Reference, write_deck
 
     deck = tmp_path / "hold.sp"
     deck.write_text("hold: title\n.lib /kit/sky130.lib.spice tt\n.include ../spice/charge_pump.sp\n"
@@ -184,7 +211,7 @@ def test_hold_deck_takes_the_run_netlist(tmp_path):
 
 
 def test_hold_deck_resolves_its_bench_include():
-    from kaytap.loopbench import own_body
+    from kaytap.ngspice import own_body
 
     body = own_body(modelbench.HOLD_DECK.read_text(), modelbench.HOLD_DECK.parent)
     assert "../spice" not in body and ".lib" not in body
@@ -310,6 +337,16 @@ def test_gain_window_lies_between_pulses():
     assert float(values["gain_cycles"]) == 2 and float(values["gain_skew"]) == pytest.approx(20e-12)
 
 
+def test_model_bench_runs_without_the_loop_bench():
+    import subprocess
+    import sys
+
+    script = "import sys, kaytap.modelbench; sys.exit('kaytap.loopbench' in sys.modules)"
+    done = subprocess.run([sys.executable, "-c", script], cwd=modelbench.ROOT, capture_output=True, text=True,
+                          timeout=60)
+    assert done.returncode == 0, done.stderr
+
+
 def test_bench_refuses_to_run_outside_signoff(monkeypatch, capsys):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
@@ -418,6 +455,34 @@ def test_unsettled_pair_level_falls_back_on_the_other_levels(monkeypatch, tmp_pa
     assert round(lower, 3) not in [round(v, 3) for v in bands[1].vctl_v]
     assert sum(point is None for _, _, _, point, _, _ in readings) == 1
     assert "the curve falls back on its other levels" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("frequency, step", [(622e6, 20e-12), (1e9, 12.5e-12), (240e6, 20e-12)])
+def test_line_run_steps_as_the_loop_decks_do(monkeypatch, tmp_path, frequency, step):
+    sent = []
+
+    class FakeSession:
+        def __init__(self, deck, timeout):
+            pass
+
+        def send(self, *commands):
+            sent.extend(commands)
+            return []
+
+    def read_wrdata(path, names):
+        return {"time": np.array([0.0, 1.0]), **{name: np.zeros(2) for name in names}}
+
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    monkeypatch.setattr(modelbench, "Session", FakeSession)
+    monkeypatch.setattr(modelbench, "read_wrdata", read_wrdata)
+    values = {"SIGNOFF_VDD": 1.8, "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+              "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_CORNER": "tt"}
+    run = modelbench.LineRun(values, tmp_path, frequency, "model_line", 60)
+    run._run_to(10 / frequency, [])
+    tran = [command.split() for command in sent if command.startswith("tran ")]
+    assert len(tran) == 1 and float(tran[0][-1]) == pytest.approx(step, rel=1e-3)
+    assert float(tran[0][-1]) == pytest.approx(run.reference.max_step, rel=1e-3)
 
 
 def test_session_stops_alters_and_resumes(tmp_path):

@@ -41,8 +41,8 @@ xcw2n pre2n vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 ; 12.5 fF, half the first
 * One divider serves seven stages and is off with line_en low, when gbias
 * sits at vdd. It runs at about 60 uA, so the fourteen gates' common mode
 * still recovers within about 38 ns of a restart.
-xrtop vdd gbias vss sky130_fd_pr__res_high_po w=2.1 l=82 ; about 60 uA, 12 kohm Thevenin
-xrbot gbias gbot vss sky130_fd_pr__res_high_po w=2.1 l=113 ; sets gbias near 0.58 vdd
+xrtop vdd gbias vss sky130_fd_pr__res_high_po w=2.85 l=111.3 ; about 60 uA, 12 kohm Thevenin
+xrbot gbias gbot vss sky130_fd_pr__res_high_po w=2.85 l=153.4 ; sets gbias near 0.58 vdd
 xmbot gbot line_en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; under 1 % of xrbot
 
 * line

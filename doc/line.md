@@ -127,6 +127,47 @@ The line does ring after its start, as described under Latching and Measurement.
 
 The closed loop with the trim held at 0.9 V, run from the loop testbench's deck changed only to a 10 ps maximum step (160 cycles, design run line-loop-held-tt, 14.5 CPU minutes), comes to rest without wander. The loop testbench's own measurement of that run reads locked 1, a phase error of 0.48 ps, a vctl drift of 0.04 mV over the last 20 cycles, errors of -0.84 to -0.18 ps in those cycles and settling at cycle 62. The same deck at the 32 ps step reads locked 0 with errors of -11 to +16 ps and a drift of 2.6 mV. The loop with the dcc running behaves the same way. We ran the tt loop run's own deck and start point, changed only to the 10 ps step (design run line-loop-dcc-tt, 11.2 CPU minutes, on the line before the dummy change in Stage delays at ff). The loop testbench's measurement reads locked 1, a phase error of 3.07 ps, a vctl drift of 0.04 mV and errors of -3.44 to -2.76 ps over the last 20 cycles, settled at cycle 66, and tap 0's high time stays at -0.5 to -0.9 ps. At the 32 ps step the same deck oscillated by ±37 ps with a period of about 11 cycles and a drift of 4.0 mV. So the oscillation that kept the tt loop from locking is numerical too. The ff loop run's deck and start point at the 10 ps step (line-loop-dcc-ff, 13.1 CPU minutes, same line) read locked 1, a phase error of 0.88 ps, a drift of 0.04 mV and errors of -1.43 to -0.32 ps over the last 20 cycles, settled at cycle 74, where the 32 ps step gave locked 0 with errors of -29 to +26 ps. With the present line (12.5 fF on the second dummy) the tt deck at the 10 ps step (line-loop-new-tt, 13.0 CPU minutes) reads locked 1, a phase error of 3.10 ps, a drift of 0.04 mV, errors of -3.45 to -2.79 ps over the last 20 cycles and settling at cycle 65, with tap 0's high time at -1.8 to -2.2 ps. The loop testbench needs the same maximum step before its lock figures can be trusted.
 
+## Mismatch
+
+The taps testbench (benches/taps.sp, configuration signoff/line.toml) runs the path that sets the phases at tt near the 622 MHz point, band 1 and vctl 0.864 V: the reference through 50 ohm into the reference buffer, the three dummy stages with the dcc closed around tap 0, the four stages and the end stage, the replica bias, and every tap's real loads (its converter, two interpolator pairs at code 8 or the dummy interpolator, the dcc input and the wire), with the four output buffers into sampling switches. Each of the 30 fixed-seed samples runs once for 64 periods, long enough for the dcc to bring tap 0 within about 0.5 ps of its settled duty, and kaytap.taps reads the last three periods.
+
+The spacings are reckoned in the loop's frame. The loop puts tap 4's fall one period after tap 0's rise, so every stage delay of the sample is scaled by T less tap 0's high time, over the sample's falling line delay. The eight phases are then the rising edges of taps 0 to 3 and their falling edges, and the figure spacing_error_ps is the largest of the eight spacings' differences from T/8. A duty error that every tap carries counts 1.75 times in the 135 to 180 degree spacing, and a few percent of delay error from the sample's own mismatch drops out, so no sample needs a search. The testbench also prints each tap's crossing shift (half its high time less T/2), tap 0's duty error, the taps' slopes at their crossings and the sampling clocks' worst spacing against T/4 at code 8, which is read without scaling and is for the record only.
+
+Six samples of the line as it is (run taps-base-tt, about 3 CPU minutes each at 50 periods) give spacing errors of 21.7, 23.8, 37.0, 53.8, 56.2 and 98.1 ps against the 10 ps of the specification, tap crossing shifts of 20.7 ps rms over the 24 taps, and tap 0 duty errors of -14.9 to +24.3 ps.
+
+### Where the tap offset comes from
+
+A tap's crossing shift is the stage's DC gain times its input-referred offset, over the tap's slope at the crossing. A design deck of one stage at the tt 622 MHz point (plain ngspice, schematic, vctl 0.864 V, gates at the line's 0.58 vdd) gives:
+
+| figure | value |
+|---|---|
+| tail current | 169 uA |
+| pair gm (W=16 L=0.25) | 1.350 mS |
+| diode load gm (W=3 L=0.2) | 0.308 mS |
+| cross-coupled gm (W=1.25 L=0.2) | 0.129 mS |
+| DC gain, gate to tap, differential | 5.44 |
+
+With the kit's mismatch constants (3.356 mV um for nfet_01v8, 5.856 mV um for pfet_01v8) the input-referred offset splits by device group as follows, each pair of devices referred to the input through its gm over the pair's:
+
+| group | one device | pair, referred to the input |
+|---|---|---|
+| input pair | 1.68 mV | 2.37 mV |
+| diode loads | 7.56 mV | 2.44 mV |
+| cross-coupled pair | 11.7 mV | 1.58 mV |
+| total | | 3.75 mV |
+
+That is 20.4 mV sigma at the tap, which agrees with the 21 to 25 mV of the operating-point samples in the design review. The taps cross at 1.10 to 1.15 V/ns (run taps-s4-nom, with the slow servo of the next section in place), so each mV is about 0.9 ps, and the 20.4 mV predict about 18 ps of crossing shift against the 20.7 ps measured. The tail (W=48 L=0.5, 0.69 mV sigma, gm over Id of 14 /V) adds no offset but moves its stage's current by about 1% sigma, and with it the stage delay by 1 to 2 ps.
+
+The budget per spacing is a root-sum of 1.3 ps sigma of crossing shift per tap, 1.0 ps of stage delay and 0.6 ps sigma of tap 0's duty, which gives a worst near 7 ps over 30 samples. The crossing shift alone is fifteen times its share, and the regeneration that the line needs keeps the DC gain (a lower gain cannot hold the swing at 45 degrees with today's coupling and tap loads), so the offset must be nulled rather than cut. The dcc's own share is split in Reference path, under the dcc.
+
+### Offset servo
+
+We tried a servo per stage that senses its tap through 50 kohm into a large pfet pair and integrates the mean onto the stage's p gate bias, three times (failure notes offset_servo-*). A fast servo (about 9 MHz) follows the line's start, when the taps' means reach hundreds of mV, and rings with the coupling networks; it also stopped the line testbench's short runs at band 0's slow end from crossing. A slow one (about 1 MHz) keeps the operating point's static null, which cuts the crossing shifts from 21 to about 8 ps rms, because the stage's mismatch is not the same offset at large signal as at balance. Neither is in the line now. The next servo must be held while the line starts, as the dcc's trim is, and settle within the testbench.
+
+### Supplies of the drawn line
+
+Every tail is biased by vbn against its own source, so 1 mV of vss between two tails moves a stage by about 1.7 ps. The drawn line must keep the vss resistance between any two tails and the replica to 0.3 ohm or less, which at band 0's 2.9 mA top current is under 0.9 mV and 1.5 ps, unless the tails carry a mirrored current instead of a shared gate voltage.
+
 ## Usable vctl window
 
 vctl_monitor sets its trips from a res_high_po divider. The line testbench finds both trips at the corner with a DC sweep of vctl through 1 kohm in 10 mV steps and prints them (vctl_high_trip_v, vctl_low_trip_v). The steps were 5 mV, and at tt the trips moved by 2.5 mV with the coarser sweep. A comparator offset of 20 mV is allowed at each end, so every range figure is taken from the low trip plus 20 mV to the high trip minus 20 mV.

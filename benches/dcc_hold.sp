@@ -5,7 +5,7 @@ dcc hold bench: trim held in standby, leakage and droop over 1 ms
 .include drivers.sp
 
 .param vdd=1.8
-.param vtrim=0.45
+.param vtrim=0.36
 .option method=trap
 
 * supplies and bench bias
@@ -21,7 +21,7 @@ xhold high_level hold vdd 0 bench_level
 vtap tap 0 0.72
 vref ref 0 {vdd}
 
-* blocks under test, the integrator held from vtrim, about 0.6 V below the trim it sets
+* blocks under test, the integrator held from vtrim, about 0.69 V below the trim it sets
 xbuffer vdd 0 pb ref line_en buffer_trim outp outn refd ref_buffer
 vbuffertrim buffer_trim 0 {vdd/2}
 xcorrector vdd 0 pb line_en hold tap tap tap tap tap tap tap tap tap tap trimp trimn dcc

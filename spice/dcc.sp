@@ -84,7 +84,7 @@ xm31 q runb integ vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 * integrator by about 2 mV, some 20 ps of tap 0, at release.
 xm39 ptop enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off in standby
 xr11 ptop park vss sky130_fd_pr__res_high_po w=0.35 l=116 $ about 105 kohm
-xr12 park vss vss sky130_fd_pr__res_high_po w=0.35 l=40 $ park near integ's own level
+xr12 park vss vss sky130_fd_pr__res_high_po w=0.35 l=29 $ park near integ's own level, about 0.2 vdd
 xm40 q runb park vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ closed while the output switch is open
 xm41 q run park vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pairs with xm40
 
@@ -105,11 +105,11 @@ xc5 ci vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF
 * common-mode step of the line.
 xm35 rtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off in standby
 xr9 rtop center vss sky130_fd_pr__res_high_po w=0.35 l=231 $ about 210 kohm
-xr10 center vss vss sky130_fd_pr__res_high_po w=0.35 l=80 $ puts center near 0.26 vdd, trimp near the stage's own 0.58 vdd
+xr10 center vss vss sky130_fd_pr__res_high_po w=0.35 l=57 $ puts center near 0.2 vdd, trimp near the stage's own 0.58 vdd
 xm32 sfn pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, 10 uA
 xm33 trimn enb sfn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off in standby
-xm34 vss integ trimn trimn sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low-Vt in its own well on its source, integ sits about 0.6 V below trimn
+xm34 vss integ trimn trimn sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ own well on its source, short and wide for a low Vsg, integ sits about 0.69 V below trimn
 xm36 sfp pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xm32
 xm37 trimp enb sfp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xm33
-xm38 vss center trimp trimp sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xm34
+xm38 vss center trimp trimp sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xm34
 .ends dcc

@@ -86,11 +86,31 @@ The dcc is a limiter on tap 0, a two-pole low-pass, an integrating OTA and two f
 | output switch | transmission gate, nfet W=0.42 and pfet W=0.84 | closed only while line_en is high and hold is low |
 | q park | nfet and pfet switches to a res_high_po divider at about 0.26 vdd (105 and 36 kohm), off in standby | holds the OTA output near the integrator's level while the output switch is open |
 | integrator | 2 pF of MIM behind 9 kohm | 2 pF sets the integral gain and 9 kohm the proportional path, whose zero sits above the 8 ns lag of the last dummy stage's bias network |
-| followers | two matched pfet_01v8_lvt W=4 L=0.5, each in its own well on its source, 10 uA each from pb | trimn follows the integrator and trimp follows a gated divider at 0.257 vdd (210 and 72 kohm), both about 0.6 V up |
+| followers | two matched pfet_01v8 W=8 L=0.15, each in its own well on its source, 10 uA each from pb | trimn follows the integrator and trimp follows a gated divider at 0.198 vdd (210 and 52 kohm), both about 0.69 V up at tt (0.77 V at ss, 0.59 V at ff) |
 
 Because trimp and trimn come from matched followers, no correction means the integrator equal to the divider at every corner, and the coupling capacitors' charge of the last dummy stage never reaches the integrator. Trim tied straight to the stage's bias resistor moved the integrator by 12.6 mV at standby entry (see the failure notes). The followers carry about 10 mV of ripple at the reference frequency.
 
-The limiter stages are fast enough to limit at 622 MHz (the last stage swings its full 0.8 V), and its output duty follows tap 0's within about 1 ps. Its filtered mean does not follow its crossings exactly, and the closed loop settles 1 to 1.5 ps short of T/2 for the 52/48 reference at every corner (see the results). The offset of the OTA comes from the drain voltages of its mirrors, and a cascode on the output devices would remove most of it. The random offset of the pairs was not simulated, mismatch samples of the dcc testbench are still to be run, and every mV of offset in the first limiter pair costs about 1.5 ps on tap 0.
+The limiter stages are fast enough to limit at 622 MHz (the last stage swings its full 0.8 V), and its output duty follows tap 0's within about 1 ps. Its filtered mean does not follow its crossings exactly, and the closed loop settles 1 to 1.5 ps short of T/2 for the 52/48 reference at every corner (see the results). The offset of the OTA comes from the drain voltages of its mirrors, and a cascode on the output devices would remove most of it. Under mismatch the dcc settles at its own offset, which the next section splits by stage.
+
+
+### Offset under mismatch
+
+Eight fixed-seed mismatch samples at tt, 50/50 reference, on a hand copy of the dcc testbench that prints, over the same last 20 cycles as the testbench, the crossing duty of tap 0 and of the outputs of each limiter stage (o1, o2, o3), the means of o3p minus o3n and of fp minus fn, and the swing of o3p minus o3n (run dcc-split2-tt, schematic, about 41 s of CPU a sample, with the lvt followers). The loop settles where the OTA's input balances, so tap 0's error is the sum of the parts below. A stage's part is minus the shift of crossing duty from its input to its output. The mean part is the o3 mean (read at 0.61 mV per ps, the measured swing over a period) against o3's crossing duty, and it holds the third stage's load mismatch and the shape of its waveform. The filter part is fp minus fn against the o3 mean, and the OTA part is the fp minus fn at which the OTA's output balances, so its offset together with that of its mirrors.
+
+| Sample | tap 0 | stage 1 | stage 2 | stage 3 | mean | filter | OTA | integ minus center (mV) |
+|---|---|---|---|---|---|---|---|---|
+| 1 | -35.1 | -21.6 | -11.6 | -13.2 | -6.8 | -0.1 | +18.3 | +8.8 |
+| 2 | +1.0 | -7.8 | +10.5 | -0.7 | -1.5 | +0.5 | -0.1 | -2.4 |
+| 3 | -9.0 | -13.4 | -5.2 | +2.2 | +0.6 | +0.5 | +6.2 | -19.3 |
+| 4 | -3.2 | -6.1 | -3.8 | +8.9 | +1.0 | +0.3 | -3.5 | +0.8 |
+| 5 | -41.6 | -4.7 | -26.6 | +2.6 | -0.4 | +0.4 | -13.0 | -8.0 |
+| 6 | -10.0 | -12.1 | +5.4 | -3.4 | -1.1 | +0.2 | +1.1 | +4.7 |
+| 7 | -4.6 | -1.6 | +5.3 | -2.6 | -4.4 | +0.3 | -1.5 | -7.8 |
+| 8 | -2.0 | -1.6 | -7.3 | +0.2 | -3.5 | +0.6 | +9.8 | +4.6 |
+| mean | -13.1 | -8.6 | -4.2 | -0.8 | -2.0 | +0.3 | +2.2 | -2.3 |
+| standard deviation | 16.1 | 6.8 | 11.8 | 6.3 | 2.7 | 0.2 | 9.4 | 9.1 |
+
+All figures are in ps of tap 0's duty except the last column. The parts add up to tap 0's error in every sample to within 0.1 ps. Tap 0's errors are within 0.7 ps of those that the design review lists from the testbench itself at all three references (-35, +1.3, -8.8 ps and so on). So the first pair is not the only large part. The second pair (the same W=8 L=0.15) is driven by a 20 kohm node whose slope is only a few times the tap's, and it gives as much as the first, the third about as much again, and the OTA (its W=6 L=0.5 pair, diodes and output mirrors) up to 18 ps. The filter gives nothing, because no DC current flows in its resistors. The followers give nothing to tap 0 either, because they sit behind the integrator, which takes up their offset as a shift of integ against center of up to 19 mV. A cure must therefore take in the three limiters, the third stage's loads and the OTA. Without mismatch the same deck reads -0.65 ps on tap 0, split into -0.03, -0.12 and -0.08 ps for the three stages, +0.44 ps for the mean, -0.43 ps for the filter and -0.82 ps for the OTA (run dcc-split4-tt, with the pfet_01v8 followers, 42 s of CPU), so the -8.6 ps mean of the stage-1 column over eight samples is chance and not a systematic part.
 
 The sequencer raises hold two clk_div cycles before line_en falls and drops it one clk_div cycle after pfd_en rises at standby exit, so the integrator is frozen while the line stops and restarts. It also holds the dcc for the first four clk_div cycles after reset. The OTA keeps running on hold, because switching it on with the switch closed kicked trim. Left floating while the switch was open, q ran to a rail and its charge moved the integrator by about 2 mV at release, so it is parked. In standby every stage, the OTA, both followers' current sources and both dividers are switched off, and the OTA's mirror gates go to their rails, every tap's input stage alike.
 

@@ -112,6 +112,8 @@ Eight fixed-seed mismatch samples at tt, 50/50 reference, on a hand copy of the 
 
 All figures are in ps of tap 0's duty except the last column. The parts add up to tap 0's error in every sample to within 0.1 ps. Tap 0's errors are within 0.7 ps of those that the design review lists from the testbench itself at all three references (-35, +1.3, -8.8 ps and so on). So the first pair is not the only large part. The second pair (the same W=8 L=0.15) is driven by a 20 kohm node whose slope is only a few times the tap's, and it gives as much as the first, the third about as much again, and the OTA (its W=6 L=0.5 pair, diodes and output mirrors) up to 18 ps. The filter gives nothing, because no DC current flows in its resistors. The followers give nothing to tap 0 either, because they sit behind the integrator, which takes up their offset as a shift of integ against center of up to 19 mV. A cure must therefore take in the three limiters, the third stage's loads and the OTA. Without mismatch the same deck reads -0.65 ps on tap 0, split into -0.03, -0.12 and -0.08 ps for the three stages, +0.44 ps for the mean, -0.43 ps for the filter and -0.82 ps for the OTA (run dcc-split4-tt, with the pfet_01v8 followers, 42 s of CPU), so the -8.6 ps mean of the stage-1 column over eight samples is chance and not a systematic part.
 
+The dcc does not meet its share of the budget under mismatch (0.6 ps sigma, every sample within about 1.5 ps). A first chopper around the limiters and the OTA left its own two halves unequal, by 5 to 9% of the chop period, and was not committed (see the failure notes). The committed dcc is therefore still unchopped, with the first pair at W=8 and the offsets above.
+
 The sequencer raises hold two clk_div cycles before line_en falls and drops it one clk_div cycle after pfd_en rises at standby exit, so the integrator is frozen while the line stops and restarts. It also holds the dcc for the first four clk_div cycles after reset. The OTA keeps running on hold, because switching it on with the switch closed kicked trim. Left floating while the switch was open, q ran to a rail and its charge moved the integrator by about 2 mV at release, so it is parked. In standby every stage, the OTA, both followers' current sources and both dividers are switched off, and the OTA's mirror gates go to their rails, every tap's input stage alike.
 
 The integrator floats while hold is high. With hold low for the operating point, as in every testbench, the dcc balances the static line, which puts the integrator at the no-correction point. With hold high from the operating point on, only leakage sets the integrator, and in the model deck of the loop testbench tap 0 then gave no whole cycle at any vctl level (see the failure notes).
@@ -151,7 +153,7 @@ The `dcc_hold` testbench holds the integrator at 0.45 V in standby for 1 ms, the
 
 ## Results
 
-Schematic, `signoff sim signoff/kaytap.toml dcc --corner tt|ss|ff -j 1` (runs duty-dcc2-tt, -ss and -ff, 140, 158 and 184 s of CPU). Each cell gives tap0_duty_error_signed_ps, trim_move_mv over the last 20 cycles and settle_cycles.
+Schematic, `signoff sim signoff/kaytap.toml dcc --corner tt|ss|ff -j 1` (runs duty-dcc2-tt, -ss and -ff, 140, 158 and 184 s of CPU), with the lvt followers of the previous design. Each cell gives tap0_duty_error_signed_ps, trim_move_mv over the last 20 cycles and settle_cycles.
 
 | Reference | tt | ss | ff |
 |---|---|---|---|
@@ -168,6 +170,22 @@ The same command with a 4.5 kohm zero resistor, the line and the rest of the dcc
 | 48/52 | -0.68, -0.16, 51 | -2.29, -0.37, 45 | +0.61, -0.05, 54 |
 | 50/50 | -0.92, -0.22, 39 | -2.08, -0.43, 46 | -0.58, -0.03, 50 |
 | 52/48 | -1.21, -0.02, 41 | -1.81, -0.03, 47 | -1.37, -0.03, 52 |
+
+### pfet_01v8 followers
+
+The followers are now pfet_01v8 (W=8 L=0.15, each in its own well on its source) in place of pfet_01v8_lvt (W=4 L=0.5). A DC operating point of one follower on 10 uA with its gate at 0.45 V gave 0.69, 0.77 and 0.59 V of source-gate voltage at tt, ss and ff, against 0.59, 0.68 and 0.50 V for the lvt device, so the divider behind center was lowered from 0.257 to 0.198 vdd (bottom resistor L=80 to L=57) and the park divider from about 0.26 to 0.2 vdd (L=40 to L=29). The integrator now sits near 0.36 V at tt instead of 0.45 V. The W=4 L=0.5 pfet_01v8 of the failure notes needed 1.14 V, which the short, wide device avoids.
+
+`signoff sim signoff/kaytap.toml dcc --corner tt|ss|ff -j 1` (runs dcc-fol-tt, -ss and -ff, schematic, 121, 128 and 166 s of CPU). Each cell gives tap0_duty_error_signed_ps, trim_move_mv and settle_cycles.
+
+| Reference | tt | ss | ff |
+|---|---|---|---|
+| 48/52 | -0.39, +0.05, 47 | -0.94, +0.04, 56 | +0.03, +0.06, 43 |
+| 50/50 | -0.65, +0.10, 45 | -1.14, +0.06, 55 | -0.90, +0.02, 37 |
+| 52/48 | -0.91, +0.09, 35 | -1.35, +0.09, 51 | -1.85, +0.06, 37 |
+
+The row dcc_duty is met at every corner with at least 1.15 ps of margin. Against the lvt followers tap 0 moved by -0.3 to -0.5 ps at tt, by -0.6 to -0.7 ps at ff and by +0.1 ps at ss. The dcc draws 0.176, 0.169 and 0.184 mA. With line_en low every current source of the followers is still gated off by xm33 and xm37, and nothing else in the dcc changed.
+
+`signoff sim signoff/kaytap.toml dcc_hold --corner tt|ss|ff -j 1` with the integrator held at 0.36 V, its new level (runs dcc-folhold-tt, -ss and -ff, 1.3 s of CPU each), gave a droop of +0.57, +0.71 and +0.77 mV (1.15, 1.43 and 1.56 pA), against +0.46, +0.62 and +0.60 mV at 0.45 V with the lvt followers. The drift is about a quarter larger and has the same sign. We did not split it, but the lower integrator puts 90 mV more reverse bias on the diffusion of the output switch's pfet, whose well sits at vdd, and that diffusion was the larger of the two leaks in the split under Hold.
 
 ### Split of the ss figure
 

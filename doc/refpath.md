@@ -93,6 +93,18 @@ Because trimp and trimn come from matched followers, no correction means the int
 The limiter stages are fast enough to limit at 622 MHz (the last stage swings its full 0.8 V), and its output duty follows tap 0's within about 1 ps. Its filtered mean does not follow its crossings exactly, and the closed loop settles 1 to 1.5 ps short of T/2 for the 52/48 reference at every corner (see the results). The offset of the OTA comes from the drain voltages of its mirrors, and a cascode on the output devices would remove most of it. Under mismatch the dcc settles at its own offset, which the next section splits by stage.
 
 
+The sequencer raises hold two clk_div cycles before line_en falls and drops it one clk_div cycle after pfd_en rises at standby exit, so the integrator is frozen while the line stops and restarts. It also holds the dcc for the first four clk_div cycles after reset. The OTA keeps running on hold, because switching it on with the switch closed kicked trim. Left floating while the switch was open, q ran to a rail and its charge moved the integrator by about 2 mV at release, so it is parked. In standby every stage, the OTA, both followers' current sources and both dividers are switched off, and the OTA's mirror gates go to their rails, every tap's input stage alike.
+
+The integrator floats while hold is high. With hold low for the operating point, as in every testbench, the dcc balances the static line, which puts the integrator at the no-correction point. With hold high from the operating point on, only leakage sets the integrator, and in the model deck of the loop testbench tap 0 then gave no whole cycle at any vctl level (see the failure notes).
+
+| Port | Direction | Meaning |
+|---|---|---|
+| line_en | in | high runs the limiter, low switches the whole dcc off |
+| hold | in | high freezes the integrator, as for the pump |
+| tap0p ... tap4n | in | tap 0 is sensed, taps 1 to 4 carry equal input stages |
+| trimp | out | gate bias of the inp side of the last dummy stage, fixed near 0.58 vdd |
+| trimn | out | gate bias of the inn side of the last dummy stage, follows the integrator. Above trimp it shortens tap 0's high time. |
+
 ### Offset under mismatch
 
 Eight fixed-seed mismatch samples at tt, 50/50 reference, on a hand copy of the dcc testbench that prints, over the same last 20 cycles as the testbench, the crossing duty of tap 0 and of the outputs of each limiter stage (o1, o2, o3), the means of o3p minus o3n and of fp minus fn, and the swing of o3p minus o3n (run dcc-split2-tt, schematic, about 41 s of CPU a sample, with the lvt followers). The loop settles where the OTA's input balances, so tap 0's error is the sum of the parts below. A stage's part is minus the shift of crossing duty from its input to its output. The mean part is the o3 mean (read at 0.61 mV per ps, the measured swing over a period) against o3's crossing duty, and it holds the third stage's load mismatch and the shape of its waveform. The filter part is fp minus fn against the o3 mean, and the OTA part is the fp minus fn at which the OTA's output balances, so its offset together with that of its mirrors.
@@ -114,17 +126,16 @@ All figures are in ps of tap 0's duty except the last column. The parts add up t
 
 The dcc does not meet its share of the budget under mismatch (0.6 ps sigma, every sample within about 1.5 ps). A first chopper around the limiters and the OTA left its own two halves unequal, by 5 to 9% of the chop period, and was not committed (see the failure notes). The committed dcc is therefore still unchopped, with the first pair at W=8 and the offsets above.
 
-The sequencer raises hold two clk_div cycles before line_en falls and drops it one clk_div cycle after pfd_en rises at standby exit, so the integrator is frozen while the line stops and restarts. It also holds the dcc for the first four clk_div cycles after reset. The OTA keeps running on hold, because switching it on with the switch closed kicked trim. Left floating while the switch was open, q ran to a rail and its charge moved the integrator by about 2 mV at release, so it is parked. In standby every stage, the OTA, both followers' current sources and both dividers are switched off, and the OTA's mirror gates go to their rails, every tap's input stage alike.
+Runs of the split and the followers, all of the schematic with one ngspice thread:
 
-The integrator floats while hold is high. With hold low for the operating point, as in every testbench, the dcc balances the static line, which puts the integrator at the no-correction point. With hold high from the operating point on, only leakage sets the integrator, and in the model deck of the loop testbench tap 0 then gave no whole cycle at any vctl level (see the failure notes).
-
-| Port | Direction | Meaning |
-|---|---|---|
-| line_en | in | high runs the limiter, low switches the whole dcc off |
-| hold | in | high freezes the integrator, as for the pump |
-| tap0p ... tap4n | in | tap 0 is sensed, taps 1 to 4 carry equal input stages |
-| trimp | out | gate bias of the inp side of the last dummy stage, fixed near 0.58 vdd |
-| trimn | out | gate bias of the inn side of the last dummy stage, follows the integrator. Above trimp it shortens tap 0's high time. |
+| Run | Command or deck | Corners | CPU a run |
+|---|---|---|---|
+| split under mismatch (dcc-split2-tt) | hand copy of the dcc testbench, 50/50 only, 8 samples, `signoff sim` with a scratch configuration, `--samples 8 -j 2` | tt | 331 s for 8 samples |
+| split, no mismatch (dcc-split4-tt) | the same deck, `--samples 0` | tt | 42 s |
+| follower operating point | hand deck, one follower on 10 uA | tt, ss, ff | under 1 s |
+| dcc, pfet_01v8 followers (dcc-fol) | `signoff sim signoff/kaytap.toml dcc --corner X -j 1` | tt, ss, ff | 121, 128, 166 s |
+| hold, pfet_01v8 followers (dcc-folhold) | `signoff sim signoff/kaytap.toml dcc_hold --corner X -j 1` | tt, ss, ff | 1.3 s |
+| first chopper (dcc-new1-tt, dcc-probe1-tt, dcc-probe2-tt) | hand copies of the dcc testbench, 50/50 only, 80, 40 and 60 cycles | tt | 303, 270, 442 s |
 
 ## Testbench
 

@@ -160,7 +160,7 @@ The line starts slowly. With the dcc held for the whole run at ss and the 48/52 
 
 ## dcc_hold testbench
 
-The `dcc_hold` testbench holds the integrator at 0.45 V in standby for 1 ms, the taps parked at 0.72 V, and prints the droop (trim_droop_mv) and the equivalent current on the integrator (trim_leak_pa).
+The `dcc_hold` testbench holds the integrator at 0.36 V, its level at tt, in standby for 1 ms, the taps parked at 0.72 V, and prints the droop (trim_droop_mv) and the equivalent current on the integrator (trim_leak_pa).
 
 ## Results
 

@@ -86,11 +86,12 @@ The dcc is a limiter on tap 0, a two-pole low-pass, an integrating OTA and two f
 | output switch | transmission gate, nfet W=0.42 and pfet W=0.84 | closed only while line_en is high and hold is low |
 | q park | nfet and pfet switches to a res_high_po divider at about 0.26 vdd (105 and 36 kohm), off in standby | holds the OTA output near the integrator's level while the output switch is open |
 | integrator | 2 pF of MIM behind 9 kohm | 2 pF sets the integral gain and 9 kohm the proportional path, whose zero sits above the 8 ns lag of the last dummy stage's bias network |
-| followers | two matched pfet_01v8_lvt W=4 L=0.5, each in its own well on its source, 10 uA each from pb | trimn follows the integrator and trimp follows a gated divider at 0.257 vdd (210 and 72 kohm), both about 0.6 V up |
+| followers | two matched pfet_01v8 W=8 L=0.15, each in its own well on its source, 10 uA each from pb | trimn follows the integrator and trimp follows a gated divider at 0.198 vdd (210 and 52 kohm), both about 0.69 V up at tt (0.77 V at ss, 0.59 V at ff) |
 
 Because trimp and trimn come from matched followers, no correction means the integrator equal to the divider at every corner, and the coupling capacitors' charge of the last dummy stage never reaches the integrator. Trim tied straight to the stage's bias resistor moved the integrator by 12.6 mV at standby entry (see the failure notes). The followers carry about 10 mV of ripple at the reference frequency.
 
-The limiter stages are fast enough to limit at 622 MHz (the last stage swings its full 0.8 V), and its output duty follows tap 0's within about 1 ps. Its filtered mean does not follow its crossings exactly, and the closed loop settles 1 to 1.5 ps short of T/2 for the 52/48 reference at every corner (see the results). The offset of the OTA comes from the drain voltages of its mirrors, and a cascode on the output devices would remove most of it. The random offset of the pairs was not simulated, mismatch samples of the dcc testbench are still to be run, and every mV of offset in the first limiter pair costs about 1.5 ps on tap 0.
+The limiter stages are fast enough to limit at 622 MHz (the last stage swings its full 0.8 V), and its output duty follows tap 0's within about 1 ps. Its filtered mean does not follow its crossings exactly, and the closed loop settles 1 to 1.5 ps short of T/2 for the 52/48 reference at every corner (see the results). The offset of the OTA comes from the drain voltages of its mirrors, and a cascode on the output devices would remove most of it. Under mismatch the dcc settles at its own offset, which the next section splits by stage.
+
 
 The sequencer raises hold two clk_div cycles before line_en falls and drops it one clk_div cycle after pfd_en rises at standby exit, so the integrator is frozen while the line stops and restarts. It also holds the dcc for the first four clk_div cycles after reset. The OTA keeps running on hold, because switching it on with the switch closed kicked trim. Left floating while the switch was open, q ran to a rail and its charge moved the integrator by about 2 mV at release, so it is parked. In standby every stage, the OTA, both followers' current sources and both dividers are switched off, and the OTA's mirror gates go to their rails, every tap's input stage alike.
 
@@ -103,6 +104,38 @@ The integrator floats while hold is high. With hold low for the operating point,
 | tap0p ... tap4n | in | tap 0 is sensed, taps 1 to 4 carry equal input stages |
 | trimp | out | gate bias of the inp side of the last dummy stage, fixed near 0.58 vdd |
 | trimn | out | gate bias of the inn side of the last dummy stage, follows the integrator. Above trimp it shortens tap 0's high time. |
+
+### Offset under mismatch
+
+Eight fixed-seed mismatch samples at tt, 50/50 reference, on a hand copy of the dcc testbench that prints, over the same last 20 cycles as the testbench, the crossing duty of tap 0 and of the outputs of each limiter stage (o1, o2, o3), the means of o3p minus o3n and of fp minus fn, and the swing of o3p minus o3n (run dcc-split2-tt, schematic, about 41 s of CPU a sample, with the lvt followers). The loop settles where the OTA's input balances, so tap 0's error is the sum of the parts below. A stage's part is minus the shift of crossing duty from its input to its output. The mean part is the o3 mean (read at 0.61 mV per ps, the measured swing over a period) against o3's crossing duty, and it holds the third stage's load mismatch and the shape of its waveform. The filter part is fp minus fn against the o3 mean, and the OTA part is the fp minus fn at which the OTA's output balances, so its offset together with that of its mirrors.
+
+| Sample | tap 0 | stage 1 | stage 2 | stage 3 | mean | filter | OTA | integ minus center (mV) |
+|---|---|---|---|---|---|---|---|---|
+| 1 | -35.1 | -21.6 | -11.6 | -13.2 | -6.8 | -0.1 | +18.3 | +8.8 |
+| 2 | +1.0 | -7.8 | +10.5 | -0.7 | -1.5 | +0.5 | -0.1 | -2.4 |
+| 3 | -9.0 | -13.4 | -5.2 | +2.2 | +0.6 | +0.5 | +6.2 | -19.3 |
+| 4 | -3.2 | -6.1 | -3.8 | +8.9 | +1.0 | +0.3 | -3.5 | +0.8 |
+| 5 | -41.6 | -4.7 | -26.6 | +2.6 | -0.4 | +0.4 | -13.0 | -8.0 |
+| 6 | -10.0 | -12.1 | +5.4 | -3.4 | -1.1 | +0.2 | +1.1 | +4.7 |
+| 7 | -4.6 | -1.6 | +5.3 | -2.6 | -4.4 | +0.3 | -1.5 | -7.8 |
+| 8 | -2.0 | -1.6 | -7.3 | +0.2 | -3.5 | +0.6 | +9.8 | +4.6 |
+| mean | -13.1 | -8.6 | -4.2 | -0.8 | -2.0 | +0.3 | +2.2 | -2.3 |
+| standard deviation | 16.1 | 6.8 | 11.8 | 6.3 | 2.7 | 0.2 | 9.4 | 9.1 |
+
+All figures are in ps of tap 0's duty except the last column. The parts add up to tap 0's error in every sample to within 0.1 ps. Tap 0's errors are within 0.7 ps of those that the design review lists from the testbench itself at all three references (-35, +1.3, -8.8 ps and so on). So the first pair is not the only large part. The second pair (the same W=8 L=0.15) is driven by a 20 kohm node whose slope is only a few times the tap's, and it gives as much as the first, the third about as much again, and the OTA (its W=6 L=0.5 pair, diodes and output mirrors) up to 18 ps. The filter gives nothing, because no DC current flows in its resistors. The followers give nothing to tap 0 either, because they sit behind the integrator, which takes up their offset as a shift of integ against center of up to 19 mV. A cure must therefore take in the three limiters, the third stage's loads and the OTA. Without mismatch the same deck reads -0.65 ps on tap 0, split into -0.03, -0.12 and -0.08 ps for the three stages, +0.44 ps for the mean, -0.43 ps for the filter and -0.82 ps for the OTA (run dcc-split4-tt, with the pfet_01v8 followers, 42 s of CPU), so the -8.6 ps mean of the stage-1 column over eight samples is chance and not a systematic part.
+
+The dcc does not meet its share of the budget under mismatch (0.6 ps sigma, every sample within about 1.5 ps). A first chopper around the limiters and the OTA left its own two halves unequal, by 5 to 9% of the chop period, and was not committed (see the failure notes). The committed dcc is therefore still unchopped, with the first pair at W=8 and the offsets above.
+
+Runs of the split and the followers, all of the schematic with one ngspice thread:
+
+| Run | Command or deck | Corners | CPU a run |
+|---|---|---|---|
+| split under mismatch (dcc-split2-tt) | hand copy of the dcc testbench, 50/50 only, 8 samples, `signoff sim` with a scratch configuration, `--samples 8 -j 2` | tt | 331 s for 8 samples |
+| split, no mismatch (dcc-split4-tt) | the same deck, `--samples 0` | tt | 42 s |
+| follower operating point | hand deck, one follower on 10 uA | tt, ss, ff | under 1 s |
+| dcc, pfet_01v8 followers (dcc-fol) | `signoff sim signoff/kaytap.toml dcc --corner X -j 1` | tt, ss, ff | 121, 128, 166 s |
+| hold, pfet_01v8 followers (dcc-folhold) | `signoff sim signoff/kaytap.toml dcc_hold --corner X -j 1` | tt, ss, ff | 1.3 s |
+| first chopper (dcc-new1-tt, dcc-probe1-tt, dcc-probe2-tt) | hand copies of the dcc testbench, 50/50 only, 80, 40 and 60 cycles | tt | 303, 270, 442 s |
 
 ## Testbench
 
@@ -127,11 +160,11 @@ The line starts slowly. With the dcc held for the whole run at ss and the 48/52 
 
 ## dcc_hold testbench
 
-The `dcc_hold` testbench holds the integrator at 0.45 V in standby for 1 ms, the taps parked at 0.72 V, and prints the droop (trim_droop_mv) and the equivalent current on the integrator (trim_leak_pa).
+The `dcc_hold` testbench holds the integrator at 0.36 V, its level at tt, in standby for 1 ms, the taps parked at 0.72 V, and prints the droop (trim_droop_mv) and the equivalent current on the integrator (trim_leak_pa).
 
 ## Results
 
-Schematic, `signoff sim signoff/kaytap.toml dcc --corner tt|ss|ff -j 1` (runs duty-dcc2-tt, -ss and -ff, 140, 158 and 184 s of CPU). Each cell gives tap0_duty_error_signed_ps, trim_move_mv over the last 20 cycles and settle_cycles.
+Schematic, `signoff sim signoff/kaytap.toml dcc --corner tt|ss|ff -j 1` (runs duty-dcc2-tt, -ss and -ff, 140, 158 and 184 s of CPU), with the lvt followers of the previous design. Each cell gives tap0_duty_error_signed_ps, trim_move_mv over the last 20 cycles and settle_cycles.
 
 | Reference | tt | ss | ff |
 |---|---|---|---|
@@ -148,6 +181,22 @@ The same command with a 4.5 kohm zero resistor, the line and the rest of the dcc
 | 48/52 | -0.68, -0.16, 51 | -2.29, -0.37, 45 | +0.61, -0.05, 54 |
 | 50/50 | -0.92, -0.22, 39 | -2.08, -0.43, 46 | -0.58, -0.03, 50 |
 | 52/48 | -1.21, -0.02, 41 | -1.81, -0.03, 47 | -1.37, -0.03, 52 |
+
+### pfet_01v8 followers
+
+The followers are now pfet_01v8 (W=8 L=0.15, each in its own well on its source) in place of pfet_01v8_lvt (W=4 L=0.5). A DC operating point of one follower on 10 uA with its gate at 0.45 V gave 0.69, 0.77 and 0.59 V of source-gate voltage at tt, ss and ff, against 0.59, 0.68 and 0.50 V for the lvt device, so the divider behind center was lowered from 0.257 to 0.198 vdd (bottom resistor L=80 to L=57) and the park divider from about 0.26 to 0.2 vdd (L=40 to L=29). The integrator now sits near 0.36 V at tt instead of 0.45 V. The W=4 L=0.5 pfet_01v8 of the failure notes needed 1.14 V, which the short, wide device avoids.
+
+`signoff sim signoff/kaytap.toml dcc --corner tt|ss|ff -j 1` (runs dcc-fol-tt, -ss and -ff, schematic, 121, 128 and 166 s of CPU). Each cell gives tap0_duty_error_signed_ps, trim_move_mv and settle_cycles.
+
+| Reference | tt | ss | ff |
+|---|---|---|---|
+| 48/52 | -0.39, +0.05, 47 | -0.94, +0.04, 56 | +0.03, +0.06, 43 |
+| 50/50 | -0.65, +0.10, 45 | -1.14, +0.06, 55 | -0.90, +0.02, 37 |
+| 52/48 | -0.91, +0.09, 35 | -1.35, +0.09, 51 | -1.85, +0.06, 37 |
+
+The row dcc_duty is met at every corner with at least 1.15 ps of margin. Against the lvt followers tap 0 moved by -0.3 to -0.5 ps at tt, by -0.6 to -0.7 ps at ff and by +0.1 ps at ss. The dcc draws 0.176, 0.169 and 0.184 mA. With line_en low every current source of the followers is still gated off by xm33 and xm37, and nothing else in the dcc changed.
+
+`signoff sim signoff/kaytap.toml dcc_hold --corner tt|ss|ff -j 1` with the integrator held at 0.36 V, its new level (runs dcc-folhold-tt, -ss and -ff, 1.3 s of CPU each), gave a droop of +0.57, +0.71 and +0.77 mV (1.15, 1.43 and 1.56 pA), against +0.46, +0.62 and +0.60 mV at 0.45 V with the lvt followers. The drift is about a quarter larger and has the same sign. We did not split it, but the lower integrator puts 90 mV more reverse bias on the diffusion of the output switch's pfet, whose well sits at vdd, and that diffusion was the larger of the two leaks in the split under Hold.
 
 ### Split of the ss figure
 

@@ -20,6 +20,6 @@ xm4 outp outp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 
 xm7 outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.2 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 ; 0.42 of the diode, regenerates without latching
 xm8 outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.2 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 ; 0.42 of the diode, regenerates without latching
 xm5 outp vdd outn vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; very weak, keeps the gain
-xm6 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; wide for headroom at ss, 75 to 375 uA at tt
+xm6 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58 ; wide for headroom at band 0's top at ss, 100 to 435 uA at tt
 
 .ends delay_stage

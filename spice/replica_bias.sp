@@ -1,4 +1,4 @@
-* replica_bias: vctl steers a share of the core current into a quarter-size replica stage
+* replica_bias: vctl steers a share of the core current into a fifth-size replica stage
 
 .subckt replica_bias vdd vss pb vctl line_en vbn
 
@@ -18,27 +18,27 @@ xnd nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 * fixed share, 2 Iu
 xnfix vtgt nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2 Iu floor, band 0 stops short of 804 ps at tt and ff
 
-* steered share, up to 5.25 Iu
-xnstail stail nbias vss vss sky130_fd_pr__nfet_01v8 w=10.5 l=1 ad=3.045 as=3.045 pd=21.58 ps=21.58 ; 5.25 Iu steered share, 7.25 Iu at the top
+* steered share, up to 6.7 Iu
+xnstail stail nbias vss vss sky130_fd_pr__nfet_01v8 w=13.4 l=1 ad=3.886 as=3.886 pd=27.38 ps=27.38 ; 6.7 Iu steered share, 8.7 Iu at the top
 xns1 vtgt vctl stail vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; wide, steers fully within about 0.15 V
 xns2 vdd vref stail vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; matches xns1
 
 * target diode
-xptgt vtgt vtgt vdd vdd sky130_fd_pr__pfet_01v8 w=2.125 l=0.2 ad=0.616 as=0.616 pd=4.83 ps=4.83 ; same as the replica load
+xptgt vtgt vtgt vdd vdd sky130_fd_pr__pfet_01v8 w=1.7 l=0.2 ad=0.493 as=0.493 pd=3.98 ps=3.98 ; same as the replica load
 
 * replica gate bias, same ratio as the stage
 xrgb1 vdd gbias vss sky130_fd_pr__res_high_po w=0.35 l=82 ; same ratio as the stage divider
 xrgb2 gbias vss vss sky130_fd_pr__res_high_po w=0.35 l=113 ; same ratio as the stage divider
 
-* replica stage, a fifth of a line stage's current
+* replica stage, a fifth of a line stage in every device and in current
 * At balance each stage half carries its diode load and one cross-coupled
-* device at the same gate voltage, so the replica load is a quarter of both.
+* device at the same gate voltage, so the replica load is a fifth of both.
 * Its load mirrors the target diode and its output is vbn itself, so the
 * tail settles where it sinks exactly the target current. The pair keeps
 * the replica tail at the same Vds as a line tail.
-xrl1 vbn vtgt vdd vdd sky130_fd_pr__pfet_01v8 w=2.125 l=0.2 ad=0.616 as=0.616 pd=4.83 ps=4.83 ; a quarter of both stage halves, diode and cross-coupled
-xrp1 vbn gbias rtail vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; both pair halves at quarter width
-xrt rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.5 ad=2.784 as=2.784 pd=19.78 ps=19.78 ; a fifth of a stage tail
+xrl1 vbn vtgt vdd vdd sky130_fd_pr__pfet_01v8 w=1.7 l=0.2 ad=0.493 as=0.493 pd=3.98 ps=3.98 ; a fifth of both stage halves, diode and cross-coupled
+xrp1 vbn gbias rtail vss sky130_fd_pr__nfet_01v8 w=6.4 l=0.25 ad=1.856 as=1.856 pd=13.38 ps=13.38 ; a fifth of both pair halves
+xrt rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=12.8 l=0.5 ad=3.712 as=3.712 pd=26.18 ps=26.18 ; a fifth of a stage tail
 
 * vbn decoupling and standby pull-down
 xcdec vbn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; about 0.8 pF against tail kickback

@@ -17,8 +17,9 @@ pi: interpolator code sweep at the line's own 622 MHz point, real tap loads
 
 * The lock passes run the line in one band with the bench's own loop on vctl,
 * from enable on. The sweep pass starts from the vctl found, holds it from freeze
-* on, and steps the code from start on.
-.param bset1=0 bset0=0 vstart={0.475*vdd} enable={16*period} freeze=1 start=1 buffers=0
+* on, and steps the code from start on. lead is the delay from the reference
+* source to the line's drive, measured in the first lock pass.
+.param bset1=0 bset0=0 vstart={0.475*vdd} enable={4*period} freeze=1 start=1 buffers=0 lead=250p
 
 * supplies, interpolator A and its buffer measured apart
 vsup vdd 0 {vdd}
@@ -57,7 +58,13 @@ vlow ll 0 0
 xlow ll logic_low vddb 0 bench_level
 
 * reference through the reference buffer, with the dcc on tap 0, as in the top level
-vref refs 0 pulse(0 {vdd} 0 40p 40p {period/2-40p} {period})
+* The drive is held at mid-supply in the operating point and its first edge
+* comes a quarter period after the start, so no coupling capacitor of the line
+* sees a net charge from the first half cycle. A start from rest left the taps'
+* duty ringing by up to hundreds of ps past period 24 with high resistors and
+* capacitors.
+vref refs 0 pulse(0 {vdd} {max(period/4-lead, 0)} 40p 40p {period/2-40p} {period})
+.ic v(drivep)={vdd/2} v(driven)={vdd/2}
 xclock refs ref vddb 0 bench_clock
 xbias vdd 0 pb bias_core
 * buffer trim at its no-correction point, a half-vdd divider in the top level
@@ -207,11 +214,12 @@ set num_threads=1
 option method=trap
 
 * Lock passes: bands in order until the loop holds 804 ps inside the clamp, as
-* the band search takes the first band that reaches it. The line's delay still
-* moves by hundreds of ps for about 15 periods after it starts, which would throw
-* the loop to its clamp, so the loop waits 16 periods and then has 32.
+* the band search takes the first band that reaches it. The loop runs from
+* period 4 to period 36, and the delay is read in period 33. The first pass
+* measures lead, and the later ones start the drive's edges on time.
 let found = -1
 let band = 0
+set lead_used = 250e-12
 while band < 4
   if found < 0
     let bit1 = floor(band/2)
@@ -223,15 +231,27 @@ while band < 4
     alterparam start = 1
     alterparam buffers = 0
     reset
-    tran 50p 77.17n
+    tran 50p 58.05n
     let period = 1.6077e-09
+    set lead_shift = 0
+    if band = 0
+      let eighth = period/8
+      meas tran tdrive when v(drivep)=v(driven) cross=1 td=$&eighth
+      let lead_new = tdrive - (period/4 - $lead_used)
+      let shift = $lead_used - lead_new
+      set lead_shift = "$&shift"
+      set lead_used = "$&lead_new"
+      alterparam lead = $lead_used
+      let lead_ps = 1e12*lead_new
+      echo "drive lead $&lead_ps ps"
+    end
     let target = period/2
     let lo = 0.32*v(vdd)[0]
     let hi = 0.65*v(vdd)[0]
     let tap0 = v(tap0p) - v(tap0n)
     let tap2 = v(tap2p) - v(tap2n)
     let tap4 = v(tap4p) - v(tap4n)
-    let from = 44*period
+    let from = 32*period
     meas tran t0 when tap0=0 rise=1 td=$&from
     meas tran t4 when tap4=0 rise=1 td=$&t0
     meas tran t2 when tap2=0 rise=1 td=$&t0
@@ -246,7 +266,7 @@ while band < 4
         if held < hi
           let found = band
           let vlock = held
-          let switch = t2 + 0.5e-9
+          let switch = t2 + 0.5e-9 + ($lead_shift)
           let phase = switch - period*floor(switch/period)
           set phase_used = "$&phase"
         end
@@ -266,7 +286,7 @@ let freezeat = 22*period
 set band_used = "$&found"
 set vctl_used = "$&vlock"
 
-* Sweep pass: the loop starts from the vctl found, runs from period 16 to 22 and
+* Sweep pass: the loop starts from the vctl found, runs from period 4 to 22 and
 * then holds vctl, and the code steps every two periods from period 24 on. Each
 * code is read in its second period.
 alterparam bset1 = $&bit1
@@ -276,8 +296,10 @@ alterparam freeze = $&freezeat
 alterparam start = $&codestart
 alterparam buffers = 1
 reset
-* 5 ps steps: the step is 12.6 ps and DNL needs sub-ps edge times
-tran 5p 96.5n 0 5p
+* 10 ps steps: the code step is 12.6 ps and DNL needs sub-ps edge times. The
+* step control takes far shorter steps on the buffers' edges, and with 10 ps
+* the crossings carry no numerical wander into the coupling networks.
+tran 10p 96.5n 0 10p
 let period = 1.6077e-09
 let tap0 = v(tap0p) - v(tap0n)
 let tap2 = v(tap2p) - v(tap2n)

@@ -157,9 +157,11 @@ let reset_ps = (min(tuf, tdf) - max(tur, tdr))*1e12
 print reset_ps
 
 * pump currents and hold leakage, clocks stopped
+* The states are flat but for the settling after each switch-over, which the
+* step control follows on its own, so the step may grow to 200 ps.
 alterparam nullon=0
 reset
-tran 20p 560n
+tran 20p 560n 0 200p
 
 meas tran iup_lo avg i(vctl1) from=160n to=200n
 meas tran idn_lo avg i(vctl1) from=260n to=300n

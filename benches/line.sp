@@ -296,7 +296,10 @@ alterparam b1 = $&bit1
 alterparam b0 = $&bit0
 
 * Regula falsi (Illinois) at the 622 MHz period itself, started from the band
-* ends, then K_DL from 10 mV either side.
+* ends, until a run lands within 3 ps of 804 ps. vctl_622 is then the secant
+* step through the last two runs, and K_DL their slope. Over the few mV between
+* them the curve is straight to a few hundredths of a ps, so a further run
+* would only repeat the final run's first periods.
 let va = vhi
 let fa = dx[2*bsel] - target
 let vb = vlo
@@ -312,9 +315,12 @@ let tm = (nper - 2)*pr
 * ps, which the coupling networks integrate into a duty wander (6 ps of line
 * delay at ff).
 let tmax = 10e-12
+let vrun = vector(2)
+let frun = vector(2)
 let side = 0
 let it = 0
-while it < 6
+let done = 0
+while done = 0
   setplot const
   let vn = va - fa*(vb - va)/(fb - fa)
   alterparam vctl = $&vn
@@ -330,6 +336,12 @@ while it < 6
   set sd = "$&dd"
   setplot const
   let fn = $sd - target
+  let dps = $sd*1e12
+  echo search vctl $&vn delay_ps $&dps
+  let vrun[0] = vrun[1]
+  let frun[0] = frun[1]
+  let vrun[1] = vn
+  let frun[1] = fn
   if fn < 0
     let va = vn
     let fa = fn
@@ -346,38 +358,26 @@ while it < 6
     let side = 1
   end
   let it = it + 1
+  if it > 1
+    if abs(fn) < 3e-12
+      let done = 1
+    end
+  end
+  if it > 5
+    let done = 1
+  end
 end
-let vctl_622 = vn
-let vk = vector(2)
-let dk = vector(2)
-let vk[0] = vctl_622 - 0.01
-let vk[1] = vctl_622 + 0.01
-let i = 0
-while i < 2
-  setplot const
-  let vq = vk[i]
-  alterparam vctl = $&vq
-  reset
-  tran $&tstep $&tstop 0 $&tmax
-  let x0 = v(t0p) - v(t0n)
-  let x4 = v(t4p) - v(t4n)
-  meas tran ta when x0=0 rise=1 td=$&const.tm
-  meas tran tb when x4=0 rise=1 td=$&ta
-  meas tran tc when x0=0 fall=1 td=$&const.tm
-  meas tran te when x4=0 fall=1 td=$&tc
-  let dd = (tb - ta + te - tc)/2
-  set sd = "$&dd"
-  setplot const
-  let dk[i] = $sd
-  let i = i + 1
-end
-let kdl = (dk[1] - dk[0])/(vk[1] - vk[0])*1e9
+let slope = (frun[1] - frun[0])/(vrun[1] - vrun[0])
+let vctl_622 = vrun[1] - frun[1]/slope
+let kdl = slope*1e9
 
 * taps, stage delays, common mode and currents at the 622 MHz point
 * This run is long because the duty error of the chain of coupling capacitors
-* rings for about 70 ns after the start before it settles.
+* rings for about 40 ns after the start, and the mean delay then drifts by a
+* few tenths of a ps a period. At tt the spreads read in periods 37 to 40 are
+* within 0.02 of those of periods 47 to 50.
 setplot const
-let nfin = 50
+let nfin = 40
 let tstop = nfin*pr
 let tm = (nfin - 3)*pr
 alterparam vctl = $&vctl_622

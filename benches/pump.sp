@@ -157,9 +157,12 @@ let reset_ps = (min(tuf, tdf) - max(tur, tdr))*1e12
 print reset_ps
 
 * pump currents and hold leakage, clocks stopped
-* The states are flat but for the settling after each switch-over, which the
-* step control follows on its own, so the step may grow to 200 ps.
+* The stopped clock sources still set a breakpoint at every edge, and each one
+* cuts the step, so their period is stretched past the run. The states are
+* flat but for the settling after each switch-over, which the step control
+* follows on its own, so the step may grow to 200 ps.
 alterparam nullon=0
+alterparam per=10u
 reset
 tran 20p 560n 0 200p
 

@@ -123,7 +123,7 @@ The reserve is 38.7 and 38.9 mV at tt, 36.8 and 36.9 mV at ss and 40.7 mV at bot
 
 ## Results
 
-Every figure here is from the schematic. The pump bench (bench `pump`) takes pb from the real bias core and drives every logic input through two bench inverters. Its first analysis (16 ns, clocks running) gives the null skew and its split (see above) and the reset pulse, measured on a fourth PFD and pump with ref_c and fb_c from one pulse source through 50 ohm and two inverters each, between 0.9 V crossings. Its second analysis (560 ns, clocks stopped, steps of up to 200 ps) holds vctl with a source at V_LO = 0.37 vdd and V_HI = 0.58 vdd, drives the pump's inputs through bench inverters, and averages the current over the last 40 ns of each 100 ns state. The step control takes far shorter steps after each switch-over by itself, and the states are otherwise flat. At the former 20 ps limit this analysis took about three quarters of the bench's CPU, with the idle pumps of the null cases solved along with the measured one. The hold leakage is measured on a further pump in hold with the PFD outputs at rest, together with a loop filter, at vhi and the corner's own temperature. Every figure comes from
+Every figure here is from the schematic. The pump bench (bench `pump`) takes pb from the real bias core and drives every logic input through two bench inverters. Its first analysis (16 ns, clocks running) gives the null skew and its split (see above) and the reset pulse, measured on a fourth PFD and pump with ref_c and fb_c from one pulse source through 50 ohm and two inverters each, between 0.9 V crossings. Its second analysis (560 ns, clocks stopped, steps of up to 200 ps) holds vctl with a source at V_LO = 0.37 vdd and V_HI = 0.58 vdd, drives the pump's inputs through bench inverters, and averages the current over the last 40 ns of each 100 ns state. The step control takes far shorter steps after each switch-over by itself, and the states are otherwise flat. The stopped clock sources of the first analysis get a 10 us period here, because each of their edges is still a breakpoint that cuts the step. With a 20 ps limit and those breakpoints this analysis took 47354 steps and about three quarters of the bench's CPU at tt, with the idle pumps of the null cases solved along with the measured one, and now it takes 2951. The bench then takes 116 s of CPU at tt against 294 s (runs cpu-pump-new3-tt and cpu-pump-old-tt on this machine), and its figures are unchanged but for pump_mismatch_pct (0.2449 against 0.2466%) and the hold leakage, which lies below 1 pA at both step limits (0.23 against 0.59 pA). The hold leakage is measured on a further pump in hold with the PFD outputs at rest, together with a loop filter, at vhi and the corner's own temperature. Every figure comes from
 
     signoff sim signoff/kaytap.toml pump --corner tt -j 1 --out /work/runs/pump3-pump-tt   (also ss, ff)
 

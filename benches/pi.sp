@@ -16,10 +16,10 @@ pi: interpolator code sweep at the line's own 622 MHz point, real tap loads
 .param period=1.6077n
 
 * The lock passes run the line in one band with the bench's own loop on vctl,
-* from enable on. The sweep pass starts from the vctl found, holds it from freeze
-* on, and steps the code from start on. lead is the delay from the reference
-* source to the line's drive, measured in the first lock pass.
-.param bset1=0 bset0=0 vstart={0.475*vdd} enable={4*period} freeze=1 start=1 buffers=0 lead=250p
+* from enable on. The sweep pass starts from the vctl found, keeps the loop
+* running and steps the code from start on. lead is the delay from the
+* reference source to the line's drive, measured in a short run first.
+.param bset1=0 bset0=0 vstart={0.475*vdd} enable={4*period} start=1 buffers=0 lead=250p
 
 * supplies, interpolator A and its buffer measured apart
 vsup vdd 0 {vdd}
@@ -37,7 +37,7 @@ vbench vddb 0 {vdd}
 vstart vstart 0 {vstart}
 cint vint vstart 10p
 rint vint vstart 1e12
-bpd vint 0 i=0.5m*u(time-{enable})*u({freeze}-time)*(tanh(v(tap0p,tap0n)/5m)+tanh(v(tap4p,tap4n)/5m))*tanh(v(tap2p,tap2n)/5m)
+bpd vint 0 i=0.5m*u(time-{enable})*(tanh(v(tap0p,tap0n)/5m)+tanh(v(tap4p,tap4n)/5m))*tanh(v(tap2p,tap2n)/5m)
 bctl vctls 0 v=max(min(v(vint), {0.65*vdd}), {0.32*vdd})
 rctl vctls vctl 1k
 
@@ -58,12 +58,16 @@ vlow ll 0 0
 xlow ll logic_low vddb 0 bench_level
 
 * reference through the reference buffer, with the dcc on tap 0, as in the top level
-* The drive is held at mid-supply in the operating point and its first edge
-* comes a quarter period after the start, so no coupling capacitor of the line
-* sees a net charge from the first half cycle. A start from rest left the taps'
-* duty ringing by up to hundreds of ps past period 24 with high resistors and
-* capacitors.
-vref refs 0 pulse(0 {vdd} {max(period/4-lead, 0)} 40p 40p {period/2-40p} {period})
+* The drive is held at mid-supply in the operating point. The source rises at
+* the start and falls lead plus a quarter period later, so the drive keeps its
+* first level for lead and its second for lead plus a quarter period, and its
+* running mean has no offset. No coupling capacitor of the line then sees a net
+* charge from the start. lead is longer than a quarter period, so a plain
+* quarter-period first phase would need an edge before the start. A start
+* from rest left the taps' duty ringing by up to hundreds of ps past period 24
+* with high resistors and capacitors.
+.param first={lead+period/4}
+vref refs 0 pwl(0 0 40p {vdd} {first} {vdd} {first+40p} 0 {first+period/2} 0 {first+period/2+40p} {vdd} {first+period} {vdd}) r={first}
 .ic v(drivep)={vdd/2} v(driven)={vdd/2}
 xclock refs ref vddb 0 bench_clock
 xbias vdd 0 pb bias_core
@@ -213,13 +217,24 @@ cw_pcn pcn 0 4f
 set num_threads=1
 option method=trap
 
+* lead, from the reference source's first edge to the drive's, in a short run
+* of band 0
+alterparam buffers = 0
+reset
+tran 20p 2n
+meas tran tdrive when v(drivep)=v(driven) cross=1 td=100p
+let lead_measured = tdrive - 20e-12
+set lead_used = "$&lead_measured"
+alterparam lead = $lead_used
+let lead_ps = 1e12*lead_measured
+echo "drive lead $&lead_ps ps"
+setplot const
+
 * Lock passes: bands in order until the loop holds 804 ps inside the clamp, as
 * the band search takes the first band that reaches it. The loop runs from
-* period 4 to period 36, and the delay is read in period 33. The first pass
-* measures lead, and the later ones start the drive's edges on time.
+* period 4 to period 44, and the delay is read in period 41.
 let found = -1
 let band = 0
-set lead_used = 250e-12
 while band < 4
   if found < 0
     let bit1 = floor(band/2)
@@ -227,31 +242,18 @@ while band < 4
     alterparam bset1 = $&bit1
     alterparam bset0 = $&bit0
     alterparam vstart = 0.855
-    alterparam freeze = 1
     alterparam start = 1
     alterparam buffers = 0
     reset
-    tran 50p 58.05n
+    tran 50p 70.91n
     let period = 1.6077e-09
-    set lead_shift = 0
-    if band = 0
-      let eighth = period/8
-      meas tran tdrive when v(drivep)=v(driven) cross=1 td=$&eighth
-      let lead_new = tdrive - (period/4 - $lead_used)
-      let shift = $lead_used - lead_new
-      set lead_shift = "$&shift"
-      set lead_used = "$&lead_new"
-      alterparam lead = $lead_used
-      let lead_ps = 1e12*lead_new
-      echo "drive lead $&lead_ps ps"
-    end
     let target = period/2
     let lo = 0.32*v(vdd)[0]
     let hi = 0.65*v(vdd)[0]
     let tap0 = v(tap0p) - v(tap0n)
     let tap2 = v(tap2p) - v(tap2n)
     let tap4 = v(tap4p) - v(tap4n)
-    let from = 32*period
+    let from = 40*period
     meas tran t0 when tap0=0 rise=1 td=$&from
     meas tran t4 when tap4=0 rise=1 td=$&t0
     meas tran t2 when tap2=0 rise=1 td=$&t0
@@ -266,7 +268,7 @@ while band < 4
         if held < hi
           let found = band
           let vlock = held
-          let switch = t2 + 0.5e-9 + ($lead_shift)
+          let switch = t2 + 0.5e-9
           let phase = switch - period*floor(switch/period)
           set phase_used = "$&phase"
         end
@@ -282,17 +284,18 @@ end
 let bit1 = floor(found/2)
 let bit0 = found - 2*bit1
 let codestart = 24*period + $phase_used
-let freezeat = 22*period
 set band_used = "$&found"
 set vctl_used = "$&vlock"
 
-* Sweep pass: the loop starts from the vctl found, runs from period 4 to 22 and
-* then holds vctl, and the code steps every two periods from period 24 on. Each
-* code is read in its second period.
+* Sweep pass: the loop starts from the vctl found and runs from period 4 to the
+* end, and the code steps every two periods from period 24 on. Each code is
+* read in its second period. The line's mean delay still drifts after period
+* 22, by about 27 ps with high resistors and capacitors, which a held vctl
+* would leave in the sweep, and the codes load taps 2 and 3 alike, so the loop
+* does not see them.
 alterparam bset1 = $&bit1
 alterparam bset0 = $&bit0
 alterparam vstart = $vctl_used
-alterparam freeze = $&freezeat
 alterparam start = $&codestart
 alterparam buffers = 1
 reset

@@ -144,6 +144,22 @@ At tt_rc_high the largest steps are the first three (1.71, 1.38 and 1.18 LSB), a
 
 The lock passes also chose other bands than the line testbench's search at tt_rc_high and tt_rc_low. There the line testbench finds 804 ps first in band 0 (vctl 0.772 V) and band 1 (0.770 V), while the pi testbench's loop left band 0 at 789.8 ps and band 1 at 816.4 ps after its 48 periods, outside its 10 ps window, and went on to band 1 (0.944 V) and band 2 (0.935 V). At tt_rc_high that means the interpolator was read on taps of 0.65 V pp, where band 0 gives them 0.34 to 0.37 V pp.
 
+The testbench now starts the line without a kick and keeps its loop running through the sweep (Phase interpolator and output buffer, Testbench). Rerun at tt_rc_high with the committed dcc (run cpu-pi-new4-tt_rc_high, 214 s of CPU), its lock pass held band 0 at 803.9 ps (vctl 0.761 V), the band that the line testbench's search takes, and the sweep read the interpolator on taps of 0.28 V pp:
+
+| figure, tt_rc_high | before (band 1, 6.8 kohm dcc resistor) | now (band 0) |
+|---|---|---|
+| band, vctl_v | 1, 0.944 | 0, 0.761 |
+| line_delay_ps (spread over the sweep) | 806.9 (1.9) | 811.5 (20.5) |
+| tap2_swing_mv | 653 | 281 |
+| lsb_ps | 13.23 | 13.17 |
+| dnl_lsb | 0.707 | 0.504 |
+| inl_lsb | 1.26 | 1.10 |
+| wrap_step_lsb | 1.23 | 0.98 |
+| code0_offset_ps | -12.8 | +26.4 |
+| duty_error_pct | -4.70 | 1.59 |
+
+The row misses by 0.004 LSB. The smallest steps are the first three (0.50, 0.61 and 0.82 LSB) and the largest lie in the middle (1.36, 1.35 and 1.37 LSB over codes 4 to 7), an S-shaped curve rather than the settling steps at the start that the earlier run showed. The line's mean delay still moved by 20.5 ps over the sweep, against 1.1 ps at tt, so the line in band 0 with high resistors and capacitors is not settled at period 24 even without the kick, and the figure is not yet split between the bench and the cell on 0.28 V pp taps. The 0.291 LSB of the late hand run was read in band 1 and does not apply to band 0. ff_rc_high was not rerun.
+
 ## Line
 
 Bench `line`, rows ref_min, ref_max, band_overlap, tap_swing and stage_delay, `signoff sim benches/crossings/crossings.toml line --corner NAME -j 1` (runs cross-line-NAME). The line testbench leaves the dcc's trim unconnected, so the zero resistor does not enter.

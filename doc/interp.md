@@ -44,14 +44,37 @@ The buffer draws about 400 uA at tt against 210 uA before, about 1.3 mW more for
 
 The pi testbench runs the line with the loads of the top level: a converter on every tap, the dcc on tap 0, two interpolator pairs on every tap and 8 fF of wire a side. Interpolator A is the 90-degree interpolator on taps 2 and 3, B sits on taps 3 and 4 at code 0 and gives the step after code 15, and C takes the place of the 270-degree interpolator and the tap 4 dummy so that every tap still carries two pairs.
 
-The line's delay moves by hundreds of ps for about 15 periods after it starts, and its duty for longer, so the bench holds the line at its 622 MHz point with a loop of its own before it reads anything. The loop is an ideal integrator on vctl (10 pF, clamped to 0.32 to 0.65 vdd) fed by a sign detector: around each edge of tap 0 the sign of tap 0 plus the sign of tap 4 is nonzero only while tap 4 is not yet the inverse of tap 0, and the sign of tap 2 gives it the same sense at both edges. Its mean is the mean of the rising and falling line delays less half the period, which is what the line testbench reads, and it does not depend on the swing. The loop is enabled after 16 periods and has a time constant of about 9 ns at tt.
+The bench holds the line at its 622 MHz point with a loop of its own before it reads anything. The loop is an ideal integrator on vctl (10 pF, clamped to 0.32 to 0.65 vdd) fed by a sign detector: around each edge of tap 0 the sign of tap 0 plus the sign of tap 4 is nonzero only while tap 4 is not yet the inverse of tap 0, and the sign of tap 2 gives it the same sense at both edges. Its mean is the mean of the rising and falling line delays less half the period, which is what the line testbench reads, and it does not depend on the swing. The loop is enabled after 4 periods and has a time constant of about 9 ns at tt.
+
+The line starts without a kick, as in the line testbench. An initial condition holds the reference buffer's outputs (drivep, driven) at mid-supply in the operating point, so every stage starts balanced. The drive must then keep its first level for a quarter period and toggle every half period after that, so that its running mean has no offset and no coupling capacitor sees a net charge. The source's delay to the drive (lead) is 434 ps at tt and 555 ps at ss, more than a quarter period (402 ps), so the source rises at the start and falls lead plus a quarter period later. The drive then keeps its first level for lead and its second for lead plus a quarter period, which gives the same mean. lead is measured in a 2 ns run before the lock passes. Started from rest, with the drive at full swing in the operating point, the taps' duty still rang when the sweep began at the crossings with high resistors and capacitors (Crossings, Interpolator).
 
 The bench runs in passes of one ngspice run:
 
-1. Lock passes, one band at a time from band 0, each 48 periods at 50 ps steps. The first band in which the loop holds the mean delay within 10 ps of 804 ps with vctl inside the clamp is taken, as the band search takes the first band that reaches 804 ps.
-2. The sweep pass starts the loop from the vctl found, runs it from period 16 to 22 and then holds vctl. From period 24 on the code of A steps every two periods, changed 0.5 ns after tap 2 rises, while taps 2 and 3 are both high. Each code is read in its second period, at 5 ps steps.
+1. Lock passes, one band at a time from band 0, each 44 periods at 50 ps steps, with the delay read in period 41. The first band in which the loop holds the mean delay within 10 ps of 804 ps with vctl inside the clamp is taken, as the band search takes the first band that reaches 804 ps.
+2. The sweep pass starts the loop from the vctl found and keeps it running from period 4 to the end. From period 24 on the code of A steps every two periods, changed 0.5 ns after tap 2 rises, while taps 2 and 3 are both high. Each code is read in its second period, at steps of at most 10 ps. A's code does not change the load on taps 2 and 3, so the loop does not follow the codes. With vctl held from period 22, as before, the line at tt_rc_high drifted to a mean delay of 831 ps over the sweep (run cpu-pi-new-tt_rc_high).
 
 Every edge of A is taken against B's edge in the same period. The bench prints the band, vctl, line delay and its spread over the sweep, the code delays, dnl_lsb, inl_lsb and the split: tap_spacing_ps (tap 2 to tap 3), code0_offset_ps (B's delay from tap 3 less A's from tap 2 at code 0), scurve_dnl_lsb (worst step within A's codes 0 to 15) and wrap_step_lsb (B at code 0 less A at code 15). Two extra buffers take copies of A's output at full and 76% swing at code 8 and give buffer_swing_skew_ps. If no band holds 804 ps the run stops with an error and prints no figure.
+
+## Testbench start and CPU
+
+The kick-free start and the running loop changed what the sweep reads at its first codes. At tt, against the deck that started from rest and held vctl from period 22 (run cpu-pi-old-tt), code 0 now lies 11.6 ps further from B and the difference falls smoothly to zero by code 6, which is the line still settling in the old run rather than noise of the step. Every run is `signoff sim signoff/kaytap.toml pi --corner C -j 1`, schematic, on this machine:
+
+| figure | tt before | tt | ss | ff |
+|---|---|---|---|---|
+| run | cpu-pi-old-tt | cpu-pi-new4-tt | cpu-pi-new4-ss | cpu-pi-new4-ff |
+| band, vctl_v | 1, 0.866 | 1, 0.866 | 0, 0.778 | 1, 0.878 |
+| line_delay_ps (spread over the sweep) | 804.3 (2.0) | 803.6 (1.1) | 803.8 (1.4) | 803.7 (0.5) |
+| lsb_ps | 11.94 | 12.62 | 12.65 | 12.67 |
+| dnl_lsb | 0.193 | 0.134 | 0.233 | 0.107 |
+| inl_lsb | 0.34 | 0.28 | 0.23 | 0.39 |
+| wrap_step_lsb | 1.19 | 1.13 | 1.23 | 1.02 |
+| code0_offset_ps | -17.9 | 2.3 | 5.3 | 1.6 |
+| duty_error_pct | -2.10 | -0.74 | 1.35 | -1.51 |
+| buffer_swing_skew_ps | 2.13 | 2.09 | 4.42 | 1.48 |
+| lead (ps) | | 434 | 555 | 332 |
+| CPU (s) | 308 | 255 | 202 | 411 |
+
+The CI runs before this change gave 0.19, 0.43 and 0.39 LSB at tt, ss and ff. In the Results below the ss figure was set by the step from code 0 to 1 (1.44 LSB), the first code read, and the largest step at ss is now the wrap step. The ss and ff runs before this change were not repeated on this machine. The sweep pass steps at most 10 ps instead of 5 ps and takes 10423 steps at tt against 20146, but the lock passes kept their 44 periods (48 before), because 36 periods with a late first drive edge left band 0 at ss 16 ps from 804 ps and no band was taken (run cpu-pi-new-ss). The bench therefore takes about 83% of its former CPU at tt, not half.
 
 ## DNL split on the present line
 

@@ -365,6 +365,8 @@ class LineRun:
         self.bias_steps = []
 
     def _run_to(self, stop, commands):
+        # ngspice stops just past the stop time as written, which may fall short of the exact one
+        stop = float(f"{stop:.6e}")
         if self.time == 0.0:
             commands += [f"stop when time > {stop:.6e}", f"tran {self.period / 50:.6e} {self.reference.stop_time:.6e} 0 {MAX_STEP:.3e}"]
         else:

@@ -496,3 +496,70 @@ def test_fit_run_without_a_bias_step_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(modelbench, "BIAS_STEP", (1.0, 2.0))
     with pytest.raises(BenchError, match="time constant"):
         modelbench.measure_line({"SIGNOFF_VDD": 1.8}, tmp_path, 60)
+
+
+def dcc_run(slope=-8e-9, tau=10e-9, settled=-0.4e-12, move=3e-3, grow=False, cycles=None, lost=()):
+    """Cycles of the dcc deck: settled, the integrator stepped by move while held, and after the
+    release tap 0 back along one exponential (away from its settled value with grow)."""
+    timing = modelbench.DCC_TIMING
+    cycles = timing["dcc_stop"] - 1 if cycles is None else cycles
+    starts = (np.arange(1, cycles) + 0.7) * PERIOD
+    cycle = starts / PERIOD
+    step = slope * move
+    release = timing["dcc_release"] * PERIOD
+    held = (cycle >= timing["dcc_kick"]) & (cycle < timing["dcc_release"])
+    after = cycle >= timing["dcc_release"]
+    sign = 1 if grow else -1
+    duty = np.full(starts.shape, settled)
+    duty[held] += step
+    duty[after] += step * np.exp(sign * (starts[after] - release) / tau)
+    integ = np.full(starts.shape, 0.461)
+    integ[held] += move
+    keep = ~np.isin(np.round(cycle - 0.7).astype(int), lost)
+    return starts[keep], duty[keep], integ[keep]
+
+
+@pytest.mark.parametrize("slope, tau", [(-8e-9, 10e-9), (5e-9, 20e-9)])
+def test_dcc_recovery_of_a_known_dcc(slope, tau):
+    found_slope, found_tau, step = modelbench.dcc_recovery(*dcc_run(slope, tau), PERIOD)
+    assert found_slope == pytest.approx(slope, rel=0.01)
+    assert found_tau == pytest.approx(tau, rel=0.05)
+    assert step == pytest.approx(slope * 3e-3, rel=0.01)
+
+
+def test_dcc_that_pushes_tap_0_further_fails():
+    with pytest.raises(BenchError, match="came back"):
+        modelbench.dcc_recovery(*dcc_run(grow=True), PERIOD)
+
+
+@pytest.mark.parametrize("cycles, lost", [(110, ()), (0, ()), (None, range(96, 104))])
+def test_truncated_dcc_run_fails(cycles, lost):
+    with pytest.raises(BenchError):
+        modelbench.dcc_recovery(*dcc_run(cycles=cycles, lost=lost), PERIOD)
+
+
+def test_dcc_step_that_moves_nothing_fails():
+    with pytest.raises(BenchError, match="moved tap 0"):
+        modelbench.dcc_recovery(*dcc_run(slope=1e-11), PERIOD)
+    with pytest.raises(BenchError, match="held integrator"):
+        modelbench.dcc_recovery(*dcc_run(move=0.2e-3, slope=-8e-8), PERIOD)
+
+
+def test_dcc_cycles_read_the_duty_and_the_integrator():
+    time = np.arange(0, 20 * PERIOD, PERIOD / 400)
+    high = 0.5 * PERIOD + 12e-12
+    phase = np.mod(time - PERIOD / 4, PERIOD)
+    level = np.where(phase < high, 0.3, -0.3)
+    data = {"time": time, "tap0p": 0.8 + level / 2, "tap0n": 0.8 - level / 2, "integ": 0.46 + 1e-3 * time / time[-1]}
+    starts, duty, integ = modelbench.dcc_cycles(data, PERIOD)
+    assert starts.size >= 17
+    assert np.allclose(duty, 12e-12, atol=0.5e-12)
+    assert np.all(np.diff(integ) > 0) and 0.46 < integ[0] < integ[-1] < 0.461
+
+
+def test_dcc_timing_names_every_parameter_of_the_deck():
+    text = modelbench.dcc_timing_text()
+    deck = modelbench.DCC_DECK.read_text()
+    for name in modelbench.DCC_TIMING:
+        assert f"{name}=" in text and f"{{{name}*per}}" in deck
+    assert "dcc_kick_fc=6" in text and "dcc_kick_fc" in deck

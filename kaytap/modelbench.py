@@ -692,7 +692,7 @@ def measure_dcc(values, folder, timeout, standby_s=HOLD_TIME):
     (folder / "model_dcc.dat").unlink(missing_ok=True)
     _, run_cpu = simulate(deck, timeout)
     columns = read_wrdata(folder / "model_dcc.dat", ("v(tap0p)", "v(tap0n)", "v(xcorrector.integ)"),
-                          end_time=DCC_TIMING["dcc_stop"] * period)
+                          end_time=DCC_TIMING["dcc_stop"] * period, end_tolerance=period / 100)
     data = {"time": columns["time"], "tap0p": columns["v(tap0p)"], "tap0n": columns["v(tap0n)"],
             "integ": columns["v(xcorrector.integ)"]}
     slope, tau, step = dcc_recovery(*dcc_cycles(data, period), period)

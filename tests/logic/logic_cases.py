@@ -1,5 +1,6 @@
 """Cases of the logic bench, each from reset with its own parameter set."""
 
+import math
 import os
 from dataclasses import replace
 
@@ -136,7 +137,11 @@ async def every_band(dut, band):
 async def static_offset(dut, offset_ps):
     """A static phase offset (a pump mismatch at the PFD's reset time) still asserts locked and keeps it."""
     base = BASE
-    ratio = 1 + abs(offset_ps) * 1e-12 / base.reset_s
+    # The skew charge runs at the pump gain G, so G |phi| = (ratio - 1) I t_rst at the offset phi,
+    # where G itself falls as 2 / (1 + ratio) with the mean current of the nominal code
+    nominal = (base.pump_up_a[model.NOMINAL_PUMP_CODE] + base.pump_dn_a[model.NOMINAL_PUMP_CODE]) / 2
+    gain = base.pump_gain_a if base.pump_gain_a is not None else nominal
+    ratio = math.sqrt(1 + 2 * gain * abs(offset_ps) * 1e-12 / (nominal * base.reset_s))
     up, down = list(base.pump_up_a), list(base.pump_dn_a)
     if offset_ps > 0:
         down = [current * ratio for current in down]
@@ -340,7 +345,7 @@ async def between_bands(dut, band0_slow_ps):
     """Half a period beyond band 0's search trip and short of band 1's: band 0 is tried again on the
     outer trips, and locks there if it reaches, else the search fails with the gap code."""
     base = BASE
-    vctl = base.bands[0].vctl_v
+    vctl = (base.trip_low_v + 0.02, base.trip_high_v - 0.02)
     bands = (model.Band(vctl_v=vctl, delay_s=(band0_slow_ps * 1e-12, (band0_slow_ps - 330) * 1e-12)),
              model.Band(vctl_v=vctl, delay_s=(1100e-12, 810e-12))) + base.bands[2:]
     parameters = replace(base, bands=bands)

@@ -102,19 +102,20 @@ HOLD_TIME = 1e-3
 
 # dcc recovery: the dcc bench's front at 50/50, the dcc released at cycle 32 as in the dcc
 # bench, held from cycle 88, a charge step on the held integrator at 90 and the release at
-# 104. The first cycles after the step carry the line's coupling transient, so the held
-# step is read over its last cycles. The recovery has a fast part and a slow tail of 10 to
+# 104. The first cycles after the step carry the line's coupling transient, and at ff it
+# still rings by 4 ps with a period of about 8 cycles, so the held step is the mean of the
+# last 8 held cycles. The recovery has a fast part and a slow tail of 10 to
 # 15% of the step, and the time constant is fitted to the fast part, from 80% to 20% of it.
 DCC_DECK = ROOT / "benches" / "model_dcc.sp"
 DCC_HOLD_DECK = ROOT / "benches" / "dcc_hold.sp"
 DCC_TIMING = {"dcc_start": 32, "dcc_hold": 88, "dcc_kick": 90, "dcc_release": 104, "dcc_stop": 140}
 DCC_KICK_FC = 6.0
 DCC_SETTLED_CYCLES = (72, 88)
-DCC_HELD_CYCLES = (98, 104)
+DCC_HELD_CYCLES = (96, 104)
 DCC_FIT = (0.8, 0.2)
 DCC_LEAST_MOVE_MV = 1.0
 DCC_LEAST_STEP = 5e-12
-DCC_HELD_SPREAD = 0.2
+DCC_HELD_SPREAD = 0.3
 DCC_FIT_RESIDUAL = 0.15
 DCC_HOLD_FIGURES = ("trim_droop_mv",)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"

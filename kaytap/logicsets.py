@@ -15,7 +15,8 @@ CORNERS = ("tt", "ss", "ff")
 BANDS = 4
 RECORD_COMMAND = "KAYTAP_MODEL_RECORD=1 signoff sim signoff/kaytap.toml model --corner {corner} --at temp={temp} -j 1"
 SAMPLER_COMMAND = "signoff sim signoff/kaytap.toml sampler --corner {corner} -j 1"
-RUN_LINE = re.compile(rf"^\* run at (\w+), ({NUMBER}) V, ({NUMBER}) C\s*$", re.MULTILINE)
+HEADER_LINES = (re.compile(r"\A\* (\w+) "), re.compile(rf"^\.param vdd=({NUMBER})\s*$", re.MULTILINE),
+                re.compile(rf"^\.temp ({NUMBER})\s*$", re.MULTILINE))
 
 MODEL_FIGURES = ("trip_low_v", "trip_high_v", "search_low_v", "search_high_v", "reset_ps", "pump_gain_ua",
                  "filter_pf", "line_tau_ns", "droop_mv", "dcc_step_ps", "dcc_tau_ns", "bandwidth_mhz",
@@ -79,15 +80,17 @@ def model_run(folder):
     if len(runs) != 1:
         raise SetError(f"{folder} holds {len(runs)} runs of bench model, not one")
     where = runs[0].parent
-    header = RUN_LINE.search((where / "header.spice").read_text()) if (where / "header.spice").is_file() else None
-    if not header:
+    text = (where / "header.spice").read_text() if (where / "header.spice").is_file() else ""
+    header = [pattern.search(text) for pattern in HEADER_LINES]
+    if not all(header):
         raise SetError(f"{where} has no header naming its corner, supply and temperature")
+    corner, vdd, temperature = header[0].group(1), float(header[1].group(1)), float(header[2].group(1))
     curves = where / "model_curves.txt"
     if not curves.is_file():
         raise SetError(f"{where} has no model_curves.txt")
     values = figures(runs[0].read_text(errors="replace"), MODEL_FIGURES)
     bands = band_curves(readings(curves.read_text()))
-    return header.group(1), float(header.group(2)), float(header.group(3)), values, bands
+    return corner, vdd, temperature, values, bands
 
 
 def sampler_run(folder):

@@ -105,7 +105,8 @@ CURVES = """# line readings of bench model
 def model_folder(tmp_path, name, corner="tt", vdd=1.8, temperature=27.0, figures=FIGURES, curves=CURVES):
     where = tmp_path / name / "spec" / "model" / f"{corner}_temp_{temperature}"
     where.mkdir(parents=True)
-    (where / "header.spice").write_text(f"* run at {corner}, {vdd} V, {temperature:g} C\n.temp {temperature}\n")
+    (where / "header.spice").write_text(f"* {corner} temp={temperature}\n.param MC_MM_SWITCH=0\n.temp {temperature}\n"
+                                        f".param vdd={vdd}\n")
     (where / "command.log").write_text("".join(f"{key} = {value}\n" for key, value in figures.items()))
     if curves is not None:
         (where / "model_curves.txt").write_text(curves)
@@ -147,6 +148,7 @@ def test_model_run_reads_corner_figures_and_bands(tmp_path):
     dict(figures={key: value for key, value in FIGURES.items() if key != "line_tau_ns"}),
     dict(figures={**FIGURES, "dcc_tau_ns": float("nan")}),
     dict(curves=None),
+    dict(vdd="x"),
 ])
 def test_model_run_without_a_figure_or_its_curves_fails(tmp_path, change):
     with pytest.raises(logicsets.SetError):

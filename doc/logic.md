@@ -177,9 +177,9 @@ The specification's reference range is 450 to 800 MHz, but the line reaches furt
 
 | Figure | Value | Run |
 |---|---|---|
-| failures | FAILURES | `signoff sim signoff/kaytap.toml logic -j 1 --out /tmp/model-logic-final` on the committed RTL, cases and sets |
+| failures | 15 | `signoff sim signoff/kaytap.toml logic -j 1 --out /tmp/model-logic-final` on the committed RTL, cases and sets |
 | cases | 66 (22 on each set) | same |
-| cpu_s | CPU s, about a third on each set, most of it in the 77750 cycles of standby | same |
+| cpu_s | 63.7 s, about a third on each set, most of it in the 77750 cycles of standby | same |
 
 These sets do not pass. Two groups of cases fail on them, and neither is a fault of the RTL.
 
@@ -187,8 +187,8 @@ The first group comes from the band curves. Bands 0 and 1 are read at 622 MHz an
 
 The second group is temperature_ramp in both directions at every corner. Band 1 flattens at its slow end (at tt 910 ps at 0.648 V and 894 ps at 0.738 V at 622 MHz, a gain of -0.19 ns/V against -0.9 ns/V at the lock point), because the replica's steering pair nearly stops steering there. A lock 5 mV above the search's low trip in band 1 therefore holds only a few ps of the line's temperature drift within the 39 mV reserve (0.7% from 105 C down to 76 C moves vctl below the outer trip at 0.656 V). The earlier sets drew every band as a straight line between the line bench's window ends, which hid the flat end. This is the design review's S3 again, now on measured curves, and it needs either a larger reserve at a band's slow end or bands whose slow ends overlap the next band by the drift.
 
-Every other case passes at every corner: lock at 622 MHz (band 1 at tt and ff, band 0 at ss), lock at 800 MHz at tt and ff (band 0), out_of_range with fail code 2 at 150 MHz and code 1 at 1600 MHz, edge_of_range (400 MHz in band 2, 900 MHz above range), every_band in bands 0 to 3, static_offset at +10 and -10 ps (settled within 0.5 ps of the offset), standby_relock, standby_pin_during_search and between_bands.
+Every other case passes at every corner: lock at 622 MHz (band 1 at tt and ff, band 0 at ss), lock at 450 MHz at ff (band 2) and at 800 MHz at tt and ff (band 0), disturbance, reset_during_search and register_port at ff, out_of_range with fail code 2 at 150 MHz and code 1 at 1600 MHz, edge_of_range (400 MHz in band 2, 900 MHz above range), every_band in bands 0 to 3, static_offset at +10 and -10 ps (settled within 0.5 ps of the offset), standby_relock, standby_pin_during_search and between_bands.
 
 ### Planted fault
 
-`tests/faults/logic_skip_last_band.patch` makes the search treat band 2 as the last band. No reference from 450 to 800 MHz needs band 3 at any corner, so the lock cases do not see it. The every_band case for band 3, which only band 3 holds, ends in fail instead of lock on each set, and the logic bench reports it (run on a patched copy of the tree, `patch -p1` of the patch, FAULT). Because the unpatched sets already fail, the row logic_bench fails with and without the fault, so signoff's fault check cannot tell them apart until the failures above are mended.
+`tests/faults/logic_skip_last_band.patch` makes the search treat band 2 as the last band. No reference from 450 to 800 MHz needs band 3 at any corner, so the lock cases do not see it. The every_band case for band 3, which only band 3 holds, ends in fail instead of lock on each set, and the logic bench reports it (run on a patched copy of the tree, `patch -p1` of the patch: 18 failures in 66 cases, the 15 above and every_band for band 3 at tt, ss and ff). Because the unpatched sets already fail, the row logic_bench fails with and without the fault, so signoff's fault check cannot tell them apart until the failures above are mended.

@@ -125,14 +125,18 @@ xm32 rns vn vns vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps
 xc1 vn rep sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ miller, about 1 pF
 
 * matching ota, nmos pair above 0.75 V and pmos pair below
+* The pmos pairs here and in the follower are drawn at the shortest length,
+* where the pfet threshold is lowest (about 0.8 V at ss -40 C against 1.1 V at
+* L = 0.5 um), as fingers with shared drains and sources, which keeps their
+* junctions, and the held standby leakage, at the size of the earlier pairs.
 xm33 mtna nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA tail
 xm34 mda rep mtn vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide for a low vgs
 xm35 vn vctl mtn vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide for a low vgs
 xm36 mda mda vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low density keeps the pair saturated
 xm37 vn mda vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low density keeps the pair saturated
 xm38 mtpa pbl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA tail
-xm39 mdb rep mtp vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ low vt, works to V_LO at ss -40 C
-xm40 vn vctl mtp vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ low vt, works to V_LO at ss -40 C
+xm39 mdb rep mtp vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ shortest, lowest vt, works to V_LO at ss -40 C
+xm40 vn vctl mtp vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ shortest, lowest vt, works to V_LO at ss -40 C
 xm41 mdb mdb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load
 xm42 vn mdb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load
 
@@ -143,9 +147,9 @@ xm45 dum dum ftn vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.5
 xm46 fda fda vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ mirror load
 xm47 dum fda vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ mirror load
 xm48 ftpa pbl vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ 150 uA tail
-xm49 fdb vctl ftp vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ low vt, as in the matching ota
-xm50 dum dum ftp vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ low vt, as in the matching ota
-xm51 fdb fdb vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ mirror load
-xm52 dum fdb vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ mirror load
+xm49 fdb vctl ftp vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ as in the matching ota
+xm50 dum dum ftp vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ as in the matching ota
+xm51 fdb fdb vss vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ narrow, lifts fdb towards dum
+xm52 dum fdb vss vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ narrow, lifts fdb towards dum
 xc2 dum vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF
 .ends charge_pump

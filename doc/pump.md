@@ -37,17 +37,24 @@ Only code 01 is measured so far. The others follow from the device ratios.
 
 A replica branch (copies of the up source, both switches held on, and the sink) runs at all times. An OTA compares its middle node with vctl and drives the gate of both sinks, so the down current equals the up current at whatever vctl the loop sits. A 1 pF MIM capacitor from the sink gate to the replica's middle node is the Miller compensation of that loop.
 
-The OTAs need inputs from about 0.6 to 1.3 V. With thresholds near 0.65 V (NMOS) and 1 V (PMOS), neither pair alone covers that, so each OTA has an NMOS pair with a PMOS mirror and a PMOS pair with an NMOS mirror, whose outputs are tied together. The PMOS pairs are low-threshold devices (pfet_01v8_lvt). With the standard pfet, at ss, 1.71 V and -40 C the PMOS threshold reaches 1.15 V and both PMOS pairs were cut off at every vctl in the window, which left the follower unable to hold the dummy node (see Crossings). The NMOS pair works above about 0.75 V at tt, and the low-threshold PMOS pair takes over below that.
+The OTAs need inputs from about 0.6 to 1.3 V. With thresholds near 0.65 V (NMOS) and 1 V (PMOS), neither pair alone covers that, so each OTA has an NMOS pair with a PMOS mirror and a PMOS pair with an NMOS mirror, whose outputs are tied together. The PMOS pairs are standard pfets at the shortest length (W = 64 um in the matching OTA, 240 um in the follower, L = 0.15 um), because in this PDK the pfet threshold is lowest there. At ss, 1.71 V and -40 C a pair at L = 0.5 um needs about 1.1 V of Vsg and was cut off at every vctl in the window, which left the follower unable to hold the dummy node (see Crossings), while at L = 0.15 um it needs about 0.8 V. The NMOS pair works above about 0.75 V at tt, and the PMOS pair takes over below that.
+
+| Vsg or Vgs at 5 uA, ss, 1.71 V, -40 C | L = 0.15 um | L = 0.25 um | L = 0.5 um |
+|---|---|---|---|
+| pfet_01v8, W = 64 um | 0.815 V | 0.965 V | 1.072 V |
+| nfet_01v8, W = 20 um | 0.646 V | | 0.647 V |
+
+The short pair's output conductance gives the follower an offset that moves with vctl, because the diode of its NMOS mirror (fdb) stays put while its output side (dum) follows vctl. The mirror is therefore narrow (W = 15 um at L = 1 um), which lifts fdb to about the level of dum at 0.82 V, where the null is measured. In an operating point of the idle pump (design deck dc.sp, run folder /work/runs/pump4-design), dum then sits 3.4 to 5.1 mV below vctl at 0.82 V at tt, ss, ff and ss -40 C, as with the earlier low-threshold pairs (4.0 to 5.3 mV), but 9 to 21 mV above it at 0.62 V and 8 to 22 mV below it at 1.02 V (1 to 3 mV above and 9 to 11 mV below before). Each switch-over carries that offset into vctl on the charge of ps and ns, so the null away from 0.82 V will move by a few ps more than before (not run with the bench). Both pairs are fingered with shared drains and sources, which keeps their junctions, and so the pump's leakage in hold, as small as those of the earlier pairs (see the failure note on the short PMOS pairs).
 
 ### Hold
 
 hold stops every current in the pump but leaves the bias nodes at their working levels, so the pump can deliver the right currents a few cycles after hold falls. Each current is cut where cutting it moves no gate: the main and replica source banks through a pfet at their drains (W = 96, L = 0.25 um), both sinks through one shared foot (W = 64, L = 0.25 um), and the four amplifier tails through small cuts at their drains. The bias buses nb and pbl are disconnected from their diodes by two nfet passes (W = 2, L = 0.5 um), and the diodes are parked off (nbd to vss, pbld to vdd), so the buses float on their gate capacitance, about 1 pF and 5 pF. The passes close again only when ben has ramped up, about 40 ns after hold falls at tt, because the diodes restart from the rails and would otherwise share their charge with the held buses. ben is pulled up by about 1 uA from a pb mirror into 30 fF, so its delay follows the bias current, and it is pulled down at once when hold rises. The foot and the NMOS tail cuts are driven by holdb (an inverter of W = 2 um nfet and 2 um pfet), and the up cuts by holdp, one inverter later, so at the release the sink's path closes first.
 
-The sink's cut is a foot, not a cut at its drain. A drain cut put about 50 ohm between ns and the sink's drain capacitance, so ns swung further on every switch-over, and the null skew went from 1.1 to -12.6 ps at tt (failure note on the sink's drain cut). The sources' drain cut costs little there. A null design deck (a zero-skew and a +10 ps case of the pump bench, run folder /work/runs/pump3-null, about 15 CPU s each) gives 1.02 ps at tt for the pump without cuts, 1.57 ps with the source cuts alone and 1.41 ps for the present pump, whose bench figure is 1.50 ps. The shared foot keeps the main and replica sinks at one source voltage, so it adds no mismatch.
+The sink's cut is a foot, not a cut at its drain. A drain cut put about 50 ohm between ns and the sink's drain capacitance, so ns swung further on every switch-over, and the null skew went from 1.1 to -12.6 ps at tt (failure note on the sink's drain cut). The sources' drain cut costs little there. A null design deck (a zero-skew and a +10 ps case of the pump bench, run folder /work/runs/pump3-null, about 15 CPU s each) gives 1.02 ps at tt for the pump without cuts, 1.57 ps with the source cuts alone and 1.41 ps for the present pump, whose bench figure was 1.50 ps. The shared foot keeps the main and replica sinks at one source voltage, so it adds no mismatch.
 
 hold also opens the four steering drivers, whose small pulls then park every switch off, and pulls ps to vss and ns to vdd. The switches on vctl then see a Vgs of about minus vctl rather than zero, which matters at 105 C, where a W = 16 switch at a Vgs of zero with 1 V across it leaks tens of nA. With the source cut open, ps can be pulled low without drawing current, and the sink pulls its foot node up towards vn less a threshold, where it stops. The segment switches of pg0 and pg1 are L = 1 um, because at L = 0.15 um an off pfet with 1.2 V across it would leak into the held pbl bus.
 
-In hold the pump draws only leakage. In an operating point of the pump and the bias core at 105 C with hold high, vctl at 0.8 V and the PFD outputs at rest (design decks op_G_<corner>.sp and op_present_<corner>.sp in /work/runs/pump3-standby, the kit's corner models with typical resistors and capacitors), the pump draws 0.150, 0.021 and 1.145 uA at tt, ss and ff, against 12.43, 21.84 and 1.156 uA for the previous pump, whose vn pull-down fought the matching amplifier's still-running NMOS half. At ff most of it is the leakage of the down-side steering drivers' heads and of holdb's pull-up, which is why that pfet is only W = 2 um. An operating point puts the floating buses where their leakages balance, not where a 1 ms hold leaves them, so these currents are those of a long standby.
+In hold the pump draws only leakage. In an operating point of the pump and the bias core at 105 C with hold high, vctl at 0.8 V and the PFD outputs at rest (design decks op_G_<corner>.sp and op_present_<corner>.sp in /work/runs/pump3-standby, the kit's corner models with typical resistors and capacitors), the pump draws 0.150, 0.021 and 1.145 uA at tt, ss and ff, against 12.43, 21.84 and 1.156 uA for the previous pump, whose vn pull-down fought the matching amplifier's still-running NMOS half. At ff most of it is the leakage of the down-side steering drivers' heads and of holdb's pull-up, which is why that pfet is only W = 2 um. An operating point puts the floating buses where their leakages balance, not where a 1 ms hold leaves them, so these currents are those of a long standby. With the standard short PMOS pairs the same operating point without the PFD (design deck leak.sp, run folder /work/runs/pump4-design) gives 0.1497, 0.0203 and 1.1296 uA at tt, ss and ff, against 0.1499, 0.0206 and 1.1297 uA for the low-threshold pairs in the same deck.
 
 ## Return from hold
 
@@ -69,6 +76,19 @@ In the previous pump the parts add up in series: nb charges from the 10 uA unit 
 
 Cycle 0 holds the release itself, in which the foot and the cuts close and ps and ns return from the rails where hold parks them. The ringing of cycles 4 to 8 is the matching loop settling while the amplifier's mirrors restart. At ff and 105 C (run Fff105) the sink comes back one cycle later (-87 % in cycle 1, -17 % in cycle 2), then runs 4 to 8 % above the source in cycles 3 to 11 and within 1 % from cycle 15. There the source current sits about 5 % high for the first 25 cycles, because pbl leaked 8 mV in 1 ms, and the sink follows it.
 
+With the standard short PMOS pairs we compared the release in a smaller design deck (rel2.sp, run folder /work/runs/pump4-design, about 4 CPU s each): the bias core and one idle pump, so that both currents go into the dummy node, vctl held at 0.8 V, 1 ms of hold from the working state, and the same cycle averages. Cycle n runs from n to n+1 reference periods (1.608 ns) after hold falls.
+
+| Sink less source, % | cycle 1 | 2 | 3 | 4 to 8 | 10 |
+|---|---|---|---|---|---|
+| tt 27 C, low-threshold pairs | -2.1 | +5.7 | +0.1 | -3.7 to -0.8 | +1.3 |
+| tt 27 C, short pairs | -3.6 | +3.9 | +0.1 | -3.2 to +0.2 | +1.2 |
+| ff, 1.89 V, 105 C, res low, low-threshold pairs | -86 | -14 | +6.5 | +8.4 to +11.1 | +2.8 |
+| ff, 1.89 V, 105 C, res low, short pairs | -87 | -18.5 | +4.5 | +8.0 to +10.8 | +4.3 |
+| ss, 1.71 V, -40 C, res high, low-threshold pairs | +20 | +13.4 | +1.8 | -7.1 to -0.3 | -4.8 |
+| ss, 1.71 V, -40 C, res high, short pairs | +20 | +12.6 | +3.2 | -6.2 to -0.2 | -6.1 |
+
+The net current comes back as before. At ss -40 C the source itself now runs 13.8, 5.6 and 3.4 % high in cycles 2 to 4 (1.9, 1.3 and 1.1 % before), and the sink follows it. The follower's PMOS tail node sits higher with the short pair, so its tail is nearer triode and the node rises more slowly after the release, and while it does the tail's drain holds the floating pbl bus about 7 mV low (seen with the W = 480 um pair, variant B of the failure note; W = 240 um did not change it).
+
 Entering and leaving hold moves vctl through the amplifiers' input gates, whose tail nodes drift when the tails are cut: by about +5 mV on entry and back by the same amount on release, both in the design deck and in the loop run below. The step cancels over a standby, and the held droop of the hold bench, which starts in hold, does not include it.
 
 ## Null skew
@@ -86,7 +106,7 @@ The null splits into three measured parts that add up to it: the on-edge part (r
 | pump's own part | +1.3 ps | +2.70 ps |
 | null skew | 14.7 ps | 1.10 ps |
 
-At tt the null is now 1.50 ps, at ss 0.53 ps and at ff 1.77 ps (see Results). The hold cuts moved it by +0.40, +0.05 and -0.16 ps against the pump without them (1.10, 0.48 and 1.93 ps), and the pump's own part is 2.2 to 3.1 ps at the three corners, against an off-edge part of 0.8 to 1.8 ps, and the on-edge part is near zero. up and upb now drive nfet gates only and dn and dnb a pfet and an nfet gate, so up's edge comes about 5 ps before dn's at tt, but their crossings with the complements stay within 0.3 ps. The smallest margin to 3 ps among the corners is at ff, and among the crossings ff_rc_high misses (see Crossings).
+At tt the null is now 1.38 ps, at ss 0.16 ps and at ff 1.89 ps (see Results), against 1.50, 0.53 and 1.77 ps with the low-threshold PMOS pairs. The hold cuts moved it by +0.40, +0.05 and -0.16 ps against the pump without them (1.10, 0.48 and 1.93 ps), and the pump's own part is 2.2 to 3.1 ps at the three corners, against an off-edge part of 0.8 to 1.8 ps, and the on-edge part is near zero. up and upb now drive nfet gates only and dn and dnb a pfet and an nfet gate, so up's edge comes about 5 ps before dn's at tt, but their crossings with the complements stay within 0.3 ps. The smallest margin to 3 ps among the corners is at ff, and among the crossings ff_rc_high misses (see Crossings).
 
 The first column comes from a design deck with the same input stages (not kept), the second from the pump bench at tt on the present pump. The first design's null of 14.7 ps at the pins is a little above the 11.0 ps found with clean edges, because the lock sampler's extra stage on ref_c slows ref_c's edge. Most of it was the on-edge part, the W = 16 pfet pair on up and upb against the W = 4 nfet pair on dn and dnb, and a further 6 ps came from the unequal loads on ref_c and fb_c. The pump's own part was small in both.
 
@@ -125,41 +145,44 @@ The reserve is 38.7 and 38.9 mV at tt, 36.8 and 36.9 mV at ss and 40.7 mV at bot
 
 Every figure here is from the schematic. The pump bench (bench `pump`) takes pb from the real bias core and drives every logic input through two bench inverters. Its first analysis (16 ns, clocks running) gives the null skew and its split (see above) and the reset pulse, measured on a fourth PFD and pump with ref_c and fb_c from one pulse source through 50 ohm and two inverters each, between 0.9 V crossings. Its second analysis (560 ns, clocks stopped) holds vctl with a source at V_LO = 0.37 vdd and V_HI = 0.58 vdd, drives the pump's inputs through bench inverters, and averages the current over the last 40 ns of each 100 ns state. The hold leakage is measured on a further pump in hold with the PFD outputs at rest, together with a loop filter, at vhi and the corner's own temperature. Every figure comes from
 
-    signoff sim signoff/kaytap.toml pump --corner tt -j 1 --out /work/runs/pump3-pump-tt   (also ss, ff)
+    signoff sim signoff/kaytap.toml pump --corner tt -j 1 --out /work/runs/pump4-pump-tt   (also ss, ff)
+    signoff sim signoff/kaytap.toml pump --corner ss --at temp=-40 -j 1 --out /work/runs/pump4-pump-ss-40
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| null_skew_ps | 1.50 | 0.53 | 1.77 |
-| null_slope_fc_per_ps | 0.218 | 0.220 | 0.217 |
-| split_on_ps | -0.26 | 0.07 | -0.22 |
-| split_off_ps | 1.34 | 1.79 | 0.79 |
-| split_pump_ps | 3.10 | 2.25 | 2.78 |
-| ref_to_up_ps | 137.6 | 186.4 | 102.6 |
-| fb_to_dn_ps | 142.7 | 191.9 | 106.9 |
-| reset_ps | 119.5 | 145.3 | 95.6 |
-| i_up_lo_ua | 156.11 | 155.22 | 155.82 |
-| i_dn_lo_ua | 156.49 | 156.24 | 155.92 |
-| i_up_hi_ua | 155.87 | 154.97 | 155.59 |
-| i_dn_hi_ua | 155.85 | 154.93 | 155.48 |
-| pump_mismatch_pct | 0.247 | 0.658 | 0.067 |
-| hold_leak_na | 0.0006 | 0.0155 | 0.0006 |
-| CPU | 483 s | 455 s | 480 s |
+| Figure | tt | ss | ff | ss, -40 C |
+|---|---|---|---|---|
+| null_skew_ps | 1.38 | 0.16 | 1.89 | -1.07 |
+| null_slope_fc_per_ps | 0.218 | 0.220 | 0.217 | 0.123 |
+| split_on_ps | -0.26 | 0.07 | -0.22 | 0.18 |
+| split_off_ps | 1.34 | 1.80 | 0.79 | 2.81 |
+| split_pump_ps | 2.98 | 1.89 | 2.90 | 1.56 |
+| ref_to_up_ps | 137.6 | 186.4 | 102.6 | 168.2 |
+| fb_to_dn_ps | 142.7 | 191.9 | 106.9 | 175.3 |
+| reset_ps | 119.6 | 145.3 | 95.6 | 162.7 |
+| i_up_lo_ua | 156.10 | 155.18 | 155.76 | 91.75 |
+| i_dn_lo_ua | 156.46 | 156.24 | 155.81 | 92.09 |
+| i_up_hi_ua | 155.90 | 155.09 | 155.56 | 91.76 |
+| i_dn_hi_ua | 155.79 | 154.85 | 155.51 | 92.19 |
+| pump_mismatch_pct | 0.233 | 0.680 | 0.036 | 0.460 |
+| hold_leak_na | 0.0006 | 0.0155 | 0.0006 | 0.0006 |
+| CPU | 354 s | 397 s | 403 s | 363 s |
 
-Every column is at the nominal pump code 01 and comes from the runs named above, on the present pump. With the hold cuts the mismatch rose from 0.013, 0.060 and 0.006 % to 0.25, 0.66 and 0.07 %, all of it at V_LO, where the sink now reads up to 1 uA above the source in the bench's 100 ns one-sided states. This has not been split further. CPU is user plus system time of the run at one thread. The fit's slope near the null (null_slope_fc_per_ps) is printed with the null and is discussed above. hold_leak_out_na gives the leakage with its sign (positive flows out of vctl).
+The ss -40 C column runs the ss corner's process, supply, resistors and capacitors at -40 C, which is the ss_cold crossing below, where vctl must work from about 0.63 to 0.99 V (the monitor's trips at 1.71 V). With the low-threshold PMOS pairs the same columns were 1.50, 0.53, 1.77 and -1.17 ps of null and 0.247, 0.658, 0.067 and 0.36 % of mismatch (runs pump3-pump-tt, -ss, -ff and pump3-pump-ss_cold), and reset_ps and the currents are within 0.1 uA of them. Every column is at the nominal pump code 01 and comes from the runs named above, on the present pump. With the hold cuts the mismatch rose from 0.013, 0.060 and 0.006 % to 0.25, 0.66 and 0.07 % (low-threshold pairs), all of it at V_LO, where the sink now reads up to 1 uA above the source in the bench's 100 ns one-sided states. This has not been split further. CPU is user plus system time of the run at one thread. The fit's slope near the null (null_slope_fc_per_ps) is printed with the null and is discussed above. hold_leak_out_na gives the leakage with its sign (positive flows out of vctl).
 
 The hold bench (bench `hold`) holds vctl on every device that sits on it in standby: the pump in hold with its inputs at the PFD's rest levels, the filter with preset low, the monitor with search low, the replica bias with line_en low (its steering gate on vctl), the bias core, and 10 fF of wire. One copy starts at vstart = 0.8 V by .ic and floats for 1 ms, and a second copy is held at 0.8 V by a source that gives the current directly (leak_na, positive into vctl). The bench prints vctl_start_v and prints no droop when the start missed 0.8 V by 5 mV or more, so a failed operating point that drops the .ic fails the row instead of passing it. The row held_droop runs it at 105 C on every corner:
 
-    signoff sim signoff/kaytap.toml hold --corner tt --at temp=105 -j 1 --out /work/runs/pump3-hold-tt   (also ss, ff)
+    signoff sim signoff/kaytap.toml hold --corner tt --at temp=105 -j 1 --out /work/runs/pump4-hold-tt   (also ss, ff)
 
 | Figure, 105 C | tt | ss | ff |
 |---|---|---|---|
-| droop_mv | -3.27 | -2.96 | -3.63 |
+| droop_mv | -3.25 | -2.95 | -3.59 |
 | leak_na | -0.0146 | -0.0147 | -0.0144 |
 | monitor_high_trip_v | 1.0467 | 0.9935 | 1.1000 |
 | search_high_trip_v | 1.0080 | 0.9567 | 1.0593 |
-| search_low_trip_v | 0.6943 | 0.6600 | 0.7282 |
+| search_low_trip_v | 0.6943 | 0.6600 | 0.7283 |
 | monitor_low_trip_v | 0.6553 | 0.6231 | 0.6875 |
-| CPU | 4 s | 5 s | 4 s |
+| CPU | 4 s | 4 s | 4 s |
+
+With the low-threshold PMOS pairs the droop was -3.27, -2.96 and -3.63 mV (runs pump3-hold-tt, -ss, -ff).
 
 What is left is junction leakage, so it hardly moves with process. The first filter alone leaked 32 nA into vctl at tt and 255 nA at ff at 105 C (see the failure note), and the first pump in hold gave the same droop as the present one when run with the present filter (-3.27 mV at tt and -3.23 mV at ff, 105 C, the hold deck run by plain ngspice with the first pump's netlist and the kit's typical resistor and capacitor models), so the preset switch was the only large leak. The pump's parked switches keep it that way with the clocked drivers, which otherwise leave every switch gate floating in hold. The runs above are on the present pump, whose hold now cuts currents instead of parking gates, and its droop is within 0.01 mV of the previous pump's (-3.26, -2.96 and -3.62 mV).
 
@@ -263,7 +286,7 @@ A stronger head in the down pair moves the slow corners toward the down side and
 
 ## Limits
 
-The dummy follower has 150 uA tails at tt, but it cannot carry a whole one-sided pump current, so in the bench's 100 ns states the dummy node settles 0.1 to 0.25 V away from vctl. At ss, 1.71 V and -40 C (92 uA) the current deck on the present pump puts it 0.14 V below vctl in the up-only state and 0.08 V above in the down-only state at V_LO (0.07 and 0.06 V at V_HI), settled within 50 ns. With the standard PMOS pair the follower there was cut off on one side and the node was still drifting at the end of each state. In lock the up and dn pulses nearly cancel, but long one-sided pulses during acquisition will show a small step on each switch-over.
+The dummy follower has 150 uA tails at tt, but it cannot carry a whole one-sided pump current, so in the bench's 100 ns states the dummy node settles 0.1 to 0.25 V away from vctl. At ss, 1.71 V and -40 C (92 uA) the current deck on the present pump puts it 0.14 V below vctl in the up-only state and 0.08 V above in the down-only state at V_LO (0.07 and 0.06 V at V_HI), settled within 50 ns. With the long standard PMOS pair the follower there was cut off on one side and the node was still drifting at the end of each state. The short pair works at V_LO but is off near the top of that corner's window, where the follower's NMOS tail (83 uA) carries less than the pump current (92 uA), so in an operating point of the down-only state at 1.02 V the dummy node sits 0.40 V above vctl (0.07 V with the low-threshold pairs, design deck dc.sp in /work/runs/pump4-design). The bench's 100 ns states at V_HI (0.99 V) still give 0.46 % there. A follower NMOS tail of W = 160 um brought the operating point back to 0.08 V but raised the bench's mismatch at ss to 1.0 % (design decks, variant D of the failure note on the short PMOS pairs), so it was not kept. In lock the up and dn pulses nearly cancel, but long one-sided pulses during acquisition will show a small step on each switch-over.
 
 By design the pump draws about 0.65 mA at tt (not yet measured): 150 uA in the main branch, 150 uA in the replica, 300 uA in the follower, and about 50 uA in the matching OTA and the bias.
 

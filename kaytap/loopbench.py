@@ -21,8 +21,8 @@ from pathlib import Path
 import numpy as np
 
 from kaytap import edges, loop, start
-from kaytap.ngspice import (ARM_CYCLES, REFERENCE_FILE, ROOT, RUN_CYCLES, BenchError, Reference, settings, simulate,
-                            write_deck)
+from kaytap.ngspice import (ARM_CYCLES, LOOP_MAX_STEP, LOOP_STEPS_PER_PERIOD, REFERENCE_FILE, ROOT, RUN_CYCLES,
+                            BenchError, Reference, settings, simulate, write_deck)
 from kaytap.waveforms import WaveformError, read_wrdata
 
 DEFAULT_DECK = ROOT / "benches" / "loop.sp"
@@ -63,6 +63,17 @@ FIRST_CYCLES_LOGGED = ARM_CYCLES + 8
 START_ERROR_RANGE = (LOCK_OFFSET - 15e-12, LOCK_OFFSET + 15e-12)
 
 TRANSIENT_OPERATING_POINT = "Transient op started"
+
+# Closed-run cycles by corner. ff costs the most CPU a cycle and settles soonest, its error
+# within 2 ps of its rest from cycle 109 and vctl within 1 mV from cycle 112, so it runs 130 to
+# keep its closed run well inside the CPU a corner may take. Its run of 170 cycles, read as if
+# it had stopped earlier, locks from 105 cycles on.
+CORNER_CYCLES = {"ff": 130}
+
+
+def run_cycles(corner, given=None):
+    """Cycles of the closed run: the given count, else the corner's own, else RUN_CYCLES."""
+    return given or CORNER_CYCLES.get(corner, RUN_CYCLES)
 
 
 def clock_edges(data, vdd):
@@ -228,8 +239,9 @@ def run(arguments):
     folder.mkdir(parents=True, exist_ok=True)
     corner = values["SIGNOFF_CORNER"]
     vdd = values["SIGNOFF_VDD"]
-    cycles = arguments.cycles or RUN_CYCLES
-    reference = Reference(frequency=arguments.frequency, cycles=cycles, duty=arguments.duty)
+    cycles = run_cycles(corner, arguments.cycles)
+    reference = Reference(frequency=arguments.frequency, cycles=cycles, duty=arguments.duty,
+                          steps_per_period=LOOP_STEPS_PER_PERIOD, step_ceiling=LOOP_MAX_STEP)
     timings = {}
 
     # model fit, then the start point
@@ -317,7 +329,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kaytap.loopbench")
     parser.add_argument("--deck", default=os.environ.get(DECK_VARIABLE, str(DEFAULT_DECK)),
                         help=f"bench deck (default ${DECK_VARIABLE} or benches/loop.sp)")
-    parser.add_argument("--cycles", type=int, help=f"reference cycles in the run (default {RUN_CYCLES})")
+    parser.add_argument("--cycles", type=int,
+                        help=f"reference cycles in the run (default {RUN_CYCLES}, at ff {CORNER_CYCLES['ff']})")
     parser.add_argument("--frequency", type=float, default=Reference.frequency, help="reference frequency in Hz")
     parser.add_argument("--duty", type=float, default=Reference.duty, help="reference duty cycle")
     parser.add_argument("--start-point", help="file of start parameters to use instead of the start search")

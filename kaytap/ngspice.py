@@ -14,12 +14,18 @@ ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"
 REFERENCE_FILE = "ref.pwl.sp"
 POINTS_PER_CYCLE = 200
 
-# Steps above about 30 ps leave a few ps of error on every crossing, which the stages' input
-# coupling integrates into a wander of the line's duty and delay (delay line notes, Duty at the
-# lock point), so every loop, start and model deck steps at most T/80 (20 ps at 622 MHz). Slower
-# references keep 20 ps, the largest step that was checked against finer ones.
+# A coarse step leaves a few ps of error on every crossing, which the stages' input coupling
+# integrates into a wander of the line's duty and delay (delay line notes, Duty at the lock
+# point). The model's and the start search's open-loop line runs step at most T/80 (20 ps at
+# 622 MHz), and slower references keep 20 ps.
 STEPS_PER_PERIOD = 80
 MAX_STEP = 20e-12
+
+# The closed loop at 20 ps still rang by up to 66 ps between the line's rising and falling
+# delays after pfd_en rose, so its decks step at most T/160 (10 ps at 622 MHz). The closed run
+# then takes about the same CPU a cycle, but the model's line run at ff took 66% more, so it keeps 20 ps.
+LOOP_STEPS_PER_PERIOD = 160
+LOOP_MAX_STEP = 10e-12
 
 # ngspice's last point can miss tstop by the rounding of its steps, so the data may end
 # this share of a period early. A run that stopped early is short by far more.
@@ -52,6 +58,8 @@ class Reference:
     arm_cycle: int = ARM_CYCLES
     step: float = 0.0
     step_cycle: int = 0
+    steps_per_period: int = STEPS_PER_PERIOD
+    step_ceiling: float = MAX_STEP
 
     @property
     def period(self):
@@ -71,7 +79,7 @@ class Reference:
 
     @property
     def max_step(self):
-        return min(self.period / STEPS_PER_PERIOD, MAX_STEP)
+        return min(self.period / self.steps_per_period, self.step_ceiling)
 
     def rising_edges(self):
         """Start of each rising ramp."""

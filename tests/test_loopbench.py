@@ -90,6 +90,23 @@ def test_maximum_step_follows_the_period(frequency, step):
     assert float(written) == pytest.approx(step, rel=1e-6)
 
 
+@pytest.mark.parametrize("frequency, step", [(622e6, 10e-12), (1e9, 6.25e-12), (800e6, 7.8125e-12), (450e6, 10e-12)])
+def test_closed_loop_steps_at_half_the_model_step(frequency, step):
+    from kaytap.ngspice import LOOP_MAX_STEP, LOOP_STEPS_PER_PERIOD, Reference
+
+    reference = Reference(frequency=frequency, cycles=4, steps_per_period=LOOP_STEPS_PER_PERIOD,
+                          step_ceiling=LOOP_MAX_STEP)
+    assert reference.max_step == pytest.approx(step, rel=1e-9)
+    assert Reference(frequency=frequency, cycles=4).max_step == pytest.approx(2 * step, rel=1e-9)
+
+
+def test_closed_run_writes_the_loop_step(tmp_path):
+    done, _ = run_bench(tmp_path, CASES / "loop_standin.sp")
+    assert done.returncode == 0, done.stderr
+    written = re.search(r"loop_max_step=(\S+)", (tmp_path / "run" / "ref.pwl.sp").read_text()).group(1)
+    assert float(written) == pytest.approx(10e-12, rel=1e-6)
+
+
 def test_ngspice_error_fails_the_bench(tmp_path):
     done, figures = run_bench(tmp_path, CASES / "loop_error.sp")
     assert done.returncode != 0
@@ -403,3 +420,12 @@ def test_negative_supply_power_is_refused():
 
     with pytest.raises(loopbench.BenchError, match="negative supply power"):
         loopbench.measure(loop_data(12e-12, current=-10e-3), loopbench.Reference(cycles=80), 1.8)
+
+
+def test_run_length_follows_the_corner():
+    from kaytap import loopbench
+
+    assert loopbench.run_cycles("ff") == 130
+    assert loopbench.run_cycles("tt") == loopbench.run_cycles("ss") == loopbench.RUN_CYCLES == 170
+    assert loopbench.run_cycles("ff", 80) == 80
+    assert loopbench.run_cycles("tt", 200) == 200

@@ -8,7 +8,7 @@ The loop bench closes kaytap at 622 MHz with every analog block on transistors. 
 
 1. Start point. The bench first runs the model's block measurement and fit at the corner (`modelbench.measure_and_fit`, bands 0 and 1 at 622 MHz) and takes the band and start vctl from the model's fitted line curves. The model's lock band has a measured level on the slow side of the lock point, where the start lies, so the start vctl is read between readings about 50 mV apart. Where the model part is missing, the line, its bias, the reference path and the real tap loads run open loop, once in each band (`benches/loop_start.sp`, 45 cycles a band). vctl stays at 0.60 vdd for 15 cycles and then ramps down to 0.35 vdd over 30. Either way the bench picks the band whose 804 ps point lies nearest the middle of the vctl window between the monitor's trips (0.37 vdd and 0.58 vdd, less 20 mV each), and the vctl at which the curve puts the line 50 ps slow. This stands in for the band search of the logic, which is not built yet.
 2. Open-loop start. The closed deck starts with the filter at that vctl (`.ic` on vctl) and pfd_en low, which clears the PFD's flops, so the pump is idle and holds vctl while the line, the stages' coupling and the dcc settle for 44 cycles. The reference starts from rest, and the line's mean delay rings for about 40 cycles after that (within 2 ps of its settled value from cycle 40 at tt), while its rising and falling delays still swing against each other by up to 40 ps. The start error is therefore the mean delay's, read in cycles 40 to 43. pfd_en rises at 0.45 of the 45th period, and the PFD arms on the next falling edge of ref_c. hold stays low for the whole run, because the pump's down sink comes back only about 100 ns after hold falls (failure notes), which would add to every start what the bench is not there to measure.
-3. Closed run. The loop then runs from its initial line-delay error until the end of the run, 170 cycles in all at every corner. There is no reference phase step. vctl comes to rest about 70 cycles after pfd_en rises at tt, and the loop is about a quarter slower at ss. ngspice steps at most 20 ps in every loop, start and model deck (`loop_max_step`, which the bench writes into ref.pwl.sp). At its default of T/50 (32 ps) the crossings carry a few ps of numerical error, which the stages' coupling networks integrate into a wander of the line's duty and delay of up to 40 ps (failure note on the tt loop's wander), and at 10, 16 and 20 ps the open-loop top level agrees within 0.05 ps.
+3. Closed run. The loop then runs from its initial line-delay error until the end of the run, 170 cycles in all at tt and ss and 130 at ff (CPU time, below). There is no reference phase step. vctl comes to rest about 70 cycles after pfd_en rises at tt, and the loop is about a quarter slower at ss. ngspice steps at most T/160 (10 ps at 622 MHz) in the closed loop's decks and at most T/80 (20 ps) in the start and model decks (`loop_max_step`, which the bench writes into ref.pwl.sp). The crossings carry a few ps of numerical error at a coarse step, which the stages' coupling networks integrate into a wander of the line's duty and delay. At T/50 (32 ps) it reached 40 ps at tt (failure note on the tt loop's wander), and at 20 ps the closed run at ff still rang by -66 to +40 ps between the rising and falling delays after pfd_en rose and came to rest 5 ps off (failure note on the duty ring at 20 ps steps).
 4. Measurement. The code reads tap 0, tap 4, vctl, the four sampling clocks and the supply current, checks the start and prints the figures below. The bench then compares the model's decay of the same initial error with the run's (`model.model_error_pct`), both on the line's mean delay (the mean of the rising and the falling delay from tap 0 to tap 4), which is what the model's curves are read on. Where the run gives no clean decay (an error still moving at the end, or a start past the end of the fitted curve), it logs why and prints no model_error_pct, and the run's other figures still stand.
 
 | Figure | Meaning |
@@ -50,6 +50,26 @@ The CI run of `.ci/run` on a clean clone of commit cea94ea (schematic, hold low,
 | initial_error_ps (mean delay) | 53.2 | 61.4 | 54.6 |
 | model_error_pct | 13.5 | 6.1 | 11.8 |
 | model_cpu_s, cpu_s | 294, 689 | 282, 649 | 470, 1326 |
+
+That run stepped at 20 ps and ran 170 cycles at ff. At ff the bench now runs 130 cycles at 10 ps. Three runs at ff on this machine (schematic, `signoff sim signoff/kaytap.toml loop --corner ff -j 1`, beside other runs) compare the two:
+
+| ff | loopcpu-A-ff | loopcpu-B-ff | loopcpu-C-ff |
+|---|---|---|---|
+| closed run's step, cycles | 20 ps, 170 | 10 ps, 170 | 10 ps, 130 |
+| model fit's step | 20 ps | none, A's start point | 10 ps |
+| locked | 1 | 1 | 1 |
+| phase_error_ps | 4.14 | 0.77 | 0.19 |
+| output_spacing_ps | 1.50 | 2.00 | 1.51 |
+| power_mw | 13.16 | 13.19 | 13.18 |
+| vctl_drift_mv | 0.02 | 0.09 | 0.69 |
+| initial_error_ps (mean delay) | 54.6 | 54.5 | 53.8 |
+| settle_cycles | 80 | 81 | 80 |
+| model_error_pct | 11.8 | 8.5 (A's fit) | 8.0 |
+| model_cpu_s, cpu_s | 284, 951 | none, 894 | 472, 755 |
+
+Run B ran the closed deck alone with the step halved in a copy of the deck and the start point of run A, and its model_error_pct was read afterwards against the fit of run A, rebuilt from that run's model folder (which gives 11.80% for run A itself). The bench as it now stands, with the model's fit at 20 ps and the closed run at 10 ps for 130 cycles, was not run as one. Its parts are run A's fit and the first 130 cycles of run B, which read locked 1, phase_error_ps 0.21, output_spacing_ps 1.50, power_mw 13.18, vctl_drift_mv 0.69 and model_error_pct 7.0. tt and ss have not been run at 10 ps.
+
+At 10 ps the loop approaches its rest more slowly than at 20 ps. vctl comes within 1 mV of its rest at cycle 112 rather than 77, and the error drifts from +0.8 ps at cycle 100 to -1.2 ps at cycle 164 (run B), while at 20 ps it stays within 1 ps of 4.1 ps from cycle 100. The two rests lie 4.3 mV apart in vctl, about 4.4 ps of line delay at the fitted K_DL, so the 20 ps run came to rest about 5 ps off through numerical error as well.
 
 The run of commit e278764, before the model took the pump's gain and the bias lag and before the pump's hold cuts, read 34.4% and 26.1% at tt and ss and printed nothing at ff (the model's document splits the difference).
 
@@ -137,13 +157,13 @@ Tap 0's high time is within 0.6 ps of T/2 at the end of every run, so the dcc ha
 
 The earlier runs of this testbench were made on the first line at 622 MHz, with preset released five cycles before pfd_en. From every release point they pumped down from the minimum delay and came to rest at the same vctl, as the present runs do. Their rest lay 55 ps from lock because the dcc of that line took several hundred nanoseconds to recover from preset, which no longer holds.
 
-Not run yet are the releases at ss and ff, the release at standby exit, and a run with hold released together with pfd_en as the sequencer does it.
+Not run yet are the releases at ss and ff, the release at standby exit, and a run with hold released together with pfd_en as the sequencer does it. The runs above stepped at 20 ps, and they have not been repeated at the closed loop's present 10 ps.
 
 ## CPU time
 
-Every part of the bench prints its own CPU time: model_cpu_s for the model's block runs, cpu_s for the closed run and total_cpu_s for both. In the CI run above the loop took 923 s at tt, 866 s at ss and 1765 s at ff, the last 35 s inside the 30 CPU minutes that a corner may take, so the two-run form is not needed on that machine. The 20 ps step costs about a fifth more per cycle at tt than the default step, and at ff the 20 ps and 10 ps steps cost about the same (runs me-top-tt-s20 and me-top-ff-s10, -s20).
+Every part of the bench prints its own CPU time: model_cpu_s for the model's block runs, cpu_s for the closed run and total_cpu_s for both. In the CI run above the loop took 923 s at tt, 866 s at ss and 1765 s at ff. A later clean-clone CI run of the same design took 2110 s at ff (about 500 s in the model's fit and 1610 s in the closed run), past the 30 CPU minutes that a corner may take, so the ff closed run was cut to 130 cycles. The closed run costs about the same per cycle at 10 ps as at 20 ps (5.3 to 5.8 s a cycle in runs A to C), because each of its 1.7 times as many time points takes a little over half the CPU. The model's line run is another matter, and at 10 ps the fit took 472 s against 284 s, so the model keeps 20 ps. Figures from one machine vary with what else runs: the closed run of run A took 951 s here and 1326 s and 1610 s in two CI runs. Scaled by the worse of those, the ff bench would now take about 480 s for the fit and 1280 s for the closed run, 21 CPU minutes for the closed run and 29 for the bench, so the two-run form is not needed, but the bench as a whole keeps only about a minute of margin under such load.
 
-The closed run cannot be much shorter. pfd_en rises at cycle 44, vctl comes to rest about 70 cycles later at tt and about 90 at ss, and the lock flag reads the last 20 cycles after that, so the 170 cycles leave about ten to spare at ss. The model comparison needs the decay until the model falls below 5%, about 60 cycles at a = 0.05, which the same run covers.
+At tt and ss the closed run cannot be much shorter. pfd_en rises at cycle 44, vctl comes to rest about 70 cycles later at tt and about 90 at ss, and the lock flag reads the last 20 cycles after that, so the 170 cycles leave about ten to spare at ss. ff settles sooner. Cut short at fewer cycles, run B (10 ps) reads locked from 105 cycles on and run A (20 ps) from 115 (at 110 cycles the mean of the last 10 errors still lies 2.06 ps below that of the 10 before, against 2 ps). At 130 cycles the lock window starts at cycle 110, past the error's approach to within 2 ps of its rest at cycle 109. The model comparison needs the decay until the model falls below 5%, about 60 cycles at a = 0.06, which the same run covers, and run B's model_error_pct reads 8.5% at 170 cycles and 7.0% at 130, since the shorter run takes its final mean a little earlier on the slow approach.
 
 ## Comparison with the model
 
@@ -181,4 +201,4 @@ The model's relock figure at tt is 117.4 ns (bench `model`, see the model's docu
 
 The closed loop with hold high until pfd_en rises, as the sequencer does after a preset, was run with a copy of benches/loop.sp in which hold rises at 0.1 ns and falls with pfd_en (deck /work/runs/pump3-loopdeck/loop_hold.sp, `KAYTAP_LOOP_DECK` set to it, `signoff sim signoff/kaytap.toml loop --corner tt -j 1 --out /work/runs/pump3-loop-tt`). It read locked 1, phase_error_ps 1.79, output_spacing_ps 1.62, settle_cycles 87, initial_error_ps 54.2, model_error_pct 31.4, with model_cpu_s 222 and cpu_s 770. vctl rose from the first cycle after the release (0.8056 V at cycle 44 to 0.8149 V at cycle 48, with the line 45 to 61 ps slow), where the previous pump had pumped the wrong way for 40 cycles (run me-loop2-tt). The run's vctl also shows hold's entry step (+5 mV in the first cycles) and its return at the release (-5.6 mV at cycles 43 and 44).
 
-These runs are from the schematic, and they were made with holdb's pull-up in the pump at W = 4 um, before it was narrowed to 2 um for the standby current. That pfet only sets how fast holdb rises at the release. In the pump's design deck at tt the narrower one leaves the source and the sink 35 % and 26 % short in the first cycle after the release, against 4 % short and 5 % over with the wider one (runs pump3-long/Ftt27 and Dtt27), and from the second cycle on the two runs agree within 2 %. The loop runs have not been repeated with it.
+These runs are from the schematic, and they were made with holdb's pull-up in the pump at W = 4 um, before it was narrowed to 2 um for the standby current. That pfet only sets how fast holdb rises at the release. In the pump's design deck at tt the narrower one leaves the source and the sink 35 % and 26 % short in the first cycle after the release, against 4 % short and 5 % over with the wider one (runs pump3-long/Ftt27 and Dtt27), and from the second cycle on the two runs agree within 2 %. The loop runs have not been repeated with it, nor at the closed loop's present 10 ps step (they stepped at 20 ps).

@@ -43,7 +43,7 @@ The CI run of `.ci/run` on a clean clone of commit cea94ea (schematic, hold low,
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| locked | 1 | 1 | 1 |
+| locked | 1 | 1 | 1 | 1 |
 | phase_error_ps | 1.82 | 11.47 | 4.14 |
 | output_spacing_ps | 1.64 | 6.22 | 1.50 |
 | power_mw | 12.05 | 10.65 | 13.16 |
@@ -51,23 +51,23 @@ The CI run of `.ci/run` on a clean clone of commit cea94ea (schematic, hold low,
 | model_error_pct | 13.5 | 6.1 | 11.8 |
 | model_cpu_s, cpu_s | 294, 689 | 282, 649 | 470, 1326 |
 
-That run stepped at 20 ps and ran 170 cycles at ff. At ff the bench now runs 130 cycles at 10 ps. Three runs at ff on this machine (schematic, `signoff sim signoff/kaytap.toml loop --corner ff -j 1`, beside other runs) compare the two:
+That run stepped at 20 ps and ran 170 cycles at ff. At ff the bench now runs 130 cycles at 10 ps. Four runs at ff on this machine (schematic, `signoff sim signoff/kaytap.toml loop --corner ff -j 1`, beside other runs) compare the two:
 
-| ff | loopcpu-A-ff | loopcpu-B-ff | loopcpu-C-ff |
-|---|---|---|---|
-| closed run's step, cycles | 20 ps, 170 | 10 ps, 170 | 10 ps, 130 |
-| model fit's step | 20 ps | none, A's start point | 10 ps |
-| locked | 1 | 1 | 1 |
-| phase_error_ps | 4.14 | 0.77 | 0.19 |
-| output_spacing_ps | 1.50 | 2.00 | 1.51 |
-| power_mw | 13.16 | 13.19 | 13.18 |
-| vctl_drift_mv | 0.02 | 0.09 | 0.69 |
-| initial_error_ps (mean delay) | 54.6 | 54.5 | 53.8 |
-| settle_cycles | 80 | 81 | 80 |
-| model_error_pct | 11.8 | 8.5 (A's fit) | 8.0 |
-| model_cpu_s, cpu_s | 284, 951 | none, 894 | 472, 755 |
+| ff | loopcpu-A-ff | loopcpu-B-ff | loopcpu-C-ff | loopcpu-D-ff |
+|---|---|---|---|---|
+| closed run's step, cycles | 20 ps, 170 | 10 ps, 170 | 10 ps, 130 | 10 ps, 130 |
+| model fit's step | 20 ps | none, A's start point | 10 ps | 20 ps |
+| locked | 1 | 1 | 1 | 1 |
+| phase_error_ps | 4.14 | 0.77 | 0.19 | 0.21 |
+| output_spacing_ps | 1.50 | 2.00 | 1.51 | 1.50 |
+| power_mw | 13.16 | 13.19 | 13.18 | 13.18 |
+| vctl_drift_mv | 0.02 | 0.09 | 0.69 | 0.69 |
+| initial_error_ps (mean delay) | 54.6 | 54.5 | 53.8 | 54.5 |
+| settle_cycles | 80 | 81 | 80 | 81 |
+| model_error_pct | 11.8 | 8.5 (A's fit) | 8.0 | 7.0 |
+| model_cpu_s, cpu_s | 284, 951 | none, 894 | 472, 755 | 339, 741 |
 
-Run B ran the closed deck alone with the step halved in a copy of the deck and the start point of run A, and its model_error_pct was read afterwards against the fit of run A, rebuilt from that run's model folder (which gives 11.80% for run A itself). The bench as it now stands, with the model's fit at 20 ps and the closed run at 10 ps for 130 cycles, was not run as one. Its parts are run A's fit and the first 130 cycles of run B, which read locked 1, phase_error_ps 0.21, output_spacing_ps 1.50, power_mw 13.18, vctl_drift_mv 0.69 and model_error_pct 7.0. tt and ss have not been run at 10 ps.
+Run B ran the closed deck alone with the step halved in a copy of the deck and the start point of run A, and its model_error_pct was read afterwards against the fit of run A, rebuilt from that run's model folder (which gives 11.80% for run A itself). Run D is the bench as it now stands, with the model's fit at 20 ps and the closed run at 10 ps for 130 cycles. Its fit and start point are those of run A, and its figures are those of run B's first 130 cycles, read as if that run had stopped there, within 0.01 ps and 0.01%. tt and ss have not been run at 10 ps.
 
 At 10 ps the loop approaches its rest more slowly than at 20 ps. vctl comes within 1 mV of its rest at cycle 112 rather than 77, and the error drifts from +0.8 ps at cycle 100 to -1.2 ps at cycle 164 (run B), while at 20 ps it stays within 1 ps of 4.1 ps from cycle 100. The two rests lie 4.3 mV apart in vctl, about 4.4 ps of line delay at the fitted K_DL, so the 20 ps run came to rest about 5 ps off through numerical error as well.
 
@@ -131,7 +131,7 @@ Six runs at tt, from the schematic (no layout exists), with 20 ps steps: 240 cyc
 | PFD armed after the release (ps) | 2161 | 1383 | 597 | 290 | 1112 | 675 | 824 |
 | first pulse, its dn minus up width (ps) | dn, 237 | dn, 237 | dn, 237 | dn, 149 | dn, 150 | dn, 148 | dn, 150 |
 | vctl's move over the first 10 cycles (mV) | -76.9 | -77.6 | -85.3 | -57.6 | -50.6 | -58.0 | -58.0 |
-| locked | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| locked | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | static_error_ps | 3.09 | 3.09 | 3.09 | -5.28 | -5.28 | -5.28 | -5.28 |
 | step_pp_ps, step_rms_ps | 0.81, 0.26 | 0.81, 0.26 | 0.81, 0.26 | 0.02, 0.01 | 0.02, 0.01 | 0.02, 0.01 | 0.02, 0.01 |
 | vctl_end_v | 0.893 | 0.893 | 0.893 | 0.831 | 0.831 | 0.831 | 0.831 |
@@ -161,7 +161,7 @@ Not run yet are the releases at ss and ff, the release at standby exit, and a ru
 
 ## CPU time
 
-Every part of the bench prints its own CPU time: model_cpu_s for the model's block runs, cpu_s for the closed run and total_cpu_s for both. In the CI run above the loop took 923 s at tt, 866 s at ss and 1765 s at ff. A later clean-clone CI run of the same design took 2110 s at ff (about 500 s in the model's fit and 1610 s in the closed run), past the 30 CPU minutes that a corner may take, so the ff closed run was cut to 130 cycles. The closed run costs about the same per cycle at 10 ps as at 20 ps (5.3 to 5.8 s a cycle in runs A to C), because each of its 1.7 times as many time points takes a little over half the CPU. The model's line run is another matter, and at 10 ps the fit took 472 s against 284 s, so the model keeps 20 ps. Figures from one machine vary with what else runs: the closed run of run A took 951 s here and 1326 s and 1610 s in two CI runs. Scaled by the worse of those, the ff bench would now take about 480 s for the fit and 1280 s for the closed run, 21 CPU minutes for the closed run and 29 for the bench, so the two-run form is not needed, but the bench as a whole keeps only about a minute of margin under such load.
+Every part of the bench prints its own CPU time: model_cpu_s for the model's block runs, cpu_s for the closed run and total_cpu_s for both. In the CI run above the loop took 923 s at tt, 866 s at ss and 1765 s at ff. A later clean-clone CI run of the same design took 2110 s at ff (about 500 s in the model's fit and 1610 s in the closed run), past the 30 CPU minutes that a corner may take, so the ff closed run was cut to 130 cycles. The closed run costs about the same per cycle at 10 ps as at 20 ps (5.3 to 5.8 s a cycle in runs A to D), because each of its 1.7 times as many time points takes a little over half the CPU. The model's line run is another matter, and at 10 ps the fit took 472 s against 284 s, so the model keeps 20 ps. Figures from one machine vary with what else runs: the closed run of run A took 951 s here and 1326 s and 1610 s in two CI runs. The same fit took 284 s in run A and 339 s in run D. Scaled by the worse CI run, the ff bench of run D would take about 500 s for the fit and 1250 s for the closed run, 21 CPU minutes for the closed run and 29 for the bench, so the two-run form is not needed, but the bench as a whole keeps only about a minute of margin under such load.
 
 At tt and ss the closed run cannot be much shorter. pfd_en rises at cycle 44, vctl comes to rest about 70 cycles later at tt and about 90 at ss, and the lock flag reads the last 20 cycles after that, so the 170 cycles leave about ten to spare at ss. ff settles sooner. Cut short at fewer cycles, run B (10 ps) reads locked from 105 cycles on and run A (20 ps) from 115 (at 110 cycles the mean of the last 10 errors still lies 2.06 ps below that of the 10 before, against 2 ps). At 130 cycles the lock window starts at cycle 110, past the error's approach to within 2 ps of its rest at cycle 109. The model comparison needs the decay until the model falls below 5%, about 60 cycles at a = 0.06, which the same run covers, and run B's model_error_pct reads 8.5% at 170 cycles and 7.0% at 130, since the shorter run takes its final mean a little earlier on the slow approach.
 
@@ -188,7 +188,7 @@ with the tt header and netlist of the loop run below and SIGNOFF_DIR set to /wor
 
 | pfd_en after a reference edge | 0.10 T | 0.45 T | 0.80 T |
 |---|---|---|---|
-| locked | 1 | 1 | 1 |
+| locked | 1 | 1 | 1 | 1 |
 | static phase error (mean of the last 20 cycles) | 1.59 ps | 1.58 ps | 1.57 ps |
 | spread of the error over the last 20 cycles | 0.76 ps | 0.76 ps | 0.77 ps |
 | cycle-to-cycle change of the error, rms and largest | 0.27, 0.44 ps | 0.27, 0.44 ps | 0.27, 0.44 ps |

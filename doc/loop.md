@@ -67,7 +67,7 @@ That run stepped at 20 ps and ran 170 cycles at ff. At ff the bench now runs 130
 | model_error_pct | 11.8 | 8.5 (A's fit) | 8.0 | 7.0 |
 | model_cpu_s, cpu_s | 284, 951 | none, 894 | 472, 755 | 339, 741 |
 
-Run B ran the closed deck alone with the step halved in a copy of the deck and the start point of run A, and its model_error_pct was read afterwards against the fit of run A, rebuilt from that run's model folder (which gives 11.80% for run A itself). Run D is the bench as it now stands, with the model's fit at 20 ps and the closed run at 10 ps for 130 cycles. Its fit and start point are those of run A, and its figures are those of run B's first 130 cycles, read as if that run had stopped there, within 0.01 ps and 0.01%. tt and ss have not been run at 10 ps.
+Run B ran the closed deck alone with the step halved in a copy of the deck and the start point of run A, and its model_error_pct was read afterwards against the fit of run A, rebuilt from that run's model folder (which gives 11.80% for run A itself). Run D is the bench as it now stands, with the model's fit at 20 ps and the closed run at 10 ps for 130 cycles. Its fit and start point are those of run A, and its figures and those of run B's first 130 cycles, read as if that run had stopped there, agree within 0.01 ps (and 7.04% against 7.01% for model_error_pct, read against the rebuilt fit). tt and ss have not been run at 10 ps.
 
 At 10 ps the loop approaches its rest more slowly than at 20 ps. vctl comes within 1 mV of its rest at cycle 112 rather than 77, and the error drifts from +0.8 ps at cycle 100 to -1.2 ps at cycle 164 (run B), while at 20 ps it stays within 1 ps of 4.1 ps from cycle 100. The two rests lie 4.3 mV apart in vctl, about 4.4 ps of line delay at the fitted K_DL, so the 20 ps run came to rest about 5 ps off through numerical error as well.
 

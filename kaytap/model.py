@@ -86,8 +86,7 @@ class Parameters:
     leakage_a: current out of vctl while the filter is held (positive lowers vctl).
     droop_v: measured vctl change over droop_time_s of hold (signed); relock uses it.
     window_s: the lock sampler's half-width t_w.
-    dcc_step_s, dcc_tau_s: tap 0's duty error at standby exit after 1 ms of standby (the held
-    trim's drift), and the time constant with which the dcc takes it out once hold falls.
+    dcc_step_s, dcc_tau_s: tap 0 duty error after standby exit and its recovery time constant.
     """
 
     bands: tuple
@@ -248,11 +247,11 @@ class Loop:
         period = p.period_s
         self.band = controls.band
 
-        # standby: line off, the dcc holds its trim until hold falls, the filter leaks
+        # standby: line off, the dcc holds its trim, the filter leaks
         if controls.line_en and not self._line_en:
             self.duty_error_s = p.dcc_step_s
         self._line_en = controls.line_en
-        if controls.line_en and not controls.hold:
+        if controls.line_en:
             self.duty_error_s *= math.exp(-period / p.dcc_tau_s)
 
         if not controls.pfd_en or not controls.line_en:

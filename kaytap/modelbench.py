@@ -10,7 +10,6 @@ import subprocess
 import sys
 import threading
 import time
-from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -34,9 +33,6 @@ BAND_FREQUENCIES = (622e6, 622e6, 320e6, 240e6)
 FIT_BANDS = (0, 1)
 LOCK_FREQUENCY = 622e6
 LEVELS = (0.60, 0.475, 0.41, 0.36)
-
-# Set to 1, this reads every band at LEVELS as well, for recording the logic's parameter sets
-RECORD_VARIABLE = "KAYTAP_MODEL_RECORD"
 
 # Levels of the fit, all in one run. Band 0 is read at the fast end, where the line starts from
 # its operating point, and just below the nominal low trip, which tells whether it reaches T/2.
@@ -99,25 +95,6 @@ GAIN_EDGES = (7, 9)
 TRIP_FIGURES = ("trip_high_outer", "trip_low_outer", "trip_high_search", "trip_low_search")
 HOLD_FIGURES = ("droop_mv",)
 HOLD_TIME = 1e-3
-
-# dcc recovery: the dcc bench's front at 50/50, the dcc released at cycle 32 as in the dcc
-# bench, held from cycle 88, a charge step on the held integrator at 90 and the release at
-# 104. The first cycles after the step carry the line's coupling transient, and at ff it
-# still rings by 4 ps with a period of about 8 cycles, so the held step is the mean of the
-# last 8 held cycles. The recovery has a fast part and a slow tail of 10 to
-# 15% of the step, and the time constant is fitted to the fast part, from 80% to 20% of it.
-DCC_DECK = ROOT / "benches" / "model_dcc.sp"
-DCC_HOLD_DECK = ROOT / "benches" / "dcc_hold.sp"
-DCC_TIMING = {"dcc_start": 32, "dcc_hold": 88, "dcc_kick": 90, "dcc_release": 104, "dcc_stop": 140}
-DCC_KICK_FC = 6.0
-DCC_SETTLED_CYCLES = (72, 88)
-DCC_HELD_CYCLES = (96, 104)
-DCC_FIT = (0.8, 0.2)
-DCC_LEAST_MOVE_MV = 1.0
-DCC_LEAST_STEP = 5e-12
-DCC_HELD_SPREAD = 0.3
-DCC_FIT_RESIDUAL = 0.15
-DCC_HOLD_FIGURES = ("trim_droop_mv",)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -366,8 +343,6 @@ class LineRun:
         self.bias_steps = []
 
     def _run_to(self, stop, commands):
-        # ngspice stops just past the stop time as written, which may fall short of the exact one
-        stop = float(f"{stop:.6e}")
         if self.time == 0.0:
             commands += [f"stop when time > {stop:.6e}", f"tran {self.period / 50:.6e} {self.reference.stop_time:.6e} 0 {self.reference.max_step:.3e}"]
         else:
@@ -608,107 +583,6 @@ def measure_hold(values, folder, timeout):
     return printed_figures(text, HOLD_FIGURES), cpu
 
 
-def dcc_cycles(data, period, hysteresis=HYSTERESIS):
-    """(start, duty error, integrator mean) of every whole cycle of tap 0: the high time less T/2
-    from each rising crossing of tap0p over tap0n, and the integrator's mean over that cycle."""
-    time = np.asarray(data["time"], dtype=float)
-    rising = edges.differential_crossings(time, data["tap0p"], data["tap0n"], "rising", hysteresis)
-    falling = edges.differential_crossings(time, data["tap0p"], data["tap0n"], "falling", hysteresis)
-    starts = rising[rising + period <= time[-1]]
-    falls = loop.next_edges(falling, starts)
-    keep = np.isfinite(falls) & (falls - starts < period)
-    starts, falls = starts[keep], falls[keep]
-    means = np.array([_period_mean(time, data["integ"], start, start + period) for start in starts])
-    return starts, falls - starts - period / 2, means
-
-
-def dcc_recovery(starts, duty, integ, period, timing=DCC_TIMING):
-    """(slope in s/V, time constant in s, held step in s) of the dcc from its cycles.
-
-    The slope is the held duty step over the integrator's step. The time constant is fitted to
-    the fast part of the recovery after the release, which must fall from 80% to 20% of the
-    held step as one exponential; a dcc that never brings tap 0 back, or pushes it further
-    off, has none and fails.
-    """
-    starts, duty, integ = (np.asarray(values, dtype=float) for values in (starts, duty, integ))
-    if starts.size == 0 or starts[-1] < (timing["dcc_stop"] - 2) * period:
-        raise BenchError("the dcc run ends before its last cycles")
-    cycle = starts / period
-
-    def window(first, last, what):
-        inside = (cycle >= first) & (cycle < last)
-        if np.count_nonzero(inside) < (last - first) - 2:
-            raise BenchError(f"tap 0 gave {np.count_nonzero(inside)} whole cycles in the dcc's {what} cycles "
-                             f"{first} to {last}")
-        return inside
-
-    settled = window(*DCC_SETTLED_CYCLES, "settled")
-    held = window(*DCC_HELD_CYCLES, "held")
-    settled_duty, held_duty = duty[settled].mean(), duty[held].mean()
-    step = held_duty - settled_duty
-    move = integ[held].mean() - integ[settled].mean()
-    if abs(move) < DCC_LEAST_MOVE_MV * 1e-3:
-        raise BenchError(f"the charge step moved the held integrator by {move * 1e3:.2f} mV")
-    if abs(step) < DCC_LEAST_STEP:
-        raise BenchError(f"a {move * 1e3:.2f} mV step on the integrator moved tap 0 by {step * 1e12:.2f} ps")
-    if np.ptp(duty[held]) > DCC_HELD_SPREAD * abs(step):
-        raise BenchError(f"tap 0 moves {np.ptp(duty[held]) * 1e12:.1f} ps while the integrator is held")
-
-    after = cycle >= timing["dcc_release"]
-    remaining = (duty[after] - settled_duty) / step
-    high, low = DCC_FIT
-    below = np.flatnonzero(remaining <= low)
-    if below.size == 0:
-        raise BenchError(f"tap 0 came back by {(1 - remaining.min()) * 100:.0f}% of its step after the release, "
-                         f"not past {(1 - low) * 100:.0f}%")
-    fast = np.arange(below[0])
-    use = fast[(remaining[fast] < high) & (remaining[fast] > low)]
-    if use.size < 3:
-        raise BenchError(f"{use.size} cycles of the dcc's recovery lie between {low} and {high} of its step")
-    times = starts[after][use]
-    slope, offset = np.polyfit(times, np.log(remaining[use]), 1)
-    residual = np.log(remaining[use]) - slope * times - offset
-    if slope >= 0 or np.sqrt(np.mean(residual ** 2)) > DCC_FIT_RESIDUAL:
-        raise BenchError("the dcc's recovery after the release is not one exponential")
-    return float(step / move), float(-1 / slope), float(step)
-
-
-def dcc_timing_text(timing=DCC_TIMING, kick_fc=DCC_KICK_FC):
-    return ("* dcc timeline in reference cycles, written by kaytap.modelbench\n.param "
-            + " ".join(f"{name}={value}" for name, value in timing.items()) + f" dcc_kick_fc={kick_fc:g}\n")
-
-
-def measure_dcc(values, folder, timeout, standby_s=HOLD_TIME):
-    """dcc_step_s and dcc_tau_s at the corner, with the figures to print and the CPU seconds.
-
-    The step is tap 0's duty error when the trim is released after standby_s of standby: the
-    dcc hold bench's drift of the held integrator at the run's temperature, scaled in time,
-    times the slope read on the dcc deck. The hold and release kicks of the output switch
-    are opposite and are left out.
-    """
-    period = Reference().period
-    (folder / "model_dcc_timing.sp").write_text(dcc_timing_text())
-    deck = write_deck(folder, DCC_DECK, values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"],
-                      values["SIGNOFF_CORNER"], Reference(), values["SIGNOFF_VDD"], name="model_dcc.sp")
-    (folder / "model_dcc.dat").unlink(missing_ok=True)
-    _, run_cpu = simulate(deck, timeout)
-    columns = read_wrdata(folder / "model_dcc.dat", ("v(tap0p)", "v(tap0n)", "v(xcorrector.integ)"),
-                          end_time=DCC_TIMING["dcc_stop"] * period, end_tolerance=period / 100)
-    data = {"time": columns["time"], "tap0p": columns["v(tap0p)"], "tap0n": columns["v(tap0n)"],
-            "integ": columns["v(xcorrector.integ)"]}
-    slope, tau, step = dcc_recovery(*dcc_cycles(data, period), period)
-
-    hold_deck = write_deck(folder, DCC_HOLD_DECK, values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"],
-                           values["SIGNOFF_CORNER"], Reference(), values["SIGNOFF_VDD"], name="dcc_hold.sp")
-    text, hold_cpu = simulate(hold_deck, timeout)
-    droop = printed_figures(text, DCC_HOLD_FIGURES)["trim_droop_mv"] * 1e-3
-    standby_step = slope * droop * standby_s / HOLD_TIME
-    figures = {"dcc_slope_ps_per_mv": slope * 1e12 * 1e-3, "dcc_tau_ns": tau * 1e9,
-               "dcc_test_step_ps": step * 1e12, "trim_droop_mv": droop * 1e3, "dcc_step_ps": standby_step * 1e12,
-               "dcc_cpu_s": run_cpu + hold_cpu}
-    return standby_step, tau, figures, run_cpu + hold_cpu
-
-
 def fit(bands, blocks, hold, temperature, vdd, bias_tau=0.0):
     """Parameters from the measured figures. Checks that each is physical before it is used."""
     for side in ("up", "dn"):
@@ -749,13 +623,10 @@ def fit(bands, blocks, hold, temperature, vdd, bias_tau=0.0):
     )
 
 
-def measure_and_fit(values, folder, timeout=1800, fit_bands=FIT_BANDS, record=False):
+def measure_and_fit(values, folder, timeout=1800, fit_bands=FIT_BANDS):
     """Run the model's block decks at the corner in values (from ngspice.settings) and fit the Parameters.
 
-    With record, a band of the fit whose curve does not span the fixed levels is read at them
-    too, in a run of its own, for the logic's parameter sets; those readings only go to
-    model_curves.txt and leave the fit alone. Returns (parameters, figures), figures being
-    the measured and fitted values to print.
+    Returns (parameters, figures), figures being the measured and fitted values to print.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -768,16 +639,15 @@ def measure_and_fit(values, folder, timeout=1800, fit_bands=FIT_BANDS, record=Fa
     bands, readings, line_cpu, line_cycles, bias_tau = measure_line(values, folder, timeout)
     run_cpu = {"line_fit_cpu_s": line_cpu}
     for band in fit_bands:
-        if band in FIT_BANDS and not (record and not spans_levels(bands[band], vdd)):
+        if band in FIT_BANDS:
             continue
         extra, run_cpu[f"line_band{band}_cpu_s"], cycles = run_levels(
             values, folder, band, [fraction * vdd for fraction in LEVELS], BAND_FREQUENCIES[band], f"model_band{band}",
             timeout)
         readings += extra
         line_cycles += cycles
-        if band not in FIT_BANDS:
-            bands = tuple(make_band([point for _, _, _, point, _, _ in extra], band) if index == band else curve
-                          for index, curve in enumerate(bands))
+        bands = tuple(make_band([point for _, _, _, point, _, _ in extra], band) if index == band else curve
+                      for index, curve in enumerate(bands))
     line_cpu = sum(run_cpu.values())
     write_readings(folder / "model_curves.txt", readings, vdd)
     target = Reference().period / 2
@@ -789,8 +659,7 @@ def measure_and_fit(values, folder, timeout=1800, fit_bands=FIT_BANDS, record=Fa
         raise BenchError(str(error)) from None
     blocks, has_search, pump_cpu = measure_blocks(values, folder, lock_vctl, timeout)
     hold, hold_cpu = measure_hold(values, folder, timeout)
-    dcc_step, dcc_tau, dcc_figures, dcc_cpu = measure_dcc(values, folder, timeout)
-    parameters = replace(fit(bands, blocks, hold, temperature, vdd, bias_tau), dcc_step_s=dcc_step, dcc_tau_s=dcc_tau)
+    parameters = fit(bands, blocks, hold, temperature, vdd, bias_tau)
 
     try:
         band, vctl = model.lock_point(parameters)
@@ -824,8 +693,7 @@ def measure_and_fit(values, folder, timeout=1800, fit_bands=FIT_BANDS, record=Fa
         "line_cpu_s": line_cpu,
         "pump_cpu_s": pump_cpu,
         "hold_cpu_s": hold_cpu,
-        **dcc_figures,
-        "cpu_s": line_cpu + pump_cpu + hold_cpu + dcc_cpu,
+        "cpu_s": line_cpu + pump_cpu + hold_cpu,
     })
     for index, curve in enumerate(bands):
         if curve is None:
@@ -835,12 +703,6 @@ def measure_and_fit(values, folder, timeout=1800, fit_bands=FIT_BANDS, record=Fa
                 figures[f"band{index}_delay_{side}_trip_ps"] = curve.delay(trip) * 1e12
     figures["target_ps"] = target * 1e12
     return parameters, figures
-
-
-def spans_levels(curve, vdd):
-    """Whether a band's curve reaches from the lowest to the highest of LEVELS."""
-    return curve is not None and curve.vctl_v[0] <= min(LEVELS) * vdd + REUSE_DISTANCE and \
-        curve.vctl_v[-1] >= max(LEVELS) * vdd - REUSE_DISTANCE
 
 
 def write_readings(path, readings, vdd):
@@ -885,10 +747,7 @@ def main(argv=None):
         fit_bands = tuple(sorted({int(band) for band in arguments.bands.split(",")}))
         if not fit_bands or not all(0 <= band < BANDS for band in fit_bands):
             raise BenchError(f"--bands {arguments.bands}: bands run from 0 to {BANDS - 1}")
-        record = bool(os.environ.get(RECORD_VARIABLE))
-        if record:
-            fit_bands = tuple(range(BANDS))
-        _, figures = measure_and_fit(values, values["SIGNOFF_DIR"], arguments.timeout, fit_bands, record)
+        _, figures = measure_and_fit(values, values["SIGNOFF_DIR"], arguments.timeout, fit_bands)
     except (BenchError, ValueError, KeyError, OSError) as error:
         print(f"modelbench: {error}", file=sys.stderr)
         return 1

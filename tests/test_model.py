@@ -308,25 +308,3 @@ def test_comparison_refuses_short_or_flat_runs():
 def test_timing_constants_match_the_logic():
     assert (model.PRESET_CYCLES, model.SETTLE_CYCLES, model.LOCK_CYCLES, model.LOSS_READS, model.EXIT_CYCLES,
             model.HOLD_RELEASE_CYCLES, model.DIVIDE) == (4, 50, 16, 2, 8, 1, 8)
-
-
-def test_dcc_step_waits_for_hold_and_then_decays():
-    p = parameters(dcc_step_s=20e-12, dcc_tau_s=10e-9)
-    loop = model.Loop(p, band=1, vctl_v=0.85)
-    loop._line_en = False
-    loop.cycle(model.Controls(band=1, hold=True, pfd_en=False))
-    loop.advance(70, model.Controls(band=1, hold=True, pfd_en=False))
-    assert loop.duty_error_s == pytest.approx(20e-12)
-    loop.advance(10, model.Controls(band=1))
-    assert loop.duty_error_s == pytest.approx(20e-12 * math.exp(-10 * PERIOD / 10e-9), rel=1e-6)
-
-
-@pytest.mark.parametrize("step", [30e-12, -30e-12])
-def test_relock_follows_the_dcc_step_of_either_sign(step):
-    waits_ns = ((model.EXIT_CYCLES + model.HOLD_RELEASE_CYCLES) * model.DIVIDE + 1) * PERIOD * 1e9
-    assert model.relock_ns(parameters(droop_v=0.0, dcc_step_s=0.0)) == pytest.approx(waits_ns, abs=PERIOD * 1e9)
-    # the line takes up the step as the loop follows it and leaves 5 ps about tau ln(30/5) later
-    slow = model.relock_ns(parameters(droop_v=0.0, dcc_step_s=step, dcc_tau_s=40e-9))
-    slower = model.relock_ns(parameters(droop_v=0.0, dcc_step_s=step, dcc_tau_s=200e-9))
-    assert slow > waits_ns + 40 * math.log(30 / 5) * 0.5
-    assert slower - slow > (200 - 40) * math.log(30 / 5) * 0.5

@@ -25,7 +25,7 @@ A slow line (e > 0) gets up pulses, a higher vctl and a shorter delay, because K
 | Dead zone | Errors below dead_zone_s give no pulse (zero for the tristate PFD with its reset pulse). |
 | Preset | Sets vctl to the preset level (0.62 vdd). |
 | Hold | No pump current; the leakage still acts. |
-| dcc | On line_en rising, tap 0 starts with the duty error dcc_step_s, the held trim's drift over the standby. It stays while hold is high, because hold also freezes the dcc's integrator, and decays with dcc_tau_s once hold falls. |
+| dcc | On line_en rising, tap 0 starts with the duty error dcc_step_s, which decays with dcc_tau_s. The trim is held in standby, so the step is small. Both are typical figures at every corner (next section). |
 | Lock sampler | early when the seen error is negative; outside set when it exceeds t_w and held until outside_clear; harmonic when the line delay exceeds T. |
 | Monitor | vctl_high above the high trip, vctl_low below the low trip; with search high the inner pair applies. |
 | Temperature | The delay scales with the line's drift at a fixed vctl at tt, a quadratic through three points, relative to the temperature at which the curves were measured. The points are 826 ps at -40 C, 804 ps at 27 C and 813 ps at 105 C, from an earlier line. The present line reads 806.4, 804.6 and 817.8 ps there (Delay line, Temperature), and the model does not carry those yet. |
@@ -42,14 +42,13 @@ A slow line (e > 0) gets up pulses, a higher vctl and a shorter delay, because K
 | capacitance_f | bench `model`, a 2 ns up pulse into the filter through an ammeter, charge over the vctl step |
 | droop_v, leakage_a | the hold bench's deck (benches/hold.sp) at the run's temperature, 1 ms |
 | trips | bench `model`, the monitor with vctl ramped up and back down |
-| window_s | the lock sampler bench at the corner; bench `model` leaves it at 84 ps (tt), as neither of its rows reads it, and the logic's parameter sets take it from bench `sampler` at each corner |
-| dcc_step_s | bench `model`, the dcc hold bench's deck (benches/dcc_hold.sp) at the run's temperature for the integrator's drift over 1 ms of standby, times tap 0's duty per mV of integrator read on the dcc deck below |
-| dcc_tau_s | bench `model`, the dcc deck below, one exponential fitted to tap 0's recovery after the release of a held step |
-| drift | the line bench over temperature at tt |
+| window_s | the lock sampler bench (84 ps at tt), not fitted, so every corner uses the tt figure |
+| dcc_step_s, dcc_tau_s | the dcc bench at tt (trim step of 2.7 mV on entering standby, about 2 ps; loop time constant about 120 ns), not fitted, so the relock row never sees the held trim's drift at other corners (up to -2.4 mV at ff, 1.71 V and 105 C, about +25 ps of tap 0; Design review, M7) |
+| drift | the line_temp bench at tt on an earlier line, fixed in the code (Equations, Temperature) |
 
 ## Bench `model`
 
-`python3 -m kaytap.modelbench` runs under signoff with the corner's header and every block's netlist. It makes six ngspice runs.
+`python3 -m kaytap.modelbench` runs under signoff with the corner's header and every block's netlist. It makes four ngspice runs.
 
 1. `benches/model_line.sp`, one run in ngspice's pipe mode: the line, its bias, the reference path and the top level's tap loads at 622 MHz. The bench stops the transient, sets the band and vctl with `alter` and resumes, so every level is placed from the readings before it. The line's delay follows the reference period through its stages' coupling (band 1 at ff and 105 C read 855 ps at 450 MHz and 742 ps at 622 MHz at one vctl), so every level of the fit is read at 622 MHz. The levels go as follows.
 
@@ -61,12 +60,10 @@ A slow line (e > 0) gets up pulses, a higher vctl and a shorter delay, because K
     | pair | lock band | 40 mV either side of the lock point that the first level gives, the faster one first | 12 to 18 cycles |
     | slow side | lock band | where the loop's start lies, only if the pair does not reach 65 ps slow | 12 to 18 cycles |
 
-    Each level is held for the cycles in the table and then read over five more. A pair or slow-side level that has not settled (its last two read cycles more than 1 ps from its first two, and more than half their spread) is held two cycles longer at a time, up to 18 cycles after a small step and 22 after a large one, where the usual 5 ps test of the line readings below decides. The two band 0 levels and the first lock-band level are read once after their cycles. Their mean delay places the next level even where it has not settled, and only a settled reading of band 0 enters its curve. The first lock-band level places the pair and is left out of the curve. Both pair levels are then reached from the fast side. After a step of 80 mV the line still creeps by about 0.4 ps a cycle after 12 cycles (tt, 105 C), so a pair reached from opposite sides, or by very unequal steps, reads a slope biased by several percent. A sound pair reading is reused where it lies within 12 mV of a pair level, and a pair that turns out more than 100 mV wide around the lock point is read once more around it. The lock point is predicted from band 0's two readings, with band 1 taken as 1.2 times band 0's delay at one vctl (1.17 to 1.25 in the earlier runs at ss and ff). The first lock-band level then gives the pair's centre along 1.35 times band 0's slope from end to end, as the lock band's slope near lock was 1.2 to 1.5 times that at tt, ss and ff. Where the pair still misses the lock point, it is placed again from every reading of the band, settled or not. Band 1 is not read at all where band 0 holds the lock point, and the slow bands run only with `--bands 0,1,2,3`, each in a run of its own at 320 and 240 MHz through 0.60, 0.475, 0.41 and 0.36 vdd. With the environment variable KAYTAP_MODEL_RECORD=1 the bench also reads every band of 0 and 1 whose curve does not reach from 0.36 to 0.60 vdd through the same four levels at 622 MHz, in a run of its own, and adds bands 2 and 3. Those readings go to `model_curves.txt` with the role "fixed" and leave the fit alone. This is how the logic's parameter sets are recorded (Logic, Logic bench), and signoff never sets the variable.
+    Each level is held for the cycles in the table and then read over five more. A pair or slow-side level that has not settled (its last two read cycles more than 1 ps from its first two, and more than half their spread) is held two cycles longer at a time, up to 18 cycles after a small step and 22 after a large one, where the usual 5 ps test of the line readings below decides. The two band 0 levels and the first lock-band level are read once after their cycles. Their mean delay places the next level even where it has not settled, and only a settled reading of band 0 enters its curve. The first lock-band level places the pair and is left out of the curve. Both pair levels are then reached from the fast side. After a step of 80 mV the line still creeps by about 0.4 ps a cycle after 12 cycles (tt, 105 C), so a pair reached from opposite sides, or by very unequal steps, reads a slope biased by several percent. A sound pair reading is reused where it lies within 12 mV of a pair level, and a pair that turns out more than 100 mV wide around the lock point is read once more around it. The lock point is predicted from band 0's two readings, with band 1 taken as 1.2 times band 0's delay at one vctl (1.17 to 1.25 in the earlier runs at ss and ff). The first lock-band level then gives the pair's centre along 1.35 times band 0's slope from end to end, as the lock band's slope near lock was 1.2 to 1.5 times that at tt, ss and ff. Where the pair still misses the lock point, it is placed again from every reading of the band, settled or not. Band 1 is not read at all where band 0 holds the lock point, and the slow bands run only with `--bands 0,1,2,3`, each in a run of its own at 320 and 240 MHz through 0.60, 0.475, 0.41 and 0.36 vdd, for recording parameter sets.
 2. `benches/model_pump.sp`: four pumps, one a code, each on its own bias core, with vctl held at the lock point (100 ns up, then 100 ns down, the last 40 ns of each averaged); a pump and the real filter for C; and the monitor, instanced from the ports that the netlist gives it (with the search input at 0 and at 1 where it has one). Its steps may grow to 200 ps, because the deck moves slowly.
 3. `benches/model_gain.sp`: two PFDs and pumps at the nominal code on 16 clocks, with fb_c 20 ps late and 20 ps early, each PFD input driven through a converter-like output stage with the lock sampler's inputs as in the pump bench. The charge of two cycles gives the pump gain and the pulses give the reset time. It steps at most 5 ps, which reads the gain within 0.5% of 2 ps steps at tt and ss. The pump deck's 200 ps steps read the gain 6% high at ss and the reset time anywhere from 104 to 119 ps at tt as other cells were added, which is why both moved here.
 4. `benches/hold.sp`: the held filter for 1 ms at the run's temperature. The bench takes the hold bench's deck and replaces its own kit and cell includes with the run's.
-5. `benches/model_dcc.sp`: the dcc bench's front (reference buffer, the line in band 1 at 0.84 V, tap 0's and tap 1's real loads, the dcc on the last dummy stage) at the 50/50 reference for 140 cycles. As in the dcc bench, hold is low for the operating point and high until cycle 32. The dcc then settles, hold rises at cycle 88, a 6 fC pulse on the held integrator at cycle 90 moves it by about 3 mV, and hold falls at cycle 104. The bench reads tap 0's high time less T/2 and the integrator's mean in every cycle. The slope is the held step of tap 0 (cycles 98 to 103 against the settled cycles 72 to 87) over the integrator's step. The first eight held cycles are left out, because the line's coupling networks carry a trim step to tap 0 at about 1.6 times its lasting size at first. After the release tap 0 comes back in two parts, a fast one and a slow tail of 10 to 15% of the step over some 50 cycles, and dcc_tau_s is fitted to the fast part between 80% and 20% of the step. A held step under 1 mV or 5 ps, tap 0 moving by more than a fifth of the step while held, a recovery that does not pass 20% (a dcc of the wrong sign), a fit that is not one exponential, or a run cut short ends the bench.
-6. `benches/dcc_hold.sp`: the dcc hold bench's deck at the run's temperature, for trim_droop_mv over 1 ms. dcc_step_s is that drift times the slope. The output switch's kicks when hold rises and falls are opposite (about 0.2 mV each at tt), so they are left out.
 
 ### Line readings
 
@@ -85,11 +82,11 @@ Why the levels must be long was read from waveforms (tt, 27 C, schematic, runs o
 
 The earlier form of the bench read the rising delay alone, with the dcc running, over levels of 10 cycles. On this line that read the dcc's trim and the line's duty ringing, not the delay: band 1 read 945 ps rising against 387 ps falling at the start, the 622 MHz point came out in the wrong band, and tap 0's own interval ran 50 to 67 ps long for six cycles after each step while the dummy stages' delay followed vbn.
 
-It prints bandwidth_mhz (nominal pump code 01) and relock_ns, and the fitted parameters: k_dl_ns_per_v, lock_band, lock_vctl_v, loop_gain, pump_up_ua and pump_dn_ua (code 01) with pump_up_ua_N and pump_dn_ua_N for every code, reset_ps, filter_pf, droop_mv, leak_na, the four trips, each band's delay at the outer trips where its readings span the trip (bandN_delay_low_trip_ps, bandN_delay_high_trip_ps), bandwidth_mhz_codeN, the line's quality figures (line_levels_rejected, line_settling_ps for the largest drift of a sound level, line_wander_ps for the largest cycle-to-cycle spread, line_tap0_duty_error_ps for tap 0's largest duty error under the held trim), the count of line levels read (line_levels) and of simulated line cycles (line_cycles), and the CPU time of each part (line_fit_cpu_s for the fit's run, line_bandN_cpu_s for a slow band's run, line_cpu_s for all line runs, pump_cpu_s, hold_cpu_s, dcc_cpu_s for the dcc deck and the dcc hold deck together) and of all (cpu_s). The dcc's figures are dcc_slope_ps_per_mv, dcc_test_step_ps (tap 0's held step on the dcc deck), dcc_tau_ns, trim_droop_mv and dcc_step_ps (the step after 1 ms of standby). Any failed run, missing figure or unphysical value (a negative current, trips out of order, no band that reaches T/2, a band curve that turns back) ends the bench with exit status 1.
+It prints bandwidth_mhz (nominal pump code 01) and relock_ns, and the fitted parameters: k_dl_ns_per_v, lock_band, lock_vctl_v, loop_gain, pump_up_ua and pump_dn_ua (code 01) with pump_up_ua_N and pump_dn_ua_N for every code, reset_ps, filter_pf, droop_mv, leak_na, the four trips, each band's delay at the outer trips where its readings span the trip (bandN_delay_low_trip_ps, bandN_delay_high_trip_ps), bandwidth_mhz_codeN, the line's quality figures (line_levels_rejected, line_settling_ps for the largest drift of a sound level, line_wander_ps for the largest cycle-to-cycle spread, line_tap0_duty_error_ps for tap 0's largest duty error under the held trim), the count of line levels read (line_levels) and of simulated line cycles (line_cycles), and the CPU time of each part (line_fit_cpu_s for the fit's run, line_bandN_cpu_s for a slow band's run, line_cpu_s for all line runs, pump_cpu_s, hold_cpu_s) and of all (cpu_s). Any failed run, missing figure or unphysical value (a negative current, trips out of order, no band that reaches T/2, a band curve that turns back) ends the bench with exit status 1.
 
 ## Relock
 
-relock_ns starts from lock at the lock point, moves vctl by the droop measured over 1 ms of hold, and then follows the standby exit of the logic: line_en rises with hold still high, pfd_en rises 8 clk_div cycles later (the PFD arms on the next falling edge of ref_c), hold falls one clk_div cycle after that, and the loop tracks. The figure runs from the release of standby to the last cycle outside 5 ps, and never ends before the exit waits, because the line's edges mean nothing until then. The dcc's step stays on tap 0 through the waits, because hold also freezes the dcc's integrator, and the loop then takes the step into the line while the dcc takes it out of tap 0 again. With a droop of a few mV and a dcc step of a few ps, relock is set by the waits: 73 reference periods from the release of standby, or 117.4 ns at 622 MHz.
+relock_ns starts from lock at the lock point, moves vctl by the droop measured over 1 ms of hold, and then follows the standby exit of the logic: line_en rises with hold still high, pfd_en rises 8 clk_div cycles later (the PFD arms on the next falling edge of ref_c), hold falls one clk_div cycle after that, and the loop tracks. The figure runs from the release of standby to the last cycle outside 5 ps, and never ends before the exit waits, because the line's edges mean nothing until then. With a droop of a few mV, relock is set by the waits alone: 73 reference periods from the release of standby, of which 72 are the exit waits, or 117.4 ns at 622 MHz. The figure therefore reads the same at every corner, and it carries the dcc's typical step and time constant, not the corner's.
 
 ## Comparison with the transistor loop
 
@@ -116,29 +113,6 @@ The figure after each part, from the same runs (the closed runs are the same in 
 The model's pump gain ratio was 1.415 at tt and 1.422 at ss, and its bias lag 3.16 and 4.12 cycles (runs me-looplag-tt, -ss, `signoff sim signoff/kaytap.toml loop --corner C -j 1`, schematic). The pump gain and the bias lag are block measurements of the model bench at the corner, not fitted to a loop run. The bandwidth row moves with the pump gain, by about 1.4 times.
 
 ## Results
-
-Runs of bench model with the dcc fit, schematic, one at a time on a machine shared with other runs: `KAYTAP_MODEL_RECORD=1 signoff sim signoff/kaytap.toml model --corner C --at temp=T -j 1` at each corner's own temperature (runs model-rec3-tt, model-rec3-ss, model-rec4-ff, which also record the logic's parameter sets), and `signoff sim signoff/kaytap.toml model --corner C --at temp=105 -j 1` for the relock row at tt and ff (runs model-hot-tt, model-hot-ff). The cpu_s of the signoff form is the run's cpu_s less the record runs (line_bandN_cpu_s of bands 0 and 1, and of bands 2 and 3).
-
-| Figure | tt, 27 C (model-rec3-tt) | ss, 105 C (model-rec3-ss) | ff, -40 C (model-rec4-ff) |
-|---|---|---|---|
-| bandwidth_mhz (code 01) | 4.68 | 3.68 | 5.95 |
-| relock_ns | 117.4 | 117.4 | 117.4 |
-| lock_band, lock_vctl_v | 1, 0.862 | 0, 0.771 | 1, 0.869 |
-| pump_gain_ua, line_tau_ns | 217.6, 5.08 | 216.4, 6.63 | 214.3, 4.46 |
-| dcc_slope_ps_per_mv | -7.39 | -5.63 | -12.39 |
-| dcc_test_step_ps | -21.4 | -15.1 | -39.0 |
-| dcc_tau_ns | 10.4 | 16.0 | 4.03 |
-| trim_droop_mv over 1 ms | +0.46 | +0.62 | +0.60 |
-| dcc_step_ps | -3.37 | -3.49 | -7.48 |
-| dcc_cpu_s | 80.7 | 119.5 | 135.7 |
-| cpu_s of the run (record runs) | 788 (542) | 1100 (807) | 1355 (890) |
-| cpu_s of the signoff form | 246 | 293 | 465 |
-
-The runs at 105 C for the relock row at tt and ff (model-hot-tt, model-hot-ff) were started last and are not in this table; at 105 C the held trim drifts by -2.40 mV at ff and 1.71 V (Reference path, crossings), which at the ff slope gives about +30 ps, and that is the case in which relock moves off the exit waits.
-
-The runs model-rec3-tt and model-rec3-ss read the held step over cycles 98 to 103 with a spread limit of a fifth of the step. At ff and -40 C the line's coupling still rang by about 4 ps with a period of 8 cycles there (run model-rec3-ff, which ended on that check), so the held step is now the mean of cycles 96 to 103 with a limit of 0.3 of the step. The same fit on the recorded data of model-rec3-tt and model-rec3-ss gives -7.40 ps/mV and 10.4 ns, and -5.72 ps/mV and 16.0 ns, within 1.5% of the figures in the table.
-
-relock_ns stays at the 72 cycles of the exit waits wherever the dcc's step is a few ps, because the loop takes the step into the line while the dcc takes it out of tap 0, and the line's error then stays inside 5 ps. The relock tests of `tests/test_model.py` show the figure growing with a 30 ps step of either sign and a time constant of 40 ns or more.
 
 The clean-clone CI run of commit cea94ea, with the pump gain, the bias lag and the pump's hold cuts (schematic):
 

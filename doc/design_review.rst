@@ -44,7 +44,7 @@ First review
      - Taps 0 to 3 carry two interpolator pairs and tap 4 none, and a tail-weighted pair's load follows its code.
      - medium
      - Every tap carries the next stage, two interpolator pairs and a converter, and the interpolator steers drain currents at a constant tail.
-     - The top level (a dummy interpolator on tap 4, a converter on every tap). The taps bench is in progress (M1) and has not run yet.
+     - The top level (a dummy interpolator on tap 4, a converter on every tap). The taps bench runs with real interpolators at code 8 on every tap (M1); code 0 is not run.
    * - R7
      - A reset path of kit cells is 0.4 to 0.8 ns at ss, and channel-length modulation mismatches the pump by about 3%.
      - medium
@@ -177,13 +177,13 @@ The loop as it locked at tt, ss and ff in the CI run of commit 7095440 (1.8, 11.
    * - M1
      - Every tap carries about 23 mV sigma of DC offset. In 30 fixed-seed mismatch samples of the line bench's netlist (tt, band 1, vctl 0.80 V, an operating point with the gates balanced by a static clock) the taps' differential offsets were 21 to 25 mV sigma, worst -60 and +59 mV. The stage's DC gain of about 7.7 turns about 3 mV of input-referred offset into that, and the edges of about 1 V/ns turn each mV into about 1 ps. A 50-period transient of two samples gave stage delays of 145 to 262 ps and tap duty errors of -31 to +97 ps, so tap_spacing (10 ps, 30 samples) would fail in almost every sample.
      - high
-     - A slow offset servo per stage, from the stage's outputs into its own two gate biases, nulls each tap's mean and leaves the DC gain that regeneration needs (P1). The spacing error is split into its parts first, and larger devices or steeper edges are used only where band 0's fast end at ss keeps its headroom (P5). Not built yet.
-     - Row tap_spacing (10 ps, 30 samples) on bench taps, with the real tap loads and the dcc closed around tap 0, in the line's configuration of kind analog: on the schematic line before it is drawn and on the extracted line after. The bench is in progress and has not run yet, and the row stands on the pending list.
+     - A slow offset servo per stage, from the stage's outputs into its own two gate biases, nulls each tap's mean and leaves the DC gain that regeneration needs (P1). The spacing error is split into its parts first, and larger devices or steeper edges are used only where band 0's fast end at ss keeps its headroom (P5). The split is done (Delay line, Mismatch: DC gain 5.44, 3.75 mV input-referred, 20.4 mV at the tap). Three servos were tried and none is in the line (failure notes offset_servo-*): a fast one rings with the line's start, and a slow one keeps only the static null.
+     - Row tap_spacing (10 ps, 30 samples) on bench taps, with the real tap loads and the dcc closed around tap 0, in the line's configuration of kind analog: on the schematic line before it is drawn and on the extracted line after. The bench runs (benches/taps.sp, kaytap.taps with tests) and the row is unmet: six samples read 21.7 to 98.1 ps (run taps-base-tt). It stands on the pending list with its split.
    * - M2
      - The dcc nulls tap 0's duty at its own offset. The dcc bench at tt with 8 fixed-seed mismatch samples (7 finished) settled in every sample but left tap 0's duty error between -41 and +1.3 ps, the same for the 48/52, 50/50 and 52/48 references, against 3 ps (0.1 to 0.4 ps without mismatch). The first limiter pair (pfet W = 8 L = 0.15) alone has about 7.6 mV sigma, about 11 ps. The static phase error takes tap 0's duty in full and the 135-to-180 degree spacing 1.75 times (R5).
      - high
-     - Offset cancellation in the sense chain by chopping at a rate tied to the dcc's speed, every reference cycle, so that the chopping ripple on tap 0's duty stays within 0.6 ps (P4). A large-area stage behind a small front end is dropped, since the front end's offset would stay at tap 0. Not built yet.
-     - The taps bench runs with the dcc closed around tap 0, so the dcc's mismatch counts in row tap_spacing (in progress, as M1). Row dcc_duty on the dcc bench runs without mismatch only. The chopped sense chain is not built yet.
+     - Offset cancellation in the sense chain by chopping at a rate tied to the dcc's speed, every reference cycle, so that the chopping ripple on tap 0's duty stays within 0.6 ps (P4). A large-area stage behind a small front end is dropped, since the front end's offset would stay at tap 0. The split by stage is done (Reference path, dcc: the OTA and the second limiter are as large as the front end). One chopper was tried and failed on unequal chop halves (failure note dcc-chopper-unequal-halves).
+     - The taps bench runs with the dcc closed around tap 0, so the dcc's mismatch counts in row tap_spacing (in progress, as M1). Row dcc_duty on the dcc bench runs without mismatch only. The chopped sense chain is not built, and the pending item dcc_offset stands.
    * - M3
      - Every tail gate is vbn against its own source, so 1 mV of local vss shift moves a tail current by about 1.7% and a stage delay by about 1.7 ps. The line draws 1.45 mA at the 622 MHz point at tt and up to 2.9 mA at band 0's fast end, so a 2 um metal 1 rail along 200 um of stages, fed from one end, rises about 9 mV at the far end, about 15 ps of spacing gradient that a capacitance-only extraction never shows.
      - high for the drawn line
@@ -197,8 +197,8 @@ The loop as it locked at tt, ss and ff in the CI run of commit 7095440 (1.8, 11.
    * - M5
      - The specification names nfet_01v8, pfet_01v8 and res_high_po for the circuits and cap_mim_m3_1 for the banks, but the pump (xm39, xm40, xm49, xm50) and the dcc (xm34, xm38) use pfet_01v8_lvt.
      - medium
-     - Redesign those branches with the specification's devices. Not built yet, and both netlists still hold the pfet_01v8_lvt devices.
-     - The pump bench's rows pfd_reset, pump_match and pfd_null_skew, the hold bench's row held_droop and the dcc bench's row dcc_duty at tt, ss and ff, rerun once the devices are replaced. Not run yet, as the redesign is not built.
+     - Redesign those branches with the specification's devices. Done: the pump's amplifier pairs are pfet_01v8 at L = 0.15 um and the dcc's trim followers pfet_01v8 W = 8 L = 0.15 (PFD, charge pump and loop filter; Reference path).
+     - The pump bench's rows pfd_reset, pump_match and pfd_null_skew, the hold bench's row held_droop and the dcc bench's row dcc_duty at tt, ss and ff, met in runs pump4-*, dcc-fol-* and v1-dcc-*, and in CI. The pump at the top of the window at ss -40 C is weaker (pending item pump_window_top).
    * - M6
      - The logic bench runs on parameters of an older loop. Its cases file carries the line's bands from before the shared gate-bias divider and the pump and filter of an earlier model, with no pump gain and no bias lag (about 1.4 times slower than the fitted model), names no recorded run, and only its tt set is run against the RTL.
      - medium
@@ -207,13 +207,13 @@ The loop as it locked at tt, ss and ff in the CI run of commit 7095440 (1.8, 11.
    * - M7
      - window_s, dcc_step_s and dcc_tau_s in the model are typical values at every corner and never fitted, so the relock row reads 117.4 ns, the sequencer's exit wait, at every corner, and the held dcc trim's drift (up to -2.4 mV at ff, 1.71 V and 105 C, about +25 ps of tap 0) never reaches it.
      - medium
-     - Fit them from the dcc and dcc_hold benches at each corner, or give the relock row a measured standby exit at each corner. Not built yet.
-     - Row relock at tt, ss and ff with corner-fitted dcc figures. Not built yet: relock still uses the typical figures (Sampled loop model, Parameters and where they come from).
+     - Fit them from the dcc and dcc_hold benches at each corner, or give the relock row a measured standby exit at each corner. A fit of dcc_step_s and dcc_tau_s from a dcc deck of the model bench and the dcc hold deck was built, but its recovery check failed on the present dcc and line, so it is not in the model bench (pending item model_dcc_fit).
+     - Row relock at tt, ss and ff with corner-fitted dcc figures. Not built: relock still uses the typical figures.
    * - M8
      - The ff loop run has no CPU margin. In the review's clean-clone CI run of commit 7095440 the loop bench at ff took 2110 s of CPU (500 in the model's fit, 1610 in the closed run), past 30 minutes, where the run of commit ab4b79b had recorded 1762 s. CI took 4.0 CPU-hours in all (45.8 minutes on 8 cores), which would pass 120 minutes on 2 cores.
      - medium
-     - The two-run form at any corner whose closed run nears 30 minutes, shorter line, pump and pi benches (14, 9 and 8 CPU minutes a corner), and a CPU budget for the whole of CI. Not built yet.
-     - The README's record of each bench's CPU and of CI's total CPU from a clean-clone run. Not built yet: the README records the CPU of the loop, model and line benches and CI's wall time only, and the pending item loop_cpu_margin stands.
+     - The two-run form at any corner whose closed run nears 30 minutes, shorter line, pump and pi benches (14, 9 and 8 CPU minutes a corner), and a CPU budget for the whole of CI. The ff closed run is now 130 cycles at 10 ps steps (741 s, run loopcpu-D-ff), and the pump bench takes 39% of its CPU; the line and pi benches take 79 and 83% (pending item bench_cpu).
+     - The README's record of each bench's CPU and of CI's total CPU from a clean-clone run, and the pending item loop_cpu_margin.
 
 Review of the plan's change after the corners
 ---------------------------------------------
@@ -243,7 +243,7 @@ The plan's change for M1 to M8 (kaytap architecture, After the corners) was revi
      - The taps bench as first ordered could not run within its CPU aim. The line bench's netlist takes 2.3 to 3.1 CPU minutes for the 50 periods in which the line's start ring and the dcc settle, and a search per sample would take 5 to 6.5 minutes, 2.5 to 3.3 CPU-hours for 30 samples, run again in a second configuration. A search for 804 ps would also read the dcc's share of the 135-to-180 degree spacing once instead of 1.75 times.
      - high
      - tap_spacing is held once, in the line's configuration of kind analog, and leaves the models configuration. Each sample runs once near the 622 MHz point with no search of its own, its spacings reckoned in the loop's frame (tap 4 falling one period after tap 0 rises), at about 3 CPU minutes a sample.
-     - The taps bench in the line's configuration, in progress. Its CPU a sample is not recorded yet, and tap_spacing still stands as a pending row of the models configuration.
+     - The taps bench in the line's configuration, 64 periods a sample with no search, and tap_spacing in signoff/line.toml only. Its CPU a sample is in the README.
    * - P4
      - The dcc cures first named do not reach its share of the budget. A large-area stage behind a small front end leaves the front end's 7.6 mV at tap 0, and chopping at clk_div leaves 0.22 to 0.66 of the offset as a ripple on tap 0's duty, because the dcc's time constant is 5 to 9 cycles. Slowing the dcc to 25 to 50 cycles would let it settle only after 75 to 150 cycles, past the loop run's length.
      - high
@@ -253,4 +253,4 @@ The plan's change for M1 to M8 (kaytap architecture, After the corners) was revi
      - Band 0 has no bank, and each fF added at a tap costs about 1% of ref_max there. Doubling the pair's gate area with its coupling capacitor would take ref_max at ss from 822 to about 620 MHz, and buying it back needs about twice the top current, about 40% more tail Vdsat against 8.2 mV of tail margin (-30 mV at the crossing ss_rc_low).
      - medium
      - The fast end's headroom at ss is planned before any lever that adds capacitance or current to the signal path. The servo, which adds neither, comes first, and ref_max at ss keeps at least 10% of margin for extraction.
-     - Row ref_max on the line bench at ss, which reads 822.0 MHz in the README's results table (CI runs of commits cea94ea and ab4b79b), 2.8% above 800 MHz and so short of the 10% margin, and the line bench's tail_margin_mv, which no row holds (8.2 mV at ss, -30 mV at ss_rc_low in Crossings, Line). No lever that adds capacitance or current has been tried yet.
+     - Row ref_max on the line bench at ss, which reads 822.0 MHz in the README's results table (CI runs of commits cea94ea and ab4b79b), 2.8% above 800 MHz and so short of the 10% margin, and the line bench's tail_margin_mv, which no row holds (8.2 mV at ss, -30 mV at ss_rc_low in Crossings, Line). With band 0's top current raised to 8.7 Iu on W = 64 tails, which adds no capacitance at a tap, ref_max at ss reads 885.1 MHz, 10.6% above 800 MHz, with 14.0 mV of tail margin (run rs1-line-ss, Delay line, Results). ss_rc_low was not rerun.

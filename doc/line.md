@@ -4,7 +4,7 @@ The line is three dummy stages driven by the reference buffer, four delay stages
 
 ## Stage
 
-Each stage is an NMOS source-coupled pair (W=16 L=0.25) with diode-connected pfet loads (W=3 L=0.2), a cross-coupled pfet pair beside them (W=1.25 L=0.2), an NMOS swing limiter (W=0.42 L=4, gate at vdd) between the outputs and an NMOS tail (W=48 L=0.5) on vbn. Every tail is a vctl-set share of the beta multiplier's current, so the delay follows R times C of the kit.
+Each stage is an NMOS source-coupled pair (W=16 L=0.25) with diode-connected pfet loads (W=3 L=0.2), a cross-coupled pfet pair beside them (W=1.25 L=0.2), an NMOS swing limiter (W=0.42 L=4, gate at vdd) between the outputs and an NMOS tail (W=64 L=0.5) on vbn. Every tail is a vctl-set share of the beta multiplier's current, so the delay follows R times C of the kit.
 
 The cross-coupled pair is what makes the stage regenerate. At balance it carries current like a diode but gives back its conductance differentially, so the load seen by the pair is the diode's conductance less 0.42 of itself. Without it the stage had a gain of about one at 45 degrees once it carried its real tap loads, and the swing fell from tap to tap. At half the diode width (W=1.5) the duty of the taps no longer settled, which is where hysteresis starts (see the failure notes), and at W=1.0 the swing still fell by about 3% a stage. The pair costs about 25% more delay for the same current.
 
@@ -47,7 +47,7 @@ The first segment was 39 fF. It was cut to 32 fF together with the raised curren
 
 The bias core is a PMOS beta multiplier (M1 W=2 L=1 on pb, M2 W=8 L=1 over 13 kohm of res_high_po) with a start-up, 20 uA at tt. A pfet W=2 L=1 on pb gives 10 uA (Iu).
 
-In replica_bias a steering pair (W=6 L=0.5) compares vctl with vdd/2 and steers up to 5.25 Iu into a target diode that also carries a fixed 2 Iu, so the replica current spans 2 to 7.25 Iu. The floor sets the slowest delay of every band, and at 2 Iu band 0 stops short of 804 ps at tt and ff, so the 622 MHz point falls into band 1 there (Swing at the lock point). The top of 7.25 Iu keeps band 0 above 800 MHz at ss (862 MHz), with 8 mV of tail margin there. The replica stage (load W=2.125 L=0.2, pair device W=8 L=0.25, tail W=9.6 L=0.5) mirrors that current through its load, and its output is vbn itself, which drives its own tail. Every line tail then carries five times the replica current, 100 to 362 uA at tt. The replica load is a quarter of both stage halves, diode and cross-coupled device together, because at balance both carry the stage current at one gate voltage. line_en low pulls vbn to vss.
+In replica_bias a steering pair (W=6 L=0.5) compares vctl with vdd/2 and steers up to 6.7 Iu into a target diode that also carries a fixed 2 Iu, so the replica current spans 2 to 8.7 Iu. The floor sets the slowest delay of every band, and at 2 Iu band 0 stops short of 804 ps at tt and ff, so the 622 MHz point falls into band 1 there (Swing at the lock point). The top of 8.7 Iu keeps band 0 at 885 MHz at ss, 10% above 800 MHz for the extracted line, and the line's tails are W=64 so that the tail keeps 14 mV of margin there (it had 8.2 mV at the former 7.25 Iu on W=48). The replica stage is a fifth of a line stage in every device (load W=1.7 L=0.2, pair device W=6.4 L=0.25, tail W=12.8 L=0.5) and carries a fifth of its current, so it runs at the line's current density and its tail margin is a line tail's. It mirrors the target current through its load, and its output is vbn itself, which drives its own tail. Every line tail then carries five times the replica current, 100 to 435 uA at tt. The replica load is a fifth of both stage halves, diode and cross-coupled device together, because at balance both carry the stage current at one gate voltage. line_en low pulls vbn to vss.
 
 ## Device count
 
@@ -133,7 +133,7 @@ The taps testbench (benches/taps.sp, configuration signoff/line.toml) runs the p
 
 The spacings are reckoned in the loop's frame. The loop puts tap 4's fall one period after tap 0's rise, so every stage delay of the sample is scaled by T less tap 0's high time, over the sample's falling line delay. The eight phases are then the rising edges of taps 0 to 3 and their falling edges, and the figure spacing_error_ps is the largest of the eight spacings' differences from T/8. A duty error that every tap carries counts 1.75 times in the 135 to 180 degree spacing, and a few percent of delay error from the sample's own mismatch drops out, so no sample needs a search. The testbench also prints each tap's crossing shift (half its high time less T/2), tap 0's duty error, the taps' slopes at their crossings and the sampling clocks' worst spacing against T/4 at code 8, which is read without scaling and is for the record only.
 
-Six samples of the line as it is (run taps-base-tt, about 3 CPU minutes each at 50 periods) give spacing errors of 21.7, 23.8, 37.0, 53.8, 56.2 and 98.1 ps against the 10 ps of the specification, tap crossing shifts of 20.7 ps rms over the 24 taps, and tap 0 duty errors of -14.9 to +24.3 ps.
+Six samples of the line before its re-size for band 0's top (Bias) (run taps-base-tt, about 3 CPU minutes each at 50 periods) give spacing errors of 21.7, 23.8, 37.0, 53.8, 56.2 and 98.1 ps against the 10 ps of the specification, tap crossing shifts of 20.7 ps rms over the 24 taps, and tap 0 duty errors of -14.9 to +24.3 ps.
 
 ### Where the tap offset comes from
 
@@ -156,7 +156,7 @@ With the kit's mismatch constants (3.356 mV um for nfet_01v8, 5.856 mV um for pf
 | cross-coupled pair | 11.7 mV | 1.58 mV |
 | total | | 3.75 mV |
 
-That is 20.4 mV sigma at the tap, which agrees with the 21 to 25 mV of the operating-point samples in the design review. The taps cross at 1.10 to 1.15 V/ns (run taps-s4-nom, with the slow servo of the next section in place), so each mV is about 0.9 ps, and the 20.4 mV predict about 18 ps of crossing shift against the 20.7 ps measured. The tail (W=48 L=0.5, 0.69 mV sigma, gm over Id of 14 /V) adds no offset but moves its stage's current by about 1% sigma, and with it the stage delay by 1 to 2 ps.
+That is 20.4 mV sigma at the tap, which agrees with the 21 to 25 mV of the operating-point samples in the design review. The taps cross at 1.10 to 1.15 V/ns (run taps-s4-nom, with the slow servo of the next section in place), so each mV is about 0.9 ps, and the 20.4 mV predict about 18 ps of crossing shift against the 20.7 ps measured. The tail (W=48 L=0.5 in these runs, 0.69 mV sigma, gm over Id of 14 /V) adds no offset but moves its stage's current by about 1% sigma, and with it the stage delay by 1 to 2 ps.
 
 The budget per spacing is a root-sum of 1.3 ps sigma of crossing shift per tap, 1.0 ps of stage delay and 0.6 ps sigma of tap 0's duty, which gives a worst near 7 ps over 30 samples. The crossing shift alone is fifteen times its share, and the regeneration that the line needs keeps the DC gain (a lower gain cannot hold the swing at 45 degrees with today's coupling and tap loads), so the offset must be nulled rather than cut. The dcc's own share is split in Reference path, under the dcc.
 
@@ -166,7 +166,7 @@ We tried a servo per stage that senses its tap through 50 kohm into a large pfet
 
 ### Supplies of the drawn line
 
-Every tail is biased by vbn against its own source, so 1 mV of vss between two tails moves a stage by about 1.7 ps. The drawn line must keep the vss resistance between any two tails and the replica to 0.3 ohm or less, which at band 0's 2.9 mA top current is under 0.9 mV and 1.5 ps, unless the tails carry a mirrored current instead of a shared gate voltage.
+Every tail is biased by vbn against its own source, so 1 mV of vss between two tails moves a stage by about 1.7 ps. The drawn line must keep the vss resistance between any two tails and the replica to 0.3 ohm or less, which at band 0's top current of about 3.5 mA is about 1 mV and 1.8 ps, unless the tails carry a mirrored current instead of a shared gate voltage.
 
 ## Usable vctl window
 
@@ -256,52 +256,38 @@ Dropping the 25 fF on the second dummy steepens tap 0's edge to 0.832 V/ns and g
 
 ## Results
 
-Schematic with junction areas and the real tap loads. The signoff corners are tt at 1.8 V and 27 C, ss at 1.71 V and 105 C, ff at 1.89 V and -40 C, and the ss crossing at 1.71 V and -40 C.
+Schematic with junction areas and the real tap loads, on the line with the 8.7 Iu top current, the W=64 tails and the replica at a line stage's current density (Bias). The signoff corners are tt at 1.8 V and 27 C, ss at 1.71 V and 105 C and ff at 1.89 V and -40 C. Runs rs1-line-tt, rs1-line-ss and rs1-line-ff, each `signoff sim signoff/kaytap.toml line --corner C -j 1`, on the testbench before its search was shortened (Measurement), which reads the same figures within 0.02 ps and 0.02%.
 
-| figure | tt | ss | ff | ss, -40 C |
-|---|---|---|---|---|
-| vctl_high_trip_v, vctl_low_trip_v (V) | 1.045, 0.655 | 0.995, 0.625 | 1.095, 0.695 | 0.995, 0.625 |
-| ref_min_mhz | 224.6 | 193.8 | 268.8 | 199.3 |
-| ref_max_mhz | 1063.2 | 861.0 | 1242.5 | 891.2 |
-| band_overlap_pct | 25.2 | 17.7 | 34.0 | 23.6 |
-| band 0 (ps) | 470 to 775 | 581 to 937 | 402 to 736 | 561 to 987 |
-| band 1 (ps) | 617 to 1085 | 781 to 1286 | 516 to 1003 | 752 to 1312 |
-| band 2 (ps) | 867 to 1597 | 1093 to 1852 | 733 to 1401 | 1059 to 1830 |
-| band 3 (ps) | 1230 to 2226 | 1522 to 2579 | 1046 to 1860 | 1480 to 2508 |
-| band at 804 ps | 1 | 0 | 1 | 0 |
-| vctl_622 (V) | 0.864 | 0.781 | 0.876 | 0.809 |
-| k_dl_ns_per_v | -0.93 | -0.88 | -1.13 | -1.92 |
-| tap0_swing_pp_v | 0.589 | 0.718 | 0.454 | 0.421 |
-| tap1_swing_pp_v | 0.584 | 0.713 | 0.449 | 0.455 |
-| tap2_swing_pp_v | 0.582 | 0.713 | 0.448 | 0.473 |
-| tap3_swing_pp_v | 0.583 | 0.715 | 0.449 | 0.482 |
-| tap4_swing_pp_v | 0.570 | 0.685 | 0.440 | 0.465 |
-| stage1 rise, fall (ps) | 202.1, 202.2 | 202.9, 202.9 | 203.2, 203.2 | 206.3, 206.3 |
-| stage2 rise, fall (ps) | 200.3, 200.3 | 200.8, 200.8 | 198.8, 198.9 | 200.4, 200.4 |
-| stage3 rise, fall (ps) | 201.4, 201.4 | 200.9, 200.9 | 201.0, 201.0 | 200.9, 201.0 |
-| stage4 rise, fall (ps) | 201.6, 201.6 | 200.7, 200.7 | 202.2, 202.1 | 201.1, 201.1 |
-| tap_swing_spread_pct | 1.96 | 3.32 | 1.82 | 8.20 |
-| stage_delay_spread_ps | 1.03 | 1.62 | 2.45 | 4.17 |
-| tap0_high_ps | 804.0 | 804.1 | 804.0 | 804.1 |
-| line current at 804 ps (mA) | 1.45 | 1.21 | 1.26 | 0.80 |
-| bias core, replica and monitor (mA) | 0.165 | 0.146 | 0.171 | 0.103 |
-| tap common mode at 804 ps (V) | 0.64 | 0.65 | 0.71 | 0.51 |
-| tap_swing_min_pp_v (band ends) | 0.38 | 0.53 | 0.29 | 0.25 |
-| tail_margin_mv (least at the band ends) | 65.4 | 8.2 | 122.6 | 48.5 |
-| tap 4 over tap 0 at the slow ends, bands 0 to 3 | 0.89 0.94 0.98 0.99 | 0.94 0.98 1.01 1.01 | 0.89 0.95 0.98 0.99 | 1.16 1.17 1.12 1.05 |
+| figure | tt | ss | ff |
+|---|---|---|---|
+| vctl_high_trip_v, vctl_low_trip_v (V) | 1.045, 0.655 | 0.995, 0.625 | 1.095, 0.695 |
+| ref_min_mhz | 228.7 | 196.1 | 273.7 |
+| ref_max_mhz | 1104.2 | 885.1 | 1307.8 |
+| band_overlap_pct | 29.4 | 20.1 | 41.4 |
+| band 0 (ps) | 453 to 770 | 565 to 935 | 382 to 718 |
+| band 1 (ps) | 590 to 1068 | 759 to 1275 | 484 to 976 |
+| band 2 (ps) | 825 to 1569 | 1062 to 1831 | 680 to 1369 |
+| band 3 (ps) | 1160 to 2187 | 1467 to 2549 | 968 to 1827 |
+| band at 804 ps | 1 | 0 | 1 |
+| vctl_622 (V) | 0.844 | 0.768 | 0.856 |
+| k_dl_ns_per_v | -1.03 | -0.93 | -1.20 |
+| tap0 to tap4 swing (V pp) | 0.591 0.587 0.586 0.586 0.574 | 0.736 0.732 0.733 0.735 0.705 | 0.453 0.449 0.448 0.450 0.441 |
+| stage1 rise, fall (ps) | 201.1, 201.1 | 201.4, 201.4 | 202.3, 202.4 |
+| stage2 rise, fall (ps) | 199.2, 199.2 | 199.2, 199.2 | 198.0, 198.1 |
+| stage3 rise, fall (ps) | 200.0, 200.0 | 199.2, 199.2 | 199.6, 199.8 |
+| stage4 rise, fall (ps) | 200.4, 200.5 | 199.1, 199.1 | 201.3, 201.3 |
+| tap_swing_spread_pct | 1.84 | 3.24 | 1.58 |
+| stage_delay_spread_ps | 1.02 | 1.69 | 2.37 |
+| tap0_high_ps | 804.0 | 804.0 | 804.2 |
+| line current at 804 ps (mA) | 1.44 | 1.22 | 1.26 |
+| tap common mode at 804 ps (V) | 0.64 | 0.65 | 0.71 |
+| tap_swing_min_pp_v (band ends) | 0.37 | 0.52 | 0.28 |
+| tail_margin_mv (least at the band ends) | 67.8 | 14.0 | 122.7 |
+| tap 4 over tap 0 at the slow ends, bands 0 to 3 | 0.90 0.94 0.97 0.98 | 0.96 0.98 1.00 1.01 | 0.89 0.95 0.98 0.99 |
 
-Commands, from the project root (CPU minutes in brackets):
+Every row of the line is met at the three corners, and ref_max at ss keeps 10.6% above 800 MHz for the extracted line. Before the re-size the same testbench read ref_max 1031.1, 822.0 and 1228.8 MHz and a least tail margin of 8.2 mV at ss (CI runs of commits cea94ea and ab4b79b). The line current at the lock point is unchanged, because the lock point fixes the delay, and K_DL rises by 6 to 10%. The ss crossing at -40 C was not run on the re-sized line.
 
-    signoff sim signoff/kaytap.toml line --corner tt -j 1                  (11.6)
-    signoff sim signoff/kaytap.toml line --corner ss -j 1                  (9.0)
-    signoff sim signoff/kaytap.toml line --corner ff -j 1                  (17.4)
-    signoff sim signoff/kaytap.toml line --corner ss --at temp=-40 -j 1    (10.1)
-
-The 10 ps maximum step costs about 3 CPU minutes a corner. Before the change of the second dummy and the step, the same commands gave stage_delay_spread_ps 1.32, 1.69 and 2.67 and tap_swing_spread_pct 1.38, 2.46 and 1.03 at tt, ss and ff, and 4.31 ps and 10.66% at the ss crossing. The ref_min, ref_max and band_overlap rows are met at all four points, and tap_swing and stage_delay at tt, ss and ff.
-
-With a = Icp |K_DL| / C, Icp = 150 uA and C = 4 pF, K_DL gives a = 0.035 at tt, 0.033 at ss and 0.042 at ff (0.072 at the ss crossing).
-
-In the CI run on a clean clone of the design before this change, after the dcc was resized, the line testbench read stage_delay spreads of 1.34, 1.67 and 3.01 ps at tt, ss and ff, so the row missed at ff by 0.01 ps (Stage delays at ff gives the split and the fix).
+With a = Icp |K_DL| / C, Icp = 150 uA and C = 4 pF, K_DL gives a = 0.039 at tt, 0.035 at ss and 0.045 at ff.
 
 ## Temperature
 

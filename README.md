@@ -24,45 +24,49 @@ The PFD compares tap 0 with the inverted tap 4 through identical converters, so 
 
 ## Results
 
-Every figure comes from the schematic: transistors with junction areas and estimated wire loads. Nothing is extracted yet. Every figure in the table comes from the CI runs of `.ci/run` on clean clones of commits cea94ea and ab4b79b, which gave the same figures (`signoff run signoff/kaytap.toml`, every bench at tt, ss and ff), and the model's figures from the sampled model fitted to the blocks at the corner by bench `model` in that run. The block notes in `doc/` name the single-bench runs behind each design step.
+Every figure comes from the schematic: transistors with junction areas and estimated wire loads. Nothing is extracted yet. The transistor rows come from `.ci/run` on a clean clone of commit 28c74a5 (`signoff run signoff/kaytap.toml`, every bench at tt, ss and ff). In that run the model bench stopped in a dcc fit that has since been taken out again, so the model rows come from single runs of bench `model` on the present commit (runs v3-model-tt, -ss, -ff), and model agreement was not printed (Time). The block notes in `doc/` name the single-bench runs behind each design step.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Lowest reference (MHz) | 222.9 | 192.4 | 268.1 | 450 or less | line bench |
-| Highest reference (MHz) | 1031.1 | 822.0 | 1228.8 | 800 or more | line bench |
-| Least band overlap (%) | 22.1 | 12.2 | 32.6 | 10 or more | line bench |
-| Tap swing spread at 622 MHz (%) | 1.98 | 3.33 | 1.79 | 5 (own row) | line bench |
-| Stage delay spread at 622 MHz (ps) | 0.99 | 1.57 | 2.31 | 3 (own row) | line bench |
+| Lowest reference (MHz) | 228.7 | 196.1 | 273.7 | 450 or less | line bench |
+| Highest reference (MHz) | 1104.2 | 885.1 | 1307.8 | 800 or more | line bench |
+| Least band overlap (%) | 29.4 | 20.1 | 41.4 | 10 or more | line bench |
+| Tap swing spread at 622 MHz (%) | 1.85 | 3.23 | 1.63 | 5 (own row) | line bench |
+| Stage delay spread at 622 MHz (ps) | 1.04 | 1.69 | 2.35 | 3 (own row) | line bench |
 | PFD reset pulse (ps) | 119.6 | 145.3 | 95.6 | 250 (own row) | pump bench |
-| Pump up/down mismatch (%) | 0.247 | 0.658 | 0.067 | 2 (own row) | pump bench |
-| PFD and pump null skew (ps) | 1.50 | 0.53 | 1.77 | 3 (own row) | pump bench |
-| Held filter droop over 1 ms at 105 C (mV) | 3.27 | 2.96 | 3.63 | 125 (own row) | hold bench |
+| Pump up/down mismatch (%) | 0.232 | 0.676 | 0.036 | 2 (own row) | pump bench |
+| PFD and pump null skew (ps) | 1.38 | 0.16 | 1.89 | 3 (own row) | pump bench |
+| Held filter droop over 1 ms at 105 C (mV) | 3.25 | 2.95 | 3.59 | 125 (own row) | hold bench |
 | Lock window half-width t_w (ps) | 84 | 112 | 65.6 | 25 or more (own row) | sampler bench |
-| Tap 0 duty error, worst of 48/52, 50/50, 52/48 (ps) | 0.41 | 1.02 | 1.29 | 3 (own row) | dcc bench |
-| Loop bandwidth at 622 MHz (MHz) | 4.68 | 3.68 | 5.95 | 2 to 15 | model bench |
+| Tap 0 duty error, worst of 48/52, 50/50, 52/48 (ps) | 0.57 | 0.73 | 1.69 | 3 (own row) | dcc bench |
+| Loop bandwidth at 622 MHz (MHz) | 5.08 | 3.92 | 6.10 | 2 to 15 | model bench |
 | Relock after 1 ms of standby at 105 C (ns) | 117.4 | 117.4 | 117.4 | 1000 | model bench |
 | Closed loop locked | 1 | 1 | 1 | 1 | loop bench |
-| Static phase error (ps) | 1.82 | 11.47 | 4.14 | 25 | loop bench |
-| Sampling clock spacing off T/4 at code 8 (ps) | 1.64 | 6.22 | 1.50 | 12.6 (own row) | loop bench |
-| Active power, four outputs loaded (mW) | 12.05 | 10.65 | 13.16 | 14 at tt | loop bench |
-| Model against transistors (%) | 13.5 | 6.1 | 11.8 | 20 | loop bench |
-| Interpolator DNL (LSB) | 0.19 | 0.43 | 0.39 | 0.5 | pi bench |
+| Static phase error (ps) | 0.36 | 4.82 | 2.75 | 25 | loop bench |
+| Sampling clock spacing off T/4 at code 8 (ps) | 0.77 | 3.52 | 0.64 | 12.6 (own row) | loop bench |
+| Active power, four outputs loaded (mW) | 12.02 | | | 14 at tt | loop bench |
+| Interpolator DNL (LSB) | 0.12 | 0.22 | 0.11 | 0.5 | pi bench |
 | Logic cases, failures | 28, 0 | | | 6 or more, 0 | logic bench (no corner) |
 | Unknown output bits after reset | 0 | | | 0 | reset bench (no corner) |
+| Tap spacing under mismatch, 30 samples (ps) | see signoff/pending | | | 10 | taps bench, signoff/line.toml |
 
-The loop bandwidth at 105 C reads 4.36 MHz at tt and 6.80 MHz at ff. The model now charges the filter at the pump's measured gain, about 1.4 times its DC current, so the bandwidth reads about 1.4 times the previous figures. The closed loop locks at every corner with hold low, and the model's decay of the start error agrees with the transistors' within 14% at every corner (doc/model.md, What the difference was made of). Where a figure is not met, `signoff/pending` says why.
+Tap spacing under mismatch is unmet on the schematic: six samples of the line before its re-size read 21.7 to 98.1 ps (run taps-base-tt), and signoff/pending keeps the split and the three attempts (Delay line, Mismatch). The loop bench now steps the closed run at 10 ps, which removed most of the former static phase error at ss and ff as numerical.
 
 ## Time
 
 | Item | Figure |
 |---|---|
-| CI wall time on 8 cores (.ci/run on a clean clone with an empty HOME, every bench, the model and the faults) | 2218 s (37 minutes) for commit ab4b79b, ending SIGNOFF OPEN with exit 0 (spec 1767 s, faults 2 of 2 in 437 s); the run of commit cea94ea took 1959 s, and its faults check failed only because the pump fault's patch no longer applied to the new pump |
-| Longest bench: the loop at ff (model fit and 168-cycle closed run) | 1762 s of CPU in the run of ab4b79b (417 in the model's fit, 1345 in the closed run), 1797 s in that of cea94ea (470 and 1326) |
-| Loop at tt and ss | 939 and 908 s of CPU in the run of ab4b79b, of which the model fit takes 243 and 242 |
-| Model bench, one corner | 236 (tt at 105 C) to 425 (ff) s of CPU |
-| Line bench, one corner | 9 (ss) to 17 (ff) minutes of CPU |
+| CI on 8 cores, clean clone of commit 28c74a5 | the spec check of signoff/kaytap.toml took 1610 s and the faults check 483 s; the run ended SIGNOFF FAIL on the model bench's dcc fit, which the present commit removes. CI's total CPU is not recorded for this run (the review's run of commit 7095440 took 4.0 CPU-hours) |
+| Loop bench, tt, ss, ff | 1104, 1063 and 1137 s of CPU (model fit 284, 309 and 507 s, closed run 821, 754 and 630 s), in that CI run |
+| Line bench, tt, ss, ff | about 379, 343 and 627 s, run folder times in that CI run |
+| Pi bench, tt, ss, ff | about 251, 204 and 421 s |
+| Pump bench, tt, ss, ff | about 95, 86 and 95 s |
+| dcc bench, tt, ss, ff | about 124, 120 and 169 s |
+| Sampler bench, tt, ss, ff | about 130, 128 and 136 s |
+| Hold bench, logic bench | about 3 s a corner, 22 s |
+| Taps bench, one sample | about 3 to 4 minutes at 64 periods, 30 samples in CI |
 
-Every ngspice run stays within 30 CPU minutes a corner, so the loop needs no two-run form, but the margin at ff is thin. The closed run there takes 1326 to 1345 s in CI, and the loop bench, which makes the model's block runs first, 1762 to 1797 s in all, 3 to 38 s inside the limit on the CI machine. The same bench run beside other runs on this machine took 2001 and 2071 s in all (runs me-looplag-ff, me-loopfin-ff), past 30 minutes, of which the closed run took 1505 and 1583 s. CI must finish within 60 minutes on 8 cores.
+The bench times other than the loop's are wall times of one-thread runs taken from their run folders, with up to eight runs beside each other, so they approximate CPU. Every ngspice run stays within 30 CPU minutes a corner. CI must finish within 60 minutes on 8 cores.
 
 ## Running
 
@@ -73,7 +77,7 @@ Two commands set up and run everything on a fresh machine:
 | `make sim` | installs the Python packages and runs `signoff run signoff/kaytap.toml`: every transistor bench at tt, ss and ff, the model, the logic and reset benches and the planted faults |
 | `make test` | installs the Python packages and runs the tests of the measurement code, the model and the logic (pytest, with cocotb and Icarus) |
 
-`.ci/run` installs the Debian packages that it finds missing (ngspice, Icarus Verilog, yosys), runs `make test`, prints `signoff/pending` and signs off every configuration. Other targets:
+`.ci/run` installs the Debian packages that it finds missing (ngspice, Icarus Verilog, yosys), runs `make test`, prints `signoff/pending` and signs off every configuration: `signoff/kaytap.toml` (kind models) and `signoff/line.toml` (kind analog, tap spacing on the line, on the schematic until the line is drawn). Other targets:
 
 | Command | What it does |
 |---|---|
@@ -89,7 +93,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one hand-written subcircuit a block, and the top level `kaytap` |
+| `spice/` | one SPICE subcircuit a block, and the top level `kaytap` |
 | `rtl/` | the logic in SystemVerilog: sequencer, band search, lock detection, standby and registers |
 | `benches/` | ngspice testbenches; `benches/behavioural/` holds the behavioural loop, which no product file includes |
 | `kaytap/` | the sampled loop model, the measurement code of the loop, model and logic benches, and the plots |

@@ -42,7 +42,8 @@ ARM_PHASE = 0.45
 
 # Cycles of the closed run: the open-loop start, the settling of the initial error and the 20
 # lock cycles. vctl comes to rest about 70 cycles after pfd_en rises at tt, and the loop is about a
-# quarter slower at ss, so every corner gets 170.
+# quarter slower at ss, so tt and ss get 170. ff settles soonest and runs fewer
+# (loopbench.CORNER_CYCLES).
 RUN_CYCLES = 170
 
 

@@ -1,7 +1,6 @@
 """Tap spacing of the line in the loop's frame, from the taps testbench's waveforms."""
 
 import os
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -9,6 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from kaytap.edges import EdgeError, crossings
+from kaytap.modelbench import printed_figures
+from kaytap.ngspice import BenchError
 from kaytap.waveforms import WaveformError, read_wrdata
 
 TAPS = 5
@@ -162,26 +163,15 @@ def crossing_slope(time, signal, edges):
     return float(np.mean(np.interp(edges, time, slope)))
 
 
-def printed_value(log, name):
-    """A number that the deck echoed as 'name = value'."""
-    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", log, flags=re.MULTILINE)
-    if not found:
-        raise TapsError(f"the run's log has no {name}")
-    try:
-        return float(found[-1])
-    except ValueError:
-        raise TapsError(f"{name} = {found[-1]} is not a number") from None
-
-
 def main(argv=None):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         log = (folder / "run.log").read_text(errors="replace")
-        period = printed_value(log, "period_s")
-        vdd = printed_value(log, "vdd_v")
+        printed = printed_figures(log, ("period_s", "vdd_v"))
+        period, vdd = printed["period_s"], printed["vdd_v"]
         data = read_wrdata(folder / DATA_FILE, ["x0", "x1", "x2", "x3", "x4", "s0", "s1", "s2", "s3"], min_rows=100)
         result = figures(data, period, vdd)
-    except (OSError, WaveformError, TapsError) as error:
+    except (OSError, WaveformError, TapsError, BenchError) as error:
         print(f"taps: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():

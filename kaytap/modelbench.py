@@ -51,6 +51,13 @@ REUSE_DISTANCE = 0.012
 START_COVER = 65e-12
 WIDE_SEGMENT = 0.1
 
+# The start level is placed along the slope of the curve's slowest segment. The band flattens
+# towards its slow end, so a level can fall short of START_COVER (at ss a level placed for
+# 65 ps read 61.2 ps, and the loop started 61.4 ps off lock); then another is placed beyond
+# it along the new slowest segment. A level that has not settled is held again. Either way
+# the run takes at most START_HOLDS start levels, while it has room.
+START_HOLDS = 3
+
 # Cycles a level is held before its read cycles (least, most). vbn follows a small vctl step
 # with a time constant of 3 to 6 ns, a large one more slowly, and the first level starts from
 # the operating point. A level ends at its least count once its read cycles have settled, and
@@ -392,6 +399,10 @@ class LineRun:
                                                                          self.period)))
         return point, reason, (loose[1] if loose is not None else None)
 
+    def has_room(self):
+        """Whether the run has cycles left for another level at its present band."""
+        return self.time + (SETTLE_CYCLES[1] + READ_CYCLES + 2) * self.period <= self.reference.stop_time
+
     def close(self):
         return self.session.close()
 
@@ -434,7 +445,8 @@ def measure_line(values, folder, timeout):
         return estimate
 
     def curve_of(band):
-        return make_band([point for index, _, _, point, _, role in readings if index == band and role == "curve"], band)
+        return make_band([point for index, _, _, point, _, role in readings
+                          if index == band and role in ("curve", "start")], band)
 
     try:
         high_level, low_level = (fraction * vdd for fraction in PROBE_LEVELS)
@@ -469,12 +481,26 @@ def measure_line(values, folder, timeout):
                 _read_pair(read, band, lock, readings)
                 curve = curve_of(band)
             # the model's comparison starts from the loop's own start error, up to START_COVER slow
-            if curve.vctl_for(target + START_COVER) is None and curve.gain(lock) < 0:
-                read(band, lock + START_COVER / curve.gain(lock) - REUSE_DISTANCE)
+            for _ in range(START_HOLDS):
+                if curve.vctl_for(target + START_COVER) is not None:
+                    break
+                slowest = min(curve.vctl_v)
+                if curve.gain(slowest) >= 0:
+                    break
+                settled = readings[-1][3] is not None or readings[-1][5] != "start"
+                if settled:
+                    start = slowest + (target + START_COVER - curve.delay(slowest)) / curve.gain(slowest)
+                    start -= REUSE_DISTANCE
+                read(band, start, role="start")
+                curve = curve_of(band)
+                if not run.has_room():
+                    break
     finally:
         cpu = run.close()
-    missing = [f"{level:.3f} V ({reason})" for index, _, level, point, reason, role in readings
-               if index == band and point is None and role == "curve"]
+    sound = [level for index, _, level, point, _, role in readings if index == band and point is not None]
+    missing = {level: f"{level:.3f} V ({reason})" for index, _, level, point, reason, role in readings
+               if index == band and point is None and role in ("curve", "start") and level not in sound}
+    missing = list(missing.values())
     if missing:
         print(f"modelbench: band {band} at 622 MHz gave no delay at {', '.join(missing)}; "
               "the curve falls back on its other levels there", file=sys.stderr)

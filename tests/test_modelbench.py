@@ -383,6 +383,9 @@ class FakeRun:
             return None, "delay still moves 25.3 ps over the read cycles", delay
         return (vctl, delay, 1e-12, 3e-12, 2e-12), "", delay
 
+    def has_room(self):
+        return True
+
     def close(self):
         return 42.0
 
@@ -453,8 +456,60 @@ def test_unsettled_pair_level_falls_back_on_the_other_levels(monkeypatch, tmp_pa
     FakeRun.refused = (lower,)
     bands, readings, _, _, tau = modelbench.measure_line({"SIGNOFF_VDD": 1.8}, tmp_path, 60)
     assert round(lower, 3) not in [round(v, 3) for v in bands[1].vctl_v]
-    assert sum(point is None for _, _, _, point, _, _ in readings) == 1
+    # the lowest level is the start level, held again while it has not settled
+    unsettled = [round(level, 4) for _, _, level, point, _, _ in readings if point is None]
+    assert unsettled == [round(lower, 4)] * modelbench.START_HOLDS
     assert "the curve falls back on its other levels" in capsys.readouterr().err
+
+
+class RingingStart(FakeRun):
+    """A line whose delay has not settled, for its first `holds` holds, at levels more than 50 ps
+    slow of lock in band 1."""
+
+    holds = 1
+    room = True
+
+    def level(self, band, vctl, settle=True, least=None):
+        point, reason, delay = super().level(band, vctl, settle, least)
+        slow = band == 1 and delay > PERIOD / 2 + 50e-12
+        if point is not None and slow and self.asked.count((band, round(vctl, 4))) <= self.holds:
+            return None, "delay still moves 13.7 ps over the read cycles", delay
+        return point, reason, delay
+
+    def has_room(self):
+        return self.room
+
+
+@pytest.mark.parametrize("holds, room, covered", [(0, True, True), (1, True, True), (2, True, True),
+                                                  (3, True, False), (1, False, False)])
+def test_start_level_is_held_again_until_it_settles(monkeypatch, tmp_path, capsys, holds, room, covered):
+    target = PERIOD / 2
+    RingingStart.curves = {0: linear(520e-12, 0.62e-9), 1: linear(624e-12, 0.744e-9)}
+    RingingStart.refused = ()
+    RingingStart.holds, RingingStart.room = holds, room
+    monkeypatch.setattr(modelbench, "LineRun", RingingStart)
+    bands, readings, _, _, _ = modelbench.measure_line({"SIGNOFF_VDD": 1.8}, tmp_path, 60)
+    slowest = min(level for band, level in RingingStart.last.asked if band == 1)
+    held = RingingStart.last.asked.count((1, slowest))
+    assert held == (1 if not room else min(holds + 1, modelbench.START_HOLDS))
+    assert (bands[1].vctl_for(target + 60e-12) is not None) == covered
+    assert ("the curve falls back" in capsys.readouterr().err) != covered
+
+
+def test_start_levels_follow_a_band_that_flattens(monkeypatch, tmp_path):
+    # below 0.79 V the band's slope falls to 0.3 ns/V, so a start level placed along the slope
+    # at lock falls short of START_COVER and another one is placed beyond it
+    target = PERIOD / 2
+    steep = linear(624e-12, 0.744e-9)
+    FakeRun.curves = {0: linear(520e-12, 0.62e-9),
+                      1: lambda vctl: steep(vctl) if vctl >= 0.79 else steep(0.79) + 0.3e-9 * (0.79 - vctl)}
+    FakeRun.refused = ()
+    monkeypatch.setattr(modelbench, "LineRun", FakeRun)
+    bands, readings, _, _, _ = modelbench.measure_line({"SIGNOFF_VDD": 1.8}, tmp_path, 60)
+    starts = [level for _, _, level, _, _, role in readings if role == "start"]
+    assert len(starts) >= 2 and starts == sorted(starts, reverse=True)
+    assert FakeRun.curves[1](starts[0]) < target + modelbench.START_COVER
+    assert bands[1].vctl_for(target + modelbench.START_COVER) is not None
 
 
 @pytest.mark.parametrize("frequency, step", [(622e6, 20e-12), (1e9, 12.5e-12), (240e6, 20e-12)])

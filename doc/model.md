@@ -58,9 +58,9 @@ A slow line (e > 0) gets up pulses, a higher vctl and a shorter delay, because K
     | slow end | 0 | 0.36 vdd, just below the nominal low trip | 12 cycles |
     | first lock-band level | 0 where the slow end reads T/2 or more, else 1 | 100 mV above the predicted lock point | 8 cycles |
     | pair | lock band | 40 mV either side of the lock point that the first level gives, the faster one first | 12 to 18 cycles |
-    | slow side | lock band | where the loop's start lies, only if the pair does not reach 65 ps slow | 12 to 18 cycles |
+    | slow side | lock band | where the loop's start lies, only if the pair does not reach 65 ps slow, along the slope of the curve's slowest segment | 12 to 18 cycles, up to three levels |
 
-    Each level is held for the cycles in the table and then read over five more. A pair or slow-side level that has not settled (its last two read cycles more than 1 ps from its first two, and more than half their spread) is held two cycles longer at a time, up to 18 cycles after a small step and 22 after a large one, where the usual 5 ps test of the line readings below decides. The two band 0 levels and the first lock-band level are read once after their cycles. Their mean delay places the next level even where it has not settled, and only a settled reading of band 0 enters its curve. The first lock-band level places the pair and is left out of the curve. Both pair levels are then reached from the fast side. After a step of 80 mV the line still creeps by about 0.4 ps a cycle after 12 cycles (tt, 105 C), so a pair reached from opposite sides, or by very unequal steps, reads a slope biased by several percent. A sound pair reading is reused where it lies within 12 mV of a pair level, and a pair that turns out more than 100 mV wide around the lock point is read once more around it. The lock point is predicted from band 0's two readings, with band 1 taken as 1.2 times band 0's delay at one vctl (1.17 to 1.25 in the earlier runs at ss and ff). The first lock-band level then gives the pair's centre along 1.35 times band 0's slope from end to end, as the lock band's slope near lock was 1.2 to 1.5 times that at tt, ss and ff. Where the pair still misses the lock point, it is placed again from every reading of the band, settled or not. Band 1 is not read at all where band 0 holds the lock point, and the slow bands run only with `--bands 0,1,2,3`, each in a run of its own at 320 and 240 MHz through 0.60, 0.475, 0.41 and 0.36 vdd, for recording parameter sets.
+    Each level is held for the cycles in the table and then read over five more. A pair or slow-side level that has not settled (its last two read cycles more than 1 ps from its first two, and more than half their spread) is held two cycles longer at a time, up to 18 cycles after a small step and 22 after a large one, where the usual 5 ps test of the line readings below decides. The two band 0 levels and the first lock-band level are read once after their cycles. Their mean delay places the next level even where it has not settled, and only a settled reading of band 0 enters its curve. The first lock-band level places the pair and is left out of the curve. Both pair levels are then reached from the fast side. After a step of 80 mV the line still creeps by about 0.4 ps a cycle after 12 cycles (tt, 105 C), so a pair reached from opposite sides, or by very unequal steps, reads a slope biased by several percent. A sound pair reading is reused where it lies within 12 mV of a pair level, and a pair that turns out more than 100 mV wide around the lock point is read once more around it. The lock point is predicted from band 0's two readings, with band 1 taken as 1.2 times band 0's delay at one vctl (1.17 to 1.25 in the earlier runs at ss and ff). The first lock-band level then gives the pair's centre along 1.35 times band 0's slope from end to end, as the lock band's slope near lock was 1.2 to 1.5 times that at tt, ss and ff. Where the pair still misses the lock point, it is placed again from every reading of the band, settled or not. The band flattens towards its slow end, so a slow-side level placed along the slope at lock can fall short of 65 ps (at ss one read 61.2 ps, with the loop starting 61.4 ps off lock, and the model had no start for its comparison). The slow-side level is therefore placed along the curve's slowest segment, and another one beyond it where the band still falls short, or the same one again where it has not settled, up to three in all. Band 1 is not read at all where band 0 holds the lock point, and the slow bands run only with `--bands 0,1,2,3`, each in a run of its own at 320 and 240 MHz through 0.60, 0.475, 0.41 and 0.36 vdd, for recording parameter sets.
 2. `benches/model_pump.sp`: four pumps, one a code, each on its own bias core, with vctl held at the lock point (100 ns up, then 100 ns down, the last 40 ns of each averaged); a pump and the real filter for C; and the monitor, instanced from the ports that the netlist gives it (with the search input at 0 and at 1 where it has one). Its steps may grow to 200 ps, because the deck moves slowly.
 3. `benches/model_gain.sp`: two PFDs and pumps at the nominal code on 16 clocks, with fb_c 20 ps late and 20 ps early, each PFD input driven through a converter-like output stage with the lock sampler's inputs as in the pump bench. The charge of two cycles gives the pump gain and the pulses give the reset time. It steps at most 5 ps, which reads the gain within 0.5% of 2 ps steps at tt and ss. The pump deck's 200 ps steps read the gain 6% high at ss and the reset time anywhere from 104 to 119 ps at tt as other cells were added, which is why both moved here.
 4. `benches/hold.sp`: the held filter for 1 ms at the run's temperature. The bench takes the hold bench's deck and replaces its own kit and cell includes with the run's.

@@ -107,7 +107,7 @@ The integrator floats while hold is high. With hold low for the operating point,
 
 ### Offset under mismatch
 
-Eight fixed-seed mismatch samples at tt, 50/50 reference, on a hand copy of the dcc testbench that prints, over the same last 20 cycles as the testbench, the crossing duty of tap 0 and of the outputs of each limiter stage (o1, o2, o3), the means of o3p minus o3n and of fp minus fn, and the swing of o3p minus o3n (run dcc-split2-tt, schematic, about 41 s of CPU a sample, with the lvt followers). The loop settles where the OTA's input balances, so tap 0's error is the sum of the parts below. A stage's part is minus the shift of crossing duty from its input to its output. The mean part is the o3 mean (read at 0.61 mV per ps, the measured swing over a period) against o3's crossing duty, and it holds the third stage's load mismatch and the shape of its waveform. The filter part is fp minus fn against the o3 mean, and the OTA part is the fp minus fn at which the OTA's output balances, so its offset together with that of its mirrors.
+Eight fixed-seed mismatch samples at tt, 50/50 reference, on a modified copy of the dcc testbench that prints, over the same last 20 cycles as the testbench, the crossing duty of tap 0 and of the outputs of each limiter stage (o1, o2, o3), the means of o3p minus o3n and of fp minus fn, and the swing of o3p minus o3n (run dcc-split2-tt, schematic, about 41 s of CPU a sample, with the lvt followers). The loop settles where the OTA's input balances, so tap 0's error is the sum of the parts below. A stage's part is minus the shift of crossing duty from its input to its output. The mean part is the o3 mean (read at 0.61 mV per ps, the measured swing over a period) against o3's crossing duty, and it holds the third stage's load mismatch and the shape of its waveform. The filter part is fp minus fn against the o3 mean, and the OTA part is the fp minus fn at which the OTA's output balances, so its offset together with that of its mirrors.
 
 | Sample | tap 0 | stage 1 | stage 2 | stage 3 | mean | filter | OTA | integ minus center (mV) |
 |---|---|---|---|---|---|---|---|---|
@@ -130,12 +130,12 @@ Runs of the split and the followers, all of the schematic with one ngspice threa
 
 | Run | Command or deck | Corners | CPU a run |
 |---|---|---|---|
-| split under mismatch (dcc-split2-tt) | hand copy of the dcc testbench, 50/50 only, 8 samples, `signoff sim` with a scratch configuration, `--samples 8 -j 2` | tt | 331 s for 8 samples |
+| split under mismatch (dcc-split2-tt) | modified copy of the dcc testbench, 50/50 only, 8 samples, `signoff sim` with a scratch configuration, `--samples 8 -j 2` | tt | 331 s for 8 samples |
 | split, no mismatch (dcc-split4-tt) | the same deck, `--samples 0` | tt | 42 s |
-| follower operating point | hand deck, one follower on 10 uA | tt, ss, ff | under 1 s |
+| follower operating point | design deck, one follower on 10 uA | tt, ss, ff | under 1 s |
 | dcc, pfet_01v8 followers (dcc-fol) | `signoff sim signoff/kaytap.toml dcc --corner X -j 1` | tt, ss, ff | 121, 128, 166 s |
 | hold, pfet_01v8 followers (dcc-folhold) | `signoff sim signoff/kaytap.toml dcc_hold --corner X -j 1` | tt, ss, ff | 1.3 s |
-| first chopper (dcc-new1-tt, dcc-probe1-tt, dcc-probe2-tt) | hand copies of the dcc testbench, 50/50 only, 80, 40 and 60 cycles | tt | 303, 270, 442 s |
+| first chopper (dcc-new1-tt, dcc-probe1-tt, dcc-probe2-tt) | modified copies of the dcc testbench, 50/50 only, 80, 40 and 60 cycles | tt | 303, 270, 442 s |
 
 ## Testbench
 

@@ -1,17 +1,19 @@
 """Logic bench: cocotb cases of the RTL closed around the sampled loop model, under Icarus.
 
-Prints each case with its result, then failures and cases.
+Runs every case on the parameter set of each corner, prints each case with its corner and
+result, then failures and cases over all sets, and the CPU time.
 """
 
 import argparse
 import os
 import re
+import resource
 import shutil
 import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
-from kaytap import rtl
+from kaytap import logicsets, rtl
 
 TESTS = rtl.ROOT / "tests" / "logic"
 TEST_MODULE = "logic_cases"
@@ -48,8 +50,9 @@ def summary_count(log):
     return int(counts[0])
 
 
-def run(work, root=rtl.ROOT, cases=None):
-    """Builds and runs the cases in work; returns the results file and the notes file."""
+def run(work, root=rtl.ROOT, cases=None, corner="tt"):
+    """Builds and runs the cases in work on the corner's parameter set; returns the results file,
+    the notes file and the simulation log."""
     from cocotb_tools.runner import get_runner
 
     rtl.tool("iverilog")
@@ -67,7 +70,8 @@ def run(work, root=rtl.ROOT, cases=None):
                                    os.environ.get("PYTHONPATH", "")])
     results_file = runner.test(test_module=TEST_MODULE, hdl_toplevel=rtl.TOP, build_dir=work,
                                test_dir=Path(root) / "tests" / "logic", results_xml=str(work / "results.xml"),
-                               extra_env={"PYTHONPATH": python_path, "KAYTAP_LOGIC_NOTES": str(notes)},
+                               extra_env={"PYTHONPATH": python_path, "KAYTAP_LOGIC_NOTES": str(notes),
+                                          "KAYTAP_LOGIC_CORNER": corner},
                                test_filter="|".join(cases) if cases else None, log_file=work / "sim.log", seed=1)
     return Path(results_file), notes, work / "sim.log"
 
@@ -91,22 +95,36 @@ def main(argv=None):
         work = rtl.ROOT / "build" / "logic"
 
     try:
-        results_file, notes, log = run(work, cases=args.case)
-        cases = results(results_file)
-        count = summary_count(log.read_text())
-        if count != len(cases):
-            raise ValueError(f"the simulation ran {count} cases but the results hold {len(cases)}")
+        corners = corner_names(logicsets.read_sets())
+        outcomes = []
+        for corner in corners:
+            results_file, notes, log = run(work / corner, cases=args.case, corner=corner)
+            cases = results(results_file)
+            count = summary_count(log.read_text())
+            if count != len(cases):
+                raise ValueError(f"the simulation at {corner} ran {count} cases but the results hold {len(cases)}")
+            outcomes.append((corner, cases, notes.read_text().splitlines()))
     except Exception as error:
         print(f"logic: {type(error).__name__}: {error}", file=sys.stderr)
         return 2
 
-    for name, passed, message in cases:
-        print(f"case {name}: {'pass' if passed else 'FAIL ' + message.splitlines()[0]}")
-    for line in notes.read_text().splitlines():
-        print(f"note {line}")
-    print(f"failures = {sum(not passed for _, passed, _ in cases)}")
-    print(f"cases = {len(cases)}")
+    for corner, cases, notes in outcomes:
+        for name, passed, message in cases:
+            print(f"case {corner} {name}: {'pass' if passed else 'FAIL ' + message.splitlines()[0]}")
+        for line in notes:
+            print(f"note {corner} {line}")
+    print(f"failures = {sum(not passed for _, cases, _ in outcomes for _, passed, _ in cases)}")
+    print(f"cases = {sum(len(cases) for _, cases, _ in outcomes)}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0
+
+
+def corner_names(sets):
+    """The corners of the parameter sets, which must be exactly tt, ss and ff."""
+    if sorted(sets) != sorted(logicsets.CORNERS):
+        raise ValueError(f"the cases file has sets {', '.join(sorted(sets))}, not {', '.join(logicsets.CORNERS)}")
+    return logicsets.CORNERS
 
 
 if __name__ == "__main__":

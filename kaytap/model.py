@@ -39,27 +39,48 @@ class Band:
 
     Delay falls as vctl rises. Outside the measured points the delay is held at the end
     values, as the line's tail is then fully steered.
+
+    The stages' input coupling makes the delay follow the reference period. Where period_s is
+    set, the curve was read at that period, and the delay at another period T moves by
+    period_slope (T - period_s). Without it the curve holds at every period.
     """
 
     vctl_v: tuple
     delay_s: tuple
+    period_s: float = None
+    period_slope: float = 0.0
 
     def __post_init__(self):
         if len(self.vctl_v) != len(self.delay_s) or len(self.vctl_v) < 2:
             raise ModelError("a band needs at least two (vctl, delay) points of equal count")
         if any(b <= a for a, b in zip(self.vctl_v, self.vctl_v[1:])):
             raise ModelError("a band's vctl points must rise")
+        if self.period_s is not None and not (self.period_s > 0 and 0 <= self.period_slope < 0.5):
+            raise ModelError("a band's read period must be positive and its period slope from 0 to 0.5")
 
-    def delay(self, vctl):
-        return float(np.interp(vctl, self.vctl_v, self.delay_s))
+    def _shift(self, period):
+        if self.period_s is None or period is None:
+            return 0.0
+        return self.period_slope * (period - self.period_s)
+
+    def delay(self, vctl, period=None):
+        return float(np.interp(vctl, self.vctl_v, self.delay_s)) + self._shift(period)
 
     def gain(self, vctl):
-        """K_DL in s/V at vctl, the slope of the segment that holds it (negative)."""
+        """K_DL in s/V at vctl, the slope of the segment that holds it (negative), at a fixed period."""
         index = int(np.clip(np.searchsorted(self.vctl_v, vctl) - 1, 0, len(self.vctl_v) - 2))
         return (self.delay_s[index + 1] - self.delay_s[index]) / (self.vctl_v[index + 1] - self.vctl_v[index])
 
-    def vctl_for(self, delay):
-        """vctl at which the band gives delay, or None where it never does."""
+    def lock_delay(self, vctl, scale=1.0):
+        """The delay D at vctl when the period is 2 D, with every delay scaled by scale (drift)."""
+        curve = float(np.interp(vctl, self.vctl_v, self.delay_s))
+        if self.period_s is None:
+            return scale * curve
+        return scale * (curve - self.period_slope * self.period_s) / (1 - 2 * scale * self.period_slope)
+
+    def vctl_for(self, delay, period=None):
+        """vctl at which the band gives delay at the period, or None where it never does."""
+        delay -= self._shift(period)
         delays = np.asarray(self.delay_s)
         for index in range(len(delays) - 1):
             low, high = sorted((delays[index], delays[index + 1]))
@@ -214,7 +235,7 @@ class Loop:
             raise ModelError(f"band {band} has no measured delay curve")
         if vctl is None:
             vctl = self.bias_v if self.parameters.line_tau_s > 0 else self.vctl_v
-        return bands[band].delay(vctl) * self.parameters.drift_factor(self.temperature_c)
+        return bands[band].delay(vctl, self.parameters.period_s) * self.parameters.drift_factor(self.temperature_c)
 
     @property
     def error_s(self):
@@ -311,7 +332,7 @@ def lock_point(parameters):
     for band, curve in enumerate(parameters.bands):
         if curve is None:
             continue
-        vctl = curve.vctl_for(target)
+        vctl = curve.vctl_for(target, parameters.period_s)
         if vctl is None:
             continue
         if parameters.search_low_v <= vctl <= parameters.search_high_v:
@@ -341,7 +362,7 @@ def normalised_decay(parameters, initial_error_s, cycles, band=None, pump_code=N
     lock_band, _ = lock_point(parameters)
     band = lock_band if band is None else band
     curve = parameters.bands[band]
-    vctl = curve.vctl_for(parameters.period_s / 2 + initial_error_s)
+    vctl = curve.vctl_for(parameters.period_s / 2 + initial_error_s, parameters.period_s)
     if vctl is None:
         raise ModelError(f"band {band} can't start {initial_error_s * 1e12:.1f} ps off lock")
     quiet = replace(parameters, leakage_a=0.0, dcc_step_s=0.0)

@@ -1,6 +1,6 @@
 """The logic closed around the sampled loop model, one clk_div tick to eight reference cycles."""
 
-import tomllib
+import os
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -8,7 +8,7 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, Timer
 
-from kaytap import model
+from kaytap import logicsets, model
 
 ROOT = Path(__file__).resolve().parents[2]
 PARAMETER_FILE = ROOT / "tests" / "cases" / "logic_parameters.toml"
@@ -24,34 +24,16 @@ FAIL_NONE, FAIL_ABOVE, FAIL_BELOW, FAIL_GAP = range(4)
 
 def parameter_sets(path=PARAMETER_FILE):
     """model.Parameters for each corner of the cases file, at 622 MHz."""
-    data = tomllib.loads(Path(path).read_text())
-    sets = {}
-    for corner, values in data.items():
-        if not values.get("source"):
-            raise ValueError(f"parameter set {corner} names no source")
-        vctl = tuple(values["band_vctl_v"])
-        bands = tuple(model.Band(vctl_v=vctl, delay_s=tuple(delay * 1e-12 for delay in delays))
-                      for delays in values["band_delay_ps"])
-        if len(bands) != 4:
-            raise ValueError(f"parameter set {corner} has {len(bands)} bands, not 4")
-        reserve = values["search_reserve_v"]
-        pump = tuple(current * 1e-6 for current in values["pump_ua"])
-        sets[corner] = model.Parameters(
-            bands=bands,
-            temperature_c=values["temperature_c"],
-            trip_low_v=values["trip_low_v"],
-            trip_high_v=values["trip_high_v"],
-            search_low_v=values["trip_low_v"] + reserve,
-            search_high_v=values["trip_high_v"] - reserve,
-            preset_v=0.62 * values["vdd"],
-            pump_up_a=pump,
-            pump_dn_a=pump,
-            reset_s=values["reset_ps"] * 1e-12,
-            capacitance_f=values["capacitance_pf"] * 1e-12,
-            leakage_a=values["leakage_na"] * 1e-9,
-            window_s=values["window_ps"] * 1e-12,
-        )
-    return sets
+    return logicsets.read_sets(path)
+
+
+def corner_set(path=PARAMETER_FILE):
+    """The parameter set that the logic bench runs the cases on, named by KAYTAP_LOGIC_CORNER (tt by default)."""
+    sets = parameter_sets(path)
+    corner = os.environ.get("KAYTAP_LOGIC_CORNER", "tt")
+    if corner not in sets:
+        raise ValueError(f"the cases file has no parameter set {corner}")
+    return corner, sets[corner], sets
 
 
 def delay_at(parameters, band, vctl, temperature_c=None):

@@ -1,5 +1,6 @@
 """Cases of the logic bench, each from reset with its own parameter set."""
 
+import math
 import os
 from dataclasses import replace
 
@@ -9,9 +10,9 @@ from cocotb.triggers import Timer
 from kaytap import model
 from harness import (BAND, CONTROL, DETAIL, FAIL, FAIL_ABOVE, FAIL_BELOW, FAIL_GAP, FAIL_NONE, LOCKED, MANUAL_BIT, PI0,
                      PI1, PI2, PI3, PRESET, PUMP, RESTART_BIT, SEARCH, STANDBY, STANDBY_BIT, STATUS, TRACK,
-                     ClosedLoop, expected_search, parameter_sets)
+                     ClosedLoop, corner_set, expected_search)
 
-SETS = parameter_sets()
+CORNER, BASE, SETS = corner_set()
 SEARCH_LIMIT = 4 * (model.PRESET_CYCLES + model.SETTLE_CYCLES) * 2 + 200
 HOLD_TICKS = 200
 LOCK_ERROR_S = 5e-12
@@ -49,10 +50,11 @@ async def lock_and_hold(closed, what, band=None, fallback=False):
 
 
 @cocotb.test()
-@cocotb.parametrize(corner=["tt", "ss", "ff"], frequency_mhz=[450, 622, 800])
-async def lock(dut, corner, frequency_mhz):
+@cocotb.parametrize(frequency_mhz=[450, 622, 800])
+async def lock(dut, frequency_mhz):
     """The search finds the band that holds half a period between its search trips, and lock holds."""
-    parameters = replace(SETS[corner], reference_hz=frequency_mhz * 1e6)
+    corner = CORNER
+    parameters = replace(BASE, reference_hz=frequency_mhz * 1e6)
     band, fallback, code = expected_search(parameters)
     assert code == FAIL_NONE, f"the {corner} line holds no band at {frequency_mhz} MHz"
     closed = ClosedLoop(dut, parameters)
@@ -81,7 +83,7 @@ async def search_fails(closed, code, what):
 @cocotb.parametrize(frequency_mhz=[150, 1600])
 async def out_of_range(dut, frequency_mhz):
     """A reference outside the line's range at every corner raises search_fail and stays there until restarted."""
-    parameters = replace(SETS["tt"], reference_hz=frequency_mhz * 1e6)
+    parameters = replace(BASE, reference_hz=frequency_mhz * 1e6)
     _, _, code = expected_search(parameters)
     for corner in SETS:
         assert expected_search(replace(SETS[corner], reference_hz=frequency_mhz * 1e6))[2] == code
@@ -99,43 +101,47 @@ async def out_of_range(dut, frequency_mhz):
 @cocotb.test()
 @cocotb.parametrize(frequency_mhz=[400, 900])
 async def edge_of_range(dut, frequency_mhz):
-    """400 and 900 MHz lie outside the reference range but inside the line's at tt: the search
-    must end as the model's curves say, in band 2 and band 0 here, or in search_fail."""
-    parameters = replace(SETS["tt"], reference_hz=frequency_mhz * 1e6)
+    """400 and 900 MHz lie outside the reference range, and may lie inside the line's: the search
+    must end as the model's curves say, in a band or in search_fail."""
+    parameters = replace(BASE, reference_hz=frequency_mhz * 1e6)
     band, fallback, code = expected_search(parameters)
     closed = ClosedLoop(dut, parameters)
     await closed.start()
     if code == FAIL_NONE:
         waited = await lock_and_hold(closed, f"{frequency_mhz} MHz", band, fallback)
-        note(dut, f"{frequency_mhz} MHz at tt: inside the line's range, locked in band {band} after {waited} ticks")
+        note(dut, f"{frequency_mhz} MHz at {CORNER}: inside the line's range, locked in band {band} after {waited} ticks")
     else:
         waited = await search_fails(closed, code, f"{frequency_mhz} MHz")
-        note(dut, f"{frequency_mhz} MHz at tt: search_fail with code {code} after {waited} ticks")
+        note(dut, f"{frequency_mhz} MHz at {CORNER}: search_fail with code {code} after {waited} ticks")
 
 
 @cocotb.test()
 @cocotb.parametrize(band=[0, 1, 2, 3])
 async def every_band(dut, band):
-    """The search reaches every band: at tt, a reference whose half period lies at the middle of
-    the vctl window in the given band locks there (band 3 at about 260 MHz, below the range)."""
-    base = SETS["tt"]
+    """The search reaches every band: a reference whose half period lies at the middle of the vctl
+    window in the given band locks there (band 3 well below the range)."""
+    base = BASE
     middle = (base.trip_low_v + base.trip_high_v) / 2
     frequency = 1 / (2 * base.bands[band].delay(middle))
     parameters = replace(base, reference_hz=frequency)
     expected, fallback, code = expected_search(parameters)
-    assert code == FAIL_NONE and expected == band, f"the tt curves put {frequency / 1e6:.1f} MHz in band {expected}"
+    assert code == FAIL_NONE and expected == band, f"the {CORNER} curves put {frequency / 1e6:.1f} MHz in band {expected}"
     closed = ClosedLoop(dut, parameters)
     await closed.start()
     waited = await lock_and_hold(closed, f"band {band} at {frequency / 1e6:.1f} MHz", band, fallback)
-    note(dut, f"band {band} at {frequency / 1e6:.1f} MHz at tt: locked after {waited} ticks")
+    note(dut, f"band {band} at {frequency / 1e6:.1f} MHz at {CORNER}: locked after {waited} ticks")
 
 
 @cocotb.test()
 @cocotb.parametrize(offset_ps=[10, -10])
 async def static_offset(dut, offset_ps):
     """A static phase offset (a pump mismatch at the PFD's reset time) still asserts locked and keeps it."""
-    base = SETS["tt"]
-    ratio = 1 + abs(offset_ps) * 1e-12 / base.reset_s
+    base = BASE
+    # The skew charge runs at the pump gain G, so G |phi| = (ratio - 1) I t_rst at the offset phi,
+    # where G itself falls as 2 / (1 + ratio) with the mean current of the nominal code
+    nominal = (base.pump_up_a[model.NOMINAL_PUMP_CODE] + base.pump_dn_a[model.NOMINAL_PUMP_CODE]) / 2
+    gain = base.pump_gain_a if base.pump_gain_a is not None else nominal
+    ratio = math.sqrt(1 + 2 * gain * abs(offset_ps) * 1e-12 / (nominal * base.reset_s))
     up, down = list(base.pump_up_a), list(base.pump_dn_a)
     if offset_ps > 0:
         down = [current * ratio for current in down]
@@ -159,7 +165,7 @@ async def temperature_ramp(dut, ramp):
     """A lock made at one end of the temperature range, with vctl just above the search's low trip,
     holds through a ramp to the other end (S3 of the design review, hot to cold, and the reverse)."""
     start_c, end_c = {"hot_to_cold": (105, -40), "cold_to_hot": (-40, 105)}[ramp]
-    base = SETS["tt"]
+    base = BASE
     margin_v = 0.005
     delay = model.Loop(base, band=1, temperature_c=start_c).line_delay_s(vctl=base.search_low_v + margin_v, band=1)
     parameters = replace(base, reference_hz=1 / (2 * delay))
@@ -190,30 +196,33 @@ async def temperature_ramp(dut, ramp):
 @cocotb.test()
 async def disturbance(dut):
     """A reference step past the band's range loses lock, returns to search from the current band and relocks."""
-    parameters = SETS["tt"]
+    parameters = BASE
     closed = ClosedLoop(dut, parameters)
     await closed.start()
     first_band, _, _ = expected_search(parameters)
     await lock_and_hold(closed, "622 MHz", first_band)
-    stepped = replace(parameters, reference_hz=900e6)
-    new_band, _, code = expected_search(stepped, first_band=first_band)
-    assert code == FAIL_NONE and new_band != first_band
+    # 900 MHz where a faster band holds it, else 450 MHz in a slower band
+    steps = [(frequency, *expected_search(replace(parameters, reference_hz=frequency), first_band=first_band))
+             for frequency in (900e6, 450e6)]
+    usable = [(frequency, band) for frequency, band, _, code in steps if code == FAIL_NONE and band != first_band]
+    assert usable, f"neither 900 nor 450 MHz lies in another band than {first_band} at {CORNER}"
+    frequency, new_band = usable[0]
     step = len(closed.trace)
-    closed.retune(reference_hz=900e6)
+    closed.retune(reference_hz=frequency)
     lost = await closed.wait_for(lambda tick: not tick.locked, 200, "loss of lock")
     after = closed.since(step)
     searching = [tick for tick in after if tick.search]
     assert searching, "no return to search"
     assert searching[0].band == first_band, f"search restarted in band {searching[0].band}, not {first_band}"
-    await lock_and_hold(closed, "900 MHz", new_band)
-    note(dut, f"622 to 900 MHz: lock lost {lost} ticks after the step, search from band {first_band}, "
+    await lock_and_hold(closed, f"{frequency / 1e6:.0f} MHz", new_band)
+    note(dut, f"622 to {frequency / 1e6:.0f} MHz: lock lost {lost} ticks after the step, search from band {first_band}, "
               f"relocked in band {new_band}")
 
 
 @cocotb.test()
 async def standby_relock(dut):
     """1 ms of standby at 105 C keeps every code, and the loop is within 5 ps of lock 1 us after the release."""
-    parameters = SETS["tt"]
+    parameters = BASE
     hot = 105.0
     closed = ClosedLoop(dut, parameters, temperature_c=hot)
     await closed.start()
@@ -268,9 +277,9 @@ async def standby_relock(dut):
 @cocotb.test()
 async def reset_during_search(dut):
     """Reset in the middle of a search forces the safe levels at once and starts again from band 0."""
-    parameters = replace(SETS["tt"], reference_hz=450e6)
+    parameters = replace(BASE, reference_hz=450e6)
     band, _, _ = expected_search(parameters)
-    assert band >= 2
+    assert band is not None and band >= 1, f"450 MHz is in band {band} at {CORNER}"
     closed = ClosedLoop(dut, parameters)
     await closed.start()
     await closed.wait_for(lambda tick: tick.band == 1 and tick.state == SEARCH, SEARCH_LIMIT, "search in band 1")
@@ -293,7 +302,9 @@ async def reset_during_search(dut):
 @cocotb.test()
 async def register_port(dut):
     """Every register reads back, status is read-only, manual band and restart act."""
-    parameters = replace(SETS["tt"], reference_hz=450e6)
+    parameters = replace(BASE, reference_hz=450e6)
+    band, _, _ = expected_search(parameters)
+    assert band is not None and band >= 1, f"450 MHz is in band {band} at {CORNER}"
     closed = ClosedLoop(dut, parameters)
     await closed.start()
     defaults = {CONTROL: 0, BAND: 0, PUMP: 1, PI0: 0, PI1: 0, PI2: 0, PI3: 0}
@@ -314,17 +325,18 @@ async def register_port(dut):
     assert (await closed.read(STATUS)) & 0x60 == status & 0x60
     await closed.write(PUMP, 1)
 
-    # Manual band 2 holds 450 MHz at tt, manual band 1 does not
-    await closed.write(BAND, 2)
+    # The band that holds 450 MHz locks as a manual band, the one before it fails below
+    await closed.write(BAND, band)
     await closed.write(CONTROL, MANUAL_BIT | RESTART_BIT)
     assert await closed.read(CONTROL) == MANUAL_BIT, "restart does not read back as 0"
-    await lock_and_hold(closed, "manual band 2", 2)
-    await closed.write(BAND, 1)
+    await lock_and_hold(closed, f"manual band {band}", band)
+    await closed.write(BAND, band - 1)
     await closed.write(CONTROL, MANUAL_BIT | RESTART_BIT)
-    await search_fails(closed, FAIL_BELOW, "manual band 1")
+    await search_fails(closed, FAIL_BELOW, f"manual band {band - 1}")
     tried = {tick.band for tick in closed.trace[-300:] if tick.state == SEARCH}
-    assert tried == {1}, f"manual search tried bands {tried}"
-    note(dut, "read back, read-only status, unmapped addresses, manual band 2 locked, manual band 1 failed below")
+    assert tried == {band - 1}, f"manual search tried bands {tried}"
+    note(dut, f"read back, read-only status, unmapped addresses, manual band {band} locked, manual band {band - 1} "
+              "failed below")
 
 
 @cocotb.test()
@@ -332,8 +344,8 @@ async def register_port(dut):
 async def between_bands(dut, band0_slow_ps):
     """Half a period beyond band 0's search trip and short of band 1's: band 0 is tried again on the
     outer trips, and locks there if it reaches, else the search fails with the gap code."""
-    base = SETS["tt"]
-    vctl = base.bands[0].vctl_v
+    base = BASE
+    vctl = (base.trip_low_v + 0.02, base.trip_high_v - 0.02)
     bands = (model.Band(vctl_v=vctl, delay_s=(band0_slow_ps * 1e-12, (band0_slow_ps - 330) * 1e-12)),
              model.Band(vctl_v=vctl, delay_s=(1100e-12, 810e-12))) + base.bands[2:]
     parameters = replace(base, bands=bands)
@@ -356,7 +368,7 @@ async def between_bands(dut, band0_slow_ps):
 @cocotb.test()
 async def standby_pin_during_search(dut):
     """The standby pin raised during a search takes effect once the search ends in track, and its release relocks."""
-    parameters = SETS["tt"]
+    parameters = BASE
     closed = ClosedLoop(dut, parameters)
     await closed.start()
     await closed.wait_for(lambda tick: tick.state == SEARCH, 20, "search")

@@ -1,7 +1,8 @@
 """Logic bench: cocotb cases of the RTL closed around the sampled loop model, under Icarus.
 
-Runs every case on the parameter set of each corner, prints each case with its corner and
-result, then failures and cases over all sets, and the CPU time.
+Runs every case on the parameter set of each corner and prints each case with its corner and
+result, the listed misses with their reasons, then failures, misses and cases over all sets,
+and the CPU time.
 """
 
 import argparse
@@ -10,6 +11,7 @@ import re
 import resource
 import shutil
 import sys
+import tomllib
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
@@ -17,6 +19,7 @@ from kaytap import logicsets, rtl
 
 TESTS = rtl.ROOT / "tests" / "logic"
 TEST_MODULE = "logic_cases"
+MISSES = TESTS / "known_misses.toml"
 
 
 def results(path):
@@ -48,6 +51,54 @@ def summary_count(log):
     if len(counts) != 1:
         raise ValueError("the simulation log has no single closing summary, so the run ended early")
     return int(counts[0])
+
+
+def known_misses(path=MISSES):
+    """{(corner, case): reason} of the committed list of cases that fail and are not yet mended."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise ValueError(f"{path}: {error}") from None
+    misses = {}
+    for entry in data.get("miss", []):
+        corner, case, reason = (entry.get(key) for key in ("corner", "case", "reason"))
+        if corner not in logicsets.CORNERS or not isinstance(case, str) or not case.strip():
+            raise ValueError(f"{path}: a miss needs a corner of {', '.join(logicsets.CORNERS)} and a case")
+        if not isinstance(reason, str) or not reason.strip():
+            raise ValueError(f"{path}: the miss {corner} {case} gives no reason")
+        if (corner, case) in misses:
+            raise ValueError(f"{path}: the miss {corner} {case} is listed twice")
+        misses[(corner, case)] = reason.strip()
+    return misses
+
+
+def tally(outcomes, misses):
+    """(failures, misses seen, lines to print). A listed case that fails is a miss; any other failure,
+    a listed case that passes and a listed case that did not run are failures, so the list stays true."""
+    failures, seen, lines = 0, 0, []
+    ran = set()
+    for corner, cases, _ in outcomes:
+        for name, passed, message in cases:
+            ran.add((corner, name))
+            listed = misses.get((corner, name))
+            if passed and listed:
+                failures += 1
+                lines.append(f"case {corner} {name}: FAIL passes but is listed as a miss")
+            elif passed:
+                lines.append(f"case {corner} {name}: pass")
+            elif listed:
+                seen += 1
+                lines.append(f"case {corner} {name}: miss {message.splitlines()[0]}")
+            else:
+                failures += 1
+                lines.append(f"case {corner} {name}: FAIL {message.splitlines()[0]}")
+    for (corner, name), reason in misses.items():
+        if (corner, name) in ran:
+            lines.append(f"listed miss {corner} {name}: {reason}")
+        else:
+            failures += 1
+            lines.append(f"listed miss {corner} {name}: FAIL did not run")
+    return failures, seen, lines
 
 
 def run(work, root=rtl.ROOT, cases=None, corner="tt"):
@@ -96,6 +147,7 @@ def main(argv=None):
 
     try:
         corners = corner_names(logicsets.read_sets())
+        misses = known_misses()
         outcomes = []
         for corner in corners:
             results_file, notes, log = run(work / corner, cases=args.case, corner=corner)
@@ -108,12 +160,18 @@ def main(argv=None):
         print(f"logic: {type(error).__name__}: {error}", file=sys.stderr)
         return 2
 
-    for corner, cases, notes in outcomes:
-        for name, passed, message in cases:
-            print(f"case {corner} {name}: {'pass' if passed else 'FAIL ' + message.splitlines()[0]}")
+    # A run of chosen cases judges only the listed misses among them
+    if args.case:
+        ran = {(corner, name) for corner, cases, _ in outcomes for name, _, _ in cases}
+        misses = {key: reason for key, reason in misses.items() if key in ran}
+    failures, seen, lines = tally(outcomes, misses)
+    for line in lines:
+        print(line)
+    for corner, _, notes in outcomes:
         for line in notes:
             print(f"note {corner} {line}")
-    print(f"failures = {sum(not passed for _, cases, _ in outcomes for _, passed, _ in cases)}")
+    print(f"failures = {failures}")
+    print(f"misses = {seen}")
     print(f"cases = {sum(len(cases) for _, cases, _ in outcomes)}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")

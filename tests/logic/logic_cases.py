@@ -10,7 +10,7 @@ from cocotb.triggers import Timer
 from kaytap import model
 from harness import (BAND, CONTROL, DETAIL, FAIL, FAIL_ABOVE, FAIL_BELOW, FAIL_GAP, FAIL_NONE, LOCKED, MANUAL_BIT, PI0,
                      PI1, PI2, PI3, PRESET, PUMP, RESTART_BIT, SEARCH, STANDBY, STANDBY_BIT, STATUS, TRACK,
-                     ClosedLoop, corner_set, expected_search)
+                     ClosedLoop, corner_set, delay_at, expected_search)
 
 CORNER, BASE, SETS = corner_set()
 SEARCH_LIMIT = 4 * (model.PRESET_CYCLES + model.SETTLE_CYCLES) * 2 + 200
@@ -122,7 +122,7 @@ async def every_band(dut, band):
     window in the given band locks there (band 3 well below the range)."""
     base = BASE
     middle = (base.trip_low_v + base.trip_high_v) / 2
-    frequency = 1 / (2 * base.bands[band].delay(middle))
+    frequency = 1 / (2 * base.bands[band].lock_delay(middle))
     parameters = replace(base, reference_hz=frequency)
     expected, fallback, code = expected_search(parameters)
     assert code == FAIL_NONE and expected == band, f"the {CORNER} curves put {frequency / 1e6:.1f} MHz in band {expected}"
@@ -167,7 +167,7 @@ async def temperature_ramp(dut, ramp):
     start_c, end_c = {"hot_to_cold": (105, -40), "cold_to_hot": (-40, 105)}[ramp]
     base = BASE
     margin_v = 0.005
-    delay = model.Loop(base, band=1, temperature_c=start_c).line_delay_s(vctl=base.search_low_v + margin_v, band=1)
+    delay = base.bands[1].lock_delay(base.search_low_v + margin_v, base.drift_factor(start_c))
     parameters = replace(base, reference_hz=1 / (2 * delay))
     band, _, code = expected_search(parameters, temperature_c=start_c)
     assert (band, code) == (1, FAIL_NONE), f"expected band 1, got {band} ({code})"
@@ -193,6 +193,13 @@ async def temperature_ramp(dut, ramp):
               f"{ramp[-1].vctl_v:.3f} V, lowest {lowest:.3f} V against the outer trip {base.trip_low_v:.3f} V")
 
 
+def holds_in_track(parameters, band):
+    """Whether the band holds half a period between the outer trips, where a lock in track stays."""
+    target = parameters.period_s / 2
+    return (delay_at(parameters, band, parameters.trip_high_v) <= target
+            <= delay_at(parameters, band, parameters.trip_low_v))
+
+
 @cocotb.test()
 async def disturbance(dut):
     """A reference step past the band's range loses lock, returns to search from the current band and relocks."""
@@ -201,11 +208,12 @@ async def disturbance(dut):
     await closed.start()
     first_band, _, _ = expected_search(parameters)
     await lock_and_hold(closed, "622 MHz", first_band)
-    # 900 MHz where a faster band holds it, else 450 MHz in a slower band
+    # 900 MHz where the band can't hold it on its outer trips and a faster band can, else 450 MHz
     steps = [(frequency, *expected_search(replace(parameters, reference_hz=frequency), first_band=first_band))
              for frequency in (900e6, 450e6)]
-    usable = [(frequency, band) for frequency, band, _, code in steps if code == FAIL_NONE and band != first_band]
-    assert usable, f"neither 900 nor 450 MHz lies in another band than {first_band} at {CORNER}"
+    usable = [(frequency, band) for frequency, band, _, code in steps if code == FAIL_NONE and band != first_band
+              and not holds_in_track(replace(parameters, reference_hz=frequency), first_band)]
+    assert usable, f"neither 900 nor 450 MHz lies beyond band {first_band} and in another band at {CORNER}"
     frequency, new_band = usable[0]
     step = len(closed.trace)
     closed.retune(reference_hz=frequency)
@@ -217,6 +225,29 @@ async def disturbance(dut):
     await lock_and_hold(closed, f"{frequency / 1e6:.0f} MHz", new_band)
     note(dut, f"622 to {frequency / 1e6:.0f} MHz: lock lost {lost} ticks after the step, search from band {first_band}, "
               f"relocked in band {new_band}")
+
+
+@cocotb.test()
+async def step_within_band(dut):
+    """A reference step that the band still holds between its outer trips, past the search's reserve, keeps lock."""
+    parameters = BASE
+    closed = ClosedLoop(dut, parameters)
+    await closed.start()
+    band, _, _ = expected_search(parameters)
+    await lock_and_hold(closed, "622 MHz", band)
+    vctl = (parameters.search_high_v + parameters.trip_high_v) / 2
+    frequency = 1 / (2 * parameters.bands[band].lock_delay(vctl))
+    stepped = replace(parameters, reference_hz=frequency)
+    assert holds_in_track(stepped, band) and expected_search(stepped, first_band=band)[0] != band
+    step = len(closed.trace)
+    closed.retune(reference_hz=frequency)
+    await closed.ticks(2 * HOLD_TICKS)
+    after = closed.since(step)
+    assert all(tick.locked and tick.band == band and not tick.search for tick in after), \
+        f"lock or band {band} lost after the step to {frequency / 1e6:.1f} MHz"
+    assert parameters.search_high_v < after[-1].vctl_v < parameters.trip_high_v, f"vctl {after[-1].vctl_v:.3f} V"
+    note(dut, f"622 to {frequency / 1e6:.1f} MHz: held in band {band} at vctl {after[-1].vctl_v:.3f} V, "
+              f"past the search trip {parameters.search_high_v:.3f} V")
 
 
 @cocotb.test()

@@ -92,7 +92,7 @@ Second review
      - Search keeps the first band where vctl_low is clear, however little range is left, so a die that locks hot near the end of a band loses lock when it cools, and track has no way back to search.
      - medium
      - The vctl_low trip leaves the temperature and supply drift in reserve, the bands overlap to match, and track returns to search on loss of lock.
-     - The logic's band search takes a band only where vctl settles inside the monitor's search trips, which sit inward of the outer trips (Logic, Band search; PFD, charge pump and loop filter, vctl monitor), and track returns to search on loss of lock. The logic bench's cases of a lock made at 105 C held through a ramp to -40 C and the reverse ramp, row logic_bench (Logic, Logic bench), on the tt parameter set only (M6).
+     - The logic's band search takes a band only where vctl settles inside the monitor's search trips, which sit inward of the outer trips (Logic, Band search; PFD, charge pump and loop filter, vctl monitor), and track returns to search on loss of lock. The logic bench's cases of a lock made at 105 C held through a ramp to -40 C and the reverse ramp, row logic_bench (Logic, Logic bench), on the tt, ss and ff sets. The ramp from 105 to -40 C loses lock at every corner, because band 1 has almost no gain at its slow end, and stays a listed miss (pending item logic_corner_sets).
    * - S4
      - The static phase error was signed with only an upper limit, so a line that settles 60 ps too fast passed.
      - high
@@ -202,8 +202,8 @@ The loop as it locked at tt, ss and ff in the CI run of commit 7095440 (1.8, 11.
    * - M6
      - The logic bench runs on parameters of an older loop. Its cases file carries the line's bands from before the shared gate-bias divider and the pump and filter of an earlier model, with no pump gain and no bias lag (about 1.4 times slower than the fitted model), names no recorded run, and only its tt set is run against the RTL.
      - medium
-     - Write the parameter sets from a recorded model run at each corner with a generator committed beside them, and run the RTL against every corner's set. Not built yet.
-     - The logic bench's cases on the tt, ss and ff parameter sets, rows logic_bench and logic_cases. Not built yet: the cases use the tt set only.
+     - Write the parameter sets from a recorded model run at each corner with a generator committed beside them, and run the RTL against every corner's set. Done: the sets come from the model runs model-rec3-tt, model-rec3-ss and model-rec4-ff, with each band fitted through the present line bench's window ends and given the period slope that the stages' input coupling causes (Logic, Logic bench).
+     - The logic bench's cases on the tt, ss and ff parameter sets, rows logic_bench and logic_cases, 69 cases in all. The hot-to-cold temperature ramp misses at every corner and is a listed miss of the bench (pending item logic_corner_sets).
    * - M7
      - window_s, dcc_step_s and dcc_tau_s in the model are typical values at every corner and never fitted, so the relock row reads 117.4 ns, the sequencer's exit wait, at every corner, and the held dcc trim's drift (up to -2.4 mV at ff, 1.71 V and 105 C, about +25 ps of tap 0) never reaches it.
      - medium

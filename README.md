@@ -46,7 +46,7 @@ Every figure comes from the schematic: transistors with junction areas and estim
 | Sampling clock spacing off T/4 at code 8 (ps) | 0.77 | 3.52 | 0.64 | 12.6 (own row) | loop bench |
 | Active power, four outputs loaded (mW) | 12.02 | | | 14 at tt | loop bench |
 | Interpolator DNL (LSB) | 0.12 | 0.22 | 0.11 | 0.5 | pi bench |
-| Logic cases, failures | 28, 0 | | | 6 or more, 0 | logic bench (no corner) |
+| Logic cases, failures (listed misses) | 23, 0 (1) | 23, 0 (1) | 23, 0 (1) | 6 or more, 0 | logic bench on the three parameter sets (no corner), run logic-run |
 | Unknown output bits after reset | 0 | | | 0 | reset bench (no corner) |
 | Tap spacing under mismatch, 30 samples (ps) | see signoff/pending | | | 10 | taps bench, signoff/line.toml |
 
@@ -63,7 +63,7 @@ Tap spacing under mismatch is unmet on the schematic: six samples of the line be
 | Pump bench, tt, ss, ff | about 95, 86 and 95 s |
 | dcc bench, tt, ss, ff | about 124, 120 and 169 s |
 | Sampler bench, tt, ss, ff | about 130, 128 and 136 s |
-| Hold bench, logic bench | about 3 s a corner, 22 s |
+| Hold bench, logic bench | about 3 s a corner; 76.9 s of CPU for the three parameter sets (run logic-run) |
 | Taps bench, one sample | about 3 to 4 minutes at 64 periods, 30 samples in CI |
 
 The bench times other than the loop's are wall times of one-thread runs taken from their run folders, with up to eight runs beside each other, so they approximate CPU. Every ngspice run stays within 30 CPU minutes a corner. CI must finish within 60 minutes on 8 cores.

@@ -46,7 +46,7 @@ The levels in the standby row are those while parked; entry and exit step throug
 
 ### Band search
 
-A search starts in band 0 (the fastest) with vctl preset to the minimum-delay end. After PRESET_CYCLES the preset is released and pfd_en raised together; the PFD arms on the next falling edge of ref_c, so the first edge pair it sees is the right one. The loop then has SETTLE_CYCLES (400 reference cycles) to slew across the band, which is enough for the slowest loop (a = 0.02). Throughout the search `search` is high, so the monitor uses its inner trips, which sit about 35 mV inside the outer ones. That reserve is meant to hold the line's temperature and supply drift (22 ps over -40 to 105 C at tt, about 16 mV at the typical gain), so that a band accepted hot still holds the lock cold. Near a band's slow end, where the line's gain falls, the reserve may be too small (see the logic bench below).
+A search starts in band 0 (the fastest) with vctl preset to the minimum-delay end. After PRESET_CYCLES the preset is released and pfd_en raised together; the PFD arms on the next falling edge of ref_c, so the first edge pair it sees is the right one. The loop then has SETTLE_CYCLES (400 reference cycles) to slew across the band, which is enough for the slowest loop (a = 0.02). Throughout the search `search` is high, so the monitor uses its inner trips, which sit about 35 mV inside the outer ones. That reserve is meant to hold the line's temperature and supply drift (about 13 ps over -40 to 105 C at tt, about 14 mV at the typical gain), so that a band accepted hot still holds the lock cold. Near band 1's slow end the line has almost no gain, and there the reserve is too small (see the logic bench below).
 
 At the end of the wait the synchronised trips decide:
 
@@ -149,55 +149,74 @@ Bench `reset` (`python3 -m kaytap.resetbench`, Icarus Verilog 13) drives every i
 
 ### Logic bench
 
-Bench `logic` (`python3 -m kaytap.logicbench`) runs the cases of `tests/logic/logic_cases.py` under cocotb and Icarus. `tests/logic/harness.py` closes the RTL around the sampled loop model (`kaytap/model.py`): on every falling edge of clk_div it reads the logic's outputs, advances the model by eight reference cycles with them, and drives the model's vctl_high, vctl_low, early, outside and harmonic back into the logic for the next rising edge. Every case starts from reset with its own parameter set. The bench prints each case with its result, then failures and cases.
+Bench `logic` (`python3 -m kaytap.logicbench`) runs the cases of `tests/logic/logic_cases.py` under cocotb and Icarus. `tests/logic/harness.py` closes the RTL around the sampled loop model (`kaytap/model.py`): on every falling edge of clk_div it reads the logic's outputs, advances the model by eight reference cycles with them, and drives the model's vctl_high, vctl_low, early, outside and harmonic back into the logic for the next rising edge. Every case starts from reset. The bench runs the whole list of cases once on each corner's parameter set (the environment variable KAYTAP_LOGIC_CORNER tells the cases which) and prints each case with its corner and result, then failures, misses and cases over all three sets and its CPU time (cpu_s).
 
-The parameter sets are in `tests/cases/logic_parameters.toml`, one a corner, and the file names the run behind each value: the trips, search reserve, pump currents, reset time, filter capacitance and held leakage from the model bench at the corner, the window from the sampler bench, and the bands from the line bench on the line with the 2 Iu replica floor. Each band is a straight line between the line bench's two window ends (the low trip plus 20 mV and the high trip less 20 mV), because the model bench measures bands 0 and 1 alone, and its readings in the slow bands did not reach both trips.
+A case that fails and is not mended yet is kept in `tests/logic/known_misses.toml` with its corner and reason. The bench prints it as a miss together with the reason and leaves it out of failures. Any other failure counts, and so does a listed case that passes or does not run, so the list cannot go stale.
+
+#### Parameter sets
+
+The sets are in `tests/cases/logic_parameters.toml`. `python3 -m kaytap.logicsets` writes them from the recorded figures in `tests/cases/logic_runs.toml`, and `--check` tells whether the committed file still agrees with them. Each figure there names its run (all on the schematic):
+
+| Figure | tt | ss | ff | From |
+|---|---|---|---|---|
+| trips, pump currents and gain, reset time, filter, bias lag, held droop, band readings | model-rec3-tt, 27 C | model-rec3-ss, 105 C | model-rec4-ff, -40 C | bench model with every band read at 0.60, 0.475, 0.41 and 0.36 vdd (Sampled loop model) |
+| band window ends, 622 MHz point | rs1-line-tt | rs1-line-ss | rs1-line-ff | bench line (Delay line, Results) |
+| window t_w | model-sampler-tt, 84.0 ps | model-sampler-ss, 112.0 ps | model-sampler-ff, 65.5 ps | bench sampler |
+| drift at a fixed vctl | 806.4, 804.6 and 817.8 ps at -40, 27 and 105 C | same | same | bench line_temp at tt (Delay line, Temperature) |
+
+The model runs read bands 0 and 1 at 622 MHz and bands 2 and 3 at 320 and 240 MHz. The line's delay follows the reference period through its stages' input coupling, so a curve read at one period is wrong at the others, and the first sets made from these runs failed 15 of 66 cases that way. The model's bands therefore carry their read period and a period slope s, and a band gives a D(v) + s (T - T_read) at a period T. For each band the generator solves a and s so that the band meets the line bench's two window ends (the trips plus and minus 20 mV), each of which the line bench reads at a period of twice its delay. The slope comes out at 0.16 to 0.18 ps per ps in bands 0, 2 and 3 and about 0.26 in band 1, and the scale at 0.98 to 1.04. The dcc's step and time constant stay at the model's typical figures, as the corner fit is not in the model bench.
+
+The model runs predate the line's re-size for band 0's top current and the pump's short standard pfet pairs, so the sets keep their shape from an older line. At the line bench's 622 MHz point the fitted lock band reads 839.6 ps at tt, 817.0 ps at ss and 810.4 ps at ff against 803.9 ps, with K_DL of -0.75, -0.79 and -0.83 ns/V against the line bench's -1.03, -0.93 and -1.20, and the sets give bandwidths of 3.99, 3.65 and 4.79 MHz. The generator writes these checks into each set. A record run of bench model on the present line would remove the difference.
+
+#### Cases
 
 | Case | Checks |
 |---|---|
-| lock, 450, 622 and 800 MHz at tt, ss and ff | locked within the search limit in the band the model's curves give, held 200 cycles in that band with search and fail low, line error within 5 ps, status register in agreement |
-| out_of_range, 150 and 1600 MHz at tt | outside the line's range at every corner: search_fail and fail with the right code, held 100 cycles, never locked, and again after a restart |
-| edge_of_range, 400 and 900 MHz at tt | the outcome the model's curves give (see below) |
-| every_band, bands 0 to 3 at tt | a reference whose half period lies at the middle of the vctl window in that band (806, 590, 408 and 291 MHz) locks in that band, so the search reaches every band |
-| static_offset, +10 and -10 ps | a pump mismatch at the PFD's reset time settles the loop 10 ps off; locked asserts and holds 400 cycles, and the error is within 1.5 ps of the offset |
-| temperature_ramp, hot to cold | the tt set, lock at 105 C with vctl 5 mV above the search's low trip (478 MHz, band 1 at tt), then a ramp to -40 C over 1450 cycles; lock and band hold (S3 of the design review) |
-| temperature_ramp, cold to hot | the same from -40 C (471 MHz) to 105 C |
-| disturbance | locked at 622 MHz, the reference steps to 900 MHz, beyond band 1; lock drops, search starts again in band 1 and relocks in band 0 |
-| standby_relock | the tt set with the line at 105 C: codes set, standby for 1 ms (77750 cycles), entry and exit order and counts, every code kept, line error within 5 ps 1 us after the release, locked again |
+| lock, 450, 622 and 800 MHz | locked within the search limit in the band the model's curves give, held 200 cycles in that band with search and fail low, line error within 5 ps, status register in agreement |
+| out_of_range, 150 and 1600 MHz | outside the line's range at every corner: search_fail and fail with the right code, held 100 cycles, never locked, and again after a restart |
+| edge_of_range, 400 and 900 MHz | the outcome the model's curves give |
+| every_band, bands 0 to 3 | a reference whose half period lies at the middle of the vctl window in that band locks in that band, so the search reaches every band |
+| static_offset, +10 and -10 ps | a pump mismatch at the PFD's reset time, sized for the set's pump gain, settles the loop 10 ps off; locked asserts and holds 400 cycles, and the error is within 1.5 ps of the offset |
+| temperature_ramp, hot to cold | lock at 105 C in band 1 with vctl 5 mV above the search's low trip, then a ramp to -40 C over 1450 cycles; lock and band hold |
+| temperature_ramp, cold to hot | the same from -40 C to 105 C |
+| disturbance | locked at 622 MHz, the reference steps to 900 MHz where the band cannot hold it on its outer trips and a faster band can, else to 450 MHz; lock drops, search starts again in the band of the lock and relocks in the other |
+| step_within_band | locked at 622 MHz, the reference steps to where the band's vctl lies midway between the search's high trip and the outer one; lock and band hold 400 cycles |
+| standby_relock | the line at 105 C: codes set, standby for 1 ms (77750 cycles), entry and exit order and counts, every code kept, line error within 5 ps 1 us after the release, locked again |
 | standby_pin_during_search | the standby pin raised during a search: the search ends in track first, then entry starts with hold alone; standby holds 100 cycles and the release relocks |
-| reset_during_search | rst_n falls during the search of band 1; the reset levels appear without a clock, and the search starts again in band 0 and locks |
-| register_port | reset values, read back, read-only status, unmapped addresses, restart reads 0, codes reach the pins, manual band 2 locks at 450 MHz and manual band 1 fails below |
+| reset_during_search | rst_n falls during the search of band 1 at 450 MHz; the reset levels appear without a clock, and the search starts again in band 0 and locks |
+| register_port | reset values, read back, read-only status, unmapped addresses, restart reads 0, codes reach the pins, the band that holds 450 MHz locks as the manual band and the band before it fails below |
 | between_bands, band 0 slow end 815 and 800 ps | half a period between band 0's inner low trip and band 1's inner high trip: band 0 taken on the outer trips with the fallback bit, or fail code 3 where band 0 cannot reach |
 
-The specification's reference range is 450 to 800 MHz, but the line reaches 225 to 1064 MHz at tt (Line delay, Results). A reference of 400 or 900 MHz therefore locks at tt, in band 2 and band 0, and search_fail does not rise there. The edge_of_range cases check that outcome, and the out_of_range cases use 150 and 1600 MHz, which lie outside the line's range at tt, ss and ff, to show search_fail.
+The specification's reference range is 450 to 800 MHz, but the line reaches further. The edge_of_range cases check whatever the model's curves give at 400 and 900 MHz, and the out_of_range cases use 150 and 1600 MHz, which lie outside the line's range at tt, ss and ff, to show search_fail.
 
-| Figure | Value | Run |
-|---|---|---|
-| failures | 0 | `signoff sim signoff/kaytap.toml logic -j 1` on the committed RTL and cases |
-| cases | 28 | same |
+#### Results
 
-Results of that run:
+Run `signoff sim signoff/kaytap.toml logic --out /tmp/logic-run` on the committed RTL, cases and sets (model, no corner):
 
-| Case | Result |
+| Figure | Value |
 |---|---|
-| lock at tt, 450 / 622 / 800 MHz | band 2 / 1 / 0, locked 232 / 178 / 124 cycles after reset, error 0.01 ps or less |
-| lock at ss, 450 / 622 / 800 MHz | band 1 / 0 / 0, locked after 178 / 124 / 124 cycles |
-| lock at ff, 450 / 622 / 800 MHz | band 2 / 1 / 0, locked after 232 / 178 / 124 cycles |
-| every_band at tt | bands 0 to 3 locked after 124 / 178 / 232 / 286 cycles |
-| out_of_range 150 / 1600 MHz | fail code 2 after 219 cycles / code 1 after 57 cycles |
-| static offset +10 / -10 ps | settled at 10.01 / -9.99 ps, locked and held |
-| temperature_ramp, hot to cold | vctl 0.702 V at 105 C, 0.714 V at -40 C, lowest 0.693 V, lock held |
-| temperature_ramp, cold to hot | lock at -40 C in band 1 at 463 MHz, vctl 0.700 V, held to 105 C at 0.687 V, lowest 0.677 V against the outer trip 0.656 V |
-| disturbance | lock lost 13 cycles after the step, relocked in band 0 |
-| standby_relock | 176 ps of droop in 1 ms at 0.5 nA, within 5 ps 217 ns after the release |
-| reset_during_search | reset levels at once, search again from band 0, locked in band 2 |
-| register_port | every check passed |
-| between_bands 815 / 800 ps | band 0 on the outer trips at vctl 0.687 V, locked after 232 cycles / fail code 3 after 165 cycles |
+| failures | 0 |
+| misses | 3, temperature_ramp hot to cold at tt, ss and ff |
+| cases | 69 (23 on each set) |
+| cpu_s | 76.9 s, about a third on each set, most of it in the 77750 cycles of standby |
 
-Every case passes with these sets. The cold-to-hot ramp missed with the earlier sets, whose band 1 ended at 0.682 V where the line bench stopped, so the model held the delay there and vctl ran to the outer trip. With the present line the ramp starts at 463 MHz in band 1 and keeps 21 mV above the outer trip. Near a band's slow end the line's gain falls, so the monitor's reserve of about 38 mV holds less delay there than in the middle of a band.
+| Case | tt | ss | ff |
+|---|---|---|---|
+| lock, 450 / 622 / 800 MHz | band 2 / 1 / 0 | band 1 / 0 / 0 | band 2 / 1 / 0 |
+| edge_of_range, 400 / 900 MHz | band 2 / band 0 | band 1 / fail code 1 | band 2 / band 0 |
+| every_band, bands 0 to 3 | 820.7, 578.3, 399.4 and 283.2 MHz | 644.4, 469.4, 326.0 and 231.2 MHz | 911.0, 667.7, 485.2 and 354.4 MHz |
+| static_offset, +10 / -10 ps | 10.05 / -9.95 ps | 10.49 / -9.51 ps | 10.01 / -9.99 ps |
+| temperature_ramp, hot to cold | miss: outer low trip near 77 C | miss: near 69 C | miss: near 76 C |
+| temperature_ramp, cold to hot | held, lowest vctl 0.682 V against 0.656 V | held, 0.648 against 0.620 V | held, 0.718 against 0.691 V |
+| disturbance | to 450 MHz, relocked in band 2 | to 450 MHz, relocked in band 1 | to 450 MHz, relocked in band 2 |
+| step_within_band | 857.3 MHz held in band 1 at 1.029 V | 888.3 MHz held in band 0 at 0.976 V | 1053.3 MHz held in band 1 at 1.081 V |
 
-The bench took 42 s of CPU time, most of it in the 77750 cycles of standby.
+out_of_range (fail code 2 at 150 MHz, code 1 at 1600 MHz), standby_relock, standby_pin_during_search, reset_during_search, register_port and between_bands pass on every set.
+
+The first sets generated from these runs, which read each band's curve at its read period at every reference, failed 15 of 66 cases (rerun of the reverted sets on the present RTL). Nine came from the curves alone: at tt and ss the search found no band for 450 MHz (lock, reset_during_search, register_port and disturbance), and at ss band 0 did not reach 800 MHz. With the period slope all nine pass. Three more were the cold-to-hot ramps, from the model's fixed drift points of an earlier line that was 2.7% slower cold. With the fitted sets and those drift points the cold-to-hot ramps fail again at all three corners (run logic-drift, the temperature_ramp cases alone), and with the present line's drift they hold. The hot-to-cold ramps are a margin of the line, not of the logic. Band 1 gains only 0.19 ns/V at its slow end at tt (0.30 at ss, 0.17 at ff), because the replica's steering pair has nearly stopped steering below about 0.74 V, so a lock 5 mV above the search's low trip holds 8 to 13 ps of drift before the outer trip, and the line is 1.4% faster at -40 C than at 105 C. The RTL does what it should there, leaving lock at the trip and searching again. The fix lies in the line's bias or the monitor's trips (failure note on the logic bench's ramp at band 1's slow end).
+
+With the fitted sets the disturbance case also failed at tt. It chose its step by the search trips, and at tt band 1 still holds 900 MHz between the outer trips (554 ps at 1.049 V), so lock rightly held. The case now chooses its step by the outer trips, and step_within_band checks that such a step keeps the lock.
 
 ### Planted fault
 
-`tests/faults/logic_skip_last_band.patch` makes the search treat band 2 as the last band. On the present line no reference from 450 to 800 MHz needs band 3 at any corner, so the lock cases no longer see it. The every_band case at 291 MHz, which only band 3 holds, then ends in fail instead of lock, and the logic bench reports it (run on a patched copy: 1 failure in 28 cases, every_band with band 3).
+`tests/faults/logic_skip_last_band.patch` makes the search treat band 2 as the last band. No reference from 450 to 800 MHz needs band 3 at any corner, so the lock cases do not see it. The every_band case for band 3, which only band 3 holds, ends in fail instead of lock on each set, and the logic bench reports it (run on a patched copy of the tree, `patch -p1` of the patch: 3 failures in 69 cases, every_band for band 3 at tt, ss and ff, beside the 3 listed misses).

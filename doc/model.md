@@ -1,6 +1,6 @@
 # Sampled loop model
 
-The model in `kaytap/model.py` follows the loop one reference cycle at a time. Its state is vctl, the bias voltage that the line follows, the band, the PFD's pairing, the dcc's duty error on tap 0, the lock sampler's sticky flag and the temperature. The logic's cocotb bench closes the RTL around it on parameter sets typed into its cases file, of which only the tt set is run so far (Design review, M6), and bench `model` fits it to the blocks at each corner and prints the two rows that the specification gives the model, loop_bandwidth and relock.
+The model in `kaytap/model.py` follows the loop one reference cycle at a time. Its state is vctl, the bias voltage that the line follows, the band, the PFD's pairing, the dcc's duty error on tap 0, the lock sampler's sticky flag and the temperature. The logic's cocotb bench closes the RTL around it on a parameter set for each of tt, ss and ff, written from recorded runs (Logic, Logic bench), and bench `model` fits it to the blocks at each corner and prints the two rows that the specification gives the model, loop_bandwidth and relock.
 
 ## Equations
 
@@ -28,7 +28,8 @@ A slow line (e > 0) gets up pulses, a higher vctl and a shorter delay, because K
 | dcc | On line_en rising, tap 0 starts with the duty error dcc_step_s, which decays with dcc_tau_s. The trim is held in standby, so the step is small. Both are typical figures at every corner (next section). |
 | Lock sampler | early when the seen error is negative; outside set when it exceeds t_w and held until outside_clear; harmonic when the line delay exceeds T. |
 | Monitor | vctl_high above the high trip, vctl_low below the low trip; with search high the inner pair applies. |
-| Temperature | The delay scales with the line's drift at a fixed vctl at tt, a quadratic through three points, relative to the temperature at which the curves were measured. The points are 826 ps at -40 C, 804 ps at 27 C and 813 ps at 105 C, from an earlier line. The present line reads 806.4, 804.6 and 817.8 ps there (Delay line, Temperature), and the model does not carry those yet. |
+| Period | A band may carry the period it was read at and a period slope s, and then gives D + s (T - T_read) at a period T, because the stages' input coupling makes the delay follow the period. The logic's parameter sets use it. Bench `model` reads its curves at 622 MHz and leaves s at 0. |
+| Temperature | The delay scales with the line's drift at a fixed vctl at tt, a quadratic through three points, relative to the temperature at which the curves were measured. The points are 826 ps at -40 C, 804 ps at 27 C and 813 ps at 105 C, from an earlier line. The present line reads 806.4, 804.6 and 817.8 ps there (Delay line, Temperature), which the logic's parameter sets carry and bench `model` does not yet. |
 | Logic timing | The interface constants of the logic (preset 4, settle 50, lock 16, loss 2 reads, exit 8 and hold release 1 clk_div cycles, 8 reference cycles each). |
 
 ## Parameters and where they come from
@@ -177,7 +178,7 @@ The droop was a few mV once the preset switch no longer leaked, so vctl moved th
 
 The band curves were read at a fixed reference period per band (the lock band at 1.608 ns), as the present form's fit still is, whereas the line bench reads each point at a period of twice its delay. The delay grows with the period, about 0.14 ps per ps at tt, so the two benches differed by up to 80 ps at the band ends. At tt band 0 gave 519 ps at 1.080 V and 835 ps at 0.648 V here against 471 ps at 1.025 V and 869 ps at 0.675 V in the line bench. At the 622 MHz point the two agreed (at ss the model bench puts it in band 0 at 0.812 V with K_DL -1.14 ns/V, the line bench before the merge at 0.781 V with -1.21 ns/V, Delay line, Results).
 
-The slow bands did not give complete curves. At their own periods (3.1 and 4.2 ns) the line's delay wandered by 10 to 40 ps from cycle to cycle at tt and by up to 150 ps at ss, and the settling check rejected most of their levels (6 of 20 levels at tt and 105 C, 9 at ss). Band 0's first level at ss, started from the operating point, was still moving 9 ps after 16 ns. The logic bench's cases file therefore takes its band curves from the line bench.
+The slow bands did not give complete curves. At their own periods (3.1 and 4.2 ns) the line's delay wandered by 10 to 40 ps from cycle to cycle at tt and by up to 150 ps at ss, and the settling check rejected most of their levels (6 of 20 levels at tt and 105 C, 9 at ss). Band 0's first level at ss, started from the operating point, was still moving 9 ps after 16 ns. The logic bench's parameter sets therefore fit each band through the line bench's window ends (Logic, Logic bench).
 
 In that form the bench took more than the 8 CPU minutes a corner that it aims at, at every corner: 665 s at ss, 801 s at tt, 892 s at ff and 105 C and 1454 s at ff and -40 C, of which the line runs took 595 to 1405 s, the pump deck 40 to 66 s and the hold deck 3 to 5 s. The long periods of bands 2 and 3 cost most, and they were also the ones that gave the fewest readings. The present form takes 236 to 425 s a corner (Results, CI run of commit cea94ea). Inside the loop bench of the CI run of commit 7095440 the same fit took 500 s at ff (Design review, M8).
 

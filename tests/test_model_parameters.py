@@ -1,37 +1,42 @@
-import tomllib
-from pathlib import Path
+import re
 
 import pytest
 
-from kaytap import model
+from kaytap import logicsets, model
 
-CASES = Path(__file__).parent / "cases" / "logic_parameters.toml"
-SETS = tomllib.loads(CASES.read_text())
+SETS = logicsets.read_sets()
+TEXT = logicsets.OUTPUT.read_text()
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_cases_file_is_written_from_named_runs():
+    header = TEXT.splitlines()[1]
+    assert header.startswith("# Written by python3 -m kaytap.logicsets from runs ")
+    runs = re.findall(r"run (\S+),", TEXT)
+    assert len(runs) == 9 and all(run in header for run in runs)
+
+
+@pytest.mark.parametrize("corner", logicsets.CORNERS)
 def test_cases_file_sets_are_whole(corner):
-    values = SETS[corner]
-    assert values["source"] and all(line.strip() for line in values["source"])
-    vctl = values["band_vctl_v"]
-    assert list(vctl) == sorted(vctl)
-    assert len(values["band_delay_ps"]) == 4
-    for delays in values["band_delay_ps"]:
-        assert len(delays) == len(vctl)
-        assert all(later < earlier for earlier, later in zip(delays, delays[1:]))
-    assert values["trip_low_v"] < values["trip_low_v"] + values["search_reserve_v"] < values["trip_high_v"]
-    assert len(values["pump_ua"]) == 4 and all(current > 0 for current in values["pump_ua"])
-    assert values["capacitance_pf"] > 0 and values["reset_ps"] > 0 and values["window_ps"] > 0
+    parameters = SETS[corner]
+    assert len(parameters.bands) == 4
+    for band in parameters.bands:
+        assert all(later < earlier for earlier, later in zip(band.delay_s, band.delay_s[1:]))
+    assert parameters.trip_low_v < parameters.search_low_v < parameters.search_high_v < parameters.trip_high_v
+    assert all(current > 0 for current in parameters.pump_up_a + parameters.pump_dn_a)
+    assert parameters.pump_gain_a > 0 and parameters.line_tau_s > 0 and parameters.dcc_tau_s > 0
+    assert parameters.capacitance_f > 0 and parameters.reset_s > 0 and parameters.window_s > 0
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+@pytest.mark.parametrize("corner", logicsets.CORNERS)
 def test_cases_file_sets_lock_at_622_mhz(corner):
-    values = SETS[corner]
-    reserve = values["search_reserve_v"]
-    parameters = model.Parameters(
-        bands=tuple(model.Band(tuple(values["band_vctl_v"]), tuple(delay * 1e-12 for delay in delays))
-                    for delays in values["band_delay_ps"]),
-        trip_low_v=values["trip_low_v"], trip_high_v=values["trip_high_v"],
-        search_low_v=values["trip_low_v"] + reserve, search_high_v=values["trip_high_v"] - reserve)
+    parameters = SETS[corner]
     band, vctl = model.lock_point(parameters)
     assert parameters.trip_low_v <= vctl <= parameters.trip_high_v
+    assert 2 <= model.bandwidth_mhz(parameters) <= 15
+
+
+@pytest.mark.parametrize("corner", logicsets.CORNERS)
+def test_every_band_spans_the_outer_trips(corner):
+    parameters = SETS[corner]
+    for band in parameters.bands:
+        assert band.vctl_v[0] <= parameters.trip_low_v and band.vctl_v[-1] >= parameters.trip_high_v

@@ -185,5 +185,3 @@ In that form the bench took more than the 8 CPU minutes a corner that it aims at
 ## Planted fault
 
 `tests/faults/pump_mirror_tenth.patch` draws the pump's bias mirror xm11 at a tenth of its width, as a decimal slip would. signoff applies it to a copy and reruns the loop_bandwidth row at every corner. Applied to a scratch copy of the tree and run there with `signoff sim signoff/kaytap.toml model --corner tt --at temp=105 -j 1` (run me-fault2-model-tt105, on the pump with its hold cuts and the model with its pump gain and bias lag), it gave a pump current of 17.72 uA (code 01), a pump gain of 28.6 uA and a bandwidth of 0.47 MHz against 4.36 MHz unpatched (CI run of commit cea94ea), so loop_bandwidth fails its 2 MHz floor. The patch was written again for the pump's present netlist, where xm11 mirrors onto the sampled bias node pbld. The relock row does not catch it: the droop over 1 ms is a few mV, so the line is within 5 ps of lock when the exit waits end, and the pump current never enters the relock figure. In the CI run on a clean clone of commit ab4b79b signoff's faults check caught it, together with the logic fault (2 of 2, 437 s).
-
-`model.recorded_parameters()` is a parameter set typed from the earlier form's run at tt and 105 C (Results, Earlier forms of the bench, last table, on the line before the 2 Iu floor), for benches that need a model without running the blocks. Each band in it holds that run's sound readings, with band 0 holding the 622 MHz point. It carries no pump gain and no bias lag.

@@ -1,6 +1,7 @@
 """Figures for the documents, drawn from the data files that the benches write."""
 
 import argparse
+import math
 import re
 import shutil
 import sys
@@ -26,7 +27,7 @@ class PlotError(ValueError):
     """A data file that cannot be plotted."""
 
 
-def read_table(path, columns):
+def read_table(path, columns, optional=()):
     """Rows of a CSV or whitespace-separated file as a dict of float arrays.
 
     Lines starting with # are comments, the first of which is returned as the caption. A
@@ -43,12 +44,16 @@ def read_table(path, columns):
         if line.startswith("#"):
             caption = caption or line.lstrip("# ")
             continue
-        fields = [field for field in re.split(r"[,\s]+", line) if field]
+        # an empty CSV field is a figure the bench could not give in that row
+        if "," in line:
+            fields = [field.strip() for field in line.split(",")]
+        else:
+            fields = line.split()
         if header is None and not rows and not _numeric(fields[0]):
             header = fields
             continue
         try:
-            rows.append([float(field) for field in fields])
+            rows.append([float(field) if field else math.nan for field in fields])
         except ValueError:
             raise PlotError(f"{path}:{number}: non-numeric field in {line[:80]}") from None
         if len(rows[-1]) != len(rows[0]):
@@ -61,7 +66,10 @@ def read_table(path, columns):
     missing = [name for name in columns if name not in header]
     if missing or len(header) != table.shape[1]:
         raise PlotError(f"{path}: columns {' '.join(header)} do not hold {' '.join(columns)}")
-    return {name: table[:, header.index(name)] for name in columns}, caption
+    if np.isnan(table[:, [header.index(name) for name in columns]]).any():
+        raise PlotError(f"{path}: an empty field in {' '.join(columns)}")
+    names = list(columns) + [name for name in optional if name in header]
+    return {name: table[:, header.index(name)] for name in names}, caption
 
 
 def _numeric(text):
@@ -79,12 +87,20 @@ def _save(figure, path, source):
 
 
 def lock_transient(source, target):
-    data, caption = read_table(source, ("cycle", "error_ps"))
+    data, caption = read_table(source, ("cycle", "error_ps"), optional=("delay_error_ps",))
     figure, axes = plt.subplots(figsize=SIZE_INCHES)
-    axes.plot(data["cycle"], data["error_ps"], lw=1)
+    axes.plot(data["cycle"], data["error_ps"], lw=1, label="rising edges (PFD)")
     axes.axhline(0, color="gray", lw=0.5)
-    # The first cycles, while the line's coupling capacitors charge, would set the scale
+
+    # The first cycles, while the line's coupling capacitors charge and before the PFD is
+    # armed, would set the scale, so it is taken from where the mean delay is read
     shown = data["error_ps"][data["cycle"] >= START_CYCLES_CLIPPED]
+    mean = data.get("delay_error_ps")
+    if mean is not None and np.isfinite(mean).any():
+        axes.plot(data["cycle"], mean, lw=1, label="mean of rising and falling delay")
+        axes.legend(fontsize=8)
+        read = np.isfinite(mean)
+        shown = np.concatenate([data["error_ps"][read], mean[read]])
     if shown.size:
         margin = max(10.0, 0.1 * float(np.ptp(shown)))
         axes.set_ylim(float(shown.min()) - margin, float(shown.max()) + margin)

@@ -1,5 +1,6 @@
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from kaytap import plots
@@ -41,3 +42,22 @@ def test_bad_tables_raise(tmp_path, text):
 def test_missing_data_fails(tmp_path):
     assert plots.main(["--out", str(tmp_path)]) == 1
     assert not list(Path(tmp_path).glob("*.png"))
+
+
+def test_cycles_with_empty_mean_delays_keep_their_rows(tmp_path):
+    table = tmp_path / "cycles.csv"
+    table.write_text("cycle,time_ns,error_ps,vctl_v,delay_error_ps\n0,1.6,9000,0.78,\n1,3.2,50,0.78,40\n"
+                     "2,4.8,-20,0.79,10\n")
+    data, _ = plots.read_table(table, ("cycle", "error_ps"), optional=("delay_error_ps", "absent"))
+    assert list(data["error_ps"]) == [9000, 50, -20]
+    assert data["delay_error_ps"][1:].tolist() == [40, 10] and np.isnan(data["delay_error_ps"][0])
+    assert "absent" not in data
+    plots.lock_transient(table, tmp_path / "lock.png")
+    assert (tmp_path / "lock.png").read_bytes()[:4] == b"\x89PNG"
+
+
+def test_empty_field_in_a_needed_column_fails(tmp_path):
+    table = tmp_path / "cycles.csv"
+    table.write_text("cycle,time_ns,error_ps\n0,1.6,\n1,3.2,50\n")
+    with pytest.raises(plots.PlotError, match="empty field"):
+        plots.read_table(table, ("cycle", "error_ps"))

@@ -32,7 +32,13 @@ TAPS = ("tap0p", "tap0n", "tap4p", "tap4n")
 BAND_FREQUENCIES = (622e6, 622e6, 320e6, 240e6)
 FIT_BANDS = (0, 1)
 LOCK_FREQUENCY = 622e6
-LEVELS = (0.60, 0.475, 0.41, 0.36)
+LEVELS = (0.60, 0.475, 0.41, 0.385, 0.36)
+
+# Listing a band outside the fit makes the run a record for the logic's parameter sets. Every
+# listed band is then read at LEVELS in a run of its own. Band 1 is read at 450 MHz as well,
+# which shows how its shape follows the period near the slow end, where the logic's temperature
+# ramp holds it at 400 to 500 MHz. The fit keeps its own curves of bands 0 and 1.
+RECORD_FREQUENCIES = ((622e6,), (622e6, 450e6), (320e6,), (240e6,))
 
 # Levels of the fit, all in one run. Band 0 is read at the fast end, where the line starts from
 # its operating point, and just below the nominal low trip, which tells whether it reaches T/2.
@@ -664,16 +670,17 @@ def measure_and_fit(values, folder, timeout=1800, fit_bands=FIT_BANDS):
 
     bands, readings, line_cpu, line_cycles, bias_tau = measure_line(values, folder, timeout)
     run_cpu = {"line_fit_cpu_s": line_cpu}
-    for band in fit_bands:
-        if band in FIT_BANDS:
-            continue
-        extra, run_cpu[f"line_band{band}_cpu_s"], cycles = run_levels(
-            values, folder, band, [fraction * vdd for fraction in LEVELS], BAND_FREQUENCIES[band], f"model_band{band}",
-            timeout)
-        readings += extra
-        line_cycles += cycles
-        bands = tuple(make_band([point for _, _, _, point, _, _ in extra], band) if index == band else curve
-                      for index, curve in enumerate(bands))
+    record = any(band not in FIT_BANDS for band in fit_bands)
+    for band in fit_bands if record else ():
+        for frequency in RECORD_FREQUENCIES[band]:
+            name = f"band{band}_{frequency / 1e6:.0f}"
+            extra, run_cpu[f"line_{name}_cpu_s"], cycles = run_levels(
+                values, folder, band, [fraction * vdd for fraction in LEVELS], frequency, f"model_{name}", timeout)
+            readings += extra
+            line_cycles += cycles
+            if band not in FIT_BANDS and frequency == BAND_FREQUENCIES[band]:
+                bands = tuple(make_band([point for _, _, _, point, _, _ in extra], band) if index == band else curve
+                              for index, curve in enumerate(bands))
     line_cpu = sum(run_cpu.values())
     write_readings(folder / "model_curves.txt", readings, vdd)
     target = Reference().period / 2
@@ -766,7 +773,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kaytap.modelbench")
     parser.add_argument("--timeout", type=float, default=1800, help="seconds before an ngspice run is stopped")
     parser.add_argument("--bands", default=",".join(str(band) for band in FIT_BANDS),
-                        help="bands whose curves are measured, with commas between them (default %(default)s)")
+                        help="bands whose curves are measured, with commas between them (default %(default)s); "
+                             "a band outside the default makes a record run, which reads every listed band at "
+                             "fixed levels")
     arguments = parser.parse_args(argv)
     try:
         values = settings()

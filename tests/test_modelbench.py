@@ -616,3 +616,34 @@ def test_fit_run_without_a_bias_step_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(modelbench, "BIAS_STEP", (1.0, 2.0))
     with pytest.raises(BenchError, match="time constant"):
         modelbench.measure_line({"SIGNOFF_VDD": 1.8}, tmp_path, 60)
+
+
+@pytest.mark.parametrize("listed, expected", [
+    ((0, 1), []),
+    ((0, 1, 2, 3), [(0, 622e6), (1, 622e6), (1, 450e6), (2, 320e6), (3, 240e6)]),
+])
+def test_record_run_reads_every_listed_band_at_the_fixed_levels(monkeypatch, tmp_path, listed, expected):
+    curve = model.Band((0.6, 1.0), (900e-12, 600e-12))
+    calls = []
+
+    def fake_line(values, folder, timeout):
+        return (curve, curve, None, None), [], 10.0, 100, 5e-9
+
+    def fake_levels(values, folder, band, levels, frequency, name, timeout):
+        calls.append((band, frequency))
+        assert len(levels) == len(modelbench.LEVELS) and min(levels) == pytest.approx(0.36 * 1.8)
+        points = [(level, 2e-9 - level * 1e-9, 0.0, 0.0, 0.0) for level in sorted(levels)]
+        return [(band, frequency, point[0], point, "", "fixed") for point in points], 1.0, 50
+
+    def stop(*arguments):
+        raise BenchError("stop")
+
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setattr(modelbench, "measure_line", fake_line)
+    monkeypatch.setattr(modelbench, "run_levels", fake_levels)
+    monkeypatch.setattr(modelbench, "measure_blocks", stop)
+    with pytest.raises(BenchError, match="stop"):
+        modelbench.measure_and_fit({"SIGNOFF_VDD": 1.8}, tmp_path, 60, listed)
+    assert calls == expected
+    text = (tmp_path / "model_curves.txt").read_text()
+    assert ("1 450 fixed" in text) == bool(expected)

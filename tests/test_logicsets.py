@@ -67,7 +67,7 @@ def test_check_finds_an_edited_cases_file(tmp_path):
 
 def test_sets_name_every_run():
     text = logicsets.OUTPUT.read_text()
-    for run in ("model-rec3-tt", "model-rec3-ss", "model-rec4-ff", "rs1-line-tt", "rs1-line-ss", "rs1-line-ff",
+    for run in ("model-rec5-tt", "model-rec5-ss", "model-rec5-ff", "rs1-line-tt", "rs1-line-ss", "rs1-line-ff",
                 "model-sampler-tt", "model-sampler-ss", "model-sampler-ff"):
         assert f"run {run}," in text
 
@@ -76,8 +76,8 @@ def test_sets_carry_the_recorded_figures():
     sets = logicsets.read_sets()
     assert sets["ss"].temperature_c == 105.0 and sets["ss"].window_s == pytest.approx(112e-12)
     assert sets["ff"].preset_v == pytest.approx(0.62 * 1.89)
-    assert sets["tt"].pump_gain_a == pytest.approx(217.62e-6) and sets["tt"].line_tau_s == pytest.approx(5.079e-9)
-    assert sets["tt"].leakage_a == pytest.approx(-0.088e-3 * 4.1592e-12 / 1e-3, rel=1e-3)
+    assert sets["tt"].pump_gain_a == pytest.approx(216.10e-6) and sets["tt"].line_tau_s == pytest.approx(5.589e-9)
+    assert sets["tt"].leakage_a == pytest.approx(-0.0872e-3 * 4.1590e-12 / 1e-3, rel=1e-3)
     assert sets["tt"].drift_points[-1] == (105.0, pytest.approx(817.8e-12))
 
 
@@ -100,7 +100,7 @@ def damaged(tmp_path, old, new, count=1):
 
 
 @pytest.mark.parametrize("old, new", [
-    ("pump_gain_ua = 216.43\n", ""),
+    ("pump_gain_ua = 215.87\n", ""),
     ("reset_ps = 112.04", 'reset_ps = "112.04"'),
     ("band_max_ps = [935, 1275, 1831, 2549]", "band_max_ps = [935, 1275, 1831]"),
     ('corner = "ff"', 'corner = "tt"'),
@@ -108,8 +108,8 @@ def damaged(tmp_path, old, new, count=1):
     ("[ff.line]", "[ff.lines]"),
     ("band_622 = 1", "band_622 = 4"),
     ("t_w_ps = 65.5", "t_w_ps = nan"),
-    ("band2_delay_ps = [1585.14, 1546.84, 1362.12, 997.41]", "band2_delay_ps = [1585.14, 1546.84, 1362.12]"),
-    ("band0_delay_ps = [883.35", "band0_delay_ps = [383.35"),
+    ("band2_delay_ps = [1578.50, 1562.87, 1526.54, 1315.19, 871.09]", "band2_delay_ps = [1578.50, 1562.87, 1526.54]"),
+    ("band0_delay_ps = [881.33, 867.65", "band0_delay_ps = [381.33, 367.65"),
     ("[tt.model]", "tt.model]"),
 ])
 def test_missing_or_garbled_records_fail(tmp_path, old, new):

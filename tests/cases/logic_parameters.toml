@@ -1,5 +1,5 @@
 # Parameter sets of the sampled loop model for the logic bench, one a corner.
-# Written by python3 -m kaytap.logicsets from runs model-rec3-tt, model-rec3-ss, model-rec4-ff, rs1-line-tt, rs1-line-ss, rs1-line-ff, model-sampler-tt, model-sampler-ss, model-sampler-ff and the line's drift;
+# Written by python3 -m kaytap.logicsets from runs model-rec5-tt, model-rec5-ss, model-rec5-ff, rs1-line-tt, rs1-line-ss, rs1-line-ff, model-sampler-tt, model-sampler-ss, model-sampler-ff and the line's drift;
 # write it again rather than edit it.
 #
 # Each band is the model run's readings at their read period, scaled and given a period slope
@@ -9,18 +9,18 @@
 
 [tt]
 source = [
-  "model: run model-rec3-tt, KAYTAP_MODEL_RECORD=1 signoff sim signoff/kaytap.toml model --corner tt --at temp=27 -j 1 (schematic, 1.8 V, 27 C)",
+  "model: run model-rec5-tt, signoff sim CONFIG model_rec --corner tt --at temp=27 -j 1 (schematic, 1.8 V, 27 C)",
   "bands fitted through: run rs1-line-tt, signoff sim signoff/kaytap.toml line --corner tt -j 1 (schematic, present line)",
   "window: run model-sampler-tt, signoff sim signoff/kaytap.toml sampler --corner tt -j 1 (schematic)",
   "drift: line_temp at -40, 27 and 105 C (schematic, tt)",
 ]
 checks = [
-  "band 0 read at 622 MHz: period slope 0.169, scale 1.038",
-  "band 1 read at 622 MHz: period slope 0.258, scale 1.029",
-  "band 2 read at 320 MHz: period slope 0.174, scale 0.996",
-  "band 3 read at 240 MHz: period slope 0.175, scale 0.998",
-  "band 1 at the line bench's 622 MHz point 0.844 V: 839.6 ps against 803.9 ps, K_DL -0.75 ns/V against -1.03 ns/V",
-  "bandwidth at 622 MHz 3.99 MHz, model run 4.68 MHz",
+  "band 0 read at 622 MHz: period slope 0.081, scale 1.009",
+  "band 1 read at 622 MHz: period slope 0.193, scale 1.069",
+  "band 2 read at 320 MHz: period slope 0.104, scale 0.999",
+  "band 3 read at 240 MHz: period slope 0.101, scale 1.008",
+  "band 1 at the line bench's 622 MHz point 0.844 V: 847.5 ps against 803.9 ps, K_DL -0.92 ns/V against -1.03 ns/V",
+  "bandwidth at 622 MHz 4.98 MHz, model run 5.08 MHz",
 ]
 temperature_c = 27.0
 vdd = 1.8
@@ -28,47 +28,47 @@ trip_low_v = 0.6562
 trip_high_v = 1.0488
 search_low_v = 0.6950
 search_high_v = 1.0097
-pump_up_ua = [104.02, 156.10, 207.32, 259.09]
-pump_dn_ua = [104.03, 156.19, 207.66, 259.77]
-pump_gain_ua = 217.62
+pump_up_ua = [104.03, 156.10, 207.33, 259.11]
+pump_dn_ua = [104.04, 156.20, 207.69, 259.85]
+pump_gain_ua = 216.10
 reset_ps = 112.04
-filter_pf = 4.1592
-line_tau_ns = 5.079
-droop_mv = 0.0880
+filter_pf = 4.1590
+line_tau_ns = 5.589
+droop_mv = 0.0872
 window_ps = 84.0
 drift_c = [-40.0, 27.0, 105.0]
 drift_ps = [806.4, 804.6, 817.8]
-band0_vctl_v = [0.6480, 1.0800]
-band0_delay_ps = [797.626, 538.326]
+band0_vctl_v = [0.6480, 0.6930, 0.7380, 0.8550, 1.0800]
+band0_delay_ps = [780.611, 772.026, 752.838, 650.233, 464.069]
 band0_period_ps = 1607.717
-band0_period_slope = 0.168641
-band1_vctl_v = [0.6480, 0.7380, 0.8550, 1.0800]
-band1_delay_ps = [936.711, 919.476, 831.325, 658.152]
+band0_period_slope = 0.080625
+band1_vctl_v = [0.6480, 0.6930, 0.7380, 0.8550, 1.0800]
+band1_delay_ps = [970.243, 962.924, 945.271, 837.328, 619.442]
 band1_period_ps = 1607.717
-band1_period_slope = 0.258308
-band2_vctl_v = [0.6480, 0.7380, 0.8550, 1.0800]
-band2_delay_ps = [1578.176, 1540.045, 1356.136, 993.028]
+band1_period_slope = 0.193359
+band2_vctl_v = [0.6480, 0.6930, 0.7380, 0.8550, 1.0800]
+band2_delay_ps = [1577.014, 1561.399, 1525.103, 1313.952, 870.270]
 band2_period_ps = 3125.000
-band2_period_slope = 0.174094
-band3_vctl_v = [0.6480, 0.7380, 0.8550, 1.0800]
-band3_delay_ps = [2165.501, 2116.012, 1871.866, 1358.149]
+band2_period_slope = 0.104221
+band3_vctl_v = [0.6480, 0.6930, 0.7380, 0.8550, 1.0800]
+band3_delay_ps = [2178.444, 2157.937, 2110.534, 1825.701, 1190.533]
 band3_period_ps = 4166.667
-band3_period_slope = 0.175302
+band3_period_slope = 0.100612
 
 [ss]
 source = [
-  "model: run model-rec3-ss, KAYTAP_MODEL_RECORD=1 signoff sim signoff/kaytap.toml model --corner ss --at temp=105 -j 1 (schematic, 1.71 V, 105 C)",
+  "model: run model-rec5-ss, signoff sim CONFIG model_rec --corner ss --at temp=105 -j 1 (schematic, 1.71 V, 105 C)",
   "bands fitted through: run rs1-line-ss, signoff sim signoff/kaytap.toml line --corner ss -j 1 (schematic, present line)",
   "window: run model-sampler-ss, signoff sim signoff/kaytap.toml sampler --corner ss -j 1 (schematic)",
   "drift: line_temp at -40, 27 and 105 C (schematic, tt)",
 ]
 checks = [
-  "band 0 read at 622 MHz: period slope 0.172, scale 1.019",
-  "band 1 read at 622 MHz: period slope 0.254, scale 0.994",
-  "band 2 read at 320 MHz: period slope 0.172, scale 1.016",
-  "band 3 read at 240 MHz: period slope 0.181, scale 1.015",
-  "band 0 at the line bench's 622 MHz point 0.768 V: 817.0 ps against 803.9 ps, K_DL -0.79 ns/V against -0.93 ns/V",
-  "bandwidth at 622 MHz 3.65 MHz, model run 3.68 MHz",
+  "band 0 read at 622 MHz: period slope 0.096, scale 1.043",
+  "band 1 read at 622 MHz: period slope 0.180, scale 1.062",
+  "band 2 read at 320 MHz: period slope 0.101, scale 1.043",
+  "band 3 read at 240 MHz: period slope 0.106, scale 1.047",
+  "band 0 at the line bench's 622 MHz point 0.768 V: 817.7 ps against 803.9 ps, K_DL -0.93 ns/V against -0.93 ns/V",
+  "bandwidth at 622 MHz 4.26 MHz, model run 3.92 MHz",
 ]
 temperature_c = 105.0
 vdd = 1.71
@@ -76,47 +76,47 @@ trip_low_v = 0.6201
 trip_high_v = 0.9952
 search_low_v = 0.6570
 search_high_v = 0.9582
-pump_up_ua = [103.58, 155.17, 205.96, 257.12]
-pump_dn_ua = [103.74, 155.82, 207.63, 259.92]
-pump_gain_ua = 216.43
+pump_up_ua = [103.58, 155.16, 205.93, 257.09]
+pump_dn_ua = [103.76, 155.90, 207.82, 260.31]
+pump_gain_ua = 215.87
 reset_ps = 142.11
-filter_pf = 4.6532
-line_tau_ns = 6.628
-droop_mv = -2.9639
+filter_pf = 4.6748
+line_tau_ns = 7.233
+droop_mv = -2.9499
 window_ps = 112.0
 drift_c = [-40.0, 27.0, 105.0]
 drift_ps = [806.4, 804.6, 817.8]
-band0_vctl_v = [0.6156, 0.7011, 0.8122, 1.0260]
-band0_delay_ps = [900.279, 870.112, 781.934, 604.905]
+band0_vctl_v = [0.6156, 0.6583, 0.7011, 0.8122, 1.0260]
+band0_delay_ps = [919.604, 905.330, 880.048, 776.498, 559.079]
 band0_period_ps = 1607.717
-band0_period_slope = 0.171929
-band1_vctl_v = [0.6156, 0.7011, 0.8122, 1.0260]
-band1_delay_ps = [1045.012, 1019.094, 929.010, 735.613]
+band0_period_slope = 0.096171
+band1_vctl_v = [0.6156, 0.6583, 0.7011, 0.8122, 1.0260]
+band1_delay_ps = [1114.179, 1101.146, 1077.768, 966.358, 715.272]
 band1_period_ps = 1607.717
-band1_period_slope = 0.253533
-band2_vctl_v = [0.6156, 0.7011, 0.8122, 1.0260]
-band2_delay_ps = [1756.175, 1705.421, 1536.865, 1139.135]
+band1_period_slope = 0.180195
+band2_vctl_v = [0.6156, 0.6583, 0.7011, 0.8122, 1.0260]
+band2_delay_ps = [1792.967, 1769.788, 1727.736, 1530.616, 1047.371]
 band2_period_ps = 3125.000
-band2_period_slope = 0.171838
-band3_vctl_v = [0.6156, 0.7011, 0.8122, 1.0260]
-band3_delay_ps = [2401.298, 2339.614, 2125.019, 1554.464]
+band2_period_slope = 0.100544
+band3_vctl_v = [0.6156, 0.6583, 0.7011, 0.8122, 1.0260]
+band3_delay_ps = [2469.236, 2441.067, 2388.874, 2134.560, 1430.231]
 band3_period_ps = 4166.667
-band3_period_slope = 0.181366
+band3_period_slope = 0.106470
 
 [ff]
 source = [
-  "model: run model-rec4-ff, KAYTAP_MODEL_RECORD=1 signoff sim signoff/kaytap.toml model --corner ff --at temp=-40 -j 1 (schematic, 1.89 V, -40 C)",
+  "model: run model-rec5-ff, signoff sim CONFIG model_rec --corner ff --at temp=-40 -j 1 (schematic, 1.89 V, -40 C)",
   "bands fitted through: run rs1-line-ff, signoff sim signoff/kaytap.toml line --corner ff -j 1 (schematic, present line)",
   "window: run model-sampler-ff, signoff sim signoff/kaytap.toml sampler --corner ff -j 1 (schematic)",
   "drift: line_temp at -40, 27 and 105 C (schematic, tt)",
 ]
 checks = [
-  "band 0 read at 622 MHz: period slope 0.174, scale 0.985",
-  "band 1 read at 622 MHz: period slope 0.256, scale 1.002",
-  "band 2 read at 320 MHz: period slope 0.183, scale 0.979",
-  "band 3 read at 240 MHz: period slope 0.164, scale 0.998",
-  "band 1 at the line bench's 622 MHz point 0.856 V: 810.4 ps against 803.9 ps, K_DL -0.83 ns/V against -1.20 ns/V",
-  "bandwidth at 622 MHz 4.79 MHz, model run 5.95 MHz",
+  "band 0 read at 622 MHz: period slope 0.101, scale 0.947",
+  "band 1 read at 622 MHz: period slope 0.200, scale 1.030",
+  "band 2 read at 320 MHz: period slope 0.121, scale 0.966",
+  "band 3 read at 240 MHz: period slope 0.097, scale 0.982",
+  "band 1 at the line bench's 622 MHz point 0.856 V: 809.3 ps against 803.9 ps, K_DL -1.04 ns/V against -1.20 ns/V",
+  "bandwidth at 622 MHz 5.96 MHz, model run 6.10 MHz",
 ]
 temperature_c = -40.0
 vdd = 1.89
@@ -124,29 +124,29 @@ trip_low_v = 0.6906
 trip_high_v = 1.1019
 search_low_v = 0.7314
 search_high_v = 1.0607
-pump_up_ua = [103.66, 155.75, 206.83, 258.69]
-pump_dn_ua = [103.66, 155.77, 206.95, 258.99]
-pump_gain_ua = 214.32
+pump_up_ua = [103.66, 155.76, 206.84, 258.70]
+pump_dn_ua = [103.64, 155.74, 206.91, 258.95]
+pump_gain_ua = 212.41
 reset_ps = 85.18
-filter_pf = 3.6755
-line_tau_ns = 4.456
-droop_mv = 0.1484
+filter_pf = 3.6751
+line_tau_ns = 5.032
+droop_mv = 0.1466
 window_ps = 65.5
 drift_c = [-40.0, 27.0, 105.0]
 drift_ps = [806.4, 804.6, 817.8]
-band0_vctl_v = [0.6804, 1.1340]
-band0_delay_ps = [768.891, 492.520]
+band0_vctl_v = [0.6804, 0.7276, 0.7749, 0.8977, 1.1340]
+band0_delay_ps = [739.245, 733.972, 717.631, 598.562, 423.742]
 band0_period_ps = 1607.717
-band0_period_slope = 0.173598
-band1_vctl_v = [0.6804, 0.7749, 0.8977, 1.1340]
-band1_delay_ps = [893.925, 877.679, 775.745, 604.901]
+band0_period_slope = 0.101208
+band1_vctl_v = [0.6804, 0.7276, 0.7749, 0.8977, 1.1340]
+band1_delay_ps = [910.620, 905.985, 893.747, 765.931, 560.505]
 band1_period_ps = 1607.717
-band1_period_slope = 0.255672
-band2_vctl_v = [0.6804, 0.7749, 0.8977, 1.1340]
-band2_delay_ps = [1449.268, 1423.911, 1223.258, 930.685]
+band1_period_slope = 0.199770
+band2_vctl_v = [0.6804, 0.7277, 0.7749, 0.8977, 1.1340]
+band2_delay_ps = [1422.726, 1413.494, 1384.908, 1154.129, 807.742]
 band2_period_ps = 3125.000
-band2_period_slope = 0.183420
-band3_vctl_v = [0.6804, 0.7749, 0.8977, 1.1340]
-band3_delay_ps = [1923.438, 1889.844, 1628.367, 1236.166]
+band2_period_slope = 0.121376
+band3_vctl_v = [0.6804, 0.7277, 0.7749, 0.8977, 1.1340]
+band3_delay_ps = [1885.676, 1873.528, 1836.211, 1535.859, 1067.766]
 band3_period_ps = 4166.667
-band3_period_slope = 0.164118
+band3_period_slope = 0.097119

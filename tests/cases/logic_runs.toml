@@ -1,11 +1,12 @@
 # Recorded figures that kaytap.logicsets writes the logic bench's parameter sets from, one table a run,
-# each figure as its run printed it (schematic). The model runs predate the line's re-size for band 0's
-# top current and the pump's short standard pfet pairs; their band readings are fitted through the
-# present line bench's figures by the generator.
+# each figure as its run printed it (schematic). Every run is on the present line; the generator fits
+# the model runs' band readings through the line bench's window ends.
 #
-# model: trips, pump, filter, bias lag, held droop and band readings of bench model at the corner's own
-#   temperature with every band read at the fixed levels (0.60, 0.475, 0.41, 0.36 vdd; band 0 at tt
-#   and ff at 0.60 and 0.36 vdd only), Sampled loop model, Results
+# model: trips, pump, filter, bias lag, held droop and band readings of a record run of bench model at
+#   the corner's own temperature, every band read at the fixed levels 0.60, 0.475, 0.41, 0.385 and
+#   0.36 vdd in a run of its own (model_curves.txt of the run), Sampled loop model, Record runs.
+#   CONFIG is a scratch configuration that includes signoff/kaytap.toml and adds bench model_rec,
+#   bench model's entry with the command python3 -m kaytap.modelbench --bands 0,1,2,3
 # line: bench line on the present line, window ends each read at a period of twice the delay, and
 #   the 622 MHz point, Delay line, Results
 # sampler: t_w of bench sampler, Lock sampler
@@ -19,8 +20,8 @@ temperature_c = [-40.0, 27.0, 105.0]
 delay_ps = [806.4, 804.6, 817.8]
 
 [tt.model]
-run = "model-rec3-tt"
-command = "KAYTAP_MODEL_RECORD=1 signoff sim signoff/kaytap.toml model --corner tt --at temp=27 -j 1"
+run = "model-rec5-tt"
+command = "signoff sim CONFIG model_rec --corner tt --at temp=27 -j 1"
 corner = "tt"
 vdd = 1.8
 temperature_c = 27.0
@@ -28,23 +29,23 @@ trip_low_v = 0.6562
 trip_high_v = 1.0488
 search_low_v = 0.6950
 search_high_v = 1.0097
-pump_up_ua = [104.02, 156.10, 207.32, 259.09]
-pump_dn_ua = [104.03, 156.19, 207.66, 259.77]
-pump_gain_ua = 217.62
+pump_up_ua = [104.03, 156.10, 207.33, 259.11]
+pump_dn_ua = [104.04, 156.20, 207.69, 259.85]
+pump_gain_ua = 216.10
 reset_ps = 112.04
-filter_pf = 4.1592
-line_tau_ns = 5.079
-droop_mv = 0.0880
-bandwidth_mhz = 4.68
+filter_pf = 4.1590
+line_tau_ns = 5.589
+droop_mv = 0.0872
+bandwidth_mhz = 5.08
 band_frequency_mhz = [622, 622, 320, 240]
-band0_vctl_v = [0.6480, 1.0800]
-band0_delay_ps = [768.34, 518.56]
-band1_vctl_v = [0.6480, 0.7380, 0.8550, 1.0800]
-band1_delay_ps = [910.35, 893.60, 807.93, 639.63]
-band2_vctl_v = [0.6480, 0.7380, 0.8550, 1.0800]
-band2_delay_ps = [1585.14, 1546.84, 1362.12, 997.41]
-band3_vctl_v = [0.6480, 0.7380, 0.8550, 1.0800]
-band3_delay_ps = [2169.52, 2119.94, 1875.34, 1360.67]
+band0_vctl_v = [0.6480, 0.6930, 0.7380, 0.8550, 1.0800]
+band0_delay_ps = [773.80, 765.29, 746.27, 644.56, 460.02]
+band1_vctl_v = [0.6480, 0.6930, 0.7380, 0.8550, 1.0800]
+band1_delay_ps = [908.01, 901.16, 884.64, 783.62, 579.71]
+band2_vctl_v = [0.6480, 0.6930, 0.7380, 0.8550, 1.0800]
+band2_delay_ps = [1578.50, 1562.87, 1526.54, 1315.19, 871.09]
+band3_vctl_v = [0.6480, 0.6930, 0.7380, 0.8550, 1.0800]
+band3_delay_ps = [2161.75, 2141.40, 2094.36, 1811.71, 1181.41]
 
 [tt.line]
 run = "rs1-line-tt"
@@ -63,8 +64,8 @@ command = "signoff sim signoff/kaytap.toml sampler --corner tt -j 1"
 t_w_ps = 84.0
 
 [ss.model]
-run = "model-rec3-ss"
-command = "KAYTAP_MODEL_RECORD=1 signoff sim signoff/kaytap.toml model --corner ss --at temp=105 -j 1"
+run = "model-rec5-ss"
+command = "signoff sim CONFIG model_rec --corner ss --at temp=105 -j 1"
 corner = "ss"
 vdd = 1.71
 temperature_c = 105.0
@@ -72,23 +73,23 @@ trip_low_v = 0.6201
 trip_high_v = 0.9952
 search_low_v = 0.6570
 search_high_v = 0.9582
-pump_up_ua = [103.58, 155.17, 205.96, 257.12]
-pump_dn_ua = [103.74, 155.82, 207.63, 259.92]
-pump_gain_ua = 216.43
+pump_up_ua = [103.58, 155.16, 205.93, 257.09]
+pump_dn_ua = [103.76, 155.90, 207.82, 260.31]
+pump_gain_ua = 215.87
 reset_ps = 142.11
-filter_pf = 4.6532
-line_tau_ns = 6.628
-droop_mv = -2.9639
-bandwidth_mhz = 3.68
+filter_pf = 4.6748
+line_tau_ns = 7.233
+droop_mv = -2.9499
+bandwidth_mhz = 3.92
 band_frequency_mhz = [622, 622, 320, 240]
-band0_vctl_v = [0.6156, 0.7011, 0.8122, 1.0260]
-band0_delay_ps = [883.35, 853.75, 767.23, 593.53]
-band1_vctl_v = [0.6156, 0.7011, 0.8122, 1.0260]
-band1_delay_ps = [1051.57, 1025.49, 934.84, 740.23]
-band2_vctl_v = [0.6156, 0.7011, 0.8122, 1.0260]
-band2_delay_ps = [1728.71, 1678.75, 1512.83, 1121.32]
-band3_vctl_v = [0.6156, 0.7011, 0.8122, 1.0260]
-band3_delay_ps = [2366.89, 2306.09, 2094.57, 1532.19]
+band0_vctl_v = [0.6156, 0.6583, 0.7011, 0.8122, 1.0260]
+band0_delay_ps = [881.33, 867.65, 843.42, 744.18, 535.81]
+band1_vctl_v = [0.6156, 0.6583, 0.7011, 0.8122, 1.0260]
+band1_delay_ps = [1048.97, 1036.70, 1014.69, 909.80, 673.41]
+band2_vctl_v = [0.6156, 0.6583, 0.7011, 0.8122, 1.0260]
+band2_delay_ps = [1719.56, 1697.33, 1657.00, 1467.95, 1004.49]
+band3_vctl_v = [0.6156, 0.6583, 0.7011, 0.8122, 1.0260]
+band3_delay_ps = [2357.93, 2331.03, 2281.19, 2038.34, 1365.76]
 
 [ss.line]
 run = "rs1-line-ss"
@@ -107,8 +108,8 @@ command = "signoff sim signoff/kaytap.toml sampler --corner ss -j 1"
 t_w_ps = 112.0
 
 [ff.model]
-run = "model-rec4-ff"
-command = "KAYTAP_MODEL_RECORD=1 signoff sim signoff/kaytap.toml model --corner ff --at temp=-40 -j 1"
+run = "model-rec5-ff"
+command = "signoff sim CONFIG model_rec --corner ff --at temp=-40 -j 1"
 corner = "ff"
 vdd = 1.89
 temperature_c = -40.0
@@ -116,23 +117,23 @@ trip_low_v = 0.6906
 trip_high_v = 1.1019
 search_low_v = 0.7314
 search_high_v = 1.0607
-pump_up_ua = [103.66, 155.75, 206.83, 258.69]
-pump_dn_ua = [103.66, 155.77, 206.95, 258.99]
-pump_gain_ua = 214.32
+pump_up_ua = [103.66, 155.76, 206.84, 258.70]
+pump_dn_ua = [103.64, 155.74, 206.91, 258.95]
+pump_gain_ua = 212.41
 reset_ps = 85.18
-filter_pf = 3.6755
-line_tau_ns = 4.456
-droop_mv = 0.1484
-bandwidth_mhz = 5.95
+filter_pf = 3.6751
+line_tau_ns = 5.032
+droop_mv = 0.1466
+bandwidth_mhz = 6.10
 band_frequency_mhz = [622, 622, 320, 240]
-band0_vctl_v = [0.6804, 1.1340]
-band0_delay_ps = [780.49, 499.95]
-band1_vctl_v = [0.6804, 0.7749, 0.8977, 1.1340]
-band1_delay_ps = [892.49, 876.27, 774.50, 603.93]
-band2_vctl_v = [0.6804, 0.7749, 0.8977, 1.1340]
-band2_delay_ps = [1480.31, 1454.41, 1249.46, 950.62]
-band3_vctl_v = [0.6804, 0.7749, 0.8977, 1.1340]
-band3_delay_ps = [1927.80, 1894.13, 1632.06, 1238.97]
+band0_vctl_v = [0.6804, 0.7276, 0.7749, 0.8977, 1.1340]
+band0_delay_ps = [780.85, 775.28, 758.02, 632.25, 447.59]
+band1_vctl_v = [0.6804, 0.7276, 0.7749, 0.8977, 1.1340]
+band1_delay_ps = [884.00, 879.50, 867.62, 743.54, 544.12]
+band2_vctl_v = [0.6804, 0.7277, 0.7749, 0.8977, 1.1340]
+band2_delay_ps = [1473.22, 1463.66, 1434.06, 1195.09, 836.41]
+band3_vctl_v = [0.6804, 0.7277, 0.7749, 0.8977, 1.1340]
+band3_delay_ps = [1920.19, 1907.82, 1869.82, 1563.97, 1087.31]
 
 [ff.line]
 run = "rs1-line-ff"

@@ -159,14 +159,22 @@ The sets are in `tests/cases/logic_parameters.toml`. `python3 -m kaytap.logicset
 
 | Figure | tt | ss | ff | From |
 |---|---|---|---|---|
-| trips, pump currents and gain, reset time, filter, bias lag, held droop, band readings | model-rec3-tt, 27 C | model-rec3-ss, 105 C | model-rec4-ff, -40 C | bench model with every band read at 0.60, 0.475, 0.41 and 0.36 vdd (Sampled loop model) |
+| trips, pump currents and gain, reset time, filter, bias lag, held droop, band readings | model-rec5-tt, 27 C | model-rec5-ss, 105 C | model-rec5-ff, -40 C | record run of bench model on the present line, every band read at 0.60, 0.475, 0.41, 0.385 and 0.36 vdd (Sampled loop model, Record runs) |
 | band window ends, 622 MHz point | rs1-line-tt | rs1-line-ss | rs1-line-ff | bench line (Delay line, Results) |
 | window t_w | model-sampler-tt, 84.0 ps | model-sampler-ss, 112.0 ps | model-sampler-ff, 65.5 ps | bench sampler |
 | drift at a fixed vctl | 806.4, 804.6 and 817.8 ps at -40, 27 and 105 C | same | same | bench line_temp at tt (Delay line, Temperature) |
 
-The model runs read bands 0 and 1 at 622 MHz and bands 2 and 3 at 320 and 240 MHz. The line's delay follows the reference period through its stages' input coupling, so a curve read at one period is wrong at the others, and the first sets made from these runs failed 15 of 66 cases that way. The model's bands therefore carry their read period and a period slope s, and a band gives a D(v) + s (T - T_read) at a period T. For each band the generator solves a and s so that the band meets the line bench's two window ends (the trips plus and minus 20 mV), each of which the line bench reads at a period of twice its delay. The slope comes out at 0.16 to 0.18 ps per ps in bands 0, 2 and 3 and about 0.26 in band 1, and the scale at 0.98 to 1.04. The dcc's step and time constant stay at the model's typical figures, as the corner fit is not in the model bench.
+The model runs read bands 0 and 1 at 622 MHz and bands 2 and 3 at 320 and 240 MHz. The line's delay follows the reference period through its stages' input coupling, so a curve read at one period is wrong at the others, and the first sets made from earlier runs failed 15 of 66 cases that way. The model's bands therefore carry their read period and a period slope s, and a band gives a D(v) + s (T - T_read) at a period T. For each band the generator solves a and s so that the band meets the line bench's two window ends (the trips plus and minus 20 mV), each of which the line bench reads at a period of twice its delay. The slope comes out at 0.08 to 0.12 ps per ps in bands 0, 2 and 3 and 0.18 to 0.20 in band 1, and the scale at 0.95 to 1.07. The dcc's step and time constant stay at the model's typical figures, as the corner fit is not in the model bench.
 
-The model runs predate the line's re-size for band 0's top current and the pump's short standard pfet pairs, so the sets keep their shape from an older line. At the line bench's 622 MHz point the fitted lock band reads 839.6 ps at tt, 817.0 ps at ss and 810.4 ps at ff against 803.9 ps, with K_DL of -0.75, -0.79 and -0.83 ns/V against the line bench's -1.03, -0.93 and -1.20, and the sets give bandwidths of 3.99, 3.65 and 4.79 MHz. The generator writes these checks into each set. A record run of bench model on the present line would remove the difference.
+The generator writes its checks into each set:
+
+| Check | tt | ss | ff |
+|---|---|---|---|
+| lock band at the line bench's 622 MHz point (803.9 ps) | band 1, 847.5 ps | band 0, 817.7 ps | band 1, 809.3 ps |
+| K_DL there, against the line bench (ns/V) | -0.92, -1.03 | -0.93, -0.93 | -1.04, -1.20 |
+| bandwidth at 622 MHz, against the model run (MHz) | 4.98, 5.08 | 4.26, 3.92 | 5.96, 6.10 |
+
+The runs' own readings at 622 MHz lie 8 to 20 ps below the line bench's point at its vctl, so most of the 43.6 ps at tt comes from the single slope. Band 1's delay follows the period by 0.26 to 0.30 ps per ps at its slow end and by 0.07 to 0.10 at its fast end (its readings at 622 and 450 MHz, Sampled loop model, Record runs), so one slope through both window ends has to scale the whole band, by 1.069 at tt. A slope for each level from the two readings, with one fitted shift, met the 622 MHz point within 4.1 ps at tt, but at ff it had to reach the fast end at 1 GHz, put band 1's middle 90 ps fast and failed two cases (every_band for band 1 and step_within_band), so the sets keep one slope a band.
 
 #### Cases
 
@@ -191,32 +199,32 @@ The specification's reference range is 450 to 800 MHz, but the line reaches furt
 
 #### Results
 
-Run `signoff sim signoff/kaytap.toml logic --out /tmp/logic-run` on the committed RTL, cases and sets (model, no corner):
+Run rec-logic, `signoff sim signoff/kaytap.toml logic --out /tmp/rec-logic` on the committed RTL, cases and sets (model, no corner):
 
 | Figure | Value |
 |---|---|
 | failures | 0 |
 | misses | 3, temperature_ramp hot to cold at tt, ss and ff |
 | cases | 69 (23 on each set) |
-| cpu_s | 76.9 s, about a third on each set, most of it in the 77750 cycles of standby |
+| cpu_s | 82.6 s, about a third on each set, most of it in the 77750 cycles of standby |
 
 | Case | tt | ss | ff |
 |---|---|---|---|
 | lock, 450 / 622 / 800 MHz | band 2 / 1 / 0 | band 1 / 0 / 0 | band 2 / 1 / 0 |
 | edge_of_range, 400 / 900 MHz | band 2 / band 0 | band 1 / fail code 1 | band 2 / band 0 |
-| every_band, bands 0 to 3 | 820.7, 578.3, 399.4 and 283.2 MHz | 644.4, 469.4, 326.0 and 231.2 MHz | 911.0, 667.7, 485.2 and 354.4 MHz |
-| static_offset, +10 / -10 ps | 10.05 / -9.95 ps | 10.49 / -9.51 ps | 10.01 / -9.99 ps |
-| temperature_ramp, hot to cold | miss: outer low trip near 77 C | miss: near 69 C | miss: near 76 C |
-| temperature_ramp, cold to hot | held, lowest vctl 0.682 V against 0.656 V | held, 0.648 against 0.620 V | held, 0.718 against 0.691 V |
+| every_band, bands 0 to 3 | 802.2, 579.9, 398.7 and 282.7 MHz | 645.0, 469.5, 326.2 and 231.3 MHz | 912.0, 672.8, 486.9 and 355.0 MHz |
+| static_offset, +10 / -10 ps | 10.06 / -9.94 ps | 10.56 / -9.44 ps | 9.99 / -10.01 ps |
+| temperature_ramp, hot to cold | miss: outer low trip near 75 C | miss: near 66 C | miss: near 82 C |
+| temperature_ramp, cold to hot | held, lowest vctl 0.689 V against 0.656 V | held, 0.650 against 0.620 V | held, 0.720 against 0.691 V |
 | disturbance | to 450 MHz, relocked in band 2 | to 450 MHz, relocked in band 1 | to 450 MHz, relocked in band 2 |
-| step_within_band | 857.3 MHz held in band 1 at 1.029 V | 888.3 MHz held in band 0 at 0.976 V | 1053.3 MHz held in band 1 at 1.081 V |
+| step_within_band | 857.2 MHz held in band 1 at 1.029 V | 888.3 MHz held in band 0 at 0.976 V | 1052.9 MHz held in band 1 at 1.081 V |
 
 out_of_range (fail code 2 at 150 MHz, code 1 at 1600 MHz), standby_relock, standby_pin_during_search, reset_during_search, register_port and between_bands pass on every set.
 
-The first sets generated from these runs, which read each band's curve at its read period at every reference, failed 15 of 66 cases (rerun of the reverted sets on the present RTL). Nine came from the curves alone: at tt and ss the search found no band for 450 MHz (lock, reset_during_search, register_port and disturbance), and at ss band 0 did not reach 800 MHz. With the period slope all nine pass. Three more were the cold-to-hot ramps, from the model's fixed drift points of an earlier line that was 2.7% slower cold. With the fitted sets and those drift points the cold-to-hot ramps fail again at all three corners (run logic-drift, the temperature_ramp cases alone), and with the present line's drift they hold. The hot-to-cold ramps are a margin of the line, not of the logic. Band 1 gains only 0.19 ns/V at its slow end at tt (0.30 at ss, 0.17 at ff), because the replica's steering pair has nearly stopped steering below about 0.74 V, so a lock 5 mV above the search's low trip holds 8 to 13 ps of drift before the outer trip, and the line is 1.4% faster at -40 C than at 105 C. The RTL does what it should there, leaving lock at the trip and searching again. The fix lies in the line's bias or the monitor's trips (failure note on the logic bench's ramp at band 1's slow end).
+The first sets generated from the earlier runs (before the line's re-size), which read each band's curve at its read period at every reference, failed 15 of 66 cases (rerun of the reverted sets on the present RTL). Nine came from the curves alone: at tt and ss the search found no band for 450 MHz (lock, reset_during_search, register_port and disturbance), and at ss band 0 did not reach 800 MHz. With the period slope all nine pass. Three more were the cold-to-hot ramps, from the model's fixed drift points of an earlier line that was 2.7% slower cold. With the fitted sets and those drift points the cold-to-hot ramps fail again at all three corners (run logic-drift, the temperature_ramp cases alone), and with the present line's drift they hold. The hot-to-cold ramps are a margin of the line and the monitor, not of the logic, and the record runs on the present line do not change that. Band 1 gains only 0.15 ns/V between 0.36 and 0.385 vdd at tt (0.29 at ss, 0.10 at ff, all read at 622 MHz), because the replica's steering pair has nearly stopped steering there. A lock 5 mV above the search's low trip therefore holds 8.7, 13.7 and 5.9 ps of drift before the outer trip, and the line is 1.4% faster at -40 C than at 105 C (15.2, 17.6 and 13.8 ps at the ramp's periods). At 450 MHz the slow end is about 1.5 times steeper, and sets with that shape moved the trip to near 58, 18 and 75 C, so the ramp misses either way. The RTL does what it should there, leaving lock at the trip and searching again. With the search's low trip 50 mV higher on every set (model only) all 69 cases passed. The failure note on the logic bench's ramp at band 1's slow end gives the figures and the fix in the monitor or the line's bias.
 
 With the fitted sets the disturbance case also failed at tt. It chose its step by the search trips, and at tt band 1 still holds 900 MHz between the outer trips (554 ps at 1.049 V), so lock rightly held. The case now chooses its step by the outer trips, and step_within_band checks that such a step keeps the lock.
 
 ### Planted fault
 
-`tests/faults/logic_skip_last_band.patch` makes the search treat band 2 as the last band. No reference from 450 to 800 MHz needs band 3 at any corner, so the lock cases do not see it. The every_band case for band 3, which only band 3 holds, ends in fail instead of lock on each set, and the logic bench reports it (run on a patched copy of the tree, `patch -p1` of the patch: 3 failures in 69 cases, every_band for band 3 at tt, ss and ff, beside the 3 listed misses).
+`tests/faults/logic_skip_last_band.patch` makes the search treat band 2 as the last band. No reference from 450 to 800 MHz needs band 3 at any corner, so the lock cases do not see it. The every_band case for band 3, which only band 3 holds, ends in fail instead of lock on each set, and the logic bench reports it (`signoff sim signoff/kaytap.toml logic` on a patched copy of the tree with the sets of the record runs model-rec5-*, `patch -p1` of the patch: 3 failures in 69 cases, every_band for band 3 at tt, ss and ff, beside the 3 listed misses).

@@ -36,7 +36,7 @@ A slow line (e > 0) gets up pulses, a higher vctl and a shorter delay, because K
 
 | Parameter | Source |
 |---|---|
-| bands (D against vctl) | bench `model`, line levels at 622 MHz in band 0 and the lock band at the corner (bands 2 and 3 only with `--bands 0,1,2,3`) |
+| bands (D against vctl) | bench `model`, line levels at 622 MHz in band 0 and the lock band at the corner (every band at fixed levels only in a record run) |
 | pump_up_a, pump_dn_a (per code) | bench `model`, pump deck with vctl held at the lock point |
 | pump_gain_a (g times I_cp), reset_s | bench `model`, PFD and pump at the nominal code with fb_c 20 ps after and 20 ps before ref_c, each PFD input driven as the converters drive it, charge over two cycles; the reset time from the same run |
 | line_tau_s (tau_b) | bench `model`, vbn's settling after the vctl steps of 20 to 150 mV within the lock band in the line run, averaged over each period, one exponential fitted from 80% to 5% of the step, the median of the steps |
@@ -61,7 +61,7 @@ A slow line (e > 0) gets up pulses, a higher vctl and a shorter delay, because K
     | pair | lock band | 40 mV either side of the lock point that the first level gives, the faster one first | 12 to 18 cycles |
     | slow side | lock band | where the loop's start lies, only if the pair does not reach 65 ps slow, along the slope of the curve's slowest segment | 12 to 18 cycles, up to three levels |
 
-    Each level is held for the cycles in the table and then read over five more. A pair or slow-side level that has not settled (its last two read cycles more than 1 ps from its first two, and more than half their spread) is held two cycles longer at a time, up to 18 cycles after a small step and 22 after a large one, where the usual 5 ps test of the line readings below decides. The two band 0 levels and the first lock-band level are read once after their cycles. Their mean delay places the next level even where it has not settled, and only a settled reading of band 0 enters its curve. The first lock-band level places the pair and is left out of the curve. Both pair levels are then reached from the fast side. After a step of 80 mV the line still creeps by about 0.4 ps a cycle after 12 cycles (tt, 105 C), so a pair reached from opposite sides, or by very unequal steps, reads a slope biased by several percent. A sound pair reading is reused where it lies within 12 mV of a pair level, and a pair that turns out more than 100 mV wide around the lock point is read once more around it. The lock point is predicted from band 0's two readings, with band 1 taken as 1.2 times band 0's delay at one vctl (1.17 to 1.25 in the earlier runs at ss and ff). The first lock-band level then gives the pair's centre along 1.35 times band 0's slope from end to end, as the lock band's slope near lock was 1.2 to 1.5 times that at tt, ss and ff. Where the pair still misses the lock point, it is placed again from every reading of the band, settled or not. The band flattens towards its slow end, so a slow-side level placed along the slope at lock can fall short of 65 ps (at ss one read 61.2 ps, with the loop starting 61.4 ps off lock, and the model had no start for its comparison). The slow-side level is therefore placed along the curve's slowest segment, and another one beyond it where the band still falls short, or the same one again where it has not settled, up to three in all. Band 1 is not read at all where band 0 holds the lock point, and the slow bands run only with `--bands 0,1,2,3`, each in a run of its own at 320 and 240 MHz through 0.60, 0.475, 0.41 and 0.36 vdd, for recording parameter sets.
+    Each level is held for the cycles in the table and then read over five more. A pair or slow-side level that has not settled (its last two read cycles more than 1 ps from its first two, and more than half their spread) is held two cycles longer at a time, up to 18 cycles after a small step and 22 after a large one, where the usual 5 ps test of the line readings below decides. The two band 0 levels and the first lock-band level are read once after their cycles. Their mean delay places the next level even where it has not settled, and only a settled reading of band 0 enters its curve. The first lock-band level places the pair and is left out of the curve. Both pair levels are then reached from the fast side. After a step of 80 mV the line still creeps by about 0.4 ps a cycle after 12 cycles (tt, 105 C), so a pair reached from opposite sides, or by very unequal steps, reads a slope biased by several percent. A sound pair reading is reused where it lies within 12 mV of a pair level, and a pair that turns out more than 100 mV wide around the lock point is read once more around it. The lock point is predicted from band 0's two readings, with band 1 taken as 1.2 times band 0's delay at one vctl (1.17 to 1.25 in the earlier runs at ss and ff). The first lock-band level then gives the pair's centre along 1.35 times band 0's slope from end to end, as the lock band's slope near lock was 1.2 to 1.5 times that at tt, ss and ff. Where the pair still misses the lock point, it is placed again from every reading of the band, settled or not. The band flattens towards its slow end, so a slow-side level placed along the slope at lock can fall short of 65 ps (at ss one read 61.2 ps, with the loop starting 61.4 ps off lock, and the model had no start for its comparison). The slow-side level is therefore placed along the curve's slowest segment, and another one beyond it where the band still falls short, or the same one again where it has not settled, up to three in all. Band 1 is not read at all where band 0 holds the lock point. A band outside the fit in `--bands` (as in `--bands 0,1,2,3`) makes the run a record run for the logic's parameter sets: every listed band is then read at 0.60, 0.475, 0.41, 0.385 and 0.36 vdd in a run of its own, bands 0 and 1 at 622 MHz, band 1 again at 450 MHz, and bands 2 and 3 at 320 and 240 MHz (Record runs, below). The fit keeps its own curves of bands 0 and 1.
 2. `benches/model_pump.sp`: four pumps, one a code, each on its own bias core, with vctl held at the lock point (100 ns up, then 100 ns down, the last 40 ns of each averaged); a pump and the real filter for C; and the monitor, instanced from the ports that the netlist gives it (with the search input at 0 and at 1 where it has one). Its steps may grow to 200 ps, because the deck moves slowly.
 3. `benches/model_gain.sp`: two PFDs and pumps at the nominal code on 16 clocks, with fb_c 20 ps late and 20 ps early, each PFD input driven through a converter-like output stage with the lock sampler's inputs as in the pump bench. The charge of two cycles gives the pump gain and the pulses give the reset time. It steps at most 5 ps, which reads the gain within 0.5% of 2 ps steps at tt and ss. The pump deck's 200 ps steps read the gain 6% high at ss and the reset time anywhere from 104 to 119 ps at tt as other cells were added, which is why both moved here.
 4. `benches/hold.sp`: the held filter for 1 ms at the run's temperature. The bench takes the hold bench's deck and replaces its own kit and cell includes with the run's.
@@ -181,6 +181,35 @@ The band curves were read at a fixed reference period per band (the lock band at
 The slow bands did not give complete curves. At their own periods (3.1 and 4.2 ns) the line's delay wandered by 10 to 40 ps from cycle to cycle at tt and by up to 150 ps at ss, and the settling check rejected most of their levels (6 of 20 levels at tt and 105 C, 9 at ss). Band 0's first level at ss, started from the operating point, was still moving 9 ps after 16 ns. The logic bench's parameter sets therefore fit each band through the line bench's window ends (Logic, Logic bench).
 
 In that form the bench took more than the 8 CPU minutes a corner that it aims at, at every corner: 665 s at ss, 801 s at tt, 892 s at ff and 105 C and 1454 s at ff and -40 C, of which the line runs took 595 to 1405 s, the pump deck 40 to 66 s and the hold deck 3 to 5 s. The long periods of bands 2 and 3 cost most, and they were also the ones that gave the fewest readings. The present form takes 236 to 425 s a corner (Results, CI run of commit cea94ea). Inside the loop bench of the CI run of commit 7095440 the same fit took 500 s at ff (Design review, M8).
+
+## Record runs
+
+The logic bench's parameter sets (Logic, Logic bench) are written from record runs of bench `model` on the present line, one at each corner's own temperature. Each ran as `signoff sim CONFIG model_rec --corner C --at temp=T -j 1`, where CONFIG is a scratch configuration that includes signoff/kaytap.toml and adds bench model_rec, bench model's entry with the command `python3 -m kaytap.modelbench --bands 0,1,2,3` and 120 minutes. The readings are in `model_curves.txt` of each run (schematic).
+
+| Figure | model-rec5-tt, 27 C | model-rec5-ss, 105 C | model-rec5-ff, -40 C |
+|---|---|---|---|
+| bandwidth_mhz (code 01) | 5.08 | 3.92 | 6.10 |
+| lock_band, lock_vctl_v | 1, 0.837 | 0, 0.753 | 1, 0.845 |
+| k_dl_ns_per_v | -0.99 | -0.86 | -1.07 |
+| line_tau_ns | 5.59 | 7.23 | 5.03 |
+| line_levels_rejected (of 31, 32, 32) | 1 | 1 | 1 |
+| cpu_s | 1739 | 1762 | 2424 |
+| of which the fit run, band 0 and band 1 at 622 MHz | 227, 205, 244 | 269, 219, 211 | 498, 348, 316 |
+| band 1 at 450 MHz, band 2 at 320 MHz, band 3 at 240 MHz | 284, 346, 411 | 276, 358, 405 | 416, 414, 405 |
+
+The rejected level is band 0's slow end in the fit run, which is read once without settling. Every fixed level gave a reading. The gain of each band between its two slowest levels and the next pair (ns/V), from those readings:
+
+| Band, frequency | tt, 0.36 to 0.385 / 0.385 to 0.41 vdd | ss | ff |
+|---|---|---|---|
+| 0, 622 MHz | 0.19 / 0.42 | 0.32 / 0.57 | 0.12 / 0.36 |
+| 1, 622 MHz | 0.15 / 0.37 | 0.29 / 0.51 | 0.10 / 0.25 |
+| 1, 450 MHz | 0.25 / 0.58 | 0.41 / 0.72 | 0.14 / 0.46 |
+| 2, 320 MHz | 0.35 / 0.81 | 0.52 / 0.94 | 0.20 / 0.63 |
+| 3, 240 MHz | 0.45 / 1.05 | 0.63 / 1.16 | 0.26 / 0.81 |
+
+Between 0.41 and 0.60 vdd the bands gain 0.8 to 3.2 ns/V, so every band flattens towards its slow end, and more so at the shorter periods. The outer low trip lies near 0.365 vdd and the search's low trip about 39 mV above it, in the flat part.
+
+Band 1's readings at 450 and 622 MHz show that the band's shape, not only its level, follows the period. At tt it reads 1089.5 and 908.0 ps at 0.36 vdd, 904.0 and 783.6 ps at 0.475 vdd and 621.8 and 579.7 ps at 0.60 vdd, so the delay moves by 0.30, 0.20 and 0.07 ps per ps of period (0.26 to 0.08 at ss, 0.30 to 0.10 at ff). The logic's sets give each band one period slope, fitted through the line bench's window ends, and that single slope costs band 1 a scale of 1.069 at tt and a miss of 43.6 ps at the 622 MHz point. The 450 MHz shape matters most for the temperature ramp, which holds band 1 near its slow end at 400 to 500 MHz (Logic, Logic bench).
 
 ## Planted fault
 

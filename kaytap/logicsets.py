@@ -228,7 +228,8 @@ def sets_text(runs_path=RUNS):
               "# Each band is the model run's readings at their read period, scaled and given a period slope",
               "# so that it passes through the line bench's window ends, each at a period of twice its delay.",
               "# The checks compare the set with the line bench's 622 MHz point and the model run's bandwidth.",
-              "# The dcc's step and time constant are the model's typical figures."]
+              "# The dcc's step and time constant are the model's typical figures, and the low search",
+              "# trip is from the monitor runs that the records file names."]
     parts = ["\n".join(header) + "\n"]
     for corner in CORNERS:
         values, checks = corner_values(corner, runs[corner])

@@ -2,11 +2,11 @@
 
 .subckt vctl_monitor vdd vss pb vctl search vctl_high vctl_low
 
-* trips, outer 0.58 vdd and 0.37 vdd, inner about 35 mV closer in
+* trips, outer 0.58 vdd and 0.37 vdd, inner about 35 mV closer in at the top and 90 mV at the bottom
 xrd1 vdd thi vss sky130_fd_pr__res_high_po w=0.35 l=165.5 ; total 360 kohm, 5 uA
 xrd2 thi this vss sky130_fd_pr__res_high_po w=0.35 l=7.66 ; search reserve
-xrd4 this tlos vss sky130_fd_pr__res_high_po w=0.35 l=67.38 ; sets the window width
-xrd5 tlos tlo vss sky130_fd_pr__res_high_po w=0.35 l=7.66 ; search reserve
+xrd4 this tlos vss sky130_fd_pr__res_high_po w=0.35 l=56.44 ; sets the window width
+xrd5 tlos tlo vss sky130_fd_pr__res_high_po w=0.35 l=18.6 ; bands flatten to 0.1-0.3 ns/V near the low trip, so the search keeps 90 mV for the cold drift
 xrd3 tlo vss vss sky130_fd_pr__res_high_po w=0.35 l=145.8 ; sets V_LO
 
 * search selects the inner pair

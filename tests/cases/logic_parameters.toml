@@ -5,7 +5,8 @@
 # Each band is the model run's readings at their read period, scaled and given a period slope
 # so that it passes through the line bench's window ends, each at a period of twice its delay.
 # The checks compare the set with the line bench's 622 MHz point and the model run's bandwidth.
-# The dcc's step and time constant are the model's typical figures.
+# The dcc's step and time constant are the model's typical figures, and the low search
+# trip is from the monitor runs that the records file names.
 
 [tt]
 source = [
@@ -26,7 +27,7 @@ temperature_c = 27.0
 vdd = 1.8
 trip_low_v = 0.6562
 trip_high_v = 1.0488
-search_low_v = 0.6950
+search_low_v = 0.7443
 search_high_v = 1.0097
 pump_up_ua = [104.03, 156.10, 207.33, 259.11]
 pump_dn_ua = [104.04, 156.20, 207.69, 259.85]
@@ -74,7 +75,7 @@ temperature_c = 105.0
 vdd = 1.71
 trip_low_v = 0.6201
 trip_high_v = 0.9952
-search_low_v = 0.6570
+search_low_v = 0.7043
 search_high_v = 0.9582
 pump_up_ua = [103.58, 155.16, 205.93, 257.09]
 pump_dn_ua = [103.76, 155.90, 207.82, 260.31]
@@ -122,7 +123,7 @@ temperature_c = -40.0
 vdd = 1.89
 trip_low_v = 0.6906
 trip_high_v = 1.1019
-search_low_v = 0.7314
+search_low_v = 0.7835
 search_high_v = 1.0607
 pump_up_ua = [103.66, 155.76, 206.84, 258.70]
 pump_dn_ua = [103.64, 155.74, 206.91, 258.95]

@@ -10,6 +10,10 @@
 # line: bench line on the present line, window ends each read at a period of twice the delay, and
 #   the 622 MHz point, Delay line, Results
 # sampler: t_w of bench sampler, Lock sampler
+# search_low_v: the monitor's low search trip was moved 47 to 52 mV up after the record runs, so
+#   it comes from the model bench's monitor deck (model_pump.sp of the record run's corner, on the
+#   present monitor), runs trip-mon-tt, trip-mon-ss and trip-mon-ff; the outer trips and the high
+#   search trip came out within 0.1 mV of the record runs'
 # temperature: bench line_temp at tt, band 1 at vctl 0.8645 V and 1.608 ns, Delay line, Temperature;
 #   the model scales every corner's delays by its drift
 
@@ -27,7 +31,7 @@ vdd = 1.8
 temperature_c = 27.0
 trip_low_v = 0.6562
 trip_high_v = 1.0488
-search_low_v = 0.6950
+search_low_v = 0.7443
 search_high_v = 1.0097
 pump_up_ua = [104.03, 156.10, 207.33, 259.11]
 pump_dn_ua = [104.04, 156.20, 207.69, 259.85]
@@ -71,7 +75,7 @@ vdd = 1.71
 temperature_c = 105.0
 trip_low_v = 0.6201
 trip_high_v = 0.9952
-search_low_v = 0.6570
+search_low_v = 0.7043
 search_high_v = 0.9582
 pump_up_ua = [103.58, 155.16, 205.93, 257.09]
 pump_dn_ua = [103.76, 155.90, 207.82, 260.31]
@@ -115,7 +119,7 @@ vdd = 1.89
 temperature_c = -40.0
 trip_low_v = 0.6906
 trip_high_v = 1.1019
-search_low_v = 0.7314
+search_low_v = 0.7835
 search_high_v = 1.0607
 pump_up_ua = [103.66, 155.76, 206.84, 258.70]
 pump_dn_ua = [103.64, 155.74, 206.91, 258.95]

@@ -46,7 +46,7 @@ Every figure comes from the schematic: transistors with junction areas and estim
 | Sampling clock spacing off T/4 at code 8 (ps) | 0.77 | 3.52 | 0.64 | 12.6 (own row) | loop bench |
 | Active power, four outputs loaded (mW) | 12.02 | | | 14 at tt | loop bench |
 | Interpolator DNL (LSB) | 0.12 | 0.22 | 0.11 | 0.5 | pi bench |
-| Logic cases, failures (listed misses) | 23, 0 (1) | 23, 0 (1) | 23, 0 (1) | 6 or more, 0 | logic bench on the three parameter sets (no corner), run rec-logic |
+| Logic cases, failures (listed misses) | 23, 0 (0) | 23, 0 (0) | 23, 0 (0) | 6 or more, 0 | logic bench on the three parameter sets (no corner), run trip-logic2 |
 | Unknown output bits after reset | 0 | | | 0 | reset bench (no corner) |
 | Tap spacing under mismatch, 30 samples (ps) | see signoff/pending | | | 10 | taps bench, signoff/line.toml |
 

@@ -53,5 +53,5 @@ Each analog block is one subcircuit in `spice/NAME.sp`. The ports below are the 
 | pump1 pump0 | pump current code |
 | hold | pump sources off and vctl held; the dcc holds its trim on its capacitor |
 | preset | pulls vctl to the minimum-delay end |
-| search | high during band search, moves both vctl_monitor trips inward by about 35 mV |
+| search | high during band search, moves the vctl_monitor's high trip inward by about 38 mV and its low trip by about 88 mV |
 | pfd_en | arms the PFD through a flop on the falling edge of ref_c |

@@ -303,7 +303,7 @@ With band 1, vctl fixed at 0.8645 V (the typical 622 MHz point) and a 1.608 ns p
     signoff sim signoff/kaytap.toml line_temp --corner tt --at temp=27 -j 1     (3.1)
     signoff sim signoff/kaytap.toml line_temp --corner tt --at temp=105 -j 1    (2.8)
 
-The rising and falling delays now agree within 0.1 ps, where the 32 ps step left up to 2.4 ps between them. The line is slowest hot, and over -40 to 105 C it moves by about 13 ps, about 14 mV of vctl at the typical K_DL. At tt the 622 MHz point sits 190 mV above the window's low edge and 160 mV below its high edge, so the drift is small against the band's reserve. The monitor's search trips keep 35 mV in reserve at either end when a band is chosen.
+The rising and falling delays now agree within 0.1 ps, where the 32 ps step left up to 2.4 ps between them. The line is slowest hot, and over -40 to 105 C it moves by about 13 ps, about 14 mV of vctl at the typical K_DL. At tt the 622 MHz point sits 190 mV above the window's low edge and 160 mV below its high edge, so the drift is small against the band's reserve. The monitor's search trips keep about 38 mV in reserve at the top and 88 mV at the bottom, where the bands flatten, when a band is chosen.
 
 ## Known shortfalls
 

@@ -46,7 +46,7 @@ The levels in the standby row are those while parked; entry and exit step throug
 
 ### Band search
 
-A search starts in band 0 (the fastest) with vctl preset to the minimum-delay end. After PRESET_CYCLES the preset is released and pfd_en raised together; the PFD arms on the next falling edge of ref_c, so the first edge pair it sees is the right one. The loop then has SETTLE_CYCLES (400 reference cycles) to slew across the band, which is enough for the slowest loop (a = 0.02). Throughout the search `search` is high, so the monitor uses its inner trips, which sit about 35 mV inside the outer ones. That reserve is meant to hold the line's temperature and supply drift (about 13 ps over -40 to 105 C at tt, about 14 mV at the typical gain), so that a band accepted hot still holds the lock cold. Near band 1's slow end the line has almost no gain, and there the reserve is too small (see the logic bench below).
+A search starts in band 0 (the fastest) with vctl preset to the minimum-delay end. After PRESET_CYCLES the preset is released and pfd_en raised together; the PFD arms on the next falling edge of ref_c, so the first edge pair it sees is the right one. The loop then has SETTLE_CYCLES (400 reference cycles) to slew across the band, which is enough for the slowest loop (a = 0.02). Throughout the search `search` is high, so the monitor uses its inner trips, which sit about 35 mV inside the outer ones at the top and about 90 mV at the bottom. That reserve is meant to hold the line's temperature and supply drift (about 13 ps over -40 to 105 C at tt, about 14 mV at the typical gain), so that a band accepted hot still holds the lock cold. The low side needs more, because every band loses most of its gain near the low trip (0.1 to 0.3 ns/V on band 1), where the replica's steering pair has nearly stopped steering (see the logic bench below).
 
 At the end of the wait the synchronised trips decide:
 
@@ -199,32 +199,32 @@ The specification's reference range is 450 to 800 MHz, but the line reaches furt
 
 #### Results
 
-Run rec-logic, `signoff sim signoff/kaytap.toml logic --out /tmp/rec-logic` on the committed RTL, cases and sets (model, no corner):
+Run trip-logic2, `signoff sim signoff/kaytap.toml logic --out /tmp/trip-logic2` on the committed RTL, cases and sets (model, no corner):
 
 | Figure | Value |
 |---|---|
 | failures | 0 |
-| misses | 3, temperature_ramp hot to cold at tt, ss and ff |
+| misses | 0 |
 | cases | 69 (23 on each set) |
-| cpu_s | 82.6 s, about a third on each set, most of it in the 77750 cycles of standby |
+| cpu_s | 88.1 s, about a third on each set, most of it in the 77750 cycles of standby |
 
 | Case | tt | ss | ff |
 |---|---|---|---|
 | lock, 450 / 622 / 800 MHz | band 2 / 1 / 0 | band 1 / 0 / 0 | band 2 / 1 / 0 |
-| edge_of_range, 400 / 900 MHz | band 2 / band 0 | band 1 / fail code 1 | band 2 / band 0 |
+| edge_of_range, 400 / 900 MHz | band 2 / band 0 | band 2 / fail code 1 | band 2 / band 0 |
 | every_band, bands 0 to 3 | 802.2, 579.9, 398.7 and 282.7 MHz | 645.0, 469.5, 326.2 and 231.3 MHz | 912.0, 672.8, 486.9 and 355.0 MHz |
 | static_offset, +10 / -10 ps | 10.06 / -9.94 ps | 10.56 / -9.44 ps | 9.99 / -10.01 ps |
-| temperature_ramp, hot to cold | miss: outer low trip near 75 C | miss: near 66 C | miss: near 82 C |
+| temperature_ramp, hot to cold | held at 478.5 MHz, lowest vctl 0.719 V against 0.656 V | held at 410.1 MHz, 0.677 against 0.620 V | held at 525.2 MHz, 0.767 against 0.691 V |
 | temperature_ramp, cold to hot | held, lowest vctl 0.689 V against 0.656 V | held, 0.650 against 0.620 V | held, 0.720 against 0.691 V |
 | disturbance | to 450 MHz, relocked in band 2 | to 450 MHz, relocked in band 1 | to 450 MHz, relocked in band 2 |
 | step_within_band | 857.2 MHz held in band 1 at 1.029 V | 888.3 MHz held in band 0 at 0.976 V | 1052.9 MHz held in band 1 at 1.081 V |
 
 out_of_range (fail code 2 at 150 MHz, code 1 at 1600 MHz), standby_relock, standby_pin_during_search, reset_during_search, register_port and between_bands pass on every set.
 
-The first sets generated from the earlier runs (before the line's re-size), which read each band's curve at its read period at every reference, failed 15 of 66 cases (rerun of the reverted sets on the present RTL). Nine came from the curves alone: at tt and ss the search found no band for 450 MHz (lock, reset_during_search, register_port and disturbance), and at ss band 0 did not reach 800 MHz. With the period slope all nine pass. Three more were the cold-to-hot ramps, from the model's fixed drift points of an earlier line that was 2.7% slower cold. With the fitted sets and those drift points the cold-to-hot ramps fail again at all three corners (run logic-drift, the temperature_ramp cases alone), and with the present line's drift they hold. The hot-to-cold ramps are a margin of the line and the monitor, not of the logic, and the record runs on the present line do not change that. Band 1 gains only 0.15 ns/V between 0.36 and 0.385 vdd at tt (0.29 at ss, 0.10 at ff, all read at 622 MHz), because the replica's steering pair has nearly stopped steering there. A lock 5 mV above the search's low trip therefore holds 8.7, 13.7 and 5.9 ps of drift before the outer trip, and the line is 1.4% faster at -40 C than at 105 C (15.2, 17.6 and 13.8 ps at the ramp's periods). At 450 MHz the slow end is about 1.5 times steeper, and sets with that shape moved the trip to near 58, 18 and 75 C, so the ramp misses either way. The RTL does what it should there, leaving lock at the trip and searching again. With the search's low trip 50 mV higher on every set (model only) all 69 cases passed. The failure note on the logic bench's ramp at band 1's slow end gives the figures and the fix in the monitor or the line's bias.
+The first sets generated from the earlier runs (before the line's re-size), which read each band's curve at its read period at every reference, failed 15 of 66 cases (rerun of the reverted sets on the present RTL). Nine came from the curves alone: at tt and ss the search found no band for 450 MHz (lock, reset_during_search, register_port and disturbance), and at ss band 0 did not reach 800 MHz. With the period slope all nine pass. Three more were the cold-to-hot ramps, from the model's fixed drift points of an earlier line that was 2.7% slower cold. With the fitted sets and those drift points the cold-to-hot ramps fail again at all three corners (run logic-drift, the temperature_ramp cases alone), and with the present line's drift they hold. The hot-to-cold ramps were a margin of the line and the monitor, not of the logic. Band 1 gains only 0.15 ns/V between 0.36 and 0.385 vdd at tt (0.29 at ss, 0.10 at ff, all read at 622 MHz), because the replica's steering pair has nearly stopped steering there. With the low search trip 39 mV above the outer one, a lock 5 mV above the search trip held 8.7, 13.7 and 5.9 ps of drift before the outer trip, while the line is 1.4% faster at -40 C than at 105 C (15.2, 17.6 and 13.8 ps at the ramp's periods), so vctl reached the outer trip near 75, 66 and 82 C and the sequencer searched again, as it should. The monitor's low search reserve is now about 90 mV, and the ramps hold (failure note on the logic bench's ramp at band 1's slow end). The band overlap between the inner trips on the sets falls by 4 to 5 points with it, to 10.6% at its least (ss, band 1 against band 2).
 
 With the fitted sets the disturbance case also failed at tt. It chose its step by the search trips, and at tt band 1 still holds 900 MHz between the outer trips (554 ps at 1.049 V), so lock rightly held. The case now chooses its step by the outer trips, and step_within_band checks that such a step keeps the lock.
 
 ### Planted fault
 
-`tests/faults/logic_skip_last_band.patch` makes the search treat band 2 as the last band. No reference from 450 to 800 MHz needs band 3 at any corner, so the lock cases do not see it. The every_band case for band 3, which only band 3 holds, ends in fail instead of lock on each set, and the logic bench reports it (`signoff sim signoff/kaytap.toml logic` on a patched copy of the tree with the sets of the record runs model-rec5-*, `patch -p1` of the patch: 3 failures in 69 cases, every_band for band 3 at tt, ss and ff, beside the 3 listed misses).
+`tests/faults/logic_skip_last_band.patch` makes the search treat band 2 as the last band. No reference from 450 to 800 MHz needs band 3 at any corner, so the lock cases do not see it. The every_band case for band 3, which only band 3 holds, ends in fail instead of lock on each set, and the logic bench reports it (`signoff sim signoff/kaytap.toml logic` on a patched copy of the tree with the sets of the record runs model-rec5-*, `patch -p1` of the patch: 3 failures in 69 cases, every_band for band 3 at tt, ss and ff).

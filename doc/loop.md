@@ -109,7 +109,7 @@ The settle figure is taken against the final mean rather than zero, because at 8
 
 ### Band at 450 and 800 MHz
 
-The search starts in band 0 and moves to a slower band when the loop settles below the inner low trip, and to a faster one above the inner high trip (Logic, Band search). At tt these trips are 0.694 V and 1.008 V (PFD, charge pump and loop filter, vctl monitor, read at 105 C). We chose the band as the search would, from the line's delay in each band at the reference period itself, since the stages' input coupling makes the delay follow the period. `python3 -m kaytap.arming search --frequency F` runs the loop testbench's open-loop start deck (vctl ramped from 0.60 vdd to 0.35 vdd over 30 cycles in every band) and applies the search's rule to the curves. The ramp reads the slow end of a band low, because the line lags the ramp there (failure note on the loop testbench's start point), so the delays at the inner trips were also read at a held vctl. Those design runs (arm-fixed-450-tt and arm-fixed-800-tt, plain ngspice on the start deck's netlist, 60 cycles, mean of the last five) gave:
+The search starts in band 0 and moves to a slower band when the loop settles below the inner low trip, and to a faster one above the inner high trip (Logic, Band search). At tt these trips were 0.694 V and 1.008 V when these runs were made (PFD, charge pump and loop filter, vctl monitor, read at 105 C); the low one is now 0.743 V, which changes none of the bands taken below. We chose the band as the search would, from the line's delay in each band at the reference period itself, since the stages' input coupling makes the delay follow the period. `python3 -m kaytap.arming search --frequency F` runs the loop testbench's open-loop start deck (vctl ramped from 0.60 vdd to 0.35 vdd over 30 cycles in every band) and applies the search's rule to the curves. The ramp reads the slow end of a band low, because the line lags the ramp there (failure note on the loop testbench's start point), so the delays at the inner trips were also read at a held vctl. Those design runs (arm-fixed-450-tt and arm-fixed-800-tt, plain ngspice on the start deck's netlist, 60 cycles, mean of the last five) gave:
 
 | tt | 450 MHz, T/2 = 1111 ps | 800 MHz, T/2 = 625 ps |
 |---|---|---|

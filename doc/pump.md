@@ -128,7 +128,7 @@ The first filter reached 0.868, 0.822 and 0.926 V in the same 10 ns, so the pres
 
 ## vctl monitor
 
-The monitor compares vctl with two taps of a res_high_po divider, an NMOS pair for the high trip (near 1.05 V) and a PMOS pair for the low trip (near 0.66 V). The divider has two more taps, each about 2% of vdd inside the outer pair, and search selects them through transmission gates at each comparator's reference input. During band search (search high) a band is accepted only with about 38 mV of vctl in reserve at both ends, which at |K_DL| of 1 to 1.7 ns/V covers the 22 ps that the line drifts over temperature. In track (search low) the outer trips of 0.58 vdd and 0.37 vdd apply.
+The monitor compares vctl with two taps of a res_high_po divider, an NMOS pair for the high trip (near 1.05 V) and a PMOS pair for the low trip (near 0.66 V). The divider has two more taps, about 2% of vdd inside the outer pair at the top and 5% at the bottom, and search selects them through transmission gates at each comparator's reference input. During band search (search high) a band is accepted only with about 38 mV of vctl in reserve at the top and 88 mV at the bottom, where the bands gain only 0.1 to 0.5 ns/V, so that the reserve covers the 14 to 18 ps that the line drifts over temperature. In track (search low) the outer trips of 0.58 vdd and 0.37 vdd apply.
 
 The hold bench finds all four trips from a 0.7 V/ms ramp on two monitors, one with search low and one with search high.
 
@@ -136,10 +136,10 @@ The hold bench finds all four trips from a 0.7 V/ms ramp on two monitors, one wi
 |---|---|---|---|
 | monitor_high_trip_v (search low) | 1.0467 V | 0.9935 V | 1.1000 V |
 | search_high_trip_v | 1.0080 V | 0.9567 V | 1.0593 V |
-| search_low_trip_v | 0.6943 V | 0.6600 V | 0.7283 V |
+| search_low_trip_v | 0.7434 V | 0.7068 V | 0.7799 V |
 | monitor_low_trip_v (search low) | 0.6553 V | 0.6231 V | 0.6875 V |
 
-The reserve is 38.7 and 38.9 mV at tt, 36.8 and 36.9 mV at ss and 40.7 mV at both ends at ff, since it scales with vdd. These come from the hold bench at 105 C (the runs named under Results), and the trips at the corners' own temperatures were not run.
+The reserve at the top is 38.7 mV at tt, 36.8 mV at ss and 40.7 mV at ff, since it scales with vdd. At the bottom it is 88.1, 83.7 and 92.4 mV, because every band flattens near the low trip and a band accepted hot must still hold its lock cold there (Logic, Band search). The search_low_trip_v figures come from runs trip-hold-tt, -ss and -ff of the hold bench on the present monitor, and the other trips and the droop from the runs named under Results, which the trip-hold runs repeat within 0.1 mV (droop -3.25, -2.95 and -3.59 mV). The trips at the corners' own temperatures are read by the model bench's monitor deck (Sampled loop model).
 
 ## Results
 
@@ -178,7 +178,7 @@ The hold bench (bench `hold`) holds vctl on every device that sits on it in stan
 | leak_na | -0.0146 | -0.0147 | -0.0144 |
 | monitor_high_trip_v | 1.0467 | 0.9935 | 1.1000 |
 | search_high_trip_v | 1.0080 | 0.9567 | 1.0593 |
-| search_low_trip_v | 0.6943 | 0.6600 | 0.7283 |
+| search_low_trip_v | 0.7434 | 0.7068 | 0.7799 |
 | monitor_low_trip_v | 0.6553 | 0.6231 | 0.6875 |
 | CPU | 4 s | 4 s | 4 s |
 

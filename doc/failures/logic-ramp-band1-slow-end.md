@@ -14,4 +14,6 @@ At the lock point the band gains about 1 ns/V. The outer low trip lies near 0.36
 
 The sets take band 1's shape from its readings at 622 MHz, while the ramp runs at 400 to 500 MHz, where the slow end is about 1.5 times steeper. Sets whose band 1 took a period slope for each level from its 622 and 450 MHz readings (not kept, as they put band 1's middle 90 ps fast at ff) moved the trip to near 58 C at tt, 18 C at ss and 75 C at ff. The ramp misses with either shape.
 
-No small change to the RTL keeps this lock, because the logic sees only the trips and cannot tell where the line loses its gain. The fix belongs in the monitor or the line's bias. With the search's low trip raised by 50 mV on each set (model only, the RTL and its trips unchanged) every one of the 69 cases passed, and the hot-to-cold ramps kept vctl 65, 62 and 67 mV above the outer trip at tt, ss and ff. With 35 mV ff still lost lock near 33 C, and with 20 mV tt near 33 C and ff near 60 C. In the monitor that is a low-side search reserve of about 90 mV instead of 39 mV, by moving resistance from the window's middle (xrd4) into the low reserve (xrd5), with the high side left as it is. Because the band is flat there, this costs each band only some 20 to 40 ps of its slow end, which has still to be checked against the overlap row of the line bench. The other way is a steering pair that keeps steering down to the low trip (a wider range, by degeneration or a lower reference). Until one of them is built the three cases stay in the bench's list of known misses.
+No small change to the RTL keeps this lock, because the logic sees only the trips and cannot tell where the line loses its gain. With the search's low trip raised by 50 mV on each set (model only) every one of the 69 cases passed. With 35 mV ff still lost lock near 33 C, and with 20 mV tt near 33 C and ff near 60 C.
+
+The fix is in the monitor. Resistance moved from the middle of its divider (xrd4, 67.38 to 56.44 um) into the low search reserve (xrd5, 7.66 to 18.6 um), so the outer trips and the high search trip stay where they were and the low search trip sits about 90 mV above the outer one instead of 39 mV. The model bench's monitor deck on the present monitor (runs trip-mon-tt, -ss and -ff, schematic) reads the low search trip at 0.744, 0.704 and 0.784 V against 0.695, 0.657 and 0.731 V before, and the other three trips within 0.1 mV of before. On the sets written with those trips every case passes, the three ramps included (run trip-logic2). The hot-to-cold ramp now locks at 478.5, 410.1 and 525.2 MHz and its lowest vctl is 63, 57 and 76 mV above the outer trip at tt, ss and ff. The cost is band overlap between the inner trips, which falls by 4 to 5 points to 18.8, 10.6 and 30.3% at its least (sets, band 1 against band 2 at ss). The line bench's rows read the window inside the outer trips and do not move. The other way, a steering pair that keeps steering down to the low trip, was not tried.

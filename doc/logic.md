@@ -227,4 +227,4 @@ With the fitted sets the disturbance case also failed at tt. It chose its step b
 
 ### Planted fault
 
-`tests/faults/logic_skip_last_band.patch` makes the search treat band 2 as the last band. No reference from 450 to 800 MHz needs band 3 at any corner, so the lock cases do not see it. The every_band case for band 3, which only band 3 holds, ends in fail instead of lock on each set, and the logic bench reports it (`signoff sim signoff/kaytap.toml logic` on a patched copy of the tree with the sets of the record runs model-rec5-*, `patch -p1` of the patch: 3 failures in 69 cases, every_band for band 3 at tt, ss and ff).
+`tests/faults/logic_skip_last_band.patch` makes the search treat band 2 as the last band. No reference from 450 to 800 MHz needs band 3 at any corner, so the lock cases do not see it. The every_band case for band 3, which only band 3 holds, ends in fail instead of lock on each set, and the logic bench reports it (`signoff sim signoff/kaytap.toml logic` on a patched copy of the tree with the present sets, `patch -p1` of the patch: 3 failures in 69 cases, every_band for band 3 at tt, ss and ff, run trip-fault).

@@ -29,3 +29,5 @@ The proportional path is too strong for the loop's lag at this crossing. A large
 Fix tried and not kept: with the zero resistor at 6.8 kohm the dcc testbench read at most 0.77 ps at ff_rc_high, at most 2.29 ps over the six crossings (ss_rc_low) and at most 0.63, 1.17 and 1.33 ps at tt, ss and ff (runs cross-mend-dcc-NAME on a copy of the project with that change). The loop still rang at ff_rc_high, with swings of +11 and -7 ps between cycles 55 and 80, and the window's mean was small partly because it caught a zero crossing of the ring. The pi testbench, which runs the dcc on the line, then lost its figure at ss (run cross-mend-pi-ss): its lock passes read 817.0 ps in band 0 and 791.0 ps in band 1 after 48 periods, both outside their 10 ps window, and no band was taken. So the resistor stays at 9 kohm, and the row is open at ff_rc_high. A fix must damp the ring at ff_rc_high without slowing ss, for example a loop gain that does not rise with the trim's slope, and the pi testbench's lock passes need more settling before they can judge it.
 
 The testbench biases pb from an ideal 10 uA, where in the top level the bias core's current falls with high resistors, so the loop's gain at this crossing is probably lower in the top level than in the testbench.
+
+With the pfet_01v8 followers and the re-sized line (commit 9604bdd, 9 kohm) the dcc testbench reads -1.45, -1.98 and -2.16 ps at ff_rc_high, so the row is met there (run cross-dcc-ff_rc_high). The loop still rings, but less: a 200-cycle copy at 50/50 (run cross-hand-dcc-ffrch-200) swings to -23.8 ps at cycle 39 and +7.7 ps at cycle 55 and settles at -0.81 ps, and -1.2 ps of the window's -1.98 ps is the ring's tail.

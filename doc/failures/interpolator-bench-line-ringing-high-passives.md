@@ -18,3 +18,5 @@ A copy of the same deck with the bench loop held to period 78 and the sweep star
 tt_rc_high (tt, high resistors and capacitors) shows the same on a smaller scale: 0.707 LSB from steps of 1.71, 1.38 and 1.18 LSB over codes 0 to 3, while tap 4's high time still moved from -101 to +18 ps over codes 0 to 7 (runs cross-pi-tt_rc_high and cross-hand-pi-ttrch). Swept from period 80 the same deck read 0.291 LSB (run cross-hand-pi-ttrch-late). These tt_rc_high runs had a 6.8 kohm zero resistor in the dcc, which was tried and not kept.
 
 The testbench's sweep start (period 24) is still too early at these crossings. It needs to start later, or to wait until the taps' duty has settled. Its lock passes have the same weakness: at tt_rc_high and tt_rc_low they left the first band that reaches 804 ps 14 and 12 ps away from it after 48 periods and went on to the next band (Crossings, Interpolator).
+
+On the line after its re-size (commit 9604bdd) the testbench starts the line without a kick and keeps its loop running, and at ff_rc_high its lock passes took no band at all (run cross-pi-ff_rc_high). Longer copies of the passes (run cross-hand-pi-ffrch-lock) show that tap 4 sits on one side for periods 4 to 8 after the start, with a differential mean of up to 0.46 V, and the bench's detector reads that as a line that is too fast and drives vctl to its 0.32 vdd clamp. There the taps swing 0.09 to 0.15 V pp and tap 4 misses most crossings. Band 0 recovers and first comes within 10 ps of 804 ps in period 42, one period after the pass reads it, and band 1 stays at the clamp. Swept from period 80 after a 120-period lock pass, the same deck read 0.171 LSB (run cross-hand-pi-ffrch-late). The lock passes need either a longer run at this crossing or a detector that ignores a tap without crossings.

@@ -85,7 +85,7 @@ We split this with three design runs:
 
 The spread is the line's own and not its start ring. An 80-period run at that point (run cross-hand-line-ffrch-622long, band 0, vctl 0.868 V, 1.608 ns period, 10 ps steps, 179 s of CPU) reads the same figures from period 40 on within 0.3 ps, and over periods 70 to 79 stage delays of 205.3, 195.5, 199.3 and 203.3 ps, rising and falling alike, a stage_delay of 5.37 ps and a tap_swing of 4.55 %. It is the pattern of the ff corner (Delay line, Stage delays at ff) at a lower current. Tap 0 has the largest swing but a slower edge than taps 1 to 3 (0.46 V/ns at its rising crossing against 0.48 to 0.50 V/ns), so stage 1 is slow and stage 2 fast while the edge settles along the line. Tap 4, the heaviest tap, has the slowest edge (0.45 V/ns) and the least swing, so stage 4 is slow too. At ff the same pattern leaves 2.37 ps.
 
-So band 0 does cover 804 ps at ff_rc_high, but for 10 to 13 periods after a start its far taps do not yet switch every period, and the testbench's ten-period runs cannot read it. Read with longer runs, the line meets tap_swing there and misses stage_delay. Band 0 runs at 0.53 to 0.74 mA there with taps of 0.09 to 0.26 V pp, the least line current of any corner or crossing, because the bias core's current is lowest with high resistors and the replica's 2 Iu floor sets band 0's slow end.
+So band 0 does cover 804 ps at ff_rc_high, but for 10 to 13 periods after a start its far taps do not yet switch every period, and the testbench's ten-period runs cannot read it. Read with longer runs, the line meets tap_swing there and misses stage_delay. At the 622 MHz point the line carries 0.74 mA, the least of any corner or crossing, and 0.53 mA at band 0's slow end, because the bias core's current is lowest with high resistors and the replica's 2 Iu floor sets band 0's slow end.
 
 ## Duty-cycle corrector
 
@@ -147,7 +147,7 @@ Bench `pi`, row pi_dnl (0.5 LSB), runs cross-pi-NAME, with the testbench that st
 
 The row is met at five crossings. tt_rc_high comes closest with 0.407 LSB (0.504 LSB on the line before its re-size, run cpu-pi-new4-tt_rc_high). Its steps keep the S shape of that run: 0.66, 0.62 and 0.81 LSB over codes 0 to 3, 1.41, 1.37 and 1.35 LSB over codes 4 to 7, and 0.86 to 1.26 LSB after that. The line's mean delay still moves by 22.2 ps over the sweep there, so the figure is still read on a line that is settling in band 0 on 0.28 V pp taps. At ff_low_hot the lock passes took band 2, where the line testbench takes band 1, because the band 1 pass read 816.3 ps after its 40 periods, 12 ps from 804 ps and outside its 10 ps window. The interpolator was therefore read on taps of 0.91 V pp.
 
-At ff_rc_high no lock pass held 804 ps. Band 0 read 881.0 ps in period 41 at vint 0.877 V, and bands 1 to 3 ended with vint at -0.50, -0.74 and -1.04 V and no tap 4 crossing. We reran bands 0 and 1 of the lock passes for 120 periods with their waveforms written out (run cross-hand-pi-ffrch-lock, 745 s of CPU). In both, tap 4 sits on one side for periods 4 to 8 after the start, with a differential mean of +0.2 to +0.46 V, and the bench's detector, which reads tap 4's sign at tap 0's edges, integrates that as a line that is too fast. It drives vint below the bench's clamp at 0.32 vdd (0.605 V), by period 7 in band 1 and period 16 in band 0. At the clamp the line runs at its least current, and the taps swing 0.14 to 0.15 V pp at tap 0 and 0.09 to 0.12 V at tap 4 in band 0, and 0.09 V and 0.02 to 0.07 V in band 1, where tap 4 misses most of its crossings, as at band 0's slow end in the line testbench. Band 0 leaves the clamp in period 19, its tap 4 crosses in every period from period 27, and it first comes within 10 ps of 804 ps in period 42, one period after the pass's reading. Over periods 81 to 119 it holds a mean of 804.4 ps at vint 0.868 V with taps of 0.26 V pp (tap 0) and 0.23 V pp (tap 4). Single periods still read 790 to 825 ps there, at the lock passes' 50 ps time step. Band 1 stays at the clamp for all 120 periods.
+At ff_rc_high no lock pass held 804 ps. Band 0 read 881.0 ps in period 41 at vint 0.877 V, and bands 1 to 3 ended with vint at -0.50, -0.74 and -1.04 V and no tap 4 crossing. We reran bands 0 and 1 of the lock passes for 120 periods with their waveforms written out (run cross-hand-pi-ffrch-lock, 745 s of CPU). In both, tap 4 sits on one side for periods 4 to 8 after the start, with a differential mean of +0.2 to +0.46 V, and the bench's detector, which reads tap 4's sign at tap 0's edges, integrates that as a line that is too fast. It drives vint below the bench's clamp at 0.32 vdd (0.605 V), by period 7 in band 1 and period 16 in band 0. At the clamp the line runs at its least current, and the taps swing 0.14 to 0.15 V pp at tap 0 and 0.09 to 0.12 V at tap 4 in band 0, and about 0.09 V and 0.02 to 0.07 V in band 1, where tap 4 misses most of its crossings, as at band 0's slow end in the line testbench. Band 0 leaves the clamp in period 19, its tap 4 crosses in every period from period 27, and it first comes within 10 ps of 804 ps in period 42, one period after the pass's reading. Over periods 81 to 119 it holds a mean of 804.4 ps at vint 0.868 V with taps of 0.26 V pp (tap 0) and 0.23 V pp (tap 4). Single periods still read 790 to 825 ps there, at the lock passes' 50 ps time step. Band 1 stays at the clamp for all 120 periods.
 
 A copy of the testbench that runs only band 0's lock pass, for 120 periods with the delay read in period 111, and starts the sweep at period 80 instead of 24 (run cross-hand-pi-ffrch-late, 734 s of CPU) read 796.3 ps in its lock pass at vint 0.867 V and then dnl_lsb 0.171, inl_lsb 0.11, wrap_step_lsb 1.05, lsb_ps 12.55, code0_offset_ps -0.7, a line delay of 803.6 ps with 0.65 ps of spread, a tap spacing of 199.9 ps, taps of 0.245 V pp and a duty error of -4.51 %. So the cell meets the row at ff_rc_high once the line has settled, and the miss is the lock passes, which start the line and the bench's loop together and read it after 40 periods.
 

@@ -285,7 +285,7 @@ Schematic with junction areas and the real tap loads, on the line with the 8.7 I
 | tail_margin_mv (least at the band ends) | 67.8 | 14.0 | 122.7 |
 | tap 4 over tap 0 at the slow ends, bands 0 to 3 | 0.90 0.94 0.97 0.98 | 0.96 0.98 1.00 1.01 | 0.89 0.95 0.98 0.99 |
 
-Every row of the line is met at the three corners, and ref_max at ss keeps 10.6% above 800 MHz for the extracted line. Before the re-size the same testbench read ref_max 1031.1, 822.0 and 1228.8 MHz and a least tail margin of 8.2 mV at ss (CI runs of commits cea94ea and ab4b79b). The line current at the lock point is unchanged, because the lock point fixes the delay, and K_DL rises by 6 to 10%. The ss crossing at -40 C was not run on the re-sized line.
+Every row of the line is met at the three corners, and ref_max at ss keeps 10.6% above 800 MHz for the extracted line. Before the re-size the same testbench read ref_max 1031.1, 822.0 and 1228.8 MHz and a least tail margin of 8.2 mV at ss (CI runs of commits cea94ea and ab4b79b). The line current at the lock point is unchanged, because the lock point fixes the delay, and K_DL rises by 6 to 10%. At the ss crossing at -40 C (ss_cold) the re-sized line reads a tap_swing of 8.24 % and a stage_delay of 3.83 ps (run cross-line-ss_cold, Crossings).
 
 With a = Icp |K_DL| / C, Icp = 150 uA and C = 4 pF, K_DL gives a = 0.039 at tt, 0.035 at ss and 0.045 at ff.
 
@@ -307,9 +307,10 @@ The rising and falling delays now agree within 0.1 ps, where the 32 ps step left
 
 ## Known shortfalls
 
-- At the ss crossing (ss, -40 C) tap_swing is 8.2% and stage_delay 4.2 ps. The 622 MHz point lies in band 0 there at only 0.80 mA of line current (K_DL -1.92 ns/V), where the stage limits softly, and tap 0 swings 13% below tap 3 because the dummy loads are too heavy in that corner (16% before the second dummy lost half of its 25 fF). An AC run at the point gives a dummy output of 128 fF and 0.444 mS against 101 fF and 0.287 mS for a tap: the converter's inverter is weak at ss and cold, while the triode nfet of the dummy load is at its lowest resistance when cold. A dummy load that follows the inverter in temperature as well as in process is still needed.
+- At the ss crossing (ss, -40 C) tap_swing is 8.24% and stage_delay 3.83 ps (run cross-line-ss_cold). The 622 MHz point lies in band 0 there at only 0.81 mA of line current (K_DL -2.10 ns/V), where the stage limits softly, and tap 0 swings 13% below tap 3 because the dummy loads are too heavy in that corner (16% before the second dummy lost half of its 25 fF). An AC run at the point gives a dummy output of 128 fF and 0.444 mS against 101 fF and 0.287 mS for a tap: the converter's inverter is weak at ss and cold, while the triode nfet of the dummy load is at its lowest resistance when cold. A dummy load that follows the inverter in temperature as well as in process is still needed.
 - Tap 4 carries about 5 fF and 0.01 mS more than taps 1 to 3 (the dummy interpolator has both inputs on it), and it is the lowest tap at tt, ss and ff (1.8 to 3.3% under the mean).
 - At ff stage 1 is still the slowest stage (203.2 ps) and stage 2 the fastest (198.8 ps), which leaves stage_delay at 2.45 ps against 3 ps. Tap 0 does not yet carry the settled edge of the chain, and a lighter second dummy that would give it also raises tap 0's swing (Stage delays at ff). A dummy chain that delivers both the settled swing and the settled edge is still needed.
 - The tail margin at ss is 8.2 mV at band 0's fast end (11.5 mV with the former 1.5 plus 6 Iu and the former bank).
 - The swing still falls towards tap 4 at the slow ends of bands 0 and 1 at tt and ff (tap 4 over tap 0 0.89 to 0.95, ten-period runs). The 622 MHz point is away from those ends at the signoff corners, but a die or temperature that puts it at a band's slow end locks at a low current.
 - K_DL at the 622 MHz point ranges from -0.88 ns/V (ss) to -1.13 ns/V (ff), and -1.92 ns/V at the ss crossing, so the loop gain varies by about 2.2 to 1 across the four points.
+- At the ff_rc_high crossing the 622 MHz point lies in band 0 at 0.74 mA with taps of about 0.25 V pp, and design runs of the testbench's netlist give a stage_delay of 5.37 ps there, the pattern of ff at a lower current. The line testbench itself gives no figure at that crossing, because its ten-period runs end before tap 4 switches every period (Crossings, Line).

@@ -33,6 +33,11 @@ The figures are from the design of commit 9604bdd: the line with band 0's top at
 | pfd_null_skew (3 ps or less, magnitude) | 1.07 | 1.05 | 2.05 | 0.59 | 1.15 | 5.03 (missed) |
 | lock_window (25 ps or more) | 110.0 | 78.5 | 84.0 | 84.0 | 112.0 | 65.6 |
 | held_droop (125 mV or less) | 2.95 | 3.68 | 2.91 | 3.64 | 3.68 | 2.88 |
+| lock (1) | 0 (missed) | 1 | 1 | 1 | 1 | no figure |
+| static_phase_error (25 ps or less) | 57.0 (missed) | 10.7 | 2.29 | 3.28 | 4.79 | no figure |
+| output_spacing (12.6 ps or less) | 23.2 (missed) | 7.86 | 1.32 | 0.89 | 3.20 | no figure |
+| power_active (mW, 14 at tt) | 8.12 | 13.84 | 10.97 | 15.57 (missed) | 13.83 | no figure |
+| model_agreement | not measured | not measured | not measured | not measured | not measured | not measured |
 
 "no figure" means that the testbench stopped before it printed the row, which counts as a miss. The sections below give the causes, and the design runs that split them, which are plain ngspice runs of copies of the testbench's own netlist.
 
@@ -48,6 +53,27 @@ CPU of each run in seconds, user and system time of signoff and ngspice together
 | buffer | 5.6 | 5.6 | 5.6 | 5.3 | 5.6 | 5.7 |
 | hold | 4.9 | 4.1 | 4.3 | 4.1 | 4.4 | 4.0 |
 | dcc_hold | 1.8 | 1.7 | 1.5 | 1.5 | 1.9 | 2.0 |
+| loop | 2100 | 1596 | 2162 | 2051 | 1645 | 2449 |
+
+## Closed loop
+
+Bench `loop`, rows lock, static_phase_error (25 ps), output_spacing (12.6 ps), power_active (14 mW) and model_agreement, runs cross-loop-NAME. At every crossing the model's fit gave no start point, so the bench searched its own and model_agreement was not measured. The start band is the loop bench's own choice, which need not be the line testbench's band at 804 ps.
+
+| figure | ss_cold | ff_low_hot | tt_rc_high | tt_rc_low | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|---|
+| start band, vctl (V) | 1, 0.834 | 1, 0.662 | 1, 0.820 | 2, 0.820 | 1, 0.675 | 0, 0.734 |
+| locked | 0 (missed) | 1 | 1 | 1 | 1 | no figure |
+| phase_error_ps | 57.0 (missed) | 10.7 | 2.29 | 3.28 | 4.79 | no figure |
+| output_spacing_ps | 23.2 (missed) | 7.86 | 1.32 | 0.89 | 3.20 | no figure |
+| power_mw | 8.12 | 13.84 | 10.97 | 15.57 (missed) | 13.83 | no figure |
+| vctl_drift_mv | 0.02 | 0.07 | 0.61 | 0.02 | 0.04 | no figure |
+| CPU (s) | 2100 | 1596 | 2162 | 2051 | 1645 | 2449 |
+
+At ss_cold the loop stops 57 ps from lock. vctl rose from 0.834 to 0.870 V in about 80 cycles and then stayed within 0.02 mV, with the line 861 ps long at both edges and tap 0's high time within 0.2 ps of T/2. The PFD and pump at that vctl null within 1.39 ps (pump testbench with vnull at 0.87 V, run cross-pump-ss_cold-vnull087, 163 s of CPU), so the 57 ps lies between the taps and the PFD's inputs. In band 1 at ss_cold tap 0 swings 0.35 V pp and tap 4 0.56 V pp in the loop's last cycles, and tap 0's converter then switches later than tap 4's, so we take the 57 ps to be the converters' swing-dependent delay (failure notes, "Converter: rising delay follows the tap swing") on the dummy loads' low tap 0 swing at slow and cold. That was not confirmed with a converter run.
+
+At ff_rc_high the bench stopped without figures, because no cycle before pfd_en gave both tap 4 edges. Its start search took band 0 at 0.734 V, near the band's slow end, where tap 4 misses crossings as in the line testbench. After pfd_en the loop did pull in: tap 4 crossed every cycle from about cycle 60, and vctl rose to 0.867 V with the line at 807 ps by cycle 170, still 3 ps long and moving.
+
+ff_low_hot, tt_rc_high, tt_rc_low and ss_rc_low lock, with 2.3 to 10.7 ps of phase error. At tt_rc_low the loop draws 15.57 mW, and signoff judges power_active missed there, since that crossing is tt with low resistors and capacitors. Every bias current is a share of the bias core's, which rises with low resistors (the pump's current is 207 uA there against about 156 uA at tt), so the power follows it. ff_low_hot and ss_rc_low draw 13.84 and 13.83 mW. The split of the 15.57 mW by block was not run.
 
 ## Line
 
@@ -198,4 +224,4 @@ Every crossing holds the row (125 mV) by a wide margin. The droop moves with the
 
 ## Not run
 
-The loop bench is running at the crossings in this round and its figures are not in yet. The line testbench's figures at ff_rc_high come only from the design runs above, because the testbench itself stops there, and pi_dnl at ff_rc_high comes only from the late-sweep copy of the pi testbench.
+Every bench of the configuration except logic, reset, model, line_temp and taps ran once at every crossing in this round. The line testbench's figures at ff_rc_high come only from the design runs above, because the testbench itself stops there, and pi_dnl at ff_rc_high comes only from the late-sweep copy of the pi testbench. The model bench was run only inside the loop bench, whose fit gave no start point at any crossing.

@@ -57,7 +57,7 @@ CPU of each run in seconds, user and system time of signoff and ngspice together
 
 ## Closed loop
 
-Bench `loop`, rows lock, static_phase_error (25 ps), output_spacing (12.6 ps), power_active (14 mW) and model_agreement, runs cross-loop-NAME. At every crossing the model's fit gave no start point, so the bench searched its own and model_agreement was not measured. The start band is the loop bench's own choice, which need not be the line testbench's band at 804 ps.
+Bench `loop`, rows lock, static_phase_error (25 ps), output_spacing (12.6 ps), power_active (14 mW) and model_agreement, runs cross-loop-NAME. At every crossing the model's fit gave no start point, so the bench searched its own and model_agreement was not measured. The fits stopped on a band 0 level that had not settled, on a reset pulse that the gain deck could not read, or on curves that did not reach 50 ps slow of lock. The model bench now places further slow-side levels until its curve covers the loop's start (Sampled loop model, Bench model), which may cure the last kind, but the loop was not run at the crossings again after that change. The start band is the loop bench's own choice, which need not be the line testbench's band at 804 ps.
 
 | figure | ss_cold | ff_low_hot | tt_rc_high | tt_rc_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|

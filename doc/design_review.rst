@@ -213,7 +213,7 @@ The loop as it locked at tt, ss and ff in the CI run of commit 7095440 (1.8, 11.
      - The ff loop run has no CPU margin. In the review's clean-clone CI run of commit 7095440 the loop bench at ff took 2110 s of CPU (500 in the model's fit, 1610 in the closed run), past 30 minutes, where the run of commit ab4b79b had recorded 1762 s. CI took 4.0 CPU-hours in all (45.8 minutes on 8 cores), which would pass 120 minutes on 2 cores.
      - medium
      - The two-run form at any corner whose closed run nears 30 minutes, shorter line, pump and pi benches (14, 9 and 8 CPU minutes a corner), and a CPU budget for the whole of CI. The ff closed run is now 130 cycles at 10 ps steps (741 s, run loopcpu-D-ff), and the pump bench takes 39% of its CPU; the line and pi benches take 79 and 83% (pending item bench_cpu).
-     - The README's record of each bench's CPU and of CI's total CPU from a clean-clone run. The loop bench at ff took 1137 s of CPU in the last CI run on record (630 s in the closed run) and 1375 s in run ff-loop-fix beside seven other runs, inside 30 minutes, so the closed form stays at every corner.
+     - The README's record of each bench's CPU and of CI's total CPU from a clean-clone run. In the clean-clone CI run of commit cae1faa the loop bench took 1906 to 1968 s of CPU a corner and CI 66 minutes and 7.25 CPU-hours, so the two-run form is due at tt and ss and CI is past its 60 minutes (pending items loop_cpu_margin and ci_time).
 
 Review of the plan's change after the corners
 ---------------------------------------------

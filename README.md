@@ -24,7 +24,7 @@ The PFD compares tap 0 with the inverted tap 4 through identical converters, so 
 
 ## Results
 
-Every figure comes from the schematic: transistors with junction areas and estimated wire loads. Nothing is extracted yet. The transistor rows come from `.ci/run` on a clean clone of commit 28c74a5 (`signoff run signoff/kaytap.toml`, every bench at tt, ss and ff). In that run the model bench stopped in a dcc fit that has since been taken out again, so the model rows come from single runs of bench `model` on the present commit (runs v3-model-tt, -ss, -ff), and model agreement was not printed (Time). The block notes in `doc/` name the single-bench runs behind each design step.
+Every figure comes from the schematic: transistors with junction areas and estimated wire loads. Nothing is extracted yet. The rows come from `.ci/run` on a clean clone of commit cae1faa (`signoff run signoff/kaytap.toml`, every bench at tt, ss and ff, the model at 105 C for relock), run on the design machine with 8 cores. The block notes in `doc/` name the single-bench runs behind each design step.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
@@ -39,34 +39,36 @@ Every figure comes from the schematic: transistors with junction areas and estim
 | Held filter droop over 1 ms at 105 C (mV) | 3.25 | 2.95 | 3.59 | 125 (own row) | hold bench |
 | Lock window half-width t_w (ps) | 84 | 112 | 65.6 | 25 or more (own row) | sampler bench |
 | Tap 0 duty error, worst of 48/52, 50/50, 52/48 (ps) | 0.57 | 0.73 | 1.69 | 3 (own row) | dcc bench |
-| Loop bandwidth at 622 MHz (MHz) | 5.08 | 3.92 | 6.10 | 2 to 15 | model bench |
+| Loop bandwidth at 622 MHz (MHz) | 5.11 | 3.94 | 6.10 | 2 to 15 | model bench |
 | Relock after 1 ms of standby at 105 C (ns) | 117.4 | 117.4 | 117.4 | 1000 | model bench |
 | Closed loop locked | 1 | 1 | 1 | 1 | loop bench |
-| Static phase error (ps) | 0.36 | 4.82 | 2.75 | 25 | loop bench |
-| Sampling clock spacing off T/4 at code 8 (ps) | 0.77 | 3.52 | 0.64 | 12.6 (own row) | loop bench |
-| Active power, four outputs loaded (mW) | 12.02 | | | 14 at tt | loop bench |
+| Static phase error (ps) | 0.30 | 11.15 | 0.06 | 25 | loop bench |
+| Model against transistor loop, decay from the start (%) | 6.03 | 6.55 | 4.57 | 20 | loop bench |
+| Sampling clock spacing off T/4 at code 8 (ps) | 0.76 | 5.67 | 1.51 | 12.6 (own row) | loop bench |
+| Active power, four outputs loaded (mW) | 12.01 | | | 14 at tt | loop bench |
 | Interpolator DNL (LSB) | 0.12 | 0.22 | 0.11 | 0.5 | pi bench |
-| Logic cases, failures (listed misses) | 23, 0 (0) | 23, 0 (0) | 23, 0 (0) | 6 or more, 0 | logic bench on the three parameter sets (no corner), run trip-logic2 |
+| Logic cases, failures (listed misses) | 23, 0 (0) | 23, 0 (0) | 23, 0 (0) | 6 or more, 0 | logic bench on the three parameter sets (no corner) |
 | Unknown output bits after reset | 0 | | | 0 | reset bench (no corner) |
 | Tap spacing under mismatch, 30 samples (ps) | see signoff/pending | | | 10 | taps bench, signoff/line.toml |
 
-Tap spacing under mismatch is unmet on the schematic: six samples of the line before its re-size read 21.7 to 98.1 ps (run taps-base-tt), and signoff/pending keeps the split and the three attempts (Delay line, Mismatch). The loop bench now steps the closed run at 10 ps, which removed most of the former static phase error at ss and ff as numerical.
+Tap spacing under mismatch is unmet on the schematic: the 30 fixed-seed samples of the present line read 5.66 to 90.4 ps against 10 ps (`signoff run signoff/line.toml`), and signoff/pending keeps the split and the three attempts (Delay line, Mismatch). The static phase error at ss read 4.82 ps in the clean-clone run of commit 28c74a5 and 11.15 ps here, with the loop at rest in band 0 both times; the cause of the difference was not split.
 
 ## Time
 
 | Item | Figure |
 |---|---|
-| CI on 8 cores, clean clone of commit 28c74a5 | the spec check of signoff/kaytap.toml took 1610 s and the faults check 483 s; the run ended SIGNOFF FAIL on the model bench's dcc fit, which the present commit removes. CI's total CPU is not recorded for this run (the review's run of commit 7095440 took 4.0 CPU-hours) |
-| Loop bench, tt, ss, ff | 1104, 1063 and 1137 s of CPU (model fit 284, 309 and 507 s, closed run 821, 754 and 630 s), in that CI run |
-| Line bench, tt, ss, ff | about 379, 343 and 627 s, run folder times in that CI run |
-| Pi bench, tt, ss, ff | about 251, 204 and 421 s |
-| Pump bench, tt, ss, ff | about 95, 86 and 95 s |
-| dcc bench, tt, ss, ff | about 124, 120 and 169 s |
-| Sampler bench, tt, ss, ff | about 130, 128 and 136 s |
-| Hold bench, logic bench | about 3 s a corner; 76.9 s of CPU for the three parameter sets (run logic-run) |
-| Taps bench, one sample | about 3 to 4 minutes at 64 periods, 30 samples in CI |
+| CI on 8 cores, clean clone of commit cae1faa, empty HOME | 66 min 7 s of wall time and 26111 s of CPU (7.25 CPU-hours, user plus system from `/usr/bin/time`), against 60 minutes allowed and the 4.0 CPU-hours of the review's run of commit 7095440. pytest 315 tests; signoff/kaytap.toml spec 1975 s and faults 614 s; signoff/line.toml spec 1353 s |
+| Loop bench, tt, ss, ff | 1906, 1955 and 1968 s of CPU (model fit 392, 446 and 770 s, closed run 1514, 1509 and 1198 s) |
+| Model bench, tt, ss, ff at 27 C; at 105 C | 316, 422 and 784 s of CPU; about 426, 452 and 474 s |
+| Line bench, tt, ss, ff | about 734, 672 and 1222 s |
+| Pi bench, tt, ss, ff | about 520, 404 and 783 s |
+| Pump bench, tt, ss, ff | about 240, 202 and 176 s |
+| dcc bench, tt, ss, ff | about 144, 150 and 209 s |
+| Sampler bench, tt, ss, ff | about 168, 158 and 164 s |
+| Hold bench, logic bench, reset bench | about 4 s a corner; 103 s of CPU for the three parameter sets; under 1 s |
+| Taps bench, 30 samples | 298 to 367 s a sample |
 
-The bench times other than the loop's are wall times of one-thread runs taken from their run folders, with up to eight runs beside each other, so they approximate CPU. Every ngspice run stays within 30 CPU minutes a corner. CI must finish within 60 minutes on 8 cores.
+The loop, model and logic figures are CPU times that the benches print. The other bench times are wall times of one-thread runs taken from their run folders, with eight runs beside each other, so they approximate CPU. Every figure is from that one CI run. Under that load the benches took 1.2 to 2.5 times, most of them about 1.9 times, the CPU of the clean-clone run of commit 28c74a5 (loop 1104, 1063 and 1137 s, line 379, 343 and 627 s), whose transistor benches were the same apart from the model bench's slow-side levels (one more level at ss and ff) and the monitor's divider taps. The same tt closed run took 1259 s of CPU beside seven other runs (run tt-loop-fix). In this run CI passed its 60 minutes and the loop bench passed 30 CPU minutes at every corner, so both stay on the pending list (ci_time, loop_cpu_margin).
 
 ## Running
 

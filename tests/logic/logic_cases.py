@@ -200,14 +200,20 @@ def holds_in_track(parameters, band):
             <= delay_at(parameters, band, parameters.trip_low_v))
 
 
+async def locked_at_622(dut, parameters):
+    """A closed loop locked and held at 622 MHz in the band the search should take, and that band."""
+    closed = ClosedLoop(dut, parameters)
+    await closed.start()
+    band, _, _ = expected_search(parameters)
+    await lock_and_hold(closed, "622 MHz", band)
+    return closed, band
+
+
 @cocotb.test()
 async def disturbance(dut):
     """A reference step past the band's range loses lock, returns to search from the current band and relocks."""
     parameters = BASE
-    closed = ClosedLoop(dut, parameters)
-    await closed.start()
-    first_band, _, _ = expected_search(parameters)
-    await lock_and_hold(closed, "622 MHz", first_band)
+    closed, first_band = await locked_at_622(dut, parameters)
     # 900 MHz where the band can't hold it on its outer trips and a faster band can, else 450 MHz
     steps = [(frequency, *expected_search(replace(parameters, reference_hz=frequency), first_band=first_band))
              for frequency in (900e6, 450e6)]
@@ -231,10 +237,7 @@ async def disturbance(dut):
 async def step_within_band(dut):
     """A reference step that the band still holds between its outer trips, past the search's reserve, keeps lock."""
     parameters = BASE
-    closed = ClosedLoop(dut, parameters)
-    await closed.start()
-    band, _, _ = expected_search(parameters)
-    await lock_and_hold(closed, "622 MHz", band)
+    closed, band = await locked_at_622(dut, parameters)
     vctl = (parameters.search_high_v + parameters.trip_high_v) / 2
     frequency = 1 / (2 * parameters.bands[band].lock_delay(vctl))
     stepped = replace(parameters, reference_hz=frequency)

@@ -73,7 +73,7 @@ class Band:
 
     def lock_delay(self, vctl, scale=1.0):
         """The delay D at vctl when the period is 2 D, with every delay scaled by scale (drift)."""
-        curve = float(np.interp(vctl, self.vctl_v, self.delay_s))
+        curve = self.delay(vctl)
         if self.period_s is None:
             return scale * curve
         return scale * (curve - self.period_slope * self.period_s) / (1 - 2 * scale * self.period_slope)

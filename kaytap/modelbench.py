@@ -504,9 +504,9 @@ def measure_line(values, folder, timeout):
     finally:
         cpu = run.close()
     sound = [level for index, _, level, point, _, role in readings if index == band and point is not None]
-    missing = {level: f"{level:.3f} V ({reason})" for index, _, level, point, reason, role in readings
-               if index == band and point is None and role in ("curve", "start") and level not in sound}
-    missing = list(missing.values())
+    # a level held more than once is listed once, and not at all once it read soundly
+    missing = list({level: f"{level:.3f} V ({reason})" for index, _, level, point, reason, role in readings
+                    if index == band and point is None and role in ("curve", "start") and level not in sound}.values())
     if missing:
         print(f"modelbench: band {band} at 622 MHz gave no delay at {', '.join(missing)}; "
               "the curve falls back on its other levels there", file=sys.stderr)

@@ -122,11 +122,15 @@ cw_dummyn dummyn 0 4f
 set num_threads=1
 option method=trap
 
-* Steps of at most 10 ps keep numerical noise out of the crossings, which the
-* coupling networks would integrate into a duty wander.
+* Steps of at most 20 ps keep numerical noise out of the crossings, which the
+* coupling networks would integrate into a duty wander. Samples 1 to 4 read
+* the same at 20 ps as at 10 ps within 0.07 ps of spacing error, 0.15 ps of
+* tap 0's duty and 0.4 ps of sampling spacing, in 60% of the CPU; at T/50
+* (32 ps) tap 0's duty moved by up to 6 ps and the spacing error by up to
+* 4 ps (runs taps-step10-tt, taps-step20-tt, taps-step32-tt).
 let tstop = periods*per
 let tstep = per/50
-tran $&tstep $&tstop 0 10p
+tran $&tstep $&tstop 0 20p
 let x0 = v(tap0p) - v(tap0n)
 let x1 = v(tap1p) - v(tap1n)
 let x2 = v(tap2p) - v(tap2n)

@@ -64,11 +64,11 @@ START_ERROR_RANGE = (LOCK_OFFSET - 15e-12, LOCK_OFFSET + 15e-12)
 
 TRANSIENT_OPERATING_POINT = "Transient op started"
 
-# Closed-run cycles by corner. ff costs the most CPU a cycle and settles soonest, its error
-# within 2 ps of its rest from cycle 109 and vctl within 1 mV from cycle 112, so it runs 130 to
-# keep its closed run well inside the CPU a corner may take. Its run of 170 cycles, read as if
-# it had stopped earlier, locks from 105 cycles on.
-CORNER_CYCLES = {"ff": 130}
+# Closed-run cycles by corner. The runs of 168 cycles at tt and ss and 128 at ff (runs
+# tt-loop-fix, ss-loop-fix2 and ff-loop-fix), read as if they had stopped earlier, lock from
+# 110, 135 and 105 cycles on, so each corner runs 20 to 25 cycles past its first lock: 130 at tt
+# and ff and 150 at ss, which keeps every closed run well inside the CPU a corner may take.
+CORNER_CYCLES = {"tt": 130, "ss": 150, "ff": 130}
 
 
 def run_cycles(corner, given=None):
@@ -330,7 +330,8 @@ def main(argv=None):
     parser.add_argument("--deck", default=os.environ.get(DECK_VARIABLE, str(DEFAULT_DECK)),
                         help=f"bench deck (default ${DECK_VARIABLE} or benches/loop.sp)")
     parser.add_argument("--cycles", type=int,
-                        help=f"reference cycles in the run (default {RUN_CYCLES}, at ff {CORNER_CYCLES['ff']})")
+                        help="reference cycles in the run (default: the corner's own, "
+                             f"{', '.join(f'{name} {count}' for name, count in CORNER_CYCLES.items())}, else {RUN_CYCLES})")
     parser.add_argument("--frequency", type=float, default=Reference.frequency, help="reference frequency in Hz")
     parser.add_argument("--duty", type=float, default=Reference.duty, help="reference duty cycle")
     parser.add_argument("--start-point", help="file of start parameters to use instead of the start search")

@@ -41,9 +41,8 @@ ARM_CYCLES = 44
 ARM_PHASE = 0.45
 
 # Cycles of the closed run: the open-loop start, the settling of the initial error and the 20
-# lock cycles. vctl comes to rest about 70 cycles after pfd_en rises at tt, and the loop is about a
-# quarter slower at ss, so tt and ss get 170. ff settles soonest and runs fewer
-# (loopbench.CORNER_CYCLES).
+# lock cycles. tt, ss and ff have counts of their own (loopbench.CORNER_CYCLES), read from their
+# runs; a corner without one, such as a crossing, runs 170, which covers the slowest of them.
 RUN_CYCLES = 170
 
 

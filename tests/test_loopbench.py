@@ -425,7 +425,8 @@ def test_negative_supply_power_is_refused():
 def test_run_length_follows_the_corner():
     from kaytap import loopbench
 
-    assert loopbench.run_cycles("ff") == 130
-    assert loopbench.run_cycles("tt") == loopbench.run_cycles("ss") == loopbench.RUN_CYCLES == 170
+    assert loopbench.run_cycles("ff") == loopbench.run_cycles("tt") == 130
+    assert loopbench.run_cycles("ss") == 150
+    assert loopbench.run_cycles("ss_cold") == loopbench.RUN_CYCLES == 170
     assert loopbench.run_cycles("ff", 80) == 80
     assert loopbench.run_cycles("tt", 200) == 200

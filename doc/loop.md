@@ -8,7 +8,7 @@ The loop bench closes kaytap at 622 MHz with every analog block on transistors. 
 
 1. Start point. The bench first runs the model's block measurement and fit at the corner (`modelbench.measure_and_fit`, bands 0 and 1 at 622 MHz) and takes the band and start vctl from the model's fitted line curves. The model's lock band has a measured level on the slow side of the lock point, where the start lies, so the start vctl is read between readings about 50 mV apart. Where the model part is missing, the line, its bias, the reference path and the real tap loads run open loop, once in each band (`benches/loop_start.sp`, 45 cycles a band). vctl stays at 0.60 vdd for 15 cycles and then ramps down to 0.35 vdd over 30. Either way the bench picks the band whose 804 ps point lies nearest the middle of the vctl window between the monitor's trips (0.37 vdd and 0.58 vdd, less 20 mV each), and the vctl at which the curve puts the line 50 ps slow. This stands in for the band search of the logic, which is not built yet.
 2. Open-loop start. The closed deck starts with the filter at that vctl (`.ic` on vctl) and pfd_en low, which clears the PFD's flops, so the pump is idle and holds vctl while the line, the stages' coupling and the dcc settle for 44 cycles. The reference starts from rest, and the line's mean delay rings for about 40 cycles after that (within 2 ps of its settled value from cycle 40 at tt), while its rising and falling delays still swing against each other by up to 40 ps. The start error is therefore the mean delay's, read in cycles 40 to 43. pfd_en rises at 0.45 of the 45th period, and the PFD arms on the next falling edge of ref_c. hold stays low for the whole run, because the pump's down sink comes back only about 100 ns after hold falls (failure notes), which would add to every start what the bench is not there to measure.
-3. Closed run. The loop then runs from its initial line-delay error until the end of the run, 170 cycles in all at tt and ss and 130 at ff (CPU time, below). There is no reference phase step. vctl comes to rest about 70 cycles after pfd_en rises at tt, and the loop is about a quarter slower at ss. ngspice steps at most T/160 (10 ps at 622 MHz) in the closed loop's decks and at most T/80 (20 ps) in the start and model decks (`loop_max_step`, which the bench writes into ref.pwl.sp). The crossings carry a few ps of numerical error at a coarse step, which the stages' coupling networks integrate into a wander of the line's duty and delay. At T/50 (32 ps) it reached 40 ps at tt (failure note on the tt loop's wander), and at 20 ps the closed run at ff still rang by -66 to +40 ps between the rising and falling delays after pfd_en rose and came to rest 5 ps off (failure note on the duty ring at 20 ps steps). At 10 ps the closed runs of all three corners ring smoothly after pfd_en rises: the rising minus the falling delay spans -4.4 to +33.5 ps at tt, -26.8 to +4.6 ps at ss and -14.1 to +3.9 ps at ff, and the rising-edge error moves by at most 4.3, 1.8 and 2.8 ps from one cycle to the next (runs tt-loop-fix, ss-loop-fix2 and ff-loop-fix, schematic). That remaining ring is the line's own start tail.
+3. Closed run. The loop then runs from its initial line-delay error until the end of the run, 130 cycles in all at tt and ff and 150 at ss (CPU time, below). There is no reference phase step. vctl comes to rest about 70 cycles after pfd_en rises at tt, and the loop is about a quarter slower at ss. ngspice steps at most T/160 (10 ps at 622 MHz) in the closed loop's decks and at most T/80 (20 ps) in the start and model decks (`loop_max_step`, which the bench writes into ref.pwl.sp). The crossings carry a few ps of numerical error at a coarse step, which the stages' coupling networks integrate into a wander of the line's duty and delay. At T/50 (32 ps) it reached 40 ps at tt (failure note on the tt loop's wander), and at 20 ps the closed run at ff still rang by -66 to +40 ps between the rising and falling delays after pfd_en rose and came to rest 5 ps off (failure note on the duty ring at 20 ps steps). At 10 ps the closed runs of all three corners ring smoothly after pfd_en rises: the rising minus the falling delay spans -4.4 to +33.5 ps at tt, -26.8 to +4.6 ps at ss and -14.1 to +3.9 ps at ff, and the rising-edge error moves by at most 4.3, 1.8 and 2.8 ps from one cycle to the next (runs tt-loop-fix, ss-loop-fix2 and ff-loop-fix, schematic). That remaining ring is the line's own start tail.
 4. Measurement. The code reads tap 0, tap 4, vctl, the four sampling clocks and the supply current, checks the start and prints the figures below. The bench then compares the model's decay of the same initial error with the run's (`model.model_error_pct`), both on the line's mean delay (the mean of the rising and the falling delay from tap 0 to tap 4), which is what the model's curves are read on. Where the run gives no clean decay (an error still moving at the end, or a start past the end of the fitted curve), it logs why and prints no model_error_pct, and the run's other figures still stand.
 
 | Figure | Meaning |
@@ -163,7 +163,7 @@ Not run yet are the releases at ss and ff, the release at standby exit, and a ru
 
 Every part of the bench prints its own CPU time: model_cpu_s for the model's block runs, cpu_s for the closed run and total_cpu_s for both. In the CI run above the loop took 923 s at tt, 866 s at ss and 1765 s at ff. A later clean-clone CI run of the same design took 2110 s at ff (about 500 s in the model's fit and 1610 s in the closed run), past the 30 CPU minutes that a corner may take, so the ff closed run was cut to 130 cycles. The closed run costs about the same per cycle at 10 ps as at 20 ps (5.3 to 5.8 s a cycle in runs A to D), because each of its 1.7 times as many time points takes a little over half the CPU. The model's line run is another matter, and at 10 ps the fit took 472 s against 284 s, so the model keeps 20 ps. Figures from one machine vary with what else runs: the closed run of run A took 951 s here and 1326 s and 1610 s in two CI runs. The same fit took 284 s in run A and 339 s in run D. Scaled by the worse CI run, the ff bench of run D would take about 500 s for the fit and 1250 s for the closed run, 21 CPU minutes for the closed run and 29 for the bench, so the two-run form is not needed, but the bench as a whole keeps only about a minute of margin under such load.
 
-At tt and ss the closed run cannot be much shorter. pfd_en rises at cycle 44, vctl comes to rest about 70 cycles later at tt and about 90 at ss, and the lock flag reads the last 20 cycles after that, so the 170 cycles leave about ten to spare at ss. ff settles sooner. Cut short at fewer cycles, run B (10 ps) reads locked from 105 cycles on and run A (20 ps) from 115 (at 110 cycles the mean of the last 10 errors still lies 2.06 ps below that of the 10 before, against 2 ps). At 130 cycles the lock window starts at cycle 110, past the error's approach to within 2 ps of its rest at cycle 109. The model comparison needs the decay until the model falls below 5%, about 60 cycles at a = 0.06, which the same run covers, and run B's model_error_pct reads 8.5% at 170 cycles and 7.0% at 130, since the shorter run takes its final mean a little earlier on the slow approach.
+At tt and ss the closed run cannot be much shorter. pfd_en rises at cycle 44, vctl comes to rest about 70 cycles later at tt and about 90 at ss, and the lock flag reads the last 20 cycles after that, so the 170 cycles leave about ten to spare at ss. ff settles sooner. Cut short at fewer cycles, run B (10 ps) reads locked from 105 cycles on and run A (20 ps) from 115 (at 110 cycles the mean of the last 10 errors still lies 2.06 ps below that of the 10 before, against 2 ps). At 130 cycles the lock window starts at cycle 110, past the error's approach to within 2 ps of its rest at cycle 109. The model comparison needs the decay until the model falls below 5%, about 60 cycles at a = 0.06, which the same run covers, and run B's model_error_pct reads 8.5% at 170 cycles and 7.0% at 130, since the shorter run takes its final mean a little earlier on the slow approach. The runs of 168 cycles at tt and ss and 128 at ff on the present line (runs tt-loop-fix, ss-loop-fix2 and ff-loop-fix), read the same way, lock from 110, 135 and 105 cycles on, so the bench now runs 130 cycles at tt and ff and 150 at ss, 20 to 25 past the first lock. Run at 150 cycles (run loop150-ss, schematic, beside one other run), ss reads locked 1, 10.66 ps of static phase error against 11.15 ps at 168 cycles, 5.45 ps of output spacing, 10.61 mW and a model_error_pct of 6.73% against 6.58%, with 911 s of CPU in the closed run and 1219 s for the bench. tt at 130 cycles was not run outside CI.
 
 ## Comparison with the model
 

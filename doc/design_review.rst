@@ -213,7 +213,7 @@ The loop as it locked at tt, ss and ff in the CI run of commit 7095440 (1.8, 11.
      - The ff loop run has no CPU margin. In the review's clean-clone CI run of commit 7095440 the loop bench at ff took 2110 s of CPU (500 in the model's fit, 1610 in the closed run), past 30 minutes, where the run of commit ab4b79b had recorded 1762 s. CI took 4.0 CPU-hours in all (45.8 minutes on 8 cores), which would pass 120 minutes on 2 cores.
      - medium
      - The two-run form at any corner whose closed run nears 30 minutes, shorter line, pump and pi benches (14, 9 and 8 CPU minutes a corner), and a CPU budget for the whole of CI. The ff closed run is now 130 cycles at 10 ps steps (741 s, run loopcpu-D-ff), and the pump bench takes 39% of its CPU; the line and pi benches take 79 and 83% (pending item bench_cpu).
-     - The README's record of each bench's CPU and of CI's total CPU from a clean-clone run. In the clean-clone CI run of commit cae1faa the loop bench took 1906 to 1968 s of CPU a corner and CI 66 minutes and 7.25 CPU-hours, so the two-run form is due at tt and ss and CI is past its 60 minutes (pending items loop_cpu_margin and ci_time).
+     - The README's record of each bench's CPU and of CI's total CPU from a clean-clone run. In the clean-clone CI run of commit cae1faa the loop bench took 1906 to 1968 s of CPU a corner and CI 66 minutes and 7.25 CPU-hours. The taps bench now steps at 20 ps (about 60% of its CPU, figures within 0.4 ps), the closed run is 130 cycles at tt and ff and 150 at ss (each 20 to 25 cycles past its first lock), and CI runs the two configurations side by side. In the clean-clone CI run of commit aeec0fc the closed runs took 1023, 1080 and 1010 s of CPU and the loop bench 1304, 1434 and 1648 s at tt, ss and ff, within 25 and 30 CPU minutes, so the two-run form is not needed; CI took 39 min 40 s and 5.15 CPU-hours, about 1.3 times the review's 4.0 with the 30 taps samples added, which would still pass 120 minutes on 2 cores. The line and pi benches are not halved (pending item bench_cpu).
 
 Review of the plan's change after the corners
 ---------------------------------------------

@@ -24,7 +24,7 @@ The PFD compares tap 0 with the inverted tap 4 through identical converters, so 
 
 ## Results
 
-Every figure comes from the schematic: transistors with junction areas and estimated wire loads. Nothing is extracted yet. The rows come from `.ci/run` on a clean clone of commit cae1faa (`signoff run signoff/kaytap.toml`, every bench at tt, ss and ff, the model at 105 C for relock), run on the design machine with 8 cores. The block notes in `doc/` name the single-bench runs behind each design step.
+Every figure comes from the schematic: transistors with junction areas and estimated wire loads. Nothing is extracted yet. The rows come from `.ci/run` on a clean clone of commit aeec0fc (`signoff run signoff/kaytap.toml`, every bench at tt, ss and ff, the model at 105 C for relock), run on the design machine with 8 cores. The block notes in `doc/` name the single-bench runs behind each design step.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
@@ -42,33 +42,33 @@ Every figure comes from the schematic: transistors with junction areas and estim
 | Loop bandwidth at 622 MHz (MHz) | 5.11 | 3.94 | 6.10 | 2 to 15 | model bench |
 | Relock after 1 ms of standby at 105 C (ns) | 117.4 | 117.4 | 117.4 | 1000 | model bench |
 | Closed loop locked | 1 | 1 | 1 | 1 | loop bench |
-| Static phase error (ps) | 0.30 | 11.15 | 0.06 | 25 | loop bench |
-| Model against transistor loop, decay from the start (%) | 6.03 | 6.55 | 4.57 | 20 | loop bench |
-| Sampling clock spacing off T/4 at code 8 (ps) | 0.76 | 5.67 | 1.51 | 12.6 (own row) | loop bench |
+| Static phase error (ps) | 0.88 | 10.66 | 0.06 | 25 | loop bench |
+| Model against transistor loop, decay from the start (%) | 5.76 | 6.73 | 4.57 | 20 | loop bench |
+| Sampling clock spacing off T/4 at code 8 (ps) | 1.01 | 5.45 | 1.51 | 12.6 (own row) | loop bench |
 | Active power, four outputs loaded (mW) | 12.01 | | | 14 at tt | loop bench |
 | Interpolator DNL (LSB) | 0.12 | 0.22 | 0.11 | 0.5 | pi bench |
 | Logic cases, failures (listed misses) | 23, 0 (0) | 23, 0 (0) | 23, 0 (0) | 6 or more, 0 | logic bench on the three parameter sets (no corner) |
 | Unknown output bits after reset | 0 | | | 0 | reset bench (no corner) |
 | Tap spacing under mismatch, 30 samples (ps) | see signoff/pending | | | 10 | taps bench, signoff/line.toml |
 
-Tap spacing under mismatch is unmet on the schematic: the 30 fixed-seed samples of the present line read 5.66 to 90.4 ps against 10 ps (`signoff run signoff/line.toml`), and signoff/pending keeps the split and the three attempts (Delay line, Mismatch). The static phase error at ss read 4.82 ps in the clean-clone run of commit 28c74a5 and 11.15 ps here, with the loop at rest in band 0 both times; the cause of the difference was not split.
+Tap spacing under mismatch is unmet on the schematic: the 30 fixed-seed samples of the present line read 5.78 to 90.4 ps against 10 ps, 29 of them outside (`signoff run signoff/line.toml`, same run), and signoff/pending keeps the split and the three attempts (Delay line, Mismatch). The static phase error at ss read 4.82 ps in the clean-clone run of commit 28c74a5, 11.15 ps in that of commit cae1faa (168 cycles) and 10.66 ps here (148 cycles), with the loop at rest in band 0 each time; the cause of the difference between the first two was not split. The closed run is now 130 cycles at tt and ff and 150 at ss (Loop, CPU time), so tt's static phase error is read a little earlier on its slow approach (0.88 ps against 0.30 ps at 168 cycles).
 
 ## Time
 
 | Item | Figure |
 |---|---|
-| CI on 8 cores, clean clone of commit cae1faa, empty HOME | 66 min 7 s of wall time and 26111 s of CPU (7.25 CPU-hours, user plus system from `/usr/bin/time`), against 60 minutes allowed and the 4.0 CPU-hours of the review's run of commit 7095440. pytest 315 tests; signoff/kaytap.toml spec 1975 s and faults 614 s; signoff/line.toml spec 1353 s |
-| Loop bench, tt, ss, ff | 1906, 1955 and 1968 s of CPU (model fit 392, 446 and 770 s, closed run 1514, 1509 and 1198 s) |
-| Model bench, tt, ss, ff at 27 C; at 105 C | 316, 422 and 784 s of CPU; about 426, 452 and 474 s |
-| Line bench, tt, ss, ff | about 734, 672 and 1222 s |
-| Pi bench, tt, ss, ff | about 520, 404 and 783 s |
-| Pump bench, tt, ss, ff | about 240, 202 and 176 s |
-| dcc bench, tt, ss, ff | about 144, 150 and 209 s |
-| Sampler bench, tt, ss, ff | about 168, 158 and 164 s |
-| Hold bench, logic bench, reset bench | about 4 s a corner; 103 s of CPU for the three parameter sets; under 1 s |
-| Taps bench, 30 samples | 298 to 367 s a sample |
+| CI on 8 cores, clean clone of commit aeec0fc, empty HOME | 39 min 40 s of wall time and 18543 s of CPU (5.15 CPU-hours, user plus system from `/usr/bin/time`), against 60 minutes allowed and the 4.0 CPU-hours of the review's run of commit 7095440, which had no taps bench. pytest 315 tests in 14 s; signoff/kaytap.toml spec 1804 s and faults 466 s, ended at 37 min 51 s; signoff/line.toml (side by side, nice 10) spec 2361 s, ended at 39 min 22 s |
+| Loop bench, tt, ss, ff | 1304, 1434 and 1648 s of CPU (model fit 281, 354 and 639 s, closed run 1023, 1080 and 1010 s for 130, 150 and 130 cycles) |
+| Model bench, tt, ss, ff at 27 C; at 105 C | 324, 385 and 591 s of CPU; 298, 305 and 383 s |
+| Line bench, tt, ss, ff | about 659, 582 and 1094 s |
+| Pi bench, tt, ss, ff | about 476, 302 and 736 s |
+| Pump bench, tt, ss, ff | about 141, 151 and 181 s |
+| dcc bench, tt, ss, ff | about 158, 160 and 205 s |
+| Sampler bench, tt, ss, ff | about 180, 177 and 179 s |
+| Hold bench, logic bench, reset bench | about 4 s a corner; 88 s of CPU for the three parameter sets; under 1 s |
+| Taps bench, 30 samples | about 154 to 270 s a sample (samples 9 to 30); samples 1 to 8 started beside the loop at the lower priority and took about 1700 s of wall time each, mostly waiting for cores |
 
-The loop, model and logic figures are CPU times that the benches print. The other bench times are wall times of one-thread runs taken from their run folders, with eight runs beside each other, so they approximate CPU. Every figure is from that one CI run. Under that load the benches took 1.2 to 2.5 times, most of them about 1.9 times, the CPU of the clean-clone run of commit 28c74a5 (loop 1104, 1063 and 1137 s, line 379, 343 and 627 s), whose transistor benches were the same apart from the model bench's slow-side levels (one more level at ss and ff) and the monitor's divider taps. The same tt closed run took 1259 s of CPU beside seven other runs (run tt-loop-fix). In this run CI passed its 60 minutes and the loop bench passed 30 CPU minutes at every corner, so both stay on the pending list (ci_time, loop_cpu_margin).
+The loop, model and logic figures are CPU times that the benches print. The other bench times are wall times of one-thread runs taken from their run folders, with up to eight runs of each configuration beside each other, so they approximate CPU; the first eight taps samples are the exception, as they waited. Every figure is from that one CI run. On this machine a bench run beside seven others takes about 1.2 to 1.9 times the CPU that it takes alone (a taps sample took about 185 s with four samples side by side, run taps-step20-tt, and up to 270 s in CI beside seven more), so figures vary with the load. Against the clean-clone run of commit cae1faa (66 min 7 s, 26111 s of CPU, the two configurations one after the other) the taps bench now steps at 20 ps (Delay line, Mismatch), the loop's closed run is 130 cycles at tt and 150 at ss, and the two configurations run side by side. The earlier clean-clone run of commit acd3d02 (42 min 9 s, 19549 s of CPU) ran the taps samples with a 20-minute guard, and the first eight were stopped unfinished (failure note ci-taps-samples-starved).
 
 ## Running
 

@@ -161,7 +161,7 @@ Not run yet are the releases at ss and ff, the release at standby exit, and a ru
 
 ## CPU time
 
-Every part of the bench prints its own CPU time: model_cpu_s for the model's block runs, cpu_s for the closed run and total_cpu_s for both. In the CI run above the loop took 923 s at tt, 866 s at ss and 1765 s at ff. A later clean-clone CI run of the same design took 2110 s at ff (about 500 s in the model's fit and 1610 s in the closed run), past the 30 CPU minutes that a corner may take, so the ff closed run was cut to 130 cycles. The closed run costs about the same per cycle at 10 ps as at 20 ps (5.3 to 5.8 s a cycle in runs A to D), because each of its 1.7 times as many time points takes a little over half the CPU. The model's line run is another matter, and at 10 ps the fit took 472 s against 284 s, so the model keeps 20 ps. Figures from one machine vary with what else runs: the closed run of run A took 951 s here and 1326 s and 1610 s in two CI runs. The same fit took 284 s in run A and 339 s in run D. Scaled by the worse CI run, the ff bench of run D would take about 500 s for the fit and 1250 s for the closed run, 21 CPU minutes for the closed run and 29 for the bench, so the two-run form is not needed, but the bench as a whole keeps only about a minute of margin under such load.
+Every part of the bench prints its own CPU time: model_cpu_s for the model's block runs, cpu_s for the closed run and total_cpu_s for both. In the CI run above the loop took 923 s at tt, 866 s at ss and 1765 s at ff. A later clean-clone CI run of the same design took 2110 s at ff (about 500 s in the model's fit and 1610 s in the closed run), past the 30 CPU minutes that a corner may take, so the ff closed run was cut to 130 cycles. The closed run costs about the same per cycle at 10 ps as at 20 ps (5.3 to 5.8 s a cycle in runs A to D), because each of its 1.7 times as many time points takes a little over half the CPU. The model's line run is another matter, and at 10 ps the fit took 472 s against 284 s, so the model keeps 20 ps. Figures from one machine vary with what else runs: the closed run of run A took 951 s here and 1326 s and 1610 s in two CI runs. The same fit took 284 s in run A and 339 s in run D. Scaled by the worse CI run, the ff bench of run D would take about 500 s for the fit and 1250 s for the closed run, 21 CPU minutes for the closed run and 29 for the bench, so the two-run form is not needed, but the bench as a whole keeps only about a minute of margin under such load. In the clean-clone CI run of commit aeec0fc, with the closed run at 130 cycles at tt and ff and 150 at ss, the bench took 1304, 1434 and 1648 s of CPU at tt, ss and ff: 281, 354 and 639 s in the model's fit and 1023, 1080 and 1010 s in the closed run. Every closed run is within 25 CPU minutes and every bench within 30, with about 2.5 minutes to spare at ff, whose fit reads the most levels at the most CPU a cycle.
 
 At tt and ss the closed run cannot be much shorter. pfd_en rises at cycle 44, vctl comes to rest about 70 cycles later at tt and about 90 at ss, and the lock flag reads the last 20 cycles after that, so the 170 cycles leave about ten to spare at ss. ff settles sooner. Cut short at fewer cycles, run B (10 ps) reads locked from 105 cycles on and run A (20 ps) from 115 (at 110 cycles the mean of the last 10 errors still lies 2.06 ps below that of the 10 before, against 2 ps). At 130 cycles the lock window starts at cycle 110, past the error's approach to within 2 ps of its rest at cycle 109. The model comparison needs the decay until the model falls below 5%, about 60 cycles at a = 0.06, which the same run covers, and run B's model_error_pct reads 8.5% at 170 cycles and 7.0% at 130, since the shorter run takes its final mean a little earlier on the slow approach. The runs of 168 cycles at tt and ss and 128 at ff on the present line (runs tt-loop-fix, ss-loop-fix2 and ff-loop-fix), read the same way, lock from 110, 135 and 105 cycles on, so the bench now runs 130 cycles at tt and ff and 150 at ss, 20 to 25 past the first lock. Run at 150 cycles (run loop150-ss, schematic, beside one other run), ss reads locked 1, 10.66 ps of static phase error against 11.15 ps at 168 cycles, 5.45 ps of output spacing, 10.61 mW and a model_error_pct of 6.73% against 6.58%, with 911 s of CPU in the closed run and 1219 s for the bench. tt at 130 cycles was not run outside CI.
 

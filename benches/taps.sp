@@ -125,7 +125,8 @@ option method=trap
 * Steps of at most 20 ps keep numerical noise out of the crossings, which the
 * coupling networks would integrate into a duty wander. Samples 1 to 4 read
 * the same at 20 ps as at 10 ps within 0.07 ps of spacing error, 0.15 ps of
-* tap 0's duty and 0.4 ps of sampling spacing, in 60% of the CPU; at T/50
+* tap 0's duty and 0.4 ps of sampling spacing, in 60% of the wall time of
+* one-thread runs four side by side (about 185 s against 300 s); at T/50
 * (32 ps) tap 0's duty moved by up to 6 ps and the spacing error by up to
 * 4 ps (runs taps-step10-tt, taps-step20-tt, taps-step32-tt).
 let tstop = periods*per

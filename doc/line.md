@@ -129,7 +129,7 @@ The closed loop with the trim held at 0.9 V, run from the loop testbench's deck 
 
 ## Mismatch
 
-The taps testbench (benches/taps.sp, configuration signoff/line.toml) runs the path that sets the phases at tt near the 622 MHz point, band 1 and vctl 0.864 V: the reference through 50 ohm into the reference buffer, the three dummy stages with the dcc closed around tap 0, the four stages and the end stage, the replica bias, and every tap's real loads (its converter, two interpolator pairs at code 8 or the dummy interpolator, the dcc input and the wire), with the four output buffers into sampling switches. Each of the 30 fixed-seed samples runs once for 64 periods, long enough for the dcc to bring tap 0 within about 0.5 ps of its settled duty, and kaytap.taps reads the last three periods. The run steps at most 20 ps. Samples 1 to 4 read the same at 20 ps as at 10 ps within 0.07 ps of spacing error, 0.15 ps of tap 0's duty error and 0.4 ps of sampling clock spacing, in about 60% of the CPU, while the default step of T/50 (32 ps) moved tap 0's duty error by up to 6 ps and the spacing error by up to 4 ps (runs taps-step10-tt, taps-step20-tt and taps-step32-tt, four samples side by side). Read as if they had stopped earlier, the four 64-period samples give the spacing error within 0.6 ps from period 48 on, but tap 0's duty error still moves by up to 3.4 ps after period 48, so the run keeps its 64 periods.
+The taps testbench (benches/taps.sp, configuration signoff/line.toml) runs the path that sets the phases at tt near the 622 MHz point, band 1 and vctl 0.864 V: the reference through 50 ohm into the reference buffer, the three dummy stages with the dcc closed around tap 0, the four stages and the end stage, the replica bias, and every tap's real loads (its converter, two interpolator pairs at code 8 or the dummy interpolator, the dcc input and the wire), with the four output buffers into sampling switches. Each of the 30 fixed-seed samples runs once for 64 periods, long enough for the dcc to bring tap 0 within about 0.5 ps of its settled duty, and kaytap.taps reads the last three periods. The run steps at most 20 ps. Samples 1 to 4 read the same at 20 ps as at 10 ps within 0.07 ps of spacing error, 0.15 ps of tap 0's duty error and 0.4 ps of sampling clock spacing, in about 60% of the wall time of one-thread runs four side by side (about 185 s against 300 s a sample), while the default step of T/50 (32 ps) moved tap 0's duty error by up to 6 ps and the spacing error by up to 4 ps (runs taps-step10-tt, taps-step20-tt and taps-step32-tt, four samples side by side). Read as if they had stopped earlier, the four 64-period samples give the spacing error within 0.6 ps from period 48 on, but tap 0's duty error still moves by up to 3.4 ps after period 48, so the run keeps its 64 periods.
 
 The spacings are reckoned in the loop's frame. The loop puts tap 4's fall one period after tap 0's rise, so every stage delay of the sample is scaled by T less tap 0's high time, over the sample's falling line delay. The eight phases are then the rising edges of taps 0 to 3 and their falling edges, and the figure spacing_error_ps is the largest of the eight spacings' differences from T/8. A duty error that every tap carries counts 1.75 times in the 135 to 180 degree spacing, and a few percent of delay error from the sample's own mismatch drops out, so no sample needs a search. The testbench also prints each tap's crossing shift (half its high time less T/2), tap 0's duty error, the taps' slopes at their crossings and the sampling clocks' worst spacing against T/4 at code 8, which is read without scaling and is for the record only.
 

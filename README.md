@@ -68,7 +68,7 @@ Tap spacing under mismatch is unmet on the schematic: the 30 fixed-seed samples 
 | Hold bench, logic bench, reset bench | about 4 s a corner; 88 s of CPU for the three parameter sets; under 1 s |
 | Taps bench, 30 samples | about 154 to 270 s a sample (samples 9 to 30); samples 1 to 8 started beside the loop at the lower priority and took about 1700 s of wall time each, mostly waiting for cores |
 
-The loop, model and logic figures are CPU times that the benches print. The other bench times are wall times of one-thread runs taken from their run folders, with up to eight runs of each configuration beside each other, so they approximate CPU; the first eight taps samples are the exception, as they waited. Every figure is from that one CI run. On this machine a bench run beside seven others takes about 1.2 to 1.9 times the CPU that it takes alone (a taps sample took about 185 s with four samples side by side, run taps-step20-tt, and up to 270 s in CI beside seven more), so figures vary with the load. Against the clean-clone run of commit cae1faa (66 min 7 s, 26111 s of CPU, the two configurations one after the other) the taps bench now steps at 20 ps (Delay line, Mismatch), the loop's closed run is 130 cycles at tt and 150 at ss, and the two configurations run side by side. The earlier clean-clone run of commit acd3d02 (42 min 9 s, 19549 s of CPU) ran the taps samples with a 20-minute guard, and the first eight were stopped unfinished (failure note ci-taps-samples-starved).
+The loop, model and logic figures are CPU times that the benches print. The other bench times are wall times of one-thread runs taken from their run folders, with up to eight runs of each configuration beside each other, so they approximate CPU; the first eight taps samples are the exception, as they waited. Every figure is from that one CI run. On this machine a bench run beside seven others takes about 1.2 to 1.9 times the CPU that it takes alone (a taps sample took about 185 s with four samples side by side, run taps-step20-tt, and up to 270 s in CI beside seven more), so figures vary with the load. Against the clean-clone run of commit cae1faa (66 min 7 s, 26111 s of CPU, the two configurations one after the other) the taps bench now steps at 20 ps (Delay line, Mismatch), the loop's closed run is 130 cycles at tt and 150 at ss, and the two configurations run side by side. The earlier clean-clone run of commit acd3d02 (42 min 9 s, 19549 s of CPU) ran the taps samples with a 20-minute guard, and the first eight were stopped unfinished (failure note ci-taps-samples-starved). A later clean-clone run of commit 71ba19d, whose change from aeec0fc is in comments and docs only, took 41 min 16 s and 19289 s of CPU with every row's figure the same; there the loop bench took 1197, 1443 and 1614 s at tt, ss and ff (closed runs 888, 1094 and 995 s) and taps samples 9 to 30 took 197 to 317 s each.
 
 ## Running
 

@@ -2,12 +2,9 @@ dcc bench: reference buffer, the line with tap 0's and tap 1's real loads, dcc c
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/ref_buffer.sp
 .include ../spice/dcc.sp
-.include ../spice/delay_stage.sp
 .include ../spice/delay_line.sp
-.include ../spice/load_bank.sp
 .include ../spice/converter.sp
 .include ../spice/interpolator.sp
-.include ../spice/replica_bias.sp
 .include drivers.sp
 
 .param vdd=1.8
@@ -63,8 +60,7 @@ xlow low_level logic_low vdd 0 bench_level
 * blocks under test
 xbuffer vdd_buffer 0 pb ref line_en buffer_trim drivep driven refd ref_buffer
 xcorrector vdd_corrector 0 pb line_en hold tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n trimp trimn dcc
-xreplica vdd 0 pb vctl line_en vbn replica_bias
-xline vdd 0 drivep driven vbn logic_low logic_high tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n line_en trimp trimn delay_line
+xline vdd vdd 0 drivep driven pb vctl line_en logic_low logic_high trimp trimn tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n vbn delay_line
 
 * tap 0 and tap 1 loads of the top level
 xconv0 vdd 0 pb line_en tap0p tap0n ref_c converter

@@ -4,7 +4,7 @@ hold: droop of the held loop filter over 1 ms of standby
 .include ../spice/charge_pump.sp
 .include ../spice/loop_filter.sp
 .include ../spice/vctl_monitor.sp
-.include ../spice/replica_bias.sp
+.include ../spice/delay_line.sp
 .include drivers.sp
 
 .param vdd=1.8
@@ -14,12 +14,13 @@ hold: droop of the held loop filter over 1 ms of standby
 
 * every device that sits on vctl in standby: the pump in hold, the filter
 * with preset off, the monitor with search low and the replica's steering
-* gate with line_en low
+* gate with line_en low, inside the drawn line
 .subckt held vdd vss pb low high vctl
 xpump vdd vss pb low high low high high low high vctl charge_pump
 xfilter vdd vss vctl low loop_filter
 xmonitor vdd vss pb vctl low vctl_high vctl_low vctl_monitor
-xreplica vdd vss pb vctl low vbn replica_bias
+xline vdd vdd vss low low pb vctl low low low low low
++ t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n vbn delay_line
 cw_vctl vctl vss 10f
 xloadhigh vctl_high load_high vdd vss bench_inv
 xloadlow vctl_low load_low vdd vss bench_inv

@@ -2,9 +2,6 @@
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/bias_core.sp
-.include ../spice/replica_bias.sp
-.include ../spice/delay_stage.sp
-.include ../spice/load_bank.sp
 .include ../spice/delay_line.sp
 .include ../spice/converter.sp
 .include ../spice/interpolator.sp
@@ -21,7 +18,6 @@ vddt vddt 0 {vdd}
 
 * bias
 xcore vddr 0 pb bias_core
-xrep vddr 0 pb vctl en vbn replica_bias
 vctls vctls 0 {vctl}
 rctl vctls vctl 1k
 
@@ -57,8 +53,7 @@ xc1n ckn2 ckn1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15
 xc2p inn ckn2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
 xc2n inn ckn2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15
 
-xdl vddl 0 inp inn vbn band1 band0 t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n en lastbias lastbias delay_line
-
+xdl vddl vddr 0 inp inn pb vctl en band1 band0 lastbias lastbias t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n vbn delay_line
 * last dummy stage biased at the line's own 0.58 vdd
 * The dcc trims these two gates in the top level. Here its trim is left
 * unconnected, so the line is measured without duty correction.

@@ -38,9 +38,7 @@ xbias vdd 0 pb bias_core
 xrefbuf vdd 0 pb ref logic_high buffer_trim drivep driven refd ref_buffer
 vbuffertrim buffer_trim 0 {vdd/2}
 xdcc vdd 0 pb logic_high dcc_hold tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n trimp trimn dcc
-xline vdd 0 drivep driven vbn band1 band0 tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n logic_high trimp trimn delay_line
-xreplica vdd 0 pb vctl logic_high vbn replica_bias
-
+xline vdd vdd 0 drivep driven pb vctl logic_high band1 band0 trimp trimn tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n vbn delay_line
 * tap loads of the top level
 xconv0 vdd 0 pb logic_high tap0p tap0n ref_c converter
 xconv1 vdd 0 pb logic_high tap1p tap1n conv1_out converter

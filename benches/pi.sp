@@ -3,9 +3,6 @@ pi: interpolator code sweep at the line's own 622 MHz point, real tap loads
 .include ../spice/bias_core.sp
 .include ../spice/ref_buffer.sp
 .include ../spice/dcc.sp
-.include ../spice/replica_bias.sp
-.include ../spice/delay_stage.sp
-.include ../spice/load_bank.sp
 .include ../spice/delay_line.sp
 .include ../spice/converter.sp
 .include ../spice/interpolator.sp
@@ -75,9 +72,7 @@ xbias vdd 0 pb bias_core
 vbuffertrim buffer_trim 0 {vdd/2}
 xrefbuf vdd 0 pb ref logic_high buffer_trim drivep driven refd ref_buffer
 xdcc vdd 0 pb logic_high logic_low tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n trimp trimn dcc
-xline vdd 0 drivep driven vbn band1 band0 tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n logic_high trimp trimn delay_line
-xreplica vdd 0 pb vctl logic_high vbn replica_bias
-
+xline vdd vdd 0 drivep driven pb vctl logic_high band1 band0 trimp trimn tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n vbn delay_line
 * converters, one on every tap
 xconv0 vdd 0 pb logic_high tap0p tap0n ref_c converter
 xconv1 vdd 0 pb logic_high tap1p tap1n conv1_out converter
@@ -197,7 +192,6 @@ cw_fbc fb_c 0 6f
 cw_tap2c tap2_c 0 6f
 cw_conv1 conv1_out 0 3f
 cw_conv3 conv3_out 0 3f
-cw_vbn vbn 0 30f
 cw_pb pb 0 60f
 cw_trimp trimp 0 5f
 cw_trimn trimn 0 5f

@@ -1,11 +1,8 @@
 taps: the phase-setting path at the 622 MHz point, dcc closed, every tap loaded as in the top level
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/bias_core.sp
-.include ../spice/replica_bias.sp
 .include ../spice/ref_buffer.sp
 .include ../spice/dcc.sp
-.include ../spice/delay_stage.sp
-.include ../spice/load_bank.sp
 .include ../spice/delay_line.sp
 .include ../spice/converter.sp
 .include ../spice/interpolator.sp
@@ -23,7 +20,6 @@ vbench vddb 0 {vdd}
 
 * bias, vctl held through 1 kohm
 xcore vdd 0 pb bias_core
-xreplica vdd 0 pb vctl logic_high vbn replica_bias
 vctls vctls 0 {vctl}
 rctl vctls vctl 1k
 
@@ -50,7 +46,7 @@ xbtrimtop vdd buffer_trim 0 sky130_fd_pr__res_high_po w=0.35 l=220
 xbtrimbot buffer_trim 0 0 sky130_fd_pr__res_high_po w=0.35 l=220
 
 * line with the dcc closed around tap 0, hold low
-xline vdd 0 drivep driven vbn band1 band0 tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n logic_high trimp trimn delay_line
+xline vdd vdd 0 drivep driven pb vctl logic_high band1 band0 trimp trimn tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n vbn delay_line
 xdcc vdd 0 pb logic_high logic_low tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n trimp trimn dcc
 
 * converters, one on every tap, fb_c from tap 4 inverted
@@ -98,7 +94,6 @@ cw_fbc fb_c 0 6f
 cw_tap2c tap2_c 0 6f
 cw_conv1 conv1_out 0 3f
 cw_conv3 conv3_out 0 3f
-cw_vbn vbn 0 30f
 cw_pb pb 0 60f
 cw_trimp trimp 0 5f
 cw_trimn trimn 0 5f

@@ -15,9 +15,7 @@ xbtrimtop vdd buffer_trim vss sky130_fd_pr__res_high_po w=0.35 l=220
 xbtrimbot buffer_trim vss vss sky130_fd_pr__res_high_po w=0.35 l=220
 
 * line and its bias
-xline vdd vss drivep driven vbn band1 band0 tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n line_en trimp trimn delay_line
-xreplica vdd vss pb vctl line_en vbn replica_bias
-
+xline vdd vdd vss drivep driven pb vctl line_en band1 band0 trimp trimn tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n vbn delay_line
 * converters, one on every tap; fb_c takes tap 4 inverted
 xconv0 vdd vss pb line_en tap0p tap0n ref_c converter
 xconv1 vdd vss pb line_en tap1p tap1n conv1_out converter
@@ -70,7 +68,6 @@ cw_upb upb vss 3f
 cw_dn dn vss 3f
 cw_dnb dnb vss 3f
 cw_vctl vctl vss 10f
-cw_vbn vbn vss 30f
 cw_pb pb vss 60f
 cw_trimp trimp vss 5f
 cw_trimn trimn vss 5f

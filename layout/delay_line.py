@@ -1,0 +1,474 @@
+# Layout of delay_line on SKY130, drawn flat with klayout.db
+import math
+import os
+import sys
+
+import klayout.db as db
+
+GRID = 0.005
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via": (68, 44), "m2": (69, 20),
+    "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "via4": (71, 44),
+    "m5": (72, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+    "rpm": (86, 20), "polyres": (66, 13),
+}
+PINS = {"li": (67, 16), "m1": (68, 16), "m2": (69, 16), "m3": (70, 16), "m4": (71, 16)}
+TEXTS = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
+
+# Cut size, cut space and metal enclosure between neighbouring routing layers
+METALS = ["li", "m1", "m2", "m3", "m4", "m5"]
+CUTS = {
+    "li": ("mcon", 0.17, 0.19, 0.06),
+    "m1": ("via", 0.15, 0.17, 0.085),
+    "m2": ("via2", 0.20, 0.20, 0.085),
+    "m3": ("via3", 0.20, 0.20, 0.09),
+    "m4": ("via4", 0.80, 0.80, 0.31),
+}
+
+# Sheet resistance (ohm/sq) and one cut's resistance (ohm), from the kit's extraction tables
+SHEET = {"m1": 0.125, "m2": 0.125, "m3": 0.047, "m4": 0.047, "m5": 0.0285}
+CUT_OHMS = {"m1": 4.5, "m2": 3.41, "m3": 3.41, "m4": 0.38}
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("delay_line")
+index = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def rect(layer, x1, y1, x2, y2):
+    x1, x2 = sorted((snap(x1), snap(x2)))
+    y1, y2 = sorted((snap(y1), snap(y2)))
+    top.shapes(index[layer]).insert(db.DBox(x1, y1, x2, y2))
+    return (x1, y1, x2, y2)
+
+
+def label(metal, text, x, y, half=0.1):
+    pin = layout.layer(*PINS[metal])
+    top.shapes(pin).insert(db.DBox(snap(x - half), snap(y - half), snap(x + half), snap(y + half)))
+    top.shapes(layout.layer(*TEXTS[metal])).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
+
+
+def cuts(layer, x1, y1, x2, y2, size, space):
+    """Centred array of square cuts inside a box; returns the count."""
+    pitch = size + space
+    nx = int((x2 - x1 + space) / pitch + 1e-6)
+    ny = int((y2 - y1 + space) / pitch + 1e-6)
+    if nx < 1 or ny < 1:
+        raise ValueError(f"no room for {layer} in {x1:.3f},{y1:.3f} {x2:.3f},{y2:.3f}")
+    x0 = snap((x1 + x2 - (nx * pitch - space)) / 2)
+    y0 = snap((y1 + y2 - (ny * pitch - space)) / 2)
+    for i in range(nx):
+        for j in range(ny):
+            rect(layer, x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size)
+    return nx * ny
+
+
+def stack(x1, y1, x2, y2, low, high):
+    """Metal on every level from low to high over one box, with cut arrays between them."""
+    levels = METALS[METALS.index(low):METALS.index(high) + 1]
+    counts = {}
+    for metal in levels:
+        rect(metal, x1, y1, x2, y2)
+    for metal in levels[:-1]:
+        cut, size, space, enclosure = CUTS[metal]
+        counts[metal] = cuts(cut, x1 + enclosure, y1 + enclosure, x2 - enclosure, y2 - enclosure, size, space)
+    return counts
+
+
+# Devices
+
+SD = 0.29  # source/drain strip with one licon column
+
+
+def mos(x, y, w, l, nets, kind, top_ext=0.13, bottom_ext=0.13):
+    """One diffusion row of fingers, nets naming the strips from left to right.
+
+    Every strip gets licon, li, mcon and a metal 1 strip 0.25 beyond the diffusion.
+    Returns the strips' centres and the gates' left edges."""
+    count = len(nets)
+    width = count * SD + (count - 1) * l
+    rect("diff", x, y, x + width, y + w)
+    implant = "nsdm" if kind == "n" else "psdm"
+    rect(implant, x - 0.125, y - 0.125, x + width + 0.125, y + w + 0.125)
+    centres, gates = [], []
+    for i in range(count):
+        left = x + i * (SD + l)
+        centre = left + SD / 2
+        centres.append(centre)
+        lic = cuts("licon", centre - 0.085, y + 0.06, centre + 0.085, y + w - 0.06, 0.17, 0.17)
+        rows = lic
+        low = y + (w - (rows * 0.34 - 0.17)) / 2
+        li_low, li_high = low - 0.08, low + rows * 0.34 - 0.17 + 0.08
+        li_low, li_high = min(li_low, y), max(li_high, y + w)
+        rect("li", centre - 0.085, li_low, centre + 0.085, li_high)
+        cuts("mcon", centre - 0.085, li_low, centre + 0.085, li_high, 0.17, 0.19)
+        rect("m1", centre - 0.13, y - 0.25, centre + 0.13, y + w + 0.25)
+        if i < count - 1:
+            gate = left + SD
+            gates.append(gate)
+            rect("poly", gate, y - bottom_ext, gate + l, y + w + top_ext)
+    return centres, gates
+
+
+BAR_GAP = 0.36  # diffusion edge to gate bar, clear of the other bar's gate ends
+
+
+def bar(x1, x2, y_low):
+    """Poly gate bar 0.33 high with licon, li, mcon and metal 1 along it; returns metal 1's box."""
+    rect("poly", x1, y_low, x2, y_low + 0.33)
+    cuts("licon", x1 + 0.08, y_low + 0.08, x2 - 0.08, y_low + 0.25, 0.17, 0.17)
+    rect("li", x1, y_low + 0.08, x2, y_low + 0.25)
+    rect("npc", x1 - 0.02, y_low - 0.02, x2 + 0.02, y_low + 0.35)
+    cuts("mcon", x1 + 0.06, y_low + 0.08, x2 - 0.06, y_low + 0.25, 0.17, 0.19)
+    return rect("m1", x1, y_low + 0.05, x2, y_low + 0.28)
+
+
+def gate_link(gate, l, y_from, y_to):
+    rect("poly", gate, y_from, gate + l, y_to)
+
+
+def fet(x, y, w, l, nets, kind, gates_top, gates_bottom, top_bar=None):
+    """A finger row with bars: gates_top and gates_bottom list gate indices joined above and below."""
+    centres, gates = mos(x, y, w, l, nets, kind)
+    bars = {}
+    for side, chosen in (("top", gates_top), ("bottom", gates_bottom)):
+        if not chosen:
+            continue
+        first, last = gates[min(chosen)], gates[max(chosen)] + l
+        y_low = y - BAR_GAP - 0.33
+        if side == "top":
+            y_low = top_bar if top_bar is not None else y + w + BAR_GAP
+        for i in chosen:
+            if side == "top":
+                gate_link(gates[i], l, y + w, y_low + 0.33)
+            else:
+                gate_link(gates[i], l, y_low, y)
+        bars[side] = bar(first, last, y_low)
+    # the other gates keep the plain end cap
+    for i, gate in enumerate(gates):
+        if i not in gates_top:
+            gate_link(gate, l, y + w, y + w + 0.13)
+        if i not in gates_bottom:
+            gate_link(gate, l, y - 0.13, y)
+    return centres, gates, bars
+
+
+def via1(x, y):
+    """A single via 1 with its metal 1 and metal 2 pads, centred at x, y."""
+    rect("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    rect("m1", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+    rect("m2", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+
+
+def mim(x, y, w, l):
+    """MIM capacitor with its capm corner at x, y; the top plate is metal 4 over capm."""
+    rect("capm", x, y, x + w, y + l)
+    rect("m3", x - 0.2, y - 0.2, x + w + 0.2, y + l + 0.2)
+    rect("m4", x + 0.2, y + 0.2, x + w - 0.2, y + l - 0.2)
+    cuts("via3", x + 0.4, y + 0.4, x + w - 0.4, y + l - 0.4, 0.2, 0.2)
+    return (x, y, x + w, y + l)
+
+
+def res_strip(x, y, w, l):
+    """Straight res_high_po body of width w and length l along y; x is the body's centre line.
+
+    Returns the metal 1 boxes of its bottom and top heads."""
+    half = w / 2
+    rpm_half = max(half + 0.2, 0.635)
+    rect("poly", x - half, y - 2.08, x + half, y + l + 2.08)
+    rect("polyres", x - half, y, x + half, y + l)
+    rect("rpm", x - rpm_half, y - 2.28, x + rpm_half, y + l + 2.28)
+    rect("psdm", x - rpm_half, y - 2.28, x + rpm_half, y + l + 2.28)
+    rect("npc", x - half - 0.095, y - 2.175, x + half + 0.095, y + l + 2.175)
+    heads = []
+    for low in (y - 2.0, y + l):
+        slots = max(1, int((w - 0.19 + 0.52) / 0.71 + 1e-6)) if w > 0.5 else 1
+        span = slots * 0.71 - 0.52
+        start = x - span / 2
+        for i in range(slots):
+            rect("licon", start + i * 0.71, low, start + i * 0.71 + 0.19, low + 2.0)
+        rect("li", x - half, low - 0.08, x + half, low + 2.08)
+        cuts("mcon", x - half + 0.02, low, x + half - 0.02, low + 2.0, 0.17, 0.19)
+        heads.append(rect("m1", x - half + 0.05 if w < 0.5 else x - half + 0.02, low - 0.055,
+                          x + half - 0.05 if w < 0.5 else x + half - 0.02, low + 2.055))
+    return heads
+
+
+def ring(x1, y1, x2, y2, kind, bottom=None, width=0.29):
+    """Tap ring with licon and li along it; kind n sits in nwell."""
+    implant = "nsdm" if kind == "n" else "psdm"
+    t = width
+    b = bottom or t
+    for box in ((x1, y1, x2, y1 + b), (x1, y2 - t, x2, y2), (x1, y1, x1 + t, y2), (x2 - t, y1, x2, y2)):
+        rect("tap", *box)
+        rect("li", *box)
+    for box in ((x1 + t + 0.2, y1, x2 - t - 0.2, y1 + b), (x1 + t + 0.2, y2 - t, x2 - t - 0.2, y2)):
+        cuts("licon", box[0], box[1] + 0.06, box[2], box[3] - 0.06, 0.17, 0.17)
+    for box in ((x1, y1 + b + 0.2, x1 + t, y2 - t - 0.2), (x2 - t, y1 + b + 0.2, x2, y2 - t - 0.2)):
+        cuts("licon", box[0] + 0.06, box[1], box[2] - 0.06, box[3], 0.17, 0.17)
+    rect(implant, x1 - 0.125, y1 - 0.125, x2 + 0.125, y1 + b + 0.125)
+    rect(implant, x1 - 0.125, y2 - t - 0.125, x2 + 0.125, y2 + 0.125)
+    rect(implant, x1 - 0.125, y1 - 0.125, x1 + t + 0.125, y2 + 0.125)
+    rect(implant, x2 - t - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    if kind == "n":
+        rect("nwell", x1 - 0.18, y1 - 0.18, x2 + 0.18, y2 + 0.18)
+
+
+# Stage column
+
+PITCH = 18.0
+SPINE = {"gn": 15.0, "gp": 15.8, "outn": 16.6, "outp": 17.4}
+SPINE_HALF = 0.25
+BUS = (-1.5, 9.2)  # vss bus, metal 2 to 5, along the whole row
+VBN_Y = 0.31       # tail gate bar
+BIAS_Y = {"gbias": 24.52, "trimp": 24.92, "trimn": 25.32}
+SEG_Y = {"seg1": 44.2, "seg2": 44.7, "seg3": 45.2}
+BANK_VSS = (49.8, 50.3)
+TAP_Y = {"outn": 28.0, "outp": 38.8}
+LINK_Y = {"outp": 72.3, "outn": 75.5}  # metal 5 links from the spines to the bank's top plates
+LOAD_Y = {"vss": 77.15, "vdd": 79.5}  # where a tap enters the next column's coupling caps
+
+
+def spine(x0, name, y1, y2):
+    x = x0 + SPINE[name]
+    rect("m3", x - SPINE_HALF, y1, x + SPINE_HALF, y2)
+
+
+def to_spine(x0, name, y, layer):
+    """Via 1 (from metal 1) and via 2 onto a spine at height y, with pads no taller than a track."""
+    x = x0 + SPINE[name]
+    if layer == "m1":
+        rect("m1", x - SPINE_HALF, y - 0.13, x + SPINE_HALF, y + 0.13)
+        rect("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    rect("m2", x - SPINE_HALF, y - 0.14, x + SPINE_HALF, y + 0.14)
+    rect("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+
+
+def strip_via(x, y):
+    rect("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+
+
+def track(x1, x2, y):
+    rect("m2", x1, y - 0.13, x2, y + 0.13)
+
+
+def stage(x0, biasp, biasn):
+    """One delay_stage in the column starting at x0 (with its coupling network)."""
+    # tail, 8 fingers of 8 um, a dummy each end
+    x = x0 + 1.2
+    nets = ["vss"] + ["vss", "tail"] * 4 + ["vss", "vss"]
+    centres, gates, bars = fet(x, 1.0, 8.0, 0.5, nets, "n", [], list(range(10)))
+    for centre, net in zip(centres, nets):
+        if net == "vss":
+            cuts("via", centre - 0.075, 1.1, centre + 0.075, 8.9, 0.15, 0.17)
+        else:
+            rect("m1", centre - 0.13, 8.75, centre + 0.13, 9.8)
+    rect("m1", centres[0] - 0.13, 9.5, centres[-1] + 0.13, 9.8)
+
+    # pair, AABBBBAA with a dummy each end
+    y = 11.0
+    nets = ["tail", "tail", "outn", "tail", "outp", "tail", "outp", "tail", "outn", "tail", "tail"]
+    centres, gates, bars = fet(x, y, 4.0, 0.25, nets, "n", [0, 1, 2, 7, 8], [3, 4, 5, 6, 9])
+    rows = {"tail": 11.2, "outn": 12.6, "outp": 14.0}
+    for centre, net in zip(centres, nets):
+        strip_via(centre, rows[net])
+    track(centres[0] - 0.13, centres[-1] + 0.13, rows["tail"])
+    for name in ("outn", "outp"):
+        track(centres[0] - 0.13, x0 + SPINE[name] + SPINE_HALF, rows[name])
+        to_spine(x0, name, rows[name], "m2")
+    for centre in (centres[0], centres[-1]):
+        via1(centre, 9.65)
+        rect("m2", centre - 0.16, 9.52, centre + 0.16, 11.33)
+        via1(centre, 11.2)
+    for side, name in (("top", "gp"), ("bottom", "gn")):
+        box = bars[side]
+        rect("m1", box[0], box[1], x0 + SPINE[name] + SPINE_HALF, box[3])
+        to_spine(x0, name, (box[1] + box[3]) / 2, "m1")
+
+    # swing limiter
+    y = 16.4
+    centres, gates, bars = fet(x, y, 0.42, 4.0, ["outp", "outn"], "n", [0], [])
+    for centre, name, height in ((centres[0], "outp", 16.4), (centres[1], "outn", 16.86)):
+        strip_via(centre, height)
+        track(centre - 0.16, x0 + SPINE[name] + SPINE_HALF, height)
+        to_spine(x0, name, height, "m2")
+    box = bars["top"]
+    via1(x + 2.3, (box[1] + box[3]) / 2)
+    rect("m2", x + 2.3 - 0.13, (box[1] + box[3]) / 2, x + 2.3 + 0.13, 19.66)
+
+    # substrate ring around the nfets, tied down to the vss bus
+    ring(x0 + 0.4, -1.1, x0 + 10.2, 18.19, "p", bottom=0.6)
+    stack(x0 + 0.8, -1.1, x0 + 9.8, -0.5, "li", "m2")
+
+    # loads: xm3/xm4 AABBBBAA with dummies, xm7/xm8 ABBA
+    y = 19.75
+    nets = ["vdd", "vdd", "outn", "vdd", "outp", "vdd", "outp", "vdd", "outn", "vdd", "vdd"]
+    centres, gates, bars = fet(x, y, 0.75, 0.2, nets, "p", [0, 1, 2, 7, 8], [3, 4, 5, 6, 9],
+                               top_bar=20.86)
+    nets_x = ["outp", "vdd", "outn", "vdd", "outp"]
+    centres_x, gates_x, bars_x = fet(x0 + 7.1, y, 0.625, 0.2, nets_x, "p", [0, 3], [1, 2],
+                                     top_bar=20.86)
+    rows = {"vdd": 19.66, "outn": 20.08, "outp": 20.5}
+    for centre, net in list(zip(centres, nets)) + list(zip(centres_x, nets_x)):
+        strip_via(centre, rows[net])
+        rect("m1", centre - 0.13, 20.3, centre + 0.13, 20.7)
+    track(x0 + 0.4, centres_x[-1] + 0.13, rows["vdd"])
+    for name in ("outn", "outp"):
+        track(centres[0] - 0.13, x0 + SPINE[name] + SPINE_HALF, rows[name])
+        to_spine(x0, name, rows[name], "m2")
+    for side, name in (("top", "outn"), ("bottom", "outp")):
+        box = bars[side]
+        rect("m1", box[0], box[1], x0 + SPINE[name] + SPINE_HALF, box[3])
+        to_spine(x0, name, (box[1] + box[3]) / 2, "m1")
+    ring(x0 + 0.4, 18.5, x0 + 10.2, 21.8, "n", bottom=0.4, width=0.4)
+    stack(x0 + 0.4, 19.4, x0 + 0.8, 21.0, "li", "m2")
+    rect("m1", x0 + 0.4, 21.0, x0 + 0.8, 21.8)
+    rect("m2", x0 + 0.4, 21.0, x0 + 0.8, 21.8)
+    stack(x0 + 0.4, 21.4, x0 + 10.2, 21.8, "li", "m4")
+
+    # spines
+    spine(x0, "gn", 10.2, 28.5)
+    spine(x0, "gp", 15.2, 39.3)
+    spine(x0, "outn", 12.3, LINK_Y["outn"] + 1.6)
+    spine(x0, "outp", 13.7, LINK_Y["outp"] + 1.6)
+
+    # coupling caps, their bottom plates on gp and gn
+    mim(x0 + 1.3, 23.5, 9.0, 9.0)
+    mim(x0 + 1.3, 34.3, 9.0, 9.0)
+    rect("m3", x0 + 10.5, 27.5, x0 + SPINE["gn"] + SPINE_HALF, 28.5)
+    rect("m3", x0 + 10.5, 38.3, x0 + SPINE["gp"] + SPINE_HALF, 39.3)
+
+    # gate bias resistors, two 11 um strips each, signal ends at the bottom
+    for (a, b), signal, bias, exit_y in (((11.4, 12.4), "gn", biasn, 23.4), ((13.4, 14.4), "gp", biasp, 24.0)):
+        heads_a = res_strip(x0 + a, 25.2, 0.35, 11.0)
+        heads_b = res_strip(x0 + b, 25.2, 0.35, 11.0)
+        rect("m1", x0 + a - 0.125, 37.0, x0 + b + 0.125, 37.5)
+        via1(x0 + a, exit_y)
+        track(x0 + a - 0.16, x0 + SPINE[signal] + SPINE_HALF, exit_y)
+        to_spine(x0, signal, exit_y, "m2")
+        via1(x0 + b, BIAS_Y[bias])
+
+    # tap wires into the next column
+    for name in ("outn", "outp"):
+        xs = x0 + SPINE[name]
+        y = TAP_Y[name]
+        stack(xs - SPINE_HALF, y - 0.25, xs + SPINE_HALF, y + 0.25, "m3", "m4")
+        rect("m4", xs - SPINE_HALF, y - 0.25, x0 + PITCH + 1.6, y + 0.25)
+
+
+def switch(x, y, w, seg):
+    """Two-finger bank switch, sources up to the bank's vss line, gate bar down to its seg line."""
+    centres, gates, bars = fet(x, y, w / 2, 0.15, ["vss", "b", "vss"], "n", [], [0, 1])
+    for centre in (centres[0], centres[2]):
+        rect("m1", centre - 0.13, y + w / 2, centre + 0.13, BANK_VSS[0] + 0.1)
+    box = bars["bottom"]
+    middle = (box[0] + box[2]) / 2
+    via1(middle, (box[1] + box[3]) / 2)
+    rect("m2", middle - 0.13, SEG_Y[seg], middle + 0.13, (box[1] + box[3]) / 2)
+    via1(middle, SEG_Y[seg])
+    drain = centres[1]
+    strip_via(drain, y + w / 4)
+    return drain, y + w / 4
+
+
+def plate_drop(drain, y_from, capm_y):
+    """Metal 2 from a switch drain up to a via 2 under a tongue of the MIM's bottom plate."""
+    rect("m2", drain - 0.15, y_from - 0.16, drain + 0.15, capm_y - 0.5)
+    rect("m3", drain - 0.3, capm_y - 1.0, drain + 0.3, capm_y)
+    rect("via2", drain - 0.1, capm_y - 0.8, drain + 0.1, capm_y - 0.6)
+
+
+def top_link(x_pad, x_strap, y, height=1.6):
+    """Via 3 on a spine, then metal 4 and metal 5 across to a strap on the MIM top plates."""
+    x_spine = x_pad
+    cuts("via3", x_spine - 0.16, y + 0.3, x_spine + 0.16, y + height - 0.3, 0.2, 0.2)
+    rect("m4", x_spine - 1.3, y, x_spine + 0.3, y + height)
+    rect("via4", x_spine - 0.9, y + 0.4, x_spine - 0.1, y + 1.2)
+    rect("m5", min(x_strap, x_spine) - 0.75, y, max(x_strap, x_spine) + 0.3, y + height)
+    rect("via4", x_strap - 0.4, y + 0.4, x_strap + 0.4, y + 1.2)
+
+
+BANK_MIMS = [  # (size, capm y, p-side capm x, n-side capm x, switch width, seg, p switch x, n switch x)
+    (6.0, 51.2, 1.3, 8.9, 6.0, "seg3", 4.7, 8.8),
+    (5.1, 59.7, 1.3, 9.8, 4.0, "seg2", 3.0, 10.5),
+    (4.0, 67.3, 1.3, 10.9, 3.0, "seg1", 1.3, 12.2),
+]
+
+
+def bank(x0):
+    """load_bank on the column's taps, with its vss line and tap strip."""
+    for size, capm_y, xp, xn, width, seg, sp, sn in BANK_MIMS:
+        for capm_x, switch_x in ((xp, sp), (xn, sn)):
+            mim(x0 + capm_x, capm_y, size, size)
+            drain, y_drain = switch(x0 + switch_x, 46.3, width, seg)
+            plate_drop(drain, y_drain, capm_y)
+    for first, last in ((1.3, 5.87), (8.8, 13.37)):
+        rect("nsdm", x0 + first - 0.125, 46.175, x0 + last + 0.125, 49.425)
+    rect("tap", x0 + 0.5, BANK_VSS[0], x0 + 15.5, BANK_VSS[1])
+    rect("psdm", x0 + 0.375, BANK_VSS[0] - 0.125, x0 + 15.625, BANK_VSS[1] + 0.125)
+    cuts("licon", x0 + 0.56, BANK_VSS[0] + 0.06, x0 + 15.44, BANK_VSS[1] - 0.06, 0.17, 0.17)
+    stack(x0 + 0.5, BANK_VSS[0], x0 + 15.5, BANK_VSS[1], "li", "m1")
+
+    # top plates: a metal 4 strap on each side, reached through metal 5 from the spines
+    rect("m4", x0 + 1.5, 51.4, x0 + 2.7, LINK_Y["outp"] + 1.6)
+    rect("m4", x0 + 13.5, 51.4, x0 + 14.7, LINK_Y["outn"] + 1.6)
+    top_link(x0 + SPINE["outp"], x0 + 2.1, LINK_Y["outp"])
+    top_link(x0 + SPINE["outn"], x0 + 14.1, LINK_Y["outn"])
+
+
+def dummy_loads(x0, small):
+    """Tap-like loads on a dummy stage's outputs: 130 fF in series with a triode nfet, and a small MIM to vss."""
+    rect("tap", x0 + 1.0, LOAD_Y["vss"] - 0.15, x0 + 9.0, LOAD_Y["vss"] + 0.15)
+    rect("psdm", x0 + 0.875, LOAD_Y["vss"] - 0.275, x0 + 9.125, LOAD_Y["vss"] + 0.275)
+    cuts("licon", x0 + 1.06, LOAD_Y["vss"] - 0.09, x0 + 8.94, LOAD_Y["vss"] + 0.09, 0.17, 0.17)
+    stack(x0 + 1.0, LOAD_Y["vss"] - 0.15, x0 + 9.0, LOAD_Y["vss"] + 0.15, "li", "m1")
+    for name, capm_y, nfet_x, link_y in (("outp", 79.9, 4.0, 81.0), ("outn", 90.4, 6.0, 91.6)):
+        centres, gates, bars = fet(x0 + nfet_x, 77.9, 0.55, 0.5, ["vss", "d"], "n", [0], [])
+        rect("m1", centres[0] - 0.13, LOAD_Y["vss"], centres[0] + 0.13, 77.9)
+        box = bars["top"]
+        rect("m1", box[0], box[1], box[0] + 0.3, LOAD_Y["vdd"])
+        strip_via(centres[1], 78.175)
+        plate_drop(centres[1], 78.175, capm_y)
+        mim(x0 + 1.3, capm_y, 8.06, 8.06)
+        mim(x0 + 11.0, capm_y, small, small)
+        # the small MIM's bottom plate goes down to the vss line
+        rect("m3", x0 + 11.0, capm_y - 1.0, x0 + 11.6, capm_y)
+        rect("via2", x0 + 11.2, capm_y - 0.8, x0 + 11.4, capm_y - 0.6)
+        rect("m2", x0 + 11.15, LOAD_Y["vss"] - 0.2, x0 + 11.45, capm_y - 0.5)
+        xs = x0 + SPINE[name]
+        cuts("via3", xs - 0.16, link_y - 0.2, xs + 0.16, link_y + 0.2, 0.2, 0.2)
+        rect("m4", x0 + 9.0, link_y - 0.3, xs + SPINE_HALF, link_y + 0.3)
+        spine(x0, name, LINK_Y[name], link_y + 0.3)
+    rect("via", x0 + 11.225, LOAD_Y["vss"] - 0.075, x0 + 11.375, LOAD_Y["vss"] + 0.075)
+    rect("m1", x0 + 9.0, LOAD_Y["vss"] - 0.15, x0 + 11.5, LOAD_Y["vss"] + 0.15)
+    rect("m1", x0 + 1.0, LOAD_Y["vdd"], x0 + 9.0, LOAD_Y["vdd"] + 0.3)
+
+
+def row_lines(x1, x2):
+    """Lines shared along the row: vss bus, vdd, vbn, gate bias, band segments and the banks' vss."""
+    stack(x1, BUS[0], x2, BUS[1], "m2", "m5")
+    rect("m1", x1, VBN_Y + 0.05, x2, VBN_Y + 0.28)
+    for y in BIAS_Y.values():
+        track(x1, x2, y)
+    for y in SEG_Y.values():
+        rect("m1", x1, y - 0.14, x2, y + 0.14)
+    rect("m1", x1, BANK_VSS[0], x2, BANK_VSS[1])
+    stack(x1, 18.4, x2, 21.8, "m4", "m5")
+
+
+if __name__ == "__main__" and "--test" in sys.argv:
+    stage(0.0, "gbias", "gbias")
+    bank(0.0)
+    dummy_loads(0.0, 3.54)
+    stage(PITCH, "gbias", "gbias")
+    bank(PITCH)
+    dummy_loads(PITCH, 2.5)
+    row_lines(0, 2 * PITCH)
+    out = sys.argv[-1]
+    layout.write(out)
+    print(out)

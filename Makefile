@@ -4,7 +4,7 @@ PYTHON ?= python3
 export MPLCONFIGDIR ?= /tmp/kaytap-matplotlib
 export TMPDIR ?= /tmp
 
-.PHONY: setup test sim model rtl plots clean
+.PHONY: setup test sim model rtl plots layout clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -31,6 +31,12 @@ build/rtl/kaytap_logic.v: $(RTL)
 	mkdir -p build/rtl
 	TMPDIR=/tmp yosys -q -l build/rtl/yosys.log -p "read_slang $(RTL); synth -top kaytap_logic; check -assert; \
 		select -assert-none t:\$$dlatch t:\$$_DLATCH_*; stat; write_verilog -noattr $@"
+
+# The drawn line, written with KLayout's Python module
+PYTHON_EXE ?= $(PYTHON)
+
+layout:
+	$(PYTHON_EXE) layout/delay_line.py build/layout/delay_line.gds
 
 # CYCLES and TUNING name fresh bench data to copy into doc/plots first
 plots: setup

@@ -120,6 +120,8 @@ BAR_GAP = 0.36  # diffusion edge to gate bar, clear of the other bar's gate ends
 
 def bar(x1, x2, y_low):
     """Poly gate bar 0.33 high with licon, li, mcon and metal 1 along it; returns metal 1's box."""
+    if x2 - x1 < 0.37:
+        x1, x2 = (x1 + x2) / 2 - 0.185, (x1 + x2) / 2 + 0.185
     rect("poly", x1, y_low, x2, y_low + 0.33)
     cuts("licon", x1 + 0.08, y_low + 0.08, x2 - 0.08, y_low + 0.25, 0.17, 0.17)
     rect("li", x1, y_low + 0.08, x2, y_low + 0.25)
@@ -132,9 +134,22 @@ def gate_link(gate, l, y_from, y_to):
     rect("poly", gate, y_from, gate + l, y_to)
 
 
-def fet(x, y, w, l, nets, kind, gates_top, gates_bottom, top_bar=None):
-    """A finger row with bars: gates_top and gates_bottom list gate indices joined above and below."""
+def fet(x, y, w, l, nets, kind, gates_top, gates_bottom, top_bar=None, dummies=()):
+    """A finger row with bars: gates_top and gates_bottom list gate indices joined above and below.
+
+    A dummy gate gets its own head below the row, tied in li to the outer strip beside it, so
+    that it is shorted like its strips."""
     centres, gates = mos(x, y, w, l, nets, kind)
+    y_head = y - BAR_GAP - 0.33
+    for i in dummies:
+        middle = gates[i] + l / 2
+        strip = centres[i] if i == 0 else centres[i + 1]
+        gate_link(gates[i], l, y_head, y)
+        rect("poly", middle - 0.185, y_head, middle + 0.185, y_head + 0.33)
+        rect("licon", middle - 0.085, y_head + 0.08, middle + 0.085, y_head + 0.25)
+        rect("npc", middle - 0.205, y_head - 0.02, middle + 0.205, y_head + 0.35)
+        rect("li", min(strip - 0.085, middle - 0.185), y_head + 0.08, max(strip + 0.085, middle + 0.185), y_head + 0.25)
+        rect("li", strip - 0.085, y_head + 0.08, strip + 0.085, y + 0.1)
     bars = {}
     for side, chosen in (("top", gates_top), ("bottom", gates_bottom)):
         if not chosen:
@@ -153,7 +168,7 @@ def fet(x, y, w, l, nets, kind, gates_top, gates_bottom, top_bar=None):
     for i, gate in enumerate(gates):
         if i not in gates_top:
             gate_link(gate, l, y + w, y + w + 0.13)
-        if i not in gates_bottom:
+        if i not in gates_bottom and i not in dummies:
             gate_link(gate, l, y - 0.13, y)
     return centres, gates, bars
 
@@ -226,7 +241,7 @@ SPINE = {"gn": 15.0, "gp": 15.8, "outn": 16.6, "outp": 17.4}
 SPINE_HALF = 0.25
 BUS = (-1.5, 9.2)  # vss bus, metal 2 to 5, along the whole row
 VBN_Y = 0.31       # tail gate bar
-BIAS_Y = {"gbias": 24.52, "trimp": 24.92, "trimn": 25.32}
+BIAS_Y = {"gbias": 24.5, "trimp": 24.92, "trimn": 25.34}
 SEG_Y = {"seg1": 44.2, "seg2": 44.7, "seg3": 45.2}
 BANK_VSS = (49.8, 50.3)
 TAP_Y = {"outn": 28.0, "outp": 38.8}
@@ -262,7 +277,7 @@ def stage(x0, biasp, biasn):
     # tail, 8 fingers of 8 um, a dummy each end
     x = x0 + 1.2
     nets = ["vss"] + ["vss", "tail"] * 4 + ["vss", "vss"]
-    centres, gates, bars = fet(x, 1.0, 8.0, 0.5, nets, "n", [], list(range(10)))
+    centres, gates, bars = fet(x, 1.0, 8.0, 0.5, nets, "n", [], list(range(1, 9)), dummies=(0, 9))
     for centre, net in zip(centres, nets):
         if net == "vss":
             cuts("via", centre - 0.075, 1.1, centre + 0.075, 8.9, 0.15, 0.17)
@@ -273,7 +288,7 @@ def stage(x0, biasp, biasn):
     # pair, AABBBBAA with a dummy each end
     y = 11.0
     nets = ["tail", "tail", "outn", "tail", "outp", "tail", "outp", "tail", "outn", "tail", "tail"]
-    centres, gates, bars = fet(x, y, 4.0, 0.25, nets, "n", [0, 1, 2, 7, 8], [3, 4, 5, 6, 9])
+    centres, gates, bars = fet(x, y, 4.0, 0.25, nets, "n", [1, 2, 7, 8], [3, 4, 5, 6], dummies=(0, 9))
     rows = {"tail": 11.2, "outn": 12.6, "outp": 14.0}
     for centre, net in zip(centres, nets):
         strip_via(centre, rows[net])
@@ -308,8 +323,8 @@ def stage(x0, biasp, biasn):
     # loads: xm3/xm4 AABBBBAA with dummies, xm7/xm8 ABBA
     y = 19.75
     nets = ["vdd", "vdd", "outn", "vdd", "outp", "vdd", "outp", "vdd", "outn", "vdd", "vdd"]
-    centres, gates, bars = fet(x, y, 0.75, 0.2, nets, "p", [0, 1, 2, 7, 8], [3, 4, 5, 6, 9],
-                               top_bar=20.86)
+    centres, gates, bars = fet(x, y, 0.75, 0.2, nets, "p", [1, 2, 7, 8], [3, 4, 5, 6],
+                               top_bar=20.86, dummies=(0, 9))
     nets_x = ["outp", "vdd", "outn", "vdd", "outp"]
     centres_x, gates_x, bars_x = fet(x0 + 7.1, y, 0.625, 0.2, nets_x, "p", [0, 3], [1, 2],
                                      top_bar=20.86)
@@ -456,19 +471,291 @@ def row_lines(x1, x2):
     for y in BIAS_Y.values():
         track(x1, x2, y)
     for y in SEG_Y.values():
-        rect("m1", x1, y - 0.14, x2, y + 0.14)
-    rect("m1", x1, BANK_VSS[0], x2, BANK_VSS[1])
+        rect("m1", 0.0, y - 0.14, x2, y + 0.14)
+    rect("m1", 0.0, BANK_VSS[0], x2, BANK_VSS[1])
     stack(x1, 18.4, x2, 21.8, "m4", "m5")
 
 
-if __name__ == "__main__" and "--test" in sys.argv:
-    stage(0.0, "gbias", "gbias")
-    bank(0.0)
-    dummy_loads(0.0, 3.54)
-    stage(PITCH, "gbias", "gbias")
-    bank(PITCH)
-    dummy_loads(PITCH, 2.5)
-    row_lines(0, 2 * PITCH)
-    out = sys.argv[-1]
+
+# Bias block left of the row: replica bias, gate bias divider and band decode.
+# Every net has a metal 2 track in each channel it needs, and pins reach a channel on metal 3.
+# The bus nfets use the lowest channel, the other devices and the divider the middle one, the
+# upper resistors and the decoupling cap the top one. Links at the block's left end join them.
+
+CHANNELS = (10.8, 40.6, 73.0)
+TOP_NETS = ["vss", "vddr", "vref", "rgb", "vbn"]
+NETS = ["vss", "vdd", "vddr", "pb", "vctl", "line_en", "enb", "vref", "srcu", "nbias", "vtgt", "stail",
+        "rgb", "rtail", "vbn", "gbias", "gbot", "band1", "band0", "n1", "nx", "n2", "ny", "seg1", "seg2",
+        "seg3", "band1b"]
+BLOCK = (-103.0, -1.0)
+verticals = []
+
+
+def track_y(net, channel=0):
+    return CHANNELS[channel] + 0.42 * NETS.index(net)
+
+
+def drop(net, x, y1, y2):
+    """Metal 3 from y1 to y2 with via 2 onto metal 2 at y2, registered for the overlap check."""
+    low, high = min(y1, y2) - 0.17, max(y1, y2) + 0.17
+    rect("m3", x - 0.17, low, x + 0.17, high)
+    rect("m2", x - 0.185, y2 - 0.14, x + 0.185, y2 + 0.14)
+    rect("via2", x - 0.1, y2 - 0.1, x + 0.1, y2 + 0.1)
+    verticals.append((x, low, high, net))
+
+
+def pin(net, x, y, layer="m1", channel=0):
+    """Cuts from layer up to metal 3 at x, y, then metal 3 to the net's track in a channel."""
+    if layer == "m1":
+        rect("m1", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+        rect("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    rect("m2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
+    rect("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    drop(net, x, y, track_y(net, channel))
+
+
+def bus_nfet(x, w, l, nf, drain, gate):
+    """nfet standing on the vss bus: sources cut down to it, drain and gate rise past it as pins."""
+    nets = ["vss", drain] if nf == 1 else ["vss", drain, "vss"]
+    centres, gates, bars = fet(x, 2.0, w / nf, l, nets, "n", [], list(range(nf)))
+    for centre, net in zip(centres, nets):
+        if net == "vss":
+            cuts("via", centre - 0.075, 2.1, centre + 0.075, 2.0 + w / nf - 0.1, 0.15, 0.17)
+    rect("m1", centres[1] - 0.13, 2.0, centres[1] + 0.13, 9.8)
+    pin(drain, centres[1], 9.8)
+    box = bars["bottom"]
+    ear = centres[-1] + 0.64
+    rect("m1", box[0], box[1], ear + 0.13, box[3])
+    rect("m1", ear - 0.13, box[1], ear + 0.13, 9.8)
+    pin(gate, ear, 9.8)
+    return ear + 0.5
+
+
+def block_fet(x, y, kind, w, l, nf, drain, gate, source):
+    """Device with its gate bar on top and pins to the left (source) and right (drain, gate)."""
+    nets = [source, drain] if nf == 1 else [source, drain, source]
+    centres, gates, bars = fet(x, y, w / nf, l, nets, kind, list(range(nf)), [])
+    left, right = centres[0] - 0.64, centres[-1] + 0.64
+    rect("m1", left - 0.13, y - 0.69, centres[0] + 0.13, y - 0.39)
+    rect("m1", centres[0] - 0.13, y - 0.69, centres[0] + 0.13, y)
+    if nf == 2:
+        rect("m1", centres[0] - 0.13, y - 0.69, centres[2] + 0.13, y - 0.39)
+        rect("m1", centres[2] - 0.13, y - 0.69, centres[2] + 0.13, y)
+        via1(centres[1], y + w / nf / 2)
+        rect("m2", centres[1] - 0.13, y + w / nf / 2 - 0.13, right, y + w / nf / 2 + 0.13)
+        pin(drain, right, y + w / nf / 2, "m2", 1)
+    else:
+        rect("m1", centres[1] - 0.13, y - 0.69, right + 0.13, y - 0.39)
+        rect("m1", centres[1] - 0.13, y - 0.69, centres[1] + 0.13, y)
+        pin(drain, right, y - 0.54, "m1", 1)
+    pin(source, left, y - 0.54, "m1", 1)
+    box = bars["top"]
+    rect("m1", box[0], box[1], right + 0.77, box[3])
+    pin(gate, right + 0.64, (box[1] + box[3]) / 2, "m1", 1)
+    return right + 2.2
+
+
+def chain(x, y, w, lengths, pitch, taps, channel):
+    """Straight res_high_po segments in series, left to right. taps name the nets at the chain's
+    ends and junctions, keyed by the count of segments before them."""
+    turns = []
+    for i, length in enumerate(lengths):
+        turns.append(res_strip(x + i * pitch, y, w, length))
+    last = x + (len(lengths) - 1) * pitch
+    high = y + max(lengths)
+    rect("npc", x - w / 2 - 0.095, y - 2.175, last + w / 2 + 0.095, high + 2.175)
+    rect("rpm", x - max(w / 2 + 0.2, 0.635), y - 2.28, last + max(w / 2 + 0.2, 0.635), high + 2.28)
+    rect("psdm", x - max(w / 2 + 0.2, 0.635), y - 2.28, last + max(w / 2 + 0.2, 0.635), high + 2.28)
+    for i in range(len(lengths) - 1):
+        side = 1 if i % 2 == 0 else 0
+        a, b = turns[i][side], turns[i + 1][side]
+        rect("m1", a[0], a[1], b[2], a[1] + 0.4)
+    for count, net in taps.items():
+        strip = max(count - 1, 0)
+        side = 0 if count == 0 else (1 if (count - 1) % 2 == 0 else 0)
+        head = turns[strip][side]
+        centre = (head[0] + head[2]) / 2
+        if count not in (0, len(lengths)):
+            centre = (head[0] + turns[strip + 1][side][2]) / 2
+        pin(net, centre, head[1] + 0.2, "m1", channel)
+    return x + len(lengths) * pitch
+
+
+def free_x(x, pitch, lengths, taps, y_pin, channel):
+    """First start at or after x from which a chain's pins miss every metal 3 drop so far."""
+    for step in range(200):
+        start = x + 0.05 * step
+        clear = True
+        for count, net in taps.items():
+            strip = max(count - 1, 0)
+            centre = start + strip * pitch + (pitch / 2 if count not in (0, len(lengths)) else 0)
+            low, high = track_y(net, channel) - 0.17, y_pin + 0.17
+            for other in verticals:
+                if other[3] != net and abs(other[0] - centre) < 0.66 and other[1] < high + 0.3 and low < other[2] + 0.3:
+                    clear = False
+        if clear:
+            return start
+    raise ValueError("no room for a chain's pins")
+
+
+def bias_block():
+    left, right = BLOCK
+    for net in NETS:
+        track(left, right, track_y(net, 0))
+        track(left, right - 8.5, track_y(net, 1))
+    for net in TOP_NETS:
+        track(left, right - 8.5, track_y(net, 2))
+
+    # channel links at the left end; vdd also meets the row's metal 4 line, vss starts at the bus
+    for i, net in enumerate(NETS):
+        x = left + 0.6 + 0.66 * i
+        drop(net, x, track_y(net, 1), track_y(net, 0))
+        rect("m2", x - 0.185, track_y(net, 1) - 0.14, x + 0.185, track_y(net, 1) + 0.14)
+        rect("via2", x - 0.1, track_y(net, 1) - 0.1, x + 0.1, track_y(net, 1) + 0.1)
+        if net in TOP_NETS:
+            drop(net, x, track_y(net, 2), track_y(net, 1))
+            rect("m2", x - 0.185, track_y(net, 2) - 0.14, x + 0.185, track_y(net, 2) + 0.14)
+            rect("via2", x - 0.1, track_y(net, 2) - 0.1, x + 0.1, track_y(net, 2) + 0.1)
+        if net == "vdd":
+            rect("m3", x - 0.17, 18.4, x + 0.17, 21.8)
+            cuts("via3", x - 0.1, 18.6, x + 0.1, 21.6, 0.2, 0.2)
+        if net == "vss":
+            rect("m3", x - 0.17, 8.0, x + 0.17, track_y(net, 0))
+
+    # the replica tail stands on the vss bus like a stage tail, the other vss-sourced nfets beside it
+    x = right - 12.0
+    nets = ["vss", "vss", "rtail", "vss", "vss"]
+    centres, gates, bars = fet(x, 1.0, 6.4, 0.5, nets, "n", [], [1, 2], dummies=(0, 3))
+    for centre, net in zip(centres, nets):
+        if net == "vss":
+            cuts("via", centre - 0.075, 1.1, centre + 0.075, 7.3, 0.15, 0.17)
+    rect("m1", centres[2] - 0.13, 7.0, centres[2] + 0.13, 9.8)
+    pin("rtail", centres[2], 9.8)
+    ear = centres[-1] + 0.7
+    rect("m1", ear - 0.13, VBN_Y + 0.05, ear + 0.13, 9.8)
+    pin("vbn", ear, 9.8)
+    x = right - 60.0
+    for w, l, nf, drain, gate in ((0.42, 0.15, 1, "enb", "line_en"), (2, 1, 1, "nbias", "nbias"),
+                                  (4, 1, 1, "vtgt", "nbias"), (13.4, 1, 2, "stail", "nbias"),
+                                  (1, 0.15, 1, "vbn", "enb"), (4, 0.15, 1, "gbot", "line_en"),
+                                  (0.42, 0.15, 1, "nx", "band0"), (0.42, 0.15, 1, "seg3", "n1"),
+                                  (0.42, 0.15, 1, "n2", "band1"), (0.42, 0.15, 1, "n2", "band0"),
+                                  (0.42, 0.15, 1, "seg1", "n2"), (0.42, 0.15, 1, "band1b", "band1"),
+                                  (0.42, 0.15, 1, "seg2", "band1b")):
+        x = bus_nfet(x, w, l, nf, drain, gate) + 0.6
+    ring(right - 60.6, -1.1, right - 0.4, 10.3, "p", bottom=0.6)
+    stack(right - 60.2, -1.1, right - 0.8, -0.5, "li", "m2")
+
+    # nfets off the bus, in their own substrate ring
+    x = left + 21.0
+    for w, l, nf, drain, gate, source in ((6.4, 0.25, 2, "vbn", "rgb", "rtail"), (6, 0.5, 2, "vtgt", "vctl", "stail"),
+                                          (6, 0.5, 2, "vddr", "vref", "stail"), (0.42, 0.15, 1, "n1", "band1", "nx")):
+        x = block_fet(x, 28.0, "n", w, l, nf, drain, gate, source)
+    ring(left + 19.0, 26.3, x, 33.4, "p")
+    stack(left + 19.0, 29.6, left + 19.29, 30.4, "li", "m1")
+    pin("vss", left + 19.145, 30.0, "m1", 1)
+
+    # replica pfets on vddr, decode pfets on vdd, each group in its own nwell
+    x += 2.0
+    start = x
+    for w, l, drain, gate, source in ((0.84, 0.15, "enb", "line_en", "vddr"), (2, 0.15, "srcu", "enb", "vddr"),
+                                      (2, 1, "nbias", "pb", "srcu"), (1.7, 0.2, "vtgt", "vtgt", "vddr"),
+                                      (1.7, 0.2, "vbn", "vtgt", "vddr")):
+        x = block_fet(x, 36.0, "p", w, l, 1, drain, gate, source)
+    ring(start - 2.0, 34.2, x, 39.6, "n")
+    stack(start - 2.0, 36.6, start - 1.71, 37.4, "li", "m1")
+    pin("vddr", start - 1.855, 37.0, "m1", 1)
+    x += 4.0
+    start = x
+    for w, drain, gate, source in ((0.42, "n1", "band1", "vdd"), (0.42, "n1", "band0", "vdd"),
+                                   (0.84, "seg3", "n1", "vdd"), (0.84, "n2", "band1", "ny"),
+                                   (0.84, "ny", "band0", "vdd"), (0.84, "seg1", "n2", "vdd"),
+                                   (0.84, "band1b", "band1", "vdd"), (0.84, "seg2", "band1b", "vdd")):
+        x = block_fet(x, 36.0, "p", w, 0.15, 1, drain, gate, source)
+    ring(start - 2.0, 34.2, x, 39.6, "n")
+    stack(start - 2.0, 36.6, start - 1.71, 37.4, "li", "m1")
+    pin("vdd", start - 1.855, 37.0, "m1", 1)
+    if x > right - 10.0:
+        raise ValueError(f"bias block devices reach {x:.2f}")
+
+    # resistor chains, each divider split alike so that it keeps its ratio
+    for x, y, w, lengths, pitch, taps, channel in (
+            (left + 20.0, 55.0, 2.85, [13.91] * 8 + [13.945] * 11, 3.25, {0: "vdd", 8: "gbias", 19: "gbot"}, 1),
+            (left + 20.0, 88.0, 0.35, [10.0] * 20, 1.0, {0: "vddr", 10: "vref", 20: "vss"}, 2),
+            (left + 41.5, 88.0, 0.35, [10.25] * 8 + [10.275] * 11, 1.0, {0: "vddr", 8: "rgb", 19: "vss"}, 2)):
+        start = free_x(x, pitch, lengths, taps, y + 16.0, channel)
+        chain(start, y, w, lengths, pitch, taps, channel)
+
+    # vbn decoupling: bottom plate down to the vss track, top plate across to a pin
+    capm_x, capm_y = left + 64.0, 86.0
+    mim(capm_x, capm_y, 20.0, 20.0)
+    rect("m3", capm_x + 1.0, capm_y - 1.0, capm_x + 1.6, capm_y)
+    drop("vss", capm_x + 1.3, capm_y - 0.5, track_y("vss", 2))
+    rect("m4", capm_x + 19.0, capm_y + 1.0, capm_x + 22.0, capm_y + 2.0)
+    cuts("via3", capm_x + 21.5, capm_y + 1.2, capm_x + 21.9, capm_y + 1.8, 0.2, 0.2)
+    rect("m3", capm_x + 21.4, capm_y + 1.0, capm_x + 22.0, capm_y + 2.0)
+    drop("vbn", capm_x + 21.7, capm_y + 1.5, track_y("vbn", 2))
+
+    # row lines: gate bias, band segments, the banks' and dummy loads' supplies
+    pin("gbias", right - 1.5, BIAS_Y["gbias"], "m2")
+    for name, y in SEG_Y.items():
+        pin(name, right - 1.5 - 0.7 * int(name[-1]), y)
+    pin("vss", right - 4.6, sum(BANK_VSS) / 2)
+    rect("m1", right - 7.0, LOAD_Y["vss"] - 0.15, 2 * PITCH, LOAD_Y["vss"] + 0.15)
+    rect("m1", right - 7.0, LOAD_Y["vdd"], 2 * PITCH, LOAD_Y["vdd"] + 0.3)
+    pin("vss", right - 6.6, LOAD_Y["vss"])
+    pin("vdd", right - 5.9, LOAD_Y["vdd"] + 0.15)
+    for net, y in SEG_Y.items():
+        rect("m1", right - 5.0, y - 0.14, 0.0, y + 0.14)
+    rect("m1", right - 5.0, BANK_VSS[0], 0.0, BANK_VSS[1])
+
+def check_verticals():
+    for i, a in enumerate(verticals):
+        for b in verticals[i + 1:]:
+            if a[3] != b[3] and abs(a[0] - b[0]) < 0.64 and a[1] < b[2] + 0.3 and b[1] < a[2] + 0.3:
+                raise ValueError(f"metal 3 of {a[3]} at {a[0]:.2f} meets {b[3]} at {b[0]:.2f}")
+
+
+COLUMNS = [("dummy1", "gbias", "gbias"), ("dummy2", "gbias", "gbias"), ("dummy3", "trimp", "trimn"),
+           ("stage1", "gbias", "gbias"), ("stage2", "gbias", "gbias"), ("stage3", "gbias", "gbias"),
+           ("stage4", "gbias", "gbias"), ("end", "gbias", "gbias")]
+
+
+def build():
+    for index, (name, biasp, biasn) in enumerate(COLUMNS):
+        x0 = index * PITCH
+        stage(x0, biasp, biasn)
+        bank(x0)
+        if index < 2:
+            dummy_loads(x0, 3.54 if index == 0 else 2.5)
+    right = len(COLUMNS) * PITCH
+    row_lines(BLOCK[0], right)
+    bias_block()
+    check_verticals()
+
+    # line inputs enter the first column like a tap from a column before it
+    for name, net in (("outn", "inn"), ("outp", "inp")):
+        y = TAP_Y[name]
+        rect("m4", SPINE[name] - PITCH - SPINE_HALF, y - 0.25, 1.6, y + 0.25)
+        label("m4", net, SPINE[name] - PITCH, y)
+
+    # ports
+    for index in range(2, 7):
+        x0 = index * PITCH
+        label("m3", f"tap{index - 2}p", x0 + SPINE["outp"], 47.5)
+        label("m3", f"tap{index - 2}n", x0 + SPINE["outn"], 47.5)
+    for net in ("vddr", "pb", "vctl", "line_en", "band1", "band0", "vbn"):
+        label("m2", net, BLOCK[0] + 0.2, track_y(net))
+    label("m2", "trimp", BLOCK[0] + 0.2, BIAS_Y["trimp"])
+    label("m2", "trimn", BLOCK[0] + 0.2, BIAS_Y["trimn"])
+    label("m4", "vdd", BLOCK[0] + 1.0, 20.0)
+    label("m3", "vss", BLOCK[0] + 1.0, 4.0)
+
+
+if __name__ == "__main__":
+    build()
+    out = sys.argv[1] if len(sys.argv) > 1 else "build/layout/delay_line.gds"
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     layout.write(out)
-    print(out)
+    box = top.dbbox()
+    print(f"delay_line: {box.width():.2f} x {box.height():.2f} um ({box.width() * box.height():.0f} um2), {out}")

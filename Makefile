@@ -36,7 +36,7 @@ build/rtl/kaytap_logic.v: $(RTL)
 PYTHON_EXE ?= $(PYTHON)
 
 layout:
-	$(PYTHON_EXE) layout/delay_line.py build/layout/delay_line.gds
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON_EXE) layout/delay_line.py build/layout/delay_line.gds
 
 # CYCLES and TUNING name fresh bench data to copy into doc/plots first
 plots: setup

@@ -26,8 +26,8 @@ CUTS = {
     "m4": ("via4", 0.80, 0.80, 0.31),
 }
 
-# Sheet resistance (ohm/sq) and one cut's resistance (ohm), from the kit's extraction tables
-SHEET = {"m1": 0.125, "m2": 0.125, "m3": 0.047, "m4": 0.047, "m5": 0.0285}
+# Sheet resistance (ohm/sq) and one cut's resistance (ohm), from the kit's Magic extraction tables
+SHEET = {"m2": 0.125, "m3": 0.047, "m4": 0.047, "m5": 0.029}
 CUT_OHMS = {"m1": 4.5, "m2": 3.41, "m3": 3.41, "m4": 0.38}
 
 layout = db.Layout()
@@ -237,6 +237,8 @@ def ring(x1, y1, x2, y2, kind, bottom=None, width=0.29):
 # Stage column
 
 PITCH = 18.0
+tails = []      # each tail's vss source strips: (x, via 1 count)
+bus_cuts = {}   # cut counts of the vss bus stack
 SPINE = {"gn": 15.0, "gp": 15.8, "outn": 16.6, "outp": 17.4}
 SPINE_HALF = 0.25
 BUS = (-1.5, 9.2)  # vss bus, metal 2 to 5, along the whole row
@@ -278,11 +280,13 @@ def stage(x0, biasp, biasn):
     x = x0 + 1.2
     nets = ["vss"] + ["vss", "tail"] * 4 + ["vss", "vss"]
     centres, gates, bars = fet(x, 1.0, 8.0, 0.5, nets, "n", [], list(range(1, 9)), dummies=(0, 9))
+    sources = []
     for centre, net in zip(centres, nets):
         if net == "vss":
-            cuts("via", centre - 0.075, 1.1, centre + 0.075, 8.9, 0.15, 0.17)
+            sources.append((centre, cuts("via", centre - 0.075, 1.1, centre + 0.075, 8.9, 0.15, 0.17)))
         else:
             rect("m1", centre - 0.13, 8.75, centre + 0.13, 9.8)
+    tails.append(sources)
     rect("m1", centres[0] - 0.13, 9.5, centres[-1] + 0.13, 9.8)
 
     # pair, AABBBBAA with a dummy each end
@@ -466,7 +470,7 @@ def dummy_loads(x0, small):
 
 def row_lines(x1, x2):
     """Lines shared along the row: vss bus, vdd, vbn, gate bias, band segments and the banks' vss."""
-    stack(x1, BUS[0], x2, BUS[1], "m2", "m5")
+    bus_cuts.update(stack(x1, BUS[0], x2, BUS[1], "m2", "m5"))
     rect("m1", x1, VBN_Y + 0.05, x2, VBN_Y + 0.28)
     for y in BIAS_Y.values():
         track(x1, x2, y)
@@ -626,9 +630,11 @@ def bias_block():
     x = right - 12.0
     nets = ["vss", "vss", "rtail", "vss", "vss"]
     centres, gates, bars = fet(x, 1.0, 6.4, 0.5, nets, "n", [], [1, 2], dummies=(0, 3))
+    sources = []
     for centre, net in zip(centres, nets):
         if net == "vss":
-            cuts("via", centre - 0.075, 1.1, centre + 0.075, 7.3, 0.15, 0.17)
+            sources.append((centre, cuts("via", centre - 0.075, 1.1, centre + 0.075, 7.3, 0.15, 0.17)))
+    tails.append(sources)
     rect("m1", centres[2] - 0.13, 7.0, centres[2] + 0.13, 9.8)
     pin("rtail", centres[2], 9.8)
     ear = centres[-1] + 0.7
@@ -752,6 +758,78 @@ def build():
     label("m3", "vss", BLOCK[0] + 1.0, 4.0)
 
 
+
+def ladder_resistance(length, height, sheets, cuts_per_um, cut_ohms, taps, step=0.25):
+    """Resistance between every pair of taps on a bus of stacked metals.
+
+    The bus is a ladder along x with one node a step on each metal (sheets in ohm/sq, lowest
+    first), joined to the metal above by its share of that via array. Each tap is one node
+    joined to the lowest metal at its points, given as (x, ohms). Returns the matrix in ohms."""
+    import numpy
+    if len(taps) < 2 or any(not points for points in taps):
+        raise ValueError("need two taps or more, each with a point on the bus")
+    if len(cuts_per_um) != len(sheets) - 1 or len(cut_ohms) != len(sheets) - 1:
+        raise ValueError("need one via array between each pair of metals")
+    steps = int(round(length / step))
+    count = steps * len(sheets) + len(taps)
+    conductance = numpy.zeros((count, count))
+
+    def join(a, b, ohms):
+        conductance[a, a] += 1 / ohms
+        conductance[b, b] += 1 / ohms
+        conductance[a, b] -= 1 / ohms
+        conductance[b, a] -= 1 / ohms
+
+    for level, sheet in enumerate(sheets):
+        for i in range(steps - 1):
+            join(level * steps + i, level * steps + i + 1, sheet * step / height)
+    for level in range(len(sheets) - 1):
+        for i in range(steps):
+            join(level * steps + i, (level + 1) * steps + i, cut_ohms[level] / (cuts_per_um[level] * step))
+    for k, points in enumerate(taps):
+        for x, ohms in points:
+            if not 0 <= x <= length:
+                raise ValueError(f"tap point at {x} is off the bus")
+            join(steps * len(sheets) + k, min(int(x / step), steps - 1), ohms)
+
+    # ground the first tap and solve for a unit current into each other one
+    first = steps * len(sheets)
+    reduced = numpy.delete(numpy.delete(conductance, first, 0), first, 1)
+    rhs = numpy.zeros((count - 1, len(taps) - 1))
+    for k in range(1, len(taps)):
+        rhs[first + k - 1, k - 1] = 1.0
+    voltages = numpy.linalg.solve(reduced, rhs)
+    z = numpy.zeros((len(taps), len(taps)))
+    z[1:, 1:] = voltages[first:first + len(taps) - 1, :]
+    result = numpy.zeros((len(taps), len(taps)))
+    for a in range(len(taps)):
+        for b in range(len(taps)):
+            result[a, b] = z[a, a] + z[b, b] - 2 * z[a, b]
+    return result
+
+
+def vss_resistance():
+    """The tails' vss through the bus: metal 2 to 5 over the whole row, each tail's source strips
+    as one node joined to metal 2 through their via 1 columns."""
+    x1, x2 = BLOCK[0], len(COLUMNS) * PITCH
+    layers = ["m2", "m3", "m4", "m5"]
+    taps = [[(x - x1, CUT_OHMS["m1"] / vias) for x, vias in sources] for sources in tails]
+    return ladder_resistance(x2 - x1, BUS[1] - BUS[0], [SHEET[m] for m in layers],
+                             [bus_cuts[m] / (x2 - x1) for m in layers[:-1]],
+                             [CUT_OHMS[m] for m in layers[:-1]], taps)
+
+
+def print_vss_table(result):
+    names = [name for name, _, _ in COLUMNS] + ["replica"]
+    print("vss resistance between tail source connections (ohm)")
+    print("         " + "".join(f"{name:>9}" for name in names))
+    for a, name in enumerate(names):
+        print(f"{name:>9}" + "".join(f"{result[a, b]:9.3f}" for b in range(len(names))))
+    worst = max(((result[a, b], a, b) for a in range(len(names)) for b in range(a + 1, len(names))))
+    print(f"worst pair: {names[worst[1]]} to {names[worst[2]]}, {worst[0]:.3f} ohm (limit 0.3)")
+    return worst[0]
+
+
 if __name__ == "__main__":
     build()
     out = sys.argv[1] if len(sys.argv) > 1 else "build/layout/delay_line.gds"
@@ -759,3 +837,6 @@ if __name__ == "__main__":
     layout.write(out)
     box = top.dbbox()
     print(f"delay_line: {box.width():.2f} x {box.height():.2f} um ({box.width() * box.height():.0f} um2), {out}")
+    worst = print_vss_table(vss_resistance())
+    if worst > 0.3:
+        sys.exit("vss resistance between tails exceeds 0.3 ohm")

@@ -4,7 +4,7 @@ PYTHON ?= python3
 export MPLCONFIGDIR ?= /tmp/kaytap-matplotlib
 export TMPDIR ?= /tmp
 
-.PHONY: setup test sim model rtl plots layout clean
+.PHONY: setup test sim model rtl plots layout layout_plot clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -37,6 +37,10 @@ PYTHON_EXE ?= $(PYTHON)
 
 layout:
 	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON_EXE) layout/delay_line.py build/layout/delay_line.gds
+
+layout_plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/delay_line.gds doc/plots/line_layout.png \
+		$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 # CYCLES and TUNING name fresh bench data to copy into doc/plots first
 plots: setup

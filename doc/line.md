@@ -305,6 +305,54 @@ With band 1, vctl fixed at 0.8645 V (the typical 622 MHz point) and a 1.608 ns p
 
 The rising and falling delays now agree within 0.1 ps, where the 32 ps step left up to 2.4 ps between them. The line is slowest hot, and over -40 to 105 C it moves by about 13 ps, about 14 mV of vctl at the typical K_DL. At tt the 622 MHz point sits 190 mV above the window's low edge and 160 mV below its high edge, so the drift is small against the band's reserve. The monitor's search trips keep about 38 mV in reserve at the top and 88 mV at the bottom, where the bands flatten, when a band is chosen.
 
+## Layout
+
+The line is drawn as one flat cell by layout/delay_line.py, a klayout.db script with small helpers for a finger row, a MIM, a straight res_high_po segment, a tap ring and a via stack. `make layout` writes build/layout/delay_line.gds, prints its size and the vss table below, and stops if any pair of tails is more than 0.3 ohm apart. `make layout_plot` redraws the picture from the GDS.
+
+![Drawn delay line](plots/line_layout.png)
+
+The figure is the drawn GDS (layout/plot.py on build/layout/delay_line.gds).
+
+### Floorplan
+
+The eight stages stand in one row of equal columns 18 um wide, in the order dummy 1, dummy 2, dummy 3, stages 1 to 4 and the end stage. A column holds, from the bottom, the tail, the input pair and the limiter in one substrate ring, the loads in an nwell with its own ring, the two coupling capacitors with the gate bias resistors beside them, the load bank on the column's own outputs, and, in the first two columns only, the dummy loads. Each column brings outp and outn up on two metal 3 spines at its right edge. A tap leaves the spines on metal 4 at a fixed height and runs straight into the next column's coupling capacitor, so taps 0 to 4 have the same length and the same neighbours. The inputs inp and inn enter the first column the same way, and the end stage's outputs drive only its own bank.
+
+The bias block to the left of the row holds the replica bias, the gbias divider and the band decode. The replica's tail stands on the vss bus next to the first column, like a stage tail, and its pfets sit in their own nwell on vddr. The block's nets run on metal 2 channels with one track per net, and its devices reach them on metal 3. The row's shared lines (vbn, gbias, trimp, trimn, seg1 to seg3, the banks' vss and the supplies) run along the whole row.
+
+| Item | Figure |
+|---|---|
+| Cell | 248.6 x 107.7 um, 26774 um2 (signoff figure delay_line.area_um2) |
+| Stage column | 18 x 79 um with its bank, 18 x 100 um with the dummy loads |
+| Bias block | 102 um wide |
+| vss bus | metal 2 to 5 stacked, 10.7 um high, under every tail along the whole cell |
+| vdd line | metal 4 and 5 stacked, 3.4 um high, over the loads along the whole cell |
+
+### Matching
+
+The input pair is a row of eight fingers of 4 um in the order AABBBBAA, with a dummy finger at each end. The diode loads are eight fingers of 0.75 um in the same order with end dummies, and the cross-coupled loads are four fingers of 0.625 um in the order ABBA. The dummy gates are shorted to their own strips (failure note layout-dummy-gates-on-signal-bars). The tail is eight fingers of 8 um with a dummy at each end. The two coupling capacitors are drawn alike one above the other, and each gate bias resistor is two straight 11 um segments side by side, the p and n resistors alike. The dividers are split into straight segments of nearly equal length in both halves (gbias: 8 of 13.91 um over 11 of 13.945 um; the replica's gate bias: 8 of 10.25 um over 11 of 10.275 um; the steering reference: 10 of 10 um each side), so that each keeps its ratio with the segments' end resistance. Every drawn length is within 0.03% of the schematic.
+
+### Supplies and vss resistance
+
+Every tail's gate sees vbn against its own source, so 1 mV of vss between two tails moves a stage by about 1.7 ps. The tails and the replica's tail therefore stand on one vss bus of metal 2 to 5, which covers each tail and takes each source strip through a column of vias along its whole length. The script figures the resistance between tails from the drawn metal with the kit's sheet and via resistances (metal 2 0.125, metal 3 and 4 0.047, metal 5 0.029 ohm/sq; 4.5, 3.41, 3.41 and 0.38 ohm a cut). It models the bus as a ladder along the row with a node every 0.25 um on each metal, joins each tail's source strips as one node, and solves the network. The tail source connection is taken at the metal 1 source strips. The diffusion, li and contacts below them are the device's own and are not counted.
+
+| Pair | vss resistance (ohm) |
+|---|---|
+| Neighbouring stages | 0.081 |
+| dummy 3 (tap 0) to stage 4 (tap 4) | 0.140 |
+| dummy 1 to the end stage | 0.198 |
+| replica to dummy 1 | 0.115 |
+| replica to the end stage (worst pair) | 0.252 |
+
+At 3.5 mA, band 0's top, the worst pair is 0.9 mV apart even if the whole line current crossed it. The vdd line over the loads is about 1.3 ohm from end to end, and each column's load sources reach it through a metal 2 track of about 4 ohm (0.26 um wide, 9 um long), so at band 0's top a column's far strips sit roughly 1 mV below its near ones. These vdd figures are estimates from the drawn widths. Neither drop is in the extracted netlist, which holds capacitance only.
+
+### Tap wiring
+
+The capacitance extraction (`signoff extract signoff/line.toml delay_line`, build/extracted/delay_line.spice) gives the same wiring capacitance on every tap: 47.8 fF on each of tap0p to tap4p and 49.6 fF on each of tap0n to tap4n, of which 11.7 fF and 12.5 fF go to the supplies. The n side is 1.8 fF heavier. The two sides reach their banks by different routes (the p side through the longer metal 5 link), and we have not split the difference.
+
+### Checks
+
+`signoff run signoff/line.toml --only drc,lvs,pex` passes: no error in Magic's full rules or the kit's KLayout deck, an LVS match, and the capacitance extraction. The same two decks were also run by hand on the GDS (Magic's drc(full) style, and sky130A_mr.drc with its front-end, back-end and off-grid checks), with no error. Neither the taps bench nor the line bench has run on the extracted line yet, so every figure above the Layout section is still the schematic's.
+
 ## Known shortfalls
 
 - At the ss crossing (ss, -40 C) tap_swing is 8.24% and stage_delay 3.83 ps (run cross-line-ss_cold). The 622 MHz point lies in band 0 there at only 0.81 mA of line current (K_DL -2.10 ns/V), where the stage limits softly, and tap 0 swings 13% below tap 3 because the dummy loads are too heavy in that corner (16% before the second dummy lost half of its 25 fF). An AC run at the point gives a dummy output of 128 fF and 0.444 mS against 101 fF and 0.287 mS for a tap: the converter's inverter is weak at ss and cold, while the triode nfet of the dummy load is at its lowest resistance when cold. A dummy load that follows the inverter in temperature as well as in process is still needed.

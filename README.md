@@ -79,13 +79,14 @@ Two commands set up and run everything on a fresh machine:
 | `make sim` | installs the Python packages and runs `signoff run signoff/kaytap.toml`: every transistor bench at tt, ss and ff, the model, the logic and reset benches and the planted faults |
 | `make test` | installs the Python packages and runs the tests of the measurement code, the model and the logic (pytest, with cocotb and Icarus) |
 
-`.ci/run` installs the Debian packages that it finds missing (ngspice, Icarus Verilog, yosys), runs `make test`, prints `signoff/pending` and signs off every configuration: `signoff/kaytap.toml` (kind models) and `signoff/line.toml` (kind analog, tap spacing on the line, on the schematic until the line is drawn). The two run side by side, `signoff/line.toml` at a lower priority (nice 10) so that its mismatch samples take the cores that the loop's closed runs leave, and each one's output is printed whole once both have ended (kept in `build/ci/`). Other targets:
+`.ci/run` installs the Debian packages that it finds missing (ngspice, Icarus Verilog, yosys), runs `make test`, draws the line with `make layout`, prints `signoff/pending` and signs off every configuration: `signoff/kaytap.toml` (kind models) and `signoff/line.toml` (kind analog, the drawn line's DRC, LVS and extraction, and tap spacing on it). The two run side by side, `signoff/line.toml` at a lower priority (nice 10) so that its mismatch samples take the cores that the loop's closed runs leave, and each one's output is printed whole once both have ended (kept in `build/ci/`). Other targets:
 
 | Command | What it does |
 |---|---|
 | `make model` | the model bench at tt, ss and ff (rows loop_bandwidth and relock) |
 | `make rtl` | synthesis of the logic with yosys and read_slang, stopped by a failed check or a latch |
 | `make plots` | redraws the PNGs in `doc/plots/` from bench data |
+| `make layout` | draws the line (build/layout/delay_line.gds) and prints its size and the vss resistance between its tails; `make layout_plot` redraws its picture |
 | `signoff sim signoff/kaytap.toml BENCH --corner C` | one bench at one corner, while designing |
 | `signoff sim benches/crossings/crossings.toml BENCH --corner C` | one bench at a crossing outside the three corners (doc/crossings.md) |
 

@@ -98,6 +98,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 |---|---|
 | `spice/` | one SPICE subcircuit a block, and the top level `kaytap` |
 | `rtl/` | the logic in SystemVerilog: sequencer, band search, lock detection, standby and registers |
+| `layout/` | the klayout.db script that draws the delay line, and its plot |
 | `benches/` | ngspice testbenches; `benches/behavioural/` holds the behavioural loop, which no product file includes |
 | `kaytap/` | the sampled loop model, the measurement code of the loop, model and logic benches, and the plots |
 | `tests/` | tests of the measurement code, with their inputs in `tests/cases/` |

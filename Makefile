@@ -33,13 +33,12 @@ build/rtl/kaytap_logic.v: $(RTL)
 		select -assert-none t:\$$dlatch t:\$$_DLATCH_*; stat; write_verilog -noattr $@"
 
 # The drawn line, written with KLayout's Python module
-PYTHON_EXE ?= $(PYTHON)
 
 layout:
-	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON_EXE) layout/delay_line.py build/layout/delay_line.gds
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) layout/delay_line.py build/layout/delay_line.gds
 
 layout_plot: layout
-	$(PYTHON_EXE) layout/plot.py build/layout/delay_line.gds doc/plots/line_layout.png \
+	$(PYTHON) layout/plot.py build/layout/delay_line.gds doc/plots/line_layout.png \
 		$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 # CYCLES and TUNING name fresh bench data to copy into doc/plots first

@@ -56,6 +56,13 @@ xc2p inn ckn2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
 xc2n inn ckn2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15
 
 xdl vddl vddr 0 inp inn pb vctl en band1 band0 lastbias lastbias t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n vbn delay_line
+
+* copy of stage 2's tail at its bias, for the tail margin
+* Extraction renames the drawn line's devices, so the margin is read on a
+* copy whose drain follows the tail node. Its current comes from the B source.
+btailcopy tailcopy 0 v=v(xdl.xstage2.tail)
+xtailcopy tailcopy vbn 0 0 sky130_fd_pr__nfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+
 * last dummy stage biased at the line's own 0.58 vdd
 * The dcc trims these two gates in the top level. Here its trim is left
 * unconnected, so the line is measured without duty correction.
@@ -199,7 +206,7 @@ while band < 4
       let pass = pass + 1
     end
     op
-    let mg = @m.xdl.xstage2.xm6.msky130_fd_pr__nfet_01v8[vds] - @m.xdl.xstage2.xm6.msky130_fd_pr__nfet_01v8[vdsat]
+    let mg = @m.xtailcopy.msky130_fd_pr__nfet_01v8[vds] - @m.xtailcopy.msky130_fd_pr__nfet_01v8[vdsat]
     set smg = "$&mg"
     setplot const
     let vx[k] = vc

@@ -2,6 +2,7 @@
 .include ref.pwl.sp
 .include start_point.sp
 .include $ROOT/benches/drivers.sp
+.include $ROOT/spice/kaytap.sp
 
 * supplies, the IP apart from the bench
 vsupply vdd 0 {vdd}

@@ -2,6 +2,7 @@
 .include ref.pwl.sp
 .include start_point.sp
 .include $ROOT/benches/drivers.sp
+.include $ROOT/spice/kaytap.sp
 
 * The start point file sets start_vctl (the locked vctl less the held droop),
 * the band and exit_phase, the point of the period at which line_en, pfd_en and

@@ -239,15 +239,18 @@ def ring(x1, y1, x2, y2, kind, bottom=None, width=0.29):
 PITCH = 18.0
 tails = []      # each tail's vss source strips: (x, via 1 count)
 bus_cuts = {}   # cut counts of the vss bus stack
-SPINE = {"gn": 15.0, "gp": 15.8, "outn": 16.6, "outp": 17.4}
-SPINE_HALF = 0.25
+SPINE = {"gn": 12.0, "gp": 13.4, "outn": 15.3, "outp": 17.3}
+SPINE_HALF = 0.2
+SHIELDS = (14.4, 16.3)  # vss lines on metal 3 between the gate spines and outn, and between outn and outp
 BUS = (-1.5, 9.2)  # vss bus, metal 2 to 5, along the whole row
 VBN_Y = 0.31       # tail gate bar
 BIAS_Y = {"gbias": 24.5, "trimp": 24.92, "trimn": 25.34}
 SEG_Y = {"seg1": 44.2, "seg2": 44.7, "seg3": 45.2}
 BANK_VSS = (49.8, 50.3)
 TAP_Y = {"outn": 28.0, "outp": 38.8}
-LINK_Y = {"outp": 72.3, "outn": 75.5}  # metal 5 links from the spines to the bank's top plates
+SPINE_TOP = {"outn": 49.8, "outp": 39.3}  # outn climbs to its bank, outp stops at its tap wire
+STRAP_X = {"outp": 1.5, "outn": 15.0}  # metal 4 straps over each bank side's top plates, 1.2 um wide
+BANK_TOP = 71.3
 LOAD_Y = {"vss": 77.15, "vdd": 79.5}  # where a tap enters the next column's coupling caps
 
 
@@ -312,13 +315,15 @@ def stage(x0, biasp, biasn):
     # swing limiter
     y = 16.4
     centres, gates, bars = fet(x, y, 0.42, 4.0, ["outp", "outn"], "n", [0], [])
-    for centre, name, height in ((centres[0], "outp", 16.4), (centres[1], "outn", 16.86)):
-        strip_via(centre, height)
-        track(centre - 0.16, x0 + SPINE[name] + SPINE_HALF, height)
-        to_spine(x0, name, height, "m2")
+    # outp drops onto the pair's outp track, so that no outp track runs beside outn's
+    strip_via(centres[0], 16.4)
+    rect("m2", centres[0] - 0.13, 13.87, centres[0] + 0.13, 16.6)
+    strip_via(centres[1], 16.86)
+    track(centres[1] - 0.16, x0 + SPINE["outn"] + SPINE_HALF, 16.86)
+    to_spine(x0, "outn", 16.86, "m2")
     box = bars["top"]
-    via1(x + 2.3, (box[1] + box[3]) / 2)
-    rect("m2", x + 2.3 - 0.13, (box[1] + box[3]) / 2, x + 2.3 + 0.13, 19.66)
+    rect("m1", x + 2.3 - 0.13, box[1], x + 2.3 + 0.13, 18.9)
+    rect("mcon", x + 2.3 - 0.085, 18.615, x + 2.3 + 0.085, 18.785)
 
     # substrate ring around the nfets, tied down to the vss bus
     ring(x0 + 0.4, -1.1, x0 + 10.2, 18.19, "p", bottom=0.6)
@@ -332,7 +337,7 @@ def stage(x0, biasp, biasn):
     nets_x = ["outp", "vdd", "outn", "vdd", "outp"]
     centres_x, gates_x, bars_x = fet(x0 + 7.1, y, 0.625, 0.2, nets_x, "p", [0, 3], [1, 2],
                                      top_bar=20.86)
-    rows = {"vdd": 19.66, "outn": 20.08, "outp": 20.5}
+    rows = {"outn": 19.66, "vdd": 20.08, "outp": 20.5}  # vdd between the outputs
     for centre, net in list(zip(centres, nets)) + list(zip(centres_x, nets_x)):
         strip_via(centre, rows[net])
         rect("m1", centre - 0.13, 20.3, centre + 0.13, 20.7)
@@ -352,15 +357,17 @@ def stage(x0, biasp, biasn):
 
     # spines
     spine(x0, "gn", 10.2, 28.5)
-    spine(x0, "gp", 15.2, 39.3)
-    spine(x0, "outn", 12.3, LINK_Y["outn"] + 1.6)
-    spine(x0, "outp", 13.7, LINK_Y["outp"] + 1.6)
+    spine(x0, "gp", 15.2, 35.3)
+    spine(x0, "outn", 12.3, SPINE_TOP["outn"])
+    spine(x0, "outp", 13.7, SPINE_TOP["outp"])
+    for x, top in zip(SHIELDS, (35.3, SPINE_TOP["outp"])):
+        rect("m3", x0 + x - 0.15, BUS[1] - 0.2, x0 + x + 0.15, top)
 
     # coupling caps, their bottom plates on gp and gn
     mim(x0 + 1.3, 23.5, 9.0, 9.0)
     mim(x0 + 1.3, 34.3, 9.0, 9.0)
     rect("m3", x0 + 10.5, 27.5, x0 + SPINE["gn"] + SPINE_HALF, 28.5)
-    rect("m3", x0 + 10.5, 38.3, x0 + SPINE["gp"] + SPINE_HALF, 39.3)
+    rect("m3", x0 + 10.5, 34.3, x0 + SPINE["gp"] + SPINE_HALF, 35.3)
 
     # gate bias resistors, two 11 um strips each, signal ends at the bottom
     for (a, b), signal, bias, exit_y in (((11.4, 12.4), "gn", biasn, 23.4), ((13.4, 14.4), "gp", biasp, 24.0)):
@@ -402,51 +409,52 @@ def plate_drop(drain, y_from, capm_y):
     rect("via2", drain - 0.1, capm_y - 0.8, drain + 0.1, capm_y - 0.6)
 
 
-def top_link(x_pad, x_strap, y, height=1.6):
-    """Via 3 on a spine, then metal 4 and metal 5 across to a strap on the MIM top plates."""
-    x_spine = x_pad
-    cuts("via3", x_spine - 0.16, y + 0.3, x_spine + 0.16, y + height - 0.3, 0.2, 0.2)
-    rect("m4", x_spine - 1.3, y, x_spine + 0.3, y + height)
-    rect("via4", x_spine - 0.9, y + 0.4, x_spine - 0.1, y + 1.2)
-    rect("m5", min(x_strap, x_spine) - 0.75, y, max(x_strap, x_spine) + 0.3, y + height)
-    rect("via4", x_strap - 0.4, y + 0.4, x_strap + 0.4, y + 1.2)
-
-
 BANK_MIMS = [  # (size, capm y, p-side capm x, n-side capm x, switch width, seg, p switch x, n switch x)
-    (6.0, 51.2, 1.3, 8.9, 6.0, "seg3", 4.7, 8.8),
-    (5.1, 59.7, 1.3, 9.8, 4.0, "seg2", 3.0, 10.5),
-    (4.0, 67.3, 1.3, 10.9, 3.0, "seg1", 1.3, 12.2),
+    (6.0, 51.2, 1.3, 10.5, 6.0, "seg3", 4.7, 10.4),
+    (5.1, 59.7, 1.3, 11.4, 4.0, "seg2", 3.0, 12.1),
+    (4.0, 67.3, 1.3, 12.5, 3.0, "seg1", 1.3, 13.8),
 ]
 
 
-def bank(x0):
-    """load_bank on the column's taps, with its vss line and tap strip."""
+def bank(x0, sides=("p", "n"), p_top=BANK_TOP, n_top=BANK_TOP):
+    """load_bank halves in the column at x0.
+
+    The n side belongs to the column's own outn, which climbs its spine to the strap. The p side
+    belongs to the column on the left: its strap hangs from the top plate of the gp coupling cap
+    below, which is that column's outp, so outp needs no spine past its tap wire."""
     for size, capm_y, xp, xn, width, seg, sp, sn in BANK_MIMS:
-        for capm_x, switch_x in ((xp, sp), (xn, sn)):
-            mim(x0 + capm_x, capm_y, size, size)
-            drain, y_drain = switch(x0 + switch_x, 46.3, width, seg)
-            plate_drop(drain, y_drain, capm_y)
-    for first, last in ((1.3, 5.87), (8.8, 13.37)):
-        rect("nsdm", x0 + first - 0.125, 46.175, x0 + last + 0.125, 49.425)
-    rect("tap", x0 + 0.5, BANK_VSS[0], x0 + 15.5, BANK_VSS[1])
-    rect("psdm", x0 + 0.375, BANK_VSS[0] - 0.125, x0 + 15.625, BANK_VSS[1] + 0.125)
-    cuts("licon", x0 + 0.56, BANK_VSS[0] + 0.06, x0 + 15.44, BANK_VSS[1] - 0.06, 0.17, 0.17)
-    stack(x0 + 0.5, BANK_VSS[0], x0 + 15.5, BANK_VSS[1], "li", "m1")
+        for side, capm_x, switch_x in (("p", xp, sp), ("n", xn, sn)):
+            if side in sides:
+                mim(x0 + capm_x, capm_y, size, size)
+                drain, y_drain = switch(x0 + switch_x, 46.3, width, seg)
+                plate_drop(drain, y_drain, capm_y)
+    if "p" in sides:
+        rect("nsdm", x0 + 1.3 - 0.125, 46.175, x0 + 5.87 + 0.125, 49.425)
+        rect("m4", x0 + STRAP_X["outp"], 38.55, x0 + STRAP_X["outp"] + 1.2, p_top)
+    if "n" in sides:
+        rect("nsdm", x0 + 10.4 - 0.125, 46.175, x0 + 14.97 + 0.125, 49.425)
+        xs = x0 + SPINE["outn"]
+        cuts("via3", xs - 0.1, SPINE_TOP["outn"] - 0.4, xs + 0.1, SPINE_TOP["outn"] - 0.2, 0.2, 0.2)
+        rect("m4", min(xs - SPINE_HALF, x0 + STRAP_X["outn"]), SPINE_TOP["outn"] - 0.5,
+             x0 + STRAP_X["outn"] + 1.2, n_top)
+    right = 15.5 if "n" in sides else 8.0
+    rect("tap", x0 + 0.5, BANK_VSS[0], x0 + right, BANK_VSS[1])
+    rect("psdm", x0 + 0.375, BANK_VSS[0] - 0.125, x0 + right + 0.125, BANK_VSS[1] + 0.125)
+    cuts("licon", x0 + 0.56, BANK_VSS[0] + 0.06, x0 + right - 0.06, BANK_VSS[1] - 0.06, 0.17, 0.17)
+    stack(x0 + 0.5, BANK_VSS[0], x0 + right, BANK_VSS[1], "li", "m1")
 
-    # top plates: a metal 4 strap on each side, reached through metal 5 from the spines
-    rect("m4", x0 + 1.5, 51.4, x0 + 2.7, LINK_Y["outp"] + 1.6)
-    rect("m4", x0 + 13.5, 51.4, x0 + 14.7, LINK_Y["outn"] + 1.6)
-    top_link(x0 + SPINE["outp"], x0 + 2.1, LINK_Y["outp"])
-    top_link(x0 + SPINE["outn"], x0 + 14.1, LINK_Y["outn"])
 
+def dummy_loads(x0, parts):
+    """Tap-like loads on a dummy stage's outputs: 130 fF in series with a triode nfet, and a small MIM to vss.
 
-def dummy_loads(x0, small):
-    """Tap-like loads on a dummy stage's outputs: 130 fF in series with a triode nfet, and a small MIM to vss."""
+    parts gives (side, small MIM size) for each load drawn in this column. The p load sits over
+    the column's p bank half and the n load over its n bank half, each on its strap."""
     rect("tap", x0 + 1.0, LOAD_Y["vss"] - 0.15, x0 + 9.0, LOAD_Y["vss"] + 0.15)
     rect("psdm", x0 + 0.875, LOAD_Y["vss"] - 0.275, x0 + 9.125, LOAD_Y["vss"] + 0.275)
     cuts("licon", x0 + 1.06, LOAD_Y["vss"] - 0.09, x0 + 8.94, LOAD_Y["vss"] + 0.09, 0.17, 0.17)
     stack(x0 + 1.0, LOAD_Y["vss"] - 0.15, x0 + 9.0, LOAD_Y["vss"] + 0.15, "li", "m1")
-    for name, capm_y, nfet_x, link_y in (("outp", 79.9, 4.0, 81.0), ("outn", 90.4, 6.0, 91.6)):
+    for side, small in parts:
+        capm_y, nfet_x, link_y = (79.9, 4.0, 81.0) if side == "p" else (90.4, 6.0, 91.6)
         centres, gates, bars = fet(x0 + nfet_x, 77.9, 0.55, 0.5, ["vss", "d"], "n", [0], [])
         rect("m1", centres[0] - 0.13, LOAD_Y["vss"], centres[0] + 0.13, 77.9)
         box = bars["top"]
@@ -459,10 +467,8 @@ def dummy_loads(x0, small):
         rect("m3", x0 + 11.0, capm_y - 1.0, x0 + 11.6, capm_y)
         rect("via2", x0 + 11.2, capm_y - 0.8, x0 + 11.4, capm_y - 0.6)
         rect("m2", x0 + 11.15, LOAD_Y["vss"] - 0.2, x0 + 11.45, capm_y - 0.5)
-        xs = x0 + SPINE[name]
-        cuts("via3", xs - 0.16, link_y - 0.2, xs + 0.16, link_y + 0.2, 0.2, 0.2)
-        rect("m4", x0 + 9.0, link_y - 0.3, xs + SPINE_HALF, link_y + 0.3)
-        spine(x0, name, LINK_Y[name], link_y + 0.3)
+        reach = 11.5 if side == "p" else STRAP_X["outn"] + 1.2
+        rect("m4", x0 + 9.0, link_y - 0.3, x0 + reach, link_y + 0.3)
     rect("via", x0 + 11.225, LOAD_Y["vss"] - 0.075, x0 + 11.375, LOAD_Y["vss"] + 0.075)
     rect("m1", x0 + 9.0, LOAD_Y["vss"] - 0.15, x0 + 11.5, LOAD_Y["vss"] + 0.15)
     rect("m1", x0 + 1.0, LOAD_Y["vdd"], x0 + 9.0, LOAD_Y["vdd"] + 0.3)
@@ -475,8 +481,8 @@ def row_lines(x1, x2):
     for y in BIAS_Y.values():
         track(x1, x2, y)
     for y in SEG_Y.values():
-        rect("m1", 0.0, y - 0.14, x2, y + 0.14)
-    rect("m1", 0.0, BANK_VSS[0], x2, BANK_VSS[1])
+        rect("m1", 0.0, y - 0.14, x2 + 8.0, y + 0.14)
+    rect("m1", 0.0, BANK_VSS[0], x2 + 8.0, BANK_VSS[1])
     stack(x1, 18.4, x2, 21.8, "m4", "m5")
 
 
@@ -707,8 +713,8 @@ def bias_block():
     for name, y in SEG_Y.items():
         pin(name, right - 1.5 - 0.7 * int(name[-1]), y)
     pin("vss", right - 4.6, sum(BANK_VSS) / 2)
-    rect("m1", right - 7.0, LOAD_Y["vss"] - 0.15, 2 * PITCH, LOAD_Y["vss"] + 0.15)
-    rect("m1", right - 7.0, LOAD_Y["vdd"], 2 * PITCH, LOAD_Y["vdd"] + 0.3)
+    rect("m1", right - 7.0, LOAD_Y["vss"] - 0.15, 2 * PITCH + 1.3, LOAD_Y["vss"] + 0.15)
+    rect("m1", right - 7.0, LOAD_Y["vdd"], 2 * PITCH + 1.3, LOAD_Y["vdd"] + 0.3)
     pin("vss", right - 6.6, LOAD_Y["vss"])
     pin("vdd", right - 5.9, LOAD_Y["vdd"] + 0.15)
     for net, y in SEG_Y.items():
@@ -728,12 +734,23 @@ COLUMNS = [("dummy1", "gbias", "gbias"), ("dummy2", "gbias", "gbias"), ("dummy3"
 
 
 def build():
-    for index, (name, biasp, biasn) in enumerate(COLUMNS):
+    # the p bank half of a column's outputs stands in the next column, so the first column has
+    # none and the end stage's stands beyond the row; the dummy loads follow their bank halves
+    small = {0: 3.54, 1: 2.5}
+    for index, (name, biasp, biasn) in enumerate(COLUMNS + [("beyond", None, None)]):
         x0 = index * PITCH
-        stage(x0, biasp, biasn)
-        bank(x0)
-        if index < 2:
-            dummy_loads(x0, 3.54 if index == 0 else 2.5)
+        if index < len(COLUMNS):
+            stage(x0, biasp, biasn)
+        parts = []
+        if index - 1 in small:
+            parts.append(("p", small[index - 1]))
+        if index in small:
+            parts.append(("n", small[index]))
+        sides = [side for side, present in (("p", index > 0), ("n", index < len(COLUMNS))) if present]
+        bank(x0, sides, p_top=80.5 if index - 1 in small else BANK_TOP,
+             n_top=91.9 if index in small else BANK_TOP)
+        if parts:
+            dummy_loads(x0, parts)
     right = len(COLUMNS) * PITCH
     row_lines(BLOCK[0], right)
     bias_block()
@@ -748,8 +765,8 @@ def build():
     # ports
     for index in range(2, 7):
         x0 = index * PITCH
-        label("m3", f"tap{index - 2}p", x0 + SPINE["outp"], 47.5)
-        label("m3", f"tap{index - 2}n", x0 + SPINE["outn"], 47.5)
+        label("m3", f"tap{index - 2}p", x0 + SPINE["outp"], 30.0)
+        label("m3", f"tap{index - 2}n", x0 + SPINE["outn"], 30.0)
     for net in ("vddr", "pb", "vctl", "line_en", "band1", "band0", "vbn"):
         label("m2", net, BLOCK[0] + 0.2, track_y(net))
     label("m2", "trimp", BLOCK[0] + 0.2, BIAS_Y["trimp"])

@@ -239,9 +239,9 @@ def ring(x1, y1, x2, y2, kind, bottom=None, width=0.29):
 PITCH = 18.0
 tails = []      # each tail's vss source strips: (x, via 1 count)
 bus_cuts = {}   # cut counts of the vss bus stack
-SPINE = {"gn": 12.0, "gp": 13.4, "outn": 15.3, "outp": 17.3}
+SPINE = {"gn": 12.0, "gp": 13.4, "outn": 15.6, "outp": 17.4}
 SPINE_HALF = 0.2
-SHIELDS = (14.4, 16.3)  # vss lines on metal 3 between the gate spines and outn, and between outn and outp
+SHIELDS = {14.7: 35.3, 16.5: 39.3}  # vss lines on metal 3 beside outn, up to the ends of gp and outp
 BUS = (-1.5, 9.2)  # vss bus, metal 2 to 5, along the whole row
 VBN_Y = 0.31       # tail gate bar
 BIAS_Y = {"gbias": 24.5, "trimp": 24.92, "trimn": 25.34}
@@ -249,7 +249,8 @@ SEG_Y = {"seg1": 44.2, "seg2": 44.7, "seg3": 45.2}
 BANK_VSS = (49.8, 50.3)
 TAP_Y = {"outn": 28.0, "outp": 38.8}
 SPINE_TOP = {"outn": 49.8, "outp": 39.3}  # outn climbs to its bank, outp stops at its tap wire
-STRAP_X = {"outp": 1.5, "outn": 15.0}  # metal 4 straps over each bank side's top plates, 1.2 um wide
+STRAP_X = {"outp": 1.5, "outn": 15.4}  # metal 4 straps over each bank side's top plates
+STRAP_WIDTH = 0.6
 BANK_TOP = 71.3
 LOAD_Y = {"vss": 77.15, "vdd": 79.5}  # where a tap enters the next column's coupling caps
 
@@ -360,7 +361,7 @@ def stage(x0, biasp, biasn):
     spine(x0, "gp", 15.2, 35.3)
     spine(x0, "outn", 12.3, SPINE_TOP["outn"])
     spine(x0, "outp", 13.7, SPINE_TOP["outp"])
-    for x, top in zip(SHIELDS, (35.3, SPINE_TOP["outp"])):
+    for x, top in SHIELDS.items():
         rect("m3", x0 + x - 0.15, BUS[1] - 0.2, x0 + x + 0.15, top)
 
     # coupling caps, their bottom plates on gp and gn
@@ -430,13 +431,13 @@ def bank(x0, sides=("p", "n"), p_top=BANK_TOP, n_top=BANK_TOP):
                 plate_drop(drain, y_drain, capm_y)
     if "p" in sides:
         rect("nsdm", x0 + 1.3 - 0.125, 46.175, x0 + 5.87 + 0.125, 49.425)
-        rect("m4", x0 + STRAP_X["outp"], 38.55, x0 + STRAP_X["outp"] + 1.2, p_top)
+        rect("m4", x0 + STRAP_X["outp"], 38.55, x0 + STRAP_X["outp"] + STRAP_WIDTH, p_top)
     if "n" in sides:
         rect("nsdm", x0 + 10.4 - 0.125, 46.175, x0 + 14.97 + 0.125, 49.425)
         xs = x0 + SPINE["outn"]
         cuts("via3", xs - 0.1, SPINE_TOP["outn"] - 0.4, xs + 0.1, SPINE_TOP["outn"] - 0.2, 0.2, 0.2)
         rect("m4", min(xs - SPINE_HALF, x0 + STRAP_X["outn"]), SPINE_TOP["outn"] - 0.5,
-             x0 + STRAP_X["outn"] + 1.2, n_top)
+             x0 + STRAP_X["outn"] + STRAP_WIDTH, n_top)
     right = 15.5 if "n" in sides else 8.0
     rect("tap", x0 + 0.5, BANK_VSS[0], x0 + right, BANK_VSS[1])
     rect("psdm", x0 + 0.375, BANK_VSS[0] - 0.125, x0 + right + 0.125, BANK_VSS[1] + 0.125)
@@ -467,7 +468,7 @@ def dummy_loads(x0, parts):
         rect("m3", x0 + 11.0, capm_y - 1.0, x0 + 11.6, capm_y)
         rect("via2", x0 + 11.2, capm_y - 0.8, x0 + 11.4, capm_y - 0.6)
         rect("m2", x0 + 11.15, LOAD_Y["vss"] - 0.2, x0 + 11.45, capm_y - 0.5)
-        reach = 11.5 if side == "p" else STRAP_X["outn"] + 1.2
+        reach = 11.5 if side == "p" else STRAP_X["outn"] + STRAP_WIDTH
         rect("m4", x0 + 9.0, link_y - 0.3, x0 + reach, link_y + 0.3)
     rect("via", x0 + 11.225, LOAD_Y["vss"] - 0.075, x0 + 11.375, LOAD_Y["vss"] + 0.075)
     rect("m1", x0 + 9.0, LOAD_Y["vss"] - 0.15, x0 + 11.5, LOAD_Y["vss"] + 0.15)

@@ -248,7 +248,7 @@ BIAS_Y = {"gbias": 24.5, "trimp": 24.92, "trimn": 25.34}
 SEG_Y = {"seg1": 44.2, "seg2": 44.7, "seg3": 45.2}
 BANK_VSS = (49.8, 50.3)
 TAP_Y = {"outn": 28.0, "outp": 38.8}
-SPINE_TOP = {"outn": 49.8, "outp": 39.3}  # outn climbs to its bank, outp stops at its tap wire
+SPINE_TOP = {"outn": 40.0, "outp": 39.3}  # outn goes on up to its bank as a strap, outp stops at its tap wire
 STRAP_X = {"outp": 1.5, "outn": 15.4}  # metal 4 straps over each bank side's top plates
 STRAP_WIDTH = 0.6
 BANK_TOP = 71.3
@@ -338,7 +338,7 @@ def stage(x0, biasp, biasn):
     nets_x = ["outp", "vdd", "outn", "vdd", "outp"]
     centres_x, gates_x, bars_x = fet(x0 + 7.1, y, 0.625, 0.2, nets_x, "p", [0, 3], [1, 2],
                                      top_bar=20.86)
-    rows = {"outn": 19.66, "vdd": 20.08, "outp": 20.5}  # vdd between the outputs
+    rows = {"outp": 19.66, "vdd": 20.08, "outn": 20.5}  # each output beside its own gate bar, vdd between
     for centre, net in list(zip(centres, nets)) + list(zip(centres_x, nets_x)):
         strip_via(centre, rows[net])
         rect("m1", centre - 0.13, 20.3, centre + 0.13, 20.7)

@@ -338,14 +338,17 @@ def stage(x0, biasp, biasn):
     nets_x = ["outp", "vdd", "outn", "vdd", "outp"]
     centres_x, gates_x, bars_x = fet(x0 + 7.1, y, 0.625, 0.2, nets_x, "p", [0, 3], [1, 2],
                                      top_bar=20.86)
-    rows = {"outp": 19.66, "vdd": 20.08, "outn": 20.5}  # each output beside its own gate bar, vdd between
+    # the output strips reach down or up into their own gate bar's metal 1, so that only vdd
+    # needs a metal 2 track
     for centre, net in list(zip(centres, nets)) + list(zip(centres_x, nets_x)):
-        strip_via(centre, rows[net])
         rect("m1", centre - 0.13, 20.3, centre + 0.13, 20.7)
-    track(x0 + 0.4, centres_x[-1] + 0.13, rows["vdd"])
-    for name in ("outn", "outp"):
-        track(centres[0] - 0.13, x0 + SPINE[name] + SPINE_HALF, rows[name])
-        to_spine(x0, name, rows[name], "m2")
+        if net == "vdd":
+            strip_via(centre, 20.08)
+        elif net == "outp":
+            rect("m1", centre - 0.13, 19.2, centre + 0.13, 19.6)
+        else:
+            rect("m1", centre - 0.13, 20.6, centre + 0.13, 21.0)
+    track(x0 + 0.4, centres_x[-1] + 0.13, 20.08)
     for side, name in (("top", "outn"), ("bottom", "outp")):
         box = bars[side]
         rect("m1", box[0], box[1], x0 + SPINE[name] + SPINE_HALF, box[3])

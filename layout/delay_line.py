@@ -293,17 +293,19 @@ def stage(x0, biasp, biasn):
     tails.append(sources)
     rect("m1", centres[0] - 0.13, 9.5, centres[-1] + 0.13, 9.8)
 
-    # pair, AABBBBAA with a dummy each end
+    # pair, AABBBBAA with a dummy each end, pushed right towards the spines
     y = 11.0
+    x_pair = x0 + 2.5
     nets = ["tail", "tail", "outn", "tail", "outp", "tail", "outp", "tail", "outn", "tail", "tail"]
-    centres, gates, bars = fet(x, y, 4.0, 0.25, nets, "n", [1, 2, 7, 8], [3, 4, 5, 6], dummies=(0, 9))
+    centres, gates, bars = fet(x_pair, y, 4.0, 0.25, nets, "n", [1, 2, 7, 8], [3, 4, 5, 6], dummies=(0, 9))
     rows = {"tail": 11.2, "outn": 12.6, "outp": 14.0}
     for centre, net in zip(centres, nets):
         strip_via(centre, rows[net])
     track(centres[0] - 0.13, centres[-1] + 0.13, rows["tail"])
     for name in ("outn", "outp"):
-        track(centres[0] - 0.13, x0 + SPINE[name] + SPINE_HALF, rows[name])
+        track(centres[nets.index(name)] - 0.16, x0 + SPINE[name] + SPINE_HALF, rows[name])
         to_spine(x0, name, rows[name], "m2")
+    limiter_x = centres[nets.index("outp")] - 0.145
     for centre in (centres[0], centres[-1]):
         via1(centre, 9.65)
         rect("m2", centre - 0.16, 9.52, centre + 0.16, 11.33)
@@ -313,8 +315,9 @@ def stage(x0, biasp, biasn):
         rect("m1", box[0], box[1], x0 + SPINE[name] + SPINE_HALF, box[3])
         to_spine(x0, name, (box[1] + box[3]) / 2, "m1")
 
-    # swing limiter
+    # swing limiter, its outp strip over the pair's first outp strip
     y = 16.4
+    x = limiter_x
     centres, gates, bars = fet(x, y, 0.42, 4.0, ["outp", "outn"], "n", [0], [])
     # outp drops onto the pair's outp track, so that no outp track runs beside outn's
     strip_via(centres[0], 16.4)
@@ -331,6 +334,7 @@ def stage(x0, biasp, biasn):
     stack(x0 + 0.8, -1.1, x0 + 9.8, -0.5, "li", "m2")
 
     # loads: xm3/xm4 AABBBBAA with dummies, xm7/xm8 ABBA
+    x = x0 + 1.2
     y = 19.75
     nets = ["vdd", "vdd", "outn", "vdd", "outp", "vdd", "outp", "vdd", "outn", "vdd", "vdd"]
     centres, gates, bars = fet(x, y, 0.75, 0.2, nets, "p", [1, 2, 7, 8], [3, 4, 5, 6],

@@ -241,14 +241,14 @@ tails = []      # each tail's vss source strips: (x, via 1 count)
 bus_cuts = {}   # cut counts of the vss bus stack
 SPINE = {"gn": 12.0, "gp": 13.4, "outn": 15.6, "outp": 17.4}
 SPINE_HALF = 0.2
-SHIELDS = {14.7: 35.3, 16.5: 39.3}  # vss lines on metal 3 beside outn, up to the ends of gp and outp
+SHIELDS = {14.7: 35.3, 16.5: 35.3}  # vss lines on metal 3 beside outn, up to the ends of gp and outp
 BUS = (-1.5, 9.2)  # vss bus, metal 2 to 5, along the whole row
 VBN_Y = 0.31       # tail gate bar
 BIAS_Y = {"gbias": 24.5, "trimp": 24.92, "trimn": 25.34}
 SEG_Y = {"seg1": 44.2, "seg2": 44.7, "seg3": 45.2}
 BANK_VSS = (49.8, 50.3)
-TAP_Y = {"outn": 28.0, "outp": 38.8}
-SPINE_TOP = {"outn": 40.0, "outp": 39.3}  # outn goes on up to its bank as a strap, outp stops at its tap wire
+TAP_Y = {"outn": 28.0, "outp": 35.0}
+SPINE_TOP = {"outn": 35.8, "outp": 35.3}  # outn goes on up to its bank as a strap, outp stops at its tap wire
 STRAP_X = {"outp": 1.5, "outn": 15.4}  # metal 4 straps over each bank side's top plates
 STRAP_WIDTH = 0.6
 BANK_TOP = 71.3
@@ -438,7 +438,7 @@ def bank(x0, sides=("p", "n"), p_top=BANK_TOP, n_top=BANK_TOP):
                 plate_drop(drain, y_drain, capm_y)
     if "p" in sides:
         rect("nsdm", x0 + 1.3 - 0.125, 46.175, x0 + 5.87 + 0.125, 49.425)
-        rect("m4", x0 + STRAP_X["outp"], 38.55, x0 + STRAP_X["outp"] + STRAP_WIDTH, p_top)
+        rect("m4", x0 + STRAP_X["outp"], TAP_Y["outp"] - 0.25, x0 + STRAP_X["outp"] + STRAP_WIDTH, p_top)
     if "n" in sides:
         rect("nsdm", x0 + 10.4 - 0.125, 46.175, x0 + 14.97 + 0.125, 49.425)
         xs = x0 + SPINE["outn"]

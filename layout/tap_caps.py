@@ -1,59 +1,72 @@
-# Wiring capacitance of the taps, gates and tails in an extracted delay_line
+# Wiring capacitance of the line's taps, gates and tails from the extracted delay_line
 import collections
 import sys
 
+COLUMNS = ["tap p", "p wire", "tap n", "n wire", "p-n", "gp-outn", "gn-outp", "gp-outp", "gn-outn",
+           "gp", "gn", "tail"]
+
 
 def read_caps(path):
-    """Sum the C cards of a netlist by net and by pair of nets (fF)."""
+    """Sum the capacitor cards of a netlist by net and by pair of nets, in fF."""
     totals = collections.defaultdict(float)
     pairs = collections.defaultdict(float)
     count = 0
     with open(path) as deck:
         for line in deck:
             fields = line.split()
-            if not fields or not fields[0][0] in "Cc":
+            if not fields or fields[0][0] not in "Cc":
                 continue
-            if len(fields) < 4:
-                raise ValueError(f"short capacitor card: {line.strip()}")
+            if len(fields) != 4:
+                raise ValueError(f"capacitor card without two nets and a value: {line.strip()}")
             a, b, value = fields[1], fields[2], float(fields[3]) * 1e15
             totals[a] += value
             totals[b] += value
             pairs[frozenset((a, b))] += value
             count += 1
     if count == 0:
-        raise ValueError(f"no capacitor in {path}")
+        raise ValueError(f"no capacitor card in {path}")
     return totals, pairs
 
 
-def stage_figures(totals, pairs, stage):
-    """Figures of one line stage: stage k drives tap k (taps 0 to 4 come from dummy3, stage1 to stage4)."""
-    name = "xdummy3" if stage == 0 else f"xstage{stage}"
-    following = f"xstage{stage + 1}" if stage < 4 else "xend"
-    p, n = f"tap{stage}p", f"tap{stage}n"
-    for net in (p, n, f"{name}_gp", f"{name}_gn", f"{name}_tail"):
+def tap_figures(totals, pairs, tap):
+    """Figures of the stage that drives tap k (dummy3 for tap 0, stage k otherwise).
+
+    The wire figures leave out the caps that lie along a MIM's own plates: the tap against
+    the next stage's gate (beside the coupling cap) and against its own bank's bottom plates."""
+    name = "xdummy3" if tap == 0 else f"xstage{tap}"
+    following = f"xstage{tap + 1}" if tap < 4 else "xend"
+    inputs = {"p": f"tap{tap - 1}p" if tap else "pre2p", "n": f"tap{tap - 1}n" if tap else "pre2n"}
+    nets = {"p": f"tap{tap}p", "n": f"tap{tap}n", "gp": f"{name}_gp", "gn": f"{name}_gn", "tail": f"{name}_tail"}
+    for net in nets.values():
         if net not in totals:
             raise KeyError(f"{net} is not in the netlist")
-    pair = lambda a, b: pairs.get(frozenset((a, b)), 0.0)
-    return {
-        "tap p": totals[p], "tap n": totals[n], "p-n": pair(p, n),
-        "gp-outn": pair(f"{name}_gp", n), "gn-outp": pair(f"{name}_gn", p),
-        "gp-outp": pair(f"{name}_gp", p), "gn-outn": pair(f"{name}_gn", n),
-        "gp": totals[f"{name}_gp"] - pair(f"{name}_gp", pair_input(stage, "p")),
-        "gn": totals[f"{name}_gn"] - pair(f"{name}_gn", pair_input(stage, "n")),
-        "tail": totals[f"{name}_tail"],
-    }
 
+    def pair(a, b):
+        return pairs.get(frozenset((a, b)), 0.0)
 
-def pair_input(stage, side):
-    return f"tap{stage - 1}{side}" if stage > 0 else f"pre2{side}"
+    figures = {}
+    for side in ("p", "n"):
+        tap_net = nets[side]
+        plates = sum(value for key, value in pairs.items() if tap_net in key and any(
+            net.startswith(f"xbank{tap}_b") and net.endswith(side) for net in key))
+        figures[f"tap {side}"] = totals[tap_net]
+        figures[f"{side} wire"] = totals[tap_net] - pair(tap_net, f"{following}_g{side}") - plates
+    figures["p-n"] = pair(nets["p"], nets["n"])
+    for gate in ("gp", "gn"):
+        for side in ("n", "p"):
+            figures[f"{gate}-out{side}"] = pair(nets[gate], nets[side])
+    for gate, side in (("gp", "p"), ("gn", "n")):
+        figures[gate] = totals[nets[gate]] - pair(nets[gate], inputs[side])
+    figures["tail"] = totals[nets["tail"]]
+    return figures
 
 
 def main(path):
     totals, pairs = read_caps(path)
-    rows = [stage_figures(totals, pairs, stage) for stage in range(5)]
-    print("tap  " + "".join(f"{key:>9}" for key in rows[0]))
-    for stage, row in enumerate(rows):
-        print(f"{stage:3}  " + "".join(f"{value:9.2f}" for value in row.values()))
+    rows = [tap_figures(totals, pairs, tap) for tap in range(5)]
+    print("tap" + "".join(f"{key:>9}" for key in COLUMNS))
+    for tap, row in enumerate(rows):
+        print(f"{tap:3}" + "".join(f"{row[key]:9.2f}" for key in COLUMNS))
     return rows
 
 

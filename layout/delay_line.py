@@ -241,14 +241,14 @@ tails = []      # each tail's vss source strips: (x, via 1 count)
 bus_cuts = {}   # cut counts of the vss bus stack
 SPINE = {"gn": 12.0, "gp": 13.4, "outn": 15.6, "outp": 17.4}
 SPINE_HALF = 0.2
-SHIELDS = {14.7: 35.3, 16.5: 35.3}  # vss lines on metal 3 beside outn, up to the ends of gp and outp
+SHIELDS = {14.7: 23.0, 16.5: 35.3}  # vss lines on metal 3 beside outn, up to the ends of gp and outp
 BUS = (-1.5, 9.2)  # vss bus, metal 2 to 5, along the whole row
 VBN_Y = 0.31       # tail gate bar
 BIAS_Y = {"gbias": 24.5, "trimp": 24.92, "trimn": 25.34}
 SEG_Y = {"seg1": 44.2, "seg2": 44.7, "seg3": 45.2}
 BANK_VSS = (49.8, 50.3)
 TAP_Y = {"outn": 28.0, "outp": 35.0}
-SPINE_TOP = {"outn": 35.8, "outp": 35.3}  # outn goes on up to its bank as a strap, outp stops at its tap wire
+SPINE_TOP = {"outn": 23.0, "outp": 35.3}  # outn goes on up to its bank as a strap, outp stops at its tap wire
 STRAP_X = {"outp": 1.5, "outn": 15.4}  # metal 4 straps over each bank side's top plates
 STRAP_WIDTH = 0.6
 BANK_TOP = 71.3
@@ -391,7 +391,8 @@ def stage(x0, biasp, biasn):
     for name in ("outn", "outp"):
         xs = x0 + SPINE[name]
         y = TAP_Y[name]
-        stack(xs - SPINE_HALF, y - 0.25, xs + SPINE_HALF, y + 0.25, "m3", "m4")
+        if y < SPINE_TOP[name]:
+            stack(xs - SPINE_HALF, y - 0.25, xs + SPINE_HALF, y + 0.25, "m3", "m4")
         rect("m4", xs - SPINE_HALF, y - 0.25, x0 + PITCH + 1.6, y + 0.25)
 
 
@@ -774,7 +775,7 @@ def build():
     for index in range(2, 7):
         x0 = index * PITCH
         label("m3", f"tap{index - 2}p", x0 + SPINE["outp"], 30.0)
-        label("m3", f"tap{index - 2}n", x0 + SPINE["outn"], 30.0)
+        label("m4", f"tap{index - 2}n", x0 + SPINE["outn"], 30.0)
     for net in ("vddr", "pb", "vctl", "line_en", "band1", "band0", "vbn"):
         label("m2", net, BLOCK[0] + 0.2, track_y(net))
     label("m2", "trimp", BLOCK[0] + 0.2, BIAS_Y["trimp"])

@@ -315,14 +315,18 @@ The figure is the drawn GDS (layout/plot.py on build/layout/delay_line.gds).
 
 ### Floorplan
 
-The eight stages stand in one row of equal columns 18 um wide, in the order dummy 1, dummy 2, dummy 3, stages 1 to 4 and the end stage. A column holds, from the bottom, the tail, the input pair and the limiter in one substrate ring, the loads in an nwell with its own ring, the two coupling capacitors with the gate bias resistors beside them, the load bank on the column's own outputs, and, in the first two columns only, the dummy loads. Each column brings outp and outn up on two metal 3 spines at its right edge. A tap leaves the spines on metal 4 at a fixed height and runs straight into the next column's coupling capacitor, so taps 0 to 4 have the same length and the same neighbours. The inputs inp and inn enter the first column the same way, and the end stage's outputs drive only its own bank.
+The eight stages stand in one row of equal columns 18 um wide, in the order dummy 1, dummy 2, dummy 3, stages 1 to 4 and the end stage. A column holds, from the bottom, the tail, the input pair and the limiter in one substrate ring, the loads in an nwell with its own ring, the two coupling capacitors with the gate bias resistors beside them, and two halves of load banks with their switches above. The right half is the n side of the column's own bank. The left half is the p side of the bank of the column to its left, so that it stands right on the gp coupling capacitor that the same tap drives. The first column's left half is therefore empty, and the p side of the end stage's bank stands in a half column beyond the row. The dummy loads of dummy 1 and dummy 2 sit above their bank halves in the same way, the n load in the dummy's own column and the p load in the next.
+
+Each column takes its outputs and gates to its right edge on metal 3: gn at 12.0 um, gp at 13.4 um, outn at 15.6 um and outp at 17.4 um from the column's left edge, with a vss line on metal 3 on each side of outn (at 14.7 and 16.5 um, both standing on the vss bus). outp stops at its tap wire, which leaves at 35 um on metal 4 and enters the next column's gp coupling capacitor at its lower edge. A metal 4 strap 0.6 um wide rises from that capacitor's top plate through the p bank half above it. outn changes to a metal 4 strap of the same width just above the vdd line, sends its tap wire into the next column's gn coupling capacitor at 28 um and climbs on to its own bank half. So taps 0 to 4 have the same wires and the same neighbours. The inputs inp and inn enter the first column the same way, and the end stage's outputs drive only its own bank.
+
+Inside the stage the output wires are kept short and apart. The input pair and the limiter stand at the right of their ring, and each output track starts at its first strip. The limiter's outp strip lies over the pair's first outp strip and drops straight onto its track. In the loads every outp strip reaches down into the outp gate bar's metal 1 and every outn strip up into the outn bar's, so the loads need a metal 2 track for vdd only.
 
 The bias block to the left of the row holds the replica bias, the gbias divider and the band decode. The replica's tail stands on the vss bus next to the first column, like a stage tail, and its pfets sit in their own nwell on vddr. The block's nets run on metal 2 channels with one track per net, and its devices reach them on metal 3. The row's shared lines (vbn, gbias, trimp, trimn, seg1 to seg3, the banks' vss and the supplies) run along the whole row.
 
 | Item | Figure |
 |---|---|
-| Cell | 248.6 x 107.7 um, 26774 um2 (signoff figure delay_line.area_um2) |
-| Stage column | 18 x 79 um with its bank, 18 x 100 um with the dummy loads |
+| Cell | 255.1 x 107.7 um, 27477 um2 (signoff figure delay_line.area_um2) |
+| Stage column | 18 x 73 um with its bank halves, 18 x 100 um with the dummy loads |
 | Bias block | 102 um wide |
 | vss bus | metal 2 to 5 stacked, 10.7 um high, under every tail along the whole cell |
 | vdd line | metal 4 and 5 stacked, 3.4 um high, over the loads along the whole cell |
@@ -347,11 +351,30 @@ At 3.5 mA, band 0's top, the worst pair is 0.9 mV apart even if the whole line c
 
 ### Tap wiring
 
-The capacitance extraction (`signoff extract signoff/line.toml delay_line`, build/extracted/delay_line.spice) gives the same wiring capacitance on every tap: 47.8 fF on each of tap0p to tap4p and 49.6 fF on each of tap0n to tap4n, of which 11.7 fF and 12.5 fF go to the supplies. The n side is 1.8 fF heavier. The two sides reach their banks by different routes (the p side through the longer metal 5 link), and we have not split the difference.
+Every fF on a tap costs about 1% of the line's speed, because the schematic's tap load is only about 110 to 150 fF per side. `python3 layout/tap_caps.py` sums the capacitor cards of the extraction (`signoff extract signoff/line.toml delay_line`, build/extracted/delay_line.spice) for each tap and for the gate and tail nodes of the stage that drives it. The wire figure of a tap leaves out two couplings that lie along MIM plates. One is the tap against the next stage's gate, which sits beside the 162 fF coupling capacitor and changes the load very little. The other is the tap against its own bank's bottom plates, about 7.6 fF for the three capacitors. Neither can be drawn away, because it grows with the capacitor's edge. A gate figure leaves out the gate's coupling to its own input tap for the same reason.
+
+The five taps read the same in every figure. The table gives the extraction of the present layout and that of the first drawn line (commit 530ea04).
+
+| Figure (fF, every tap alike) | First layout | Present layout | Goal |
+|---|---|---|---|
+| tap p, all caps | 47.76 | 32.53 | |
+| tap p, wire | 32.38 | 17.57 | 15 or less |
+| tap n, all caps | 49.58 | 34.51 | |
+| tap n, wire | 33.86 | 19.63 | 15 or less |
+| tap p to tap n | 13.60 | 2.89 | under 1 |
+| gp to own outn (Miller) | 3.27 | 0.69 | under 0.3 |
+| gn to own outp (Miller) | 0.77 | 0.58 | under 0.3 |
+| gp to own outp | 0.64 | 0.35 | under 0.3 |
+| gn to own outn | 0.50 | 0.31 | under 0.3 |
+| gp, beyond its coupling capacitor | 13.76 | 10.31 | under 6 |
+| gn, beyond its coupling capacitor | 13.16 | 10.95 | under 6 |
+| tail | 22.96 | 22.60 | under 8 |
+
+Of tap 2's 32.5 fF on the p side, 7.3 fF lie beside the next coupling capacitor and 7.6 fF on its bank's plates. vss takes 5.8 fF, vdd 4.0 fF, tap 2n 2.9 fF and the stage's tail 2.8 fF. On the n side vss takes 6.2 fF and vdd 5.5 fF. The spines no longer couple much, as two vss lines stand between the gate spines, outn and outp. Most of what is left sits inside the stage, where the output strips and gate bars of the pair and loads lie 0.16 to 0.3 um from each other and from the supply strips, and on the wires' fringe to the substrate over their whole length (about 0.08 fF/um for any metal in the kit's extraction rules). The tail figure is almost all the tail device's own strips under the vss bus and beside the source strips. The figures that are still over their goals are listed in signoff/pending, and failure note layout-tap-wiring-capacitance gives the causes and the changes.
 
 ### Checks
 
-`signoff run signoff/line.toml --only drc,lvs,pex` passes: no error in Magic's full rules or the kit's KLayout deck, an LVS match, and the capacitance extraction. The same two decks were also run by hand on the GDS (Magic's drc(full) style, and sky130A_mr.drc with its front-end, back-end and off-grid checks), with no error. Neither the taps bench nor the line bench has run on the extracted line yet, so every figure above the Layout section is still the schematic's.
+`signoff run signoff/line.toml --only drc,lvs,pex` passes on the present layout: no error in Magic's full rules or the kit's KLayout deck, an LVS match, and the capacitance extraction. The earlier hand runs of the two decks (Magic's drc(full) style, and sky130A_mr.drc with its front-end, back-end and off-grid checks) were made on the first layout and not repeated. Neither the taps bench nor the line bench has run on the present extraction, so every figure above the Layout section is still the schematic's.
 
 ## Known shortfalls
 

@@ -85,10 +85,10 @@ def stack(x1, y1, x2, y2, low, high):
 SD = 0.29  # source/drain strip with one licon column
 
 
-def mos(x, y, w, l, nets, kind, top_ext=0.13, bottom_ext=0.13):
+def mos(x, y, w, l, nets, kind, top_ext=0.13, bottom_ext=0.13, strip_ext=0.25):
     """One diffusion row of fingers, nets naming the strips from left to right.
 
-    Every strip gets licon, li, mcon and a metal 1 strip 0.25 beyond the diffusion.
+    Every strip gets licon, li, mcon and a metal 1 strip strip_ext beyond the diffusion.
     Returns the strips' centres and the gates' left edges."""
     count = len(nets)
     width = count * SD + (count - 1) * l
@@ -107,7 +107,7 @@ def mos(x, y, w, l, nets, kind, top_ext=0.13, bottom_ext=0.13):
         li_low, li_high = min(li_low, y), max(li_high, y + w)
         rect("li", centre - 0.085, li_low, centre + 0.085, li_high)
         cuts("mcon", centre - 0.085, li_low, centre + 0.085, li_high, 0.17, 0.19)
-        rect("m1", centre - 0.13, y - 0.25, centre + 0.13, y + w + 0.25)
+        rect("m1", centre - 0.13, y - strip_ext, centre + 0.13, y + w + strip_ext)
         if i < count - 1:
             gate = left + SD
             gates.append(gate)
@@ -134,12 +134,12 @@ def gate_link(gate, l, y_from, y_to):
     rect("poly", gate, y_from, gate + l, y_to)
 
 
-def fet(x, y, w, l, nets, kind, gates_top, gates_bottom, top_bar=None, dummies=()):
+def fet(x, y, w, l, nets, kind, gates_top, gates_bottom, top_bar=None, dummies=(), strip_ext=0.25):
     """A finger row with bars: gates_top and gates_bottom list gate indices joined above and below.
 
     A dummy gate gets its own head below the row, tied in li to the outer strip beside it, so
     that it is shorted like its strips."""
-    centres, gates = mos(x, y, w, l, nets, kind)
+    centres, gates = mos(x, y, w, l, nets, kind, strip_ext=strip_ext)
     y_head = y - BAR_GAP - 0.33
     for i in dummies:
         middle = gates[i] + l / 2
@@ -297,7 +297,8 @@ def stage(x0, biasp, biasn):
     y = 11.0
     x_pair = x0 + 2.5
     nets = ["tail", "tail", "outn", "tail", "outp", "tail", "outp", "tail", "outn", "tail", "tail"]
-    centres, gates, bars = fet(x_pair, y, 4.0, 0.25, nets, "n", [1, 2, 7, 8], [3, 4, 5, 6], dummies=(0, 9))
+    centres, gates, bars = fet(x_pair, y, 4.0, 0.25, nets, "n", [1, 2, 7, 8], [3, 4, 5, 6], dummies=(0, 9),
+                               strip_ext=0.06)
     rows = {"tail": 11.2, "outn": 12.6, "outp": 14.0}
     for centre, net in zip(centres, nets):
         strip_via(centre, rows[net])

@@ -339,20 +339,19 @@ def stage(x0, biasp, biasn):
     y = 19.75
     nets = ["vdd", "vdd", "outn", "vdd", "outp", "vdd", "outp", "vdd", "outn", "vdd", "vdd"]
     centres, gates, bars = fet(x, y, 0.75, 0.2, nets, "p", [1, 2, 7, 8], [3, 4, 5, 6],
-                               top_bar=20.86, dummies=(0, 9))
+                               top_bar=20.86, dummies=(0, 9), strip_ext=0.06)
     nets_x = ["outp", "vdd", "outn", "vdd", "outp"]
     centres_x, gates_x, bars_x = fet(x0 + 7.1, y, 0.625, 0.2, nets_x, "p", [0, 3], [1, 2],
-                                     top_bar=20.86)
+                                     top_bar=20.86, strip_ext=0.06)
     # the output strips reach down or up into their own gate bar's metal 1, so that only vdd
     # needs a metal 2 track
     for centre, net in list(zip(centres, nets)) + list(zip(centres_x, nets_x)):
-        rect("m1", centre - 0.13, 20.3, centre + 0.13, 20.7)
         if net == "vdd":
             strip_via(centre, 20.08)
         elif net == "outp":
-            rect("m1", centre - 0.13, 19.2, centre + 0.13, 19.6)
+            rect("m1", centre - 0.13, 19.2, centre + 0.13, 19.8)
         else:
-            rect("m1", centre - 0.13, 20.6, centre + 0.13, 21.0)
+            rect("m1", centre - 0.13, 20.3, centre + 0.13, 21.0)
     track(x0 + 0.4, centres_x[-1] + 0.13, 20.08)
     for side, name in (("top", "outn"), ("bottom", "outp")):
         box = bars[side]

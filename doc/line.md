@@ -319,7 +319,7 @@ The eight stages stand in one row of equal columns 18 um wide, in the order dumm
 
 Each column takes its outputs and gates to its right edge on metal 3: gn at 12.0 um, gp at 13.4 um, outn at 15.6 um and outp at 17.4 um from the column's left edge, with a vss line on metal 3 on each side of outn (at 14.7 and 16.5 um, both standing on the vss bus). outp stops at its tap wire, which leaves at 35 um on metal 4 and enters the next column's gp coupling capacitor at its lower edge. A metal 4 strap 0.6 um wide rises from that capacitor's top plate through the p bank half above it. outn changes to a metal 4 strap of the same width just above the vdd line, sends its tap wire into the next column's gn coupling capacitor at 28 um and climbs on to its own bank half. So taps 0 to 4 have the same wires and the same neighbours. The inputs inp and inn enter the first column the same way, and the end stage's outputs drive only its own bank.
 
-Inside the stage the output wires are kept short and apart. The input pair and the limiter stand at the right of their ring, and each output track starts at its first strip. The limiter's outp strip lies over the pair's first outp strip and drops straight onto its track. In the loads every outp strip reaches down into the outp gate bar's metal 1 and every outn strip up into the outn bar's, so the loads need a metal 2 track for vdd only.
+Inside the stage the output wires are kept short and apart. The input pair and the limiter stand at the right of their ring, and each output track starts at its first strip. The limiter's outp strip lies over the pair's first outp strip and drops straight onto its track. In the loads every outp strip reaches down into the outp gate bar's metal 1 and every outn strip up into the outn bar's, so the loads need a metal 2 track for vdd only. The metal 1 strips of the pair and the loads stop 0.06 um past the diffusion, to keep them away from the gate bars.
 
 The bias block to the left of the row holds the replica bias, the gbias divider and the band decode. The replica's tail stands on the vss bus next to the first column, like a stage tail, and its pfets sit in their own nwell on vddr. The block's nets run on metal 2 channels with one track per net, and its devices reach them on metal 3. The row's shared lines (vbn, gbias, trimp, trimn, seg1 to seg3, the banks' vss and the supplies) run along the whole row.
 
@@ -357,20 +357,20 @@ The five taps read the same in every figure. The table gives the extraction of t
 
 | Figure (fF, every tap alike) | First layout | Present layout | Goal |
 |---|---|---|---|
-| tap p, all caps | 47.76 | 32.53 | |
-| tap p, wire | 32.38 | 17.57 | 15 or less |
-| tap n, all caps | 49.58 | 34.51 | |
-| tap n, wire | 33.86 | 19.63 | 15 or less |
-| tap p to tap n | 13.60 | 2.89 | under 1 |
-| gp to own outn (Miller) | 3.27 | 0.69 | under 0.3 |
-| gn to own outp (Miller) | 0.77 | 0.58 | under 0.3 |
-| gp to own outp | 0.64 | 0.35 | under 0.3 |
-| gn to own outn | 0.50 | 0.31 | under 0.3 |
-| gp, beyond its coupling capacitor | 13.76 | 10.31 | under 6 |
-| gn, beyond its coupling capacitor | 13.16 | 10.95 | under 6 |
-| tail | 22.96 | 22.60 | under 8 |
+| tap p, all caps | 47.76 | 31.93 | |
+| tap p, wire | 32.38 | 16.97 | 15 or less |
+| tap n, all caps | 49.58 | 33.97 | |
+| tap n, wire | 33.86 | 19.09 | 15 or less |
+| tap p to tap n | 13.60 | 2.83 | under 1 |
+| gp to own outn (Miller) | 3.27 | 0.66 | under 0.3 |
+| gn to own outp (Miller) | 0.77 | 0.55 | under 0.3 |
+| gp to own outp | 0.64 | 0.33 | under 0.3 |
+| gn to own outn | 0.50 | 0.303 | under 0.3 |
+| gp, beyond its coupling capacitor | 13.76 | 10.21 | under 6 |
+| gn, beyond its coupling capacitor | 13.16 | 10.87 | under 6 |
+| tail | 22.96 | 22.16 | under 8 |
 
-Of tap 2's 32.5 fF on the p side, 7.3 fF lie beside the next coupling capacitor and 7.6 fF on its bank's plates. vss takes 5.8 fF, vdd 4.0 fF, tap 2n 2.9 fF and the stage's tail 2.8 fF. On the n side vss takes 6.2 fF and vdd 5.5 fF. The spines no longer couple much, as two vss lines stand between the gate spines, outn and outp. Most of what is left sits inside the stage, where the output strips and gate bars of the pair and loads lie 0.16 to 0.3 um from each other and from the supply strips, and on the wires' fringe to the substrate over their whole length (about 0.08 fF/um for any metal in the kit's extraction rules). The tail figure is almost all the tail device's own strips under the vss bus and beside the source strips. The figures that are still over their goals are listed in signoff/pending, and failure note layout-tap-wiring-capacitance gives the causes and the changes.
+Of tap 2's 31.9 fF on the p side, 7.3 fF lie beside the next coupling capacitor and 7.6 fF on its bank's plates. vss takes 5.8 fF, vdd 3.7 fF, tap 2n 2.8 fF and the stage's tail 2.6 fF. On the n side vss takes 6.2 fF and vdd 5.2 fF. The spines no longer couple much, as two vss lines stand between the gate spines, outn and outp. Most of what is left sits inside the stage, where the output strips and gate bars of the pair and loads lie 0.16 to 0.3 um from each other and from the supply strips, and on the wires' fringe to the substrate over their whole length (about 0.08 fF/um for any metal in the kit's extraction rules). The tail figure is almost all the tail device's own strips under the vss bus and beside the source strips. The figures that are still over their goals are listed in signoff/pending, and failure note layout-tap-wiring-capacitance gives the causes and the changes.
 
 ### Checks
 

@@ -241,7 +241,7 @@ tails = []      # each tail's vss source strips: (x, via 1 count)
 bus_cuts = {}   # cut counts of the vss bus stack
 SPINE = {"gn": 12.0, "gp": 13.4, "outn": 15.6, "outp": 17.4}
 SPINE_HALF = 0.2
-SHIELDS = {14.7: 23.0, 16.5: 35.3}  # vss lines on metal 3 beside outn, up to the ends of gp and outp
+SHIELDS = {14.7: 23.0, 16.5: 35.3}  # vss lines on metal 3 on each side of the outn spine, the second up to outp's end
 BUS = (-1.5, 9.2)  # vss bus, metal 2 to 5, along the whole row
 VBN_Y = 0.31       # tail gate bar
 BIAS_Y = {"gbias": 24.5, "trimp": 24.92, "trimn": 25.34}
@@ -428,7 +428,7 @@ BANK_MIMS = [  # (size, capm y, p-side capm x, n-side capm x, switch width, seg,
 def bank(x0, sides=("p", "n"), p_top=BANK_TOP, n_top=BANK_TOP):
     """load_bank halves in the column at x0.
 
-    The n side belongs to the column's own outn, which climbs its spine to the strap. The p side
+    The n side belongs to the column's own outn, which reaches it on a metal 4 strap. The p side
     belongs to the column on the left: its strap hangs from the top plate of the gp coupling cap
     below, which is that column's outp, so outp needs no spine past its tap wire."""
     for size, capm_y, xp, xn, width, seg, sp, sn in BANK_MIMS:

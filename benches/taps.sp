@@ -11,7 +11,9 @@ taps: the phase-setting path at the 622 MHz point, dcc closed, every tap loaded 
 
 .param vdd=1.8
 .param per={1/622e6}
-.param vctl=0.864 b1=0 b0=1
+* The extracted line's 622 MHz point at tt lies in band 0 (the model bench's readings: 832.3 ps
+* at vctl 0.84 V and 757.7 ps at 0.92 V), where the schematic's lay in band 1 at 0.864 V.
+.param vctl=0.870 b1=0 b0=0
 .param periods=64
 
 * supplies

@@ -151,8 +151,8 @@ The first closed loop was reviewed from its netlists and from the tt loop's own 
    * - L7
      - The cell lists named the parents delay_line and kaytap beside their children, which would hide a drawn line.
      - medium
-     - Not built yet.
-     - The drawn line's configuration, pending (layout_delay_line).
+     - The drawn line is one cell, delay_line, with its dummy, line and end stages, load banks, band decode and replica bias (spice/delay_line.sp, the replica on its own supply pin vddr). signoff/kaytap.toml lists leaf cells only, and the loop decks include spice/kaytap.sp themselves. The cell's estimated vbn load is gone; the tap wires to the converters and interpolators outside the cell keep theirs.
+     - ``signoff run signoff/line.toml --only drc,lvs,pex,faults``: DRC clean in Magic and KLayout, LVS match, extraction, and the layout fault caught by LVS. The taps bench in signoff/line.toml runs on the extraction (run xtaps4, and CI). signoff/kaytap.toml does not take the extraction yet, because the extracted line reaches only 660.7 MHz at ss (run x0-line-ss, failure note delay_line-extracted-band0-top-ss), so the loop's netlist still shows the schematic line (pending, layout_delay_line).
    * - L8
      - At ff the loop's operating point failed, ngspice's transient fallback dropped the ``.ic`` on vctl, the run started from vctl = 0, and it took 50 CPU minutes.
      - medium
@@ -178,7 +178,7 @@ The loop as it locked at tt, ss and ff in the CI run of commit 7095440 (1.8, 11.
      - Every tap carries about 23 mV sigma of DC offset. In 30 fixed-seed mismatch samples of the line bench's netlist (tt, band 1, vctl 0.80 V, an operating point with the gates balanced by a static clock) the taps' differential offsets were 21 to 25 mV sigma, worst -60 and +59 mV. The stage's DC gain of about 7.7 turns about 3 mV of input-referred offset into that, and the edges of about 1 V/ns turn each mV into about 1 ps. A 50-period transient of two samples gave stage delays of 145 to 262 ps and tap duty errors of -31 to +97 ps, so tap_spacing (10 ps, 30 samples) would fail in almost every sample.
      - high
      - A slow offset servo per stage, from the stage's outputs into its own two gate biases, nulls each tap's mean and leaves the DC gain that regeneration needs (P1). The spacing error is split into its parts first, and larger devices or steeper edges are used only where band 0's fast end at ss keeps its headroom (P5). The split is done (Delay line, Mismatch: DC gain 5.44, 3.75 mV input-referred, 20.4 mV at the tap). Three servos were tried and none is in the line (failure notes offset_servo-*): a fast one rings with the line's start, and a slow one keeps only the static null.
-     - Row tap_spacing (10 ps, 30 samples) on bench taps, with the real tap loads and the dcc closed around tap 0, in the line's configuration of kind analog: on the schematic line before it is drawn and on the extracted line after. The bench runs (benches/taps.sp, kaytap.taps with tests) and the row is unmet: six samples read 21.7 to 98.1 ps (run taps-base-tt). It stands on the pending list with its split.
+     - Row tap_spacing (10 ps, 30 samples) on bench taps, with the real tap loads and the dcc closed around tap 0, in the line's configuration of kind analog: on the schematic line before it is drawn and on the extracted line after. The bench runs (benches/taps.sp, kaytap.taps with tests) and the row is unmet: on the schematic the 30 samples read 5.78 to 90.4 ps (CI run of commit aeec0fc), and on the extracted line, where it now runs, the first four read 16.0 to 48.4 ps (run xtaps4). It stands on the pending list with its split.
    * - M2
      - The dcc nulls tap 0's duty at its own offset. The dcc bench at tt with 8 fixed-seed mismatch samples (7 finished) settled in every sample but left tap 0's duty error between -41 and +1.3 ps, the same for the 48/52, 50/50 and 52/48 references, against 3 ps (0.1 to 0.4 ps without mismatch). The first limiter pair (pfet W = 8 L = 0.15) alone has about 7.6 mV sigma, about 11 ps. The static phase error takes tap 0's duty in full and the 135-to-180 degree spacing 1.75 times (R5).
      - high
@@ -187,8 +187,8 @@ The loop as it locked at tt, ss and ff in the CI run of commit 7095440 (1.8, 11.
    * - M3
      - Every tail gate is vbn against its own source, so 1 mV of local vss shift moves a tail current by about 1.7% and a stage delay by about 1.7 ps. The line draws 1.45 mA at the 622 MHz point at tt and up to 2.9 mA at band 0's fast end, so a 2 um metal 1 rail along 200 um of stages, fed from one end, rises about 9 mV at the far end, about 15 ps of spacing gradient that a capacitance-only extraction never shows.
      - high for the drawn line
-     - Supplies drawn so that no more than 0.3 ohm of vss lies between any two tails and the replica, figured from the drawn metal, or tails that carry a mirrored current rather than a shared gate voltage. Not built yet.
-     - The vss resistance between tails, figured from the layout script's metal and written in Delay line beside the taps bench's figure. Not built yet, because the line is not drawn (pending item layout_delay_line).
+     - Supplies drawn so that no more than 0.3 ohm of vss lies between any two tails and the replica, figured from the drawn metal, or tails that carry a mirrored current rather than a shared gate voltage. The vss bus is metal 2 to 5 stacked, 10.7 um high, under every tail and the replica's tail along the whole cell.
+     - ``make layout`` figures the vss resistance between every pair of tails and the replica's tail from the drawn metal (a ladder of the stacked bus with the kit's sheet and via resistances, tests/test_layout_vss.py) and stops above 0.3 ohm. The worst pair is the end stage to the replica at 0.252 ohm, neighbouring stages 0.081 ohm (Delay line, Layout, beside the taps bench's figure).
    * - M4
      - With the output buffers' and the pump amplifier's crowbar paths gone, standby still draws about 116 uW of static bias before the divider and the logic: the replica's reference and gate-bias dividers (about 20 uA), the vctl monitor's divider and three half-unit branches (about 20 uA), the top level's buffer trim divider (4.5 uA) and the 20 uA core. The TSPC divider and the reference buffer's first inverter still toggle at 622 MHz, so with the logic little or nothing of 150 uW is left.
      - medium

@@ -24,7 +24,7 @@ The PFD compares tap 0 with the inverted tap 4 through identical converters, so 
 
 ## Results
 
-Every figure comes from the schematic: transistors with junction areas and estimated wire loads. Nothing is extracted yet. The rows come from `.ci/run` on a clean clone of commit aeec0fc (`signoff run signoff/kaytap.toml`, every bench at tt, ss and ff, the model at 105 C for relock), run on the design machine with 8 cores. The block notes in `doc/` name the single-bench runs behind each design step.
+The rows of signoff/kaytap.toml come from the schematic: transistors with junction areas and estimated wire loads, the delay line included. The line is drawn (layout/delay_line.py), and the figures of the drawn line at the end of the table come from its capacitance extraction, but the models configuration does not simulate that extraction yet, because on it the line misses the fastest reference at ss (below). The rows come from `.ci/run` on a clean clone of commit aeec0fc (`signoff run signoff/kaytap.toml`, every bench at tt, ss and ff, the model at 105 C for relock), run on the design machine with 8 cores. The block notes in `doc/` name the single-bench runs behind each design step.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
@@ -49,9 +49,16 @@ Every figure comes from the schematic: transistors with junction areas and estim
 | Interpolator DNL (LSB) | 0.12 | 0.22 | 0.11 | 0.5 | pi bench |
 | Logic cases, failures (listed misses) | 23, 0 (0) | 23, 0 (0) | 23, 0 (0) | 6 or more, 0 | logic bench on the three parameter sets (no corner) |
 | Unknown output bits after reset | 0 | | | 0 | reset bench (no corner) |
-| Tap spacing under mismatch, 30 samples (ps) | see signoff/pending | | | 10 | taps bench, signoff/line.toml |
+| Tap spacing under mismatch, 30 samples, extracted line (ps) | see signoff/pending | | | 10 | taps bench, signoff/line.toml |
+| Drawn line: DRC errors in Magic and KLayout, LVS | 0, 0, match | | | 0, match | signoff/line.toml |
+| Drawn line: area (um2) | 27477 (255.1 x 107.7 um) | | | | signoff/line.toml |
+| Drawn line: vss resistance, worst pair of tails (ohm) | 0.252 | | | 0.3 (design review M3) | make layout |
+| Drawn line: capacitance on each tap, p / n (fF) | 31.9 / 34.0 | | | | extraction, layout/tap_caps.py |
+| Extracted line: highest reference (MHz) | 816.2 | 660.7 | 949.6 | 800 or more | line bench on the extraction, runs x0-line-*, pending |
+| Extracted line: lowest reference (MHz), least band overlap (%) | 190.0, 39.3 | 164.1, 25.3 | 231.6, 43.5 | 450 or less, 10 or more | same runs |
+| Extracted line: tap swing (%), stage delay (ps) spreads | 2.09, 1.25 | 1.44, 1.41 | 1.36, 1.55 | 5, 3 | same runs |
 
-Tap spacing under mismatch is unmet on the schematic: the 30 fixed-seed samples of the present line read 5.78 to 90.4 ps against 10 ps, 29 of them outside (`signoff run signoff/line.toml`, same run), and signoff/pending keeps the split and the three attempts (Delay line, Mismatch). The static phase error at ss read 4.82 ps in the clean-clone run of commit 28c74a5, 11.15 ps in that of commit cae1faa (168 cycles) and 10.66 ps here (148 cycles), with the loop at rest in band 0 each time; the cause of the difference between the first two was not split. The closed run is now 130 cycles at tt and ff and 150 at ss (Loop, CPU time), so tt's static phase error is read a little earlier on its slow approach (0.88 ps against 0.30 ps at 168 cycles).
+Tap spacing under mismatch was unmet on the schematic (the 30 fixed-seed samples read 5.78 to 90.4 ps against 10 ps, 29 of them outside, in the clean-clone run of commit aeec0fc), and it now runs on the extracted line, where it is unmet for the same cause, the taps' DC offset; signoff/pending keeps the figure, the split and the three attempts (Delay line, Mismatch). On its extraction the line is 25 to 35% slower at the top of band 0 and reaches only 660.7 MHz at ss. The 192 ps lost there split into 110 ps on the stage outputs, 64 ps on the gate nodes and 11 ps on the tails, and neither the redrawn tap wiring nor more current nor a sharper steering pair won it back (failure note delay_line-extracted-band0-top-ss), so the loop has not yet been run on the extracted line. The static phase error at ss read 4.82 ps in the clean-clone run of commit 28c74a5, 11.15 ps in that of commit cae1faa (168 cycles) and 10.66 ps here (148 cycles), with the loop at rest in band 0 each time; the cause of the difference between the first two was not split. The closed run is now 130 cycles at tt and ff and 150 at ss (Loop, CPU time), so tt's static phase error is read a little earlier on its slow approach (0.88 ps against 0.30 ps at 168 cycles).
 
 ## Time
 

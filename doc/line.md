@@ -47,7 +47,7 @@ The first segment was 39 fF. It was cut to 32 fF together with the raised curren
 
 The bias core is a PMOS beta multiplier (M1 W=2 L=1 on pb, M2 W=8 L=1 over 13 kohm of res_high_po) with a start-up, 20 uA at tt. A pfet W=2 L=1 on pb gives 10 uA (Iu).
 
-In replica_bias a steering pair (W=6 L=0.5) compares vctl with vdd/2 and steers up to 6.7 Iu into a target diode that also carries a fixed 2 Iu, so the replica current spans 2 to 8.7 Iu. The floor sets the slowest delay of every band, and at 2 Iu band 0 stops short of 804 ps at tt and ff, so the 622 MHz point falls into band 1 there (Swing at the lock point). The top of 8.7 Iu keeps band 0 at 885 MHz at ss, 10% above 800 MHz for the extracted line, and the line's tails are W=64 so that the tail keeps 14 mV of margin there (it had 8.2 mV at the former 7.25 Iu on W=48). The replica stage is a fifth of a line stage in every device (load W=1.7 L=0.2, pair device W=6.4 L=0.25, tail W=12.8 L=0.5) and carries a fifth of its current, so it runs at the line's current density and its tail margin is a line tail's. It mirrors the target current through its load, and its output is vbn itself, which drives its own tail. Every line tail then carries five times the replica current, 100 to 435 uA at tt. The replica load is a fifth of both stage halves, diode and cross-coupled device together, because at balance both carry the stage current at one gate voltage. line_en low pulls vbn to vss.
+In replica_bias a steering pair (W=6 L=0.5) compares vctl with vdd/2 and steers up to 6.7 Iu into a target diode that also carries a fixed 2 Iu, so the replica current spans 2 to 8.7 Iu. The floor sets the slowest delay of every band, and at 2 Iu band 0 stops short of 804 ps at tt and ff, so the 622 MHz point falls into band 1 there (Swing at the lock point). The top of 8.7 Iu keeps band 0 at 885 MHz at ss on the schematic (660.7 MHz on the extraction, Layout), and the line's tails are W=64 so that the tail keeps 14 mV of margin there (it had 8.2 mV at the former 7.25 Iu on W=48). The replica stage is a fifth of a line stage in every device (load W=1.7 L=0.2, pair device W=6.4 L=0.25, tail W=12.8 L=0.5) and carries a fifth of its current, so it runs at the line's current density and its tail margin is a line tail's. It mirrors the target current through its load, and its output is vbn itself, which drives its own tail. Every line tail then carries five times the replica current, 100 to 435 uA at tt. The replica load is a fifth of both stage halves, diode and cross-coupled device together, because at balance both carry the stage current at one gate voltage. line_en low pulls vbn to vss.
 
 ## Device count
 
@@ -285,7 +285,7 @@ Schematic with junction areas and the real tap loads, on the line with the 8.7 I
 | tail_margin_mv (least at the band ends) | 67.8 | 14.0 | 122.7 |
 | tap 4 over tap 0 at the slow ends, bands 0 to 3 | 0.90 0.94 0.97 0.98 | 0.96 0.98 1.00 1.01 | 0.89 0.95 0.98 0.99 |
 
-Every row of the line is met at the three corners, and ref_max at ss keeps 10.6% above 800 MHz for the extracted line. Before the re-size the same testbench read ref_max 1031.1, 822.0 and 1228.8 MHz and a least tail margin of 8.2 mV at ss (CI runs of commits cea94ea and ab4b79b). The line current at the lock point is unchanged, because the lock point fixes the delay, and K_DL rises by 6 to 10%. At the ss crossing at -40 C (ss_cold) the re-sized line reads a tap_swing of 8.24 % and a stage_delay of 3.83 ps (run cross-line-ss_cold, Crossings).
+Every row of the line is met at the three corners on the schematic, where ref_max at ss keeps 10.6% above 800 MHz. The extraction of the drawn line took more than that margin (Layout, The extracted line). Before the re-size the same testbench read ref_max 1031.1, 822.0 and 1228.8 MHz and a least tail margin of 8.2 mV at ss (CI runs of commits cea94ea and ab4b79b). The line current at the lock point is unchanged, because the lock point fixes the delay, and K_DL rises by 6 to 10%. At the ss crossing at -40 C (ss_cold) the re-sized line reads a tap_swing of 8.24 % and a stage_delay of 3.83 ps (run cross-line-ss_cold, Crossings).
 
 With a = Icp |K_DL| / C, Icp = 150 uA and C = 4 pF, K_DL gives a = 0.039 at tt, 0.035 at ss and 0.045 at ff.
 
@@ -374,7 +374,24 @@ Of tap 2's 31.9 fF on the p side, 7.3 fF lie beside the next coupling capacitor 
 
 ### Checks
 
-`signoff run signoff/line.toml --only drc,lvs,pex` passes on the present layout: no error in Magic's full rules or the kit's KLayout deck, an LVS match, and the capacitance extraction. The earlier hand runs of the two decks (Magic's drc(full) style, and sky130A_mr.drc with its front-end, back-end and off-grid checks) were made on the first layout and not repeated. Neither the taps bench nor the line bench has run on the present extraction, so every figure above the Layout section is still the schematic's.
+`signoff run signoff/line.toml --only drc,lvs,pex,faults` passes on the present layout: no error in Magic's full rules or the kit's KLayout deck, an LVS match, the capacitance extraction, and the planted layout fault (tests/faults/layout_tap_via.patch, a via stack typed "m4" to "m4" so that every p tap wire floats above its spine) caught by LVS. The earlier hand runs of the two decks (Magic's drc(full) style, and sky130A_mr.drc with its front-end, back-end and off-grid checks) were made on the first layout and not repeated. Every figure above the Layout section is still the schematic's.
+
+### The extracted line
+
+The line testbench was run on the extraction of the present layout at tt, ss and ff (signoff sim with the cell's layout key, runs x0-line-tt, x0-line-ss and x0-line-ff):
+
+| Figure | tt | ss | ff | Schematic, tt / ss / ff |
+|---|---|---|---|---|
+| Lowest reference (MHz) | 190.0 | 164.1 | 231.6 | 228.7 / 196.1 / 273.7 |
+| Highest reference (MHz) | 816.2 | 660.7 | 949.6 | 1104 / 885.1 / 1308 |
+| Least band overlap (%) | 39.3 | 25.3 | 43.5 | 29.4 / 20.1 / 41.4 |
+| Tap swing spread (%) | 2.09 | 1.44 | 1.36 | 1.85 / 3.23 / 1.63 |
+| Stage delay spread (ps) | 1.25 | 1.41 | 1.55 | 1.04 / 1.69 / 2.35 |
+| Tail margin at the band ends (mV) | 62.1 | 2.6 | 123.0 | 67.8 / 14.0 / 122.7 |
+
+The extracted line is 25 to 35% slower at the top of band 0, and at ss it no longer reaches 800 MHz. The split of that loss and the three attempts to win it back are in failure note delay_line-extracted-band0-top-ss. Until the line reaches 800 MHz at ss on its extraction, signoff/kaytap.toml keeps simulating the line's schematic, and the loop has not been run on the extracted line (signoff/pending, layout_delay_line).
+
+At tt the extracted line's 622 MHz point lies in band 0 at about 0.870 V (the model bench's line readings on the extraction: 832.3 ps at 0.84 V and 757.7 ps at 0.92 V, run xmodel-tt), where the schematic's lay in band 1. The taps testbench in signoff/line.toml now runs there on the extraction. Its first four samples read 16.0 to 48.4 ps of spacing error, all outside 10 ps, with the line's delay within 1 ps of the scaled lock (run xtaps4). The cause is the tap offset of Mismatch, which the layout does not change. A sample took about 224 to 248 s, four at a time on this machine.
 
 ## Known shortfalls
 

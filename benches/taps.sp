@@ -111,6 +111,10 @@ cw_pi3n pi3n 0 4f
 cw_dummyp dummyp 0 4f
 cw_dummyn dummyn 0 4f
 
+* only the taps and the sampling clocks are kept
+.save v(tap0p) v(tap0n) v(tap1p) v(tap1n) v(tap2p) v(tap2n) v(tap3p) v(tap3n) v(tap4p) v(tap4n)
++ v(clk_sample0) v(clk_sample1) v(clk_sample2) v(clk_sample3)
+
 .csparam per={per}
 .csparam periods={periods}
 .csparam supply={vdd}

@@ -24,15 +24,15 @@ The PFD compares tap 0 with the inverted tap 4 through identical converters, so 
 
 ## Results
 
-The rows of signoff/kaytap.toml come from the schematic: transistors with junction areas and estimated wire loads, the delay line included. The line is drawn (layout/delay_line.py), and the figures of the drawn line at the end of the table come from its capacitance extraction, but the models configuration does not simulate that extraction yet, because on it the line misses the fastest reference at ss (below). The rows come from `.ci/run` on a clean clone of commit aeec0fc (`signoff run signoff/kaytap.toml`, every bench at tt, ss and ff, the model at 105 C for relock), run on the design machine with 8 cores. The block notes in `doc/` name the single-bench runs behind each design step.
+The rows of signoff/kaytap.toml come from the schematic: transistors with junction areas and estimated wire loads, the delay line included. The line is drawn (layout/delay_line.py), and the figures of the drawn line at the end of the table come from its capacitance extraction, but the models configuration does not simulate that extraction yet, because on it the line misses the fastest reference at ss (below). The rows come from `.ci/run` on a clean clone of commit ce2ef31 (`signoff run signoff/kaytap.toml`, every bench at tt, ss and ff, the model at 105 C for relock), run on the design machine with 8 cores. The block notes in `doc/` name the single-bench runs behind each design step.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Lowest reference (MHz) | 228.7 | 196.1 | 273.7 | 450 or less | line bench |
-| Highest reference (MHz) | 1104.2 | 885.1 | 1307.8 | 800 or more | line bench |
-| Least band overlap (%) | 29.4 | 20.1 | 41.4 | 10 or more | line bench |
-| Tap swing spread at 622 MHz (%) | 1.85 | 3.23 | 1.63 | 5 (own row) | line bench |
-| Stage delay spread at 622 MHz (ps) | 1.04 | 1.69 | 2.35 | 3 (own row) | line bench |
+| Lowest reference (MHz) | 228.8 | 196.2 | 273.6 | 450 or less | line bench |
+| Highest reference (MHz) | 1103.8 | 885.0 | 1307.4 | 800 or more | line bench |
+| Least band overlap (%) | 29.5 | 20.0 | 41.3 | 10 or more | line bench |
+| Tap swing spread at 622 MHz (%) | 1.94 | 3.31 | 1.75 | 5 (own row) | line bench |
+| Stage delay spread at 622 MHz (ps) | 0.77 | 1.36 | 1.91 | 3 (own row) | line bench |
 | PFD reset pulse (ps) | 119.6 | 145.3 | 95.6 | 250 (own row) | pump bench |
 | Pump up/down mismatch (%) | 0.232 | 0.676 | 0.036 | 2 (own row) | pump bench |
 | PFD and pump null skew (ps) | 1.38 | 0.16 | 1.89 | 3 (own row) | pump bench |
@@ -42,14 +42,14 @@ The rows of signoff/kaytap.toml come from the schematic: transistors with juncti
 | Loop bandwidth at 622 MHz (MHz) | 5.11 | 3.94 | 6.10 | 2 to 15 | model bench |
 | Relock after 1 ms of standby at 105 C (ns) | 117.4 | 117.4 | 117.4 | 1000 | model bench |
 | Closed loop locked | 1 | 1 | 1 | 1 | loop bench |
-| Static phase error (ps) | 0.88 | 10.66 | 0.06 | 25 | loop bench |
-| Model against transistor loop, decay from the start (%) | 5.76 | 6.73 | 4.57 | 20 | loop bench |
-| Sampling clock spacing off T/4 at code 8 (ps) | 1.01 | 5.45 | 1.51 | 12.6 (own row) | loop bench |
+| Static phase error (ps) | 0.89 | 10.65 | 0.07 | 25 | loop bench |
+| Model against transistor loop, decay from the start (%) | 5.65 | 6.64 | 4.51 | 20 | loop bench |
+| Sampling clock spacing off T/4 at code 8 (ps) | 1.01 | 5.45 | 1.52 | 12.6 (own row) | loop bench |
 | Active power, four outputs loaded (mW) | 12.01 | | | 14 at tt | loop bench |
-| Interpolator DNL (LSB) | 0.12 | 0.22 | 0.11 | 0.5 | pi bench |
+| Interpolator DNL (LSB) | 0.12 | 0.22 | 0.10 | 0.5 | pi bench |
 | Logic cases, failures (listed misses) | 23, 0 (0) | 23, 0 (0) | 23, 0 (0) | 6 or more, 0 | logic bench on the three parameter sets (no corner) |
 | Unknown output bits after reset | 0 | | | 0 | reset bench (no corner) |
-| Tap spacing under mismatch, 30 samples, extracted line (ps) | see signoff/pending | | | 10 | taps bench, signoff/line.toml |
+| Tap spacing under mismatch, 30 samples, extracted line (ps) | 11.3 to 48.4, 30 outside (pending) | | | 10 | taps bench, signoff/line.toml |
 | Drawn line: DRC errors in Magic and KLayout, LVS | 0, 0, match | | | 0, match | signoff/line.toml |
 | Drawn line: area (um2) | 27477 (255.1 x 107.7 um) | | | | signoff/line.toml |
 | Drawn line: vss resistance, worst pair of tails (ohm) | 0.252 | | | 0.3 (design review M3) | make layout |
@@ -58,24 +58,24 @@ The rows of signoff/kaytap.toml come from the schematic: transistors with juncti
 | Extracted line: lowest reference (MHz), least band overlap (%) | 190.0, 39.3 | 164.1, 25.3 | 231.6, 43.5 | 450 or less, 10 or more | same runs |
 | Extracted line: tap swing (%), stage delay (ps) spreads | 2.09, 1.25 | 1.44, 1.41 | 1.36, 1.55 | 5, 3 | same runs |
 
-Tap spacing under mismatch was unmet on the schematic (the 30 fixed-seed samples read 5.78 to 90.4 ps against 10 ps, 29 of them outside, in the clean-clone run of commit aeec0fc), and it now runs on the extracted line, where it is unmet for the same cause, the taps' DC offset; signoff/pending keeps the figure, the split and the three attempts (Delay line, Mismatch). On its extraction the line is 25 to 35% slower at the top of band 0 and reaches only 660.7 MHz at ss. The 192 ps lost there split into 110 ps on the stage outputs, 64 ps on the gate nodes and 11 ps on the tails, and neither the redrawn tap wiring nor more current nor a sharper steering pair won it back (failure note delay_line-extracted-band0-top-ss), so the loop has not yet been run on the extracted line. The static phase error at ss read 4.82 ps in the clean-clone run of commit 28c74a5, 11.15 ps in that of commit cae1faa (168 cycles) and 10.66 ps here (148 cycles), with the loop at rest in band 0 each time; the cause of the difference between the first two was not split. The closed run is now 130 cycles at tt and ff and 150 at ss (Loop, CPU time), so tt's static phase error is read a little earlier on its slow approach (0.88 ps against 0.30 ps at 168 cycles).
+Tap spacing under mismatch was unmet on the schematic (the 30 fixed-seed samples read 5.78 to 90.4 ps against 10 ps, 29 of them outside, in the clean-clone run of commit aeec0fc), and it now runs on the extracted line, where its 30 samples read 11.3 to 48.4 ps, all outside, for the same cause, the taps' DC offset; signoff/pending keeps the figure, the split and the three attempts (Delay line, Mismatch). On its extraction the line is 25 to 35% slower at the top of band 0 and reaches only 660.7 MHz at ss. The 192 ps lost there split into 110 ps on the stage outputs, 64 ps on the gate nodes and 11 ps on the tails, and neither the redrawn tap wiring nor more current nor a sharper steering pair won it back (failure note delay_line-extracted-band0-top-ss), so the loop has not yet been run on the extracted line. Taking vbn's 30 fF wire estimate out of the schematic (vbn is now inside the drawn cell) moved the stage delay spread from 1.04, 1.69 and 2.35 ps to 0.77, 1.36 and 1.91 ps and the other rows by little. The static phase error at ss read 4.82 ps in the clean-clone run of commit 28c74a5, 11.15 ps in that of commit cae1faa (168 cycles) and 10.65 ps here (150 cycles), with the loop at rest in band 0 each time; the cause of the difference between the first two was not split. The closed run is now 130 cycles at tt and ff and 150 at ss (Loop, CPU time), so tt's static phase error is read a little earlier on its slow approach (0.89 ps against 0.30 ps at 168 cycles).
 
 ## Time
 
 | Item | Figure |
 |---|---|
-| CI on 8 cores, clean clone of commit aeec0fc, empty HOME | 39 min 40 s of wall time and 18543 s of CPU (5.15 CPU-hours, user plus system from `/usr/bin/time`), against 60 minutes allowed and the 4.0 CPU-hours of the review's run of commit 7095440, which had no taps bench. pytest 315 tests in 14 s; signoff/kaytap.toml spec 1804 s and faults 466 s, ended at 37 min 51 s; signoff/line.toml (side by side, nice 10) spec 2361 s, ended at 39 min 22 s |
-| Loop bench, tt, ss, ff | 1304, 1434 and 1648 s of CPU (model fit 281, 354 and 639 s, closed run 1023, 1080 and 1010 s for 130, 150 and 130 cycles) |
-| Model bench, tt, ss, ff at 27 C; at 105 C | 324, 385 and 591 s of CPU; 298, 305 and 383 s |
-| Line bench, tt, ss, ff | about 659, 582 and 1094 s |
-| Pi bench, tt, ss, ff | about 476, 302 and 736 s |
-| Pump bench, tt, ss, ff | about 141, 151 and 181 s |
-| dcc bench, tt, ss, ff | about 158, 160 and 205 s |
-| Sampler bench, tt, ss, ff | about 180, 177 and 179 s |
-| Hold bench, logic bench, reset bench | about 4 s a corner; 88 s of CPU for the three parameter sets; under 1 s |
-| Taps bench, 30 samples | about 154 to 270 s a sample (samples 9 to 30); samples 1 to 8 started beside the loop at the lower priority and took about 1700 s of wall time each, mostly waiting for cores |
+| CI on 8 cores, clean clone of commit ce2ef31, empty HOME | 49 min 6 s of wall time and 21635 s of CPU (6.01 CPU-hours, user plus system from `/usr/bin/time`), against 60 minutes allowed. pytest 322 tests in 16 s; `make layout` a few seconds; signoff/kaytap.toml spec 1755 s and faults 610 s, ended at about 40 min; signoff/line.toml (side by side, nice 10, at most six runs at a time) drc 160 s, lvs 56 s, pex 47 s, spec 2914 s and faults 7 s, ended at about 49 min |
+| Loop bench, tt, ss, ff | 1276, 1397 and 1642 s of CPU (model fit 339, 387 and 652 s, closed run 937, 1010 and 989 s for 130, 150 and 130 cycles) |
+| Model bench, tt, ss, ff at 27 C; at 105 C | 279, 334 and 595 s of CPU; 289, 304 and 356 s |
+| Line bench, tt, ss, ff | about 638, 610 and 1050 s |
+| Pi bench, tt, ss, ff | about 478, 368 and 625 s |
+| Pump bench, tt, ss, ff | about 139, 140 and 144 s |
+| dcc bench, tt, ss, ff | about 136, 131 and 192 s |
+| Sampler bench, tt, ss, ff | about 159, 156 and 154 s |
+| Hold bench, logic bench, reset bench | about 6 s a corner; 83 s of CPU for the three parameter sets; under 1 s |
+| Taps bench on the extracted line, 30 samples | about 272 to 364 s a sample (samples 7 to 30); samples 1 to 6 started beside the loop at the lower priority and took about 1600 s of wall time each, mostly waiting for cores |
 
-The loop, model and logic figures are CPU times that the benches print. The other bench times are wall times of one-thread runs taken from their run folders, with up to eight runs of each configuration beside each other, so they approximate CPU; the first eight taps samples are the exception, as they waited. Every figure is from that one CI run. On this machine a bench run beside seven others takes about 1.2 to 1.9 times the CPU that it takes alone (a taps sample took about 185 s with four samples side by side, run taps-step20-tt, and up to 270 s in CI beside seven more), so figures vary with the load. Against the clean-clone run of commit cae1faa (66 min 7 s, 26111 s of CPU, the two configurations one after the other) the taps bench now steps at 20 ps (Delay line, Mismatch), the loop's closed run is 130 cycles at tt and 150 at ss, and the two configurations run side by side. The earlier clean-clone run of commit acd3d02 (42 min 9 s, 19549 s of CPU) ran the taps samples with a 20-minute guard, and the first eight were stopped unfinished (failure note ci-taps-samples-starved). A later clean-clone run of commit 71ba19d, whose change from aeec0fc is in comments and docs only, took 41 min 16 s and 19289 s of CPU with every row's figure the same; there the loop bench took 1197, 1443 and 1614 s at tt, ss and ff (closed runs 888, 1094 and 995 s) and taps samples 9 to 30 took 197 to 317 s each.
+The loop, model and logic figures are CPU times that the benches print. The other bench times are wall times of one-thread runs taken from their run folders, with up to eight runs of each configuration beside each other, so they approximate CPU; the first six taps samples are the exception, as they waited. Every figure is from that one CI run. The line's samples now run on its extraction, which holds a device for every finger, and each holds about 1.26 GB; the first clean-clone run of this form (commit aee9421) lost the ss loop run to the machine's memory (failure note ci-taps-samples-out-of-memory), so signoff/line.toml now runs at most six at a time. With the slower samples of the extraction and the cap, CI took 49 minutes, against about 40 in the runs of commits aeec0fc and 71ba19d, whose taps samples ran on the schematic. On this machine a bench run beside seven others takes about 1.2 to 1.9 times the CPU that it takes alone (a taps sample took about 185 s with four samples side by side, run taps-step20-tt, and up to 270 s in CI beside seven more), so figures vary with the load. Against the clean-clone run of commit cae1faa (66 min 7 s, 26111 s of CPU, the two configurations one after the other) the taps bench now steps at 20 ps (Delay line, Mismatch), the loop's closed run is 130 cycles at tt and 150 at ss, and the two configurations run side by side. The earlier clean-clone run of commit acd3d02 (42 min 9 s, 19549 s of CPU) ran the taps samples with a 20-minute guard, and the first eight were stopped unfinished (failure note ci-taps-samples-starved). A later clean-clone run of commit 71ba19d, whose change from aeec0fc is in comments and docs only, took 41 min 16 s and 19289 s of CPU with every row's figure the same; there the loop bench took 1197, 1443 and 1614 s at tt, ss and ff (closed runs 888, 1094 and 995 s) and taps samples 9 to 30 took 197 to 317 s each.
 
 ## Running
 

@@ -391,7 +391,7 @@ The line testbench was run on the extraction of the present layout at tt, ss and
 
 The extracted line is 25 to 35% slower at the top of band 0, and at ss it no longer reaches 800 MHz. The split of that loss and the three attempts to win it back are in failure note delay_line-extracted-band0-top-ss. Until the line reaches 800 MHz at ss on its extraction, signoff/kaytap.toml keeps simulating the line's schematic, and the loop has not been run on the extracted line (signoff/pending, layout_delay_line).
 
-At tt the extracted line's 622 MHz point lies in band 0 at about 0.870 V (the model bench's line readings on the extraction: 832.3 ps at 0.84 V and 757.7 ps at 0.92 V, run xmodel-tt), where the schematic's lay in band 1. The taps testbench in signoff/line.toml now runs there on the extraction. Its first four samples read 16.0 to 48.4 ps of spacing error, all outside 10 ps, with the line's delay within 1 ps of the scaled lock (run xtaps4). The cause is the tap offset of Mismatch, which the layout does not change. A sample took about 224 to 248 s, four at a time on this machine.
+At tt the extracted line's 622 MHz point lies in band 0 at about 0.870 V (the model bench's line readings on the extraction: 832.3 ps at 0.84 V and 757.7 ps at 0.92 V, run xmodel-tt), where the schematic's lay in band 1. The taps testbench in signoff/line.toml now runs there on the extraction. Its 30 samples read 11.3 to 48.4 ps of spacing error, all outside 10 ps (clean-clone CI run of commit ce2ef31); the first four read 16.0 to 48.4 ps with the line's delay within 1 ps of the scaled lock (run xtaps4). The cause is the tap offset of Mismatch, which the layout does not change. A sample took about 224 to 248 s, four at a time on this machine, and 272 to 364 s in CI.
 
 ## Known shortfalls
 

@@ -75,7 +75,7 @@ Tap spacing under mismatch was unmet on the schematic (the 30 fixed-seed samples
 | Hold bench, logic bench, reset bench | about 6 s a corner; 83 s of CPU for the three parameter sets; under 1 s |
 | Taps bench on the extracted line, 30 samples | about 272 to 364 s a sample (samples 7 to 30); samples 1 to 6 started beside the loop at the lower priority and took about 1600 s of wall time each, mostly waiting for cores |
 
-The loop, model and logic figures are CPU times that the benches print. The other bench times are wall times of one-thread runs taken from their run folders, with up to eight runs of each configuration beside each other, so they approximate CPU; the first six taps samples are the exception, as they waited. Every figure is from that one CI run. The line's samples now run on its extraction, which holds a device for every finger, and each holds about 1.26 GB; the first clean-clone run of this form (commit aee9421) lost the ss loop run to the machine's memory (failure note ci-taps-samples-out-of-memory), so signoff/line.toml now runs at most six at a time. With the slower samples of the extraction and the cap, CI took 49 minutes, against about 40 in the runs of commits aeec0fc and 71ba19d, whose taps samples ran on the schematic. On this machine a bench run beside seven others takes about 1.2 to 1.9 times the CPU that it takes alone (a taps sample took about 185 s with four samples side by side, run taps-step20-tt, and up to 270 s in CI beside seven more), so figures vary with the load. Against the clean-clone run of commit cae1faa (66 min 7 s, 26111 s of CPU, the two configurations one after the other) the taps bench now steps at 20 ps (Delay line, Mismatch), the loop's closed run is 130 cycles at tt and 150 at ss, and the two configurations run side by side. The earlier clean-clone run of commit acd3d02 (42 min 9 s, 19549 s of CPU) ran the taps samples with a 20-minute guard, and the first eight were stopped unfinished (failure note ci-taps-samples-starved). A later clean-clone run of commit 71ba19d, whose change from aeec0fc is in comments and docs only, took 41 min 16 s and 19289 s of CPU with every row's figure the same; there the loop bench took 1197, 1443 and 1614 s at tt, ss and ff (closed runs 888, 1094 and 995 s) and taps samples 9 to 30 took 197 to 317 s each.
+The loop, model and logic figures are CPU times that the benches print. The other bench times are wall times of one-thread runs taken from their run folders, with up to eight runs of each configuration beside each other, so they approximate CPU; the first six taps samples are the exception, as they waited. Every figure is from that one CI run. The line's samples now run on its extraction, which holds a device for every finger, and each holds about 1.26 GB; the first clean-clone run of this form (commit aee9421) lost the ss loop run to the machine's memory (failure note ci-taps-samples-out-of-memory), so signoff/line.toml now runs at most six at a time. In the green run the machine's used memory peaked at 21.1 of 23.5 GB (read every 30 s), with the three loop runs at up to 2.4 GB each, so a machine with less memory needs fewer samples at a time. With the slower samples of the extraction and the cap, CI took 49 minutes, against about 40 in the runs of commits aeec0fc and 71ba19d, whose taps samples ran on the schematic. On this machine a bench run beside seven others takes about 1.2 to 1.9 times the CPU that it takes alone (a taps sample took about 185 s with four samples side by side, run taps-step20-tt, and up to 270 s in CI beside seven more), so figures vary with the load. Against the clean-clone run of commit cae1faa (66 min 7 s, 26111 s of CPU, the two configurations one after the other) the taps bench now steps at 20 ps (Delay line, Mismatch), the loop's closed run is 130 cycles at tt and 150 at ss, and the two configurations run side by side. The earlier clean-clone run of commit acd3d02 (42 min 9 s, 19549 s of CPU) ran the taps samples with a 20-minute guard, and the first eight were stopped unfinished (failure note ci-taps-samples-starved). A later clean-clone run of commit 71ba19d, whose change from aeec0fc is in comments and docs only, took 41 min 16 s and 19289 s of CPU with every row's figure the same; there the loop bench took 1197, 1443 and 1614 s at tt, ss and ff (closed runs 888, 1094 and 995 s) and taps samples 9 to 30 took 197 to 317 s each.
 
 ## Running
 

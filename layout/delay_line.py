@@ -29,6 +29,7 @@ CUTS = {
 # Sheet resistance (ohm/sq) and one cut's resistance (ohm), from the kit's Magic extraction tables
 SHEET = {"m2": 0.125, "m3": 0.047, "m4": 0.047, "m5": 0.029}
 CUT_OHMS = {"m1": 4.5, "m2": 3.41, "m3": 3.41, "m4": 0.38}
+VSS_LIMIT_OHMS = 0.3  # between any two tails (design review M3)
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -852,7 +853,7 @@ def print_vss_table(result):
     for a, name in enumerate(names):
         print(f"{name:>9}" + "".join(f"{result[a, b]:9.3f}" for b in range(len(names))))
     worst = max(((result[a, b], a, b) for a in range(len(names)) for b in range(a + 1, len(names))))
-    print(f"worst pair: {names[worst[1]]} to {names[worst[2]]}, {worst[0]:.3f} ohm (limit 0.3)")
+    print(f"worst pair: {names[worst[1]]} to {names[worst[2]]}, {worst[0]:.3f} ohm (limit {VSS_LIMIT_OHMS})")
     return worst[0]
 
 
@@ -864,5 +865,5 @@ if __name__ == "__main__":
     box = top.dbbox()
     print(f"delay_line: {box.width():.2f} x {box.height():.2f} um ({box.width() * box.height():.0f} um2), {out}")
     worst = print_vss_table(vss_resistance())
-    if worst > 0.3:
-        sys.exit("vss resistance between tails exceeds 0.3 ohm")
+    if worst > VSS_LIMIT_OHMS:
+        sys.exit(f"vss resistance between tails exceeds {VSS_LIMIT_OHMS} ohm")

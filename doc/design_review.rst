@@ -152,7 +152,7 @@ The first closed loop was reviewed from its netlists and from the tt loop's own 
      - The cell lists named the parents delay_line and kaytap beside their children, which would hide a drawn line.
      - medium
      - The drawn line is one cell, delay_line, with its dummy, line and end stages, load banks, band decode and replica bias (spice/delay_line.sp, the replica on its own supply pin vddr). signoff/kaytap.toml lists leaf cells only, and the loop decks include spice/kaytap.sp themselves. The cell's estimated vbn load is gone; the tap wires to the converters and interpolators outside the cell keep theirs.
-     - ``signoff run signoff/line.toml --only drc,lvs,pex,faults``: DRC clean in Magic and KLayout, LVS match, extraction, and the layout fault caught by LVS. The taps bench in signoff/line.toml runs on the extraction (run xtaps4, and CI). signoff/kaytap.toml does not take the extraction yet, because the extracted line reaches only 660.7 MHz at ss (run x0-line-ss, failure note delay_line-extracted-band0-top-ss), so the loop's netlist still shows the schematic line (pending, layout_delay_line).
+     - ``signoff run signoff/line.toml --only drc,lvs,pex,faults``: DRC clean in Magic and KLayout, LVS match, extraction, and the layout fault caught by LVS. The taps bench in signoff/line.toml runs on the extraction (run xtaps4, and CI). signoff/kaytap.toml does not take the extraction yet, because the extracted line reaches only 660.7 MHz at ss (run x0-line-ss, failure note delay_line-drawn-band0-top-ss), so the loop's netlist still shows the schematic line (pending, layout_delay_line).
    * - L8
      - At ff the loop's operating point failed, ngspice's transient fallback dropped the ``.ic`` on vctl, the run started from vctl = 0, and it took 50 CPU minutes.
      - medium

@@ -389,7 +389,7 @@ The line testbench was run on the extraction of the present layout at tt, ss and
 | Stage delay spread (ps) | 1.25 | 1.41 | 1.55 | 1.04 / 1.69 / 2.35 |
 | Tail margin at the band ends (mV) | 62.1 | 2.6 | 123.0 | 67.8 / 14.0 / 122.7 |
 
-The extracted line is 25 to 35% slower at the top of band 0, and at ss it no longer reaches 800 MHz. The split of that loss and the three attempts to win it back are in failure note delay_line-extracted-band0-top-ss. Until the line reaches 800 MHz at ss on its extraction, signoff/kaytap.toml keeps simulating the line's schematic (signoff/pending, layout_delay_line). One loop bench at tt on the extraction (signoff sim with the cell's layout key, run xloop-tt) locks in band 0 from its start 54.9 ps off, with 2.26 ps of static phase error, 0.91 ps of sampling clock spacing error, 12.40 mW and 8.62% between the model and the transistor loop. The model's fit on the extraction gives 4.87 MHz of bandwidth and -0.933 ns/V of line gain there, against 5.11 MHz and -0.988 ns/V on the schematic. Its closed run took 1287 s of CPU and the bench 1651 s. At ff (run xloop-ff) it locks too, with 2.26 ps, 1.88 ps, 13.63 mW and 6.32%, but the bench took 2030 s of CPU. At ss (run xloop-ss) the model's fit gave no start, because band 0's readings at the top of the window did not fall with vctl (740.3 ps at 1.040 V against 706.0 ps at 1.026 V), so the bench searched its own start, 139.7 ps from lock, and after 147 cycles the loop had not locked (17.3 ps of phase error, vctl still moving 7.3 mV, 2036 s of CPU). The three runs ran side by side on this machine. So on the extracted line the loop bench needs the two-run form at ss and ff, a model fit that copes with band 0's top at ss, and a start near lock, before it can go into CI.
+The extracted line is 25 to 35% slower at the top of band 0, and at ss it no longer reaches 800 MHz. The split of that loss and the three attempts to win it back are in failure note delay_line-drawn-band0-top-ss. Until the line reaches 800 MHz at ss on its extraction, signoff/kaytap.toml keeps simulating the line's schematic (signoff/pending, layout_delay_line). One loop bench at tt on the extraction (signoff sim with the cell's layout key, run xloop-tt) locks in band 0 from its start 54.9 ps off, with 2.26 ps of static phase error, 0.91 ps of sampling clock spacing error, 12.40 mW and 8.62% between the model and the transistor loop. The model's fit on the extraction gives 4.87 MHz of bandwidth and -0.933 ns/V of line gain there, against 5.11 MHz and -0.988 ns/V on the schematic. Its closed run took 1287 s of CPU and the bench 1651 s. At ff (run xloop-ff) it locks too, with 2.26 ps, 1.88 ps, 13.63 mW and 6.32%, but the bench took 2030 s of CPU. At ss (run xloop-ss) the model's fit gave no start, because band 0's readings at the top of the window did not fall with vctl (740.3 ps at 1.040 V against 706.0 ps at 1.026 V), so the bench searched its own start, 139.7 ps from lock, and after 147 cycles the loop had not locked (17.3 ps of phase error, vctl still moving 7.3 mV, 2036 s of CPU). The three runs ran side by side on this machine. So on the extracted line the loop bench needs the two-run form at ss and ff, a model fit that copes with band 0's top at ss, and a start near lock, before it can go into CI.
 
 At tt the extracted line's 622 MHz point lies in band 0 at about 0.870 V (the model bench's line readings on the extraction: 832.3 ps at 0.84 V and 757.7 ps at 0.92 V, run xmodel-tt), where the schematic's lay in band 1. The taps testbench in signoff/line.toml now runs there on the extraction. Its 30 samples read 11.3 to 48.4 ps of spacing error, all outside 10 ps (clean-clone CI run of commit ce2ef31); the first four read 16.0 to 48.4 ps with the line's delay within 1 ps of the scaled lock (run xtaps4). The cause is the tap offset of Mismatch, which the layout does not change. A sample took about 224 to 248 s, four at a time on this machine, and 272 to 364 s in CI.
 

@@ -11,4 +11,4 @@ The column was drawn again:
 - In the loads, each output strip joins its own gate bar's metal 1, so only vdd keeps a metal 2 track. The limiter's outp drops onto the pair's outp track, and the pair and limiter moved towards the spines.
 - The metal 1 strips of the pair and the loads stop 0.06 um past the diffusion instead of 0.25 um, further from the gate bars.
 
-The extraction now gives 31.9 fF (p) and 34.0 fF (n) per tap, of which 17.0 and 19.1 fF are wire once the couplings along the MIM plates are left out. The p to n coupling is 2.8 fF and gp to outn 0.66 fF. That is still above the 15 fF, 1 fF and 0.3 fF aimed at, and the remainder sits mostly inside the stage's devices and in the wires' fringe to the substrate. On the new extraction the line testbench reads band 0's shortest delay at ss as 756.8 ps (660.7 MHz, run x0-line-ss), still short of 800 MHz (failure note delay_line-extracted-band0-top-ss).
+The extraction now gives 31.9 fF (p) and 34.0 fF (n) per tap, of which 17.0 and 19.1 fF are wire once the couplings along the MIM plates are left out. The p to n coupling is 2.8 fF and gp to outn 0.66 fF. That is still above the 15 fF, 1 fF and 0.3 fF aimed at, and the remainder sits mostly inside the stage's devices and in the wires' fringe to the substrate. On the new extraction the line testbench reads band 0's shortest delay at ss as 756.8 ps (660.7 MHz, run x0-line-ss), still short of 800 MHz (failure note delay_line-drawn-band0-top-ss).

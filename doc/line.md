@@ -129,11 +129,11 @@ The closed loop with the trim held at 0.9 V, run from the loop testbench's deck 
 
 ## Mismatch
 
-The taps testbench (benches/taps.sp, configuration signoff/line.toml) runs the path that sets the phases at tt near the 622 MHz point, band 1 and vctl 0.864 V: the reference through 50 ohm into the reference buffer, the three dummy stages with the dcc closed around tap 0, the four stages and the end stage, the replica bias, and every tap's real loads (its converter, two interpolator pairs at code 8 or the dummy interpolator, the dcc input and the wire), with the four output buffers into sampling switches. Each of the 30 fixed-seed samples runs once for 64 periods, long enough for the dcc to bring tap 0 within about 0.5 ps of its settled duty, and kaytap.taps reads the last three periods. The run steps at most 20 ps. Samples 1 to 4 read the same at 20 ps as at 10 ps within 0.07 ps of spacing error, 0.15 ps of tap 0's duty error and 0.4 ps of sampling clock spacing, in about 60% of the wall time of one-thread runs four side by side (about 185 s against 300 s a sample), while the default step of T/50 (32 ps) moved tap 0's duty error by up to 6 ps and the spacing error by up to 4 ps (runs taps-step10-tt, taps-step20-tt and taps-step32-tt, four samples side by side). Read as if they had stopped earlier, the four 64-period samples give the spacing error within 0.6 ps from period 48 on, but tap 0's duty error still moves by up to 3.4 ps after period 48, so the run keeps its 64 periods.
+The taps testbench (benches/taps.sp, configuration signoff/line.toml) runs the path that sets the phases on the extracted line at tt, near that line's 622 MHz point in band 0 at vctl 0.870 V (The extracted line): the reference through 50 ohm into the reference buffer, the three dummy stages with the dcc closed around tap 0, the four stages and the end stage, the replica bias, and every tap's real loads (its converter, two interpolator pairs at code 8 or the dummy interpolator, the dcc input and the wire), with the four output buffers into sampling switches. Each of the 30 fixed-seed samples runs once for 64 periods and steps at most 20 ps, and kaytap.taps reads the last three periods. The period count and the step were chosen on the schematic line, when the testbench ran at its 622 MHz point in band 1 at vctl 0.864 V, and neither choice has been checked again on the extraction. On the schematic 64 periods were long enough for the dcc to bring tap 0 within about 0.5 ps of its settled duty, and samples 1 to 4 read the same at 20 ps as at 10 ps within 0.07 ps of spacing error, 0.15 ps of tap 0's duty error and 0.4 ps of sampling clock spacing, in about 60% of the wall time of one-thread runs four side by side (about 185 s against 300 s a sample), while the default step of T/50 (32 ps) moved tap 0's duty error by up to 6 ps and the spacing error by up to 4 ps (runs taps-step10-tt, taps-step20-tt and taps-step32-tt, four samples side by side, schematic). Read as if they had stopped earlier, the four 64-period samples of those runs give the spacing error within 0.6 ps from period 48 on, but tap 0's duty error still moves by up to 3.4 ps after period 48, so the run keeps its 64 periods.
 
 The spacings are reckoned in the loop's frame. The loop puts tap 4's fall one period after tap 0's rise, so every stage delay of the sample is scaled by T less tap 0's high time, over the sample's falling line delay. The eight phases are then the rising edges of taps 0 to 3 and their falling edges, and the figure spacing_error_ps is the largest of the eight spacings' differences from T/8. A duty error that every tap carries counts 1.75 times in the 135 to 180 degree spacing, and a few percent of delay error from the sample's own mismatch drops out, so no sample needs a search. The testbench also prints each tap's crossing shift (half its high time less T/2), tap 0's duty error, the taps' slopes at their crossings and the sampling clocks' worst spacing against T/4 at code 8, which is read without scaling and is for the record only.
 
-Six samples of the line before its re-size for band 0's top (Bias) (run taps-base-tt, about 3 CPU minutes each at 50 periods) give spacing errors of 21.7, 23.8, 37.0, 53.8, 56.2 and 98.1 ps against the 10 ps of the specification, tap crossing shifts of 20.7 ps rms over the 24 taps, and tap 0 duty errors of -14.9 to +24.3 ps.
+Six samples of the schematic line before its re-size for band 0's top (Bias) (run taps-base-tt, about 3 CPU minutes each at 50 periods) give spacing errors of 21.7, 23.8, 37.0, 53.8, 56.2 and 98.1 ps against the 10 ps of the specification, tap crossing shifts of 20.7 ps rms over the 24 taps, and tap 0 duty errors of -14.9 to +24.3 ps.
 
 ### Where the tap offset comes from
 
@@ -156,7 +156,7 @@ With the kit's mismatch constants (3.356 mV um for nfet_01v8, 5.856 mV um for pf
 | cross-coupled pair | 11.7 mV | 1.58 mV |
 | total | | 3.75 mV |
 
-That is 20.4 mV sigma at the tap, which agrees with the 21 to 25 mV of the operating-point samples in the design review. The taps cross at 1.10 to 1.15 V/ns (run taps-s4-nom, with the slow servo of the next section in place), so each mV is about 0.9 ps, and the 20.4 mV predict about 18 ps of crossing shift against the 20.7 ps measured. The tail (W=48 L=0.5 in these runs, 0.69 mV sigma, gm over Id of 14 /V) adds no offset but moves its stage's current by about 1% sigma, and with it the stage delay by 1 to 2 ps.
+That is 20.4 mV sigma at the tap, which agrees with the 21 to 25 mV of the operating-point samples in the design review. The taps cross at 1.10 to 1.15 V/ns (run taps-s4-nom on the schematic line, with the slow servo of the next section in place), so each mV is about 0.9 ps, and the 20.4 mV predict about 18 ps of crossing shift against the 20.7 ps measured. The tail (W=48 L=0.5 in these runs, 0.69 mV sigma, gm over Id of 14 /V) adds no offset but moves its stage's current by about 1% sigma, and with it the stage delay by 1 to 2 ps.
 
 The budget per spacing is a root-sum of 1.3 ps sigma of crossing shift per tap, 1.0 ps of stage delay and 0.6 ps sigma of tap 0's duty, which gives a worst near 7 ps over 30 samples. The crossing shift alone is fifteen times its share, and the regeneration that the line needs keeps the DC gain (a lower gain cannot hold the swing at 45 degrees with today's coupling and tap loads), so the offset must be nulled rather than cut. The dcc's own share is split in Reference path, under the dcc.
 

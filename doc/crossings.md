@@ -17,7 +17,7 @@ The crossings are not in CI. Every figure here is from the schematic.
 
 ## Results
 
-The figures are from the design of commit 9604bdd: the line with band 0's top at 8.7 Iu and the replica at a line stage's current density (Delay line, Bias), the dcc with pfet_01v8 followers (Reference buffer and duty-cycle corrector, pfet_01v8 followers) and the pump with short pfet_01v8 pairs in its amplifiers (PFD, charge pump and loop filter). Every bench ran once at every crossing with the command above and `--out /tmp/cross-BENCH-NAME`, so the runs are named cross-BENCH-NAME (cross-line-ss_cold and so on). Earlier rounds used the same names on earlier designs, and their figures are no longer quoted here except where marked.
+The figures are from the design of commit 9604bdd: the line with band 0's top at 8.7 Iu and the replica at a line stage's current density (Delay line, Bias), the dcc with pfet_01v8 followers (Reference buffer and duty-cycle corrector, pfet_01v8 followers) and the pump with short pfet_01v8 pairs in its amplifiers (PFD, charge pump and loop filter). Every bench ran once at every crossing with the command above and `--out cross-BENCH-NAME`, so the runs are named cross-BENCH-NAME (cross-line-ss_cold and so on). Earlier rounds used the same names on earlier designs, and their figures are no longer quoted here except where marked.
 
 | Row (limit) | ss_cold | ff_low_hot | tt_rc_high | tt_rc_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|

@@ -199,7 +199,7 @@ The specification's reference range is 450 to 800 MHz, but the line reaches furt
 
 #### Results
 
-Run trip-logic2, `signoff sim signoff/kaytap.toml logic --out /tmp/trip-logic2` on the committed RTL, cases and sets (model, no corner):
+Run trip-logic2, `signoff sim signoff/kaytap.toml logic --out trip-logic2` on the committed RTL, cases and sets (model, no corner):
 
 | Figure | Value |
 |---|---|

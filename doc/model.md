@@ -150,7 +150,7 @@ relock_ns is set by the exit waits at every corner, because the held filter droo
 
 The table below is from the bench's earlier form on the previous line, which read all four bands at 622, 450, 320 and 240 MHz and counted relock without the exit waits (so relock_ns read one period). It is kept for the band curves and the line's behaviour it records.
 
-Figures of bench `model`, fitted to schematic benches, from `signoff sim signoff/kaytap.toml model --corner X -j 1 --out /work/runs/model-X` for X = tt, ss and ff. signoff runs each corner at its own temperature (loop_bandwidth) and again at 105 C (relock). At ss the corner's own temperature is 105 C, so its first run gives both rows, and its second run was stopped unfinished.
+Figures of bench `model`, fitted to schematic benches, from `signoff sim signoff/kaytap.toml model --corner X -j 1 --out model-X` for X = tt, ss and ff. signoff runs each corner at its own temperature (loop_bandwidth) and again at 105 C (relock). At ss the corner's own temperature is 105 C, so its first run gives both rows, and its second run was stopped unfinished.
 
 | Figure | tt, 27 C | tt, 105 C | ss, 105 C | ff, -40 C | ff, 105 C |
 |---|---|---|---|---|---|

@@ -44,21 +44,21 @@ The OTAs need inputs from about 0.6 to 1.3 V. With thresholds near 0.65 V (NMOS)
 | pfet_01v8, W = 64 um | 0.815 V | 0.965 V | 1.072 V |
 | nfet_01v8, W = 20 um | 0.646 V | | 0.647 V |
 
-The short pair's output conductance gives the follower an offset that moves with vctl, because the diode of its NMOS mirror (fdb) stays put while its output side (dum) follows vctl. The mirror is therefore narrow (W = 15 um at L = 1 um), which lifts fdb to about the level of dum at 0.82 V, where the null is measured. In an operating point of the idle pump (design deck dc.sp, run folder /work/runs/pump4-design), dum then sits 3.4 to 5.1 mV below vctl at 0.82 V at tt, ss, ff and ss -40 C, as with the earlier low-threshold pairs (4.0 to 5.3 mV), but 9 to 21 mV above it at 0.62 V and 8 to 22 mV below it at 1.02 V (1 to 3 mV above and 9 to 11 mV below before). Each switch-over carries that offset into vctl on the charge of ps and ns, so the null away from 0.82 V will move by a few ps more than before (not run with the bench). Both pairs are fingered with shared drains and sources, which keeps their junctions, and so the pump's leakage in hold, as small as those of the earlier pairs (see the failure note on the short PMOS pairs).
+The short pair's output conductance gives the follower an offset that moves with vctl, because the diode of its NMOS mirror (fdb) stays put while its output side (dum) follows vctl. The mirror is therefore narrow (W = 15 um at L = 1 um), which lifts fdb to about the level of dum at 0.82 V, where the null is measured. In an operating point of the idle pump (design deck dc.sp, run pump4-design), dum then sits 3.4 to 5.1 mV below vctl at 0.82 V at tt, ss, ff and ss -40 C, as with the earlier low-threshold pairs (4.0 to 5.3 mV), but 9 to 21 mV above it at 0.62 V and 8 to 22 mV below it at 1.02 V (1 to 3 mV above and 9 to 11 mV below before). Each switch-over carries that offset into vctl on the charge of ps and ns, so the null away from 0.82 V will move by a few ps more than before (not run with the bench). Both pairs are fingered with shared drains and sources, which keeps their junctions, and so the pump's leakage in hold, as small as those of the earlier pairs (see the failure note on the short PMOS pairs).
 
 ### Hold
 
 hold stops every current in the pump but leaves the bias nodes at their working levels, so the pump can deliver the right currents a few cycles after hold falls. Each current is cut where cutting it moves no gate: the main and replica source banks through a pfet at their drains (W = 96, L = 0.25 um), both sinks through one shared foot (W = 64, L = 0.25 um), and the four amplifier tails through small cuts at their drains. The bias buses nb and pbl are disconnected from their diodes by two nfet passes (W = 2, L = 0.5 um), and the diodes are parked off (nbd to vss, pbld to vdd), so the buses float on their gate capacitance, about 1 pF and 5 pF. The passes close again only when ben has ramped up, about 40 ns after hold falls at tt, because the diodes restart from the rails and would otherwise share their charge with the held buses. ben is pulled up by about 1 uA from a pb mirror into 30 fF, so its delay follows the bias current, and it is pulled down at once when hold rises. The foot and the NMOS tail cuts are driven by holdb (an inverter of W = 2 um nfet and 2 um pfet), and the up cuts by holdp, one inverter later, so at the release the sink's path closes first.
 
-The sink's cut is a foot, not a cut at its drain. A drain cut put about 50 ohm between ns and the sink's drain capacitance, so ns swung further on every switch-over, and the null skew went from 1.1 to -12.6 ps at tt (failure note on the sink's drain cut). The sources' drain cut costs little there. A null design deck (a zero-skew and a +10 ps case of the pump bench, run folder /work/runs/pump3-null, about 15 CPU s each) gives 1.02 ps at tt for the pump without cuts, 1.57 ps with the source cuts alone and 1.41 ps for the present pump, whose bench figure was 1.50 ps. The shared foot keeps the main and replica sinks at one source voltage, so it adds no mismatch.
+The sink's cut is a foot, not a cut at its drain. A drain cut put about 50 ohm between ns and the sink's drain capacitance, so ns swung further on every switch-over, and the null skew went from 1.1 to -12.6 ps at tt (failure note on the sink's drain cut). The sources' drain cut costs little there. A null design deck (a zero-skew and a +10 ps case of the pump bench, run pump3-null, about 15 CPU s each) gives 1.02 ps at tt for the pump without cuts, 1.57 ps with the source cuts alone and 1.41 ps for the present pump, whose bench figure was 1.50 ps. The shared foot keeps the main and replica sinks at one source voltage, so it adds no mismatch.
 
 hold also opens the four steering drivers, whose small pulls then park every switch off, and pulls ps to vss and ns to vdd. The switches on vctl then see a Vgs of about minus vctl rather than zero, which matters at 105 C, where a W = 16 switch at a Vgs of zero with 1 V across it leaks tens of nA. With the source cut open, ps can be pulled low without drawing current, and the sink pulls its foot node up towards vn less a threshold, where it stops. The segment switches of pg0 and pg1 are L = 1 um, because at L = 0.15 um an off pfet with 1.2 V across it would leak into the held pbl bus.
 
-In hold the pump draws only leakage. In an operating point of the pump and the bias core at 105 C with hold high, vctl at 0.8 V and the PFD outputs at rest (design decks op_G_<corner>.sp and op_present_<corner>.sp in /work/runs/pump3-standby, the kit's corner models with typical resistors and capacitors), the pump draws 0.150, 0.021 and 1.145 uA at tt, ss and ff, against 12.43, 21.84 and 1.156 uA for the previous pump, whose vn pull-down fought the matching amplifier's still-running NMOS half. At ff most of it is the leakage of the down-side steering drivers' heads and of holdb's pull-up, which is why that pfet is only W = 2 um. An operating point puts the floating buses where their leakages balance, not where a 1 ms hold leaves them, so these currents are those of a long standby. With the standard short PMOS pairs the same operating point without the PFD (design deck leak.sp, run folder /work/runs/pump4-design) gives 0.1497, 0.0203 and 1.1296 uA at tt, ss and ff, against 0.1499, 0.0206 and 1.1297 uA for the low-threshold pairs in the same deck.
+In hold the pump draws only leakage. In an operating point of the pump and the bias core at 105 C with hold high, vctl at 0.8 V and the PFD outputs at rest (design decks op_G_<corner>.sp and op_present_<corner>.sp in run pump3-standby, the kit's corner models with typical resistors and capacitors), the pump draws 0.150, 0.021 and 1.145 uA at tt, ss and ff, against 12.43, 21.84 and 1.156 uA for the previous pump, whose vn pull-down fought the matching amplifier's still-running NMOS half. At ff most of it is the leakage of the down-side steering drivers' heads and of holdb's pull-up, which is why that pfet is only W = 2 um. An operating point puts the floating buses where their leakages balance, not where a 1 ms hold leaves them, so these currents are those of a long standby. With the standard short PMOS pairs the same operating point without the PFD (design deck leak.sp, run pump4-design) gives 0.1497, 0.0203 and 1.1296 uA at tt, ss and ff, against 0.1499, 0.0206 and 1.1297 uA for the low-threshold pairs in the same deck.
 
 ## Return from hold
 
-We split the return from hold in a design deck of the bias core, PFD, pump and loop filter at tt and 27 C, with equal clocks on ref_c and fb_c: hold rises at 10 ns with the PFD disarmed, stays high for 1 ms, pfd_en rises eight reference cycles before hold falls, and the run continues for 250 ns (ngspice, schematic, run folder /work/runs/pump3-long, Ptt27 for the previous pump and Ftt27 for the present one, about 25 CPU s each). The bus levels are read against their values at the end of the run, and the currents are the main source bank's (xm19 and xm20) and the sink's (xm26) averaged over each reference cycle.
+We split the return from hold in a design deck of the bias core, PFD, pump and loop filter at tt and 27 C, with equal clocks on ref_c and fb_c: hold rises at 10 ns with the PFD disarmed, stays high for 1 ms, pfd_en rises eight reference cycles before hold falls, and the run continues for 250 ns (ngspice, schematic, run pump3-long, Ptt27 for the previous pump and Ftt27 for the present one, about 25 CPU s each). The bus levels are read against their values at the end of the run, and the currents are the main source bank's (xm19 and xm20) and the sink's (xm26) averaged over each reference cycle.
 
 | Node, tt 27 C | Working level | Previous pump, end of hold | within 20 mV after | Present pump, end of hold | within 20 mV after |
 |---|---|---|---|---|---|
@@ -76,7 +76,7 @@ In the previous pump the parts add up in series: nb charges from the 10 uA unit 
 
 Cycle 0 holds the release itself, in which the foot and the cuts close and ps and ns return from the rails where hold parks them. The ringing of cycles 4 to 8 is the matching loop settling while the amplifier's mirrors restart. At ff and 105 C (run Fff105) the sink comes back one cycle later (-87 % in cycle 1, -17 % in cycle 2), then runs 4 to 8 % above the source in cycles 3 to 11 and within 1 % from cycle 15. There the source current sits about 5 % high for the first 25 cycles, because pbl leaked 8 mV in 1 ms, and the sink follows it.
 
-With the standard short PMOS pairs we compared the release in a smaller design deck (rel2.sp, run folder /work/runs/pump4-design, about 4 CPU s each): the bias core and one idle pump, so that both currents go into the dummy node, vctl held at 0.8 V, 1 ms of hold from the working state, and the same cycle averages. Cycle n runs from n to n+1 reference periods (1.608 ns) after hold falls.
+With the standard short PMOS pairs we compared the release in a smaller design deck (rel2.sp, run pump4-design, about 4 CPU s each): the bias core and one idle pump, so that both currents go into the dummy node, vctl held at 0.8 V, 1 ms of hold from the working state, and the same cycle averages. Cycle n runs from n to n+1 reference periods (1.608 ns) after hold falls.
 
 | Sink less source, % | cycle 1 | 2 | 3 | 4 to 8 | 10 |
 |---|---|---|---|---|---|
@@ -145,8 +145,8 @@ The reserve at the top is 38.7 mV at tt, 36.8 mV at ss and 40.7 mV at ff, since 
 
 Every figure here is from the schematic. The pump bench (bench `pump`) takes pb from the real bias core and drives every logic input through two bench inverters. Its first analysis (16 ns, clocks running) gives the null skew and its split (see above) and the reset pulse, measured on a fourth PFD and pump with ref_c and fb_c from one pulse source through 50 ohm and two inverters each, between 0.9 V crossings. Its second analysis (560 ns, clocks stopped, steps of up to 200 ps) holds vctl with a source at V_LO = 0.37 vdd and V_HI = 0.58 vdd, drives the pump's inputs through bench inverters, and averages the current over the last 40 ns of each 100 ns state. The step control takes far shorter steps after each switch-over by itself, and the states are otherwise flat. The stopped clock sources of the first analysis get a 10 us period here, because each of their edges is still a breakpoint that cuts the step. With a 20 ps limit and those breakpoints this analysis took 47354 steps and about three quarters of the bench's CPU at tt, with the idle pumps of the null cases solved along with the measured one, and now it takes 2951. The bench then takes 116 s of CPU at tt against 294 s (runs cpu-pump-new3-tt and cpu-pump-old-tt on this machine), and its figures are unchanged but for pump_mismatch_pct (0.2449 against 0.2466%) and the hold leakage, which lies below 1 pA at both step limits (0.23 against 0.59 pA). The hold leakage is measured on a further pump in hold with the PFD outputs at rest, together with a loop filter, at vhi and the corner's own temperature. Every figure comes from
 
-    signoff sim signoff/kaytap.toml pump --corner tt -j 1 --out /work/runs/pump4-pump-tt   (also ss, ff)
-    signoff sim signoff/kaytap.toml pump --corner ss --at temp=-40 -j 1 --out /work/runs/pump4-pump-ss-40
+    signoff sim signoff/kaytap.toml pump --corner tt -j 1 --out pump4-pump-tt   (also ss, ff)
+    signoff sim signoff/kaytap.toml pump --corner ss --at temp=-40 -j 1 --out pump4-pump-ss-40
 
 | Figure | tt | ss | ff | ss, -40 C |
 |---|---|---|---|---|
@@ -170,7 +170,7 @@ The ss -40 C column runs the ss corner's process, supply, resistors and capacito
 
 The hold bench (bench `hold`) holds vctl on every device that sits on it in standby: the pump in hold with its inputs at the PFD's rest levels, the filter with preset low, the monitor with search low, the replica bias with line_en low (its steering gate on vctl), the bias core, and 10 fF of wire. One copy starts at vstart = 0.8 V by .ic and floats for 1 ms, and a second copy is held at 0.8 V by a source that gives the current directly (leak_na, positive into vctl). The bench prints vctl_start_v and prints no droop when the start missed 0.8 V by 5 mV or more, so a failed operating point that drops the .ic fails the row instead of passing it. The row held_droop runs it at 105 C on every corner:
 
-    signoff sim signoff/kaytap.toml hold --corner tt --at temp=105 -j 1 --out /work/runs/pump4-hold-tt   (also ss, ff)
+    signoff sim signoff/kaytap.toml hold --corner tt --at temp=105 -j 1 --out pump4-hold-tt   (also ss, ff)
 
 | Figure, 105 C | tt | ss | ff |
 |---|---|---|---|
@@ -198,7 +198,7 @@ The arming deck (benches/pfd_arming.sp, run at tt with `ngspice -b pfd_arming.sp
 
 Outside the three corners the pump bench runs at six crossings of process, supply, temperature and passives, one corner a run:
 
-    signoff sim benches/crossings/crossings.toml pump --corner ss_cold -j 1 --out /work/runs/pump3-pump-ss_cold   (and the other five)
+    signoff sim benches/crossings/crossings.toml pump --corner ss_cold -j 1 --out pump3-pump-ss_cold   (and the other five)
 
 The present pump gives (runs pump3-pump-<crossing>):
 
@@ -239,7 +239,7 @@ The previous pump (pfet pull-ups in the up pair's drivers, heads and feet of 8 a
 
 Those runs took about 5 minutes each of wall time at one thread, and their logs do not record CPU time.
 
-The decks named below were run with `ngspice -b` in the run folders /work/runs/pump2-diag-ss_cold and /work/runs/pump2-diag-tt (the variants in subfolders, written by the scripts in /work/runs/pump2-tools): null.sp (one zero-skew case with ammeters, about 9 CPU s), sat.sp and op.sp (operating points, under 2 CPU s), cur_ss_cold.sp (the bench's current states for one pump, about 60 CPU s), and null_<corner>.sp for the variants (a zero-skew and a +10 ps case, about 10 to 15 CPU s). Where the bench was run on the same pump, the null of these decks is within 1 ps of it (-17.9 against -18.8 ps at ss_cold and 0.92 against 0.96 ps at tt for the previous pump, -2.00 against -1.86 ps at ss_cold and 4.37 against 4.27 ps at ff_rc_high for the present one).
+The decks named below were run with `ngspice -b` in runs pump2-diag-ss_cold and pump2-diag-tt (the variants in subfolders of those runs, written by the scripts of pump2-tools): null.sp (one zero-skew case with ammeters, about 9 CPU s), sat.sp and op.sp (operating points, under 2 CPU s), cur_ss_cold.sp (the bench's current states for one pump, about 60 CPU s), and null_<corner>.sp for the variants (a zero-skew and a +10 ps case, about 10 to 15 CPU s). Where the bench was run on the same pump, the null of these decks is within 1 ps of it (-17.9 against -18.8 ps at ss_cold and 0.92 against 0.96 ps at tt for the previous pump, -2.00 against -1.86 ps at ss_cold and 4.37 against 4.27 ps at ff_rc_high for the present one).
 
 ### Slow-cold split of the previous pump
 
@@ -286,7 +286,7 @@ A stronger head in the down pair moves the slow corners toward the down side and
 
 ## Limits
 
-The dummy follower has 150 uA tails at tt, but it cannot carry a whole one-sided pump current, so in the bench's 100 ns states the dummy node settles 0.1 to 0.25 V away from vctl. At ss, 1.71 V and -40 C (92 uA) the current deck on the present pump puts it 0.14 V below vctl in the up-only state and 0.08 V above in the down-only state at V_LO (0.07 and 0.06 V at V_HI), settled within 50 ns. With the long standard PMOS pair the follower there was cut off on one side and the node was still drifting at the end of each state. The short pair works at V_LO but is off near the top of that corner's window, where the follower's NMOS tail (83 uA) carries less than the pump current (92 uA), so in an operating point of the down-only state at 1.02 V the dummy node sits 0.40 V above vctl (0.07 V with the low-threshold pairs, design deck dc.sp in /work/runs/pump4-design). The bench's 100 ns states at V_HI (0.99 V) still give 0.46 % there. A follower NMOS tail of W = 160 um brought the operating point back to 0.08 V but raised the bench's mismatch at ss to 1.0 % (design decks, variant D of the failure note on the short PMOS pairs), so it was not kept. In lock the up and dn pulses nearly cancel, but long one-sided pulses during acquisition will show a small step on each switch-over.
+The dummy follower has 150 uA tails at tt, but it cannot carry a whole one-sided pump current, so in the bench's 100 ns states the dummy node settles 0.1 to 0.25 V away from vctl. At ss, 1.71 V and -40 C (92 uA) the current deck on the present pump puts it 0.14 V below vctl in the up-only state and 0.08 V above in the down-only state at V_LO (0.07 and 0.06 V at V_HI), settled within 50 ns. With the long standard PMOS pair the follower there was cut off on one side and the node was still drifting at the end of each state. The short pair works at V_LO but is off near the top of that corner's window, where the follower's NMOS tail (83 uA) carries less than the pump current (92 uA), so in an operating point of the down-only state at 1.02 V the dummy node sits 0.40 V above vctl (0.07 V with the low-threshold pairs, design deck dc.sp in run pump4-design). The bench's 100 ns states at V_HI (0.99 V) still give 0.46 % there. A follower NMOS tail of W = 160 um brought the operating point back to 0.08 V but raised the bench's mismatch at ss to 1.0 % (design decks, variant D of the failure note on the short PMOS pairs), so it was not kept. In lock the up and dn pulses nearly cancel, but long one-sided pulses during acquisition will show a small step on each switch-over.
 
 By design the pump draws about 0.65 mA at tt (not yet measured): 150 uA in the main branch, 150 uA in the replica, 300 uA in the follower, and about 50 uA in the matching OTA and the bias.
 

@@ -265,7 +265,7 @@ All runs are of the schematic (no layout exists), one ngspice thread each. Desig
 
 ## The loop at tt
 
-`signoff sim signoff/kaytap.toml loop --corner tt -j 1 --out /work/runs/duty-loop2-tt` on the committed design (schematic, 1144 s of CPU, 534 s of it the model's fit and 613 s the 158-cycle closed run). The run started 40 ps from lock in band 1 at vctl 0.801 V.
+`signoff sim signoff/kaytap.toml loop --corner tt -j 1 --out duty-loop2-tt` on the committed design (schematic, 1144 s of CPU, 534 s of it the model's fit and 613 s the 158-cycle closed run). The run started 40 ps from lock in band 1 at vctl 0.801 V.
 
 | Figure | tt |
 |---|---|

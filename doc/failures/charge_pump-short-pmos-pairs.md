@@ -1,6 +1,6 @@
 # charge pump: short standard PMOS pairs moved the null and the standby current
 
-The amplifiers' PMOS pairs were pfet_01v8_lvt, which the kit's device list for the circuits does not include. At ss, 1.71 V and -40 C the standard pfet at L = 0.5 um needs about 1.1 V of Vsg, which leaves no headroom at V_LO, but at L = 0.15 um it needs about 0.8 V (5 uA in W = 64 um), so the first replacement drew both pairs at the shortest length: W = 64 um in the matching OTA and W = 480 um in the follower, on the same mirrors. The currents held (0.33 % mismatch at ss -40 C), but the null design deck (schematic, run folder /work/runs/pump4-design, variant A) gave 2.57 ps at tt and 3.46 ps at ff, which misses the 3 ps row, against 1.50 and 1.77 ps for the pump with low-threshold pairs. The short pair's channel-length modulation gave the follower an offset: its diode side (fdb, about 0.55 V) sat far below its output side (dum, at vctl), and the idle dummy node settled about 4 mV further below vctl (operating point at 0.8 V). ps and ns carry that offset into vctl on every switch-over.
+The amplifiers' PMOS pairs were pfet_01v8_lvt, which the kit's device list for the circuits does not include. At ss, 1.71 V and -40 C the standard pfet at L = 0.5 um needs about 1.1 V of Vsg, which leaves no headroom at V_LO, but at L = 0.15 um it needs about 0.8 V (5 uA in W = 64 um), so the first replacement drew both pairs at the shortest length: W = 64 um in the matching OTA and W = 480 um in the follower, on the same mirrors. The currents held (0.33 % mismatch at ss -40 C), but the null design deck (schematic, run pump4-design, variant A) gave 2.57 ps at tt and 3.46 ps at ff, which misses the 3 ps row, against 1.50 and 1.77 ps for the pump with low-threshold pairs. The short pair's channel-length modulation gave the follower an offset: its diode side (fdb, about 0.55 V) sat far below its output side (dum, at vctl), and the idle dummy node settled about 4 mV further below vctl (operating point at 0.8 V). ps and ns carry that offset into vctl on every switch-over.
 
 Narrowing the follower's NMOS mirror from W = 60 to 15 um lifts fdb towards dum and gave back the offset at 0.82 V at all four corners and a null of 1.39 ps at tt and 1.91 ps at ff (variant B). That pump drew about 3.3 nA more in hold at 105 C (operating point of pump and bias core, typical resistors), which was the junction leakage of the wide pair's drains and sources to its well. Putting each pair's well on its source removed the leakage but let the floating well pull the held dummy node down to 0.17 V over a long standby (variant E). Raising the follower's NMOS tail to W = 160 um (variant D) brought the static offset at the top of the window at ss -40 C back to the earlier pump's, but raised the bench mismatch to 1.0 % at ss.
 

@@ -105,11 +105,11 @@ At ff_rc_high the testbench stopped without a figure for any row, as in the roun
 
 We split this with three design runs:
 
-- A 30-period run at band 0's slow end, vctl 0.714 V and a 1.695 ns period (run cross-hand-line-ffrch-b0, 98 s of CPU). The line carries 0.53 mA there. Tap 0 swings 0.147 V pp and the swing falls along the line to 0.090 V at tap 4. Tap 4's differential mean wanders by up to 0.13 V over the first 12 periods, and tap 4 gives no full pair of crossings in periods 2 to 6 and 9 to 13, where the testbench reads periods 9 and 10. From period 14 on it crosses in every period.
-- A copy of the testbench whose band 0 slow-end runs last 30 periods instead of 10 (run cross-hand-line-ffrch-b0long, 1031 s of CPU). Band 0 then reaches 966.5 ps at its slow end, which gives band_overlap 38.4 % (bands 1 and 2) and leaves ref_min and ref_max as above. Its search for the 622 MHz point failed in the same way, though: at vctl 0.833 V and the 1.608 ns period the ten-period run again found no tap 4 crossing in its last two periods.
-- The same copy with every search run at the 1.608 ns period also 40 periods long (run cross-hand-line-ffrch-search40, 1124 s of CPU). It found the 622 MHz point in band 0 at vctl 0.868 V (K_DL -1.32 ns/V, 0.74 mA), with tap swings of 0.260, 0.249, 0.247, 0.248 and 0.238 V pp and stage delays of 205.8, 196.2, 199.4 and 202.0 ps rising and 205.1, 195.1, 199.5 and 204.9 ps falling. That is a tap_swing of 4.63 % and a stage_delay of 5.87 ps, which would miss the row.
+- A 30-period run at band 0's slow end, vctl 0.714 V and a 1.695 ns period (run cross-design-line-ffrch-b0, 98 s of CPU). The line carries 0.53 mA there. Tap 0 swings 0.147 V pp and the swing falls along the line to 0.090 V at tap 4. Tap 4's differential mean wanders by up to 0.13 V over the first 12 periods, and tap 4 gives no full pair of crossings in periods 2 to 6 and 9 to 13, where the testbench reads periods 9 and 10. From period 14 on it crosses in every period.
+- A copy of the testbench whose band 0 slow-end runs last 30 periods instead of 10 (run cross-design-line-ffrch-b0long, 1031 s of CPU). Band 0 then reaches 966.5 ps at its slow end, which gives band_overlap 38.4 % (bands 1 and 2) and leaves ref_min and ref_max as above. Its search for the 622 MHz point failed in the same way, though: at vctl 0.833 V and the 1.608 ns period the ten-period run again found no tap 4 crossing in its last two periods.
+- The same copy with every search run at the 1.608 ns period also 40 periods long (run cross-design-line-ffrch-search40, 1124 s of CPU). It found the 622 MHz point in band 0 at vctl 0.868 V (K_DL -1.32 ns/V, 0.74 mA), with tap swings of 0.260, 0.249, 0.247, 0.248 and 0.238 V pp and stage delays of 205.8, 196.2, 199.4 and 202.0 ps rising and 205.1, 195.1, 199.5 and 204.9 ps falling. That is a tap_swing of 4.63 % and a stage_delay of 5.87 ps, which would miss the row.
 
-The spread is the line's own and not its start ring. An 80-period run at that point (run cross-hand-line-ffrch-622long, band 0, vctl 0.868 V, 1.608 ns period, 10 ps steps, 179 s of CPU) reads the same figures from period 40 on within 0.3 ps, and over periods 70 to 79 stage delays of 205.3, 195.5, 199.3 and 203.3 ps, rising and falling alike, a stage_delay of 5.37 ps and a tap_swing of 4.55 %. It is the pattern of the ff corner (Delay line, Stage delays at ff) at a lower current. Tap 0 has the largest swing but a slower edge than taps 1 to 3 (0.46 V/ns at its rising crossing against 0.48 to 0.50 V/ns), so stage 1 is slow and stage 2 fast while the edge settles along the line. Tap 4, the heaviest tap, has the slowest edge (0.45 V/ns) and the least swing, so stage 4 is slow too. At ff the same pattern leaves 2.37 ps.
+The spread is the line's own and not its start ring. An 80-period run at that point (run cross-design-line-ffrch-622long, band 0, vctl 0.868 V, 1.608 ns period, 10 ps steps, 179 s of CPU) reads the same figures from period 40 on within 0.3 ps, and over periods 70 to 79 stage delays of 205.3, 195.5, 199.3 and 203.3 ps, rising and falling alike, a stage_delay of 5.37 ps and a tap_swing of 4.55 %. It is the pattern of the ff corner (Delay line, Stage delays at ff) at a lower current. Tap 0 has the largest swing but a slower edge than taps 1 to 3 (0.46 V/ns at its rising crossing against 0.48 to 0.50 V/ns), so stage 1 is slow and stage 2 fast while the edge settles along the line. Tap 4, the heaviest tap, has the slowest edge (0.45 V/ns) and the least swing, so stage 4 is slow too. At ff the same pattern leaves 2.37 ps.
 
 So band 0 does cover 804 ps at ff_rc_high, but for 10 to 13 periods after a start its far taps do not yet switch every period, and the testbench's ten-period runs cannot read it. Read with longer runs, the line meets tap_swing there and misses stage_delay. At the 622 MHz point the line carries 0.74 mA, the least of any corner or crossing, and 0.53 mA at band 0's slow end, because the bias core's current is lowest with high resistors and the replica's 2 Iu floor sets band 0's slow end.
 
@@ -126,7 +126,7 @@ Bench `dcc`, row dcc_duty (3 ps), runs cross-dcc-NAME. Each error cell gives tap
 | ss_rc_low | +1.52, +1.88, +2.22 | 0.54, 59 |
 | ff_rc_high | -1.45, -1.98, -2.16 | 0.72, 78 |
 
-The row is met at every crossing, closest at ss_rc_low (+2.22 ps). ff_rc_high, which missed with the low-threshold followers (-3.38 to -3.73 ps, failure notes, "dcc: loop rang at ff with high resistors and capacitors"), now reads -1.45 to -2.16 ps. A settle_cycles of 78 means that the error has not stayed within 1 ps of the window's mean by the end of the 80 cycles, so the loop still rings there. A 200-cycle copy of that run's deck with the 50/50 reference, which prints the error of every cycle (run cross-hand-dcc-ffrch-200, 178 s of CPU), shows the ring:
+The row is met at every crossing, closest at ss_rc_low (+2.22 ps). ff_rc_high, which missed with the low-threshold followers (-3.38 to -3.73 ps, failure notes, "dcc: loop rang at ff with high resistors and capacitors"), now reads -1.45 to -2.16 ps. A settle_cycles of 78 means that the error has not stayed within 1 ps of the window's mean by the end of the 80 cycles, so the loop still rings there. A 200-cycle copy of that run's deck with the 50/50 reference, which prints the error of every cycle (run cross-design-dcc-ffrch-200, 178 s of CPU), shows the ring:
 
 | cycle | 39 | 55 | 71 | 87 | 104 | 120 to 198 |
 |---|---|---|---|---|---|---|
@@ -173,9 +173,9 @@ Bench `pi`, row pi_dnl (0.5 LSB), runs cross-pi-NAME, with the testbench that st
 
 The row is met at five crossings. tt_rc_high comes closest with 0.407 LSB (0.504 LSB on the line before its re-size, run cpu-pi-new4-tt_rc_high). Its steps keep the S shape of that run: 0.66, 0.62 and 0.81 LSB over codes 0 to 3, 1.41, 1.37 and 1.35 LSB over codes 4 to 7, and 0.86 to 1.26 LSB after that. The line's mean delay still moves by 22.2 ps over the sweep there, so the figure is still read on a line that is settling in band 0 on 0.28 V pp taps. At ff_low_hot the lock passes took band 2, where the line testbench takes band 1, because the band 1 pass read 816.3 ps after its 40 periods, 12 ps from 804 ps and outside its 10 ps window. The interpolator was therefore read on taps of 0.91 V pp.
 
-At ff_rc_high no lock pass held 804 ps. Band 0 read 881.0 ps in period 41 at vint 0.877 V, and bands 1 to 3 ended with vint at -0.50, -0.74 and -1.04 V and no tap 4 crossing. We reran bands 0 and 1 of the lock passes for 120 periods with their waveforms written out (run cross-hand-pi-ffrch-lock, 745 s of CPU). In both, tap 4 sits on one side for periods 4 to 8 after the start, with a differential mean of +0.2 to +0.46 V, and the bench's detector, which reads tap 4's sign at tap 0's edges, integrates that as a line that is too fast. It drives vint below the bench's clamp at 0.32 vdd (0.605 V), by period 7 in band 1 and period 16 in band 0. At the clamp the line runs at its least current, and the taps swing 0.14 to 0.15 V pp at tap 0 and 0.09 to 0.12 V at tap 4 in band 0, and about 0.09 V and 0.02 to 0.07 V in band 1, where tap 4 misses most of its crossings, as at band 0's slow end in the line testbench. Band 0 leaves the clamp in period 19, its tap 4 crosses in every period from period 27, and it first comes within 10 ps of 804 ps in period 42, one period after the pass's reading. Over periods 81 to 119 it holds a mean of 804.4 ps at vint 0.868 V with taps of 0.26 V pp (tap 0) and 0.23 V pp (tap 4). Single periods still read 790 to 825 ps there, at the lock passes' 50 ps time step. Band 1 stays at the clamp for all 120 periods.
+At ff_rc_high no lock pass held 804 ps. Band 0 read 881.0 ps in period 41 at vint 0.877 V, and bands 1 to 3 ended with vint at -0.50, -0.74 and -1.04 V and no tap 4 crossing. We reran bands 0 and 1 of the lock passes for 120 periods with their waveforms written out (run cross-design-pi-ffrch-lock, 745 s of CPU). In both, tap 4 sits on one side for periods 4 to 8 after the start, with a differential mean of +0.2 to +0.46 V, and the bench's detector, which reads tap 4's sign at tap 0's edges, integrates that as a line that is too fast. It drives vint below the bench's clamp at 0.32 vdd (0.605 V), by period 7 in band 1 and period 16 in band 0. At the clamp the line runs at its least current, and the taps swing 0.14 to 0.15 V pp at tap 0 and 0.09 to 0.12 V at tap 4 in band 0, and about 0.09 V and 0.02 to 0.07 V in band 1, where tap 4 misses most of its crossings, as at band 0's slow end in the line testbench. Band 0 leaves the clamp in period 19, its tap 4 crosses in every period from period 27, and it first comes within 10 ps of 804 ps in period 42, one period after the pass's reading. Over periods 81 to 119 it holds a mean of 804.4 ps at vint 0.868 V with taps of 0.26 V pp (tap 0) and 0.23 V pp (tap 4). Single periods still read 790 to 825 ps there, at the lock passes' 50 ps time step. Band 1 stays at the clamp for all 120 periods.
 
-A copy of the testbench that runs only band 0's lock pass, for 120 periods with the delay read in period 111, and starts the sweep at period 80 instead of 24 (run cross-hand-pi-ffrch-late, 734 s of CPU) read 796.3 ps in its lock pass at vint 0.867 V and then dnl_lsb 0.171, inl_lsb 0.11, wrap_step_lsb 1.05, lsb_ps 12.55, code0_offset_ps -0.7, a line delay of 803.6 ps with 0.65 ps of spread, a tap spacing of 199.9 ps, taps of 0.245 V pp and a duty error of -4.51 %. So the cell meets the row at ff_rc_high once the line has settled, and the miss is the lock passes, which start the line and the bench's loop together and read it after 40 periods.
+A copy of the testbench that runs only band 0's lock pass, for 120 periods with the delay read in period 111, and starts the sweep at period 80 instead of 24 (run cross-design-pi-ffrch-late, 734 s of CPU) read 796.3 ps in its lock pass at vint 0.867 V and then dnl_lsb 0.171, inl_lsb 0.11, wrap_step_lsb 1.05, lsb_ps 12.55, code0_offset_ps -0.7, a line delay of 803.6 ps with 0.65 ps of spread, a tap spacing of 199.9 ps, taps of 0.245 V pp and a duty error of -4.51 %. So the cell meets the row at ff_rc_high once the line has settled, and the miss is the lock passes, which start the line and the bench's loop together and read it after 40 periods.
 
 ## PFD, pump and lock sampler
 

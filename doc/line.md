@@ -374,7 +374,7 @@ Of tap 2's 31.9 fF on the p side, 7.3 fF lie beside the next coupling capacitor 
 
 ### Checks
 
-`signoff run signoff/line.toml --only drc,lvs,pex,faults` passes on the present layout: no error in Magic's full rules or the kit's KLayout deck, an LVS match, the capacitance extraction, and the planted layout fault (tests/faults/layout_tap_via.patch, a via stack typed "m4" to "m4" so that every p tap wire floats above its spine) caught by LVS. The earlier hand runs of the two decks (Magic's drc(full) style, and sky130A_mr.drc with its front-end, back-end and off-grid checks) were made on the first layout and not repeated. Every figure above the Layout section is still the schematic's.
+`signoff run signoff/line.toml --only drc,lvs,pex,faults` passes on the present layout: no error in Magic's full rules or the kit's KLayout deck, an LVS match, the capacitance extraction, and the planted layout fault (tests/faults/layout_tap_via.patch, a via stack typed "m4" to "m4" so that every p tap wire floats above its spine) caught by LVS. The earlier design runs of the two decks (Magic's drc(full) style, and sky130A_mr.drc with its front-end, back-end and off-grid checks) were made on the first layout and not repeated. Every figure above the Layout section is still the schematic's.
 
 ### The extracted line
 

@@ -2,7 +2,7 @@
 
 The chopper swapped tap0p and tap0n at the first limiter's gates and swapped them back between the third stage and the filter, so the three limiters and the third stage's loads were inside the chop. The OTA was chopped on its own: its gates swapped between fp and fn, and the two output units (the nfet copy and pfet mirror device on each side) swapped between the mirror diode and the output. Every tap's input stage carried the same four transmission gates (nfet W=0.42, pfet W=0.84) in front of a W=4 pair, crossed on tap 0 and straight on taps 1 to 4, so the taps saw the same switches toggling. The clock came from a dummy tap's unchopped input stage through two pfet-pair converters and a divide-by-3 of TSPC flops that toggled on both clock edges, so each half lasted 1.5 reference periods. That was chosen because with a swap every period both swaps fall at the same phase of tap 0, and a demodulator that switches a time d away from the swapped edge's arrival leaves about d of duty error. With swaps alternately in tap 0's high and low halves the two errors are opposite and cancel.
 
-At tt with the 50/50 reference (hand copies of the dcc testbench, schematic, no mismatch):
+At tt with the 50/50 reference (edited copies of the dcc testbench, schematic, no mismatch):
 
 | Try | Clock source | Chop halves (ps) | Tap swap after tap 0's rising crossing | Tap 0 | CPU |
 |---|---|---|---|---|---|

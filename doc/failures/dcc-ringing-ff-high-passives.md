@@ -2,7 +2,7 @@
 
 At the ff_rc_high crossing (ff, 1.89 V, -40 C, high resistors and capacitors) the dcc testbench read -3.38, -3.73 and -3.51 ps for the 48/52, 50/50 and 52/48 references, against 3 ps, with the integrator still moving by up to 1.8 mV over the last 20 cycles (run cross-dcc-ff_rc_high, schematic).
 
-We split the 50/50 figure with two 200-cycle copies of that run's deck that print every cycle, one as run and one with hold kept high after the operating point (runs cross-hand-ffrch-050 and -held, 203 and 171 s of CPU). Over cycles 59 to 78:
+We split the 50/50 figure with two 200-cycle copies of that run's deck that print every cycle, one as run and one with hold kept high after the operating point (runs cross-design-ffrch-050 and -held, 203 and 171 s of CPU). Over cycles 59 to 78:
 
 | Part | ps |
 |---|---|
@@ -30,4 +30,4 @@ Fix tried and not kept: with the zero resistor at 6.8 kohm the dcc testbench rea
 
 The testbench biases pb from an ideal 10 uA, where in the top level the bias core's current falls with high resistors, so the loop's gain at this crossing is probably lower in the top level than in the testbench.
 
-With the pfet_01v8 followers and the re-sized line (commit 9604bdd, 9 kohm) the dcc testbench reads -1.45, -1.98 and -2.16 ps at ff_rc_high, so the row is met there (run cross-dcc-ff_rc_high). The loop still rings, but less: a 200-cycle copy at 50/50 (run cross-hand-dcc-ffrch-200) swings to -23.8 ps at cycle 39 and +7.7 ps at cycle 55 and settles at -0.81 ps, and -1.2 ps of the window's -1.98 ps is the ring's tail.
+With the pfet_01v8 followers and the re-sized line (commit 9604bdd, 9 kohm) the dcc testbench reads -1.45, -1.98 and -2.16 ps at ff_rc_high, so the row is met there (run cross-dcc-ff_rc_high). The loop still rings, but less: a 200-cycle copy at 50/50 (run cross-design-dcc-ffrch-200) swings to -23.8 ps at cycle 39 and +7.7 ps at cycle 55 and settles at -0.81 ps, and -1.2 ps of the window's -1.98 ps is the ring's tail.

@@ -1,21 +1,24 @@
 # Recorded figures that kaytap.logicsets writes the logic bench's parameter sets from, one table a run,
-# each figure as its run printed it (schematic). Every run is on the present line; the generator fits
-# the model runs' band readings through the line bench's window ends.
+# each figure as its run printed it (schematic). The model and line runs are on the line of commit
+# 1fc0d18 (band 0's top at 8.7 Iu, W=64 tails), before commit 1deaaa5 made the line one cell, put the
+# replica on its own supply pin and dropped vbn's 30 fF wire estimate. The line_temp runs are on the
+# line before commit 1fc0d18. The generator fits the model runs' band readings through the line
+# bench's window ends.
 #
 # model: trips, pump, filter, bias lag, held droop and band readings of a record run of bench model at
 #   the corner's own temperature, every band read at the fixed levels 0.60, 0.475, 0.41, 0.385 and
 #   0.36 vdd in a run of its own (model_curves.txt of the run), Sampled loop model, Record runs.
 #   CONFIG is a scratch configuration that includes signoff/kaytap.toml and adds bench model_rec,
 #   bench model's entry with the command python3 -m kaytap.modelbench --bands 0,1,2,3
-# line: bench line on the present line, window ends each read at a period of twice the delay, and
-#   the 622 MHz point, Delay line, Results
+# line: bench line, window ends each read at a period of twice the delay, and the 622 MHz point,
+#   Delay line, Results
 # sampler: t_w of bench sampler, Lock sampler
 # search_low_v: the monitor's low search trip was moved 47 to 52 mV up after the record runs, so
 #   it comes from the model bench's monitor deck (model_pump.sp of the record run's corner, on the
 #   present monitor), runs trip-mon-tt, trip-mon-ss and trip-mon-ff; the outer trips and the high
 #   search trip came out within 0.1 mV of the record runs'
-# temperature: bench line_temp at tt, band 1 at vctl 0.8645 V and 1.608 ns, Delay line, Temperature;
-#   the model scales every corner's delays by its drift
+# temperature: bench line_temp at tt, band 1 at vctl 0.8645 V (the 622 MHz point of that line) and
+#   1.608 ns, Delay line, Temperature; the model scales every corner's delays by its drift
 
 [temperature]
 run = "line_temp at -40, 27 and 105 C"

@@ -254,3 +254,73 @@ The plan's change for M1 to M8 (kaytap architecture, After the corners) was revi
      - medium
      - The fast end's headroom at ss is planned before any lever that adds capacitance or current to the signal path. The servo, which adds neither, comes first, and ref_max at ss keeps at least 10% of margin for extraction.
      - Row ref_max on the line bench at ss, which reads 822.0 MHz in the README's results table (CI runs of commits cea94ea and ab4b79b), 2.8% above 800 MHz and so short of the 10% margin, and the line bench's tail_margin_mv, which no row holds (8.2 mV at ss, -30 mV at ss_rc_low in Crossings, Line). With band 0's top current raised to 8.7 Iu on W = 64 tails, which adds no capacitance at a tap, ref_max at ss reads 885.1 MHz, 10.6% above 800 MHz, with 14.0 mV of tail margin (run rs1-line-ss, Delay line, Results). ss_rc_low was not rerun.
+
+Review of the drawn line
+------------------------
+
+The drawn line, clean in DRC and LVS, extracted and with its taps bench on the extraction, was read from its netlist, its tap loads, the dcc and the failure notes, and a short DC-coupled chain of kit devices was simulated on ideal tap capacitors. These cases are why the plan gives the line a second design (kaytap architecture, After the drawn line).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The kit scales nfet_01v8's threshold mismatch with device size (1.24 at the pair's W=16 L=0.25, 1.42 at L=0.15) but not pfet_01v8's, so the pair's share of the offset split is 2.9 mV rather than 2.37 mV and the stage's input-referred offset about 4.1 mV rather than 3.75 mV.
+     - medium
+     - Every split under mismatch takes the scaling from the model card.
+     - Not yet covered. The split in Delay line, Mismatch (Where the tap offset comes from) still gives the unscaled figures. The line's second design will split its offsets with the kit's scaling and check the split against the taps bench's samples, and it is not built yet.
+   * - D2
+     - On the extraction band 0 at ss needs 568 ps for 10% of margin over 800 MHz against its 756.8 ps, which takes 2.1 to 2.9 times the current with no tail headroom to spare, while 10 ps of spacing in 30 samples would take about 75 times today's device area, whose capacitance slows the line further.
+     - high
+     - A second design of the stage (kaytap architecture, After the drawn line).
+     - Row ref_max on the extraction at ss, 660.7 MHz (run x0-line-ss), with the three attempts of failure note delay_line-drawn-band0-top-ss, the best at 780 MHz, and row tap_spacing in signoff/line.toml, 11.3 to 48.4 ps in 30 samples on the extraction (clean-clone CI run of commit ce2ef31). Both are on the pending list (layout_delay_line, tap_spacing). The second design is not built yet.
+   * - D3
+     - The headroom that ruled out DC-coupled gates is that of diode loads, since a stage that swings down from vdd on triode pfet loads keeps its gates near 1.57 V at balance and its tail at 0.62 V of Vds against 0.13 V of Vdsat at ss, -40 C, 1.71 V and 350 uA.
+     - medium
+     - Triode pfet loads on a vbp that a replica sets, a diode kept only as a clamp (at 0.4 to 0.6 V of swing a symmetric load's diode carries almost nothing anyway), and no coupling network.
+     - The line bench prints the tail margin at ss for the present diode-loaded stage (14.0 mV on the schematic, run rs1-line-ss, and 2.6 mV on the extraction, run x0-line-ss). The line's second design will print it at ss hot and cold for the triode loads, and it is not built yet.
+   * - D4
+     - Every tap loses about 0.15 mS at tt into the converter's coupling capacitor and self-biased inverter, more than half a stage's own conductance at band 0's slow end, and that loss moves with the nfet corner in a way that the dummy loads cannot follow over temperature, while the dcc's pfet input pairs need a low tap common mode and the interpolators hang 72 fF couplings on the taps.
+     - medium
+     - Every tap load is an NMOS pair DC coupled to the tap, a capacitance only.
+     - For the present loads, AC runs of the line bench's netlist at the 622 MHz point (Delay line, Tap loads), and tap_swing at the crossings, 8.24% at ss_cold, where the dummy loads do not follow the converter (run cross-line-ss_cold, Delay line, Known shortfalls). The capacitive tap loads belong to the line's second design, which is not built yet.
+   * - D5
+     - Without servos a DC-coupled chain would still read 21 to 35 ps worst of 30 samples, because its 4.1 mV of input-referred offset shifts each crossing by about 3.2 ps sigma and the error grows by about 1.15 at each later stage, and the 30 um2 pairs and 40 um2 loads that 10 ps would need take three times the current and more than 14 mW.
+     - high
+     - A chopped duty servo on each of taps 1 to 4 beside the dcc on tap 0, which a statistical model of the chain puts near 4 ps worst of 30 samples.
+     - Row tap_spacing in signoff/line.toml, with the taps bench's crossing shift of every tap, so far on the present line only (pending item tap_spacing). The duty servos belong to the line's second design, which is not built yet.
+
+Review of the line's second design
+----------------------------------
+
+The plan's second design of the line (kaytap architecture, After the drawn line) was reviewed by working cases through it by arithmetic and by small runs of the kit's bias core and of 40 mismatched pfets, before any of its work began. Each fault below held for the plan, and the plan was changed for it. None of the second design is built, so the last column names the row or bench that will show each fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - With chop halves of 8 reference cycles the ripple budget needs time constants of at least 73 cycles for the dcc and 40 for a servo, so a taps sample would run 200 to 365 cycles (850 to 2080 s on today's extraction, 7 to 17 CPU-hours for 30 samples) and the loop's closed run about twice today's.
+     - high
+     - Chop from a static divide-by-2 of the reference's rising edges, so that each half is one period and the two are equal by construction, with the demodulator blanked around each swap. A servo time constant of about 10 cycles then fits in 64 periods.
+     - The servos' and the dcc's settling in the taps bench, and each bench's CPU in the README, on the line's second design, which is not built yet. The first dcc chopper, whose halves of 1.5 periods came from a dummy tap, failed on unequal halves (failure note dcc-chopper-unequal-halves).
+   * - T2
+     - The triode loads' current spreads 1.85% at tt and 4.0% at ss, -40 C and 1.71 V in 40 pfets of W=5.3 L=0.15, so the mean of a stage's two loads moves its delay by 1.3 to 2.6 ps sigma, which a servo that trims only their difference leaves in place, and the plan's worst of 30 samples goes from 3 to 5 ps to about 4.5 to 8.6 ps.
+     - medium
+     - The loads get their own share of the budget, with the area or degeneration that it needs, and their drain capacitance is counted in band 0's top at ss.
+     - The split of stage delay sigma by device group in Delay line, Mismatch, and row tap_spacing, on the line's second design, which is not built yet. The present split is of the diode-loaded stage's tap offset.
+   * - T3
+     - The swing follows the core current times res_high_po, 0.68 to 1.31 of typical over the corners and temperatures, so the taps' common mode runs from 1.32 to 1.69 V, and at ss it falls 0.15 V from cold to hot while the pair's threshold falls only 0.10 V, which leaves the tail about 0.09 V less headroom at ss, 105 C and 1.71 V than at the slow-cold point where it was sized.
+     - medium
+     - Every tap load takes a common mode of 1.3 to 1.7 V, and the tail is sized, with its margin printed, at ss hot as well as cold.
+     - The line bench's tail margin at ss, 105 C and the tap loads' bias at the crossings, on the line's second design, which is not built yet. Today's bench prints the present stage's tail margin (14.0 mV at ss, run rs1-line-ss).

@@ -29,7 +29,7 @@ A slow line (e > 0) gets up pulses, a higher vctl and a shorter delay, because K
 | Lock sampler | early when the seen error is negative; outside set when it exceeds t_w and held until outside_clear; harmonic when the line delay exceeds T. |
 | Monitor | vctl_high above the high trip, vctl_low below the low trip; with search high the inner pair applies. |
 | Period | A band may carry the period it was read at and a period slope s, and then gives D + s (T - T_read) at a period T, because the stages' input coupling makes the delay follow the period. The logic's parameter sets use it. Bench `model` reads its curves at 622 MHz and leaves s at 0. |
-| Temperature | The delay scales with the line's drift at a fixed vctl at tt, a quadratic through three points, relative to the temperature at which the curves were measured. The points are 826 ps at -40 C, 804 ps at 27 C and 813 ps at 105 C, from an earlier line. The present line reads 806.4, 804.6 and 817.8 ps there (Delay line, Temperature), which the logic's parameter sets carry and bench `model` does not yet. |
+| Temperature | The delay scales with the line's drift at a fixed vctl at tt, a quadratic through three points, relative to the temperature at which the curves were measured. The points are 826 ps at -40 C, 804 ps at 27 C and 813 ps at 105 C, from an early line. The line before commit 1fc0d18 read 806.4, 804.6 and 817.8 ps there (Delay line, Temperature), which the logic's parameter sets carry and bench `model` does not yet. |
 | Logic timing | The interface constants of the logic (preset 4, settle 50, lock 16, loss 2 reads, exit 8 and hold release 1 clk_div cycles, 8 reference cycles each). |
 
 ## Parameters and where they come from
@@ -184,7 +184,7 @@ In that form the bench took more than the 8 CPU minutes a corner that it aims at
 
 ## Record runs
 
-The logic bench's parameter sets (Logic, Logic bench) are written from record runs of bench `model` on the present line, one at each corner's own temperature. Each ran as `signoff sim CONFIG model_rec --corner C --at temp=T -j 1`, where CONFIG is a scratch configuration that includes signoff/kaytap.toml and adds bench model_rec, bench model's entry with the command `python3 -m kaytap.modelbench --bands 0,1,2,3` and 120 minutes. The readings are in `model_curves.txt` of each run (schematic).
+The logic bench's parameter sets (Logic, Logic bench) are written from record runs of bench `model`, one at each corner's own temperature. They were made on the line of commit 1fc0d18, before commit 1deaaa5 made the line one cell, put the replica on its own supply pin and dropped vbn's 30 fF wire estimate. Each ran as `signoff sim CONFIG model_rec --corner C --at temp=T -j 1`, where CONFIG is a scratch configuration that includes signoff/kaytap.toml and adds bench model_rec, bench model's entry with the command `python3 -m kaytap.modelbench --bands 0,1,2,3` and 120 minutes. The readings are in `model_curves.txt` of each run (schematic).
 
 | Figure | model-rec5-tt, 27 C | model-rec5-ss, 105 C | model-rec5-ff, -40 C |
 |---|---|---|---|

@@ -155,11 +155,11 @@ A case that fails and is not mended yet is kept in `tests/logic/known_misses.tom
 
 #### Parameter sets
 
-The sets are in `tests/cases/logic_parameters.toml`. `python3 -m kaytap.logicsets` writes them from the recorded figures in `tests/cases/logic_runs.toml`, and `--check` tells whether the committed file still agrees with them. Each figure there names its run (all on the schematic):
+The sets are in `tests/cases/logic_parameters.toml`. `python3 -m kaytap.logicsets` writes them from the recorded figures in `tests/cases/logic_runs.toml`, and `--check` tells whether the committed file still agrees with them. Each figure there names its run (all on the schematic). The model and line runs were made on the line of commit 1fc0d18, before commit 1deaaa5 made the line one cell and dropped vbn's 30 fF wire estimate, and the line_temp runs on the line before commit 1fc0d18.
 
 | Figure | tt | ss | ff | From |
 |---|---|---|---|---|
-| trips, pump currents and gain, reset time, filter, bias lag, held droop, band readings | model-rec5-tt, 27 C | model-rec5-ss, 105 C | model-rec5-ff, -40 C | record run of bench model on the present line, every band read at 0.60, 0.475, 0.41, 0.385 and 0.36 vdd (Sampled loop model, Record runs) |
+| trips, pump currents and gain, reset time, filter, bias lag, held droop, band readings | model-rec5-tt, 27 C | model-rec5-ss, 105 C | model-rec5-ff, -40 C | record run of bench model, every band read at 0.60, 0.475, 0.41, 0.385 and 0.36 vdd (Sampled loop model, Record runs) |
 | band window ends, 622 MHz point | rs1-line-tt | rs1-line-ss | rs1-line-ff | bench line (Delay line, Results) |
 | window t_w | model-sampler-tt, 84.0 ps | model-sampler-ss, 112.0 ps | model-sampler-ff, 65.5 ps | bench sampler |
 | drift at a fixed vctl | 806.4, 804.6 and 817.8 ps at -40, 27 and 105 C | same | same | bench line_temp at tt (Delay line, Temperature) |
@@ -221,7 +221,7 @@ Run trip-logic2, `signoff sim signoff/kaytap.toml logic --out trip-logic2` on th
 
 out_of_range (fail code 2 at 150 MHz, code 1 at 1600 MHz), standby_relock, standby_pin_during_search, reset_during_search, register_port and between_bands pass on every set.
 
-The first sets generated from the earlier runs (before the line's re-size), which read each band's curve at its read period at every reference, failed 15 of 66 cases (rerun of the reverted sets on the present RTL). Nine came from the curves alone: at tt and ss the search found no band for 450 MHz (lock, reset_during_search, register_port and disturbance), and at ss band 0 did not reach 800 MHz. With the period slope all nine pass. Three more were the cold-to-hot ramps, from the model's fixed drift points of an earlier line that was 2.7% slower cold. With the fitted sets and those drift points the cold-to-hot ramps fail again at all three corners (run logic-drift, the temperature_ramp cases alone), and with the present line's drift they hold. The hot-to-cold ramps were a margin of the line and the monitor, not of the logic. Band 1 gains only 0.15 ns/V between 0.36 and 0.385 vdd at tt (0.29 at ss, 0.10 at ff, all read at 622 MHz), because the replica's steering pair has nearly stopped steering there. With the low search trip 39 mV above the outer one, a lock 5 mV above the search trip held 8.7, 13.7 and 5.9 ps of drift before the outer trip, while the line is 1.4% faster at -40 C than at 105 C (15.2, 17.6 and 13.8 ps at the ramp's periods), so vctl reached the outer trip near 75, 66 and 82 C and the sequencer searched again, as it should. The monitor's low search reserve is now about 90 mV, and the ramps hold (failure note on the logic bench's ramp at band 1's slow end). The band overlap between the inner trips on the sets falls by 4 to 5 points with it, to 10.6% at its least (ss, band 1 against band 2).
+The first sets generated from the earlier runs (before the line's re-size), which read each band's curve at its read period at every reference, failed 15 of 66 cases (rerun of the reverted sets on the present RTL). Nine came from the curves alone: at tt and ss the search found no band for 450 MHz (lock, reset_during_search, register_port and disturbance), and at ss band 0 did not reach 800 MHz. With the period slope all nine pass. Three more were the cold-to-hot ramps, from the model's fixed drift points of an earlier line that was 2.7% slower cold. With the fitted sets and those drift points the cold-to-hot ramps fail again at all three corners (run logic-drift, the temperature_ramp cases alone), and with the drift that the sets carry (bench line_temp on the line before commit 1fc0d18) they hold. The hot-to-cold ramps were a margin of the line and the monitor, not of the logic. Band 1 gains only 0.15 ns/V between 0.36 and 0.385 vdd at tt (0.29 at ss, 0.10 at ff, all read at 622 MHz), because the replica's steering pair has nearly stopped steering there. With the low search trip 39 mV above the outer one, a lock 5 mV above the search trip held 8.7, 13.7 and 5.9 ps of drift before the outer trip, while the line is 1.4% faster at -40 C than at 105 C (15.2, 17.6 and 13.8 ps at the ramp's periods), so vctl reached the outer trip near 75, 66 and 82 C and the sequencer searched again, as it should. The monitor's low search reserve is now about 90 mV, and the ramps hold (failure note on the logic bench's ramp at band 1's slow end). The band overlap between the inner trips on the sets falls by 4 to 5 points with it, to 10.6% at its least (ss, band 1 against band 2).
 
 With the fitted sets the disturbance case also failed at tt. It chose its step by the search trips, and at tt band 1 still holds 900 MHz between the outer trips (554 ps at 1.049 V), so lock rightly held. The case now chooses its step by the outer trips, and step_within_band checks that such a step keeps the lock.
 

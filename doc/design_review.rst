@@ -202,7 +202,7 @@ The loop as it locked at tt, ss and ff in the CI run of commit 7095440 (1.8, 11.
    * - M6
      - The logic bench runs on parameters of an older loop. Its cases file carries the line's bands from before the shared gate-bias divider and the pump and filter of an earlier model, with no pump gain and no bias lag (about 1.4 times slower than the fitted model), names no recorded run, and only its tt set is run against the RTL.
      - medium
-     - Write the parameter sets from a recorded model run at each corner with a generator committed beside them, and run the RTL against every corner's set. Done: the sets come from the record runs model-rec5-tt, model-rec5-ss and model-rec5-ff on the present line, with each band fitted through the present line bench's window ends and given the period slope that the stages' input coupling causes (Logic, Logic bench).
+     - Write the parameter sets from a recorded model run at each corner with a generator committed beside them, and run the RTL against every corner's set. Done: the sets come from the record runs model-rec5-tt, model-rec5-ss and model-rec5-ff on the line of commit 1fc0d18 (before commit 1deaaa5 made the line one cell and dropped vbn's 30 fF wire estimate), with each band fitted through the window ends that the line bench read on that line and given the period slope that the stages' input coupling causes (Logic, Logic bench).
      - The logic bench's cases on the tt, ss and ff parameter sets, rows logic_bench and logic_cases, 69 cases in all. Every case passes on every set (run trip-logic2). The hot-to-cold temperature ramp failed at every corner until the monitor's low search reserve went from 39 to about 90 mV, because the bands flatten near the low trip. The sets' single period slope per band still leaves band 1 43.6 ps off the line bench's 622 MHz point at tt (pending item logic_corner_sets).
    * - M7
      - window_s, dcc_step_s and dcc_tau_s in the model are typical values at every corner and never fitted, so the relock row reads 117.4 ns, the sequencer's exit wait, at every corner, and the held dcc trim's drift (up to -2.4 mV at ff, 1.71 V and 105 C, about +25 ps of tap 0) never reaches it.

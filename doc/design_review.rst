@@ -177,7 +177,7 @@ The loop as it locked at tt, ss and ff in the CI run of commit 7095440 (1.8, 11.
    * - M1
      - Every tap carries about 23 mV sigma of DC offset. In 30 fixed-seed mismatch samples of the line bench's netlist (tt, band 1, vctl 0.80 V, an operating point with the gates balanced by a static clock) the taps' differential offsets were 21 to 25 mV sigma, worst -60 and +59 mV. The stage's DC gain of about 7.7 turns about 3 mV of input-referred offset into that, and the edges of about 1 V/ns turn each mV into about 1 ps. A 50-period transient of two samples gave stage delays of 145 to 262 ps and tap duty errors of -31 to +97 ps, so tap_spacing (10 ps, 30 samples) would fail in almost every sample.
      - high
-     - A slow offset servo per stage, from the stage's outputs into its own two gate biases, nulls each tap's mean and leaves the DC gain that regeneration needs (P1). The spacing error is split into its parts first, and larger devices or steeper edges are used only where band 0's fast end at ss keeps its headroom (P5). The split is done (Delay line, Mismatch: DC gain 5.44, 3.75 mV input-referred, 20.4 mV at the tap). Three servos were tried and none is in the line (failure notes offset_servo-*): a fast one rings with the line's start, and a slow one keeps only the static null.
+     - A slow offset servo per stage, from the stage's outputs into its own two gate biases, nulls each tap's mean and leaves the DC gain that regeneration needs (P1). The spacing error is split into its parts first, and larger devices or steeper edges are used only where band 0's fast end at ss keeps its headroom (P5). The split is done (Delay line, Mismatch: DC gain 5.44, 3.75 mV input-referred, 20.4 mV at the tap). Three servos were tried and none is in the line (failure notes ``offset_servo-*``): a fast one rings with the line's start, and a slow one keeps only the static null.
      - Row tap_spacing (10 ps, 30 samples) on bench taps, with the real tap loads and the dcc closed around tap 0, in the line's configuration of kind analog: on the schematic line before it is drawn and on the extracted line after. The bench runs (benches/taps.sp, kaytap.taps with tests) and the row is unmet: on the schematic the 30 samples read 5.78 to 90.4 ps (CI run of commit aeec0fc), and on the extracted line, where it now runs, the 30 samples read 11.3 to 48.4 ps (clean-clone CI run of commit ce2ef31). It stands on the pending list with its split.
    * - M2
      - The dcc nulls tap 0's duty at its own offset. The dcc bench at tt with 8 fixed-seed mismatch samples (7 finished) settled in every sample but left tap 0's duty error between -41 and +1.3 ps, the same for the 48/52, 50/50 and 52/48 references, against 3 ps (0.1 to 0.4 ps without mismatch). The first limiter pair (pfet W = 8 L = 0.15) alone has about 7.6 mV sigma, about 11 ps. The static phase error takes tap 0's duty in full and the 135-to-180 degree spacing 1.75 times (R5).
@@ -198,7 +198,7 @@ The loop as it locked at tt, ss and ff in the CI run of commit 7095440 (1.8, 11.
      - The specification names nfet_01v8, pfet_01v8 and res_high_po for the circuits and cap_mim_m3_1 for the banks, but the pump (xm39, xm40, xm49, xm50) and the dcc (xm34, xm38) use pfet_01v8_lvt.
      - medium
      - Redesign those branches with the specification's devices. Done: the pump's amplifier pairs are pfet_01v8 at L = 0.15 um and the dcc's trim followers pfet_01v8 W = 8 L = 0.15 (PFD, charge pump and loop filter; Reference path).
-     - The pump bench's rows pfd_reset, pump_match and pfd_null_skew, the hold bench's row held_droop and the dcc bench's row dcc_duty at tt, ss and ff, met in runs pump4-*, dcc-fol-* and v1-dcc-*, and in CI. The pump at the top of the window at ss -40 C is weaker (pending item pump_window_top).
+     - The pump bench's rows pfd_reset, pump_match and pfd_null_skew, the hold bench's row held_droop and the dcc bench's row dcc_duty at tt, ss and ff, met in runs ``pump4-*``, ``dcc-fol-*`` and ``v1-dcc-*``, and in CI. The pump at the top of the window at ss -40 C is weaker (pending item pump_window_top).
    * - M6
      - The logic bench runs on parameters of an older loop. Its cases file carries the line's bands from before the shared gate-bias divider and the pump and filter of an earlier model, with no pump gain and no bias lag (about 1.4 times slower than the fitted model), names no recorded run, and only its tt set is run against the RTL.
      - medium

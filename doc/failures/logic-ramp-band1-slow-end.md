@@ -2,7 +2,7 @@
 
 On the generated tt, ss and ff parameter sets the case temperature_ramp (hot to cold) loses lock at every corner. The case locks at 105 C in band 1 with vctl 5 mV above the search's low trip, then ramps to -40 C. vctl reaches the outer low trip near 75 C at tt, 66 C at ss and 82 C at ff, and the sequencer leaves lock and searches again from band 1, which is what the RTL is meant to do on a trip in track. The ramp from cold to hot holds at every corner.
 
-The cause is the line's gain at the slow end of band 1, not the logic. Below about 0.41 vdd the replica's steering pair, centred on vdd/2, has nearly stopped steering, so the tails stay close to the 2 Iu floor and the delay barely follows vctl. The record runs on the present line (model-rec5-tt, -ss, -ff, schematic) read band 1 at 622 MHz with these gains:
+The cause is the line's gain at the slow end of band 1, not the logic. Below about 0.41 vdd the replica's steering pair, centred on vdd/2, has nearly stopped steering, so the tails stay close to the 2 Iu floor and the delay barely follows vctl. The record runs (model-rec5-tt, -ss, -ff, schematic, on the line of commit 1fc0d18) read band 1 at 622 MHz with these gains:
 
 | Corner | 0.36 to 0.385 vdd (ns/V) | 0.385 to 0.41 vdd (ns/V) | Same at 450 MHz (ns/V) |
 |---|---|---|---|

@@ -192,7 +192,7 @@ def set_text(corner, runs, values, checks):
              "source = [",
              f'  "model: run {figures["run"]}, {figures["command"]} (schematic, {figures["vdd"]:g} V, '
              f'{figures["temperature_c"]:g} C)",',
-             f'  "bands fitted through: run {line["run"]}, {line["command"]} (schematic, present line)",',
+             f'  "bands fitted through: run {line["run"]}, {line["command"]} (schematic, line of commit 1fc0d18)",',
              f'  "window: run {sampler["run"]}, {sampler["command"]} (schematic)",',
              f'  "drift: {temperature["run"]} (schematic, tt)",',
              "]",

@@ -11,7 +11,7 @@
 [tt]
 source = [
   "model: run model-rec5-tt, signoff sim CONFIG model_rec --corner tt --at temp=27 -j 1 (schematic, 1.8 V, 27 C)",
-  "bands fitted through: run rs1-line-tt, signoff sim signoff/kaytap.toml line --corner tt -j 1 (schematic, present line)",
+  "bands fitted through: run rs1-line-tt, signoff sim signoff/kaytap.toml line --corner tt -j 1 (schematic, line of commit 1fc0d18)",
   "window: run model-sampler-tt, signoff sim signoff/kaytap.toml sampler --corner tt -j 1 (schematic)",
   "drift: line_temp at -40, 27 and 105 C (schematic, tt)",
 ]
@@ -59,7 +59,7 @@ band3_period_slope = 0.100612
 [ss]
 source = [
   "model: run model-rec5-ss, signoff sim CONFIG model_rec --corner ss --at temp=105 -j 1 (schematic, 1.71 V, 105 C)",
-  "bands fitted through: run rs1-line-ss, signoff sim signoff/kaytap.toml line --corner ss -j 1 (schematic, present line)",
+  "bands fitted through: run rs1-line-ss, signoff sim signoff/kaytap.toml line --corner ss -j 1 (schematic, line of commit 1fc0d18)",
   "window: run model-sampler-ss, signoff sim signoff/kaytap.toml sampler --corner ss -j 1 (schematic)",
   "drift: line_temp at -40, 27 and 105 C (schematic, tt)",
 ]
@@ -107,7 +107,7 @@ band3_period_slope = 0.106470
 [ff]
 source = [
   "model: run model-rec5-ff, signoff sim CONFIG model_rec --corner ff --at temp=-40 -j 1 (schematic, 1.89 V, -40 C)",
-  "bands fitted through: run rs1-line-ff, signoff sim signoff/kaytap.toml line --corner ff -j 1 (schematic, present line)",
+  "bands fitted through: run rs1-line-ff, signoff sim signoff/kaytap.toml line --corner ff -j 1 (schematic, line of commit 1fc0d18)",
   "window: run model-sampler-ff, signoff sim signoff/kaytap.toml sampler --corner ff -j 1 (schematic)",
   "drift: line_temp at -40, 27 and 105 C (schematic, tt)",
 ]

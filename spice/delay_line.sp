@@ -53,7 +53,8 @@ xinvn enb line_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 
 * steering reference, vdd/2
 xrref1 vdd vref vss sky130_fd_pr__res_high_po w=0.35 l=100 ; 91 kohm, 10 uA divider
-xrref2 vref vss vss sky130_fd_pr__res_high_po w=0.35 l=100 ; equal half, vref = vdd/2
+xrref2 vref vref_foot vss sky130_fd_pr__res_high_po w=0.35 l=100 ; equal half, vref = vdd/2
+xmrref vref_foot line_en vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; standby foot, lifts vref by 0.37 mV at most (ss, 105 C)
 
 * unit current into the nmos mirror
 xpsw srcu enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; standby switch, small drop
@@ -73,7 +74,8 @@ xptgt vtgt vtgt vdd vdd sky130_fd_pr__pfet_01v8 w=1.7 l=0.2 ad=0.493 as=0.493 pd
 
 * replica gate bias, same ratio as the stage
 xrgb1 vdd gbias vss sky130_fd_pr__res_high_po w=0.35 l=82 ; same ratio as the stage divider
-xrgb2 gbias vss vss sky130_fd_pr__res_high_po w=0.35 l=113 ; same ratio as the stage divider
+xrgb2 gbias gbias_foot vss sky130_fd_pr__res_high_po w=0.35 l=113 ; same ratio as the stage divider
+xmrgb gbias_foot line_en vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; standby foot, lifts gbias by 0.32 mV at most (ss, 105 C)
 
 * replica stage, a fifth of a line stage in every device and in current
 * At balance each stage half carries its diode load and one cross-coupled

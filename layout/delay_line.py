@@ -503,10 +503,10 @@ def row_lines(x1, x2):
 # upper resistors and the decoupling cap the top one. Links at the block's left end join them.
 
 CHANNELS = (10.8, 40.6, 73.0)
-TOP_NETS = ["vss", "vddr", "vref", "rgb", "vbn"]
+TOP_NETS = ["vss", "vddr", "vref", "rgb", "vbn", "vref_foot", "rgb_foot"]
 NETS = ["vss", "vdd", "vddr", "pb", "vctl", "line_en", "enb", "vref", "srcu", "nbias", "vtgt", "stail",
         "rgb", "rtail", "vbn", "gbias", "gbot", "band1", "band0", "n1", "nx", "n2", "ny", "seg1", "seg2",
-        "seg3", "band1b"]
+        "seg3", "band1b", "vref_foot", "rgb_foot"]
 BLOCK = (-103.0, -1.0)
 verticals = []
 
@@ -660,6 +660,7 @@ def bias_block():
     for w, l, nf, drain, gate in ((0.42, 0.15, 1, "enb", "line_en"), (2, 1, 1, "nbias", "nbias"),
                                   (4, 1, 1, "vtgt", "nbias"), (13.4, 1, 2, "stail", "nbias"),
                                   (1, 0.15, 1, "vbn", "enb"), (4, 0.15, 1, "gbot", "line_en"),
+                                  (12, 0.15, 2, "vref_foot", "line_en"), (12, 0.15, 2, "rgb_foot", "line_en"),
                                   (0.42, 0.15, 1, "nx", "band0"), (0.42, 0.15, 1, "seg3", "n1"),
                                   (0.42, 0.15, 1, "n2", "band1"), (0.42, 0.15, 1, "n2", "band0"),
                                   (0.42, 0.15, 1, "seg1", "n2"), (0.42, 0.15, 1, "band1b", "band1"),
@@ -668,14 +669,14 @@ def bias_block():
     ring(right - 60.6, -1.1, right - 0.4, 10.3, "p", bottom=0.6)
     stack(right - 60.2, -1.1, right - 0.8, -0.5, "li", "m2")
 
-    # nfets off the bus, in their own substrate ring
-    x = left + 21.0
+    # nfets off the bus, in their own substrate ring right of the channel links
+    x = left + 22.0
     for w, l, nf, drain, gate, source in ((6.4, 0.25, 2, "vbn", "rgb", "rtail"), (6, 0.5, 2, "vtgt", "vctl", "stail"),
                                           (6, 0.5, 2, "vddr", "vref", "stail"), (0.42, 0.15, 1, "n1", "band1", "nx")):
         x = block_fet(x, 28.0, "n", w, l, nf, drain, gate, source)
-    ring(left + 19.0, 26.3, x, 33.4, "p")
-    stack(left + 19.0, 29.6, left + 19.29, 30.4, "li", "m1")
-    pin("vss", left + 19.145, 30.0, "m1", 1)
+    ring(left + 20.0, 26.3, x, 33.4, "p")
+    stack(left + 20.0, 29.6, left + 20.29, 30.4, "li", "m1")
+    pin("vss", left + 20.145, 30.0, "m1", 1)
 
     # replica pfets on vddr, decode pfets on vdd, each group in its own nwell
     x += 2.0
@@ -703,8 +704,8 @@ def bias_block():
     # resistor chains, each divider split alike so that it keeps its ratio
     for x, y, w, lengths, pitch, taps, channel in (
             (left + 20.0, 55.0, 2.85, [13.91] * 8 + [13.945] * 11, 3.25, {0: "vdd", 8: "gbias", 19: "gbot"}, 1),
-            (left + 20.0, 88.0, 0.35, [10.0] * 20, 1.0, {0: "vddr", 10: "vref", 20: "vss"}, 2),
-            (left + 41.5, 88.0, 0.35, [10.25] * 8 + [10.275] * 11, 1.0, {0: "vddr", 8: "rgb", 19: "vss"}, 2)):
+            (left + 20.0, 88.0, 0.35, [10.0] * 20, 1.0, {0: "vddr", 10: "vref", 20: "vref_foot"}, 2),
+            (left + 41.5, 88.0, 0.35, [10.25] * 8 + [10.275] * 11, 1.0, {0: "vddr", 8: "rgb", 19: "rgb_foot"}, 2)):
         start = free_x(x, pitch, lengths, taps, y + 16.0, channel)
         chain(start, y, w, lengths, pitch, taps, channel)
 

@@ -49,16 +49,18 @@ The bias core is a PMOS beta multiplier (M1 W=2 L=1 on pb, M2 W=8 L=1 over 13 ko
 
 In replica_bias a steering pair (W=6 L=0.5) compares vctl with vdd/2 and steers up to 6.7 Iu into a target diode that also carries a fixed 2 Iu, so the replica current spans 2 to 8.7 Iu. The floor sets the slowest delay of every band, and at 2 Iu band 0 stops short of 804 ps at tt and ff, so the 622 MHz point falls into band 1 there (Swing at the lock point). The top of 8.7 Iu keeps band 0 at 885 MHz at ss on the schematic (660.7 MHz on the extraction, Layout), and the line's tails are W=64 so that the tail keeps 14 mV of margin there (it had 8.2 mV at the former 7.25 Iu on W=48). The replica stage is a fifth of a line stage in every device (load W=1.7 L=0.2, pair device W=6.4 L=0.25, tail W=12.8 L=0.5) and carries a fifth of its current, so it runs at the line's current density and its tail margin is a line tail's. It mirrors the target current through its load, and its output is vbn itself, which drives its own tail. Every line tail then carries five times the replica current, 100 to 435 uA at tt. The replica load is a fifth of both stage halves, diode and cross-coupled device together, because at balance both carry the stage current at one gate voltage. line_en low pulls vbn to vss.
 
+The replica's two dividers, the steering reference at vdd/2 (two halves of about 91 kohm, about 10 uA) and the gate bias at 0.58 vdd, each stand on a foot switch to vss (nfet W=12 L=0.15, gate line_en), as the stage divider does, so that standby turns them off and vref and the replica's gate bias rise to vdd. A switch's on resistance lifts its divider's level, and the width keeps that well under 1 mV, since vref's shift moves the lock point in vctl. Over tt, ss and ff at -40, 27 and 105 C with 1.71 V, vref rises by 0.16 to 0.37 mV and the gate bias by 0.14 to 0.32 mV, the most at ss and 105 C (.op of the dividers alone, run foot-size). In an .op of the replica with the bias core at tt and vctl 0.85 V, the replica and the core draw 40.0 uA with line_en low without the switches and 21.9 uA with them, and vbn moves by 0.07 mV with line_en high (same run). With the switches the line testbench at tt reads a ref_min of 228.7 MHz, a ref_max of 1103.4 MHz, a band overlap of 29.5%, a tap swing spread of 1.94%, a stage delay spread of 0.78 ps and a tail margin of 67.9 mV (run foot-line-tt, 399 s of CPU), against 228.8, 1103.8, 29.5, 1.94 and 0.77 in the clean-clone run of commit ce2ef31.
+
 ## Device count
 
 | | first line | with cross-coupled loads | now |
 |---|---|---|---|
-| MOS | 196 | 128 | 132 |
+| MOS | 196 | 128 | 134 |
 | res_high_po | 28 | 36 | 32 |
 | MIM | 70 | 72 | 72 |
-| total | 294 | 236 | 236 |
+| total | 294 | 236 | 238 |
 
-The count is of delay_line with its stages and banks. The dummy loads now use four nfets in place of four resistors. The replica bias has 14 MOS, 4 resistors and 1 MIM.
+The count is of delay_line with its stages and banks. The dummy loads now use four nfets in place of four resistors, and the replica's two dividers have their foot switches. The replica bias has 16 MOS, 4 resistors and 1 MIM.
 
 ## Swing at the lock point
 
@@ -321,7 +323,7 @@ Each column takes its outputs and gates to its right edge on metal 3: gn at 12.0
 
 Inside the stage the output wires are kept short and apart. The input pair and the limiter stand at the right of their ring, and each output track starts at its first strip. The limiter's outp strip lies over the pair's first outp strip and drops straight onto its track. In the loads every outp strip reaches down into the outp gate bar's metal 1 and every outn strip up into the outn bar's, so the loads need a metal 2 track for vdd only. The metal 1 strips of the pair and the loads stop 0.06 um past the diffusion, to keep them away from the gate bars.
 
-The bias block to the left of the row holds the replica bias, the gbias divider and the band decode. The replica's tail stands on the vss bus next to the first column, like a stage tail, and its pfets sit in their own nwell on vddr. The block's nets run on metal 2 channels with one track per net, and its devices reach them on metal 3. The row's shared lines (vbn, gbias, trimp, trimn, seg1 to seg3, the banks' vss and the supplies) run along the whole row.
+The bias block to the left of the row holds the replica bias, the gbias divider and the band decode. The replica's tail stands on the vss bus next to the first column, like a stage tail, and its pfets sit in their own nwell on vddr. The foot switches of the gbias divider and of the replica's two dividers stand on the vss bus with the other vss-sourced nfets, and the lower ends of the replica's dividers reach them through tracks of their own in the top and bottom channels. The switches left the cell's size as it was. The block's nets run on metal 2 channels with one track per net, and its devices reach them on metal 3. The row's shared lines (vbn, gbias, trimp, trimn, seg1 to seg3, the banks' vss and the supplies) run along the whole row.
 
 | Item | Figure |
 |---|---|

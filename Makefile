@@ -4,7 +4,7 @@ PYTHON ?= python3
 export MPLCONFIGDIR ?= /tmp/kaytap-matplotlib
 export TMPDIR ?= /tmp
 
-.PHONY: setup test sim model rtl plots layout layout_plot clean
+.PHONY: setup test sim model rtl flow plots layout layout_plot clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -31,6 +31,12 @@ build/rtl/kaytap_logic.v: $(RTL)
 	mkdir -p build/rtl
 	TMPDIR=/tmp yosys -q -l build/rtl/yosys.log -p "read_slang $(RTL); synth -top kaytap_logic; check -assert; \
 		select -assert-none t:\$$dlatch t:\$$_DLATCH_*; stat; write_verilog -noattr $@"
+
+# The logic through the stock OpenROAD flow into build/flow/FLOW_RUN; rewrites flow/logic_power.toml
+FLOW_RUN ?= flow-make
+
+flow:
+	$(PYTHON) -m kaytap.flowbench --dir build/flow/$(FLOW_RUN) --power-file flow/logic_power.toml
 
 # The drawn line, written with KLayout's Python module
 

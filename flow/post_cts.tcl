@@ -1,0 +1,10 @@
+# Port budgets against the built tree, then the timing repair that cts.tcl skipped
+
+set ::clock_tree_built 1
+source $::env(KAYTAP_SDC)
+estimate_parasitics -placement
+
+repair_timing_helper
+
+detailed_placement
+check_placement -verbose

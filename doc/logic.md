@@ -139,6 +139,56 @@ For example, to park the IP and bring it back one writes 0x01 to address 0x0, wa
 
 `make rtl` runs yosys with read_slang, `synth -top kaytap_logic` and `check -assert`, and stops on any latch cell. `tests/test_rtl.py` does the same through `kaytap/rtl.py`, checks the top's ports against the analog names, and checks that the latch test fires on a module with a latch and that a yosys error or a missing yosys fails. The design maps to 79 flops and about 330 gates in yosys's generic cells.
 
+### OpenROAD flow
+
+The logic goes through the stock OpenROAD-flow-scripts flow on sky130_fd_sc_hd, from the SystemVerilog to a routed block. `flow/run.sh WORK` runs synthesis, floorplan, placement, clock tree, routing and the flow's final report with `flow/config.mk`, then times and measures the routed design in `flow/report.tcl`. Synthesis reads the RTL through read_slang (`SYNTH_HDL_FRONTEND = slang`), and the file list is every file in `rtl/`, taken the same way as in `make rtl`, so a new module or port needs no edit in the flow. The floorplan starts at 40% core utilisation. The flow's lvs and GDS steps are not run.
+
+| Command | What it does |
+|---|---|
+| `make flow` | the flow in `build/flow/FLOW_RUN` (default flow-make), prints the figures and rewrites `flow/logic_power.toml` |
+| `signoff sim signoff/kaytap.toml flow --out build/NAME -j 1` | bench `flow` (`python3 -m kaytap.flowbench`), the same flow in signoff's run folder, judged against the flow rows |
+
+`kaytap/flowbench.py` reads the reports. Violations are the detailed router's final count, which must agree with the entries of its DRC report, plus the antenna checker's pin violations after routing. Setup and hold slack are the worst over every path group in the timing reports of the slow and fast corners. A report that is missing, cut short or unreadable stops the bench without a figure, and `tests/test_flowbench.py` checks that on typed report snippets.
+
+#### Clock, ports and corners
+
+clk_div is constrained at 8 ns against its fastest 10 ns, because band 0 still locks a 900 MHz reference at tt and ff (8.9 ns), and the rest is margin for the divider's duty cycle. The register port's inputs and every output get a quarter of the period outside, counted from the mean clock arrival at the registers (`at_mean_arrival` of signoff's SDC helpers). The transistors' flags, the standby pin and rst_n are asynchronous and meet two flops, so we only bound each one's wire to its first flop at 2 ns and do not time its hold. Inputs are driven by a buf_4 and outputs carry 10 fF.
+
+| Setting | Value |
+|---|---|
+| slow corner | ss_100C_1v60 (SLOW_LIB_FILES) |
+| fast corner | ff_n40C_1v95 (FAST_LIB_FILES) |
+| derate | 5% early and late, on cell and net delays, in the SDC |
+| repair margins | 0.1 ns of setup and of hold |
+| repair after the clock tree | SKIP_CTS_REPAIR_TIMING = 1, and `flow/post_cts.tcl` reads the SDC again with the tree built before repair_timing |
+
+The flow repairs both corners in one session (CORNERS = slow fast). The reports then time each corner in its own OpenROAD session, from the final database and the flow's SPEF (OpenRCX with the platform's rules, one nominal RC), with the SDC read again after the tree.
+
+#### Power
+
+The standby power is the logic's leakage: standby stops clk_div, so the typical session reports power with no clock and with every input and net at zero activity. The active figure has clk_div at 10 ns and OpenSTA's default input activity (0.1 of the clock), which is more than the register port and the flags toggle in lock, so it is an upper estimate. Both use the tt_025C_1v80 Liberty and are written to `flow/logic_power.toml`, which `make flow` generates. The typical Liberty's leakage is small. The flow's own final report gives 3.25 uW of leakage at ss_100C_1v60.
+
+#### Results
+
+Runs flow-make1 (`make flow FLOW_RUN=flow-make1`) and flow-run1 (bench `flow` under signoff) on the routed layout, with the same figures:
+
+| Figure | slow | fast |
+|---|---|---|
+| worst setup slack (ns) | 1.379 | 1.804 |
+| worst hold slack (ns) | 0.353 | 0.162 |
+| clk_div register to register, setup and hold (ns) | 1.929, 0.666 | 4.698, 0.205 |
+
+The worst setup slack at both corners is on the 2 ns bound of the asynchronous inputs, and the worst hold slack is the removal check of the synchronised reset.
+
+| Figure | Value |
+|---|---|
+| cells, without 928 fill and 136 tap cells | 472 (81 flops, 9 clock buffers, 65 repair buffers) |
+| cell area, utilisation | 5181 um2, 50% |
+| routing and antenna violations | 0 and 0 |
+| standby power at tt (clock stopped) | 0.0022 uW |
+| active power at tt, 100 MHz | 1346 uW |
+| CPU and wall time | 169 s and 2 min 49 s (flow-make1), 159 s and 2 min 38 s (flow-run1), one thread |
+
 ### Reset test
 
 Bench `reset` (`python3 -m kaytap.resetbench`, Icarus Verilog 13) drives every input to a fixed level, asserts rst_n between clock edges, samples every output bit at once, during four clk_div cycles of reset, over eight cycles after a release off the clock edge and during a register read, and prints unknown_bits, the number of output bits that were X or Z at any sample. `tests/test_resetbench.py` checks the parser on truncated and inconsistent logs and shows that a register without its reset value is counted.

@@ -170,7 +170,7 @@ The standby power is the logic's leakage: standby stops clk_div, so the typical 
 
 #### Results
 
-Runs flow-make1 (`make flow FLOW_RUN=flow-make1`) and flow-run1 (bench `flow` under signoff) on the routed layout, with the same figures:
+Runs flow-make1 (`make flow FLOW_RUN=flow-make1`), flow-run1 and flow-run2 (bench `flow` under signoff, flow-run2 on commit d21b0e5) give the same figures on the routed layout:
 
 | Figure | slow | fast |
 |---|---|---|
@@ -187,7 +187,7 @@ The worst setup slack at both corners is on the 2 ns bound of the asynchronous i
 | routing and antenna violations | 0 and 0 |
 | standby power at tt (clock stopped) | 0.0022 uW |
 | active power at tt, 100 MHz | 1346 uW |
-| CPU and wall time | 169 s and 2 min 49 s (flow-make1), 159 s and 2 min 38 s (flow-run1), one thread |
+| CPU and wall time | 169 s and 2 min 49 s (flow-make1), 159 s and 2 min 38 s (flow-run1), 176 s and 2 min 57 s (flow-run2), one thread, from `/usr/bin/time` |
 
 ### Reset test
 

@@ -288,9 +288,11 @@ while b < 4
   end
   let b = b + 1
 end
+* A line that no band brings to 804 ps has no 622 MHz point, and the exit
+* code voids the run in place of spreads read off target.
 if bsel < 0
   echo no band reaches 804 ps
-  let bsel = 0
+  quit 1
 end
 let bit1 = floor(bsel/2)
 let bit0 = bsel - 2*bit1
@@ -368,6 +370,14 @@ while done = 0
   if it > 5
     let done = 1
   end
+end
+echo search_runs = $&it
+
+* A search that ends outside 3 ps would read the spreads off target, so it
+* voids the run with a non-zero exit code.
+if abs(fn) >= 3e-12
+  echo the search for 804 ps ended at $&dps ps after $&it runs
+  quit 1
 end
 let slope = (frun[1] - frun[0])/(vrun[1] - vrun[0])
 let vctl_622 = vrun[1] - frun[1]/slope

@@ -178,7 +178,7 @@ The line testbench loads every tap as the top level does (next stage, converter,
 
 The clock starts from mid-supply with a quarter-period first phase. The operating point then has both clock chains at the same level, and no coupling capacitor of the line sees a net charge from the first half cycle. Either kick made the duty of tap 4 ring by up to 300 ps over the first 40 ns.
 
-Each band is run at both window edges. Every point runs twice, the second time at twice the delay found by the first, so each delay is read at a period of twice its own value. Those runs are ten periods long, and they read the mean of the rising and falling line delays, which cancels the duty error that is still settling. A first run of five periods moved the second run's delay by up to 12 ps at the slow ends (1116 against 1104 ps in band 1 at tt, run cpu-line-new-tt, stopped after the band ends), so both stay at ten periods. The 622 MHz point (vctl_622) is then found in the first band that reaches 804 ps by regula falsi at the 1.608 ns period itself, run until a ten-period run lands within 3 ps of 804 ps. vctl_622 is the secant step through the last two runs, and K_DL is their slope. At tt the two runs after the one within 3 ps moved the delay by less than 0.02 ps, and the two runs that gave K_DL 10 mV either side of vctl_622 are left out. Every run at the 1.608 ns period steps at most 10 ps, because at the default maximum step (T/50, 32 ps) the crossings carry a few ps of numerical noise, which the coupling networks integrate into a wander of the duty (Duty at the lock point). The swings, stage delays, common mode and currents are read from a 40-period run at vctl_622, in its last periods. In a 50-period design run at tt (the line testbench's netlist, plain ngspice, run cpu-e2-tt) the stage delay spread read in each period came within 0.01 ps, and the tap swing spread within 0.02%, of their values in periods 47 to 50 from period 31 on.
+Each band is run at both window edges. Every point runs twice, the second time at twice the delay found by the first, so each delay is read at a period of twice its own value. Those runs are ten periods long, and they read the mean of the rising and falling line delays, which cancels the duty error that is still settling. A first run of five periods moved the second run's delay by up to 12 ps at the slow ends (1116 against 1104 ps in band 1 at tt, run cpu-line-new-tt, stopped after the band ends), so both stay at ten periods. The 622 MHz point (vctl_622) is then found in the first band that reaches 804 ps by regula falsi at the 1.608 ns period itself, run until a ten-period run lands within 3 ps of 804 ps. A search that has not landed there after six runs, or a line that no band brings to 804 ps, ends the testbench with a non-zero exit code, so the run gives no figure. vctl_622 is the secant step through the last two runs, and K_DL is their slope. At tt the two runs after the one within 3 ps moved the delay by less than 0.02 ps, and the two runs that gave K_DL 10 mV either side of vctl_622 are left out. Every run at the 1.608 ns period steps at most 10 ps, because at the default maximum step (T/50, 32 ps) the crossings carry a few ps of numerical noise, which the coupling networks integrate into a wander of the duty (Duty at the lock point). The swings, stage delays, common mode and currents are read from a 40-period run at vctl_622, in its last periods. In a 50-period design run at tt (the line testbench's netlist, plain ngspice, run cpu-e2-tt) the stage delay spread read in each period came within 0.01 ps, and the tap swing spread within 0.02%, of their values in periods 47 to 50 from period 31 on.
 
 The bench takes 341 s of CPU at tt against 429 s before the search and the final run were shortened (runs cpu-line-new2-tt and cpu-line-old-tt on this machine), and 304 s at ss and 677 s at ff (runs cpu-line-new-ss and cpu-line-new-ff). Most of it is now the sixteen band-end runs (about 11 s each at tt, with an operating point found by gmin stepping before each). At tt every band-end figure and band_overlap_pct are unchanged, vctl_622 moved by 0.01 mV, k_dl_ns_per_v from -0.934 to -0.931, tap_swing_spread_pct from 1.978 to 1.981 and stage_delay_spread_ps from 0.991 to 0.994.
 

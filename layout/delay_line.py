@@ -846,15 +846,32 @@ def vss_resistance():
                              [CUT_OHMS[m] for m in layers[:-1]], taps)
 
 
+def worst_vss_pair(result, names):
+    """The highest resistance between two different tails, as (ohms, first name, second name)."""
+    if len(names) < 2 or getattr(result, "shape", None) != (len(names), len(names)):
+        raise ValueError(f"a square resistance matrix of the {len(names)} tails is needed")
+    pairs = [(float(result[a, b]), a, b) for a in range(len(names)) for b in range(a + 1, len(names))]
+    if not all(math.isfinite(ohms) for ohms, _, _ in pairs):
+        raise ValueError("the vss resistance matrix holds a value that is not finite")
+    ohms, a, b = max(pairs)
+    return ohms, names[a], names[b]
+
+
 def print_vss_table(result):
     names = [name for name, _, _ in COLUMNS] + ["replica"]
     print("vss resistance between tail source connections (ohm)")
     print("         " + "".join(f"{name:>9}" for name in names))
     for a, name in enumerate(names):
         print(f"{name:>9}" + "".join(f"{result[a, b]:9.3f}" for b in range(len(names))))
-    worst = max(((result[a, b], a, b) for a in range(len(names)) for b in range(a + 1, len(names))))
-    print(f"worst pair: {names[worst[1]]} to {names[worst[2]]}, {worst[0]:.3f} ohm (limit {VSS_LIMIT_OHMS})")
-    return worst[0]
+    ohms, first, second = worst_vss_pair(result, names)
+    print(f"worst pair: {first} to {second}, {ohms:.3f} ohm (limit {VSS_LIMIT_OHMS})")
+    return ohms
+
+
+def check_vss(worst):
+    # written so that a value that is not a number stops as well
+    if not worst <= VSS_LIMIT_OHMS:
+        sys.exit(f"vss resistance between tails exceeds {VSS_LIMIT_OHMS} ohm")
 
 
 if __name__ == "__main__":
@@ -864,6 +881,4 @@ if __name__ == "__main__":
     layout.write(out)
     box = top.dbbox()
     print(f"delay_line: {box.width():.2f} x {box.height():.2f} um ({box.width() * box.height():.0f} um2), {out}")
-    worst = print_vss_table(vss_resistance())
-    if worst > VSS_LIMIT_OHMS:
-        sys.exit(f"vss resistance between tails exceeds {VSS_LIMIT_OHMS} ohm")
+    check_vss(print_vss_table(vss_resistance()))

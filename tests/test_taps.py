@@ -150,3 +150,59 @@ def test_main_fails_on_bad_input(tmp_path, monkeypatch, damage):
         (tmp_path / "run.log").write_text("vdd_v = 1.8\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert taps.main() == 1
+
+
+def edges(offsets, high, periods=8, period=PERIOD):
+    """Rising and falling crossings of taps that rise at offsets within each period."""
+    starts = np.arange(periods) * period + 0.3e-9
+    rises = [starts + offset for offset in offsets]
+    return rises, [rise + high for rise in rises]
+
+
+def test_slow_line_just_inside_the_guard_is_read():
+    # four equal stages put tap 4's fall 5 ps inside 1.5 periods
+    delay = (PERIOD - 5e-12) / 4
+    rises, falls = edges([tap * delay for tap in range(taps.TAPS)], PERIOD / 2)
+    times = taps.tap_times(rises, falls, PERIOD)
+    assert times.rise_delays == pytest.approx([delay] * 4, rel=1e-9)
+    assert times.fall_delays == pytest.approx([delay] * 4, rel=1e-9)
+    assert times.high_times == pytest.approx([PERIOD / 2] * taps.TAPS, rel=1e-9)
+
+
+def test_slow_line_just_outside_the_guard_fails():
+    delay = (PERIOD + 5e-12) / 4
+    rises, falls = edges([tap * delay for tap in range(taps.TAPS)], PERIOD / 2)
+    with pytest.raises(taps.TapsError, match="1.5 periods"):
+        taps.tap_times(rises, falls, PERIOD)
+
+
+def clock_edges(spacing, periods=8):
+    """Rises of the four clocks, clock k a k-th of spacing after clock 0, which repeats at spacing."""
+    starts = np.arange(periods) * spacing + 0.3e-9
+    return [starts + clock * spacing / 4 for clock in range(taps.CLOCKS)]
+
+
+def test_clock_cycle_just_inside_the_guard_is_read():
+    spacing = 1.5 * PERIOD - 5e-12
+    assert taps.clock_spacings(clock_edges(spacing), PERIOD) == pytest.approx([spacing / 4] * 4, rel=1e-9)
+
+
+def test_clock_cycle_just_outside_the_guard_fails():
+    with pytest.raises(taps.TapsError, match="misses an edge"):
+        taps.clock_spacings(clock_edges(1.5 * PERIOD + 5e-12), PERIOD)
+
+
+@pytest.mark.parametrize("clock", range(taps.CLOCKS))
+def test_clock_with_one_edge_missing_fails(clock):
+    rises, highs = ideal()
+    data = line_data(rises, highs)
+    # drop the clock's rise and fall in period 5, inside the three windows read
+    starts = np.arange(8) * PERIOD + 0.3e-9
+    clock_rises = np.delete(starts + clock * PERIOD / 4 + 0.2e-9, 5)
+    data[f"s{clock}"] = trapezoid(data["time"], clock_rises, clock_rises + PERIOD / 2, 0.9) + 0.9
+    with pytest.raises(taps.TapsError, match="misses an edge"):
+        taps.figures(data, PERIOD, 1.8)
+    edges_by_clock = [starts + k * PERIOD / 4 + 0.2e-9 for k in range(taps.CLOCKS)]
+    edges_by_clock[clock] = clock_rises
+    with pytest.raises(taps.TapsError, match="misses an edge"):
+        taps.clock_spacings(edges_by_clock, PERIOD)

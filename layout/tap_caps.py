@@ -11,9 +11,12 @@ def read_caps(path):
     totals = collections.defaultdict(float)
     pairs = collections.defaultdict(float)
     count = 0
+    ended = False
     with open(path) as deck:
         for line in deck:
             fields = line.split()
+            if fields and fields[0].lower() == ".ends":
+                ended = True
             if not fields or fields[0][0] not in "Cc":
                 continue
             if len(fields) != 4:
@@ -25,6 +28,8 @@ def read_caps(path):
             count += 1
     if count == 0:
         raise ValueError(f"no capacitor card in {path}")
+    if not ended:
+        raise ValueError(f"{path} has no .ends, so it is cut short")
     return totals, pairs
 
 

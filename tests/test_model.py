@@ -220,6 +220,30 @@ def test_band_gain_and_inverse():
     assert band.delay(0.2) == pytest.approx(900e-12)
 
 
+@pytest.mark.parametrize("period, delay, vctl", [
+    # 0.4 ns longer: the curve reads 100 ps more, so 900 ps sits where it read 800 ps
+    (2.0e-9, 900e-12, 0.8),
+    # 0.4 ns shorter: 100 ps less, so 650 ps sits where it read 750 ps
+    (1.2e-9, 650e-12, 0.85),
+    (1.6e-9, 700e-12, 0.9),
+    (None, 700e-12, 0.9),
+])
+def test_band_vctl_for_follows_the_period(period, delay, vctl):
+    band = model.Band((0.6, 0.8, 1.0), (900e-12, 800e-12, 600e-12), period_s=1.6e-9, period_slope=0.25)
+    assert band.vctl_for(delay, period) == pytest.approx(vctl, abs=1e-9)
+    assert band.delay(vctl, period) == pytest.approx(delay, abs=1e-18)
+
+
+def test_band_vctl_for_leaves_the_range_with_the_period():
+    band = model.Band((0.6, 0.8, 1.0), (900e-12, 800e-12, 600e-12), period_s=1.6e-9, period_slope=0.25)
+    assert band.vctl_for(950e-12, 2.0e-9) == pytest.approx(0.7)
+    assert band.vctl_for(950e-12, 1.6e-9) is None
+    assert band.vctl_for(550e-12, 1.2e-9) == pytest.approx(0.95)
+    assert band.vctl_for(550e-12, 2.0e-9) is None
+    fixed = model.Band((0.6, 0.8, 1.0), (900e-12, 800e-12, 600e-12))
+    assert fixed.vctl_for(700e-12, 2.0e-9) == pytest.approx(0.9)
+
+
 def test_band_rejects_bad_points():
     with pytest.raises(model.ModelError):
         model.Band((0.6,), (800e-12,))

@@ -60,6 +60,7 @@ xdl vddl vddr 0 inp inn pb vctl en band1 band0 lastbias lastbias t0p t0n t1p t1n
 * copy of stage 2's tail at its bias, for the tail margin
 * Extraction renames the drawn line's devices, so the margin is read on a
 * copy whose drain follows the tail node. Its current comes from the B source.
+* A test compares the copy's model and sizes with the tail in the schematic.
 btailcopy tailcopy 0 v=v(xdl.xstage2.tail)
 xtailcopy tailcopy vbn 0 0 sky130_fd_pr__nfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
 

@@ -351,7 +351,7 @@ At 3.5 mA, band 0's top, the worst pair is 0.9 mV apart even if the whole line c
 
 ### Tap wiring
 
-Every fF on a tap costs about 1% of the line's speed, because the schematic's tap load is only about 110 to 150 fF per side. `python3 layout/tap_caps.py` sums the capacitor cards of the extraction (`signoff extract signoff/line.toml delay_line`, build/extracted/delay_line.spice) for each tap and for the gate and tail nodes of the stage that drives it. The wire figure of a tap leaves out two couplings that lie along MIM plates. One is the tap against the next stage's gate, which sits beside the 162 fF coupling capacitor and changes the load very little. The other is the tap against its own bank's bottom plates, about 7.6 fF for the three capacitors. Neither can be drawn away, because it grows with the capacitor's edge. A gate figure leaves out the gate's coupling to its own input tap for the same reason.
+Every fF on a tap costs about 1% of the line's speed, because the schematic's tap load is only about 110 to 150 fF per side. `python3 layout/tap_caps.py` sums the capacitor cards of the extraction (`signoff extract signoff/line.toml delay_line`, build/extracted/delay_line.spice) for each tap and for the gate and tail nodes of the stage that drives it. It stops on a capacitor card that it can't read, a netlist without its .ends and a stage whose nets are missing. The wire figure of a tap leaves out two couplings that lie along MIM plates. One is the tap against the next stage's gate, which sits beside the 162 fF coupling capacitor and changes the load very little. The other is the tap against its own bank's bottom plates, about 7.6 fF for the three capacitors. Neither can be drawn away, because it grows with the capacitor's edge. A gate figure leaves out the gate's coupling to its own input tap for the same reason.
 
 The five taps read the same in every figure. The table gives the extraction of the present layout and that of the first drawn line (commit 530ea04).
 

@@ -76,6 +76,9 @@ cw_pi3n pi3n 0 4f
 cw_dummyp dummyp 0 4f
 cw_dummyn dummyn 0 4f
 
+* only the vectors that the bench reads, which saves about 270 MB of the run's 1.2 GB
+.save v(tap0p) v(tap0n) v(tap4p) v(tap4n) v(vctl) v(vbn)
+
 .control
 set num_threads=1
 option method=trap

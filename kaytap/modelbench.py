@@ -55,13 +55,18 @@ SLOPE_FACTOR = 1.35
 FINE_OFFSETS = (0.04, -0.04)
 REUSE_DISTANCE = 0.012
 START_COVER = 65e-12
+START_MARGIN = 8e-12
 WIDE_SEGMENT = 0.1
 
 # The start level is placed along the slope of the curve's slowest segment. The band flattens
 # towards its slow end, so a level can fall short of START_COVER (at ss a level placed for
 # 65 ps read 61.2 ps, and the loop started 61.4 ps off lock); then another is placed beyond
 # it along the new slowest segment. A level that has not settled is held again. Either way
-# the run takes at most START_HOLDS start levels, while it has room.
+# the run takes at most START_HOLDS start levels, while it has room. Each level aims START_MARGIN
+# past the cover, as a level that falls a few ps short costs a whole level more (at ss one read
+# 865.1 ps against the 868.9 ps it was placed for). Only the loop bench's comparison needs
+# the start levels, so bench model's own runs, whose rows are read at the lock point, leave
+# them out.
 START_HOLDS = 3
 
 # Cycles a level is held before its read cycles (least, most). vbn follows a small vctl step
@@ -71,6 +76,12 @@ START_HOLDS = 3
 FIRST_SETTLE_CYCLES = (6, 18)
 LARGE_SETTLE_CYCLES = (12, 22)
 SETTLE_CYCLES = (12, 18)
+
+# A step within SMALL_STEP moves the delay by 20 ps or less, and the delay follows vbn with
+# 0.77 to 0.84 of its error left after each cycle, so such a level is first checked after
+# SMALL_SETTLE_CYCLES and then every CHECK_CYCLES, as any level is.
+SMALL_STEP = 0.02
+SMALL_SETTLE_CYCLES = (6, 18)
 PLACING_SETTLE_CYCLES = 8
 CHECK_CYCLES = 2
 LARGE_STEP = 0.15
@@ -381,6 +392,8 @@ class LineRun:
             least_cycles, most = FIRST_SETTLE_CYCLES
         elif band != self.band or abs(vctl - self.vctl) > LARGE_STEP:
             least_cycles, most = LARGE_SETTLE_CYCLES
+        elif abs(vctl - self.vctl) <= SMALL_STEP:
+            least_cycles, most = SMALL_SETTLE_CYCLES
         else:
             least_cycles, most = SETTLE_CYCLES
         least = least or least_cycles
@@ -426,13 +439,13 @@ def run_levels(values, folder, band, levels, frequency, name, timeout):
     return results, cpu, run.time / run.period
 
 
-def measure_line(values, folder, timeout):
+def measure_line(values, folder, timeout, cover_start=True):
     """Curves of bands 0 and 1 at 622 MHz around the lock point, in one run.
 
     Band 0 is read at its fast end and below the nominal low trip. Where it reaches T/2 there
     it holds the lock point, else band 1 does, as the logic's search would find. The lock band
     is then read above the predicted lock point, at a pair 40 mV either side of the lock point
-    that this reading gives, and on the slow side as far as the loop's start. A level without
+    that this reading gives, and, with cover_start, on the slow side as far as the loop's start. A level without
     a sound reading is left out and listed.
 
     Returns (bands, readings, CPU seconds, cycles, the bias's time constant in seconds), readings
@@ -487,7 +500,7 @@ def measure_line(values, folder, timeout):
                 _read_pair(read, band, lock, readings)
                 curve = curve_of(band)
             # the model's comparison starts from the loop's own start error, up to START_COVER slow
-            for _ in range(START_HOLDS):
+            for _ in range(START_HOLDS if cover_start else 0):
                 if curve.vctl_for(target + START_COVER) is not None:
                     break
                 slowest = min(curve.vctl_v)
@@ -495,7 +508,8 @@ def measure_line(values, folder, timeout):
                     break
                 settled = readings[-1][3] is not None or readings[-1][5] != "start"
                 if settled:
-                    start = slowest + (target + START_COVER - curve.delay(slowest)) / curve.gain(slowest)
+                    aim = target + START_COVER + START_MARGIN
+                    start = slowest + (aim - curve.delay(slowest)) / curve.gain(slowest)
                     start -= REUSE_DISTANCE
                 read(band, start, role="start")
                 curve = curve_of(band)
@@ -655,7 +669,7 @@ def fit(bands, blocks, hold, temperature, vdd, bias_tau=0.0):
     )
 
 
-def measure_and_fit(values, folder, timeout=1800, fit_bands=FIT_BANDS):
+def measure_and_fit(values, folder, timeout=1800, fit_bands=FIT_BANDS, cover_start=True):
     """Run the model's block decks at the corner in values (from ngspice.settings) and fit the Parameters.
 
     Returns (parameters, figures), figures being the measured and fitted values to print.
@@ -668,7 +682,7 @@ def measure_and_fit(values, folder, timeout=1800, fit_bands=FIT_BANDS):
     except (KeyError, ValueError):
         raise BenchError("SIGNOFF_TEMP is not set to a number") from None
 
-    bands, readings, line_cpu, line_cycles, bias_tau = measure_line(values, folder, timeout)
+    bands, readings, line_cpu, line_cycles, bias_tau = measure_line(values, folder, timeout, cover_start)
     run_cpu = {"line_fit_cpu_s": line_cpu}
     record = any(band not in FIT_BANDS for band in fit_bands)
     for band in fit_bands if record else ():
@@ -782,7 +796,7 @@ def main(argv=None):
         fit_bands = tuple(sorted({int(band) for band in arguments.bands.split(",")}))
         if not fit_bands or not all(0 <= band < BANDS for band in fit_bands):
             raise BenchError(f"--bands {arguments.bands}: bands run from 0 to {BANDS - 1}")
-        _, figures = measure_and_fit(values, values["SIGNOFF_DIR"], arguments.timeout, fit_bands)
+        _, figures = measure_and_fit(values, values["SIGNOFF_DIR"], arguments.timeout, fit_bands, cover_start=False)
     except (BenchError, ValueError, KeyError, OSError) as error:
         print(f"modelbench: {error}", file=sys.stderr)
         return 1

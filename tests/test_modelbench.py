@@ -626,7 +626,7 @@ def test_record_run_reads_every_listed_band_at_the_fixed_levels(monkeypatch, tmp
     curve = model.Band((0.6, 1.0), (900e-12, 600e-12))
     calls = []
 
-    def fake_line(values, folder, timeout):
+    def fake_line(values, folder, timeout, cover_start=True):
         return (curve, curve, None, None), [], 10.0, 100, 5e-9
 
     def fake_levels(values, folder, band, levels, frequency, name, timeout):

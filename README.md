@@ -66,7 +66,7 @@ Tap spacing under mismatch was unmet on the schematic (the 30 fixed-seed samples
 |---|---|
 | CI on 8 cores, clean clone of commit ce2ef31, empty HOME | 49 min 6 s of wall time and 21635 s of CPU (6.01 CPU-hours, user plus system from `/usr/bin/time`), against 60 minutes allowed. pytest 322 tests in 16 s; `make layout` a few seconds; signoff/kaytap.toml spec 1755 s and faults 610 s, ended at about 40 min; signoff/line.toml (side by side, nice 10, at most six runs at a time) drc 160 s, lvs 56 s, pex 47 s, spec 2914 s and faults 7 s, ended at about 49 min |
 | Loop bench, tt, ss, ff | 1276, 1397 and 1642 s of CPU (model fit 339, 387 and 652 s, closed run 937, 1010 and 989 s for 130, 150 and 130 cycles) |
-| Model bench, tt, ss, ff at 27 C; at 105 C | 279, 334 and 595 s of CPU; 289, 304 and 356 s |
+| Model bench, tt, ss, ff at 27 C; at 105 C | 279, 334 and 595 s of CPU; 289, 304 and 356 s (CI of commit ce2ef31). Without the slow-side levels, single runs beside other work: 196 s at tt and 27 C, 201 s at tt and 105 C, 214 and 221 s at ss (runs cpu1-model-tt, cpu1-model-ss, 77, 79 and 89 line cycles against 101, 105 and 130); ff not run in this form |
 | Line bench, tt, ss, ff | about 638, 610 and 1050 s |
 | Pi bench, tt, ss, ff | about 478, 368 and 625 s |
 | Pump bench, tt, ss, ff | about 139, 140 and 144 s |

@@ -59,7 +59,7 @@ A slow line (e > 0) gets up pulses, a higher vctl and a shorter delay, because K
     | slow end | 0 | 0.36 vdd, just below the nominal low trip | 12 cycles |
     | first lock-band level | 0 where the slow end reads T/2 or more, else 1 | 100 mV above the predicted lock point | 8 cycles |
     | pair | lock band | 40 mV either side of the lock point that the first level gives, the faster one first | 12 to 18 cycles |
-    | slow side | lock band | where the loop's start lies, only if the pair does not reach 65 ps slow, along the slope of the curve's slowest segment | 12 to 18 cycles, up to three levels |
+    | slow side | lock band | where the loop's start lies, only in the loop bench's fit and only if the pair does not reach 65 ps slow, along the slope of the curve's slowest segment, aimed 8 ps further | 12 to 18 cycles (6 to 18 after a step of 20 mV or less), up to three levels |
 
     Each level is held for the cycles in the table and then read over five more. A pair or slow-side level that has not settled (its last two read cycles more than 1 ps from its first two, and more than half their spread) is held two cycles longer at a time, up to 18 cycles after a small step and 22 after a large one, where the usual 5 ps test of the line readings below decides. The two band 0 levels and the first lock-band level are read once after their cycles. Their mean delay places the next level even where it has not settled, and only a settled reading of band 0 enters its curve. The first lock-band level places the pair and is left out of the curve. Both pair levels are then reached from the fast side. After a step of 80 mV the line still creeps by about 0.4 ps a cycle after 12 cycles (tt, 105 C), so a pair reached from opposite sides, or by very unequal steps, reads a slope biased by several percent. A sound pair reading is reused where it lies within 12 mV of a pair level, and a pair that turns out more than 100 mV wide around the lock point is read once more around it. The lock point is predicted from band 0's two readings, with band 1 taken as 1.2 times band 0's delay at one vctl (1.17 to 1.25 in the earlier runs at ss and ff). The first lock-band level then gives the pair's centre along 1.35 times band 0's slope from end to end, as the lock band's slope near lock was 1.2 to 1.5 times that at tt, ss and ff. Where the pair still misses the lock point, it is placed again from every reading of the band, settled or not. The band flattens towards its slow end, so a slow-side level placed along the slope at lock can fall short of 65 ps (at ss one read 61.2 ps, with the loop starting 61.4 ps off lock, and the model had no start for its comparison). The slow-side level is therefore placed along the curve's slowest segment, and another one beyond it where the band still falls short, or the same one again where it has not settled, up to three in all. Band 1 is not read at all where band 0 holds the lock point. A band outside the fit in `--bands` (as in `--bands 0,1,2,3`) makes the run a record run for the logic's parameter sets: every listed band is then read at 0.60, 0.475, 0.41, 0.385 and 0.36 vdd in a run of its own, bands 0 and 1 at 622 MHz, band 1 again at 450 MHz, and bands 2 and 3 at 320 and 240 MHz (Record runs, below). The fit keeps its own curves of bands 0 and 1.
 2. `benches/model_pump.sp`: four pumps, one a code, each on its own bias core, with vctl held at the lock point (100 ns up, then 100 ns down, the last 40 ns of each averaged); a pump and the real filter for C; and the monitor, instanced from the ports that the netlist gives it (with the search input at 0 and at 1 where it has one). Its steps may grow to 200 ps, because the deck moves slowly.
@@ -84,6 +84,33 @@ Why the levels must be long was read from waveforms (tt, 27 C, schematic, runs o
 The earlier form of the bench read the rising delay alone, with the dcc running, over levels of 10 cycles. On this line that read the dcc's trim and the line's duty ringing, not the delay: band 1 read 945 ps rising against 387 ps falling at the start, the 622 MHz point came out in the wrong band, and tap 0's own interval ran 50 to 67 ps long for six cycles after each step while the dummy stages' delay followed vbn.
 
 It prints bandwidth_mhz (nominal pump code 01) and relock_ns, and the fitted parameters: k_dl_ns_per_v, lock_band, lock_vctl_v, loop_gain, pump_up_ua and pump_dn_ua (code 01) with pump_up_ua_N and pump_dn_ua_N for every code, reset_ps, filter_pf, droop_mv, leak_na, the four trips, each band's delay at the outer trips where its readings span the trip (bandN_delay_low_trip_ps, bandN_delay_high_trip_ps), bandwidth_mhz_codeN, the line's quality figures (line_levels_rejected, line_settling_ps for the largest drift of a sound level, line_wander_ps for the largest cycle-to-cycle spread, line_tap0_duty_error_ps for tap 0's largest duty error under the held trim), the count of line levels read (line_levels) and of simulated line cycles (line_cycles), and the CPU time of each part (line_fit_cpu_s for the fit's run, line_bandN_cpu_s for a slow band's run, line_cpu_s for all line runs, pump_cpu_s, hold_cpu_s) and of all (cpu_s). Any failed run, missing figure or unphysical value (a negative current, trips out of order, no band that reaches T/2, a band curve that turns back) ends the bench with exit status 1.
+
+### CPU time
+
+The bench runs twelve times in CI (tt, ss and ff at their own temperatures and at 105 C for relock, three fits inside the loop bench and three in the planted fault), so its CPU counts twelve times over. Most of it is the line run. Its cost follows the cycles simulated, about 1.5 s a cycle at tt and ss and 3 s at ff (-40 C) on this machine, and the runs of the earlier form spent them as follows (runs cpu0-model-tt, cpu0-model-ss and cpu0-model-ff, schematic, cycles read from the run's log).
+
+| Level | tt, 27 C | tt, 105 C | ss, 105 C | ff, -40 C | ff, 105 C |
+|---|---|---|---|---|---|
+| band 0 fast end, from the operating point | 12.5 | 12.5 | 12.5 | 12.5 | 12.5 |
+| band 0 slow end | 18.5 | 18.5 | 18.5 | 18.5 | 18.5 |
+| first lock-band level | 14.5 | 14.5 | 14.5 | 14.5 | 14.5 |
+| pair | 37 | 37 | 43 | 43 | 37 |
+| slow-side (start) levels | 18.5 (one) | 22.5 (one) | 41 (two) | 39 (two) | 57.5 (three) |
+| line cycles | 101 | 105 | 130 | 127.5 | 140 |
+| line_fit_cpu_s of cpu_s | 152 of 177 | 187 of 215 | 209 of 238 | 394 of 426 | 306 of 348 |
+
+Each level is held and then read over five cycles and 1.5 more for the last edges, so a level costs at least 12.5 cycles. The pump deck took 19 to 22 s and the hold deck about 6 s. The delay settles after a vctl step as vbn does, with 0.76 of its error left after each cycle at tt and 0.83 at ss, so an 80 mV step of the pair needs its 12 cycles before the read cycles agree within 1 ps, and only a small step settles much sooner (the pair's upper level at tt, 6 mV from the first lock-band level, was within 0.5 ps after 6 cycles).
+
+Three changes cut the cycles. The slow-side levels serve only the loop bench's comparison, which starts from the loop's own start error, and the rows loop_bandwidth and relock are read at the lock point, so the bench's own runs leave them out and only the loop bench reads them. At ff and 105 C three of them read up to 863 ps without reaching the 65 ps cover, which cost 57.5 cycles. A step of 20 mV or less is checked after 6 cycles and then every 2, as any level is. A slow-side level now aims 8 ps past the cover, because one that falls a few ps short (865.1 ps against 868.9 ps at ss) costs another whole level.
+
+| Run | line cycles | cpu_s (line) |
+|---|---|---|
+| tt, 27 C, run cpu1-model-tt | 77 (101 before) | 196 (166) |
+| tt, 105 C, run cpu1-model-tt | 79 (105 before) | 201 (171) |
+| ss, 105 C, run cpu1-model-ss (both of its runs) | 89 (130 before) | 214 and 221 (182 and 188) |
+| loop bench's fit at ss, run cpu1-loop-ss | 129.5 (130 before) | 295 |
+
+Every printed figure at ss came out the same as before except line_tau_ns (6.68 against 7.23 ns), which is now the median of the pair's steps only, and the figures that count the levels. At tt the pair's upper level, now read after 6 cycles, moved k_dl_ns_per_v from -0.988 to -0.982 ns/V and bandwidth_mhz from 5.11 to 5.05 MHz (4.95 to 4.90 MHz at 105 C). In the loop bench at ss the first slow-side level read 868.84 ps against the 868.86 ps needed, so a second one was still read. The closed run there locked with a static phase error of 10.62 ps, started 62.7 ps slow, and model_error_pct read 7.30% (6.64% in the CI run of commit ce2ef31). The ff corner was not run in this form. The CPU seconds of these runs vary by about 20% with the machine's load, which other runs shared, so the cycles are the steadier measure. A coarser step does not pay. With the line run's step at 40 ps in place of 20 ps (run cpu-e1step40-tt) the delay wandered by up to 10 ps from cycle to cycle, levels failed to settle, and the run took 130 cycles at 1.45 s a cycle, against 101 at 1.50 s. Saving only the six vectors that the bench reads gave the same figures to every printed digit and about 270 MB less memory (run cpu-e2save-tt), and the bench now does so. KLU in place of Sparse also gave the same figures to every printed digit and 122 s of line CPU against 152 to 183 s for the same 101 cycles (run cpu-e3klu-tt), but it was run once only at tt and is not adopted yet.
 
 ## Relock
 

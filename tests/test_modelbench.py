@@ -1,3 +1,4 @@
+import math
 import re
 
 import numpy as np
@@ -647,3 +648,60 @@ def test_record_run_reads_every_listed_band_at_the_fixed_levels(monkeypatch, tmp
     assert calls == expected
     text = (tmp_path / "model_curves.txt").read_text()
     assert ("1 450 fixed" in text) == bool(expected)
+
+
+def test_own_runs_leave_out_the_start_levels(monkeypatch, tmp_path):
+    FakeRun.curves = {0: linear(520e-12, 0.62e-9), 1: linear(624e-12, 0.744e-9)}
+    FakeRun.refused = ()
+    monkeypatch.setattr(modelbench, "LineRun", FakeRun)
+    _, with_start, _, _, _ = modelbench.measure_line({"SIGNOFF_VDD": 1.8}, tmp_path, 60)
+    bands, without, _, _, _ = modelbench.measure_line({"SIGNOFF_VDD": 1.8}, tmp_path, 60, cover_start=False)
+    assert any(role == "start" for *_, role in with_start)
+    assert not any(role == "start" for *_, role in without)
+    assert len(without) == len(with_start) - sum(role == "start" for *_, role in with_start)
+    assert bands[1].vctl_for(PERIOD / 2) is not None
+
+
+def test_start_level_aims_past_its_cover(monkeypatch, tmp_path):
+    # on a straight band the first start level lands START_MARGIN past the cover, less the
+    # reuse distance's share, and not at the cover itself or at twice the margin
+    target = PERIOD / 2
+    FakeRun.curves = {0: linear(520e-12, 0.62e-9), 1: linear(624e-12, 0.744e-9)}
+    FakeRun.refused = ()
+    monkeypatch.setattr(modelbench, "LineRun", FakeRun)
+    _, readings, _, _, _ = modelbench.measure_line({"SIGNOFF_VDD": 1.8}, tmp_path, 60)
+    starts = [point for *_, point, _, role in readings if role == "start"]
+    assert len(starts) == 1
+    expected = target + modelbench.START_COVER + modelbench.START_MARGIN + modelbench.REUSE_DISTANCE * 0.744e-9
+    assert starts[0][1] == pytest.approx(expected, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("step, settles_after, held", [
+    (0.006, 0, 6), (0.019, 0, 6), (0.022, 0, 12), (0.08, 0, 12),
+    (0.006, 10, 10), (0.006, 99, 18), (0.08, 14, 14)])
+def test_small_steps_are_checked_after_six_cycles(monkeypatch, tmp_path, step, settles_after, held):
+    # settles_after: cycles of hold before the read cycles agree; 99 never (a short or
+    # ringing level), which holds the level to its most
+    period = 1 / 622e6
+    run = modelbench.LineRun.__new__(modelbench.LineRun)
+    run.vdd, run.period, run.time, run.band, run.vctl, run.bias_steps = 1.8, period, 0.0, 1, 0.85, []
+    run.reference = modelbench.Reference(cycles=modelbench.LINE_CYCLES)
+    stops = []
+
+    def run_to(stop, commands):
+        stops.append(stop)
+        run.time = stop
+        return {"time": np.array([0.0, stop]), "bias": np.zeros(2)}
+
+    def level_delays(data, spans, period_, settle_limit=modelbench.SETTLE_LIMIT):
+        cycles = round((spans[0][1] - spans[0][0]) / period - modelbench.READ_CYCLES - 1.5)
+        if cycles >= settles_after or settle_limit == math.inf:
+            return [((0.85, 800e-12, 0.2e-12, 1e-12, 0.5e-12), "")]
+        return [(None, "4 whole cycles of tap 0 in the level")]
+
+    monkeypatch.setattr(run, "_run_to", run_to)
+    monkeypatch.setattr(modelbench, "level_delays", level_delays)
+    point, _, _ = run.level(1, 0.85 - step)
+    hold = stops[-1] / period - modelbench.READ_CYCLES - 1.5
+    assert hold == pytest.approx(held)
+    assert (point is not None) == (settles_after <= 18)

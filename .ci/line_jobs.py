@@ -3,11 +3,12 @@
 import re
 import sys
 
-# Memory in MiB. A taps sample of the extracted line holds about 1.26 GB. signoff/kaytap.toml
+# Memory in MiB. A taps sample of the extracted line holds about 1.26 GB, and a sample is given
+# 1.6 GB so that the flow bench and the peaks of the other runs keep a margin. signoff/kaytap.toml
 # runs one bench a core beside it: up to three loop runs of up to 2.4 GB each and the others
 # (model, line, pi and the rest) of about 1.2 GB each, most of it the kit's models. Eight
 # samples beside them ran a machine of 23.5 GB out of memory, six did not.
-SAMPLE_MIB = 1400
+SAMPLE_MIB = 1600
 LOOP_RUNS = 3
 LOOP_MIB = 2400
 OTHER_RUN_MIB = 1200

@@ -20,9 +20,9 @@ def meminfo(available_kb):
 
 
 def test_eight_cores_and_23_gb():
-    # 13200 MiB kept for three loops and five other runs, 10352 MiB left: seven samples
+    # 13200 MiB kept for three loops and five other runs, 10352 MiB left: six samples
     assert line_jobs.reserved_mib(8) == 13200
-    assert line_jobs.line_jobs(8, 23 * GIB) == 7
+    assert line_jobs.line_jobs(8, 23 * GIB) == 6
 
 
 def test_two_cores_and_23_gb_are_held_to_the_cores():
@@ -35,10 +35,10 @@ def test_eight_cores_and_8_gb_keep_one():
 
 
 def test_memory_boundary():
-    assert line_jobs.line_jobs(8, 13200 + 6 * 1400) == 6
-    assert line_jobs.line_jobs(8, 13200 + 6 * 1400 - 1) == 5
-    assert line_jobs.line_jobs(4, 8400 + 2 * 1400) == 2
-    assert line_jobs.line_jobs(1, 2400 + 1400) == 1
+    assert line_jobs.line_jobs(8, 13200 + 6 * 1600) == 6
+    assert line_jobs.line_jobs(8, 13200 + 6 * 1600 - 1) == 5
+    assert line_jobs.line_jobs(4, 8400 + 2 * 1600) == 2
+    assert line_jobs.line_jobs(1, 2400 + 1600) == 1
 
 
 def test_no_cores_or_memory_fails():
@@ -75,8 +75,8 @@ def run_script(tmp_path, cores, text):
 def test_script_prints_the_choice(tmp_path):
     done = run_script(tmp_path, "8", meminfo(23 * GIB * 1024))
     assert done.returncode == 0
-    assert done.stdout == "7\n"
-    assert "7 of 8 cores" in done.stderr
+    assert done.stdout == "6\n"
+    assert "6 of 8 cores" in done.stderr
 
 
 def test_script_fails_on_garbled_meminfo_or_cores(tmp_path):

@@ -58,7 +58,7 @@ xhigh high_level logic_high vdd 0 bench_level
 xlow low_level logic_low vdd 0 bench_level
 
 * blocks under test
-xbuffer vdd_buffer 0 pb ref line_en buffer_trim drivep driven refd ref_buffer
+xbuffer vdd_buffer 0 pb ref line_en 0 0 buffer_trim drivep driven refd refrun ref_buffer
 xcorrector vdd_corrector 0 pb line_en hold tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n trimp trimn dcc
 xline vdd vdd 0 drivep driven pb vctl line_en logic_low logic_high trimp trimn tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n vbn delay_line
 

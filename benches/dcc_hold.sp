@@ -22,7 +22,7 @@ vtap tap 0 0.72
 vref ref 0 {vdd}
 
 * blocks under test, the integrator held from vtrim, about 0.69 V below the trim it sets
-xbuffer vdd 0 pb ref line_en buffer_trim outp outn refd ref_buffer
+xbuffer vdd 0 pb ref line_en 0 0 buffer_trim outp outn refd refrun ref_buffer
 vbuffertrim buffer_trim 0 {vdd/2}
 xcorrector vdd 0 pb line_en hold tap tap tap tap tap tap tap tap tap tap trimp trimn dcc
 cw_trimp trimp 0 5f

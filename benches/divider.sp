@@ -16,7 +16,7 @@ vdivider vddd 0 pwl(0 {start*vdd} 1n {vdd})
 vref source 0 pulse(0 {vdd} 100p 40p 40p {period/2-40p} {period})
 xdrive source clk vdd 0 bench_clock
 
-xdut vddd 0 clk clk_div divider
+xdut vddd 0 clk vddd clk_div divider
 
 * logic clock input
 xload clk_div loadb vdd 0 bench_inv

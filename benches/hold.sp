@@ -13,12 +13,12 @@ hold: droop of the held loop filter over 1 ms of standby
 .csparam vstart={vstart}
 
 * every device that sits on vctl in standby: the pump in hold, the filter
-* with preset off, the monitor with search low and the replica's steering
+* with preset off, the monitor switched off and the replica's steering
 * gate with line_en low, inside the drawn line
 .subckt held vdd vss pb low high vctl
 xpump vdd vss pb low high low high high low high vctl charge_pump
 xfilter vdd vss vctl low loop_filter
-xmonitor vdd vss pb vctl low vctl_high vctl_low vctl_monitor
+xmonitor vdd vss pb vctl low low vctl_high vctl_low vctl_monitor
 xline vdd vdd vss low low pb vctl low low low low low
 + t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n vbn delay_line
 cw_vctl vctl vss 10f
@@ -45,8 +45,8 @@ xheld vdd 0 pb low high vheld held
 vheld vheld 0 {vstart}
 
 * monitor trips, outer and search pairs, from a swept input
-xmon0 vdd 0 pb vmon low high0 low0 vctl_monitor
-xmon1 vdd 0 pb vmon high high1 low1 vctl_monitor
+xmon0 vdd 0 pb vmon low high high0 low0 vctl_monitor
+xmon1 vdd 0 pb vmon high high high1 low1 vctl_monitor
 xlh0 high0 lh0 vdd 0 bench_inv
 xll0 low0 ll0 vdd 0 bench_inv
 xlh1 high1 lh1 vdd 0 bench_inv

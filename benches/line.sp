@@ -19,7 +19,7 @@ vddt vddt 0 {vdd}
 
 * bias
 xcore vddr 0 pb bias_core
-xmon vddr 0 pb vctl 0 vhigh vlow vctl_monitor
+xmon vddr 0 pb vctl 0 vddr vhigh vlow vctl_monitor
 vctls vctls 0 {vctl}
 rctl vctls vctl 1k
 

@@ -36,7 +36,7 @@ xpreset preset_level preset vddb 0 bench_level
 xarm arm_level pfd_en vddb 0 bench_level
 
 * IP, interpolator codes at mid-scale
-xdut vdd 0 ref band1 band0 pump1 pump0 preset logic_low pfd_en logic_high logic_low logic_low
+xdut vdd 0 ref band1 band0 pump1 pump0 preset logic_low pfd_en logic_high logic_low logic_low logic_low logic_low
 + logic_high logic_low logic_low logic_low logic_high logic_low logic_low logic_low
 + logic_high logic_low logic_low logic_low logic_high logic_low logic_low logic_low
 + clk_sample0 clk_sample1 clk_sample2 clk_sample3 clk_div vctl_high vctl_low early outside harmonic kaytap

@@ -35,7 +35,7 @@ cvctl vctl 0 0.2p
 vdcchold dcc_hold_level 0 pwl(0 0 0.1n 0 0.2n {vdd})
 xdcchold dcc_hold_level dcc_hold vddb 0 bench_level
 xbias vdd 0 pb bias_core
-xrefbuf vdd 0 pb ref logic_high buffer_trim drivep driven refd ref_buffer
+xrefbuf vdd 0 pb ref logic_high 0 0 buffer_trim drivep driven refd refrun ref_buffer
 vbuffertrim buffer_trim 0 {vdd/2}
 xdcc vdd 0 pb logic_high dcc_hold tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n trimp trimn dcc
 xline vdd vdd 0 drivep driven pb vctl logic_high band1 band0 trimp trimn tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n vbn delay_line

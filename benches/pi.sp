@@ -70,7 +70,7 @@ xclock refs ref vddb 0 bench_clock
 xbias vdd 0 pb bias_core
 * buffer trim at its no-correction point, a half-vdd divider in the top level
 vbuffertrim buffer_trim 0 {vdd/2}
-xrefbuf vdd 0 pb ref logic_high buffer_trim drivep driven refd ref_buffer
+xrefbuf vdd 0 pb ref logic_high 0 0 buffer_trim drivep driven refd refrun ref_buffer
 xdcc vdd 0 pb logic_high logic_low tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n trimp trimn dcc
 xline vdd vdd 0 drivep driven pb vctl logic_high band1 band0 trimp trimn tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n vbn delay_line
 * converters, one on every tap

@@ -43,7 +43,7 @@ vref ref_source 0 pwl(0 {vdd/2} 20p {vdd} {per/4-20p} {vdd} {per/4+20p} 0 {3*per
 xclock ref_source ref vddb 0 bench_clock
 
 * reference buffer with its trim at mid-range, as in the top level
-xrefbuf vdd 0 pb ref logic_high buffer_trim drivep driven refd ref_buffer
+xrefbuf vdd 0 pb ref logic_high 0 0 buffer_trim drivep driven refd refrun ref_buffer
 xbtrimtop vdd buffer_trim 0 sky130_fd_pr__res_high_po w=0.35 l=220
 xbtrimbot buffer_trim 0 0 sky130_fd_pr__res_high_po w=0.35 l=220
 

@@ -15,6 +15,13 @@ LOSS_READS = 2
 EXIT_CYCLES = 8
 HOLD_RELEASE_CYCLES = 1
 
+# Restart of the stopped divider, in reference cycles from the pin's fall to clk_div's first
+# rising edge: up to one period to the retiming flop's falling edge, half a period to the first
+# edge let through, and four more periods until clk_div rises (5.5 periods, rounded up). The
+# pin's synchroniser then takes two clk_div cycles before the sequencer leaves standby.
+RESTART_CYCLES = 6
+SYNC_CYCLES = 2
+
 NOMINAL_PUMP_CODE = 1
 RELOCK_BAND = 5e-12
 
@@ -137,6 +144,8 @@ class Parameters:
     settle_cycles: int = SETTLE_CYCLES
     lock_cycles: int = LOCK_CYCLES
     loss_reads: int = LOSS_READS
+    restart_cycles: int = RESTART_CYCLES
+    sync_cycles: int = SYNC_CYCLES
     exit_cycles: int = EXIT_CYCLES
     hold_release_cycles: int = HOLD_RELEASE_CYCLES
     divide: int = DIVIDE
@@ -376,8 +385,9 @@ def relock_ns(parameters, standby_s=1e-3, limit_cycles=20000, pump_code=NOMINAL_
     """Time from the release of standby until the line stays within 5 ps of its locked error.
 
     The loop sits locked at the lock point, enters standby as the logic does, holds for
-    standby_s (vctl moves by the measured droop), then leaves it: line_en, the exit wait,
-    pfd_en, hold released one clk_div cycle later, then track.
+    standby_s (vctl moves by the measured droop), then leaves it: the divider's restart and
+    the pin's synchroniser with the line still off, line_en, the exit wait, pfd_en, hold
+    released one clk_div cycle later, then track.
     """
     band, vctl = lock_point(parameters)
     loop = Loop(parameters, vctl_v=vctl + parameters.standby_droop_v(standby_s), band=band)
@@ -385,7 +395,9 @@ def relock_ns(parameters, standby_s=1e-3, limit_cycles=20000, pump_code=NOMINAL_
     period = parameters.period_s
     step = parameters.divide
 
-    schedule = [Controls(band=band, pump_code=pump_code, hold=True, pfd_en=False)] * (parameters.exit_cycles * step)
+    restart = parameters.restart_cycles + parameters.sync_cycles * step
+    schedule = [Controls(band=band, pump_code=pump_code, hold=True, pfd_en=False, line_en=False)] * restart
+    schedule += [Controls(band=band, pump_code=pump_code, hold=True, pfd_en=False)] * (parameters.exit_cycles * step)
     schedule += [Controls(band=band, pump_code=pump_code, hold=True)] * (parameters.hold_release_cycles * step)
     track = Controls(band=band, pump_code=pump_code)
     errors = [outputs.error_s for outputs in (loop.cycle(controls) for controls in schedule)]

@@ -556,7 +556,7 @@ def monitor_instances(netlist):
     lines = ["vmonitor monitor_vctl 0 pwl(0 0.3 130n 1.5 260n 0.3)", "xmonitor_bias vdd 0 monitor_pb bias_core"]
     for name, search in (("outer", "logic_low"), ("search", "logic_high")):
         nets = {"vdd": "vdd", "vss": "0", "pb": "monitor_pb", "vctl": "monitor_vctl", "search": search,
-                "vctl_high": f"high_{name}", "vctl_low": f"low_{name}"}
+                "enable": "logic_high", "vctl_high": f"high_{name}", "vctl_low": f"low_{name}"}
         unknown = [port for port in ports if port.lower() not in nets]
         if unknown:
             raise BenchError(f"vctl_monitor has ports the bench does not know: {' '.join(unknown)}")

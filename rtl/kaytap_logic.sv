@@ -30,6 +30,7 @@ module kaytap_logic (
   output logic [3:0] pi_code1,
   output logic [3:0] pi_code2,
   output logic [3:0] pi_code3,
+  output logic       clock_stop,
 
   // Status pins
   output logic       locked,
@@ -44,6 +45,7 @@ module kaytap_logic (
   logic search_fail, fallback;
   logic [1:0] fail_code;
   logic [2:0] state_code;
+  logic parked;
 
   reset_sync u_reset (.clk(clk_div), .rst_n, .rst_n_sync);
 
@@ -79,8 +81,19 @@ module kaytap_logic (
     .search_fail,
     .fail_code,
     .fallback,
+    .parked,
     .state_code
   );
+
+  // Divider clock stop
+  // Only a standby from the pin may stop clk_div, because the pin restarts it through the
+  // transistors, while clearing the register bit would need the clock. The flop keeps
+  // clock_stop glitch-free and puts its rise just after a clk_div rising edge.
+  always_ff @(posedge clk_div or negedge rst_n_sync)
+    if (!rst_n_sync)
+      clock_stop <= 1'b0;
+    else
+      clock_stop <= parked && standby_pin;
 
   lock_detect u_lock (
     .clk(clk_div),

@@ -28,6 +28,7 @@ module sequencer
   output logic       search_fail,
   output logic [1:0] fail_code,
   output logic       fallback,
+  output logic       parked,
   output logic [2:0] state_code
 );
 
@@ -57,6 +58,7 @@ module sequencer
   assign track_enable = state == TRACK || state == LOCKED;
   assign locked = state == LOCKED;
   assign fail = state == FAILED;
+  assign parked = state == PARKED;
   assign search_fail = state == FAILED && fail_code != FAIL_NONE;
 
   always_comb

@@ -1,5 +1,18 @@
 * reference divided by 8
-.subckt divider vdd vss clk clk_div
+.subckt divider vdd vss clk run clk_div
+
+* park while the clock is stopped
+* The clock stops low, where each q would float and leak to a crowbar level.
+* run low pulls q1 and q2 high and q3 low, which keeps every stage's clock low
+* and every node driven, and holds clk_div high. The stop comes within two
+* reference periods of a clk_div rising edge, inside its high phase, so the
+* park cuts no pulse. The first reference edge after the restart takes clk_div
+* low and the fifth takes it high again, a whole low phase.
+xparkp park run vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static, minimum
+xparkn park run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+xpark1 q1 run vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ beats xn41 and xn51 while half falls
+xpark2 q2 run vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xpark1
+xpark3 q3 park vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ beats the minimum xp43
 
 * first stage, at the reference rate
 * Each stage is a TSPC flop whose output node q feeds its own input, so it

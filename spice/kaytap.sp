@@ -1,18 +1,19 @@
 * kaytap top level
-.subckt kaytap vdd vss ref band1 band0 pump1 pump0 preset hold pfd_en line_en outside_clear search
+.subckt kaytap vdd vss ref band1 band0 pump1 pump0 preset hold pfd_en line_en outside_clear search standby clock_stop
 + pi0_c3 pi0_c2 pi0_c1 pi0_c0 pi1_c3 pi1_c2 pi1_c1 pi1_c0 pi2_c3 pi2_c2 pi2_c1 pi2_c0 pi3_c3 pi3_c2 pi3_c1 pi3_c0
 + clk_sample0 clk_sample1 clk_sample2 clk_sample3 clk_div vctl_high vctl_low early outside harmonic
 
 * bias and reference path
 xbias vdd vss pb bias_core
-xrefbuf vdd vss pb ref line_en buffer_trim drivep driven refd ref_buffer
+xrefbuf vdd vss pb ref line_en standby clock_stop buffer_trim drivep driven refd divider_run ref_buffer
 xdcc vdd vss pb line_en hold tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n trimp trimn dcc
 
 * buffer trim at its no-correction point
 * The dcc trims the last dummy stage, whose duty holds at tap 0, so the buffer
-* trim only sits at mid-range. The divider draws about 4.5 uA, in standby too.
+* trim only sits at mid-range. The divider draws about 4.5 uA and is footed on line_en.
 xbtrimtop vdd buffer_trim vss sky130_fd_pr__res_high_po w=0.35 l=220
-xbtrimbot buffer_trim vss vss sky130_fd_pr__res_high_po w=0.35 l=220
+xbtrimbot buffer_trim btrimfoot vss sky130_fd_pr__res_high_po w=0.35 l=220
+xbtrimfoot btrimfoot line_en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 100 ohm, moves the trim by about 0.2 mV
 
 * line and its bias
 xline vdd vdd vss drivep driven pb vctl line_en band1 band0 trimp trimn tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n vbn delay_line
@@ -27,9 +28,9 @@ xconv4 vdd vss pb line_en tap4n tap4p fb_c converter
 xpfd vdd vss ref_c fb_c pfd_en up upb dn dnb pfd
 xpump vdd vss pb up upb dn dnb hold pump1 pump0 vctl charge_pump
 xfilter vdd vss vctl preset loop_filter
-xmonitor vdd vss pb vctl search vctl_high vctl_low vctl_monitor
+xmonitor vdd vss pb vctl search line_en vctl_high vctl_low vctl_monitor
 xsampler vdd vss ref_c fb_c tap2_c outside_clear early outside harmonic lock_sampler
-xdivider vdd vss refd clk_div divider
+xdivider vdd vss refd divider_run clk_div divider
 
 * sampling clocks at 0, 90, 180 and 270 degrees
 xpi0 vdd vss pb line_en tap0p tap0n tap1p tap1n pi0_c3 pi0_c2 pi0_c1 pi0_c0 pi0p pi0n interpolator
@@ -72,6 +73,7 @@ cw_pb pb vss 60f
 cw_trimp trimp vss 5f
 cw_trimn trimn vss 5f
 cw_refd refd vss 5f
+cw_run divider_run vss 3f
 cw_pi0p pi0p vss 4f
 cw_pi0n pi0n vss 4f
 cw_pi1p pi1p vss 4f

@@ -17,6 +17,7 @@ def linear_band(delay_at_lock, gain_s_per_v, lock_vctl=0.85):
 
 
 PERIOD_S = 1 / 622e6
+RESTART = model.RESTART_CYCLES + model.SYNC_CYCLES * model.DIVIDE
 
 
 def parameters(gain=-1.3e-9, current=150e-6, **changes):
@@ -128,17 +129,28 @@ def test_relock_counts_waits_and_decay():
     p = parameters(droop_v=-0.100, droop_time_s=1e-3)
     a = 150e-6 * 1.3e-9 / 4e-12
     initial = 0.100 * 1.3e-9
-    waits = (model.EXIT_CYCLES + model.HOLD_RELEASE_CYCLES) * model.DIVIDE
+    waits = RESTART + (model.EXIT_CYCLES + model.HOLD_RELEASE_CYCLES) * model.DIVIDE
     # error after k track cycles is initial (1 - a)^k; the first k within 5 ps, plus the waits
     track = math.ceil(math.log(5e-12 / initial) / math.log(1 - a))
     assert model.relock_ns(p) == pytest.approx((waits + track) * PERIOD * 1e9, abs=1.01 * PERIOD * 1e9)
 
 
 def test_relock_is_never_shorter_than_the_exit_waits():
-    waits = (model.EXIT_CYCLES + model.HOLD_RELEASE_CYCLES) * model.DIVIDE
+    waits = RESTART + (model.EXIT_CYCLES + model.HOLD_RELEASE_CYCLES) * model.DIVIDE
     for droop in (0.0, -0.001, 0.001):
         relock = model.relock_ns(parameters(droop_v=droop))
         assert relock == pytest.approx((waits + 1) * PERIOD * 1e9, abs=1.01 * PERIOD * 1e9)
+
+
+def test_relock_counts_the_divider_restart_and_the_synchroniser():
+    # 6 cycles of restart and two clk_div cycles of synchroniser, then the exit of 72 cycles
+    assert RESTART == 22
+    base = model.relock_ns(parameters(droop_v=0.0))
+    assert base == pytest.approx((22 + 72 + 1) * PERIOD * 1e9, abs=0.01)
+    slower = model.relock_ns(parameters(droop_v=0.0, restart_cycles=10, sync_cycles=3))
+    assert slower - base == pytest.approx((4 + 8) * PERIOD * 1e9, abs=0.01)
+    # the line stays off through the restart, so the droop is no smaller when the loop resumes
+    assert model.relock_ns(parameters(droop_v=-0.100)) > base
 
 
 def test_relock_grows_with_droop_and_falls_with_gain():

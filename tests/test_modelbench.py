@@ -258,7 +258,10 @@ def test_monitor_instances_follow_the_ports(tmp_path):
     text, has_search = modelbench.monitor_instances(netlist)
     assert has_search
     assert "xmonitor_search vdd 0 monitor_pb monitor_vctl logic_high high_search low_search vctl_monitor" in text
-    netlist.write_text(".subckt vctl_monitor vdd vss pb vctl enable vctl_high vctl_low\n.ends\n")
+    netlist.write_text(".subckt vctl_monitor vdd vss pb vctl search enable vctl_high vctl_low\n.ends\n")
+    text, _ = modelbench.monitor_instances(netlist)
+    assert "xmonitor_outer vdd 0 monitor_pb monitor_vctl logic_low logic_high high_outer low_outer vctl_monitor" in text
+    netlist.write_text(".subckt vctl_monitor vdd vss pb vctl trim vctl_high vctl_low\n.ends\n")
     with pytest.raises(BenchError):
         modelbench.monitor_instances(netlist)
     netlist.write_text(".subckt other a b\n.ends\n")

@@ -5,7 +5,7 @@ import pytest
 from kaytap import rtl
 
 ANALOG_OUTPUTS = {"band": 2, "pump_code": 2, "preset": 1, "hold": 1, "pfd_en": 1, "line_en": 1,
-                  "outside_clear": 1, "search": 1, "pi_code0": 4, "pi_code1": 4, "pi_code2": 4, "pi_code3": 4,
+                  "outside_clear": 1, "search": 1, "clock_stop": 1, "pi_code0": 4, "pi_code1": 4, "pi_code2": 4, "pi_code3": 4,
                   "locked": 1, "fail": 1, "reg_rdata": 8}
 INPUTS = {"clk_div": 1, "rst_n": 1, "standby": 1, "vctl_high": 1, "vctl_low": 1, "early": 1, "outside": 1,
           "harmonic": 1, "reg_addr": 4, "reg_wdata": 8, "reg_we": 1}

@@ -87,6 +87,7 @@ class Tick:
     line_en: bool
     search: bool
     outside_clear: bool
+    clock_stop: bool
     locked: bool
     fail: bool
     pi_codes: tuple
@@ -154,7 +155,8 @@ class ClosedLoop:
                 tick=len(self.trace), state=int(dut.u_sequencer.state_code.value), band=controls.band,
                 pump_code=controls.pump_code, preset=controls.preset, hold=controls.hold,
                 pfd_en=controls.pfd_en, line_en=controls.line_en, search=controls.search,
-                outside_clear=controls.outside_clear, locked=bool(int(dut.locked.value)),
+                outside_clear=controls.outside_clear, clock_stop=bool(int(dut.clock_stop.value)),
+                locked=bool(int(dut.locked.value)),
                 fail=bool(int(dut.fail.value)),
                 pi_codes=tuple(int(getattr(dut, f"pi_code{index}").value) for index in range(4)),
                 error_s=last.error_s, vctl_v=last.vctl_v, outside=last.outside,

@@ -421,3 +421,44 @@ async def standby_pin_during_search(dut):
     waited = await closed.wait_for(lambda tick: tick.locked, 200, "locked after standby")
     note(dut, f"standby pin raised in the search: entered once the search ended in band {closed.trace[-1].band}, "
               f"locked {waited} ticks after the release")
+
+
+@cocotb.test()
+async def clock_stop(dut):
+    """clock_stop rises only in the parked standby of the pin, never for the register bit, and falls on exit."""
+    parameters = BASE
+    closed = ClosedLoop(dut, parameters)
+    await closed.start()
+    await lock_and_hold(closed, "before standby")
+
+    # The bench clock keeps running while clock_stop is high, where the divider would stop.
+    # The logic then only sees more parked ticks, and the pin's release acts as it would.
+    raised = len(closed.trace)
+    dut.standby.value = 1
+    await closed.wait_for(lambda tick: not tick.line_en, 20, "line_en low")
+    await closed.ticks(20)
+    entry = closed.since(raised)
+    parked = [tick for tick in entry if not tick.line_en]
+    assert all(not tick.clock_stop for tick in entry if tick.line_en), "clock_stop high outside the parked state"
+    assert not parked[0].clock_stop and all(tick.clock_stop for tick in parked[1:]), \
+        "clock_stop did not rise on the tick after the park"
+
+    released = len(closed.trace)
+    dut.standby.value = 0
+    await closed.wait_for(lambda tick: tick.line_en, 10, "line_en high")
+    await closed.wait_for(lambda tick: tick.locked, 200, "locked after standby")
+    after = closed.since(released)
+    exit_tick = next(index for index, tick in enumerate(after) if tick.line_en)
+    assert all(tick.clock_stop for tick in after[:exit_tick]), "clock_stop fell before the exit"
+    assert not any(tick.clock_stop for tick in after[exit_tick:]), "clock_stop high after the exit"
+
+    # The register bit, whose clearing needs the clock, must never stop it
+    bit = len(closed.trace)
+    await closed.write(CONTROL, STANDBY_BIT)
+    await closed.wait_for(lambda tick: not tick.line_en, 10, "line_en low for the bit")
+    await closed.ticks(20)
+    await closed.write(CONTROL, 0)
+    await closed.wait_for(lambda tick: tick.locked, 200, "locked after the bit's standby")
+    assert not any(tick.clock_stop for tick in closed.since(bit)), "clock_stop rose for the register bit"
+    note(dut, f"clock_stop: {len(parked) - 1} parked ticks of the pin stopped, exit {exit_tick} ticks after "
+              "the release, none for the register bit")

@@ -4,7 +4,7 @@
 module reset_tb;
 
   localparam real HALF_PERIOD = 5.0;
-  localparam int WIDTH = 42;
+  localparam int WIDTH = 43;
 
   logic clk_div = 1'b0;
   logic rst_n = 1'b1;
@@ -20,13 +20,13 @@ module reset_tb;
 
   logic [7:0] reg_rdata;
   logic [1:0] band, pump_code;
-  logic preset, hold, pfd_en, line_en, outside_clear, search, locked, fail;
+  logic preset, hold, pfd_en, line_en, outside_clear, search, clock_stop, locked, fail;
   logic [3:0] pi_code0, pi_code1, pi_code2, pi_code3;
 
   kaytap_logic dut (.*);
 
   wire [WIDTH-1:0] outputs = {reg_rdata, band, pump_code, preset, hold, pfd_en, line_en, outside_clear,
-                              search, pi_code0, pi_code1, pi_code2, pi_code3, locked, fail};
+                              search, pi_code0, pi_code1, pi_code2, pi_code3, clock_stop, locked, fail};
 
   logic [WIDTH-1:0] ever_unknown = '0;
   int samples = 0;

@@ -27,6 +27,7 @@ The logic runs on clk_div, the reference divided by 8 (56 to 100 MHz), and owns 
 | preset, hold, pfd_en, line_en, outside_clear, search | output | to loop_filter, charge_pump, pfd, line, lock_sampler and vctl_monitor |
 | pi_code0..3[3:0] | output | interpolator codes (pi0_c3..pi0_c0 and so on) |
 | locked, fail | output | status pins |
+| clock_stop | output | stops clk_div through the transistors; high from the cycle after the sequencer parks on a standby of the pin until the pin's release reaches the sequencer |
 
 Every output to the transistors comes straight from a flop, so none of them glitches. The status pins locked and fail are decoded from the sequencer's state register.
 

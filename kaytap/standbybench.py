@@ -34,8 +34,8 @@ MEASURE_FROM = 30
 MEASURE_TO = 50
 PIN_FALL = 52.3
 CYCLES = 70
-STEPS_PER_PERIOD = 80
-MAX_STEP = 20e-12
+STEPS_PER_PERIOD = 40
+MAX_STEP = 40e-12
 
 # A block whose average comes out below this is taken as a sign error, not as leakage
 NEGATIVE_LIMIT = -0.2e-6

@@ -46,6 +46,7 @@ The rows of signoff/kaytap.toml come from the schematic: transistors with juncti
 | Model against transistor loop, decay from the start (%) | 5.65 | 6.64 | 4.51 | 20 | loop bench |
 | Sampling clock spacing off T/4 at code 8 (ps) | 1.01 | 5.45 | 1.52 | 12.6 (own row) | loop bench |
 | Active power, four outputs loaded (mW) | 12.01 | | | 14 at tt | loop bench |
+| Standby power with the reference running (uW) | 69.32 (IP 68.32, logic 1.0 estimated, not a flow run) | | | 150 at tt | standby bench, run standby3 outside CI |
 | Interpolator DNL (LSB) | 0.12 | 0.22 | 0.10 | 0.5 | pi bench |
 | Logic cases, failures (listed misses) | 23, 0 (0) | 23, 0 (0) | 23, 0 (0) | 6 or more, 0 | logic bench on the three parameter sets (no corner) |
 | Unknown output bits after reset | 0 | | | 0 | reset bench (no corner) |
@@ -57,6 +58,8 @@ The rows of signoff/kaytap.toml come from the schematic: transistors with juncti
 | Extracted line: highest reference (MHz) | 816.2 | 660.7 | 949.6 | 800 or more | line bench on the extraction, runs x0-line-*, pending |
 | Extracted line: lowest reference (MHz), least band overlap (%) | 190.0, 39.3 | 164.1, 25.3 | 231.6, 43.5 | 450 or less, 10 or more | same runs |
 | Extracted line: tap swing (%), stage delay (ps) spreads | 2.09, 1.25 | 1.44, 1.41 | 1.36, 1.55 | 5, 3 | same runs |
+
+Since that CI run the divider's clock stops in a standby of the pin (Logic, Clock stop). The relock model now counts the divider's restart and the pin's synchroniser, 22 reference periods more, so relock reads 152.7 ns by the model tests' count where the table gives 117.4 ns; the model bench was not rerun. The logic bench holds 24 cases a set with the clock_stop case, and ran all 72 with no failure (run logic-clockstop, 72 s of CPU). The dcc and hold benches at tt read 0.60 ps and 3.251 mV on the gated circuit (runs dcc1 and hold1, 173 and 11 s of CPU).
 
 Tap spacing under mismatch was unmet on the schematic (the 30 fixed-seed samples read 5.78 to 90.4 ps against 10 ps, 29 of them outside, in the clean-clone run of commit aeec0fc), and it now runs on the extracted line, where its 30 samples read 11.3 to 48.4 ps, all outside, for the same cause, the taps' DC offset; signoff/pending keeps the figure, the split and the three attempts (Delay line, Mismatch). On its extraction the line is 25 to 35% slower at the top of band 0 and reaches only 660.7 MHz at ss. The 192 ps lost there split into 110 ps on the stage outputs, 64 ps on the gate nodes and 11 ps on the tails, and neither the redrawn tap wiring nor more current nor a sharper steering pair won it back (failure note delay_line-drawn-band0-top-ss), so the loop has not yet been run on the extracted line. Taking vbn's 30 fF wire estimate out of the schematic (vbn is now inside the drawn cell) moved the stage delay spread from 1.04, 1.69 and 2.35 ps to 0.77, 1.36 and 1.91 ps and the other rows by little. The static phase error at ss read 4.82 ps in the clean-clone run of commit 28c74a5, 11.15 ps in that of commit cae1faa (168 cycles) and 10.65 ps here (150 cycles), with the loop at rest in band 0 each time; the cause of the difference between the first two was not split. The closed run is now 130 cycles at tt and ff and 150 at ss (Loop, CPU time), so tt's static phase error is read a little earlier on its slow approach (0.89 ps against 0.30 ps at 168 cycles).
 
@@ -73,6 +76,7 @@ Tap spacing under mismatch was unmet on the schematic (the 30 fixed-seed samples
 | dcc bench, tt, ss, ff | about 136, 131 and 192 s |
 | Sampler bench, tt, ss, ff | about 159, 156 and 154 s |
 | Hold bench, logic bench, reset bench | about 6 s a corner; 83 s of CPU for the three parameter sets; under 1 s |
+| Standby bench, tt | 196 s of CPU (run standby3, alone on the machine beside one other run) |
 | Taps bench on the extracted line, 30 samples | about 272 to 364 s a sample (samples 7 to 30); samples 1 to 6 started beside the loop at the lower priority and took about 1600 s of wall time each, mostly waiting for cores |
 
 The loop, model and logic figures are CPU times that the benches print. The other bench times are wall times of one-thread runs taken from their run folders, with up to eight runs of each configuration beside each other, so they approximate CPU; the first six taps samples are the exception, as they waited. Every figure is from that one CI run. The line's samples now run on its extraction, which holds a device for every finger, and each holds about 1.26 GB; the first clean-clone run of this form (commit aee9421) lost the ss loop run to the machine's memory (failure note ci-taps-samples-out-of-memory), so signoff/line.toml now runs at most six at a time. In the green run the machine's used memory peaked at 21.1 of 23.5 GB (read every 30 s), with the three loop runs at up to 2.4 GB each, so a machine with less memory needs fewer samples at a time. With the slower samples of the extraction and the cap, CI took 49 minutes, against about 40 in the runs of commits aeec0fc and 71ba19d, whose taps samples ran on the schematic. On this machine a bench run beside seven others takes about 1.2 to 1.9 times the CPU that it takes alone (a taps sample took about 185 s with four samples side by side, run taps-step20-tt, and up to 270 s in CI beside seven more), so figures vary with the load. Against the clean-clone run of commit cae1faa (66 min 7 s, 26111 s of CPU, the two configurations one after the other) the taps bench now steps at 20 ps (Delay line, Mismatch), the loop's closed run is 130 cycles at tt and 150 at ss, and the two configurations run side by side. The earlier clean-clone run of commit acd3d02 (42 min 9 s, 19549 s of CPU) ran the taps samples with a 20-minute guard, and the first eight were stopped unfinished (failure note ci-taps-samples-starved). A later clean-clone run of commit 71ba19d, whose change from aeec0fc is in comments and docs only, took 41 min 16 s and 19289 s of CPU with every row's figure the same; there the loop bench took 1197, 1443 and 1614 s at tt, ss and ff (closed runs 888, 1094 and 995 s) and taps samples 9 to 30 took 197 to 317 s each.

@@ -96,6 +96,38 @@ Standby is taken from track, locked or fail. A request during a search waits for
 | pfd_en high | + EXIT_CYCLES (8) |
 | hold low, track | + EXIT_CYCLES + HOLD_RELEASE_CYCLES (9) |
 
+### Clock stop
+
+In a standby of the pin the divider's clock is stopped, so that neither the TSPC divider nor the reference buffer's first stage toggles at the reference rate. The logic cannot stop its own clock for good, because it would never see the exit, so the transistors hold the clock stopped only while clock_stop and the standby pin are both high. clock_stop is a flop of the logic that rises on the clk_div edge after the sequencer parks (line_en low) and only when the synchronised pin is high. A standby from the register bit never stops the clock, because clearing the bit needs clk_div. When the pin falls the clock restarts at once, and the logic sees the release two clk_div cycles later through its synchroniser. The sequencer then leaves the parked state and clock_stop falls on the same edge.
+
+In the reference buffer the first inverter is a nand with an enable, run. run comes from a master-slave flop that samples clock_stop and the pin while ref is high and updates while ref is low, so the nand never cuts a reference pulse, on the way in or out. clock_stop low clears the flop at once, which only happens after the pin has restarted the clock, or in a reset of the logic. While run is low the divider's three stages are parked (q1 and q2 high, q3 low), which keeps every node driven through a long standby and holds clk_div high. The stop comes 0.18 ns after a clk_div rising edge in run standby3, inside the high phase of four reference periods, so it cuts no pulse. After the restart the first reference edge takes clk_div low and the fifth takes it high, a whole low phase.
+
+| Event | Figure at tt, 622 MHz (run standby3) |
+|---|---|
+| last clk_div period before the stop | 12.86 ns |
+| pin falling to clk_div's first rising edge | 8.07 ns (5.0 reference periods) |
+| clk_div low phase after the restart | 6.39 ns |
+| first clk_div period after the restart | 12.86 ns |
+
+The model counts 6 reference cycles for the restart and 2 clk_div cycles for the synchroniser ahead of the exit in the table above (Sampled loop model, Relock).
+
+### Standby power
+
+In standby the bias core stays on, and line_en low also switches off the vctl monitor (its divider is footed and both comparator tails are cut, with vctl_high and vctl_low parked low, which the logic ignores while parked), the top level's buffer trim divider, the replica's reference and gate-bias dividers, and the output buffers' mirror amplifiers, whose outputs used to feed the parked node through their pairs. The standby bench (`python3 -m kaytap.standbybench`, bench `standby`) runs the whole top level with the 622 MHz reference through the benches' usual clock source. It writes a copy of the top level in which every instance's supply pin has a sense source of its own, enters standby from the running line in the sequencer's order, takes clock_stop from a transistor copy of the logic's flop on clk_div, and averages every supply over the 20 reference periods from period 30. It then releases the pin and times the restart. The monitor's four trips moved by 0.15 to 0.24 mV at tt, ss and ff with its enable (dc sweeps of the monitor alone).
+
+| Block | Current at tt (uA) |
+|---|---|
+| bias_core | 19.51 |
+| ref_buffer (the stop flop's clock and leakage) | 7.42 |
+| delay_line, line supply | 5.75 |
+| delay_line, replica supply | 1.51 |
+| output buffers, four | 3.29 |
+| interpolators, five | 0.53 |
+| dcc, converters, pfd, pump, filter, monitor, sampler, divider, trim divider | under 0.16 each |
+| IP in all | 37.96 (68.32 uW) |
+
+These are the figures of run standby3 (schematic, 196 s of CPU), with the replica's dividers footed on line_en. Run standby2, before that, read 19.82 uA on the replica supply and 101.18 uW, and the other blocks within 0.1 uA of these. The line's currents are still falling in the window (the line supply from 17 to 4 uA over periods 20 to 45 as its gate nodes discharge), while the bias core's rises by about 1.5 uA towards its settled level, so the window reads a little high. The logic's share is taken from the flow's power file (flow/logic_power.toml, keys standby_uw and run) and printed on its own line with its run.
+
 ## Timing
 
 All counts are clk_div cycles (8 reference cycles each), in `rtl/kaytap_pkg.sv`. The sampled model uses the same numbers, and `tests/test_rtl_timing.py` compares them.

@@ -87,7 +87,7 @@ It prints bandwidth_mhz (nominal pump code 01) and relock_ns, and the fitted par
 
 ## Relock
 
-relock_ns starts from lock at the lock point, moves vctl by the droop measured over 1 ms of hold, and then follows the standby exit of the logic: line_en rises with hold still high, pfd_en rises 8 clk_div cycles later (the PFD arms on the next falling edge of ref_c), hold falls one clk_div cycle after that, and the loop tracks. The figure runs from the release of standby to the last cycle outside 5 ps, and never ends before the exit waits, because the line's edges mean nothing until then. With a droop of a few mV, relock is set by the waits alone: 73 reference periods from the release of standby, of which 72 are the exit waits, or 117.4 ns at 622 MHz. The figure therefore reads the same at every corner, and it carries the dcc's typical step and time constant, not the corner's.
+relock_ns starts from lock at the lock point, moves vctl by the droop measured over 1 ms of hold, and then follows the standby exit of the logic. The pin's release first restarts the stopped divider (RESTART_CYCLES, 6 reference cycles to clk_div's first rising edge, against 5.0 measured in run standby3) and passes the pin's two-flop synchroniser (SYNC_CYCLES, 2 clk_div cycles) with the line still off. Then line_en rises with hold still high, pfd_en rises 8 clk_div cycles later (the PFD arms on the next falling edge of ref_c), hold falls one clk_div cycle after that, and the loop tracks. The figure runs from the release of standby to the last cycle outside 5 ps, and never ends before the exit waits, because the line's edges mean nothing until then. With a droop of a few mV, relock is set by the waits alone: 95 reference periods from the release of standby, of which 22 are the restart and the synchroniser and 72 the exit waits, or 152.7 ns at 622 MHz (117.4 ns before the clock stop was counted, the figure in the tables below). The figure therefore reads the same at every corner, and it carries the dcc's typical step and time constant, not the corner's.
 
 ## Comparison with the transistor loop
 

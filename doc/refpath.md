@@ -32,7 +32,7 @@ The no-correction point is near 0.9 V, and plus or minus 65 ps are reached betwe
 
 On the two-stage front of the previous testbench, tap 0 moved about 190 ps per volt of trim near 0.9 V at tt, against about 400 to 650 ps/V at the buffer's own output. Through the real line the effect fades within some tens of cycles (see "Trim authority through the real line").
 
-In the top level trim is tied to a divider of two equal res_high_po (W=0.35 L=220, about 4.5 uA, also in standby), which puts the buffer at its no-correction point.
+In the top level trim is tied to a divider of two equal res_high_po (W=0.35 L=220, about 4.5 uA), which puts the buffer at its no-correction point. An nfet foot switch on line_en (W=4) turns it off in standby and moves trim by about 0.2 mV.
 
 ## Line trim
 

@@ -37,8 +37,11 @@ CYCLES = 70
 STEPS_PER_PERIOD = 40
 MAX_STEP = 40e-12
 
-# A block whose average comes out below this is taken as a sign error, not as leakage
-NEGATIVE_LIMIT = -0.2e-6
+# A block whose average comes out below this is taken as a sign error. Parked blocks can
+# return a little current through their supply pin, since current reaches them through their
+# signal pins from their neighbours: 0.27 uA from an interpolator at ss and 105 C (run
+# main-standby-ss), so the limit sits well below that and well above any block's own draw.
+NEGATIVE_LIMIT = -2e-6
 # The blocks' currents must add up to the supply's
 SUM_TOLERANCE = 0.005
 CLOCK_HYSTERESIS = 0.1

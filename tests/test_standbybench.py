@@ -125,6 +125,14 @@ def test_a_missing_block_fails():
         standbybench.measure(data, SUPPLIES, REFERENCE, VDD)
 
 
+def test_small_returned_current_is_kept():
+    data = waveforms()
+    data["i_xline_vddr"] = np.full_like(data["time"], -0.3e-6)
+    data["idd"] = data["i_xbias"] + data["i_xline_vddr"] + data["i_xrefbuf"]
+    figures = standbybench.measure(data, SUPPLIES, REFERENCE, VDD)
+    assert figures["currents"]["xline_vddr"] * 1e6 == pytest.approx(-0.3, rel=1e-6)
+
+
 @pytest.mark.parametrize("damage", ["sign", "sum", "supply sign"])
 def test_inconsistent_currents_fail(damage):
     data = waveforms()

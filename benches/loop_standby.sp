@@ -86,5 +86,9 @@ let clk_sample2 = v(clk_sample2)
 let clk_sample3 = v(clk_sample3)
 set wr_singlescale
 set wr_vecnames
+let line_en = v(line_en)
+let pfd_en = v(pfd_en)
+let hold = v(hold)
+wrdata standby.dat line_en pfd_en hold
 wrdata loop.dat tap0p tap0n tap4p tap4n vdd idd vctl clk_sample0 clk_sample1 clk_sample2 clk_sample3
 .endc

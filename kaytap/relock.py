@@ -1,0 +1,122 @@
+"""Relock figures of a standby exit on transistors, from a run of the standby-exit loop deck."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from kaytap import arming, edges, loop, loopbench
+from kaytap.waveforms import WaveformError, read_wrdata
+
+CONTROL_FILE = "standby.dat"
+CONTROL_VECTORS = ("line_en", "pfd_en", "hold")
+STANDBY_PIN = "standby"
+RELOCK_BAND = 5e-12
+FINAL_CYCLES = loop.LOCK_CYCLES
+
+
+class RelockError(ValueError):
+    """A run or its files that cannot give the relock figures."""
+
+
+def exit_timeline(data):
+    """Times of the standby exit's steps, in seconds, from the pin levels of standby.dat.
+
+    The exit counts from the standby pin falling where the deck drives one, else from line_en
+    rising. line_en must have fallen first (entry), and then rise, pfd_en rise and hold fall,
+    in that order.
+    """
+    time = data["time"]
+
+    def edge(name, direction, after):
+        signal = data[name]
+        threshold = (float(np.max(signal)) + float(np.min(signal))) / 2
+        found = edges.crossings(time, signal, threshold, direction)
+        found = found[found > after]
+        if found.size == 0:
+            raise RelockError(f"no {name} {direction} edge after {after * 1e9:.3f} ns")
+        return float(found[0])
+
+    entry = edge("line_en", "falling", time[0])
+    timeline = {"entry": entry}
+    if STANDBY_PIN in data:
+        timeline["exit"] = edge(STANDBY_PIN, "falling", entry)
+        timeline["counted_from"] = "standby falling"
+    timeline["line_on"] = edge("line_en", "rising", timeline.get("exit", entry))
+    timeline.setdefault("exit", timeline["line_on"])
+    timeline.setdefault("counted_from", "line_en rising")
+    timeline["armed"] = edge("pfd_en", "rising", timeline["line_on"])
+    timeline["release"] = edge("hold", "falling", timeline["armed"])
+    return timeline
+
+
+def figures(times, errors, control, timeline, cycles=FINAL_CYCLES):
+    """Relock figures from the per-cycle tap 0 times, errors and vctl of loop_cycles.csv.
+
+    Relock is the first cycle from hold's release on after which the error stays within 5 ps of
+    the mean of the last `cycles` errors, timed at its tap 0 edge from the exit. Before the
+    release the loop is open, so a line that happens to lie inside the band then does not count.
+    """
+    times, errors, control = (np.asarray(values, dtype=float) for values in (times, errors, control))
+    if not times.size == errors.size == control.size:
+        raise RelockError("times, errors and vctl differ in length")
+    release = timeline["release"]
+    first = int(np.searchsorted(times, release))
+    if first == 0:
+        raise RelockError("no cycle before hold's release")
+    if times.size - first < cycles + 1:
+        raise RelockError(f"{times.size - first} cycles after hold's release, at least {cycles + 1} needed")
+
+    final = errors[-cycles:]
+    mean = float(np.mean(final))
+    after = errors[first:]
+    settle = loop.settle_index(after, RELOCK_BAND, target=mean)
+    largest = after[int(np.argmax(np.abs(after)))]
+    exit_time = timeline["exit"]
+    return {
+        "counted_from": timeline["counted_from"],
+        "locked": int(loop.locked(errors, cycles) and loop.control_drift(control, cycles) <= loop.LOCK_CONTROL_DRIFT),
+        "relock_ns": None if settle is None else (times[first + settle] - exit_time) * 1e9,
+        "static_error_ps": mean * 1e12,
+        "spread_ps": float(np.ptp(final)) * 1e12,
+        "line_on_ns": (timeline["line_on"] - exit_time) * 1e9,
+        "pfd_en_ns": (timeline["armed"] - exit_time) * 1e9,
+        "hold_release_ns": (release - exit_time) * 1e9,
+        "hold_step_mv": (control[first] - control[first - 1]) * 1e3,
+        "largest_error_after_release_ps": float(largest) * 1e12,
+        "entry_vctl_v": float(np.interp(timeline["entry"], times, control)),
+        "vctl_end_v": float(control[-1]),
+    }
+
+
+def report(folder):
+    """Figures of the run in folder, from loop_cycles.csv and standby.dat."""
+    folder = Path(folder)
+    times, errors, control = arming.read_cycles(folder / loopbench.CYCLES_FILE)
+    data = read_wrdata(folder / CONTROL_FILE, CONTROL_VECTORS)
+    loop_end = read_wrdata(folder / loopbench.DATA_FILE, (loopbench.CONTROL,))["time"][-1]
+    if data["time"][-1] != loop_end:
+        raise RelockError(f"{CONTROL_FILE} ends at {data['time'][-1]:.6e} s and {loopbench.DATA_FILE} at "
+                          f"{loop_end:.6e} s")
+    return figures(times, errors, control, exit_timeline(data))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m kaytap.relock")
+    parser.add_argument("folder", help="run folder of the standby-exit loop deck")
+    arguments = parser.parse_args(argv)
+    try:
+        found = report(arguments.folder)
+    except (RelockError, arming.ArmingError, WaveformError, edges.EdgeError, loop.LoopError, OSError) as error:
+        print(f"relock: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        if isinstance(value, float):
+            value = f"{value:.4f}"
+        print(f"{name} = {'none' if value is None else value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -13,6 +13,7 @@ CONTROL_FILE = "standby.dat"
 CONTROL_VECTORS = ("line_en", "pfd_en", "hold")
 STANDBY_PIN = "standby"
 RELOCK_BAND = 5e-12
+RELEASE_PERIODS = 2
 FINAL_CYCLES = loop.LOCK_CYCLES
 
 
@@ -51,12 +52,13 @@ def exit_timeline(data):
     return timeline
 
 
-def figures(times, errors, control, timeline, cycles=FINAL_CYCLES):
+def figures(times, errors, control, timeline, wave, period, cycles=FINAL_CYCLES):
     """Relock figures from the per-cycle tap 0 times, errors and vctl of loop_cycles.csv.
 
     Relock is the first cycle from hold's release on after which the error stays within 5 ps of
     the mean of the last `cycles` errors, timed at its tap 0 edge from the exit. Before the
     release the loop is open, so a line that happens to lie inside the band then does not count.
+    wave is (time, vctl) of loop.dat, from which the vctl moves at hold's entry and release are read.
     """
     times, errors, control = (np.asarray(values, dtype=float) for values in (times, errors, control))
     if not times.size == errors.size == control.size:
@@ -73,6 +75,7 @@ def figures(times, errors, control, timeline, cycles=FINAL_CYCLES):
     after = errors[first:]
     settle = loop.settle_index(after, RELOCK_BAND, target=mean)
     largest = after[int(np.argmax(np.abs(after)))]
+    offset = after - mean
     exit_time = timeline["exit"]
     return {
         "counted_from": timeline["counted_from"],
@@ -83,10 +86,31 @@ def figures(times, errors, control, timeline, cycles=FINAL_CYCLES):
         "line_on_ns": (timeline["line_on"] - exit_time) * 1e9,
         "pfd_en_ns": (timeline["armed"] - exit_time) * 1e9,
         "hold_release_ns": (release - exit_time) * 1e9,
-        "hold_step_mv": (control[first] - control[first - 1]) * 1e3,
+        **vctl_moves(*wave, timeline, period),
         "largest_error_after_release_ps": float(largest) * 1e12,
-        "entry_vctl_v": float(np.interp(timeline["entry"], times, control)),
+        "largest_offset_after_release_ps": float(offset[int(np.argmax(np.abs(offset)))]) * 1e12,
         "vctl_end_v": float(control[-1]),
+    }
+
+
+def vctl_moves(time, vctl, timeline, period):
+    """vctl's moves in mV: from the start to the line's restart (hold's entry and the standby
+    stretch), and across hold's release, read RELEASE_PERIODS after it against just before it,
+    with the largest excursion in between. The read after the release takes in the loop's first
+    two corrections as well, which a line far from its rest makes large."""
+    time, vctl = np.asarray(time, dtype=float), np.asarray(vctl, dtype=float)
+    release = timeline["release"]
+    if not (time[0] < release - 0.1 * period and release + RELEASE_PERIODS * period <= time[-1]):
+        raise RelockError("vctl does not span hold's release")
+    before = float(np.interp(release - 0.1 * period, time, vctl))
+    inside = (time >= release) & (time <= release + RELEASE_PERIODS * period)
+    kick = vctl[inside] - before
+    if kick.size == 0:
+        raise RelockError("no vctl point after hold's release")
+    return {
+        "entry_move_mv": (float(np.interp(timeline["line_on"], time, vctl)) - vctl[0]) * 1e3,
+        "hold_step_mv": (float(np.interp(release + RELEASE_PERIODS * period, time, vctl)) - before) * 1e3,
+        "hold_kick_mv": float(kick[int(np.argmax(np.abs(kick)))]) * 1e3,
     }
 
 
@@ -95,11 +119,11 @@ def report(folder):
     folder = Path(folder)
     times, errors, control = arming.read_cycles(folder / loopbench.CYCLES_FILE)
     data = read_wrdata(folder / CONTROL_FILE, CONTROL_VECTORS)
-    loop_end = read_wrdata(folder / loopbench.DATA_FILE, (loopbench.CONTROL,))["time"][-1]
-    if data["time"][-1] != loop_end:
-        raise RelockError(f"{CONTROL_FILE} ends at {data['time'][-1]:.6e} s and {loopbench.DATA_FILE} at "
-                          f"{loop_end:.6e} s")
-    return figures(times, errors, control, exit_timeline(data))
+    period, = arming.parameters(folder / loopbench.REFERENCE_FILE, ["loop_period"])
+    wave = read_wrdata(folder / loopbench.DATA_FILE, (loopbench.CONTROL,))
+    if not np.array_equal(data["time"], wave["time"]):
+        raise RelockError(f"{CONTROL_FILE} and {loopbench.DATA_FILE} have different time points")
+    return figures(times, errors, control, exit_timeline(data), (wave["time"], wave[loopbench.CONTROL]), period)
 
 
 def main(argv=None):

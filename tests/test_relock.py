@@ -29,12 +29,23 @@ def exit_run(final=2e-12, ripple=0.5e-12, settle=85, overshoot=9e-12, step=-0.01
     return times, errors, control
 
 
+def vctl_wave(kick=-8e-3, step=3e-3, release=(RELEASE_CYCLE + 0.5) * PERIOD):
+    """vctl from 0.852 V, 6 mV higher once hold has entered, then at hold's release a kick that
+    peaks one period later and a step that holds from 1.5 periods on."""
+    time = np.arange(0, (CYCLES + 1) * PERIOD, 10e-12)
+    points = ([0, 1e-9, release, release + PERIOD, release + 1.5 * PERIOD, time[-1]],
+              [0.852, 0.858, 0.858, 0.858 + kick, 0.858 + step, 0.858 + step])
+    return time, np.interp(time, *points)
+
+
 def test_known_exit():
-    found = relock.figures(*exit_run(), timeline())
+    found = relock.figures(*exit_run(), timeline(), vctl_wave(), PERIOD)
     assert found["relock_ns"] == pytest.approx((86 * PERIOD - EXIT_TIME) * 1e9)
     assert found["static_error_ps"] == pytest.approx(2, abs=1e-6)
     assert found["spread_ps"] == pytest.approx(1, abs=1e-6)
-    assert found["hold_step_mv"] == pytest.approx(-14)
+    assert found["entry_move_mv"] == pytest.approx(6, abs=1e-6)
+    assert found["hold_step_mv"] == pytest.approx(3, abs=1e-6)
+    assert found["hold_kick_mv"] == pytest.approx(-8, abs=1e-6)
     assert found["largest_error_after_release_ps"] == pytest.approx(9 + 5.5, abs=1e-6)
     assert found["hold_release_ns"] == pytest.approx(((RELEASE_CYCLE + 0.5) * PERIOD - EXIT_TIME) * 1e9)
     assert found["counted_from"] == "standby falling"
@@ -42,11 +53,14 @@ def test_known_exit():
 
 
 def test_later_settling_and_the_sign_of_the_error():
-    found = relock.figures(*exit_run(final=-8e-12, settle=100, overshoot=-20e-12, step=0.004), timeline())
+    found = relock.figures(*exit_run(final=-8e-12, settle=100, overshoot=-20e-12), timeline(),
+                           vctl_wave(kick=9e-3, step=-5e-3), PERIOD)
     assert found["relock_ns"] == pytest.approx((101 * PERIOD - EXIT_TIME) * 1e9)
     assert found["static_error_ps"] == pytest.approx(-8, abs=1e-6)
     assert found["largest_error_after_release_ps"] == pytest.approx(-25.5, abs=1e-6)
-    assert found["hold_step_mv"] == pytest.approx(4)
+    assert found["hold_step_mv"] == pytest.approx(-5, abs=1e-6)
+    assert found["hold_kick_mv"] == pytest.approx(9, abs=1e-6)
+    assert found["largest_offset_after_release_ps"] == pytest.approx(-17.5, abs=1e-6)
 
 
 def test_largest_error_in_both_orders():
@@ -55,21 +69,34 @@ def test_largest_error_in_both_orders():
     for first, second, largest in ((-12e-12, 11e-12, -12), (11e-12, -12e-12, -12), (12e-12, -11e-12, 12),
                                    (-11e-12, 12e-12, 12)):
         errors[RELEASE_CYCLE + 1], errors[RELEASE_CYCLE + 2] = first, second
-        found = relock.figures(times, errors, control, timeline())
+        found = relock.figures(times, errors, control, timeline(), vctl_wave(), PERIOD)
         assert found["largest_error_after_release_ps"] == pytest.approx(largest, abs=1e-6)
+
+
+def test_kick_in_both_orders():
+    for kick, step, largest in ((-8e-3, 7e-3, -8), (8e-3, -7e-3, 8), (-7e-3, 8e-3, 8), (7e-3, -8e-3, -8)):
+        found = relock.figures(*exit_run(), timeline(), vctl_wave(kick=kick, step=step), PERIOD)
+        assert found["hold_kick_mv"] == pytest.approx(largest, abs=1e-6)
+
+
+def test_vctl_that_ends_at_the_release():
+    time, vctl = vctl_wave()
+    keep = time < (RELEASE_CYCLE + 1) * PERIOD
+    with pytest.raises(relock.RelockError):
+        relock.figures(*exit_run(), timeline(), (time[keep], vctl[keep]), PERIOD)
 
 
 def test_a_line_inside_the_band_before_the_release_relocks_at_the_release():
     times, errors, control = exit_run()
     errors[:] = 2e-12
-    found = relock.figures(times, errors, control, timeline())
+    found = relock.figures(times, errors, control, timeline(), vctl_wave(), PERIOD)
     assert found["relock_ns"] == pytest.approx((RELEASE_CYCLE + 1) * PERIOD * 1e9 - EXIT_TIME * 1e9)
 
 
 def test_a_run_that_never_settles():
     times, errors, control = exit_run()
     errors[-1] = 30e-12
-    found = relock.figures(times, errors, control, timeline())
+    found = relock.figures(times, errors, control, timeline(), vctl_wave(), PERIOD)
     assert found["relock_ns"] is None
     assert found["locked"] == 0
 
@@ -77,7 +104,7 @@ def test_a_run_that_never_settles():
 def test_too_few_cycles_after_the_release():
     times, errors, control = exit_run()
     with pytest.raises(relock.RelockError):
-        relock.figures(times, errors, control, timeline(release=(CYCLES - 10) * PERIOD))
+        relock.figures(times, errors, control, timeline(release=(CYCLES - 10) * PERIOD), vctl_wave(), PERIOD)
 
 
 def control_data(standby=True, release=(RELEASE_CYCLE + 0.5) * PERIOD, stop=(CYCLES + 1) * PERIOD):
@@ -121,7 +148,10 @@ def write_run(folder, data, cycles=exit_run()):
     rows = ["time " + " ".join(names)]
     rows += [" ".join(f"{data[name][row]:.9e}" for name in ["time"] + names) for row in range(data["time"].size)]
     (folder / relock.CONTROL_FILE).write_text("\n".join(rows) + "\n")
-    (folder / "loop.dat").write_text("time vctl\n" + "\n".join(f"{time:.9e} 0.87" for time in data["time"]) + "\n")
+    vctl = np.interp(data["time"], *vctl_wave())
+    (folder / "loop.dat").write_text("time vctl\n" + "\n".join(
+        f"{time:.9e} {value:.9e}" for time, value in zip(data["time"], vctl)) + "\n")
+    (folder / "ref.pwl.sp").write_text(f".param loop_period={PERIOD:.6e} loop_step_time=0\n")
     times, errors, control = cycles
     table = [f"{index},{time * 1e9:.6f},{error * 1e12:.4f},{value:.5f}"
              for index, (time, error, value) in enumerate(zip(times, errors, control))]

@@ -12,6 +12,7 @@ from kaytap.waveforms import WaveformError, read_wrdata
 CONTROL_FILE = "standby.dat"
 CONTROL_VECTORS = ("line_en", "pfd_en", "hold")
 STANDBY_PIN = "standby"
+DIVIDER_CLOCK = "clk_div"
 RELOCK_BAND = 5e-12
 RELEASE_PERIODS = 2
 FINAL_CYCLES = loop.LOCK_CYCLES
@@ -26,7 +27,8 @@ def exit_timeline(data):
 
     The exit counts from the standby pin falling where the deck drives one, else from line_en
     rising. line_en must have fallen first (entry), and then rise, pfd_en rise and hold fall,
-    in that order.
+    in that order. Where the deck writes clk_div, its first rising edge after the exit is the
+    divider's restart.
     """
     time = data["time"]
 
@@ -47,6 +49,8 @@ def exit_timeline(data):
     timeline["line_on"] = edge("line_en", "rising", timeline.get("exit", entry))
     timeline.setdefault("exit", timeline["line_on"])
     timeline.setdefault("counted_from", "line_en rising")
+    if DIVIDER_CLOCK in data:
+        timeline["restart"] = edge(DIVIDER_CLOCK, "rising", timeline["exit"])
     timeline["armed"] = edge("pfd_en", "rising", timeline["line_on"])
     timeline["release"] = edge("hold", "falling", timeline["armed"])
     return timeline
@@ -83,6 +87,7 @@ def figures(times, errors, control, timeline, wave, period, cycles=FINAL_CYCLES)
         "relock_ns": None if settle is None else (times[first + settle] - exit_time) * 1e9,
         "static_error_ps": mean * 1e12,
         "spread_ps": float(np.ptp(final)) * 1e12,
+        "clk_div_restart_ns": (timeline["restart"] - exit_time) * 1e9 if "restart" in timeline else None,
         "line_on_ns": (timeline["line_on"] - exit_time) * 1e9,
         "pfd_en_ns": (timeline["armed"] - exit_time) * 1e9,
         "hold_release_ns": (release - exit_time) * 1e9,

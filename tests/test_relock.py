@@ -122,6 +122,8 @@ def control_data(standby=True, release=(RELEASE_CYCLE + 0.5) * PERIOD, stop=(CYC
             "hold": level((0.1e-9, 1.8), (release, 0))}
     if standby:
         data["standby"] = level((0.05e-9, 1.8), (EXIT_TIME, 0))
+        # clk_div parked high, low a period after the pin falls and high again four periods later
+        data["clk_div"] = level((0, 1.8), (EXIT_TIME + PERIOD, 0), (EXIT_TIME + 5 * PERIOD, 1.8))
     return data
 
 
@@ -131,9 +133,11 @@ def test_timeline_from_the_pin_and_from_line_en():
     assert pin["exit"] == pytest.approx(EXIT_TIME, abs=20e-12)
     assert pin["line_on"] == pytest.approx(20e-9, abs=20e-12)
     assert pin["release"] == pytest.approx((RELEASE_CYCLE + 0.5) * PERIOD, abs=20e-12)
+    assert pin["restart"] == pytest.approx(EXIT_TIME + 5 * PERIOD, abs=20e-12)
     line = relock.exit_timeline(control_data(standby=False))
     assert line["counted_from"] == "line_en rising"
     assert line["exit"] == pytest.approx(20e-9, abs=20e-12)
+    assert "restart" not in line
 
 
 def test_hold_never_released():
@@ -162,6 +166,7 @@ def test_report_from_files(tmp_path):
     write_run(tmp_path, control_data())
     found = relock.report(tmp_path)
     assert found["relock_ns"] == pytest.approx((86 * PERIOD - EXIT_TIME) * 1e9, abs=1e-3)
+    assert found["clk_div_restart_ns"] == pytest.approx(5 * PERIOD * 1e9, abs=0.02)
     assert relock.main([str(tmp_path)]) == 0
 
 

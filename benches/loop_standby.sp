@@ -18,7 +18,7 @@
 .param line_on_time={(standby_cycles+restart_cycles+exit_phase)*loop_period}
 .param exit_arm_time={line_on_time+exit_cycles*loop_period}
 .param release_time={exit_arm_time+release_cycles*loop_period}
-.param stop_time={8.25*loop_period}
+.param stop_time={10.25*loop_period}
 
 * supplies, the IP apart from the bench
 vsupply vdd 0 {vdd}
@@ -46,7 +46,10 @@ xhigh high_level logic_high vddb 0 bench_level
 * as in the loop bench, so the dcc's trim balances on the static line and the
 * idle pump biases at its working levels. The pin then rises, hold rises and
 * line_en falls, in the sequencer's order, and clock_stop rises a clk_div cycle
-* later, as the logic raises it once the sequencer has parked. clock_stop falls
+* later, as the logic raises it once the sequencer has parked. It rises within
+* a period of clk_div's rising edge (at 9.3 periods at tt), so the divider
+* parks in its high phase as with the logic. Raised at 8.25 periods it cut a
+* low phase short (run relock-timecheck-tt). It falls
 * with line_en's rise, on the edge at which the sequencer leaves standby. A
 * standby of 1 ms is left to start_vctl, which carries the held filter's droop.
 vpin pin_level 0 pwl(0 0 0.05n 0 0.07n {vdd} {pin_low_time} {vdd} {pin_low_time+20p} 0)

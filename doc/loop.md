@@ -157,7 +157,7 @@ Tap 0's high time is within 0.6 ps of T/2 at the end of every run, so the dcc ha
 
 The earlier runs of this testbench were made on the first line at 622 MHz, with preset released five cycles before pfd_en. From every release point they pumped down from the minimum delay and came to rest at the same vctl, as the present runs do. Their rest lay 55 ps from lock because the dcc of that line took several hundred nanoseconds to recover from preset, which no longer holds.
 
-Not run yet are the releases at ss and ff, the release at standby exit, and a run with hold released together with pfd_en as the sequencer does it. The runs above stepped at 20 ps, and they have not been repeated at the closed loop's present 10 ps.
+Not run yet are the releases from preset at ss and ff, and a run from preset with hold released together with pfd_en as the sequencer does it. The runs above stepped at 20 ps, and they have not been repeated at the closed loop's present 10 ps. The release at standby exit has been run at tt, ss and ff at 105 C and 10 ps (Standby exit).
 
 ## CPU time
 
@@ -180,25 +180,78 @@ Where either is missing the bench runs its own start search, logs why on stderr 
 
 ## Standby exit
 
-`benches/loop_standby.sp` runs the closed loop through the logic's standby exit at tt. The operating point is taken as in the loop bench, with the line running, hold low and pfd_en low, so the dcc's trim balances on the static line and the pump biases at its working levels. hold then rises at 0.1 ns and line_en falls at 0.3 ns, in the sequencer's order, and the line stays off for 30 reference cycles. line_en rises at 30 cycles plus exit_phase, pfd_en 64 cycles later (the 8 clk_div cycles of the exit wait) and hold 8 cycles after that, all at the same point of the period, as the sequencer moves them on clk_div edges. The filter starts at the locked vctl less the held droop over 1 ms at 105 C, so a standby of 1 ms enters the run only through vctl. The leakage drift of the pump's held biases over that time is not in the run (see the pump's return from hold). The start point files in `tests/cases/standby_exit_*.sp` set the band, start_vctl and exit_phase. Each run was
+`benches/loop_standby.sp` runs the closed loop through a standby of the pin and the logic's exit from it. The operating point is taken as in the loop bench, with the line running, hold low and pfd_en low, so the dcc's trim balances on the static line and the pump biases at its working levels. The deck then plays the logic's outputs in the sequencer's order: the standby pin rises at 0.05 ns, hold at 0.1 ns and line_en falls at 0.3 ns, and clock_stop rises at 10.25 periods, within a period of a rising edge of clk_div, so the divider parks in its high phase as it does under the logic. The pin falls at 30.25 periods, while ref is high. The reference buffer's retiming flop lets the divider run from ref's next falling edge, the fifth rising edge of ref after that takes clk_div high, and the pin's two-flop synchroniser passes the release to the sequencer two clk_div edges later. line_en therefore rises and clock_stop falls 21 periods after the pin's period, pfd_en 64 periods later (the 8 clk_div cycles of the exit wait) and hold falls 8 periods after that. line_en, pfd_en and hold change at the same point of the period, exit_phase, since the sequencer moves them on clk_div edges. The filter starts at the lock vctl less the held droop over 1 ms at 105 C, so a standby of 1 ms enters the run only through vctl. The leakage drift of the pump's held biases and of the dcc's held trim over that time is not in the run.
 
-    python3 -m kaytap.loopbench --deck benches/loop_standby.sp --start-point tests/cases/standby_exit_0p45.sp --cycles 190
+The runs check the timeline from the pin levels and clk_div that the deck writes to standby.dat. At all three corners clock_stop rose 0.8 to 1.0 periods after a rising edge of clk_div, clk_div rose again 5.0 to 5.2 periods after the pin fell (8.0 to 8.3 ns) and then 8 and 16 periods later, and line_en rose 33.8, 34.4 and 34.9 ns after the pin at exit_phase 0.10, 0.45 and 0.80, the last two 0.2 to 0.7 periods after that clk_div edge. At exit_phase 0.10 line_en moves at or just before the clk_div edge, which the logic cannot do, but the sweep is there to place pfd_en's release at three points of the period. In the logic that point is set by the divider's and the flops' delays.
 
-with the tt header and netlist of the loop run below and SIGNOFF_DIR set to /work/runs/pump3-exit-0p45 (also 0p10 and 0p80). The bench's own figures apply, except that its cycles count from the line's first edges, about 30 cycles into the run, and initial_error_ps is read during the exit wait. The static error, the spread and the settling time below come from the bench's loop_cycles.csv. start_vctl is 0.86061 V, the lock point of run me-loop3-tt (0.8639 V) less the 3.27 mV droop of the hold bench at tt and 105 C (run pump3-hold-tt).
+`python3 -m kaytap.relock RUN` reads loop_cycles.csv, standby.dat and loop.dat of a run and prints:
 
-| pfd_en after a reference edge | 0.10 T | 0.45 T | 0.80 T |
+| Figure | Meaning |
+|---|---|
+| counted_from | the exit's start, the standby pin falling, or line_en rising in a deck without the pin |
+| locked | as in the loop bench, over the last 20 cycles |
+| relock_ns | from the exit's start to the tap 0 edge of the first cycle from hold's release on after which the error stays within 5 ps of the mean of the last 20 cycles |
+| static_error_ps, spread_ps | signed mean and peak-to-peak spread of the error over the last 20 cycles |
+| clk_div_restart_ns, line_on_ns, pfd_en_ns, hold_release_ns | clk_div's first rising edge, line_en rising, pfd_en rising and hold falling, from the exit's start |
+| entry_move_mv | vctl when line_en rises less vctl at time zero, which is hold's entry step |
+| hold_step_mv, hold_kick_mv | vctl two periods after hold falls less vctl just before, and vctl's largest excursion in between |
+| largest_error_after_release_ps | the error of largest magnitude from hold's release on, and largest_offset_after_release_ps the same taken from the final mean |
+
+Relock is not counted before hold falls, because the loop is open until then. `tests/test_relock.py` checks the figures on runs of known settling, kick and step, both orders of each pick, a run that never settles, and missing, garbled and short files.
+
+### Start points
+
+The start point files `tests/cases/standby_exit_C_P.sp` (corner C, exit_phase P) set the band, start_vctl and exit_phase. The lock vctl at each corner and 105 C is the mean vctl over the last 20 cycles of a loop bench run of 218 cycles (`python3 -m kaytap.loopbench --start-point FILE --cycles 220` with the start point that the bench's own first run at that corner chose, runs lock105long-tt, -ss and -ff), whose vctl moved by 0.04 to 0.05 mV over those cycles. The droop is the hold bench's at that corner and 105 C, as the model bench measured it in the same runs.
+
+| 105 C | tt | ss | ff |
 |---|---|---|---|
-| locked | 1 | 1 | 1 | 1 |
-| static phase error (mean of the last 20 cycles) | 1.59 ps | 1.58 ps | 1.57 ps |
-| spread of the error over the last 20 cycles | 0.76 ps | 0.76 ps | 0.77 ps |
-| cycle-to-cycle change of the error, rms and largest | 0.27, 0.44 ps | 0.27, 0.44 ps | 0.27, 0.44 ps |
-| error within 5 ps of its final mean, after line_en rises | 139.2 ns | 117.7 ns | 117.1 ns |
-| vctl step at the release of hold | -14.0 mV | -9.4 mV | -3.8 mV |
-| error just after the release, largest | +9.0 ps | +5.4 ps | +0.9 ps |
-| CPU | 558 s | 588 s | 569 s |
+| band | 1 | 0 | 2 |
+| lock vctl (V) | 0.85506 | 0.77985 | 0.98986 |
+| static phase error of that run (ps) | 1.16 | 11.55 | 18.97 |
+| held droop over 1 ms (mV) | -3.25 | -2.95 | -3.59 |
+| start_vctl (V) | 0.85181 | 0.77690 | 0.98627 |
+| closed run's CPU (s) | 852 | 875 | 893 |
 
-The model's relock figure at tt is 117.4 ns (bench `model`, see the model's document): the 72 cycles of the exit waits, since the droop moves the line by only a few ps. The transistor runs agree at 0.45 and 0.80 T. In all three the line's error is -5 to -7 ps at the end of the exit wait, so it is on the edge of the 5 ps band before hold falls. hold's entry raised vctl from 0.8606 to 0.8697 V within the first cycles, through the amplifiers' input gates as their tail nodes drift and through the line's start, and the release takes most of it back in one step. How large that step is depends on where the release falls against the PFD's pulses, and at 0.10 T it overshoots to +9 ps, which costs the extra 21 ns. The pump's design deck shows the same entry and release steps (about +5 mV each way, see the pump's return from hold), and they have not been removed.
+The loop bench as it stands at 105 C (130 cycles at tt and ff, 150 at ss, runs lock105-tt, -ss and -ff, `signoff sim signoff/kaytap.toml loop --corner C --at temp=105 -j 1`) locked at every corner, with static phase errors of 0.67, 10.65 and 21.45 ps, output spacing of 2.01, 5.45 and 14.87 ps and bench CPU of 883, 1013 and 1293 s. At ff the model's fit gave no start there (no fitted band reaches 804 ps inside the window), so the bench searched its own and took band 2. Its vctl was still falling at the end, and a start taken from it put the exit 7 mV from the loop's rest (failure note loop_standby-start-unsettled), so the start points come from the longer runs. ff at 105 C is not one of the configuration's corners. Its output spacing of 14.87 ps there lies above the 12.6 ps of row output_spacing, and its power of 20.8 mW is read at a corner where the power row does not apply.
 
-The closed loop with hold high until pfd_en rises, as the sequencer does after a preset, was run with a copy of benches/loop.sp in which hold rises at 0.1 ns and falls with pfd_en (deck /work/runs/pump3-loopdeck/loop_hold.sp, `KAYTAP_LOOP_DECK` set to it, `signoff sim signoff/kaytap.toml loop --corner tt -j 1 --out /work/runs/pump3-loop-tt`). It read locked 1, phase_error_ps 1.79, output_spacing_ps 1.62, settle_cycles 87, initial_error_ps 54.2, model_error_pct 31.4, with model_cpu_s 222 and cpu_s 770. vctl rose from the first cycle after the release (0.8056 V at cycle 44 to 0.8149 V at cycle 48, with the line 45 to 61 ps slow), where the previous pump had pumped the wrong way for 40 cycles (run me-loop2-tt). The run's vctl also shows hold's entry step (+5 mV in the first cycles) and its return at the release (-5.6 mV at cycles 43 and 44).
+Each run was
 
-These runs are from the schematic, and they were made with holdb's pull-up in the pump at W = 4 um, before it was narrowed to 2 um for the standby current. That pfet only sets how fast holdb rises at the release. In the pump's design deck at tt the narrower one leaves the source and the sink 35 % and 26 % short in the first cycle after the release, against 4 % short and 5 % over with the wider one (runs pump3-long/Ftt27 and Dtt27), and from the second cycle on the two runs agree within 2 %. The loop runs have not been repeated with it, nor at the closed loop's present 10 ps step (they stepped at 20 ps).
+    SIGNOFF_HEADER=... SIGNOFF_NETLIST=... SIGNOFF_DIR=RUN SIGNOFF_VDD=V SIGNOFF_CORNER=C \
+        python3 -m kaytap.loopbench --deck benches/loop_standby.sp --start-point tests/cases/standby_exit_C_P.sp --cycles 215
+    python3 -m kaytap.relock RUN
+
+with the header and netlist that `signoff sim signoff/kaytap.toml loop --corner C --at temp=105 -j 1` writes, stopped once they were written (runs env-tt, env-ss and env-ff). Their headers carry .temp 105 and vdd 1.8, 1.71 and 1.89 V. The closed deck steps at most 10 ps, as the loop bench does.
+
+### Results
+
+Nine runs on the schematic with the standby gating, at 105 C, each at one corner and release point, named relock-C-P:
+
+| Run | locked | relock (ns) | hold falls (ns) | static error (ps) | spread (ps) | entry move (mV) | hold step, kick (mV) | largest error after release (ps) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| relock-tt-0p10 | 1 | 150.1 | 149.6 | -1.13 | 0.52 | +7.0 | -4.5, -9.3 | -2.8 (+3.7) | 1129 |
+| relock-tt-0p45 | 1 | 151.7 | 150.2 | -1.15 | 0.54 | +7.1 | +4.0, -8.9 | -4.2 (-3.1) | 1063 |
+| relock-tt-0p80 | 1 | 172.6 | 150.8 | -1.11 | 0.52 | +7.1 | -8.8, -14.0 | +5.5 (+6.6) | 1207 |
+| relock-ss-0p10 | 1 | 150.2 | 149.7 | -10.97 | 0.34 | +6.1 | -4.0, -7.6 | -14.1 (-3.2) | 1146 |
+| relock-ss-0p45 | 1 | 151.8 | 150.2 | -10.94 | 0.37 | +6.1 | -5.3, -8.7 | -13.4 (+3.3) | 1031 |
+| relock-ss-0p80 | 1 | 180.8 | 150.8 | -10.89 | 0.44 | +6.1 | -8.2, -11.9 | -13.9 (+5.5) | 1147 |
+| relock-ff-0p10 | 1 | 162.9 | 149.6 | -19.08 | 0.55 | +8.8 | -6.6, -12.4 | -22.2 (+5.6) | 1103 |
+| relock-ff-0p45 | 1 | 151.7 | 150.2 | -19.06 | 0.51 | +8.8 | +0.9, -13.0 | -20.7 (-1.6) | 1095 |
+| relock-ff-0p80 | 1 | 172.6 | 150.7 | -19.11 | 0.58 | +8.8 | -11.3, -17.6 | -20.1 (+8.7) | 1310 |
+
+The columns are: locked, relock_ns, hold_release_ns, static_error_ps, spread_ps, entry_move_mv, hold_step_mv and hold_kick_mv, largest_error_after_release_ps with largest_offset_after_release_ps in brackets, and the closed run's CPU seconds (cpu_s of the loop bench, 215 cycles).
+
+Every run locked, at -1.1, -10.9 and -19.1 ps of static error at tt, ss and ff, within 0.7 ps of the corner's long loop run (-1.16, -11.55 and -18.97 ps). The exit is the same at every corner. clk_div restarts 8.0 to 8.3 ns after the pin falls, line_en rises 33.8 to 34.9 ns after it, pfd_en 102.6 ns later and hold falls 149.6 to 150.8 ns after the pin. Before hold falls the line lies 2 to 4 ps from its final error at every corner, so the droop and hold's entry step (+6.1 to +8.8 mV) cost nothing by then. What relock adds beyond hold's release comes from the release itself. vctl falls by 4.0 to 11.3 mV across it (except at 0.45 T at tt and ff, where it reads +4.0 and +0.9 mV), which slows the line, and the error then rises for about six cycles before the loop takes it back.
+
+| Relock from the pin (ns) | 0.10 T | 0.45 T | 0.80 T |
+|---|---|---|---|
+| tt | 150.1 | 151.7 | 172.6 |
+| ss | 150.2 | 151.8 | 180.8 |
+| ff | 162.9 | 151.7 | 172.6 |
+
+The model's relock in the merged code is 95 periods from the pin, 152.7 ns at every corner: 22 periods of the divider's restart and the synchroniser, 72 of the exit waits and one of tracking (kaytap.model.relock_ns, the droop moving the line by a few ps). The model bench was not rerun for it. Where the error stays inside 5 ps through the release (all three 0.45 T runs and tt and ss at 0.10 T) the transistors read 150.1 to 151.8 ns. That is up to 2.6 ns less than the model, which rounds the restart up to 6 periods for a pin that falls at the worst point of the period, where the deck drops it a quarter period into ref's high phase. At 0.80 T at every corner and at ff at 0.10 T the release pushes the error past the band. The worst run, ss at 0.80 T, splits into 34.9 ns from the pin to line_en (8.3 ns of it the divider's restart), 102.6 ns of exit wait to pfd_en, 13.2 ns to hold's release and 30.0 ns of settling after it. There the release lowered vctl by 8.2 mV (11.9 mV at its largest), and the error went from 3.1 ps below its final mean to 5.5 ps above. At ff and 0.80 T the step is -11.3 mV and the error overshoots by 8.7 ps, and at ff and 0.10 T it overshoots by 5.6 ps, which costs 13.3 ns. The worst relock, 180.8 ns, is 18 % of the specification's 1 us, so the pump's hold steps are left as they are (signoff/pending, pump_hold_steps).
+
+Before the standby gating was merged, the same deck without the standby pin and clock_stop, counted from line_en rising, was run at 0.45 T from the first start points (runs relock-trial-tt, -ss and -ff-0p45, 190 cycles, 854, 814 and 837 s) and at 0.10 T from the present ones (runs relock-pre-tt, -ss and -ff-0p10, 190 cycles, 951, 901 and 902 s). The 0.10 T runs relocked 116.5, 116.6 and 129.3 ns after line_en rose, against 115.8 to 116.3 ns to hold's release, and with the restart's 33.8 ns added they agree with the gated runs within 0.2 ns at tt and ss. At ff the gated run reads 162.9 ns against 163.1 ns. The gating therefore leaves the exit unchanged but for the divider's restart and the synchroniser.
+
+The earlier standby-exit runs at tt (runs pump3-exit-0p10, -0p45 and -0p80) used the lock point of the loop bench at 27 C, stepped at 20 ps, had holdb's pull-up in the pump at 4 um and counted from line_en. They relocked 139.2, 117.7 and 117.1 ns after line_en rose, with the worst release at 0.10 T rather than 0.80 T. The present runs step at 10 ps, start from the lock point at 105 C and have the pull-up at 2 um, and which release point overshoots most has moved with them.
+
+The closed loop with hold high until pfd_en rises, as the sequencer does after a preset, was run with a copy of benches/loop.sp in which hold rises at 0.1 ns and falls with pfd_en (`KAYTAP_LOOP_DECK` set to it, `signoff sim signoff/kaytap.toml loop --corner tt -j 1`, run pump3-loop-tt, with holdb's pull-up at 4 um and 20 ps steps). It read locked 1, phase_error_ps 1.79, output_spacing_ps 1.62, settle_cycles 87, initial_error_ps 54.2, model_error_pct 31.4, with model_cpu_s 222 and cpu_s 770. vctl rose from the first cycle after the release (0.8056 V at cycle 44 to 0.8149 V at cycle 48, with the line 45 to 61 ps slow), where the previous pump had pumped the wrong way for 40 cycles (run me-loop2-tt). The run's vctl also shows hold's entry step (+5 mV in the first cycles) and its return at the release (-5.6 mV at cycles 43 and 44).

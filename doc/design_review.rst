@@ -34,7 +34,7 @@ First review
      - Standby drew about three times its 150 uW.
      - high
      - Standby turns off the pump sources, replica OTA, converters, samplers, interpolators and buffers, and runs the core at 20 uA.
-     - Not built yet: the standby bench and row power_standby are pending. See L4 and M4.
+     - The standby bench and row power_standby at tt (see L4 and M4).
    * - R5
      - The loop sets D to T minus tap 0's high time, so 1% of reference duty error is 16 ps of line error.
      - high
@@ -136,8 +136,8 @@ The first closed loop was reviewed from its netlists and from the tt loop's own 
    * - L4
      - Standby drew 1.38 mW against 150 uW: the output buffers and the pump's matching amplifier had crowbar paths in their parked states, and no divider or the vctl monitor was ever switched off.
      - high
-     - The pump's hold cuts every current (PFD, charge pump and loop filter, Hold) and the output buffers' crowbar path is gone, as the review of the corners found (M4). Foot switches on every divider and an enable on the vctl monitor are not built yet.
-     - The standby bench and row power_standby, both pending and not built yet.
+     - The pump's hold cuts every current (PFD, charge pump and loop filter, Hold). Every divider has a foot switch on line_en, the vctl monitor has an enable, and a pfet switch now feeds the output buffers' mirrors, whose parked state still passed 148 uA a buffer (failure note output_buffer-standby-mirror-crowbar).
+     - The standby bench with the supply current of every block, row power_standby: 68.3 uW at tt on the schematic (run main-standby-tt), of which 19.5 uA is the bias core and 7.4 uA the reference buffer.
    * - L5
      - The preset switch leaked 26 nA at tt and 204 nA at ff into vctl at 105 C, which took the held filter to the rail within 140 us.
      - high
@@ -192,8 +192,8 @@ The loop as it locked at tt, ss and ff in the CI run of commit 7095440 (1.8, 11.
    * - M4
      - With the output buffers' and the pump amplifier's crowbar paths gone, standby still draws about 116 uW of static bias before the divider and the logic: the replica's reference and gate-bias dividers (about 20 uA), the vctl monitor's divider and three half-unit branches (about 20 uA), the top level's buffer trim divider (4.5 uA) and the 20 uA core. The TSPC divider and the reference buffer's first inverter still toggle at 622 MHz, so with the logic little or nothing of 150 uW is left.
      - medium
-     - Gate every divider and branch that relock does not need, and stop the divider's clock in standby. Not built yet.
-     - The standby bench with the supply current printed per block, row power_standby. Not built yet (pending item standby_bench).
+     - Every divider and branch that relock does not need is gated, and a standby of the pin stops the reference into the divider through a flop retimed on the reference, so the pin's fall restarts clk_div at once (Logic, Clock stop). The logic's share with its clock stopped is 0.0022 uW from the flow's power report at tt (run flow-make2).
+     - The standby bench, row power_standby (run main-standby-tt, 68.3 uW). Relock on transistors through the gated exit at tt, ss and ff at 105 C with pfd_en at three points: 150.1 to 180.8 ns, all locked (runs ``relock-*``, Closed loop, Standby exit).
    * - M5
      - The specification names nfet_01v8, pfet_01v8 and res_high_po for the circuits and cap_mim_m3_1 for the banks, but the pump (xm39, xm40, xm49, xm50) and the dcc (xm34, xm38) use pfet_01v8_lvt.
      - medium
@@ -208,7 +208,7 @@ The loop as it locked at tt, ss and ff in the CI run of commit 7095440 (1.8, 11.
      - window_s, dcc_step_s and dcc_tau_s in the model are typical values at every corner and never fitted, so the relock row reads 117.4 ns, the sequencer's exit wait, at every corner, and the held dcc trim's drift (up to -2.4 mV at ff, 1.71 V and 105 C, about +25 ps of tap 0) never reaches it.
      - medium
      - Fit them from the dcc and dcc_hold benches at each corner, or give the relock row a measured standby exit at each corner. A fit of dcc_step_s and dcc_tau_s from a dcc deck of the model bench and the dcc hold deck was built, but its recovery check failed on the present dcc and line, so it is not in the model bench (pending item model_dcc_fit).
-     - Row relock at tt, ss and ff with corner-fitted dcc figures. Not built: relock still uses the typical figures.
+     - Row relock at tt, ss and ff with corner-fitted dcc figures. Not built: relock still uses the typical figures. The standby exit was run on transistors at tt, ss and ff at 105 C instead (150.1 to 180.8 ns, runs ``relock-*``, Closed loop, Standby exit), from a dcc balanced on the static line, so the held trim's 1 ms drift is not in those runs either.
    * - M8
      - The ff loop run has no CPU margin. In the review's clean-clone CI run of commit 7095440 the loop bench at ff took 2110 s of CPU (500 in the model's fit, 1610 in the closed run), past 30 minutes, where the run of commit ab4b79b had recorded 1762 s. CI took 4.0 CPU-hours in all (45.8 minutes on 8 cores), which would pass 120 minutes on 2 cores.
      - medium

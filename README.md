@@ -24,33 +24,35 @@ The PFD compares tap 0 with the inverted tap 4 through identical converters, so 
 
 ## Results
 
-The rows of signoff/kaytap.toml come from the schematic: transistors with junction areas and estimated wire loads, the delay line included. The line is drawn (layout/delay_line.py), and the figures of the drawn line at the end of the table come from its capacitance extraction, but the models configuration does not simulate that extraction yet, because on it the line misses the fastest reference at ss (below). The rows come from `.ci/run` on a clean clone of commit ce2ef31 (`signoff run signoff/kaytap.toml`, every bench at tt, ss and ff, the model at 105 C for relock), run on the design machine with 8 cores. The block notes in `doc/` name the single-bench runs behind each design step.
+The rows of signoff/kaytap.toml come from the schematic: transistors with junction areas and estimated wire loads, the delay line included. The line is drawn (layout/delay_line.py), and the figures of the drawn line at the end of the table come from its capacitance extraction, but the models configuration does not simulate that extraction yet, because on it the line misses the fastest reference at ss (below). The rows come from `.ci/run` on a clean clone of commit f300cda (`signoff run signoff/kaytap.toml`, every bench at tt, ss and ff, the model at 105 C for relock), run on the design machine with 8 cores, with standby gated and the divider's clock stopped in standby. The block notes in `doc/` name the single-bench runs behind each design step.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Lowest reference (MHz) | 228.8 | 196.2 | 273.6 | 450 or less | line bench |
-| Highest reference (MHz) | 1103.8 | 885.0 | 1307.4 | 800 or more | line bench |
+| Lowest reference (MHz) | 228.7 | 196.1 | 273.4 | 450 or less | line bench |
+| Highest reference (MHz) | 1103.4 | 884.6 | 1307.3 | 800 or more | line bench |
 | Least band overlap (%) | 29.5 | 20.0 | 41.3 | 10 or more | line bench |
-| Tap swing spread at 622 MHz (%) | 1.94 | 3.31 | 1.75 | 5 (own row) | line bench |
-| Stage delay spread at 622 MHz (ps) | 0.77 | 1.36 | 1.91 | 3 (own row) | line bench |
+| Tap swing spread at 622 MHz (%) | 1.94 | 3.34 | 1.72 | 5 (own row) | line bench |
+| Stage delay spread at 622 MHz (ps) | 0.78 | 1.39 | 1.90 | 3 (own row) | line bench |
 | PFD reset pulse (ps) | 119.6 | 145.3 | 95.6 | 250 (own row) | pump bench |
 | Pump up/down mismatch (%) | 0.232 | 0.676 | 0.036 | 2 (own row) | pump bench |
 | PFD and pump null skew (ps) | 1.38 | 0.16 | 1.89 | 3 (own row) | pump bench |
 | Held filter droop over 1 ms at 105 C (mV) | 3.25 | 2.95 | 3.59 | 125 (own row) | hold bench |
 | Lock window half-width t_w (ps) | 84 | 112 | 65.6 | 25 or more (own row) | sampler bench |
-| Tap 0 duty error, worst of 48/52, 50/50, 52/48 (ps) | 0.57 | 0.73 | 1.69 | 3 (own row) | dcc bench |
-| Loop bandwidth at 622 MHz (MHz) | 5.11 | 3.94 | 6.10 | 2 to 15 | model bench |
-| Relock after 1 ms of standby at 105 C (ns) | 117.4 | 117.4 | 117.4 | 1000 | model bench |
+| Tap 0 duty error, worst of 48/52, 50/50, 52/48 (ps) | 0.60 | 0.74 | 1.93 | 3 (own row) | dcc bench |
+| Loop bandwidth at 622 MHz (MHz) | 5.12 | 3.93 | 6.46 | 2 to 15 | model bench |
+| Relock after 1 ms of standby at 105 C (ns) | 152.7 | 152.7 | 152.7 | 1000 | model bench (the exit waits, the divider's restart and the pin's synchroniser) |
+| Relock on transistors at 105 C, worst of pfd_en at 0.10, 0.45, 0.80 T (ns) | 172.6 | 180.8 | 172.6 | 1000 | loop_standby deck outside CI, runs relock-C-P (Closed loop, Standby exit) |
 | Closed loop locked | 1 | 1 | 1 | 1 | loop bench |
-| Static phase error (ps) | 0.89 | 10.65 | 0.07 | 25 | loop bench |
-| Model against transistor loop, decay from the start (%) | 5.65 | 6.64 | 4.51 | 20 | loop bench |
-| Sampling clock spacing off T/4 at code 8 (ps) | 1.01 | 5.45 | 1.52 | 12.6 (own row) | loop bench |
-| Active power, four outputs loaded (mW) | 12.01 | | | 14 at tt | loop bench |
-| Standby power with the reference running (uW) | 69.32 (IP 68.32, logic 1.0 estimated, not a flow run) | | | 150 at tt | standby bench, run standby3 outside CI |
-| Interpolator DNL (LSB) | 0.12 | 0.22 | 0.10 | 0.5 | pi bench |
-| Logic cases, failures (listed misses) | 23, 0 (0) | 23, 0 (0) | 23, 0 (0) | 6 or more, 0 | logic bench on the three parameter sets (no corner) |
+| Static phase error (ps) | 1.11 | 9.92 | 0.05 | 25 | loop bench |
+| Model against transistor loop, decay from the start (%) | 4.02 | 7.14 | 6.36 | 20 | loop bench |
+| Sampling clock spacing off T/4 at code 8 (ps) | 0.83 | 5.46 | 1.23 | 12.6 (own row) | loop bench |
+| Active power, four outputs loaded (mW) | 12.02 | | | 14 at tt | loop bench |
+| Standby power with the reference running (uW) | 68.32 (IP 68.32, logic 0.0022) | | | 150 at tt | standby bench; the logic's share from the flow's power report at tt, clock stopped (run flow-make2) |
+| Interpolator DNL (LSB) | 0.12 | 0.21 | 0.10 | 0.5 | pi bench |
+| Logic cases, failures (listed misses) | 24, 0 (0) | 24, 0 (0) | 24, 0 (0) | 6 or more, 0 | logic bench on the three parameter sets (no corner) |
 | Unknown output bits after reset | 0 | | | 0 | reset bench (no corner) |
-| Tap spacing under mismatch, 30 samples, extracted line (ps) | 11.3 to 48.4, 30 outside (pending) | | | 10 | taps bench, signoff/line.toml |
+| Logic flow: violations, worst setup and hold slack over slow and fast (ns) | 0, 1.376, 0.184 | | | 0, 0 or more, 0 or more | flow bench (no corner), routed layout of the stock flow at 8 ns |
+| Tap spacing under mismatch, 30 samples, extracted line (ps) | 7.1 to 59.1, 27 outside (pending) | | | 10 | taps bench, signoff/line.toml |
 | Drawn line: DRC errors in Magic and KLayout, LVS | 0, 0, match | | | 0, match | signoff/line.toml |
 | Drawn line: area (um2) | 27477 (255.1 x 107.7 um) | | | | signoff/line.toml |
 | Drawn line: vss resistance, worst pair of tails (ohm) | 0.252 | | | 0.3 (design review M3) | make layout |
@@ -59,22 +61,25 @@ The rows of signoff/kaytap.toml come from the schematic: transistors with juncti
 | Extracted line: lowest reference (MHz), least band overlap (%) | 190.0, 39.3 | 164.1, 25.3 | 231.6, 43.5 | 450 or less, 10 or more | same runs |
 | Extracted line: tap swing (%), stage delay (ps) spreads | 2.09, 1.25 | 1.44, 1.41 | 1.36, 1.55 | 5, 3 | same runs |
 
-Tap spacing under mismatch was unmet on the schematic (the 30 fixed-seed samples read 5.78 to 90.4 ps against 10 ps, 29 of them outside, in the clean-clone run of commit aeec0fc), and it now runs on the extracted line, where its 30 samples read 11.3 to 48.4 ps, all outside, for the same cause, the taps' DC offset; signoff/pending keeps the figure, the split and the three attempts (Delay line, Mismatch). On its extraction the line is 25 to 35% slower at the top of band 0 and reaches only 660.7 MHz at ss. The 192 ps lost there split into 110 ps on the stage outputs, 64 ps on the gate nodes and 11 ps on the tails, and neither the redrawn tap wiring nor more current nor a sharper steering pair won it back (failure note delay_line-drawn-band0-top-ss). The loop bench was run once at each corner on the extracted line, with the other blocks on their schematics, outside CI (runs xloop-tt, xloop-ss and xloop-ff). It locked at tt and ff, with 2.26 ps of static phase error at both and 0.91 and 1.88 ps of sampling clock spacing error, but at ss the model's fit gave no start, and from the bench's own start 139.7 ps from lock the loop had not locked after 147 cycles (failure note loop-drawn-line-ss-no-lock). The ss and ff benches took 2036 and 2030 s of CPU, past 30 minutes, so they need the two-run form before the extracted line goes into CI (signoff/pending, layout_delay_line). Taking vbn's 30 fF wire estimate out of the schematic (vbn is now inside the drawn cell) moved the stage delay spread from 1.04, 1.69 and 2.35 ps to 0.77, 1.36 and 1.91 ps and the other rows by little. The static phase error at ss read 4.82 ps in the clean-clone run of commit 28c74a5, 11.15 ps in that of commit cae1faa (168 cycles) and 10.65 ps here (150 cycles), with the loop at rest in band 0 each time; the cause of the difference between the first two was not split. The closed run is now 130 cycles at tt and ff and 150 at ss (Loop, CPU time), so tt's static phase error is read a little earlier on its slow approach (0.89 ps against 0.30 ps at 168 cycles).
+Tap spacing under mismatch was unmet on the schematic (the 30 fixed-seed samples read 5.78 to 90.4 ps against 10 ps, 29 of them outside, in the clean-clone run of commit aeec0fc), and it now runs on the extracted line, where its 30 samples read 11.3 to 48.4 ps, all outside, in the run of commit ce2ef31 and 7.1 to 59.1 ps, 27 outside, in that of commit f300cda, whose line has two more devices (the foot switches under the replica's dividers); what moved the samples between the two runs was not split, and the cause of the misses is the same, the taps' DC offset; signoff/pending keeps the figure, the split and the three attempts (Delay line, Mismatch). On its extraction the line is 25 to 35% slower at the top of band 0 and reaches only 660.7 MHz at ss. The 192 ps lost there split into 110 ps on the stage outputs, 64 ps on the gate nodes and 11 ps on the tails, and neither the redrawn tap wiring nor more current nor a sharper steering pair won it back (failure note delay_line-drawn-band0-top-ss). The loop bench was run once at each corner on the extracted line, with the other blocks on their schematics, outside CI (runs xloop-tt, xloop-ss and xloop-ff). It locked at tt and ff, with 2.26 ps of static phase error at both and 0.91 and 1.88 ps of sampling clock spacing error, but at ss the model's fit gave no start, and from the bench's own start 139.7 ps from lock the loop had not locked after 147 cycles (failure note loop-drawn-line-ss-no-lock). The ss and ff benches took 2036 and 2030 s of CPU, past 30 minutes, so they need the two-run form before the extracted line goes into CI (signoff/pending, layout_delay_line). Taking vbn's 30 fF wire estimate out of the schematic (vbn is now inside the drawn cell) moved the stage delay spread from 1.04, 1.69 and 2.35 ps to 0.77, 1.36 and 1.91 ps and the other rows by little. The static phase error at ss read 4.82 ps in the clean-clone run of commit 28c74a5, 11.15 ps in that of commit cae1faa (168 cycles) and 10.65 ps here (150 cycles), with the loop at rest in band 0 each time; the cause of the difference between the first two was not split. The closed run is now 130 cycles at tt and ff and 150 at ss (Loop, CPU time), so tt's static phase error is read a little earlier on its slow approach (0.89 ps against 0.30 ps at 168 cycles).
 
 ## Time
 
 | Item | Figure |
 |---|---|
-| CI on 8 cores, clean clone of commit ce2ef31, empty HOME | 49 min 6 s of wall time and 21635 s of CPU (6.01 CPU-hours, user plus system from `/usr/bin/time`), against 60 minutes allowed. pytest 322 tests in 16 s; `make layout` a few seconds; signoff/kaytap.toml spec 1755 s and faults 610 s, ended at about 40 min; signoff/line.toml (side by side, nice 10, at most six runs at a time) drc 160 s, lvs 56 s, pex 47 s, spec 2914 s and faults 7 s, ended at about 49 min |
-| Loop bench, tt, ss, ff | 1276, 1397 and 1642 s of CPU (model fit 339, 387 and 652 s, closed run 937, 1010 and 989 s for 130, 150 and 130 cycles) |
-| Model bench, tt, ss, ff at 27 C; at 105 C | 279, 334 and 595 s of CPU; 289, 304 and 356 s (CI of commit ce2ef31). Without the slow-side levels, single runs beside other work: 196 s at tt and 27 C, 201 s at tt and 105 C, 214 and 221 s at ss (runs cpu1-model-tt, cpu1-model-ss, 77, 79 and 89 line cycles against 101, 105 and 130); ff not run in this form |
+| CI on 8 cores, clean clone of commit f300cda, empty HOME | 66 min 22 s of wall time and 28872 s of CPU (8.02 CPU-hours, user plus system from `/usr/bin/time`), against 60 minutes allowed, so both miss (pending ci_time); memory peak 20.6 of 23.5 GB (read every 30 s). pytest 469 tests in 16 s; signoff/kaytap.toml spec 2332 s and faults 582 s, ended at 48 min 34 s; signoff/line.toml (nice 10, six samples at a time) drc 149 s, lvs 56 s, pex 46 s, spec 3948 s and faults 9 s, ended at 65 min 57 s, the last 17 minutes with two cores idle |
+| CI on 8 cores, clean clone of commit ce2ef31, empty HOME (earlier run) | 49 min 6 s of wall time and 21635 s of CPU (6.01 CPU-hours, user plus system from `/usr/bin/time`), against 60 minutes allowed. pytest 322 tests in 16 s; `make layout` a few seconds; signoff/kaytap.toml spec 1755 s and faults 610 s, ended at about 40 min; signoff/line.toml (side by side, nice 10, at most six runs at a time) drc 160 s, lvs 56 s, pex 47 s, spec 2914 s and faults 7 s, ended at about 49 min |
+| Loop bench, tt, ss, ff | 1808, 2019 and 2184 s of CPU in the CI run of commit f300cda (model fit 397, 507 and 859 s, closed run 1412, 1512 and 1325 s for 128, 148 and 128 cycles), past 30 CPU minutes at every corner under CI's load; alone beside a few runs, 1386 s at tt (run main-loop-tt). In the CI run of commit ce2ef31: 1276, 1397 and 1642 s |
+| Model bench, tt, ss, ff at 27 C; at 105 C | 370, 423 and 708 s of CPU; 370, 397 and 325 s in the CI run of commit f300cda, without the slow-side levels (77, 79 and 89 line cycles at tt, tt at 105 C and ss against 101, 105 and 130, runs cpu1-model-tt and cpu1-model-ss), which CI's heavier load more than took back; 279, 334 and 595 s and 289, 304 and 356 s in the CI run of commit ce2ef31. Alone at ff: 725 s (run main-model-ff) |
 | Line bench, tt, ss, ff | about 638, 610 and 1050 s |
 | Pi bench, tt, ss, ff | about 478, 368 and 625 s |
 | Pump bench, tt, ss, ff | about 139, 140 and 144 s |
 | dcc bench, tt, ss, ff | about 136, 131 and 192 s |
 | Sampler bench, tt, ss, ff | about 159, 156 and 154 s |
 | Hold bench, logic bench, reset bench | about 6 s a corner; 83 s of CPU for the three parameter sets; under 1 s |
-| Standby bench, tt | 196 s of CPU (run standby3, alone on the machine beside one other run) |
+| Standby bench, tt | 270 s of CPU in CI (it runs at tt only, where its row is judged); 219 s alone (run main-standby-tt) |
+| Flow bench | 200 s of CPU and 227 s of wall time in CI, about 600 MB; 175 s in run flow-make2 |
+| Standby exit on transistors, outside CI | 1031 to 1310 s of CPU a run, nine runs of 215 cycles at 10 ps (runs relock-C-P) |
 | Taps bench on the extracted line, 30 samples | about 272 to 364 s a sample (samples 7 to 30); samples 1 to 6 started beside the loop at the lower priority and took about 1600 s of wall time each, mostly waiting for cores |
 
 The loop, model and logic figures are CPU times that the benches print. The other bench times are wall times of one-thread runs taken from their run folders, with up to eight runs of each configuration beside each other, so they approximate CPU; the first six taps samples are the exception, as they waited. Every figure is from that one CI run. The line's samples now run on its extraction, which holds a device for every finger, and each holds about 1.26 GB; the first clean-clone run of this form (commit aee9421) lost the ss loop run to the machine's memory (failure note ci-taps-samples-out-of-memory), so signoff/line.toml now runs at most six at a time. In the green run the machine's used memory peaked at 21.1 of 23.5 GB (read every 30 s), with the three loop runs at up to 2.4 GB each, so a machine with less memory needs fewer samples at a time. With the slower samples of the extraction and the cap, CI took 49 minutes, against about 40 in the runs of commits aeec0fc and 71ba19d, whose taps samples ran on the schematic. On this machine a bench run beside seven others takes about 1.2 to 1.9 times the CPU that it takes alone (a taps sample took about 185 s with four samples side by side, run taps-step20-tt, and up to 270 s in CI beside seven more), so figures vary with the load. Against the clean-clone run of commit cae1faa (66 min 7 s, 26111 s of CPU, the two configurations one after the other) the taps bench now steps at 20 ps (Delay line, Mismatch), the loop's closed run is 130 cycles at tt and 150 at ss, and the two configurations run side by side. The earlier clean-clone run of commit acd3d02 (42 min 9 s, 19549 s of CPU) ran the taps samples with a 20-minute guard, and the first eight were stopped unfinished (failure note ci-taps-samples-starved). A later clean-clone run of commit 71ba19d, whose change from aeec0fc is in comments and docs only, took 41 min 16 s and 19289 s of CPU with every row's figure the same; there the loop bench took 1197, 1443 and 1614 s at tt, ss and ff (closed runs 888, 1094 and 995 s) and taps samples 9 to 30 took 197 to 317 s each.
@@ -94,12 +99,13 @@ Two commands set up and run everything on a fresh machine:
 |---|---|
 | `make model` | the model bench at tt, ss and ff (rows loop_bandwidth and relock) |
 | `make rtl` | synthesis of the logic with yosys and read_slang, stopped by a failed check or a latch |
+| `make flow` | the logic through the stock OpenROAD flow (flow/run.sh) into build/flow/FLOW_RUN, and flow/logic_power.toml from its power report |
 | `make plots` | redraws the PNGs in `doc/plots/` from bench data |
 | `make layout` | draws the line (build/layout/delay_line.gds) and prints its size and the vss resistance between its tails; `make layout_plot` redraws its picture |
 | `signoff sim signoff/kaytap.toml BENCH --corner C` | one bench at one corner, while designing |
 | `signoff sim benches/crossings/crossings.toml BENCH --corner C` | one bench at a crossing outside the three corners (doc/crossings.md) |
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, Icarus Verilog, yosys and the SKY130 PDK under `$PDK_ROOT`. signoff judges every row of the specification. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and SIGNOFF FAIL means that something outside it failed.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, Icarus Verilog, yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (not packaged in Debian, so .ci/run stops where it is missing) and the SKY130 PDK under `$PDK_ROOT`. signoff judges every row of the specification. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and SIGNOFF FAIL means that something outside it failed.
 
 ## Layout of the repository
 

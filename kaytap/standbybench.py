@@ -40,7 +40,8 @@ MAX_STEP = 40e-12
 # A block whose average comes out below this is taken as a sign error. Parked blocks can
 # return a little current through their supply pin, since current reaches them through their
 # signal pins from their neighbours: 0.27 uA from an interpolator at ss and 105 C (run
-# main-standby-ss), so the limit sits well below that and well above any block's own draw.
+# main-standby-ss). A flipped sign on a smaller block is left to the sum check below, which
+# at about 38 uA in all catches one on any block of more than about 0.1 uA.
 NEGATIVE_LIMIT = -2e-6
 # The blocks' currents must add up to the supply's
 SUM_TOLERANCE = 0.005

@@ -126,18 +126,34 @@ vbuffertrim buffer_trim 0 {vdd/2}
 .csparam tstart={tstart}
 .csparam nrun={nrun}
 .csparam recovery={recovery}
+.csparam tedge={tedge}
+.csparam supply={vdd}
 
 .control
 set num_threads=1
+
+* One reset comes first: with it the bench held 0.54 GB at tt, without it
+* 0.95 GB, with the same figures (runs new-dcc-tt and nr-dcc-tt). Each duty is
+* then set on vref with alter and that circuit is kept, and each tran starts
+* from its own operating point anyway, with hold low.
+reset
+option klu
 let duties = vector(3)
 let duties[0] = 0.48
 let duties[1] = 0.50
 let duties[2] = 0.52
+let reference = vector(7)
+let reference[0] = 0
+let reference[1] = supply
+let reference[2] = 0
+let reference[3] = tedge
+let reference[4] = tedge
+let reference[6] = per
 let run = 0
 while run < 3
   let d = duties[run]
-  alterparam duty = $&d
-  reset
+  let reference[5] = d*per - tedge
+  alter @vref[pulse] = reference
   tran 4p $&tstop 0 20p
   echo duty = $&d
 

@@ -118,11 +118,19 @@ cw_dummyn dummyn 0 4f
 .control
 set num_threads=1
 option method=trap
+option klu
+
+* Every run below changes only source values, set with alter, and keeps the
+* circuit built at load, since a reset would expand the kit's subcircuits again
+* for each of the bench's twenty-odd runs. Each transient starts from its own
+* operating point anyway. With KLU this form took 1079 s of CPU at tt against
+* 1254 s with alterparam, reset and Sparse (runs new-line-tt, base-line-tt),
+* and the rows moved by 1.3 fs of stage delay and 0.01 % of band overlap.
+let vsup = @vdd[dc]
 
 * monitor trips
 * The line and its tap loads are unpowered for this sweep, because the whole
-* line in a DC sweep needs gmin stepping at every point; the next reset powers
-* them again.
+* line in a DC sweep needs gmin stepping at every point.
 alter vddl dc=0
 alter vddt dc=0
 dc vctls 0.5 1.2 10m
@@ -135,6 +143,9 @@ let vtrip_hi = $strhi
 let vtrip_lo = $strlo
 echo vctl_high_trip_v = $&vtrip_hi
 echo vctl_low_trip_v = $&vtrip_lo
+alter vddl dc = vsup
+alter vddt dc = vsup
+destroy all
 
 * The comparators get 20 mV of offset allowance at each end, and every range
 * figure is taken inside the trips less that allowance.
@@ -151,6 +162,34 @@ echo vctl_window_hi_v = $&vhi
 * rising and falling line delays, which cancels the duty error that is still
 * settling after ten periods.
 let nper = 10
+
+* clock points, as times in periods and edge steps, and levels in vdd
+* Only the points of the two pwl clocks change with the period. Their count and
+* the third point's place stay, because the pwl repeat start (r) is kept as an
+* index into the points and can't be altered.
+let clock_per = 0*vector(7)
+let clock_per[2] = 0.25
+let clock_per[3] = 0.25
+let clock_per[4] = 0.75
+let clock_per[5] = 0.75
+let clock_per[6] = 1.25
+let clock_edge = 0*vector(7)
+let clock_edge[1] = 20e-12
+let clock_edge[2] = -20e-12
+let clock_edge[3] = 20e-12
+let clock_edge[4] = -20e-12
+let clock_edge[5] = 20e-12
+let clock_edge[6] = -20e-12
+let clock_high = 0*vector(7)
+let clock_high[0] = 0.5
+let clock_high[1] = 1
+let clock_high[2] = 1
+let clock_high[5] = 1
+let clock_high[6] = 1
+let clock_low = 1 - clock_high
+let clock_low[0] = 0.5
+let pwlp = vector(14)
+let pwln = vector(14)
 let dx = vector(8)
 let vx = vector(8)
 let mx = vector(8)
@@ -164,14 +203,14 @@ while band < 4
   setplot const
   let bit1 = floor(band/2)
   let bit0 = band - 2*bit1
-  alterparam b1 = $&bit1
-  alterparam b0 = $&bit0
+  alter vb1 dc = (1 - bit1)*vsup
+  alter vb0 dc = (1 - bit0)*vsup
   let dprev = guess
   let j = 0
   while j < 2
     setplot const
     let vc = vhi - (vhi - vlo)*j
-    alterparam vctl = $&vc
+    alter vctls dc = $&vc
     let pass = 0
     while pass < 2
       setplot const
@@ -179,8 +218,19 @@ while band < 4
       let tstop = nper*pr
       let tstep = pr/50
       let tm = (nper - 2)*pr
-      alterparam per = $&pr
-      reset
+      * The period takes its six printed digits, as a parameter set by text does.
+      let per = $&pr
+      let clock_time = per*clock_per + clock_edge
+      let point = 0
+      while point < 7
+        let pwlp[2*point] = clock_time[point]
+        let pwlp[2*point + 1] = vsup*clock_high[point]
+        let pwln[2*point] = clock_time[point]
+        let pwln[2*point + 1] = vsup*clock_low[point]
+        let point = point + 1
+      end
+      alter @vclkp[pwl] = pwlp
+      alter @vclkn[pwl] = pwln
       tran $&tstep $&tstop
       let x0 = v(t0p) - v(t0n)
       let x1 = v(t1p) - v(t1n)
@@ -203,6 +253,7 @@ while band < 4
       set ssw = "$&smin"
       set srat = "$&ratio"
       setplot const
+      destroy all
       let dprev = $sd
       let pass = pass + 1
     end
@@ -210,6 +261,7 @@ while band < 4
     let mg = @m.xtailcopy.msky130_fd_pr__nfet_01v8[vds] - @m.xtailcopy.msky130_fd_pr__nfet_01v8[vdsat]
     set smg = "$&mg"
     setplot const
+    destroy all
     let vx[k] = vc
     let dx[k] = $sd
     let swx[k] = $ssw
@@ -297,8 +349,8 @@ if bsel < 0
 end
 let bit1 = floor(bsel/2)
 let bit0 = bsel - 2*bit1
-alterparam b1 = $&bit1
-alterparam b0 = $&bit0
+alter vb1 dc = (1 - bit1)*vsup
+alter vb0 dc = (1 - bit0)*vsup
 
 * Regula falsi (Illinois) at the 622 MHz period itself, started from the band
 * ends, until a run lands within 3 ps of 804 ps. vctl_622 is then the secant
@@ -310,7 +362,19 @@ let fa = dx[2*bsel] - target
 let vb = vlo
 let fb = dx[2*bsel + 1] - target
 let pr = 2*target
-alterparam per = $&pr
+* The period takes its six printed digits, as a parameter set by text does.
+let per = $&pr
+let clock_time = per*clock_per + clock_edge
+let point = 0
+while point < 7
+  let pwlp[2*point] = clock_time[point]
+  let pwlp[2*point + 1] = vsup*clock_high[point]
+  let pwln[2*point] = clock_time[point]
+  let pwln[2*point + 1] = vsup*clock_low[point]
+  let point = point + 1
+end
+alter @vclkp[pwl] = pwlp
+alter @vclkn[pwl] = pwln
 let tstop = nper*pr
 let tstep = pr/50
 let tm = (nper - 2)*pr
@@ -328,8 +392,7 @@ let done = 0
 while done = 0
   setplot const
   let vn = va - fa*(vb - va)/(fb - fa)
-  alterparam vctl = $&vn
-  reset
+  alter vctls dc = $&vn
   tran $&tstep $&tstop 0 $&tmax
   let x0 = v(t0p) - v(t0n)
   let x4 = v(t4p) - v(t4n)
@@ -340,6 +403,7 @@ while done = 0
   let dd = (tb - ta + te - tc)/2
   set sd = "$&dd"
   setplot const
+  destroy all
   let fn = $sd - target
   let dps = $sd*1e12
   echo search vctl $&vn delay_ps $&dps
@@ -393,8 +457,7 @@ setplot const
 let nfin = 40
 let tstop = nfin*pr
 let tm = (nfin - 3)*pr
-alterparam vctl = $&vctl_622
-reset
+alter vctls dc = $&vctl_622
 tran $&tstep $&tstop 0 $&tmax
 let x0 = v(t0p) - v(t0n)
 let x1 = v(t1p) - v(t1n)

@@ -108,6 +108,7 @@ cw_dummyn dummyn 0 4f
 .control
 set num_threads=1
 option method=trap
+option klu
 
 * The duty of the taps settles within about 70 ns, so the delay is read in
 * the last periods of 50. Steps of at most 10 ps keep numerical noise out of

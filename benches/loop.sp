@@ -54,9 +54,14 @@ xloadharmonic harmonic load_harmonic vddb 0 bench_inv
 * really starts there, because a failed operating point would drop this.
 .ic v(xdut.vctl)={start_vctl}
 
+* only the vectors written are kept, which leaves out about 400 MB
+.save v(xdut.tap0p) v(xdut.tap0n) v(xdut.tap4p) v(xdut.tap4n) v(xdut.vctl) i(vsupply) v(vdd)
++ v(clk_sample0) v(clk_sample1) v(clk_sample2) v(clk_sample3)
+
 .control
 set num_threads=1
 option method=trap
+option klu
 let step = loop_period/50
 tran $&step $&loop_tstop 0 $&loop_max_step
 let tap0p = v(xdut.tap0p)

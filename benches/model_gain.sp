@@ -42,6 +42,7 @@ cw_ednb ednb 0 3f
 .control
 set num_threads=1
 option method=trap
+option klu
 
 * 5 ps steps give the gain within 0.5% of 2 ps steps at tt and ss; the pump deck's 200 ps
 * steps read 6% more at ss

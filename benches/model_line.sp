@@ -82,6 +82,7 @@ cw_dummyn dummyn 0 4f
 .control
 set num_threads=1
 option method=trap
+option klu
 set wr_singlescale
 set wr_vecnames
 .endc

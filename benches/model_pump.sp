@@ -53,6 +53,7 @@ cw_filtered filtered 0 10f
 .control
 set num_threads=1
 option method=trap
+option klu
 let half = vdd_level/2
 
 tran 50p 270n 0 200p

@@ -11,6 +11,7 @@ pi: interpolator code sweep at the line's own 622 MHz point, real tap loads
 
 .param vdd=1.8
 .param period=1.6077n
+.csparam supply={vdd}
 
 * The lock passes run the line in one band with the bench's own loop on vctl,
 * from enable on. The sweep pass starts from the vctl found, keeps the loop
@@ -209,36 +210,60 @@ cw_pcn pcn 0 4f
 
 .control
 set num_threads=1
+
+* One reset comes first: with it the bench took 574 s of CPU at tt and held
+* 1.1 GB, without it 659 s and 1.7 GB, with the same figures (runs new-pi2-tt
+* and nr-pi2-tt, side by side); why was not split. It drops the options set
+* before it. Every later pass sets its sources with alter and keeps that
+* circuit, and each tran starts from its own operating point and .ic anyway.
+reset
 option method=trap
+option klu
 
 * lead, from the reference source's first edge to the drive's, in a short run
 * of band 0
-alterparam buffers = 0
-reset
 tran 20p 2n
 meas tran tdrive when v(drivep)=v(driven) cross=1 td=100p
 let lead_measured = tdrive - 20e-12
 set lead_used = "$&lead_measured"
-alterparam lead = $lead_used
 let lead_ps = 1e12*lead_measured
 echo "drive lead $&lead_ps ps"
 setplot const
 
+* reference with the measured lead, the netlist's vref with first moved
+* The repeat index stays on the point at first, which r names.
+let period = 1.6077e-09
+let first = $lead_used + period/4
+let wave = vector(14)
+let wave[0] = 0
+let wave[1] = 0
+let wave[2] = 40e-12
+let wave[3] = supply
+let wave[4] = first
+let wave[5] = supply
+let wave[6] = first + 40e-12
+let wave[7] = 0
+let wave[8] = first + period/2
+let wave[9] = 0
+let wave[10] = first + period/2 + 40e-12
+let wave[11] = supply
+let wave[12] = first + period
+let wave[13] = supply
+alter @vref[pwl] = wave
+alter @vref[r] = first
+
 * Lock passes: bands in order until the loop holds 804 ps inside the clamp, as
 * the band search takes the first band that reaches it. The loop runs from
 * period 4 to period 44, and the delay is read in period 41.
+alter @vstart[dc] = 0.855
 let found = -1
 let band = 0
 while band < 4
   if found < 0
     let bit1 = floor(band/2)
     let bit0 = band - 2*bit1
-    alterparam bset1 = $&bit1
-    alterparam bset0 = $&bit0
-    alterparam vstart = 0.855
-    alterparam start = 1
-    alterparam buffers = 0
-    reset
+    alter @vb1[dc] = bit1*supply
+    alter @vb0[dc] = bit0*supply
     tran 50p 70.91n
     let period = 1.6077e-09
     let target = period/2
@@ -287,12 +312,46 @@ set vctl_used = "$&vlock"
 * 22, by about 27 ps with high resistors and capacitors, which a held vctl
 * would leave in the sweep, and the codes load taps 2 and 3 alike, so the loop
 * does not see them.
-alterparam bset1 = $&bit1
-alterparam bset0 = $&bit0
-alterparam vstart = $vctl_used
-alterparam start = $&codestart
-alterparam buffers = 1
-reset
+alter @vb1[dc] = bit1*supply
+alter @vb0[dc] = bit0*supply
+alter @vstart[dc] = $vctl_used
+alter @vbuf[dc] = supply
+
+* code bit b toggles every 2^(b+1) periods from codestart on, as the
+* netlist's vc sources do from start
+let bit = 0
+while bit < 4
+  let every = 2^(bit + 1)
+  let toggles = 16/2^bit - 1
+  let code_wave = vector(2 + 4*toggles)
+  let code_wave[0] = 0
+  let code_wave[1] = 0
+  let level = 0
+  let j = 1
+  while j <= toggles
+    let at = codestart + (j*every)*period
+    let code_wave[4*j - 2] = at
+    let code_wave[4*j - 1] = level*supply
+    let level = 1 - level
+    let code_wave[4*j] = at + 50e-12
+    let code_wave[4*j + 1] = level*supply
+    let j = j + 1
+  end
+  if bit = 0
+    alter @vc0[pwl] = code_wave
+  end
+  if bit = 1
+    alter @vc1[pwl] = code_wave
+  end
+  if bit = 2
+    alter @vc2[pwl] = code_wave
+  end
+  if bit = 3
+    alter @vc3[pwl] = code_wave
+  end
+  let bit = bit + 1
+end
+
 * 10 ps steps: the code step is 12.6 ps and DNL needs sub-ps edge times. The
 * step control takes far shorter steps on the buffers' edges, and with 10 ps
 * the crossings carry no numerical wander into the coupling networks.

@@ -12,8 +12,6 @@ PFD and charge pump: null skew, pump currents, reset pulse, hold leakage, trips
 * null skew point, about the tt lock point at every corner
 .param vnull=0.82
 .param per=1.608n edge=40p
-* clocks run only in the first analysis
-.param nullon=1
 
 * converter output stage, wire and lock sampler inputs on each PFD input
 .subckt pfd_inputs ref_source fb_source ref_c fb_c vdd vss
@@ -33,8 +31,8 @@ xsf1p fb_early fb_c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 
 * PFD and pump as in the IP, vctl held by the bench
 .subckt null_case vdd vss pb hold pump1 pump0 pfd_en vctl skew=0
-vref ref_source vss pulse(0 {vdd*nullon} 2n {edge} {edge} {per/2-edge} {per})
-vfb fb_source vss pulse(0 {vdd*nullon} {2n-skew} {edge} {edge} {per/2-edge} {per})
+vref ref_source vss pulse(0 {vdd} 2n {edge} {edge} {per/2-edge} {per})
+vfb fb_source vss pulse(0 {vdd} {2n-skew} {edge} {edge} {per/2-edge} {per})
 xin ref_source fb_source ref_c fb_c vdd vss pfd_inputs
 xpfd vdd vss ref_c fb_c pfd_en up upb dn dnb pfd
 cw_up up vss 3f
@@ -85,7 +83,7 @@ xlf1 vdd 0 vctl1 preset loop_filter
 vctl1 vctl1 0 pwl(0 {vlo} 300n {vlo} 310n {vhi})
 
 * reset pulse: coincident edges through real clock drivers, first analysis
-vref refs 0 pulse(0 {vdd*nullon} 2n {edge} {edge} {per/2-edge} {per})
+vref refs 0 pulse(0 {vdd} 2n {edge} {edge} {per/2-edge} {per})
 xr refs ref_c vdd 0 bench_clock
 xf refs fb_c vdd 0 bench_clock
 xpfd vdd 0 ref_c fb_c pfd_en up upb dn dnb pfd
@@ -100,6 +98,12 @@ vctl3 vctl3 0 {vhi}
 .options method=trap
 .control
 set num_threads=1
+
+* One reset comes first: with it the bench held 0.80 GB at tt, without it
+* 1.1 GB, in the same CPU time and with the same figures (runs new-pump-tt and
+* nr-pump-tt).
+reset
+option klu
 
 * null skew, over cycles 7 and 8 after the pumps have settled
 tran 1p 16n 0 2p
@@ -157,13 +161,19 @@ let reset_ps = (min(tuf, tdf) - max(tur, tdr))*1e12
 print reset_ps
 
 * pump currents and hold leakage, clocks stopped
-* The stopped clock sources still set a breakpoint at every edge, and each one
-* cuts the step, so their period is stretched past the run. The states are
-* flat but for the settling after each switch-over, which the step control
-* follows on its own, so the step may grow to 200 ps.
-alterparam nullon=0
-alterparam per=10u
-reset
+* Each clock's pulse is altered to stay at 0, and the circuit is kept. The
+* stopped sources still set a breakpoint at every edge, and each one cuts the
+* step, so their period is stretched past the run. The states are flat but for
+* the settling after each switch-over, which the step control follows on its
+* own, so the step may grow to 200 ps.
+let stopped_period = 10e-6
+foreach source @vref[pulse] @v.xnull1.vref[pulse] @v.xnull2.vref[pulse] @v.xnull3.vref[pulse] @v.xnull1.vfb[pulse] @v.xnull2.vfb[pulse] @v.xnull3.vfb[pulse]
+  let pulse = $source
+  let pulse[1] = 0
+  let pulse[5] = stopped_period/2 - pulse[3]
+  let pulse[6] = stopped_period
+  alter $source = pulse
+end
 tran 20p 560n 0 200p
 
 meas tran iup_lo avg i(vctl1) from=160n to=200n

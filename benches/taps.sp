@@ -122,6 +122,7 @@ cw_dummyn dummyn 0 4f
 .control
 set num_threads=1
 option method=trap
+option klu
 
 * Steps of at most 20 ps keep numerical noise out of the crossings, which the
 * coupling networks would integrate into a duty wander. Samples 1 to 4 read

@@ -293,6 +293,8 @@ xloadharmonic harmonic load_harmonic vddb 0 bench_inv
 .control
 set num_threads=1
 option method=trap
+* Sparse, not KLU: with KLU this deck ran past 17 CPU minutes unfinished
+* (failure note standby-klu-stall).
 tran $&loop_tstep $&loop_tstop 0 $&loop_max_step
 let idd = -i(vsupply)
 let clk_div = v(clk_div)

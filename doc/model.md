@@ -110,7 +110,7 @@ Three changes cut the cycles. The slow-side levels serve only the loop bench's c
 | ss, 105 C, run cpu1-model-ss (both of its runs) | 89 (130 before) | 214 and 221 (182 and 188) |
 | loop bench's fit at ss, run cpu1-loop-ss | 129.5 (130 before) | 295 |
 
-Every printed figure at ss came out the same as before except line_tau_ns (6.68 against 7.23 ns), which is now the median of the pair's steps only, and the figures that count the levels. At tt the pair's upper level, now read after 6 cycles, moved k_dl_ns_per_v from -0.988 to -0.982 ns/V and bandwidth_mhz from 5.11 to 5.05 MHz (4.95 to 4.90 MHz at 105 C). In the loop bench at ss the first slow-side level read 868.84 ps against the 868.86 ps needed, so a second one was still read. The closed run there locked with a static phase error of 10.62 ps, started 62.7 ps slow, and model_error_pct read 7.30% (6.64% in the CI run of commit ce2ef31). The ff corner was not run in this form. The CPU seconds of these runs vary by about 20% with the machine's load, which other runs shared, so the cycles are the steadier measure. A coarser step does not pay. With the line run's step at 40 ps in place of 20 ps (run cpu-e1step40-tt) the delay wandered by up to 10 ps from cycle to cycle, levels failed to settle, and the run took 130 cycles at 1.45 s a cycle, against 101 at 1.50 s. Saving only the six vectors that the bench reads gave the same figures to every printed digit and about 270 MB less memory (run cpu-e2save-tt), and the bench now does so. KLU in place of Sparse also gave the same figures to every printed digit and 122 s of line CPU against 152 to 183 s for the same 101 cycles (run cpu-e3klu-tt), but it was run once only at tt and is not adopted yet.
+Every printed figure at ss came out the same as before except line_tau_ns (6.68 against 7.23 ns), which is now the median of the pair's steps only, and the figures that count the levels. At tt the pair's upper level, now read after 6 cycles, moved k_dl_ns_per_v from -0.988 to -0.982 ns/V and bandwidth_mhz from 5.11 to 5.05 MHz (4.95 to 4.90 MHz at 105 C). In the loop bench at ss the first slow-side level read 868.84 ps against the 868.86 ps needed, so a second one was still read. The closed run there locked with a static phase error of 10.62 ps, started 62.7 ps slow, and model_error_pct read 7.30% (6.64% in the CI run of commit ce2ef31). The ff corner was not run in this form. The CPU seconds of these runs vary by about 20% with the machine's load, which other runs shared, so the cycles are the steadier measure. A coarser step does not pay. With the line run's step at 40 ps in place of 20 ps (run cpu-e1step40-tt) the delay wandered by up to 10 ps from cycle to cycle, levels failed to settle, and the run took 130 cycles at 1.45 s a cycle, against 101 at 1.50 s. Saving only the six vectors that the bench reads gave the same figures to every printed digit and about 270 MB less memory (run cpu-e2save-tt), and the bench now does so. KLU in place of Sparse also gave the same figures to every printed digit and 122 s of line CPU against 152 to 183 s for the same 101 cycles (run cpu-e3klu-tt), and the line, pump and gain decks of the bench now use it. Through the whole bench at ff, and ff at 105 C, with KLU (run klu-model-ff), bandwidth_mhz read 6.4637 MHz and relock 152.73 ns, and the two took 500 s of CPU together against 708 and 325 s in the CI run of commit f300cda under CI's heavier load.
 
 ## Relock
 

@@ -132,8 +132,8 @@ vbuffertrim buffer_trim 0 {vdd/2}
 .control
 set num_threads=1
 
-* One reset comes first: with it the bench held 0.54 GB at tt, without it
-* 0.95 GB, with the same figures (runs new-dcc-tt and nr-dcc-tt). Each duty is
+* One reset comes first: with it the bench held 0.55 GB at tt, without it
+* 0.98 GB, with the same figures (runs new-dcc-tt and nr-dcc-tt). Each duty is
 * then set on vref with alter and that circuit is kept, and each tran starts
 * from its own operating point anyway, with hold low.
 reset

@@ -123,7 +123,7 @@ option klu
 * Every run below changes only source values, set with alter, and keeps the
 * circuit built at load, since a reset would expand the kit's subcircuits again
 * for each of the bench's twenty-odd runs. Each transient starts from its own
-* operating point anyway. With KLU this form took 1079 s of CPU at tt against
+* operating point anyway. With KLU this form took 1080 s of CPU at tt against
 * 1254 s with alterparam, reset and Sparse (runs new-line-tt, base-line-tt),
 * and the rows moved by 1.3 fs of stage delay and 0.01 % of band overlap.
 let vsup = @vdd[dc]

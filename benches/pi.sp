@@ -211,8 +211,8 @@ cw_pcn pcn 0 4f
 .control
 set num_threads=1
 
-* One reset comes first: with it the bench took 574 s of CPU at tt and held
-* 1.1 GB, without it 659 s and 1.7 GB, with the same figures (runs new-pi2-tt
+* One reset comes first: with it the bench took 575 s of CPU at tt and held
+* 1.1 GB, without it 661 s and 1.7 GB, with the same figures (runs new-pi2-tt
 * and nr-pi2-tt, side by side); why was not split. It drops the options set
 * before it. Every later pass sets its sources with alter and keeps that
 * circuit, and each tran starts from its own operating point and .ic anyway.

@@ -99,7 +99,7 @@ vctl3 vctl3 0 {vhi}
 .control
 set num_threads=1
 
-* One reset comes first: with it the bench held 0.80 GB at tt, without it
+* One reset comes first: with it the bench held 0.82 GB at tt, without it
 * 1.1 GB, in the same CPU time and with the same figures (runs new-pump-tt and
 * nr-pump-tt).
 reset

@@ -76,6 +76,8 @@ The kick-free start and the running loop changed what the sweep reads at its fir
 
 The CI runs before this change gave 0.19, 0.43 and 0.39 LSB at tt, ss and ff. In the Results below the ss figure was set by the step from code 0 to 1 (1.44 LSB), the first code read, and the largest step at ss is now the wrap step. The ss and ff runs before this change were not repeated on this machine. The sweep pass steps at most 10 ps instead of 5 ps and takes 10423 steps at tt against 20146, but the lock passes kept their 44 periods (48 before), because 36 periods with a late first drive edge left band 0 at ss 16 ps from 804 ps and no band was taken (run cpu-pi-new-ss). The bench therefore takes about 83% of its former CPU at tt, not half.
 
+The passes now set the band, vstart, the buffers' park, the reference's measured lead and the code sources with alter on the circuit that one reset at the start builds, and the solver is KLU. Measured as the whole `signoff sim` command's user and system time from /usr/bin/time, one thread beside up to seven other runs, the bench took 575 s at tt (run new-pi2-tt) against 985 s for the form with a reset before each pass and Sparse (run base-pi-tt, commit c2c2600); these whole-command figures include each circuit build and are not comparable with the CPU row of the table. Without the first reset it took 661 s and held 1.7 GB against 1.1 GB (run nr-pi2-tt, beside run new-pi2-tt); why was not split. The band 1 lock pass ended at vint 0.8413 V and 805.0 ps against 0.8458 V and 801.4 ps in the former form, since the bench's loop is still moving at period 41 and the solver's rounding moves where it stands, and the sweep read dnl_lsb 0.1190 against 0.1164 and a line delay of 803.63 against 803.62 ps. ss and ff were run in this form only in CI.
+
 ## DNL split on the present line
 
 The first valid run of the earlier bench on the present line read 2.68 LSB at tt (`signoff sim signoff/kaytap.toml pi --corner tt -j 1`, 205 s of CPU, schematic). We reran the same deck with the waveforms written out and read every period of each pass. Almost all of the figure is the bench, which read a line that had not settled.

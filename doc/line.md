@@ -133,6 +133,8 @@ The closed loop with the trim held at 0.9 V, run from the loop testbench's deck 
 
 The taps testbench (benches/taps.sp, configuration signoff/line.toml) runs the path that sets the phases on the extracted line at tt, near that line's 622 MHz point in band 0 at vctl 0.870 V (The extracted line): the reference through 50 ohm into the reference buffer, the three dummy stages with the dcc closed around tap 0, the four stages and the end stage, the replica bias, and every tap's real loads (its converter, two interpolator pairs at code 8 or the dummy interpolator, the dcc input and the wire), with the four output buffers into sampling switches. Each of the 30 fixed-seed samples runs once for 64 periods and steps at most 20 ps, and kaytap.taps reads the last three periods. The period count and the step were chosen on the schematic line, when the testbench ran at its 622 MHz point in band 1 at vctl 0.864 V, and neither choice has been checked again on the extraction. On the schematic 64 periods were long enough for the dcc to bring tap 0 within about 0.5 ps of its settled duty, and samples 1 to 4 read the same at 20 ps as at 10 ps within 0.07 ps of spacing error, 0.15 ps of tap 0's duty error and 0.4 ps of sampling clock spacing, in about 60% of the wall time of one-thread runs four side by side (about 185 s against 300 s a sample), while the default step of T/50 (32 ps) moved tap 0's duty error by up to 6 ps and the spacing error by up to 4 ps (runs taps-step10-tt, taps-step20-tt and taps-step32-tt, four samples side by side, schematic). Read as if they had stopped earlier, the four 64-period samples of those runs give the spacing error within 0.6 ps from period 48 on, but tap 0's duty error still moves by up to 3.4 ps after period 48, so the run keeps its 64 periods.
 
+The taps testbench now runs on KLU in place of Sparse. Two fixed-seed samples (`signoff sim signoff/line.toml taps --corner tt --samples 2 --seed 1 -j 2`, extracted line) printed the same figures to every digit with both solvers and took 764 s of CPU against 1038 s, user and system time of the whole command from /usr/bin/time, the two commands side by side (runs new-taps2 and base-taps2, commit 56bc1f2 against c2c2600); each sample held about 1.3 GB with either solver.
+
 The spacings are reckoned in the loop's frame. The loop puts tap 4's fall one period after tap 0's rise, so every stage delay of the sample is scaled by T less tap 0's high time, over the sample's falling line delay. The eight phases are then the rising edges of taps 0 to 3 and their falling edges, and the figure spacing_error_ps is the largest of the eight spacings' differences from T/8. A duty error that every tap carries counts 1.75 times in the 135 to 180 degree spacing, and a few percent of delay error from the sample's own mismatch drops out, so no sample needs a search. The testbench also prints each tap's crossing shift (half its high time less T/2), tap 0's duty error, the taps' slopes at their crossings and the sampling clocks' worst spacing against T/4 at code 8, which is read without scaling and is for the record only.
 
 Six samples of the schematic line before its re-size for band 0's top (Bias) (run taps-base-tt, about 3 CPU minutes each at 50 periods) give spacing errors of 21.7, 23.8, 37.0, 53.8, 56.2 and 98.1 ps against the 10 ps of the specification, tap crossing shifts of 20.7 ps rms over the 24 taps, and tap 0 duty errors of -14.9 to +24.3 ps.
@@ -183,6 +185,8 @@ The clock starts from mid-supply with a quarter-period first phase. The operatin
 Each band is run at both window edges. Every point runs twice, the second time at twice the delay found by the first, so each delay is read at a period of twice its own value. Those runs are ten periods long, and they read the mean of the rising and falling line delays, which cancels the duty error that is still settling. A first run of five periods moved the second run's delay by up to 12 ps at the slow ends (1116 against 1104 ps in band 1 at tt, run cpu-line-new-tt, stopped after the band ends), so both stay at ten periods. The 622 MHz point (vctl_622) is then found in the first band that reaches 804 ps by regula falsi at the 1.608 ns period itself, run until a ten-period run lands within 3 ps of 804 ps. A search that has not landed there after six runs, or a line that no band brings to 804 ps, ends the testbench with a non-zero exit code, so the run gives no figure. vctl_622 is the secant step through the last two runs, and K_DL is their slope. At tt the two runs after the one within 3 ps moved the delay by less than 0.02 ps, and the two runs that gave K_DL 10 mV either side of vctl_622 are left out. Every run at the 1.608 ns period steps at most 10 ps, because at the default maximum step (T/50, 32 ps) the crossings carry a few ps of numerical noise, which the coupling networks integrate into a wander of the duty (Duty at the lock point). The swings, stage delays, common mode and currents are read from a 40-period run at vctl_622, in its last periods. In a 50-period design run at tt (the line testbench's netlist, plain ngspice, run cpu-e2-tt) the stage delay spread read in each period came within 0.01 ps, and the tap swing spread within 0.02%, of their values in periods 47 to 50 from period 31 on.
 
 The bench takes 341 s of CPU at tt against 429 s before the search and the final run were shortened (runs cpu-line-new2-tt and cpu-line-old-tt on this machine), and 304 s at ss and 677 s at ff (runs cpu-line-new-ss and cpu-line-new-ff). Most of it is now the sixteen band-end runs (about 11 s each at tt, with an operating point found by gmin stepping before each). At tt every band-end figure and band_overlap_pct are unchanged, vctl_622 moved by 0.01 mV, k_dl_ns_per_v from -0.934 to -0.931, tap_swing_spread_pct from 1.978 to 1.981 and stage_delay_spread_ps from 0.991 to 0.994.
+
+The runs now set the band, vctl and the clocks' points with alter on the circuit built at load, with no reset between them, and the solver is KLU. Measured as the whole `signoff sim` command's user and system time from /usr/bin/time, one thread beside up to seven other runs, the bench took 1080 s at tt against 1254 s for the form with alterparam, a reset before each run and Sparse (runs new-line-tt and base-line-tt on this machine, commit 56bc1f2 against c2c2600). These whole-command figures include each circuit build and are not comparable with the figures of the paragraph above. The rows moved by numerical amounts only: ref_min 228.685 against 228.708 MHz, band_overlap 29.468 against 29.458 %, tap_swing 1.94392 against 1.94396 % and stage_delay 0.77625 against 0.775 ps. line_temp, which only moved to KLU, took 309 s against 359 s with equal figures (runs new-line_temp-tt and base-line_temp-tt). ss and ff were run in this form only in CI.
 
 | figure | meaning |
 |---|---|

@@ -165,6 +165,8 @@ Every part of the bench prints its own CPU time: model_cpu_s for the model's blo
 
 At tt and ss the closed run cannot be much shorter. pfd_en rises at cycle 44, vctl comes to rest about 70 cycles later at tt and about 90 at ss, and the lock flag reads the last 20 cycles after that, so the 170 cycles leave about ten to spare at ss. ff settles sooner. Cut short at fewer cycles, run B (10 ps) reads locked from 105 cycles on and run A (20 ps) from 115 (at 110 cycles the mean of the last 10 errors still lies 2.06 ps below that of the 10 before, against 2 ps). At 130 cycles the lock window starts at cycle 110, past the error's approach to within 2 ps of its rest at cycle 109. The model comparison needs the decay until the model falls below 5%, about 60 cycles at a = 0.06, which the same run covers, and run B's model_error_pct reads 8.5% at 170 cycles and 7.0% at 130, since the shorter run takes its final mean a little earlier on the slow approach. The runs of 168 cycles at tt and ss and 128 at ff on the present line (runs tt-loop-fix, ss-loop-fix2 and ff-loop-fix), read the same way, lock from 110, 135 and 105 cycles on, so the bench now runs 130 cycles at tt and ff and 150 at ss, 20 to 25 past the first lock. Run at 150 cycles (run loop150-ss, schematic, beside one other run), ss reads locked 1, 10.66 ps of static phase error against 11.15 ps at 168 cycles, 5.45 ps of output spacing, 10.61 mW and a model_error_pct of 6.73% against 6.58%, with 911 s of CPU in the closed run and 1219 s for the bench. tt at 130 cycles was not run outside CI.
 
+The closed run's deck now runs on KLU in place of Sparse and keeps only the vectors that the bench writes (a .save of taps 0 and 4, vctl, the supply's current and voltage and the four sampling clocks), which leaves out about 400 MB of each run. Through the whole bench at tt (run klu-loop-tt, beside a few other runs) it read locked, 1.1102 ps of static phase error, 0.8333 ps of output spacing, 12.023 mW and a model_error_pct of 4.1389 % (4.02 % in the CI run of commit f300cda), in 245 s of CPU for the fit and 693 s for the closed run, with a memory peak of 1.47 GB (the former deck held 2.24 GB in an earlier test of the same length, and the .save alone brought it to 1.84 GB with identical figures); at ss (run klu-loop-ss) it read 9.9164 ps of static error, 5.4588 ps of spacing and 7.1397 % in 992 s for the bench. The folders of these two runs were lost when the machine restarted, so the figures are the ones read off them at the time, and ff was run in this form only in CI. In that earlier test KLU took 13 % less CPU than Sparse.
+
 ## Comparison with the model
 
 A 50 ps reference phase step alone hardly shows the loop gain: the PFD sees the step for one cycle, and afterwards only the pump's correction of a times 50 ps (2.5 ps at a = 0.05) remains, so a model with zero or reversed gain would still agree within 20%. The comparison is therefore made on the decay of a sustained error, the line-delay offset with which every run starts, normalised to that offset, and the run takes no phase step.

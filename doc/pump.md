@@ -145,6 +145,8 @@ The reserve at the top is 38.7 mV at tt, 36.8 mV at ss and 40.7 mV at ff, since 
 
 Every figure here is from the schematic. The pump bench (bench `pump`) takes pb from the real bias core and drives every logic input through two bench inverters. Its first analysis (16 ns, clocks running) gives the null skew and its split (see above) and the reset pulse, measured on a fourth PFD and pump with ref_c and fb_c from one pulse source through 50 ohm and two inverters each, between 0.9 V crossings. Its second analysis (560 ns, clocks stopped, steps of up to 200 ps) holds vctl with a source at V_LO = 0.37 vdd and V_HI = 0.58 vdd, drives the pump's inputs through bench inverters, and averages the current over the last 40 ns of each 100 ns state. The step control takes far shorter steps after each switch-over by itself, and the states are otherwise flat. The stopped clock sources of the first analysis get a 10 us period here, because each of their edges is still a breakpoint that cuts the step. With a 20 ps limit and those breakpoints this analysis took 47354 steps and about three quarters of the bench's CPU at tt, with the idle pumps of the null cases solved along with the measured one, and now it takes 2951. The bench then takes 116 s of CPU at tt against 294 s (runs cpu-pump-new3-tt and cpu-pump-old-tt on this machine), and its figures are unchanged but for pump_mismatch_pct (0.2449 against 0.2466%) and the hold leakage, which lies below 1 pA at both step limits (0.23 against 0.59 pA). The hold leakage is measured on a further pump in hold with the PFD outputs at rest, together with a loop filter, at vhi and the corner's own temperature. Every figure comes from
 
+The clocks of the second analysis are now stopped by altering their pulse sources, on the circuit that one reset at the start builds, and the solver is KLU. Measured as the whole `signoff sim` command's user and system time from /usr/bin/time, one thread beside up to seven other runs, the bench took 265 s at tt against 387 s for the form with a second reset and Sparse (runs new-pump-tt and base-pump-tt, commit c2c2600 for the latter); these figures include each circuit build and are not comparable with the 116 s above. Every row read the same, and of the printed figures only the off-state current and the hold leakage moved, in their fourth digit (hold_leak_na 2.2569e-4 against 2.2585e-4). Without the first reset it took 272 s and held 1.1 GB against 0.82 GB (run nr-pump-tt). ss and ff were run in this form only in CI.
+
     signoff sim signoff/kaytap.toml pump --corner tt -j 1 --out pump4-pump-tt   (also ss, ff)
     signoff sim signoff/kaytap.toml pump --corner ss --at temp=-40 -j 1 --out pump4-pump-ss-40
 

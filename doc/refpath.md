@@ -109,6 +109,8 @@ The integrator floats while hold is high. With hold low for the operating point,
 
 Eight fixed-seed mismatch samples at tt, 50/50 reference, on a modified copy of the dcc testbench that prints, over the same last 20 cycles as the testbench, the crossing duty of tap 0 and of the outputs of each limiter stage (o1, o2, o3), the means of o3p minus o3n and of fp minus fn, and the swing of o3p minus o3n (run dcc-split2-tt, schematic, about 41 s of CPU a sample, with the lvt followers). The loop settles where the OTA's input balances, so tap 0's error is the sum of the parts below. A stage's part is minus the shift of crossing duty from its input to its output. The mean part is the o3 mean (read at 0.61 mV per ps, the measured swing over a period) against o3's crossing duty, and it holds the third stage's load mismatch and the shape of its waveform. The filter part is fp minus fn against the o3 mean, and the OTA part is the fp minus fn at which the OTA's output balances, so its offset together with that of its mirrors.
 
+The dcc testbench now sets each reference duty on vref's pulse with alter, on the circuit that one reset at the start builds, and the solver is KLU. Measured as the whole `signoff sim` command's user and system time from /usr/bin/time, one thread beside up to seven other runs, it took 498 s at tt against 571 s for the form with a reset before each duty and Sparse (runs new-dcc-tt and base-dcc-tt, commit c2c2600 for the latter), with every printed figure the same. Without the first reset it held 0.98 GB against 0.55 GB (run nr-dcc-tt, which ran under a lighter load, so its 435 s is not compared). ss and ff were run in this form only in CI.
+
 | Sample | tap 0 | stage 1 | stage 2 | stage 3 | mean | filter | OTA | integ minus center (mV) |
 |---|---|---|---|---|---|---|---|---|
 | 1 | -35.1 | -21.6 | -11.6 | -13.2 | -6.8 | -0.1 | +18.3 | +8.8 |

@@ -24,13 +24,13 @@ The PFD compares tap 0 with the inverted tap 4 through identical converters, so 
 
 ## Results
 
-The rows of signoff/kaytap.toml come from the schematic: transistors with junction areas and estimated wire loads, the delay line included. The line is drawn (layout/delay_line.py), and the figures of the drawn line at the end of the table come from its capacitance extraction, but the models configuration does not simulate that extraction yet, because on it the line misses the fastest reference at ss (below). The rows come from `.ci/run` on a clean clone of commit f300cda (`signoff run signoff/kaytap.toml`, every bench at tt, ss and ff, the model at 105 C for relock), run on the design machine with 8 cores, with standby gated and the divider's clock stopped in standby. The block notes in `doc/` name the single-bench runs behind each design step.
+The rows of signoff/kaytap.toml come from the schematic: transistors with junction areas and estimated wire loads, the delay line included. The line is drawn (layout/delay_line.py), and the figures of the drawn line at the end of the table come from its capacitance extraction, but the models configuration does not simulate that extraction yet, because on it the line misses the fastest reference at ss (below). The rows come from `.ci/run` on a clean clone of commit 56bc1f2 (`signoff run signoff/kaytap.toml`, every bench at tt, ss and ff, the model at 105 C for relock), run on the design machine with 8 cores, with standby gated and the divider's clock stopped in standby. The block notes in `doc/` name the single-bench runs behind each design step.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Lowest reference (MHz) | 228.7 | 196.1 | 273.4 | 450 or less | line bench |
+| Lowest reference (MHz) | 228.7 | 196.1 | 273.5 | 450 or less | line bench |
 | Highest reference (MHz) | 1103.4 | 884.6 | 1307.3 | 800 or more | line bench |
-| Least band overlap (%) | 29.5 | 20.0 | 41.3 | 10 or more | line bench |
+| Least band overlap (%) | 29.5 | 20.0 | 41.1 | 10 or more | line bench |
 | Tap swing spread at 622 MHz (%) | 1.94 | 3.34 | 1.72 | 5 (own row) | line bench |
 | Stage delay spread at 622 MHz (ps) | 0.78 | 1.39 | 1.90 | 3 (own row) | line bench |
 | PFD reset pulse (ps) | 119.6 | 145.3 | 95.6 | 250 (own row) | pump bench |
@@ -39,16 +39,16 @@ The rows of signoff/kaytap.toml come from the schematic: transistors with juncti
 | Held filter droop over 1 ms at 105 C (mV) | 3.25 | 2.95 | 3.59 | 125 (own row) | hold bench |
 | Lock window half-width t_w (ps) | 84 | 112 | 65.6 | 25 or more (own row) | sampler bench |
 | Tap 0 duty error, worst of 48/52, 50/50, 52/48 (ps) | 0.60 | 0.74 | 1.93 | 3 (own row) | dcc bench |
-| Loop bandwidth at 622 MHz (MHz) | 5.12 | 3.93 | 6.46 | 2 to 15 | model bench |
+| Loop bandwidth at 622 MHz (MHz) | 5.15 | 3.93 | 6.46 | 2 to 15 | model bench |
 | Relock after 1 ms of standby at 105 C (ns) | 152.7 | 152.7 | 152.7 | 1000 | model bench (the exit waits, the divider's restart and the pin's synchroniser) |
 | Relock on transistors at 105 C, worst of pfd_en at 0.10, 0.45, 0.80 T (ns) | 172.6 | 180.8 | 172.6 | 1000 | loop_standby deck outside CI, runs relock-C-P (Closed loop, Standby exit) |
 | Closed loop locked | 1 | 1 | 1 | 1 | loop bench |
 | Static phase error (ps) | 1.11 | 9.92 | 0.05 | 25 | loop bench |
-| Model against transistor loop, decay from the start (%) | 4.02 | 7.14 | 6.36 | 20 | loop bench |
+| Model against transistor loop, decay from the start (%) | 4.14 | 7.14 | 6.37 | 20 | loop bench |
 | Sampling clock spacing off T/4 at code 8 (ps) | 0.83 | 5.46 | 1.23 | 12.6 (own row) | loop bench |
 | Active power, four outputs loaded (mW) | 12.02 | | | 14 at tt | loop bench |
 | Standby power with the reference running (uW) | 68.32 (IP 68.32, logic 0.0022) | | | 150 at tt | standby bench; the logic's share from the flow's power report at tt, clock stopped (run flow-make2) |
-| Interpolator DNL (LSB) | 0.12 | 0.21 | 0.10 | 0.5 | pi bench |
+| Interpolator DNL (LSB) | 0.12 | 0.21 | 0.11 | 0.5 | pi bench |
 | Logic cases, failures (listed misses) | 24, 0 (0) | 24, 0 (0) | 24, 0 (0) | 6 or more, 0 | logic bench on the three parameter sets (no corner) |
 | Unknown output bits after reset | 0 | | | 0 | reset bench (no corner) |
 | Logic flow: violations, worst setup and hold slack over slow and fast (ns) | 0, 1.376, 0.184 | | | 0, 0 or more, 0 or more | flow bench (no corner), routed layout of the stock flow at 8 ns |
@@ -61,28 +61,31 @@ The rows of signoff/kaytap.toml come from the schematic: transistors with juncti
 | Extracted line: lowest reference (MHz), least band overlap (%) | 190.0, 39.3 | 164.1, 25.3 | 231.6, 43.5 | 450 or less, 10 or more | same runs |
 | Extracted line: tap swing (%), stage delay (ps) spreads | 2.09, 1.25 | 1.44, 1.41 | 1.36, 1.55 | 5, 3 | same runs |
 
-Tap spacing under mismatch was unmet on the schematic (the 30 fixed-seed samples read 5.78 to 90.4 ps against 10 ps, 29 of them outside, in the clean-clone run of commit aeec0fc), and it now runs on the extracted line, where its 30 samples read 11.3 to 48.4 ps, all outside, in the run of commit ce2ef31 and 7.1 to 59.1 ps, 27 outside, in that of commit f300cda, whose line has two more devices (the foot switches under the replica's dividers); what moved the samples between the two runs was not split, and the cause of the misses is the same, the taps' DC offset; signoff/pending keeps the figure, the split and the three attempts (Delay line, Mismatch). On its extraction the line is 25 to 35% slower at the top of band 0 and reaches only 660.7 MHz at ss. The 192 ps lost there split into 110 ps on the stage outputs, 64 ps on the gate nodes and 11 ps on the tails, and neither the redrawn tap wiring nor more current nor a sharper steering pair won it back (failure note delay_line-drawn-band0-top-ss). The loop bench was run once at each corner on the extracted line, with the other blocks on their schematics, outside CI (runs xloop-tt, xloop-ss and xloop-ff). It locked at tt and ff, with 2.26 ps of static phase error at both and 0.91 and 1.88 ps of sampling clock spacing error, but at ss the model's fit gave no start, and from the bench's own start 139.7 ps from lock the loop had not locked after 147 cycles (failure note loop-drawn-line-ss-no-lock). The ss and ff benches took 2036 and 2030 s of CPU, past 30 minutes, so they need the two-run form before the extracted line goes into CI (signoff/pending, layout_delay_line). Taking vbn's 30 fF wire estimate out of the schematic (vbn is now inside the drawn cell) moved the stage delay spread from 1.04, 1.69 and 2.35 ps to 0.77, 1.36 and 1.91 ps and the other rows by little. The static phase error at ss read 4.82 ps in the clean-clone run of commit 28c74a5, 11.15 ps in that of commit cae1faa (168 cycles) and 10.65 ps here (150 cycles), with the loop at rest in band 0 each time; the cause of the difference between the first two was not split. The closed run is now 130 cycles at tt and ff and 150 at ss (Loop, CPU time), so tt's static phase error is read a little earlier on its slow approach (0.89 ps against 0.30 ps at 168 cycles).
+Tap spacing under mismatch was unmet on the schematic (the 30 fixed-seed samples read 5.78 to 90.4 ps against 10 ps, 29 of them outside, in the clean-clone run of commit aeec0fc), and it now runs on the extracted line, where its 30 samples read 11.3 to 48.4 ps, all outside, in the run of commit ce2ef31 and 7.1 to 59.1 ps, 27 outside, in that of commit f300cda (and the same in that of commit 56bc1f2), whose line has two more devices (the foot switches under the replica's dividers); what moved the samples between the two runs was not split, and the cause of the misses is the same, the taps' DC offset; signoff/pending keeps the figure, the split and the three attempts (Delay line, Mismatch). On its extraction the line is 25 to 35% slower at the top of band 0 and reaches only 660.7 MHz at ss. The 192 ps lost there split into 110 ps on the stage outputs, 64 ps on the gate nodes and 11 ps on the tails, and neither the redrawn tap wiring nor more current nor a sharper steering pair won it back (failure note delay_line-drawn-band0-top-ss). The loop bench was run once at each corner on the extracted line, with the other blocks on their schematics, outside CI (runs xloop-tt, xloop-ss and xloop-ff). It locked at tt and ff, with 2.26 ps of static phase error at both and 0.91 and 1.88 ps of sampling clock spacing error, but at ss the model's fit gave no start, and from the bench's own start 139.7 ps from lock the loop had not locked after 147 cycles (failure note loop-drawn-line-ss-no-lock). The ss and ff benches took 2036 and 2030 s of CPU, past 30 minutes, so they need the two-run form before the extracted line goes into CI (signoff/pending, layout_delay_line). Taking vbn's 30 fF wire estimate out of the schematic (vbn is now inside the drawn cell) moved the stage delay spread from 1.04, 1.69 and 2.35 ps to 0.77, 1.36 and 1.91 ps and the other rows by little. The static phase error at ss read 4.82 ps in the clean-clone run of commit 28c74a5, 11.15 ps in that of commit cae1faa (168 cycles) and 10.65 ps here (150 cycles), with the loop at rest in band 0 each time; the cause of the difference between the first two was not split. The closed run is now 130 cycles at tt and ff and 150 at ss (Loop, CPU time), so tt's static phase error is read a little earlier on its slow approach (0.89 ps against 0.30 ps at 168 cycles).
 
 ## Time
 
 | Item | Figure |
 |---|---|
-| CI on 8 cores, clean clone of commit f300cda, empty HOME | 66 min 22 s of wall time and 28872 s of CPU (8.02 CPU-hours, user plus system from `/usr/bin/time`), against 60 minutes allowed, so both miss (pending ci_time); memory peak 20.6 of 23.5 GB (read every 30 s). pytest 469 tests in 16 s; signoff/kaytap.toml spec 2332 s and faults 582 s, ended at 48 min 34 s; signoff/line.toml (nice 10, six samples at a time) drc 149 s, lvs 56 s, pex 46 s, spec 3948 s and faults 9 s, ended at 65 min 57 s, the last 17 minutes with two cores idle |
+| CI on 8 cores, clean clone of commit 56bc1f2, empty HOME | 74 min 55 s of wall time and 33453 s of CPU (9.29 CPU-hours, user plus system from `/usr/bin/time`), against 60 minutes allowed, so both miss (pending ci_time); memory peak 17.6 of 23.5 GB (read every 30 s). pytest 469 tests in 22 s; signoff/kaytap.toml spec 3060 s and faults 700 s, ended at 63 min 14 s; signoff/line.toml (nice 10, six samples at a time) drc 231 s, lvs 74 s, pex 63 s, spec 4447 s and faults 14 s, ended at 74 min 55 s. This machine runs the same decks more slowly than the one that ran commit f300cda, so the two totals do not compare directly (below) |
+| CI on 8 cores, clean clone of commit f300cda, empty HOME (earlier run, another machine) | 66 min 22 s of wall time and 28872 s of CPU (8.02 CPU-hours, user plus system from `/usr/bin/time`), against 60 minutes allowed, so both miss (pending ci_time); memory peak 20.6 of 23.5 GB (read every 30 s). pytest 469 tests in 16 s; signoff/kaytap.toml spec 2332 s and faults 582 s, ended at 48 min 34 s; signoff/line.toml (nice 10, six samples at a time) drc 149 s, lvs 56 s, pex 46 s, spec 3948 s and faults 9 s, ended at 65 min 57 s, the last 17 minutes with two cores idle |
 | CI on 8 cores, clean clone of commit ce2ef31, empty HOME (earlier run) | 49 min 6 s of wall time and 21635 s of CPU (6.01 CPU-hours, user plus system from `/usr/bin/time`), against 60 minutes allowed. pytest 322 tests in 16 s; `make layout` a few seconds; signoff/kaytap.toml spec 1755 s and faults 610 s, ended at about 40 min; signoff/line.toml (side by side, nice 10, at most six runs at a time) drc 160 s, lvs 56 s, pex 47 s, spec 2914 s and faults 7 s, ended at about 49 min |
-| Loop bench, tt, ss, ff | 1808, 2019 and 2184 s of CPU in the CI run of commit f300cda (model fit 397, 507 and 859 s, closed run 1412, 1512 and 1325 s for 128, 148 and 128 cycles), past 30 CPU minutes at every corner under CI's load; alone beside a few runs, 1386 s at tt (run main-loop-tt). In the CI run of commit ce2ef31: 1276, 1397 and 1642 s |
-| Model bench, tt, ss, ff at 27 C; at 105 C | 370, 423 and 708 s of CPU; 370, 397 and 325 s in the CI run of commit f300cda, without the slow-side levels (77, 79 and 89 line cycles at tt, tt at 105 C and ss against 101, 105 and 130, runs cpu1-model-tt and cpu1-model-ss), which CI's heavier load more than took back; 279, 334 and 595 s and 289, 304 and 356 s in the CI run of commit ce2ef31. Alone at ff: 725 s (run main-model-ff) |
-| Line bench, tt, ss, ff | about 638, 610 and 1050 s |
-| Pi bench, tt, ss, ff | about 478, 368 and 625 s |
-| Pump bench, tt, ss, ff | about 139, 140 and 144 s |
-| dcc bench, tt, ss, ff | about 136, 131 and 192 s |
-| Sampler bench, tt, ss, ff | about 159, 156 and 154 s |
-| Hold bench, logic bench, reset bench | about 6 s a corner; 83 s of CPU for the three parameter sets; under 1 s |
-| Standby bench, tt | 270 s of CPU in CI (it runs at tt only, where its row is judged); 219 s alone (run main-standby-tt) |
-| Flow bench | 200 s of CPU and 227 s of wall time in CI, about 600 MB; 175 s in run flow-make2 |
+| Loop bench, tt, ss, ff | 1823, 2059 and 2442 s of CPU in the CI run of commit 56bc1f2 (model fit 456, 539 and 1008 s, closed run 1367, 1520 and 1435 s for 128, 148 and 128 cycles), past 30 CPU minutes at every corner; 938 s at tt beside a few runs (run klu-loop-tt). In the CI run of commit f300cda: 1808, 2019 and 2184 s |
+| Model bench, tt, ss, ff at 27 C; at 105 C | 391, 432 and 787 s of CPU; 433, 473 and 438 s, in the CI run of commit 56bc1f2, and 364, 398 and 694 s for the planted pump fault's three runs; 370, 423 and 708 s and 370, 397 and 325 s in that of commit f300cda |
+| Line bench, tt, ss, ff | 1071, 1090 and 2151 s |
+| Pi bench, tt, ss, ff | 806, 618 and 1327 s |
+| Pump bench, tt, ss, ff | 209, 264 and 292 s |
+| dcc bench, tt, ss, ff | 477, 450 and 593 s |
+| Sampler bench, tt, ss, ff | 407, 456 and 414 s |
+| Hold bench, logic bench, reset bench | 18, 22 and 27 s; 200 s of CPU for the three parameter sets (194 s for the planted logic fault); about 1 s |
+| Standby bench, tt | 394 s of CPU in CI (it runs at tt only, where its row is judged); 219 s alone on the earlier machine (run main-standby-tt) |
+| Flow bench | 450 s of CPU and 507 s of wall time in CI; 175 s in run flow-make2 on the earlier machine |
 | Standby exit on transistors, outside CI | 1031 to 1310 s of CPU a run, nine runs of 215 cycles at 10 ps (runs relock-C-P) |
-| Taps bench on the extracted line, 30 samples | about 272 to 364 s a sample (samples 7 to 30); samples 1 to 6 started beside the loop at the lower priority and took about 1600 s of wall time each, mostly waiting for cores |
+| Taps bench on the extracted line, 30 samples | 345 to 478 s of wall time a sample (samples 7 to 30), about 10400 s of CPU in all (CI's total less every other part); samples 1 to 6 started beside the loop at the lower priority and took about 2750 s of wall time each, mostly waiting for cores |
 
-The loop, model and logic figures are CPU times that the benches print. The other bench times are wall times of one-thread runs taken from their run folders, with up to eight runs of each configuration beside each other, so they approximate CPU; the first six taps samples are the exception, as they waited. Every figure is from that one CI run. The line's samples now run on its extraction, which holds a device for every finger, and each holds about 1.26 GB; the first clean-clone run of this form (commit aee9421) lost the ss loop run to the machine's memory (failure note ci-taps-samples-out-of-memory), so signoff/line.toml now runs at most six at a time. In the green run the machine's used memory peaked at 21.1 of 23.5 GB (read every 30 s), with the three loop runs at up to 2.4 GB each, so a machine with less memory needs fewer samples at a time. With the slower samples of the extraction and the cap, CI took 49 minutes, against about 40 in the runs of commits aeec0fc and 71ba19d, whose taps samples ran on the schematic. On this machine a bench run beside seven others takes about 1.2 to 1.9 times the CPU that it takes alone (a taps sample took about 185 s with four samples side by side, run taps-step20-tt, and up to 270 s in CI beside seven more), so figures vary with the load. Against the clean-clone run of commit cae1faa (66 min 7 s, 26111 s of CPU, the two configurations one after the other) the taps bench now steps at 20 ps (Delay line, Mismatch), the loop's closed run is 130 cycles at tt and 150 at ss, and the two configurations run side by side. The earlier clean-clone run of commit acd3d02 (42 min 9 s, 19549 s of CPU) ran the taps samples with a 20-minute guard, and the first eight were stopped unfinished (failure note ci-taps-samples-starved). A later clean-clone run of commit 71ba19d, whose change from aeec0fc is in comments and docs only, took 41 min 16 s and 19289 s of CPU with every row's figure the same; there the loop bench took 1197, 1443 and 1614 s at tt, ss and ff (closed runs 888, 1094 and 995 s) and taps samples 9 to 30 took 197 to 317 s each.
+The loop, model, standby, flow and logic figures are CPU times that the benches print. The other bench times are wall times of one-thread runs taken from their run folders (from the deck's writing to the log's last change), with up to eight runs of each configuration beside each other, so they approximate CPU; the first six taps samples are the exception, as they waited. Every figure is from the CI run of commit 56bc1f2 unless another run is named.
+
+The CI run of commit 56bc1f2 is the first with KLU in place of Sparse in the line, taps, loop, model, pi, dcc and pump decks, with the line, pi, dcc and pump testbenches set by alter in place of alterparam and a reset before each run, and with the loop's closed run keeping only the vectors that it writes. Every row read the same as in the run of commit f300cda or moved in its last digits (the interpolator's DNL by 0.003 LSB at tt, the model's agreement with the loop by 0.12 % at tt, the loop bandwidth by 0.03 MHz at tt, the least band overlap by 0.2 % at ff). On this machine, one bench at tt beside up to seven other runs, as the whole `signoff sim` command's user and system time, the changed decks took: line 1080 s against 1254 s (runs new-line-tt and base-line-tt), pi 575 or 802 s against 985 s (runs new-pi2-tt and new-pi-tt against base-pi-tt), pump 265 s against 387 s (new-pump-tt, base-pump-tt), dcc 498 s against 571 s (new-dcc-tt, base-dcc-tt) and two taps samples 764 s against 1038 s with the same figures (new-taps2, base-taps2). KLU in the loop's closed deck took 13 % less CPU and in the model's line run about 20 to 33 % less in earlier tests. The lock sampler took 4 % more with KLU (runs new-sampler2-tt and base-sampler2-tt) and stays on Sparse, and so does the standby deck, which stalled with KLU (failure note standby-klu-stall). Scaled by these ratios, commit c2c2600 (the design before these changes) would take about 41100 to 43500 s of CPU on this machine, so this run takes 77 to 81 % of it; applied to the 28872 s of commit f300cda, that would be about 6.2 to 6.5 CPU-hours on the earlier machine, against the 6.0 CPU-hours of commit ce2ef31. That is an estimate from single-bench runs, not a CI run of the old design on this machine. This machine runs the same decks more slowly: the taps samples 7 to 30 took 345 to 478 s with KLU against 272 to 364 s with Sparse in the run of commit f300cda, and the loop took 1823 s at tt with KLU against 1808 s, so the two CI totals are not a like-for-like comparison. On 2 cores this run's CPU would take about 280 minutes here, and about 190 minutes at the estimate for the earlier machine, both past the 120-minute hard limit. The line's samples now run on its extraction, which holds a device for every finger, and each holds about 1.26 GB; the first clean-clone run of this form (commit aee9421) lost the ss loop run to the machine's memory (failure note ci-taps-samples-out-of-memory), so signoff/line.toml now runs at most six at a time. In the green run the machine's used memory peaked at 21.1 of 23.5 GB (read every 30 s), with the three loop runs at up to 2.4 GB each, so a machine with less memory needs fewer samples at a time. With the slower samples of the extraction and the cap, CI took 49 minutes, against about 40 in the runs of commits aeec0fc and 71ba19d, whose taps samples ran on the schematic. On this machine a bench run beside seven others takes about 1.2 to 1.9 times the CPU that it takes alone (a taps sample took about 185 s with four samples side by side, run taps-step20-tt, and up to 270 s in CI beside seven more), so figures vary with the load. Against the clean-clone run of commit cae1faa (66 min 7 s, 26111 s of CPU, the two configurations one after the other) the taps bench now steps at 20 ps (Delay line, Mismatch), the loop's closed run is 130 cycles at tt and 150 at ss, and the two configurations run side by side. The earlier clean-clone run of commit acd3d02 (42 min 9 s, 19549 s of CPU) ran the taps samples with a 20-minute guard, and the first eight were stopped unfinished (failure note ci-taps-samples-starved). A later clean-clone run of commit 71ba19d, whose change from aeec0fc is in comments and docs only, took 41 min 16 s and 19289 s of CPU with every row's figure the same; there the loop bench took 1197, 1443 and 1614 s at tt, ss and ff (closed runs 888, 1094 and 995 s) and taps samples 9 to 30 took 197 to 317 s each.
 
 ## Running
 

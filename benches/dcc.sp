@@ -126,8 +126,6 @@ vbuffertrim buffer_trim 0 {vdd/2}
 .csparam tstart={tstart}
 .csparam nrun={nrun}
 .csparam recovery={recovery}
-.csparam tedge={tedge}
-.csparam supply={vdd}
 
 .control
 set num_threads=1
@@ -142,17 +140,13 @@ let duties = vector(3)
 let duties[0] = 0.48
 let duties[1] = 0.50
 let duties[2] = 0.52
-let reference = vector(7)
-let reference[0] = 0
-let reference[1] = supply
-let reference[2] = 0
-let reference[3] = tedge
-let reference[4] = tedge
-let reference[6] = per
+
+* vref's own pulse, with only its width set for each duty
+let reference = @vref[pulse]
 let run = 0
 while run < 3
   let d = duties[run]
-  let reference[5] = d*per - tedge
+  let reference[5] = d*reference[6] - reference[3]
   alter @vref[pulse] = reference
   tran 4p $&tstop 0 20p
   echo duty = $&d

@@ -166,7 +166,7 @@ let nper = 10
 * clock points, as times in periods and edge steps, and levels in vdd
 * Only the points of the two pwl clocks change with the period. Their count and
 * the third point's place stay, because the pwl repeat start (r) is kept as an
-* index into the points and can't be altered.
+* index into the points, so it follows the third point without an alter.
 let clock_per = 0*vector(7)
 let clock_per[2] = 0.25
 let clock_per[3] = 0.25

@@ -4,4 +4,6 @@ The flow and standby benches came in with commit f300cda, whose clean-clone CI r
 
 The second cut moved the line, taps, loop, model, pi, dcc and pump decks to KLU, set the line, pi, dcc and pump testbenches by alter in place of alterparam and a reset before each run, and kept only the vectors that the loop's closed run writes. Single-bench runs on one machine gave the same figures (or figures that moved in their last digits) in 58 to 87 % of the former CPU. The clean-clone CI run of commit 56bc1f2 was green and took 9.29 CPU-hours and 75 minutes, but on a machine that runs the same decks more slowly (the taps samples took 345 to 478 s against 272 to 364 s with the former solver in the run of commit f300cda). Scaled by the single-bench ratios, this is about 6.2 to 6.5 CPU-hours on the earlier machine, an estimate and not a run, so the target is not shown to be met (README, Time).
 
+The third attempt was shorter taps samples, the largest part of CI's CPU. Eight samples of the extracted line at tt (run taps64-tt, `signoff sim signoff/line.toml taps --samples 8`, 64 periods, eight side by side and nothing else running: 1580 s of CPU, about 198 s a sample) were read again as if each run had stopped after 32, 40, 48 and 56 periods, on the first part of the same waveforms. The line has not settled by 48 periods: between 48 and 64 periods the spacing error moved by up to 8.8 ps (sample 7, 52.66 against 43.87 ps; sample 4, 45.19 against 51.60 ps; sample 6, 49.85 against 45.14 ps), the line's falling delay by up to 16.2 ps (sample 6) and tap 0's duty by up to 7.4 ps (sample 7), and even between 56 and 64 periods the spacing error moved by up to 4.6 ps (sample 6). The ring of the stages' input coupling (a ring period of about 30 cycles, signoff/pending line_coupling) sets the sample's length, so the samples keep 64 periods and the cut was not made.
+
 What is left is mostly in the line's structure. The taps samples (about 10400 s here) each load an extraction with a device for every finger, the loop bench takes past 30 CPU minutes at every corner, and the line bench spends about twice tt's CPU at ff. The line's second design (DC-coupled stages on a swing replica, with capacitive tap loads) is planned to bring CI to 3 CPU-hours. ci_time stays in signoff/pending with these figures.

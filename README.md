@@ -48,6 +48,7 @@ The rows of signoff/kaytap.toml come from the schematic: transistors with juncti
 | Sampling clock spacing off T/4 at code 8 (ps) | 0.83 | 5.46 | 1.23 | 12.6 (own row) | loop bench |
 | Active power, four outputs loaded (mW) | 12.02 | | | 14 at tt | loop bench |
 | Standby power with the reference running (uW) | 68.32 (IP 68.32, logic 0.0022) | | | 150 at tt | standby bench; the logic's share from the flow's power report at tt, clock stopped (run flow-make2) |
+| Added random jitter at a sampling output, 10 kHz to 311 MHz (ps rms, estimate) | not built | | | 2 | noise bench, not built: the budget's arithmetic is (kaytap/noise.py, doc Noise budget), pending |
 | Interpolator DNL (LSB) | 0.12 | 0.21 | 0.11 | 0.5 | pi bench |
 | Logic cases, failures (listed misses) | 24, 0 (0) | 24, 0 (0) | 24, 0 (0) | 6 or more, 0 | logic bench on the three parameter sets (no corner) |
 | Unknown output bits after reset | 0 | | | 0 | reset bench (no corner) |

@@ -47,9 +47,9 @@ layout_plot: layout
 	$(PYTHON) layout/plot.py build/layout/delay_line.gds doc/plots/line_layout.png \
 		$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
-# CYCLES and TUNING name fresh bench data to copy into doc/plots first
+# CYCLES, TUNING and NOISE name fresh bench data to copy into doc/plots first
 plots: setup
-	$(PYTHON) -m kaytap.plots $(if $(CYCLES),--cycles $(CYCLES)) $(if $(TUNING),--tuning $(TUNING))
+	$(PYTHON) -m kaytap.plots $(if $(CYCLES),--cycles $(CYCLES)) $(if $(TUNING),--tuning $(TUNING)) $(if $(NOISE),--noise $(NOISE))
 
 clean:
 	rm -rf build .pytest_cache

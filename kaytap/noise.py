@@ -61,7 +61,7 @@ class NoiseError(ValueError):
     """Inputs that can't give a noise figure."""
 
 
-def _periodic_integral(phases, values, period):
+def periodic_integral(phases, values, period):
     """Integral over one period of samples at sorted phases in [0, period), by the trapezoid rule
     with the last sample joined to the first one period on."""
     phases = np.asarray(phases, dtype=float)
@@ -83,49 +83,77 @@ def _periodic_integral(phases, values, period):
     return np.tensordot(widths, middles, axes=(0, 0))
 
 
-def kick_shifts(kick_times, charge, reference_edges, kicked_edges, edges_per_kick, limit):
-    """Impulse sensitivities g[kick, l] in s/C from one kicked run and its reference run.
+def kick_shifts(kick_times, charge, edges, affected, limit):
+    """Impulse sensitivities g[kick, l] in s/C from one kicked run.
 
-    Both runs give the output's rising edges; the kicked run had a charge kick at each of
-    kick_times. The edges_per_kick edges after each kick are read as its effect, so the kicks must
-    lie at least that many edges apart. An edge that moves by more than limit is taken for a lost
-    or added edge, and fails.
+    `edges` are the rising edges of the reading, and a charge kick came at each of kick_times.
+    The `affected` edges after each kick are read as its effect, against the straight line
+    through the edge just before the kick and the one after those, which the kick is taken
+    not to move; that line also takes out the run's slow drift. A kick's span must end before
+    the next kick. An edge that moves by more than limit is taken for a lost or added edge.
     """
-    reference_edges = np.asarray(reference_edges, dtype=float)
-    kicked_edges = np.asarray(kicked_edges, dtype=float)
+    edges = np.asarray(edges, dtype=float)
     kick_times = np.asarray(kick_times, dtype=float)
     if charge == 0:
         raise NoiseError("the kick charge is zero")
-    if edges_per_kick < 1:
+    if affected < 1:
         raise NoiseError("each kick needs at least one edge")
-    if reference_edges.size != kicked_edges.size:
-        raise NoiseError(f"the kicked run has {kicked_edges.size} edges and the reference {reference_edges.size}")
-    shifts = kicked_edges - reference_edges
-    if np.any(np.abs(shifts) > limit):
-        worst = int(np.argmax(np.abs(shifts)))
-        raise NoiseError(f"edge {worst} moved by {shifts[worst] * 1e12:.1f} ps, past {limit * 1e12:.1f} ps, "
-                         "so an edge was lost or added")
-    first = np.searchsorted(reference_edges, kick_times, side="right")
-    if np.any(first + edges_per_kick > reference_edges.size):
+    if np.any(np.diff(edges) <= 0):
+        raise NoiseError("the edges must rise")
+    first = np.searchsorted(edges, kick_times, side="right")
+    if np.any(first < 1):
+        raise NoiseError("a kick has no edge before it")
+    if np.any(first + affected >= edges.size):
         raise NoiseError("a kick has too few edges after it")
-    if np.any(np.diff(first) < edges_per_kick):
-        raise NoiseError(f"kicks less than {edges_per_kick} edges apart")
-    rows = [shifts[start:start + edges_per_kick] for start in first]
+    if np.any(edges[first[:-1] + affected] > kick_times[1:]):
+        raise NoiseError("a kick comes before the edges of the one before it are read")
+    rows = []
+    for start in first:
+        before, after = edges[start - 1], edges[start + affected]
+        steps = np.arange(1, affected + 1) / (affected + 1)
+        line = before + steps * (after - before)
+        shifts = edges[start:start + affected] - line
+        if np.any(np.abs(shifts) > limit):
+            worst = float(shifts[np.argmax(np.abs(shifts))])
+            raise NoiseError(f"an edge moved by {worst * 1e12:.1f} ps, past {limit * 1e12:.1f} ps, "
+                             "so an edge was lost or added")
+        rows.append(shifts)
     return np.array(rows) / charge
 
 
-def white_variance(phases, sensitivities, period, density):
+def window_integral(phases, values):
+    """Integral of samples over a window of kick phases by the trapezoid rule, taken as zero
+    outside the window."""
+    phases = np.asarray(phases, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if phases.ndim != 1 or phases.size < 2:
+        raise NoiseError("at least two kick phases are needed")
+    if values.shape[0] != phases.size:
+        raise NoiseError(f"{values.shape[0]} rows of sensitivity for {phases.size} kick phases")
+    if np.any(np.diff(phases) <= 0):
+        raise NoiseError("kick phases must rise strictly")
+    if not np.all(np.isfinite(values)):
+        raise NoiseError("a sensitivity is not a finite number")
+    widths = np.diff(phases)
+    middles = (values[1:] + values[:-1]) / 2
+    return np.tensordot(widths, middles, axes=(0, 0))
+
+
+def white_variance(phases, sensitivities, period, density, window=False):
     """Variance (s^2) of the edge error a cycle from a white current of one-sided density (A^2/Hz),
-    with sensitivities g[phase, l] in s/C at the kick phases of one period."""
+    with sensitivities g[phase, l] in s/C at the kick phases: over one period, or over the
+    kicked window alone with the sensitivity taken as zero outside it."""
     if density < 0:
         raise NoiseError(f"a noise density can't be negative ({density})")
     squares = np.asarray(sensitivities, dtype=float) ** 2
-    return density / 2 * float(np.sum(_periodic_integral(phases, squares, period)))
+    if window:
+        return density / 2 * float(np.sum(window_integral(phases, squares)))
+    return density / 2 * float(np.sum(periodic_integral(phases, squares, period)))
 
 
 def flicker_sensitivity(phases, sensitivities, period):
     """Gamma in s/A: the edge shift per ampere of a current that is steady over a few cycles."""
-    return float(np.sum(_periodic_integral(phases, sensitivities, period)))
+    return float(np.sum(periodic_integral(phases, sensitivities, period)))
 
 
 def flicker_coefficient(frequencies, densities):
@@ -179,7 +207,7 @@ def white_covariance(phases, output_sensitivities, detector_sensitivities, perio
     if output_sensitivities.shape != detector_sensitivities.shape:
         raise NoiseError("the output and PFD sensitivities must have one shape")
     products = output_sensitivities * detector_sensitivities
-    return density / 2 * float(np.sum(_periodic_integral(phases, products, period)))
+    return density / 2 * float(np.sum(periodic_integral(phases, products, period)))
 
 
 @dataclass(frozen=True)

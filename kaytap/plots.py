@@ -17,6 +17,7 @@ PLOTS = ROOT / "doc" / "plots"
 CYCLES_DATA = "loop_cycles.csv"
 TUNING_DATA = "line_tuning.csv"
 TUNING_COLUMNS = ("band", "vctl", "delay_ps")
+NOISE_DATA = "noise_phase.csv"
 SIZE_INCHES = (6, 4)
 START_CYCLES_CLIPPED = 5
 DOTS_PER_INCH = 100
@@ -125,17 +126,44 @@ def tuning_curves(source, target):
     _save(figure, target, Path(source).name)
 
 
+def phase_noise(source, target):
+    """Phase noise by source group, dBc/Hz against offset, with their power sum."""
+    path = Path(source)
+    if not path.is_file():
+        raise PlotError(f"{path}: no such data file")
+    header = next((line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")), "")
+    groups = [name.strip() for name in header.split(",")[1:]]
+    if not groups:
+        raise PlotError(f"{path}: no source columns after frequency_hz")
+    data, caption = read_table(path, ("frequency_hz",) + tuple(groups))
+    figure, axes = plt.subplots(figsize=SIZE_INCHES)
+    total = np.zeros_like(data["frequency_hz"])
+    for group in groups:
+        axes.semilogx(data["frequency_hz"], data[group], lw=1, label=group)
+        total += 10 ** (data[group] / 10)
+    axes.semilogx(data["frequency_hz"], 10 * np.log10(total), lw=2, color="black", label="sum")
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    where = caption.split(" (estimate")[0].removeprefix("phase noise by source").strip() or path.name
+    axes.set_title(f"Phase noise by source, an estimate\n{where}", fontsize=9)
+    axes.legend(fontsize=7, ncol=2)
+    axes.grid(alpha=0.3, which="both")
+    _save(figure, target, path.name)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kaytap.plots")
     parser.add_argument("--cycles", help=f"a {CYCLES_DATA} from a loop bench run, copied into the output folder")
     parser.add_argument("--tuning", help="band, vctl, delay_ps table from a line bench run, copied likewise")
+    parser.add_argument("--noise", help=f"a {NOISE_DATA} from a noise bench run, copied likewise")
     parser.add_argument("--out", default=str(PLOTS), help="folder of the data and figures")
     arguments = parser.parse_args(argv)
 
     folder = Path(arguments.out)
     folder.mkdir(parents=True, exist_ok=True)
     jobs = ((arguments.cycles, CYCLES_DATA, "lock_transient.png", lock_transient),
-            (arguments.tuning, TUNING_DATA, "line_tuning.png", tuning_curves))
+            (arguments.tuning, TUNING_DATA, "line_tuning.png", tuning_curves),
+            (arguments.noise, NOISE_DATA, "phase_noise.png", phase_noise))
     try:
         for given, name, figure, draw in jobs:
             data = folder / name

@@ -53,34 +53,49 @@ def test_flicker_sensitivity_keeps_the_sign():
     assert noise.flicker_sensitivity(phases, g, PERIOD) == pytest.approx(-1e3 * PERIOD)
 
 
-def test_kick_shifts_reads_each_kick_and_its_sign():
-    reference = np.arange(10) * PERIOD + 0.3e-9
-    kicked = reference.copy()
+def drifting_edges(count):
+    """Rising edges of a run whose delay drifts slowly, by 0.2 ps a period."""
+    return np.arange(count) * PERIOD + 0.3e-9 + np.arange(count) * 0.2e-12
+
+
+def test_kick_shifts_reads_each_kick_against_the_drift_and_keeps_its_sign():
+    edges = drifting_edges(12)
+    kicked = edges.copy()
     kicked[2] += 1e-12          # the edge after the first kick, later
     kicked[3] += 0.1e-12        # and the one after it
     kicked[6] -= 2e-12          # the edge after the second kick, earlier
     kicks = np.array([1.9 * PERIOD, 5.5 * PERIOD])
-    g = noise.kick_shifts(kicks, 1e-15, reference, kicked, 2, 50e-12)
+    g = noise.kick_shifts(kicks, 1e-15, kicked, 2, 50e-12)
     assert g.shape == (2, 2)
     assert g[0] == pytest.approx([1e3, 0.1e3])
     assert g[1] == pytest.approx([-2e3, 0.0], abs=1e-6)
-    assert noise.kick_shifts(kicks, -1e-15, reference, kicked, 2, 50e-12)[1, 0] == pytest.approx(2e3)
+    assert noise.kick_shifts(kicks, -1e-15, kicked, 2, 50e-12)[1, 0] == pytest.approx(2e3)
 
 
 def test_kick_shifts_fails_on_a_lost_edge_close_kicks_or_zero_charge():
-    reference = np.arange(10) * PERIOD
-    with pytest.raises(noise.NoiseError, match="edges"):
-        noise.kick_shifts([1.5 * PERIOD], 1e-15, reference, reference[:-1], 1, 50e-12)
-    shifted = reference.copy()
-    shifted[4] += PERIOD / 2
+    edges = drifting_edges(10)
+    shifted = edges.copy()
+    shifted[2] += PERIOD / 2
     with pytest.raises(noise.NoiseError, match="lost or added"):
-        noise.kick_shifts([1.5 * PERIOD], 1e-15, reference, shifted, 1, 50e-12)
-    with pytest.raises(noise.NoiseError, match="apart"):
-        noise.kick_shifts([1.5 * PERIOD, 2.5 * PERIOD], 1e-15, reference, reference, 2, 50e-12)
+        noise.kick_shifts([1.5 * PERIOD], 1e-15, shifted, 1, 50e-12)
+    with pytest.raises(noise.NoiseError, match="before it are read"):
+        noise.kick_shifts([1.5 * PERIOD, 2.5 * PERIOD], 1e-15, edges, 2, 50e-12)
     with pytest.raises(noise.NoiseError, match="too few"):
-        noise.kick_shifts([8.5 * PERIOD], 1e-15, reference, reference, 3, 50e-12)
+        noise.kick_shifts([7.5 * PERIOD], 1e-15, edges, 3, 50e-12)
+    with pytest.raises(noise.NoiseError, match="no edge before"):
+        noise.kick_shifts([0.1 * PERIOD], 1e-15, edges, 1, 50e-12)
     with pytest.raises(noise.NoiseError, match="zero"):
-        noise.kick_shifts([1.5 * PERIOD], 0.0, reference, reference, 1, 50e-12)
+        noise.kick_shifts([1.5 * PERIOD], 0.0, edges, 1, 50e-12)
+    with pytest.raises(noise.NoiseError, match="rise"):
+        noise.kick_shifts([1.5 * PERIOD], 1e-15, edges[::-1], 1, 50e-12)
+
+
+def test_window_integral_takes_nothing_outside_the_window():
+    phases = np.linspace(0.2e-9, 0.6e-9, 41)
+    g = np.full((41, 1), 1e3)
+    assert noise.white_variance(phases, g, PERIOD, 2e-24, window=True) == pytest.approx(1e-24 * 1e6 * 0.4e-9)
+    # the periodic form joins the window's ends across the rest of the period
+    assert noise.white_variance(phases, g, PERIOD, 2e-24) == pytest.approx(1e-24 * 1e6 * PERIOD)
 
 
 @pytest.mark.parametrize("phases, values, message", [

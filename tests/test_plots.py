@@ -14,9 +14,14 @@ def test_figures_from_small_tables(tmp_path):
     tuning.write_text("band vctl delay_ps\n"
                       + "".join(f"{band} {vctl / 10:.1f} {1500 / (band + 1) - 40 * vctl}\n"
                                 for band in range(4) for vctl in range(5, 12)))
+    phase = tmp_path / "phase.csv"
+    phase.write_text("# phase noise by source at clk_sample1 (estimate, kaytap.noisebench)\n"
+                     "frequency_hz,line stages,buffer\n"
+                     + "".join(f"{10 ** (4 + k / 4):.6g},{-120 - 2 * k:.3f},{-130 - k:.3f}\n" for k in range(20)))
     out = tmp_path / "plots"
-    assert plots.main(["--cycles", str(cycles), "--tuning", str(tuning), "--out", str(out)]) == 0
-    for name in ("lock_transient.png", "line_tuning.png"):
+    assert plots.main(["--cycles", str(cycles), "--tuning", str(tuning), "--noise", str(phase),
+                       "--out", str(out)]) == 0
+    for name in ("lock_transient.png", "line_tuning.png", "phase_noise.png"):
         image = out / name
         assert image.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
         assert image.stat().st_size < 100_000
@@ -61,3 +66,10 @@ def test_empty_field_in_a_needed_column_fails(tmp_path):
     table.write_text("cycle,time_ns,error_ps\n0,1.6,\n1,3.2,50\n")
     with pytest.raises(plots.PlotError, match="empty field"):
         plots.read_table(table, ("cycle", "error_ps"))
+
+
+def test_phase_noise_without_source_columns_fails(tmp_path):
+    phase = tmp_path / "phase.csv"
+    phase.write_text("frequency_hz\n1e4\n1e5\n")
+    with pytest.raises(plots.PlotError, match="no source columns"):
+        plots.phase_noise(phase, tmp_path / "out.png")

@@ -2,9 +2,9 @@
 
 The random_jitter row asks for the jitter that the IP adds at a sampling output, 10 kHz to 311 MHz, at the worst corner, as an estimate from device noise and slopes. ngspice has no periodic noise analysis and its devices are silent in transient, so no run of this project shows jitter, and none of its noiseless runs is read as jitter.
 
-## What is built
+## The arithmetic
 
-`kaytap/noise.py` holds the budget's arithmetic, and `tests/test_noise.py` checks it against known answers. No bench feeds it yet, so the row has no figure (signoff/pending, random_jitter and noise_budget).
+`kaytap/noise.py` holds the budget's arithmetic, and `tests/test_noise.py` checks it against known answers.
 
 - A node's impulse sensitivity g_l(t), in s/C, is read from small charge kicks: a kick of charge q at time t moves the l-th output edge after it by g_l(t) q, against a reference run without kicks (`kick_shifts`, which fails on a lost or added edge, on kicks closer than the edges read for each, and on a zero charge).
 - A white current of one-sided density S (A²/Hz) gives each edge an independent error of variance (S/2) Σ_l ∫ g_l(t)² dt over one period (`white_variance`). The test puts a single-pole node (20 fF on 5 kohm, crossing at 2 V/ns) through it and gets sqrt(kT/C)/slope = 0.2275 ps at 300 K, within 0.2 % with 4000 kick phases and within 3 % with 48 placed over the pole's decay, so a lost factor of 2 or a one-sided density read as two-sided fails it.
@@ -13,11 +13,30 @@ The random_jitter row asks for the jitter that the IP adds at a sampling output,
 - The fraction a comes from a bandwidth (`loop_fraction`, exact for the sampled loop: a = −c + sqrt(c² + 2c) with c = 1 − cos(2π f_bw / f_ref), 0.04924 at 5 MHz). Each source is taken at 2 or 15 MHz, the specification's limits of the loop bandwidth, whichever passes more of it, so the figure does not rest on the model's fitted bandwidth.
 - The output's rms jitter is the integral of the densities over 10 kHz to 311 MHz, with each source's thermal and flicker parts apart (`output_jitter`); `phase_noise_dbc` gives L(f) = 10 log10((2π f_ref)² S(f) / 2) for the plot of phase noise by source.
 
-## What is not built
+## The bench
 
-The bench that feeds it: a command bench `noise` over every block, printing noise.jitter_ps and each source's share at tt, ss and ff within 30 CPU minutes a corner. Its plan:
+`kaytap/noisebench.py`, the command bench `noise` of signoff/kaytap.toml over every block, runs at tt, ss and ff on the schematic and prints noise.jitter_ps, the worse of the two outputs it reads, with each output's figure, the thermal and flicker parts and each group's share.
 
-1. A lock pass of the phase-setting path (reference buffer, line with the dcc closed, every tap loaded as in the top level, the four interpolators and buffers into sampling switches) with the bench's own loop on vctl, band by band as the pi testbench finds its 622 MHz point. It gives vctl, the band and each node's slope at its crossing.
-2. .noise (Sparse, as KLU breaks it) of the same circuit at the crossing bias, the reference held at mid-supply so that every stage sits at its trip point, once for each noisy node, with the contributions of the node's own devices only (the stage's pair, loads and limiter at its taps, its gate resistors at its gate nodes, and likewise in the interpolator, buffer, reference buffer and converters). A .noise of a cascade at its trip points amplifies every earlier stage by the stages' DC gain, so a node's total noise would count the earlier stages again. ngspice keeps each device's components in the noise plots only when the analysis is given a points-per-summary count: for the kit's MOS devices they are named onoise.m.INSTANCE.msky130_fd_pr__nfet_01v8.id (thermal, with .rd, .rs, .rg and the body resistors) and .1overf (flicker), for res_high_po onoise_r.INSTANCE.rbody_thermal and rbody_1overf.
-3. Kicks at one node of each kind (a stage output, a stage's gate node, the interpolator's output and gate node, a buffer node, the reference buffer's drive and a converter node), read at every output and at tap 4, spaced by the memory of the node (about two periods for the outputs, five for the 3.2 ns gate nodes).
-4. The tails' and the shared bias's noise moves a stage's delay rather than its crossing voltage, so it needs kicks of its own, at a stage's tail node and at vbn. Any source still left out (the PFD and pump, the dcc's trims, the supply) is named in the bench's output with the reason.
+1. Lock passes (benches/noise_lock.sp, with the circuit in benches/noise_path.sp): the reference buffer, the line with the dcc closed around tap 0, a converter on every tap, the four interpolators at code 8 and the dummy on tap 4, the four buffers into sampling switches and the top level's wire estimates, as in the taps testbench, with the pi testbench's own loop on vctl. Band by band from band 0, 44 periods each, until one holds the line within 10 ps of half a period inside the loop's clamp. The pass that holds gives vctl and each noisy node's slope at its crossings over the last three periods.
+2. Sources (benches/noise_sources.sp, Sparse, as KLU breaks .noise): the same circuit at its crossing bias, the reference at mid-supply and vctl at the pass's value. Every line stage, interpolator, buffer pair and converter input is AC coupled or balanced, so each sits where its edges cross. For each node, one .noise over 1 kHz to 100 GHz gives its thermal total and one over 10 kHz to 1 MHz its flicker part, each keeping only the node's own devices: the stage's pair, loads, limiter and band switches at its taps, its gate resistors at its gate nodes, the dcc at the last dummy stage's gate nodes, and likewise in the interpolator, the buffer's two pairs and mirror amplifier and the converter's first stage. A .noise of a cascade at its trip points carries every earlier stage's noise, raised by the stages' gain, so a node's total would count those stages again. ngspice keeps each device's components only when the analysis has a points-per-summary count: for the kit's MOS devices .id (thermal, with .rd, .rs, .rg and the body resistors) and .1overf, for res_high_po rbody_thermal and rbody_1overf. Each analysis prints to a file of its own, since ngspice's notes on stderr break the printed totals up in the log.
+3. The budget: each node's thermal noise voltage over its slope is taken as the white edge error that it adds a cycle, and its flicker density over its slope squared as its flicker edge density. The node table gives how far each moves the output (all of it before the output's taps, half at its later tap, none beyond; half for each of an interpolator's two gate pairs) and the PFD's reading (every stage between tap 0 and tap 4, and each converter).
+
+This reads the stationary noise at the crossing over the slope, not an impulse sensitivity: it counts all of a node's noise bandwidth, while only the noise near the crossing moves an edge. The charge kicks that would give each node's impulse sensitivity were run once and failed as a measurement (failure note noise-kicks-reference-scatter), so they are not in the bench, and `kick_shifts` in kaytap/noise.py waits for them.
+
+Left out, and printed by the bench as left out: the reference buffer, the converters' later inverters and the buffers' CMOS stages, whose operating point in the .noise sits at a rail; the tails' and the shared bias's noise, which moves a stage's delay rather than its crossing voltage; the PFD and pump; the supply.
+
+## Figures
+
+From the schematic, `signoff sim signoff/kaytap.toml noise --corner C -j 1` on the working tree of the commit that brought the bench in (runs noise4-tt, noise4-ss and noise5-ff; the ff run came after the change that lets a device owned by no node give a -nan part). An estimate from device noise and slopes, in ps rms over 10 kHz to 311 MHz:
+
+| Corner | Band, vctl | clk_sample0 | clk_sample1 | Thermal, flicker at the worse | Largest shares | CPU |
+|---|---|---|---|---|---|---|
+| tt | 1, 0.843 V | 2.02 | 2.25 | 2.03, 0.97 | buffer 28 %, dummy stages 28 %, line stages 24 %, interpolator 16 % | 446 s |
+| ss | 0, 0.765 V | 2.37 | 2.58 | 2.41, 0.93 | buffer 36 %, dummy stages 25 %, line stages 18 %, interpolator 16 % | 353 s |
+| ff | 1, 0.854 V | 2.24 | 2.57 | 2.25, 1.25 | dummy stages 34 %, line stages 31 %, buffer 14 %, interpolator 11 % | 554 s |
+
+The row asks for 2 ps, so random_jitter is unmet at every corner on this reading (signoff/pending). The split at ss, the worst corner: each line stage and dummy stage adds 0.58 to 0.79 ps of white edge error from 0.88 to 0.96 mV of its own thermal noise at 1.1 to 1.5 V/ns, the interpolator 0.93 ps (0.88 mV at 0.94 V/ns), the buffer's first pair 1.24 ps (2.36 mV at 1.9 V/ns) and its mirror amplifier 0.65 ps, each gate resistor pair about 0.2 ps (run noise4-ss, noise_sources.csv). The output at taps 2 and 3 is the worse because more stages lie before it. The loop removes little of it: the dummy stages before tap 0 are outside its reach, and a stage between tap 0 and the output is only partly corrected there, because the correction moves the dummy stages as well (w = 1.375 at taps 2 and 3), so 37.5 % of a stage's slow error (14 % of its power) is left at the output.
+
+Two things in this reading count high, and neither is measured yet. The whole-band noise over the slope counts noise far faster than an edge: the buffer's first pair has a pole well above the reference, and its 2.36 mV is integrated to 100 GHz. And each white error is spread evenly to 311 MHz as if independent from cycle to cycle, where the gate nodes' noise is slow (3.2 ns). The impulse sensitivities from kicks are what would settle both.
+
+phase_noise.png in doc/plots shows the ss run by group at clk_sample1, at the loop bandwidth limit that passes more of each source (generated from noise_phase.csv by `make plots NOISE=...`).

@@ -61,21 +61,30 @@ class NoiseError(ValueError):
     """Inputs that can't give a noise figure."""
 
 
-def periodic_integral(phases, values, period):
-    """Integral over one period of samples at sorted phases in [0, period), by the trapezoid rule
-    with the last sample joined to the first one period on."""
+def _samples(phases, values):
+    """Kick phases and the sensitivities at them as arrays, checked: at least two phases,
+    strictly rising, a row of values for each, every value finite."""
     phases = np.asarray(phases, dtype=float)
     values = np.asarray(values, dtype=float)
     if phases.ndim != 1 or phases.size < 2:
         raise NoiseError("at least two kick phases are needed")
     if values.shape[0] != phases.size:
         raise NoiseError(f"{values.shape[0]} rows of sensitivity for {phases.size} kick phases")
-    if period <= 0:
-        raise NoiseError(f"period must be positive, not {period}")
-    if np.any(np.diff(phases) <= 0) or phases[0] < 0 or phases[-1] >= period:
-        raise NoiseError("kick phases must rise strictly within one period")
+    if np.any(np.diff(phases) <= 0):
+        raise NoiseError("kick phases must rise strictly")
     if not np.all(np.isfinite(values)):
         raise NoiseError("a sensitivity is not a finite number")
+    return phases, values
+
+
+def periodic_integral(phases, values, period):
+    """Integral over one period of samples at sorted phases in [0, period), by the trapezoid rule
+    with the last sample joined to the first one period on."""
+    if period <= 0:
+        raise NoiseError(f"period must be positive, not {period}")
+    phases, values = _samples(phases, values)
+    if phases[0] < 0 or phases[-1] >= period:
+        raise NoiseError("kick phases must rise strictly within one period")
     closed_phases = np.append(phases, phases[0] + period)
     closed_values = np.concatenate([values, values[:1]], axis=0)
     widths = np.diff(closed_phases)
@@ -124,16 +133,7 @@ def kick_shifts(kick_times, charge, edges, affected, limit):
 def window_integral(phases, values):
     """Integral of samples over a window of kick phases by the trapezoid rule, taken as zero
     outside the window."""
-    phases = np.asarray(phases, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if phases.ndim != 1 or phases.size < 2:
-        raise NoiseError("at least two kick phases are needed")
-    if values.shape[0] != phases.size:
-        raise NoiseError(f"{values.shape[0]} rows of sensitivity for {phases.size} kick phases")
-    if np.any(np.diff(phases) <= 0):
-        raise NoiseError("kick phases must rise strictly")
-    if not np.all(np.isfinite(values)):
-        raise NoiseError("a sensitivity is not a finite number")
+    phases, values = _samples(phases, values)
     widths = np.diff(phases)
     middles = (values[1:] + values[:-1]) / 2
     return np.tensordot(widths, middles, axes=(0, 0))

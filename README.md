@@ -24,6 +24,8 @@ The PFD compares tap 0 with the inverted tap 4 through identical converters, so 
 
 ## Results
 
+The datasheet (doc/datasheet.md) gives the pins, modes, registers and these figures with the run and source of each, and the plots.
+
 The rows of signoff/kaytap.toml come from the schematic: transistors with junction areas and estimated wire loads, the delay line included. The line is drawn (layout/delay_line.py), and the figures of the drawn line at the end of the table come from its capacitance extraction, but the models configuration does not simulate that extraction yet, because on it the line misses the fastest reference at ss (below). The rows come from `.ci/run` on a clean clone of commit 56bc1f2 (`signoff run signoff/kaytap.toml`, every bench at tt, ss and ff, the model at 105 C for relock), run on the design machine with 8 cores, with standby gated and the divider's clock stopped in standby. The block notes in `doc/` name the single-bench runs behind each design step.
 
 | Figure | tt | ss | ff | Limit | Run |
@@ -68,6 +70,7 @@ Tap spacing under mismatch was unmet on the schematic (the 30 fixed-seed samples
 
 | Item | Figure |
 |---|---|
+| CI on 8 cores, clean clone of commit 1d58723, empty HOME | 37 min 51 s of wall time and 16837 s of CPU (4.68 CPU-hours, user plus system from `/usr/bin/time`), within 60 minutes; memory peak 19.2 of 23.5 GB (read every 30 s). pytest 504 tests in 11 s; signoff/kaytap.toml spec 1453 s and faults 445 s (three faults, the filter's preset polarity among them), ended at 31 min 56 s; signoff/line.toml drc 109 s, lvs 30 s, pex 22 s, spec 2248 s and faults 6 s. Every row as in the run of commit feb568a, with the noise bench's 2.25, 2.58 and 2.57 ps in 464, 355 and 817 s of CPU at tt, ss and ff; the loop bench took 843, 935 and 1110 s |
 | CI on 8 cores, clean clone of commit feb568a, empty HOME | 37 min 54 s of wall time and 15969 s of CPU (4.44 CPU-hours, user plus system from `/usr/bin/time`), within 60 minutes; memory peak 18.9 of 23.5 GB (read every 30 s, a few single-thread design runs beside it at nice 10). pytest 469 tests in 10 s; signoff/kaytap.toml spec 1375 s and faults 326 s, ended at 28 min 38 s; signoff/line.toml (nice 10, six samples at a time) drc 117 s, lvs 44 s, pex 36 s, spec 2252 s and faults 5 s, ended at 37 min 54 s. Every row read as in the run of commit 56bc1f2 |
 | CI on 8 cores, clean clone of commit ce2ef31, empty HOME, on the same machine right after it | 56 min 37 s of wall time and 23777 s of CPU (6.60 CPU-hours), memory peak 22.3 GB with up to three noise bench runs beside it in its last ten minutes. Commit feb568a, with the flow and standby benches in, took 67 % of its CPU and 67 % of its wall time on this machine |
 | CI on 8 cores, clean clone of commit 56bc1f2, empty HOME | 74 min 55 s of wall time and 33453 s of CPU (9.29 CPU-hours, user plus system from `/usr/bin/time`), against 60 minutes allowed, so both miss (pending ci_time); memory peak 17.6 of 23.5 GB (read every 30 s). pytest 469 tests in 22 s; signoff/kaytap.toml spec 3060 s and faults 700 s, ended at 63 min 14 s; signoff/line.toml (nice 10, six samples at a time) drc 231 s, lvs 74 s, pex 63 s, spec 4447 s and faults 14 s, ended at 74 min 55 s. This machine runs the same decks more slowly than the one that ran commit f300cda, so the two totals do not compare directly (below) |
@@ -88,7 +91,7 @@ Tap spacing under mismatch was unmet on the schematic (the 30 fixed-seed samples
 
 The loop, model, standby, flow and logic figures are CPU times that the benches print. The other bench times are wall times of one-thread runs taken from their run folders (from the deck's writing to the log's last change), with up to eight runs of each configuration beside each other, so they approximate CPU; the first six taps samples are the exception, as they waited. Every figure is from the CI run of commit feb568a unless another run is named.
 
-The clean-clone runs of commits feb568a and ce2ef31 ran one after the other on one machine, so their totals compare: 15969 against 23777 s of CPU, 67 %, with the flow and standby benches in, and every row of commit feb568a read as in the run of commit 56bc1f2 (the worst-corner figures are the same to their printed digits). The same design took 33453 s in the run of commit 56bc1f2 on another machine, 2.1 times as much, which shows how far the machines that these runs land on differ; a total from one machine is only compared here with a total from the same machine. On 2 cores the 4.44 CPU-hours of commit feb568a would take about 133 minutes, past the 120-minute hard limit, so ci_time stays pending until CI takes 3 CPU-hours or less. The noise bench, which came after these runs, adds about 350 to 550 s of CPU a corner (runs noise4-tt, noise4-ss, noise5-ff).
+The clean-clone runs of commits feb568a and ce2ef31 ran one after the other on one machine, so their totals compare: 15969 against 23777 s of CPU, 67 %, with the flow and standby benches in, and every row of commit feb568a read as in the run of commit 56bc1f2 (the worst-corner figures are the same to their printed digits). The same design took 33453 s in the run of commit 56bc1f2 on another machine, 2.1 times as much, which shows how far the machines that these runs land on differ; a total from one machine is only compared here with a total from the same machine. On 2 cores the 4.44 CPU-hours of commit feb568a would take about 133 minutes, past the 120-minute hard limit, so ci_time stays pending until CI takes 3 CPU-hours or less. The noise bench came after these runs: in the run of commit 1d58723 it took 464, 355 and 817 s at tt, ss and ff, and CI took 4.68 CPU-hours.
 
 The CI run of commit 56bc1f2 is the first with KLU in place of Sparse in the line, taps, loop, model, pi, dcc and pump decks, with the line, pi, dcc and pump testbenches set by alter in place of alterparam and a reset before each run, and with the loop's closed run keeping only the vectors that it writes. Every row read the same as in the run of commit f300cda or moved in its last digits (the interpolator's DNL by 0.003 LSB at tt, the model's agreement with the loop by 0.12 % at tt, the loop bandwidth by 0.03 MHz at tt, the least band overlap by 0.2 % at ff). On this machine, one bench at tt beside up to seven other runs, as the whole `signoff sim` command's user and system time, the changed decks took: line 1080 s against 1254 s (runs new-line-tt and base-line-tt), pi 575 or 802 s against 985 s (runs new-pi2-tt and new-pi-tt against base-pi-tt), pump 265 s against 387 s (new-pump-tt, base-pump-tt), dcc 498 s against 571 s (new-dcc-tt, base-dcc-tt) and two taps samples 764 s against 1038 s with the same figures (new-taps2, base-taps2). KLU in the loop's closed deck took 13 % less CPU and in the model's line run about 20 to 33 % less in earlier tests. The lock sampler took 4 % more with KLU (runs new-sampler2-tt and base-sampler2-tt) and stays on Sparse, and so does the standby deck, which stalled with KLU (failure note standby-klu-stall). Scaled by these ratios, commit c2c2600 (the design before these changes) would take about 41100 to 43500 s of CPU on this machine, so this run takes 77 to 81 % of it; applied to the 28872 s of commit f300cda, that would be about 6.2 to 6.5 CPU-hours on the earlier machine, against the 6.0 CPU-hours of commit ce2ef31. That is an estimate from single-bench runs, not a CI run of the old design on this machine. This machine runs the same decks more slowly: the taps samples 7 to 30 took 345 to 478 s with KLU against 272 to 364 s with Sparse in the run of commit f300cda, and the loop took 1823 s at tt with KLU against 1808 s, so the two CI totals are not a like-for-like comparison. On 2 cores this run's CPU would take about 280 minutes here, and about 190 minutes at the estimate for the earlier machine, both past the 120-minute hard limit. The line's samples now run on its extraction, which holds a device for every finger, and each holds about 1.26 GB; the first clean-clone run of this form (commit aee9421) lost the ss loop run to the machine's memory (failure note ci-taps-samples-out-of-memory), so signoff/line.toml now runs at most six at a time. In the green run the machine's used memory peaked at 21.1 of 23.5 GB (read every 30 s), with the three loop runs at up to 2.4 GB each, so a machine with less memory needs fewer samples at a time. With the slower samples of the extraction and the cap, CI took 49 minutes, against about 40 in the runs of commits aeec0fc and 71ba19d, whose taps samples ran on the schematic. On this machine a bench run beside seven others takes about 1.2 to 1.9 times the CPU that it takes alone (a taps sample took about 185 s with four samples side by side, run taps-step20-tt, and up to 270 s in CI beside seven more), so figures vary with the load. Against the clean-clone run of commit cae1faa (66 min 7 s, 26111 s of CPU, the two configurations one after the other) the taps bench now steps at 20 ps (Delay line, Mismatch), the loop's closed run is 130 cycles at tt and 150 at ss, and the two configurations run side by side. The earlier clean-clone run of commit acd3d02 (42 min 9 s, 19549 s of CPU) ran the taps samples with a 20-minute guard, and the first eight were stopped unfinished (failure note ci-taps-samples-starved). A later clean-clone run of commit 71ba19d, whose change from aeec0fc is in comments and docs only, took 41 min 16 s and 19289 s of CPU with every row's figure the same; there the loop bench took 1197, 1443 and 1614 s at tt, ss and ff (closed runs 888, 1094 and 995 s) and taps samples 9 to 30 took 197 to 317 s each.
 

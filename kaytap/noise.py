@@ -270,6 +270,18 @@ def integrate(frequencies, density):
     return float(np.sum(np.diff(frequencies) * (density[1:] + density[:-1]) / 2))
 
 
+def worse_density(source, frequencies, fractions, reference_frequency, position):
+    """(white, flicker) edge densities of a source at the output at whichever of the loop's
+    fractions passes more of it over the frequencies (the first of equals)."""
+    best = best_total = None
+    for fraction in fractions:
+        white, flicker = edge_density(source, frequencies, fraction, reference_frequency, position)
+        total = integrate(frequencies, white) + integrate(frequencies, flicker)
+        if best is None or total > best_total:
+            best, best_total = (white, flicker), total
+    return best
+
+
 def output_jitter(sources, reference_frequency, position, band=BAND, bandwidths=BANDWIDTH_LIMITS):
     """Rms jitter (s) of one output over the band, and each source's (thermal, flicker) variance.
 
@@ -282,13 +294,8 @@ def output_jitter(sources, reference_frequency, position, band=BAND, bandwidths=
     for source in sources:
         if source.name in parts:
             raise NoiseError(f"source {source.name} given twice")
-        best = None
-        for fraction in fractions:
-            white, flicker = edge_density(source, frequencies, fraction, reference_frequency, position)
-            pair = (integrate(frequencies, white), integrate(frequencies, flicker))
-            if best is None or sum(pair) > sum(best):
-                best = pair
-        parts[source.name] = best
+        white, flicker = worse_density(source, frequencies, fractions, reference_frequency, position)
+        parts[source.name] = (integrate(frequencies, white), integrate(frequencies, flicker))
     total = sum(white + flicker for white, flicker in parts.values())
     return math.sqrt(total), parts
 

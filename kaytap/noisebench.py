@@ -43,7 +43,6 @@ from kaytap.waveforms import WaveformError, read_wrdata
 
 LOCK_DECK = ROOT / "benches" / "noise_lock.sp"
 SOURCES_DECK = ROOT / "benches" / "noise_sources.sp"
-PATH_DECK = "noise_path.sp"
 POINT_FILE = "noise_point.sp"
 LOCK_DATA = "noise_lock.dat"
 SOURCES_TABLE = "noise_sources.csv"
@@ -201,13 +200,13 @@ def node_slope(time, signal, period, periods=READ_PERIODS, level=None):
     if level is None:
         level = (signal[span].max() + signal[span].min()) / 2
     swing = np.ptp(signal[span])
+    derivative = np.gradient(signal, time)
     slopes = []
     for direction in ("rising", "falling"):
         try:
             edges = crossings(time[span], signal[span], level, direction, min(HYSTERESIS, swing / 4))
         except EdgeError as error:
             raise NoiseBenchError(str(error)) from None
-        derivative = np.gradient(signal, time)
         slopes += list(np.abs(np.interp(edges, time, derivative)))
     if len(slopes) < 2 * periods - 2:
         raise NoiseBenchError(f"{len(slopes)} crossings in the last {periods} periods")
@@ -299,7 +298,6 @@ def write_point(folder, vdd, band, vstart, enable, periods):
 def write_deck(folder, name, template, header, netlist, replacements):
     text = template.read_text().split("\n", 1)
     body = own_body(text[1], template.parent)
-    body = body.replace(f".include {PATH_DECK}", f'.include "{(ROOT / "benches" / PATH_DECK).resolve()}"')
     for key, value in replacements.items():
         if key not in body:
             raise NoiseBenchError(f"{template.name} has no {key}")
@@ -380,7 +378,6 @@ def run(arguments):
     vdd = values["SIGNOFF_VDD"]
     period = 1 / FREQUENCY
     nodes = node_table()
-    by_name = {node.name: node for node in nodes}
     cpu = {}
 
     # 1. lock passes
@@ -454,22 +451,17 @@ def run(arguments):
 
 
 def write_phase_noise(path, readings, output, name, band):
-    """Phase noise by group at the worst output, at the narrower loop bandwidth limit's fraction
-    where it passes more, for the plot."""
+    """Phase noise by group at the worst output, each source at the loop bandwidth limit that
+    passes more of it, for the plot."""
     frequencies = noise.frequency_grid(points_per_decade=20)
+    fractions = [noise.loop_fraction(bandwidth, FREQUENCY) for bandwidth in noise.BANDWIDTH_LIMITS]
     groups = {}
     for node, white, flicker in readings:
         source = sources_for(node, output, white, flicker)
         if source is None:
             continue
-        best = None
-        for bandwidth in noise.BANDWIDTH_LIMITS:
-            fraction = noise.loop_fraction(bandwidth, FREQUENCY)
-            white, flick = noise.edge_density(source, frequencies, fraction, FREQUENCY, output.position)
-            density = white + flick
-            if best is None or noise.integrate(frequencies, density) > noise.integrate(frequencies, best):
-                best = density
-        groups[node.group] = groups.get(node.group, 0.0) + best
+        densities = noise.worse_density(source, frequencies, fractions, FREQUENCY, output.position)
+        groups[node.group] = groups.get(node.group, 0.0) + sum(densities)
     with open(path, "w", newline="") as table:
         table.write(f"# phase noise by source at {name}, band {band}, dBc/Hz (estimate, kaytap.noisebench)\n")
         writer = csv.writer(table)

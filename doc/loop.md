@@ -257,3 +257,31 @@ Before the standby gating was merged, the same deck without the standby pin and 
 The earlier standby-exit runs at tt (runs pump3-exit-0p10, -0p45 and -0p80) used the lock point of the loop bench at 27 C, stepped at 20 ps, had holdb's pull-up in the pump at 4 um and counted from line_en. They relocked 139.2, 117.7 and 117.1 ns after line_en rose, with the worst release at 0.10 T rather than 0.80 T. The present runs step at 10 ps, start from the lock point at 105 C and have the pull-up at 2 um, and which release point overshoots most has moved with them.
 
 The closed loop with hold high until pfd_en rises, as the sequencer does after a preset, was run with a copy of benches/loop.sp in which hold rises at 0.1 ns and falls with pfd_en (`KAYTAP_LOOP_DECK` set to it, `signoff sim signoff/kaytap.toml loop --corner tt -j 1`, run pump3-loop-tt, with holdb's pull-up at 4 um and 20 ps steps). It read locked 1, phase_error_ps 1.79, output_spacing_ps 1.62, settle_cycles 87, initial_error_ps 54.2, model_error_pct 31.4, with model_cpu_s 222 and cpu_s 770. vctl rose from the first cycle after the release (0.8056 V at cycle 44 to 0.8149 V at cycle 48, with the line 45 to 61 ps slow), where the previous pump had pumped the wrong way for 40 cycles (run me-loop2-tt). The run's vctl also shows hold's entry step (+5 mV in the first cycles) and its return at the release (-5.6 mV at cycles 43 and 44).
+
+## Supply ripple
+
+The ripple bench (`python3 -m kaytap.ripplebench`, deck `benches/ripple.sp`) runs the loop bench's circuit with 20 mV of 10 MHz sine on the IP's supply (20 mV amplitude, 40 mV peak to peak), while the reference and the bench's own drivers keep a clean supply. The ripple is on from time zero, so the operating point sees vdd itself. The filter starts at the loop's rest point for the corner, the line settles open loop for the loop bench's 44 cycles, pfd_en rises, and after 6 more cycles the bench reads the last three ripple periods (300 ns, 187 cycles) of a 238-cycle run.
+
+The figure is the peak-to-peak deviation of clk_sample2's rising edges from the ideal grid n T over those three periods, the 180-degree sampling output at code 8. Only the spread counts, as the output sits a fixed delay from the reference. The same reading on tap 0 and tap 4 and on the line's error (tap 4 less tap 0 less T/2) splits the figure, and the means of the three ripple periods taken apart show whether the loop had settled (jitter_drift_ps). The bench logs a drift above 1 ps on stderr. It also checks that the supply really swings 40 mV peak to peak over the window, and refuses a run whose vctl at time zero is not the start vctl.
+
+| Figure | Meaning |
+|---|---|
+| jitter_pp_ps | peak-to-peak of clk_sample2's rising edges against n T over the three ripple periods (row supply_ripple) |
+| jitter_pp_period1_ps to _period3_ps, jitter_drift_ps | the same over each ripple period, and the spread of the three periods' means |
+| tap0_pp_ps, tap4_pp_ps, line_error_pp_ps | the same reading on tap 0 and tap 4 rising, and on the line's error |
+| phase_error_ps, vctl_pp_mv, vctl_mean_v | mean line error, and vctl's swing and mean over the window |
+| start_band, start_vctl_v, start_recorded | start point, and whether it came from the table of rest points |
+
+The start points at tt, ss and ff are the band that the noise bench's lock passes choose and the loop's mean vctl under ripple in the first runs of the bench (runs ripple2-tt, -ss and -ff), which ran the lock passes first and 31 cycles after pfd_en. The lock passes cost 140 to 550 s of CPU, and with them the bench would pass 30 CPU minutes at ff. Any other corner still runs them. A rest point that no longer matches the design shows as drift between the ripple periods.
+
+The runs, on the schematic at the configuration's corners (tt 1.8 V and 27 C, ss 1.71 V and 105 C, ff 1.89 V and -40 C):
+
+| Run | clk_sample2 (ps pp) | tap 0 (ps pp) | tap 4 (ps pp) | line error (ps pp) | vctl (mV pp) | drift (ps) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| ripple2-tt | 21.60 | 26.00 | 4.66 | 27.76 | 5.09 | 0.01 | 290 + 1718 |
+| ripple2-ss | 31.03 | 31.51 | 16.82 | 26.58 | 5.30 | 0.72 | 140 + 1667 |
+| ripple2-ff | 14.75 | 23.84 | 10.29 | 26.08 | 3.57 | 0.01 | 546 + 1911 |
+
+The stretch row asks for 5 ps, so it is missed by a factor of 3 to 6 at every corner. The split shows where the ripple enters. Tap 0 moves by 24 to 32 ps, so the reference path (the reference buffer, the three dummy stages and the dcc's trim) carries most of it, and the line's delay from tap 0 to tap 4 moves by 26 to 28 ps in the opposite sense, which leaves tap 4 at 5 to 17 ps. The loop hardly helps at 10 MHz, above its 4 to 6.5 MHz bandwidth, and vctl moves by only 3.6 to 5.3 mV. The 180-degree output takes the inverted taps 0 and 1, so it follows tap 0 and half a stage. A sampling clock within 5 ps under this ripple needs the line and the reference path on a regulated supply, or stages whose delay does not follow vdd. Neither is in this design, and the row stays in signoff/pending as a miss.
+
+The ripple itself costs no CPU, as a run of 31 cycles without it took the same time (runs cost-A and cost-B, 322 and 326 s), and neither trtol = 10, gear integration nor a looser reltol saved more than 7 % (the edges moved by 0.007 ps at reltol = 2e-3). The run's CPU follows its cycles, about 6.5 to 7 s a cycle at ff on this machine.

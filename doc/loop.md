@@ -281,7 +281,8 @@ The runs, on the schematic at the configuration's corners (tt 1.8 V and 27 C, ss
 | ripple2-tt | 21.60 | 26.00 | 4.66 | 27.76 | 5.09 | 0.01 | 290 + 1718 |
 | ripple2-ss | 31.03 | 31.51 | 16.82 | 26.58 | 5.30 | 0.72 | 140 + 1667 |
 | ripple2-ff | 14.75 | 23.84 | 10.29 | 26.08 | 3.57 | 0.01 | 546 + 1911 |
+| ripple3-ff, the bench as it stands | 14.75 | 23.82 | 10.29 | 26.07 | 3.62 | 0.23 | 1657 |
 
 The stretch row asks for 5 ps, so it is missed by a factor of 3 to 6 at every corner. The split shows where the ripple enters. Tap 0 moves by 24 to 32 ps, so the reference path (the reference buffer, the three dummy stages and the dcc's trim) carries most of it, and the line's delay from tap 0 to tap 4 moves by 26 to 28 ps in the opposite sense, which leaves tap 4 at 5 to 17 ps. The loop hardly helps at 10 MHz, above its 4 to 6.5 MHz bandwidth, and vctl moves by only 3.6 to 5.3 mV. The 180-degree output takes the inverted taps 0 and 1, so it follows tap 0 and half a stage. A sampling clock within 5 ps under this ripple needs the line and the reference path on a regulated supply, or stages whose delay does not follow vdd. Neither is in this design, and the row stays in signoff/pending as a miss.
 
-The ripple itself costs no CPU, as a run of 31 cycles without it took the same time (runs cost-A and cost-B, 322 and 326 s), and neither trtol = 10, gear integration nor a looser reltol saved more than 7 % (the edges moved by 0.007 ps at reltol = 2e-3). The run's CPU follows its cycles, about 6.5 to 7 s a cycle at ff on this machine.
+The ripple itself costs no CPU, as a run of 31 cycles without it took the same time (runs cost-A and cost-B, 322 and 326 s), and neither trtol = 10, gear integration nor a looser reltol saved more than 7 % (the edges moved by 0.007 ps at reltol = 2e-3). The run's CPU follows its cycles, about 6.5 to 7 s a cycle at ff on this machine, so the bench's 238 cycles at ff took 1657 s (run ripple3-ff, one run beside two others), within 30 CPU minutes but with little to spare, and on a slower machine or under more load it may pass them.

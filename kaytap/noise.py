@@ -40,6 +40,15 @@ For white noise the output's edge density is then
 with the variances and the covariance of the two readings a cycle, and for flicker the same
 form with Gamma_o^2, Gamma_o Gamma_L and Gamma_L^2 times K / f.
 
+A kick that rings moves many edges, and then the errors of neighbouring cycles are correlated.
+With G(t, f) = sum_l g_l(t) z^-l, z = exp(j 2 pi f / f_ref), the output's edge density is
+
+    (S / f_ref) integral over one period of |G_o(t, f) - w H(f) G_L(t, f)|^2 dt,
+
+which is the white form above when only g_0 is there, and whose integral over 0 to f_ref/2
+without the loop is sigma^2 (KickResponse). A slow ring thus lands at low frequencies, where
+the loop's high-pass takes off what the PFD sees of it.
+
 The loop's fraction a is taken from a bandwidth: the budget is judged at the specification's
 limits of the loop bandwidth, 2 and 15 MHz, at whichever passes more of each source.
 """
@@ -130,6 +139,52 @@ def kick_shifts(kick_times, charge, edges, affected, limit):
     return np.array(rows) / charge
 
 
+def reference_shifts(kick_times, charges, edges, reference_edges, affected, limit, other_kicks=()):
+    """Impulse sensitivities g[kick, l] in s/C from a kicked run and a reference run at the same
+    steps without kicks.
+
+    The `affected` edges after each kick are read as its effect, each less the same edge of the
+    reference run, so the run's own drift and its numerical error at those steps cancel. Every
+    kick's edges must be read before the next kick, whether that is one of kick_times or of
+    other_kicks (the kicks of other kinds that move the same reading). The two runs must have
+    the same edges: a different count, or an edge that moved by more than limit, is taken for a
+    lost or added edge.
+    """
+    edges = np.asarray(edges, dtype=float)
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    kick_times = np.asarray(kick_times, dtype=float)
+    charges = np.broadcast_to(np.asarray(charges, dtype=float), kick_times.shape)
+    if kick_times.ndim != 1 or kick_times.size == 0:
+        raise NoiseError("no kick to read")
+    if np.any(charges == 0):
+        raise NoiseError("a kick charge is zero")
+    if affected < 1:
+        raise NoiseError("each kick needs at least one edge")
+    for name, values in (("kicked", edges), ("reference", reference_edges)):
+        if values.ndim != 1 or np.any(np.diff(values) <= 0) or not np.all(np.isfinite(values)):
+            raise NoiseError(f"the edges of the {name} run must rise")
+    if edges.size != reference_edges.size:
+        raise NoiseError(f"{edges.size} edges in the kicked run against {reference_edges.size} in the reference "
+                         "run, so an edge was lost or added")
+    shifts = edges - reference_edges
+    first = np.searchsorted(reference_edges, kick_times, side="right")
+    if np.any(first + affected > reference_edges.size):
+        raise NoiseError("a kick has too few edges after it")
+    everyone = np.sort(np.concatenate([kick_times, np.asarray(other_kicks, dtype=float)]))
+    rows = []
+    for time, start, charge in zip(kick_times, first, charges):
+        later = everyone[everyone > time]
+        if later.size and reference_edges[start + affected - 1] >= later[0]:
+            raise NoiseError("a kick comes before the edges of the one before it are read")
+        read = shifts[start:start + affected]
+        if np.any(np.abs(read) > limit):
+            worst = float(read[np.argmax(np.abs(read))])
+            raise NoiseError(f"an edge moved by {worst * 1e12:.1f} ps, past {limit * 1e12:.1f} ps, "
+                             "so an edge was lost or added")
+        rows.append(read / charge)
+    return np.array(rows)
+
+
 def window_integral(phases, values):
     """Integral of samples over a window of kick phases by the trapezoid rule, taken as zero
     outside the window."""
@@ -210,13 +265,66 @@ def white_covariance(phases, output_sensitivities, detector_sensitivities, perio
     return density / 2 * float(np.sum(periodic_integral(phases, products, period)))
 
 
+def sequence_transform(sensitivities, frequencies, reference_frequency):
+    """G[phase, f] = sum over l of g[phase, l] z^-l, with z = exp(j 2 pi f / f_ref)."""
+    sensitivities = np.asarray(sensitivities, dtype=float)
+    if sensitivities.ndim != 2 or sensitivities.shape[1] == 0:
+        raise NoiseError("sensitivities must be a table of phases by edges")
+    frequencies = np.asarray(frequencies, dtype=float)
+    delays = np.exp(-2j * np.pi * np.outer(np.arange(sensitivities.shape[1]), frequencies) / reference_frequency)
+    return sensitivities @ delays
+
+
+@dataclass(frozen=True)
+class KickResponse:
+    """A white current source's kicks: phases (s), g[phase, l] in s/C at the output's edges and at
+    the PFD's readings from the kick on, the source's one-sided density (A^2/Hz), and whether the
+    phases cover a window (zero outside it) or the whole period."""
+
+    phases: np.ndarray
+    output: np.ndarray
+    detector: np.ndarray
+    density: float
+    period: float
+    window: bool = True
+
+    def __post_init__(self):
+        output = np.asarray(self.output, dtype=float)
+        detector = np.asarray(self.detector, dtype=float)
+        if output.shape != detector.shape or output.ndim != 2:
+            raise NoiseError("the output and PFD sensitivities must be tables of one shape")
+        _samples(self.phases, output)
+        _samples(self.phases, detector)
+        if not self.density >= 0:
+            raise NoiseError(f"a noise density can't be negative ({self.density})")
+
+    def _integral(self, values):
+        if self.window:
+            return window_integral(self.phases, values)
+        return periodic_integral(self.phases, values, self.period)
+
+    def white_density(self, frequencies, fraction, reference_frequency, position):
+        """One-sided density (s^2/Hz) of the output's edge error at the frequencies, loop included."""
+        frequencies = np.asarray(frequencies, dtype=float)
+        weighted = output_weight(position) * correction(frequencies, fraction, reference_frequency)
+        closed = (sequence_transform(self.output, frequencies, reference_frequency)
+                  - weighted * sequence_transform(self.detector, frequencies, reference_frequency))
+        density = self.density / reference_frequency * self._integral(np.abs(closed) ** 2)
+        return np.where(frequencies <= reference_frequency / 2, density, 0.0)
+
+    def variance(self, values=None):
+        """(S/2) times the integral of the sum over edges of g^2, s^2: the white arithmetic's sigma^2."""
+        values = self.output if values is None else values
+        return self.density / 2 * float(np.sum(self._integral(np.asarray(values, dtype=float) ** 2)))
+
+
 @dataclass(frozen=True)
 class Source:
     """One noise source as it reaches the output and the PFD.
 
     White: the variances a cycle of the output's and the PFD's edge errors and their covariance,
     in s^2. Flicker: Gamma_o^2 K, Gamma_o Gamma_L K and Gamma_L^2 K, in s^2, the edge densities
-    at 1 Hz, falling as 1/f."""
+    at 1 Hz, falling as 1/f. With a KickResponse, the white part is its density instead."""
 
     name: str
     white_output: float = 0.0
@@ -225,6 +333,7 @@ class Source:
     flicker_output: float = 0.0
     flicker_cross: float = 0.0
     flicker_detector: float = 0.0
+    response: KickResponse = None
 
     def __post_init__(self):
         for kind in ("white", "flicker"):
@@ -248,8 +357,11 @@ def edge_density(source, frequencies, fraction, reference_frequency, position):
     (white, flicker)."""
     frequencies = np.asarray(frequencies, dtype=float)
     cross, detector = loop_gain_terms(frequencies, fraction, reference_frequency, position)
-    white = (source.white_output + cross * source.white_cross + detector * source.white_detector)
-    white = np.where(frequencies <= reference_frequency / 2, 2 * white / reference_frequency, 0.0)
+    if source.response is None:
+        white = (source.white_output + cross * source.white_cross + detector * source.white_detector)
+        white = np.where(frequencies <= reference_frequency / 2, 2 * white / reference_frequency, 0.0)
+    else:
+        white = source.response.white_density(frequencies, fraction, reference_frequency, position)
     flicker = (source.flicker_output + cross * source.flicker_cross
                + detector * source.flicker_detector) / frequencies
     return np.maximum(white, 0.0), np.maximum(flicker, 0.0)

@@ -90,6 +90,67 @@ def test_kick_shifts_fails_on_a_lost_edge_close_kicks_or_zero_charge():
         noise.kick_shifts([1.5 * PERIOD], 1e-15, edges[::-1], 1, 50e-12)
 
 
+def test_reference_shifts_subtract_the_reference_edges_and_keep_the_sign():
+    reference = drifting_edges(12)
+    # the reference run's own wander, which the subtraction must take out
+    reference = reference + 3e-12 * np.sin(np.arange(12))
+    kicked = reference.copy()
+    kicked[2] += 1e-12
+    kicked[3] += 0.1e-12
+    kicked[6] -= 2e-12
+    kicks = np.array([1.9 * PERIOD, 5.5 * PERIOD])
+    g = noise.reference_shifts(kicks, [1e-15, 0.5e-15], kicked, reference, 2, 50e-12)
+    assert g.shape == (2, 2)
+    assert g[0] == pytest.approx([1e3, 0.1e3])
+    assert g[1] == pytest.approx([-4e3, 0.0], abs=1e-6)
+
+
+def test_reference_shifts_fail_on_a_lost_edge_a_short_run_or_close_kicks():
+    reference = drifting_edges(10)
+    with pytest.raises(noise.NoiseError, match="lost or added"):
+        noise.reference_shifts([1.5 * PERIOD], 1e-15, reference[:-1], reference, 1, 50e-12)
+    moved = reference.copy()
+    moved[2] += PERIOD / 2
+    with pytest.raises(noise.NoiseError, match="lost or added"):
+        noise.reference_shifts([1.5 * PERIOD], 1e-15, moved, reference, 1, 50e-12)
+    with pytest.raises(noise.NoiseError, match="too few"):
+        noise.reference_shifts([7.5 * PERIOD], 1e-15, reference, reference, 3, 50e-12)
+    with pytest.raises(noise.NoiseError, match="before it are read"):
+        noise.reference_shifts([1.5 * PERIOD], 1e-15, reference, reference, 2, 50e-12, other_kicks=[2.5 * PERIOD])
+    with pytest.raises(noise.NoiseError, match="zero"):
+        noise.reference_shifts([1.5 * PERIOD, 4.5 * PERIOD], [1e-15, 0.0], reference, reference, 1, 50e-12)
+    with pytest.raises(noise.NoiseError, match="no kick"):
+        noise.reference_shifts([], 1e-15, reference, reference, 1, 50e-12)
+    with pytest.raises(noise.NoiseError, match="rise"):
+        noise.reference_shifts([1.5 * PERIOD], 1e-15, reference, reference[::-1], 1, 50e-12)
+
+
+def test_kicked_single_pole_node_gives_kt_over_c():
+    # The whole reading on a single-pole node: kicks of 0.2 fC before its crossing move the
+    # edge by g q against a reference run that wanders, and (S/2) integral g^2 over the window
+    # must give sqrt(kT/C)/slope.
+    capacitance, resistance, slope, temperature = 20e-15, 5e3, 2e9, 300.0
+    tau = resistance * capacitance
+    offsets = -np.concatenate([np.linspace(5 * tau, 0.5 * tau, 24), np.linspace(0.4 * tau, 1e-15, 16)])
+    offsets = np.append(offsets, [50e-12, 120e-12])
+    count = offsets.size
+    # a kick every second period, and an edge after the last one
+    crossings = (2 * np.arange(count + 1) + 0.6) * PERIOD
+    reference = crossings + 2e-12 * np.cos(0.3 * np.arange(count + 1))
+    kicks = crossings[:-1] + offsets
+    # a kick after its crossing reaches only the next one
+    moved = np.where(offsets < 0, np.arange(count), np.arange(count) + 1)
+    g = single_pole_sensitivity(kicks, crossings[moved], capacitance, resistance, slope)
+    charge = 0.2e-15
+    kicked = reference.copy()
+    kicked[moved] += g * charge
+    read = noise.reference_shifts(kicks, charge, kicked, reference, 1, 50e-12)
+    assert read[:, 0] == pytest.approx(g, rel=1e-6, abs=1e-3)
+    density = 4 * noise.BOLTZMANN * temperature / resistance
+    sigma = math.sqrt(noise.white_variance(offsets, read, PERIOD, density, window=True))
+    assert sigma == pytest.approx(noise.thermal_kt_c_jitter(capacitance, slope, temperature), rel=0.02)
+
+
 def test_window_integral_takes_nothing_outside_the_window():
     phases = np.linspace(0.2e-9, 0.6e-9, 41)
     g = np.full((41, 1), 1e3)
@@ -232,3 +293,79 @@ def test_flicker_coefficient_of_an_exact_one_over_f():
         noise.flicker_coefficient(frequencies, np.full(7, math.nan))
     with pytest.raises(noise.NoiseError):
         noise.flicker_coefficient(frequencies[:3], np.ones(4))
+
+
+def ring_response(ratio, edges=200, detector_share=0.0, density=1e-23):
+    """A kick that moves the output's edges by g0 r^l on a window of phases, and the PFD's by a
+    share of that."""
+    phases = np.linspace(0.2e-9, 0.6e-9, 21)
+    first = 4e3 * np.exp(-((phases - 0.4e-9) / 0.1e-9) ** 2)
+    output = first[:, None] * ratio ** np.arange(edges)
+    return noise.KickResponse(phases, output, detector_share * output, density, PERIOD)
+
+
+def test_a_single_edge_response_gives_the_white_arithmetic():
+    response = ring_response(0.0, edges=1, detector_share=0.6)
+    frequencies = noise.frequency_grid()
+    fraction = noise.loop_fraction(2e6, F_REF)
+    sigma2 = response.variance()
+    source = noise.Source("node", sigma2, 0.6 * sigma2, 0.36 * sigma2)
+    white, _ = noise.edge_density(source, frequencies, fraction, F_REF, 2.5)
+    kicked, _ = noise.edge_density(noise.Source("node", response=response), frequencies, fraction, F_REF, 2.5)
+    assert kicked == pytest.approx(white, rel=1e-9)
+
+
+def test_a_geometric_ring_has_the_density_of_a_first_order_sequence():
+    # g_l = g_0 r^l gives |G|^2 = g_0^2 / (1 - 2 r cos(w T) + r^2), so the density at low
+    # frequencies is 1/(1 - r)^2 = 16 times that of the first edge alone for r = 0.75
+    ratio, density = 0.75, 2e-23
+    response = ring_response(ratio, density=density)
+    alone = ring_response(0.0, edges=1, density=density)
+    frequencies = np.array([1e4, 50e6, 200e6, 300e6, 400e6])
+    fraction = noise.loop_fraction(2e6, F_REF)
+    zero_share = noise.KickResponse(response.phases, response.output, 0 * response.output, density, PERIOD)
+    ring = zero_share.white_density(frequencies, fraction, F_REF, 2.5)
+    first = alone.white_density(frequencies, fraction, F_REF, 2.5)
+    cosine = np.cos(2 * np.pi * frequencies / F_REF)
+    expected = first / (1 - 2 * ratio * cosine + ratio ** 2)
+    assert ring[:4] == pytest.approx(expected[:4], rel=1e-9)
+    assert ring[0] == pytest.approx(16 * first[0], rel=1e-6)
+    assert ring[-1] == 0.0
+    # the first edge alone: (S / f_ref) integral of g_0^2, twice sigma^2 over f_ref
+    assert first[0] == pytest.approx(2 * alone.variance() / F_REF, rel=1e-12)
+
+
+def test_a_ring_density_integrates_to_the_white_variance_without_the_loop():
+    response = ring_response(0.9)
+    frequencies = np.linspace(0, F_REF / 2, 200001)
+    density = response.white_density(frequencies, 1e-12, F_REF, 2.5)
+    total = noise.integrate(frequencies, density)
+    assert total == pytest.approx(response.variance(), rel=1e-4)
+    # a ring of 0.9 carries 1/(1 - 0.81) = 5.3 times the first edge's variance
+    assert total == pytest.approx(ring_response(0.0, edges=1).variance() / (1 - 0.81), rel=1e-4)
+
+
+def test_the_loop_takes_off_a_ring_that_the_pfd_sees_alike():
+    # A ring that moves the output and the PFD alike at an output with w = 1 (position 1) is
+    # left at low frequencies as |1 - H|^2 |G|^2, which goes to zero at zero frequency
+    response = ring_response(0.95, detector_share=1.0)
+    frequencies = np.array([1e4, 1e5, 1e6, 1e7, 1e8])
+    fraction = noise.loop_fraction(15e6, F_REF)
+    closed = response.white_density(frequencies, fraction, F_REF, 1)
+    open_loop = ring_response(0.95).white_density(frequencies, fraction, F_REF, 1)
+    high_pass = np.abs(1 - noise.correction(frequencies, fraction, F_REF)) ** 2
+    assert closed == pytest.approx(open_loop * high_pass, rel=1e-9)
+    assert closed[0] < 1e-4 * open_loop[0]
+
+
+def test_kick_response_fails_on_mismatched_or_bad_tables():
+    phases = np.array([1e-10, 2e-10, 3e-10])
+    good = np.ones((3, 4))
+    with pytest.raises(noise.NoiseError, match="one shape"):
+        noise.KickResponse(phases, good, np.ones((3, 5)), 1e-23, PERIOD)
+    with pytest.raises(noise.NoiseError, match="finite"):
+        noise.KickResponse(phases, np.full((3, 4), np.nan), good, 1e-23, PERIOD)
+    with pytest.raises(noise.NoiseError, match="rows"):
+        noise.KickResponse(phases, np.ones((2, 4)), np.ones((2, 4)), 1e-23, PERIOD)
+    with pytest.raises(noise.NoiseError, match="negative"):
+        noise.KickResponse(phases, good, good, -1e-23, PERIOD)

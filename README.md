@@ -50,7 +50,7 @@ The rows of signoff/kaytap.toml come from the schematic: transistors with juncti
 | Sampling clock spacing off T/4 at code 8 (ps) | 0.83 | 5.46 | 1.23 | 12.6 (own row) | loop bench |
 | Active power, four outputs loaded (mW) | 12.02 | | | 14 at tt | loop bench |
 | Standby power with the reference running (uW) | 68.32 (IP 68.32, logic 0.0022) | | | 150 at tt | standby bench; the logic's share from the flow's power report at tt, clock stopped (run flow-make2) |
-| Added random jitter at a sampling output, 10 kHz to 311 MHz (ps rms, estimate) | 2.25 | 2.58 | 2.57 | 2 | noise bench, runs noise4-tt, noise4-ss, noise5-ff: each node's own thermal noise over its slope, with the loop's transfer; unmet, pending (Noise budget) |
+| Added random jitter at a sampling output, 10 kHz to 311 MHz (ps rms, estimate) | 2.25 | 2.58 (4.19 from kicks) | 2.57 | 2 | noise bench, runs noise4-tt, noise4-ss, noise5-ff: each node's own thermal noise over its slope, with the loop's transfer; at ss 4.19 ps from the impulse sensitivities of charge kicks outside CI (runs kicks3-ss, kicks3-ss-fill); unmet after three attempts, pending (Noise budget) |
 | Supply ripple, 20 mV at 10 MHz, clk_sample2 edges against n T (ps pp) | 21.60 | 31.03 | 14.75 | 5, stretch | ripple bench, runs ripple2-tt, -ss, -ff: tap 0 moves by 24 to 32 ps; unmet, pending (Closed loop, Supply ripple) |
 | Interpolator DNL (LSB) | 0.12 | 0.21 | 0.11 | 0.5 | pi bench |
 | Logic cases, failures (listed misses) | 24, 0 (0) | 24, 0 (0) | 24, 0 (0) | 6 or more, 0 | logic bench on the three parameter sets (no corner) |

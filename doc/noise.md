@@ -21,7 +21,7 @@ The random_jitter row asks for the jitter that the IP adds at a sampling output,
 2. Sources (benches/noise_sources.sp, Sparse, as KLU breaks .noise): the same circuit at its crossing bias, the reference at mid-supply and vctl at the pass's value. Every line stage, interpolator, buffer pair and converter input is AC coupled or balanced, so each sits where its edges cross. For each node, one .noise over 1 kHz to 100 GHz gives its thermal total and one over 10 kHz to 1 MHz its flicker part, each keeping only the node's own devices: the stage's pair, loads, limiter and band switches at its taps, its gate resistors at its gate nodes, the dcc at the last dummy stage's gate nodes, and likewise in the interpolator, the buffer's two pairs and mirror amplifier and the converter's first stage. A .noise of a cascade at its trip points carries every earlier stage's noise, raised by the stages' gain, so a node's total would count those stages again. ngspice keeps each device's components only when the analysis has a points-per-summary count: for the kit's MOS devices .id (thermal, with .rd, .rs, .rg and the body resistors) and .1overf, for res_high_po rbody_thermal and rbody_1overf. Each analysis prints to a file of its own, since ngspice's notes on stderr break the printed totals up in the log.
 3. The budget: each node's thermal noise voltage over its slope is taken as the white edge error that it adds a cycle, and its flicker density over its slope squared as its flicker edge density. The node table gives how far each moves the output (all of it before the output's taps, half at its later tap, none beyond; half for each of an interpolator's two gate pairs) and the PFD's reading (every stage between tap 0 and tap 4, and each converter).
 
-This reads the stationary noise at the crossing over the slope, not an impulse sensitivity: it counts all of a node's noise bandwidth, while only the noise near the crossing moves an edge. The charge kicks that would give each node's impulse sensitivity were run once and failed as a measurement (failure note noise-kicks-reference-scatter), so they are not in the bench, and `kick_shifts` in kaytap/noise.py waits for them.
+This reads the stationary noise at the crossing over the slope, not an impulse sensitivity. It counts all of a node's noise bandwidth, while only the noise near the crossing moves an edge, and it counts only the first edge that a node's noise moves. The impulse sensitivities from charge kicks are read by the bench's `--kicks` mode outside CI (Impulse sensitivities, below), because at ss they take about 8000 s of CPU.
 
 Left out, and printed by the bench as left out: the reference buffer, the converters' later inverters and the buffers' CMOS stages, whose operating point in the .noise sits at a rail; the tails' and the shared bias's noise, which moves a stage's delay rather than its crossing voltage; the PFD and pump; the supply.
 
@@ -37,6 +37,29 @@ From the schematic, `signoff sim signoff/kaytap.toml noise --corner C -j 1` on t
 
 The row asks for 2 ps, so random_jitter is unmet at every corner on this reading (signoff/pending). The split at ss, the worst corner: each line stage and dummy stage adds 0.58 to 0.79 ps of white edge error from 0.88 to 0.96 mV of its own thermal noise at 1.1 to 1.5 V/ns, the interpolator 0.93 ps (0.88 mV at 0.94 V/ns), the buffer's first pair 1.24 ps (2.36 mV at 1.9 V/ns) and its mirror amplifier 0.65 ps, each gate resistor pair about 0.2 ps (run noise4-ss, noise_sources.csv). The output at taps 2 and 3 is the worse because more stages lie before it. The loop removes little of it: the dummy stages before tap 0 are outside its reach, and a stage between tap 0 and the output is only partly corrected there, because the correction moves the dummy stages as well (w = 1.375 at taps 2 and 3), so 37.5 % of a stage's slow error (14 % of its power) is left at the output.
 
-Two things in this reading count high, and neither is measured yet. The whole-band noise over the slope counts noise far faster than an edge: the buffer's first pair has a pole well above the reference, and its 2.36 mV is integrated to 100 GHz. And each white error is spread evenly to 311 MHz as if independent from cycle to cycle, where the gate nodes' noise is slow (3.2 ns). The impulse sensitivities from kicks are what would settle both.
+The kicks below show that this reading counts low, not high. It misses the ring with which the line answers a disturbance ahead of tap 0, and that ring makes the dummy stages the largest source.
 
 phase_noise.png in doc/plots shows the ss run by group at clk_sample1, at the loop bandwidth limit that passes more of each source (generated from noise_phase.csv by `make plots NOISE=...`).
+
+## Impulse sensitivities
+
+`python3 -m kaytap.noisebench --kicks` holds the path at the lock pass's vctl, lets it settle and puts small triangular charge kicks into one node of each kind. A second transient at the same time steps without the kicks is the reference, and each kick's sensitivity g_l (s/C) is the shift of the l-th edge after it against that run, at the output and at the PFD's inputs (ref_c and fb_c). A kind's white edge error is (S/2) times the integral of the sum of g_l² over the kick phases, where S is the node's own thermal current density, read by a narrow-band .noise referred to a current source that injects as the kicks do. Where a kick moves many edges, the edges' sequence gives a spectrum G(t, f) = Σ g_l exp(−j2π f l T), and the output density becomes (S/f_ref) ∫ |G_o − w H G_L|² dt, so the loop's high-pass removes what the PFD sees of the slow part (`noise.KickResponse`). With only the first edge this is the white arithmetic above, and tests/test_noise.py checks both reductions and a geometric ring against its closed form. Each kind's ratio of the kick-based to the stationary edge error at one node scales every node of that kind.
+
+Three tries on the schematic, the last two at ss:
+
+1. One kicked run read against neighbouring edges (run noise2-tt) failed as a measurement, because the reference edges scattered by a few ps (failure note noise-kicks-reference-scatter).
+2. The same-step reference run (runs kicks-ss and kicks-ss-downstream, 1334 and 588 s of CPU) left 0.02 ps rms at readings that no kick reaches, and the interpolator and buffer kinds read cleanly: 0.98 of the stationary figure for the interpolator, 0.74 for the buffer's first pair, 0.82 for its second pair and 0.91 for its mirror amplifier. With those, clk_sample1 reads 2.41 ps. The kicks into the line rang the held path for 20 periods and more, which slots of one to three periods did not wait out (failure note noise-kicks-line-ring).
+3. Slots of 30 periods for the line kinds (runs kicks3-ss and kicks3-ss-fill, ten transients of 538 to 975 s of CPU each, 8060 s in all, each reusing the lock pass, settings and densities of kicks-ss) read every kind. The residual at a reading that no kick reaches was 0.014 ps rms (0.10 ps at most) over 210 edges, the edges moved in proportion to the charge (0.996 for a line stage and 0.997 for a dummy stage at 1 fC against 0.5 fC), and 0.1 to 0.9 % of the peak was left at the end of a slot.
+
+| Kind (node) | Peak g (ps/fC) | Edges moved by more than 5 % of the peak, output and PFD | Kicks against stationary at clk_sample1 |
+|---|---|---|---|
+| line stage (stage 2) | 10.4 | 8, 5 | 1.44 |
+| dummy stage (dummy 2) | 13.8 | 17, 11 | 2.81 |
+| gate resistors (stage 2) | 18.1 | 16, 7 | 2.06 |
+| interpolator gates | 17.4 | 12, not read | 1.76 |
+| converter (window to 520 ps after its crossing) | 12.7 | 0, 1 | 0.89 |
+
+With every kind from kicks, clk_sample1 reads 4.19 ps at ss (clk_sample0 3.93 ps), 4.09 ps thermal and 0.93 ps flicker, against 2.58 ps on the stationary reading. The dummy stages give 67 % of it, the line stages 13 %, the buffer 9 % and the interpolator 6 %. Read on its first edge alone, a dummy stage gives 0.59 ps, close to its stationary 0.67 ps. The difference is the ring: −10.8 ps/fC at the first edge, +4.5 around edges 3 to 5 and −1 around edges 10 to 13. We take it to be the dcc's loop, which reads tap 0's duty while the dummies lie ahead of tap 0, and the loop removes little of it, since it moves tap 0 and tap 4, and so both of the PFD's inputs, nearly alike. The figure is an estimate from device noise and the kicks on the schematic at ss only. Each kind's ratio comes from one node at clk_sample1, the dcc's node takes the ratio of the stage gate node, and the flicker part is still the stationary reading. The runs were driven by short scripts around the `--kicks` functions in the run folders. The mode as committed (eleven phases for the line kinds, settling from period 50 rather than 20, where the held path still moved by 13 ps, and a run at twice the charge for the dummies) has not been run end to end, which would take about 9000 s of CPU at ss.
+
+So random_jitter is out of reach on this line by about a factor of two. Most of the excess comes from the dummy stages and the dcc's answer to them, and the line's second design rebuilds both (the duty servos and the dcc with a chopped sense chain). The bench in CI keeps the stationary reading, and signoff/pending gives both.
+

@@ -87,6 +87,8 @@ Tap spacing under mismatch was unmet on the schematic (the 30 fixed-seed samples
 | Hold bench, logic bench, reset bench | 10, 8 and 11 s; 58 s of CPU for the three parameter sets (64 s for the planted logic fault); about 1 s, in the run of commit feb568a. The planted filter fault reruns the hold bench at its three corners, about 10 s each (runs fhold-tt, -ss, -ff) |
 | Standby bench, tt | 220 s of CPU in the CI run of commit feb568a (394 s in that of commit 56bc1f2); it runs at tt only, where its row is judged |
 | Flow bench | 164 s of CPU in the CI run of commit feb568a (450 s in that of commit 56bc1f2) |
+| Ripple bench, tt, ss, ff | 1657 s of CPU at ff from the recorded rest point, 238 cycles (run ripple3-ff, beside two other runs), within 30 CPU minutes with little to spare; the first runs, with the lock passes and 263 cycles, took 2008, 1807 and 2457 s (runs ripple2-tt, -ss, -ff), which is why the bench now starts from recorded rest points |
+| Noise bench's charge kicks, at ss outside CI | 8060 s of CPU in ten transients of 538 to 975 s each (runs kicks3-ss and kicks3-ss-fill), after 1334 and 588 s for the second try (runs kicks-ss and kicks-ss-downstream) |
 | Standby exit on transistors, outside CI | 1031 to 1310 s of CPU a run, nine runs of 215 cycles at 10 ps (runs relock-C-P) |
 | Taps bench on the extracted line, 30 samples | 189 to 283 s of wall time a sample (samples 7 to 30) in the CI run of commit feb568a; samples 1 to 6 started beside the kaytap runs at the lower priority and took about 1340 s of wall time each, mostly waiting for cores. Eight samples side by side with nothing else running took 1580 s of CPU, about 198 s a sample (run taps64-tt) |
 

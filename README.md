@@ -51,7 +51,7 @@ The rows of signoff/kaytap.toml come from the schematic: transistors with juncti
 | Active power, four outputs loaded (mW) | 12.02 | | | 14 at tt | loop bench |
 | Standby power with the reference running (uW) | 68.32 (IP 68.32, logic 0.0022) | | | 150 at tt | standby bench; the logic's share from the flow's power report at tt, clock stopped (run flow-make2) |
 | Added random jitter at a sampling output, 10 kHz to 311 MHz (ps rms, estimate) | 2.25 | 2.58 (4.19 from kicks) | 2.57 | 2 | noise bench, runs noise4-tt, noise4-ss, noise5-ff: each node's own thermal noise over its slope, with the loop's transfer; at ss 4.19 ps from the impulse sensitivities of charge kicks outside CI (runs kicks3-ss, kicks3-ss-fill); unmet after three attempts, pending (Noise budget) |
-| Supply ripple, 20 mV at 10 MHz, clk_sample2 edges against n T (ps pp) | 21.60 | 31.03 | 14.75 | 5, stretch | ripple bench, runs ripple2-tt, -ss, -ff: tap 0 moves by 24 to 32 ps; unmet, pending (Closed loop, Supply ripple) |
+| Supply ripple, 20 mV at 10 MHz, clk_sample2 edges against n T (ps pp) | 21.60 | 30.77 | 14.75 | 5, stretch | ripple bench: tap 0 moves by 24 to 32 ps; unmet, pending (Closed loop, Supply ripple) |
 | Interpolator DNL (LSB) | 0.12 | 0.21 | 0.11 | 0.5 | pi bench |
 | Logic cases, failures (listed misses) | 24, 0 (0) | 24, 0 (0) | 24, 0 (0) | 6 or more, 0 | logic bench on the three parameter sets (no corner) |
 | Unknown output bits after reset | 0 | | | 0 | reset bench (no corner) |
@@ -71,6 +71,7 @@ Tap spacing under mismatch was unmet on the schematic (the 30 fixed-seed samples
 
 | Item | Figure |
 |---|---|
+| CI on 8 cores, clean clone of commit 0be944a, empty HOME | 65 min 52 s of wall time and 28367 s of CPU (7.88 CPU-hours, user plus system from `/usr/bin/time`), past the 60 minutes (pending ci_time); memory peak 18.8 of 23.5 GB (read every 30 s). pytest 535 tests in 23 s; signoff/kaytap.toml spec 3377 s and faults 543 s (three faults), ended at 65 min 52 s; signoff/line.toml drc 138 s, lvs 52 s, pex 43 s, spec 3517 s and faults 6 s. Every row as in the run of commit 1d58723, with the ripple bench's 21.60, 30.77 and 14.75 ps in 1675, 1579 and 1677 s of CPU; its runs start about 25 minutes in, as signoff follows the order of the limits' rows, and set the wall time. This machine ran the same benches slower: the loop bench took 1173, 1276 and 1567 s, the noise bench 584, 449 and 1145 s |
 | CI on 8 cores, clean clone of commit 1d58723, empty HOME | 37 min 51 s of wall time and 16837 s of CPU (4.68 CPU-hours, user plus system from `/usr/bin/time`), within 60 minutes; memory peak 19.2 of 23.5 GB (read every 30 s). pytest 504 tests in 11 s; signoff/kaytap.toml spec 1453 s and faults 445 s (three faults, the filter's preset polarity among them), ended at 31 min 56 s; signoff/line.toml drc 109 s, lvs 30 s, pex 22 s, spec 2248 s and faults 6 s. Every row as in the run of commit feb568a, with the noise bench's 2.25, 2.58 and 2.57 ps in 464, 355 and 817 s of CPU at tt, ss and ff; the loop bench took 843, 935 and 1110 s |
 | CI on 8 cores, clean clone of commit feb568a, empty HOME | 37 min 54 s of wall time and 15969 s of CPU (4.44 CPU-hours, user plus system from `/usr/bin/time`), within 60 minutes; memory peak 18.9 of 23.5 GB (read every 30 s, a few single-thread design runs beside it at nice 10). pytest 469 tests in 10 s; signoff/kaytap.toml spec 1375 s and faults 326 s, ended at 28 min 38 s; signoff/line.toml (nice 10, six samples at a time) drc 117 s, lvs 44 s, pex 36 s, spec 2252 s and faults 5 s, ended at 37 min 54 s. Every row read as in the run of commit 56bc1f2 |
 | CI on 8 cores, clean clone of commit ce2ef31, empty HOME, on the same machine right after it | 56 min 37 s of wall time and 23777 s of CPU (6.60 CPU-hours), memory peak 22.3 GB with up to three noise bench runs beside it in its last ten minutes. Commit feb568a, with the flow and standby benches in, took 67 % of its CPU and 67 % of its wall time on this machine |
@@ -87,7 +88,7 @@ Tap spacing under mismatch was unmet on the schematic (the 30 fixed-seed samples
 | Hold bench, logic bench, reset bench | 10, 8 and 11 s; 58 s of CPU for the three parameter sets (64 s for the planted logic fault); about 1 s, in the run of commit feb568a. The planted filter fault reruns the hold bench at its three corners, about 10 s each (runs fhold-tt, -ss, -ff) |
 | Standby bench, tt | 220 s of CPU in the CI run of commit feb568a (394 s in that of commit 56bc1f2); it runs at tt only, where its row is judged |
 | Flow bench | 164 s of CPU in the CI run of commit feb568a (450 s in that of commit 56bc1f2) |
-| Ripple bench, tt, ss, ff | 1657 s of CPU at ff from the recorded rest point, 238 cycles (run ripple3-ff, beside two other runs), within 30 CPU minutes with little to spare; the first runs, with the lock passes and 263 cycles, took 2008, 1807 and 2457 s (runs ripple2-tt, -ss, -ff), which is why the bench now starts from recorded rest points |
+| Ripple bench, tt, ss, ff | 1675, 1579 and 1677 s of CPU in the CI run of commit 0be944a, 238 cycles from the recorded rest points, within 30 CPU minutes with 7 % to spare at ff; 1657 s at ff in run ripple3-ff; the first runs, with the lock passes and 263 cycles, took 2008, 1807 and 2457 s (runs ripple2-tt, -ss, -ff), which is why the bench now starts from recorded rest points |
 | Noise bench's charge kicks, at ss outside CI | 8060 s of CPU in ten transients of 538 to 975 s each (runs kicks3-ss and kicks3-ss-fill), after 1334 and 588 s for the second try (runs kicks-ss and kicks-ss-downstream) |
 | Standby exit on transistors, outside CI | 1031 to 1310 s of CPU a run, nine runs of 215 cycles at 10 ps (runs relock-C-P) |
 | Taps bench on the extracted line, 30 samples | 189 to 283 s of wall time a sample (samples 7 to 30) in the CI run of commit feb568a; samples 1 to 6 started beside the kaytap runs at the lower priority and took about 1340 s of wall time each, mostly waiting for cores. Eight samples side by side with nothing else running took 1580 s of CPU, about 198 s a sample (run taps64-tt) |

@@ -79,7 +79,7 @@ Unless a row names another run, the figures are from the clean-clone CI run of c
 | Sampling clock spacing off T/4 at code 8 (ps) | 0.83 | 5.46 | 1.23 | 12.6 | schematic | loop bench |
 | Interpolator DNL (LSB) | 0.12 | 0.21 | 0.11 | 0.5 | schematic | pi bench |
 | Added random jitter at a sampling output (ps rms, estimate) | 2.25 | 2.58, and 4.19 from charge kicks | 2.57 | 2 | schematic, estimate | noise bench (the same figures in runs noise4-tt, noise4-ss, noise5-ff); at ss runs kicks3-ss and kicks3-ss-fill outside CI, which count the line's ring; unmet |
-| Supply ripple, 20 mV at 10 MHz, 180-degree output (ps pp) | 21.60 | 31.03 | 14.75 | 5, stretch | schematic | ripple bench, runs ripple2-tt, -ss, -ff; unmet |
+| Supply ripple, 20 mV at 10 MHz, 180-degree output (ps pp) | 21.60 | 30.77 | 14.75 | 5, stretch | schematic | ripple bench, clean-clone CI run of commit 0be944a; unmet |
 | Active power, four outputs loaded (mW) | 12.02 | | | 14 at tt | schematic | loop bench |
 | Standby power, reference running (uW) | 68.32 | | | 150 at tt | schematic, logic's 0.0022 uW from the flow's power report | standby bench, run flow-make2 |
 | Logic bench: cases, failures | 24, 0 on each parameter set | | | 6 or more, 0 | RTL | logic bench |

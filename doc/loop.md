@@ -282,6 +282,9 @@ The runs, on the schematic at the configuration's corners (tt 1.8 V and 27 C, ss
 | ripple2-ss | 31.03 | 31.51 | 16.82 | 26.58 | 5.30 | 0.72 | 140 + 1667 |
 | ripple2-ff | 14.75 | 23.84 | 10.29 | 26.08 | 3.57 | 0.01 | 546 + 1911 |
 | ripple3-ff, the bench as it stands | 14.75 | 23.82 | 10.29 | 26.07 | 3.62 | 0.23 | 1657 |
+| CI of commit 0be944a, tt | 21.60 | 25.91 | 5.36 | 27.75 | 5.41 | 0.15 | 1675 |
+| CI of commit 0be944a, ss | 30.77 | 31.61 | 16.10 | 24.66 | 4.79 | 0.59 | 1579 |
+| CI of commit 0be944a, ff | 14.75 | 23.82 | 10.29 | 26.07 | 3.62 | 0.23 | 1677 |
 
 The stretch row asks for 5 ps, so it is missed by a factor of 3 to 6 at every corner. The split shows where the ripple enters. Tap 0 moves by 24 to 32 ps, so the reference path (the reference buffer, the three dummy stages and the dcc's trim) carries most of it, and the line's delay from tap 0 to tap 4 moves by 26 to 28 ps in the opposite sense, which leaves tap 4 at 5 to 17 ps. The loop hardly helps at 10 MHz, above its 4 to 6.5 MHz bandwidth, and vctl moves by only 3.6 to 5.3 mV. The 180-degree output takes the inverted taps 0 and 1, so it follows tap 0 and half a stage. A sampling clock within 5 ps under this ripple needs the line and the reference path on a regulated supply, or stages whose delay does not follow vdd. Neither is in this design, and the row stays in signoff/pending as a miss.
 

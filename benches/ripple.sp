@@ -49,7 +49,7 @@ xloadearly early load_early vddb 0 bench_inv
 xloadoutside outside load_outside vddb 0 bench_inv
 xloadharmonic harmonic load_harmonic vddb 0 bench_inv
 
-* the filter starts at the open-loop lock point
+* the filter starts at the bench's start point, the loop's rest or a lock pass's vctl
 .ic v(xdut.vctl)={start_vctl}
 
 .save v(xdut.tap0p) v(xdut.tap0n) v(xdut.tap4p) v(xdut.tap4n) v(xdut.vctl) v(vdd) v(clk_sample2)

@@ -319,10 +319,15 @@ def run(arguments):
     elif not arguments.start_point:
         print(f"loopbench: model_error_pct not printed, {missing}", file=sys.stderr)
 
+    print_timings(timings, figures["cycles"])
+
+
+def print_timings(timings, cycles):
+    """Each part's CPU seconds, their sum and the run's cycles, as the loop's benches print them."""
     for name, value in timings.items():
         print(f"{name} = {value:.2f}")
     print(f"total_cpu_s = {sum(timings.values()):.2f}")
-    print(f"cycles = {figures['cycles']}")
+    print(f"cycles = {cycles}")
 
 
 def main(argv=None):

@@ -101,44 +101,6 @@ def periodic_integral(phases, values, period):
     return np.tensordot(widths, middles, axes=(0, 0))
 
 
-def kick_shifts(kick_times, charge, edges, affected, limit):
-    """Impulse sensitivities g[kick, l] in s/C from one kicked run.
-
-    `edges` are the rising edges of the reading, and a charge kick came at each of kick_times.
-    The `affected` edges after each kick are read as its effect, against the straight line
-    through the edge just before the kick and the one after those, which the kick is taken
-    not to move; that line also takes out the run's slow drift. A kick's span must end before
-    the next kick. An edge that moves by more than limit is taken for a lost or added edge.
-    """
-    edges = np.asarray(edges, dtype=float)
-    kick_times = np.asarray(kick_times, dtype=float)
-    if charge == 0:
-        raise NoiseError("the kick charge is zero")
-    if affected < 1:
-        raise NoiseError("each kick needs at least one edge")
-    if np.any(np.diff(edges) <= 0):
-        raise NoiseError("the edges must rise")
-    first = np.searchsorted(edges, kick_times, side="right")
-    if np.any(first < 1):
-        raise NoiseError("a kick has no edge before it")
-    if np.any(first + affected >= edges.size):
-        raise NoiseError("a kick has too few edges after it")
-    if np.any(edges[first[:-1] + affected] > kick_times[1:]):
-        raise NoiseError("a kick comes before the edges of the one before it are read")
-    rows = []
-    for start in first:
-        before, after = edges[start - 1], edges[start + affected]
-        steps = np.arange(1, affected + 1) / (affected + 1)
-        line = before + steps * (after - before)
-        shifts = edges[start:start + affected] - line
-        if np.any(np.abs(shifts) > limit):
-            worst = float(shifts[np.argmax(np.abs(shifts))])
-            raise NoiseError(f"an edge moved by {worst * 1e12:.1f} ps, past {limit * 1e12:.1f} ps, "
-                             "so an edge was lost or added")
-        rows.append(shifts)
-    return np.array(rows) / charge
-
-
 def reference_shifts(kick_times, charges, edges, reference_edges, affected, limit, other_kicks=()):
     """Impulse sensitivities g[kick, l] in s/C from a kicked run and a reference run at the same
     steps without kicks.
@@ -176,13 +138,17 @@ def reference_shifts(kick_times, charges, edges, reference_edges, affected, limi
         later = everyone[everyone > time]
         if later.size and reference_edges[start + affected - 1] >= later[0]:
             raise NoiseError("a kick comes before the edges of the one before it are read")
-        read = shifts[start:start + affected]
-        if np.any(np.abs(read) > limit):
-            worst = float(read[np.argmax(np.abs(read))])
-            raise NoiseError(f"an edge moved by {worst * 1e12:.1f} ps, past {limit * 1e12:.1f} ps, "
-                             "so an edge was lost or added")
-        rows.append(read / charge)
+        rows.append(per_charge(shifts[start:start + affected], charge, limit))
     return np.array(rows)
+
+
+def per_charge(shifts, charge, limit, error=NoiseError):
+    """A kick's edge shifts over its charge (s/C). A shift past limit is taken for a lost or added
+    edge and raises `error`."""
+    if np.any(np.abs(shifts) > limit):
+        worst = float(shifts[np.argmax(np.abs(shifts))])
+        raise error(f"an edge moved by {worst * 1e12:.1f} ps, past {limit * 1e12:.1f} ps, so an edge was lost or added")
+    return shifts / charge
 
 
 def window_integral(phases, values):

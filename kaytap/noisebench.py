@@ -343,15 +343,28 @@ def transient(values, folder, name, band, vstart, enable, periods, vectors, time
     return data, cpu
 
 
-def lock_pass(values, folder, band, nodes, timeout):
+def lock_pass(values, folder, band, nodes, timeout, readings=()):
     """One lock pass in a band: (error in s, vctl, data, CPU seconds)."""
     period = 1 / FREQUENCY
     vectors = {"x0": "v(tap0p,tap0n)", "x4": "v(tap4p,tap4n)", "vint": "v(vint)"}
     vectors |= {f"n{index}": node.expression for index, node in enumerate(nodes)}
-    vectors |= {reading_key(name): f"v({name})" for name in READINGS}
+    vectors |= {reading_key(name): f"v({name})" for name in readings}
     data, cpu = transient(values, folder, f"noise_lock_band{band}", band, LOCK_START * values["SIGNOFF_VDD"] / 1.8,
                           LOCK_ENABLE_PERIODS * period, LOCK_PERIODS, vectors, timeout)
     return line_error(data, period), float(data["vint"][-1]), data, cpu
+
+
+def find_lock(values, folder, nodes, timeout, readings=(), bench="noisebench"):
+    """The first band from band 0 whose lock pass holds half a period inside the clamp, as the
+    band search takes the first band that reaches lock: (band, vctl, data, {pass: CPU seconds})."""
+    vdd = values["SIGNOFF_VDD"]
+    cpu = {}
+    for band in range(BANDS):
+        error, vint, data, cpu[f"lock_band{band}_cpu_s"] = lock_pass(values, folder, band, nodes, timeout, readings)
+        print(f"{bench}: band {band}: line error {error * 1e12:.1f} ps, vctl {vint:.4f} V", file=sys.stderr)
+        if abs(error) < LOCK_TOLERANCE and CLAMP[0] * vdd < vint < CLAMP[1] * vdd:
+            return band, vint, data, cpu
+    raise NoiseBenchError("no band holds half a period inside the clamp")
 
 
 def analysis_file(index, kind):
@@ -662,6 +675,16 @@ def read_kick_data(folder, log, names, periods):
     return runs
 
 
+def reference_crossings(kicks, reference, kicked_nodes, period):
+    """{node name: its crossings in the reference run after the settling periods}."""
+    crossings_by_node = {}
+    for index, node in enumerate(kicked_nodes):
+        kind = next(kick.kind for kick in kicks if kick.kind.node == node.name)
+        crossings_by_node[node.name] = node_crossings(reference["time"], reference[f"kicked{index}"], node,
+                                                      kind.falling, KICK_SETTLE_PERIODS * period)
+    return crossings_by_node
+
+
 def kick_phases(kicks, crossings_by_node, period):
     """Each kick's time from its node's crossing in the reference run: the nearest crossing for a
     window, the last one before it, in [0, period), for a node with memory."""
@@ -719,12 +742,7 @@ def read_kicks(kicks, reference, kicked, kicked_nodes, vdd, period):
         if edges[name][0].size != edges[name][1].size:
             raise noise.NoiseError(f"{name} has {edges[name][0].size} edges in the kicked run against "
                                    f"{edges[name][1].size} in the reference run, so an edge was lost or added")
-    crossings_by_node = {}
-    for index, node in enumerate(kicked_nodes):
-        kind = next(kick.kind for kick in kicks if kick.kind.node == node.name)
-        crossings_by_node[node.name] = node_crossings(reference["time"], reference[f"kicked{index}"], node,
-                                                      kind.falling, KICK_SETTLE_PERIODS * period)
-    phases = kick_phases(kicks, crossings_by_node, period)
+    phases = kick_phases(kicks, reference_crossings(kicks, reference, kicked_nodes, period), period)
     times = np.array([kick.time for kick in kicks])
     if np.any(np.diff(times) <= 0):
         raise NoiseBenchError("the kicks are not in time order")
@@ -906,12 +924,7 @@ def ring_sequences(kick_times, charges, times, shifts, slot_ends, count, limit):
         first = int(np.searchsorted(times, time, side="right"))
         if first + count > times.size or times[first + count - 1] >= end:
             raise NoiseBenchError(f"the kick at {time * 1e9:.3f} ns has fewer than {count} edges in its slot")
-        read = shifts[first:first + count]
-        if np.any(np.abs(read) > limit):
-            worst = float(read[np.argmax(np.abs(read))])
-            raise NoiseBenchError(f"an edge moved by {worst * 1e12:.1f} ps, past {limit * 1e12:.1f} ps, "
-                                  "so an edge was lost or added")
-        rows.append(read / charge)
+        rows.append(noise.per_charge(shifts[first:first + count], charge, limit, NoiseBenchError))
     return np.array(rows)
 
 
@@ -1062,12 +1075,7 @@ def ring_collect(kicks, bounds, reference, kicked_runs, kicked_nodes, vdd, runs=
     quiet readings (s), whether each run took the reference's steps up to the first kick)."""
     period = 1 / FREQUENCY
     kinds_by_name = {kind.name: kind for kind in kinds}
-    crossings_by_node = {}
-    for index, node in enumerate(kicked_nodes):
-        kind = next(kick.kind for kick in kicks if kick.kind.node == node.name)
-        crossings_by_node[node.name] = node_crossings(reference["time"], reference[f"kicked{index}"], node,
-                                                      kind.falling, KICK_SETTLE_PERIODS * period)
-    phases = kick_phases(kicks, crossings_by_node, period)
+    phases = kick_phases(kicks, reference_crossings(kicks, reference, kicked_nodes, period), period)
     first = min(kick.time for kick in kicks)
     before = reference["time"][reference["time"] < first]
 
@@ -1305,19 +1313,9 @@ def run(arguments):
     vdd = values["SIGNOFF_VDD"]
     period = 1 / FREQUENCY
     nodes = node_table()
-    cpu = {}
 
     # 1. lock passes
-    found = None
-    for band in range(BANDS):
-        error, vint, data, cpu[f"lock_band{band}_cpu_s"] = lock_pass(values, folder, band, nodes, arguments.timeout)
-        print(f"noisebench: band {band}: line error {error * 1e12:.1f} ps, vctl {vint:.4f} V", file=sys.stderr)
-        if abs(error) < LOCK_TOLERANCE and CLAMP[0] * vdd < vint < CLAMP[1] * vdd:
-            found = (band, vint, data)
-            break
-    if found is None:
-        raise NoiseBenchError("no band holds half a period inside the clamp")
-    band, vctl, data = found
+    band, vctl, data, cpu = find_lock(values, folder, nodes, arguments.timeout, READINGS if arguments.kicks else ())
     slopes = [node_slope(data["time"], data[f"n{index}"], period, level=0.0 if node.minus else None)
               for index, node in enumerate(nodes)]
 

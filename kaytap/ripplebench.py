@@ -129,20 +129,6 @@ def measure(data, reference, vdd, arm_cycles=loopbench.ARM_CYCLES, frequency=FRE
     return figures
 
 
-def find_lock(values, folder, timeout):
-    """Band and vctl of the first band from band 0 whose lock pass holds, as the band search
-    takes the first band that reaches lock, with the passes' CPU seconds."""
-    vdd = values["SIGNOFF_VDD"]
-    cpu = 0.0
-    for band in range(noisebench.BANDS):
-        error, vctl, _, seconds = noisebench.lock_pass(values, folder, band, [], timeout)
-        cpu += seconds
-        print(f"ripplebench: band {band}: line error {error * 1e12:.1f} ps, vctl {vctl:.4f} V", file=sys.stderr)
-        if abs(error) < noisebench.LOCK_TOLERANCE and noisebench.CLAMP[0] * vdd < vctl < noisebench.CLAMP[1] * vdd:
-            return band, vctl, cpu
-    raise BenchError("no band's lock pass holds half a period inside the clamp")
-
-
 def write_parameters(folder, amplitude=AMPLITUDE, frequency=FREQUENCY):
     (folder / PARAMETER_FILE).write_text(
         "* supply ripple, written by kaytap.ripplebench\n"
@@ -155,8 +141,7 @@ def run(arguments):
     folder.mkdir(parents=True, exist_ok=True)
     corner = values["SIGNOFF_CORNER"]
     vdd = values["SIGNOFF_VDD"]
-    base = Reference(frequency=noisebench.FREQUENCY)
-    reference = Reference(frequency=base.frequency, cycles=run_cycles(base.period),
+    reference = Reference(frequency=noisebench.FREQUENCY, cycles=run_cycles(1 / noisebench.FREQUENCY),
                           steps_per_period=LOOP_STEPS_PER_PERIOD, step_ceiling=LOOP_MAX_STEP)
     timings = {}
 
@@ -164,7 +149,8 @@ def run(arguments):
     if corner in START_POINTS:
         band, lock_vctl = START_POINTS[corner]
     else:
-        band, lock_vctl, timings["start_cpu_s"] = find_lock(values, folder, arguments.timeout)
+        band, lock_vctl, _, passes = noisebench.find_lock(values, folder, [], arguments.timeout, bench="ripplebench")
+        timings["start_cpu_s"] = sum(passes.values())
     loopbench.write_start(folder, corner, band, lock_vctl)
     write_parameters(folder)
 
@@ -192,10 +178,7 @@ def run(arguments):
     print(f"start_band = {band}")
     print(f"start_vctl_v = {lock_vctl:.4f}")
     print(f"start_recorded = {int(corner in START_POINTS)}")
-    for name, value in timings.items():
-        print(f"{name} = {value:.2f}")
-    print(f"total_cpu_s = {sum(timings.values()):.2f}")
-    print(f"cycles = {reference.cycles}")
+    loopbench.print_timings(timings, reference.cycles)
 
 
 def main(argv=None):
@@ -204,7 +187,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         run(arguments)
-    except (BenchError, ValueError, KeyError, OSError) as error:
+    except (BenchError, noisebench.NoiseBenchError, ValueError, KeyError, OSError) as error:
         print(f"ripplebench: {error}", file=sys.stderr)
         return 1
     return 0

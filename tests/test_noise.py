@@ -58,38 +58,6 @@ def drifting_edges(count):
     return np.arange(count) * PERIOD + 0.3e-9 + np.arange(count) * 0.2e-12
 
 
-def test_kick_shifts_reads_each_kick_against_the_drift_and_keeps_its_sign():
-    edges = drifting_edges(12)
-    kicked = edges.copy()
-    kicked[2] += 1e-12          # the edge after the first kick, later
-    kicked[3] += 0.1e-12        # and the one after it
-    kicked[6] -= 2e-12          # the edge after the second kick, earlier
-    kicks = np.array([1.9 * PERIOD, 5.5 * PERIOD])
-    g = noise.kick_shifts(kicks, 1e-15, kicked, 2, 50e-12)
-    assert g.shape == (2, 2)
-    assert g[0] == pytest.approx([1e3, 0.1e3])
-    assert g[1] == pytest.approx([-2e3, 0.0], abs=1e-6)
-    assert noise.kick_shifts(kicks, -1e-15, kicked, 2, 50e-12)[1, 0] == pytest.approx(2e3)
-
-
-def test_kick_shifts_fails_on_a_lost_edge_close_kicks_or_zero_charge():
-    edges = drifting_edges(10)
-    shifted = edges.copy()
-    shifted[2] += PERIOD / 2
-    with pytest.raises(noise.NoiseError, match="lost or added"):
-        noise.kick_shifts([1.5 * PERIOD], 1e-15, shifted, 1, 50e-12)
-    with pytest.raises(noise.NoiseError, match="before it are read"):
-        noise.kick_shifts([1.5 * PERIOD, 2.5 * PERIOD], 1e-15, edges, 2, 50e-12)
-    with pytest.raises(noise.NoiseError, match="too few"):
-        noise.kick_shifts([7.5 * PERIOD], 1e-15, edges, 3, 50e-12)
-    with pytest.raises(noise.NoiseError, match="no edge before"):
-        noise.kick_shifts([0.1 * PERIOD], 1e-15, edges, 1, 50e-12)
-    with pytest.raises(noise.NoiseError, match="zero"):
-        noise.kick_shifts([1.5 * PERIOD], 0.0, edges, 1, 50e-12)
-    with pytest.raises(noise.NoiseError, match="rise"):
-        noise.kick_shifts([1.5 * PERIOD], 1e-15, edges[::-1], 1, 50e-12)
-
-
 def test_reference_shifts_subtract_the_reference_edges_and_keep_the_sign():
     reference = drifting_edges(12)
     # the reference run's own wander, which the subtraction must take out

@@ -6,7 +6,7 @@ The random_jitter row asks for the jitter that the IP adds at a sampling output,
 
 `kaytap/noise.py` holds the budget's arithmetic, and `tests/test_noise.py` checks it against known answers.
 
-- A node's impulse sensitivity g_l(t), in s/C, is read from small charge kicks: a kick of charge q at time t moves the l-th output edge after it by g_l(t) q, against a reference run without kicks (`kick_shifts`, which fails on a lost or added edge, on kicks closer than the edges read for each, and on a zero charge).
+- A node's impulse sensitivity g_l(t), in s/C, is read from small charge kicks: a kick of charge q at time t moves the l-th output edge after it by g_l(t) q, against a reference run at the same steps without kicks (`reference_shifts`, which fails on a lost or added edge, on kicks closer than the edges read for each, and on a zero charge).
 - A white current of one-sided density S (A²/Hz) gives each edge an independent error of variance (S/2) Σ_l ∫ g_l(t)² dt over one period (`white_variance`). The test puts a single-pole node (20 fF on 5 kohm, crossing at 2 V/ns) through it and gets sqrt(kT/C)/slope = 0.2275 ps at 300 K, within 0.2 % with 4000 kick phases and within 3 % with 48 placed over the pole's decay, so a lost factor of 2 or a one-sided density read as two-sided fails it.
 - A flicker current moves each edge by Γ i, with Γ = Σ_l ∫ g_l(t) dt in s/A (`flicker_sensitivity`), and K of a K/f density is fitted from .noise readings (`flicker_coefficient`).
 - The loop is the model's first-order sampled DLL, H(z) = a z⁻¹ / (1 − (1 − a) z⁻¹). An output at line position k takes w = (3 + k)/4 of the four stages' correction, since the three dummy stages before tap 0 follow vctl as well. A source that moves the output's edge by d_o and the PFD's reading by d_L reaches the output as d_o − w H d_L: all-pass before tap 0, high-pass in the line before the output's taps, low-pass beyond them and in the converters. The white edge density is (2/f_ref)(σ_o² − 2 w Re(H) σ_oL + w² |H|² σ_L²), and the flicker one has the same form over f.
